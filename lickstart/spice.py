@@ -1,0 +1,164 @@
+# ---------------------------------------------------------------------------
+# spice.py  ngspice runs at a named corner
+# ---------------------------------------------------------------------------
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "lickstart.limits.toml"
+LEAF_NETLISTS = ROOT / "build" / "xschem"
+BLOCKS = ROOT / "spice"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    params: dict = field(default_factory=dict)
+
+
+def corners():
+    with open(LIMITS, "rb") as stream:
+        table = tomllib.load(stream)
+    return {entry["name"]: Corner(entry["name"], entry["process"], entry["vdd"], entry["temp"], dict(entry.get("params", {})))
+            for entry in table["corner"]}
+
+
+def corner(name=None):
+    name = name or os.environ.get("SIGNOFF_CORNER")
+    if not name:
+        raise SimulationError("no corner given: pass --corner or set SIGNOFF_CORNER")
+    known = corners()
+    if name not in known:
+        raise SimulationError(f"unknown corner {name!r}; the corners are {', '.join(known)}")
+    return known[name]
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "asap7").is_dir():
+        raise SimulationError("PDK_ROOT does not hold the asap7 kit")
+    return Path(root)
+
+
+# ---------------------------------------------------------------------------
+# deck parts
+# ---------------------------------------------------------------------------
+def header(at):
+    """Models, temperature and corner parameters. Under signoff its own header is used."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given:
+        return Path(given).read_text()
+    lines = [f".include {pdk_root()}/asap7/models/ngspice/7nm_{at.process.upper()}.pm",
+             f".temp {at.temp}",
+             f".param vdd={at.vdd}"]
+    lines += [f".param {name}={value}" for name, value in at.params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def leaf_cells():
+    """The xschem leaf cells as netlisted by the build. Under signoff its own netlist is used."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given).read_text()
+    files = sorted(LEAF_NETLISTS.glob("*.spice"))
+    if not files:
+        raise SimulationError(f"no leaf netlists in {LEAF_NETLISTS.relative_to(ROOT)}: run 'make netlists'")
+    return "\n".join(path.read_text() for path in files)
+
+
+def blocks(names):
+    lines = []
+    for name in names:
+        path = BLOCKS / f"{name}.sp"
+        if not path.is_file():
+            raise SimulationError(f"no block netlist {path.relative_to(ROOT)}")
+        lines.append(f".include {path}")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# running
+# ---------------------------------------------------------------------------
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                   r"Unable to open input file|^Too (few|many) parameters for subcircuit", re.M)
+FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I | re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)", re.M)
+
+
+def environment(folder):
+    """ngspice's start-up file. Under signoff its own is used."""
+    env = dict(os.environ, OPENBLAS_NUM_THREADS="1")
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        init = Path(folder) / ".spiceinit"
+        init.write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+                        f"osdi {pdk_root()}/asap7/models/osdi/bsimcmg.osdi\n"
+                        f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+        env["SPICE_USERINIT_DIR"] = str(folder)
+    return env
+
+
+def run(body, folder, name, at, cells=True, title=None):
+    """Write and run one deck in folder. Returns the log text; any ngspice error raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    parts = [f"* {title or name} at {at.name}", header(at)]
+    if cells:
+        parts.append(leaf_cells())
+    parts += [body, ".end\n"]
+    deck.write_text("\n".join(parts))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(folder),
+                          capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line.strip() for line in log.split("\n") if ERROR.search(line)]
+    if errors or done.returncode != 0:
+        cause = errors[0] if errors else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed on {deck}: {cause}")
+    return log
+
+
+def values(log, optional=()):
+    """{name: value} of the 'name = number' lines. A failed measure raises unless it is optional."""
+    failed = [a or b for a, b in FAILED.findall(log)]
+    missing = [name for name in failed if name.lower() not in {item.lower() for item in optional}]
+    if missing:
+        raise SimulationError(f"measure {missing[0]} failed")
+    return {match[1].lower(): float(match[2]) for match in VALUE.finditer(log)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run a bench deck at a corner and print its figures")
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--out", type=Path, required=True, help="run folder")
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, added after the deck")
+    args = parser.parse_args(argv)
+    at = corner(args.corner)
+    body = args.deck.read_text()
+    if body.startswith("*"):
+        body = body.split("\n", 1)[1]
+    body = re.sub(r"(?im)^\.end\s*$", "", body)
+    body += "".join(f"\n.param {item}" for item in args.param)
+    log = run(body, args.out, args.deck.stem, at)
+    for key, value in values(log).items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
