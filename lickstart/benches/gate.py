@@ -1,0 +1,70 @@
+# ---------------------------------------------------------------------------
+# gate.py  clock gate testbench, enable swept over a period
+# ---------------------------------------------------------------------------
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from lickstart import spice
+
+DECK = spice.ROOT / "benches" / "gate.sp"
+STEPS = 16
+FIGURES = ("min_pulse_pct", "duty_pct", "duty_ck_pct", "power_mw")
+BLOCK = re.compile(r"(?im)^\.include\s+spice/(\w+)\.sp\s*$")
+
+
+def body(step, deck=DECK):
+    """The testbench deck without its title line and .end, with the enable step set."""
+    text = Path(deck).read_text()
+    if not text.startswith("*"):
+        raise spice.SimulationError(f"{Path(deck).name} does not begin with a title line")
+    text = re.sub(r"(?im)^\.end\s*$", "", text.split("\n", 1)[1])
+
+    # Block includes become absolute, so the deck runs in any run folder.
+    text = BLOCK.sub(lambda found: spice.blocks([found.group(1)]).strip(), text)
+    return text + f"\n.param step={step}\n"
+
+
+def run_step(step, at, folder):
+    log = spice.run(body(step), folder, f"gate_{step:02d}", at, title=f"gate testbench, enable step {step}")
+    figures = spice.values(log)
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise spice.SimulationError(f"enable step {step} printed no {missing[0]}")
+    return {name: figures[name] for name in FIGURES}
+
+
+def summary(results):
+    """Worst case over the enable steps: shortest pulse, duty cycle furthest from 50 %, highest power."""
+    if not results:
+        raise ValueError("no enable step was simulated")
+    worst = max(results, key=lambda result: abs(result["duty_pct"] - 50))
+    return {"min_pulse_pct": min(result["min_pulse_pct"] for result in results),
+            "duty_pct": worst["duty_pct"],
+            "duty_shift_pct": worst["duty_pct"] - worst["duty_ck_pct"],
+            "power_mw": max(result["power_mw"] for result in results)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="clock gate testbench: enable swept over one clock period")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--out", type=Path, required=True, help="run folder")
+    args = parser.parse_args(argv)
+
+    try:
+        at = spice.corner(args.corner)
+        results = [run_step(step, at, args.out) for step in range(STEPS)]
+    except (spice.SimulationError, OSError) as error:
+        print(f"gate: {error}", file=sys.stderr)
+        return 1
+
+    for step, result in enumerate(results):
+        print(f"# step {step:2d}: " + "  ".join(f"{name} {value:.4g}" for name, value in result.items()))
+    for name, value in summary(results).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
