@@ -8,14 +8,25 @@ LEAVES  := $(wildcard xschem/*.sch)
 NETLIST := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(LEAVES))
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists
+COSIM   := beh/beh_params.sv beh/refbuf.sv beh/retimer.sv beh/ring.sv \
+           beh/div4.sv beh/div678.sv beh/bbpd.sv \
+           rtl/lickstart_filter.sv benches/cosim/loop_cosim.sv
 
-all: netlists
+.PHONY: all netlists cosim
+
+all: netlists cosim
 
 # leaf cells
 netlists: $(NETLIST)
 
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/asap7/*.sym)
-	@mkdir -p $(@D) $(HOME)/.xschem
-	$(XSCHEM) -o $(@D) $< >$(@D)/$*.log 2>&1
+	@mkdir -p $(@D) $(BUILD)/home/.xschem
+	HOME=$(abspath $(BUILD)/home) $(XSCHEM) -o $(@D) $< >$(@D)/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see $(@D)/$*.log)"; exit 1; }
+
+# closed-loop image for d_cosim; the package file must come first
+cosim: $(BUILD)/cosim/loop_cosim.vvp
+
+$(BUILD)/cosim/loop_cosim.vvp: $(COSIM)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s loop_cosim -o $@ $(COSIM)

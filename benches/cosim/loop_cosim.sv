@@ -158,7 +158,7 @@ module loop_cosim (
             trace = $fopen(file, "w");
             if (trace == 0)
                 $fatal(1, "cannot open the trace file %s", file);
-            $fdisplay(trace, "# cycle  time_ps  error_ps  early  used  units  prop  gear");
+            $fdisplay(trace, "# cycle  time_ps  error_ps  early  used  units  prop  gear  integral");
         end
     end
 
@@ -324,7 +324,8 @@ module loop_cosim (
     // less the reference edge, so a negative error reads as early, and nan
     // while no divided edge lies within half a reference period. early is
     // the decision of this edge, and used the one of two edges before, which
-    // the codes on the line answer.
+    // the codes on the line answer. integral is the filter's integral in 1/64
+    // unit after this edge.
     integer cycle = 0;
     real    ref_time;
     real    ref_period;
@@ -368,11 +369,11 @@ module loop_cosim (
             decided[1] = decided[0];
             decided[0] = early;
             if (distance(nearest, ref_time) > ref_period / 2.0)
-                $fdisplay(trace, "%7d %14.3f %9s %6b %5b %6d %5b %7s", cycle, ref_time, "nan",
-                          decided[0], decided[2], $countones(fine), prop, narrow ? "narrow" : "wide");
+                $fdisplay(trace, "%7d %14.3f %9s %6b %5b %6d %5b %7s %9d", cycle, ref_time, "nan",
+                          decided[0], decided[2], $countones(fine), prop, narrow ? "narrow" : "wide", filter.integral);
             else
-                $fdisplay(trace, "%7d %14.3f %9.3f %6b %5b %6d %5b %7s", cycle, ref_time, nearest - ref_time,
-                          decided[0], decided[2], $countones(fine), prop, narrow ? "narrow" : "wide");
+                $fdisplay(trace, "%7d %14.3f %9.3f %6b %5b %6d %5b %7s %9d", cycle, ref_time, nearest - ref_time,
+                          decided[0], decided[2], $countones(fine), prop, narrow ? "narrow" : "wide", filter.integral);
         end
 
 endmodule

@@ -103,6 +103,7 @@ The trace holds one line per clk_ref rise, written on the following fall. The co
 | units | fine units on after this rise |
 | prop | prop[1:0] after this rise |
 | gear | wide or narrow |
+| integral | the filter's integral after this rise, in 1/64 fine unit |
 
 ## 7 Known limits of ivlng
 
