@@ -125,7 +125,8 @@ def run(body, folder, name, at, cells=True, title=None):
                           capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    errors = [line.strip() for line in log.split("\n") if ERROR.search(line)]
+    # a failed measure is judged by values(), which knows the optional ones
+    errors = [line.strip() for line in log.split("\n") if ERROR.search(line) and not FAILED.match(line)]
     if errors or done.returncode != 0:
         cause = errors[0] if errors else f"exit code {done.returncode}"
         raise SimulationError(f"ngspice failed on {deck}: {cause}")
