@@ -1,0 +1,112 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst  design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+=================================
+lickstart design notes, failures
+=================================
+
+Each note gives a failure met while designing, its cause and its fix. All of
+them come from schematic simulation in ngspice with the ASAP7 models.
+
+1 Ring oscillator
+=================
+
+1. Ideal capacitors in the coarse bank gave an estimated 1.9 % coarse step at
+   ss. The 20 % spread of ideal capacitors works against the ring's own speed
+   spread. The coarse bank now uses MOS capacitors, which follow the
+   transistor corner.
+2. A bank of varactors alone gave an all-off to all-on ratio of 1.9 to 2.1,
+   where about 2.4 is needed. Switched MOS capacitors with an on to off ratio
+   of about 13 replaced them.
+3. The wire load on each coarse slice's internal net made the small bits
+   non-binary, so the carries were not monotonic. Each slice of weight *w*
+   now carries (*w* - 1) extra wire loads, which keeps the weights binary at
+   every corner.
+4. Single-sided switched capacitors moved the duty cycle with the code (1.8 %
+   over a fifth of the range). Complementary p and n capacitors behind a
+   transmission gate load both halves of the swing equally.
+5. Equal pull-up and pull-down stacks gave 46 % duty. The pull-up is now 84
+   fins against 56.
+6. The quarter-unit element measured 0.075 unit in the full ring, though a
+   small test ring showed 0.28. It is now an lvt p varactor less an rvt n
+   varactor, sized in the ring itself.
+7. The subcircuit multiplier ``m`` does not scale OSDI devices in ngspice, so
+   every binary weight has its own leaf cell.
+8. The operating point failed at ss and -40 C with every fine unit on. The
+   ring bench seeds it with the standby state through ``.nodeset``.
+
+2 Dividers
+==========
+
+1. Two toggle bits give only two held states with the output low, so div4
+   could not offer four start states. A mask latch keeps ``q`` low until the
+   second stage has been low once after release.
+2. Code-gated preset devices next to running nodes made div4's clock-to-q
+   depend on the start code by 0.9 ps. The release-gated device now sits next
+   to each running node, and the spread is under 0.02 ps.
+3. With one-fin release devices the mask rose after the first clock edge at
+   ss, so the first edge came 7 ps late. Two-fin devices give a setup of
+   -3.75 ps at ss.
+4. The operating point of div4 failed at ss and -40 C because stack nodes
+   between off devices carry less current than the pivot tolerance. The bench
+   sets ``pivtol`` and ``pivrel``.
+
+3 Retimer and trim
+==================
+
+1. A transistor-limited trim gave an ss to ff step ratio of 3.35, outside the
+   2.59 that the 5.4 to 14 ps window allows. A resistor-limited ramp, with the
+   switch under a tenth of the resistor, brings it to 2.37.
+2. One switch per trim bit made the MSB step 1.42 times the mean, because of
+   the fixed wire load on each switch node. The bank is now 31 equal units
+   grouped 16, 8, 4, 2 and 1.
+3. A skewed 4 to 1 sense inverter gave a 14.3 ps step at ss and -40 C. A
+   balanced sense inverter fixed it, and three fins instead of one keep the
+   steps within 3 % along the code.
+4. The release driver was sized for a 4-fin stand-in load. In the first
+   closed-loop chain run the ring's stage-1 NAND, with 58 fins of gate on
+   ``rel``, coupled its swing back onto ``rel_ring`` (0.63 to 0.80 V), which
+   slowed the ring by 0.4 %. The driver chain is now 3, 2, 6 and 20 fins, and
+   the bench's stand-in load is the ring NAND's own input devices.
+
+4 Bang-bang detector
+====================
+
+1. With ``d`` fed straight to the sampler, its aperture delay put the
+   decision threshold 13 ps after the clock edge. Two inverters in front of
+   the sampler cancel that delay and track it over the corners, which brings
+   the threshold within 1.5 ps of the edge.
+2. Comparing ``d`` with its own complement gave a good threshold but took
+   140 ps to resolve 1 ps at ss, because both inputs fight during
+   regeneration. A weak reference at half supply from two diode-connected
+   devices resolves it in 49 ps.
+3. Devices named with a leading P were not taken as OSDI devices. Every
+   device name starts with N.
+
+5 Clock gate and output buffer
+==============================
+
+1. The first sizing shifted the duty cycle by -0.44 % at ss, because every
+   stage's pull-up was slower than its pull-down and the stages did not
+   cancel. Each stage is now balanced on its own, and the shift is -0.23 to
+   -0.01 % over the corners.
+
+6 Logic and co-simulation
+=========================
+
+1. An asynchronous load of the gear register from ``narrow_force`` left a
+   flip-flop that the kit's flow could not map. The gear now follows
+   ``narrow_force`` until the first clock edge.
+2. The Icarus shim of ``d_cosim`` moves at most 32 bits per port and loops
+   for ever on a wider one, so the co-simulation top splits ``fine`` into two
+   32-bit ports.
+3. ngspice rewrites ``=`` and ``,`` inside the strings of a ``.model`` line,
+   so the co-simulation plusargs use colons.
+4. An input that reaches ``d_cosim`` less than its delay after an output
+   change is applied at the output's time, and a second output in the same
+   step drops the first. With an 11 ps output lead this lost divided edges in
+   lock. The closed-loop runs use no lead and fold the bridge delays into the
+   model's own delays, and the top reports every such input.
+5. Only one Icarus simulation can run in one ngspice process, so the logic
+   and every behavioural block share one image.
