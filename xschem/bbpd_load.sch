@@ -1,0 +1,26 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {stand-in for the logic input on q} -400 -260 0 0 0.3 0.3 {}
+C {ipin.sym} -400 -200 0 0 {name=p1 lab=in}
+C {opin.sym} -200 -160 0 0 {name=p2 lab=out}
+C {iopin.sym} -300 -120 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -300 -80 0 0 {name=p4 lab=vss}
+T {2 fins: logic input pin load} 60 -70 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 0 0 0 0 {name=Np model=pmos_lvt nfin=2}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=out}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+T {2 fins: logic input pin load} 620 -70 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 560 0 0 0 {name=Nn model=nmos_lvt nfin=2}
+C {lab_pin.sym} 580 -30 0 1 {name=l5 lab=out}
+C {lab_pin.sym} 540 0 0 0 {name=l6 lab=in}
+C {lab_pin.sym} 580 30 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 580 0 0 1 {name=l8 lab=vss}
+C {capa.sym} 0 280 0 0 {name=Cw1 value="\{cwire*cscale\}" m=1}
+C {lab_pin.sym} 0 250 0 0 {name=l9 lab=out}
+C {lab_pin.sym} 0 310 0 0 {name=l10 lab=vss}
