@@ -89,6 +89,18 @@ def blocks(names):
     return "\n".join(lines) + "\n"
 
 
+def deck(path, params=None):
+    """A bench deck's body without its title line and .end, with .param overrides after it."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no bench deck {path}")
+    body = path.read_text()
+    if body.startswith("*"):
+        body = body.split("\n", 1)[1]
+    body = re.sub(r"(?im)^\.end\s*$", "", body)
+    return body + "".join(f"\n.param {name}={value}" for name, value in (params or {}).items()) + "\n"
+
+
 # ---------------------------------------------------------------------------
 # running
 # ---------------------------------------------------------------------------
@@ -150,12 +162,8 @@ def main(argv=None):
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, added after the deck")
     args = parser.parse_args(argv)
     at = corner(args.corner)
-    body = args.deck.read_text()
-    if body.startswith("*"):
-        body = body.split("\n", 1)[1]
-    body = re.sub(r"(?im)^\.end\s*$", "", body)
-    body += "".join(f"\n.param {item}" for item in args.param)
-    log = run(body, args.out, args.deck.stem, at)
+    params = dict(item.split("=", 1) for item in args.param)
+    log = run(deck(args.deck, params), args.out, args.deck.stem, at)
     for key, value in values(log).items():
         print(f"{key} = {value:.6g}")
     return 0

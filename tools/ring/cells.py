@@ -135,8 +135,6 @@ def main(out=None):
     quarter(sizes)
     inverter("ring_tap", "ring tap: first inverter, one on each ring node", sizes["tap_p"], sizes["tap_n"], sizes["why_tap_p"], sizes["why_tap_n"])
     inverter("ring_drive", "ring tap: clock driver", sizes["drive_p"], sizes["drive_n"], sizes["why_drive_p"], sizes["why_drive_n"])
-    inverter("ring_load4", "stand-in load: 4-fin inverter", 4, 4, "4 fins: stand-in for the div4 clock input", "4 fins: matched to the pull-up")
-    inverter("ring_load16", "stand-in load: 16-fin inverter", 16, 16, "16 fins: stand-in for the ckgate clock input", "16 fins: matched to the pull-up")
 
 
 if __name__ == "__main__":
