@@ -1,0 +1,172 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  findings of the design review and their cover
+.. ---------------------------------------------------------------------------
+
+==========================
+lickstart design review
+==========================
+
+1 Findings
+==========
+
+The plan was reviewed before any circuit was designed, by reading and
+computing against the specification. Each finding below was shown with a
+failing case, and the plan was fixed. The table gives the case, its severity,
+the fix, the test or run that covers it, and its status in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR1
+     - With ``rel`` on all three NANDs every node sat high in standby, so the
+       start phase moved by a third of a period with the codes.
+     - high
+     - ``rel`` gates stage 1 only; the ring rests at 1, 0, 1 with one edge
+       waiting.
+     - Ring bench: first period after release against the settled period
+       (``first_period_error_ps``, ``start_phase_error_ps``).
+     - run at tt, ss and ff
+   * - DR2
+     - div4 had no start state, so the preset moved the first divided edge in
+       steps of four ring periods, wider than the trim could cover.
+     - high
+     - div4 gets a two-bit start state; the trim has 5 bits with a step from
+       5.4 ps (ff) to 14 ps (ss) and at least 167 ps of range at ff.
+     - Retimer bench: trim step and range at every corner. Restarts at 6.0
+       and 8.0 GHz come with the restart bench.
+     - step and range run; restarts pending
+   * - DR3
+     - The restart bench only locked, entered standby and restarted, so the
+       7 ps trim term assumed a calibration that was never run.
+     - medium
+     - The restart bench runs the trial-restart calibration first.
+     - Restart bench.
+     - pending: the calibration logic is not built
+   * - DR4
+     - A one-unit element toggled on and off moves the phase by half a unit,
+       and with two-edge latency the wide gear grew from 40 to 71 ps.
+     - high
+     - Proportional step per cycle at least four times the integral step;
+       the wide gear starts at one unit and 1/16 unit of integral.
+     - Loop bench (wide-gear acquisition from the start error). The model's
+       stability margin comes with the model.
+     - loop bench run at tt; model pending
+   * - DR5
+     - Whole-unit integral steps in the narrow gear cycle at 14 ps peak to
+       peak, about 4.2 ps rms in band.
+     - high
+     - First-order sigma-delta of the integral's fraction on one fine unit,
+       narrow gear only.
+     - Filter unit test of the sigma-delta mean (exact to 1/64 unit). The
+       model's jitter row comes with the model.
+     - unit test passes; jitter row pending
+   * - DR6
+     - One ck4 edge is 1.04 % of a 16-cycle count at 6 GHz, so a misjudged
+       last coarse bit could end in ``alarm`` for a reachable frequency.
+     - high
+     - 64-cycle windows for the last three coarse bits, fine search over 64
+       and 128 cycles, one coarse step and a second fine search before
+       ``alarm``.
+     - Logic bench cases at band edges and outside the range.
+     - pending: the band search is not built
+   * - DR7
+     - After the search the dividers had run free, so the loop would close at
+       an arbitrary phase and need thousands of cycles.
+     - high
+     - The cold start closes the loop through a calibrated phase-aligned
+       restart; the reference's return realigns the dividers alone.
+     - The model's cold start at ss and the logic bench's holdover case.
+     - pending: sequencer and model not built
+   * - DR8
+     - An enable flopped on the falling edge must settle with the latch in
+       half a period, which fails at ss and passes a runt.
+     - medium
+     - Retime the enable on the rising edge.
+     - Gate bench at every corner (row ``gate_pulse``).
+     - met at tt, ss, ff
+   * - DR9
+     - One-fin devices in the clock gate and buffer give 1.5 % of duty-cycle
+       error at the worst of 20 seeds against 0.5 % allocated.
+     - medium
+     - Every clock-path device in ckgate and outbuf has at least 16 fins; each
+       device's mismatch share follows its own fin count.
+     - Duty bench with 20 seeds at every corner (rows ``duty_low`` and
+       ``duty_high``).
+     - run
+   * - DR10
+     - In lock 8 to 40 % of code updates oppose the phase error when they
+       land, because they answer a decision two edges old.
+     - low
+     - The lock-sign figure pairs each update with the decision that caused
+       it.
+     - Loop bench (``wrong_signs``).
+     - run at every corner
+   * - DR11
+     - A lock from a 40 ps start on about 450 devices is likely over 30
+       minutes a corner.
+     - medium
+     - The two-run form at every corner; the full transistor lock at tt once,
+       as a recorded make target.
+     - Loop bench minutes and the ``lock-full`` record.
+     - run
+
+2 Second review
+===============
+
+A second reading of the plan and the specification found the cases below.
+Each held for the plan. None of them was simulated, because every part they
+concern is still to be built; each rule is written into the logic's
+description (``doc/logic.rst``) and each case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 34 20
+
+   * - ID
+     - Failing case
+     - Rule
+     - Status
+   * - R1
+     - Nothing moves the coarse code after lock. A 1 % supply rise or a warm-up
+       from -40 C moves the ring by more than the 9 fine units left at a
+       search result near the end of the bank, so the loop saturates and
+       slips cycles.
+     - While tracking, a fine code within 8 units of an end moves the coarse
+       code one band and offsets the integral by that band's step; loss of
+       lock reruns the search. Tested with supply and temperature ramps in
+       the model.
+     - pending (logic and model)
+   * - R2
+     - No step chooses the divider presets, and at 6 GHz one fixed preset
+       cannot serve both ff and ss.
+     - The logic finds the preset by four-cycle trial restarts at the least
+       trim before the trim search; the restart bench also runs at 6 GHz.
+     - pending (sequencer)
+   * - R3
+     - A one-edge count error in the coarse search can leave the coarse code a
+       band off, and a single-band correction then ends a good cold start in
+       ``alarm``.
+     - After the first fine measurement the coarse code moves by as many
+       bands as the measured error requires; the logic bench covers the count
+       phase.
+     - pending (band search)
+   * - R4
+     - Refining the trim after lock restarts the ring while ``locked`` is high
+       and the gate open, so ``ck_tx`` stops.
+     - The gate stays closed and ``locked`` low until trim refinement and the
+       relock after it are complete; the logic bench checks the order.
+     - pending (sequencer)
+   * - R5
+     - The model-agreement figure could compare the model with a behavioural
+       ring fitted from the same benches, so a 30 % error in the proportional
+       step would pass.
+     - At each corner a short transistor run starts with a phase step, and
+       the row's figure compares its correction per cycle with the model's.
+     - pending (model)
