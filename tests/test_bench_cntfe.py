@@ -118,8 +118,6 @@ def test_counter_shifting_from_the_msb_fails():
     assert not cntfe.counts_right(result(reversed_bits))
 
 
-@pytest.mark.xfail(strict=True, reason="counts_right checks only the words it is given, so a result with "
-                                       "fewer than the 21 samples (even none) passes")
 @pytest.mark.parametrize("count", [0, 5])
 def test_short_sample_list_does_not_pass(count):
     try:
@@ -267,8 +265,6 @@ def test_missing_figure_fails(simulator, tmp_path, name):
         cntfe.measure(TT, tmp_path)
 
 
-@pytest.mark.xfail(strict=True, reason="with vdd_v missing, sampled_word reports the first bit sample "
-                                       "(e0_v0) as missing instead of the supply")
 def test_missing_supply_is_named(simulator, tmp_path):
     del simulator.figures["vdd_v"]
     with pytest.raises(spice.SimulationError, match="vdd_v"):

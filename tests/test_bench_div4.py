@@ -190,10 +190,6 @@ def test_aborted_run_is_not_taken_for_a_missing_edge(ngspice, tmp_path):
     assert not isinstance(raised.value, div4.NoOutput)
 
 
-@pytest.mark.xfail(strict=True, raises=spice.SimulationError,
-                   reason="simulate looks for the q measure name in the runner's error, which quotes only the "
-                          "'Undefined parameter [q_rise1_s]' line, so a release without a q edge never becomes "
-                          "NoOutput and the setup search and the top-speed check abort")
 def test_release_without_a_q_edge_is_no_output(ngspice, tmp_path):
     ngspice.log = NO_Q_EDGE
     with pytest.raises(div4.NoOutput):
@@ -243,8 +239,6 @@ def test_first_shift_is_the_latest_first_edge_in_either_order(monkeypatch, capsy
     assert figures["first_shift_ps"] == pytest.approx(3.0)
 
 
-@pytest.mark.xfail(strict=True, reason="first_shift_ps is the largest signed shift, so a first edge that "
-                                       "comes early by more than any other comes late is not reported")
 @pytest.mark.parametrize("shifts", [{0: 0.5e-12, 1: -3e-12, 2: 1e-12, 3: 0.0},
                                     {0: 0.5e-12, 1: 1e-12, 2: -3e-12, 3: 0.0}])
 def test_first_shift_is_the_one_furthest_from_zero(monkeypatch, capsys, tmp_path, shifts):

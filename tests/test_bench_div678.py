@@ -76,8 +76,6 @@ def test_modulus_agrees_with_stepping_the_counter(sel):
     assert div678.MODULUS[sel] == cycle_length(sel)
 
 
-@pytest.mark.xfail(strict=True, reason="expected_m0 answers for a start code outside 0 to 7 "
-                                       "(start 8 gives 9) instead of failing")
 @pytest.mark.parametrize("start", [8, -1])
 def test_unknown_start_code_fails(start):
     with pytest.raises(ValueError):

@@ -34,10 +34,12 @@ def johnson(index):
 
 
 def sampled_word(figures, tag):
+    if "vdd_v" not in figures:
+        raise spice.SimulationError("no supply sample vdd_v in the log")
     word = 0
     for bit in range(BITS):
         key = f"{tag}_v{bit}"
-        if key not in figures or "vdd_v" not in figures:
+        if key not in figures:
             raise spice.SimulationError(f"no sample {key} in the log")
         word |= int(figures[key] > figures["vdd_v"] / 2) << bit
     return word
@@ -71,7 +73,7 @@ def measure(at, folder, fck=F_USE):
 
 
 def counts_right(result):
-    return all(word == johnson(edge) for edge, word in enumerate(result.words))
+    return len(result.words) == FREE_EDGES + 1 and all(word == johnson(edge) for edge, word in enumerate(result.words))
 
 
 def clears_right(result):

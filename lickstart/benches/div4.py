@@ -27,6 +27,7 @@ SHORT_STANDBY = 1e-9
 
 FIGURES = ("k0", "tcq_ps", "tcq_first_ps", "power_mw", "modulus", "duty_pct")
 Q_MEASURE = re.compile(r"measure\s+(q_\w+)")
+Q_UNDEFINED = re.compile(r"Undefined parameter \[(q_\w+)\]")
 
 
 @dataclass(frozen=True)
@@ -53,14 +54,15 @@ def body(params, deck=DECK):
 
 
 def simulate(at, folder, name, params):
+    # ngspice names a missing q edge either as a failed measure or, further on, as an undefined parameter
     try:
         log = spice.run(body(params), folder, name, at, title=f"div4 testbench, {name}")
+        figures = spice.values(log)
     except spice.SimulationError as error:
-        missing = Q_MEASURE.search(str(error))
+        missing = Q_MEASURE.search(str(error)) or Q_UNDEFINED.search(str(error))
         if missing:
             raise NoOutput(f"{name}: q made no edge for {missing[1]}") from error
         raise
-    figures = spice.values(log)
     absent = [figure for figure in FIGURES if figure not in figures]
     if absent:
         raise spice.SimulationError(f"{name} printed no {absent[0]}")
@@ -154,7 +156,8 @@ def main(argv=None):
     for start, result in nominal.items():
         print(f"k0_start{start} = {result.k0}")
     print(f"tcq_ps = {nominal[0].tcq_s * 1e12:.6g}")
-    print(f"first_shift_ps = {max(result.tcq_first_s - result.tcq_s for result in nominal.values()) * 1e12:.6g}")
+    shifts = [result.tcq_first_s - result.tcq_s for result in nominal.values()]
+    print(f"first_shift_ps = {max(shifts, key=abs) * 1e12:.6g}")
     print(f"setup_ps = {setup_s * 1e12:.6g}")
     print(f"power_mw = {nominal[0].power_w * 1e3:.6g}")
     print(f"divides_max = {int(all(result is not None and divides(result, start) for start, result in fast.items()))}")

@@ -25,6 +25,8 @@ class Result:
 
 def expected_m0(sel, start):
     """ck4 edge that first sets div: start + 1, less the skipped states for a held state with q2 set."""
+    if sel not in MODULUS or start not in range(8):
+        raise ValueError(f"no such setting: sel={sel} start={start}")
     n = MODULUS[sel]
     return start + 1 - (8 - n) * (start >= 4)
 
