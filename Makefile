@@ -30,3 +30,24 @@ cosim: $(BUILD)/cosim/loop_cosim.vvp
 $(BUILD)/cosim/loop_cosim.vvp: $(COSIM)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s loop_cosim -o $@ $(COSIM)
+
+# ---------------------------------------------------------------------------
+# checks and benches
+# ---------------------------------------------------------------------------
+.PHONY: check lock lock-full ring gate
+
+check: netlists cosim
+	$(PYTHON) -m pytest -q tests
+
+lock: netlists cosim
+	$(PYTHON) -m lickstart.loop --corner $(CORNER) --out $(BUILD)/runs/lock_$(CORNER)
+	$(PYTHON) -m lickstart.plots lock $(BUILD)/runs/lock_$(CORNER)/loop.json doc/img/lock_transient.png
+
+lock-full: netlists cosim
+	$(PYTHON) -m lickstart.loop --corner $(CORNER) --full --out $(BUILD)/runs/full_$(CORNER)
+
+ring: netlists
+	$(PYTHON) -m lickstart.benches.ring --corner $(CORNER) --out $(BUILD)/runs/ring_$(CORNER)
+
+gate: netlists
+	$(PYTHON) -m lickstart.benches.gate --corner $(CORNER) --out $(BUILD)/runs/gate_$(CORNER)

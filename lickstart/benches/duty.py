@@ -16,17 +16,17 @@ FINE = 32
 PROP = 0
 SEEDS = tuple(range(1, 21))
 
-# instances of the deck whose devices get offsets; the div4_load stand-ins do not
+# blocks that get offsets, not the div4_load stand-ins
 UNDER_TEST = ("xring", "xdiv4", "xckgate", "xoutbuf")
 
 FIGURES = ("duty_pct", "duty_ck_pct", "freq_ghz", "tx_freq_ghz")
 TX_FREQUENCY_TOLERANCE = 0.01
 
-# the bisection over coarse codes -1 .. 127 takes exactly this many runs
+# coarse search
 SEARCH_STEPS = 7
 SEARCH_WINDOW = 4
 
-INCLUDE = re.compile(r"""^\.include\s+["']?([^"'\s]+)["']?\s*$""", re.I)
+INCLUDE = re.compile(r"""^\.inc(?:lude)?\s+["']?([^"'\s]+)["']?\s*$""", re.I)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I)
 ENDS = re.compile(r"^\.ends\b", re.I)
 

@@ -1,0 +1,240 @@
+* duty cycle testbench
+* ---------------------------------------------------------------------------
+* duty.sp  duty cycle at the ring tap and the buffer output
+* ---------------------------------------------------------------------------
+.include spice/ring.sp
+.include spice/div4.sp
+.include spice/ckgate.sp
+.include spice/outbuf.sp
+.option method=trap
+
+* codes
+.param coarse = 38
+.param nfine  = 32
+
+* timing (tper sets only the run length)
+.param tper   = 125p
+.param trel   = 20p
+.param redge  = 20p
+.param nset   = 3
+.param tstop  = {trel + (nset + 4 + 1.5)*tper}
+.param tstep  = 1p
+.param vmid   = {vdd/2}
+.param rline  = 1k
+
+* supply
+vsup vdd 0 {vdd}
+
+* release, as the retimer drives it
+vrel relin 0 pwl(0 0 {trel} 0 {trel+redge} {vdd})
+rrel relin rel 100
+
+* gate enable
+ven enin 0 {vdd}
+ren enin en 100
+
+* coarse code lines
+vc6 c6in 0 {vdd*(floor(coarse/64) - 2*floor(coarse/128))}
+rc6 c6in coarse6 {rline}
+vc5 c5in 0 {vdd*(floor(coarse/32) - 2*floor(coarse/64))}
+rc5 c5in coarse5 {rline}
+vc4 c4in 0 {vdd*(floor(coarse/16) - 2*floor(coarse/32))}
+rc4 c4in coarse4 {rline}
+vc3 c3in 0 {vdd*(floor(coarse/8) - 2*floor(coarse/16))}
+rc3 c3in coarse3 {rline}
+vc2 c2in 0 {vdd*(floor(coarse/4) - 2*floor(coarse/8))}
+rc2 c2in coarse2 {rline}
+vc1 c1in 0 {vdd*(floor(coarse/2) - 2*floor(coarse/4))}
+rc1 c1in coarse1 {rline}
+vc0 c0in 0 {vdd*(floor(coarse/1) - 2*floor(coarse/2))}
+rc0 c0in coarse0 {rline}
+
+* fine code lines, thermometer from fine0
+vf0 f0in 0 {nfine > 0 ? vdd : 0}
+rf0 f0in fine0 {rline}
+vf1 f1in 0 {nfine > 1 ? vdd : 0}
+rf1 f1in fine1 {rline}
+vf2 f2in 0 {nfine > 2 ? vdd : 0}
+rf2 f2in fine2 {rline}
+vf3 f3in 0 {nfine > 3 ? vdd : 0}
+rf3 f3in fine3 {rline}
+vf4 f4in 0 {nfine > 4 ? vdd : 0}
+rf4 f4in fine4 {rline}
+vf5 f5in 0 {nfine > 5 ? vdd : 0}
+rf5 f5in fine5 {rline}
+vf6 f6in 0 {nfine > 6 ? vdd : 0}
+rf6 f6in fine6 {rline}
+vf7 f7in 0 {nfine > 7 ? vdd : 0}
+rf7 f7in fine7 {rline}
+vf8 f8in 0 {nfine > 8 ? vdd : 0}
+rf8 f8in fine8 {rline}
+vf9 f9in 0 {nfine > 9 ? vdd : 0}
+rf9 f9in fine9 {rline}
+vf10 f10in 0 {nfine > 10 ? vdd : 0}
+rf10 f10in fine10 {rline}
+vf11 f11in 0 {nfine > 11 ? vdd : 0}
+rf11 f11in fine11 {rline}
+vf12 f12in 0 {nfine > 12 ? vdd : 0}
+rf12 f12in fine12 {rline}
+vf13 f13in 0 {nfine > 13 ? vdd : 0}
+rf13 f13in fine13 {rline}
+vf14 f14in 0 {nfine > 14 ? vdd : 0}
+rf14 f14in fine14 {rline}
+vf15 f15in 0 {nfine > 15 ? vdd : 0}
+rf15 f15in fine15 {rline}
+vf16 f16in 0 {nfine > 16 ? vdd : 0}
+rf16 f16in fine16 {rline}
+vf17 f17in 0 {nfine > 17 ? vdd : 0}
+rf17 f17in fine17 {rline}
+vf18 f18in 0 {nfine > 18 ? vdd : 0}
+rf18 f18in fine18 {rline}
+vf19 f19in 0 {nfine > 19 ? vdd : 0}
+rf19 f19in fine19 {rline}
+vf20 f20in 0 {nfine > 20 ? vdd : 0}
+rf20 f20in fine20 {rline}
+vf21 f21in 0 {nfine > 21 ? vdd : 0}
+rf21 f21in fine21 {rline}
+vf22 f22in 0 {nfine > 22 ? vdd : 0}
+rf22 f22in fine22 {rline}
+vf23 f23in 0 {nfine > 23 ? vdd : 0}
+rf23 f23in fine23 {rline}
+vf24 f24in 0 {nfine > 24 ? vdd : 0}
+rf24 f24in fine24 {rline}
+vf25 f25in 0 {nfine > 25 ? vdd : 0}
+rf25 f25in fine25 {rline}
+vf26 f26in 0 {nfine > 26 ? vdd : 0}
+rf26 f26in fine26 {rline}
+vf27 f27in 0 {nfine > 27 ? vdd : 0}
+rf27 f27in fine27 {rline}
+vf28 f28in 0 {nfine > 28 ? vdd : 0}
+rf28 f28in fine28 {rline}
+vf29 f29in 0 {nfine > 29 ? vdd : 0}
+rf29 f29in fine29 {rline}
+vf30 f30in 0 {nfine > 30 ? vdd : 0}
+rf30 f30in fine30 {rline}
+vf31 f31in 0 {nfine > 31 ? vdd : 0}
+rf31 f31in fine31 {rline}
+vf32 f32in 0 {nfine > 32 ? vdd : 0}
+rf32 f32in fine32 {rline}
+vf33 f33in 0 {nfine > 33 ? vdd : 0}
+rf33 f33in fine33 {rline}
+vf34 f34in 0 {nfine > 34 ? vdd : 0}
+rf34 f34in fine34 {rline}
+vf35 f35in 0 {nfine > 35 ? vdd : 0}
+rf35 f35in fine35 {rline}
+vf36 f36in 0 {nfine > 36 ? vdd : 0}
+rf36 f36in fine36 {rline}
+vf37 f37in 0 {nfine > 37 ? vdd : 0}
+rf37 f37in fine37 {rline}
+vf38 f38in 0 {nfine > 38 ? vdd : 0}
+rf38 f38in fine38 {rline}
+vf39 f39in 0 {nfine > 39 ? vdd : 0}
+rf39 f39in fine39 {rline}
+vf40 f40in 0 {nfine > 40 ? vdd : 0}
+rf40 f40in fine40 {rline}
+vf41 f41in 0 {nfine > 41 ? vdd : 0}
+rf41 f41in fine41 {rline}
+vf42 f42in 0 {nfine > 42 ? vdd : 0}
+rf42 f42in fine42 {rline}
+vf43 f43in 0 {nfine > 43 ? vdd : 0}
+rf43 f43in fine43 {rline}
+vf44 f44in 0 {nfine > 44 ? vdd : 0}
+rf44 f44in fine44 {rline}
+vf45 f45in 0 {nfine > 45 ? vdd : 0}
+rf45 f45in fine45 {rline}
+vf46 f46in 0 {nfine > 46 ? vdd : 0}
+rf46 f46in fine46 {rline}
+vf47 f47in 0 {nfine > 47 ? vdd : 0}
+rf47 f47in fine47 {rline}
+vf48 f48in 0 {nfine > 48 ? vdd : 0}
+rf48 f48in fine48 {rline}
+vf49 f49in 0 {nfine > 49 ? vdd : 0}
+rf49 f49in fine49 {rline}
+vf50 f50in 0 {nfine > 50 ? vdd : 0}
+rf50 f50in fine50 {rline}
+vf51 f51in 0 {nfine > 51 ? vdd : 0}
+rf51 f51in fine51 {rline}
+vf52 f52in 0 {nfine > 52 ? vdd : 0}
+rf52 f52in fine52 {rline}
+vf53 f53in 0 {nfine > 53 ? vdd : 0}
+rf53 f53in fine53 {rline}
+vf54 f54in 0 {nfine > 54 ? vdd : 0}
+rf54 f54in fine54 {rline}
+vf55 f55in 0 {nfine > 55 ? vdd : 0}
+rf55 f55in fine55 {rline}
+vf56 f56in 0 {nfine > 56 ? vdd : 0}
+rf56 f56in fine56 {rline}
+vf57 f57in 0 {nfine > 57 ? vdd : 0}
+rf57 f57in fine57 {rline}
+vf58 f58in 0 {nfine > 58 ? vdd : 0}
+rf58 f58in fine58 {rline}
+vf59 f59in 0 {nfine > 59 ? vdd : 0}
+rf59 f59in fine59 {rline}
+vf60 f60in 0 {nfine > 60 ? vdd : 0}
+rf60 f60in fine60 {rline}
+vf61 f61in 0 {nfine > 61 ? vdd : 0}
+rf61 f61in fine61 {rline}
+vf62 f62in 0 {nfine > 62 ? vdd : 0}
+rf62 f62in fine62 {rline}
+vf63 f63in 0 {nfine > 63 ? vdd : 0}
+rf63 f63in fine63 {rline}
+
+* proportional lines, both off
+rp1 prop1 0 {rline}
+rp0 prop0 0 {rline}
+
+* ring, div4 counting from start 0, gate, buffer and transmitter load
+xring rel coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
++ fine63 fine62 fine61 fine60 fine59 fine58 fine57 fine56 fine55 fine54 fine53 fine52 fine51 fine50 fine49 fine48 fine47 fine46 fine45 fine44 fine43 fine42 fine41 fine40 fine39 fine38 fine37 fine36 fine35 fine34 fine33 fine32 fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ prop1 prop0 ck vdd 0 ring
+xdiv4   ck    rel   0   0 ck4 vdd 0 div4
+xload1  ck4   load1 vdd 0         div4_load
+xload2  ck4   load2 vdd 0         div4_load
+xckgate ck    en    gck vdd 0     ckgate
+xoutbuf gck   ck_tx vdd 0         outbuf
+cload   ck_tx 0     {10f*cscale}
+
+* The standby state seeds the operating point, because Newton from zero can fail at -40 C.
+.nodeset v(xring.node1)={vdd} v(xring.node2)=0 v(xring.node3)={vdd} v(xring.tap)={vdd} v(ck)=0
+.tran {tstep} {tstop} 0 {tstep}
+
+* ---------------------------------------------------------------------------
+* ring tap
+* ---------------------------------------------------------------------------
+* Four whole periods (one of div4) from rise nset. ck and ck_tx are low in
+* standby, so fall k always follows rise k.
+.meas tran ck_rise0 when v(ck)=vmid rise={nset}
+.meas tran ck_fall0 when v(ck)=vmid fall={nset}
+.meas tran ck_rise1 when v(ck)=vmid rise={nset+1}
+.meas tran ck_fall1 when v(ck)=vmid fall={nset+1}
+.meas tran ck_rise2 when v(ck)=vmid rise={nset+2}
+.meas tran ck_fall2 when v(ck)=vmid fall={nset+2}
+.meas tran ck_rise3 when v(ck)=vmid rise={nset+3}
+.meas tran ck_fall3 when v(ck)=vmid fall={nset+3}
+.meas tran ck_rise4 when v(ck)=vmid rise={nset+4}
+.meas tran ck_high    param='ck_fall0-ck_rise0 + ck_fall1-ck_rise1 + ck_fall2-ck_rise2 + ck_fall3-ck_rise3'
+.meas tran ck_span    param='ck_rise4 - ck_rise0'
+.meas tran duty_ck_pct param='100*ck_high/ck_span'
+.meas tran freq_ghz    param='4e-9/ck_span'
+
+* ---------------------------------------------------------------------------
+* buffer output
+* ---------------------------------------------------------------------------
+* The gate passes or blocks the first ck pulse, depending on the state its
+* latches take at the operating point, so ck_tx counts its own edges and its
+* window may end a period after that of ck.
+.meas tran tx_rise0 when v(ck_tx)=vmid rise={nset}
+.meas tran tx_fall0 when v(ck_tx)=vmid fall={nset}
+.meas tran tx_rise1 when v(ck_tx)=vmid rise={nset+1}
+.meas tran tx_fall1 when v(ck_tx)=vmid fall={nset+1}
+.meas tran tx_rise2 when v(ck_tx)=vmid rise={nset+2}
+.meas tran tx_fall2 when v(ck_tx)=vmid fall={nset+2}
+.meas tran tx_rise3 when v(ck_tx)=vmid rise={nset+3}
+.meas tran tx_fall3 when v(ck_tx)=vmid fall={nset+3}
+.meas tran tx_rise4 when v(ck_tx)=vmid rise={nset+4}
+.meas tran tx_high    param='tx_fall0-tx_rise0 + tx_fall1-tx_rise1 + tx_fall2-tx_rise2 + tx_fall3-tx_rise3'
+.meas tran tx_span    param='tx_rise4 - tx_rise0'
+.meas tran duty_pct    param='100*tx_high/tx_span'
+.meas tran tx_freq_ghz param='4e-9/tx_span'
+
+.end

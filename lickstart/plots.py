@@ -1,0 +1,80 @@
+# ---------------------------------------------------------------------------
+# plots.py  datasheet figures from bench results
+# ---------------------------------------------------------------------------
+import argparse
+import csv
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+STYLE = {"figure.figsize": (6.4, 3.6), "figure.dpi": 110, "font.size": 9, "axes.grid": True, "grid.alpha": 0.3}
+
+
+def lock(source, target):
+    """Phase error per reference cycle of the settling run and of the transistor run."""
+    summary = json.loads(Path(source).read_text())
+    settle = summary["settle"]
+    transistor = summary["transistor"]
+    figures = summary["figures"]
+    with plt.rc_context(STYLE):
+        figure, (left, right) = plt.subplots(1, 2, gridspec_kw={"width_ratios": [3, 1]}, sharey=True)
+        cycles = range(1, len(settle["errors_ps"]) + 1)
+        narrow = [cycle for cycle, flag in zip(cycles, settle["narrow"]) if flag]
+        left.plot(cycles, settle["errors_ps"], ".-", markersize=2, linewidth=0.6)
+        if narrow:
+            left.axvline(narrow[0], color="grey", linestyle="--", linewidth=0.8)
+            left.text(narrow[0], max(settle["errors_ps"]), " narrow gear", fontsize=8, va="top")
+        left.set_xlabel("reference cycle after release")
+        left.set_ylabel("divided less reference edge (ps)")
+        left.set_title(f"settling run, behavioural ring and dividers ({summary['corner']})", fontsize=9)
+        right.plot(range(1, len(transistor["errors_ps"]) + 1), transistor["errors_ps"], "o-", markersize=3)
+        right.set_xlabel("reference cycle")
+        right.set_title("transistors alone", fontsize=9)
+        figure.suptitle(f"start {figures['start_error_ps']:.1f} ps, hold {figures['hold_error_ps']:.2f} ps "
+                        f"over the last 16 cycles", fontsize=9)
+        figure.tight_layout()
+        figure.savefig(target)
+
+
+def tuning(source, target):
+    """Ring frequency against coarse code at fine 0 and 64."""
+    with open(source, newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    if not rows:
+        raise ValueError(f"{source} holds no tuning points")
+    with plt.rc_context(STYLE):
+        figure, axis = plt.subplots()
+        for fine in sorted({int(row["fine"]) for row in rows}):
+            points = sorted((int(row["coarse"]), float(row["freq_ghz"])) for row in rows
+                            if int(row["fine"]) == fine and int(row["prop"]) == 0)
+            if len(points) > 1:
+                axis.plot(*zip(*points), "o-", markersize=3, label=f"fine {fine}")
+        axis.axhspan(6.0, 8.0, color="green", alpha=0.08, label="6.0 to 8.0 GHz")
+        axis.set_xlabel("coarse code")
+        axis.set_ylabel("ring frequency (GHz)")
+        axis.legend(fontsize=8)
+        figure.tight_layout()
+        figure.savefig(target)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="datasheet figures")
+    parser.add_argument("kind", choices=["lock", "tuning"])
+    parser.add_argument("source", type=Path)
+    parser.add_argument("target", type=Path)
+    args = parser.parse_args(argv)
+    if not args.source.is_file():
+        print(f"plots: no such file {args.source}", file=sys.stderr)
+        return 1
+    args.target.parent.mkdir(parents=True, exist_ok=True)
+    {"lock": lock, "tuning": tuning}[args.kind](args.source, args.target)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
