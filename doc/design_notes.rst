@@ -35,6 +35,13 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    every binary weight has its own leaf cell.
 8. The operating point failed at ss and -40 C with every fine unit on. The
    ring bench seeds it with the standby state through ``.nodeset``.
+9. The duty bench showed the 4-fin tap inverter moving the duty cycle at
+   ``ck_tx`` by 1.68 % at the worst of 20 mismatch seeds (tt), against 0.5 %
+   allocated to mismatch. The tap input follows a slow ring node, so its
+   threshold offset becomes a large timing offset. 32-fin taps brought it to
+   0.52 % but cost 10 % of the top frequency (8.36 GHz at ss, under the
+   8.4 GHz target). The taps and their dummies are now 24 fins: 0.61 % at the
+   worst seed and 8.61 GHz at ss.
 
 2 Dividers
 ==========
@@ -94,6 +101,12 @@ them come from schematic simulation in ngspice with the ASAP7 models.
 
 6 Logic and co-simulation
 =========================
+
+6. The wide gear's first integral step of 1/16 unit wound up during the
+   acquisition of a 50 ps phase step: the settling run at tt overshot to about
+   -29 ps and needed about 140 cycles, as a phase-domain calculation of the
+   same loop predicted. The wide gear now takes 1/64 unit, which the same
+   calculation settles within about 85 cycles with a few ps of overshoot.
 
 1. An asynchronous load of the gear register from ``narrow_force`` left a
    flip-flop that the kit's flow could not map. The gear now follows

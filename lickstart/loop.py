@@ -456,6 +456,7 @@ class Run:
     devices: int = 0
     points: int = 0
     cost: float = 0.0
+    early_inputs: int = 0
 
 
 def read_trace(path):
@@ -492,9 +493,13 @@ def closed_loop(at, folder, name, fit, trim, integral, narrow_force, cycles, beh
     began = time.monotonic()
     log = spice.run(body, folder, name, at, title=f"closed loop, {name}")
     minutes = (time.monotonic() - began) / 60
-    if "FATAL" in log or "warning: input" in log:
-        line = next(line for line in log.split("\n") if "FATAL" in line or "warning: input" in line)
+    if "FATAL" in log:
+        line = next(line for line in log.split("\n") if "FATAL" in line)
         raise LoopError(f"the logic stopped the {name} run: {line.strip()}")
+    # An input within the d_cosim delay of an output change reaches the logic up to that delay early.
+    # The logic only reads it on the next clock edge, and a divided edge lost with it would fail the
+    # edge check below, so such inputs are counted rather than fatal.
+    early_inputs = log.count("warning: input")
 
     count = devices(body)
     per_step, points = cost(log, count)
@@ -525,7 +530,7 @@ def closed_loop(at, folder, name, fit, trim, integral, narrow_force, cycles, beh
         nearest = np.array([np.argmin(np.abs(trace["time"] - edge)) for edge in compared])
         integral_trace = trace["integral"][nearest]
     return Run(name, compared, errors, decisions, units, prop.astype(int), narrow, integral_trace, minutes, wave,
-               count, points, per_step)
+               count, points, per_step, early_inputs)
 
 
 # ---------------------------------------------------------------------------
@@ -648,6 +653,7 @@ def main(argv=None):
         "trim_lock":               trim_lock,
         "devices":                 transistor.devices,
         "cost_us_per_device_step": transistor.cost * 1e6,
+        "early_inputs":            settle.early_inputs + transistor.early_inputs,
         "fit_minutes":             fit_minutes,
         "settle_minutes":          settle.minutes,
         "transistor_minutes":      transistor.minutes,
