@@ -34,7 +34,7 @@ $(BUILD)/cosim/loop_cosim.vvp: $(COSIM)
 # ---------------------------------------------------------------------------
 # checks and benches
 # ---------------------------------------------------------------------------
-.PHONY: check lock lock-full ring gate
+.PHONY: check lock lock-full ring gate duty
 
 check: netlists cosim
 	$(PYTHON) -m pytest -q tests
@@ -51,3 +51,6 @@ ring: netlists
 
 gate: netlists
 	$(PYTHON) -m lickstart.benches.gate --corner $(CORNER) --out $(BUILD)/runs/gate_$(CORNER)
+
+duty: netlists
+	$(PYTHON) -m lickstart.benches.duty --corner $(CORNER) --out $(BUILD)/runs/duty_$(CORNER)

@@ -102,12 +102,6 @@ them come from schematic simulation in ngspice with the ASAP7 models.
 6 Logic and co-simulation
 =========================
 
-6. The wide gear's first integral step of 1/16 unit wound up during the
-   acquisition of a 50 ps phase step: the settling run at tt overshot to about
-   -29 ps and needed about 140 cycles, as a phase-domain calculation of the
-   same loop predicted. The wide gear now takes 1/64 unit, which the same
-   calculation settles within about 85 cycles with a few ps of overshoot.
-
 1. An asynchronous load of the gear register from ``narrow_force`` left a
    flip-flop that the kit's flow could not map. The gear now follows
    ``narrow_force`` until the first clock edge.
@@ -123,3 +117,9 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    model's own delays, and the top reports every such input.
 5. Only one Icarus simulation can run in one ngspice process, so the logic
    and every behavioural block share one image.
+6. The wide gear's first integral step of 1/16 unit wound up while the loop
+   acquired a 50 ps phase step. The settling run at tt swung to -34 ps after
+   the first crossing and reached the narrow gear only at cycle 187, and a
+   phase-domain calculation of the same loop agreed (-29 ps, settled after
+   about 140 cycles). The wide gear now takes 1/64 unit, which the same
+   calculation settles within about 85 cycles with a few ps of overshoot.

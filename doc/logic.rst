@@ -26,14 +26,20 @@ The filter is a proportional-integral path with two gears. The detector
 decision made on reference edge *j* is sampled on the falling edge *j* and its
 correction lands on rising edge *j* + 2. The loop model carries that latency.
 
-The following table gives the first register values of each gear.
+The following table gives the register values that the closed-loop runs use.
 
 ============  ===========================  ==========================
 gear          proportional element         integral step per decision
 ============  ===========================  ==========================
-wide          one fine unit (``prop[1]``)  1/16 fine unit
+wide          one fine unit (``prop[1]``)  1/64 fine unit
 narrow        quarter unit (``prop[0]``)   1/64 fine unit
 ============  ===========================  ==========================
+
+An integral step of 1/16 unit in the wide gear winds up while a 50 ps phase
+step is acquired and nearly doubles the time to lock, so both gears take
+1/64 unit until the loop model sets the final values. The gear shift needs two
+sign changes in the last 16 decisions, because the wide gear's limit cycle
+is long enough that 16 decisions rarely hold more.
 
 In the narrow gear a first-order sigma-delta puts the integral's fraction on
 one fine unit at the reference rate. The wide gear rounds the integral to the

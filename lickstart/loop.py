@@ -36,9 +36,8 @@ BRIDGE_DELAY      = 1e-12
 ROUTE             = "2f"        # route from the logic to a block
 REFERENCE_NET     = "50f"       # reference net from its receiver, with 50 ohm of drive
 
-# Register values. The wide gear's integral step is 1/64 unit, not the plan's first 1/16: from a 50 ps
-# phase step the 1/16 step winds up and overshoots by about 29 ps before it settles after some 140
-# cycles, while 1/64 settles within about 85 cycles with a few ps of overshoot.
+# Register values. The wide gear's integral step is 1/64 unit, not the plan's first 1/16, which winds up
+# while a 50 ps phase step is acquired (see the design notes).
 KI_WIDE           = 1
 KI_NARROW         = 1
 PROP_WIDE         = 2
