@@ -6,7 +6,8 @@
 .include spice/div4.sp
 .include spice/ckgate.sp
 .include spice/outbuf.sp
-.option method=trap
+* The shunt gives floating bank nodes a defined operating point, without which it fails at ff.
+.option method=trap rshunt=1e10
 
 * codes
 .param coarse = 38

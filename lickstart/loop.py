@@ -174,7 +174,7 @@ def settle_loads():
 
 
 def transient(stop, step, vectors, name):
-    return (".option method=trap klu\n"
+    return (".option method=trap klu rshunt=1e10\n"
             f".tran 1p {stop} 0 {step}\n"
             ".control\nrun\n"
             f"wrdata {name}.txt {' '.join(vectors)}\n"

@@ -1,0 +1,137 @@
+.. ---------------------------------------------------------------------------
+.. blocks.rst  analog blocks of lickstart, ports and behaviour
+.. ---------------------------------------------------------------------------
+
+============================
+lickstart analog blocks
+============================
+
+1 Conventions
+=============
+
+Every block is one hand-written SPICE subcircuit in ``spice/``, built from
+xschem leaf cells, with its supplies ``vdd`` and ``vss`` last. Buses are
+separate nodes with the most significant bit first. Every net that a leaf cell
+drives carries ``cwire*cscale`` of wire load, and the ring's own nodes carry
+``cwire*cscale*ring_wire``. Ideal capacitors and resistors scale with
+``cscale`` and ``rscale``, because the kit has no passive devices.
+
+The figures quoted here are collected in section 11 with the run that made
+them.
+
+2 Reference buffer (refbuf)
+===========================
+
+``refbuf in out vdd vss`` is two inverters of 3 and 8 fins. It drives the
+detector clock, both retimer flip-flops and the logic's reference clock.
+
+3 Retimer (retimer)
+===================
+
+``retimer ref run_ring run_div trim4 trim3 trim2 trim1 trim0 rel_ring rel_div
+vdd vss`` holds two static master-slave flip-flops clocked by the rising edge
+of ``ref``. ``rel_div`` is the flopped ``run_div``. ``rel_ring`` is the flopped
+``run_ring`` passed through the trim: a 20 kohm resistor charges a ramp node
+loaded by 31 equal switched capacitors (grouped 16, 8, 4, 2 and 1 for the five
+trim bits), and a balanced sense inverter with a 3, 2, 6 and 20 fin chain
+drives the ring's 58 fins of gate on ``rel``. Because the ramp is
+resistor-limited, the step follows the passives' corner as well as the
+transistors', which keeps it between 5.4 ps (ff) and 14 ps (ss). The flops
+settle either way at power-up, so one ``ref`` edge with the run inputs low
+loads standby.
+
+4 Ring oscillator (ring)
+========================
+
+``ring rel coarse6 .. coarse0 fine63 .. fine0 prop1 prop0 ck vdd vss`` is three
+NAND stages. ``rel`` drives stage 1 only, and stages 2 and 3 have their second
+input tied high, so each stage carries the same load. In standby (``rel`` low)
+the nodes rest at 1, 0, 1 with one edge waiting and ``ck`` is low. On release
+node 1 falls first and the first ``ck`` edge is rising.
+
+Each stage pulls up through three 84-fin slvt devices in series and down
+through three 56-fin devices, which lengthens the channel for flicker noise
+and starves the stage lightly. The banks are spread over the three nodes.
+
+* Coarse: seven binary bits. Each slice is a transmission gate onto a p and an
+  n MOS capacitor, so the bank follows the transistor corner and loads both
+  halves of the swing. A slice of weight *w* carries (*w* - 1) extra wire loads
+  so that the weights stay binary.
+* Fine: 64 one-fin p varactors, unit *i* on node (*i* mod 3) + 1.
+* Proportional: ``prop1`` is one fine unit, ``prop0`` an lvt p varactor less an
+  rvt n varactor (about a quarter unit).
+
+A code line at ``vdd`` adds capacitance and lowers the frequency. The tap is a
+24-fin inverter on node 2 (with dummies on nodes 1 and 3) and a 16-fin driver.
+
+5 Divide-by-4 (div4)
+====================
+
+``div4 ck rel start1 start0 q vdd vss`` is two TSPC divide-by-2 stages and a
+mask latch. While ``rel`` is low every node is driven to a rail, so the held
+state survives a long standby at 125 C. After release the first rising edge of
+``q`` follows rising edge number ``start + 1`` of ``ck``, and ``q`` is then
+``ck``/4. Two toggle stages give only two held states with ``q`` low, so the
+mask latch keeps ``q`` low until the second stage has been low once, which
+gives the other two.
+
+6 Divide-by-6/7/8 (div678)
+==========================
+
+``div678 ck4 rel sel1 sel0 start2 start1 start0 div vdd vss`` is a binary
+up-counter of three static flip-flops whose state 7 loads 2, 1 or 0, for
+modulus 6, 7 or 8 (``sel`` 0, 1, 2; ``sel`` 3 also gives 8), and an arming
+latch. In standby ``div`` is low and the output latches hold the preset. After
+release the first ``div`` rise follows ``ck4`` rising edge *m0*.
+
+The following table gives *m0* for each start code.
+
+=================  ===  ===  ===  ===  ===  ===  ===  ===
+start              0    1    2    3    4    5    6    7
+=================  ===  ===  ===  ===  ===  ===  ===  ===
+modulus 8          1    2    3    4    5    6    7    8
+modulus 7          1    2    3    4    4    5    6    7
+modulus 6          1    2    3    4    3    4    5    6
+=================  ===  ===  ===  ===  ===  ===  ===  ===
+
+With div4's start the first divided edge can be placed on any of the 32 ring
+edges at ratio 32.
+
+7 Counter front end (cntfe)
+===========================
+
+``cntfe ck4 clr count7 .. count0 vdd vss`` is an eight-stage Johnson counter
+(modulus 16) behind its own two-inverter clock buffer. ``clr`` clears it
+asynchronously. Stage 1 takes the majority of ``q0``, ``q1`` and not ``q4``,
+which equals ``q0`` in every counting state and brings any other state into
+the count within 13 edges.
+
+8 Bang-bang detector (bbpd)
+===========================
+
+``bbpd clk d q qb vdd vss`` is a StrongARM sampler and a NAND set-reset latch.
+``d`` passes two inverters, whose delay cancels the sampler's aperture delay,
+and is compared with half supply from two diode-connected devices. ``q`` is 1
+(early) when ``d`` rose before ``clk``. The logic samples ``q`` on the falling
+reference edge.
+
+9 Clock gate (ckgate)
+=====================
+
+``ckgate ck en gck vdd vss`` samples ``en`` on the rising edge of ``ck`` in a
+static master-slave pair, passes it through a latch that is open while ``ck``
+is low, and gates ``ck`` with a NAND and an inverter. The latch output can
+move only while ``ck`` is low, so ``gck`` carries whole pulses. Every device
+from ``ck`` to ``gck`` has at least 16 fins. ``en`` must fall at least two
+``ck`` periods before the ring is held.
+
+10 Output buffer (outbuf)
+=========================
+
+``outbuf in out vdd vss`` is two inverters (27 and 24 fins, then 51 and 48)
+driving 10 fF and its wire. ``out`` follows ``in``.
+
+11 Measured figures
+===================
+
+FIGURES
