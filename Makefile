@@ -9,7 +9,7 @@ NETLIST := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(LEAVES))
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
 COSIM   := beh/beh_params.sv beh/refbuf.sv beh/retimer.sv beh/ring.sv \
-           beh/div4.sv beh/div678.sv beh/bbpd.sv \
+           beh/divider.sv beh/bbpd.sv \
            rtl/lickstart_filter.sv benches/cosim/loop_cosim.sv
 
 .PHONY: all netlists cosim

@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 TYPICAL = CASES / "beh_typical.params"
-MODELS = [ROOT / "beh" / f"{name}.sv" for name in ("beh_params", "refbuf", "retimer", "ring", "div4", "div678", "bbpd")]
+MODELS = [ROOT / "beh" / f"{name}.sv" for name in ("beh_params", "refbuf", "retimer", "ring", "divider", "bbpd")]
 FILTER = ROOT / "rtl" / "lickstart_filter.sv"
 WRAPPER = ROOT / "benches" / "cosim" / "loop_cosim.sv"
 
@@ -285,9 +285,9 @@ def trace_rows(path):
     rows = []
     for line in Path(path).read_text().splitlines():
         if not line.startswith("#"):
-            cycle, time, error, early, used, units, prop, gear = line.split()
+            cycle, time, error, early, used, units, prop, gear, integral = line.split()
             rows.append({"cycle": int(cycle), "time": float(time), "error": float(error), "early": early,
-                         "units": int(units), "prop": prop, "gear": gear})
+                         "units": int(units), "prop": prop, "gear": gear, "integral": int(integral)})
     return rows
 
 

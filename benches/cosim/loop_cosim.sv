@@ -212,7 +212,7 @@ module loop_cosim (
         .ck_ahead   (ck_ahead)
     );
 
-    div4_beh div4 (
+    divider_beh #(.TCQ("div4_tcq_s"), .FIRST("div4_k0"), .MODULUS(""), .FIXED(4)) div4 (
         .active     (beh_div4),
         .ck         (ck & beh_div4),
         .ck_analog  (!beh_ring),
@@ -222,14 +222,14 @@ module loop_cosim (
         .q_ahead    (ck4_ahead)
     );
 
-    div678_beh div678 (
+    divider_beh #(.TCQ("div678_tcq_s"), .FIRST("div678_m0"), .MODULUS("div678_modulus")) div678 (
         .active     (beh_div678),
-        .ck4        (ck4 & beh_div678),
-        .ck4_analog (!beh_div4),
+        .ck         (ck4 & beh_div678),
+        .ck_analog  (!beh_div4),
         .rel        (rel_div & beh_div678),
         .rel_analog (!beh_retimer),
-        .div        (div_model),
-        .div_ahead  (div_ahead)
+        .q          (div_model),
+        .q_ahead    (div_ahead)
     );
 
     bbpd_beh bbpd (

@@ -55,7 +55,7 @@ module beh_tb;
         .ck_ahead   (ck_ahead)
     );
 
-    div4_beh div4 (
+    divider_beh #(.TCQ("div4_tcq_s"), .FIRST("div4_k0"), .MODULUS(""), .FIXED(4)) div4 (
         .active     (on_div4),
         .ck         (clock),
         .ck_analog  (analog),
@@ -65,14 +65,14 @@ module beh_tb;
         .q_ahead    (q4_ahead)
     );
 
-    div678_beh div678 (
+    divider_beh #(.TCQ("div678_tcq_s"), .FIRST("div678_m0"), .MODULUS("div678_modulus")) div678 (
         .active     (on_div678),
-        .ck4        (clock),
-        .ck4_analog (analog),
+        .ck         (clock),
+        .ck_analog  (analog),
         .rel        (rel),
         .rel_analog (analog),
-        .div        (div),
-        .div_ahead  (div_ahead)
+        .q          (div),
+        .q_ahead    (div_ahead)
     );
 
     bbpd_beh bbpd (

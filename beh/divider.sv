@@ -1,9 +1,16 @@
 // ---------------------------------------------------------------------------
-// div4.sv  behavioural divide-by-4 with preset start
+// divider.sv  behavioural divider with a preset first edge
 // ---------------------------------------------------------------------------
 `timescale 1ps/1fs
 
-module div4_beh (
+// div4 and div678 differ only in their parameter names and in whether the
+// modulus is fixed (div4) or read from the file (div678).
+module divider_beh #(
+    parameter string TCQ     = "div4_tcq_s",
+    parameter string FIRST   = "div4_k0",
+    parameter string MODULUS = "",
+    parameter int    FIXED   = 4
+) (
     input  logic active,
     input  logic ck,
     input  logic ck_analog,
@@ -14,13 +21,15 @@ module div4_beh (
 );
 
     real    tcq;
-    integer k0;
+    integer modulus;
+    integer first;
     real    lead;
     real    ck_lag;
     real    rel_lag;
     real    release_time;
     real    edge_time;
     integer count;
+    integer phase;
     bit     ready = 0;
 
     initial begin
@@ -29,13 +38,14 @@ module div4_beh (
         count   = 0;
         wait (active !== 1'bx);
         if (active) begin
-            tcq     = beh_params::value("div4_tcq_s") * 1e12;
-            k0      = beh_params::whole("div4_k0", 1, 4);
+            tcq     = beh_params::value(TCQ) * 1e12;
+            modulus = (MODULUS == "") ? FIXED : beh_params::whole(MODULUS, 6, 8);
+            first   = beh_params::whole(FIRST, 1, modulus);
             lead    = beh_params::out_lead();
             ck_lag  = ck_analog ? beh_params::in_lag() : 0.0;
             rel_lag = rel_analog ? beh_params::in_lag() : 0.0;
             if (tcq < lead + ck_lag || tcq < lead + rel_lag)
-                $fatal(1, "div4_tcq_s = %g ps is shorter than the bridge lead and lag", tcq);
+                $fatal(1, "%s = %g ps is shorter than the bridge lead and lag", TCQ, tcq);
             ready = 1;
         end
     end
@@ -55,15 +65,21 @@ module div4_beh (
             place(1'b0, $realtime - rel_lag + tcq);
         end
 
-    // Counting starts at the first ck rising edge after the release, and q
-    // then toggles on every second edge.
+    // The output rises on clock edge first and then every modulus edges, and
+    // falls modulus/2 edges (rounded down) after each rise. Counting starts at
+    // the first clock edge after the release.
     always @(posedge ck)
         if (ready && rel === 1'b1) begin
             edge_time = $realtime - ck_lag;
             if (edge_time > release_time) begin
                 count = count + 1;
-                if (count >= k0 && (count - k0) % 2 == 0)
-                    place((count - k0) % 4 == 0, edge_time + tcq);
+                if (count >= first) begin
+                    phase = (count - first) % modulus;
+                    if (phase == 0)
+                        place(1'b1, edge_time + tcq);
+                    else if (phase == modulus / 2)
+                        place(1'b0, edge_time + tcq);
+                end
             end
         end
 
