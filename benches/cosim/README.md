@@ -4,7 +4,7 @@
 
 The closed loop runs in ngspice with everything digital or behavioural in one Icarus image, `loop_cosim`, loaded by a single d_cosim instance (`simulation="ivlng"`). ngspice can run only one Icarus simulation per process, so the product loop filter (`lickstart_filter`) and the behavioural models of refbuf, retimer, ring, div4, div678 and bbpd share that image. Any subset of the six blocks can be behavioural. A block that is not behavioural is expected on transistors in the deck, and the wrapper then reads its output from the matching adc_bridge input.
 
-The image is built with `iverilog -g2012 -s loop_cosim` from `beh/beh_params.sv`, the six models in `beh/`, `rtl/lickstart_filter.sv` and `benches/cosim/loop_cosim.sv`, in that order, into `build/cosim/loop_cosim.vvp`. Every model reads its numbers from a parameter file and works in real time to 1 fs.
+The image is built with `iverilog -g2012 -s loop_cosim` from `beh/beh_params.sv`, the five model files in `beh/` (div4 and div678 share `beh/divider.sv`), `rtl/lickstart_filter.sv` and `benches/cosim/loop_cosim.sv`, in that order, into `build/cosim/loop_cosim.vvp`. Every model reads its numbers from a parameter file and works in real time to 1 fs.
 
 ## 2 Ports
 
