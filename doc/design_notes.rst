@@ -123,3 +123,9 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    phase-domain calculation of the same loop agreed (-29 ps, settled after
    about 140 cycles). The wide gear now takes 1/64 unit, which the same
    calculation settles within about 85 cycles with a few ps of overshoot.
+7. The first settling runs preset the integral at the lock code. In the wide
+   gear the element is off while the divided edge is late, so a late start
+   got no proportional correction, only the slow ramp of the integral: at tt
+   the error fell from 45.5 ps to 33.7 ps in 50 cycles. The integral is now
+   preset half the element's weight below the lock code, where the element
+   toggling with a mean of one half holds the lock frequency.

@@ -25,7 +25,7 @@ T_REF             = 4e-9
 EDGE              = 25e-12
 FIRST_EDGE        = 0.5e-9      # start of the first reference rise
 RELEASE           = 1           # reference edge that takes the release
-SETTLE_CYCLES     = 160
+SETTLE_CYCLES     = 120
 TRANSISTOR_CYCLES = 10
 FULL_CYCLES       = 130
 START_ERROR       = 50e-12      # deliberate error of the first comparison
@@ -345,6 +345,13 @@ def nearest_trim(trims, probe, shift):
     return code, trims[code] - trims[probe]
 
 
+def start_integral(found):
+    """Integral preset in 1/64 unit. The wide gear's element toggles about half the time in lock, so the
+    integral sits half its weight below the lock code, and a late start then gains its full step."""
+    element = found.kprop1 if PROP_WIDE == 2 else found.kprop0
+    return int(round((found.units - 0.5 * element / found.kfine) * 64))
+
+
 def trim_delays(at, folder):
     """ref to rel_ring for every trim code, straight between codes 0 and 31 (the trim is monotonic and
     its steps vary by about 3 %)."""
@@ -386,17 +393,18 @@ def fit(at, folder):
     scale = (1 / timing["period"]) / (f0 + kfine * chained + kfine2 * chained ** 2)
     f0, kfine, kfine2, kprop0, kprop1 = (value * scale for value in (f0, kfine, kfine2, kprop0, kprop1))
     units = lock_units(f0, kfine, kfine2)
-    start_units = round(units)
+    found = Fit(coarse=coarse, units=units, f0=f0, kfine=kfine, kfine2=kfine2,
+                kprop0=kprop0, kprop1=kprop1,
+                ring_start=timing["ring_start"], first_extra=timing["first_extra"],
+                div4_k0=timing["div4_k0"], div4_tcq=timing["div4_tcq"],
+                div678_m0=timing["div678_m0"], div678_tcq=timing["div678_tcq"],
+                div_edge=timing["div_edge"], trims=[float(value) for value in trims],
+                start4=start4, start678=start678, trim_probe=probe, error_probe=timing["error"],
+                power_chain=timing["power"])
+    start_units = (start_integral(found) + 32) // 64
     start_period = 1 / (f0 + kfine * start_units + kfine2 * start_units ** 2)
-    timing["error"] += (count - 1) * (start_period - timing["period"])
-    return Fit(coarse=coarse, units=units, f0=f0, kfine=kfine, kfine2=kfine2,
-               kprop0=kprop0, kprop1=kprop1,
-               ring_start=timing["ring_start"], first_extra=timing["first_extra"],
-               div4_k0=timing["div4_k0"], div4_tcq=timing["div4_tcq"],
-               div678_m0=timing["div678_m0"], div678_tcq=timing["div678_tcq"],
-               div_edge=timing["div_edge"], trims=[float(value) for value in trims],
-               start4=start4, start678=start678, trim_probe=probe, error_probe=timing["error"],
-               power_chain=timing["power"])
+    found.error_probe += (count - 1) * (start_period - timing["period"])
+    return found
 
 
 # ---------------------------------------------------------------------------
@@ -625,7 +633,7 @@ def main(argv=None):
     # trims: the deliberate late start, and the aligned start
     trim_start, _ = nearest_trim(found.trims, found.trim_probe, START_ERROR - found.error_probe)
     trim_lock, _ = nearest_trim(found.trims, found.trim_probe, -found.error_probe)
-    preset = int(round(found.units * 64))
+    preset = start_integral(found)
     if args.full:
         return full_lock(at, folder, found, trim_start, preset)
 
