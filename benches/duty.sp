@@ -7,7 +7,9 @@
 .include spice/ckgate.sp
 .include spice/outbuf.sp
 * The shunt gives floating bank nodes a defined operating point, without which it fails at ff.
-.option method=trap rshunt=1e10
+* KLU, as in the loop decks: with the default sparse solver the operating point of seed 1 at ff
+* failed on a singular matrix.
+.option method=trap klu rshunt=1e10
 
 * codes
 .param coarse = 38

@@ -42,6 +42,11 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    0.52 % but cost 10 % of the top frequency (8.36 GHz at ss, under the
    8.4 GHz target). The taps and their dummies are now 24 fins: 0.61 % at the
    worst seed and 8.61 GHz at ss.
+10. In the first whole CI run the duty bench at ff stopped on mismatch seed 1:
+    the operating point failed on a singular matrix at internal device nodes,
+    and gmin and source stepping failed after it. The nominal deck and the
+    other seeds had passed. The deck now uses KLU, as the loop decks do, and
+    all 20 seeds at ff run (duty 49.24 to 50.18 %, run of 2026-12-20).
 
 2 Dividers
 ==========
@@ -129,3 +134,30 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    the error fell from 45.5 ps to 33.7 ps in 50 cycles. The integral is now
    preset half the element's weight below the lock code, where the element
    toggling with a mean of one half holds the lock frequency.
+
+8. With the integral preset half the element below the lock code, the wide
+   gear still settled too slowly for a 120-cycle settling run. At tt the
+   integral sat at 13.6 units, and the wide gear rounds it to whole units, so
+   after nine late decisions the code dropped from 14 to 13 units and pulled
+   the phase in at 1 ps a cycle while the integral wound down one unit. The
+   phase crossed zero at cycle 59 and then drifted to -14 ps, with the
+   one-unit element unable to stop it, until the integral regained the next
+   whole unit at cycle 116; the run was still in the wide gear at cycle 120.
+   The element is about as large as the wide gear's rounding, so it has too
+   little pull of its own. A short phase-domain calculation of the filter
+   (a throwaway script, not kept in the project) over the tt, ss and ff ring
+   fits, 45 to 55 ps start errors, 0.2 unit of preset error and 1 ps of
+   detector offset gave the narrow gear by cycle 168 and 10.6 ps of hold
+   error at cycle 150 with the one-unit element, against cycle 145 and 7.6 ps
+   at cycle 150 (3.1 ps at cycle 180) with both elements (1.25 units). The
+   wide gear now switches both elements, the preset sits half of their weight
+   below the lock code, and the settling run lasts 180 reference cycles.
+9. The same settling run at tt stopped at 412.5 ns with "Timestep too small"
+   and a step of 1.25e-24 s, in CI and again here, at the same instant. Under
+   trap ngspice's least step is 1e-11 of the largest, 1e-23 s at a 1 ps step,
+   and at 412 ns one unit of the time's last digit is 5e-23 s, so a step cut
+   to the least one no longer moves the time. The same deck under gear, with
+   trap and a 1e-9 A current tolerance, and with trap at a 0.9 ps step all ran
+   through to 486 ns with the same decisions in every cycle. The settling run,
+   whose ring and dividers are behavioural, now integrates under gear; the
+   runs with the ring on transistors are 50 ns long and keep trap.

@@ -54,7 +54,9 @@ the fix, the test or run that covers it, and its status in this release.
        and with two-edge latency the wide gear grew from 40 to 71 ps.
      - high
      - Proportional step per cycle at least four times the integral step;
-       the wide gear starts at one unit and 1/16 unit of integral.
+       the wide gear starts at one unit and 1/16 unit of integral. Runs
+       here moved it to both elements (1.25 units) and 1/64 unit (design
+       notes, logic and co-simulation 6 and 8).
      - Loop bench (wide-gear acquisition from the start error). The model's
        stability margin comes with the model.
      - loop bench run at tt; model pending

@@ -31,13 +31,15 @@ The following table gives the register values that the closed-loop runs use.
 ============  ===========================  ==========================
 gear          proportional element         integral step per decision
 ============  ===========================  ==========================
-wide          one fine unit (``prop[1]``)  1/64 fine unit
+wide          both elements, 1.25 units    1/64 fine unit
 narrow        quarter unit (``prop[0]``)   1/64 fine unit
 ============  ===========================  ==========================
 
 An integral step of 1/16 unit in the wide gear winds up while a 50 ps phase
 step is acquired and nearly doubles the time to lock, so both gears take
-1/64 unit until the loop model sets the final values. The gear shift needs two
+1/64 unit until the loop model sets the final values. The wide gear rounds
+the integral to whole units, so a one-unit element alone has little pull of
+its own, and the wide gear switches both elements. The gear shift needs two
 sign changes in the last 16 decisions, because the wide gear's limit cycle
 is long enough that 16 decisions rarely hold more.
 

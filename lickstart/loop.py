@@ -25,7 +25,7 @@ T_REF             = 4e-9
 EDGE              = 25e-12
 FIRST_EDGE        = 0.5e-9      # start of the first reference rise
 RELEASE           = 1           # reference edge that takes the release
-SETTLE_CYCLES     = 120
+SETTLE_CYCLES     = 180
 TRANSISTOR_CYCLES = 10
 FULL_CYCLES       = 130
 START_ERROR       = 50e-12      # deliberate error of the first comparison
@@ -37,10 +37,11 @@ ROUTE             = "2f"        # route from the logic to a block
 REFERENCE_NET     = "50f"       # reference net from its receiver, with 50 ohm of drive
 
 # Register values. The wide gear's integral step is 1/64 unit, not the plan's first 1/16, which winds up
-# while a 50 ps phase step is acquired (see the design notes).
+# while a 50 ps phase step is acquired, and the wide gear switches both elements (1.25 units), because
+# its whole-unit code leaves the one-unit element too little pull (see the design notes).
 KI_WIDE           = 1
 KI_NARROW         = 1
-PROP_WIDE         = 2
+PROP_WIDE         = 3
 PROP_NARROW       = 1
 GEAR_CHANGES      = 2
 
@@ -173,8 +174,8 @@ def settle_loads():
             "xload_div2 rel_div load_div2 vdd 0 retimer_load_inv2\n")
 
 
-def transient(stop, step, vectors, name):
-    return (".option method=trap klu rshunt=1e10\n"
+def transient(stop, step, vectors, name, method="trap"):
+    return (f".option method={method} klu rshunt=1e10\n"
             f".tran 1p {stop} 0 {step}\n"
             ".control\nrun\n"
             f"wrdata {name}.txt {' '.join(vectors)}\n"
@@ -348,7 +349,7 @@ def nearest_trim(trims, probe, shift):
 def start_integral(found):
     """Integral preset in 1/64 unit. The wide gear's element toggles about half the time in lock, so the
     integral sits half its weight below the lock code, and a late start then gains its full step."""
-    element = found.kprop1 if PROP_WIDE == 2 else found.kprop0
+    element = (found.kprop1 if PROP_WIDE & 2 else 0.0) + (found.kprop0 if PROP_WIDE & 1 else 0.0)
     return int(round((found.units - 0.5 * element / found.kfine) * 64))
 
 
@@ -495,7 +496,12 @@ def closed_loop(at, folder, name, fit, trim, integral, narrow_force, cycles, beh
         body = (blocks(ANALOG) + front_end() + chain() + coarse_lines(fit.coarse)
                 + cosim(folder, params, [], f"{name}.trace", drive_codes=True))
         vectors += ["v(ck)", "v(prop1)", "v(prop0)"] + [f"v(fine{index})" for index in range(64)]
-    body += controls(trim, start4, start678) + sequence() + transient(stop, step, vectors, name)
+    # The settling run is long. Under trap it stopped at 412 ns with "Timestep too small" at ngspice's
+    # least step (1e-11 of the largest, 1e-23 s), which is below the resolution of the time there
+    # (5e-23 s); the same deck under gear ran through (see the design notes). Gear integrates the few
+    # transistor blocks of that run; the runs with the ring on transistors keep trap for its frequency.
+    method = "gear" if behavioural else "trap"
+    body += controls(trim, start4, start678) + sequence() + transient(stop, step, vectors, name, method)
 
     began = time.monotonic()
     log = spice.run(body, folder, name, at, title=f"closed loop, {name}")
@@ -588,15 +594,15 @@ def settled(run):
             "wrong_signs":    wrong_signs(run)}
 
 
-def full_lock(at, folder, found, trim_start, preset):
+def full_lock(at, folder, found, trim_start, preset, cycles):
     """Lock on transistors alone from the deliberate start error, and its record."""
     record = spice.ROOT / "doc" / "runs" / f"full_lock_{at.name}.txt"
     record.parent.mkdir(parents=True, exist_ok=True)
     began = time.monotonic()
     lines = [f"# written by 'make lock-full' (python3 -m lickstart.loop --full) at corner {at.name}",
-             f"# schematic, every analog block on transistors, logic in d_cosim, {FULL_CYCLES} reference cycles"]
+             f"# schematic, every analog block on transistors, logic in d_cosim, {cycles} reference cycles"]
     try:
-        run = closed_loop(at, folder / "full", "full", found, trim_start, preset, False, FULL_CYCLES, [], 1e-12)
+        run = closed_loop(at, folder / "full", "full", found, trim_start, preset, False, cycles, [], 1e-12)
         counts_wrong, _ = count_errors(run, at)
         figures = settled(run) | {"count_error": counts_wrong, "power_mw": power(run, at) * 1e3,
                                   "devices": run.devices, "time_points": run.points,
@@ -618,7 +624,10 @@ def main(argv=None):
     parser.add_argument("--corner", default=None)
     parser.add_argument("--out", default=None, help="run folder (SIGNOFF_DIR under signoff)")
     parser.add_argument("--full", action="store_true", help="lock on transistors alone from the start error instead")
+    parser.add_argument("--cycles", type=int, default=FULL_CYCLES, help="reference cycles of the --full run")
     args = parser.parse_args(argv)
+    if args.cycles <= HOLD_WINDOW:
+        parser.error(f"--cycles must exceed the hold window of {HOLD_WINDOW} reference cycles")
     at = spice.corner(args.corner)
     folder = args.out or os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -635,7 +644,7 @@ def main(argv=None):
     trim_lock, _ = nearest_trim(found.trims, found.trim_probe, -found.error_probe)
     preset = start_integral(found)
     if args.full:
-        return full_lock(at, folder, found, trim_start, preset)
+        return full_lock(at, folder, found, trim_start, preset, args.cycles)
 
     settle = closed_loop(at, folder / "settle", "settle", found, trim_start, preset, False,
                          SETTLE_CYCLES, ["ring", "div4", "div678"], 1e-12)

@@ -3,11 +3,11 @@
 # ---------------------------------------------------------------------------
 import math
 import re
-import subprocess
 from pathlib import Path
-from types import SimpleNamespace
 
 import pytest
+
+from conftest import fake_ngspice
 
 from lickstart import spice
 from lickstart.benches import div4
@@ -147,21 +147,7 @@ FIGURES = {"k0": 3.0, "tcq_ps": 19.25, "tcq_first_ps": 20.5, "power_mw": 0.31, "
 @pytest.fixture
 def ngspice(monkeypatch, tmp_path):
     """Stands in for the ngspice binary under the real runner, printing the log it is given."""
-    header = tmp_path / "header.sp"
-    header.write_text(".param vdd=0.7\n")
-    cells = tmp_path / "cells.sp"
-    cells.write_text("")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-    fake = SimpleNamespace(log=log(**FIGURES), decks=[])
-
-    def run(command, cwd, **options):
-        fake.decks.append(Path(cwd, command[-1]).read_text())
-        return subprocess.CompletedProcess(command, 0, fake.log, "")
-
-    monkeypatch.setattr(spice, "subprocess", SimpleNamespace(run=run))
-    return fake
+    return fake_ngspice(monkeypatch, tmp_path, log(**FIGURES))
 
 
 def test_release_in_si_units(ngspice, tmp_path):

@@ -3,11 +3,11 @@
 # ---------------------------------------------------------------------------
 import csv
 import re
-import subprocess
 from pathlib import Path
-from types import SimpleNamespace
 
 import pytest
+
+from conftest import fake_ngspice
 
 from lickstart import spice
 from lickstart.benches import ring
@@ -227,21 +227,7 @@ def log(**figures):
 @pytest.fixture
 def ngspice(monkeypatch, tmp_path):
     """Stands in for the ngspice binary under the real runner, printing the log it is given."""
-    header = tmp_path / "header.sp"
-    header.write_text(".param vdd=0.7\n")
-    cells = tmp_path / "cells.sp"
-    cells.write_text("")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-    fake = SimpleNamespace(log=log(**FIGURES), decks=[])
-
-    def run(command, cwd, **options):
-        fake.decks.append(Path(cwd, command[-1]).read_text())
-        return subprocess.CompletedProcess(command, 0, fake.log, "")
-
-    monkeypatch.setattr(spice, "subprocess", SimpleNamespace(run=run))
-    return fake
+    return fake_ngspice(monkeypatch, tmp_path, log(**FIGURES))
 
 
 def test_figures_from_a_log(ngspice, tmp_path):

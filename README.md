@@ -47,7 +47,7 @@ The leaf cells are xschem schematics in `xschem/`, each written by the generator
 | `make cosim` | builds the d_cosim image `build/cosim/loop_cosim.vvp` |
 | `make check` | both of the above, then every pytest case |
 | `make lock` | the closed-loop bench at `CORNER` (tt by default) and its plot |
-| `make lock-full` | the full transistor lock from the start error, recorded in `doc/runs/` |
+| `make lock-full` | the full transistor lock from the start error over `CYCLES` reference cycles (130 by default), recorded in `doc/runs/` |
 | `make ring`, `make gate`, `make duty` | one block bench at `CORNER` |
 
 The design documents are `doc/design_review.rst` (the review's findings and their cover), `doc/design_notes.rst` (failures met while designing, with cause and fix) and `doc/logic.rst` (the logic, built and planned).
