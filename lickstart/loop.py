@@ -648,6 +648,8 @@ def main(argv=None):
 
     settle = closed_loop(at, folder / "settle", "settle", found, trim_start, preset, False,
                          SETTLE_CYCLES, ["ring", "div4", "div678"], 1e-12)
+    if not settle.narrow[-1]:
+        raise LoopError(f"the settling run ended in the wide gear after {SETTLE_CYCLES} reference cycles")
     transistor = closed_loop(at, folder / "transistor", "transistor", found, trim_lock, int(settle.integral[-1]), True,
                              TRANSISTOR_CYCLES, [], 1e-12)
 
