@@ -134,4 +134,38 @@ driving 10 fF and its wire. ``out`` follows ``in``.
 11 Measured figures
 ===================
 
-FIGURES
+The figures below come from schematic runs of 2026-12-20 in ngspice with the
+ASAP7 models. The ring, gate and duty figures are those of the signoff run
+of that day on a clean clone (``build/signoff/lickstart/spec/<bench>/<corner>``);
+the other block benches were run at tt alone with their drivers
+(``python3 -m lickstart.benches.<block> --corner tt``). The closed-loop
+figures are in the README.
+
+===============================================  ========  ========  ========
+figure                                           tt        ss        ff
+===============================================  ========  ========  ========
+ring, lowest frequency (GHz)                     4.22      3.11      5.37
+ring, highest frequency (GHz)                    11.26     8.61      13.80
+ring, largest coarse step (%)                    1.21      1.28      1.15
+ring, fine unit (%)                              0.0230    0.0282    0.0207
+ring, fine range over largest coarse step        1.65      1.49      1.90
+ring, quarter-unit element (units)               0.25      0.31      0.18
+ring, one-unit element (units)                   0.99      1.00      1.03
+ring, first period less settled period (ps)      1.36      1.37      1.56
+ring, coarse code nearest 8.0 GHz                32        5         60
+ring power at 8 GHz (mW)                         0.71      0.50      1.04
+gate, shortest ``ck_tx`` pulse (% of period)     49.49     49.29     49.56
+duty at ``ck_tx``, nominal (%)                   49.11     48.56     49.58
+duty, worst of 20 mismatch seeds, shift (%)      0.61      0.65      0.60
+retimer trim step, mean (ps)                     9.10
+retimer trim range (ps)                          282
+bbpd offset (ps)                                 -0.48
+bbpd resolution time for 1 ps (ps)               34.5
+div4 clock to output (ps)                        38.6
+div678 clock to output (ps)                      36.7
+===============================================  ========  ========  ========
+
+div4 gives its first output edge on ring edge 1 to 4 for start codes 0 to 3,
+and div678 on ck4 edge 1 to 8 for start codes 0 to 7, with moduli of 6.0003,
+7.0004 and 8.0004 at tt. cntfe counted and cleared correctly at tt, and at
+3 GHz.

@@ -59,7 +59,8 @@ the fix, the test or run that covers it, and its status in this release.
        notes, logic and co-simulation 6 and 8).
      - Loop bench (wide-gear acquisition from the start error). The model's
        stability margin comes with the model.
-     - loop bench run at tt; model pending
+     - loop bench at tt, ss and ff (narrow gear by cycle 98, 93, 135); model
+       pending
    * - DR5
      - Whole-unit integral steps in the narrow gear cycle at 14 ps peak to
        peak, about 4.2 ps rms in band.
@@ -101,7 +102,8 @@ the fix, the test or run that covers it, and its status in this release.
        device's mismatch share follows its own fin count.
      - Duty bench with 20 seeds at every corner (rows ``duty_low`` and
        ``duty_high``).
-     - run
+     - rows met at tt, ss, ff; the worst seed shifts the duty cycle by 0.61
+       to 0.65 %, above the 0.5 % allocated (design notes, ring 9)
    * - DR10
      - In lock 8 to 40 % of code updates oppose the phase error when they
        land, because they answer a decision two edges old.
@@ -109,7 +111,7 @@ the fix, the test or run that covers it, and its status in this release.
      - The lock-sign figure pairs each update with the decision that caused
        it.
      - Loop bench (``wrong_signs``).
-     - run at every corner
+     - met at tt, ss, ff (0 in both runs)
    * - DR11
      - A lock from a 40 ps start on about 450 devices is likely over 30
        minutes a corner.
@@ -117,7 +119,8 @@ the fix, the test or run that covers it, and its status in this release.
      - The two-run form at every corner; the full transistor lock at tt once,
        as a recorded make target.
      - Loop bench minutes and the ``lock-full`` record.
-     - run
+     - two-run form at every corner; ``lock-full`` run at tt over 50
+       reference cycles only (``doc/runs/full_lock_tt.txt``)
 
 2 Second review
 ===============

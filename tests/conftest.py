@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# conftest.py  shared pytest helpers
+# conftest.py  shared pytest stand-ins
 # ---------------------------------------------------------------------------
 import subprocess
 from pathlib import Path

@@ -31,11 +31,38 @@ The machine must provide ngspice (with OSDI and d_cosim for Icarus), xschem, Ica
 
 ## 2 Results
 
-RESULTS
+Every figure below comes from ngspice runs of 2026-12-20 on this machine, from the schematics (no layout is drawn yet). The closed loop is judged in the two-run form of the loop bench (`python3 -m lickstart.loop`, the command of `make lock`), one run of it a corner (the signoff run of the same code on a clean clone printed the same figures):
+
+- the **settling run**: refbuf, retimer and bbpd on transistors, the ring and both dividers behavioural, fitted by the same script to their transistor benches at that corner, and the loop filter's RTL in `d_cosim`; it starts from standby with a deliberate late start and runs 180 reference cycles;
+- the **transistor run**: every analog block on transistors with the same logic, started in lock from the settling run's integral, for 10 reference cycles.
+
+| row | figure | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|---|
+| lock_start | start error of the first comparison (ps) | at least 40 | 51.2 | 54.1 | 51.4 | settling run |
+| lock_typical, lock_corners | largest phase error over the last 16 cycles (ps) | at most 10 | 0.94 | 0.82 | 0.66 | settling run |
+| (none) | reference cycle of the narrow gear | | 98 | 93 | 135 | settling run |
+| lock_count | reference cycles whose ring cycle count is not 32 | 0 | 0 | 0 | 0 | transistor run |
+| lock_sign | code updates against their decision | 0 | 0 | 0 | 0 | both runs |
+| power | supply power (mW) | at most 20 | 0.74 | 0.52 | 1.07 | transistor run |
+
+The block rows come from the signoff run of the same commit on a clean clone (the ring, gate and duty benches of `signoff/lickstart.toml`, schematic, at each corner):
+
+| row | figure | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|---|
+| range_low | ring frequency, coarse 127 with every fine unit and both elements on (GHz) | at most 6.0 | 4.22 | 3.11 | 5.37 | ring |
+| range_high | ring frequency, coarse 0 with every fine unit and element off (GHz) | at least 8.0 | 11.26 | 8.61 | 13.80 | ring |
+| fine_overlap | fine range over the largest coarse step | at least 1.2 | 1.65 | 1.49 | 1.90 | ring |
+| gate_pulse | shortest `ck_tx` pulse after the gate opens (% of period) | at least 45 | 49.49 | 49.29 | 49.56 | gate |
+| duty_low | lowest `ck_tx` duty cycle, nominal and 20 mismatch seeds (%) | at least 47 | 48.72 | 48.11 | 49.24 | duty |
+| duty_high | highest `ck_tx` duty cycle, nominal and 20 mismatch seeds (%) | at most 53 | 49.72 | 49.20 | 50.18 | duty |
+
+The ring bench also gives the first period after release within 1.36, 1.37 and 1.56 ps of the settled period (tt, ss, ff).
+
+`doc/img/lock_transient.png` is the tt loop run above, drawn by `python3 -m lickstart.plots lock` (as `make lock` does). `doc/img/ring_tuning_tt.png` is the ring bench at tt (`make ring`), drawn by `python3 -m lickstart.plots tuning` from its `tuning.csv`. `doc/runs/full_lock_tt.txt` records the full transistor lock of `make lock-full`. That signoff run ended `SIGNOFF OPEN`: the 12 items above passed, and the 17 others, all of rows not built yet, are in `signoff/pending` with their reasons.
 
 ## 3 Simulation cost
 
-COST
+The transistor run of the loop bench holds 956 devices once every subcircuit is expanded. ngspice's own count (transient analysis time over accepted time points and devices, at a largest step of 1 ps) gave 32.9 us per device and step at tt, 31.8 at ss and 36.4 at ff in the loop runs of 2026-12-20, and 32.2, 29.1 and 34.4 in the signoff run of the same day on a clean clone; every run shared the 8 cores with others. Ten reference cycles on transistors took 24 to 27 minutes, about 2.5 minutes a cycle, so a full transistor lock of the 100 to 140 cycles that the settling runs needed would take 5 to 6 hours a corner: hence the two-run form. Its parts took 13 to 17 minutes for the fits (retimer trim ends, ring codes and the ring and divider chain), 30 to 34 minutes for the 180-cycle settling run and 22 to 27 minutes for the transistor run. The whole signoff run took 81 minutes, its three loop runs in parallel.
 
 ## 4 Layout of the sources
 
