@@ -126,9 +126,10 @@ the fix, the test or run that covers it, and its status in this release.
 ===============
 
 A second reading of the plan and the specification found the cases below.
-Each held for the plan. None of them was simulated, because every part they
-concern is still to be built; each rule is written into the logic's
-description (``doc/logic.rst``) and each case stands in ``signoff/pending``.
+Each held for the plan. None of them was simulated for itself, because every
+part they concern is still to be built; only the ``lock-full`` run bears on
+R5. Each rule is written into the logic's description (``doc/logic.rst``) and
+each case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -174,4 +175,6 @@ description (``doc/logic.rst``) and each case stands in ``signoff/pending``.
        step would pass.
      - At each corner a short transistor run starts with a phase step, and
        the row's figure compares its correction per cycle with the model's.
-     - pending (model)
+     - pending (model). The case holds: in the ``lock-full`` run at tt the
+       transistors pulled a 50 ps start in at 0.86 ps a cycle, against
+       1.00 ps a cycle in the fitted settling run (16 % faster).

@@ -58,7 +58,7 @@ The block rows come from the signoff run of the same commit on a clean clone (th
 
 The ring bench also gives the first period after release within 1.36, 1.37 and 1.56 ps of the settled period (tt, ss, ff).
 
-`doc/img/lock_transient.png` is the tt loop run above, drawn by `python3 -m lickstart.plots lock` (as `make lock` does). `doc/img/ring_tuning_tt.png` is the ring bench at tt (`make ring`), drawn by `python3 -m lickstart.plots tuning` from its `tuning.csv`. `doc/runs/full_lock_tt.txt` records the full transistor lock of `make lock-full`. That signoff run ended `SIGNOFF OPEN`: the 12 items above passed, and the 17 others, all of rows not built yet, are in `signoff/pending` with their reasons.
+`doc/img/lock_transient.png` is the tt loop run above, drawn by `python3 -m lickstart.plots lock` (as `make lock` does). `doc/img/ring_tuning_tt.png` is the ring bench at tt (`make ring`), drawn by `python3 -m lickstart.plots tuning` from its `tuning.csv`. `doc/runs/full_lock_tt.txt` records the full transistor lock of `make lock-full`, run at tt with `CYCLES=50`, as many as the day allowed: in 115 minutes it pulled the error in from 50.2 ps to 9.75 ps at 0.86 ps a cycle, still in the wide gear, with no wrong sign and no count error. Over the same 50 cycles the settling run at tt pulled in at 1.00 ps a cycle, 16 % faster than the transistors. The lock on transistors alone has not been run to its end (about 100 cycles to the narrow gear, 4 hours). That signoff run ended `SIGNOFF OPEN`: the 12 items above passed, and the 17 others, all of rows not built yet, are in `signoff/pending` with their reasons.
 
 ## 3 Simulation cost
 
