@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 PYTHON  ?= python3
 CORNER  ?= tt
-CYCLES  ?= 130
+CYCLES  ?=
 BUILD   := build
 LEAVES  := $(wildcard xschem/*.sch)
 NETLIST := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(LEAVES))
@@ -45,7 +45,7 @@ lock: netlists cosim
 	$(PYTHON) -m lickstart.plots lock $(BUILD)/runs/lock_$(CORNER)/loop.json doc/img/lock_transient.png
 
 lock-full: netlists cosim
-	$(PYTHON) -m lickstart.loop --corner $(CORNER) --full --cycles $(CYCLES) --out $(BUILD)/runs/full_$(CORNER)
+	$(PYTHON) -m lickstart.loop --corner $(CORNER) --full $(if $(CYCLES),--cycles $(CYCLES)) --out $(BUILD)/runs/full_$(CORNER)
 
 ring: netlists
 	$(PYTHON) -m lickstart.benches.ring --corner $(CORNER) --out $(BUILD)/runs/ring_$(CORNER)

@@ -15,7 +15,7 @@ module bbpd_beh (
 
     real offset;
     real tcq;
-    real lead;
+    real advance;
     real clk_lag;
     real d_lag;
     bit  ready = 0;
@@ -27,10 +27,10 @@ module bbpd_beh (
         if (active) begin
             offset  = beh_params::value("pd_offset_s") * 1e12;
             tcq     = beh_params::value("pd_tcq_s") * 1e12;
-            lead    = beh_params::out_lead();
+            advance    = beh_params::out_advance();
             clk_lag = clk_analog ? beh_params::in_lag() : 0.0;
             d_lag   = d_analog ? beh_params::in_lag() : 0.0;
-            if (tcq - lead < offset + d_lag || tcq - lead < clk_lag)
+            if (tcq - advance < offset + d_lag || tcq - advance < clk_lag)
                 $fatal(1, "pd_tcq_s = %g ps is too short for pd_offset_s and the bridges", tcq);
             ready = 1;
         end
@@ -88,7 +88,7 @@ module bbpd_beh (
             if (decide_time + d_lag > $realtime)
                 #(decide_time + d_lag - $realtime);
             decision = level_at(decide_time);
-            q_ahead <= #(edge_time + tcq - lead - $realtime) decision;
+            q_ahead <= #(edge_time + tcq - advance - $realtime) decision;
             q       <= #(edge_time + tcq - $realtime) decision;
         end
 

@@ -159,12 +159,12 @@ package beh_params;
         return x;
     endfunction
 
-    // Output lead and input lag of the d_cosim bridges, in ps.
-    function automatic real out_lead();
+    // Output advance and input lag of the d_cosim bridges, in ps.
+    function automatic real out_advance();
         real x;
-        x = plusarg("out_lead") * 1e12;
+        x = plusarg("out_advance") * 1e12;
         if (x < 0.0)
-            $fatal(1, "+out_lead:VALUE must not be negative");
+            $fatal(1, "+out_advance:VALUE must not be negative");
         return x;
     endfunction
 

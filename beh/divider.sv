@@ -23,7 +23,7 @@ module divider_beh #(
     real    tcq;
     integer modulus;
     integer first;
-    real    lead;
+    real    advance;
     real    ck_lag;
     real    rel_lag;
     real    release_time;
@@ -41,17 +41,17 @@ module divider_beh #(
             tcq     = beh_params::value(TCQ) * 1e12;
             modulus = (MODULUS == "") ? FIXED : beh_params::whole(MODULUS, 6, 8);
             first   = beh_params::whole(FIRST, 1, modulus);
-            lead    = beh_params::out_lead();
+            advance    = beh_params::out_advance();
             ck_lag  = ck_analog ? beh_params::in_lag() : 0.0;
             rel_lag = rel_analog ? beh_params::in_lag() : 0.0;
-            if (tcq < lead + ck_lag || tcq < lead + rel_lag)
-                $fatal(1, "%s = %g ps is shorter than the bridge lead and lag", TCQ, tcq);
+            if (tcq < advance + ck_lag || tcq < advance + rel_lag)
+                $fatal(1, "%s = %g ps is shorter than the bridge advance and lag", TCQ, tcq);
             ready = 1;
         end
     end
 
     task automatic place(input logic level, input real at);
-        q_ahead <= #(at - lead - $realtime) level;
+        q_ahead <= #(at - advance - $realtime) level;
         q       <= #(at - $realtime) level;
     endtask
 

@@ -11,7 +11,7 @@ module refbuf_beh (
 );
 
     real delay;
-    real lead;
+    real advance;
     real lag;
     bit  ready = 0;
 
@@ -21,10 +21,10 @@ module refbuf_beh (
         wait (active !== 1'bx);
         if (active) begin
             delay = beh_params::value("ref_delay_s") * 1e12;
-            lead  = beh_params::out_lead();
+            advance  = beh_params::out_advance();
             lag   = beh_params::in_lag();
-            if (delay < lead + lag)
-                $fatal(1, "ref_delay_s = %g ps is shorter than the bridge lead and lag", delay);
+            if (delay < advance + lag)
+                $fatal(1, "ref_delay_s = %g ps is shorter than the bridge advance and lag", delay);
             ready = 1;
         end
     end
@@ -32,7 +32,7 @@ module refbuf_beh (
     // The raw reference always arrives through an adc_bridge.
     always @(ref_in)
         if (ready && ref_in !== 1'bx) begin
-            clk_ref_ahead <= #(delay - lag - lead) ref_in;
+            clk_ref_ahead <= #(delay - lag - advance) ref_in;
             clk_ref       <= #(delay - lag) ref_in;
         end
 

@@ -17,7 +17,7 @@ module retimer_beh (
 
     real tcq;
     real trim;
-    real lead;
+    real advance;
     real lag;
     real edge_time;
     bit  ready = 0;
@@ -31,10 +31,10 @@ module retimer_beh (
         if (active) begin
             tcq  = beh_params::value("ret_tcq_s") * 1e12;
             trim = beh_params::item("ret_trim_s", beh_params::whole("ret_trim_code", 0, 31)) * 1e12;
-            lead = beh_params::out_lead();
+            advance = beh_params::out_advance();
             lag  = clk_ref_analog ? beh_params::in_lag() : 0.0;
-            if (tcq < lead + lag || trim < lead + lag)
-                $fatal(1, "retimer delays (%g ps, %g ps) are shorter than the bridge lead and lag", tcq, trim);
+            if (tcq < advance + lag || trim < advance + lag)
+                $fatal(1, "retimer delays (%g ps, %g ps) are shorter than the bridge advance and lag", tcq, trim);
             ready = 1;
         end
     end
@@ -44,9 +44,9 @@ module retimer_beh (
             if ((run_ring ^ run_div) === 1'bx)
                 $fatal(1, "run_ring or run_div unknown at the reference edge at %0.3f ps", $realtime);
             edge_time = $realtime - lag;
-            rel_div_ahead  <= #(edge_time + tcq - lead - $realtime) run_div;
+            rel_div_ahead  <= #(edge_time + tcq - advance - $realtime) run_div;
             rel_div        <= #(edge_time + tcq - $realtime) run_div;
-            rel_ring_ahead <= #(edge_time + trim - lead - $realtime) run_ring;
+            rel_ring_ahead <= #(edge_time + trim - advance - $realtime) run_ring;
             rel_ring       <= #(edge_time + trim - $realtime) run_ring;
         end
 

@@ -23,7 +23,7 @@ module ring_beh (
     real kfine2;
     real kprop0;
     real kprop1;
-    real lead;
+    real advance;
     real lag;
     bit  ready = 0;
 
@@ -39,10 +39,10 @@ module ring_beh (
             kfine2 = beh_params::value("ring_kfine2_hz");
             kprop0 = beh_params::value("ring_kprop0_hz");
             kprop1 = beh_params::value("ring_kprop1_hz");
-            lead   = beh_params::out_lead();
+            advance   = beh_params::out_advance();
             lag    = rel_analog ? beh_params::in_lag() : 0.0;
-            if (start < lead + lag)
-                $fatal(1, "ring_start_s = %g ps is shorter than the bridge lead and lag", start);
+            if (start < advance + lag)
+                $fatal(1, "ring_start_s = %g ps is shorter than the bridge advance and lag", start);
             ready = 1;
         end
     end
@@ -79,12 +79,12 @@ module ring_beh (
         return (crossing <= 2) ? f / (1.0 + f * extra) : f;
     endfunction
 
-    // Each edge is placed on ck_ahead at its predicted time less the lead,
-    // and ck follows exactly one lead later. A code change inside that last
-    // lead before an edge moves later edges but not that one.
+    // Each edge is placed on ck_ahead at its predicted time less the advance,
+    // and ck follows exactly one advance later. A code change inside that last
+    // advance before an edge moves later edges but not that one.
     task automatic place_edge(input logic level);
         ck_ahead = level;
-        ck <= #(lead) level;
+        ck <= #(advance) level;
     endtask
 
     // rel can rise again while ck finishes its last half cycle, so every
@@ -104,9 +104,9 @@ module ring_beh (
         // first rising edge
         next_time = release_time + start;
         timed_out = 0;
-        if (next_time - lead > $realtime) begin
+        if (next_time - advance > $realtime) begin
             fork : first_wait
-                begin #(next_time - lead - $realtime); timed_out = 1; disable first_wait; end
+                begin #(next_time - advance - $realtime); timed_out = 1; disable first_wait; end
                 begin @(negedge rel); disable first_wait; end
             join
         end else begin
@@ -127,9 +127,9 @@ module ring_beh (
         while (!stopped) begin
             next_time = phase_time + (half * 0.5 - phase) / rate;
             timed_out = 0;
-            if (next_time - lead > $realtime) begin
+            if (next_time - advance > $realtime) begin
                 fork : edge_wait
-                    begin #(next_time - lead - $realtime); timed_out = 1; disable edge_wait; end
+                    begin #(next_time - advance - $realtime); timed_out = 1; disable edge_wait; end
                     begin @(fine or prop); disable edge_wait; end
                     begin @(negedge rel); disable edge_wait; end
                 join

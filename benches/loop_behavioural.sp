@@ -65,8 +65,8 @@ acosim [rst_d preset_d run_ring_d run_div_d ref_d
 +       fine7_d  fine6_d  fine5_d  fine4_d  fine3_d  fine2_d  fine1_d  fine0_d] loop
 
 * in_lag is the adc_bridge delay. The outputs here are only observed, so
-* they carry no lead and every bridged edge crosses half supply 11 ps (the
-* d_cosim delay and half the dac_bridge edge) after model time. A lead would
+* they carry no advance and every bridged edge crosses half supply 11 ps (the
+* d_cosim delay and half the dac_bridge edge) after model time. An advance would
 * put the divided edge just before the reference input near lock, where
 * ivlng applies the input early and can drop an output.
 .model loop d_cosim simulation="ivlng" delay=1p
@@ -74,7 +74,7 @@ acosim [rst_d preset_d run_ring_d run_div_d ref_d
 +                "+params:project/tests/cases/beh_typical.params"
 +                "+beh:refbuf:retimer:ring:div4:div678:bbpd"
 +                "+show:clk_ref:div:prop:fine:narrow"
-+                "+out_lead:0" "+in_lag:1e-12"
++                "+out_advance:0" "+in_lag:1e-12"
 +                "+trace:loop_trace.txt"]
 
 aout  [clk_ref_d div_d prop1_d prop0_d narrow_d] [clk_ref div prop1 prop0 narrow] out_bridge

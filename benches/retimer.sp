@@ -58,7 +58,7 @@ xdiv6 rel_div div6_node vdd 0 retimer_load_inv2
 
 .meas tran ring_delay_ps param='ring_delay_s*1e12'
 .meas tran div_delay_ps  param='div_delay_s*1e12'
-.meas tran div_lead_ps   param='(ring_delay_s - div_delay_s)*1e12'
+.meas tran div_ahead_ps   param='(ring_delay_s - div_delay_s)*1e12'
 .meas tran rel_edge_ps   param='edge_s*1e12'
 .meas tran power_uw      param='supply_a*vdd*1e6'
 .end

@@ -93,7 +93,7 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    140 ps to resolve 1 ps at ss, because both inputs fight during
    regeneration. A weak reference at half supply from two diode-connected
    devices resolves it in 49 ps.
-3. Devices named with a leading P were not taken as OSDI devices. Every
+3. Devices whose names began with P were not taken as OSDI devices. Every
    device name starts with N.
 
 5 Clock gate and output buffer
@@ -117,8 +117,8 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    so the co-simulation plusargs use colons.
 4. An input that reaches ``d_cosim`` less than its delay after an output
    change is applied at the output's time, and a second output in the same
-   step drops the first. With an 11 ps output lead this lost divided edges in
-   lock. The closed-loop runs use no lead and fold the bridge delays into the
+   step drops the first. With an 11 ps output advance this lost divided edges in
+   lock. The closed-loop runs use no advance and fold the bridge delays into the
    model's own delays, and the top reports every such input.
 5. Only one Icarus simulation can run in one ngspice process, so the logic
    and every behavioural block share one image.
@@ -140,9 +140,10 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    integral sat at 13.6 units, and the wide gear rounds it to whole units, so
    after nine late decisions the code dropped from 14 to 13 units and pulled
    the phase in at 1 ps a cycle while the integral wound down one unit. The
-   phase crossed zero at cycle 59 and then drifted to -14 ps, with the
-   one-unit element unable to stop it, until the integral regained the next
-   whole unit at cycle 116; the run was still in the wide gear at cycle 120.
+   phase crossed zero at cycle 59 and then drifted to -14 ps (cycle trace of
+   the settling run, model time), with the one-unit element unable to stop
+   it, until the integral regained the next whole unit at cycle 116; the run
+   was still in the wide gear at cycle 120.
    The element is about as large as the wide gear's rounding, so it has too
    little pull of its own. A short phase-domain calculation of the filter
    (a throwaway script, not kept in the project) over the tt, ss and ff ring
@@ -159,5 +160,7 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    to the least one no longer moves the time. The same deck under gear, with
    trap and a 1e-9 A current tolerance, and with trap at a 0.9 ps step all ran
    through to 486 ns with the same decisions in every cycle. The settling run,
-   whose ring and dividers are behavioural, now integrates under gear; the
-   runs with the ring on transistors are 50 ns long and keep trap.
+   whose ring and dividers are behavioural, now integrates under gear. The
+   runs with the ring on transistors keep trap, which its frequency needs:
+   the ten-cycle run is 50 ns long, and the full lock of 50 cycles (206 ns)
+   ran through under trap, but a longer full lock carries the same risk.

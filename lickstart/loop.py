@@ -154,7 +154,7 @@ def cosim(folder, params, behavioural, trace, drive_codes):
         f".model loop d_cosim simulation=\"ivlng\" delay={COSIM_DELAY}",
         "+ sim_args=[\"loop_cosim.vvp\" \"+params:loop.params\""
         f" \"+beh:{':'.join(behavioural) or 'none'}\" \"+show:narrow{':prop:fine' if drive_codes else ''}\""
-        f" \"+out_lead:0\" \"+in_lag:{BRIDGE_DELAY}\" \"+trace:{trace}\"]",
+        f" \"+out_advance:0\" \"+in_lag:{BRIDGE_DELAY}\" \"+trace:{trace}\"]",
         f"anarrow [narrow_d] [narrow] code_bridge",
     ]
     if drive_codes:
@@ -347,8 +347,8 @@ def nearest_trim(trims, probe, shift):
 
 
 def start_integral(found):
-    """Integral preset in 1/64 unit. The wide gear's element toggles about half the time in lock, so the
-    integral sits half its weight below the lock code, and a late start then gains its full step."""
+    """Integral preset in 1/64 unit. The wide gear's elements toggle about half the time in lock, so the
+    integral sits half their weight below the lock code, and a late start then gains their full step."""
     element = (found.kprop1 if PROP_WIDE & 2 else 0.0) + (found.kprop0 if PROP_WIDE & 1 else 0.0)
     return int(round((found.units - 0.5 * element / found.kfine) * 64))
 
@@ -481,7 +481,7 @@ def read_trace(path):
         raise LoopError(f"the cycle trace {path} has a line it can't read: {error}") from None
 
 
-def closed_loop(at, folder, name, fit, trim, integral, narrow_force, cycles, behavioural, step):
+def closed_loop(at, folder, name, fit, trim, integral, narrow_force, cycles, behavioural, step, method):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     start4, start678 = fit.start4, fit.start678
@@ -496,11 +496,6 @@ def closed_loop(at, folder, name, fit, trim, integral, narrow_force, cycles, beh
         body = (blocks(ANALOG) + front_end() + chain() + coarse_lines(fit.coarse)
                 + cosim(folder, params, [], f"{name}.trace", drive_codes=True))
         vectors += ["v(ck)", "v(prop1)", "v(prop0)"] + [f"v(fine{index})" for index in range(64)]
-    # The settling run is long. Under trap it stopped at 412 ns with "Timestep too small" at ngspice's
-    # least step (1e-11 of the largest, 1e-23 s), which is below the resolution of the time there
-    # (5e-23 s); the same deck under gear ran through (see the design notes). Gear integrates the few
-    # transistor blocks of that run; the runs with the ring on transistors keep trap for its frequency.
-    method = "gear" if behavioural else "trap"
     body += controls(trim, start4, start678) + sequence() + transient(stop, step, vectors, name, method)
 
     began = time.monotonic()
@@ -602,7 +597,8 @@ def full_lock(at, folder, found, trim_start, preset, cycles):
     lines = [f"# written by 'make lock-full' (python3 -m lickstart.loop --full) at corner {at.name}",
              f"# schematic, every analog block on transistors, logic in d_cosim, {cycles} reference cycles"]
     try:
-        run = closed_loop(at, folder / "full", "full", found, trim_start, preset, False, cycles, [], 1e-12)
+        # trap for the ring's frequency; the run is as long as the settling run, so it risks the same stop
+        run = closed_loop(at, folder / "full", "full", found, trim_start, preset, False, cycles, [], 1e-12, "trap")
         counts_wrong, _ = count_errors(run, at)
         figures = settled(run) | {"count_error": counts_wrong, "power_mw": power(run, at) * 1e3,
                                   "devices": run.devices, "time_points": run.points,
@@ -624,9 +620,13 @@ def main(argv=None):
     parser.add_argument("--corner", default=None)
     parser.add_argument("--out", default=None, help="run folder (SIGNOFF_DIR under signoff)")
     parser.add_argument("--full", action="store_true", help="lock on transistors alone from the start error instead")
-    parser.add_argument("--cycles", type=int, default=FULL_CYCLES, help="reference cycles of the --full run")
+    parser.add_argument("--cycles", type=int, default=None,
+                        help=f"reference cycles of the --full run ({FULL_CYCLES} when not given)")
     args = parser.parse_args(argv)
-    if args.cycles <= HOLD_WINDOW:
+    if args.cycles is not None and not args.full:
+        parser.error("--cycles sets the length of the --full run only")
+    cycles = FULL_CYCLES if args.cycles is None else args.cycles
+    if cycles <= HOLD_WINDOW:
         parser.error(f"--cycles must exceed the hold window of {HOLD_WINDOW} reference cycles")
     at = spice.corner(args.corner)
     folder = args.out or os.environ.get("SIGNOFF_DIR")
@@ -644,14 +644,18 @@ def main(argv=None):
     trim_lock, _ = nearest_trim(found.trims, found.trim_probe, -found.error_probe)
     preset = start_integral(found)
     if args.full:
-        return full_lock(at, folder, found, trim_start, preset, args.cycles)
+        return full_lock(at, folder, found, trim_start, preset, cycles)
 
+    # Under trap the settling run stopped at 412 ns with "Timestep too small" at ngspice's least step
+    # (1e-11 of the largest, 1e-23 s), below the resolution of the time there (5e-23 s); the same deck
+    # under gear ran through (see the design notes). Its ring and dividers are behavioural, so gear
+    # integrates only refbuf, retimer and bbpd; the transistor run keeps trap for the ring's frequency.
     settle = closed_loop(at, folder / "settle", "settle", found, trim_start, preset, False,
-                         SETTLE_CYCLES, ["ring", "div4", "div678"], 1e-12)
+                         SETTLE_CYCLES, ["ring", "div4", "div678"], 1e-12, "gear")
     if not settle.narrow[-1]:
         raise LoopError(f"the settling run ended in the wide gear after {SETTLE_CYCLES} reference cycles")
     transistor = closed_loop(at, folder / "transistor", "transistor", found, trim_lock, int(settle.integral[-1]), True,
-                             TRANSISTOR_CYCLES, [], 1e-12)
+                             TRANSISTOR_CYCLES, [], 1e-12, "trap")
 
     counts_wrong, counts = count_errors(transistor, at)
     from_settle = settled(settle)

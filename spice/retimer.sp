@@ -5,7 +5,7 @@
 
 * release flops
 xflop_ring run_ring ref ring_q  vdd vss retimer_dff    $ static, standby lasts microseconds
-xflop_div  run_div  ref rel_div vdd vss retimer_dff    $ drives the divider rel inputs directly, so rel_div leads
+xflop_div  run_div  ref rel_div vdd vss retimer_dff    $ drives the divider rel inputs directly, so rel_div comes first
 
 * delay trim
 xdrive ring_q ramp vdd vss retimer_trim_drv                        $ resistor-limited rise, so the step follows R times C

@@ -72,8 +72,8 @@ def value(name, table=None):
     return float((table or read_params())[name][0])
 
 
-def simulate(image, params, *plusargs, lead=0.0, lag=0.0, fails=False):
-    arguments = ["vvp", "-n", str(image), f"+params:{params}", f"+out_lead:{lead}", f"+in_lag:{lag}", *plusargs]
+def simulate(image, params, *plusargs, advance=0.0, lag=0.0, fails=False):
+    arguments = ["vvp", "-n", str(image), f"+params:{params}", f"+out_advance:{advance}", f"+in_lag:{lag}", *plusargs]
     done = subprocess.run(arguments, capture_output=True, text=True, cwd=Path(params).parent)
     text = done.stdout + done.stderr
     if fails:
@@ -164,10 +164,10 @@ def test_ring_code_change_mid_period(bench, tmp_path):
     assert got_rises[99] - steady[99] > 40 * (1e12 / ring_hz(table, 41, 0) - period)
 
 
-def test_ring_lead_and_lag(bench, tmp_path):
+def test_ring_advance_and_lag(bench, tmp_path):
     table = read_params()
     text = simulate(bench, write_params(tmp_path), "+test:ring", "+units:32", "+prop:0", "+release:1000",
-                    "+end:3000", "+analog", lead=11e-12, lag=1e-12)
+                    "+end:3000", "+analog", advance=11e-12, lag=1e-12)
     rises, _ = ring_closed_form(table, 1000.0 - 1.0, 32, 0, 10)
     assert max(abs(a - b) for a, b in zip(events(text, "ck", 1), rises)) <= FS
     assert max(abs(a - (b - 11.0)) for a, b in zip(events(text, "ck_ahead", 1), rises)) <= FS

@@ -7,8 +7,6 @@ from pathlib import Path
 
 import pytest
 
-from conftest import fake_ngspice
-
 from lickstart import spice
 from lickstart.benches import div4
 
@@ -145,9 +143,9 @@ FIGURES = {"k0": 3.0, "tcq_ps": 19.25, "tcq_first_ps": 20.5, "power_mw": 0.31, "
 
 
 @pytest.fixture
-def ngspice(monkeypatch, tmp_path):
-    """Stands in for the ngspice binary under the real runner, printing the log it is given."""
-    return fake_ngspice(monkeypatch, tmp_path, log(**FIGURES))
+def ngspice(fake_ngspice):
+    """ngspice printing the log of FIGURES."""
+    return fake_ngspice(log(**FIGURES))
 
 
 def test_release_in_si_units(ngspice, tmp_path):

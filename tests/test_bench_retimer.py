@@ -92,7 +92,7 @@ def test_figures_of_a_linear_trim():
     figures = retimer.figures(release(LINEAR, edges=np.linspace(10e-12, 14e-12, retimer.CODES)))
     assert figures == {"trim_step_ps": pytest.approx(6.0), "trim_step_min_ps": pytest.approx(6.0),
                        "trim_step_max_ps": pytest.approx(6.0), "trim_range_ps": pytest.approx(186.0),
-                       "base_delay_ps": pytest.approx(100.0), "div_lead_ps": pytest.approx(30.0),
+                       "base_delay_ps": pytest.approx(100.0), "div_ahead_ps": pytest.approx(30.0),
                        "rel_edge_ps": pytest.approx(14.0), "power_uw": pytest.approx(25.0)}
 
 
@@ -117,8 +117,8 @@ def test_slowest_edge_in_either_order(slowest):
     assert retimer.figures(release(LINEAR, edges=edges))["rel_edge_ps"] == pytest.approx(17.0)
 
 
-def test_div_lagging_the_ring_gives_a_negative_lead():
-    assert retimer.figures(release(LINEAR, div=112e-12))["div_lead_ps"] == pytest.approx(-12.0)
+def test_div_lagging_the_ring_gives_a_negative_figure():
+    assert retimer.figures(release(LINEAR, div=112e-12))["div_ahead_ps"] == pytest.approx(-12.0)
 
 
 def test_non_monotonic_trim_shows_a_negative_step():

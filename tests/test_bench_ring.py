@@ -7,8 +7,6 @@ from pathlib import Path
 
 import pytest
 
-from conftest import fake_ngspice
-
 from lickstart import spice
 from lickstart.benches import ring
 
@@ -225,9 +223,9 @@ def log(**figures):
 
 
 @pytest.fixture
-def ngspice(monkeypatch, tmp_path):
-    """Stands in for the ngspice binary under the real runner, printing the log it is given."""
-    return fake_ngspice(monkeypatch, tmp_path, log(**FIGURES))
+def ngspice(fake_ngspice):
+    """ngspice printing the log of FIGURES."""
+    return fake_ngspice(log(**FIGURES))
 
 
 def test_figures_from_a_log(ngspice, tmp_path):

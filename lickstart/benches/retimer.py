@@ -134,13 +134,13 @@ def figures(result):
             "trim_step_max_ps": steps.max() * 1e12,
             "trim_range_ps":    (result.ring[-1] - result.ring[0]) * 1e12,
             "base_delay_ps":    result.ring[0] * 1e12,
-            "div_lead_ps":      (result.ring[0] - result.div) * 1e12,
+            "div_ahead_ps":      (result.ring[0] - result.div) * 1e12,
             "rel_edge_ps":      result.edges.max() * 1e12,
             "power_uw":         result.power * 1e6}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="retimer trim step, range, release lead and power at a corner")
+    parser = argparse.ArgumentParser(description="retimer trim step, range, release order and power at a corner")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--out", required=True, help="run folder")
     args = parser.parse_args(argv)

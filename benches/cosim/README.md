@@ -53,13 +53,13 @@ Options are plusargs in `sim_args`. A colon separates the name from the value an
 | +params:FILE | parameter file | required |
 | +beh:LIST | behavioural blocks from refbuf, retimer, ring, div4, div678, bbpd, or `none` | required |
 | +show:LIST | outputs to drive in any case, from the names in section 2 | none |
-| +out_lead:SECONDS | time by which a driven output is placed ahead of model time | required |
+| +out_advance:SECONDS | time by which a driven output is placed ahead of model time | required |
 | +in_lag:SECONDS | time by which a bridged input arrives after its analog crossing | required |
 | +trace:FILE | cycle trace | no trace |
 
 An unknown block or output name, a missing option, an unknown, repeated or missing parameter, or a malformed number stops the run with `$fatal`. Under ngspice the run then continues to its end with frozen logic, and the `FATAL` line in the log fails it.
 
-`out_lead` should be the d_cosim `delay` plus half the dac_bridge edge, so that a bridged edge crosses half supply at model time. `in_lag` should be the adc_bridge delay. Every model delay must be at least the lead plus the lag of its input.
+`out_advance` should be the d_cosim `delay` plus half the dac_bridge edge, so that a bridged edge crosses half supply at model time. `in_lag` should be the adc_bridge delay. Every model delay must be at least the advance plus the lag of its input.
 
 ## 4 Parameter file
 
@@ -107,7 +107,7 @@ The trace holds one line per clk_ref rise, written on the following fall. The co
 
 ## 7 Known limits of ivlng
 
-An input event that arrives less than the d_cosim delay after an output change is applied at the time of that output, up to one delay early. If a second output follows within the same ngspice step, the first output never reaches ngspice. The wrapper reports each such input with a line that starts with `warning: input`. A lead that puts a locked output just before a regular input causes it, which is why the all-behavioural deck runs without a lead.
+An input event that arrives less than the d_cosim delay after an output change is applied at the time of that output, up to one delay early. If a second output follows within the same ngspice step, the first output never reaches ngspice. The wrapper reports each such input with a line that starts with `warning: input`. An advance that puts a locked output just before a regular input causes it, which is why the all-behavioural deck runs without an advance.
 
 A missing image makes ivlng report `Unable to open input file` and then hang, so the image must be built before the deck runs.
 
