@@ -13,6 +13,10 @@ The plan was reviewed before any circuit was designed, by reading and
 computing against the specification. Each finding below was shown with a
 failing case, and the plan was fixed. The table gives the case, its severity,
 the fix, the test or run that covers it, and its status in this release.
+The figures in the status column come from the schematic runs of 2026-12-20
+named in the README: the loop bench's settling run (fitted behavioural ring
+and dividers) and transistor run, the duty bench of the signoff run, and the
+``lock-full`` record at tt (every block on transistors).
 
 .. list-table::
    :header-rows: 1
@@ -59,8 +63,8 @@ the fix, the test or run that covers it, and its status in this release.
        notes, logic and co-simulation 6 and 8).
      - Loop bench (wide-gear acquisition from the start error). The model's
        stability margin comes with the model.
-     - loop bench at tt, ss and ff (narrow gear by cycle 98, 93, 135); model
-       pending
+     - loop bench at tt, ss and ff (settling run: narrow gear by cycle 98,
+       93, 135); model pending
    * - DR5
      - Whole-unit integral steps in the narrow gear cycle at 14 ps peak to
        peak, about 4.2 ps rms in band.
