@@ -1,8 +1,8 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=nmos
-format="@name @pinlist @model l=20n nfin=@nfin"
-template="name=N1 model=nmos_lvt nfin=1"
+format="@name @pinlist @model l=20n nfin=@nfin asej=\{( @nfin *27n-20n)*17n*(1+ @se )\} adej=\{( @nfin *27n-20n)*17n*(1+ @de )\} psej=\{34n*(1+ @se )+ @se *( @nfin *27n-20n)\} pdej=\{34n*(1+ @de )+ @de *( @nfin *27n-20n)\}"
+template="name=N1 model=nmos_lvt nfin=1 se=1 de=1"
 }
 V {}
 S {}
