@@ -1,6 +1,9 @@
 # ---------------------------------------------------------------------------
 # test_ring_codes.py  ring codes and tuning-curve figures
 # ---------------------------------------------------------------------------
+import math
+import re
+
 import pytest
 
 from lickstart.benches import ring
@@ -115,3 +118,42 @@ def test_deck_gets_the_codes_after_its_own_params(tmp_path):
     assert ".end" not in text
     assert text.index(".param coarse = 64") < text.index(".param coarse=5")
     assert ".param nfine=12" in text
+
+
+# ---------------------------------------------------------------------------
+# shared code-line deck
+# ---------------------------------------------------------------------------
+CODE_DECK = ring.spice.ROOT / "benches" / "ring_codes.sp"
+SOURCE = re.compile(r"^(v[cf]\d+)\s+(\w+)\s+0\s+\{(.+)\}$", re.I)
+LINE = re.compile(r"^(r[cf]\d+)\s+(\w+)\s+(\w+)\s+\{rline\}$", re.I)
+CHOICE = re.compile(r"^(.+?)\?(.+?):(.+)$")
+
+
+def line_volts(coarse, fine):
+    """Level of every coarse and fine line, in units of vdd, from the shared deck's sources."""
+    sources, lines = {}, {}
+    for text in CODE_DECK.read_text().splitlines():
+        if found := SOURCE.match(text.strip()):
+            expression = found[3]
+            if choice := CHOICE.match(expression):
+                expression = f"({choice[2]}) if ({choice[1]}) else ({choice[3]})"
+            sources[found[2]] = eval(expression, {"floor": math.floor, "vdd": 1, "coarse": coarse, "nfine": fine})
+        elif found := LINE.match(text.strip()):
+            lines[found[3]] = found[2]
+    return {pin: sources[node] for pin, node in lines.items()}
+
+
+@pytest.mark.parametrize("bench", ["ring.sp", "duty.sp"])
+def test_each_bench_takes_the_code_lines_from_the_shared_deck(bench):
+    text = (ring.spice.ROOT / "benches" / bench).read_text()
+    assert len(re.findall(r"(?im)^\.include\s+benches/ring_codes\.sp\s*$", text)) == 1
+    assert not re.search(r"(?im)^[vr][cf]\d+\s", text)
+
+
+def test_shared_deck_drives_the_levels_of_the_driver():
+    codes = [(coarse, 0) for coarse in range(ring.COARSE_MAX + 1)] + [(5, fine) for fine in range(ring.FINE_MAX + 1)]
+    for coarse, fine in codes:
+        levels = ring.line_levels(coarse, fine, 0)
+        volts = line_volts(coarse, fine)
+        assert set(volts) == {name for name in levels if not name.startswith("prop")}
+        assert all(volts[name] == levels[name] for name in volts), (coarse, fine)
