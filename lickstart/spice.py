@@ -2,6 +2,7 @@
 # spice.py  ngspice runs at a named corner
 # ---------------------------------------------------------------------------
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -27,6 +28,16 @@ class Corner:
     vdd: float
     temp: float
     params: dict = field(default_factory=dict)
+    moved: tuple = ()    # conditions set away from the named corner
+
+    def value(self, name):
+        return {"vdd": self.vdd, "temp": self.temp}.get(name, self.params.get(name))
+
+    @property
+    def label(self):
+        if not self.moved:
+            return self.name
+        return f"{self.name} with " + ", ".join(f"{name}={self.value(name):g}" for name in self.moved)
 
 
 def corners():
@@ -36,14 +47,71 @@ def corners():
             for entry in table["corner"]}
 
 
-def corner(name=None):
+# ---------------------------------------------------------------------------
+# crossings
+# ---------------------------------------------------------------------------
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+def number(word, what):
+    if not NUMBER.fullmatch(word.strip()) or not math.isfinite(float(word)):
+        raise SimulationError(f"{what}: {word.strip()!r} is not a plain number")
+    return float(word)
+
+
+def crossing(at, items):
+    """at with temp, vdd or its parameters moved, from texts 'NAME=VALUE,NAME=VALUE'."""
+    known = ["temp", "vdd", *at.params]
+    values = {}
+    for text in items:
+        for item in text.split(","):
+            name, equals, word = (part.strip() for part in item.partition("="))
+            if not equals or not name:
+                raise SimulationError(f"--at takes NAME=VALUE with commas between them, not {item.strip()!r}")
+            if name not in known:
+                raise SimulationError(f"--at cannot set {name!r}; corner {at.name} has {', '.join(known)}")
+            if name in values:
+                raise SimulationError(f"--at sets {name} twice")
+            values[name] = number(word, f"--at {name}")
+    if not values:
+        raise SimulationError("--at sets nothing")
+    params = {name: values.get(name, value) for name, value in at.params.items()}
+    return Corner(at.name, at.process, values.get("vdd", at.vdd), values.get("temp", at.temp), params,
+                  tuple(name for name in known if name in values))
+
+
+def signoff_moves(at):
+    """The conditions that signoff gives away from its corner, as 'NAME=VALUE' texts."""
+    moves = []
+    for name in ("temp", "vdd", *at.params):
+        given = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if given is not None and number(given, f"SIGNOFF_{name.upper()}") != at.value(name):
+            moves.append(f"{name}={given.strip()}")
+    return moves
+
+
+def corner(name=None, moves=()):
+    """The named corner, or that of signoff, with the conditions of --at moved."""
     name = name or os.environ.get("SIGNOFF_CORNER")
     if not name:
         raise SimulationError("no corner given: pass --corner or set SIGNOFF_CORNER")
     known = corners()
     if name not in known:
         raise SimulationError(f"unknown corner {name!r}; the corners are {', '.join(known)}")
-    return known[name]
+    at = known[name]
+
+    # Under signoff its own header sets the conditions, so a --at would be lost.
+    if moves and os.environ.get("SIGNOFF_HEADER"):
+        raise SimulationError("--at cannot be used under signoff, whose own header sets the conditions")
+    if not moves and os.environ.get("SIGNOFF_CORNER") == name:
+        moves = signoff_moves(at)
+    return crossing(at, moves) if moves else at
+
+
+def corner_options(parser):
+    parser.add_argument("--corner", default=None, help="corner name, SIGNOFF_CORNER when not given")
+    parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUE,...",
+                        help="temp, vdd or corner parameters moved off the corner")
 
 
 def pdk_root():
@@ -128,7 +196,7 @@ def run(body, folder, name, at, cells=True, title=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
-    parts = [f"* {title or name} at {at.name}", header(at)]
+    parts = [f"* {title or name} at {at.label}", header(at)]
     if cells:
         parts.append(leaf_cells())
     parts += [body, ".end\n"]
@@ -157,11 +225,11 @@ def values(log, optional=()):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run a bench deck at a corner and print its figures")
     parser.add_argument("deck", type=Path)
-    parser.add_argument("--corner", default=None)
+    corner_options(parser)
     parser.add_argument("--out", type=Path, required=True, help="run folder")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, added after the deck")
     args = parser.parse_args(argv)
-    at = corner(args.corner)
+    at = corner(args.corner, args.at)
     params = dict(item.split("=", 1) for item in args.param)
     log = run(deck(args.deck, params), args.out, args.deck.stem, at)
     for key, value in values(log).items():

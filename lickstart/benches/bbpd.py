@@ -92,12 +92,12 @@ def threshold(at, folder, low=LOW, high=HIGH, steps=STEPS):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="bbpd testbench: threshold, clk-to-q, resolution and power")
-    parser.add_argument("--corner", default=None)
+    spice.corner_options(parser)
     parser.add_argument("--out", type=Path, required=True, help="run folder")
     args = parser.parse_args(argv)
 
     try:
-        at = spice.corner(args.corner)
+        at = spice.corner(args.corner, args.at)
         flip = threshold(at, args.out)
         near = [measure(at, args.out, flip.source_s - NEAR), measure(at, args.out, flip.source_s + NEAR)]
         clear = [measure(at, args.out, flip.source_s - CLEAR), measure(at, args.out, flip.source_s + CLEAR)]

@@ -85,11 +85,11 @@ def clears_right(result):
 # ---------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(description="cntfe count sequence, clear and power at a corner")
-    parser.add_argument("--corner", default=None)
+    spice.corner_options(parser)
     parser.add_argument("--out", type=Path, required=True, help="run folder")
     args = parser.parse_args(argv)
     try:
-        at = spice.corner(args.corner)
+        at = spice.corner(args.corner, args.at)
         nominal = measure(at, args.out)
         fast = measure(at, args.out, F_MAX)
     except (spice.SimulationError, OSError) as error:

@@ -124,12 +124,12 @@ def setup_time(at, folder):
 # ---------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(description="divide-by-4 testbench: start map, tcq, setup, power and top speed")
-    parser.add_argument("--corner", default=None)
+    spice.corner_options(parser)
     parser.add_argument("--out", type=Path, required=True, help="run folder")
     args = parser.parse_args(argv)
 
     try:
-        at = spice.corner(args.corner)
+        at = spice.corner(args.corner, args.at)
         if at.name not in HIGHEST_HZ:
             raise spice.SimulationError(f"no top input frequency is set for corner {at.name}")
         highest = HIGHEST_HZ[at.name]

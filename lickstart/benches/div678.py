@@ -62,11 +62,11 @@ def counts_right(result, sel, start):
 # ---------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(description="div678 preset map, modulus, clock to div and power at a corner")
-    parser.add_argument("--corner", default=None)
+    spice.corner_options(parser)
     parser.add_argument("--out", type=Path, required=True, help="run folder")
     args = parser.parse_args(argv)
     try:
-        at = spice.corner(args.corner)
+        at = spice.corner(args.corner, args.at)
         figures = {}
 
         # preset map at modulus 8

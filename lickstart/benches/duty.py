@@ -184,7 +184,7 @@ def simulate(netlist, at, folder, name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="duty cycle testbench: nominal and fixed mismatch seeds")
-    parser.add_argument("--corner", default=None)
+    spice.corner_options(parser)
     parser.add_argument("--out", type=Path, default=None, help="run folder, SIGNOFF_DIR when not given")
     args = parser.parse_args(argv)
     folder = args.out or (Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else None)
@@ -192,7 +192,7 @@ def main(argv=None):
         parser.error("no run folder: pass --out or set SIGNOFF_DIR")
 
     try:
-        at = spice.corner(args.corner)
+        at = spice.corner(args.corner, args.at)
         code, frequency = search(at, folder / "search")
         flat = circuit({"coarse": code, "nfine": FINE, "tper": f"{1 / frequency:.6g}"})
         nominal = simulate(flat, at, folder, "nominal")
@@ -201,7 +201,7 @@ def main(argv=None):
         print(f"duty: {error}", file=sys.stderr)
         return 1
 
-    print(f"# coarse {code} at {at.name}, schematic, ck_tx and ck duty in %")
+    print(f"# coarse {code} at {at.label}, schematic, ck_tx and ck duty in %")
     print(f"# nominal  {nominal['duty_pct']:.4f}  {nominal['duty_ck_pct']:.4f}")
     for seed, result in zip(SEEDS, seeded):
         print(f"# seed {seed:2d}  {result['duty_pct']:.4f}  {result['duty_ck_pct']:.4f}")

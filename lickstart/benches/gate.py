@@ -48,12 +48,12 @@ def summary(results):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="clock gate testbench: enable swept over one clock period")
-    parser.add_argument("--corner", default=None)
+    spice.corner_options(parser)
     parser.add_argument("--out", type=Path, required=True, help="run folder")
     args = parser.parse_args(argv)
 
     try:
-        at = spice.corner(args.corner)
+        at = spice.corner(args.corner, args.at)
         results = [run_step(step, at, args.out) for step in range(STEPS)]
     except (spice.SimulationError, OSError) as error:
         print(f"gate: {error}", file=sys.stderr)

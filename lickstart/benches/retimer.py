@@ -141,12 +141,12 @@ def figures(result):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="retimer trim step, range, release order and power at a corner")
-    parser.add_argument("--corner", default=None)
+    spice.corner_options(parser)
     parser.add_argument("--out", required=True, help="run folder")
     args = parser.parse_args(argv)
 
     try:
-        result = measure(spice.corner(args.corner), args.out)
+        result = measure(spice.corner(args.corner, args.at), args.out)
     except spice.SimulationError as error:
         print(f"retimer: {error}", file=sys.stderr)
         return 1

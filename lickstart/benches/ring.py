@@ -246,19 +246,19 @@ def write_curve(path, runs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ring oscillator testbench: range, coarse steps, fine unit and release")
-    parser.add_argument("--corner", default=None)
+    spice.corner_options(parser)
     parser.add_argument("--out", type=Path, required=True, help="run folder")
     args = parser.parse_args(argv)
 
     try:
-        at = spice.corner(args.corner)
+        at = spice.corner(args.corner, args.at)
         figures, runs = sweep(at, args.out)
         write_curve(args.out / "tuning.csv", runs)
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"ring: {error}", file=sys.stderr)
         return 1
 
-    print(f"# {len(runs)} releases at {at.name}, schematic; curve in tuning.csv")
+    print(f"# {len(runs)} releases at {at.label}, schematic; curve in tuning.csv")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
