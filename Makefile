@@ -35,7 +35,7 @@ $(BUILD)/cosim/loop_cosim.vvp: $(COSIM)
 # ---------------------------------------------------------------------------
 # checks and benches
 # ---------------------------------------------------------------------------
-.PHONY: check lock lock-full ring gate duty
+.PHONY: check lock lock-full ring gate duty crossings crossing-runs
 
 check: netlists cosim
 	$(PYTHON) -m pytest -q tests
@@ -55,3 +55,50 @@ gate: netlists
 
 duty: netlists
 	$(PYTHON) -m lickstart.benches.duty --corner $(CORNER) --out $(BUILD)/runs/duty_$(CORNER)
+
+# ---------------------------------------------------------------------------
+# corner crossings
+# ---------------------------------------------------------------------------
+# A crossing is a corner with some conditions moved off it. Each run records
+# its output and exit status and never stops make, so that a failed block
+# still reaches the table as a failure.
+comma         := ,
+CROSSING_DIR  := $(BUILD)/crossings
+CROSSING_DOC  ?= doc/runs/crossings.rst
+CROSSINGS     ?= ss_cold ff_hot ss_rc_low ff_rc_high
+BENCHES       ?= ring gate duty
+DRIVERS       ?= refbuf retimer bbpd div4 div678 cntfe
+
+# crossing conditions
+corner.ss_cold     := ss
+at.ss_cold         := temp=-40,vdd=0.665
+corner.ff_hot      := ff
+at.ff_hot          := temp=125,vdd=0.665
+corner.ss_rc_low   := ss
+at.ss_rc_low       := rscale=0.8,cscale=0.8
+corner.ff_rc_high  := ff
+at.ff_rc_high      := rscale=1.2,cscale=1.2
+
+BENCH_RUNS  = $(foreach crossing,$(CROSSINGS),$(foreach bench,$(BENCHES),$(CROSSING_DIR)/$(crossing)/$(bench).status))
+DRIVER_RUNS = $(foreach crossing,$(CROSSINGS),$(foreach driver,$(DRIVERS),$(CROSSING_DIR)/$(crossing)/$(driver).status))
+
+crossings: netlists
+	rm -rf $(CROSSING_DIR)
+	$(MAKE) --no-print-directory -j4 crossing-runs
+	$(PYTHON) -m lickstart.crossings $(CROSSING_DIR) $(CROSSING_DOC) \
+	    $(foreach crossing,$(CROSSINGS),--crossing $(crossing)=$(corner.$(crossing)):$(at.$(crossing))) \
+	    $(addprefix --bench ,$(BENCHES)) $(addprefix --driver ,$(DRIVERS))
+
+crossing-runs: $(BENCH_RUNS) $(DRIVER_RUNS)
+
+# one bench at one crossing
+$(BENCH_RUNS): $(CROSSING_DIR)/%.status:
+	@mkdir -p $(@D)
+	signoff sim signoff/lickstart.toml $(*F) -j 1 --corner $(corner.$(*D)) \
+	    $(addprefix --at ,$(subst $(comma), ,$(at.$(*D)))) --out $(CROSSING_DIR)/$*.signoff \
+	    >$(CROSSING_DIR)/$*.out 2>$(CROSSING_DIR)/$*.err; echo $$? >$@
+
+$(DRIVER_RUNS): $(CROSSING_DIR)/%.status:
+	@mkdir -p $(@D)
+	$(PYTHON) -m lickstart.benches.$(*F) --corner $(corner.$(*D)) --at $(at.$(*D)) --out $(CROSSING_DIR)/$* \
+	    >$(CROSSING_DIR)/$*.out 2>$(CROSSING_DIR)/$*.err; echo $$? >$@

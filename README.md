@@ -76,5 +76,8 @@ The leaf cells are xschem schematics in `xschem/`, each written by the generator
 | `make lock` | the closed-loop bench at `CORNER` (tt by default) and its plot |
 | `make lock-full` | the full transistor lock from the start error over `CYCLES` reference cycles (130 by default), recorded in `doc/runs/` |
 | `make ring`, `make gate`, `make duty` | one block bench at `CORNER` |
+| `make crossings` | every block's shortest bench once at the four corner crossings (ss at -40 C, ff at 0.665 V and 125 C, ss with passives scaled by 0.8, ff with passives scaled by 1.2), four runs at a time, collected into `doc/runs/crossings.rst`. It fails when a run fails, a figure is missing or a limit is missed. `CROSSINGS`, `BENCHES` and `DRIVERS` narrow it, and `CROSSING_DOC` moves the table |
+
+The block drivers (`python3 -m lickstart.benches.<block>`) take `--at NAME=VALUE,...` to move `temp`, `vdd` or a corner parameter off their `--corner`, as the crossings do.
 
 The design documents are `doc/design_review.rst` (the review's findings and their cover), `doc/design_notes.rst` (failures met while designing, with cause and fix) and `doc/logic.rst` (the logic, built and planned).
