@@ -19,6 +19,40 @@ drives carries ``cwire*cscale`` of wire load, and the ring's own nodes carry
 The figures quoted here are collected in section 11 with the run that made
 them.
 
+1.1 Junctions
+-------------
+
+Every transistor carries its source and drain junction areas and perimeters
+(``ASEJ``, ``ADEJ``, ``PSEJ``, ``PDEJ``). The ASAP7 card sets ``bulkmod = 1``
+and gives no junction parameters, so the capacitances are BSIM-CMG's defaults
+(``CJS`` 5e-4 F/m², ``CJSWS`` 5e-10 F/m), and a device without areas would
+have no junction load at all.
+
+The geometry is that of the ASAP7 front end, "ASAP7: A 7-nm finFET predictive
+process design kit" (Microelectronics Journal 53, 2016). The values were read
+from the kit's design rule manual (release 1p7), section 3.3 for the fins
+(width 7 nm, pitch 27 nm) and section 3.4 for the gate (length 20 nm, pitch
+54 nm). The paper itself was not read here.
+
+A device of *n* fins is taken as one finger whose active region is *W* wide,
+and each source or drain as a rectangle *W* by *d*:
+
+* *W* = (*n* - 1) × 27 nm + 7 nm, from the outer edge of the first fin to
+  that of the last;
+* *d* = 54 nm - 20 nm = 34 nm for a terminal with its own diffusion, and half
+  of that, 17 nm, for a terminal that shares its diffusion with the next
+  device of a series stack;
+* area = *W* × *d*;
+* perimeter = 2 *d* + *W* for a terminal of its own, whose far edge is the
+  diffusion break, and 2 *d* for a shared one. The gate edge is not counted.
+
+A terminal is shared exactly when its net is internal to the cell, reaches no
+gate and joins two devices of the same type in series. The device symbols
+compute the four values from ``nfin`` and two instance attributes, ``se`` and
+``de`` (1 for a terminal of its own, 0 for a shared one), and
+``tests/test_junctions.py`` checks every device of every leaf cell against
+this rule.
+
 2 Reference buffer (refbuf)
 ===========================
 
@@ -49,20 +83,27 @@ input tied high, so each stage carries the same load. In standby (``rel`` low)
 the nodes rest at 1, 0, 1 with one edge waiting and ``ck`` is low. On release
 node 1 falls first and the first ``ck`` edge is rising.
 
-Each stage pulls up through three 84-fin slvt devices in series and down
-through three 56-fin devices, which lengthens the channel for flicker noise
-and starves the stage lightly. The banks are spread over the three nodes.
+Each stage pulls up through two 54-fin slvt devices in series and down
+through three (the ``b`` device and two ``a`` devices), so both edges take
+about the same time. The stacks lengthen the channel for flicker noise and
+starve the stage lightly. A third device in the pull-up was tried and
+dropped, because its gate load left too little of the node capacitance to
+the banks once junctions were counted (design notes, ring 11). The banks are
+spread over the three nodes.
 
 * Coarse: seven binary bits. Each slice is a transmission gate onto a p and an
   n MOS capacitor, so the bank follows the transistor corner and loads both
   halves of the swing. A slice of weight *w* carries (*w* - 1) extra wire loads
-  so that the weights stay binary.
+  so that the weights stay binary. The switch drains are the only bank
+  junctions on the ring nodes. Slices that keep them off the nodes, with the
+  capacitor gates on the node and the switches behind them, tune too little
+  (design notes, ring 12).
 * Fine: 64 one-fin p varactors, unit *i* on node (*i* mod 3) + 1.
 * Proportional: ``prop1`` is one fine unit, ``prop0`` an lvt p varactor less an
   rvt n varactor (about a quarter unit).
 
 A code line at ``vdd`` adds capacitance and lowers the frequency. The tap is a
-24-fin inverter on node 2 (with dummies on nodes 1 and 3) and a 16-fin driver.
+32-fin inverter on node 2 (with dummies on nodes 1 and 3) and a 16-fin driver.
 
 5 Divide-by-4 (div4)
 ====================
