@@ -35,10 +35,13 @@ $(BUILD)/cosim/loop_cosim.vvp: $(COSIM)
 # ---------------------------------------------------------------------------
 # checks and benches
 # ---------------------------------------------------------------------------
-.PHONY: check lock lock-full ring gate duty
+.PHONY: check acquisition lock lock-full ring gate duty
 
 check: netlists cosim
 	$(PYTHON) -m pytest -q tests
+
+acquisition:
+	$(PYTHON) -m lickstart.acquisition
 
 lock: netlists cosim
 	$(PYTHON) -m lickstart.loop --corner $(CORNER) --out $(BUILD)/runs/lock_$(CORNER)

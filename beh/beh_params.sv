@@ -30,8 +30,9 @@ package beh_params;
             name == "ring_kprop1_hz" || name == "div4_tcq_s"         || name == "div4_k0"        ||
             name == "div678_tcq_s"   || name == "div678_m0"          || name == "div678_modulus" ||
             name == "pd_offset_s"    || name == "pd_tcq_s"           || name == "integ_init"     ||
-            name == "ki_wide"        || name == "ki_narrow"          || name == "prop_wide"      ||
-            name == "prop_narrow"    || name == "gear_changes"       || name == "narrow_force")
+            name == "ki_acquire"     || name == "ki_wide"            || name == "ki_narrow"      ||
+            name == "prop_acquire"   || name == "prop_wide"          || name == "prop_narrow"    ||
+            name == "acquire_changes"|| name == "gear_changes"       || name == "narrow_force")
             return 1;
         return 0;
     endfunction

@@ -10,10 +10,13 @@ module lickstart_filter (
     input  logic        run,
     input  logic        early,
     input  logic [12:0] integ_init,
+    input  logic [5:0]  ki_acquire,
     input  logic [5:0]  ki_wide,
     input  logic [5:0]  ki_narrow,
+    input  logic [2:0]  prop_acquire,
     input  logic [1:0]  prop_wide,
     input  logic [1:0]  prop_narrow,
+    input  logic [4:0]  acquire_changes,
     input  logic [4:0]  gear_changes,
     input  logic        narrow_force,
     output logic [63:0] fine,
@@ -69,6 +72,8 @@ module lickstart_filter (
     logic [5:0]        accumulator;
     logic [WINDOW-2:0] history;
     logic [WINDOW-2:0] history_valid;
+    logic              acquiring;
+    logic [4:0]        changes_seen;
     logic              started;
     logic              narrow_held;
 
@@ -81,18 +86,23 @@ module lickstart_filter (
     logic [WINDOW-2:0]  history_next;
     logic [WINDOW-2:0]  history_valid_next;
     logic [4:0]         changes;
+    logic [4:0]         changes_seen_next;
+    logic               acquired;
+    logic               acquire_step;
+    logic               acquiring_next;
     logic               shift;
     logic               gear;
     logic [5:0]         step_size;
     logic [5:0]         half_wide;
     logic [5:0]         half_narrow;
-    logic signed [7:0]  bump;
+    logic signed [9:0]  bump;
     logic signed [14:0] total;
     logic [12:0]        integral_next;
     logic [5:0]         fraction;
     logic [6:0]         whole;
     logic [5:0]         accumulator_next;
     logic               carry;
+    logic [6:0]         boosted;
     logic [6:0]         units;
     logic [63:0]        fine_next;
     logic [1:0]         prop_next;
@@ -101,8 +111,8 @@ module lickstart_filter (
     assign window             = {history, decision};
     assign window_valid       = {history_valid, 1'b1};
     assign flips              = (window[WINDOW-1:1] ^ window[WINDOW-2:0]) & window_valid[WINDOW-1:1];
-    assign history_next       = preset ? '0 : window[WINDOW-2:0];
-    assign history_valid_next = preset ? '0 : window_valid[WINDOW-2:0];
+    assign history_next       = (preset | acquired) ? '0 : window[WINDOW-2:0];
+    assign history_valid_next = (preset | acquired) ? '0 : window_valid[WINDOW-2:0];
 
     always_comb begin
         changes = '0;
@@ -110,18 +120,34 @@ module lickstart_filter (
             changes += 5'(flips[k]);
     end
 
+    // Acquisition, the first phase of the wide gear, starts at a preset and
+    // ends on the step that completes acquire_changes sign changes. That step
+    // is applied with the wide gear's own gains.
+    assign changes_seen_next = preset ? 5'd0 : changes_seen + 5'(acquiring & flips[0]);
+    assign acquired          = step & acquiring & (changes_seen_next >= acquire_changes);
+    assign acquire_step      = acquiring & ~acquired;
+    assign acquiring_next    = preset ? (acquire_changes != 5'd0) & ~narrow_force : acquire_step;
+
     // gear for this step
-    assign shift = step & ~narrow & (gear_changes != 5'd0) & (changes >= gear_changes);
+    assign shift = step & ~narrow & ~acquiring & (gear_changes != 5'd0) & (changes >= gear_changes);
     assign gear  = preset ? narrow_force : (narrow | shift);
 
-    // The bump keeps the mean capacitance across the shift. An element toggles
-    // with a mean of half its weight (prop[1] 64, prop[0] 16 in 1/64 unit).
+    // The bump keeps the mean capacitance across a change of gains. An element
+    // toggles with a mean of half its weight (prop[1] 64, prop[0] 16 in 1/64
+    // unit), and so do the acquisition's fine units (32 each).
     assign half_wide   = {prop_wide[1], 1'b0, prop_wide[0], 3'b000};
     assign half_narrow = {prop_narrow[1], 1'b0, prop_narrow[0], 3'b000};
-    assign bump        = shift ? 8'(half_wide) - 8'(half_narrow) : 8'sd0;
+
+    always_comb
+        if (shift)
+            bump = 10'(half_wide) - 10'(half_narrow);
+        else if (acquired)
+            bump = 10'({prop_acquire, 5'b00000});
+        else
+            bump = 10'sd0;
 
     // integral
-    assign step_size = gear ? ki_narrow : ki_wide;
+    assign step_size = gear ? ki_narrow : (acquire_step ? ki_acquire : ki_wide);
     assign total     = 15'($signed({2'b00, integral})) + 15'(bump)
                      + (decision ? 15'($signed({9'b0, step_size})) : -15'($signed({9'b0, step_size})));
 
@@ -136,8 +162,9 @@ module lickstart_filter (
             integral_next = 13'(total);
 
     // Unit count. The wide gear rounds half up, and the narrow gear adds the
-    // sigma-delta carry of the fraction. No clamp is needed because the
-    // fraction is zero at 64.0.
+    // sigma-delta carry of the fraction, which needs no clamp because the
+    // fraction is zero at 64.0. While acquiring, an early decision adds
+    // prop_acquire units, and a count above 64 turns every unit on.
     assign fraction = integral_next[5:0];
     assign whole    = integral_next[12:6];
 
@@ -147,10 +174,13 @@ module lickstart_filter (
         else
             {carry, accumulator_next} = {1'b0, accumulator} + {1'b0, fraction};
 
+        boosted = 7'((integral_next + HALF) >> 6)
+                + ((!preset && acquire_step && decision) ? 7'(prop_acquire) : 7'd0);
+
         if (gear)
             units = whole + 7'(carry);
         else
-            units = 7'((integral_next + HALF) >> 6);
+            units = boosted;
 
         for (int i = 0; i < UNITS; i++)
             fine_next[i] = (7'(i) < units);
@@ -167,6 +197,8 @@ module lickstart_filter (
             accumulator   <= '0;
             history       <= '0;
             history_valid <= '0;
+            acquiring     <= 1'b0;
+            changes_seen  <= '0;
             fine          <= '0;
             prop          <= '0;
         end else if (load) begin
@@ -174,6 +206,8 @@ module lickstart_filter (
             accumulator   <= accumulator_next;
             history       <= history_next;
             history_valid <= history_valid_next;
+            acquiring     <= acquiring_next;
+            changes_seen  <= changes_seen_next;
             fine          <= fine_next;
             prop          <= prop_next;
         end

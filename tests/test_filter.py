@@ -29,6 +29,10 @@ CASES = [
     "thermometer",
     "preset",
     "preset_running",
+    "acquire_step",
+    "acquire_clamp",
+    "acquire_end",
+    "acquire_start",
 ]
 
 

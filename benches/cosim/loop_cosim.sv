@@ -37,10 +37,13 @@ module loop_cosim (
     logic show_early, show_prop, show_fine, show_narrow;
 
     logic [12:0] integ_init;
+    logic [5:0]  ki_acquire;
     logic [5:0]  ki_wide;
     logic [5:0]  ki_narrow;
+    logic [2:0]  prop_acquire;
     logic [1:0]  prop_wide;
     logic [1:0]  prop_narrow;
+    logic [4:0]  acquire_changes;
     logic [4:0]  gear_changes;
     logic        narrow_force;
 
@@ -144,13 +147,16 @@ module loop_cosim (
             $fatal(1, "the parameter file holds no parameters");
 
         // filter register fields
-        integ_init   = 13'(beh_params::whole("integ_init", 0, 4096));
-        ki_wide      = 6'(beh_params::whole("ki_wide", 0, 63));
-        ki_narrow    = 6'(beh_params::whole("ki_narrow", 0, 63));
-        prop_wide    = 2'(beh_params::whole("prop_wide", 0, 3));
-        prop_narrow  = 2'(beh_params::whole("prop_narrow", 0, 3));
-        gear_changes = 5'(beh_params::whole("gear_changes", 0, 31));
-        narrow_force = 1'(beh_params::whole("narrow_force", 0, 1));
+        integ_init      = 13'(beh_params::whole("integ_init", 0, 4096));
+        ki_acquire      = 6'(beh_params::whole("ki_acquire", 0, 63));
+        ki_wide         = 6'(beh_params::whole("ki_wide", 0, 63));
+        ki_narrow       = 6'(beh_params::whole("ki_narrow", 0, 63));
+        prop_acquire    = 3'(beh_params::whole("prop_acquire", 0, 7));
+        prop_wide       = 2'(beh_params::whole("prop_wide", 0, 3));
+        prop_narrow     = 2'(beh_params::whole("prop_narrow", 0, 3));
+        acquire_changes = 5'(beh_params::whole("acquire_changes", 0, 31));
+        gear_changes    = 5'(beh_params::whole("gear_changes", 0, 31));
+        narrow_force    = 1'(beh_params::whole("narrow_force", 0, 1));
 
         lag = beh_params::in_lag();
 
@@ -248,21 +254,24 @@ module loop_cosim (
     // run is run_ring as the retimer samples it, so the decision of the
     // release edge itself is dropped and the first divided edge counts.
     lickstart_filter filter (
-        .clk_ref      (clk_ref),
-        .rst_n        (rst_n),
-        .preset       (preset),
-        .run          (run_ring),
-        .early        (early),
-        .integ_init   (integ_init),
-        .ki_wide      (ki_wide),
-        .ki_narrow    (ki_narrow),
-        .prop_wide    (prop_wide),
-        .prop_narrow  (prop_narrow),
-        .gear_changes (gear_changes),
-        .narrow_force (narrow_force),
-        .fine         (fine),
-        .prop         (prop),
-        .narrow       (narrow)
+        .clk_ref         (clk_ref),
+        .rst_n           (rst_n),
+        .preset          (preset),
+        .run             (run_ring),
+        .early           (early),
+        .integ_init      (integ_init),
+        .ki_acquire      (ki_acquire),
+        .ki_wide         (ki_wide),
+        .ki_narrow       (ki_narrow),
+        .prop_acquire    (prop_acquire),
+        .prop_wide       (prop_wide),
+        .prop_narrow     (prop_narrow),
+        .acquire_changes (acquire_changes),
+        .gear_changes    (gear_changes),
+        .narrow_force    (narrow_force),
+        .fine            (fine),
+        .prop            (prop),
+        .narrow          (narrow)
     );
 
     // -----------------------------------------------------------------------
@@ -324,8 +333,9 @@ module loop_cosim (
     // less the reference edge, so a negative error reads as early, and nan
     // while no divided edge lies within half a reference period. early is
     // the decision of this edge, and used the one of two edges before, which
-    // the codes on the line answer. integral is the filter's integral in 1/64
-    // unit after this edge.
+    // the codes on the line answer. gear is acquire while the wide gear's
+    // first phase lasts. integral is the filter's integral in 1/64 unit after
+    // this edge.
     integer cycle = 0;
     real    ref_time;
     real    ref_period;
@@ -361,7 +371,9 @@ module loop_cosim (
 
     always @(negedge clk_ref)
         if (trace != 0 && cycle > 0) begin : trace_line
-            real nearest;
+            real   nearest;
+            string gear;
+            gear    = narrow ? "narrow" : (filter.acquiring ? "acquire" : "wide");
             nearest = div_rise[0];
             if (distance(div_rise[1], ref_time) < distance(nearest, ref_time))
                 nearest = div_rise[1];
@@ -370,10 +382,10 @@ module loop_cosim (
             decided[0] = early;
             if (distance(nearest, ref_time) > ref_period / 2.0)
                 $fdisplay(trace, "%7d %14.3f %9s %6b %5b %6d %5b %7s %9d", cycle, ref_time, "nan",
-                          decided[0], decided[2], $countones(fine), prop, narrow ? "narrow" : "wide", filter.integral);
+                          decided[0], decided[2], $countones(fine), prop, gear, filter.integral);
             else
                 $fdisplay(trace, "%7d %14.3f %9.3f %6b %5b %6d %5b %7s %9d", cycle, ref_time, nearest - ref_time,
-                          decided[0], decided[2], $countones(fine), prop, narrow ? "narrow" : "wide", filter.integral);
+                          decided[0], decided[2], $countones(fine), prop, gear, filter.integral);
         end
 
 endmodule

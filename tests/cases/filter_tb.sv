@@ -24,33 +24,39 @@ module filter_tb;
     logic        preset  = 1'b0;
     logic        run     = 1'b0;
     logic        early   = 1'b0;
-    logic [12:0] integ_init   = '0;
-    logic [5:0]  ki_wide      = 6'd4;
-    logic [5:0]  ki_narrow    = 6'd1;
-    logic [1:0]  prop_wide    = ONE_UNIT;
-    logic [1:0]  prop_narrow  = QUARTER_UNIT;
-    logic [4:0]  gear_changes = '0;
-    logic        narrow_force = 1'b0;
+    logic [12:0] integ_init      = '0;
+    logic [5:0]  ki_acquire      = 6'd12;
+    logic [5:0]  ki_wide         = 6'd4;
+    logic [5:0]  ki_narrow       = 6'd1;
+    logic [2:0]  prop_acquire    = 3'd4;
+    logic [1:0]  prop_wide       = ONE_UNIT;
+    logic [1:0]  prop_narrow     = QUARTER_UNIT;
+    logic [4:0]  acquire_changes = '0;
+    logic [4:0]  gear_changes    = '0;
+    logic        narrow_force    = 1'b0;
     logic [63:0] fine;
     logic [1:0]  prop;
     logic        narrow;
 
     lickstart_filter dut (
-        .clk_ref      (clk_ref),
-        .rst_n        (rst_n),
-        .preset       (preset),
-        .run          (run),
-        .early        (early),
-        .integ_init   (integ_init),
-        .ki_wide      (ki_wide),
-        .ki_narrow    (ki_narrow),
-        .prop_wide    (prop_wide),
-        .prop_narrow  (prop_narrow),
-        .gear_changes (gear_changes),
-        .narrow_force (narrow_force),
-        .fine         (fine),
-        .prop         (prop),
-        .narrow       (narrow)
+        .clk_ref         (clk_ref),
+        .rst_n           (rst_n),
+        .preset          (preset),
+        .run             (run),
+        .early           (early),
+        .integ_init      (integ_init),
+        .ki_acquire      (ki_acquire),
+        .ki_wide         (ki_wide),
+        .ki_narrow       (ki_narrow),
+        .prop_acquire    (prop_acquire),
+        .prop_wide       (prop_wide),
+        .prop_narrow     (prop_narrow),
+        .acquire_changes (acquire_changes),
+        .gear_changes    (gear_changes),
+        .narrow_force    (narrow_force),
+        .fine            (fine),
+        .prop            (prop),
+        .narrow          (narrow)
     );
 
     always #(PERIOD / 2) clk_ref = ~clk_ref;
@@ -84,6 +90,13 @@ module filter_tb;
     function automatic bit unknown;
         return (^{fine, prop, narrow}) === 1'bx;
     endfunction
+
+    task automatic expect_integral(input int value, input logic acquiring, input string what);
+        checks++;
+        if (dut.integral !== 13'(value) || dut.acquiring !== acquiring)
+            fail($sformatf("%s: expected integral %0d, acquiring %b, got %0d, %b",
+                           what, value, acquiring, dut.integral, dut.acquiring));
+    endtask
 
     task automatic expect_codes(input int units, input logic [1:0] element, input logic gear,
                                 input string what);
@@ -126,13 +139,17 @@ module filter_tb;
         end
     endtask
 
+    // The cases before the acquisition cases run without an acquisition
     task automatic defaults;
-        ki_wide      = 6'd4;
-        ki_narrow    = 6'd1;
-        prop_wide    = ONE_UNIT;
-        prop_narrow  = QUARTER_UNIT;
-        gear_changes = '0;
-        narrow_force = 1'b0;
+        ki_acquire      = 6'd12;
+        ki_wide         = 6'd4;
+        ki_narrow       = 6'd1;
+        prop_acquire    = 3'd4;
+        prop_wide       = ONE_UNIT;
+        prop_narrow     = QUARTER_UNIT;
+        acquire_changes = '0;
+        gear_changes    = '0;
+        narrow_force    = 1'b0;
     endtask
 
     // Preset with the loop open; the codes follow on the next rising edge
@@ -657,6 +674,190 @@ module filter_tb;
         expect_codes(33, ONE_UNIT, 1'b0, "preset edge + 4");
     endtask
 
+    // While acquiring, the step is ki_acquire and an early decision adds
+    // prop_acquire units to the rounded integral as well as the wide
+    // elements. The other gains are set apart to show that they are unused.
+    task automatic test_acquire_step;
+        int k;
+        int value;
+        defaults();
+        ki_wide         = 6'd50;
+        ki_narrow       = 6'd50;
+        ki_acquire      = 6'd8;
+        prop_wide       = 2'b11;
+        acquire_changes = 5'd20;
+        gear_changes    = 5'd2;
+        restart(2048, 1'b0);
+        expect_codes(32, 2'b00, 1'b0, "preset, no boost");
+        expect_integral(2048, 1'b1, "preset starts the acquisition");
+        release_loop();
+        for (int e = 0; e <= 10; e++) begin
+            clock((e >= 1 && e <= 4) ? EARLY : LATE);
+            k = e - 2;
+            if (k < 1) begin
+                expect_codes(32, 2'b00, 1'b0, $sformatf("edge %0d, before the first step", e));
+                continue;
+            end
+            value = (k <= 4) ? 2048 + 8 * k : 2080 - 8 * (k - 4);
+            expect_integral(value, 1'b1, $sformatf("after %0d acquisition steps", k));
+            if (k <= 4)
+                expect_codes((value + 32) / 64 + 4, 2'b11, 1'b0, $sformatf("early step %0d, boosted", k));
+            else
+                expect_codes((value + 32) / 64, 2'b00, 1'b0, $sformatf("late step %0d, no boost", k));
+        end
+
+        // 20 alternating decisions hold 19 changes in all and 15 in the window,
+        // but the gear stays wide while acquiring
+        restart(2048, 1'b0);
+        release_loop();
+        for (int e = 0; e <= 22; e++) begin
+            clock(e[0]);
+            checks++;
+            if (narrow !== 1'b0 || dut.acquiring !== 1'b1)
+                fail($sformatf("alternating, edge %0d: narrow %b, acquiring %b", e, narrow, dut.acquiring));
+        end
+    endtask
+
+    // The boost is clamped at 64 units, and the integral saturates as in the
+    // wide gear.
+    task automatic test_acquire_clamp;
+        int k;
+        defaults();
+        ki_acquire      = 6'd8;
+        prop_acquire    = 3'd7;
+        acquire_changes = 5'd20;
+
+        // 62.5 rounds to 63; with 7 units the count would be 70
+        restart(4000, 1'b0);
+        expect_codes(63, 2'b00, 1'b0, "62.5, preset");
+        release_loop();
+        for (int e = 0; e <= 18; e++) begin
+            clock((e >= 1 && e <= 14) ? EARLY : LATE);
+            k = e - 2;
+            if (k >= 1 && k <= 14) begin
+                expect_codes(64, ONE_UNIT, 1'b0, $sformatf("top, early step %0d", k));
+                expect_integral(k >= 12 ? 4096 : 4000 + 8 * k, 1'b1, $sformatf("top, early step %0d", k));
+            end else if (k >= 15) begin
+                expect_codes(64, 2'b00, 1'b0, $sformatf("top, late step %0d", k));
+                expect_integral(4096 - 8 * (k - 14), 1'b1, $sformatf("top, late step %0d", k));
+            end
+        end
+
+        // bottom: the integral saturates at 0 and an early decision shows the boost alone
+        restart(8, 1'b0);
+        release_loop();
+        for (int e = 0; e <= 6; e++) begin
+            clock((e >= 1 && e <= 3) ? LATE : EARLY);
+            k = e - 2;
+            if (k >= 1 && k <= 3) begin
+                expect_codes(0, 2'b00, 1'b0, $sformatf("bottom, late step %0d", k));
+                expect_integral(0, 1'b1, $sformatf("bottom, late step %0d", k));
+            end else if (k >= 4) begin
+                expect_codes(7, ONE_UNIT, 1'b0, $sformatf("bottom, early step %0d", k));
+                expect_integral(8 * (k - 3), 1'b1, $sformatf("bottom, early step %0d", k));
+            end
+        end
+    endtask
+
+    // The acquisition ends on the step that completes acquire_changes sign
+    // changes. That step takes ki_wide, no boost, and a bump of 32 per
+    // acquisition unit, and it clears the window, so the gear shift counts
+    // only the changes after it.
+    task automatic test_acquire_end;
+        defaults();
+        ki_acquire      = 6'd8;
+        ki_wide         = 6'd2;
+        ki_narrow       = 6'd1;
+        prop_acquire    = 3'd4;
+        prop_wide       = 2'b11;
+        acquire_changes = 5'd3;
+        gear_changes    = 5'd2;
+        restart(2048, 1'b0);
+        release_loop();
+        for (int e = 0; e <= 10; e++) begin
+            clock(e[0]);
+            case (e - 2)
+                1: begin expect_integral(2056, 1'b1, "E, acquiring");              expect_codes(36, 2'b11, 1'b0, "E, acquiring"); end
+                2: begin expect_integral(2048, 1'b1, "L, first change");           expect_codes(32, 2'b00, 1'b0, "L, first change"); end
+                3: begin expect_integral(2056, 1'b1, "E, second change");          expect_codes(36, 2'b11, 1'b0, "E, second change"); end
+                4: begin expect_integral(2182, 1'b0, "L, third change, bump 128"); expect_codes(34, 2'b00, 1'b0, "L, acquisition ends"); end
+                5: begin expect_integral(2184, 1'b0, "E, wide step");              expect_codes(34, 2'b11, 1'b0, "E, wide, no boost"); end
+                6: begin expect_integral(2182, 1'b0, "L, one change counted");     expect_codes(34, 2'b00, 1'b0, "L, still wide"); end
+                7: begin expect_integral(2215, 1'b0, "E, shift, bump 32");         expect_codes(34, 2'b01, 1'b1, "E, narrow"); end
+                8: begin expect_integral(2214, 1'b0, "L, narrow step");            expect_codes(35, 2'b00, 1'b1, "L, sigma-delta carry"); end
+                default: ;
+            endcase
+        end
+
+        // ending on an early decision: wide elements, no boost
+        acquire_changes = 5'd2;
+        restart(2048, 1'b0);
+        release_loop();
+        for (int e = 0; e <= 5; e++) begin
+            clock(e[0]);
+            if (e - 2 == 3) begin
+                expect_integral(2178, 1'b0, "E, second change ends the acquisition");
+                expect_codes(34, 2'b11, 1'b0, "E, acquisition ends");
+            end
+        end
+    endtask
+
+    // Only a preset starts the acquisition, and not with narrow_force or
+    // acquire_changes at zero. A preset during the acquisition restarts its
+    // count.
+    task automatic test_acquire_start;
+        defaults();
+        ki_acquire      = 6'd8;
+        acquire_changes = 5'd3;
+
+        // reset alone
+        restart(2048, 1'b0);
+        #(PERIOD / 4) rst_n = 1'b0;
+        #(PERIOD / 2) rst_n = 1'b1;
+        expect_integral(0, 1'b0, "reset");
+        release_loop();
+        for (int e = 0; e <= 4; e++)
+            clock(EARLY);
+        expect_codes(0, ONE_UNIT, 1'b0, "after reset, wide step without boost");
+        expect_integral(8, 1'b0, "after reset, two wide steps of 4");
+
+        // narrow_force
+        restart(2048, 1'b1);
+        expect_integral(2048, 1'b0, "narrow_force");
+        release_loop();
+        for (int e = 0; e <= 3; e++)
+            clock(EARLY);
+        expect_codes(32, QUARTER_UNIT, 1'b1, "narrow_force, narrow step");
+
+        // no acquisition when acquire_changes is zero
+        acquire_changes = 5'd0;
+        restart(2048, 1'b0);
+        expect_integral(2048, 1'b0, "acquire_changes 0");
+        release_loop();
+        for (int e = 0; e <= 3; e++)
+            clock(EARLY);
+        expect_codes(32, ONE_UNIT, 1'b0, "acquire_changes 0, wide step");
+        expect_integral(2052, 1'b0, "acquire_changes 0, wide step");
+
+        // two changes, a preset, then two more changes still acquire
+        acquire_changes = 5'd3;
+        restart(2048, 1'b0);
+        release_loop();
+        for (int e = 0; e <= 5; e++)
+            clock(e[0]);
+        expect_integral(2056, 1'b1, "two changes");
+        stop_loop();
+        clock(LATE);
+        load(2048, 1'b0);
+        expect_integral(2048, 1'b1, "second preset");
+        release_loop();
+        for (int e = 0; e <= 5; e++)
+            clock(e[0]);
+        expect_integral(2056, 1'b1, "two changes after the second preset");
+        clock(LATE);
+        expect_integral(2048 + 8 + 128 - 4, 1'b0, "third change after the second preset");
+    endtask
+
     // -----------------------------------------------------------------------
     // Dispatch
     // -----------------------------------------------------------------------
@@ -683,6 +884,10 @@ module filter_tb;
             else if (name == "thermometer"    ) test_thermometer();
             else if (name == "preset"         ) test_preset();
             else if (name == "preset_running" ) test_preset_running();
+            else if (name == "acquire_step"   ) test_acquire_step();
+            else if (name == "acquire_clamp"  ) test_acquire_clamp();
+            else if (name == "acquire_end"    ) test_acquire_end();
+            else if (name == "acquire_start"  ) test_acquire_start();
             else                              fail("unknown case");
         end
         $display("RESULT %s checks=%0d failures=%0d", name, checks, failures);

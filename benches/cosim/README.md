@@ -77,7 +77,7 @@ Each line holds a name and its value, or 32 values for `ret_trim_s`. A `#` start
 | div4_tcq_s, div4_k0 | ck rise to ck4 rise, and the ck edge (1 to 4) of the first ck4 rise |
 | div678_tcq_s, div678_m0, div678_modulus | ck4 rise to div rise, the ck4 edge of the first div rise, and the modulus (6 to 8) |
 | pd_offset_s, pd_tcq_s | detector threshold after the clk_ref edge, and clk_ref rise to early |
-| integ_init, ki_wide, ki_narrow, prop_wide, prop_narrow, gear_changes, narrow_force | filter register fields, as integers |
+| integ_init, ki_acquire, ki_wide, ki_narrow, prop_acquire, prop_wide, prop_narrow, acquire_changes, gear_changes, narrow_force | filter register fields, as integers |
 
 ## 5 Model behaviour
 
@@ -102,7 +102,7 @@ The trace holds one line per clk_ref rise, written on the following fall. The co
 | used | decision made two rises earlier, which the codes on the line answer |
 | units | fine units on after this rise |
 | prop | prop[1:0] after this rise |
-| gear | wide or narrow |
+| gear | acquire, wide or narrow |
 | integral | the filter's integral after this rise, in 1/64 fine unit |
 
 ## 7 Known limits of ivlng
