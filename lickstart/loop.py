@@ -36,13 +36,16 @@ BRIDGE_DELAY      = 1e-12
 ROUTE             = "2f"        # route from the logic to a block
 REFERENCE_NET     = "50f"       # reference net from its receiver, with 50 ohm of drive
 
-# Register values. The wide gear's integral step is 1/64 unit, not the plan's first 1/16, which winds up
-# while a 50 ps phase step is acquired, and the wide gear switches both elements (1.25 units), because
-# its whole-unit code leaves the one-unit element too little pull (see the design notes).
-KI_WIDE           = 1
+# Register values, chosen with the acquisition model (lickstart.acquisition). The wide gear starts with an
+# acquisition phase that adds 4 fine units to both elements and steps the integral by 12/64 unit, and it
+# ends after 6 sign changes. The wide gear proper then steps by 2/64 unit (see the design notes).
+KI_ACQUIRE        = 12
+KI_WIDE           = 2
 KI_NARROW         = 1
+PROP_ACQUIRE      = 4
 PROP_WIDE         = 3
 PROP_NARROW       = 1
+ACQUIRE_CHANGES   = 6
 GEAR_CHANGES      = 2
 
 ANALOG = ["refbuf", "retimer", "bbpd", "ring", "div4", "div678", "cntfe", "ckgate", "outbuf"]
@@ -347,10 +350,12 @@ def nearest_trim(trims, probe, shift):
 
 
 def start_integral(found):
-    """Integral preset in 1/64 unit. The wide gear's elements toggle about half the time in lock, so the
-    integral sits half their weight below the lock code, and a late start then gains their full step."""
+    """Integral preset in 1/64 unit. The acquisition's proportional step (the wide elements and PROP_ACQUIRE
+    fine units) toggles about half the time in lock, so the integral sits half its weight below the lock code,
+    and a late start then gains the full step."""
     element = (found.kprop1 if PROP_WIDE & 2 else 0.0) + (found.kprop0 if PROP_WIDE & 1 else 0.0)
-    return int(round((found.units - 0.5 * element / found.kfine) * 64))
+    units = PROP_ACQUIRE if ACQUIRE_CHANGES else 0
+    return int(round((found.units - 0.5 * (element / found.kfine + units)) * 64))
 
 
 def trim_delays(at, folder):
@@ -435,10 +440,13 @@ def write_params(path, fit, trim, integral, narrow_force):
         "pd_offset_s         0",
         "pd_tcq_s            40e-12",
         f"integ_init          {integral}",
+        f"ki_acquire          {KI_ACQUIRE}",
         f"ki_wide             {KI_WIDE}",
         f"ki_narrow           {KI_NARROW}",
+        f"prop_acquire        {PROP_ACQUIRE}",
         f"prop_wide           {PROP_WIDE}",
         f"prop_narrow         {PROP_NARROW}",
+        f"acquire_changes     {ACQUIRE_CHANGES}",
         f"gear_changes        {GEAR_CHANGES}",
         f"narrow_force        {int(narrow_force)}",
     ]
