@@ -22,32 +22,148 @@ tested.
 2 Loop filter
 =============
 
-The filter is a proportional-integral path with two gears. The detector
-decision made on reference edge *j* is sampled on the falling edge *j* and its
+The filter is a proportional-integral path that runs in three phases after a
+preset: acquisition, the wide gear and the narrow gear. The detector decision
+made on reference edge *j* is sampled on the falling edge *j* and its
 correction lands on rising edge *j* + 2. The loop model carries that latency.
 
-The following table gives the register values that the closed-loop runs use.
+2.1 Phases
+----------
 
-============  ===========================  ==========================
-gear          proportional element         integral step per decision
-============  ===========================  ==========================
-wide          both elements, 1.25 units    1/64 fine unit
-narrow        quarter unit (``prop[0]``)   1/64 fine unit
-============  ===========================  ==========================
+A preset loads the integral from ``integ_init`` and starts the acquisition.
+While it lasts, an early decision switches on both proportional elements and
+adds ``prop_acquire`` fine units to the rounded integral, and each decision
+moves the integral by ``ki_acquire``. The step is about 5.25 units, and
+half of it is the largest frequency error that it holds on its own, so the
+phase is pulled in while the integral converges, and a preset several units
+off the lock code does not wind the integral up into long swings. The
+integral is preset half the acquisition's step below the lock code, where
+the step toggling with a mean of one half holds the lock frequency, so a late
+start gains the full step.
 
-An integral step of 1/16 unit in the wide gear winds up while a 50 ps phase
-step is acquired and nearly doubles the time to lock, so both gears take
-1/64 unit until the loop model sets the final values. The wide gear rounds
-the integral to whole units, so a one-unit element alone has little pull of
-its own, and the wide gear switches both elements. The gear shift needs two
-sign changes in the last 16 decisions, because the wide gear's limit cycle
-is long enough that 16 decisions rarely hold more.
+The acquisition ends on the decision that completes ``acquire_changes`` sign
+changes, counted from the preset. That decision is applied with the wide
+gear's gains, and the integral is raised by half the acquisition units
+(32 per unit in 1/64 unit) so that the mean frequency does not move. The
+window of decisions is cleared at the same time, so the gear shift counts
+only the sign changes of the wide gear itself.
 
-In the narrow gear a first-order sigma-delta puts the integral's fraction on
-one fine unit at the reference rate. The wide gear rounds the integral to the
-nearest unit. The gear shifts once the last 16 decisions hold a set number of
-sign changes, and the integral is then bumped by the difference of the two
-elements' mean weights so that the mean frequency does not move.
+The wide gear switches both elements (1.25 units) and rounds the integral to
+the nearest unit. It shifts to the narrow gear once the last 16 decisions hold
+``gear_changes`` sign changes, and the integral is then bumped by the
+difference of the two gears' mean element weights. The narrow gear switches
+the quarter element, and a first-order sigma-delta puts the integral's
+fraction on one fine unit at the reference rate.
+
+A preset with ``narrow_force`` set, or with ``acquire_changes`` at zero, skips
+the acquisition. A reset alone does not start it.
+
+2.2 Registers
+-------------
+
+The following table gives the filter's register fields and the values that
+the closed-loop runs use. Steps and presets are in 1/64 fine unit.
+
+===================  ====  ==========================  ===========================================
+field                bits  value                       meaning
+===================  ====  ==========================  ===========================================
+``integ_init``       13    fine search code less 168   integral preset
+``ki_acquire``       6     12                          integral step while acquiring
+``ki_wide``          6     2                           integral step in the wide gear
+``ki_narrow``        6     1                           integral step in the narrow gear
+``prop_acquire``     3     4                           fine units added by an early decision while
+                                                       acquiring
+``prop_wide``        2     3 (both elements)           elements of the acquisition and wide gear
+``prop_narrow``      2     1 (quarter element)         element of the narrow gear
+``acquire_changes``  5     6                           sign changes that end the acquisition
+                                                       (0 for none)
+``gear_changes``     5     2                           sign changes in 16 decisions that shift to
+                                                       the narrow gear (0 for never)
+``narrow_force``     1     0                           preset into the narrow gear
+===================  ====  ==========================  ===========================================
+
+The preset of 168 below the fine search's code is half of 4 units, one unit
+and a quarter unit at their nominal weights. The loop bench presets from its
+fitted lock code and element weights instead.
+
+Each phase must keep half its proportional step at least four times its
+integral step, both in fine units, or the loop is unstable at the two-edge
+latency. The following table gives that ratio at the weakest ring of the
+acquisition grid below (a fine unit of 0.020 % with elements of 0.9 and
+0.15 units).
+
+=============  ===========================  ==============  =====
+phase          proportional step            integral step   ratio
+=============  ===========================  ==============  =====
+acquisition    1.05 + 4 units               12/64 unit      13.5
+wide gear      1.05 units                   2/64 unit       16.8
+narrow gear    0.15 units                   1/64 unit       4.8
+=============  ===========================  ==============  =====
+
+2.3 Acquisition budget
+----------------------
+
+The cold start allows 250 reference cycles from the phase-aligned restart to
+the narrow gear. The fine search leaves the fine code up to about 3.5 units
+from the lock code, because one ck4 edge in its 128-cycle count is 0.1 % of
+frequency. The gains were chosen with a phase-domain model of the loop
+(``lickstart/acquisition.py``), which carries the filter's integer arithmetic
+bit for bit and the two-edge latency. ``tests/test_acquisition.py`` compares
+it edge for edge with the RTL in Icarus, on its own and closed around the
+behavioural ring and dividers.
+
+The model runs every combination of the values in the following table, 58 320
+runs of 250 compared edges each (``make acquisition``).
+
+===========================  ==============================================
+quantity                     values
+===========================  ==============================================
+start phase error            ±40, ±47.5 and ±55 ps
+preset error                 -3.5 to +3.5 fine units in steps of 0.5
+detector offset              -2, 0 and +2 ps
+fine unit                    0.020, 0.025 and 0.030 % of 8 GHz
+unit element                 0.9, 1.0 and 1.1 fine units
+quarter element              0.15, 0.25 and 0.35 fine units
+change of the unit step      -4 and +4 % across the bank
+lock code                    32.0, 32.25, 32.5 and 32.75 units
+===========================  ==============================================
+
+The following table gives the worst case over the grid, from the model.
+
+=========================================================  ========  =========
+figure                                                     worst     limit
+=========================================================  ========  =========
+compared edge of the narrow gear                           141       250
+largest phase error                                        73.4 ps   100 ps
+largest phase error over the last 16 of 250 edges          3.9 ps    10 ps
+=========================================================  ========  =========
+
+Every run is in the narrow gear and holds within 10 ps after 141 compared
+edges, so the loop bench's settling run of 180 reference cycles keeps a margin
+of about 40. With detector offsets of ±6 ps instead of ±2 ps the worst hold
+error is 8.0 ps.
+
+The settling run of the loop bench at tt (refbuf, retimer and bbpd on
+transistors, ring and dividers behavioural and fitted at tt, the filter RTL in
+``d_cosim``) was run once with the integral preset 3 fine units below the
+bench's own value (2015 against 2207, with the lock code at 37.07 units) and
+its usual late start. The following table compares it with the model for the
+same ring, preset and start error, with the detector threshold taken from the
+run's own decisions (0.70 ps after the reference edge).
+
+===================================================  =============  ========
+figure                                               settling run   model
+===================================================  =============  ========
+start phase error                                    51.5 ps        51.5 ps
+compared edge where the acquisition ends             67             67
+compared edge of the narrow gear                     113            113
+largest phase error over the last 16 of 180 cycles   1.13 ps        1.13 ps
+code updates against their decision                  0
+ngspice run time                                     23.9 min
+===================================================  =============  ========
+
+Over the 180 cycles the model gives every decision, unit count, element and
+gear of the run, and its phase error stays within 0.04 ps of the run's.
 
 3 Modules still to be built
 ===========================
