@@ -7,6 +7,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -35,6 +36,21 @@ COSIM_DELAY       = 1e-12       # least d_cosim delay
 BRIDGE_DELAY      = 1e-12
 ROUTE             = "2f"        # route from the logic to a block
 REFERENCE_NET     = "50f"       # reference net from its receiver, with 50 ohm of drive
+CODE_DELAY        = BRIDGE_DELAY + COSIM_DELAY + CODE_EDGE / 2   # bridged reference edge to a code line
+
+# A block output that the logic reads carries one flip-flop D pin and a route. The pin is DFFHQNx1_ASAP7_75t_R
+# in the kit's RVT TT NLDM Liberty of sequential cells (D capacitance 0.5588 fF), taken at every corner.
+LOGIC_PIN         = 0.559e-15
+
+# The element run holds each prop code for one reference cycle from the first comparison on, each element
+# switched on from and back to off as the filter does in lock, and both together once.
+ELEMENT_STATES    = (1, 0, 2, 0, 3)
+
+# The transistor run's phase response to its element must lie within this factor of the fit's prediction.
+PHASE_RANGE       = 2.0
+
+WORKERS           = 4           # ngspice processes side by side, one thread each
+PROGRESS_CYCLES   = 10
 
 # Register values. The wide gear's integral step is 1/64 unit, not the plan's first 1/16, which winds up
 # while a 50 ps phase step is acquired, and the wide gear switches both elements (1.25 units), because
@@ -87,10 +103,22 @@ def coarse_lines(coarse):
     return "".join(static_line(node, level) for node, level in zip(bus("coarse", 7).split(), bits(coarse, 7)))
 
 
-def fine_lines(units, prop):
-    lines = [static_line(f"fine{index}", int(index < units)) for index in range(64)]
-    lines += [static_line("prop1", (prop >> 1) & 1), static_line("prop0", prop & 1)]
-    return "".join(lines)
+def fine_lines(units):
+    return "".join(static_line(f"fine{index}", int(index < units)) for index in range(64))
+
+
+def prop_lines(prop):
+    return static_line("prop1", (prop >> 1) & 1) + static_line("prop0", prop & 1)
+
+
+def driven_lines(nodes):
+    """Code lines driven by the logic's bridge, with the output resistance and route of a static line."""
+    return "".join(f"r{node} {node}_src {node} 1k\nc{node} {node} 0 {ROUTE}\n" for node in nodes)
+
+
+def logic_input(node):
+    """A logic input on a block output: one flip-flop D pin and its route."""
+    return f"c{node}_pin {node} 0 {LOGIC_PIN:.4g}\nc{node}_route {node} 0 {ROUTE}\n"
 
 
 def logic_line(node, start, low_first):
@@ -115,7 +143,8 @@ def front_end():
             f"cref ref_in 0 {REFERENCE_NET}\n"
             f"xrefbuf ref_in ref vdd 0 refbuf\n"
             f"xretimer ref run_ring run_div {bus('trim', 5)} rel_ring rel_div vdd 0 retimer\n"
-            f"xbbpd ref div early early_b vdd 0 bbpd\n")
+            f"xbbpd ref div early early_b vdd 0 bbpd\n"
+            + logic_input("early") + logic_input("early_b"))
 
 
 def chain():
@@ -126,7 +155,13 @@ def chain():
             f"xcntfe ck4 clr {bus('count', 8)} vdd 0 cntfe\n"
             f"xckgate ck gate_en gck vdd 0 ckgate\n"
             f"xoutbuf gck ck_tx vdd 0 outbuf\n"
-            f"cload ck_tx 0 10f\n")
+            f"cload ck_tx 0 10f\n"
+            + logic_input("div") + "".join(logic_input(node) for node in bus("count", 8).split()))
+
+
+BRIDGES = (".model ctl_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} "
+           f"rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})\n"
+           f".model code_bridge dac_bridge(out_low=0 out_high={{vdd}} t_rise={CODE_EDGE} t_fall={CODE_EDGE})\n")
 
 
 def cosim(folder, params, behavioural, trace, drive_codes):
@@ -140,12 +175,10 @@ def cosim(folder, params, behavioural, trace, drive_codes):
         link.symlink_to(Path(target).resolve())
 
     fine_digital = " ".join(f"fine{index}_d" for index in reversed(range(64)))
-    fine_analog = " ".join(f"fine{index}" for index in reversed(range(64)))
+    fine_driven = " ".join(f"fine{index}_src" for index in reversed(range(64)))
     transistor_div = "div678" not in behavioural
     lines = [
-        ".model ctl_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
-        ".model code_bridge dac_bridge(out_low=0 out_high={vdd} "
-        f"t_rise={CODE_EDGE} t_fall={CODE_EDGE})",
+        BRIDGES.rstrip("\n"),
         "actl [rst_n preset run_ring run_div ref ref early rel_ring rel_div 0 0 "
         f"{'div' if transistor_div else '0'}] "
         "[rst_d preset_d runr_d rund_d raw_d clk_d early_d relr_d reld_d ck_d ck4_d div_in_d] ctl_bridge",
@@ -158,8 +191,36 @@ def cosim(folder, params, behavioural, trace, drive_codes):
         f"anarrow [narrow_d] [narrow] code_bridge",
     ]
     if drive_codes:
-        lines.append(f"acode [prop1_d prop0_d {fine_digital}] [prop1 prop0 {fine_analog}] code_bridge")
+        lines.append(f"acode [prop1_d prop0_d {fine_digital}] [prop1_src prop0_src {fine_driven}] code_bridge")
+        lines.append(driven_lines(["prop1", "prop0"] + [f"fine{index}" for index in range(64)]).rstrip("\n"))
     return "\n".join(lines) + "\n"
+
+
+def pattern(levels, first):
+    """PWL of a logic level that takes levels[k] half a reference cycle before reference edge first + k."""
+    points, level = ["0 0"], "0"
+    for index, bit in enumerate(levels):
+        change = reference_edge(first + index) - T_REF / 2
+        new = "{vdd}" if bit else "0"
+        points += [f"{change:.6g} {level}", f"{change + EDGE:.6g} {new}"]
+        level = new
+    return f"pwl({' '.join(points)})"
+
+
+def element_lines(states):
+    """prop1 and prop0 stepped through states as the filter drives them: a flip-flop on the bridged
+    reference, the code bridge, and the static lines' resistance and route."""
+    first = RELEASE + 1
+    return (BRIDGES
+            + f".model element_flop d_dff(clk_delay={COSIM_DELAY} set_delay={COSIM_DELAY} "
+            f"reset_delay={COSIM_DELAY} rise_delay={COSIM_DELAY} fall_delay={COSIM_DELAY} ic=0)\n"
+            + f"vpattern1 pattern1 0 {pattern([(state >> 1) & 1 for state in states], first)}\n"
+            + f"vpattern0 pattern0 0 {pattern([state & 1 for state in states], first)}\n"
+            + "aelement_in [ref pattern1 pattern0] [ref_d pattern1_d pattern0_d] ctl_bridge\n"
+            + "aelement1 pattern1_d ref_d NULL NULL prop1_d NULL element_flop\n"
+            + "aelement0 pattern0_d ref_d NULL NULL prop0_d NULL element_flop\n"
+            + "aelement [prop1_d prop0_d] [prop1_src prop0_src] code_bridge\n"
+            + driven_lines(["prop1", "prop0"]))
 
 
 def divided_bridge(rise):
@@ -193,20 +254,87 @@ def devices(body):
     for line in body.split("\n"):
         words = line.split()
         if words and words[0].lower() == ".include":
+            if len(words) != 2 or not Path(words[1]).is_file():
+                raise LoopError(f"the deck includes a file that is not there: {line.strip()}")
             inline.append(Path(words[1]).read_text())
         else:
             inline.append(line)
-    flat = mismatch.flatten("\n".join(inline))
-    return sum(1 for line in flat.split("\n") if line[:1] in "Nn")
+    try:
+        flat = mismatch.flatten("\n".join(inline))
+    except mismatch.NetlistError as error:
+        raise LoopError(f"the deck can't be expanded: {error}") from None
+
+    # a transistor is an N element with four nodes and a model, outside the control block
+    count, control = 0, False
+    for line in flat.split("\n"):
+        words = line.split()
+        word = words[0].lower() if words else ""
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif word[:1] == "n" and not control:
+            if len(words) < 6:
+                raise LoopError(f"a transistor line has no model or too few nodes: {line.strip()}")
+            count += 1
+    if count == 0:
+        raise LoopError("the deck holds no transistor")
+    return count
+
+
+USAGE = {"points":   "Transient timepoints",
+         "accepted": "Accepted timepoints",
+         "rejected": "Rejected timepoints",
+         "seconds":  "Transient analysis time"}
 
 
 def cost(log, count):
-    """Seconds of transient analysis per device and accepted time point, from ngspice's rusage."""
-    points = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
-    seconds = re.search(r"Transient analysis time\s*=\s*([\d.eE+-]+)", log)
-    if not points or not seconds:
-        raise LoopError("ngspice printed no transient usage")
-    return float(seconds[1]) / (int(points[1]) * count), int(points[1])
+    """Seconds of transient analysis per device and accepted time point, from ngspice's rusage.
+
+    ngspice's 'Transient timepoints' counts the rejected points as well, so the accepted count is used.
+    """
+    usage = {}
+    for key, label in USAGE.items():
+        found = re.findall(rf"{label}\s*=\s*(\S+)", log)
+        if len(found) != 1:
+            raise LoopError(f"ngspice printed {len(found)} lines of '{label}', not one")
+        try:
+            usage[key] = float(found[0]) if key == "seconds" else int(found[0])
+        except ValueError:
+            raise LoopError(f"ngspice's usage line holds {found[0]!r}, not a number") from None
+    if usage["points"] != usage["accepted"] + usage["rejected"]:
+        raise LoopError(f"ngspice's time points ({usage['points']}) are not its accepted ({usage['accepted']}) "
+                        f"and rejected ({usage['rejected']}) points")
+    if usage["accepted"] <= 0 or count <= 0 or usage["seconds"] <= 0:
+        raise LoopError("a cost needs accepted time points, devices and analysis time")
+    return usage["seconds"] / (usage["accepted"] * count), usage["accepted"]
+
+
+# ---------------------------------------------------------------------------
+# progress and side-by-side runs
+# ---------------------------------------------------------------------------
+def say(at, text):
+    print(f"loop {at.name}: {text}", flush=True)
+
+
+def watch(at, name, cycles):
+    """A progress callback for ngspice's simulated time: one line every ten reference cycles."""
+    began = time.monotonic()
+    shown = [0]
+
+    def seen(now):
+        cycle = min(int((now - reference_edge(RELEASE)) // T_REF), cycles)
+        while shown[0] + PROGRESS_CYCLES <= cycle:
+            shown[0] += PROGRESS_CYCLES
+            say(at, f"{name} run at reference cycle {shown[0]} of {cycles} "
+                    f"after {(time.monotonic() - began) / 60:.1f} min")
+    return seen
+
+
+def side_by_side(pool, calls):
+    """Results of calls [(function, arguments...)], run in the pool at once, in order."""
+    jobs = [pool.submit(*call) for call in calls]
+    return [job.result() for job in jobs]
 
 
 # ---------------------------------------------------------------------------
@@ -232,39 +360,59 @@ class Fit:
     start4: int
     start678: int
     trim_probe: int
-    error_probe: float       # first comparison of the chain run
+    error_probe: float       # first comparison of the chain run, at the start code
     power_chain: float
+    error_chain: float = 0.0     # first comparison of the chain run, at its own code
+    period_chain: float = 0.0
+    count: int = 0               # ring edges up to the first divided edge
+    kprop0_static: float = 0.0   # ring bench releases, for comparison only
+    kprop1_static: float = 0.0
+    element_base: float = 0.0    # element run with both elements off
+    element_residual: float = 0.0
 
 
 def ring_frequency(at, folder, coarse, units, prop=0):
     return ring_bench.measure(at, folder, coarse, units, prop)["freq_hz"]
 
 
-def choose_coarse(at, folder):
-    """Coarse code whose mid fine code is closest to the target: the band search's job, done here by bisection."""
-    low, high = 0, 127
-    f_low, f_high = ring_frequency(at, folder, low, 32), ring_frequency(at, folder, high, 32)
-    if not f_high < F_TARGET < f_low:
-        raise LoopError(f"the ring misses {F_TARGET / 1e9:.1f} GHz at mid fine code: {f_high / 1e9:.3f} to {f_low / 1e9:.3f} GHz")
-    found = {low: f_low, high: f_high}
+def bracket(frequencies, low, high, per_round):
+    """Adjacent codes whose frequencies straddle the target on a curve that falls with code.
+
+    frequencies(codes) measures a list of codes at once and returns {code: Hz}. Each round splits the
+    bracket at per_round codes. Returns the code closer to the target and every frequency measured.
+    """
+    found = dict(frequencies([low, high]))
+    if not found[high] < F_TARGET < found[low]:
+        raise LoopError(f"the ring misses {F_TARGET / 1e9:.1f} GHz at mid fine code: "
+                        f"{found[high] / 1e9:.3f} to {found[low] / 1e9:.3f} GHz")
     while high - low > 1:
-        middle = (low + high) // 2
-        found[middle] = ring_frequency(at, folder, middle, 32)
-        if found[middle] > F_TARGET:
-            low = middle
-        else:
-            high = middle
+        inner = sorted({int(round(low + (high - low) * step / (per_round + 1))) for step in range(1, per_round + 1)}
+                       - {low, high})
+        found.update(frequencies(inner))
+        low = max(code for code in found if low <= code <= high and found[code] > F_TARGET)
+        high = min(code for code in found if low < code <= high)
     return min((low, high), key=lambda code: abs(found[code] - F_TARGET)), found
 
 
-def fine_curve(at, folder, coarse, mid):
-    """Quadratic in fine units through 0, 32 and 64, and the two proportional elements at 32."""
-    f = {0: ring_frequency(at, folder, coarse, 0), 32: mid, 64: ring_frequency(at, folder, coarse, 64)}
+def choose_coarse(at, folder, pool):
+    """Coarse code whose mid fine code is closest to the target: the band search's job, done here by a
+    search of three codes a round. Returns the code, {code: Hz} and the releases at fine 32 by code."""
+    releases = {}
+
+    def frequencies(codes):
+        found = side_by_side(pool, [(ring_bench.measure, at, folder, code, 32, 0) for code in codes])
+        releases.update(zip(codes, found))
+        return {code: result["freq_hz"] for code, result in zip(codes, found)}
+
+    code, scanned = bracket(frequencies, 0, 127, WORKERS - 1)
+    return code, scanned, releases
+
+
+def quadratic(f):
+    """f0, kfine, kfine2 of the curve through fine codes 0, 32 and 64, {units: Hz}."""
     kfine2 = (f[64] - 2 * f[32] + f[0]) / (2 * 32 ** 2)
     kfine = (f[64] - f[0]) / 64 - kfine2 * 64
-    kprop0 = ring_frequency(at, folder, coarse, 32, 1) - mid
-    kprop1 = ring_frequency(at, folder, coarse, 32, 2) - mid
-    return f[0], kfine, kfine2, kprop0, kprop1
+    return f[0], kfine, kfine2
 
 
 def lock_units(f0, kfine, kfine2):
@@ -276,20 +424,72 @@ def lock_units(f0, kfine, kfine2):
     return float(inside[0])
 
 
+def chain_body(coarse, units, trim, start4, start678, stop, prop, vectors, name):
+    """Ring and dividers on transistors at a fine code, released once. prop is a static code or the
+    element states."""
+    codes = prop_lines(prop) if isinstance(prop, int) else element_lines(prop)
+    return (blocks(ANALOG) + front_end() + chain() + coarse_lines(coarse) + fine_lines(units) + codes
+            + controls(trim, start4, start678) + sequence() + transient(stop, 1e-12, vectors, name))
+
+
 def chain_run(at, folder, coarse, units, trim, start4, start678):
     """Ring and dividers on transistors with static codes, released once, for the timing fit."""
     name = f"chain_c{coarse}_u{units}_t{trim}_n{start4 + 4 * start678 + 1}"
     stop = reference_edge(RELEASE + 1) + T_REF / 4
-    body = (blocks(ANALOG) + front_end() + chain() + coarse_lines(coarse) + fine_lines(units, 0)
-            + controls(trim, start4, start678) + sequence()
-            + transient(stop, 1e-12, ["v(ref)", "v(rel_ring)", "v(rel_div)", "v(ck)", "v(ck4)", "v(div)", "i(vsup)"], name))
+    vectors = ["v(ref)", "v(rel_ring)", "v(rel_div)", "v(ck)", "v(ck4)", "v(div)", "i(vsup)"]
+    body = chain_body(coarse, units, trim, start4, start678, stop, 0, vectors, name)
     spice.run(body, folder, name, at, title="ring and dividers released with static codes")
-    wave = measure.read_wrdata(Path(folder) / f"{name}.txt", ["ref", "rel_ring", "rel_div", "ck", "ck4", "div", "supply"])
-    return wave
+    return measure.read_wrdata(Path(folder) / f"{name}.txt", ["ref", "rel_ring", "rel_div", "ck", "ck4", "div", "supply"])
+
+
+def element_run(at, folder, coarse, units, trim, start4, start678, states=ELEMENT_STATES):
+    """The chain at the lock code with prop lines stepped through states as the filter drives them."""
+    name = f"elements_c{coarse}_u{units}"
+    stop = reference_edge(RELEASE + 1 + len(states)) + T_REF / 4
+    vectors = ["v(ref)", "v(ck)", "v(prop1)", "v(prop0)"]
+    body = chain_body(coarse, units, trim, start4, start678, stop, tuple(states), vectors, name)
+    spice.run(body, folder, name, at, title="ring and dividers released, proportional elements stepped")
+    return measure.read_wrdata(Path(folder) / f"{name}.txt", ["ref", "ck", "prop1", "prop0"])
 
 
 def rising(wave, name, at):
     return measure.edges(wave["time"], wave[name], at.vdd / 2)
+
+
+def fit_elements(wave, at, states=ELEMENT_STATES):
+    """Ring frequency with both elements off, kprop0 and kprop1 (Hz), and the largest residual, from the
+    ring's cycles between code changes of the element run."""
+    states = np.asarray(states, int)
+    references = rising(wave, "ref", at)
+    first = RELEASE + 1
+    if references.size < first + states.size + 1:
+        raise LoopError(f"the element run holds {references.size} reference edges, not {first + states.size + 1}")
+    bounds = references[first:first + states.size + 1] + CODE_DELAY
+    clocks = rising(wave, "ck", at)
+    if clocks.size < 2 or bounds[0] < clocks[0] or bounds[-1] > clocks[-1]:
+        raise LoopError("the ring did not run through the element run")
+
+    # every line must hold its state through its window
+    middle = (bounds[:-1] + bounds[1:]) / 2
+    for bit, name in ((1, "prop1"), (0, "prop0")):
+        held = np.interp(middle, wave["time"], wave[name]) > at.vdd / 2
+        if not np.array_equal(held, ((states >> bit) & 1).astype(bool)):
+            raise LoopError(f"{name} did not follow the element states {states.tolist()}: {held.astype(int).tolist()}")
+
+    # Whole ring cycles inside each window: a straight phase between the edges either side of a code
+    # change would spread the step over both windows.
+    frequency = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        inside = clocks[(clocks > start) & (clocks < stop)]
+        if inside.size < RATIO // 2:
+            raise LoopError(f"the ring gave {inside.size} edges in a reference cycle of the element run")
+        frequency.append((inside.size - 1) / (inside[-1] - inside[0]))
+    design = np.column_stack([np.ones(states.size), states & 1, (states >> 1) & 1]).astype(float)
+    solution, _, rank, _ = np.linalg.lstsq(design, frequency, rcond=None)
+    if rank < design.shape[1]:
+        raise LoopError(f"the element states {states.tolist()} do not separate the two elements")
+    residual = np.max(np.abs(frequency - design @ solution))
+    return dict(base=solution[0], kprop0=solution[1], kprop1=solution[2], residual=residual)
 
 
 def fit_chain(wave, at, start4, start678):
@@ -298,7 +498,10 @@ def fit_chain(wave, at, start4, start678):
     release = references[RELEASE]
     rel_ring = rising(wave, "rel_ring", at)
     rel_div = rising(wave, "rel_div", at)
-    rel_ring, rel_div = rel_ring[rel_ring > release][0], rel_div[rel_div > release][0]
+    rel_ring, rel_div = rel_ring[rel_ring > release], rel_div[rel_div > release]
+    if rel_ring.size == 0 or rel_div.size == 0:
+        raise LoopError("the chain run did not release the ring and dividers")
+    rel_ring, rel_div = rel_ring[0], rel_div[0]
     clocks = rising(wave, "ck", at)
     clocks = clocks[clocks > rel_ring]
     quarters = rising(wave, "ck4", at)
@@ -307,7 +510,6 @@ def fit_chain(wave, at, start4, start678):
     divided = divided[divided > rel_div]
     if clocks.size < RATIO + 4 or quarters.size < 2 or divided.size < 1:
         raise LoopError("the chain run did not release the ring and dividers")
-
     index = np.arange(clocks.size)
     settled = slice(8, None)
     period, offset = np.polyfit(index[settled], clocks[settled], 1)
@@ -353,33 +555,64 @@ def start_integral(found):
     return int(round((found.units - 0.5 * element / found.kfine) * 64))
 
 
-def trim_delays(at, folder):
-    """ref to rel_ring for every trim code, straight between codes 0 and 31 (the trim is monotonic and
-    its steps vary by about 3 %)."""
-    ends = []
-    for code in (0, 31):
-        log = spice.run(spice.deck(spice.ROOT / "benches" / "retimer.sp", {"code": code}),
-                        folder, f"trim{code}", at, title=f"retimer at trim {code}")
-        ends.append(spice.values(log)["ring_delay_s"])
-    return list(np.linspace(ends[0], ends[1], 32))
+def lock_integral(found):
+    """Integral in 1/64 unit for a start in lock in the narrow gear: half the narrow element's weight
+    below the lock code, in units of the fine curve's slope there."""
+    element = (found.kprop1 if PROP_NARROW & 2 else 0.0) + (found.kprop0 if PROP_NARROW & 1 else 0.0)
+    slope = found.kfine + 2 * found.kfine2 * found.units
+    return int(round((found.units - 0.5 * element / slope) * 64))
 
 
-def fit(at, folder):
+def ring_hz(found, units, prop=0):
+    """The behavioural ring's frequency at a unit count and prop code."""
+    return (found.f0 + found.kfine * units + found.kfine2 * units ** 2
+            + found.kprop0 * (prop & 1) + found.kprop1 * ((prop >> 1) & 1))
+
+
+def probe_error(found, units):
+    """First comparison at the probe trim when the ring runs at a whole unit count up to the first divided
+    edge: the chain run's error moved by the period change over the edges counted."""
+    return found.error_chain + (found.count - 1) * (1 / ring_hz(found, units) - found.period_chain)
+
+
+def trim_end(at, folder, code):
+    log = spice.run(spice.deck(spice.ROOT / "benches" / "retimer.sp", {"code": code}),
+                    folder, f"trim{code}", at, title=f"retimer at trim {code}")
+    return spice.values(log)["ring_delay_s"]
+
+
+def fit(at, folder, pool):
     folder = Path(folder)
-    trims = trim_delays(at, folder / "retimer")
-    coarse, scanned = choose_coarse(at, folder / "ring")
-    f0, kfine, kfine2, kprop0, kprop1 = fine_curve(at, folder / "ring", coarse, scanned[coarse])
-    units = lock_units(f0, kfine, kfine2)
+    ring = folder / "ring"
 
-    # first guess of the preset from the block delays, then the chain itself
+    # retimer trim ends beside the coarse search; the trim is monotonic and its steps vary by about 3 %,
+    # so the codes between its ends lie on a straight line
+    say(at, "fit: retimer trim ends and coarse search")
+    trim_jobs = [pool.submit(trim_end, at, folder / "retimer", code) for code in (0, 31)]
+    coarse, scanned, releases = choose_coarse(at, ring, pool)
+    say(at, f"fit: coarse code {coarse}, {scanned[coarse] / 1e9:.4f} GHz at fine 32")
+
+    # fine curve, and the elements as static releases for comparison
+    empty, full, static0, static1 = side_by_side(pool, [(ring_frequency, at, ring, coarse, units, prop)
+                                                        for units, prop in ((0, 0), (64, 0), (32, 1), (32, 2))])
+    f0, kfine, kfine2 = quadratic({0: empty, 32: scanned[coarse], 64: full})
+    units = lock_units(f0, kfine, kfine2)
+    trims = list(np.linspace(*[job.result() for job in trim_jobs], 32))
+    say(at, f"fit: fine curve, lock at {units:.2f} units")
+
+    # The preset search and the element run at the lock code go side by side. The first preset guess
+    # takes the ring's start delay at mid fine code.
+    chained = round(units)
     probe = len(trims) // 2
     period = 1 / F_TARGET
-    guess = ring_bench.measure(at, folder / "ring", coarse, round(units), 0)
-    fixed = trims[probe] + guess["start_delay_s"] + 60e-12
-    count = int(round((T_REF - fixed) / period)) + 1
+    start_delay = releases[coarse]["start_delay_s"]
+    count = int(round((T_REF - (trims[probe] + start_delay + 60e-12)) / period)) + 1
+    start4, start678 = presets_for(count)
+    elements_job = pool.submit(element_run, at, folder / "chain", coarse, chained, probe, start4, start678)
+    say(at, f"fit: element run and chain run at fine {chained}")
     for attempt in range(3):
         start4, start678 = presets_for(count)
-        wave = chain_run(at, folder / "chain", coarse, round(units), probe, start4, start678)
+        wave = pool.submit(chain_run, at, folder / "chain", coarse, chained, probe, start4, start678).result()
         timing = fit_chain(wave, at, start4, start678)
         slip = int(round(timing["error"] / timing["period"]))
         if slip == 0:
@@ -387,26 +620,28 @@ def fit(at, folder):
         count -= slip
     else:
         raise LoopError(f"the first divided edge stays {timing['error'] * 1e12:.1f} ps from its reference edge")
+    elements = fit_elements(elements_job.result(), at)
+    say(at, f"fit: kprop0 {elements['kprop0'] / 1e6:.2f} MHz, kprop1 {elements['kprop1'] / 1e6:.2f} MHz "
+            f"with the lines driven, {(static0 - scanned[coarse]) / 1e6:.2f} and "
+            f"{(static1 - scanned[coarse]) / 1e6:.2f} MHz from static releases")
 
-    # The chain sets the running frequency, and the error of its first comparison moves with the
-    # period between its fine code and the one the loop will start from.
-    chained = round(units)
+    # The chain sets the running frequency of the fine curve. The elements come from the element run
+    # as they are, because it drives their lines as the loop does.
     scale = (1 / timing["period"]) / (f0 + kfine * chained + kfine2 * chained ** 2)
-    f0, kfine, kfine2, kprop0, kprop1 = (value * scale for value in (f0, kfine, kfine2, kprop0, kprop1))
-    units = lock_units(f0, kfine, kfine2)
-    found = Fit(coarse=coarse, units=units, f0=f0, kfine=kfine, kfine2=kfine2,
-                kprop0=kprop0, kprop1=kprop1,
+    f0, kfine, kfine2 = (value * scale for value in (f0, kfine, kfine2))
+    found = Fit(coarse=coarse, units=lock_units(f0, kfine, kfine2), f0=f0, kfine=kfine, kfine2=kfine2,
+                kprop0=elements["kprop0"], kprop1=elements["kprop1"],
                 ring_start=timing["ring_start"], first_extra=timing["first_extra"],
                 div4_k0=timing["div4_k0"], div4_tcq=timing["div4_tcq"],
                 div678_m0=timing["div678_m0"], div678_tcq=timing["div678_tcq"],
                 div_edge=timing["div_edge"], trims=[float(value) for value in trims],
                 start4=start4, start678=start678, trim_probe=probe, error_probe=timing["error"],
-                power_chain=timing["power"])
-    start_units = (start_integral(found) + 32) // 64
-    start_period = 1 / (f0 + kfine * start_units + kfine2 * start_units ** 2)
-    found.error_probe += (count - 1) * (start_period - timing["period"])
+                power_chain=timing["power"], error_chain=timing["error"], period_chain=timing["period"],
+                count=count, kprop0_static=(static0 - scanned[coarse]) * scale,
+                kprop1_static=(static1 - scanned[coarse]) * scale,
+                element_base=elements["base"], element_residual=elements["residual"])
+    found.error_probe = probe_error(found, (start_integral(found) + 32) // 64)
     return found
-
 
 # ---------------------------------------------------------------------------
 # parameter file of the d_cosim image
@@ -499,8 +734,9 @@ def closed_loop(at, folder, name, fit, trim, integral, narrow_force, cycles, beh
     body += controls(trim, start4, start678) + sequence() + transient(stop, step, vectors, name, method)
 
     began = time.monotonic()
-    log = spice.run(body, folder, name, at, title=f"closed loop, {name}")
+    log = spice.run(body, folder, name, at, title=f"closed loop, {name}", progress=watch(at, name, cycles))
     minutes = (time.monotonic() - began) / 60
+    say(at, f"{name} run done after {minutes:.1f} min")
     if "FATAL" in log:
         line = next(line for line in log.split("\n") if "FATAL" in line)
         raise LoopError(f"the logic stopped the {name} run: {line.strip()}")
@@ -566,6 +802,44 @@ def wrong_signs(run):
     return wrong
 
 
+def cycle_step(found, units, prop):
+    """Change of phase error over one reference cycle that the fit predicts at a code (s)."""
+    return RATIO / ring_hz(found, units, prop) - T_REF
+
+
+def phase_response(run, found):
+    """Measured over predicted phase response of the elements, and the same for the unit count.
+
+    The change of phase error over each reference cycle is fitted to the codes that the ring ran at in it:
+    a constant, the fit's unit response scaled by one factor, and the fit's element response scaled by
+    another. Returns both factors and the fit's element response in s per cycle, averaged where on.
+    """
+    steps = np.diff(np.asarray(run.errors, float)) * 1e12
+    units = np.asarray(run.units[:-1], float)
+    prop = np.asarray(run.prop[:-1], int)
+    if steps.size < 3:
+        raise LoopError(f"a phase response needs at least four compared reference edges, not {steps.size + 1}")
+    element = (cycle_step(found, units, prop) - cycle_step(found, units, 0)) * 1e12
+    on = prop != 0
+    if on.all() or not on.any():
+        raise LoopError(f"the elements never switched in the {run.name} run, so its phase response can't be judged")
+    unit = (cycle_step(found, units, 0) - cycle_step(found, np.mean(units), 0)) * 1e12
+    columns = [np.ones(steps.size), element]
+    if np.ptp(units) > 0:
+        columns.insert(1, unit)
+    design = np.column_stack(columns)
+    solution, _, rank, _ = np.linalg.lstsq(design, steps, rcond=None)
+    if rank < design.shape[1]:
+        raise LoopError(f"the element and unit steps of the {run.name} run can't be told apart")
+    return dict(element_ratio=solution[-1], unit_ratio=solution[1] if np.ptp(units) > 0 else float("nan"),
+                predicted=float(np.mean(element[on])) * 1e-12)
+
+
+def phase_wrong(response):
+    """1 when the element's phase response has the wrong sign or lies outside the range about the fit."""
+    return int(not 1 / PHASE_RANGE <= response["element_ratio"] <= PHASE_RANGE)
+
+
 def count_errors(run, at):
     """Reference cycles whose ring cycles between divided edges differ from the ratio."""
     clocks = measure.edges(run.wave["time"], run.wave["ck"], at.vdd / 2)
@@ -582,6 +856,9 @@ def power(run, at, cycles=4):
 
 def settled(run):
     """Figures common to every closed-loop run."""
+    if run.errors.size < HOLD_WINDOW + 1:
+        raise LoopError(f"the {run.name} run compared {run.errors.size} reference edges, "
+                        f"fewer than the hold window of {HOLD_WINDOW} and a start")
     shift = np.flatnonzero(run.narrow)
     return {"start_error_ps": abs(run.errors[0]) * 1e12,
             "hold_error_ps":  np.max(np.abs(run.errors[-HOLD_WINDOW:])) * 1e12,
@@ -600,7 +877,12 @@ def full_lock(at, folder, found, trim_start, preset, cycles):
         # trap for the ring's frequency; the run is as long as the settling run, so it risks the same stop
         run = closed_loop(at, folder / "full", "full", found, trim_start, preset, False, cycles, [], 1e-12, "trap")
         counts_wrong, _ = count_errors(run, at)
-        figures = settled(run) | {"count_error": counts_wrong, "power_mw": power(run, at) * 1e3,
+        response = phase_response(run, found)
+        figures = settled(run)
+        figures["wrong_signs"] += phase_wrong(response)
+        figures |= {"phase_response_ps": response["element_ratio"] * response["predicted"] * 1e12,
+                    "phase_response_predicted_ps": response["predicted"] * 1e12,
+                    "count_error": counts_wrong, "power_mw": power(run, at) * 1e3,
                                   "devices": run.devices, "time_points": run.points,
                                   "cost_us_per_device_step": run.cost * 1e6, "minutes": run.minutes}
         lines += [f"{name:<26} {value:.6g}" for name, value in figures.items()]
@@ -636,55 +918,80 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
 
     began = time.monotonic()
-    found = fit(at, folder / "fit")
-    fit_minutes = (time.monotonic() - began) / 60
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        found = fit(at, folder / "fit", pool)
+        fit_minutes = (time.monotonic() - began) / 60
+        say(at, f"fit done after {fit_minutes:.1f} min")
 
-    # trims: the deliberate late start, and the aligned start
-    trim_start, _ = nearest_trim(found.trims, found.trim_probe, START_ERROR - found.error_probe)
-    trim_lock, _ = nearest_trim(found.trims, found.trim_probe, -found.error_probe)
-    preset = start_integral(found)
-    if args.full:
-        return full_lock(at, folder, found, trim_start, preset, cycles)
+        # trims: the deliberate late start, and the aligned start at the lock code
+        preset = start_integral(found)
+        locked = lock_integral(found)
+        trim_start, _ = nearest_trim(found.trims, found.trim_probe, START_ERROR - found.error_probe)
+        trim_lock, _ = nearest_trim(found.trims, found.trim_probe, -probe_error(found, locked // 64))
+        if args.full:
+            return full_lock(at, folder, found, trim_start, preset, cycles)
 
-    # Under trap the settling run stopped at 412 ns with "Timestep too small" at ngspice's least step
-    # (1e-11 of the largest, 1e-23 s), below the resolution of the time there (5e-23 s); the same deck
-    # under gear ran through (see the design notes). Its ring and dividers are behavioural, so gear
-    # integrates only refbuf, retimer and bbpd; the transistor run keeps trap for the ring's frequency.
-    settle = closed_loop(at, folder / "settle", "settle", found, trim_start, preset, False,
-                         SETTLE_CYCLES, ["ring", "div4", "div678"], 1e-12, "gear")
+        # Under trap the settling run stopped at 412 ns with "Timestep too small" at ngspice's least step
+        # (1e-11 of the largest, 1e-23 s), below the resolution of the time there (5e-23 s); the same deck
+        # under gear ran through (see the design notes). Its ring and dividers are behavioural, so gear
+        # integrates only refbuf, retimer and bbpd; the transistor run keeps trap for the ring's frequency.
+        # The transistor run starts in lock from the fit alone, so the two runs go side by side.
+        say(at, f"settling run ({SETTLE_CYCLES} cycles) and transistor run ({TRANSISTOR_CYCLES} cycles) started")
+        settle, transistor = side_by_side(pool, [
+            (closed_loop, at, folder / "settle", "settle", found, trim_start, preset, False,
+             SETTLE_CYCLES, ["ring", "div4", "div678"], 1e-12, "gear"),
+            (closed_loop, at, folder / "transistor", "transistor", found, trim_lock, locked, True,
+             TRANSISTOR_CYCLES, [], 1e-12, "trap")])
+
+    # both runs are kept before they are judged, so a failed judgement can be read
+    summary = {"corner": at.name, "fit": asdict(found),
+               "settle": {"errors_ps": (settle.errors * 1e12).tolist(), "units": settle.units.tolist(),
+                          "narrow": settle.narrow.tolist()},
+               "transistor": {"errors_ps": (transistor.errors * 1e12).tolist(), "units": transistor.units.tolist(),
+                              "prop": transistor.prop.tolist(), "narrow": transistor.narrow.tolist()}}
+    (folder / "loop.json").write_text(json.dumps(summary, indent=1, default=float))
     if not settle.narrow[-1]:
         raise LoopError(f"the settling run ended in the wide gear after {SETTLE_CYCLES} reference cycles")
-    transistor = closed_loop(at, folder / "transistor", "transistor", found, trim_lock, int(settle.integral[-1]), True,
-                             TRANSISTOR_CYCLES, [], 1e-12, "trap")
 
     counts_wrong, counts = count_errors(transistor, at)
     from_settle = settled(settle)
+    response = phase_response(transistor, found)
     figures = {
-        "start_error_ps":          from_settle["start_error_ps"],
-        "hold_error_ps":           from_settle["hold_error_ps"],
-        "count_error":             counts_wrong,
-        "wrong_signs":             wrong_signs(transistor),
-        "power_mw":                power(transistor, at) * 1e3,
-        "settle_wrong_signs":      from_settle["wrong_signs"],
-        "narrow_cycle":            from_settle["narrow_cycle"],
-        "transistor_error_ps":     np.max(np.abs(transistor.errors)) * 1e12,
-        "transistor_first_ps":     transistor.errors[0] * 1e12,
-        "coarse_code":             found.coarse,
-        "lock_units":              found.units,
-        "trim_start":              trim_start,
-        "trim_lock":               trim_lock,
-        "devices":                 transistor.devices,
-        "cost_us_per_device_step": transistor.cost * 1e6,
-        "early_inputs":            settle.early_inputs + transistor.early_inputs,
-        "fit_minutes":             fit_minutes,
-        "settle_minutes":          settle.minutes,
-        "transistor_minutes":      transistor.minutes,
+        "start_error_ps":              from_settle["start_error_ps"],
+        "hold_error_ps":               from_settle["hold_error_ps"],
+        "narrow_cycle":                from_settle["narrow_cycle"],
+        "settle_wrong_signs":          from_settle["wrong_signs"],
+        "element_fit_error_pct":       (response["element_ratio"] - 1) * 100,
+        "count_error":                 counts_wrong,
+        "wrong_signs":                 wrong_signs(transistor) + phase_wrong(response),
+        "phase_response_ps":           response["element_ratio"] * response["predicted"] * 1e12,
+        "phase_response_predicted_ps": response["predicted"] * 1e12,
+        "power_mw":                    power(transistor, at) * 1e3,
+        "transistor_error_ps":         np.max(np.abs(transistor.errors)) * 1e12,
+        "transistor_first_ps":         transistor.errors[0] * 1e12,
+        "transistor_integral":         locked,
+        "coarse_code":                 found.coarse,
+        "lock_units":                  found.units,
+        "kprop0_mhz":                  found.kprop0 / 1e6,
+        "kprop1_mhz":                  found.kprop1 / 1e6,
+        "kprop0_static_mhz":           found.kprop0_static / 1e6,
+        "kprop1_static_mhz":           found.kprop1_static / 1e6,
+        "trim_start":                  trim_start,
+        "trim_lock":                   trim_lock,
+        "devices":                     transistor.devices,
+        "accepted_points":             transistor.points,
+        "cost_us_per_device_step":     transistor.cost * 1e6,
+        "early_inputs":                settle.early_inputs + transistor.early_inputs,
+        "fit_minutes":                 fit_minutes,
+        "settle_minutes":              settle.minutes,
+        "transistor_minutes":          transistor.minutes,
+        "wall_minutes":                (time.monotonic() - began) / 60,
     }
-    summary = {"corner": at.name, "fit": asdict(found), "figures": figures,
-               "settle": {"errors_ps": (settle.errors * 1e12).tolist(), "units": settle.units.tolist(),
-                          "narrow": settle.narrow.tolist()},
-               "transistor": {"errors_ps": (transistor.errors * 1e12).tolist(), "counts": counts.tolist(),
-                              "units": transistor.units.tolist()}}
+    # the unit response is only known when the sigma-delta moved the unit count
+    if np.isfinite(response["unit_ratio"]):
+        figures["unit_fit_error_pct"] = (response["unit_ratio"] - 1) * 100
+    summary["figures"] = figures
+    summary["transistor"]["counts"] = counts.tolist()
     (folder / "loop.json").write_text(json.dumps(summary, indent=1, default=float))
 
     # The settling run's sign figure is printed under the judged name as well, so both runs are held to it.

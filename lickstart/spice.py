@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -109,22 +110,49 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
                    r"Unable to open input file|^Too (few|many) parameters for subcircuit", re.M)
 FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I | re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?![\w.])(?!\s+bytes)", re.M)
+REFERENCE = re.compile(rb"Reference value\s*:\s*([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)\s")
 
 
 def environment(folder):
     """ngspice's start-up file. Under signoff its own is used."""
     env = dict(os.environ, OPENBLAS_NUM_THREADS="1")
     if "SPICE_USERINIT_DIR" not in os.environ:
+        # Runs side by side share a folder, so the file is replaced whole and never seen half written.
         init = Path(folder) / ".spiceinit"
-        init.write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
-                        f"osdi {pdk_root()}/asap7/models/osdi/bsimcmg.osdi\n"
-                        f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+        draft = Path(folder) / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        draft.write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+                         f"osdi {pdk_root()}/asap7/models/osdi/bsimcmg.osdi\n"
+                         f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+        os.replace(draft, init)
         env["SPICE_USERINIT_DIR"] = str(folder)
     return env
 
 
-def run(body, folder, name, at, cells=True, title=None):
-    """Write and run one deck in folder. Returns the log text; any ngspice error raises."""
+def watched(command, folder, env, progress):
+    """Run ngspice and pass each simulated time that it reports to progress. Returns the log and exit code.
+
+    ngspice prints 'Reference value' lines, ended by a carriage return, a few times a second.
+    """
+    process = subprocess.Popen(command, cwd=folder, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    chunks, tail = [], b""
+    while True:
+        chunk = process.stdout.read1(1 << 16)
+        if not chunk:
+            break
+        chunks.append(chunk)
+        found = REFERENCE.findall(tail + chunk)
+        if found:
+            progress(float(found[-1]))
+        tail = chunk[-80:]
+    code = process.wait()
+    return b"".join(chunks).decode(errors="replace").replace("\r", "\n"), code
+
+
+def run(body, folder, name, at, cells=True, title=None, progress=None):
+    """Write and run one deck in folder. Returns the log text; any ngspice error raises.
+
+    progress, when given, is called with the simulated time as the run goes on.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -133,14 +161,17 @@ def run(body, folder, name, at, cells=True, title=None):
         parts.append(leaf_cells())
     parts += [body, ".end\n"]
     deck.write_text("\n".join(parts))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(folder),
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    command = ["ngspice", "-b", deck.name]
+    if progress is None:
+        done = subprocess.run(command, cwd=folder, env=environment(folder), capture_output=True, text=True)
+        log, code = done.stdout + done.stderr, done.returncode
+    else:
+        log, code = watched(command, folder, environment(folder), progress)
     (folder / f"{name}.log").write_text(log)
     # a failed measure is judged by values(), which knows the optional ones
     errors = [line.strip() for line in log.split("\n") if ERROR.search(line) and not FAILED.match(line)]
-    if errors or done.returncode != 0:
-        cause = errors[0] if errors else f"exit code {done.returncode}"
+    if errors or code != 0:
+        cause = errors[0] if errors else f"exit code {code}"
         raise SimulationError(f"ngspice failed on {deck}: {cause}")
     return log
 
