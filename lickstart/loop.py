@@ -49,6 +49,11 @@ ELEMENT_STATES    = (1, 0, 2, 0, 3)
 # The transistor run's phase response to its element must lie within this factor of the fit's prediction.
 PHASE_RANGE       = 2.0
 
+# A run started in the narrow gear holds the whole unit code for its first three reference cycles, because
+# the filter's first update comes on the third edge after the release and its cleared sigma-delta can't
+# carry then. The transistor run's first comparison is aimed so that its error is near zero after them.
+HELD_CYCLES       = 3
+
 WORKERS           = 4           # ngspice processes side by side, one thread each
 PROGRESS_CYCLES   = 10
 
@@ -291,7 +296,8 @@ USAGE = {"points":   "Transient timepoints",
 def cost(log, count):
     """Seconds of transient analysis per device and accepted time point, from ngspice's rusage.
 
-    ngspice's 'Transient timepoints' counts the rejected points as well, so the accepted count is used.
+    ngspice's 'Transient timepoints' also counts rejected points, and with XSPICE events a few points
+    that are neither, so the accepted count is used.
     """
     usage = {}
     for key, label in USAGE.items():
@@ -302,9 +308,9 @@ def cost(log, count):
             usage[key] = float(found[0]) if key == "seconds" else int(found[0])
         except ValueError:
             raise LoopError(f"ngspice's usage line holds {found[0]!r}, not a number") from None
-    if usage["points"] != usage["accepted"] + usage["rejected"]:
-        raise LoopError(f"ngspice's time points ({usage['points']}) are not its accepted ({usage['accepted']}) "
-                        f"and rejected ({usage['rejected']}) points")
+    if usage["accepted"] + usage["rejected"] > usage["points"]:
+        raise LoopError(f"ngspice's accepted ({usage['accepted']}) and rejected ({usage['rejected']}) points "
+                        f"exceed its time points ({usage['points']})")
     if usage["accepted"] <= 0 or count <= 0 or usage["seconds"] <= 0:
         raise LoopError("a cost needs accepted time points, devices and analysis time")
     return usage["seconds"] / (usage["accepted"] * count), usage["accepted"]
@@ -643,6 +649,7 @@ def fit(at, folder, pool):
     found.error_probe = probe_error(found, (start_integral(found) + 32) // 64)
     return found
 
+
 # ---------------------------------------------------------------------------
 # parameter file of the d_cosim image
 # ---------------------------------------------------------------------------
@@ -927,7 +934,9 @@ def main(argv=None):
         preset = start_integral(found)
         locked = lock_integral(found)
         trim_start, _ = nearest_trim(found.trims, found.trim_probe, START_ERROR - found.error_probe)
-        trim_lock, _ = nearest_trim(found.trims, found.trim_probe, -probe_error(found, locked // 64))
+        whole = locked // 64
+        aim = -HELD_CYCLES * cycle_step(found, whole, 0)
+        trim_lock, _ = nearest_trim(found.trims, found.trim_probe, aim - probe_error(found, whole))
         if args.full:
             return full_lock(at, folder, found, trim_start, preset, cycles)
 
@@ -970,6 +979,7 @@ def main(argv=None):
         "transistor_error_ps":         np.max(np.abs(transistor.errors)) * 1e12,
         "transistor_first_ps":         transistor.errors[0] * 1e12,
         "transistor_integral":         locked,
+        "transistor_aim_ps":           aim * 1e12,
         "coarse_code":                 found.coarse,
         "lock_units":                  found.units,
         "kprop0_mhz":                  found.kprop0 / 1e6,

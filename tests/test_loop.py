@@ -388,13 +388,18 @@ def test_cost_reads_a_log_with_progress_returns():
 
 @pytest.mark.parametrize("change", [
     ("Accepted timepoints = 40000\n", ""),
-    ("Rejected timepoints = 10000\n", "Rejected timepoints = 9000\n"),
+    ("Rejected timepoints = 10000\n", "Rejected timepoints = 10001\n"),
     ("Transient analysis time = 1440\n", "Transient analysis time = 14x0\n"),
     ("Transient timepoints = 50000\n", ""),
 ])
 def test_cost_of_a_garbled_usage_fails(change):
     with pytest.raises(LoopError):
         loop.cost(USAGE.replace(*change), 900)
+
+
+def test_cost_allows_points_that_were_neither_accepted_nor_rejected():
+    log = USAGE.replace("Transient timepoints = 50000", "Transient timepoints = 50002")
+    assert loop.cost(log, 900)[0] == pytest.approx(4e-5, rel=1e-12)
 
 
 def test_cost_of_two_analyses_fails():
