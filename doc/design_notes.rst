@@ -47,6 +47,29 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     and gmin and source stepping failed after it. The nominal deck and the
     other seeds had passed. The deck now uses KLU, as the loop decks do, and
     all 20 seeds at ff run (duty 49.24 to 50.18 %, run of 2026-12-20).
+11. No device carried junction areas, so the card's junction capacitances
+    never loaded a node. With the areas of the rule in ``doc/blocks.rst``
+    section 1.1 on every device, the ring with every unit off ran at 7.27 GHz
+    at ss, 9.63 at tt and 12.03 at ff (single-code releases of the ring bench,
+    2026-12-20), under the 8.4 GHz target at ss. With every unit on it still
+    reached 4.93 GHz at ff, so the tuning ratio was just the 1.47 that the two
+    ends need, with no margin to trade. The ring without any bank ran at only
+    9.0 GHz at ss: the three-device stacks put 364 fins of gate on each node,
+    which left too little of the node capacitance to the banks. The stage now
+    pulls up through two 54-fin devices and down through three, and the taps
+    are 32 fins (the spare speed pays for the duty-cycle mismatch of note 9).
+    The ring bench gave 9.06, 11.90 and 14.84 GHz with every unit off and
+    2.99, 4.08 and 5.25 GHz with every unit on (ss, tt, ff), and fine over
+    coarse 1.39, 1.55 and 1.83. At the ss crossing at 0.665 V and -40 C fine
+    over coarse is 1.26, the lowest of the corners and crossings run.
+12. The switch drains of the coarse bank put junction load on the ring nodes
+    in both states. Two slices that keep them off the nodes were tried at tt
+    with the new stage: capacitor gates on the node with the switches to the
+    rails behind them, and varactor pairs whose diffusions the code line
+    drives. Both tuned from 10.4 to 7.3 GHz over the whole coarse code (ratio
+    1.41), against 12.1 to 4.2 GHz (2.85) for the transmission-gate slice,
+    because a MOS capacitor's overlap and fringe capacitance stays on the node
+    when it is off. The transmission-gate slice is kept.
 
 2 Dividers
 ==========
@@ -164,3 +187,40 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    runs with the ring on transistors keep trap, which its frequency needs:
    the ten-cycle run is 50 ns long, and the full lock of 50 cycles (206 ns)
    ran through under trap, but a longer full lock carries the same risk.
+10. With the integral preset at the fitted lock code the settling run never
+    saw the fine search's resolution of about 3 units. A phase-domain model
+    of the filter (``lickstart/acquisition.py``, checked against the RTL in
+    Icarus) put the narrow gear near cycle 600 with 230 ps swings for 3 units
+    of preset error, because at 1/64 unit a decision the integral needs about
+    190 decisions of one sign while the phase runs away.
+11. Raising the wide gear's integral step alone (2 to 8/64 unit) left many
+    model runs without a gear shift and hold errors up to 58 ps. A bang-bang
+    loop removes a combined phase and frequency error only at its
+    proportional step, 0.4 to 0.9 ps a cycle with both elements, which is too
+    slow for the cold-start budget.
+12. Adding fine units to the wide gear's proportional step without a phase
+    of its own shifted gear at the first overshoot with the integral up to
+    0.9 unit off, which the narrow gear cannot absorb. Halving the step at
+    each sign change made the next swing larger (96 ps). Shifting straight
+    from acquisition to the narrow gear left 10 ps that the narrow gear
+    drains at 0.06 to 0.2 ps a cycle. Keeping the decision window across the
+    end of acquisition shifted gear too early. The filter now opens with an
+    acquisition phase (both elements plus 4 fine units on an early decision,
+    12/64 unit of integral step) that ends after six sign changes, clears the
+    window and hands over to the wide gear. Over 58,320 model runs the narrow
+    gear came by cycle 141, and the settling run at tt from a preset 3 units
+    low shifted at cycle 113 with a hold error of 1.13 ps.
+13. The first phase-domain model used the previous cycle's codes for a
+    divided edge that came after the reference edge, which showed as 0.1 ps
+    errors after each code change in the comparison with Icarus. It now
+    agrees to under 1 fs.
+
+7 Testbenches
+=============
+
+1. The reference buffer's bench failed at the ss crossing at -40 C: gmin and
+   source stepping failed, then "Timestep too small" on ``ref_in``. The bench
+   loads the buffer with the retimer, whose flip-flops can settle in either
+   state, and at slow and cold the operating point needs more than ngspice's
+   default 100 iterations. The bench now sets ``itl1=1000``, as the retimer
+   benches do, and runs there.

@@ -182,3 +182,85 @@ each case stands in ``signoff/pending``.
      - pending (model). The case holds: in the ``lock-full`` run at tt the
        transistors pulled a 50 ps start in at 0.86 ps a cycle, against
        1.00 ps a cycle in the fitted settling run (16 % faster).
+
+3 Review of the first release
+=============================
+
+The first release was read as a designer reads it (netlists, benches, loop
+code), with short benches at tt and the crossings. Each case below is
+repaired in this release, and the table names the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R6
+     - No device carried junction areas, so the card's junction
+       capacitances never loaded a node. With areas, ring ``f_high`` at tt
+       fell from 11.26 to about 9.6 GHz, and ss fell under 8.0 GHz.
+     - high
+     - Areas and perimeters on every device from the ASAP7 diffusion
+       geometry (``doc/blocks.rst`` section 1.1), then the ring re-sized.
+     - ``tests/test_junctions.py`` on every leaf cell; every block bench and
+       the loop bench at the three corners; the crossing table.
+     - STATUS_R6
+   * - R7
+     - The settling run started from the fitted lock code, but the fine
+       search resolves only about 3 fine units. The old wide gear reached the
+       narrow gear near cycle 600, with 230 ps swings, for 3 units of error.
+     - medium-high
+     - An acquisition phase opens the wide gear (design notes, logic and
+       co-simulation 10 to 12). The settling run starts 3 fine units below
+       the lock code.
+     - ``tests/test_acquisition.py`` (model against the RTL in Icarus), the
+       model's grid (``make acquisition``), the loop bench's settling run at
+       every corner.
+     - STATUS_R7
+   * - R8
+     - In the forced narrow gear ``prop[0]`` equals the decision by
+       construction, so ``lock_sign`` could not see a ring element acting in
+       reverse.
+     - medium
+     - The transistor run also fits the change of phase error per cycle
+       against the element state, and a wrong sign or a size far from the
+       fit counts as a wrong sign.
+     - Loop bench (``wrong_signs``), ``tests/test_loop.py``.
+     - STATUS_R8
+   * - R9
+     - The loop figure code had no tests. ``devices()`` counted blank lines
+       and ``cost()`` divided by rejected time points too.
+     - medium
+     - Known-answer tests, a true transistor count and the cost over
+       accepted points.
+     - ``tests/test_loop.py``.
+     - STATUS_R9
+   * - R10
+     - ``early``, ``div`` and the count bits had no logic input load, and the
+       fine and proportional lines no route or output resistance.
+     - low
+     - Input-pin loads on the logic's inputs, and the code lines driven
+       through the same resistance and route as the static lines.
+     - Loop bench transistor run.
+     - STATUS_R10
+   * - R11
+     - The behavioural ring pulled in 16 % faster than the transistors
+       (1.00 against 0.86 ps a cycle at tt).
+     - low
+     - The elements are fitted in the chain run at the lock code with the
+       lines driven as in the loop, and the fit's error is printed.
+     - Loop bench (``element_fit_error_pct``).
+     - STATUS_R11
+   * - R12
+     - The band search runs the ring up to its highest frequency, but div4
+       was benched only to 12 GHz at ff.
+     - medium
+     - div4 and cntfe are benched at the ring's highest frequency of each
+       corner.
+     - div4 and cntfe benches at tt, ss and ff.
+     - STATUS_R12

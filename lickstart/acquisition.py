@@ -257,7 +257,7 @@ HOLD_LIMIT      = 10e-12
 @dataclass(frozen=True)
 class Grid:
     start_errors: tuple   = (-55e-12, -47.5e-12, -40e-12, 40e-12, 47.5e-12, 55e-12)
-    preset_errors: tuple  = tuple(np.arange(-3.5, 3.51, 0.5))       # fine units from the lock code
+    preset_errors: tuple  = tuple(np.arange(-5.0, 5.01, 0.5))       # fine units from the lock code
     offsets: tuple        = (-2e-12, 0.0, 2e-12)
     unit_steps: tuple     = (0.020e-2, 0.025e-2, 0.030e-2)          # of F_TARGET
     elements1: tuple      = (0.9, 1.0, 1.1)                         # fine units

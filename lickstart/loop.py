@@ -30,6 +30,7 @@ SETTLE_CYCLES     = 180
 TRANSISTOR_CYCLES = 10
 FULL_CYCLES       = 130
 START_ERROR       = 50e-12      # deliberate error of the first comparison
+SEARCH_CYCLES     = 128         # the fine search's last count
 HOLD_WINDOW       = 16
 CODE_EDGE         = 20e-12      # logic output edges
 COSIM_DELAY       = 1e-12       # least d_cosim delay
@@ -557,13 +558,20 @@ def nearest_trim(trims, probe, shift):
     return code, trims[code] - trims[probe]
 
 
+def search_error(found):
+    """Fine units of one ck4 edge in the fine search's last count, the resolution a cold start leaves."""
+    slope = found.kfine + 2 * found.kfine2 * found.units
+    return F_TARGET / (SEARCH_CYCLES * RATIO / 4) / abs(slope)
+
+
 def start_integral(found):
     """Integral preset in 1/64 unit. The acquisition's proportional step (the wide elements and PROP_ACQUIRE
     fine units) toggles about half the time in lock, so the integral sits half its weight below the lock code,
-    and a late start then gains the full step."""
+    and a late start then gains the full step. The preset is one search resolution lower again, the side on
+    which the acquisition model settles a late start slowest."""
     element = (found.kprop1 if PROP_WIDE & 2 else 0.0) + (found.kprop0 if PROP_WIDE & 1 else 0.0)
     units = PROP_ACQUIRE if ACQUIRE_CHANGES else 0
-    return int(round((found.units - 0.5 * (element / found.kfine + units)) * 64))
+    return int(round((found.units - search_error(found) - 0.5 * (element / found.kfine + units)) * 64))
 
 
 def lock_integral(found):

@@ -632,3 +632,23 @@ def test_run_passes_the_simulated_time(fake_ngspice, monkeypatch, tmp_path):
     assert times == [2.5e-9]
     assert "\r" not in log and spice.values(log)["result"] == 3
     assert len(fake.decks) == 1
+
+
+# ---------------------------------------------------------------------------
+# settling-run preset
+# ---------------------------------------------------------------------------
+def test_search_error_is_one_ck4_edge_of_the_last_fine_count():
+    # 8 GHz over 1024 ck4 edges is 7.8125 MHz, 0.390625 units of 20 MHz
+    assert loop.search_error(make_fit()) == pytest.approx(0.390625)
+    assert loop.search_error(make_fit(kfine=-2e6)) == pytest.approx(3.90625)
+
+
+def test_search_error_follows_the_local_slope():
+    # slope at 14 units: -2 MHz + 2 * 0.05 MHz * 14 = -0.6 MHz a unit
+    assert loop.search_error(make_fit(kfine=-2e6, kfine2=0.05e6)) == pytest.approx(7.8125 / 0.6)
+
+
+def test_start_integral_sits_one_search_error_below_the_acquisition_preset():
+    found = make_fit(kfine=-2e6, kprop0=-0.5e6, kprop1=-2e6)
+    half_step = 0.5 * ((found.kprop1 + found.kprop0) / found.kfine + loop.PROP_ACQUIRE)
+    assert loop.start_integral(found) == round((14.0 - 3.90625 - half_step) * 64)
