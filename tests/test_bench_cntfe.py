@@ -6,11 +6,12 @@ import re
 import pytest
 
 from lickstart import spice
-from lickstart.benches import cntfe
+from lickstart.benches import RING_HIGHEST_HZ, cntfe
 
 TT = spice.Corner("tt", "tt", 0.7, 25.0)
 SEQUENCE = [0x00, 0x01, 0x03, 0x07, 0x0f, 0x1f, 0x3f, 0x7f, 0xff, 0xfe, 0xfc, 0xf8, 0xf0, 0xe0, 0xc0, 0x80]
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.M)
+CLOCKS = [cntfe.F_USE] + sorted(highest / 4 for highest in RING_HIGHEST_HZ.values())
 SAMPLE = re.compile(r"^\.meas tran (e\d+|clear|resumed)_v0 find v\(count0\) at=\{(.+)\}$", re.M)
 
 
@@ -147,6 +148,33 @@ def test_resume_must_be_exactly_three_edges(resumed):
 
 
 # ---------------------------------------------------------------------------
+# top clock
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("name", ["tt", "ss"])
+def test_top_clock_is_a_quarter_of_the_highest_ring_frequency(monkeypatch, name):
+    monkeypatch.setattr(cntfe, "RING_HIGHEST_HZ", {"tt": 12e9, "ss": 9e9})
+    assert cntfe.fastest(spice.Corner(name, name, 0.7, 25.0)) == {"tt": 3e9, "ss": 2.25e9}[name]
+
+
+def test_corner_without_a_highest_ring_frequency_fails():
+    with pytest.raises(spice.SimulationError, match="hot"):
+        cntfe.fastest(spice.Corner("hot", "tt", 0.7, 125.0))
+
+
+def test_fast_run_uses_the_corner_top_clock(monkeypatch, capsys, tmp_path):
+    clocks = []
+
+    def counter(at, folder, fck=cntfe.F_USE):
+        clocks.append(fck)
+        return result()
+
+    monkeypatch.setattr(cntfe, "measure", counter)
+    assert cntfe.main(["--corner", "ss", "--out", str(tmp_path)]) == 0
+    assert clocks == [cntfe.F_USE, pytest.approx(RING_HIGHEST_HZ["ss"] / 4)]
+    assert spice.values(capsys.readouterr().out)["f_max_ghz"] == pytest.approx(RING_HIGHEST_HZ["ss"] / 4e9)
+
+
+# ---------------------------------------------------------------------------
 # sample times
 # ---------------------------------------------------------------------------
 def deck_params(text):
@@ -176,14 +204,14 @@ def ck4_edge(params, number):
     return params["tck0"] + (number - 1) * params["tper"]
 
 
-@pytest.mark.parametrize("fck", [cntfe.F_USE, cntfe.F_MAX])
+@pytest.mark.parametrize("fck", CLOCKS)
 def test_deck_runs_at_the_requested_clock(fck):
     _, params = sample_times(fck)
     assert params["tper"] == pytest.approx(1 / fck)
     assert params["nfree"] == cntfe.FREE_EDGES
 
 
-@pytest.mark.parametrize("fck", [cntfe.F_USE, cntfe.F_MAX])
+@pytest.mark.parametrize("fck", CLOCKS)
 def test_each_word_is_sampled_between_its_edge_and_the_next(fck):
     times, params = sample_times(fck)
     tper = params["tper"]
@@ -193,7 +221,7 @@ def test_each_word_is_sampled_between_its_edge_and_the_next(fck):
     assert times[f"e{cntfe.FREE_EDGES}"] < params["tclr1"]
 
 
-@pytest.mark.parametrize("fck", [cntfe.F_USE, cntfe.F_MAX])
+@pytest.mark.parametrize("fck", CLOCKS)
 def test_clear_sample_falls_within_the_clear(fck):
     times, params = sample_times(fck)
     edges = [ck4_edge(params, number) for number in range(1, 40)]
@@ -201,7 +229,7 @@ def test_clear_sample_falls_within_the_clear(fck):
     assert sum(params["tclr1"] < edge < times["clear"] for edge in edges) == 2
 
 
-@pytest.mark.parametrize("fck", [cntfe.F_USE, cntfe.F_MAX])
+@pytest.mark.parametrize("fck", CLOCKS)
 def test_resume_sample_follows_exactly_three_edges(fck):
     times, params = sample_times(fck)
     edges = [ck4_edge(params, number) for number in range(1, 40)]
@@ -249,7 +277,7 @@ def simulator(monkeypatch):
 
 
 def test_result_from_a_log(simulator, tmp_path):
-    measured = cntfe.measure(TT, tmp_path, cntfe.F_MAX)
+    measured = cntfe.measure(TT, tmp_path, 3e9)
     assert measured.words == [cntfe.johnson(edge) for edge in range(21)]
     assert (measured.word_in_clear, measured.word_resumed) == (0x00, 0x07)
     assert measured.clear_s == pytest.approx(42e-12)
@@ -289,7 +317,7 @@ def test_fast_run_that_does_not_clear_fails_counts_ok(monkeypatch, capsys, tmp_p
     assert cntfe.main(["--corner", "tt", "--out", str(tmp_path)]) == 0
     figures = spice.values(capsys.readouterr().out)
     assert figures == {"counts_ok": 1, "clear_ok": 1, "clear_ps": pytest.approx(40.0),
-                       "power_mw": pytest.approx(0.1), "counts_3ghz_ok": 0}
+                       "power_mw": pytest.approx(0.1), "f_max_ghz": pytest.approx(RING_HIGHEST_HZ["tt"] / 4e9), "counts_max_ok": 0}
 
 
 def test_nominal_miscount_clears_counts_ok(monkeypatch, capsys, tmp_path):
@@ -302,4 +330,4 @@ def test_nominal_miscount_clears_counts_ok(monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(cntfe, "measure", counter)
     cntfe.main(["--corner", "tt", "--out", str(tmp_path)])
     figures = spice.values(capsys.readouterr().out)
-    assert (figures["counts_ok"], figures["clear_ok"], figures["counts_3ghz_ok"]) == (0, 1, 1)
+    assert (figures["counts_ok"], figures["clear_ok"], figures["counts_max_ok"]) == (0, 1, 1)

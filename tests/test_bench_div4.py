@@ -213,6 +213,7 @@ def test_nominal_figures(monkeypatch, capsys, tmp_path):
     assert figures["tcq_ps"] == pytest.approx(20.0)
     assert figures["setup_ps"] == pytest.approx(6.5)
     assert figures["power_mw"] == pytest.approx(0.3)
+    assert figures["f_max_ghz"] == pytest.approx(div4.HIGHEST_HZ["tt"] / 1e9)
     assert figures["divides_max"] == 1
 
 

@@ -143,6 +143,19 @@ def test_settings_follow_the_deck_defaults(simulator, tmp_path):
     assert (last_param(body, "sel"), last_param(body, "start"), last_param(body, "fck")) == ("0", "6", "3000000000.0")
 
 
+def test_late_release_sets_the_gap_to_the_first_clock(simulator, tmp_path):
+    div678.measure(TT, tmp_path, 2, 7, 2e9, ahead=2e-9)
+    name, body = simulator.runs[0]
+    assert name == "div678_sel2_start7_2ghz_2ns"
+    assert last_param(body, "ahead") == "2e-09"
+
+
+def test_default_release_keeps_the_deck_gap(simulator, tmp_path):
+    div678.measure(TT, tmp_path, 2, 7)
+    _, body = simulator.runs[0]
+    assert last_param(body, "ahead") == "300p"
+
+
 def test_fractional_edge_count_fails(simulator, tmp_path):
     simulator.log = log(m0=3.4, modulus=7.0, tcq_ps=21.5, power_mw=0.125)
     with pytest.raises(spice.SimulationError, match="whole edge count"):
@@ -178,7 +191,7 @@ def printed(monkeypatch, capsys, tmp_path, counter):
     return code, spice.values(capsys.readouterr().out)
 
 
-def right_counter(at, folder, sel, start, fck=div678.F_USE):
+def right_counter(at, folder, sel, start, fck=div678.F_USE, ahead=None):
     return div678.Result(div678.expected_m0(sel, start), float(div678.MODULUS[sel]), 25e-12 + start * 1e-12, 0.2e-3)
 
 
@@ -190,10 +203,11 @@ def test_right_counter_prints_its_map_and_moduli(monkeypatch, capsys, tmp_path):
     assert figures["tcq_ps"] == pytest.approx(25.0)
     assert figures["power_mw"] == pytest.approx(0.2)
     assert figures["map_ok"] == 1 and figures["counts_3ghz_ok"] == 1
+    assert figures["late_release_ok"] == 1
 
 
 def test_wrong_preset_clears_map_ok(monkeypatch, capsys, tmp_path):
-    def counter(at, folder, sel, start, fck=div678.F_USE):
+    def counter(at, folder, sel, start, fck=div678.F_USE, ahead=None):
         found = right_counter(at, folder, sel, start, fck)
         return div678.Result(4 if start == 5 else found.m0, found.modulus, found.tcq_s, found.power_w)
 
@@ -203,7 +217,7 @@ def test_wrong_preset_clears_map_ok(monkeypatch, capsys, tmp_path):
 
 
 def test_miscount_at_three_gigahertz_clears_counts_ok(monkeypatch, capsys, tmp_path):
-    def counter(at, folder, sel, start, fck=div678.F_USE):
+    def counter(at, folder, sel, start, fck=div678.F_USE, ahead=None):
         found = right_counter(at, folder, sel, start, fck)
         slow = fck == div678.F_MAX and sel == 0
         return div678.Result(found.m0, 7.0 if slow else found.modulus, found.tcq_s, found.power_w)
@@ -213,8 +227,26 @@ def test_miscount_at_three_gigahertz_clears_counts_ok(monkeypatch, capsys, tmp_p
     assert figures["counts_3ghz_ok"] == 0
 
 
+@pytest.mark.parametrize("lost", div678.LATE_STARTS)
+def test_held_state_lost_before_a_late_first_clock_clears_late_release_ok(monkeypatch, capsys, tmp_path, lost):
+    def counter(at, folder, sel, start, fck=div678.F_USE, ahead=None):
+        found = right_counter(at, folder, sel, start, fck)
+        if ahead is not None and start == lost:
+            return div678.Result(found.m0 + 1, found.modulus, found.tcq_s, found.power_w)
+        return found
+
+    _, figures = printed(monkeypatch, capsys, tmp_path, counter)
+    assert figures["map_ok"] == 1 and figures["counts_3ghz_ok"] == 1
+    assert figures["late_release_ok"] == 0
+
+
+def test_late_release_covers_both_levels_of_every_flip_flop():
+    first, second = (held_state(start) for start in div678.LATE_STARTS)
+    assert first ^ second == 0b111
+
+
 def test_failed_run_returns_an_error(monkeypatch, capsys, tmp_path):
-    def counter(at, folder, sel, start, fck=div678.F_USE):
+    def counter(at, folder, sel, start, fck=div678.F_USE, ahead=None):
         raise spice.SimulationError("ngspice failed")
 
     code, figures = printed(monkeypatch, capsys, tmp_path, counter)

@@ -8,12 +8,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from lickstart import spice
+from lickstart.benches import RING_HIGHEST_HZ
 
 DECK = spice.ROOT / "benches" / "cntfe.sp"
 BITS = 8
 FREE_EDGES = 20
 F_USE = 2e9
-F_MAX = 3e9
 
 
 @dataclass(frozen=True)
@@ -61,6 +61,13 @@ def body(fck):
     return text + "\n".join(lines) + "\n"
 
 
+def fastest(at):
+    """ck4 at the ring's highest frequency at this corner."""
+    if at.name not in RING_HIGHEST_HZ:
+        raise spice.SimulationError(f"no highest ring frequency is set for corner {at.name}")
+    return RING_HIGHEST_HZ[at.name] / 4
+
+
 def measure(at, folder, fck=F_USE):
     name = f"cntfe_{fck / 1e9:g}ghz"
     figures = spice.values(spice.run(body(fck), folder, name, at))
@@ -90,8 +97,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         at = spice.corner(args.corner)
+        highest = fastest(at)
         nominal = measure(at, args.out)
-        fast = measure(at, args.out, F_MAX)
+        fast = measure(at, args.out, highest)
     except (spice.SimulationError, OSError) as error:
         print(f"cntfe: {error}", file=sys.stderr)
         return 1
@@ -100,7 +108,8 @@ def main(argv=None):
         "clear_ok": int(clears_right(nominal)),
         "clear_ps": nominal.clear_s * 1e12,
         "power_mw": nominal.power_w * 1e3,
-        "counts_3ghz_ok": int(counts_right(fast) and clears_right(fast)),
+        "f_max_ghz": highest / 1e9,
+        "counts_max_ok": int(counts_right(fast) and clears_right(fast)),
     }
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

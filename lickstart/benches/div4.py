@@ -8,11 +8,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from lickstart import spice
+from lickstart.benches import RING_HIGHEST_HZ
 
 DECK = spice.ROOT / "benches" / "div4.sp"
 CODES = range(4)
 NOMINAL_HZ = 8e9
-HIGHEST_HZ = {"tt": 10e9, "ss": 8.4e9, "ff": 12e9}
+HIGHEST_HZ = RING_HIGHEST_HZ
 
 # release timing, seconds
 SETUP = 20e-12
@@ -160,6 +161,7 @@ def main(argv=None):
     print(f"first_shift_ps = {max(shifts, key=abs) * 1e12:.6g}")
     print(f"setup_ps = {setup_s * 1e12:.6g}")
     print(f"power_mw = {nominal[0].power_w * 1e3:.6g}")
+    print(f"f_max_ghz = {highest / 1e9:.6g}")
     print(f"divides_max = {int(all(result is not None and divides(result, start) for start, result in fast.items()))}")
     return 0
 

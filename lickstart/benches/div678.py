@@ -14,6 +14,12 @@ MODULUS = {0: 6, 1: 7, 2: 8, 3: 8}
 F_USE = 2e9
 F_MAX = 3e9
 
+# The held state is dynamic from release to the first ck4 edge, which can come
+# four ring periods at 6 GHz and div4's delay after rel. Every flip-flop's held
+# level is checked both ways across a far longer gap.
+LATE_RELEASE = 2e-9
+LATE_STARTS = (0, 7)
+
 
 @dataclass(frozen=True)
 class Result:
@@ -39,11 +45,16 @@ def body(**params):
     return text + "".join(f"\n.param {name}={value}" for name, value in params.items()) + "\n"
 
 
-def measure(at, folder, sel, start, fck=F_USE):
+def measure(at, folder, sel, start, fck=F_USE, ahead=None):
+    """One release from the held state of start; ahead is the time from rel to the first ck4 edge."""
     if sel not in MODULUS or start not in range(8):
         raise ValueError(f"no such setting: sel={sel} start={start}")
     name = f"div678_sel{sel}_start{start}_{fck / 1e9:g}ghz"
-    figures = spice.values(spice.run(body(sel=sel, start=start, fck=fck), folder, name, at))
+    params = {"sel": sel, "start": start, "fck": fck}
+    if ahead is not None:
+        name += f"_{ahead * 1e9:g}ns"
+        params["ahead"] = ahead
+    figures = spice.values(spice.run(body(**params), folder, name, at))
     missing = [key for key in ("m0", "modulus", "tcq_ps", "power_mw") if key not in figures]
     if missing:
         raise spice.SimulationError(f"{name}: no figure {missing[0]} in the log")
@@ -88,6 +99,10 @@ def main(argv=None):
         fast = [counts_right(measure(at, args.out, sel, 7, F_MAX), sel, 7) for sel in (0, 1, 2)]
         figures["map_ok"] = int(all(figures[f"m0_start{start}"] == expected_m0(2, start) for start in range(8)))
         figures["counts_3ghz_ok"] = int(all(fast))
+
+        # held state kept across a long gap after release
+        late = [counts_right(measure(at, args.out, 2, start, F_USE, LATE_RELEASE), 2, start) for start in LATE_STARTS]
+        figures["late_release_ok"] = int(all(late))
     except (spice.SimulationError, OSError) as error:
         print(f"div678: {error}", file=sys.stderr)
         return 1
