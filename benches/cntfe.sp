@@ -11,6 +11,7 @@
 .param nfree = 20
 .param tper  = {1/fck}
 .param tclr0 = 300p
+.param clr0  = 1
 .param tck0  = 600p
 .param tstop = {tck0+(nfree+4.5)*tper}
 
@@ -27,7 +28,8 @@ vload vddl 0 {vdd}
 
 vck   sck  0 pulse(0 {vdd} {tck0-7.5p} 15p 15p {tper/2-15p} {tper})
 rck   sck  ck4 100
-vclr  sclr 0 pwl(0 {vdd} {tclr0-7.5p} {vdd} {tclr0+7.5p} 0
+* clr0 = 0 skips the first clear, so a state set by .ic is counted on from
+vclr  sclr 0 pwl(0 {vdd*clr0} {tclr0-7.5p} {vdd*clr0} {tclr0+7.5p} 0
 +                {tclr1-7.5p} 0 {tclr1+7.5p} {vdd} {tclr2-7.5p} {vdd} {tclr2+7.5p} 0)
 rclr  sclr clr 100
 

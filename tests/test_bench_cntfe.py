@@ -56,6 +56,64 @@ def test_states_agree_with_the_testbench_state_count():
 
 
 # ---------------------------------------------------------------------------
+# stray states
+# ---------------------------------------------------------------------------
+def test_next_word_follows_the_count():
+    assert [cntfe.next_word(cntfe.johnson(edge)) for edge in range(32)] == [cntfe.johnson(edge + 1) for edge in range(32)]
+
+
+@pytest.mark.parametrize("word, following", [(0x02, 0x07), (0x12, 0x25), (0x80, 0x00), (0x4d, 0x9b)])
+def test_next_word_of_a_stray_state(word, following):
+    assert cntfe.next_word(word) == following
+
+
+def test_stray_enters_the_count_on_edge_thirteen():
+    words = cntfe.stray_words(cntfe.STRAY)
+    first = next(edge for edge, word in enumerate(words) if word in SEQUENCE)
+    assert first == 13
+    assert words[first:] == [SEQUENCE[(SEQUENCE.index(words[first]) + step) % 16] for step in range(len(words) - first)]
+
+
+def test_no_state_is_further_from_the_count():
+    def distance(word):
+        edges = 0
+        while word not in SEQUENCE:
+            word, edges = cntfe.next_word(word), edges + 1
+        return edges
+
+    assert max(distance(word) for word in range(256)) == distance(cntfe.STRAY)
+
+
+def test_recovery_must_match_every_word():
+    assert cntfe.recovers_right(result(cntfe.stray_words(0x4d)), 0x4d)
+    words = cntfe.stray_words(0x4d)
+    words[5] ^= 0x10
+    assert not cntfe.recovers_right(result(words), 0x4d)
+    assert not cntfe.recovers_right(result(), 0x4d)
+    assert not cntfe.recovers_right(result(cntfe.stray_words(0x4d)[:12]), 0x4d)
+
+
+def test_stray_deck_skips_the_first_clear_and_sets_every_stage():
+    body = cntfe.body(cntfe.F_USE, 0x4d)
+    assert re.findall(r"(?m)^\.param clr0=(\S+)$", body) == ["0"]
+    levels = dict(re.findall(r"v\(xdut\.q(\d)b\)=\{(\d)\*vdd\}", body))
+    assert sorted(levels) == [str(bit) for bit in range(8)]
+    assert sum((1 - int(level)) << int(bit) for bit, level in levels.items()) == 0x4d
+
+
+def test_counting_deck_keeps_the_first_clear():
+    body = cntfe.body(cntfe.F_USE)
+    assert not re.search(r"(?m)^\.ic\b", body)
+    assert not re.search(r"(?m)^\.param clr0=", body)
+
+
+@pytest.mark.parametrize("stray", [256, -1])
+def test_stray_outside_the_word_fails(stray):
+    with pytest.raises(ValueError):
+        cntfe.body(cntfe.F_USE, stray)
+
+
+# ---------------------------------------------------------------------------
 # sampled words
 # ---------------------------------------------------------------------------
 def test_count0_is_the_least_significant_bit():
@@ -164,13 +222,13 @@ def test_corner_without_a_highest_ring_frequency_fails():
 def test_fast_run_uses_the_corner_top_clock(monkeypatch, capsys, tmp_path):
     clocks = []
 
-    def counter(at, folder, fck=cntfe.F_USE):
-        clocks.append(fck)
-        return result()
+    def counter(at, folder, fck=cntfe.F_USE, stray=None):
+        clocks.append((fck, stray))
+        return right_counter(at, folder, fck, stray)
 
     monkeypatch.setattr(cntfe, "measure", counter)
     assert cntfe.main(["--corner", "ss", "--out", str(tmp_path)]) == 0
-    assert clocks == [cntfe.F_USE, pytest.approx(RING_HIGHEST_HZ["ss"] / 4)]
+    assert clocks == [(cntfe.F_USE, None), (pytest.approx(RING_HIGHEST_HZ["ss"] / 4), None), (cntfe.F_USE, cntfe.STRAY)]
     assert spice.values(capsys.readouterr().out)["f_max_ghz"] == pytest.approx(RING_HIGHEST_HZ["ss"] / 4e9)
 
 
@@ -309,19 +367,28 @@ def test_failed_measure_fails(simulator, tmp_path, monkeypatch):
 # ---------------------------------------------------------------------------
 # printed figures
 # ---------------------------------------------------------------------------
+def right_counter(at, folder, fck=cntfe.F_USE, stray=None):
+    return result() if stray is None else result(cntfe.stray_words(stray))
+
+
 def test_fast_run_that_does_not_clear_fails_counts_ok(monkeypatch, capsys, tmp_path):
-    def counter(at, folder, fck=cntfe.F_USE):
+    def counter(at, folder, fck=cntfe.F_USE, stray=None):
+        if stray is not None:
+            return right_counter(at, folder, fck, stray)
         return result(resumed=0x07 if fck == cntfe.F_USE else 0x0f)
 
     monkeypatch.setattr(cntfe, "measure", counter)
     assert cntfe.main(["--corner", "tt", "--out", str(tmp_path)]) == 0
     figures = spice.values(capsys.readouterr().out)
     assert figures == {"counts_ok": 1, "clear_ok": 1, "clear_ps": pytest.approx(40.0),
-                       "power_mw": pytest.approx(0.1), "f_max_ghz": pytest.approx(RING_HIGHEST_HZ["tt"] / 4e9), "counts_max_ok": 0}
+                       "power_mw": pytest.approx(0.1), "f_max_ghz": pytest.approx(RING_HIGHEST_HZ["tt"] / 4e9), "counts_max_ok": 0,
+                       "recovers_ok": 1}
 
 
 def test_nominal_miscount_clears_counts_ok(monkeypatch, capsys, tmp_path):
-    def counter(at, folder, fck=cntfe.F_USE):
+    def counter(at, folder, fck=cntfe.F_USE, stray=None):
+        if stray is not None:
+            return right_counter(at, folder, fck, stray)
         words = result().words
         if fck == cntfe.F_USE:
             words[9] = 0xff
@@ -330,4 +397,11 @@ def test_nominal_miscount_clears_counts_ok(monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(cntfe, "measure", counter)
     cntfe.main(["--corner", "tt", "--out", str(tmp_path)])
     figures = spice.values(capsys.readouterr().out)
-    assert (figures["counts_ok"], figures["clear_ok"], figures["counts_max_ok"]) == (0, 1, 1)
+    assert (figures["counts_ok"], figures["clear_ok"], figures["counts_max_ok"], figures["recovers_ok"]) == (0, 1, 1, 1)
+
+
+def test_counter_that_comes_up_cleared_fails_recovers_ok(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(cntfe, "measure", lambda at, folder, fck=cntfe.F_USE, stray=None: result())
+    cntfe.main(["--corner", "tt", "--out", str(tmp_path)])
+    figures = spice.values(capsys.readouterr().out)
+    assert (figures["counts_ok"], figures["counts_max_ok"], figures["recovers_ok"]) == (1, 1, 0)

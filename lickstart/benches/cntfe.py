@@ -15,6 +15,9 @@ BITS = 8
 FREE_EDGES = 20
 F_USE = 2e9
 
+# The state farthest from the count: the vote brings it in on edge 13.
+STRAY = 0x4d
+
 
 @dataclass(frozen=True)
 class Result:
@@ -33,6 +36,21 @@ def johnson(index):
     return (0xff << (index - BITS)) & 0xff
 
 
+def next_word(word):
+    """count[7:0] one edge on: stage 0 takes not count7, stage 1 the vote, the others shift."""
+    bits = [word >> index & 1 for index in range(BITS)]
+    vote = int(bits[0] + bits[1] + 1 - bits[4] >= 2)
+    return (word << 1) & 0xfc | vote << 1 | 1 - bits[7]
+
+
+def stray_words(start, edges=FREE_EDGES):
+    """count[7:0] from start before the first edge, then after each edge."""
+    words = [start]
+    for _ in range(edges):
+        words.append(next_word(words[-1]))
+    return words
+
+
 def sampled_word(figures, tag):
     if "vdd_v" not in figures:
         raise spice.SimulationError("no supply sample vdd_v in the log")
@@ -45,12 +63,20 @@ def sampled_word(figures, tag):
     return word
 
 
-def body(fck):
+def body(fck, stray=None):
+    """The deck at fck; with stray, the first clear is skipped and the counter starts from that word."""
     text = DECK.read_text()
     if text.startswith("*"):
         text = text.split("\n", 1)[1]
     text = re.sub(r"(?im)^\.end\s*$", "", text)
     lines = [f".param fck={fck}", f".param nfree={FREE_EDGES}", ".meas tran vdd_v param='vdd'"]
+
+    # ck4 rests low until the first edge, so each stage holds its qb as set
+    if stray is not None:
+        if stray not in range(1 << BITS):
+            raise ValueError(f"{stray} is not an {BITS}-bit word")
+        lines.append(".param clr0=0")
+        lines.append(".ic " + " ".join(f"v(xdut.q{bit}b)={{{1 - (stray >> bit & 1)}*vdd}}" for bit in range(BITS)))
 
     # every output just before the first edge and after each edge
     for edge in range(FREE_EDGES + 1):
@@ -68,9 +94,9 @@ def fastest(at):
     return RING_HIGHEST_HZ[at.name] / 4
 
 
-def measure(at, folder, fck=F_USE):
-    name = f"cntfe_{fck / 1e9:g}ghz"
-    figures = spice.values(spice.run(body(fck), folder, name, at))
+def measure(at, folder, fck=F_USE, stray=None):
+    name = f"cntfe_{fck / 1e9:g}ghz" + ("" if stray is None else f"_from_{stray:02x}")
+    figures = spice.values(spice.run(body(fck, stray), folder, name, at))
     words = [sampled_word(figures, f"e{edge}") for edge in range(FREE_EDGES + 1)]
     missing = [key for key in ("clear_ps", "power_mw") if key not in figures]
     if missing:
@@ -81,6 +107,10 @@ def measure(at, folder, fck=F_USE):
 
 def counts_right(result):
     return len(result.words) == FREE_EDGES + 1 and all(word == johnson(edge) for edge, word in enumerate(result.words))
+
+
+def recovers_right(result, stray):
+    return result.words == stray_words(stray)
 
 
 def clears_right(result):
@@ -100,6 +130,7 @@ def main(argv=None):
         highest = fastest(at)
         nominal = measure(at, args.out)
         fast = measure(at, args.out, highest)
+        recovery = measure(at, args.out, F_USE, STRAY)
     except (spice.SimulationError, OSError) as error:
         print(f"cntfe: {error}", file=sys.stderr)
         return 1
@@ -110,6 +141,7 @@ def main(argv=None):
         "power_mw": nominal.power_w * 1e3,
         "f_max_ghz": highest / 1e9,
         "counts_max_ok": int(counts_right(fast) and clears_right(fast)),
+        "recovers_ok": int(recovers_right(recovery, STRAY)),
     }
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
