@@ -27,7 +27,7 @@ C {lab_pin.sym} 820 -120 0 0 {name=l9 lab=ckb}
 C {lab_pin.sym} 860 -150 0 1 {name=l10 lab=cki}
 C {lab_pin.sym} 860 -90 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 860 -120 0 1 {name=l12 lab=vdd}
-T {6 fins: fan-out 4 into 16 clock inputs} 930 -140 0 0 0.15 0.15 {}
+T {6 fins: 40 fins of clock gate in eight stages, 15 ps edges at ss} 930 -140 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 840 120 0 0 {name=Nbn model=nmos_lvt nfin=6}
 C {lab_pin.sym} 820 120 0 0 {name=l13 lab=ckb}
 C {lab_pin.sym} 860 90 0 1 {name=l14 lab=cki}
