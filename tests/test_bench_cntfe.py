@@ -6,11 +6,12 @@ import re
 import pytest
 
 from lickstart import spice
-from lickstart.benches import cntfe
+from lickstart.benches import RING_HIGHEST_HZ, cntfe
 
 TT = spice.Corner("tt", "tt", 0.7, 25.0)
 SEQUENCE = [0x00, 0x01, 0x03, 0x07, 0x0f, 0x1f, 0x3f, 0x7f, 0xff, 0xfe, 0xfc, 0xf8, 0xf0, 0xe0, 0xc0, 0x80]
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.M)
+CLOCKS = [cntfe.F_USE] + sorted(highest / 4 for highest in RING_HIGHEST_HZ.values())
 SAMPLE = re.compile(r"^\.meas tran (e\d+|clear|resumed)_v0 find v\(count0\) at=\{(.+)\}$", re.M)
 
 
@@ -52,6 +53,64 @@ def test_one_bit_changes_per_edge_over_sixteen_states():
 
 def test_states_agree_with_the_testbench_state_count():
     assert [decode(cntfe.johnson(edge)) for edge in range(40)] == [edge % 16 for edge in range(40)]
+
+
+# ---------------------------------------------------------------------------
+# stray states
+# ---------------------------------------------------------------------------
+def test_next_word_follows_the_count():
+    assert [cntfe.next_word(cntfe.johnson(edge)) for edge in range(32)] == [cntfe.johnson(edge + 1) for edge in range(32)]
+
+
+@pytest.mark.parametrize("word, following", [(0x02, 0x07), (0x12, 0x25), (0x80, 0x00), (0x4d, 0x9b)])
+def test_next_word_of_a_stray_state(word, following):
+    assert cntfe.next_word(word) == following
+
+
+def test_stray_enters_the_count_on_edge_thirteen():
+    words = cntfe.stray_words(cntfe.STRAY)
+    first = next(edge for edge, word in enumerate(words) if word in SEQUENCE)
+    assert first == 13
+    assert words[first:] == [SEQUENCE[(SEQUENCE.index(words[first]) + step) % 16] for step in range(len(words) - first)]
+
+
+def test_no_state_is_further_from_the_count():
+    def distance(word):
+        edges = 0
+        while word not in SEQUENCE:
+            word, edges = cntfe.next_word(word), edges + 1
+        return edges
+
+    assert max(distance(word) for word in range(256)) == distance(cntfe.STRAY)
+
+
+def test_recovery_must_match_every_word():
+    assert cntfe.recovers_right(result(cntfe.stray_words(0x4d)), 0x4d)
+    words = cntfe.stray_words(0x4d)
+    words[5] ^= 0x10
+    assert not cntfe.recovers_right(result(words), 0x4d)
+    assert not cntfe.recovers_right(result(), 0x4d)
+    assert not cntfe.recovers_right(result(cntfe.stray_words(0x4d)[:12]), 0x4d)
+
+
+def test_stray_deck_skips_the_first_clear_and_sets_every_stage():
+    body = cntfe.body(cntfe.F_USE, 0x4d)
+    assert re.findall(r"(?m)^\.param clr0=(\S+)$", body) == ["0"]
+    levels = dict(re.findall(r"v\(xdut\.q(\d)b\)=\{(\d)\*vdd\}", body))
+    assert sorted(levels) == [str(bit) for bit in range(8)]
+    assert sum((1 - int(level)) << int(bit) for bit, level in levels.items()) == 0x4d
+
+
+def test_counting_deck_keeps_the_first_clear():
+    body = cntfe.body(cntfe.F_USE)
+    assert not re.search(r"(?m)^\.ic\b", body)
+    assert not re.search(r"(?m)^\.param clr0=", body)
+
+
+@pytest.mark.parametrize("stray", [256, -1])
+def test_stray_outside_the_word_fails(stray):
+    with pytest.raises(ValueError):
+        cntfe.body(cntfe.F_USE, stray)
 
 
 # ---------------------------------------------------------------------------
@@ -147,6 +206,33 @@ def test_resume_must_be_exactly_three_edges(resumed):
 
 
 # ---------------------------------------------------------------------------
+# top clock
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("name", ["tt", "ss"])
+def test_top_clock_is_a_quarter_of_the_highest_ring_frequency(monkeypatch, name):
+    monkeypatch.setattr(cntfe, "RING_HIGHEST_HZ", {"tt": 12e9, "ss": 9e9})
+    assert cntfe.fastest(spice.Corner(name, name, 0.7, 25.0)) == {"tt": 3e9, "ss": 2.25e9}[name]
+
+
+def test_corner_without_a_highest_ring_frequency_fails():
+    with pytest.raises(spice.SimulationError, match="hot"):
+        cntfe.fastest(spice.Corner("hot", "tt", 0.7, 125.0))
+
+
+def test_fast_run_uses_the_corner_top_clock(monkeypatch, capsys, tmp_path):
+    clocks = []
+
+    def counter(at, folder, fck=cntfe.F_USE, stray=None):
+        clocks.append((fck, stray))
+        return right_counter(at, folder, fck, stray)
+
+    monkeypatch.setattr(cntfe, "measure", counter)
+    assert cntfe.main(["--corner", "ss", "--out", str(tmp_path)]) == 0
+    assert clocks == [(cntfe.F_USE, None), (pytest.approx(RING_HIGHEST_HZ["ss"] / 4), None), (cntfe.F_USE, cntfe.STRAY)]
+    assert spice.values(capsys.readouterr().out)["f_max_ghz"] == pytest.approx(RING_HIGHEST_HZ["ss"] / 4e9)
+
+
+# ---------------------------------------------------------------------------
 # sample times
 # ---------------------------------------------------------------------------
 def deck_params(text):
@@ -176,14 +262,14 @@ def ck4_edge(params, number):
     return params["tck0"] + (number - 1) * params["tper"]
 
 
-@pytest.mark.parametrize("fck", [cntfe.F_USE, cntfe.F_MAX])
+@pytest.mark.parametrize("fck", CLOCKS)
 def test_deck_runs_at_the_requested_clock(fck):
     _, params = sample_times(fck)
     assert params["tper"] == pytest.approx(1 / fck)
     assert params["nfree"] == cntfe.FREE_EDGES
 
 
-@pytest.mark.parametrize("fck", [cntfe.F_USE, cntfe.F_MAX])
+@pytest.mark.parametrize("fck", CLOCKS)
 def test_each_word_is_sampled_between_its_edge_and_the_next(fck):
     times, params = sample_times(fck)
     tper = params["tper"]
@@ -193,7 +279,7 @@ def test_each_word_is_sampled_between_its_edge_and_the_next(fck):
     assert times[f"e{cntfe.FREE_EDGES}"] < params["tclr1"]
 
 
-@pytest.mark.parametrize("fck", [cntfe.F_USE, cntfe.F_MAX])
+@pytest.mark.parametrize("fck", CLOCKS)
 def test_clear_sample_falls_within_the_clear(fck):
     times, params = sample_times(fck)
     edges = [ck4_edge(params, number) for number in range(1, 40)]
@@ -201,7 +287,7 @@ def test_clear_sample_falls_within_the_clear(fck):
     assert sum(params["tclr1"] < edge < times["clear"] for edge in edges) == 2
 
 
-@pytest.mark.parametrize("fck", [cntfe.F_USE, cntfe.F_MAX])
+@pytest.mark.parametrize("fck", CLOCKS)
 def test_resume_sample_follows_exactly_three_edges(fck):
     times, params = sample_times(fck)
     edges = [ck4_edge(params, number) for number in range(1, 40)]
@@ -249,7 +335,7 @@ def simulator(monkeypatch):
 
 
 def test_result_from_a_log(simulator, tmp_path):
-    measured = cntfe.measure(TT, tmp_path, cntfe.F_MAX)
+    measured = cntfe.measure(TT, tmp_path, 3e9)
     assert measured.words == [cntfe.johnson(edge) for edge in range(21)]
     assert (measured.word_in_clear, measured.word_resumed) == (0x00, 0x07)
     assert measured.clear_s == pytest.approx(42e-12)
@@ -281,19 +367,28 @@ def test_failed_measure_fails(simulator, tmp_path, monkeypatch):
 # ---------------------------------------------------------------------------
 # printed figures
 # ---------------------------------------------------------------------------
+def right_counter(at, folder, fck=cntfe.F_USE, stray=None):
+    return result() if stray is None else result(cntfe.stray_words(stray))
+
+
 def test_fast_run_that_does_not_clear_fails_counts_ok(monkeypatch, capsys, tmp_path):
-    def counter(at, folder, fck=cntfe.F_USE):
+    def counter(at, folder, fck=cntfe.F_USE, stray=None):
+        if stray is not None:
+            return right_counter(at, folder, fck, stray)
         return result(resumed=0x07 if fck == cntfe.F_USE else 0x0f)
 
     monkeypatch.setattr(cntfe, "measure", counter)
     assert cntfe.main(["--corner", "tt", "--out", str(tmp_path)]) == 0
     figures = spice.values(capsys.readouterr().out)
     assert figures == {"counts_ok": 1, "clear_ok": 1, "clear_ps": pytest.approx(40.0),
-                       "power_mw": pytest.approx(0.1), "counts_3ghz_ok": 0}
+                       "power_mw": pytest.approx(0.1), "f_max_ghz": pytest.approx(RING_HIGHEST_HZ["tt"] / 4e9), "counts_max_ok": 0,
+                       "recovers_ok": 1}
 
 
 def test_nominal_miscount_clears_counts_ok(monkeypatch, capsys, tmp_path):
-    def counter(at, folder, fck=cntfe.F_USE):
+    def counter(at, folder, fck=cntfe.F_USE, stray=None):
+        if stray is not None:
+            return right_counter(at, folder, fck, stray)
         words = result().words
         if fck == cntfe.F_USE:
             words[9] = 0xff
@@ -302,4 +397,11 @@ def test_nominal_miscount_clears_counts_ok(monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(cntfe, "measure", counter)
     cntfe.main(["--corner", "tt", "--out", str(tmp_path)])
     figures = spice.values(capsys.readouterr().out)
-    assert (figures["counts_ok"], figures["clear_ok"], figures["counts_3ghz_ok"]) == (0, 1, 1)
+    assert (figures["counts_ok"], figures["clear_ok"], figures["counts_max_ok"], figures["recovers_ok"]) == (0, 1, 1, 1)
+
+
+def test_counter_that_comes_up_cleared_fails_recovers_ok(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(cntfe, "measure", lambda at, folder, fck=cntfe.F_USE, stray=None: result())
+    cntfe.main(["--corner", "tt", "--out", str(tmp_path)])
+    figures = spice.values(capsys.readouterr().out)
+    assert (figures["counts_ok"], figures["counts_max_ok"], figures["recovers_ok"]) == (1, 1, 0)
