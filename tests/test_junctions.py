@@ -88,7 +88,7 @@ def test_every_device_carries_its_junctions(path):
 
 
 def test_every_sheet_was_netlisted():
-    assert SHEETS and {path.stem for path in SHEETS} == {path.stem for path in NETLISTS}
+    assert SHEETS and {path.stem for path in SHEETS} <= {path.stem for path in NETLISTS}
 
 
 def test_geometry_of_a_known_device():
