@@ -120,10 +120,13 @@ gives the other two.
 ==========================
 
 ``div678 ck4 rel sel1 sel0 start2 start1 start0 div vdd vss`` is a binary
-up-counter of three static flip-flops whose state 7 loads 2, 1 or 0, for
+up-counter of three TSPC flip-flops whose state 7 loads 2, 1 or 0, for
 modulus 6, 7 or 8 (``sel`` 0, 1, 2; ``sel`` 3 also gives 8), and an arming
-latch. In standby ``div`` is low and the output latches hold the preset. After
-release the first ``div`` rise follows ``ck4`` rising edge *m0*.
+latch. While ``rel`` is low, ``ck4`` rests low and a transmission gate in each
+flip-flop drives its ``qb`` from a start bit, so every node is driven in
+standby and ``div`` is low. ``qb`` is dynamic only from release to the first
+``ck4`` edge, and the testbench releases across a 2 ns gap. After release the
+first ``div`` rise follows ``ck4`` rising edge *m0*.
 
 The following table gives *m0* for each start code.
 
@@ -142,8 +145,10 @@ edges at ratio 32.
 ===========================
 
 ``cntfe ck4 clr count7 .. count0 vdd vss`` is an eight-stage Johnson counter
-(modulus 16) behind its own two-inverter clock buffer. ``clr`` clears it
-asynchronously. Stage 1 takes the majority of ``q0``, ``q1`` and not ``q4``,
+(modulus 16) of TSPC flip-flops behind its own two-inverter clock buffer.
+``clr`` holds each stage's precharge node low, so the count is zero whether
+``ck4`` runs or rests. With ``clr`` low and ``ck4`` resting each stage holds
+its state dynamically, so ``clr`` must be held while the ring is held. Stage 1 takes the majority of ``q0``, ``q1`` and not ``q4``,
 which equals ``q0`` in every counting state and brings any other state into
 the count within 13 edges.
 

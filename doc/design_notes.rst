@@ -86,6 +86,25 @@ them come from schematic simulation in ngspice with the ASAP7 models.
 4. The operating point of div4 failed at ss and -40 C because stack nodes
    between off devices carry less current than the pivot tolerance. The bench
    sets ``pivtol`` and ``pivrel``.
+5. The counter flip-flop of cntfe and div678 had 34 devices, and the eleven
+   of them held more than half of the transistor loop's devices. Both now use
+   13-device TSPC flip-flops clocked only by ``ck4`` (cntfe 288 to 118
+   devices, div678 212 to 111, the transistor loop 901 to 630). With one-fin
+   devices in its second stage the cntfe flip-flop let ``qb`` dip on every
+   clock edge where the stage held a 0 and took a 0, because the ``qb`` stack
+   conducts until the middle node has fallen, and the count outputs moved up
+   to 159 mV off their rail at tt. The second stage now pulls down through
+   two fins against one in the third stage, which keeps every count output
+   within 16 mV of its rail at tt and 29 mV at ss.
+6. Turning off the preset gate of the div678 flip-flop coupled onto the held
+   ``qb``, so the first ``div`` edge for start code 0 came 1.6 ps early at tt.
+   ``hold_n`` is now made from ``hold``, so the n half of the gate turns off
+   while the p half still drives ``qb``. The shift is 0.93 ps at tt (1.05 at
+   ss, 0.74 at ff). The rest comes from ``qb`` riding about 20 mV above the
+   supply while the counter runs, which the held state does not. A keeper
+   would remove it at two devices a flip-flop and some clock-to-output speed.
+   The shift is the same on every restart and lies inside the 4 ps allowed
+   for the divider's first edge, so no keeper was added.
 
 3 Retimer and trim
 ==================
@@ -224,3 +243,21 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    state, and at slow and cold the operating point needs more than ngspice's
    default 100 iterations. The bench now sets ``itl1=1000``, as the retimer
    benches do, and runs there.
+
+8 Loop bench
+============
+
+1. The first loop bench run with the accepted-point cost failed after both
+   simulations. In the transistor log ngspice printed 46,692 time points,
+   46,690 accepted and none rejected, because with XSPICE events it counts a
+   few points that are neither. The cost check now requires only that the
+   accepted and rejected points do not exceed the total.
+2. Reading the phase straight across the ring edges on both sides of a code
+   change spreads the step over two windows, and on a synthetic ring this
+   read ``kprop0`` 4.5 % low. The element fit now counts whole ring cycles
+   inside each window.
+3. The transistor run spends its first three cycles at the whole unit code,
+   because the filter's first update comes on the third edge and its cleared
+   sigma-delta cannot carry then. At tt that drift was -0.98 ps a cycle, and
+   the element switched only once in ten cycles. The first comparison is now
+   aimed past the held cycles, so that the phase crosses zero inside the run.

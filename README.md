@@ -66,7 +66,7 @@ The transistor run of the loop bench holds 956 devices once every subcircuit is 
 
 ## 4 Layout of the sources
 
-The leaf cells are xschem schematics in `xschem/`, each written by the generator in `tools/<block>/` from its size table (the two reference-buffer inverters are drawn by hand). The blocks above them are hand-written SPICE in `spice/`, one block a file, with the reason for each size beside its instance. The benches are plain ngspice decks in `benches/`, driven where they sweep by the Python in `lickstart/benches/`. The loop filter is SystemVerilog in `rtl/`, and the behavioural models of the two-run closed loop are in `beh/`, run with the filter through one `d_cosim` image whose top is `benches/cosim/loop_cosim.sv`.
+The leaf cells are hand-written xschem schematics in `xschem/`, with the reason for each device's size in a text beside it. Every transistor carries its junction areas and perimeters, which the device symbols in `xschem/asap7/` compute from its fin count by the rule of `doc/blocks.rst` section 1.1, and every net its wire load. The blocks above them are hand-written SPICE in `spice/`, one block a file, with the reason for each size beside its instance. The benches are plain ngspice decks in `benches/`, driven where they sweep by the Python in `lickstart/benches/`. The loop filter is SystemVerilog in `rtl/`, and the behavioural models of the two-run closed loop are in `beh/`, run with the filter through one `d_cosim` image whose top is `benches/cosim/loop_cosim.sv`.
 
 | make target | does |
 |---|---|
@@ -76,6 +76,7 @@ The leaf cells are xschem schematics in `xschem/`, each written by the generator
 | `make lock` | the closed-loop bench at `CORNER` (tt by default) and its plot |
 | `make lock-full` | the full transistor lock from the start error over `CYCLES` reference cycles (130 by default), recorded in `doc/runs/` |
 | `make ring`, `make gate`, `make duty` | one block bench at `CORNER` |
+| `make acquisition` | the loop model's worst acquisition over its grid of ring parameters, preset errors, start errors and detector offsets |
 | `make crossings` | every block's shortest bench once at the four corner crossings (ss at -40 C, ff at 0.665 V and 125 C, ss with passives scaled by 0.8, ff with passives scaled by 1.2), four runs at a time, collected into `doc/runs/crossings.rst`. It fails when a run fails, a figure is missing or a limit is missed. `CROSSINGS`, `BENCHES` and `DRIVERS` narrow it, and `CROSSING_DOC` moves the table |
 
 The block drivers (`python3 -m lickstart.benches.<block>`) take `--at NAME=VALUE,...` to move `temp`, `vdd` or a corner parameter off their `--corner`, as the crossings do.
