@@ -739,12 +739,26 @@ def read_trace(path):
         raise LoopError(f"the cycle trace {path} has a line it can't read: {error}") from None
 
 
+def trace_rows(trace, compared):
+    """Index of the trace line of each compared reference edge. A line more than a quarter cycle away
+    belongs to another edge, so an edge without its own line fails."""
+    nearest = np.array([np.argmin(np.abs(trace["time"] - edge)) for edge in compared], int)
+    apart = np.abs(trace["time"][nearest] - np.asarray(compared))
+    if np.any(apart > T_REF / 4):
+        missing = np.asarray(compared)[apart > T_REF / 4]
+        raise LoopError(f"the cycle trace has no line for {missing.size} compared reference edges, "
+                        f"the first at {missing[0] * 1e9:.3f} ns")
+    return nearest
+
+
 def closed_loop(at, folder, name, fit, trim, integral, narrow_force, cycles, behavioural, step, method):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     start4, start678 = fit.start4, fit.start678
     params = write_params(folder / f"{name}.params", fit, trim, integral, narrow_force)
-    stop = reference_edge(RELEASE + cycles) + T_REF / 2
+    # The trace line of an edge is written on the falling reference edge after it, so the run goes a
+    # quarter cycle past the last one.
+    stop = reference_edge(RELEASE + cycles) + 3 * T_REF / 4
     vectors = ["v(ref)", "v(div)", "v(early)", "v(narrow)", "i(vsup)"]
     if behavioural:
         body = (blocks(["refbuf", "retimer", "bbpd"]) + front_end() + settle_loads()
@@ -785,7 +799,7 @@ def closed_loop(at, folder, name, fit, trim, integral, narrow_force, cycles, beh
 
     trace = read_trace(folder / f"{name}.trace")
     if behavioural:
-        nearest = np.array([np.argmin(np.abs(trace["time"] - edge)) for edge in compared])
+        nearest = trace_rows(trace, compared)
         units, prop = trace["units"][nearest], trace["prop"][nearest]
         narrow, integral_trace = trace["narrow"][nearest], trace["integral"][nearest]
     else:
@@ -794,7 +808,7 @@ def closed_loop(at, folder, name, fit, trim, integral, narrow_force, cycles, beh
         units = lines.sum(axis=0)
         prop = 2 * (np.interp(sample, wave["time"], wave["prop1"]) > at.vdd / 2) + (np.interp(sample, wave["time"], wave["prop0"]) > at.vdd / 2)
         narrow = np.interp(sample, wave["time"], wave["narrow"]) > at.vdd / 2
-        nearest = np.array([np.argmin(np.abs(trace["time"] - edge)) for edge in compared])
+        nearest = trace_rows(trace, compared)
         integral_trace = trace["integral"][nearest]
     return Run(name, compared, errors, decisions, units, prop.astype(int), narrow, integral_trace, minutes, wave,
                count, points, per_step, early_inputs)

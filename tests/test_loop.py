@@ -652,3 +652,18 @@ def test_start_integral_sits_one_search_error_below_the_acquisition_preset():
     found = make_fit(kfine=-2e6, kprop0=-0.5e6, kprop1=-2e6)
     half_step = 0.5 * ((found.kprop1 + found.kprop0) / found.kfine + loop.PROP_ACQUIRE)
     assert loop.start_integral(found) == round((14.0 - 3.90625 - half_step) * 64)
+
+
+# ---------------------------------------------------------------------------
+# trace lines of the compared edges
+# ---------------------------------------------------------------------------
+def test_trace_rows_pairs_each_edge_with_its_own_line():
+    trace = {"time": np.array([0.5e-9, 4.5e-9, 8.5e-9, 12.5e-9]) + 3e-12}
+    assert loop.trace_rows(trace, np.array([4.5e-9, 8.5e-9, 12.5e-9])).tolist() == [1, 2, 3]
+
+
+def test_trace_rows_without_the_last_line_fails():
+    # the last edge would otherwise take the line of the edge before it
+    trace = {"time": np.array([0.5e-9, 4.5e-9, 8.5e-9])}
+    with pytest.raises(loop.LoopError, match="no line for 1"):
+        loop.trace_rows(trace, np.array([4.5e-9, 8.5e-9, 12.5e-9]))
