@@ -7,6 +7,9 @@
 * Stack nodes between off devices carry only leakage at -40 C, which is below
 * the default pivot tolerance, so the held state fails to solve without this.
 .option pivtol=1e-20 pivrel=1e-5
+* At 0.665 V and -40 C the operating point needs more than the default 100
+* iterations.
+.option itl1=1000
 
 * timing
 .param freq     = 8e9

@@ -21,9 +21,10 @@ vdiv div 0 0
 vrun run 0 0
 vtrim trim 0 0
 
-* The retimer's flops power up in either state, and at slow-cold the operating
-* point needs more than the default 100 iterations to find one.
-.option method=trap itl1=1000
+* The retimer's flops power up in either state. At slow-cold the operating
+* point needs more than the default 100 iterations to find one, and at ff
+* with the passives 20 % high it needs KLU as well.
+.option method=trap itl1=1000 klu
 .tran 1p 10n 0 1p
 
 .meas tran rise_ps_s trig v(ref) val={0.1*vdd} rise=2 targ v(ref) val={0.9*vdd} rise=2

@@ -243,6 +243,12 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    state, and at slow and cold the operating point needs more than ngspice's
    default 100 iterations. The bench now sets ``itl1=1000``, as the retimer
    benches do, and runs there.
+2. The div4 bench failed in the same way at the ss crossing at 0.665 V and
+   -40 C, for start code 3 at 8 GHz, with "Timestep too small" on ``ck`` at
+   the initial time point. It now sets ``itl1=1000`` as well.
+3. At ff with the passives 20 % high the reference buffer's bench failed at
+   its operating point again, with ``itl1=1000`` set. With KLU, as the loop and
+   duty decks use, it solves at every corner and crossing.
 
 8 Loop bench
 ============
