@@ -54,6 +54,10 @@ PHASE_RANGE       = 2.0
 # the filter's first update comes on the third edge after the release and its cleared sigma-delta can't
 # carry then. The transistor run's first comparison is aimed so that its error is near zero after them.
 HELD_CYCLES       = 3
+# The transistor run's reference moves 12 ps late at compared edge 4 and 24 ps early at edge 7. The phase
+# error then lies on both sides of any detector threshold within about 10 ps of the start error, so the element
+# switches in the run even where the trim step leaves the start several ps off.
+EXCURSION         = ((4, 12e-12), (7, -24e-12))
 
 WORKERS           = 4           # ngspice processes side by side, one thread each
 PROGRESS_CYCLES   = 10
@@ -144,10 +148,25 @@ def sequence():
             + logic_line("run_ring", request, True) + logic_line("run_div", request, True))
 
 
-def front_end():
+def reference_source(moves=(), cycles=0):
+    """The reference at its source: a pulse train, or with moves ((compared edge, shift), ...) a
+    piecewise-linear one whose edges from each compared edge on come later by the shifts so far."""
+    if not moves:
+        return f"vref ref_src 0 pulse(0 {{vdd}} {FIRST_EDGE} {EDGE} {EDGE} {T_REF / 2 - EDGE} {T_REF})\n"
+    points = ["0 0"]
+    for index in range(RELEASE + 2 + cycles):
+        shift = sum(size for edge, size in moves if index >= RELEASE + 1 + edge)
+        start = FIRST_EDGE + index * T_REF + shift
+        for at, level in ((start, "0"), (start + EDGE, "{vdd}"), (start + T_REF / 2, "{vdd}"),
+                          (start + T_REF / 2 + EDGE, "0")):
+            points.append(f"{at:.6e} {level}")
+    return "vref ref_src 0 pwl(" + " ".join(points) + ")\n"
+
+
+def front_end(moves=(), cycles=0):
     """Supply, reference, and the blocks that are transistors in every run."""
     return (f"vsup vdd 0 {{vdd}}\n"
-            f"vref ref_src 0 pulse(0 {{vdd}} {FIRST_EDGE} {EDGE} {EDGE} {T_REF / 2 - EDGE} {T_REF})\n"
+            + reference_source(moves, cycles) +
             f"rref ref_src ref_in 50\n"
             f"cref ref_in 0 {REFERENCE_NET}\n"
             f"xrefbuf ref_in ref vdd 0 refbuf\n"
@@ -723,6 +742,7 @@ class Run:
     points: int = 0
     cost: float = 0.0
     early_inputs: int = 0
+    moves: tuple = ()
 
 
 def read_trace(path):
@@ -751,7 +771,7 @@ def trace_rows(trace, compared):
     return nearest
 
 
-def closed_loop(at, folder, name, fit, trim, integral, narrow_force, cycles, behavioural, step, method):
+def closed_loop(at, folder, name, fit, trim, integral, narrow_force, cycles, behavioural, step, method, moves=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     start4, start678 = fit.start4, fit.start678
@@ -765,7 +785,7 @@ def closed_loop(at, folder, name, fit, trim, integral, narrow_force, cycles, beh
                 + divided_bridge(fit.div_edge)
                 + cosim(folder, params, behavioural, f"{name}.trace", drive_codes=False))
     else:
-        body = (blocks(ANALOG) + front_end() + chain() + coarse_lines(fit.coarse)
+        body = (blocks(ANALOG) + front_end(moves, cycles) + chain() + coarse_lines(fit.coarse)
                 + cosim(folder, params, [], f"{name}.trace", drive_codes=True))
         vectors += ["v(ck)", "v(prop1)", "v(prop0)"] + [f"v(fine{index})" for index in range(64)]
     body += controls(trim, start4, start678) + sequence() + transient(stop, step, vectors, name, method)
@@ -811,7 +831,7 @@ def closed_loop(at, folder, name, fit, trim, integral, narrow_force, cycles, beh
         nearest = trace_rows(trace, compared)
         integral_trace = trace["integral"][nearest]
     return Run(name, compared, errors, decisions, units, prop.astype(int), narrow, integral_trace, minutes, wave,
-               count, points, per_step, early_inputs)
+               count, points, per_step, early_inputs, tuple(moves))
 
 
 # ---------------------------------------------------------------------------
@@ -854,6 +874,14 @@ def phase_response(run, found):
     steps = np.diff(np.asarray(run.errors, float)) * 1e12
     units = np.asarray(run.units[:-1], float)
     prop = np.asarray(run.prop[:-1], int)
+
+    # a cycle whose reference edge moved carries the move, not the ring
+    kept = np.ones(steps.size, bool)
+    for edge, _ in run.moves:
+        if not 1 <= edge <= steps.size:
+            raise LoopError(f"the reference of the {run.name} run moved at compared edge {edge}, outside the run")
+        kept[edge - 1] = False
+    steps, units, prop = steps[kept], units[kept], prop[kept]
     if steps.size < 3:
         raise LoopError(f"a phase response needs at least four compared reference edges, not {steps.size + 1}")
     element = (cycle_step(found, units, prop) - cycle_step(found, units, 0)) * 1e12
@@ -980,7 +1008,7 @@ def main(argv=None):
             (closed_loop, at, folder / "settle", "settle", found, trim_start, preset, False,
              SETTLE_CYCLES, ["ring", "div4", "div678"], 1e-12, "gear"),
             (closed_loop, at, folder / "transistor", "transistor", found, trim_lock, locked, True,
-             TRANSISTOR_CYCLES, [], 1e-12, "trap")])
+             TRANSISTOR_CYCLES, [], 1e-12, "trap", EXCURSION)])
 
     # both runs are kept before they are judged, so a failed judgement can be read
     summary = {"corner": at.name, "fit": asdict(found),

@@ -667,3 +667,44 @@ def test_trace_rows_without_the_last_line_fails():
     trace = {"time": np.array([0.5e-9, 4.5e-9, 8.5e-9])}
     with pytest.raises(loop.LoopError, match="no line for 1"):
         loop.trace_rows(trace, np.array([4.5e-9, 8.5e-9, 12.5e-9]))
+
+
+# ---------------------------------------------------------------------------
+# reference excursion of the transistor run
+# ---------------------------------------------------------------------------
+def reference_rises(text):
+    """Times at which the piecewise-linear reference starts to rise."""
+    values = [float(word) if "{" not in word else None for word in text.split("pwl(")[1].rstrip(")\n").split()]
+    times, levels = values[0::2], values[1::2]
+    return np.array([times[index] for index in range(1, len(times) - 1)
+                     if levels[index] == 0 and levels[index + 1] is None])
+
+
+def test_reference_source_without_moves_is_a_pulse_train():
+    assert loop.reference_source().startswith("vref ref_src 0 pulse(")
+
+
+def test_reference_source_moves_the_edges_from_the_compared_edge_on():
+    rises = reference_rises(loop.reference_source(((4, 12e-12), (7, -24e-12)), 10))
+    plain = loop.FIRST_EDGE + np.arange(rises.size) * loop.T_REF
+    compared = np.arange(rises.size) - (loop.RELEASE + 1)
+    want = np.where(compared >= 7, -12e-12, np.where(compared >= 4, 12e-12, 0.0))
+    assert rises.size == loop.RELEASE + 2 + 10
+    assert rises - plain == pytest.approx(want, abs=1e-18)
+
+
+def test_phase_response_leaves_out_the_cycles_whose_reference_moved():
+    found = make_fit()
+    run = locked_run(found)
+    moved = replace(run, errors=run.errors + np.where(np.arange(run.errors.size) >= 4, -12e-12, 0.0),
+                    moves=((4, 12e-12),))
+    assert loop.phase_response(moved, found)["element_ratio"] == pytest.approx(1.0, rel=0.01)
+    # the same errors judged as if nothing had moved read the move as ring response
+    unaware = loop.phase_response(replace(moved, moves=()), found)["element_ratio"]
+    assert abs(unaware - 1.0) > 0.5
+
+
+def test_phase_response_with_a_move_outside_the_run_fails():
+    found = make_fit()
+    with pytest.raises(LoopError, match="outside the run"):
+        loop.phase_response(replace(locked_run(found), moves=((40, 12e-12),)), found)
