@@ -104,22 +104,22 @@ narrow gear    0.15 units                   1/64 unit       4.8
 ----------------------
 
 The cold start allows 250 reference cycles from the phase-aligned restart to
-the narrow gear. The fine search leaves the fine code up to about 3.5 units
-from the lock code, because one ck4 edge in its 128-cycle count is 0.1 % of
-frequency. The gains were chosen with a phase-domain model of the loop
+the narrow gear. The fine search leaves the fine code up to one ck4 edge of
+its 128-cycle count from the lock code, 1/1024 of the frequency, which is 3.3
+to 4.9 fine units for units of 0.030 to 0.020 %. The gains were chosen with a phase-domain model of the loop
 (``lickstart/acquisition.py``), which carries the filter's integer arithmetic
 bit for bit and the two-edge latency. ``tests/test_acquisition.py`` compares
 it edge for edge with the RTL in Icarus, on its own and closed around the
 behavioural ring and dividers.
 
-The model runs every combination of the values in the following table, 58 320
+The model runs every combination of the values in the following table, 81 648
 runs of 250 compared edges each (``make acquisition``).
 
 ===========================  ==============================================
 quantity                     values
 ===========================  ==============================================
 start phase error            ±40, ±47.5 and ±55 ps
-preset error                 -3.5 to +3.5 fine units in steps of 0.5
+preset error                 -5 to +5 fine units in steps of 0.5
 detector offset              -2, 0 and +2 ps
 fine unit                    0.020, 0.025 and 0.030 % of 8 GHz
 unit element                 0.9, 1.0 and 1.1 fine units
@@ -133,15 +133,19 @@ The following table gives the worst case over the grid, from the model.
 =========================================================  ========  =========
 figure                                                     worst     limit
 =========================================================  ========  =========
-compared edge of the narrow gear                           141       250
-largest phase error                                        73.4 ps   100 ps
-largest phase error over the last 16 of 250 edges          3.9 ps    10 ps
+compared edge of the narrow gear                           155       250
+largest phase error                                        93.5 ps   100 ps
+largest phase error over the last 16 of 250 edges          4.4 ps    10 ps
 =========================================================  ========  =========
 
-Every run is in the narrow gear and holds within 10 ps after 141 compared
+Every run is in the narrow gear and holds within 10 ps after 155 compared
 edges, so the loop bench's settling run of 180 reference cycles keeps a margin
-of about 40. With detector offsets of ±6 ps instead of ±2 ps the worst hold
-error is 8.0 ps.
+of 25. The largest phase error comes with a preset 5 units off at a 0.030 %
+unit, beyond that unit's search resolution of 3.3 units. With detector offsets
+of ±6 ps instead of ±2 ps and the preset within ±3.5 units the worst hold
+error is 8.0 ps. The loop bench presets its settling run one search resolution
+below its fitted lock code (less half the acquisition step), the side on which
+the model settles a late start slowest.
 
 The settling run of the loop bench at tt (refbuf, retimer and bbpd on
 transistors, ring and dividers behavioural and fitted at tt, the filter RTL in
