@@ -45,7 +45,11 @@ LOGIC_PIN         = 0.559e-15
 
 # The element run holds each prop code for one reference cycle from the first comparison on, each element
 # switched on from and back to off as the filter does in lock, and both together once.
-ELEMENT_STATES    = (1, 0, 2, 0, 3)
+# The ring settles for about three reference cycles after its release, by about as much as the quarter
+# element moves it, so each element run holds both elements off that long before its judged states. The
+# two runs go side by side.
+ELEMENT_RUNS      = ((0, 0, 0, 1, 0, 1), (0, 0, 0, 2, 0, 3))
+SETTLE_WINDOWS    = 3
 
 # The transistor run's phase response to its element must lie within this factor of the fit's prediction.
 PHASE_RANGE       = 2.0
@@ -471,9 +475,9 @@ def chain_run(at, folder, coarse, units, trim, start4, start678):
     return measure.read_wrdata(Path(folder) / f"{name}.txt", ["ref", "rel_ring", "rel_div", "ck", "ck4", "div", "supply"])
 
 
-def element_run(at, folder, coarse, units, trim, start4, start678, states=ELEMENT_STATES):
+def element_run(at, folder, coarse, units, trim, start4, start678, states):
     """The chain at the lock code with prop lines stepped through states as the filter drives them."""
-    name = f"elements_c{coarse}_u{units}"
+    name = f"elements_c{coarse}_u{units}_s{''.join(str(state) for state in states)}"
     stop = reference_edge(RELEASE + 1 + len(states)) + T_REF / 4
     vectors = ["v(ref)", "v(ck)", "v(prop1)", "v(prop0)"]
     body = chain_body(coarse, units, trim, start4, start678, stop, tuple(states), vectors, name)
@@ -485,9 +489,8 @@ def rising(wave, name, at):
     return measure.edges(wave["time"], wave[name], at.vdd / 2)
 
 
-def fit_elements(wave, at, states=ELEMENT_STATES):
-    """Ring frequency with both elements off, kprop0 and kprop1 (Hz), and the largest residual, from the
-    ring's cycles between code changes of the element run."""
+def window_frequencies(wave, at, states):
+    """Ring frequency in each reference cycle of an element run, the lines checked against the states."""
     states = np.asarray(states, int)
     references = rising(wave, "ref", at)
     first = RELEASE + 1
@@ -513,6 +516,21 @@ def fit_elements(wave, at, states=ELEMENT_STATES):
         if inside.size < RATIO // 2:
             raise LoopError(f"the ring gave {inside.size} edges in a reference cycle of the element run")
         frequency.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(frequency)
+
+
+def fit_elements(waves, at, runs=ELEMENT_RUNS, settle=SETTLE_WINDOWS):
+    """Ring frequency with both elements off, kprop0 and kprop1 (Hz), and the largest residual, from the
+    ring's cycles between code changes of the element runs, each after its first settle cycles."""
+    if len(waves) != len(runs):
+        raise LoopError(f"{len(waves)} element runs for {len(runs)} state patterns")
+    states, frequency = [], []
+    for wave, pattern in zip(waves, runs):
+        if len(pattern) <= settle:
+            raise LoopError(f"the element states {list(pattern)} end within the {settle} settling cycles")
+        frequency.append(window_frequencies(wave, at, pattern)[settle:])
+        states.append(np.asarray(pattern[settle:], int))
+    states, frequency = np.concatenate(states), np.concatenate(frequency)
     design = np.column_stack([np.ones(states.size), states & 1, (states >> 1) & 1]).astype(float)
     solution, _, rank, _ = np.linalg.lstsq(design, frequency, rcond=None)
     if rank < design.shape[1]:
@@ -646,7 +664,8 @@ def fit(at, folder, pool):
     start_delay = releases[coarse]["start_delay_s"]
     count = int(round((T_REF - (trims[probe] + start_delay + 60e-12)) / period)) + 1
     start4, start678 = presets_for(count)
-    elements_job = pool.submit(element_run, at, folder / "chain", coarse, chained, probe, start4, start678)
+    element_jobs = [pool.submit(element_run, at, folder / "chain", coarse, chained, probe, start4, start678, states)
+                    for states in ELEMENT_RUNS]
     say(at, f"fit: element run and chain run at fine {chained}")
     for attempt in range(3):
         start4, start678 = presets_for(count)
@@ -658,7 +677,7 @@ def fit(at, folder, pool):
         count -= slip
     else:
         raise LoopError(f"the first divided edge stays {timing['error'] * 1e12:.1f} ps from its reference edge")
-    elements = fit_elements(elements_job.result(), at)
+    elements = fit_elements([job.result() for job in element_jobs], at)
     say(at, f"fit: kprop0 {elements['kprop0'] / 1e6:.2f} MHz, kprop1 {elements['kprop1'] / 1e6:.2f} MHz "
             f"with the lines driven, {(static0 - scanned[coarse]) / 1e6:.2f} and "
             f"{(static1 - scanned[coarse]) / 1e6:.2f} MHz from static releases")

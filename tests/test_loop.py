@@ -418,12 +418,14 @@ def test_cost_without_devices_fails():
 BASE, KPROP0, KPROP1 = 8.0e9, -3e6, -12e6
 
 
-def element_wave(states=loop.ELEMENT_STATES, kprop0=KPROP0, kprop1=KPROP1, swap=False):
+def element_wave(states=loop.ELEMENT_RUNS[0], kprop0=KPROP0, kprop1=KPROP1, swap=False, settling=0.0):
     """Ring edges whose frequency follows the element states between code changes."""
     ref = references(len(states) + 4)
     first = loop.RELEASE + 1
     bounds = ref[first:first + len(states) + 1] + loop.CODE_DELAY
-    frequency = [BASE + kprop0 * (state & 1) + kprop1 * (state >> 1) for state in states]
+    # settling adds a frequency offset that halves every reference cycle after the release
+    frequency = [BASE + settling * 0.5 ** index + kprop0 * (state & 1) + kprop1 * (state >> 1)
+                 for index, state in enumerate(states)]
 
     # phase in cycles at each bound, then the ring edges where it crosses whole cycles
     start = ref[loop.RELEASE] + 200e-12
@@ -440,30 +442,54 @@ def element_wave(states=loop.ELEMENT_STATES, kprop0=KPROP0, kprop1=KPROP1, swap=
     return sampled(signals, ref[-1])
 
 
+def element_waves(**changes):
+    return [element_wave(states, **changes) for states in loop.ELEMENT_RUNS]
+
+
 def test_fit_elements_recovers_both_elements():
-    found = loop.fit_elements(element_wave(), TT)
+    found = loop.fit_elements(element_waves(), TT)
     assert found["kprop0"] == pytest.approx(KPROP0, rel=1e-3)
     assert found["kprop1"] == pytest.approx(KPROP1, rel=1e-3)
     assert found["base"] == pytest.approx(BASE, rel=1e-7)
     assert found["residual"] < 1e3
 
 
+def test_fit_elements_leaves_out_the_settling_cycles():
+    # an offset of 1 MHz halving each cycle, as large as the quarter element
+    found = loop.fit_elements(element_waves(settling=1e6), TT)
+    assert found["kprop0"] == pytest.approx(KPROP0, rel=0.05)
+    assert found["kprop1"] == pytest.approx(KPROP1, rel=0.02)
+    judged_from_the_start = loop.fit_elements(element_waves(settling=1e6), TT, settle=0)
+    assert abs(judged_from_the_start["kprop0"] / KPROP0 - 1) > 0.1
+
+
 def test_fit_elements_with_swapped_lines_fails():
     with pytest.raises(LoopError, match="did not follow"):
-        loop.fit_elements(element_wave(swap=True), TT)
+        loop.fit_elements(element_waves(swap=True), TT)
 
 
 def test_fit_elements_that_cannot_separate_fails():
-    states = (1, 0, 1, 0, 1)
+    runs = ((0, 0, 0, 1, 0, 1), (0, 0, 0, 1, 0, 1))
     with pytest.raises(LoopError, match="separate"):
-        loop.fit_elements(element_wave(states), TT, states)
+        loop.fit_elements([element_wave(states) for states in runs], TT, runs)
+
+
+def test_fit_elements_of_a_run_too_short_to_settle_fails():
+    runs = ((0, 0, 1), (0, 0, 0, 2, 0, 3))
+    with pytest.raises(LoopError, match="settling"):
+        loop.fit_elements([element_wave(states) for states in runs], TT, runs)
+
+
+def test_fit_elements_with_a_run_missing_fails():
+    with pytest.raises(LoopError, match="for 2"):
+        loop.fit_elements(element_waves()[:1], TT)
 
 
 def test_fit_elements_without_the_ring_fails():
-    wave = element_wave()
-    wave["ck"] = np.zeros_like(wave["ck"])
+    waves = element_waves()
+    waves[1]["ck"] = np.zeros_like(waves[1]["ck"])
     with pytest.raises(LoopError, match="did not run"):
-        loop.fit_elements(wave, TT)
+        loop.fit_elements(waves, TT)
 
 
 LOCKED_UNITS = [14, 15, 14, 14, 15, 14, 15, 15, 14, 14]
@@ -585,7 +611,7 @@ def test_loop_codes_carry_the_line_resistance_and_route(monkeypatch, tmp_path):
 
 
 def test_element_lines_as_the_loop_drives_them():
-    deck = loop.element_lines(loop.ELEMENT_STATES)
+    deck = loop.element_lines(loop.ELEMENT_RUNS[1])
     assert driven(deck, "aelement ") == ["prop1", "prop0"]
     assert f"t_rise={loop.CODE_EDGE}" in deck
 
@@ -597,7 +623,7 @@ def level(pwl, time):
 
 
 def test_element_pattern_is_settled_at_each_loading_edge():
-    states = loop.ELEMENT_STATES
+    states = loop.ELEMENT_RUNS[1]
     first = loop.RELEASE + 1
     for bit in (0, 1):
         pwl = loop.pattern([(state >> bit) & 1 for state in states], first)
