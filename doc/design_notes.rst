@@ -267,3 +267,25 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    sigma-delta cannot carry then. At tt that drift was -0.98 ps a cycle, and
    the element switched only once in ten cycles. The first comparison is now
    aimed past the held cycles, so that the phase crosses zero inside the run.
+4. In the first loop bench run at ss on the re-sized ring the element never
+   switched in the transistor run, so its phase response could not be judged
+   and the bench failed. The run started 0.75 ps early, drifted to -1.4 ps and
+   stayed on the late side of the detector's threshold for all ten cycles,
+   because the narrow gear pulls the phase in at only 0.2 to 0.4 ps a cycle
+   and the 13 ps trim step at ss cannot place the start closer. The
+   transistor run's reference now moves 12 ps late at the fourth compared
+   edge and 24 ps early at the seventh, so the phase error lies on both sides
+   of any threshold within about 10 ps of the start. The cycles across a move
+   are left out of the phase-response fit.
+5. The same run showed the element acting 1.77 times as strongly as the
+   element run had fitted it (0.62 against 0.35 ps a cycle at ss). The
+   transistor run also showed the ring speeding up by 0.44, 0.12 and 0.06 ps a
+   cycle over its first three cycles, so the ring settles for about three
+   reference cycles after its release, by about 0.9 MHz at first, as much as
+   the quarter element. The element run stepped its states from the first
+   cycle after the release, inside that settling. The elements now come from
+   two element runs side by side, each holding both elements off for three
+   cycles before its judged states (1, 0, 1 and 2, 0, 3). At ss the driven
+   fit moved from -0.70 to -0.88 MHz for the quarter element, against
+   -0.85 MHz from the ring bench's static releases.
+

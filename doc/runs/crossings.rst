@@ -11,10 +11,10 @@ lickstart corner crossings
 ======
 
 Each block's shortest bench was run once at every crossing below, in ngspice
-on 2026-12-20 at commit f9e9968e8a0d. Every figure comes from the schematics,
-since no layout is drawn. The ring, gate and duty benches were run through
-``signoff sim``, and the refbuf, retimer, bbpd, div4, div678 and cntfe benches
-through their own drivers.
+on 2026-12-20 at commit fa239b96bd34 with uncommitted changes. Every figure
+comes from the schematics, since no layout is drawn. The ring, gate and duty
+benches were run through ``signoff sim``, and the refbuf, retimer, bbpd, div4,
+div678 and cntfe benches through their own drivers.
 
 The crossings are listed in the following table.
 
@@ -67,10 +67,10 @@ duty.worst_shift_pct                      0.5739    0.4912    0.5965     0.3918
 duty.seeds                                20        20        20         20
 duty.coarse_code                          23        33        10         55
 duty.freq_ghz                             7.966     7.997     7.97       7.982
-refbuf.rise_ps                            5.982     6.262     7.827      FAILED
-refbuf.fall_ps                            5.149     5.221     6.483      FAILED
-refbuf.delay_ps                           13.94     11.3      14.02      FAILED
-refbuf.power_uw                           4.221     11.69     6.789      FAILED
+refbuf.rise_ps                            5.982     6.262     7.827      4.787
+refbuf.fall_ps                            5.149     5.221     6.483      4.109
+refbuf.delay_ps                           13.94     11.3      14.02      10.01
+refbuf.power_uw                           4.221     11.69     6.789      14.3
 retimer.trim_step_ps                      12.99     5.651     5.934      12.22
 retimer.trim_step_min_ps                  12.76     5.534     5.818      12.07
 retimer.trim_step_max_ps                  13.38     5.806     6.095      12.47
@@ -83,16 +83,16 @@ bbpd.offset_ps                            5.003     -1.804    -1.358     -0.3461
 bbpd.clk_to_q_ps                          61.18     33.69     49.05      30.98
 bbpd.resolve_1ps_ps                       65.68     36.14     52.87      33.32
 bbpd.power_uw                             3.875     10.81     6.198      13.77
-div4.k0_start0                            FAILED    1         1          1
-div4.k0_start1                            FAILED    2         2          2
-div4.k0_start2                            FAILED    3         3          3
-div4.k0_start3                            FAILED    4         4          4
-div4.tcq_ps                               FAILED    42.79     58.04      37.13
-div4.first_shift_ps                       FAILED    0.4709    1.151      0.8115
-div4.setup_ps                             FAILED    -3.281    -2.812     -4.219
-div4.power_mw                             FAILED    0.008843  0.007648   0.01155
-div4.f_max_ghz                            FAILED    15.5      9.5        15.5
-div4.divides_max                          FAILED    1         1          1
+div4.k0_start0                            1         1         1          1
+div4.k0_start1                            2         2         2          2
+div4.k0_start2                            3         3         3          3
+div4.k0_start3                            4         4         4          4
+div4.tcq_ps                               56.28     42.79     58.04      37.13
+div4.first_shift_ps                       1.662     0.4709    1.151      0.8115
+div4.setup_ps                             -4.688    -3.281    -2.812     -4.219
+div4.power_mw                             0.00813   0.008843  0.007648   0.01155
+div4.f_max_ghz                            9.5       15.5      9.5        15.5
+div4.divides_max                          1         1         1          1
 div678.m0_start0                          1         1         1          1
 div678.m0_start1                          2         2         2          2
 div678.m0_start2                          3         3         3          3
@@ -121,7 +121,4 @@ cntfe.recovers_ok                         1         1         1          1
 3 Failures and misses
 =====================
 
-The following runs failed or missed a limit::
-
-   refbuf at ff_rc_high: exit status 1: refbuf: ngspice failed on build/crossings/ff_rc_high/refbuf/refbuf.sp: Error: Transient op failed, timestep too small
-   div4 at ss_cold: exit status 1: div4: ngspice failed on build/crossings/ss_cold/div4/start3_8.00ghz_+20.0ps_20ns.sp: Error: Transient op failed, timestep too small
+Every run finished and printed every figure, and no figure missed its limit.
