@@ -27,7 +27,7 @@ EDGE              = 25e-12
 FIRST_EDGE        = 0.5e-9      # start of the first reference rise
 RELEASE           = 1           # reference edge that takes the release
 SETTLE_CYCLES     = 180
-TRANSISTOR_CYCLES = 10
+TRANSISTOR_CYCLES = 12
 FULL_CYCLES       = 130
 START_ERROR       = 50e-12      # deliberate error of the first comparison
 SEARCH_CYCLES     = 128         # the fine search's last count
@@ -60,7 +60,7 @@ PHASE_RANGE       = 2.0
 HELD_CYCLES       = 3
 # The transistor run's reference moves 12 ps late at compared edge 4 and 24 ps early at edge 7. The phase
 # error then lies on both sides of any detector threshold within about 10 ps of the start error, so the element
-# switches in the run even where the trim step leaves the start several ps off.
+# is on over cycles 6 to 8 and off from cycle 9 even where the trim step leaves the start several ps off.
 EXCURSION         = ((4, 12e-12), (7, -24e-12))
 
 WORKERS           = 4           # ngspice processes side by side, one thread each
@@ -894,8 +894,10 @@ def phase_response(run, found):
     units = np.asarray(run.units[:-1], float)
     prop = np.asarray(run.prop[:-1], int)
 
-    # a cycle whose reference edge moved carries the move, not the ring
+    # The ring is still settling from its release over the first cycles, and a cycle whose reference edge
+    # moved carries the move, not the ring.
     kept = np.ones(steps.size, bool)
+    kept[:SETTLE_WINDOWS] = False
     for edge, _ in run.moves:
         if not 1 <= edge <= steps.size:
             raise LoopError(f"the reference of the {run.name} run moved at compared edge {edge}, outside the run")

@@ -734,3 +734,12 @@ def test_phase_response_with_a_move_outside_the_run_fails():
     found = make_fit()
     with pytest.raises(LoopError, match="outside the run"):
         loop.phase_response(replace(locked_run(found), moves=((40, 12e-12),)), found)
+
+
+def test_phase_response_leaves_out_the_settling_cycles():
+    found = make_fit()
+    run = locked_run(found)
+    # the ring runs 0.4, 0.1 and 0.05 ps a cycle early over its first three cycles after the release
+    settling = np.concatenate([[0.0], np.cumsum([-0.4e-12, -0.1e-12, -0.05e-12]), np.full(6, -0.55e-12)])
+    settled = loop.phase_response(replace(run, errors=run.errors + settling), found)
+    assert settled["element_ratio"] == pytest.approx(1.0, rel=0.01)
