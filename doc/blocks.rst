@@ -180,38 +180,49 @@ driving 10 fF and its wire. ``out`` follows ``in``.
 11 Measured figures
 ===================
 
-The figures below come from schematic runs of 2026-12-20 in ngspice with the
-ASAP7 models. The ring, gate and duty figures are those of the signoff run
-of that day on a clean clone (``build/signoff/lickstart/spec/<bench>/<corner>``);
-the other block benches were run at tt alone with their drivers
-(``python3 -m lickstart.benches.<block> --corner tt``). The closed-loop
-figures are in the README.
+The figures below come from schematic runs in ngspice with the ASAP7 models,
+with junction areas on every device. The ring, gate and duty rows are those
+of the signoff run of CI on a clean clone (``build/signoff/lickstart/spec``),
+which the README names. The other rows come from the block drivers
+(``python3 -m lickstart.benches.<block> --corner <corner>``), run on
+2026-12-20 at each corner on the circuits of that signoff run. The
+closed-loop figures are in the README, and the crossings in
+``doc/runs/crossings.rst``.
+
+The following table gives the figures at the three corners.
 
 ===============================================  ========  ========  ========
 figure                                           tt        ss        ff
 ===============================================  ========  ========  ========
-ring, lowest frequency (GHz)                     4.22      3.11      5.37
-ring, highest frequency (GHz)                    11.26     8.61      13.80
-ring, largest coarse step (%)                    1.21      1.28      1.15
-ring, fine unit (%)                              0.0230    0.0282    0.0207
-ring, fine range over largest coarse step        1.65      1.49      1.90
-ring, quarter-unit element (units)               0.25      0.31      0.18
-ring, one-unit element (units)                   0.99      1.00      1.03
-ring, first period less settled period (ps)      1.36      1.37      1.56
-ring, coarse code nearest 8.0 GHz                32        5         60
-ring power at 8 GHz (mW)                         0.71      0.50      1.04
-gate, shortest ``ck_tx`` pulse (% of period)     49.49     49.29     49.56
-duty at ``ck_tx``, nominal (%)                   49.11     48.56     49.58
-duty, worst of 20 mismatch seeds, shift (%)      0.61      0.65      0.60
-retimer trim step, mean (ps)                     9.10
-retimer trim range (ps)                          282
-bbpd offset (ps)                                 -0.48
-bbpd resolution time for 1 ps (ps)               34.5
-div4 clock to output (ps)                        38.6
-div678 clock to output (ps)                      36.7
+ring, lowest frequency (GHz)                     4.08      2.99      5.25
+ring, highest frequency (GHz)                    11.90     9.06      14.84
+ring, largest coarse step (%)                    1.42      1.49      1.35
+ring, fine unit (%)                              0.0246    0.0297    0.0220
+ring, fine range over largest coarse step        1.55      1.39      1.83
+ring, quarter-unit element (units)               0.30      0.37      0.25
+ring, one-unit element (units)                   1.00      1.00      1.02
+ring, first period less settled period (ps)      1.32      1.25      1.28
+ring, coarse code nearest 8.0 GHz                33        8         61
+ring power at 8 GHz (mW)                         0.74      0.53      1.06
+gate, shortest ``ck_tx`` pulse (% of period)     49.44     49.21     49.53
+duty at ``ck_tx``, nominal (%)                   49.36     48.73     49.92
+duty, worst of 20 mismatch seeds, shift (%)      0.46      0.62      0.40
+refbuf rise, 10 to 90 % (ps)                     5.81      8.12      4.60
+refbuf delay (ps)                                11.8      14.5      9.7
+retimer trim step, mean (ps)                     8.80      13.10     5.46
+retimer trim range (ps)                          273       406       169
+bbpd offset (ps)                                 -0.31     -1.51     -0.44
+bbpd resolution time for 1 ps (ps)               42.3      60.2      29.8
+div4 clock to output (ps)                        46.0      64.0      34.1
+div4 highest input tested and divided (GHz)      12.5      9.5       15.5
+div678 clock to output (ps)                      35.4      47.4      27.3
+cntfe highest input tested and counted (GHz)     3.125     2.375     3.875
 ===============================================  ========  ========  ========
 
 div4 gives its first output edge on ring edge 1 to 4 for start codes 0 to 3,
-and div678 on ck4 edge 1 to 8 for start codes 0 to 7, with moduli of 6.0003,
-7.0004 and 8.0004 at tt. cntfe counted and cleared correctly at tt, and at
-3 GHz.
+and div678 on ck4 edge 1 to 8 for start codes 0 to 7, with moduli of 6.0019,
+7.0019 and 8.0019 over the first output period at tt (the first edge comes
+about 1 ps early, section 2 of the design notes). div4 and cntfe are tested
+at about 5 % above the ring's highest frequency of each corner and a quarter
+of it, the highest that the band search can set. cntfe counted, cleared and
+returned from its farthest stray state at every corner.
