@@ -13,10 +13,11 @@ The plan was reviewed before any circuit was designed, by reading and
 computing against the specification. Each finding below was shown with a
 failing case, and the plan was fixed. The table gives the case, its severity,
 the fix, the test or run that covers it, and its status in this release.
-The figures in the status column come from the schematic runs of 2026-12-20
-named in the README: the loop bench's settling run (fitted behavioural ring
-and dividers) and transistor run, the duty bench of the signoff run, and the
-``lock-full`` record at tt (every block on transistors).
+The figures in the status column come from the schematic runs named in the
+README: the signoff run of commit d070f46 on a clean clone (the loop bench's
+settling run with fitted behavioural ring and dividers, its transistor run,
+and the ring, gate and duty benches), the block drivers at each corner, and
+the ``lock-full`` record at tt on the first release's ring.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +46,8 @@ and dividers) and transistor run, the duty bench of the signoff run, and the
        5.4 ps (ff) to 14 ps (ss) and at least 167 ps of range at ff.
      - Retimer bench: trim step and range at every corner. Restarts at 6.0
        and 8.0 GHz come with the restart bench.
-     - step and range run; restarts pending
+     - step 8.80, 13.10 and 5.46 ps (tt, ss, ff) and range 169 ps at ff;
+       restarts pending
    * - DR3
      - The restart bench only locked, entered standby and restarted, so the
        7 ps trim term assumed a calibration that was never run.
@@ -59,12 +61,14 @@ and dividers) and transistor run, the duty bench of the signoff run, and the
      - high
      - Proportional step per cycle at least four times the integral step;
        the wide gear starts at one unit and 1/16 unit of integral. Runs
-       here moved it to both elements (1.25 units) and 1/64 unit (design
-       notes, logic and co-simulation 6 and 8).
+       here moved it to both elements (1.25 units), and an acquisition phase
+       now opens it (design notes, logic and co-simulation 6, 8 and 10 to
+       12).
      - Loop bench (wide-gear acquisition from the start error). The model's
        stability margin comes with the model.
-     - loop bench at tt, ss and ff (settling run: narrow gear by cycle 98,
-       93, 135); model pending
+     - loop bench at tt, ss and ff (settling run: narrow gear by cycle 104,
+       89, 113); the acquisition model's stability ratios are 13.5, 16.8 and
+       4.8 (``doc/logic.rst`` section 2.2)
    * - DR5
      - Whole-unit integral steps in the narrow gear cycle at 14 ps peak to
        peak, about 4.2 ps rms in band.
@@ -106,8 +110,9 @@ and dividers) and transistor run, the duty bench of the signoff run, and the
        device's mismatch share follows its own fin count.
      - Duty bench with 20 seeds at every corner (rows ``duty_low`` and
        ``duty_high``).
-     - rows met at tt, ss, ff; the worst seed shifts the duty cycle by 0.61
-       to 0.65 %, above the 0.5 % allocated (design notes, ring 9)
+     - rows met at tt, ss, ff; with 32-fin taps the worst seed shifts the
+       duty cycle by 0.46, 0.62 and 0.40 % (tt, ss, ff), still above the
+       0.5 % allocated at ss (design notes, ring 9 and 11)
    * - DR10
      - In lock 8 to 40 % of code updates oppose the phase error when they
        land, because they answer a decision two edges old.
@@ -115,7 +120,8 @@ and dividers) and transistor run, the duty bench of the signoff run, and the
      - The lock-sign figure pairs each update with the decision that caused
        it.
      - Loop bench (``wrong_signs``).
-     - met at tt, ss, ff (0 in both runs)
+     - met at tt, ss, ff (0 in both runs, with the phase-response check of
+       R8)
    * - DR11
      - A lock from a 40 ps start on about 450 devices is likely over 30
        minutes a corner.
@@ -123,8 +129,9 @@ and dividers) and transistor run, the duty bench of the signoff run, and the
      - The two-run form at every corner; the full transistor lock at tt once,
        as a recorded make target.
      - Loop bench minutes and the ``lock-full`` record.
-     - two-run form at every corner; ``lock-full`` run at tt over 50
-       reference cycles only (``doc/runs/full_lock_tt.txt``)
+     - two-run form at every corner, 43 to 44 minutes a corner; ``lock-full``
+       run at tt over 50 reference cycles only, on the first release's ring
+       (``doc/runs/full_lock_tt.txt``)
 
 2 Second review
 ===============
@@ -179,9 +186,10 @@ each case stands in ``signoff/pending``.
        step would pass.
      - At each corner a short transistor run starts with a phase step, and
        the row's figure compares its correction per cycle with the model's.
-     - pending (model). The case holds: in the ``lock-full`` run at tt the
-       transistors pulled a 50 ps start in at 0.86 ps a cycle, against
-       1.00 ps a cycle in the fitted settling run (16 % faster).
+     - pending (model). The elements are now fitted with their lines
+       driven as in the loop, after the ring has settled from its release,
+       and the transistor run's element response is printed against that
+       fit (R8, R11).
 
 3 Review of the first release
 =============================
@@ -209,7 +217,7 @@ repaired in this release, and the table names the test or run that covers it.
        geometry (``doc/blocks.rst`` section 1.1), then the ring re-sized.
      - ``tests/test_junctions.py`` on every leaf cell; every block bench and
        the loop bench at the three corners; the crossing table.
-     - STATUS_R6
+     - repaired; ring re-sized (design notes, ring 11 and 12). Every row met before is met at tt, ss and ff in the signoff run of d070f46, and every block ran at the four crossings
    * - R7
      - The settling run started from the fitted lock code, but the fine
        search resolves only about 3 fine units. The old wide gear reached the
@@ -221,7 +229,7 @@ repaired in this release, and the table names the test or run that covers it.
      - ``tests/test_acquisition.py`` (model against the RTL in Icarus), the
        model's grid (``make acquisition``), the loop bench's settling run at
        every corner.
-     - STATUS_R7
+     - repaired; settling run from a preset one search resolution off reached the narrow gear at cycle 104, 89 and 113 (tt, ss, ff); model worst case cycle 155 of a 250-cycle budget
    * - R8
      - In the forced narrow gear ``prop[0]`` equals the decision by
        construction, so ``lock_sign`` could not see a ring element acting in
@@ -231,7 +239,7 @@ repaired in this release, and the table names the test or run that covers it.
        against the element state, and a wrong sign or a size far from the
        fit counts as a wrong sign.
      - Loop bench (``wrong_signs``), ``tests/test_loop.py``.
-     - STATUS_R8
+     - repaired; the transistor run's reference moves so the element switches at every corner. Element response 0.95, 1.16 and 1.06 times the fit (tt, ss, ff), 0 wrong signs
    * - R9
      - The loop figure code had no tests. ``devices()`` counted blank lines
        and ``cost()`` divided by rejected time points too.
@@ -239,7 +247,7 @@ repaired in this release, and the table names the test or run that covers it.
      - Known-answer tests, a true transistor count and the cost over
        accepted points.
      - ``tests/test_loop.py``.
-     - STATUS_R9
+     - repaired; ``tests/test_loop.py``. 627 transistors in the transistor run, 30 us a transistor and accepted step
    * - R10
      - ``early``, ``div`` and the count bits had no logic input load, and the
        fine and proportional lines no route or output resistance.
@@ -247,7 +255,7 @@ repaired in this release, and the table names the test or run that covers it.
      - Input-pin loads on the logic's inputs, and the code lines driven
        through the same resistance and route as the static lines.
      - Loop bench transistor run.
-     - STATUS_R10
+     - repaired; 0.559 fF input pin (a DFFHQNx1 D pin of the kit's Liberty) and 2 fF of route on each logic input
    * - R11
      - The behavioural ring pulled in 16 % faster than the transistors
        (1.00 against 0.86 ps a cycle at tt).
@@ -255,7 +263,7 @@ repaired in this release, and the table names the test or run that covers it.
      - The elements are fitted in the chain run at the lock code with the
        lines driven as in the loop, and the fit's error is printed.
      - Loop bench (``element_fit_error_pct``).
-     - STATUS_R11
+     - repaired; the elements come from two runs after the ring has settled from its release (design notes, loop bench 5). Fit error -5.4, +16.2 and +5.8 % (tt, ss, ff)
    * - R12
      - The band search runs the ring up to its highest frequency, but div4
        was benched only to 12 GHz at ff.
@@ -263,4 +271,4 @@ repaired in this release, and the table names the test or run that covers it.
      - div4 and cntfe are benched at the ring's highest frequency of each
        corner.
      - div4 and cntfe benches at tt, ss and ff.
-     - STATUS_R12
+     - repaired; div4 divided at 12.5, 9.5 and 15.5 GHz and cntfe counted at a quarter of each (tt, ss, ff), about 5 % above the ring's highest frequency

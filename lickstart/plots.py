@@ -34,7 +34,7 @@ def lock(source, target):
         left.set_title(f"settling run, behavioural ring and dividers ({summary['corner']})", fontsize=9)
         right.plot(range(1, len(transistor["errors_ps"]) + 1), transistor["errors_ps"], "o-", markersize=3)
         right.set_xlabel("reference cycle")
-        right.set_title("transistors alone", fontsize=9)
+        right.set_title("transistors alone,\nreference moved at 4 and 7", fontsize=9)
         figure.suptitle(f"start {figures['start_error_ps']:.1f} ps, hold {figures['hold_error_ps']:.2f} ps "
                         f"over the last 16 cycles", fontsize=9)
         figure.tight_layout()

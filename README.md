@@ -31,38 +31,44 @@ The machine must provide ngspice (with OSDI and d_cosim for Icarus), xschem, Ica
 
 ## 2 Results
 
-Every figure below comes from ngspice runs of 2026-12-20 on this machine, from the schematics (no layout is drawn yet). The closed loop is judged in the two-run form of the loop bench (`python3 -m lickstart.loop`, the command of `make lock`), one run of it a corner (the signoff run of the same code on a clean clone printed the same figures):
+Every figure below comes from the signoff run of `.ci/run` on a clean clone of commit d070f46 (2026-12-21), in ngspice from the schematics (no layout is drawn yet), with junction areas and perimeters on every transistor. The closed loop is judged in the two-run form of the loop bench (`python3 -m lickstart.loop`, the command of `make lock`), one run of it a corner:
 
-- the **settling run**: refbuf, retimer and bbpd on transistors, the ring and both dividers behavioural, fitted by the same script to their transistor benches at that corner, and the loop filter's RTL in `d_cosim`; it starts from standby with a deliberate late start and runs 180 reference cycles;
-- the **transistor run**: every analog block on transistors with the same logic, started in lock from the settling run's integral, for 10 reference cycles.
+- the **settling run**: refbuf, retimer and bbpd on transistors, the ring and both dividers behavioural, fitted by the same script to transistor runs at that corner (the fine curve from ring releases, the elements from two runs with their lines driven as in the loop), and the loop filter's RTL in `d_cosim`. It starts from standby with a deliberate late start and with the integral preset one fine-search resolution (one ck4 edge of a 128-cycle count) below the fitted lock code, and runs 180 reference cycles;
+- the **transistor run**: every analog block on transistors with the same logic, started in lock at the fitted lock code in the narrow gear, for 12 reference cycles. Its reference moves 12 ps late at the fourth compared edge and 24 ps early at the seventh, so that the element switches and its phase response can be judged at every corner.
 
 | row | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|---|
-| lock_start | start error of the first comparison (ps) | at least 40 | 51.2 | 54.1 | 51.4 | settling run |
-| lock_typical, lock_corners | largest phase error over the last 16 cycles (ps) | at most 10 | 0.94 | 0.82 | 0.66 | settling run |
-| (none) | reference cycle of the narrow gear | | 98 | 93 | 135 | settling run |
+| lock_start | start error of the first comparison (ps) | at least 40 | 50.39 | 46.36 | 50.49 | settling run |
+| lock_typical, lock_corners | largest phase error over the last 16 cycles (ps) | at most 10 | 2.17 | 4.32 | 1.97 | settling run |
+| (none) | reference cycle of the narrow gear | | 104 | 89 | 113 | settling run |
 | lock_count | reference cycles whose ring cycle count is not 32 | 0 | 0 | 0 | 0 | transistor run |
-| lock_sign | code updates against their decision | 0 | 0 | 0 | 0 | both runs |
-| power | supply power (mW) | at most 20 | 0.74 | 0.52 | 1.07 | transistor run |
+| lock_sign | code updates against their decision, and an element response of the wrong sign or outside half to twice the fit | 0 | 0 | 0 | 0 | both runs |
+| (none) | element response, measured against fitted (ps a cycle) | | 0.278 / 0.294 | 0.510 / 0.439 | 0.209 / 0.197 | transistor run |
+| (none) | element fit error (%) | | -5.4 | +16.2 | +5.8 | transistor run against the fit |
+| power | supply power (mW) | at most 20 | 0.76 | 0.54 | 1.09 | transistor run |
 
-The block rows come from the signoff run of the same commit on a clean clone (the ring, gate and duty benches of `signoff/lickstart.toml`, schematic, at each corner):
+The block rows come from the ring, gate and duty benches of the same signoff run, at each corner:
 
 | row | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|---|
-| range_low | ring frequency, coarse 127 with every fine unit and both elements on (GHz) | at most 6.0 | 4.22 | 3.11 | 5.37 | ring |
-| range_high | ring frequency, coarse 0 with every fine unit and element off (GHz) | at least 8.0 | 11.26 | 8.61 | 13.80 | ring |
-| fine_overlap | fine range over the largest coarse step | at least 1.2 | 1.65 | 1.49 | 1.90 | ring |
-| gate_pulse | shortest `ck_tx` pulse after the gate opens (% of period) | at least 45 | 49.49 | 49.29 | 49.56 | gate |
-| duty_low | lowest `ck_tx` duty cycle, nominal and 20 mismatch seeds (%) | at least 47 | 48.72 | 48.11 | 49.24 | duty |
-| duty_high | highest `ck_tx` duty cycle, nominal and 20 mismatch seeds (%) | at most 53 | 49.72 | 49.20 | 50.18 | duty |
+| range_low | ring frequency, coarse 127 with every fine unit and both elements on (GHz) | at most 6.0 | 4.08 | 2.99 | 5.25 | ring |
+| range_high | ring frequency, coarse 0 with every fine unit and element off (GHz) | at least 8.0 | 11.90 | 9.06 | 14.84 | ring |
+| fine_overlap | fine range over the largest coarse step | at least 1.2 | 1.55 | 1.39 | 1.83 | ring |
+| gate_pulse | shortest `ck_tx` pulse after the gate opens (% of period) | at least 45 | 49.44 | 49.21 | 49.53 | gate |
+| duty_low | lowest `ck_tx` duty cycle, nominal and 20 mismatch seeds (%) | at least 47 | 48.98 | 48.35 | 49.52 | duty |
+| duty_high | highest `ck_tx` duty cycle, nominal and 20 mismatch seeds (%) | at most 53 | 49.82 | 49.35 | 50.26 | duty |
 
-The ring bench also gives the first period after release within 1.36, 1.37 and 1.56 ps of the settled period (tt, ss, ff).
+The signoff run ended `SIGNOFF OPEN`: the 12 items above passed, and the 17 others, all of rows not built yet, are in `signoff/pending` with their reasons. The other block figures at each corner are in `doc/blocks.rst` section 11. Every block's bench was also run once at the four crossings of `make crossings` (slow and cold, fast and hot at 0.665 V, and both passive skews), where every run finished and no figure missed its limit (`doc/runs/crossings.rst`). The lowest fine over coarse there is 1.26, slow and cold.
 
-`doc/img/lock_transient.png` is the tt loop run above, drawn by `python3 -m lickstart.plots lock` (as `make lock` does). `doc/img/ring_tuning_tt.png` is the ring bench at tt (`make ring`), drawn by `python3 -m lickstart.plots tuning` from its `tuning.csv`. `doc/runs/full_lock_tt.txt` records the full transistor lock of `make lock-full`, run at tt with `CYCLES=50`, as many as the day allowed: in 115 minutes it pulled the error in from 50.2 ps to 9.75 ps at 0.86 ps a cycle, still in the wide gear, with no wrong sign and no count error. Over the same 50 cycles the settling run at tt pulled in at 1.00 ps a cycle, 16 % faster than the transistors. The lock on transistors alone has not been run to its end (about 100 cycles to the narrow gear, 4 hours). That signoff run ended `SIGNOFF OPEN`: the 12 items above passed, and the 17 others, all of rows not built yet, are in `signoff/pending` with their reasons.
+The loop model (`make acquisition`, model) puts the narrow gear by reference cycle 155 and the phase within 93.5 ps for every start of its grid (`doc/logic.rst` section 2.3).
+
+`doc/img/lock_transient.png` is the tt loop run above, drawn by `python3 -m lickstart.plots lock` (as `make lock` does). `doc/img/ring_tuning_tt.png` is the ring bench at tt of the same signoff run, drawn by `python3 -m lickstart.plots tuning` from its `tuning.csv`. `doc/runs/full_lock_tt.txt` records the full transistor lock of `make lock-full` on the first release's ring, before junction areas were added: in 115 minutes and 50 reference cycles it pulled the error in from 50.2 ps to 9.75 ps, still in the wide gear. It has not been run on the re-sized ring.
 
 ## 3 Simulation cost
 
-The transistor run of the loop bench holds 956 devices once every subcircuit is expanded. ngspice's own count (transient analysis time over accepted time points and devices, at a largest step of 1 ps) gave 32.9 us per device and step at tt, 31.8 at ss and 36.4 at ff in the loop runs of 2026-12-20, and 32.2, 29.1 and 34.4 in the signoff run of the same day on a clean clone; every run shared the 8 cores with others. Ten reference cycles on transistors took 24 to 27 minutes, about 2.5 minutes a cycle, so a full transistor lock of the 100 to 140 cycles that the settling runs needed would take 5 to 6 hours a corner: hence the two-run form. Its parts took 13 to 17 minutes for the fits (retimer trim ends, ring codes and the ring and divider chain), 30 to 34 minutes for the 180-cycle settling run and 22 to 27 minutes for the transistor run. The whole signoff run took 81 minutes, its three loop runs in parallel.
+The transistor run of the loop bench holds 627 transistors once every subcircuit is expanded. ngspice's own count (transient analysis time over accepted time points and transistors, at a largest step of 1 ps) gave 30.1 us per transistor and step at tt, 29.8 at ss and 30.6 at ff in the signoff run above, where every run shared the 8 cores with others. Twelve reference cycles on transistors took 17.6 to 17.9 minutes, so a full transistor lock of the 90 to 115 cycles that the settling runs needed would take about 2.5 hours a corner: hence the two-run form. The fit took 17.0 to 18.1 minutes a corner, most of it the two element runs, and the settling run (25.3 to 26.6 minutes) and the transistor run then ran side by side, so each loop bench took 43 to 44 minutes.
+
+The whole `.ci/run` on a clean clone in a folder made by `mktemp -d`, with an empty HOME, took 50 minutes on the 8 cores (the signoff spec group 49.8 of them), against a target of 60 and the limit of 120.
 
 ## 4 Layout of the sources
 
