@@ -43,8 +43,6 @@ CODE_DELAY        = BRIDGE_DELAY + COSIM_DELAY + CODE_EDGE / 2   # bridged refer
 # in the kit's RVT TT NLDM Liberty of sequential cells (D capacitance 0.5588 fF), taken at every corner.
 LOGIC_PIN         = 0.559e-15
 
-# The element run holds each prop code for one reference cycle from the first comparison on, each element
-# switched on from and back to off as the filter does in lock, and both together once.
 # The ring settles for about three reference cycles after its release, by about as much as the quarter
 # element moves it, so each element run holds both elements off that long before its judged states. The
 # two runs go side by side.
