@@ -35,7 +35,7 @@ $(BUILD)/cosim/loop_cosim.vvp: $(COSIM)
 # ---------------------------------------------------------------------------
 # checks and benches
 # ---------------------------------------------------------------------------
-.PHONY: check acquisition lock lock-full ring gate duty crossings crossing-runs
+.PHONY: check acquisition lock lock-full ring gate duty logic crossings crossing-runs
 
 check: netlists cosim
 	$(PYTHON) -m pytest -q tests
@@ -49,6 +49,9 @@ lock: netlists cosim
 
 lock-full: netlists cosim
 	$(PYTHON) -m lickstart.loop --corner $(CORNER) --full $(if $(CYCLES),--cycles $(CYCLES)) --out $(BUILD)/runs/full_$(CORNER)
+
+logic:
+	$(PYTHON) -m lickstart.benches.logic --out $(BUILD)/runs/logic
 
 ring: netlists
 	$(PYTHON) -m lickstart.benches.ring --corner $(CORNER) --out $(BUILD)/runs/ring_$(CORNER)

@@ -21,7 +21,8 @@ module lickstart_filter (
     input  logic        narrow_force,
     output logic [63:0] fine,
     output logic [1:0]  prop,
-    output logic        narrow
+    output logic        narrow,
+    output logic [12:0] integral
 );
 
     // -----------------------------------------------------------------------
@@ -68,7 +69,6 @@ module lickstart_filter (
     // -----------------------------------------------------------------------
     // State
     // -----------------------------------------------------------------------
-    logic [12:0]       integral;
     logic [5:0]        accumulator;
     logic [WINDOW-2:0] history;
     logic [WINDOW-2:0] history_valid;

@@ -14,7 +14,8 @@ module lickstart_monitor (
     output logic signed [9:0] error,
     output logic              up,
     output logic              down,
-    output logic              done
+    output logic              done,
+    output logic              window_end
 );
 
     localparam int CYCLES = 32;
@@ -48,22 +49,25 @@ module lickstart_monitor (
     // way between the one-edge reading error of a window and 2 %.
     always_ff @(posedge clk_ref or negedge rst_n)
         if (!rst_n) begin
-            cycle    <= '0;
-            sum      <= '0;
-            counting <= 1'b0;
-            total    <= '0;
-            error    <= '0;
-            up       <= 1'b0;
-            down     <= 1'b0;
-            done     <= 1'b0;
+            cycle      <= '0;
+            sum        <= '0;
+            counting   <= 1'b0;
+            total      <= '0;
+            error      <= '0;
+            up         <= 1'b0;
+            down       <= 1'b0;
+            done       <= 1'b0;
+            window_end <= 1'b0;
         end else if (!enable || !valid) begin
-            cycle    <= '0;
-            sum      <= '0;
-            counting <= 1'b0;
+            window_end <= 1'b0;
+            cycle      <= '0;
+            sum        <= '0;
+            counting   <= 1'b0;
         end else if (!counting) begin
-            cycle    <= '0;
-            sum      <= '0;
-            counting <= 1'b1;
+            window_end <= 1'b0;
+            cycle      <= '0;
+            sum        <= '0;
+            counting   <= 1'b1;
         end else begin
             if (cycle == 5'(CYCLES - 1)) begin
                 total <= sum + 9'(edges);
@@ -75,6 +79,7 @@ module lickstart_monitor (
             end else begin
                 sum <= sum + 9'(edges);
             end
+            window_end <= (cycle == 5'(CYCLES - 1));
             cycle <= cycle + 5'd1;
         end
 

@@ -1,0 +1,382 @@
+# ---------------------------------------------------------------------------
+# logic_cases.py  self-checking cases of the logic around the model
+# ---------------------------------------------------------------------------
+import json
+import math
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Timer
+
+from lickstart.harness import RESET_SLOTS, Conditions, Harness, worst
+from lickstart.model import T_REF, Parameters
+
+COLD_SLOTS    = 1400          # reset to lock must take fewer
+COLD_LIMIT    = 1000          # reference cycles, 4 us
+SLIP          = 100e-12       # phase error that counts as a slip
+RESTART_LIMIT = 30e-12
+RATIOS        = {0: 24, 1: 28, 2: 32}
+CONTROL       = 0
+STATUS        = 8
+
+
+def parameters(corner):
+    return Parameters.read(Path(os.environ["LICKSTART_MODELS"]) / f"model_{corner}.json")
+
+
+def record(case, check, passed, detail=""):
+    """One check of one case, appended to the bench's record."""
+    with open(os.environ["LICKSTART_CHECKS"], "a") as stream:
+        stream.write(json.dumps(dict(case=case, check=check, passed=bool(passed), detail=str(detail))) + "\n")
+
+
+def figure(case, name, value):
+    with open(os.environ["LICKSTART_CHECKS"], "a") as stream:
+        stream.write(json.dumps(dict(case=case, figure=name, value=value)) + "\n")
+
+
+def ps(seconds):
+    return "none" if seconds is None or not math.isfinite(seconds) else f"{seconds * 1e12:.1f} ps"
+
+
+async def cold_start(dut, corner, select, conditions=None, slots=COLD_SLOTS):
+    """A harness after reset at sel, run until locked or slots end."""
+    conditions = conditions or Conditions()
+    if select != 2:
+        conditions.writes.setdefault(RESET_SLOTS, []).append((CONTROL, select))
+    harness = Harness(dut, parameters(corner), select, conditions)
+    await harness.begin()
+    await harness.run(slots, until=lambda slot: slot.locked or slot.alarm)
+    return harness
+
+
+def timeline(harness):
+    """Reference cycle from reset at which each state of the sequencer begins."""
+    entries, last = [], None
+    for slot in harness.slots[harness.reset_slot:]:
+        if slot.state != last:
+            entries.append(f"{slot.state} {slot.index - harness.reset_slot}")
+            last = slot.state
+    return ", ".join(entries)
+
+
+def lock_slot(harness):
+    return harness.first(lambda slot: slot.locked, harness.reset_slot)
+
+
+def check_lock(case, harness):
+    """Locked with no alarm. Returns the lock slot or None."""
+    locked = lock_slot(harness)
+    record(case, "locked", locked is not None and not harness.slots[-1].alarm,
+           f"state {harness.slots[-1].state}, alarm {harness.slots[-1].alarm}")
+    return locked
+
+
+async def hold_lock(harness, slots):
+    start = len(harness.slots)
+    await harness.run(slots)
+    return harness.slots[start:]
+
+
+# ---------------------------------------------------------------------------
+# reset
+# ---------------------------------------------------------------------------
+OUTPUTS = ("reg_rdata", "coarse", "fine", "prop", "run_ring", "run_div", "trim", "sel", "div4_start",
+           "div678_start", "clr", "gate_en", "locked", "holdover", "alarm")
+
+
+def unknown_bits(dut):
+    count = 0
+    for name in OUTPUTS:
+        text = str(getattr(dut, name).value).lower()
+        count += sum(text.count(letter) for letter in "xzuwl-") if text else 1
+    return count
+
+
+@cocotb.test()
+async def reset(dut):
+    """Every register starts unknown; after reset every output bit is known."""
+    for name in ("clk_ref", "clk_div", "early", "count", "reg_addr", "reg_wdata", "reg_write"):
+        getattr(dut, name).value = 0
+    await Timer(2, unit="ns")
+    before = unknown_bits(dut)
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    during = unknown_bits(dut)
+    dut.rst_n.value = 1
+    for _ in range(8):
+        dut.clk_ref.value = 1
+        dut.clk_div.value = 1
+        await Timer(2, unit="ns")
+        dut.clk_ref.value = 0
+        dut.clk_div.value = 0
+        await Timer(2, unit="ns")
+    after = unknown_bits(dut)
+    figure("reset", "unknown_before", before)
+    figure("reset", "unknown_outputs", max(during, after))
+    record("reset", "outputs unknown before reset", before > 0, f"{before} bits")
+    record("reset", "outputs known in and after reset", during == 0 and after == 0,
+           f"{during} bits in reset, {after} after")
+
+
+# ---------------------------------------------------------------------------
+# cold start at each ratio and corner
+# ---------------------------------------------------------------------------
+def cold_case(corner, select):
+    async def case(dut):
+        name = f"cold_{corner}_{RATIOS[select]}"
+        harness = await cold_start(dut, corner, select)
+        locked = check_lock(name, harness)
+        if locked is None:
+            return
+        narrow = harness.first(lambda slot: slot.state == "REFINE", harness.reset_slot)
+        cycles = locked.index - harness.reset_slot
+        figure(name, "coldstart_us", harness.since_reset(locked) * 1e6)
+        figure(name, "timeline", timeline(harness))
+        figure(name, "narrow_us", harness.since_reset(narrow) * 1e6 if narrow else None)
+        record(name, "locked within 1000 reference cycles", cycles <= COLD_LIMIT, f"{cycles} cycles")
+
+        # gate closed and locked low until refinement and relock are over, then continuous
+        before = [slot for slot in harness.slots[harness.reset_slot:locked.index]]
+        record(name, "gate closed before lock", not any(slot.gate_en or slot.locked for slot in before))
+        record(name, "refined before lock", any(slot.state == "REFINE" for slot in before))
+        after = await hold_lock(harness, 200)
+        record(name, "gate and lock held after lock", all(slot.gate_en and slot.locked for slot in after))
+        record(name, "phase held in lock", worst(slot.error for slot in after[-64:]) < 20e-12,
+               ps(worst(slot.error for slot in after[-64:])))
+    case.__name__ = f"cold_{corner}_{RATIOS[select]}"
+    case.__qualname__ = case.__name__
+    return cocotb.test()(case)
+
+
+cold_tt_24 = cold_case("tt", 0)
+cold_tt_28 = cold_case("tt", 1)
+cold_tt_32 = cold_case("tt", 2)
+cold_ss_24 = cold_case("ss", 0)
+cold_ss_28 = cold_case("ss", 1)
+cold_ss_32 = cold_case("ss", 2)
+cold_ff_24 = cold_case("ff", 0)
+cold_ff_28 = cold_case("ff", 1)
+cold_ff_32 = cold_case("ff", 2)
+
+
+# ---------------------------------------------------------------------------
+# calibration that can't succeed
+# ---------------------------------------------------------------------------
+@cocotb.test()
+async def no_band(dut):
+    """A ring twice as fast as the slowest band must end in alarm with the loop open."""
+    name = "no_band"
+    harness = await cold_start(dut, "tt", 2, Conditions(scale=lambda index: 2.0))
+    last = harness.slots[-1]
+    record(name, "alarm set", last.alarm == 1, f"state {last.state}")
+    tail = await hold_lock(harness, 64)
+    record(name, "gate closed and not locked", not any(slot.gate_en or slot.locked for slot in tail))
+    record(name, "loop open (codes static)",
+           len({(slot.coarse, slot.units, slot.prop) for slot in tail}) == 1)
+
+
+# ---------------------------------------------------------------------------
+# one-edge count phase at ff and 6 GHz
+# ---------------------------------------------------------------------------
+@cocotb.test()
+async def count_phase(dut):
+    """The ring frequency moved in steps of a quarter edge of a 16-cycle count at ff and ratio 24: every
+    search ends locked, and at least one needed the coarse correction by the measured bands."""
+    name = "count_phase"
+    moves = 0
+    for step in range(8):
+        scale = 1.0 + (step - 4) * 0.0025
+        harness = await cold_start(dut, "ff", 0, Conditions(scale=lambda index, scale=scale: scale))
+        locked = lock_slot(harness)
+        record(name, f"locked at scale {scale:.4f}", locked is not None and not harness.slots[-1].alarm,
+               f"state {harness.slots[-1].state}")
+        moved = int(dut.search.moved.value)
+        moves += moved
+    record(name, "coarse correction exercised", moves > 0, f"{moves} of 8 searches moved the coarse code")
+
+
+# ---------------------------------------------------------------------------
+# preset search at 6 GHz with the slow and fast release delays
+# ---------------------------------------------------------------------------
+def preset_case(corner):
+    async def case(dut):
+        name = f"preset_{corner}_24"
+        harness = await cold_start(dut, corner, 0)
+        if check_lock(name, harness) is None:
+            return
+        start = harness.first(lambda slot: slot.state == "ACQUIRE", harness.reset_slot)
+        trims = harness.parameters.trims
+        step = max(later - earlier for earlier, later in zip(trims, trims[1:]))
+        first = harness.first(lambda slot: slot.error is not None, start.index + 1)
+        error = first.error if first else None
+        record(name, "first edge after the aligned start within a trim step",
+               error is not None and abs(error) <= step + 2e-12, f"{ps(error)} against a step of {ps(step)}")
+        figure(name, "start_error_ps", None if error is None else error * 1e12)
+    case.__name__ = f"preset_{corner}_24"
+    case.__qualname__ = case.__name__
+    return cocotb.test()(case)
+
+
+preset_ss_24 = preset_case("ss")
+preset_ff_24 = preset_case("ff")
+
+
+# ---------------------------------------------------------------------------
+# supply and temperature drift while locked
+# ---------------------------------------------------------------------------
+def ramp(points, index):
+    """Piecewise-linear value at index from (index, value) points."""
+    for (start, low), (stop, high) in zip(points, points[1:]):
+        if start <= index <= stop:
+            return low + (high - low) * (index - start) / (stop - start)
+    return points[-1][1]
+
+
+def ramp_case(corner):
+    async def case(dut):
+        name = f"drift_{corner}"
+        model = parameters(corner)
+        # A drift rate of half the narrow gear's integral slew (1/64 unit a cycle) keeps the loop in lock.
+        slew = 0.5 / 64 * model.fine / model.ring_period(64, 32, 0)
+        supply_cycles = int(abs(model.supply_per_v) * 0.035 / slew)
+        temperature_cycles = int(abs(model.temperature_per_k) * 100 / slew)
+        figure(name, "supply_cycles", supply_cycles)
+        figure(name, "temperature_cycles", temperature_cycles)
+        settle = COLD_SLOTS
+        vdd = [(0, model.vdd), (settle, model.vdd), (settle + supply_cycles, model.vdd * 1.05),
+               (settle + 3 * supply_cycles, model.vdd * 0.95), (settle + 4 * supply_cycles, model.vdd)]
+        begin = settle + 4 * supply_cycles
+        temp = [(0, model.temp), (begin, model.temp), (begin + temperature_cycles, 125.0),
+                (begin + temperature_cycles + int(temperature_cycles * 165 / 100), -40.0)]
+        conditions = Conditions(vdd=lambda index: ramp(vdd, index), temp=lambda index: ramp(temp, index))
+        harness = await cold_start(dut, corner, 2, conditions, slots=settle)
+        locked = check_lock(name, harness)
+        if locked is None:
+            return
+        await harness.run(temp[-1][0] - len(harness.slots) + 200)
+        tracked = harness.slots[locked.index:]
+        record(name, "locked throughout", all(slot.locked for slot in tracked))
+        record(name, "no slip", worst(slot.error for slot in tracked) < SLIP, ps(worst(slot.error for slot in tracked)))
+        coarse = [slot.coarse for slot in tracked]
+        figure(name, "coarse_range", [min(coarse), max(coarse)])
+        record(name, "coarse code followed the drift", max(coarse) - min(coarse) >= 2,
+               f"coarse from {min(coarse)} to {max(coarse)}")
+        record(name, "fine code kept off its ends", all(4 <= slot.units <= 60 for slot in tracked if slot.narrow),
+               f"units from {min(slot.units for slot in tracked)} to {max(slot.units for slot in tracked)}")
+    case.__name__ = f"drift_{corner}"
+    case.__qualname__ = case.__name__
+    return cocotb.test()(case)
+
+
+drift_tt = ramp_case("tt")
+
+
+# ---------------------------------------------------------------------------
+# missing reference
+# ---------------------------------------------------------------------------
+@cocotb.test()
+async def holdover(dut):
+    name = "holdover"
+    gap = 40
+    harness = await cold_start(dut, "tt", 2)
+    locked = check_lock(name, harness)
+    if locked is None:
+        return
+    await harness.run(100)
+    first_missing = len(harness.slots)
+    harness.conditions.present = lambda index: not first_missing <= index < first_missing + gap
+    await harness.run(gap + 400)
+    during = harness.slots[first_missing:first_missing + gap]
+    record(name, "holdover entered", any(slot.holdover for slot in during))
+    record(name, "codes frozen", len({(slot.coarse, slot.units, slot.prop) for slot in during}) == 1)
+    back = harness.slots[first_missing + gap:]
+    record(name, "dividers realigned", any(slot.state == "REALIGN" for slot in back)
+           and any(not slot.run_div for slot in back) and all(slot.run_ring for slot in back))
+    record(name, "no gap in the gate enable", all(slot.gate_en for slot in harness.slots[locked.index:]))
+    relock = harness.first(lambda slot: slot.locked, first_missing + gap)
+    record(name, "locked again", relock is not None)
+    if relock:
+        figure(name, "relock_cycles", relock.index - first_missing - gap)
+        record(name, "phase held after return", worst(slot.error for slot in harness.slots[-32:]) < 20e-12,
+               ps(worst(slot.error for slot in harness.slots[-32:])))
+
+
+# ---------------------------------------------------------------------------
+# standby, restart and loss of lock
+# ---------------------------------------------------------------------------
+@cocotb.test()
+async def standby(dut):
+    name = "standby"
+    harness = await cold_start(dut, "tt", 2)
+    locked = check_lock(name, harness)
+    if locked is None:
+        return
+    await harness.run(100)
+    before = harness.slots[-1]
+    request = len(harness.slots)
+    harness.conditions.writes[request] = [(CONTROL, 2 | 4)]
+    harness.conditions.writes[request + 40] = [(CONTROL, 2)]
+    await harness.run(40)
+    held = harness.slots[request + 8:]
+    record(name, "gate closed and ring held", all(not slot.gate_en and not slot.run_ring for slot in held))
+    record(name, "codes kept in standby", all((slot.coarse, slot.units, slot.trim) ==
+                                              (before.coarse, held[0].units, before.trim) for slot in held)
+           and abs(held[0].units - before.units) <= 1)
+    await harness.run(200)
+    woken = harness.slots[request + 40:]
+    errors = [slot.error for slot in woken[8:40]]
+    record(name, "phase within 30 ps from the eighth cycle", worst(errors) <= RESTART_LIMIT, ps(worst(errors)))
+    figure(name, "restart_error_ps", worst(errors) * 1e12)
+    record(name, "locked again with the same coarse code",
+           harness.slots[-1].locked and harness.slots[-1].coarse == before.coarse)
+
+
+@cocotb.test()
+async def loss_of_lock(dut):
+    name = "loss_of_lock"
+    step = {"at": None}
+    harness = await cold_start(dut, "tt", 2, Conditions(scale=lambda index: 1.03 if step["at"] and index >= step["at"] else 1.0))
+    locked = check_lock(name, harness)
+    if locked is None:
+        return
+    await harness.run(100)
+    step["at"] = len(harness.slots)
+    before = harness.slots[-1].coarse
+    await harness.run(COLD_SLOTS, until=lambda slot: slot.index > step["at"] + 50 and slot.locked)
+    after = harness.slots[step["at"]:]
+    record(name, "lock lost", any(not slot.locked for slot in after))
+    record(name, "search rerun", any(slot.state == "SEARCH" for slot in after))
+    record(name, "locked again on a new band", harness.slots[-1].locked and harness.slots[-1].coarse != before,
+           f"coarse {before} to {harness.slots[-1].coarse}")
+
+
+# ---------------------------------------------------------------------------
+# monitor
+# ---------------------------------------------------------------------------
+@cocotb.test()
+async def monitor(dut):
+    name = "monitor"
+    scale = {"value": 1.0}
+    harness = await cold_start(dut, "tt", 2, Conditions(scale=lambda index: scale["value"]))
+    if check_lock(name, harness) is None:
+        return
+
+    async def next_window():
+        return await harness.run(200, until=lambda slot: slot.monitor_end)
+
+    await next_window()
+    window = await next_window()
+    record(name, "nominal: no flag", window is not None and window.monitor_end
+           and not window.monitor_up and not window.monitor_down)
+    for factor, flag in ((1.02, "up"), (0.98, "down")):
+        await next_window()
+        scale["value"] *= factor
+        window = await next_window()
+        raised = window is not None and window.monitor_end and getattr(window, f"monitor_{flag}")
+        other = window is not None and getattr(window, "monitor_down" if flag == "up" else "monitor_up")
+        record(name, f"{factor - 1:+.0%}: {flag} flag", raised and not other,
+               f"up {window.monitor_up}, down {window.monitor_down}" if window else "no window")
+        await harness.run(COLD_SLOTS, until=lambda slot: slot.locked and slot.state == "LOCKED"
+                          and slot.index > window.index + 40)

@@ -1,0 +1,236 @@
+# ---------------------------------------------------------------------------
+# model.py  time-domain loop model, one reference slot a step
+# ---------------------------------------------------------------------------
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+T_REF     = 4e-9
+MODULUS   = {0: 6, 1: 7, 2: 8}       # div678 modulus by sel
+COARSE    = 7
+UNITS     = 64
+TRIMS     = 32
+QUARTERS  = 16                       # cntfe states
+
+
+class ModelError(ValueError):
+    pass
+
+
+def ratio(select):
+    if select not in MODULUS:
+        raise ModelError(f"sel {select} selects no ratio")
+    return 4 * MODULUS[select]
+
+
+def johnson(count):
+    """cntfe's count[7:0] after count ck4 edges from the cleared state."""
+    index = count % QUARTERS
+    if index <= 8:
+        return (1 << index) - 1
+    return (0xff << (index - 8)) & 0xff
+
+
+# ---------------------------------------------------------------------------
+# parameters of one corner
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Parameters:
+    corner: str
+    vdd: float
+    temp: float
+    period: float                # coarse 0, fine 0, prop 0
+    coarse: tuple                # period of each coarse bit alone
+    fine: float                  # period of one fine unit
+    prop: tuple                  # period of the quarter and the unit element
+    supply_per_v: float          # d ln(period) / d vdd
+    temperature_per_k: float
+    ring_start: float            # rel_ring to the first ck edge
+    first_extra: float           # first ring period less a settled one
+    trims: tuple                 # ref edge to rel_ring, by trim code
+    div_release: float           # ref edge to rel_div
+    div4_delay: float            # ck edge to ck4 edge
+    div678_delay: float          # ck4 edge to div edge
+    offset: float                # div less ref where the detector flips
+
+    @classmethod
+    def read(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise ModelError(f"no model parameters {path}")
+        try:
+            data = json.loads(path.read_text())
+            ring, retimer = data["ring"], data["retimer"]
+            parameters = cls(corner=data["corner"], vdd=data["vdd_v"], temp=data["temp_c"],
+                             period=ring["period_s"], coarse=tuple(ring["coarse_s"]), fine=ring["fine_s"],
+                             prop=tuple(ring["prop_s"]), supply_per_v=ring["supply_per_v"],
+                             temperature_per_k=ring["temperature_per_k"], ring_start=ring["start_s"],
+                             first_extra=ring["first_extra_s"], trims=tuple(retimer["ring_s"]),
+                             div_release=retimer["div_s"], div4_delay=data["dividers"]["div4_s"],
+                             div678_delay=data["dividers"]["div678_s"], offset=data["detector"]["offset_s"])
+        except (KeyError, TypeError, json.JSONDecodeError) as error:
+            raise ModelError(f"{path}: {error!r}") from error
+        parameters.check(path)
+        return parameters
+
+    def check(self, source):
+        values = [self.vdd, self.temp, self.period, *self.coarse, self.fine, *self.prop, self.supply_per_v,
+                  self.temperature_per_k, self.ring_start, self.first_extra, *self.trims, self.div_release,
+                  self.div4_delay, self.div678_delay, self.offset]
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+            raise ModelError(f"{source}: a parameter is not a finite number")
+        if len(self.coarse) != COARSE or len(self.prop) != 2 or len(self.trims) != TRIMS:
+            raise ModelError(f"{source}: {len(self.coarse)} coarse bits, {len(self.prop)} elements and "
+                             f"{len(self.trims)} trims, not {COARSE}, 2 and {TRIMS}")
+        if self.period <= 0 or self.fine <= 0 or min(self.coarse) <= 0:
+            raise ModelError(f"{source}: the ring's period and steps must be positive")
+
+    def ring_period(self, coarse, units, prop, vdd=None, temp=None):
+        """Period linear in the switched capacitance, scaled by the drift from the corner's conditions."""
+        if not 0 <= coarse < 1 << COARSE or not 0 <= units <= UNITS or not 0 <= prop <= 3:
+            raise ModelError(f"codes coarse {coarse}, fine {units}, prop {prop} out of range")
+        period = (self.period + sum(self.coarse[bit] for bit in range(COARSE) if coarse >> bit & 1)
+                  + units * self.fine + self.prop[0] * (prop & 1) + self.prop[1] * (prop >> 1))
+        drift = (self.supply_per_v * ((self.vdd if vdd is None else vdd) - self.vdd)
+                 + self.temperature_per_k * ((self.temp if temp is None else temp) - self.temp))
+        return period * math.exp(drift)
+
+
+# ---------------------------------------------------------------------------
+# ring, dividers and counter
+# ---------------------------------------------------------------------------
+@dataclass
+class Codes:
+    coarse: int = 0
+    units: int = 0
+    prop: int = 0
+
+
+class Oscillator:
+    """The ring, div4, div678 and cntfe as edge times.
+
+    Every ring edge takes the period of the codes at its launch. The dividers count ring edges after
+    rel_div, their first edges set by the start codes, and cntfe counts ck4 edges while clr is low.
+    """
+
+    def __init__(self, parameters, select=2):
+        self.parameters = parameters
+        self.modulus = MODULUS[select] if select in MODULUS else None
+        if self.modulus is None:
+            raise ModelError(f"sel {select} selects no ratio")
+        self.codes = Codes()
+        self.pending = []            # (time, Codes) not yet in force
+        self.vdd = parameters.vdd
+        self.temp = parameters.temp
+        self.scale = 1.0             # extra frequency factor of a test
+        self.next_edge = None        # time of the next ck edge, None while held
+        self.ring_edges = 0
+        self.dividing = False
+        self.divider_release = None
+        self.to_quarter = 0          # ring edges to the next ck4 edge
+        self.to_divided = 0          # ck4 edges to the next div edge
+        self.quarters = 0            # cntfe's count since clr fell
+        self.clear = True
+        self.divided = []            # div rising edges
+        self.first = False
+
+    # controls
+    def set_codes(self, time, codes):
+        self.pending.append((time, Codes(codes.coarse, codes.units, codes.prop)))
+
+    def set_select(self, select):
+        if select not in MODULUS:
+            raise ModelError(f"sel {select} selects no ratio")
+        self.modulus = MODULUS[select]
+
+    def period(self):
+        period = self.parameters.ring_period(self.codes.coarse, self.codes.units, self.codes.prop,
+                                             self.vdd, self.temp)
+        return period / self.scale
+
+    def hold(self, time):
+        """Ring and dividers held by the release edge at time."""
+        self.advance(time)
+        self.next_edge = None
+        self.dividing = False
+
+    def hold_dividers(self, time):
+        self.advance(time)
+        self.dividing = False
+
+    def release(self, time, trim, start4, start678):
+        """Ring and dividers released by the reference edge at time."""
+        if not 0 <= trim < TRIMS:
+            raise ModelError(f"trim {trim} out of range")
+        self.advance(time)
+        rel_ring = time + self.parameters.trims[trim]
+        self.release_dividers(time, start4, start678)
+        if self.next_edge is None:
+            self.apply_codes(rel_ring)
+            self.next_edge = rel_ring + self.parameters.ring_start
+            self.first = True
+
+    def release_dividers(self, time, start4, start678):
+        if not 0 <= start4 < 4 or not 0 <= start678 < 8:
+            raise ModelError(f"divider starts {start4} and {start678} out of range")
+        self.dividing = True
+        self.divider_release = time + self.parameters.div_release
+        self.to_quarter = start4 + 1
+        self.to_divided = start678 + 1
+
+    def set_clear(self, time, clear):
+        self.advance(time)
+        self.clear = clear
+        if clear:
+            self.quarters = 0
+
+    # time
+    def apply_codes(self, time):
+        while self.pending and self.pending[0][0] <= time:
+            self.codes = self.pending.pop(0)[1]
+
+    def advance(self, until):
+        """Every edge up to until."""
+        while self.next_edge is not None and self.next_edge <= until:
+            edge = self.next_edge
+            self.apply_codes(edge)
+            self.ring_edges += 1
+            if self.dividing and edge > self.divider_release:
+                self.to_quarter -= 1
+                if self.to_quarter == 0:
+                    self.to_quarter = 4
+                    self.quarter_edge(edge + self.parameters.div4_delay)
+            extra = self.parameters.first_extra if self.first else 0.0
+            self.first = False
+            self.next_edge = edge + self.period() + extra
+        self.apply_codes(until)
+
+    def quarter_edge(self, time):
+        if not self.clear:
+            self.quarters += 1
+        self.to_divided -= 1
+        if self.to_divided == 0:
+            self.to_divided = self.modulus
+            self.divided.append(time + self.parameters.div678_delay)
+
+    def count(self):
+        return johnson(self.quarters)
+
+    # detector
+    def early(self, reference):
+        """The detector samples div at the reference edge: high, so early, for half a divided period
+        after each div edge, and the threshold sits at its offset."""
+        moment = reference + self.parameters.offset
+        last = [edge for edge in self.divided[-4:] if edge <= moment]
+        if not last:
+            return 0
+        return int(moment - last[-1] < 0.5 * 4 * self.modulus * self.period())
+
+    def phase_error(self, reference):
+        """div less the reference edge, for the div edge nearest it, or None with no div edge near."""
+        near = [edge - reference for edge in self.divided[-4:] if abs(edge - reference) < T_REF / 2]
+        return min(near, key=abs) if near else None
+
+    def forget(self, before):
+        self.divided = [edge for edge in self.divided if edge >= before]

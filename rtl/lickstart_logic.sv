@@ -1,0 +1,260 @@
+// ---------------------------------------------------------------------------
+// lickstart_logic.sv  control logic top
+// ---------------------------------------------------------------------------
+`timescale 1ps/1fs
+
+module lickstart_logic (
+    input  logic        clk_ref,
+    input  logic        clk_div,
+    input  logic        rst_n,
+    input  logic        early,
+    input  logic [7:0]  count,
+    input  logic [3:0]  reg_addr,
+    input  logic [7:0]  reg_wdata,
+    input  logic        reg_write,
+    output logic [7:0]  reg_rdata,
+    output logic [6:0]  coarse,
+    output logic [63:0] fine,
+    output logic [1:0]  prop,
+    output logic        run_ring,
+    output logic        run_div,
+    output logic [4:0]  trim,
+    output logic [1:0]  sel,
+    output logic [1:0]  div4_start,
+    output logic [2:0]  div678_start,
+    output logic        clr,
+    output logic        gate_en,
+    output logic        locked,
+    output logic        holdover,
+    output logic        alarm
+);
+
+    // registers
+    logic        standby;
+    logic        recalibrate;
+    logic [5:0]  ki_acquire;
+    logic [5:0]  ki_wide;
+    logic [5:0]  ki_narrow;
+    logic [2:0]  prop_acquire;
+    logic [1:0]  prop_wide;
+    logic [1:0]  prop_narrow;
+    logic [4:0]  acquire_changes;
+    logic [4:0]  gear_changes;
+    logic [7:0]  fine_gain;
+
+    // internal
+    logic [5:0]        ratio;
+    logic [3:0]        edges;
+    logic              edges_valid;
+    logic [8:0]        monitor_total;
+    logic signed [9:0] monitor_error;
+    logic              monitor_up;
+    logic              monitor_down;
+    logic              monitor_done;
+    logic              monitor_end;
+    logic              monitor_enable;
+    logic              search_start;
+    logic              search_busy;
+    logic              search_done;
+    logic              search_alarm;
+    logic [6:0]        search_coarse;
+    logic [6:0]        search_units;
+    logic [7:0]        band_units;
+    logic              filter_preset;
+    logic              filter_enable;
+    logic              acquire_skip;
+    logic [12:0]       integ_init;
+    logic [12:0]       integral;
+    logic              narrow;
+    logic              lost;
+    logic              decision;
+    logic              holdover_arm;
+    logic              holdover_ref;
+    logic [3:0]        state_code;
+    logic [7:0]        status;
+    logic [7:0]        monitor_reading;
+
+    always_comb
+        case (sel)
+            2'd0:    ratio = 6'd24;
+            2'd1:    ratio = 6'd28;
+            default: ratio = 6'd32;
+        endcase
+
+    // -----------------------------------------------------------------------
+    // Registers
+    // -----------------------------------------------------------------------
+    assign status = {1'b0, monitor_done, monitor_down, monitor_up, narrow, alarm, holdover, locked};
+
+    always_comb
+        if (monitor_error > 10'sd127)
+            monitor_reading = 8'd127;
+        else if (monitor_error < -10'sd128)
+            monitor_reading = 8'h80;
+        else
+            monitor_reading = 8'(monitor_error);
+
+    lickstart_registers registers (
+        .clk_ref         (clk_ref),
+        .rst_n           (rst_n),
+        .reg_addr        (reg_addr),
+        .reg_wdata       (reg_wdata),
+        .reg_write       (reg_write),
+        .reg_rdata       (reg_rdata),
+        .sel             (sel),
+        .standby         (standby),
+        .recalibrate     (recalibrate),
+        .ki_acquire      (ki_acquire),
+        .ki_wide         (ki_wide),
+        .ki_narrow       (ki_narrow),
+        .prop_acquire    (prop_acquire),
+        .prop_wide       (prop_wide),
+        .prop_narrow     (prop_narrow),
+        .acquire_changes (acquire_changes),
+        .gear_changes    (gear_changes),
+        .fine_gain       (fine_gain),
+        .status          (status),
+        .monitor_error   (monitor_reading),
+        .coarse          (coarse),
+        .units           (integral[12:6]),
+        .trim            (trim),
+        .presets         ({div678_start, div4_start}),
+        .band_units      (band_units),
+        .state           (state_code)
+    );
+
+    // -----------------------------------------------------------------------
+    // Counter front end, monitor and search
+    // -----------------------------------------------------------------------
+    lickstart_edges counter (
+        .clk_ref (clk_ref),
+        .rst_n   (rst_n),
+        .count   (count),
+        .edges   (edges),
+        .valid   (edges_valid)
+    );
+
+    lickstart_monitor monitor (
+        .clk_ref    (clk_ref),
+        .rst_n      (rst_n),
+        .enable     (monitor_enable),
+        .sel        (sel),
+        .edges      (edges),
+        .valid      (edges_valid),
+        .total      (monitor_total),
+        .error      (monitor_error),
+        .up         (monitor_up),
+        .down       (monitor_down),
+        .done       (monitor_done),
+        .window_end (monitor_end)
+    );
+
+    lickstart_search search (
+        .clk_ref    (clk_ref),
+        .rst_n      (rst_n),
+        .start      (search_start),
+        .ratio      (ratio),
+        .fine_gain  (fine_gain),
+        .edges      (edges),
+        .valid      (edges_valid),
+        .coarse     (search_coarse),
+        .units      (search_units),
+        .band_units (band_units),
+        .busy       (search_busy),
+        .done       (search_done),
+        .alarm      (search_alarm)
+    );
+
+    // -----------------------------------------------------------------------
+    // Loop filter
+    // -----------------------------------------------------------------------
+    // The filter stops on the first edge after the reference returns from
+    // holdover, before the sequencer has seen it, so that no decision made
+    // against unaligned dividers is applied.
+    lickstart_filter filter (
+        .clk_ref         (clk_ref),
+        .rst_n           (rst_n),
+        .preset          (filter_preset),
+        .run             (run_ring & filter_enable & ~holdover_ref),
+        .early           (early),
+        .integ_init      (integ_init),
+        .ki_acquire      (ki_acquire),
+        .ki_wide         (ki_wide),
+        .ki_narrow       (ki_narrow),
+        .prop_acquire    (prop_acquire),
+        .prop_wide       (prop_wide),
+        .prop_narrow     (prop_narrow),
+        .acquire_changes (acquire_skip ? 5'd0 : acquire_changes),
+        .gear_changes    (gear_changes),
+        .narrow_force    (1'b0),
+        .fine            (fine),
+        .prop            (prop),
+        .narrow          (narrow),
+        .integral        (integral)
+    );
+
+    // -----------------------------------------------------------------------
+    // Sequencer, lock and holdover
+    // -----------------------------------------------------------------------
+    lickstart_sequencer sequencer (
+        .clk_ref        (clk_ref),
+        .rst_n          (rst_n),
+        .early          (early),
+        .ratio          (ratio),
+        .standby        (standby),
+        .recalibrate    (recalibrate),
+        .prop_acquire   (prop_acquire),
+        .prop_wide      (prop_wide),
+        .prop_narrow    (prop_narrow),
+        .search_start   (search_start),
+        .search_busy    (search_busy),
+        .search_done    (search_done),
+        .search_alarm   (search_alarm),
+        .search_coarse  (search_coarse),
+        .search_units   (search_units),
+        .band_units     (band_units),
+        .narrow         (narrow),
+        .integral       (integral),
+        .filter_preset  (filter_preset),
+        .filter_enable  (filter_enable),
+        .acquire_skip   (acquire_skip),
+        .integ_init     (integ_init),
+        .lost           (lost),
+        .holdover_ref   (holdover_ref),
+        .coarse         (coarse),
+        .run_ring       (run_ring),
+        .run_div        (run_div),
+        .trim           (trim),
+        .div4_start     (div4_start),
+        .div678_start   (div678_start),
+        .clr            (clr),
+        .gate_en        (gate_en),
+        .locked         (locked),
+        .alarm          (alarm),
+        .monitor_enable (monitor_enable),
+        .holdover_arm   (holdover_arm),
+        .decision       (decision),
+        .state_code     (state_code)
+    );
+
+    lickstart_lock lock (
+        .clk_ref      (clk_ref),
+        .rst_n        (rst_n),
+        .enable       (monitor_enable),
+        .decision     (decision),
+        .monitor_end  (monitor_end),
+        .monitor_up   (monitor_up),
+        .monitor_down (monitor_down),
+        .lost         (lost)
+    );
+
+    lickstart_holdover detector (
+        .clk_ref      (clk_ref),
+        .clk_div      (clk_div),
+        .rst_n        (rst_n),
+        .arm          (holdover_arm),
+        .holdover     (holdover),
+        .holdover_ref (holdover_ref)
+    );
+
+endmodule

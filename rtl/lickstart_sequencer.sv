@@ -1,0 +1,389 @@
+// ---------------------------------------------------------------------------
+// lickstart_sequencer.sv  start-up, restart, tracking and standby sequencer
+// ---------------------------------------------------------------------------
+`timescale 1ps/1fs
+
+module lickstart_sequencer (
+    input  logic        clk_ref,
+    input  logic        rst_n,
+    input  logic        early,
+    input  logic [5:0]  ratio,
+    input  logic        standby,
+    input  logic        recalibrate,
+    input  logic [2:0]  prop_acquire,
+    input  logic [1:0]  prop_wide,
+    input  logic [1:0]  prop_narrow,
+
+    output logic        search_start,
+    input  logic        search_busy,
+    input  logic        search_done,
+    input  logic        search_alarm,
+    input  logic [6:0]  search_coarse,
+    input  logic [6:0]  search_units,
+    input  logic [7:0]  band_units,
+
+    input  logic        narrow,
+    input  logic [12:0] integral,
+    output logic        filter_preset,
+    output logic        filter_enable,
+    output logic        acquire_skip,
+    output logic [12:0] integ_init,
+
+    input  logic        lost,
+    input  logic        holdover_ref,
+
+    output logic [6:0]  coarse,
+    output logic        run_ring,
+    output logic        run_div,
+    output logic [4:0]  trim,
+    output logic [1:0]  div4_start,
+    output logic [2:0]  div678_start,
+    output logic        clr,
+    output logic        gate_en,
+    output logic        locked,
+    output logic        alarm,
+    output logic        monitor_enable,
+    output logic        holdover_arm,
+    output logic        decision,
+    output logic [3:0]  state_code
+);
+
+    localparam int         HOLD_CYCLES   = 16;
+    localparam int         PRESET_TRIALS = 8;
+    localparam logic [6:0] TRACK_LOW     = 7'd8;
+    localparam logic [6:0] TRACK_HIGH    = 7'd56;
+
+    typedef enum logic [3:0] {
+        HOLD, SEARCH, PRESET, TRIM, START, ACQUIRE, REFINE, RESUME,
+        LOCKED, STANDBY, WAKE, REALIGN, ALARM
+    } state_t;
+
+    state_t      state;
+    logic [4:0]  cycle;
+    logic [1:0]  step;
+    logic [2:0]  bit_index;
+    logic [3:0]  trials;
+    logic [5:0]  count;
+    logic [4:0]  trim_result;
+    logic        early_sampled;
+    logic        cold;
+    logic        holdover_last;
+    logic        holdover_event;
+    logic [5:0]  ratio_last;
+
+    // Detector decision, sampled half a cycle after it is made
+    always_ff @(negedge clk_ref or negedge rst_n)
+        if (!rst_n) early_sampled <= 1'b0;
+        else        early_sampled <= early;
+
+    // -----------------------------------------------------------------------
+    // Integral presets
+    // -----------------------------------------------------------------------
+    // An element toggling in lock moves the mean code by half its weight
+    // (the unit element 32, the quarter 8 in 1/64 unit), and so do the
+    // acquisition's units (32 each). A preset keeps the mean frequency of the
+    // gear it leaves.
+    logic [12:0] half_wide;
+    logic [12:0] half_narrow;
+    logic [12:0] half_acquire;
+    logic [12:0] mean;
+    logic [13:0] band;
+
+    assign half_wide    = 13'({prop_wide[1], 1'b0, prop_wide[0], 3'b000});
+    assign half_narrow  = 13'({prop_narrow[1], 1'b0, prop_narrow[0], 3'b000});
+    assign half_acquire = half_wide + 13'({prop_acquire, 5'b00000});
+    assign mean         = integral + half_narrow;
+    assign band         = {band_units, 6'b000000};
+
+    function automatic logic [12:0] floor_at_zero(logic signed [15:0] value);
+        if (value < 0)
+            return '0;
+        if (value > 16'sd4096)
+            return 13'd4096;
+        return 13'(value);
+    endfunction
+
+    // -----------------------------------------------------------------------
+    // Trial restarts
+    // -----------------------------------------------------------------------
+    // A restart takes four reference cycles. Step 0 drops run, so the
+    // retimer holds the ring and dividers on the next edge. Step 1 raises
+    // run, so they are released one edge later, and the first divided edge
+    // meets the reference on the edge after. Its decision is sampled on the
+    // falling edge and read at step 0 of the next trial.
+    logic trial_end;
+
+    assign trial_end      = (step == 2'd0) && (cycle != 0);
+    assign holdover_event = holdover_ref & ~holdover_last;
+
+    function automatic logic [4:0] presets_for(logic [5:0] edges);
+        return 5'(edges - 6'd1);
+    endfunction
+
+    always_ff @(posedge clk_ref or negedge rst_n)
+        if (!rst_n) begin
+            state         <= HOLD;
+            cycle         <= '0;
+            step          <= '0;
+            bit_index     <= '0;
+            trials        <= '0;
+            count         <= '0;
+            trim_result   <= '0;
+            cold          <= 1'b0;
+            search_start  <= 1'b0;
+            filter_preset <= 1'b1;
+            filter_enable <= 1'b0;
+            acquire_skip  <= 1'b0;
+            integ_init    <= 13'd2048;
+            coarse        <= 7'd64;
+            run_ring      <= 1'b0;
+            run_div       <= 1'b0;
+            trim          <= '0;
+            div4_start    <= '0;
+            div678_start  <= '0;
+            clr           <= 1'b1;
+            gate_en       <= 1'b0;
+            locked        <= 1'b0;
+            alarm         <= 1'b0;
+            holdover_last <= 1'b0;
+            ratio_last    <= '0;
+        end else begin
+            search_start  <= 1'b0;
+            holdover_last <= holdover_ref;
+            ratio_last    <= ratio;
+            step          <= step + 2'd1;
+            if (cycle != 5'd31)
+                cycle <= cycle + 5'd1;
+
+            if (recalibrate || (ratio != ratio_last && state != HOLD)) begin
+                state         <= HOLD;
+                cycle         <= '0;
+                run_ring      <= 1'b0;
+                run_div       <= 1'b0;
+                clr           <= 1'b1;
+                filter_enable <= 1'b0;
+                filter_preset <= 1'b1;
+                gate_en       <= 1'b0;
+                locked        <= 1'b0;
+                alarm         <= 1'b0;
+            end else
+                case (state)
+                    // ring and dividers held, counter cleared
+                    HOLD: begin
+                        run_ring      <= 1'b0;
+                        run_div       <= 1'b0;
+                        clr           <= 1'b1;
+                        filter_preset <= 1'b1;
+                        filter_enable <= 1'b0;
+                        integ_init    <= 13'd2048;
+                        if (cycle == 5'(HOLD_CYCLES - 1)) begin
+                            state        <= SEARCH;
+                            search_start <= 1'b1;
+                            run_ring     <= 1'b1;
+                            run_div      <= 1'b1;
+                            trim         <= '0;
+                            clr          <= 1'b0;
+                        end
+                    end
+
+                    // The filter is held in preset, so its fine code is the
+                    // search's.
+                    SEARCH: begin
+                        run_ring      <= 1'b1;
+                        run_div       <= 1'b1;
+                        filter_preset <= 1'b1;
+                        filter_enable <= 1'b0;
+                        gate_en       <= 1'b0;
+                        locked        <= 1'b0;
+                        coarse        <= search_coarse;
+                        integ_init    <= {search_units, 6'b000000};
+                        if (search_done) begin
+                            if (search_alarm) begin
+                                state <= ALARM;
+                                alarm <= 1'b1;
+                            end else begin
+                                state        <= PRESET;
+                                count        <= ratio;
+                                trials       <= '0;
+                                trim         <= '0;
+                                {div678_start, div4_start} <= presets_for(ratio);
+                                step         <= '0;
+                                cycle        <= '0;
+                            end
+                        end
+                    end
+
+                    // Presets by trial restarts at the least trim, from the
+                    // latest first divided edge down, until the edge is early.
+                    PRESET: begin
+                        run_ring <= (step != 2'd0);
+                        run_div  <= (step != 2'd0);
+                        if (trial_end) begin
+                            if (early_sampled) begin
+                                state       <= TRIM;
+                                bit_index   <= 3'd4;
+                                trim_result <= '0;
+                                trim        <= 5'b10000;
+                                cycle       <= '0;
+                            end else if (trials == 4'(PRESET_TRIALS - 1)) begin
+                                state <= ALARM;
+                                alarm <= 1'b1;
+                            end else begin
+                                count  <= count - 6'd1;
+                                {div678_start, div4_start} <= presets_for(count - 6'd1);
+                                trials <= trials + 4'd1;
+                            end
+                        end
+                    end
+
+                    // Trim by successive approximation: an early edge keeps
+                    // the bit, because more delay moves the edge later.
+                    TRIM, REFINE: begin
+                        run_ring      <= (step != 2'd0);
+                        run_div       <= (step != 2'd0);
+                        filter_enable <= 1'b0;
+                        if (trial_end) begin
+                            if (bit_index == 3'd0) begin
+                                trim  <= early_sampled ? trim : trim_result;
+                                if (state == TRIM)
+                                    state <= START;
+                                else
+                                    state <= RESUME;
+                                step  <= '0;
+                                cycle <= '0;
+                            end else begin
+                                trim_result <= early_sampled ? trim : trim_result;
+                                trim        <= (early_sampled ? trim : trim_result) | (5'd1 << (bit_index - 3'd1));
+                                bit_index   <= bit_index - 3'd1;
+                            end
+                        end
+                    end
+
+                    // Phase-aligned restart: into the acquisition after the
+                    // search, into the wide gear after refinement or standby.
+                    START, RESUME, WAKE:
+                        if (step == 2'd0) begin
+                            run_ring      <= 1'b0;
+                            run_div       <= 1'b0;
+                            filter_preset <= 1'b1;
+                            filter_enable <= 1'b0;
+                            acquire_skip  <= (state != START);
+                            if (state == START)
+                                integ_init <= floor_at_zero($signed({3'b0, search_units, 6'b0})
+                                                            - $signed({3'b0, half_acquire}));
+                            else
+                                integ_init <= floor_at_zero($signed({3'b0, mean}) - $signed({3'b0, half_wide}));
+                        end else begin
+                            run_ring      <= 1'b1;
+                            run_div       <= 1'b1;
+                            filter_preset <= 1'b0;
+                            filter_enable <= 1'b1;
+                            gate_en       <= (state == WAKE);
+                            cold          <= (state == START);
+                            state         <= ACQUIRE;
+                        end
+
+                    // Narrow gear: the first time on to refinement, after
+                    // any other restart into lock.
+                    ACQUIRE:
+                        if (narrow && cold) begin
+                            state       <= REFINE;
+                            bit_index   <= 3'd4;
+                            trim_result <= '0;
+                            trim        <= 5'b10000;
+                            step        <= '0;
+                            cycle       <= '0;
+                        end else if (narrow) begin
+                            state   <= LOCKED;
+                            gate_en <= 1'b1;
+                            locked  <= 1'b1;
+                        end
+
+                    // Tracking. A fine code near either end moves the coarse
+                    // code one band and offsets the integral by the band's
+                    // measured step, and the filter reacquires from there.
+                    LOCKED: begin
+                        filter_preset <= 1'b0;
+                        acquire_skip  <= 1'b0;
+                        if (holdover_event) begin
+                            state         <= REALIGN;
+                            filter_enable <= 1'b0;
+                            locked        <= 1'b0;
+                            step          <= '0;
+                        end else if (lost) begin
+                            state         <= SEARCH;
+                            search_start  <= 1'b1;
+                            filter_enable <= 1'b0;
+                            gate_en       <= 1'b0;
+                            locked        <= 1'b0;
+                        end else if (standby) begin
+                            state   <= STANDBY;
+                            gate_en <= 1'b0;
+                            locked  <= 1'b0;
+                            cycle   <= '0;
+                        end else if (narrow && !filter_preset) begin
+                            if (integral[12:6] >= TRACK_HIGH && coarse != 7'd127) begin
+                                coarse        <= coarse + 7'd1;
+                                filter_preset <= 1'b1;
+                                integ_init    <= floor_at_zero($signed({3'b0, mean}) - $signed({2'b0, band})
+                                                               - $signed({3'b0, half_acquire}));
+                            end else if (integral[12:6] < TRACK_LOW && coarse != 7'd0) begin
+                                coarse        <= coarse - 7'd1;
+                                filter_preset <= 1'b1;
+                                integ_init    <= floor_at_zero($signed({3'b0, mean}) + $signed({2'b0, band})
+                                                               - $signed({3'b0, half_acquire}));
+                            end
+                        end
+                    end
+
+                    // The gate closes first, and the ring and dividers are
+                    // held two cycles later with every code kept.
+                    STANDBY: begin
+                        gate_en       <= 1'b0;
+                        filter_enable <= 1'b0;
+                        if (cycle == 5'd2) begin
+                            run_ring <= 1'b0;
+                            run_div  <= 1'b0;
+                        end
+                        if (cycle > 5'd3 && !standby) begin
+                            state <= WAKE;
+                            step  <= '0;
+                        end
+                    end
+
+                    // Reference back after holdover: only the dividers are
+                    // held and released, and the filter reacquires.
+                    REALIGN: begin
+                        filter_enable <= 1'b0;
+                        if (step == 2'd0) begin
+                            run_div       <= 1'b0;
+                            filter_preset <= 1'b1;
+                            acquire_skip  <= 1'b0;
+                            integ_init    <= floor_at_zero($signed({3'b0, mean}) - $signed({3'b0, half_acquire}));
+                        end else if (step == 2'd1) begin
+                            run_div       <= 1'b1;
+                            filter_preset <= 1'b0;
+                            filter_enable <= 1'b1;
+                            cold          <= 1'b0;
+                            state         <= ACQUIRE;
+                        end
+                    end
+
+                    ALARM: begin
+                        alarm         <= 1'b1;
+                        gate_en       <= 1'b0;
+                        locked        <= 1'b0;
+                        filter_enable <= 1'b0;
+                    end
+
+                    default:
+                        state <= HOLD;
+                endcase
+        end
+
+    assign monitor_enable = (state == LOCKED) & ~holdover_ref;
+    assign holdover_arm   = (state == LOCKED);
+    assign decision       = early_sampled;
+    assign state_code     = state;
+
+endmodule
