@@ -14,10 +14,24 @@ The logic is synthesisable SystemVerilog clocked by the buffered reference
 divided clock. It closes the loop around the bang-bang detector, searches the
 oscillator band, calibrates the release trim and sequences standby and restart.
 
-Only the loop filter (``rtl/lickstart_filter.sv``) is built in this release.
-The other modules are described here with the rules that their design must
-follow, and each of them stands in ``signoff/pending`` until it is built and
-tested.
+Every module is one file in ``rtl/`` under the top ``lickstart_logic``, and
+Yosys reads them all with ``read_slang``. The following table lists them.
+
+=======================  ==========================================================
+module                   function
+=======================  ==========================================================
+``lickstart_logic``      top, ports as the architecture's port table
+``lickstart_sequencer``  reset, search, preset and trim calibration, restarts,
+                         tracking, standby and the holdover return
+``lickstart_search``     coarse successive approximation and fine steps on cntfe
+``lickstart_filter``     proportional-integral filter with its gear shift
+``lickstart_lock``       loss-of-lock detector
+``lickstart_edges``      cntfe's Johnson word synchronised, ck4 edges per cycle
+``lickstart_monitor``    ck4 frequency over windows of 32 reference cycles
+``lickstart_holdover``   missing-reference detector in the ``clk_div`` domain
+``lickstart_registers``  register block
+``lickstart_sync``       two-flop synchroniser
+=======================  ==========================================================
 
 2 Loop filter
 =============
@@ -169,55 +183,173 @@ ngspice run time                                     23.9 min
 Over the 180 cycles the model gives every decision, unit count, element and
 gear of the run, and its phase error stays within 0.04 ps of the run's.
 
-3 Modules still to be built
+3 Start-up sequencer
+====================
+
+3.1 Cold start
+--------------
+
+After reset the ring and dividers are held for 16 reference cycles with cntfe
+cleared. They are then released, and the band search runs with the filter
+held in preset, so the fine code is the search's own. The divider presets
+and the trim are calibrated next by trial restarts, and a phase-aligned
+restart closes the loop into the acquisition. When the filter first reaches
+the narrow gear the trim is refined by a second set of trial restarts with
+the codes held, and the loop restarts into the wide gear. ``locked`` and
+``gate_en`` rise together when the narrow gear is reached again, and the gate
+stays open from then on. The following table gives the states and their
+length in reference cycles.
+
+============  ================================================  ==========
+state         action                                            cycles
+============  ================================================  ==========
+``HOLD``      ring and dividers held, cntfe cleared             16
+``SEARCH``    band search (section 4)                           about 580
+``PRESET``    divider presets by trial restarts at trim 0       4 a trial
+``TRIM``      trim, five trial restarts                         20
+``START``     restart into the acquisition                      2
+``ACQUIRE``   acquisition and wide gear to the narrow gear      60 to 100
+``REFINE``    trim, five trial restarts from lock               21
+``RESUME``    restart into the wide gear                        2
+``ACQUIRE``   wide gear to the narrow gear                      20 to 50
+``LOCKED``    tracking, ``locked`` and ``gate_en`` high
+============  ================================================  ==========
+
+3.2 Trial restarts
+------------------
+
+A trial restart takes four reference cycles. The sequencer drops
+``run_ring`` and ``run_div`` on the first edge, so the retimer holds the ring
+and dividers on the second. It raises them on the second edge with the trial
+presets and trim, so they are released on the third, and the first divided
+edge meets the reference on the fourth. That decision is sampled on the
+falling edge and judged on the first edge of the next trial.
+
+The preset search starts from the latest first divided edge (``ratio`` ring
+edges) and moves it one ring period earlier a trial until the decision is
+early, at trim 0. At most eight trials are made before ``alarm``. The trim is
+then found by successive approximation over its five bits, an early decision
+keeping a bit. The result is the largest trim whose first edge is early, so
+the start error lies within one trim step on the early side.
+
+4 Band search
+=============
+
+The coarse code is found by successive approximation from the most
+significant bit with the fine code at 32 units. Each trial waits four cycles
+for the code and the synchroniser to settle, counts ck4 edges over 16
+reference cycles for the four upper bits and 64 for the three lower bits, and
+keeps the bit when the count exceeds ``window * ratio / 4``.
+
+The fine search counts 64 cycles at the result and 64 cycles one band up,
+which gives the band's step in fine units. The fine code for the first count's
+error is its middle code plus the error times ``fine_gain`` (fine units of one
+ck4 edge in a 128-cycle count at ratio 32, in 1/16 unit, scaled by 32/ratio
+for the other ratios). When that code lies within 8 units of either end, the
+coarse code moves by the number of measured band steps nearest the error and
+the first count is repeated there. The second count, over 128 cycles, sets the
+final fine code. A result still within 8 units of an end after one move, a
+move past either end of the coarse code or a band step of zero sets
+``alarm``, and the loop stays open with the gate closed.
+
+5 Tracking and loss of lock
 ===========================
 
-3.1 Start-up sequencer
-----------------------
+While locked in the narrow gear, an integral of 56 units or more moves the
+coarse code one band up, and one below 8 units moves it one band down. The
+integral is offset by the band step that the search measured and the filter
+is preset into its acquisition, so the loop settles again through the wide
+gear while ``locked`` stays high. The fine range covers about 1.9 % and a
+drift over the supply and temperature ranges moves the ring by 9 and 17 %
+at tt, so tracking without coarse moves would saturate the fine bank.
 
-The cold start runs reset, hold, coarse search, fine search, preset search,
-trim calibration, phase-aligned restart, wide gear and narrow gear.
+Lock is lost when a monitor window reads 1.5 % or more off the nominal count
+or when 96 successive decisions have the same sign. The sequencer then closes
+the gate, drops ``locked`` and reruns the band search with the ring running.
 
-* The divider preset is chosen by the logic before the trim search, by trial
-  restarts at the least trim, each judged over four reference cycles. One fixed
-  preset cannot serve every corner at 6 GHz, because the fixed release delay
-  and the trim step both move with the corner.
-* Trim refinement after the first narrow-gear lock restarts the ring, so the
-  clock gate stays closed and ``locked`` stays low until the refinement and the
-  relock that follows it are complete. ``ck_tx`` is continuous from the moment
-  ``locked`` rises.
+6 Standby, restart and holdover
+===============================
 
-3.2 Band search
----------------
+A standby request closes the gate at once and holds the ring and dividers two
+cycles later. Every code, the trim and the presets are kept. When the request
+is cleared the ring and dividers are released on a retimed reference edge,
+the gate opens on the same edge, and the filter restarts in the wide gear
+from its held integral. ``locked`` rises again in the narrow gear.
 
-The coarse search is a successive approximation over the seven coarse bits.
-Its first four trials count 16 reference cycles and its last three count 64.
-The fine search makes two frequency-locked steps, over 64 and then 128 cycles.
+Holdover is detected in the ``clk_div`` domain. The reference domain toggles
+a flag on every falling reference edge, half a cycle away from the divided
+edge that samples it. Four divided cycles with no change of the synchronised
+flag set ``holdover`` while the loop is locked. The codes stay as they are
+because the reference domain has no clock. ``holdover`` is held for eight
+divided cycles after the reference returns, so the reference domain sees it
+on its second edge back. The filter is stopped on that edge, before any
+decision against the unaligned dividers is applied. The sequencer then holds
+and releases the dividers alone while the ring runs on, and the filter
+reacquires from its integral. ``gate_en`` stays high throughout.
 
-* After the first fine measurement the coarse code moves by as many bands as
-  the measured frequency error requires, not always by one. A one-edge error
-  in a 16-cycle count can leave the coarse code a band off, and a single-band
-  correction could then end a good cold start in ``alarm``.
-* ``alarm`` is set, and the loop left open, only when no band brings the fine
-  code more than 8 units from either end.
+7 Frequency monitor
+===================
 
-3.3 Tracking, lock and loss of lock
------------------------------------
+The monitor sums the ck4 edges of 32 reference cycles in windows that follow
+each other while the loop is locked. The nominal count is ``8 * ratio``
+(192, 224 and 256), and the window's reading error is one edge, 0.52 % at
+ratio 24. A reading of ``ratio / 8`` edges or more above or below the nominal
+count (1.56 % of it) sets ``up`` or ``down``, so a 2 % step is flagged and
+the one-edge reading error never is.
 
-* While the loop tracks, a fine code within 8 units of either end moves the
-  coarse code one band toward the centre and offsets the integral by that
-  band's measured step in fine units. The fine range covers about 1.9 % of
-  frequency, and a supply or temperature drift inside the specified ranges
-  moves the ring by more than that, so a loop that never moves the coarse code
-  after lock would saturate the fine bank and slip cycles.
-* Loss of lock (a run of same-sign decisions longer than the loop can produce
-  in lock) reruns the band search.
+8 Registers
+===========
 
-3.4 Holdover, monitor and registers
------------------------------------
+The registers are written on ``clk_ref`` when ``reg_write`` is high, and
+``reg_rdata`` follows ``reg_addr`` combinationally. The following table gives
+the map.
 
-Holdover starts when ``clk_div`` counts four cycles with no reference edge;
-the filter then freezes while the ring runs on. When the reference returns,
-the dividers alone are held and released on a retimed edge, so the output is
-never interrupted. The frequency monitor counts ``ck4`` edges over 32
-reference cycles through ``cntfe``.
+=======  ==================  ====  =======  ===========================================
+address  field               bits  reset    meaning
+=======  ==================  ====  =======  ===========================================
+0        ``sel``             1:0   2        ratio 24, 28 or 32; a change reruns the cold
+                                            start
+0        ``standby``         2     0        standby request
+0        ``recalibrate``     3     0        write 1 to rerun the cold start (reads 0)
+1        ``ki_acquire``      5:0   12       integral step while acquiring, 1/64 unit
+2        ``ki_wide``         5:0   2        integral step in the wide gear
+3        ``ki_narrow``       5:0   1        integral step in the narrow gear
+4        ``prop_acquire``    2:0   4        fine units of an early decision, acquiring
+4        ``prop_wide``       4:3   3        elements of the acquisition and wide gear
+4        ``prop_narrow``     6:5   1        element of the narrow gear
+5        ``acquire_changes`` 4:0   6        sign changes that end the acquisition
+6        ``gear_changes``    4:0   2        sign changes in 16 decisions for the narrow
+                                            gear (the gear-shift count)
+7        ``fine_gain``       7:0   64       fine units of one ck4 edge in a 128-cycle
+                                            count at ratio 32, in 1/16 unit
+8        status              6:0   read     locked, holdover, alarm, narrow, monitor
+                                            up, monitor down, monitor result valid
+9        monitor reading     7:0   read     last window's count less the nominal,
+                                            signed, in ck4 edges
+10       ``coarse``          6:0   read     coarse code
+11       fine units          6:0   read     whole units of the integral
+12       ``trim``            4:0   read     release trim
+13       presets             4:0   read     ``div678_start``, ``div4_start``
+14       band step           7:0   read     measured band step in fine units
+15       state               3:0   read     sequencer state
+=======  ==================  ====  =======  ===========================================
+
+9 Clock-domain crossings
+========================
+
+Every crossing between the reference and divided domains goes through a
+named synchroniser. The following table lists them.
+
+==================================  =========================  ================  =================================
+instance                            signal                     from, to          note
+==================================  =========================  ================  =================================
+``counter.count_sync``              ``count[7:0]``             ck4, clk_ref      Johnson word, one bit changes per
+                                                                                 edge
+``detector.toggle_sync``            reference toggle           clk_ref, clk_div  toggles on the falling edge
+``detector.arm_sync``               holdover arm (locked)      clk_ref, clk_div  level
+``detector.holdover_sync``          ``holdover``               clk_div, clk_ref  held eight divided cycles
+==================================  =========================  ================  =================================
+
+The detector's ``early`` is launched by the reference edge and is sampled on
+the falling edge of ``clk_ref`` half a cycle later, which is a timed path and
+no crossing. The ``holdover`` output is driven from the ``clk_div`` domain.
