@@ -1,0 +1,81 @@
+# ---------------------------------------------------------------------------
+# test_blockfit.py  block fit records: writing, reading and their checks
+# ---------------------------------------------------------------------------
+import json
+
+import pytest
+
+from lickstart import blockfit
+from lickstart.blockfit import BlockfitError
+
+
+def record():
+    return {
+        "corner": "tt",
+        "source": "written by python3 -m lickstart.blockfit from transistor block runs (schematic) at tt on 2026-12-21",
+        "vdd_v": 0.7, "temp_c": 25.0,
+        "ring": {"period_s": 84e-12, "coarse_s": [0.4e-12 * 2 ** bit for bit in range(7)], "fine_coarse": 33,
+                 "fine_s": 0.13e-12, "prop_s": [0.03e-12, 0.12e-12], "supply_per_v": -1.6,
+                 "temperature_per_k": 4e-4, "start_s": 49e-12, "first_extra_s": 1.5e-12},
+        "retimer": {"ring_s": [140e-12 + 2e-12 * code for code in range(32)], "div_s": 120e-12},
+        "dividers": {"div4_s": 30e-12, "div678_s": 35e-12},
+        "detector": {"offset_s": -1e-12},
+    }
+
+
+def test_round_trip(tmp_path):
+    path = tmp_path / "model_tt.json"
+    blockfit.write(path, record())
+    assert blockfit.read(path) == record()
+
+
+@pytest.mark.parametrize("table, key", [(None, "vdd_v"), ("ring", "fine_s"), ("retimer", "div_s"),
+                                        ("detector", "offset_s")])
+def test_missing_key_raises(tmp_path, table, key):
+    broken = record()
+    del (broken[table] if table else broken)[key]
+    with pytest.raises(BlockfitError, match=key):
+        blockfit.write(tmp_path / "model.json", broken)
+    assert not (tmp_path / "model.json").exists()
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), None, "1e-12", True])
+def test_non_finite_value_raises(tmp_path, value):
+    broken = record()
+    broken["ring"]["period_s"] = value
+    with pytest.raises(BlockfitError, match="period_s"):
+        blockfit.write(tmp_path / "model.json", broken)
+
+
+def test_non_finite_list_entry_raises(tmp_path):
+    broken = record()
+    broken["retimer"]["ring_s"][5] = float("nan")
+    with pytest.raises(BlockfitError, match="ring_s"):
+        blockfit.write(tmp_path / "model.json", broken)
+
+
+@pytest.mark.parametrize("length", [6, 8])
+def test_list_of_wrong_length_raises(tmp_path, length):
+    broken = record()
+    broken["ring"]["coarse_s"] = [1e-12] * length
+    with pytest.raises(BlockfitError, match="coarse_s"):
+        blockfit.write(tmp_path / "model.json", broken)
+
+
+def test_unknown_key_raises(tmp_path):
+    broken = record()
+    broken["dividers"]["div8_s"] = 1e-12
+    with pytest.raises(BlockfitError, match="div8_s"):
+        blockfit.write(tmp_path / "model.json", broken)
+
+
+def test_reading_checks_the_file(tmp_path):
+    broken = record()
+    broken["ring"]["fine_coarse"] = 33.0
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(broken))
+    with pytest.raises(BlockfitError, match="fine_coarse"):
+        blockfit.read(path)
+    with pytest.raises(BlockfitError, match="no block fit file"):
+        blockfit.read(tmp_path / "absent.json")
+
