@@ -35,7 +35,7 @@ $(BUILD)/cosim/loop_cosim.vvp: $(COSIM)
 # ---------------------------------------------------------------------------
 # checks and benches
 # ---------------------------------------------------------------------------
-.PHONY: check acquisition lock lock-full ring gate duty crossings crossing-runs
+.PHONY: check acquisition lock lock-full ring gate duty model-parameters crossings crossing-runs
 
 check: netlists cosim
 	$(PYTHON) -m pytest -q tests
@@ -58,6 +58,17 @@ gate: netlists
 
 duty: netlists
 	$(PYTHON) -m lickstart.benches.duty --corner $(CORNER) --out $(BUILD)/runs/duty_$(CORNER)
+
+# Block fits of the phase-domain loop model, one corner after another so that each takes the
+# four ngspice runs side by side alone.
+MODEL_CORNERS := tt ss ff
+
+model-parameters: netlists
+	for corner in $(MODEL_CORNERS); do \
+	    rm -rf $(BUILD)/runs/blockfit_$$corner; \
+	    $(PYTHON) -m lickstart.blockfit --corner $$corner --workers 4 --by "make model-parameters" \
+	        --out $(BUILD)/runs/blockfit_$$corner --write tests/cases/model_$$corner.json || exit 1; \
+	done
 
 # ---------------------------------------------------------------------------
 # corner crossings
