@@ -82,6 +82,7 @@ The leaf cells are hand-written xschem schematics in `xschem/`, with the reason 
 | `make lock` | the closed-loop bench at `CORNER` (tt by default) and its plot |
 | `make lock-full` | the full transistor lock from the start error over `CYCLES` reference cycles (130 by default), recorded in `doc/runs/` |
 | `make ring`, `make gate`, `make duty` | one block bench at `CORNER` |
+| `make model-parameters` | the block fits of the phase-domain loop model (ring steps, supply and temperature slopes, retimer, divider and detector timing) from transistor block runs at tt, ss and ff, one corner after another with four runs at a time, written to `tests/cases/model_<corner>.json` (about 6 minutes a corner) |
 | `make acquisition` | the loop model's worst acquisition over its grid of ring parameters, preset errors, start errors and detector offsets |
 | `make crossings` | every block's shortest bench once at the four corner crossings (ss at -40 C, ff at 0.665 V and 125 C, ss with passives scaled by 0.8, ff with passives scaled by 1.2), four runs at a time, collected into `doc/runs/crossings.rst`. It fails when a run fails, a figure is missing or a limit is missed. `CROSSINGS`, `BENCHES` and `DRIVERS` narrow it, and `CROSSING_DOC` moves the table |
 
