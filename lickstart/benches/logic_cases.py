@@ -295,10 +295,11 @@ async def holdover(dut):
     record(name, "dividers realigned", any(slot.state == "REALIGN" for slot in back)
            and any(not slot.run_div for slot in back) and all(slot.run_ring for slot in back))
     record(name, "no gap in the gate enable", all(slot.gate_en for slot in harness.slots[locked.index:]))
-    relock = harness.first(lambda slot: slot.locked, first_missing + gap)
+    realign = harness.first(lambda slot: slot.state == "REALIGN", first_missing + gap)
+    relock = harness.first(lambda slot: slot.locked, realign.index) if realign else None
     record(name, "locked again", relock is not None)
     if relock:
-        figure(name, "relock_cycles", relock.index - first_missing - gap)
+        figure(name, "relock_cycles", relock.index - realign.index)
         record(name, "phase held after return", worst(slot.error for slot in harness.slots[-32:]) < 20e-12,
                ps(worst(slot.error for slot in harness.slots[-32:])))
 
