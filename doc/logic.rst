@@ -304,35 +304,35 @@ The registers are written on ``clk_ref`` when ``reg_write`` is high, and
 ``reg_rdata`` follows ``reg_addr`` combinationally. The following table gives
 the map.
 
-=======  ==================  ====  =======  ===========================================
-address  field               bits  reset    meaning
-=======  ==================  ====  =======  ===========================================
-0        ``sel``             1:0   2        ratio 24, 28 or 32; a change reruns the cold
-                                            start
-0        ``standby``         2     0        standby request
-0        ``recalibrate``     3     0        write 1 to rerun the cold start (reads 0)
-1        ``ki_acquire``      5:0   12       integral step while acquiring, 1/64 unit
-2        ``ki_wide``         5:0   2        integral step in the wide gear
-3        ``ki_narrow``       5:0   1        integral step in the narrow gear
-4        ``prop_acquire``    2:0   4        fine units of an early decision, acquiring
-4        ``prop_wide``       4:3   3        elements of the acquisition and wide gear
-4        ``prop_narrow``     6:5   1        element of the narrow gear
-5        ``acquire_changes`` 4:0   6        sign changes that end the acquisition
-6        ``gear_changes``    4:0   2        sign changes in 16 decisions for the narrow
-                                            gear (the gear-shift count)
-7        ``fine_gain``       7:0   64       fine units of one ck4 edge in a 128-cycle
-                                            count at ratio 32, in 1/16 unit
-8        status              6:0   read     locked, holdover, alarm, narrow, monitor
-                                            up, monitor down, monitor result valid
-9        monitor reading     7:0   read     last window's count less the nominal,
-                                            signed, in ck4 edges
-10       ``coarse``          6:0   read     coarse code
-11       fine units          6:0   read     whole units of the integral
-12       ``trim``            4:0   read     release trim
-13       presets             4:0   read     ``div678_start``, ``div4_start``
-14       band step           7:0   read     measured band step in fine units
-15       state               3:0   read     sequencer state
-=======  ==================  ====  =======  ===========================================
+=======  ======================  ====  =======  ==========================================
+address  field                   bits  reset    meaning
+=======  ======================  ====  =======  ==========================================
+0        ``sel``                 1:0   2        ratio 24, 28 or 32; a change reruns the cold
+                                                start
+0        ``standby``             2     0        standby request
+0        ``recalibrate``         3     0        write 1 to rerun the cold start (reads 0)
+1        ``ki_acquire``          5:0   12       integral step while acquiring, 1/64 unit
+2        ``ki_wide``             5:0   2        integral step in the wide gear
+3        ``ki_narrow``           5:0   1        integral step in the narrow gear
+4        ``prop_acquire``        2:0   4        fine units of an early decision, acquiring
+4        ``prop_wide``           4:3   3        elements of the acquisition and wide gear
+4        ``prop_narrow``         6:5   1        element of the narrow gear
+5        ``acquire_changes``     4:0   6        sign changes that end the acquisition
+6        ``gear_changes``        4:0   2        sign changes in 16 decisions for the narrow
+                                                gear (the gear-shift count)
+7        ``fine_gain``           7:0   64       fine units of one ck4 edge in a 128-cycle
+                                                count at ratio 32, in 1/16 unit
+8        status                  6:0   read     locked, holdover, alarm, narrow, monitor
+                                                up, monitor down, monitor result valid
+9        monitor reading         7:0   read     last window's count less the nominal,
+                                                signed, in ck4 edges
+10       ``coarse``              6:0   read     coarse code
+11       fine units              6:0   read     whole units of the integral
+12       ``trim``                4:0   read     release trim
+13       presets                 4:0   read     ``div678_start``, ``div4_start``
+14       band step               7:0   read     measured band step in fine units
+15       state                   3:0   read     sequencer state
+=======  ======================  ====  =======  ==========================================
 
 9 Clock-domain crossings
 ========================
@@ -353,3 +353,88 @@ instance                            signal                     from, to         
 The detector's ``early`` is launched by the reference edge and is sampled on
 the falling edge of ``clk_ref`` half a cycle later, which is a timed path and
 no crossing. The ``holdover`` output is driven from the ``clk_div`` domain.
+
+10 Verification
+===============
+
+10.1 Logic bench
+----------------
+
+The logic bench (``python3 -m lickstart.benches.logic``, bench ``logic``)
+runs the RTL in Icarus under cocotb and closes its loops around the loop model
+(``lickstart/model.py``) one reference cycle at a time. The model holds the
+ring's period as linear in switched capacitance, with each coarse bit, the
+fine unit and both elements measured alone on transistors at the corner, the
+retimer's trim table, the ring's start delay, both dividers' delays and the
+detector's offset. These block fits are read from
+``tests/cases/model_<corner>.json``, which ``make model-parameters`` writes
+from transistor block runs (schematic). The harness drives ``clk_ref``,
+``clk_div``, ``early`` and ``count`` from the model, applies run, trim and
+presets on the reference edge after the logic drove them, as the retimer
+does, and checks each case for its expected outcome.
+
+The following table gives every case and its outcome in the run of
+2026-12-21 on the block fits of that date. A case that fails stays in, and
+its failures are counted in ``failures``.
+
+====================  =========================================================  ========
+case                  expected outcome                                           result
+====================  =========================================================  ========
+``reset``             every output bit known in reset and after it               pass
+``cold_C_N``          lock within 1000 cycles at ratio N = 24, 28, 32 and        pass
+                      corner C = tt, ss, ff,
+                      gate closed until then and open after, phase within
+                      20 ps in lock
+``no_band``           a ring twice too fast ends in ``alarm``, gate closed,      pass
+                      codes static
+``count_phase``       eight searches at ff and ratio 24 with the ring moved in   pass
+                      steps of 0.25 %, every one locked, at least one needing
+                      the coarse correction (three did)
+``preset_ss_24``,     first edge after the aligned start within one trim step    pass
+``preset_ff_24``      (-6.8 ps at ss, -3.3 ps at ff)
+``drift_tt``          supply 0.7 to 0.735 to 0.665 to 0.7 V, then 25 to 125 to   fail
+                      -40 C, at half the narrow gear's integral slew: locked
+                      throughout, no slip, coarse code following
+``holdover``          40 missing reference cycles: holdover set, codes frozen,   pass
+                      dividers realigned, gate enable continuous, relock
+``standby``           gate closed and ring held with every code kept, phase      pass
+                      within 30 ps from the eighth cycle after restart (8.4 ps)
+``loss_of_lock``      a 3 % ring step: lock lost, search rerun, lock on a new    pass
+                      band
+``monitor``           no flag at nominal, ``up`` at +2 %, ``down`` at -2 %       pass
+====================  =========================================================  ========
+
+The drift case slips at the 31 to 32 coarse carry on the downward supply
+ramp. The model, built from single bits measured from code 0, steps there by
+65 fine units, while the search measured 32 at its own band (33 to 34), so the
+integral after the move is 33 units off and the phase runs away. The ring
+bench measures no coarse step above 41 units at tt, so the step in the model
+is not the ring's. The coarse code otherwise followed the drift from 16 to 64
+bands.
+
+The cold-start times from reset release to ``locked`` are given in the
+following table, in microseconds (the first narrow gear comes 0.15 to 0.26 us
+earlier).
+
+=====  =====  =====  =====
+ratio  tt     ss     ff
+=====  =====  =====  =====
+24     3.18   3.08   3.18
+28     3.33   3.12   3.29
+32     3.02   3.34   2.93
+=====  =====  =====  =====
+
+10.2 Reset test
+---------------
+
+The first case of the bench leaves every register at X, asserts ``rst_n``
+and counts the output bits of ``lickstart_logic`` that are X or Z in reset
+and after eight clock cycles. The bench prints that count as
+``unknown_outputs``. It was 95 before reset and 0 in and after it.
+
+10.3 Fault
+----------
+
+``tests/faults/logic_band_sign.patch`` swaps the sign of the band search's
+coarse correction. Planted by hand in a copy, it sent three of the eight
+``count_phase`` searches into ``alarm``.
