@@ -234,6 +234,20 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     errors after each code change in the comparison with Icarus. It now
     agrees to under 1 fs.
 
+14. The band search's count target, the window length times the ratio, was
+    held in 12 bits, so the 128-cycle window at ratio 32 (4096) wrapped to
+    zero and the second fine step ran the fine code to its end. The product
+    is now 14 bits wide.
+15. The first band search measured the band's step again after every coarse
+    move, which cost 70 reference cycles a move. A search that has moved
+    keeps the step it measured at its first band.
+16. Tracking a supply ramp at tt slipped at the 31 to 32 coarse carry. The
+    model's step there is 65 fine units, against 32 that the search measured
+    at its own band, so the integral offset after the move was 33 units off.
+    The ring bench measures no step above 41 units at tt, and the model's
+    single bits, each measured from code 0, do not add up to the ring's
+    carries. Not yet repaired; the case stays in the logic bench.
+
 7 Testbenches
 =============
 
@@ -249,6 +263,12 @@ them come from schematic simulation in ngspice with the ASAP7 models.
 3. At ff with the passives 20 % high the reference buffer's bench failed at
    its operating point again, with ``itl1=1000`` set. With KLU, as the loop and
    duty decks use, it solves at every corner and crossing.
+
+4. The logic bench entered holdover in lock with the reference present. The
+   harness scheduled each divided edge's fall after its own slot had been
+   driven, so the fall came a slot late, the divided clock stayed high for a
+   whole cycle and the toggle that it samples seemed to stand still. Falls are
+   now driven in the slot that holds them.
 
 8 Loop bench
 ============

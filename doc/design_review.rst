@@ -137,10 +137,9 @@ the ``lock-full`` record at tt on the first release's ring.
 ===============
 
 A second reading of the plan and the specification found the cases below.
-Each held for the plan. None of them was simulated for itself, because every
-part they concern is still to be built; only the ``lock-full`` run bears on
-R5. Each rule is written into the logic's description (``doc/logic.rst``) and
-each case stands in ``signoff/pending``.
+Each held for the plan. R1 to R4 are now covered by cases of the logic bench
+(``doc/logic.rst`` section 10), run around the loop model with block fits from
+transistor runs (schematic) on 2026-12-21. R5 is still to be built.
 
 .. list-table::
    :header-rows: 1
@@ -159,13 +158,17 @@ each case stands in ``signoff/pending``.
        code one band and offsets the integral by that band's step; loss of
        lock reruns the search. Tested with supply and temperature ramps in
        the model.
-     - pending (logic and model)
+     - built; the drift case at tt moves the coarse code from 16 to 64 but
+       slips at the 31 to 32 carry, where the model's step (65 units) is
+       twice the measured band step (32), and stays in ``signoff/pending``
    * - R2
      - No step chooses the divider presets, and at 6 GHz one fixed preset
        cannot serve both ff and ss.
      - The logic finds the preset by four-cycle trial restarts at the least
        trim before the trim search; the restart bench also runs at 6 GHz.
-     - pending (sequencer)
+     - built; cases ``preset_ss_24`` and ``preset_ff_24`` start within one
+       trim step (-6.8 and -3.3 ps). The restart bench at 6 GHz on
+       transistors is still to be built.
    * - R3
      - A one-edge count error in the coarse search can leave the coarse code a
        band off, and a single-band correction then ends a good cold start in
@@ -173,13 +176,16 @@ each case stands in ``signoff/pending``.
      - After the first fine measurement the coarse code moves by as many
        bands as the measured error requires; the logic bench covers the count
        phase.
-     - pending (band search)
+     - repaired; case ``count_phase`` locks in all eight searches at ff and
+       ratio 24, three of them after a coarse correction
    * - R4
      - Refining the trim after lock restarts the ring while ``locked`` is high
        and the gate open, so ``ck_tx`` stops.
      - The gate stays closed and ``locked`` low until trim refinement and the
        relock after it are complete; the logic bench checks the order.
-     - pending (sequencer)
+     - repaired; every cold-start case checks the gate closed and
+       ``locked`` low until the relock after refinement, and both held
+       from then on
    * - R5
      - The model-agreement figure could compare the model with a behavioural
        ring fitted from the same benches, so a 30 % error in the proportional
