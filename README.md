@@ -27,7 +27,7 @@ make check
 
 The sign-off of the project is `signoff`, a tool that the project needs and does not contain: `signoff run signoff/lickstart.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell and fault of the specification not met or not built yet. CI (`.ci/run`) runs `make check`, then `signoff run` whole, then prints `signoff/pending`.
 
-The machine must provide ngspice (with OSDI and d_cosim for Icarus), xschem, Icarus Verilog, Yosys, GNU make, Python 3.11 and the ASAP7 kit under `$PDK_ROOT`.
+The machine must provide ngspice (with OSDI and d_cosim for Icarus), xschem, Icarus Verilog, Yosys, GNU make, Python 3.11 and the ASAP7 kit under `$PDK_ROOT`. The Python packages, cocotb among them, are pinned in `requirements.txt`.
 
 ## 2 Results
 
@@ -60,6 +60,14 @@ The block rows come from the ring, gate and duty benches of the same signoff run
 
 The signoff run ended `SIGNOFF OPEN`: the 12 items above passed, and the 17 others, all of rows not built yet, are in `signoff/pending` with their reasons. The other block figures at each corner are in `doc/blocks.rst` section 11. Every block's bench was also run once at the four crossings of `make crossings` (slow and cold, fast and hot at 0.665 V, and both passive skews), where every run finished and no figure missed its limit (`doc/runs/crossings.rst`). The lowest fine over coarse there is 1.26, slow and cold.
 
+The control logic (`rtl/`, `doc/logic.rst`) is verified by the logic bench (`make logic`, bench `logic`), which closes the RTL in Icarus under cocotb around the loop model (`lickstart/model.py`). The model's block fits come from transistor block runs (schematic) at each corner, written by `make model-parameters` into `tests/cases/model_<corner>.json` on 2026-12-21. The following table gives the bench's figures from that run; they are model figures.
+
+| row | figure | limit | result |
+|---|---|---|---|
+| logic_bench | failed checks of 47 | 0 | 2, both in the drift case at tt (listed in `signoff/pending`) |
+| logic_reset | output bits unknown after reset | 0 | 0 |
+| (none) | cold start, reset release to `locked`, ratio 24 / 28 / 32 (us) | | tt 3.18 / 3.33 / 3.02, ss 3.08 / 3.12 / 3.34, ff 3.18 / 3.29 / 2.93 |
+
 The loop model (`make acquisition`, model) puts the narrow gear by reference cycle 155 and the phase within 93.5 ps for every start of its grid (`doc/logic.rst` section 2.3).
 
 `doc/img/lock_transient.png` is the tt loop run above, drawn by `python3 -m lickstart.plots lock` (as `make lock` does). `doc/img/ring_tuning_tt.png` is the ring bench at tt of the same signoff run, drawn by `python3 -m lickstart.plots tuning` from its `tuning.csv`. `doc/runs/full_lock_tt.txt` records the full transistor lock of `make lock-full` on the first release's ring, before junction areas were added: in 115 minutes and 50 reference cycles it pulled the error in from 50.2 ps to 9.75 ps, still in the wide gear. It has not been run on the re-sized ring.
@@ -72,7 +80,7 @@ The whole `.ci/run` on a clean clone in a folder made by `mktemp -d`, with an em
 
 ## 4 Layout of the sources
 
-The leaf cells are hand-written xschem schematics in `xschem/`, with the reason for each device's size in a text beside it. Every transistor carries its junction areas and perimeters, which the device symbols in `xschem/asap7/` compute from its fin count by the rule of `doc/blocks.rst` section 1.1, and every net its wire load. The blocks above them are hand-written SPICE in `spice/`, one block a file, with the reason for each size beside its instance. The benches are plain ngspice decks in `benches/`, driven where they sweep by the Python in `lickstart/benches/`. The loop filter is SystemVerilog in `rtl/`, and the behavioural models of the two-run closed loop are in `beh/`, run with the filter through one `d_cosim` image whose top is `benches/cosim/loop_cosim.sv`.
+The leaf cells are hand-written xschem schematics in `xschem/`, with the reason for each device's size in a text beside it. Every transistor carries its junction areas and perimeters, which the device symbols in `xschem/asap7/` compute from its fin count by the rule of `doc/blocks.rst` section 1.1, and every net its wire load. The blocks above them are hand-written SPICE in `spice/`, one block a file, with the reason for each size beside its instance. The benches are plain ngspice decks in `benches/`, driven where they sweep by the Python in `lickstart/benches/`. The control logic is SystemVerilog in `rtl/`, one module a file under `lickstart_logic`, and the behavioural models of the two-run closed loop are in `beh/`, run with the filter through one `d_cosim` image whose top is `benches/cosim/loop_cosim.sv`.
 
 | make target | does |
 |---|---|
@@ -82,10 +90,11 @@ The leaf cells are hand-written xschem schematics in `xschem/`, with the reason 
 | `make lock` | the closed-loop bench at `CORNER` (tt by default) and its plot |
 | `make lock-full` | the full transistor lock from the start error over `CYCLES` reference cycles (130 by default), recorded in `doc/runs/` |
 | `make ring`, `make gate`, `make duty` | one block bench at `CORNER` |
+| `make logic` | the logic bench: the RTL in Icarus under cocotb around the loop model at tt, ss and ff, with the reset test (about 4 minutes) |
 | `make model-parameters` | the block fits of the phase-domain loop model (ring steps, supply and temperature slopes, retimer, divider and detector timing) from transistor block runs at tt, ss and ff, one corner after another with four runs at a time, written to `tests/cases/model_<corner>.json` (about 6 minutes a corner) |
 | `make acquisition` | the loop model's worst acquisition over its grid of ring parameters, preset errors, start errors and detector offsets |
 | `make crossings` | every block's shortest bench once at the four corner crossings (ss at -40 C, ff at 0.665 V and 125 C, ss with passives scaled by 0.8, ff with passives scaled by 1.2), four runs at a time, collected into `doc/runs/crossings.rst`. It fails when a run fails, a figure is missing or a limit is missed. `CROSSINGS`, `BENCHES` and `DRIVERS` narrow it, and `CROSSING_DOC` moves the table |
 
 The block drivers (`python3 -m lickstart.benches.<block>`) take `--at NAME=VALUE,...` to move `temp`, `vdd` or a corner parameter off their `--corner`, as the crossings do.
 
-The design documents are `doc/design_review.rst` (the review's findings and their cover), `doc/design_notes.rst` (failures met while designing, with cause and fix) and `doc/logic.rst` (the logic, built and planned).
+The design documents are `doc/design_review.rst` (the review's findings and their cover), `doc/design_notes.rst` (failures met while designing, with cause and fix) and `doc/logic.rst` (the logic, its registers, crossings and bench).
