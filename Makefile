@@ -62,16 +62,17 @@ gate: netlists
 duty: netlists
 	$(PYTHON) -m lickstart.benches.duty --corner $(CORNER) --out $(BUILD)/runs/duty_$(CORNER)
 
-# Block fits of the phase-domain loop model, one corner after another so that each takes the
-# four ngspice runs side by side alone.
+# Block fits of the phase-domain loop model, the three corners side by side with two ngspice runs each
 MODEL_CORNERS := tt ss ff
+MODEL_WORKERS ?= 2
 
 model-parameters: netlists
-	for corner in $(MODEL_CORNERS); do \
-	    rm -rf $(BUILD)/runs/blockfit_$$corner; \
-	    $(PYTHON) -m lickstart.blockfit --corner $$corner --workers 4 --by "make model-parameters" \
-	        --out $(BUILD)/runs/blockfit_$$corner --write tests/cases/model_$$corner.json || exit 1; \
-	done
+	$(MAKE) --no-print-directory -j3 $(addprefix model-parameters-,$(MODEL_CORNERS))
+
+model-parameters-%:
+	rm -rf $(BUILD)/runs/blockfit_$*
+	$(PYTHON) -m lickstart.blockfit --corner $* --workers $(MODEL_WORKERS) --by "make model-parameters" \
+	    --out $(BUILD)/runs/blockfit_$* --write tests/cases/model_$*.json
 
 # ---------------------------------------------------------------------------
 # corner crossings

@@ -13,7 +13,10 @@ from pathlib import Path
 
 import numpy as np
 
+from scipy.optimize import minimize_scalar
+
 from lickstart import loop, measure, spice
+from lickstart.model import COARSE, loaded_period
 from lickstart.benches import bbpd
 from lickstart.benches import retimer as retimer_bench
 from lickstart.benches import ring as ring_bench
@@ -25,10 +28,15 @@ SUPPLY_STEP = 0.05            # vdd moved by this fraction either side of the co
 TEMPERATURES = (-40.0, 125.0)
 DIVIDER_GUESS = 60e-12        # div4 and div678 delay that loop.fit takes for its first preset
 
+# Codes either side of each carry of the upper coarse bits, at fine 0. The single bits do not add up to
+# these, so they set the exponent of the bank's load.
+CARRY_CODES = (15, 16, 31, 32, 47, 48, 63, 64)
+
 # What a record holds: a type, or the length of a list of numbers.
 LAYOUT = {
     "corner": str, "source": str, "vdd_v": float, "temp_c": float,
-    "ring": {"period_s": float, "coarse_s": COARSE_BITS, "fine_coarse": int, "fine_s": float, "prop_s": 2,
+    "ring": {"period_s": float, "coarse_s": COARSE_BITS, "coarse_exponent": float, "carry_s": len(CARRY_CODES),
+             "fine_coarse": int, "fine_s": float, "prop_s": 2,
              "supply_per_v": float, "temperature_per_k": float, "start_s": float, "first_extra_s": float},
     "retimer": {"ring_s": retimer_bench.CODES, "div_s": float},
     "dividers": {"div4_s": float, "div678_s": float},
@@ -83,6 +91,27 @@ def read(path):
     record = json.loads(path.read_text())
     check(record, where=path.name)
     return record
+
+
+# ---------------------------------------------------------------------------
+# bank load
+# ---------------------------------------------------------------------------
+def carry_periods(base, bits, exponent, codes=CARRY_CODES):
+    """Periods at codes from the single bits' steps, each bit's load growing with the period by exponent."""
+    loads = [step / (1 + step / base) ** exponent for step in bits]
+    return [loaded_period(base, sum(loads[bit] for bit in range(COARSE) if code >> bit & 1), exponent)
+            for code in codes]
+
+
+def fit_exponent(base, bits, carries, codes=CARRY_CODES):
+    """The exponent that brings the single bits closest to the measured carries, least squares."""
+    def error(exponent):
+        return sum((model - measured) ** 2
+                   for model, measured in zip(carry_periods(base, bits, exponent, codes), carries))
+    result = minimize_scalar(error, bounds=(0.0, 0.9), method="bounded", options={"xatol": 1e-5})
+    if not result.success:
+        raise BlockfitError(f"the bank's exponent did not converge: {result.message}")
+    return float(result.x)
 
 
 # ---------------------------------------------------------------------------
@@ -147,6 +176,7 @@ def fits(at, folder, pool):
     # coarse bits at fine 0, the fine ends and the elements at the code, and the code at moved conditions
     top = release("ring", 0, 0, guess=ring_bench.period_guess(scanned, 0))
     bits = [release("ring", 1 << bit, 0, guess=ring_bench.period_guess(scanned, 1 << bit)) for bit in range(COARSE_BITS)]
+    carries = [release("ring", carry, 0, guess=ring_bench.period_guess(scanned, carry)) for carry in CARRY_CODES]
     fine = [release("ring", code, units, guess=1.25 * mid) for units in (0, ring_bench.FINE_MAX)]
     elements = [release("ring", code, FINE_MID, prop, 1.05 * mid, ring_bench.PROP_WINDOW_EDGES) for prop in (0, 1, 2)]
     supplies = [moved(at, "vdd", at.vdd * (1 + sign * SUPPLY_STEP)) for sign in (-1, 1)]
@@ -155,13 +185,20 @@ def fits(at, folder, pool):
                   for place, where in zip(("vdd_low", "vdd_high", "cold", "hot"), supplies + temperatures)]
 
     base = period(top)
+    steps = [period(job) - base for job in bits]
+    carry = [period(job) for job in carries]
+    exponent = fit_exponent(base, steps, carry)
+    say(at, f"bank load exponent {exponent:.4f}, carries within "
+            f"{max(abs(a - b) for a, b in zip(carry_periods(base, steps, exponent), carry)) * 1e12:.2f} ps")
     fine_empty, fine_full = map(period, fine)
     element_off, prop0, prop1 = map(period, elements)
     vdd_low, vdd_high, cold, hot = (math.log(period(job)) for job in conditions)
     timing = loop.fit_chain(chain.result(), at, start4, start678)
     return {
         "ring": {"period_s": base,
-                 "coarse_s": [period(job) - base for job in bits],
+                 "coarse_s": steps,
+                 "coarse_exponent": exponent,
+                 "carry_s": carry,
                  "fine_coarse": int(code),
                  "fine_s": (fine_full - fine_empty) / ring_bench.FINE_MAX,
                  "prop_s": [prop0 - element_off, prop1 - element_off],

@@ -4,6 +4,7 @@
 import json
 import math
 from dataclasses import dataclass
+from functools import cached_property
 from pathlib import Path
 
 T_REF     = 4e-9
@@ -32,6 +33,17 @@ def johnson(count):
     return (0xff << (index - 8)) & 0xff
 
 
+def loaded_period(base, load, exponent):
+    """The period T that solves T = base + (T / base) ** exponent * load."""
+    period = base + load
+    for _ in range(60):
+        following = base + (period / base) ** exponent * load
+        if abs(following - period) < 1e-9 * base:
+            return following
+        period = following
+    raise ModelError(f"the ring's period does not settle for a load of {load:.3g} s and exponent {exponent}")
+
+
 # ---------------------------------------------------------------------------
 # parameters of one corner
 # ---------------------------------------------------------------------------
@@ -42,8 +54,10 @@ class Parameters:
     temp: float
     period: float                # coarse 0, fine 0, prop 0
     coarse: tuple                # period of each coarse bit alone
-    fine: float                  # period of one fine unit
-    prop: tuple                  # period of the quarter and the unit element
+    exponent: float              # growth of a bank's load with the period
+    fine_coarse: int             # code at which the fine and element steps were measured
+    fine: float                  # period of one fine unit at fine_coarse
+    prop: tuple                  # period of the quarter and the unit element at fine_coarse
     supply_per_v: float          # d ln(period) / d vdd
     temperature_per_k: float
     ring_start: float            # rel_ring to the first ck edge
@@ -63,7 +77,8 @@ class Parameters:
             data = json.loads(path.read_text())
             ring, retimer = data["ring"], data["retimer"]
             parameters = cls(corner=data["corner"], vdd=data["vdd_v"], temp=data["temp_c"],
-                             period=ring["period_s"], coarse=tuple(ring["coarse_s"]), fine=ring["fine_s"],
+                             period=ring["period_s"], coarse=tuple(ring["coarse_s"]),
+                             exponent=ring["coarse_exponent"], fine_coarse=ring["fine_coarse"], fine=ring["fine_s"],
                              prop=tuple(ring["prop_s"]), supply_per_v=ring["supply_per_v"],
                              temperature_per_k=ring["temperature_per_k"], ring_start=ring["start_s"],
                              first_extra=ring["first_extra_s"], trims=tuple(retimer["ring_s"]),
@@ -75,7 +90,7 @@ class Parameters:
         return parameters
 
     def check(self, source):
-        values = [self.vdd, self.temp, self.period, *self.coarse, self.fine, *self.prop, self.supply_per_v,
+        values = [self.vdd, self.temp, self.period, *self.coarse, self.exponent, self.fine, *self.prop, self.supply_per_v,
                   self.temperature_per_k, self.ring_start, self.first_extra, *self.trims, self.div_release,
                   self.div4_delay, self.div678_delay, self.offset]
         if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
@@ -85,13 +100,31 @@ class Parameters:
                              f"{len(self.trims)} trims, not {COARSE}, 2 and {TRIMS}")
         if self.period <= 0 or self.fine <= 0 or min(self.coarse) <= 0:
             raise ModelError(f"{source}: the ring's period and steps must be positive")
+        if not 0 <= self.exponent < 1 or not 0 <= self.fine_coarse < 1 << COARSE:
+            raise ModelError(f"{source}: exponent {self.exponent} or fine code {self.fine_coarse} out of range")
+
+    # Each bank slice loads the ring through its switch, so a slower edge sees more of its capacitance. A
+    # slice's load L adds (T / T0) ** exponent * L to the period T, where T0 has every slice off.
+    @cached_property
+    def slice_loads(self):
+        """Load of each coarse bit, of a fine unit and of each element, in seconds at the base period."""
+        coarse = [step / (1 + step / self.period) ** self.exponent for step in self.coarse]
+        operating = loaded_period(self.period, self.coarse_load(coarse, self.fine_coarse), self.exponent)
+        operating += 32 * self.fine
+        slope = (operating / self.period) ** self.exponent / (1 - self.exponent * (1 - self.period / operating))
+        return coarse, self.fine / slope, [step / slope for step in self.prop]
+
+    @staticmethod
+    def coarse_load(loads, code):
+        return sum(loads[bit] for bit in range(COARSE) if code >> bit & 1)
 
     def ring_period(self, coarse, units, prop, vdd=None, temp=None):
-        """Period linear in the switched capacitance, scaled by the drift from the corner's conditions."""
+        """Period from the switched load, scaled by the drift from the corner's conditions."""
         if not 0 <= coarse < 1 << COARSE or not 0 <= units <= UNITS or not 0 <= prop <= 3:
             raise ModelError(f"codes coarse {coarse}, fine {units}, prop {prop} out of range")
-        period = (self.period + sum(self.coarse[bit] for bit in range(COARSE) if coarse >> bit & 1)
-                  + units * self.fine + self.prop[0] * (prop & 1) + self.prop[1] * (prop >> 1))
+        bits, unit, elements = self.slice_loads
+        load = self.coarse_load(bits, coarse) + units * unit + elements[0] * (prop & 1) + elements[1] * (prop >> 1)
+        period = loaded_period(self.period, load, self.exponent)
         drift = (self.supply_per_v * ((self.vdd if vdd is None else vdd) - self.vdd)
                  + self.temperature_per_k * ((self.temp if temp is None else temp) - self.temp))
         return period * math.exp(drift)
@@ -134,6 +167,8 @@ class Oscillator:
         self.clear = True
         self.divided = []            # div rising edges
         self.first = False
+        self.period_key = None
+        self.period_value = None
 
     # controls
     def set_codes(self, time, codes):
@@ -145,9 +180,11 @@ class Oscillator:
         self.modulus = MODULUS[select]
 
     def period(self):
-        period = self.parameters.ring_period(self.codes.coarse, self.codes.units, self.codes.prop,
-                                             self.vdd, self.temp)
-        return period / self.scale
+        key = (self.codes.coarse, self.codes.units, self.codes.prop, self.vdd, self.temp, self.scale)
+        if key != self.period_key:
+            self.period_key = key
+            self.period_value = self.parameters.ring_period(*key[:5]) / self.scale
+        return self.period_value
 
     def hold(self, time):
         """Ring and dividers held by the release edge at time."""

@@ -14,7 +14,8 @@ def record():
         "corner": "tt",
         "source": "written by python3 -m lickstart.blockfit from transistor block runs (schematic) at tt on 2026-12-21",
         "vdd_v": 0.7, "temp_c": 25.0,
-        "ring": {"period_s": 84e-12, "coarse_s": [0.4e-12 * 2 ** bit for bit in range(7)], "fine_coarse": 33,
+        "ring": {"period_s": 84e-12, "coarse_s": [0.4e-12 * 2 ** bit for bit in range(7)],
+                 "coarse_exponent": 0.1, "carry_s": [90e-12 + 1e-12 * index for index in range(8)], "fine_coarse": 33,
                  "fine_s": 0.13e-12, "prop_s": [0.03e-12, 0.12e-12], "supply_per_v": -1.6,
                  "temperature_per_k": 4e-4, "start_s": 49e-12, "first_extra_s": 1.5e-12},
         "retimer": {"ring_s": [140e-12 + 2e-12 * code for code in range(32)], "div_s": 120e-12},
@@ -79,3 +80,12 @@ def test_reading_checks_the_file(tmp_path):
     with pytest.raises(BlockfitError, match="no block fit file"):
         blockfit.read(tmp_path / "absent.json")
 
+
+
+def test_exponent_from_known_carries():
+    """Carries made with exponent 0.12 give it back, and exponent 0 makes the bits add."""
+    base, bits = 84e-12, [1.2e-12 * 2 ** bit for bit in range(7)]
+    assert blockfit.carry_periods(base, bits, 0.0, (3, 127)) == pytest.approx([base + 3.6e-12, base + 152.4e-12])
+    carries = blockfit.carry_periods(base, bits, 0.12)
+    assert blockfit.fit_exponent(base, bits, carries) == pytest.approx(0.12, abs=1e-4)
+    assert carries[6] > base + sum(bits[:6]) + 1e-12

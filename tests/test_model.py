@@ -10,6 +10,7 @@ from lickstart.model import T_REF, Codes, ModelError, Oscillator, Parameters, jo
 PARAMETERS = {
     "corner": "tt", "source": "test", "vdd_v": 0.7, "temp_c": 25,
     "ring": {"period_s": 100e-12, "coarse_s": [1e-12 * 2 ** bit for bit in range(7)], "fine_coarse": 20,
+             "coarse_exponent": 0.0,
              "fine_s": 0.05e-12, "prop_s": [0.01e-12, 0.05e-12], "supply_per_v": -2.0,
              "temperature_per_k": 1e-3, "start_s": 20e-12, "first_extra_s": 4e-12},
     "retimer": {"ring_s": [50e-12 + 10e-12 * code for code in range(32)], "div_s": 30e-12},
@@ -42,6 +43,17 @@ def test_period_adds_each_bit(parameters):
     assert parameters.ring_period(5, 0, 0) == pytest.approx(105e-12)
     assert parameters.ring_period(64, 10, 2) == pytest.approx(100e-12 + 64e-12 + 0.5e-12 + 0.05e-12)
     assert parameters.ring_period(0, 0, 1) == pytest.approx(100.01e-12)
+
+
+def test_load_grows_with_the_period(tmp_path):
+    """With an exponent, a single bit still gives its measured step, and bits together give more than their
+    sum because each sees the slower edge of the others."""
+    grown = dict(PARAMETERS, ring=dict(PARAMETERS["ring"], coarse_exponent=0.2))
+    (tmp_path / "grown.json").write_text(json.dumps(grown))
+    parameters = Parameters.read(tmp_path / "grown.json")
+    assert parameters.ring_period(32, 0, 0) == pytest.approx(132e-12, rel=1e-6)
+    assert parameters.ring_period(64, 0, 0) == pytest.approx(164e-12, rel=1e-6)
+    assert parameters.ring_period(96, 0, 0) > 196e-12 + 1e-12
 
 
 def test_drift_scales_the_period(parameters):
