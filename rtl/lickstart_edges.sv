@@ -14,7 +14,7 @@ module lickstart_edges (
     logic [7:0] word;
     logic [3:0] index;
     logic [3:0] last;
-    logic [2:0] primed;
+    logic [3:0] primed;
 
     // One bit of the Johnson word changes per ck4 edge, so each bit is
     // synchronised alone and any sample is the old word or the new one.
@@ -44,10 +44,12 @@ module lickstart_edges (
         end else begin
             last   <= index;
             edges  <= index - last;
-            primed <= {primed[1:0], 1'b1};
+            primed <= {primed[2:0], 1'b1};
         end
 
-        // the synchroniser and the first difference take three edges
-    assign valid = primed[2];
+    // The synchroniser takes two edges, the first sampled index a third and
+    // the first difference of two samples a fourth. The difference after the
+    // third edge is taken from the reset value of last, not from a sample.
+    assign valid = primed[3];
 
 endmodule
