@@ -1,0 +1,205 @@
+// ---------------------------------------------------------------------------
+// monitor_tb.sv  known-answer testbench of the edge counter and the monitor
+// ---------------------------------------------------------------------------
+`timescale 1ps/1fs
+
+module monitor_tb;
+
+    // -----------------------------------------------------------------------
+    // Timing and limits
+    // -----------------------------------------------------------------------
+    localparam real REF_PERIOD = 4000.0;    // 250 MHz reference
+    localparam time TCQ        = 40;        // ck4 rise to count, as cntfe
+    localparam time RELEASE    = 10500;     // rst_n rises between reference edges
+    localparam time CK4_START  = 3100;      // first ck4 rise, 1.1 ns after a reference rise
+    localparam int  CYCLES     = 32;
+    localparam int  EDGES      = 200;       // watchdog, reference rises
+
+    // Reference rises after the release up to the first result: two for the
+    // synchroniser, one for the first index, one for the first difference,
+    // one that starts the count, then the 32 of the window.
+    localparam int  LATENCY    = 37;
+
+    // -----------------------------------------------------------------------
+    // Devices under test
+    // -----------------------------------------------------------------------
+    logic       clk_ref = 1'b0;
+    logic       rst_n   = 1'b0;
+    logic       enable  = 1'b0;
+    logic [1:0] sel     = 2'd2;
+    logic       ck4     = 1'b0;
+    logic [7:0] count   = '0;
+
+    logic [3:0]        edges;
+    logic              valid;
+    logic [8:0]        total;
+    logic signed [9:0] error;
+    logic              up;
+    logic              down;
+    logic              done;
+
+    lickstart_edges counter (
+        .clk_ref (clk_ref),
+        .rst_n   (rst_n),
+        .count   (count),
+        .edges   (edges),
+        .valid   (valid)
+    );
+
+    lickstart_monitor dut (
+        .clk_ref (clk_ref),
+        .rst_n   (rst_n),
+        .enable  (enable),
+        .sel     (sel),
+        .edges   (edges),
+        .valid   (valid),
+        .total   (total),
+        .error   (error),
+        .up      (up),
+        .down    (down),
+        .done    (done)
+    );
+
+    always #(REF_PERIOD / 2) clk_ref = ~clk_ref;
+
+    // ck4 runs from CK4_START at half period ck4_half, and count steps as the
+    // Johnson counter of cntfe one TCQ after each rise
+    real ck4_half = 0.0;
+
+    initial begin
+        wait (ck4_half > 0.0);
+        #(CK4_START - ck4_half);
+        forever #(ck4_half) ck4 = ~ck4;
+    end
+
+    always @(posedge ck4)
+        count <= #(TCQ) {count[6:0], ~count[7]};
+
+    // reference rises since the release
+    int rises = 0;
+
+    always @(posedge clk_ref)
+        if (rst_n)
+            rises++;
+
+    // -----------------------------------------------------------------------
+    // Checking
+    // -----------------------------------------------------------------------
+    string name;
+    int    checks   = 0;
+    int    failures = 0;
+
+    task automatic fail(input string message);
+        failures++;
+        $display("FAIL %s: %s (reference rise %0d, %0t)", name, message, rises, $time);
+    endtask
+
+    task automatic check(input bit good, input string message);
+        checks++;
+        if (!good)
+            fail(message);
+    endtask
+
+    initial begin
+        repeat (EDGES) @(posedge clk_ref);
+        fail("watchdog: the case did not finish");
+        $display("RESULT %s checks=%0d failures=%0d", name, checks, failures);
+        $finish;
+    end
+
+    // Johnson word after index edges from the cleared state
+    function automatic logic [7:0] johnson(input int index);
+        logic [7:0] word;
+        word = '0;
+        for (int k = 0; k < index % 16; k++)
+            word = {word[6:0], ~word[7]};
+        return word;
+    endfunction
+
+    // -----------------------------------------------------------------------
+    // One window at ratio 24, 28 or 32 with ck4 moved by step
+    // -----------------------------------------------------------------------
+    // The window holds 32 reference periods of ck4 edges, so its total is the
+    // exact number of edges rounded either way. The flags follow the rule of
+    // the monitor, 8 times the error against the ratio, and must also give
+    // the step that the case names.
+    task automatic expect_result(input int ratio, input real step, input logic want_up, input logic want_down,
+                                 input string what);
+        real exact;
+        int  nominal;
+        exact   = CYCLES * REF_PERIOD / (2.0 * ck4_half);
+        nominal = 8 * ratio;
+        check(done === 1'b1, $sformatf("%s: done is %b", what, done));
+        check(total >= $floor(exact) && total <= $ceil(exact),
+              $sformatf("%s: total %0d for %.3f edges", what, total, exact));
+        check(error === 10'(int'(total) - nominal),
+              $sformatf("%s: error %0d for total %0d and nominal %0d", what, error, total, nominal));
+        check(up === (8 * int'(error) >= ratio) && down === (8 * int'(error) <= -ratio),
+              $sformatf("%s: up %b, down %b against the rule for error %0d", what, up, down, error));
+        check(up === want_up && down === want_down,
+              $sformatf("%s: up %b, down %b for a step of %+.1f %%", what, up, down, 100.0 * step));
+    endtask
+
+    task automatic window(input logic [1:0] select, input int ratio, input real step,
+                          input logic want_up, input logic want_down);
+        sel      = select;
+        ck4_half = 2.0 * REF_PERIOD / (ratio * (1.0 + step));
+        #(RELEASE) rst_n = 1'b1;
+        enable = 1'b1;
+
+        // the first result ends a full window after the latency
+        while (!done && rises < LATENCY + 4)
+            @(negedge clk_ref);
+        check(rises == LATENCY, $sformatf("first result after %0d reference rises, not %0d", rises, LATENCY));
+        expect_result(ratio, step, want_up, want_down, "first window");
+
+        // the next window follows back to back
+        while (rises < LATENCY + CYCLES)
+            @(negedge clk_ref);
+        expect_result(ratio, step, want_up, want_down, "second window");
+    endtask
+
+    // -----------------------------------------------------------------------
+    // A counter that starts away from zero: every difference marked valid,
+    // the first one too, must be the edges of one reference period
+    // -----------------------------------------------------------------------
+    task automatic stray_start;
+        count    = johnson(3);
+        ck4_half = REF_PERIOD / 16.0;
+        #(RELEASE) rst_n = 1'b1;
+        enable = 1'b1;
+        repeat (12) begin
+            @(negedge clk_ref);
+            if (valid)
+                check(edges == 4'd8, $sformatf("edges %0d at 2.0 GHz, not 8", edges));
+        end
+        check(valid === 1'b1, "valid never rose");
+    endtask
+
+    // -----------------------------------------------------------------------
+    // Dispatch
+    // -----------------------------------------------------------------------
+    initial begin
+        $timeformat(-12, 1, " ps", 0);
+        if (!$value$plusargs("case=%s", name)) begin
+            name = "none";
+            fail("no +case=NAME given");
+        end else begin
+            // Icarus does not take a case statement on a string
+            if      (name == "r24_nominal") window(2'd0, 24,  0.00, 1'b0, 1'b0);
+            else if (name == "r24_up"     ) window(2'd0, 24,  0.02, 1'b1, 1'b0);
+            else if (name == "r24_down"   ) window(2'd0, 24, -0.02, 1'b0, 1'b1);
+            else if (name == "r28_nominal") window(2'd1, 28,  0.00, 1'b0, 1'b0);
+            else if (name == "r28_up"     ) window(2'd1, 28,  0.02, 1'b1, 1'b0);
+            else if (name == "r28_down"   ) window(2'd1, 28, -0.02, 1'b0, 1'b1);
+            else if (name == "r32_nominal") window(2'd2, 32,  0.00, 1'b0, 1'b0);
+            else if (name == "r32_up"     ) window(2'd2, 32,  0.02, 1'b1, 1'b0);
+            else if (name == "r32_down"   ) window(2'd2, 32, -0.02, 1'b0, 1'b1);
+            else if (name == "stray_start") stray_start();
+            else                            fail("unknown case");
+        end
+        $display("RESULT %s checks=%0d failures=%0d", name, checks, failures);
+        $finish;
+    end
+
+endmodule
