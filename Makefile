@@ -12,6 +12,8 @@ XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memo
 COSIM   := beh/beh_params.sv beh/refbuf.sv beh/retimer.sv beh/ring.sv \
            beh/divider.sv beh/bbpd.sv \
            rtl/lickstart_filter.sv benches/cosim/loop_cosim.sv
+MONITOR := rtl/lickstart_sync.sv rtl/lickstart_edges.sv rtl/lickstart_monitor.sv \
+           benches/cosim/monitor_cosim.sv
 
 .PHONY: all netlists cosim
 
@@ -25,17 +27,22 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/asap7/*.
 	HOME=$(abspath $(BUILD)/home) $(XSCHEM) -o $(@D) $< >$(@D)/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see $(@D)/$*.log)"; exit 1; }
 
-# closed-loop image for d_cosim; the package file must come first
-cosim: $(BUILD)/cosim/loop_cosim.vvp
+# d_cosim images of the closed loop and of the monitor bench; the package
+# file of the closed loop must come first
+cosim: $(BUILD)/cosim/loop_cosim.vvp $(BUILD)/cosim/monitor_cosim.vvp
 
 $(BUILD)/cosim/loop_cosim.vvp: $(COSIM)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s loop_cosim -o $@ $(COSIM)
 
+$(BUILD)/cosim/monitor_cosim.vvp: $(MONITOR)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s monitor_cosim -o $@ $(MONITOR)
+
 # ---------------------------------------------------------------------------
 # checks and benches
 # ---------------------------------------------------------------------------
-.PHONY: check acquisition lock lock-full ring gate duty crossings crossing-runs
+.PHONY: check acquisition lock lock-full ring gate duty monitor crossings crossing-runs
 
 check: netlists cosim
 	$(PYTHON) -m pytest -q tests
@@ -58,6 +65,9 @@ gate: netlists
 
 duty: netlists
 	$(PYTHON) -m lickstart.benches.duty --corner $(CORNER) --out $(BUILD)/runs/duty_$(CORNER)
+
+monitor: netlists cosim
+	$(PYTHON) -m lickstart.benches.monitor --corner $(CORNER) --out $(BUILD)/runs/monitor_$(CORNER)
 
 # ---------------------------------------------------------------------------
 # corner crossings
