@@ -104,12 +104,9 @@ aout [done_d up_d down_d total8_d total7_d total6_d total5_d total4_d total3_d t
 * analysis
 * ---------------------------------------------------------------------------
 * The shunt is that of the cntfe bench, without which the operating point
-* search ends in NaN at ff and at cold for some states. Under trap the +2 %
-* run at tt stopped at 68.75 ns, just after a ck4 edge, with "Timestep too
-* small" at a step of 1.2e-23 s, about one unit of the time's last digit
-* there; the same run without the logic ran through. Every frequency in the
-* deck is set by a source, so gear, which ran through, leaves the counts alone.
-.option method=gear rshunt=1e10
+* search ends in NaN at ff and at cold for some states. The driver sets the
+* largest step to 100 steps a cycle of ck4 at +2 % (see its notes).
+.option method=trap rshunt=1e10
 .tran {tstep} {tstop} 0 {tstep}
 
 .meas tran vdd_v    param='vdd'

@@ -34,19 +34,19 @@ def readings(nominal=(256, 0, 0), up=(261, 1, 0), down=(251, 0, 1)):
 # ---------------------------------------------------------------------------
 # plan
 # ---------------------------------------------------------------------------
-def test_step_is_the_largest_for_fifty_steps_a_cycle_of_the_fastest_clock():
+def test_step_is_the_largest_for_a_hundred_steps_a_cycle_of_the_fastest_clock():
     fastest = monitor.F_NOMINAL * (1 + max(monitor.STEPS.values()))
     assert monitor.F_NOMINAL == pytest.approx(2.0e9)
-    assert monitor.STEP_S == pytest.approx(9.8e-12)
-    assert monitor.STEP_S * 50 <= 1 / fastest
-    assert (monitor.STEP_S + 0.1e-12) * 50 > 1 / fastest
+    assert monitor.STEP_S == pytest.approx(4.9e-12)
+    assert monitor.STEP_S * 100 <= 1 / fastest
+    assert (monitor.STEP_S + 0.1e-12) * 100 > 1 / fastest
 
 
 def test_deck_carries_the_frequency_step_and_loads():
     body = monitor.body(2.04e9)
     params = dict(re.findall(r"(?m)^\.param (\w+)=(\S+)$", body))
     assert float(params["fck"]) == pytest.approx(2.04e9)
-    assert float(params["tstep"]) == pytest.approx(9.8e-12)
+    assert float(params["tstep"]) == pytest.approx(4.9e-12)
     assert params["sel"] == str(monitor.SELECT)
     assert params["cpin"] == "5.59e-16"
     assert params["croute"] == "2f"

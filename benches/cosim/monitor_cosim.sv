@@ -53,8 +53,8 @@ module monitor_cosim (
     // Cycle trace, +trace:FILE
     // -----------------------------------------------------------------------
     // One line per reference rise since the start, written on the fall after
-    // it: the image's time of the rise, the edges of the cycle and the
-    // monitor's outputs after the rise.
+    // it: the image's time of the rise, rst_n at the fall, and the edge
+    // counter's and the monitor's outputs after the rise.
     integer cycle = 0;
     integer trace = 0;
     real    rise_time = 0.0;

@@ -77,11 +77,11 @@ The leaf cells are hand-written xschem schematics in `xschem/`, with the reason 
 | make target | does |
 |---|---|
 | `make netlists` | netlists every leaf cell into `build/xschem/` |
-| `make cosim` | builds the d_cosim image `build/cosim/loop_cosim.vvp` |
+| `make cosim` | builds the d_cosim images `build/cosim/loop_cosim.vvp` and `build/cosim/monitor_cosim.vvp` |
 | `make check` | both of the above, then every pytest case |
 | `make lock` | the closed-loop bench at `CORNER` (tt by default) and its plot |
 | `make lock-full` | the full transistor lock from the start error over `CYCLES` reference cycles (130 by default), recorded in `doc/runs/` |
-| `make ring`, `make gate`, `make duty` | one block bench at `CORNER` |
+| `make ring`, `make gate`, `make duty`, `make monitor` | one block bench at `CORNER` |
 | `make acquisition` | the loop model's worst acquisition over its grid of ring parameters, preset errors, start errors and detector offsets |
 | `make crossings` | every block's shortest bench once at the four corner crossings (ss at -40 C, ff at 0.665 V and 125 C, ss with passives scaled by 0.8, ff with passives scaled by 1.2), four runs at a time, collected into `doc/runs/crossings.rst`. It fails when a run fails, a figure is missing or a limit is missed. `CROSSINGS`, `BENCHES` and `DRIVERS` narrow it, and `CROSSING_DOC` moves the table |
 
