@@ -289,3 +289,28 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    fit moved from -0.70 to -0.88 MHz for the quarter element, against
    -0.85 MHz from the ring bench's static releases.
 
+
+9 Frequency monitor
+===================
+
+1. ``lickstart_edges`` raised ``valid`` after the third reference rise after
+   reset, when ``edges`` was the first sampled index less the reset value of
+   the last one, not a difference of two samples. In Icarus a counter started
+   three states from zero gave 9 edges at 2.0 GHz there, against 8. The
+   monitor starts its count one rise after ``valid``, so it dropped that value
+   and no window was wrong, but any other reader of ``edges`` would have taken
+   it. ``valid`` now rises after the fourth rise, and the monitor's first
+   result after the 37th in place of the 36th.
+2. The monitor bench at 50 steps a cycle of its fastest clock (a 9.8 ps
+   largest step, ``ck4`` at 2.04 GHz) stopped with "Timestep too small" at a
+   step of 1.2e-23 s, an eighth of ngspice's least step there, 4 to 22 ps
+   after the end of a ``ck4`` edge: in every run at ff, within the first
+   22 ns under trap and the first 3 ns under gear, and in the +2 % run at tt
+   under trap at 68.75 ns. The ff deck without the logic failed in the same
+   way, and ngspice then named node ``ck4``. A 1 ohm drive in place of
+   100 ohm, 5 fF on ``ck4``, KLU, a 1e-9 A current tolerance and 100
+   iterations a time point all failed at ff too. Without the logic, 25 ps
+   ``ck4`` edges and a 1e-4 relative tolerance each ran through the 12 ns
+   tried, but with the logic in, the tighter tolerance lost the operating
+   point at ff. The bench now takes 100 steps a cycle (4.9 ps) under trap,
+   and all nine runs of the three corners ran through.

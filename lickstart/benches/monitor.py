@@ -30,9 +30,9 @@ STEPS = {"nominal": 0.0, "up": 0.02, "down": -0.02}
 
 # Largest time step: 100 steps a cycle of the fastest clock in the deck, ck4 at +2 %, rounded down to 0.1 ps,
 # 4.9 ps. At 50 steps a cycle (9.8 ps) runs stopped with "Timestep too small" at a step of 1.2e-23 s, an
-# eighth of ngspice's least step there, 4 to 17 ps after the end of a ck4 edge: at ff within the first 9 ns
-# under trap and under gear, with the logic or without it (without it ngspice names node ck4), and at tt
-# under trap at 68.75 ns in the +2 % run. At 4.9 ps every run ran through under trap.
+# eighth of ngspice's least step there, 4 to 22 ps after the end of a ck4 edge: every run at ff, under trap
+# and under gear, and the +2 % run at tt under trap (design notes, monitor 2). At 4.9 ps every run of the
+# three corners ran through under trap.
 STEPS_PER_CYCLE = 100
 STEP_S = math.floor(1 / (F_NOMINAL * (1 + max(STEPS.values()))) / STEPS_PER_CYCLE * 1e13) / 1e13
 
