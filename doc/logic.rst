@@ -14,10 +14,11 @@ The logic is synthesisable SystemVerilog clocked by the buffered reference
 divided clock. It closes the loop around the bang-bang detector, searches the
 oscillator band, calibrates the release trim and sequences standby and restart.
 
-Only the loop filter (``rtl/lickstart_filter.sv``) is built in this release.
-The other modules are described here with the rules that their design must
-follow, and each of them stands in ``signoff/pending`` until it is built and
-tested.
+The loop filter (``rtl/lickstart_filter.sv``) and the frequency monitor
+(``rtl/lickstart_sync.sv``, ``rtl/lickstart_edges.sv`` and
+``rtl/lickstart_monitor.sv``) are built in this release. The other modules are
+described here with the rules that their design must follow, and each of them
+stands in ``signoff/pending`` until it is built and tested.
 
 2 Loop filter
 =============
@@ -169,10 +170,44 @@ ngspice run time                                     23.9 min
 Over the 180 cycles the model gives every decision, unit count, element and
 gear of the run, and its phase error stays within 0.04 ps of the run's.
 
-3 Modules still to be built
+3 Frequency monitor
+===================
+
+The monitor counts ``ck4`` edges over windows of 32 reference cycles through
+``cntfe``, whose Johnson word ``count[7:0]`` steps once per ``ck4`` rise.
+
+* ``lickstart_sync`` is a two-flop synchroniser with an asynchronous reset.
+* ``lickstart_edges`` synchronises each bit of ``count`` alone in the
+  reference domain. One bit changes per ``ck4`` edge, so a sample is the old
+  word or the new one. It turns the word into its place among the 16 states
+  and gives ``edges``, the difference of two samples modulo 16, which counts
+  every edge while fewer than 16 fall in a reference cycle. ``valid`` rises
+  after the fourth reference rise after reset: two for the synchroniser, one
+  for the first sampled index and one for the first difference of two
+  samples.
+* ``lickstart_monitor`` runs windows back to back while ``enable`` and
+  ``valid`` are high, after one rise that starts the count. At the end of
+  each window it sets ``total`` (the edges of the window), ``error`` (``total``
+  less 8 times the ratio: 24, 28 or 32 for ``sel`` 0, 1 and 2), ``up`` when
+  eight times ``error`` reaches the ratio, ``down`` when it reaches minus the
+  ratio, and ``done``. The threshold is 1/64 of the nominal count (1.56 %),
+  between the reading error of one edge and a 2 % step. Each result holds
+  until the next window ends.
+
+The first result comes after the 37th reference rise after reset. The window's
+total is the exact edge count of 32 reference periods rounded either way.
+
+``tests/test_monitor.py`` runs the three modules in Icarus on Johnson words at
+``ck4`` periods of the nominal ratio and 2 % above and below it, at ratios 24,
+28 and 32, and checks the latency, ``total``, ``error`` and both flags over two
+back-to-back windows. A further case starts the counter away from zero and
+checks every ``edges`` marked valid. ``doc/blocks.rst`` section 12 gives the
+monitor on the transistor ``cntfe``.
+
+4 Modules still to be built
 ===========================
 
-3.1 Start-up sequencer
+4.1 Start-up sequencer
 ----------------------
 
 The cold start runs reset, hold, coarse search, fine search, preset search,
@@ -187,7 +222,7 @@ trim calibration, phase-aligned restart, wide gear and narrow gear.
   relock that follows it are complete. ``ck_tx`` is continuous from the moment
   ``locked`` rises.
 
-3.2 Band search
+4.2 Band search
 ---------------
 
 The coarse search is a successive approximation over the seven coarse bits.
@@ -201,7 +236,7 @@ The fine search makes two frequency-locked steps, over 64 and then 128 cycles.
 * ``alarm`` is set, and the loop left open, only when no band brings the fine
   code more than 8 units from either end.
 
-3.3 Tracking, lock and loss of lock
+4.3 Tracking, lock and loss of lock
 -----------------------------------
 
 * While the loop tracks, a fine code within 8 units of either end moves the
@@ -213,11 +248,10 @@ The fine search makes two frequency-locked steps, over 64 and then 128 cycles.
 * Loss of lock (a run of same-sign decisions longer than the loop can produce
   in lock) reruns the band search.
 
-3.4 Holdover, monitor and registers
+4.4 Holdover and registers
 -----------------------------------
 
 Holdover starts when ``clk_div`` counts four cycles with no reference edge;
 the filter then freezes while the ring runs on. When the reference returns,
 the dividers alone are held and released on a retimed edge, so the output is
-never interrupted. The frequency monitor counts ``ck4`` edges over 32
-reference cycles through ``cntfe``.
+never interrupted.
