@@ -16,8 +16,8 @@ drives carries ``cwire*cscale`` of wire load, and the ring's own nodes carry
 ``cwire*cscale*ring_wire``. Ideal capacitors and resistors scale with
 ``cscale`` and ``rscale``, because the kit has no passive devices.
 
-The figures quoted here are collected in section 11 with the run that made
-them.
+The figures quoted here are collected in sections 11 and 12 with the runs
+that made them.
 
 1.1 Junctions
 -------------
@@ -226,3 +226,55 @@ about 1 ps early, section 2 of the design notes). div4 and cntfe are tested
 at about 5 % above the ring's highest frequency of each corner and a quarter
 of it, the highest that the band search can set. cntfe counted, cleared and
 returned from its farthest stray state at every corner.
+
+12 Frequency monitor bench
+==========================
+
+``benches/monitor.sp``, run by ``lickstart/benches/monitor.py`` (the
+``monitor`` bench of signoff, and ``make monitor``), puts cntfe on transistors
+under the frequency monitor logic (``doc/logic.rst`` section 3) in d_cosim.
+The image ``build/cosim/monitor_cosim.vvp`` holds the three logic modules
+under ``benches/cosim/monitor_cosim.sv``, with one input vector (``rst_n``,
+``enable``, ``sel``, the reference and ``count[7:0]``) and one output vector
+(``done``, ``up``, ``down``, ``total`` and ``error``).
+
+* ``ck4`` comes from a pulse source with 15 ps edges behind 100 ohm, as in the
+  cntfe bench. The reference has 25 ps edges behind 50 ohm with 50 fF on its
+  net, as in the loop bench, and reaches the logic through an adc_bridge.
+* Each ``count`` output carries one flip-flop D pin (0.559 fF) and 2 fF of
+  route, the logic input of the loop bench.
+* The logic runs at ratio 32 (``sel`` 2). Its outputs leave through
+  dac_bridges and are read half a reference cycle after the 37th reference
+  rise after reset, which ends the first 32-cycle window. A run whose window
+  has not ended by then fails.
+
+Three runs, two at a time, put ``ck4`` at 2.0 GHz and 2 % above and below
+it. The largest step is 4.9 ps, 100 steps a cycle of ``ck4`` at 2.04 GHz,
+under trap; 50 steps a cycle stopped with "Timestep too small" (design notes,
+monitor 2). The driver prints ``error_pct``, the largest difference over the
+three runs between the monitor's frequency (``total`` over 128 ns, as a
+``ck4`` frequency) and the source's, in percent of the source's; ``up_flag``
+and ``down_flag``, 1 when the +2 % run raised ``up`` alone and the -2 % run
+``down`` alone; and ``nominal_flag``, 1 when the nominal run raised either.
+
+The figures below come from the schematic, in ngspice with the ASAP7 models,
+from ``signoff sim signoff/lickstart.toml monitor -j 2 --corner <corner>``
+run on 2026-12-21 at each corner, one corner after another. One ``ck4`` edge
+is 0.39 % of a window at ratio 32. Every figure meets its row
+(``monitor_error``, ``monitor_step_up``, ``monitor_step_down`` and
+``monitor_quiet``) at every corner.
+
+==============================================  =============  =============  =============
+figure                                          tt             ss             ff
+==============================================  =============  =============  =============
+largest frequency error (%)                     0.048          0.337          0.048
+window total at 2.0 / 2.04 / 1.96 GHz (edges)   256, 261, 251  256, 262, 251  256, 261, 251
+``up`` alone at +2 %                            1              1              1
+``down`` alone at -2 %                          1              1              1
+either flag at 2.0 GHz                          0              0              0
+minutes of the bench                            2.8            3.4            2.9
+==============================================  =============  =============  =============
+
+A window at 2.0, 2.04 and 1.96 GHz holds 256, 261.12 and 250.88 edges, so
+every total is the exact count rounded either way. Each run took 80 to 110 s
+of ngspice analysis on one thread.
