@@ -291,11 +291,26 @@ reacquires from its integral. ``gate_en`` stays high throughout.
 ===================
 
 The monitor sums the ck4 edges of 32 reference cycles in windows that follow
-each other while the loop is locked. The nominal count is ``8 * ratio``
-(192, 224 and 256), and the window's reading error is one edge, 0.52 % at
-ratio 24. A reading of ``ratio / 8`` edges or more above or below the nominal
-count (1.56 % of it) sets ``up`` or ``down``, so a 2 % step is flagged and
-the one-edge reading error never is.
+each other while the loop is locked. ``lickstart_edges`` synchronises each
+bit of cntfe's Johnson word alone, because one bit changes per ck4 edge and a
+sample is then the old word or the new one. It turns the word into its place
+among the 16 states and gives ``edges``, the difference of two samples modulo
+16, which counts every edge while fewer than 16 fall in a reference cycle.
+``valid`` rises after the fourth reference edge after reset, and the first
+window ends on the 37th.
+
+The nominal count is ``8 * ratio`` (192, 224 and 256), and a window's total is
+the exact edge count rounded either way, so its reading error is one edge,
+0.52 % at ratio 24. A reading of ``ratio / 8`` edges or more above or below
+the nominal count (1.56 % of it) sets ``up`` or ``down``, so a 2 % step is
+flagged and the one-edge reading error never is. Each result holds until the
+next window ends.
+
+``tests/test_monitor.py`` runs the three modules in Icarus on Johnson words at
+ck4 periods of the nominal ratio and 2 % above and below it, at ratios 24, 28
+and 32, and checks the latency, ``total``, ``error`` and both flags over two
+windows, and a counter that starts away from zero. ``doc/blocks.rst`` section
+12 gives the monitor on the transistor cntfe.
 
 8 Registers
 ===========
