@@ -88,12 +88,16 @@ module lickstart_sequencer (
     logic [12:0] half_acquire;
     logic [12:0] mean;
     logic [13:0] band;
+    logic        moving;
+    logic        move_up;
+    logic [12:0] move_from;
+    logic [13:0] learned;
 
     assign half_wide    = 13'({prop_wide[1], 1'b0, prop_wide[0], 3'b000});
     assign half_narrow  = 13'({prop_narrow[1], 1'b0, prop_narrow[0], 3'b000});
     assign half_acquire = half_wide + 13'({prop_acquire, 5'b00000});
     assign mean         = integral + half_narrow;
-    assign band         = {band_units, 6'b000000};
+    assign learned      = move_up ? 14'(move_from) - 14'(integral) : 14'(integral) - 14'(move_from);
 
     function automatic logic [12:0] floor_at_zero(logic signed [15:0] value);
         if (value < 0)
@@ -147,6 +151,10 @@ module lickstart_sequencer (
             alarm         <= 1'b0;
             holdover_last <= 1'b0;
             ratio_last    <= '0;
+            band          <= '0;
+            moving        <= 1'b0;
+            move_up       <= 1'b0;
+            move_from     <= '0;
         end else begin
             search_start  <= 1'b0;
             holdover_last <= holdover_ref;
@@ -202,6 +210,7 @@ module lickstart_sequencer (
                                 state <= ALARM;
                                 alarm <= 1'b1;
                             end else begin
+                                band         <= {band_units, 6'b000000};
                                 state        <= PRESET;
                                 count        <= ratio;
                                 trials       <= '0;
@@ -305,6 +314,8 @@ module lickstart_sequencer (
                     LOCKED: begin
                         filter_preset <= 1'b0;
                         acquire_skip  <= 1'b0;
+                        if (holdover_event || lost || standby)
+                            moving <= 1'b0;
                         if (holdover_event) begin
                             state         <= REALIGN;
                             filter_enable <= 1'b0;
@@ -321,14 +332,26 @@ module lickstart_sequencer (
                             gate_en <= 1'b0;
                             locked  <= 1'b0;
                             cycle   <= '0;
+                        end else if (narrow && !filter_preset && moving) begin
+                            // Back in the narrow gear after a move: the integral's
+                            // change is that band's step, taken for the next move.
+                            moving <= 1'b0;
+                            if (!learned[13] && learned[12:6] >= 7'd4)
+                                band <= learned;
                         end else if (narrow && !filter_preset) begin
                             if (integral[12:6] >= TRACK_HIGH && coarse != 7'd127) begin
                                 coarse        <= coarse + 7'd1;
+                                moving        <= 1'b1;
+                                move_up       <= 1'b1;
+                                move_from     <= integral;
                                 filter_preset <= 1'b1;
                                 integ_init    <= floor_at_zero($signed({3'b0, mean}) - $signed({2'b0, band})
                                                                - $signed({3'b0, half_acquire}));
                             end else if (integral[12:6] < TRACK_LOW && coarse != 7'd0) begin
                                 coarse        <= coarse - 7'd1;
+                                moving        <= 1'b1;
+                                move_up       <= 1'b0;
+                                move_from     <= integral;
                                 filter_preset <= 1'b1;
                                 integ_init    <= floor_at_zero($signed({3'b0, mean}) + $signed({2'b0, band})
                                                                - $signed({3'b0, half_acquire}));
