@@ -73,6 +73,8 @@ module lickstart_logic (
     logic [3:0]        state_code;
     logic [7:0]        status;
     logic [7:0]        monitor_reading;
+    logic              moving;
+    logic [5:0]        ki_move;
 
     always_comb
         case (sel)
@@ -168,6 +170,11 @@ module lickstart_logic (
     // -----------------------------------------------------------------------
     // Loop filter
     // -----------------------------------------------------------------------
+    // After a tracking move the integral must cover the error of the band's
+    // step estimate, which the proportional step cannot hold, so the
+    // acquisition then runs at twice its integral step.
+    assign ki_move = ki_acquire[5] ? 6'd63 : {ki_acquire[4:0], 1'b0};
+
     // The filter stops on the first edge after the reference returns from
     // holdover, before the sequencer has seen it, so that no decision made
     // against unaligned dividers is applied.
@@ -178,7 +185,7 @@ module lickstart_logic (
         .run             (run_ring & filter_enable & ~holdover_ref),
         .early           (early),
         .integ_init      (integ_init),
-        .ki_acquire      (ki_acquire),
+        .ki_acquire      (moving ? ki_move : ki_acquire),
         .ki_wide         (ki_wide),
         .ki_narrow       (ki_narrow),
         .prop_acquire    (prop_acquire),
@@ -234,6 +241,7 @@ module lickstart_logic (
         .monitor_enable (monitor_enable),
         .holdover_arm   (holdover_arm),
         .decision       (decision),
+        .moving         (moving),
         .state_code     (state_code)
     );
 

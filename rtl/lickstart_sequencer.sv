@@ -45,6 +45,7 @@ module lickstart_sequencer (
     output logic        monitor_enable,
     output logic        holdover_arm,
     output logic        decision,
+    output logic        moving,
     output logic [3:0]  state_code
 );
 
@@ -88,7 +89,13 @@ module lickstart_sequencer (
     logic [12:0] half_acquire;
     logic [12:0] mean;
     logic [13:0] band;
-    logic        moving;
+    logic [13:0] steps [7];
+    logic [6:0]  stepped;
+    logic [2:0]  level;
+    logic [2:0]  level_up;
+    logic [2:0]  level_down;
+    logic [13:0] step_up;
+    logic [13:0] step_down;
     logic        move_up;
     logic [12:0] move_from;
     logic [13:0] learned;
@@ -98,6 +105,24 @@ module lickstart_sequencer (
     assign half_acquire = half_wide + 13'({prop_acquire, 5'b00000});
     assign mean         = integral + half_narrow;
     assign learned      = move_up ? 14'(move_from) - 14'(integral) : 14'(integral) - 14'(move_from);
+
+    // The step of a band depends mostly on how many bits its carry toggles,
+    // because the binary slices do not add up exactly, so a step is learned
+    // for each carry length (the trailing ones of the lower code). A carry
+    // not yet crossed takes the last step learned, or the search's.
+    function automatic logic [2:0] carry_length(logic [6:0] code);
+        logic [2:0] length;
+        length = 3'd0;
+        for (int position = 0; position < 7; position++)
+            if (code[position] && length == 3'(position))
+                length = length + 3'd1;
+        return (length == 3'd7) ? 3'd6 : length;
+    endfunction
+
+    assign level_up   = carry_length(coarse);
+    assign level_down = carry_length(coarse - 7'd1);
+    assign step_up    = stepped[level_up] ? steps[level_up] : band;
+    assign step_down  = stepped[level_down] ? steps[level_down] : band;
 
     function automatic logic [12:0] floor_at_zero(logic signed [15:0] value);
         if (value < 0)
@@ -152,6 +177,10 @@ module lickstart_sequencer (
             holdover_last <= 1'b0;
             ratio_last    <= '0;
             band          <= '0;
+            stepped       <= '0;
+            level         <= '0;
+            for (int index = 0; index < 7; index++)
+                steps[index] <= '0;
             moving        <= 1'b0;
             move_up       <= 1'b0;
             move_from     <= '0;
@@ -211,6 +240,7 @@ module lickstart_sequencer (
                                 alarm <= 1'b1;
                             end else begin
                                 band         <= {band_units, 6'b000000};
+                                stepped      <= '0;
                                 state        <= PRESET;
                                 count        <= ratio;
                                 trials       <= '0;
@@ -336,24 +366,29 @@ module lickstart_sequencer (
                             // Back in the narrow gear after a move: the integral's
                             // change is that band's step, taken for the next move.
                             moving <= 1'b0;
-                            if (!learned[13] && learned[12:6] >= 7'd4)
-                                band <= learned;
+                            if (!learned[13] && learned[12:6] >= 7'd4) begin
+                                band           <= learned;
+                                steps[level]   <= learned;
+                                stepped[level] <= 1'b1;
+                            end
                         end else if (narrow && !filter_preset) begin
                             if (integral[12:6] >= TRACK_HIGH && coarse != 7'd127) begin
                                 coarse        <= coarse + 7'd1;
                                 moving        <= 1'b1;
                                 move_up       <= 1'b1;
                                 move_from     <= integral;
+                                level         <= level_up;
                                 filter_preset <= 1'b1;
-                                integ_init    <= floor_at_zero($signed({3'b0, mean}) - $signed({2'b0, band})
+                                integ_init    <= floor_at_zero($signed({3'b0, mean}) - $signed({2'b0, step_up})
                                                                - $signed({3'b0, half_acquire}));
                             end else if (integral[12:6] < TRACK_LOW && coarse != 7'd0) begin
                                 coarse        <= coarse - 7'd1;
                                 moving        <= 1'b1;
                                 move_up       <= 1'b0;
                                 move_from     <= integral;
+                                level         <= level_down;
                                 filter_preset <= 1'b1;
-                                integ_init    <= floor_at_zero($signed({3'b0, mean}) + $signed({2'b0, band})
+                                integ_init    <= floor_at_zero($signed({3'b0, mean}) + $signed({2'b0, step_down})
                                                                - $signed({3'b0, half_acquire}));
                             end
                         end
