@@ -242,11 +242,25 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     move, which cost 70 reference cycles a move. A search that has moved
     keeps the step it measured at its first band.
 16. Tracking a supply ramp at tt slipped at the 31 to 32 coarse carry. The
-    model's step there is 65 fine units, against 32 that the search measured
+    model's step there was 65 fine units, against 32 that the search measured
     at its own band, so the integral offset after the move was 33 units off.
-    The ring bench measures no step above 41 units at tt, and the model's
-    single bits, each measured from code 0, do not add up to the ring's
-    carries. Not yet repaired; the case stays in the logic bench.
+    The ring bench measures 26.5 units there, and the model's single bits,
+    each measured from code 0, added up to carries 1.2 to 3.9 ps away from
+    the ring's. A slice loads the ring through its switch, so a slower edge
+    sees more of its capacitance. The model now adds each slice's load scaled
+    by the period's growth to the power 0.11 to 0.12, fitted to eight carry
+    codes, which brings the carries within 0.2 to 0.4 ps.
+17. With the model mended the ramp still lost lock after its second move,
+    with 112 and 211 ps of phase error. The search's step, from two 64-cycle
+    counts, was 8 units off (48 against 40), and the acquisition's
+    proportional step only acts on an early decision, so an error beyond its
+    2.6 units either side is left to the integral at 12/64 unit a cycle.
+    Each move now learns its band's step from the integral once the loop is
+    back in the narrow gear, one for each carry length, and the acquisition
+    after a move runs at twice its integral step. The ramp then held lock
+    with at most 71.7 ps of phase error, about 40 ps of which is the narrow
+    gear lagging the ramp.
+
 
 7 Testbenches
 =============

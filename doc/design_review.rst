@@ -158,16 +158,17 @@ transistor runs (schematic) on 2026-12-21. R5 is still to be built.
        code one band and offsets the integral by that band's step; loss of
        lock reruns the search. Tested with supply and temperature ramps in
        the model.
-     - built; the drift case at tt moves the coarse code from 16 to 64 but
-       slips at the 31 to 32 carry, where the model's step (65 units) is
-       twice the measured band step (32), and stays in ``signoff/pending``
+     - repaired; case ``drift_tt`` holds lock over the supply and
+       temperature ramps with at most 71.7 ps of phase error while the
+       coarse code moves from 24 to 40. Each carry length learns its own
+       band step (design notes, logic 16 and 17).
    * - R2
      - No step chooses the divider presets, and at 6 GHz one fixed preset
        cannot serve both ff and ss.
      - The logic finds the preset by four-cycle trial restarts at the least
        trim before the trim search; the restart bench also runs at 6 GHz.
      - built; cases ``preset_ss_24`` and ``preset_ff_24`` start within one
-       trim step (-6.8 and -3.3 ps). The restart bench at 6 GHz on
+       trim step (-10.2 and -3.6 ps). The restart bench at 6 GHz on
        transistors is still to be built.
    * - R3
      - A one-edge count error in the coarse search can leave the coarse code a
@@ -177,7 +178,7 @@ transistor runs (schematic) on 2026-12-21. R5 is still to be built.
        bands as the measured error requires; the logic bench covers the count
        phase.
      - repaired; case ``count_phase`` locks in all eight searches at ff and
-       ratio 24, three of them after a coarse correction
+       ratio 24, two of them after a coarse correction
    * - R4
      - Refining the trim after lock restarts the ring while ``locked`` is high
        and the gate open, so ``ck_tx`` stops.

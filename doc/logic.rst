@@ -257,11 +257,22 @@ move past either end of the coarse code or a band step of zero sets
 
 While locked in the narrow gear, an integral of 56 units or more moves the
 coarse code one band up, and one below 8 units moves it one band down. The
-integral is offset by the band step that the search measured and the filter
-is preset into its acquisition, so the loop settles again through the wide
-gear while ``locked`` stays high. The fine range covers about 1.9 % and a
-drift over the supply and temperature ranges moves the ring by 9 and 17 %
-at tt, so tracking without coarse moves would saturate the fine bank.
+integral is offset by the band's step and the filter is preset into its
+acquisition, so the loop settles again through the wide gear while
+``locked`` stays high. The fine range covers about 1.9 % and a drift over the
+supply and temperature ranges moves the ring by 9 and 17 % at tt, so
+tracking without coarse moves would saturate the fine bank.
+
+The binary slices of the coarse bank do not add up exactly, so a band's step
+depends on how many bits its carry toggles (about 43, 40 and 37 fine units
+for carries of one, two and three bits at tt, and 18 units at the 63 to 64
+carry in the loop model). When the loop is back in the narrow gear after a
+move, the change of the integral is taken as that carry's step, and the next
+move across a carry of the same length uses it. A carry not yet crossed
+takes the last step learned, and before any move the step that the search
+measured. The acquisition after a move runs at twice ``ki_acquire``, because
+the error of a step estimate lies outside the acquisition's proportional
+step, whose window is only 2.6 units either side.
 
 Lock is lost when a monitor window reads 1.5 % or more off the nominal count
 or when 96 successive decisions have the same sign. The sequencer then closes
@@ -389,54 +400,49 @@ presets on the reference edge after the logic drove them, as the retimer
 does, and checks each case for its expected outcome.
 
 The following table gives every case and its outcome in the run of
-2026-12-21 on the block fits of that date. A case that fails stays in, and
-its failures are counted in ``failures``.
+2026-12-21 on the block fits of that date (97 checks, none failed). A case
+that fails stays in, and its failures are counted in ``failures``.
 
 ====================  =========================================================  ========
 case                  expected outcome                                           result
 ====================  =========================================================  ========
 ``reset``             every output bit known in reset and after it               pass
 ``cold_C_N``          lock within 1000 cycles at ratio N = 24, 28, 32 and        pass
-                      corner C = tt, ss, ff,
-                      gate closed until then and open after, phase within
-                      20 ps in lock
+                      corner C = tt, ss, ff, gate closed until then and open
+                      after, phase within 20 ps in lock
 ``no_band``           a ring twice too fast ends in ``alarm``, gate closed,      pass
                       codes static
 ``count_phase``       eight searches at ff and ratio 24 with the ring moved in   pass
                       steps of 0.25 %, every one locked, at least one needing
-                      the coarse correction (three did)
+                      the coarse correction (two did)
 ``preset_ss_24``,     first edge after the aligned start within one trim step    pass
-``preset_ff_24``      (-6.8 ps at ss, -3.3 ps at ff)
-``drift_tt``          supply 0.7 to 0.735 to 0.665 to 0.7 V, then 25 to 125 to   fail
-                      -40 C, at half the narrow gear's integral slew: locked
-                      throughout, no slip, coarse code following
+``preset_ff_24``      (-10.2 ps at ss, -3.6 ps at ff)
+``drift_tt``          supply 0.7 to 0.735 to 0.665 to 0.7 V, then 25 to 125 to   pass
+                      -40 C, at half the narrow gear's integral slew (31 233
+                      and 70 225 cycles a ramp of 0.035 V and 100 C): locked
+                      throughout, phase within 100 ps (71.7 ps), coarse code
+                      following (24 to 40)
 ``holdover``          40 missing reference cycles: holdover set, codes frozen,   pass
                       dividers realigned, gate enable continuous, relock
 ``standby``           gate closed and ring held with every code kept, phase      pass
-                      within 30 ps from the eighth cycle after restart (8.4 ps)
+                      within 30 ps from the eighth cycle after restart (7.8 ps)
 ``loss_of_lock``      a 3 % ring step: lock lost, search rerun, lock on a new    pass
                       band
 ``monitor``           no flag at nominal, ``up`` at +2 %, ``down`` at -2 %       pass
 ====================  =========================================================  ========
 
-The drift case slips at the 31 to 32 coarse carry on the downward supply
-ramp. The model, built from single bits measured from code 0, steps there by
-65 fine units, while the search measured 32 at its own band (33 to 34), so the
-integral after the move is 33 units off and the phase runs away. The ring
-bench measures no coarse step above 41 units at tt, so the step in the model
-is not the ring's. The coarse code otherwise followed the drift from 16 to 64
-bands.
-
 The cold-start times from reset release to ``locked`` are given in the
-following table, in microseconds (the first narrow gear comes 0.15 to 0.26 us
-earlier).
+following table, in microseconds (the first narrow gear comes 0.17 to 0.26 us
+earlier). A search that moves its band after the first fine count takes
+about 70 reference cycles more, and one that moves after the second count
+about 200 (ff at ratio 32).
 
 =====  =====  =====  =====
 ratio  tt     ss     ff
 =====  =====  =====  =====
-24     3.18   3.08   3.18
-28     3.33   3.12   3.29
-32     3.02   3.34   2.93
+24     3.04   3.04   2.99
+28     3.27   3.08   3.25
+32     3.08   3.32   3.85
 =====  =====  =====  =====
 
 10.2 Reset test
@@ -451,5 +457,6 @@ and after eight clock cycles. The bench prints that count as
 ----------
 
 ``tests/faults/logic_band_sign.patch`` swaps the sign of the band search's
-coarse correction. Planted by hand in a copy, it sent three of the eight
-``count_phase`` searches into ``alarm``.
+coarse correction. Planted by hand in a copy of an earlier revision, it sent
+three of the eight ``count_phase`` searches into ``alarm``. The signoff run
+plants it again and reruns the bench.

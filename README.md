@@ -58,15 +58,27 @@ The block rows come from the ring, gate and duty benches of the same signoff run
 | duty_low | lowest `ck_tx` duty cycle, nominal and 20 mismatch seeds (%) | at least 47 | 48.98 | 48.35 | 49.52 | duty |
 | duty_high | highest `ck_tx` duty cycle, nominal and 20 mismatch seeds (%) | at most 53 | 49.82 | 49.35 | 50.26 | duty |
 
+The monitor rows come from the monitor bench: cntfe on transistors with the monitor's RTL in `d_cosim`, its ck4 fed through a source impedance at 2.0 GHz and 2 % either side, one window of 32 reference cycles each (`signoff sim signoff/lickstart.toml monitor`, one corner after another, 2026-12-21, schematic):
+
+| row | figure | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| monitor_error | largest frequency error of a window (%) | at most 1 | 0.048 | 0.337 | 0.048 |
+| monitor_step_up | +2 % flagged up | 1 | 1 | 1 | 1 |
+| monitor_step_down | -2 % flagged down | 1 | 1 | 1 | 1 |
+| monitor_quiet | a flag at the nominal frequency | 0 | 0 | 0 | 0 |
+
 The signoff run ended `SIGNOFF OPEN`: the 12 items above passed, and the 17 others, all of rows not built yet, are in `signoff/pending` with their reasons. The other block figures at each corner are in `doc/blocks.rst` section 11. Every block's bench was also run once at the four crossings of `make crossings` (slow and cold, fast and hot at 0.665 V, and both passive skews), where every run finished and no figure missed its limit (`doc/runs/crossings.rst`). The lowest fine over coarse there is 1.26, slow and cold.
 
 The control logic (`rtl/`, `doc/logic.rst`) is verified by the logic bench (`make logic`, bench `logic`), which closes the RTL in Icarus under cocotb around the loop model (`lickstart/model.py`). The model's block fits come from transistor block runs (schematic) at each corner, written by `make model-parameters` into `tests/cases/model_<corner>.json` on 2026-12-21. The following table gives the bench's figures from that run; they are model figures.
 
 | row | figure | limit | result |
 |---|---|---|---|
-| logic_bench | failed checks of 47 | 0 | 2, both in the drift case at tt (listed in `signoff/pending`) |
+| logic_bench | failed checks of 97 | 0 | 0 |
 | logic_reset | output bits unknown after reset | 0 | 0 |
-| (none) | cold start, reset release to `locked`, ratio 24 / 28 / 32 (us) | | tt 3.18 / 3.33 / 3.02, ss 3.08 / 3.12 / 3.34, ff 3.18 / 3.29 / 2.93 |
+| (none) | cold start, reset release to `locked`, ratio 24 / 28 / 32 (us) | | tt 3.04 / 3.27 / 3.08, ss 3.04 / 3.08 / 3.32, ff 2.99 / 3.25 / 3.85 |
+| (none) | largest phase error over the supply and temperature ramps at tt (ps) | | 71.7 |
+
+The cases and their outcomes are in `doc/logic.rst` section 10.
 
 The loop model (`make acquisition`, model) puts the narrow gear by reference cycle 155 and the phase within 93.5 ps for every start of its grid (`doc/logic.rst` section 2.3).
 
