@@ -388,11 +388,14 @@ no crossing. The ``holdover`` output is driven from the ``clk_div`` domain.
 
 The logic bench (``python3 -m lickstart.benches.logic``, bench ``logic``)
 runs the RTL in Icarus under cocotb and closes its loops around the loop model
-(``lickstart/model.py``) one reference cycle at a time. The model holds the
-ring's period as linear in switched capacitance, with each coarse bit, the
-fine unit and both elements measured alone on transistors at the corner, the
-retimer's trim table, the ring's start delay, both dividers' delays and the
-detector's offset. These block fits are read from
+(``lickstart/model.py``) one reference cycle at a time. The model builds the
+ring's period from the switched load of each coarse bit, the fine unit and
+both elements, each measured alone on transistors at the corner, and lets
+each slice's load grow with the period by an exponent fitted to eight carry
+codes (design notes, logic 16). It also holds the ratios and divider presets,
+the retimer's trim table, the ring's start delay and first period, both
+dividers' delays and the detector as the sign of the phase error with its
+offset. The RTL's own filter gives the two-edge latency. These block fits are read from
 ``tests/cases/model_<corner>.json``, which ``make model-parameters`` writes
 from transistor block runs (schematic). The harness drives ``clk_ref``,
 ``clk_div``, ``early`` and ``count`` from the model, applies run, trim and

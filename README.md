@@ -31,7 +31,7 @@ The machine must provide ngspice (with OSDI and d_cosim for Icarus), xschem, Ica
 
 ## 2 Results
 
-Every figure below comes from the signoff run of `.ci/run` on a clean clone of commit d070f46 (2026-12-21), in ngspice from the schematics (no layout is drawn yet), with junction areas and perimeters on every transistor. The closed loop is judged in the two-run form of the loop bench (`python3 -m lickstart.loop`, the command of `make lock`), one run of it a corner:
+Every figure below comes from the signoff run of `.ci/run` on a clean clone of commit 27c321d (2026-12-21), in ngspice from the schematics (no layout is drawn yet), with junction areas and perimeters on every transistor. The closed loop is judged in the two-run form of the loop bench (`python3 -m lickstart.loop`, the command of `make lock`), one run of it a corner:
 
 - the **settling run**: refbuf, retimer and bbpd on transistors, the ring and both dividers behavioural, fitted by the same script to transistor runs at that corner (the fine curve from ring releases, the elements from two runs with their lines driven as in the loop), and the loop filter's RTL in `d_cosim`. It starts from standby with a deliberate late start and with the integral preset one fine-search resolution (one ck4 edge of a 128-cycle count) below the fitted lock code, and runs 180 reference cycles;
 - the **transistor run**: every analog block on transistors with the same logic, started in lock at the fitted lock code in the narrow gear, for 12 reference cycles. Its reference moves 12 ps late at the fourth compared edge and 24 ps early at the seventh, so that the element switches and its phase response can be judged at every corner.
@@ -58,7 +58,7 @@ The block rows come from the ring, gate and duty benches of the same signoff run
 | duty_low | lowest `ck_tx` duty cycle, nominal and 20 mismatch seeds (%) | at least 47 | 48.98 | 48.35 | 49.52 | duty |
 | duty_high | highest `ck_tx` duty cycle, nominal and 20 mismatch seeds (%) | at most 53 | 49.82 | 49.35 | 50.26 | duty |
 
-The monitor rows come from the monitor bench: cntfe on transistors with the monitor's RTL in `d_cosim`, its ck4 fed through a source impedance at 2.0 GHz and 2 % either side, one window of 32 reference cycles each (`signoff sim signoff/lickstart.toml monitor`, one corner after another, 2026-12-21, schematic):
+The monitor rows come from the monitor bench of the same signoff run: cntfe on transistors with the monitor's RTL in `d_cosim`, its ck4 fed through a source impedance at 2.0 GHz and 2 % either side, one window of 32 reference cycles each (schematic):
 
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -67,9 +67,9 @@ The monitor rows come from the monitor bench: cntfe on transistors with the moni
 | monitor_step_down | -2 % flagged down | 1 | 1 | 1 | 1 |
 | monitor_quiet | a flag at the nominal frequency | 0 | 0 | 0 | 0 |
 
-The signoff run ended `SIGNOFF OPEN`: the 12 items above passed, and the 17 others, all of rows not built yet, are in `signoff/pending` with their reasons. The other block figures at each corner are in `doc/blocks.rst` section 11. Every block's bench was also run once at the four crossings of `make crossings` (slow and cold, fast and hot at 0.665 V, and both passive skews), where every run finished and no figure missed its limit (`doc/runs/crossings.rst`). The lowest fine over coarse there is 1.26, slow and cold.
+The signoff run ended `SIGNOFF OPEN`: 18 of the 29 spec items passed (the rows above and the logic rows below), the 11 others, all of rows not built yet, are in `signoff/pending` with their reasons, and the logic fault was caught. The other block figures at each corner are in `doc/blocks.rst` section 11. Every block's bench was also run once at the four crossings of `make crossings` (slow and cold, fast and hot at 0.665 V, and both passive skews), where every run finished and no figure missed its limit (`doc/runs/crossings.rst`). The lowest fine over coarse there is 1.26, slow and cold.
 
-The control logic (`rtl/`, `doc/logic.rst`) is verified by the logic bench (`make logic`, bench `logic`), which closes the RTL in Icarus under cocotb around the loop model (`lickstart/model.py`). The model's block fits come from transistor block runs (schematic) at each corner, written by `make model-parameters` into `tests/cases/model_<corner>.json` on 2026-12-21. The following table gives the bench's figures from that run; they are model figures.
+The control logic (`rtl/`, `doc/logic.rst`) is verified by the logic bench (`make logic`, bench `logic`), which closes the RTL in Icarus under cocotb around the loop model (`lickstart/model.py`). The model's block fits come from transistor block runs (schematic) at each corner, written by `make model-parameters` into `tests/cases/model_<corner>.json` on 2026-12-21. The following table gives the bench's figures from the same signoff run; they are model figures.
 
 | row | figure | limit | result |
 |---|---|---|---|
@@ -86,9 +86,9 @@ The loop model (`make acquisition`, model) puts the narrow gear by reference cyc
 
 ## 3 Simulation cost
 
-The transistor run of the loop bench holds 627 transistors once every subcircuit is expanded. ngspice's own count (transient analysis time over accepted time points and transistors, at a largest step of 1 ps) gave 30.1 us per transistor and step at tt, 29.8 at ss and 30.6 at ff in the signoff run above, where every run shared the 8 cores with others. Twelve reference cycles on transistors took 17.6 to 17.9 minutes, so a full transistor lock of the 90 to 115 cycles that the settling runs needed would take about 2.5 hours a corner: hence the two-run form. The fit took 17.0 to 18.1 minutes a corner, most of it the two element runs, and the settling run (25.3 to 26.6 minutes) and the transistor run then ran side by side, so each loop bench took 43 to 44 minutes.
+The transistor run of the loop bench holds 627 transistors once every subcircuit is expanded. ngspice's own count (transient analysis time over accepted time points and transistors, at a largest step of 1 ps) gave 27.6 us per transistor and step at tt, 26.6 at ss and 28.2 at ff in the signoff run above, where every run shared the 8 cores with others. Twelve reference cycles on transistors took 15.8 to 16.5 minutes, so a full transistor lock of the 90 to 115 cycles that the settling runs needed would take over 2 hours a corner: hence the two-run form. The fit took 15.1 to 15.5 minutes a corner, most of it the two element runs, and the settling run (23.6 to 23.7 minutes) and the transistor run then ran side by side, so each loop bench took 39 minutes. The monitor bench takes 3 to 4 minutes a corner at a 4.9 ps step, and the logic bench 4.5 minutes on one core.
 
-The whole `.ci/run` on a clean clone in a folder made by `mktemp -d`, with an empty HOME, took 50 minutes on the 8 cores (the signoff spec group 49.8 of them), against a target of 60 and the limit of 120.
+The whole `.ci/run` on a clean clone in a folder made by `mktemp -d`, with an empty HOME, took 50 minutes on the 8 cores (the signoff spec group 45.6 of them, the logic fault 4.3), against a target of 75 and the limit of 120.
 
 ## 4 Layout of the sources
 
