@@ -460,6 +460,6 @@ and after eight clock cycles. The bench prints that count as
 ----------
 
 ``tests/faults/logic_band_sign.patch`` swaps the sign of the band search's
-coarse correction. Planted by hand in a copy of an earlier revision, it sent
-three of the eight ``count_phase`` searches into ``alarm``. The signoff run
-plants it again and reruns the bench.
+coarse correction. Planted by hand in a copy, it sent two of the eight
+``count_phase`` searches into ``alarm``, and the signoff run plants it and
+reruns the bench, which then fails.

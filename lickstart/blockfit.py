@@ -16,7 +16,7 @@ import numpy as np
 from scipy.optimize import minimize_scalar
 
 from lickstart import loop, measure, spice
-from lickstart.model import COARSE, loaded_period
+from lickstart.model import COARSE, coarse_loads, loaded_period
 from lickstart.benches import bbpd
 from lickstart.benches import retimer as retimer_bench
 from lickstart.benches import ring as ring_bench
@@ -98,7 +98,7 @@ def read(path):
 # ---------------------------------------------------------------------------
 def carry_periods(base, bits, exponent, codes=CARRY_CODES):
     """Periods at codes from the single bits' steps, each bit's load growing with the period by exponent."""
-    loads = [step / (1 + step / base) ** exponent for step in bits]
+    loads = coarse_loads(base, bits, exponent)
     return [loaded_period(base, sum(loads[bit] for bit in range(COARSE) if code >> bit & 1), exponent)
             for code in codes]
 

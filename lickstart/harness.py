@@ -20,11 +20,6 @@ def femto(seconds):
     return int(round(seconds / FS))
 
 
-def known(signal):
-    value = signal.value
-    return value.is_resolvable
-
-
 @dataclass
 class Slot:
     """What the logic drove and the loop did in one reference slot."""
@@ -159,8 +154,7 @@ class Harness:
         end = seconds + T_REF
         oscillator.advance(end)
         rises = [edge for edge in oscillator.divided if seconds < edge <= end]
-        half = 0.5 * 4 * oscillator.modulus * oscillator.period()
-        self.falls += [femto(edge + half) for edge in rises]
+        self.falls += [femto(edge + oscillator.high_time()) for edge in rises]
         events = [(femto(edge), "div", 1) for edge in rises]
         events += [(fall, "div", 0) for fall in self.falls if fall <= time + femto(T_REF)]
         self.falls = [fall for fall in self.falls if fall > time + femto(T_REF)]

@@ -7,12 +7,13 @@ from dataclasses import dataclass
 from functools import cached_property
 from pathlib import Path
 
+from lickstart.benches.cntfe import johnson
+
 T_REF     = 4e-9
 MODULUS   = {0: 6, 1: 7, 2: 8}       # div678 modulus by sel
 COARSE    = 7
 UNITS     = 64
 TRIMS     = 32
-QUARTERS  = 16                       # cntfe states
 
 
 class ModelError(ValueError):
@@ -25,12 +26,9 @@ def ratio(select):
     return 4 * MODULUS[select]
 
 
-def johnson(count):
-    """cntfe's count[7:0] after count ck4 edges from the cleared state."""
-    index = count % QUARTERS
-    if index <= 8:
-        return (1 << index) - 1
-    return (0xff << (index - 8)) & 0xff
+def coarse_loads(base, steps, exponent):
+    """Load of each coarse bit from its step measured alone: step = (1 + step / base) ** exponent * load."""
+    return [step / (1 + step / base) ** exponent for step in steps]
 
 
 def loaded_period(base, load, exponent):
@@ -108,7 +106,7 @@ class Parameters:
     @cached_property
     def slice_loads(self):
         """Load of each coarse bit, of a fine unit and of each element, in seconds at the base period."""
-        coarse = [step / (1 + step / self.period) ** self.exponent for step in self.coarse]
+        coarse = coarse_loads(self.period, self.coarse, self.exponent)
         operating = loaded_period(self.period, self.coarse_load(coarse, self.fine_coarse), self.exponent)
         operating += 32 * self.fine
         slope = (operating / self.period) ** self.exponent / (1 - self.exponent * (1 - self.period / operating))
@@ -255,6 +253,10 @@ class Oscillator:
         return johnson(self.quarters)
 
     # detector
+    def high_time(self):
+        """div stays high for half a divided period after each of its edges."""
+        return 0.5 * 4 * self.modulus * self.period()
+
     def early(self, reference):
         """The detector samples div at the reference edge: high, so early, for half a divided period
         after each div edge, and the threshold sits at its offset."""
@@ -262,7 +264,7 @@ class Oscillator:
         last = [edge for edge in self.divided[-4:] if edge <= moment]
         if not last:
             return 0
-        return int(moment - last[-1] < 0.5 * 4 * self.modulus * self.period())
+        return int(moment - last[-1] < self.high_time())
 
     def phase_error(self, reference):
         """div less the reference edge, for the div edge nearest it, or None with no div edge near."""

@@ -54,7 +54,6 @@ module lickstart_logic (
     logic              monitor_end;
     logic              monitor_enable;
     logic              search_start;
-    logic              search_busy;
     logic              search_done;
     logic              search_alarm;
     logic [6:0]        search_coarse;
@@ -162,7 +161,6 @@ module lickstart_logic (
         .coarse     (search_coarse),
         .units      (search_units),
         .band_units (band_units),
-        .busy       (search_busy),
         .done       (search_done),
         .alarm      (search_alarm)
     );
@@ -214,7 +212,6 @@ module lickstart_logic (
         .prop_wide      (prop_wide),
         .prop_narrow    (prop_narrow),
         .search_start   (search_start),
-        .search_busy    (search_busy),
         .search_done    (search_done),
         .search_alarm   (search_alarm),
         .search_coarse  (search_coarse),

@@ -14,7 +14,6 @@ module lickstart_search (
     output logic [6:0]        coarse,
     output logic [6:0]        units,
     output logic [7:0]        band_units,
-    output logic              busy,
     output logic              done,
     output logic              alarm
 );
@@ -236,7 +235,5 @@ module lickstart_search (
                 endcase
             end
         end
-
-    assign busy = (state != IDLE);
 
 endmodule

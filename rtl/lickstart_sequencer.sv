@@ -15,7 +15,6 @@ module lickstart_sequencer (
     input  logic [1:0]  prop_narrow,
 
     output logic        search_start,
-    input  logic        search_busy,
     input  logic        search_done,
     input  logic        search_alarm,
     input  logic [6:0]  search_coarse,
@@ -124,7 +123,7 @@ module lickstart_sequencer (
     assign step_up    = stepped[level_up] ? steps[level_up] : band;
     assign step_down  = stepped[level_down] ? steps[level_down] : band;
 
-    function automatic logic [12:0] floor_at_zero(logic signed [15:0] value);
+    function automatic logic [12:0] within_bank(logic signed [15:0] value);
         if (value < 0)
             return '0;
         if (value > 16'sd4096)
@@ -308,10 +307,10 @@ module lickstart_sequencer (
                             filter_enable <= 1'b0;
                             acquire_skip  <= (state != START);
                             if (state == START)
-                                integ_init <= floor_at_zero($signed({3'b0, search_units, 6'b0})
+                                integ_init <= within_bank($signed({3'b0, search_units, 6'b0})
                                                             - $signed({3'b0, half_acquire}));
                             else
-                                integ_init <= floor_at_zero($signed({3'b0, mean}) - $signed({3'b0, half_wide}));
+                                integ_init <= within_bank($signed({3'b0, mean}) - $signed({3'b0, half_wide}));
                         end else begin
                             run_ring      <= 1'b1;
                             run_div       <= 1'b1;
@@ -379,7 +378,7 @@ module lickstart_sequencer (
                                 move_from     <= integral;
                                 level         <= level_up;
                                 filter_preset <= 1'b1;
-                                integ_init    <= floor_at_zero($signed({3'b0, mean}) - $signed({2'b0, step_up})
+                                integ_init    <= within_bank($signed({3'b0, mean}) - $signed({2'b0, step_up})
                                                                - $signed({3'b0, half_acquire}));
                             end else if (integral[12:6] < TRACK_LOW && coarse != 7'd0) begin
                                 coarse        <= coarse - 7'd1;
@@ -388,7 +387,7 @@ module lickstart_sequencer (
                                 move_from     <= integral;
                                 level         <= level_down;
                                 filter_preset <= 1'b1;
-                                integ_init    <= floor_at_zero($signed({3'b0, mean}) + $signed({2'b0, step_down})
+                                integ_init    <= within_bank($signed({3'b0, mean}) + $signed({2'b0, step_down})
                                                                - $signed({3'b0, half_acquire}));
                             end
                         end
@@ -417,7 +416,7 @@ module lickstart_sequencer (
                             run_div       <= 1'b0;
                             filter_preset <= 1'b1;
                             acquire_skip  <= 1'b0;
-                            integ_init    <= floor_at_zero($signed({3'b0, mean}) - $signed({3'b0, half_acquire}));
+                            integ_init    <= within_bank($signed({3'b0, mean}) - $signed({3'b0, half_acquire}));
                         end else if (step == 2'd1) begin
                             run_div       <= 1'b1;
                             filter_preset <= 1'b0;

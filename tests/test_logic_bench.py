@@ -23,7 +23,7 @@ def test_checks_and_figures(tmp_path):
     checks, figures = logic.read_checks(path)
     assert [entry["passed"] for entry in checks] == [True, False]
     assert figures[("reset", "unknown_outputs")] == 3
-    lines = logic.report(checks, figures, ["b"], 2)
+    lines = logic.report(checks, figures, ["b"])
     assert sum("FAIL" in line for line in lines) == 2
 
 

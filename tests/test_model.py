@@ -5,7 +5,7 @@ import json
 
 import pytest
 
-from lickstart.model import T_REF, Codes, ModelError, Oscillator, Parameters, johnson, ratio
+from lickstart.model import T_REF, Codes, ModelError, Oscillator, Parameters, ratio
 
 PARAMETERS = {
     "corner": "tt", "source": "test", "vdd_v": 0.7, "temp_c": 25,
@@ -24,12 +24,6 @@ def parameters(tmp_path):
     path = tmp_path / "model_tt.json"
     path.write_text(json.dumps(PARAMETERS))
     return Parameters.read(path)
-
-
-def test_johnson_sequence():
-    words = [johnson(count) for count in range(17)]
-    assert words[:9] == [0x00, 0x01, 0x03, 0x07, 0x0f, 0x1f, 0x3f, 0x7f, 0xff]
-    assert words[9:] == [0xfe, 0xfc, 0xf8, 0xf0, 0xe0, 0xc0, 0x80, 0x00]
 
 
 def test_ratios():

@@ -74,7 +74,7 @@ def read_checks(path):
     return checks, figures
 
 
-def report(checks, figures, failed_tests, tests):
+def report(checks, figures, failed_tests):
     lines = [f"{'case':<16} {'check':<58} result"]
     for entry in checks:
         result = "pass" if entry["passed"] else "FAIL"
@@ -105,7 +105,7 @@ def main(argv=None):
     if tests == 0 or not checks:
         print("logic: no case ran", file=sys.stderr)
         return 1
-    print("\n".join(report(checks, figures, failed_tests, tests)))
+    print("\n".join(report(checks, figures, failed_tests)))
     failures = sum(not entry["passed"] for entry in checks) + len(failed_tests)
     print(f"failures = {failures}")
     if ("reset", "unknown_outputs") in figures:

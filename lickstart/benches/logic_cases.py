@@ -89,8 +89,8 @@ OUTPUTS = ("reg_rdata", "coarse", "fine", "prop", "run_ring", "run_div", "trim",
 def unknown_bits(dut):
     count = 0
     for name in OUTPUTS:
-        text = str(getattr(dut, name).value).lower()
-        count += sum(text.count(letter) for letter in "xzuwl-") if text else 1
+        text = str(getattr(dut, name).value)
+        count += sum(bit not in "01" for bit in text) if text else 1
     return count
 
 
