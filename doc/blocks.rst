@@ -232,7 +232,7 @@ returned from its farthest stray state at every corner.
 
 ``benches/monitor.sp``, run by ``lickstart/benches/monitor.py`` (the
 ``monitor`` bench of signoff, and ``make monitor``), puts cntfe on transistors
-under the frequency monitor logic (``doc/logic.rst`` section 3) in d_cosim.
+under the frequency monitor logic (``doc/logic.rst`` section 7) in d_cosim.
 The image ``build/cosim/monitor_cosim.vvp`` holds the three logic modules
 under ``benches/cosim/monitor_cosim.sv``, with one input vector (``rst_n``,
 ``enable``, ``sel``, the reference and ``count[7:0]``) and one output vector

@@ -14,7 +14,7 @@ computing against the specification. Each finding below was shown with a
 failing case, and the plan was fixed. The table gives the case, its severity,
 the fix, the test or run that covers it, and its status in this release.
 The figures in the status column come from the schematic runs named in the
-README: the signoff run of commit 27c321d on a clean clone (the loop bench's
+README: the signoff run of commit 023c06a on a clean clone (the loop bench's
 settling run with fitted behavioural ring and dividers, its transistor run,
 and the ring, gate and duty benches), the block drivers at each corner, and
 the ``lock-full`` record at tt on the first release's ring.

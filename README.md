@@ -31,7 +31,7 @@ The machine must provide ngspice (with OSDI and d_cosim for Icarus), xschem, Ica
 
 ## 2 Results
 
-Every figure below comes from the signoff run of `.ci/run` on a clean clone of commit 27c321d (2026-12-21), in ngspice from the schematics (no layout is drawn yet), with junction areas and perimeters on every transistor. The closed loop is judged in the two-run form of the loop bench (`python3 -m lickstart.loop`, the command of `make lock`), one run of it a corner:
+Every figure below comes from the signoff run of `.ci/run` on a clean clone of commit 023c06a (2026-12-21), in ngspice from the schematics (no layout is drawn yet), with junction areas and perimeters on every transistor. The closed loop is judged in the two-run form of the loop bench (`python3 -m lickstart.loop`, the command of `make lock`), one run of it a corner:
 
 - the **settling run**: refbuf, retimer and bbpd on transistors, the ring and both dividers behavioural, fitted by the same script to transistor runs at that corner (the fine curve from ring releases, the elements from two runs with their lines driven as in the loop), and the loop filter's RTL in `d_cosim`. It starts from standby with a deliberate late start and with the integral preset one fine-search resolution (one ck4 edge of a 128-cycle count) below the fitted lock code, and runs 180 reference cycles;
 - the **transistor run**: every analog block on transistors with the same logic, started in lock at the fitted lock code in the narrow gear, for 12 reference cycles. Its reference moves 12 ps late at the fourth compared edge and 24 ps early at the seventh, so that the element switches and its phase response can be judged at every corner.
@@ -86,9 +86,9 @@ The loop model (`make acquisition`, model) puts the narrow gear by reference cyc
 
 ## 3 Simulation cost
 
-The transistor run of the loop bench holds 627 transistors once every subcircuit is expanded. ngspice's own count (transient analysis time over accepted time points and transistors, at a largest step of 1 ps) gave 27.6 us per transistor and step at tt, 26.6 at ss and 28.2 at ff in the signoff run above, where every run shared the 8 cores with others. Twelve reference cycles on transistors took 15.8 to 16.5 minutes, so a full transistor lock of the 90 to 115 cycles that the settling runs needed would take over 2 hours a corner: hence the two-run form. The fit took 15.1 to 15.5 minutes a corner, most of it the two element runs, and the settling run (23.6 to 23.7 minutes) and the transistor run then ran side by side, so each loop bench took 39 minutes. The monitor bench takes 3 to 4 minutes a corner at a 4.9 ps step, and the logic bench 4.5 minutes on one core.
+The transistor run of the loop bench holds 627 transistors once every subcircuit is expanded. ngspice's own count (transient analysis time over accepted time points and transistors, at a largest step of 1 ps) gave 33.4 us per transistor and step at tt, 31.7 at ss and 34.8 at ff in the signoff run above, where every run shared the 8 cores with others (26.6 to 28.2 in the run of 27c321d the same day). Twelve reference cycles on transistors took 18.8 to 20.4 minutes, so a full transistor lock of the 90 to 115 cycles that the settling runs needed would take over 2.5 hours a corner: hence the two-run form. The fit took 15.0 to 15.9 minutes a corner, most of it the two element runs, and the settling run (29.3 to 31.1 minutes) and the transistor run then ran side by side, so each loop bench took 44 to 47 minutes. The monitor bench takes 3 to 4 minutes a corner at a 4.9 ps step, and the logic bench 4.5 minutes on one core.
 
-The whole `.ci/run` on a clean clone in a folder made by `mktemp -d`, with an empty HOME, took 50 minutes on the 8 cores (the signoff spec group 45.6 of them, the logic fault 4.3), against a target of 75 and the limit of 120.
+The whole `.ci/run` on a clean clone in a folder made by `mktemp -d`, with an empty HOME, took 59 minutes on the 8 cores (the signoff spec group 53.0 of them, the logic fault 5.9), against a target of 75 and the limit of 120. The run of 27c321d, before the last review, took 50.
 
 ## 4 Layout of the sources
 
