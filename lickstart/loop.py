@@ -919,6 +919,18 @@ def phase_response(run, found):
                 predicted=float(np.mean(element[on])) * 1e-12)
 
 
+def step_error(response):
+    """Model agreement on the phase step (%): the transistor run's correction per cycle against the model's.
+
+    The element carries the correction after each reference step in the narrow gear, so the agreement is the
+    fitted ratio of the measured element response to the one the block fits predict, as a magnitude.
+    """
+    ratio = response["element_ratio"]
+    if not np.isfinite(ratio):
+        raise LoopError("the element response of the transistor run is not a number")
+    return abs(ratio - 1) * 100
+
+
 def phase_wrong(response):
     """1 when the element's phase response has the wrong sign or lies outside the range about the fit."""
     return int(not 1 / PHASE_RANGE <= response["element_ratio"] <= PHASE_RANGE)
@@ -1048,6 +1060,7 @@ def main(argv=None):
         "narrow_cycle":                from_settle["narrow_cycle"],
         "settle_wrong_signs":          from_settle["wrong_signs"],
         "element_fit_error_pct":       (response["element_ratio"] - 1) * 100,
+        "step_error_pct":              step_error(response),
         "count_error":                 counts_wrong,
         "wrong_signs":                 wrong_signs(transistor) + phase_wrong(response),
         "phase_response_ps":           response["element_ratio"] * response["predicted"] * 1e12,

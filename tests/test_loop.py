@@ -743,3 +743,13 @@ def test_phase_response_leaves_out_the_settling_cycles():
     settling = np.concatenate([[0.0], np.cumsum([-0.4e-12, -0.1e-12, -0.05e-12]), np.full(6, -0.55e-12)])
     settled = loop.phase_response(replace(run, errors=run.errors + settling), found)
     assert settled["element_ratio"] == pytest.approx(1.0, rel=0.01)
+
+
+@pytest.mark.parametrize("ratio, error", [(1.2, 20.0), (0.8, 20.0), (0.5, 50.0), (1.0, 0.0)])
+def test_step_error_is_the_element_response_off_the_model(ratio, error):
+    assert loop.step_error({"element_ratio": ratio}) == pytest.approx(error)
+
+
+def test_step_error_of_no_response_fails():
+    with pytest.raises(loop.LoopError):
+        loop.step_error({"element_ratio": float("nan")})
