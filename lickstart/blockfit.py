@@ -15,7 +15,8 @@ import numpy as np
 
 from scipy.optimize import minimize_scalar
 
-from lickstart import loop, measure, spice
+from lickstart import measure, spice
+from lickstart.fits import T_REF, LoopError, chain_run, choose_coarse, fit_chain, presets_for, trim_end
 from lickstart.model import COARSE, coarse_loads, loaded_period
 from lickstart.benches import bbpd
 from lickstart.benches import retimer as retimer_bench
@@ -26,7 +27,7 @@ COARSE_BITS = 7
 FINE_MID = ring_bench.FINE_MAX // 2
 SUPPLY_STEP = 0.05            # vdd moved by this fraction either side of the corner's
 TEMPERATURES = (-40.0, 125.0)
-DIVIDER_GUESS = 60e-12        # div4 and div678 delay that loop.fit takes for its first preset
+DIVIDER_GUESS = 60e-12        # div4 and div678 delay that fits.fit takes for its first preset
 
 # Codes either side of each carry of the upper coarse bits, at fine 0. The single bits do not add up to
 # these, so they set the exponent of the bank's load.
@@ -133,7 +134,7 @@ def retimer_ends(at, folder):
     found = {}
     for code in (0, last):
         try:
-            loop.trim_end(at, folder, code)
+            trim_end(at, folder, code)
         except KeyError:
             raise BlockfitError(f"the retimer at trim {code} printed no ring_delay_s") from None
         found[code] = spice.values(Path(folder, f"trim{code}.log").read_text())
@@ -158,20 +159,20 @@ def fits(at, folder, pool):
         return 1 / job.result()["freq_hz"]
 
     # The detector's bisection and the retimer go on beside the coarse search, which finds the code
-    # loop.fit would find.
+    # fits.fit would find.
     detector = pool.submit(bbpd.threshold, at, folder / "bbpd")
     retimer = pool.submit(retimer_ends, at, folder / "retimer")
-    code, scanned, found = loop.choose_coarse(at, folder / "ring", pool)
+    code, scanned, found = choose_coarse(at, folder / "ring", pool)
     say(at, f"coarse code {code} at {scanned[code] / 1e9:.4f} GHz with fine {FINE_MID}")
     mid = 1 / found[code]["freq_hz"]
 
-    # the chain at that code, its presets as loop.fit sets them
+    # the chain at that code, its presets as fits.fit sets them
     trim0, trim31, div = retimer.result()
     trims = np.linspace(trim0, trim31, retimer_bench.CODES)
     probe = retimer_bench.CODES // 2
-    count = int(round((loop.T_REF - (trims[probe] + found[code]["start_delay_s"] + DIVIDER_GUESS)) / mid)) + 1
-    start4, start678 = loop.presets_for(count)
-    chain = pool.submit(loop.chain_run, at, folder / "chain", code, FINE_MID, probe, start4, start678)
+    count = int(round((T_REF - (trims[probe] + found[code]["start_delay_s"] + DIVIDER_GUESS)) / mid)) + 1
+    start4, start678 = presets_for(count)
+    chain = pool.submit(chain_run, at, folder / "chain", code, FINE_MID, probe, start4, start678)
 
     # coarse bits at fine 0, the fine ends and the elements at the code, and the code at moved conditions
     top = release("ring", 0, 0, guess=ring_bench.period_guess(scanned, 0))
@@ -193,7 +194,7 @@ def fits(at, folder, pool):
     fine_empty, fine_full = map(period, fine)
     element_off, prop0, prop1 = map(period, elements)
     vdd_low, vdd_high, cold, hot = (math.log(period(job)) for job in conditions)
-    timing = loop.fit_chain(chain.result(), at, start4, start678)
+    timing = fit_chain(chain.result(), at, start4, start678)
     return {
         "ring": {"period_s": base,
                  "coarse_s": steps,
@@ -241,7 +242,7 @@ def main(argv=None):
                             f"on {datetime.date.today().isoformat()}",
                   "vdd_v": at.vdd, "temp_c": at.temp, **measured}
         write(args.write, record)
-    except (BlockfitError, loop.LoopError, spice.SimulationError, measure.MeasureError, ValueError, OSError) as error:
+    except (BlockfitError, LoopError, spice.SimulationError, measure.MeasureError, ValueError, OSError) as error:
         print(f"blockfit: {error}", file=sys.stderr)
         return 1
     say(at, f"{args.write} written after {(time.monotonic() - began) / 60:.1f} min")

@@ -10,8 +10,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from lickstart import loop, measure, spice
-from lickstart.loop import LoopError
+from lickstart import fits, loop, measure, spice
+from lickstart.fits import LoopError
 
 CASES = Path(__file__).resolve().parent / "cases"
 TT = spice.Corner("tt", "tt", 0.7, 25.0)
@@ -50,7 +50,7 @@ def sampled(signals, stop):
 
 
 def references(count):
-    return np.array([loop.reference_edge(index) for index in range(count)])
+    return np.array([fits.reference_edge(index) for index in range(count)])
 
 
 def make_run(decisions=(), prop=None, units=None, narrow=None, errors=None, wave=None, compared=None):
@@ -66,7 +66,7 @@ def make_run(decisions=(), prop=None, units=None, narrow=None, errors=None, wave
 
 
 def make_fit(**changes):
-    found = loop.Fit(coarse=40, units=14.0, f0=8.28e9, kfine=-20e6, kfine2=0.0, kprop0=-5e6, kprop1=-20e6,
+    found = fits.Fit(coarse=40, units=14.0, f0=8.28e9, kfine=-20e6, kfine2=0.0, kprop0=-5e6, kprop1=-20e6,
                      ring_start=30e-12, first_extra=4e-12, div4_k0=1, div4_tcq=40e-12, div678_m0=1,
                      div678_tcq=50e-12, div_edge=30e-12, trims=list(np.linspace(100e-12, 300e-12, 32)),
                      start4=0, start678=0, trim_probe=16, error_probe=0.0, power_chain=1e-3,
@@ -105,7 +105,7 @@ def test_wrong_signs_counts_every_update_of_an_inverted_element():
 
 def test_wrong_signs_judges_the_wide_element_and_unit_steps():
     decisions = [0, 0, 1, 1, 0, 1]
-    prop = answered(decisions, 2, element=loop.PROP_WIDE)
+    prop = answered(decisions, 2, element=fits.PROP_WIDE)
     units = [14, 14, 14, 13, 14, 14]
     wide = np.zeros(len(decisions), bool)
     assert loop.wrong_signs(make_run(decisions, prop, units, wide)) == 0
@@ -123,7 +123,7 @@ def test_wrong_signs_judges_the_wide_element_and_unit_steps():
 # ---------------------------------------------------------------------------
 def counted_run(divided_ring_edges, glitch=None):
     """Ring edges every period from 1 ns, div rising 20 ps after the given ring edges."""
-    clocks = 1e-9 + PERIOD * np.arange(40 * loop.RATIO)
+    clocks = 1e-9 + PERIOD * np.arange(40 * fits.RATIO)
     divided = clocks[np.asarray(divided_ring_edges)] + 20e-12
     if glitch is not None:
         divided = np.concatenate([[glitch], divided])
@@ -133,28 +133,28 @@ def counted_run(divided_ring_edges, glitch=None):
 
 
 def test_count_errors_of_a_steady_ratio():
-    count, counts = loop.count_errors(counted_run(loop.RATIO * np.arange(1, 12)), TT)
+    count, counts = loop.count_errors(counted_run(fits.RATIO * np.arange(1, 12)), TT)
     assert count == 0
-    assert counts.tolist() == [loop.RATIO] * 10
+    assert counts.tolist() == [fits.RATIO] * 10
 
 
 @pytest.mark.parametrize("moved", [+1, -1])
 def test_count_errors_catches_one_ring_edge_either_way(moved):
-    edges = loop.RATIO * np.arange(1, 12)
+    edges = fits.RATIO * np.arange(1, 12)
     edges[5] += moved
     count, counts = loop.count_errors(counted_run(edges), TT)
     assert count == 2
-    assert counts[4] == loop.RATIO + moved and counts[5] == loop.RATIO - moved
+    assert counts[4] == fits.RATIO + moved and counts[5] == fits.RATIO - moved
 
 
 def test_count_errors_skips_edges_before_the_first_comparison():
-    edges = loop.RATIO * np.arange(1, 12)
+    edges = fits.RATIO * np.arange(1, 12)
     run = counted_run(edges, glitch=0.6e-9)
     assert loop.count_errors(run, TT)[0] == 0
 
 
 def test_count_errors_without_a_divided_clock_fails():
-    run = counted_run(loop.RATIO * np.arange(1, 12))
+    run = counted_run(fits.RATIO * np.arange(1, 12))
     run.wave["div"] = np.zeros_like(run.wave["div"])
     with pytest.raises(measure.MeasureError):
         loop.count_errors(run, TT)
@@ -167,7 +167,7 @@ def supply_run(late, early):
     """Supply current (negative out of vsup) of early amperes up to four cycles before the last
     reference edge, and late amperes after it."""
     compared = references(12)[2:]
-    switch = compared[-1] - 4 * loop.T_REF
+    switch = compared[-1] - 4 * fits.T_REF
     corners = np.array([switch - 1e-12, switch + 1e-12, compared[-1] + 1e-9])
     return make_run(errors=np.zeros(compared.size), compared=compared,
                     wave={"time": np.concatenate([[0.0], corners]), "supply": np.array([-early, -early, -late, -late])})
@@ -236,7 +236,7 @@ CHAIN = dict(rel_ring=150e-12, rel_div=160e-12, ring_start=30e-12, extra=4e-12, 
 
 def chain_wave(start4=CHAIN["start4"], start678=CHAIN["start678"]):
     ref = references(3)
-    release = ref[loop.RELEASE]
+    release = ref[fits.RELEASE]
     rel_ring, rel_div = release + CHAIN["rel_ring"], release + CHAIN["rel_div"]
     first = rel_ring + CHAIN["ring_start"]
     clocks = np.concatenate([[first], first + CHAIN["extra"] + PERIOD * np.arange(1, 60)])
@@ -247,9 +247,9 @@ def chain_wave(start4=CHAIN["start4"], start678=CHAIN["start678"]):
     # div is a linear ramp over div_rise, so its 10 to 90 % time is 0.8 of it
     ramp = CHAIN["div_rise"]
     div = (np.array([divided - ramp / 2, divided + ramp / 2]), np.array([0.0, VDD]))
-    supply = (np.array([release + loop.T_REF / 2 - 1e-14, release + loop.T_REF / 2 + 1e-14,
+    supply = (np.array([release + fits.T_REF / 2 - 1e-14, release + fits.T_REF / 2 + 1e-14,
                         ref[2] - 1e-14, ref[2] + 1e-14]), np.array([-5e-3, -1.5e-3, -1.5e-3, -9e-3]))
-    signals = {"ref": pulses(ref, loop.T_REF / 2, loop.EDGE),
+    signals = {"ref": pulses(ref, fits.T_REF / 2, fits.EDGE),
                "rel_ring": (np.array([rel_ring - 5e-12, rel_ring + 5e-12]), np.array([0, VDD])),
                "rel_div": (np.array([rel_div - 5e-12, rel_div + 5e-12]), np.array([0, VDD])),
                "ck": pulses(clocks, PERIOD / 2, 6e-12), "ck4": pulses(quarters, 2 * PERIOD, 8e-12), "div": div,
@@ -259,7 +259,7 @@ def chain_wave(start4=CHAIN["start4"], start678=CHAIN["start678"]):
 
 def test_fit_chain_known_answers():
     wave, edges = chain_wave()
-    timing = loop.fit_chain(wave, TT, CHAIN["start4"], CHAIN["start678"])
+    timing = fits.fit_chain(wave, TT, CHAIN["start4"], CHAIN["start678"])
     assert timing["ring_start"] == pytest.approx(CHAIN["ring_start"], abs=1e-15)
     assert timing["first_extra"] == pytest.approx(CHAIN["extra"], abs=1e-15)
     assert timing["period"] == pytest.approx(PERIOD, rel=1e-9)
@@ -274,23 +274,23 @@ def test_fit_chain_known_answers():
 def test_fit_chain_with_the_wrong_presets_fails():
     wave, _ = chain_wave()
     with pytest.raises(LoopError, match="counted 3 and 6"):
-        loop.fit_chain(wave, TT, CHAIN["start4"] - 1, CHAIN["start678"])
+        fits.fit_chain(wave, TT, CHAIN["start4"] - 1, CHAIN["start678"])
     with pytest.raises(LoopError, match="counted 3 and 6"):
-        loop.fit_chain(wave, TT, CHAIN["start4"], CHAIN["start678"] + 1)
+        fits.fit_chain(wave, TT, CHAIN["start4"], CHAIN["start678"] + 1)
 
 
 def test_fit_chain_with_swapped_clocks_fails():
     wave, _ = chain_wave()
     wave["ck"], wave["ck4"] = wave["ck4"], wave["ck"]
     with pytest.raises(LoopError):
-        loop.fit_chain(wave, TT, CHAIN["start4"], CHAIN["start678"])
+        fits.fit_chain(wave, TT, CHAIN["start4"], CHAIN["start678"])
 
 
 def test_fit_chain_without_a_release_fails():
     wave, _ = chain_wave()
     wave["rel_div"] = np.zeros_like(wave["rel_div"])
     with pytest.raises(LoopError, match="did not release"):
-        loop.fit_chain(wave, TT, CHAIN["start4"], CHAIN["start678"])
+        fits.fit_chain(wave, TT, CHAIN["start4"], CHAIN["start678"])
 
 
 # ---------------------------------------------------------------------------
@@ -298,19 +298,19 @@ def test_fit_chain_without_a_release_fails():
 # ---------------------------------------------------------------------------
 @pytest.mark.parametrize("count, presets", [(1, (0, 0)), (4, (3, 0)), (5, (0, 1)), (7, (2, 1)), (32, (3, 7))])
 def test_presets_for_known_counts(count, presets):
-    assert loop.presets_for(count) == presets
+    assert fits.presets_for(count) == presets
 
 
 def test_presets_for_every_count_returns_to_it():
-    for count in range(1, loop.RATIO + 1):
-        start4, start678 = loop.presets_for(count)
+    for count in range(1, fits.RATIO + 1):
+        start4, start678 = fits.presets_for(count)
         assert 4 * start678 + start4 + 1 == count
 
 
 @pytest.mark.parametrize("count", [0, 33, -4])
 def test_presets_for_a_count_out_of_range_fails(count):
     with pytest.raises(LoopError):
-        loop.presets_for(count)
+        fits.presets_for(count)
 
 
 # ---------------------------------------------------------------------------
@@ -418,17 +418,17 @@ def test_cost_without_devices_fails():
 BASE, KPROP0, KPROP1 = 8.0e9, -3e6, -12e6
 
 
-def element_wave(states=loop.ELEMENT_RUNS[0], kprop0=KPROP0, kprop1=KPROP1, swap=False, settling=0.0):
+def element_wave(states=fits.ELEMENT_RUNS[0], kprop0=KPROP0, kprop1=KPROP1, swap=False, settling=0.0):
     """Ring edges whose frequency follows the element states between code changes."""
     ref = references(len(states) + 4)
-    first = loop.RELEASE + 1
-    bounds = ref[first:first + len(states) + 1] + loop.CODE_DELAY
+    first = fits.RELEASE + 1
+    bounds = ref[first:first + len(states) + 1] + fits.CODE_DELAY
     # settling adds a frequency offset that halves every reference cycle after the release
     frequency = [BASE + settling * 0.5 ** index + kprop0 * (state & 1) + kprop1 * (state >> 1)
                  for index, state in enumerate(states)]
 
     # phase in cycles at each bound, then the ring edges where it crosses whole cycles
-    start = ref[loop.RELEASE] + 200e-12
+    start = ref[fits.RELEASE] + 200e-12
     knots = np.concatenate([[start], bounds, [ref[-1]]])
     rates = np.concatenate([[BASE], frequency, [BASE]])
     phase = np.concatenate([[0.0], np.cumsum(rates * np.diff(knots))])
@@ -437,17 +437,17 @@ def element_wave(states=loop.ELEMENT_RUNS[0], kprop0=KPROP0, kprop1=KPROP1, swap
     lines = [steps(bounds[:-1], [VDD * ((state >> bit) & 1) for state in states]) for bit in (0, 1)]
     if swap:
         lines.reverse()
-    signals = {"ref": pulses(ref, loop.T_REF / 2, loop.EDGE), "ck": pulses(clocks, 0.5 / BASE, 5e-12),
+    signals = {"ref": pulses(ref, fits.T_REF / 2, fits.EDGE), "ck": pulses(clocks, 0.5 / BASE, 5e-12),
                "prop0": lines[0], "prop1": lines[1]}
     return sampled(signals, ref[-1])
 
 
 def element_waves(**changes):
-    return [element_wave(states, **changes) for states in loop.ELEMENT_RUNS]
+    return [element_wave(states, **changes) for states in fits.ELEMENT_RUNS]
 
 
 def test_fit_elements_recovers_both_elements():
-    found = loop.fit_elements(element_waves(), TT)
+    found = fits.fit_elements(element_waves(), TT)
     assert found["kprop0"] == pytest.approx(KPROP0, rel=1e-3)
     assert found["kprop1"] == pytest.approx(KPROP1, rel=1e-3)
     assert found["base"] == pytest.approx(BASE, rel=1e-7)
@@ -456,40 +456,40 @@ def test_fit_elements_recovers_both_elements():
 
 def test_fit_elements_leaves_out_the_settling_cycles():
     # an offset of 1 MHz halving each cycle, as large as the quarter element
-    found = loop.fit_elements(element_waves(settling=1e6), TT)
+    found = fits.fit_elements(element_waves(settling=1e6), TT)
     assert found["kprop0"] == pytest.approx(KPROP0, rel=0.05)
     assert found["kprop1"] == pytest.approx(KPROP1, rel=0.02)
-    judged_from_the_start = loop.fit_elements(element_waves(settling=1e6), TT, settle=0)
+    judged_from_the_start = fits.fit_elements(element_waves(settling=1e6), TT, settle=0)
     assert abs(judged_from_the_start["kprop0"] / KPROP0 - 1) > 0.1
 
 
 def test_fit_elements_with_swapped_lines_fails():
     with pytest.raises(LoopError, match="did not follow"):
-        loop.fit_elements(element_waves(swap=True), TT)
+        fits.fit_elements(element_waves(swap=True), TT)
 
 
 def test_fit_elements_that_cannot_separate_fails():
     runs = ((0, 0, 0, 1, 0, 1), (0, 0, 0, 1, 0, 1))
     with pytest.raises(LoopError, match="separate"):
-        loop.fit_elements([element_wave(states) for states in runs], TT, runs)
+        fits.fit_elements([element_wave(states) for states in runs], TT, runs)
 
 
 def test_fit_elements_of_a_run_too_short_to_settle_fails():
     runs = ((0, 0, 1), (0, 0, 0, 2, 0, 3))
     with pytest.raises(LoopError, match="settling"):
-        loop.fit_elements([element_wave(states) for states in runs], TT, runs)
+        fits.fit_elements([element_wave(states) for states in runs], TT, runs)
 
 
 def test_fit_elements_with_a_run_missing_fails():
     with pytest.raises(LoopError, match="for 2"):
-        loop.fit_elements(element_waves()[:1], TT)
+        fits.fit_elements(element_waves()[:1], TT)
 
 
 def test_fit_elements_without_the_ring_fails():
     waves = element_waves()
     waves[1]["ck"] = np.zeros_like(waves[1]["ck"])
     with pytest.raises(LoopError, match="did not run"):
-        loop.fit_elements(waves, TT)
+        fits.fit_elements(waves, TT)
 
 
 LOCKED_UNITS = [14, 15, 14, 14, 15, 14, 15, 15, 14, 14]
@@ -516,7 +516,7 @@ def test_phase_response_against_the_fit(gain, wrong):
 def test_phase_response_predicts_from_the_element_weight():
     found = make_fit()
     response = loop.phase_response(locked_run(found), found)
-    predicted = loop.RATIO / (loop.ring_hz(found, 14) + found.kprop0) - loop.RATIO / loop.ring_hz(found, 14)
+    predicted = fits.RATIO / (fits.ring_hz(found, 14) + found.kprop0) - fits.RATIO / fits.ring_hz(found, 14)
     assert response["predicted"] == pytest.approx(predicted, rel=0.02)
     assert response["predicted"] > 0
 
@@ -557,8 +557,8 @@ def test_bracket_finds_the_code_nearest_the_target(per_round):
         rounds.append(list(codes))
         return {code: falling(code) for code in codes}
 
-    code, found = loop.bracket(frequencies, 0, 127, per_round)
-    best = min(range(128), key=lambda each: abs(falling(each) - loop.F_TARGET))
+    code, found = fits.bracket(frequencies, 0, 127, per_round)
+    best = min(range(128), key=lambda each: abs(falling(each) - fits.F_TARGET))
     assert code == best
     assert found[code] == falling(code)
     assert len(rounds) <= (8 if per_round == 1 else 5)
@@ -566,7 +566,7 @@ def test_bracket_finds_the_code_nearest_the_target(per_round):
 
 def test_bracket_outside_the_range_fails():
     with pytest.raises(LoopError, match="misses"):
-        loop.bracket(lambda codes: {code: falling(code) + 5e9 for code in codes}, 0, 127, 3)
+        fits.bracket(lambda codes: {code: falling(code) + 5e9 for code in codes}, 0, 127, 3)
 
 
 # ---------------------------------------------------------------------------
@@ -582,8 +582,8 @@ def capacitors(deck, node):
 
 @pytest.mark.parametrize("node", LOGIC_READS)
 def test_logic_inputs_carry_a_pin_and_the_route(node):
-    assert capacitors(loop.front_end() + loop.chain(), node) == sorted([f"{loop.LOGIC_PIN:.4g}", loop.ROUTE])
-    assert loop.LOGIC_PIN == pytest.approx(0.559e-15, rel=0.01)
+    assert capacitors(fits.front_end() + fits.chain(), node) == sorted([f"{fits.LOGIC_PIN:.4g}", fits.ROUTE])
+    assert fits.LOGIC_PIN == pytest.approx(0.559e-15, rel=0.01)
 
 
 def driven(deck, bridge):
@@ -594,7 +594,7 @@ def driven(deck, bridge):
         assert source.endswith("_src")
         node = source[:-4]
         assert f"r{node} {source} {node} 1k" in deck
-        assert f"c{node} {node} 0 {loop.ROUTE}" in deck
+        assert f"c{node} {node} 0 {fits.ROUTE}" in deck
     return [source[:-4] for source in outputs]
 
 
@@ -611,9 +611,9 @@ def test_loop_codes_carry_the_line_resistance_and_route(monkeypatch, tmp_path):
 
 
 def test_element_lines_as_the_loop_drives_them():
-    deck = loop.element_lines(loop.ELEMENT_RUNS[1])
+    deck = fits.element_lines(fits.ELEMENT_RUNS[1])
     assert driven(deck, "aelement ") == ["prop1", "prop0"]
-    assert f"t_rise={loop.CODE_EDGE}" in deck
+    assert f"t_rise={fits.CODE_EDGE}" in deck
 
 
 def level(pwl, time):
@@ -623,13 +623,13 @@ def level(pwl, time):
 
 
 def test_element_pattern_is_settled_at_each_loading_edge():
-    states = loop.ELEMENT_RUNS[1]
-    first = loop.RELEASE + 1
+    states = fits.ELEMENT_RUNS[1]
+    first = fits.RELEASE + 1
     for bit in (0, 1):
-        pwl = loop.pattern([(state >> bit) & 1 for state in states], first)
-        assert level(pwl, loop.reference_edge(first - 1)) == 0
+        pwl = fits.pattern([(state >> bit) & 1 for state in states], first)
+        assert level(pwl, fits.reference_edge(first - 1)) == 0
         for index, state in enumerate(states):
-            assert level(pwl, loop.reference_edge(first + index)) == (state >> bit) & 1
+            assert level(pwl, fits.reference_edge(first + index)) == (state >> bit) & 1
 
 
 # ---------------------------------------------------------------------------
@@ -638,7 +638,7 @@ def test_element_pattern_is_settled_at_each_loading_edge():
 def test_watch_prints_every_ten_cycles(capsys):
     seen = loop.watch(TT, "settle", 25)
     for cycle in (5, 12, 12.5, 35, 60):
-        seen(loop.reference_edge(loop.RELEASE) + cycle * loop.T_REF)
+        seen(fits.reference_edge(fits.RELEASE) + cycle * fits.T_REF)
     lines = capsys.readouterr().out.strip().split("\n")
     assert [re.search(r"cycle (\d+) of 25", line)[1] for line in lines] == ["10", "20"]
     assert all("=" not in line for line in lines)
@@ -665,19 +665,19 @@ def test_run_passes_the_simulated_time(fake_ngspice, monkeypatch, tmp_path):
 # ---------------------------------------------------------------------------
 def test_search_error_is_one_ck4_edge_of_the_last_fine_count():
     # 8 GHz over 1024 ck4 edges is 7.8125 MHz, 0.390625 units of 20 MHz
-    assert loop.search_error(make_fit()) == pytest.approx(0.390625)
-    assert loop.search_error(make_fit(kfine=-2e6)) == pytest.approx(3.90625)
+    assert fits.search_error(make_fit()) == pytest.approx(0.390625)
+    assert fits.search_error(make_fit(kfine=-2e6)) == pytest.approx(3.90625)
 
 
 def test_search_error_follows_the_local_slope():
     # slope at 14 units: -2 MHz + 2 * 0.05 MHz * 14 = -0.6 MHz a unit
-    assert loop.search_error(make_fit(kfine=-2e6, kfine2=0.05e6)) == pytest.approx(7.8125 / 0.6)
+    assert fits.search_error(make_fit(kfine=-2e6, kfine2=0.05e6)) == pytest.approx(7.8125 / 0.6)
 
 
 def test_start_integral_sits_one_search_error_below_the_acquisition_preset():
     found = make_fit(kfine=-2e6, kprop0=-0.5e6, kprop1=-2e6)
-    half_step = 0.5 * ((found.kprop1 + found.kprop0) / found.kfine + loop.PROP_ACQUIRE)
-    assert loop.start_integral(found) == round((14.0 - 3.90625 - half_step) * 64)
+    half_step = 0.5 * ((found.kprop1 + found.kprop0) / found.kfine + fits.PROP_ACQUIRE)
+    assert fits.start_integral(found) == round((14.0 - 3.90625 - half_step) * 64)
 
 
 # ---------------------------------------------------------------------------
@@ -691,7 +691,7 @@ def test_trace_rows_pairs_each_edge_with_its_own_line():
 def test_trace_rows_without_the_last_line_fails():
     # the last edge would otherwise take the line of the edge before it
     trace = {"time": np.array([0.5e-9, 4.5e-9, 8.5e-9])}
-    with pytest.raises(loop.LoopError, match="no line for 1"):
+    with pytest.raises(fits.LoopError, match="no line for 1"):
         loop.trace_rows(trace, np.array([4.5e-9, 8.5e-9, 12.5e-9]))
 
 
@@ -707,15 +707,15 @@ def reference_rises(text):
 
 
 def test_reference_source_without_moves_is_a_pulse_train():
-    assert loop.reference_source().startswith("vref ref_src 0 pulse(")
+    assert fits.reference_source().startswith("vref ref_src 0 pulse(")
 
 
 def test_reference_source_moves_the_edges_from_the_compared_edge_on():
-    rises = reference_rises(loop.reference_source(((4, 12e-12), (7, -24e-12)), 10))
-    plain = loop.FIRST_EDGE + np.arange(rises.size) * loop.T_REF
-    compared = np.arange(rises.size) - (loop.RELEASE + 1)
+    rises = reference_rises(fits.reference_source(((4, 12e-12), (7, -24e-12)), 10))
+    plain = fits.FIRST_EDGE + np.arange(rises.size) * fits.T_REF
+    compared = np.arange(rises.size) - (fits.RELEASE + 1)
     want = np.where(compared >= 7, -12e-12, np.where(compared >= 4, 12e-12, 0.0))
-    assert rises.size == loop.RELEASE + 2 + 10
+    assert rises.size == fits.RELEASE + 2 + 10
     assert rises - plain == pytest.approx(want, abs=1e-18)
 
 

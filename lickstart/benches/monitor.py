@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from lickstart import spice
-from lickstart.loop import LOGIC_PIN, ROUTE
+from lickstart.fits import LOGIC_PIN, ROUTE
 
 DECK = spice.ROOT / "benches" / "monitor.sp"
 IMAGE = spice.ROOT / "build" / "cosim" / "monitor_cosim.vvp"
