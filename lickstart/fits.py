@@ -15,6 +15,7 @@ from lickstart.benches import ring as ring_bench
 RATIO             = 32
 SELECT            = 2           # div678 modulus 8
 F_TARGET          = 8.0e9
+SELECTS           = {24: 0, 28: 1, 32: 2}
 T_REF             = 4e-9
 EDGE              = 25e-12
 FIRST_EDGE        = 0.5e-9      # start of the first reference rise
@@ -58,6 +59,16 @@ class LoopError(RuntimeError):
     pass
 
 
+def select_for(ratio):
+    if ratio not in SELECTS:
+        raise LoopError(f"no sel gives ratio {ratio}")
+    return SELECTS[ratio]
+
+
+def target_for(ratio):
+    return F_TARGET * ratio / RATIO
+
+
 def reference_edge(index):
     """50 % point of reference edge index at the source."""
     return FIRST_EDGE + EDGE / 2 + index * T_REF
@@ -79,9 +90,9 @@ def bus(name, width):
     return " ".join(f"{name}{bit}" for bit in reversed(range(width)))
 
 
-def controls(trim, start4, start678):
+def controls(trim, start4, start678, select=SELECT):
     lines = [static_line(node, level) for node, level in zip(bus("trim", 5).split(), bits(trim, 5))]
-    lines += [static_line(node, level) for node, level in zip(bus("sel", 2).split(), bits(SELECT, 2))]
+    lines += [static_line(node, level) for node, level in zip(bus("sel", 2).split(), bits(select, 2))]
     lines += [static_line(node, level) for node, level in zip(bus("sfour", 2).split(), bits(start4, 2))]
     lines += [static_line(node, level) for node, level in zip(bus("seight", 3).split(), bits(start678, 3))]
     lines.append(static_line("gate_en", 1))
@@ -259,26 +270,26 @@ def ring_frequency(at, folder, coarse, units, prop=0):
     return ring_bench.measure(at, folder, coarse, units, prop)["freq_hz"]
 
 
-def bracket(frequencies, low, high, per_round):
+def bracket(frequencies, low, high, per_round, target=F_TARGET):
     """Adjacent codes whose frequencies straddle the target on a curve that falls with code.
 
     frequencies(codes) measures a list of codes at once and returns {code: Hz}. Each round splits the
     bracket at per_round codes. Returns the code closer to the target and every frequency measured.
     """
     found = dict(frequencies([low, high]))
-    if not found[high] < F_TARGET < found[low]:
-        raise LoopError(f"the ring misses {F_TARGET / 1e9:.1f} GHz at mid fine code: "
+    if not found[high] < target < found[low]:
+        raise LoopError(f"the ring misses {target / 1e9:.1f} GHz at mid fine code: "
                         f"{found[high] / 1e9:.3f} to {found[low] / 1e9:.3f} GHz")
     while high - low > 1:
         inner = sorted({int(round(low + (high - low) * step / (per_round + 1))) for step in range(1, per_round + 1)}
                        - {low, high})
         found.update(frequencies(inner))
-        low = max(code for code in found if low <= code <= high and found[code] > F_TARGET)
+        low = max(code for code in found if low <= code <= high and found[code] > target)
         high = min(code for code in found if low < code <= high)
-    return min((low, high), key=lambda code: abs(found[code] - F_TARGET)), found
+    return min((low, high), key=lambda code: abs(found[code] - target)), found
 
 
-def choose_coarse(at, folder, pool):
+def choose_coarse(at, folder, pool, target=F_TARGET):
     """Coarse code whose mid fine code is closest to the target: the band search's job, done here by a
     search of three codes a round. Returns the code, {code: Hz} and the releases at fine 32 by code."""
     releases = {}
@@ -288,7 +299,7 @@ def choose_coarse(at, folder, pool):
         releases.update(zip(codes, found))
         return {code: result["freq_hz"] for code, result in zip(codes, found)}
 
-    code, scanned = bracket(frequencies, 0, 127, WORKERS - 1)
+    code, scanned = bracket(frequencies, 0, 127, WORKERS - 1, target)
     return code, scanned, releases
 
 
@@ -299,29 +310,29 @@ def quadratic(f):
     return f[0], kfine, kfine2
 
 
-def lock_units(f0, kfine, kfine2):
-    roots = np.roots([kfine2, kfine, f0 - F_TARGET]) if kfine2 else np.array([(F_TARGET - f0) / kfine])
+def lock_units(f0, kfine, kfine2, target=F_TARGET):
+    roots = np.roots([kfine2, kfine, f0 - target]) if kfine2 else np.array([(target - f0) / kfine])
     roots = roots[np.isreal(roots)].real
     inside = roots[(roots >= 0) & (roots <= 64)]
     if inside.size == 0:
-        raise LoopError(f"no fine code reaches {F_TARGET / 1e9:.1f} GHz in the chosen band")
+        raise LoopError(f"no fine code reaches {target / 1e9:.1f} GHz in the chosen band")
     return float(inside[0])
 
 
-def chain_body(coarse, units, trim, start4, start678, stop, prop, vectors, name):
+def chain_body(coarse, units, trim, start4, start678, stop, prop, vectors, name, select=SELECT):
     """Ring and dividers on transistors at a fine code, released once. prop is a static code or the
     element states."""
     codes = prop_lines(prop) if isinstance(prop, int) else element_lines(prop)
     return (blocks(ANALOG) + front_end() + chain() + coarse_lines(coarse) + fine_lines(units) + codes
-            + controls(trim, start4, start678) + sequence() + transient(stop, 1e-12, vectors, name))
+            + controls(trim, start4, start678, select) + sequence() + transient(stop, 1e-12, vectors, name))
 
 
-def chain_run(at, folder, coarse, units, trim, start4, start678):
+def chain_run(at, folder, coarse, units, trim, start4, start678, ratio=RATIO):
     """Ring and dividers on transistors with static codes, released once, for the timing fit."""
     name = f"chain_c{coarse}_u{units}_t{trim}_n{start4 + 4 * start678 + 1}"
     stop = reference_edge(RELEASE + 1) + T_REF / 4
     vectors = ["v(ref)", "v(rel_ring)", "v(rel_div)", "v(ck)", "v(ck4)", "v(div)", "i(vsup)"]
-    body = chain_body(coarse, units, trim, start4, start678, stop, 0, vectors, name)
+    body = chain_body(coarse, units, trim, start4, start678, stop, 0, vectors, name, select_for(ratio))
     spice.run(body, folder, name, at, title="ring and dividers released with static codes")
     return measure.read_wrdata(Path(folder) / f"{name}.txt", ["ref", "rel_ring", "rel_div", "ck", "ck4", "div", "supply"])
 
@@ -390,7 +401,7 @@ def fit_elements(waves, at, runs=ELEMENT_RUNS, settle=SETTLE_WINDOWS):
     return dict(base=solution[0], kprop0=solution[1], kprop1=solution[2], residual=residual)
 
 
-def fit_chain(wave, at, start4, start678):
+def fit_chain(wave, at, start4, start678, ratio=RATIO):
     half = at.vdd / 2
     references = rising(wave, "ref", at)
     release = references[RELEASE]
@@ -406,15 +417,16 @@ def fit_chain(wave, at, start4, start678):
     quarters = quarters[quarters > rel_div]
     divided = rising(wave, "div", at)
     divided = divided[divided > rel_div]
-    if clocks.size < RATIO + 4 or quarters.size < 2 or divided.size < 1:
+    if clocks.size < ratio + 4 or quarters.size < 2 or divided.size < 1:
         raise LoopError("the chain run did not release the ring and dividers")
     index = np.arange(clocks.size)
     settled = slice(8, None)
     period, offset = np.polyfit(index[settled], clocks[settled], 1)
     k0 = int(np.searchsorted(clocks, quarters[0]))
     m0 = int(np.searchsorted(quarters, divided[0]))
-    if k0 != start4 + 1 or m0 != start678 + 1:
-        raise LoopError(f"the dividers counted {k0} and {m0} edges, not {start4 + 1} and {start678 + 1}")
+    if k0 != start4 + 1 or m0 != first_quarter(start678, ratio):
+        raise LoopError(f"the dividers counted {k0} and {m0} edges, not {start4 + 1} and "
+                        f"{first_quarter(start678, ratio)}")
 
     falling_div = wave["div"]
     edge_times = [measure.edges(wave["time"], falling_div, level * at.vdd) for level in (0.1, 0.9)]
@@ -432,11 +444,18 @@ def fit_chain(wave, at, start4, start678):
                 half=half)
 
 
-def presets_for(count):
-    """div4 and div678 start codes that put the first divided edge on ring edge count (1 to 32)."""
-    if not 1 <= count <= RATIO:
+def first_quarter(start678, ratio=RATIO):
+    """ck4 edge that first sets div after release. A held state with the counter's top bit set skips the
+    states that the modulus leaves out."""
+    return start678 + 1 - (8 - ratio // 4) * (start678 >= 4)
+
+
+def presets_for(count, ratio=RATIO):
+    """div4 and div678 start codes that put the first divided edge on ring edge count (1 to ratio)."""
+    if not 1 <= count <= ratio:
         raise LoopError(f"no preset gives a first divided edge on ring edge {count}")
-    return (count - 1) % 4, (count - 1) // 4
+    quarter = (count - 1) // 4 + 1
+    return (count - 1) % 4, quarter - 1 + (8 - ratio // 4) * (quarter > 4)
 
 
 def nearest_trim(trims, probe, shift):
@@ -446,20 +465,20 @@ def nearest_trim(trims, probe, shift):
     return code, trims[code] - trims[probe]
 
 
-def search_error(found):
+def search_error(found, ratio=RATIO):
     """Fine units of one ck4 edge in the fine search's last count, the resolution a cold start leaves."""
     slope = found.kfine + 2 * found.kfine2 * found.units
-    return F_TARGET / (SEARCH_CYCLES * RATIO / 4) / abs(slope)
+    return target_for(ratio) / (SEARCH_CYCLES * ratio / 4) / abs(slope)
 
 
-def start_integral(found):
+def start_integral(found, ratio=RATIO):
     """Integral preset in 1/64 unit. The acquisition's proportional step (the wide elements and PROP_ACQUIRE
     fine units) toggles about half the time in lock, so the integral sits half its weight below the lock code,
     and a late start then gains the full step. The preset is one search resolution lower again, the side on
     which the acquisition model settles a late start slowest."""
     element = (found.kprop1 if PROP_WIDE & 2 else 0.0) + (found.kprop0 if PROP_WIDE & 1 else 0.0)
     units = PROP_ACQUIRE if ACQUIRE_CHANGES else 0
-    return int(round((found.units - search_error(found) - 0.5 * (element / found.kfine + units)) * 64))
+    return int(round((found.units - search_error(found, ratio) - 0.5 * (element / found.kfine + units)) * 64))
 
 
 def lock_integral(found):
@@ -488,22 +507,25 @@ def trim_end(at, folder, code):
     return spice.values(log)["ring_delay_s"]
 
 
-def fit(at, folder, pool):
+def fit(at, folder, pool, ratio=RATIO, elements=True):
+    """Fit of the ring and dividers at ratio. Without elements the two element runs are left out, and the
+    elements come from the static releases."""
     folder = Path(folder)
     ring = folder / "ring"
+    target = target_for(ratio)
 
     # retimer trim ends beside the coarse search; the trim is monotonic and its steps vary by about 3 %,
     # so the codes between its ends lie on a straight line
     say(at, "fit: retimer trim ends and coarse search")
     trim_jobs = [pool.submit(trim_end, at, folder / "retimer", code) for code in (0, 31)]
-    coarse, scanned, releases = choose_coarse(at, ring, pool)
+    coarse, scanned, releases = choose_coarse(at, ring, pool, target)
     say(at, f"fit: coarse code {coarse}, {scanned[coarse] / 1e9:.4f} GHz at fine 32")
 
     # fine curve, and the elements as static releases for comparison
     empty, full, static0, static1 = side_by_side(pool, [(ring_frequency, at, ring, coarse, units, prop)
                                                         for units, prop in ((0, 0), (64, 0), (32, 1), (32, 2))])
     f0, kfine, kfine2 = quadratic({0: empty, 32: scanned[coarse], 64: full})
-    units = lock_units(f0, kfine, kfine2)
+    units = lock_units(f0, kfine, kfine2, target)
     trims = list(np.linspace(*[job.result() for job in trim_jobs], 32))
     say(at, f"fit: fine curve, lock at {units:.2f} units")
 
@@ -511,42 +533,46 @@ def fit(at, folder, pool):
     # takes the ring's start delay at mid fine code.
     chained = round(units)
     probe = len(trims) // 2
-    period = 1 / F_TARGET
+    period = 1 / target
     start_delay = releases[coarse]["start_delay_s"]
     count = int(round((T_REF - (trims[probe] + start_delay + 60e-12)) / period)) + 1
-    start4, start678 = presets_for(count)
+    start4, start678 = presets_for(count, ratio)
     element_jobs = [pool.submit(element_run, at, folder / "chain", coarse, chained, probe, start4, start678, states)
-                    for states in ELEMENT_RUNS]
-    say(at, f"fit: element run and chain run at fine {chained}")
+                    for states in ELEMENT_RUNS] if elements else []
+    say(at, f"fit: {'element run and ' if elements else ''}chain run at fine {chained}")
     for attempt in range(3):
-        start4, start678 = presets_for(count)
-        wave = pool.submit(chain_run, at, folder / "chain", coarse, chained, probe, start4, start678).result()
-        timing = fit_chain(wave, at, start4, start678)
+        start4, start678 = presets_for(count, ratio)
+        wave = pool.submit(chain_run, at, folder / "chain", coarse, chained, probe, start4, start678, ratio).result()
+        timing = fit_chain(wave, at, start4, start678, ratio)
         slip = int(round(timing["error"] / timing["period"]))
         if slip == 0:
             break
         count -= slip
     else:
         raise LoopError(f"the first divided edge stays {timing['error'] * 1e12:.1f} ps from its reference edge")
-    elements = fit_elements([job.result() for job in element_jobs], at)
-    say(at, f"fit: kprop0 {elements['kprop0'] / 1e6:.2f} MHz, kprop1 {elements['kprop1'] / 1e6:.2f} MHz "
-            f"with the lines driven, {(static0 - scanned[coarse]) / 1e6:.2f} and "
-            f"{(static1 - scanned[coarse]) / 1e6:.2f} MHz from static releases")
+    scale = (1 / timing["period"]) / (f0 + kfine * chained + kfine2 * chained ** 2)
+    static0, static1 = (static0 - scanned[coarse]) * scale, (static1 - scanned[coarse]) * scale
+    if elements:
+        measured = fit_elements([job.result() for job in element_jobs], at)
+        say(at, f"fit: kprop0 {measured['kprop0'] / 1e6:.2f} MHz, kprop1 {measured['kprop1'] / 1e6:.2f} MHz "
+                f"with the lines driven, {static0 / scale / 1e6:.2f} and "
+                f"{static1 / scale / 1e6:.2f} MHz from static releases")
+    else:
+        # the element run's own figures are marked as not measured
+        measured = {"kprop0": static0, "kprop1": static1, "base": float("nan"), "residual": float("nan")}
 
     # The chain sets the running frequency of the fine curve. The elements come from the element run
     # as they are, because it drives their lines as the loop does.
-    scale = (1 / timing["period"]) / (f0 + kfine * chained + kfine2 * chained ** 2)
     f0, kfine, kfine2 = (value * scale for value in (f0, kfine, kfine2))
-    found = Fit(coarse=coarse, units=lock_units(f0, kfine, kfine2), f0=f0, kfine=kfine, kfine2=kfine2,
-                kprop0=elements["kprop0"], kprop1=elements["kprop1"],
+    found = Fit(coarse=coarse, units=lock_units(f0, kfine, kfine2, target), f0=f0, kfine=kfine, kfine2=kfine2,
+                kprop0=measured["kprop0"], kprop1=measured["kprop1"],
                 ring_start=timing["ring_start"], first_extra=timing["first_extra"],
                 div4_k0=timing["div4_k0"], div4_tcq=timing["div4_tcq"],
                 div678_m0=timing["div678_m0"], div678_tcq=timing["div678_tcq"],
                 div_edge=timing["div_edge"], trims=[float(value) for value in trims],
                 start4=start4, start678=start678, trim_probe=probe, error_probe=timing["error"],
                 power_chain=timing["power"], error_chain=timing["error"], period_chain=timing["period"],
-                count=count, kprop0_static=(static0 - scanned[coarse]) * scale,
-                kprop1_static=(static1 - scanned[coarse]) * scale,
-                element_base=elements["base"], element_residual=elements["residual"])
-    found.error_probe = probe_error(found, (start_integral(found) + 32) // 64)
+                count=count, kprop0_static=static0, kprop1_static=static1,
+                element_base=measured["base"], element_residual=measured["residual"])
+    found.error_probe = probe_error(found, (start_integral(found, ratio) + 32) // 64)
     return found

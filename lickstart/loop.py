@@ -175,7 +175,7 @@ def watch(at, name, cycles):
 # ---------------------------------------------------------------------------
 # parameter file of the d_cosim image
 # ---------------------------------------------------------------------------
-def write_params(path, fit, trim, integral, narrow_force):
+def write_params(path, fit, trim, integral, narrow_force, ratio=RATIO):
     # a bridged div edge crosses half supply the d_cosim delay and half its ramp after model time
     div678_tcq = fit.div678_tcq - COSIM_DELAY - fit.div_edge / 2
     lines = [
@@ -195,7 +195,7 @@ def write_params(path, fit, trim, integral, narrow_force):
         f"div4_k0             {fit.div4_k0}",
         f"div678_tcq_s        {div678_tcq:.6e}",
         f"div678_m0           {fit.div678_m0}",
-        f"div678_modulus      {RATIO // 4}",
+        f"div678_modulus      {ratio // 4}",
         "pd_offset_s         0",
         "pd_tcq_s            40e-12",
         f"integ_init          {integral}",
