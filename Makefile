@@ -43,6 +43,7 @@ $(BUILD)/cosim/monitor_cosim.vvp: $(MONITOR)
 # checks and benches
 # ---------------------------------------------------------------------------
 .PHONY: check acquisition lock lock-full ring gate duty monitor logic model-parameters crossings crossing-runs
+.PHONY: restart restart-6ghz
 
 check: netlists cosim
 	$(PYTHON) -m pytest -q tests
@@ -71,6 +72,35 @@ duty: netlists
 
 monitor: netlists cosim
 	$(PYTHON) -m lickstart.benches.monitor --corner $(CORNER) --out $(BUILD)/runs/monitor_$(CORNER)
+
+# Standby and restart on transistors after the logic's own calibration around the model
+RATIO           ?= 32
+RESTART_WORKERS ?= 3
+
+restart: netlists cosim
+	$(PYTHON) -m lickstart.benches.restart --corner $(CORNER) --ratio $(RATIO) --workers $(RESTART_WORKERS) \
+	    --out $(BUILD)/runs/restart_$(CORNER)_$(RATIO)
+
+# The 6.0 GHz restarts at ss and ff side by side, recorded with their failures
+RESTART_6GHZ     := ss ff
+RESTART_6GHZ_DIR := $(BUILD)/runs/restart_6ghz
+
+restart-6ghz: netlists cosim
+	rm -rf $(RESTART_6GHZ_DIR)
+	$(MAKE) --no-print-directory -j2 $(addprefix $(RESTART_6GHZ_DIR)/,$(addsuffix .status,$(RESTART_6GHZ)))
+	{ echo "# written by 'make restart-6ghz' (python3 -m lickstart.benches.restart --ratio 24) on $$(date -u +%F)"; \
+	  echo "# schematic, every analog block on transistors, the filter in d_cosim, $(RESTART_WORKERS) workers a corner"; \
+	  for corner in $(RESTART_6GHZ); do \
+	      echo; echo "[$$corner] exit status $$(cat $(RESTART_6GHZ_DIR)/$$corner.status)"; \
+	      grep ' = ' $(RESTART_6GHZ_DIR)/$$corner.out || true; \
+	      grep '^restart:' $(RESTART_6GHZ_DIR)/$$corner.err || true; \
+	  done; } >doc/runs/restart_6ghz.txt
+	cat doc/runs/restart_6ghz.txt
+
+$(RESTART_6GHZ_DIR)/%.status:
+	@mkdir -p $(@D)
+	$(PYTHON) -m lickstart.benches.restart --corner $* --ratio 24 --workers $(RESTART_WORKERS) --out $(RESTART_6GHZ_DIR)/$* \
+	    >$(RESTART_6GHZ_DIR)/$*.out 2>$(RESTART_6GHZ_DIR)/$*.err; echo $$? >$@
 
 # Block fits of the phase-domain loop model, the three corners side by side with two ngspice runs each
 MODEL_CORNERS := tt ss ff
