@@ -278,3 +278,69 @@ minutes of the bench                            2.8            3.4            2.
 A window at 2.0, 2.04 and 1.96 GHz holds 256, 261.12 and 250.88 edges, so
 every total is the exact count rounded either way. Each run took 80 to 110 s
 of ngspice analysis on one thread.
+
+13 Restart bench
+================
+
+``lickstart/benches/restart.py`` (the ``restart`` bench of signoff, and
+``make restart CORNER=<corner> RATIO=<ratio>``) restarts the whole loop on
+transistors from standby with the trim and presets that the logic has chosen
+itself. It runs at one corner and one ratio (32 when not given), on three
+ngspice processes, in three steps.
+
+1. The block fits of the loop model (``blockfit.fits``) are run afresh at the
+   corner and written into the run folder as ``model_<corner>.json``.
+2. The logic runs in Icarus under cocotb around the model with those
+   parameters (``lickstart/benches/restart_cases.py``). It makes its own cold
+   start at the bench's ratio, with the band search, the preset search by
+   trial restarts, the trim calibration, the trim refinement and the relock.
+   Once it has held the narrow gear on one coarse code for 64 reference
+   cycles, the bench reads the coarse code, the trim and both presets that it
+   drives, and the model's phase errors over one standby of 40 cycles and
+   the restart after it.
+3. Beside the first two, the loop's own fit (``lickstart.fits``) is made at
+   the bench's ratio without its two element runs, which gives the lock code
+   and the chain timing on transistors. The narrow element for the lock
+   integral then comes from the static releases, which moves the integral by
+   under 0.05 unit.
+
+A logic coarse code other than the fit's stops the bench, because the
+logic's trim and presets belong to the ring's speed at its own code. The
+transistor run then holds every analog block on transistors, with the
+filter's RTL in ``d_cosim`` as in the loop bench's transistor run (1 ps
+largest step under trap, 627 transistors). The following table gives its
+reference edges.
+
+===============  ============================================================
+reference edge   event
+===============  ============================================================
+1                release in the narrow gear at the transistor lock integral,
+                 with the fit's presets and the trim aimed from the chain run
+2 to 6           compared in lock
+7                ``run_ring`` and ``run_div`` low and ``gate_en`` low half a
+                 cycle before, so the ring and both dividers are held
+7.5              trim and presets switched to the logic's
+9                released again with the logic's trim and presets
+10 to 19         compared after the restart
+===============  ============================================================
+
+The fine code is the transistor lock code, not the logic's. The logic holds
+the integral that its loop found on the model's ring, which differs from
+the transistor ring's by up to a few fine units, and one unit moves the
+phase by about 1 ps a reference cycle at 8 GHz. That drift would build up
+after the restart and be read as restart error, whereas on silicon the
+logic holds the code its loop found on the ring itself. The filter is
+frozen in standby (its run input is ``run_ring``) and resumes in the narrow
+gear. The logic itself wakes into the wide gear with its integral preset,
+which the bench's filter image cannot follow, but the first error after
+the restart is set by the release alone.
+
+The bench prints ``error_ps``, the largest distance of the phase error
+(divided edge less reference edge) from its locked value, from the eighth
+compared edge after the restart on. The locked value is the mean error of
+compared edges 4 and 5, after the three cycles in which the narrow gear
+holds the whole unit code. It also prints the first error after the
+restart, with the model's prediction for the same codes, the trim and
+presets chosen by the logic, the coarse code, both fine codes, the trim
+step and range of the corner (from the fit's trim ends) and the minutes of
+each part.

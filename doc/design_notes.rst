@@ -348,3 +348,33 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    tried, but with the logic in, the tighter tolerance lost the operating
    point at ff. The bench now takes 100 steps a cycle (4.9 ps) under trap,
    and all nine runs of the three corners ran through.
+
+
+10 Restart bench
+================
+
+1. At tt and ratio 24 the logic locked on coarse code 66 around the model
+   and moved to 67 within the next 64 reference cycles, because its fine
+   code lay within 8 units of the bank's end. The codes read at lock were
+   then not those of the restart, and the case stopped on its own check. The
+   case now reads the codes only once a whole hold of 64 cycles has stayed
+   in the narrow gear on one coarse code.
+2. cocotb's runner gives the test process the caller's ``sys.path`` as
+   ``PYTHONPATH``, so a caller started with ``python3 -c`` (whose path begins
+   with an empty entry) left the test unable to import ``lickstart`` from the
+   run folder. The bench is started as a module (``python3 -m``), whose path
+   holds the checkout.
+3. At ss the logic around the model locks at 51.9 fine units, while the
+   transistor fit's lock code, scaled by the running chain, is 48.2. Running
+   the transistor restart at the logic's code would add a drift of about
+   3.7 ps a reference cycle, which is a model error and not a restart
+   error, so the transistor run keeps the transistor lock code.
+4. At ratios 24 and 28 the logic picks a div678 start of 5 or 6 around the
+   model (5 at ratio 24 at tt, ss and ff), but div678 skips the states that
+   its modulus leaves out when it is held with its top bit set (section 6 of
+   the block description). A start of 5 gives the first ``div`` rise on
+   ``ck4`` edge 4 at modulus 6, two edges (1.33 ns at 6.0 GHz) before the
+   edge 6 that the model's divider counts. The model's ``release_dividers``
+   and the sequencer's ``presets_for`` both take the start as the edge
+   count less one. The loop fit's own presets now follow the block's table
+   (``fits.presets_for`` and ``fits.first_quarter``).

@@ -313,6 +313,24 @@ def test_presets_for_a_count_out_of_range_fails(count):
         fits.presets_for(count)
 
 
+@pytest.mark.parametrize("ratio, count, presets", [(24, 16, (3, 3)), (24, 17, (0, 6)), (24, 24, (3, 7)),
+                                                   (28, 17, (0, 5)), (28, 28, (3, 7))])
+def test_presets_for_the_held_states_of_a_shorter_modulus(ratio, count, presets):
+    """div678 skips the states its modulus leaves out when held with its top bit set."""
+    assert fits.presets_for(count, ratio) == presets
+    assert 4 * (fits.first_quarter(presets[1], ratio) - 1) + presets[0] + 1 == count
+
+
+@pytest.mark.parametrize("ratio, start678, edge", [(24, 4, 3), (24, 5, 4), (24, 7, 6), (28, 4, 4), (32, 4, 5)])
+def test_first_quarter_follows_the_block_table(ratio, start678, edge):
+    assert fits.first_quarter(start678, ratio) == edge
+
+
+def test_presets_for_past_a_shorter_ratio_fails():
+    with pytest.raises(LoopError):
+        fits.presets_for(25, 24)
+
+
 # ---------------------------------------------------------------------------
 # devices
 # ---------------------------------------------------------------------------
