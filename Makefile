@@ -89,7 +89,7 @@ restart-6ghz: netlists cosim
 	rm -rf $(RESTART_6GHZ_DIR)
 	$(MAKE) --no-print-directory -j2 $(addprefix $(RESTART_6GHZ_DIR)/,$(addsuffix .status,$(RESTART_6GHZ)))
 	{ echo "# written by 'make restart-6ghz' (python3 -m lickstart.benches.restart --ratio 24) on $$(date -u +%F)"; \
-	  echo "# schematic, every analog block on transistors, the filter in d_cosim, $(RESTART_WORKERS) workers a corner"; \
+	  echo "# schematic, every analog block on transistors, the filter in d_cosim, --workers $(RESTART_WORKERS) at each corner"; \
 	  for corner in $(RESTART_6GHZ); do \
 	      echo; echo "[$$corner] exit status $$(cat $(RESTART_6GHZ_DIR)/$$corner.status)"; \
 	      grep ' = ' $(RESTART_6GHZ_DIR)/$$corner.out || true; \
