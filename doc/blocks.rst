@@ -344,3 +344,31 @@ restart, with the model's prediction for the same codes, the trim and
 presets chosen by the logic, the coarse code, both fine codes, the trim
 step and range of the corner (from the fit's trim ends) and the minutes of
 each part.
+
+The figures below come from the schematic, in ngspice with the ASAP7 models,
+from ``make restart CORNER=ss`` (ratio 32) run on 2026-12-21 with three
+workers. The row ``restart_phase`` (``restart.error_ps``, at most 30 ps)
+is met at ss with 2.61 ps.
+
+==============================================  ==============
+figure                                          ss, ratio 32
+==============================================  ==============
+``error_ps``, from the eighth compared edge     2.61
+first error after the restart (ps)              -6.70
+first error from the locked value (ps)          -5.32
+locked value (ps)                               -1.38
+first error predicted by the model (ps)         -8.58
+trim chosen by the logic                        9
+``div4_start`` and ``div678_start``             0 and 7
+coarse code, logic and fit                      8
+fine code, logic (model) and transistor lock    51.9 and 48.4
+trim step and range of the corner (ps)          13.1 and 406
+ngspice cost (us a transistor and step)         29.3
+minutes: fits and calibration, run, bench       16.0, 24.7, 40.7
+==============================================  ==============
+
+The phase errors after the restart were -6.70, -7.12, -7.24, -6.87, -5.38,
+-4.88, -4.44, -3.99, -2.43 and -1.89 ps, and those in lock -0.75 to
+-1.40 ps. The narrow gear pulls the first error in at about 0.5 ps a
+reference cycle, so the figure is set mostly by the first error, which lies
+within half a trim step of the locked value.

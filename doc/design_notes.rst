@@ -378,3 +378,9 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    and the sequencer's ``presets_for`` both take the start as the edge
    count less one. The loop fit's own presets now follow the block's table
    (``fits.presets_for`` and ``fits.first_quarter``).
+5. The restart run keeps the loop bench's transistor step, 1 ps under trap,
+   and was not run again at a finer step. At 1 ps the ring ran 0.016 % slow
+   against 0.5 ps (the loop bench's measurement), which the transistor fit
+   takes into its lock code at the same step, and over the 29 ring periods
+   from a release to the first divided edge it moves that edge by under
+   1 fs.
