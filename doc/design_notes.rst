@@ -380,7 +380,7 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    (``fits.presets_for`` and ``fits.first_quarter``).
 5. The restart run keeps the loop bench's transistor step, 1 ps under trap,
    and was not run again at a finer step. At 1 ps the ring ran 0.016 % slow
-   against 0.5 ps (the loop bench's measurement), which the transistor fit
-   takes into its lock code at the same step, and over the 29 ring periods
-   from a release to the first divided edge it moves that edge by under
-   1 fs.
+   against 0.5 ps (the loop bench's measurement). Over the 29 ring periods
+   from a release to the first divided edge that moves the edge by about
+   0.6 ps, and the transistor fit takes the same slowing into its lock code,
+   since its chain run uses the same step.
