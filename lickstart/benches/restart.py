@@ -222,11 +222,11 @@ def frozen(trace, references):
 
 def model_figures(codes):
     """The same figures from the model's restart around the logic."""
-    errors = [error for error in codes["errors_s"]]
-    if any(error is None for error in errors[:AFTER_EDGES]):
+    errors = codes["errors_s"][:AFTER_EDGES]
+    if len(errors) < AFTER_EDGES or any(error is None for error in errors):
         raise RestartError("the model's restart lost a divided edge within the compared edges")
     lock = [error for error in codes["lock_errors_s"] if error is not None]
-    return restart_figures(lock, errors[:AFTER_EDGES], held=0)
+    return restart_figures(lock, errors, held=0)
 
 
 # ---------------------------------------------------------------------------
