@@ -42,7 +42,7 @@ $(BUILD)/cosim/monitor_cosim.vvp: $(MONITOR)
 # ---------------------------------------------------------------------------
 # checks and benches
 # ---------------------------------------------------------------------------
-.PHONY: check acquisition lock lock-full ring gate duty monitor logic model-parameters crossings crossing-runs
+.PHONY: check acquisition lock lock-full ring gate duty monitor logic model model-parameters crossings crossing-runs
 
 check: netlists cosim
 	$(PYTHON) -m pytest -q tests
@@ -71,6 +71,12 @@ duty: netlists
 
 monitor: netlists cosim
 	$(PYTHON) -m lickstart.benches.monitor --corner $(CORNER) --out $(BUILD)/runs/monitor_$(CORNER)
+
+# The model bench: block fits and noise sources at CORNER on two workers, the loop's noise model, the
+# logic's cold start around it, and the phase noise plot
+model: netlists
+	$(PYTHON) -m lickstart.benches.model --corner $(CORNER) --workers 2 --out $(BUILD)/runs/model_$(CORNER)
+	$(PYTHON) -m lickstart.plots noise $(BUILD)/runs/model_$(CORNER)/phase_noise.json doc/img/phase_noise_$(CORNER).png
 
 # Block fits of the phase-domain loop model, the three corners side by side with two ngspice runs each
 MODEL_CORNERS := tt ss ff

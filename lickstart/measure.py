@@ -142,3 +142,46 @@ def largest_magnitude(values):
     if not np.all(np.isfinite(values)):
         raise MeasureError("a value is not finite")
     return values[np.argmax(np.abs(values))]
+
+
+# ---------------------------------------------------------------------------
+# phase noise
+# ---------------------------------------------------------------------------
+def integrated_jitter(offset_hz, l_dbc, low, high, carrier_hz):
+    """rms timing jitter (s) of a single-sided phase noise L(f) in dBc/Hz, integrated from low to high.
+
+    L is taken as a power law between grid points, so that a straight line on a log-log plot integrates exactly:
+    jitter = sqrt(2 * integral of L) / (2 pi carrier).
+    """
+    offset_hz, l_dbc = np.asarray(offset_hz, float), np.asarray(l_dbc, float)
+    if offset_hz.ndim != 1 or offset_hz.shape != l_dbc.shape:
+        raise MeasureError("offsets and phase noise must be one-dimensional and of equal length")
+    if offset_hz.size < 2:
+        raise MeasureError("an integration needs at least two offsets")
+    if not np.all(np.isfinite(offset_hz)) or not np.all(np.isfinite(l_dbc)):
+        raise MeasureError("an offset or a phase noise value is not finite")
+    if offset_hz[0] <= 0 or np.any(np.diff(offset_hz) <= 0):
+        raise MeasureError("the offsets must be positive and rise strictly")
+    if not 0 < low < high:
+        raise MeasureError(f"the band {low:.4g} to {high:.4g} Hz is empty")
+    if low < offset_hz[0] or high > offset_hz[-1]:
+        raise MeasureError(f"the offsets {offset_hz[0]:.4g} to {offset_hz[-1]:.4g} Hz do not cover "
+                           f"{low:.4g} to {high:.4g} Hz")
+    if not carrier_hz > 0:
+        raise MeasureError(f"carrier {carrier_hz!r} Hz is not positive")
+
+    # band edges by the power law of their segments
+    log_f, log_l = np.log(offset_hz), np.log(10.0) * l_dbc / 10
+    inside = (offset_hz > low) & (offset_hz < high)
+    grid = np.concatenate([[low], offset_hz[inside], [high]])
+    level = np.exp(np.interp(np.log(grid), log_f, log_l))
+
+    # each segment as L1 (f / f1) ** slope
+    f1, f2, l1, l2 = grid[:-1], grid[1:], level[:-1], level[1:]
+    ratio = f2 / f1
+    slope = np.log(l2 / l1) / np.log(ratio)
+    rising = slope + 1
+    flat = np.abs(rising) < 1e-9
+    safe = np.where(flat, 1.0, rising)
+    area = np.where(flat, l1 * f1 * np.log(ratio), l1 * f1 * (ratio ** safe - 1) / safe)
+    return float(np.sqrt(2 * area.sum()) / (2 * np.pi * carrier_hz))

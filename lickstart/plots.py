@@ -4,10 +4,12 @@
 import argparse
 import csv
 import json
+import math
 import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -62,9 +64,40 @@ def tuning(source, target):
         figure.savefig(target)
 
 
+def noise(source, target):
+    """Output phase noise of the narrow gear by source, from the model bench's phase_noise.json."""
+    summary = json.loads(Path(source).read_text())
+    offset = np.array(summary["offset_hz"])
+    gear = summary["gears"]["narrow"]
+    band = (offset >= 1e5)
+    with plt.rc_context(STYLE):
+        figure, axis = plt.subplots()
+        axis.semilogx(offset[band], np.array(summary["ring_free_dbc"])[band], color="grey", linestyle=":",
+                      linewidth=0.9, label="ring, free-running")
+        random = {name: np.array(values) for name, values in gear["random"].items()}
+        for name, values in random.items():
+            axis.semilogx(offset[band], values[band], linewidth=0.9, label=name)
+        total = 10 * np.log10(sum(10 ** (values / 10) for values in random.values()))
+        axis.semilogx(offset[band], total[band], color="black", linewidth=1.2, label="random sources together")
+        steady = gear["steady"]["quantised"]
+        axis.semilogx(steady["offset_hz"], steady["dbc"], color="tab:brown", linewidth=0.6, alpha=0.8,
+                      label="fine bank and limit cycle (noiseless run)")
+        axis.axvspan(1e6, 1e8, color="green", alpha=0.05)
+        axis.set_xlim(1e5, offset[-1])
+        axis.set_ylim(max(np.min(total[band]) - 40, -180), np.max(total[band]) + 15)
+        axis.set_xlabel("offset from the carrier (Hz)")
+        axis.set_ylabel("L(f) at the output (dBc/Hz)")
+        jitter = math.sqrt(sum(value ** 2 for value in gear["jitter_ps"].values()))
+        axis.set_title(f"narrow gear at {summary['corner']}, model estimate: {jitter:.2f} ps rms "
+                       f"from 1 to 100 MHz, bandwidth {gear['bandwidth_mhz']:.1f} MHz", fontsize=9)
+        axis.legend(fontsize=7, ncol=2, loc="lower left")
+        figure.tight_layout()
+        figure.savefig(target)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet figures")
-    parser.add_argument("kind", choices=["lock", "tuning"])
+    parser.add_argument("kind", choices=["lock", "tuning", "noise"])
     parser.add_argument("source", type=Path)
     parser.add_argument("target", type=Path)
     args = parser.parse_args(argv)
@@ -72,7 +105,7 @@ def main(argv=None):
         print(f"plots: no such file {args.source}", file=sys.stderr)
         return 1
     args.target.parent.mkdir(parents=True, exist_ok=True)
-    {"lock": lock, "tuning": tuning}[args.kind](args.source, args.target)
+    {"lock": lock, "tuning": tuning, "noise": noise}[args.kind](args.source, args.target)
     return 0
 
 

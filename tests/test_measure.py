@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # test_measure.py  known answers for the measurement code
 # ---------------------------------------------------------------------------
+import math
+
 import numpy as np
 import pytest
 
@@ -162,3 +164,59 @@ def test_edges_reject_bad_waveforms():
         measure.phase_error([], [1.0], 1.0)
     with pytest.raises(MeasureError):
         measure.largest_magnitude([])
+
+
+# ---------------------------------------------------------------------------
+# integrated jitter, in ps to keep the tolerances meaningful
+# ---------------------------------------------------------------------------
+def jitter_ps(offset, dbc, low, high, carrier=8e9):
+    return measure.integrated_jitter(offset, dbc, low, high, carrier) * 1e12
+
+
+def test_flat_phase_noise_over_a_decade():
+    offset = np.array([1e5, 1e6, 1e7, 1e8])
+    expected = math.sqrt(2 * 1e-10 * 9e6) / (2 * math.pi * 8e9) * 1e12
+    assert jitter_ps(offset, np.full(4, -100.0), 1e6, 1e7) == pytest.approx(expected, rel=1e-9)
+
+
+def test_twenty_decibels_a_decade_integrates_exactly():
+    offset = np.logspace(5, 8, 4)
+    white = 1e2
+    expected = math.sqrt(2 * white * (1 / 1e6 - 1 / 1e8)) / (2 * math.pi * 8e9) * 1e12
+    assert jitter_ps(offset, 10 * np.log10(white / offset ** 2), 1e6, 1e8) == pytest.approx(expected, rel=1e-9)
+
+
+def test_a_factor_of_two_in_frequency_shows():
+    offset = np.array([1e5, 1e6, 1e7, 1e8])
+    dbc = np.full(4, -110.0)
+    base = jitter_ps(offset, dbc, 1e6, 2e6)
+    assert jitter_ps(offset, dbc, 1e6, 3e6) == pytest.approx(math.sqrt(2) * base, rel=1e-9)
+    assert jitter_ps(offset, dbc, 1e6, 2e6, carrier=16e9) == pytest.approx(base / 2, rel=1e-9)
+
+
+def test_band_edges_fall_between_grid_points():
+    offset = np.array([1e5, 3e5, 3e6, 3e7, 2e8])
+    white = 1e3
+    expected = math.sqrt(2 * white * (1 / 1e6 - 1 / 1e8)) / (2 * math.pi * 8e9) * 1e12
+    assert jitter_ps(offset, 10 * np.log10(white / offset ** 2), 1e6, 1e8) == pytest.approx(expected, rel=1e-9)
+
+
+def test_jitter_integration_rejects_bad_grids():
+    offset = np.array([1e5, 1e6, 1e7, 1e8])
+    dbc = np.full(4, -100.0)
+    with pytest.raises(MeasureError, match="at least two"):
+        measure.integrated_jitter([], [], 1e6, 1e8, 8e9)
+    with pytest.raises(MeasureError, match="rise strictly"):
+        measure.integrated_jitter(offset[::-1], dbc, 1e6, 1e8, 8e9)
+    with pytest.raises(MeasureError, match="rise strictly"):
+        measure.integrated_jitter([1e5, 1e6, 1e6, 1e8], dbc, 1e6, 1e8, 8e9)
+    with pytest.raises(MeasureError, match="do not cover"):
+        measure.integrated_jitter(offset[:3], dbc[:3], 1e6, 1e8, 8e9)
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.integrated_jitter(offset, [-100.0, np.nan, -100.0, -100.0], 1e6, 1e8, 8e9)
+    with pytest.raises(MeasureError, match="equal length"):
+        measure.integrated_jitter(offset, dbc[:3], 1e6, 1e8, 8e9)
+    with pytest.raises(MeasureError, match="empty"):
+        measure.integrated_jitter(offset, dbc, 1e7, 1e6, 8e9)
+    with pytest.raises(MeasureError, match="carrier"):
+        measure.integrated_jitter(offset, dbc, 1e6, 1e8, 0.0)
