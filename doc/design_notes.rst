@@ -348,3 +348,36 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    tried, but with the logic in, the tighter tolerance lost the operating
    point at ff. The bench now takes 100 steps a cycle (4.9 ps) under trap,
    and all nine runs of the three corners ran through.
+
+
+10 Loop noise model
+===================
+
+1. The first nonlinear run of ``lickstart/phasenoise.py`` applied each
+   decision four edges after it was made, not two, because its list of
+   decisions began with two placeholders while it was indexed by edge. Its
+   limit cycle at tt was 2.4 times the one at the right latency, and its
+   time-domain σ was up to 59 % above the linear model's. These runs and
+   those of items 2 to 4 used the block fits of ``tests/cases`` with trial
+   noise figures (the ring at -88 dBc/Hz at 1 MHz with a 2 MHz flicker
+   corner, refbuf 0.1 ps and the detector 0.2 ps). The list now starts
+   empty, and a test requires the noiseless proportional loop to cycle with
+   half-periods of 2 × 2 + 1 decisions and five element steps peak to peak.
+2. The synthesised ring wander started at the run's first edge 243 ps away
+   from zero, so the narrow gear slewed for about 4000 edges and the
+   time-domain σ at ff read 18.9 ps. The wander is now taken from zero at the
+   first edge, where the run starts in lock.
+3. The wide gear's rounding was first modelled as white quantisation of the
+   period. The time-domain σ was then 44 to 50 % above the linear one,
+   because a rounded integral leaves a frequency error of up to half a unit
+   (0.5 ps a reference cycle at tt) that the elements must carry for many
+   cycles. The fine bank and the limit cycle now come from noiseless runs of
+   the quantised and the unquantised loop, and the two σ agree within 6 %.
+4. Without the sign's own error (sgn(x) - K x, variance 1 - 2/π) the linear
+   jitter was 19 % below the time-domain run's in a case dominated by the
+   detector's noise. It is now a source that enters through H, and the two
+   agree within 3 %.
+5. ``pytest.approx`` allows an absolute error of 1e-12 by default, so a
+   comparison of figures in seconds passed whatever their values. Every
+   comparison in ``tests/test_phasenoise.py`` sets ``abs=0``, and
+   ``tests/test_measure.py`` compares jitter in ps.
