@@ -78,6 +78,11 @@ model: netlists
 	$(PYTHON) -m lickstart.benches.model --corner $(CORNER) --workers 2 --out $(BUILD)/runs/model_$(CORNER)
 	$(PYTHON) -m lickstart.plots noise $(BUILD)/runs/model_$(CORNER)/phase_noise.json doc/img/phase_noise_$(CORNER).png
 
+# Ring ISF and device noise, refbuf and detector noise. CHECKS=1 adds the ISF's step and linearity runs.
+.PHONY: sources
+sources: netlists
+	$(PYTHON) -m lickstart.sources --corner $(CORNER) --out $(BUILD)/runs/sources_$(CORNER) $(if $(CHECKS),--checks)
+
 # Block fits of the phase-domain loop model, the three corners side by side with two ngspice runs each
 MODEL_CORNERS := tt ss ff
 MODEL_WORKERS ?= 2
