@@ -13,6 +13,7 @@ import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 STYLE = {"figure.figsize": (6.4, 3.6), "figure.dpi": 110, "font.size": 9, "axes.grid": True, "grid.alpha": 0.3}
 
@@ -69,7 +70,7 @@ def noise(source, target):
     summary = json.loads(Path(source).read_text())
     offset = np.array(summary["offset_hz"])
     gear = summary["gears"]["narrow"]
-    band = (offset >= 1e5)
+    band = offset >= 1e5
     with plt.rc_context(STYLE):
         figure, axis = plt.subplots()
         axis.semilogx(offset[band], np.array(summary["ring_free_dbc"])[band], color="grey", linestyle=":",
@@ -93,6 +94,9 @@ def noise(source, target):
         axis.legend(fontsize=7, ncol=2, loc="lower left")
         figure.tight_layout()
         figure.savefig(target)
+
+    # The noiseless run's spectrum is a dense line, so a palette of 64 colours keeps the file small.
+    Image.open(target).convert("RGB").quantize(colors=64, method=Image.Quantize.MEDIANCUT).save(target, optimize=True)
 
 
 def main(argv=None):

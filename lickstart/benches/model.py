@@ -113,7 +113,10 @@ def spectra(model, results, noise, at):
             "bandwidth_mhz": result.bandwidth / 1e6,
         }
     free = 10 * np.log10(ring.white_hz / grid ** 2 + ring.flicker_hz2 / grid ** 3)
-    return {"corner": at.label, "carrier_hz": model.carrier, "offset_hz": grid.tolist(),
+    return {"corner": at.label, "carrier_hz": model.carrier,
+            "sources": {"f0_hz": ring.f0_hz, "white_hz": ring.white_hz, "flicker_hz2": ring.flicker_hz2,
+                        "refbuf_s": noise.refbuf_s, "detector_s": noise.detector_s},
+            "offset_hz": grid.tolist(),
             "ring_free_dbc": (free + 20 * math.log10(model.carrier / ring.f0_hz)).tolist(), "gears": gears}
 
 
