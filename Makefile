@@ -42,8 +42,8 @@ $(BUILD)/cosim/monitor_cosim.vvp: $(MONITOR)
 # ---------------------------------------------------------------------------
 # checks and benches
 # ---------------------------------------------------------------------------
-.PHONY: check acquisition lock lock-full ring gate duty monitor logic model-parameters crossings crossing-runs
 .PHONY: restart restart-6ghz
+.PHONY: check acquisition lock lock-full ring gate duty monitor logic model model-parameters crossings crossing-runs
 
 check: netlists cosim
 	$(PYTHON) -m pytest -q tests
@@ -101,6 +101,16 @@ $(RESTART_6GHZ_DIR)/%.status:
 	@mkdir -p $(@D)
 	$(PYTHON) -m lickstart.benches.restart --corner $* --ratio 24 --workers $(RESTART_WORKERS) --out $(RESTART_6GHZ_DIR)/$* \
 	    >$(RESTART_6GHZ_DIR)/$*.out 2>$(RESTART_6GHZ_DIR)/$*.err; echo $$? >$@
+# The model bench: block fits and noise sources at CORNER on two workers, the loop's noise model, the
+# logic's cold start around it, and the phase noise plot
+model: netlists
+	$(PYTHON) -m lickstart.benches.model --corner $(CORNER) --workers 2 --out $(BUILD)/runs/model_$(CORNER)
+	$(PYTHON) -m lickstart.plots noise $(BUILD)/runs/model_$(CORNER)/phase_noise.json doc/img/phase_noise_$(CORNER).png
+
+# Ring ISF and device noise, refbuf and detector noise. CHECKS=1 adds the ISF's step and linearity runs.
+.PHONY: sources
+sources: netlists
+	$(PYTHON) -m lickstart.sources --corner $(CORNER) --out $(BUILD)/runs/sources_$(CORNER) $(if $(CHECKS),--checks)
 
 # Block fits of the phase-domain loop model, the three corners side by side with two ngspice runs each
 MODEL_CORNERS := tt ss ff
