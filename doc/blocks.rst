@@ -278,3 +278,118 @@ minutes of the bench                            2.8            3.4            2.
 A window at 2.0, 2.04 and 1.96 GHz holds 256, 261.12 and 250.88 edges, so
 every total is the exact count rounded either way. Each run took 80 to 110 s
 of ngspice analysis on one thread.
+
+13 Noise sources
+================
+
+``lickstart/sources.py`` (``make sources CORNER=<corner>``) measures the noise
+sources of the phase-domain loop model at one corner, on the schematic. It
+takes the coarse code nearest 8.0 GHz at fine code 32, found as the loop bench
+finds it, or the codes given by ``--coarse`` and ``--units``. ngspice has no
+periodic noise analysis and its devices are silent in transient, so every
+figure of this section is an estimate from simulated sensitivities and device
+noise.
+
+13.1 Ring
+---------
+
+``benches/ring_isf.sp`` runs four copies of the ring in one transient, each
+loaded as in the ring bench (div4 and its two loads, ckgate, outbuf and
+10 fF). One copy is never kicked. Each of the others takes 24 charge kicks of
+0.5 fC (a trapezoid of 1 ps edges and a 1 ps top) on one of ``node1``,
+``node2`` and ``node3``. The kicks are 3 1/24 periods apart, so that they step
+once through the cycle and the amplitude has recovered before the next one.
+The shift of a kick is the change in the difference between the ``node1``
+rising edges of the kicked and the unkicked copy, averaged over the edges from
+1.5 periods after the kick up to the next kick. The ISF *h*\ (τ) is that shift
+per unit charge (s/C, positive for an advance), at the kick's place τ after
+the kicked copy's own ``node1`` rising edge. The code lines are held stiff in
+this deck so that the copies cannot pull each other through them. The largest
+step is 1 ps under trap.
+
+A shorter run of the same deck without kicks gives the period and the three
+node voltages at 20 points over one period. At each point
+``benches/ring_noise.sp`` holds the nodes at those voltages and runs
+``.noise``, without KLU, on the current of each holding source, read through
+a current-controlled voltage source of 1 V/A. Each node's short-circuit noise
+from 1 kHz to 1 GHz is fitted to *S*\ (*f*) = *S*\ :sub:`white` + *K*/*f*
+(within 1.3 % at every point), and the 1/f part of every device is kept. With
+the ISF and the noise on one grid over the period *T*,
+
+* *a* = *f*\ :sub:`0`\ ² *c*, with *c* = (1/*T*) Σ\ :sub:`n` ∫ *h*\ :sub:`n`\ ²
+  *S*\ :sub:`white,n` / 2 dτ over the nodes *n*;
+* *b* = *f*\ :sub:`0`\ ² Σ\ :sub:`n` Σ\ :sub:`d` ((1/*T*) ∫ *h*\ :sub:`n`
+  √\ *K*\ :sub:`n,d` dτ)² / 2 over the nodes and the devices *d* on each;
+* L(*f*) = *a*/*f*\ ² + *b*/*f*\ ³, one-sided.
+
+Each device is taken as its own 1/f source, scaled by its bias over the
+cycle. Summing a node's devices before the square root would let the pull-up
+noise cancel the pull-down noise where *h* changes sign, and at ss that form
+gave a *b* 550 times lower.
+
+13.2 Reference buffer and detector
+----------------------------------
+
+``benches/refbuf_noise.sp`` loads the buffer with the detector and the
+retimer, as the refbuf bench does. A short transient gives the output slew at
+vdd/2 and the 10 to 90 % rise time *T*\ :sub:`r`. A DC sweep finds the input
+that holds the output at vdd/2, and ``.noise`` gives the output noise
+*S*\ :sub:`v` there. The timing noise of one edge is σ\ :sub:`v` over the
+slew, with σ\ :sub:`v`\ ² = ∫ *S*\ :sub:`v` 4 sin²(π *f* *T*\ :sub:`r`) d\ *f*,
+the mean square change of the output noise over one transition. The weight
+removes the noise slower than an edge, which moves neighbouring edges alike,
+and the buffer's own pole ends the spectrum well inside the sweep to 1 THz.
+
+The detector is taken in two parts, both over the slew of the buffered ``d``
+(``dsa``) where it crosses the reference level, the sampling instant.
+``benches/bbpd_window.sp`` gives that slew, the 10 to 90 % rise time of
+``dsa`` and the evaluation window *T*\ :sub:`e`, from ``clk`` at vdd/2 to the
+first sense node at 0.75 vdd, where the latch's p pair takes over. Its clock
+comes through refbuf and its ``d`` through the detector bench's driver and
+route, with both source edges at the same time.
+
+* Sampler: ``benches/bbpd_noise.sp`` holds ``clk`` high, ``sn`` and ``rn`` at
+  vdd, as at the start of evaluation, and ``dsa`` at the level that balances
+  the two sense currents. Its input-referred noise is averaged over the
+  window, σ² = ∫ *S*\ :sub:`in` sinc²(*f* *T*\ :sub:`e`) d\ *f* from the
+  reference frequency (250 MHz) to 1 THz. Slower noise moves the threshold of
+  successive decisions alike.
+* d buffer: ``benches/bbpd_buffer_noise.sp`` sets ``d`` at the level that
+  balances the sampler, and the buffer's output noise at ``dsa`` is weighted
+  as refbuf's is, over the rise time of ``dsa``.
+
+13.3 Figures
+------------
+
+The figures below come from the schematic, in ngspice with the ASAP7 models,
+from ``python3 -m lickstart.sources --corner ss --coarse 8 --units 32
+--checks`` run on 2026-12-21, on two ngspice processes side by side. The code
+search of the same command without ``--coarse`` chose coarse code 8 at
+8.0474 GHz in a first run, which gave the same ring, refbuf and detector
+figures. The budgets are L(1 MHz) at most -85 dBc/Hz and at most 0.3 ps rms
+for the detector.
+
+The following table gives the figures, all of them estimates.
+
+================================================  ==========
+figure                                            ss
+================================================  ==========
+ring frequency at coarse 8, fine 32 (GHz)         8.045
+ISF peak, node1 / node2 / node3 (s/C)             1702 / 1702 / 1700
+white noise into a node, over the cycle (A²/Hz)   3.7e-23 to 6.0e-23
+*a* (Hz)                                          5972
+*b* (Hz²)                                         1.545e9
+L(1 MHz) (dBc/Hz)                                 -81.2
+flicker corner (kHz)                              259
+refbuf, one edge (fs rms)                         129
+detector, one decision (fs rms)                   194
+detector sampler / d buffer part (fs rms)         29 / 192
+detector window *T*\ :sub:`e` (ps)                15.2
+ISF step error, 1 ps against 0.5 ps (% of peak)   0.61
+ISF linearity, 1 fC against 0.5 fC (% of peak)    1.83
+minutes of the command                            9.4
+================================================  ==========
+
+At ss the ring misses its phase-noise budget by 3.8 dB, and its white part
+alone gives -82.2 dBc/Hz at 1 MHz. The detector meets its budget, and most
+of its noise is that of the ``d`` buffer at its switching point.

@@ -348,3 +348,33 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    tried, but with the logic in, the tighter tolerance lost the operating
    point at ff. The bench now takes 100 steps a cycle (4.9 ps) under trap,
    and all nine runs of the three corners ran through.
+
+
+10 Noise sources
+================
+
+1. The first timing noise of refbuf, its output noise integrated from the
+   reference frequency up at the DC switching point over the output slew,
+   was 0.74 ps at ss (65 mV rms over 87 mV/ps). The DC point holds the high
+   gain of both inverters for as long as the noise needs, where an edge
+   passes it in 8 ps. The noise is now weighted by 4 sin²(π *f* *T*\ :sub:`r`),
+   its mean square change over the 10 to 90 % rise time, which gives 0.13 ps.
+2. The detector's input-referred noise at ``d`` rose from 8 nV/√Hz below
+   1 GHz to 0.5 µV/√Hz at 1 THz, because the gain of the ``d`` buffer at its
+   switching point falls above 1 GHz, so its integral over the evaluation
+   window grew with the top of the sweep. The sampler is now measured with
+   ``dsa`` held past the buffer (14 to 21 nV/√Hz up to 1 THz), and the
+   buffer's own output noise is weighted as refbuf's is.
+3. The transient operating point of ``benches/refbuf_noise.sp`` failed at ss
+   with "Timestep too small" on ``ref_in`` and a singular matrix at the
+   detector reference's MOS capacitor, with ``itl1=1000`` and without KLU,
+   which the noise analysis cannot use. ``rshunt=1e10``, as in the ring
+   bench, gives it a solution.
+4. The first linearity check of the ISF compared the runs of 0.5 and 1 fC kick
+   by kick and found the doubled shift up to 22.7 % away from twice the
+   single one at ss. The earlier kicks had moved the copies' phase by up to
+   1.6 ps more in the run of 1 fC, so a kick at the same time fell at another
+   place on a steep part of the ISF. Compared at the same place along the
+   measured ISF, 1 fC gives twice the shift of 0.5 fC within 1.83 % of the
+   ISF's peak, and the ISF run's 1 ps largest step agrees with 0.5 ps within
+   0.61 % of the peak (six kicks a node, ss, coarse 8, fine 32).
