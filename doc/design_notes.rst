@@ -360,10 +360,11 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    passes it in 8 ps. The noise is now weighted by 4 sin²(π *f* *T*\ :sub:`r`),
    its mean square change over the 10 to 90 % rise time, which gives 0.13 ps.
 2. The detector's input-referred noise at ``d`` rose from 8 nV/√Hz below
-   1 GHz to 0.5 µV/√Hz at 1 THz, because the gain of the ``d`` buffer at its
-   switching point falls above 1 GHz, so its integral over the evaluation
-   window grew with the top of the sweep. The sampler is now measured with
-   ``dsa`` held past the buffer (14 to 21 nV/√Hz up to 1 THz), and the
+   10 GHz to 0.5 µV/√Hz at 1 THz, because the gain of the ``d`` buffer at its
+   switching point falls from about 1 GHz, so its integral over the
+   evaluation window grew with the top of the sweep. The sampler is now
+   measured with ``dsa`` held past the buffer (14 to 21 nV/√Hz from 100 MHz
+   to 1 THz), and the
    buffer's own output noise is weighted as refbuf's is.
 3. The transient operating point of ``benches/refbuf_noise.sp`` failed at ss
    with "Timestep too small" on ``ref_in`` and a singular matrix at the
