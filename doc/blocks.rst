@@ -362,34 +362,39 @@ route, with both source edges at the same time.
 ------------
 
 The figures below come from the schematic, in ngspice with the ASAP7 models,
-from ``python3 -m lickstart.sources --corner ss --coarse 8 --units 32
---checks`` run on 2026-12-21, on two ngspice processes side by side. The code
-search of the same command without ``--coarse`` chose coarse code 8 at
+from ``python3 -m lickstart.sources --corner <corner> --coarse <code>
+--units 32`` run on 2026-12-21 on two ngspice processes side by side, at ss
+with ``--checks``. The codes are those nearest 8.0 GHz at fine code 32. At ss
+the code search of the same command without ``--coarse`` chose code 8 at
 8.0474 GHz in a first run, which gave the same ring, refbuf and detector
-figures. The budgets are L(1 MHz) at most -85 dBc/Hz and at most 0.3 ps rms
-for the detector.
+figures, and at tt the code is that of section 11. The budgets are L(1 MHz)
+at most -85 dBc/Hz and at most 0.3 ps rms for the detector.
 
 The following table gives the figures, all of them estimates.
 
-================================================  ==========
-figure                                            ss
-================================================  ==========
-ring frequency at coarse 8, fine 32 (GHz)         8.045
-ISF peak, node1 / node2 / node3 (s/C)             1702 / 1702 / 1700
-white noise into a node, over the cycle (A²/Hz)   3.7e-23 to 6.0e-23
-*a* (Hz)                                          5972
-*b* (Hz²)                                         1.545e9
-L(1 MHz) (dBc/Hz)                                 -81.2
-flicker corner (kHz)                              259
-refbuf, one edge (fs rms)                         129
-detector, one decision (fs rms)                   194
-detector sampler / d buffer part (fs rms)         29 / 192
-detector window *T*\ :sub:`e` (ps)                15.2
+================================================  ==================  ==================
+figure                                            ss                  tt
+================================================  ==================  ==================
+coarse code at fine 32                            8                   33
+ring frequency (GHz)                              8.045               8.033
+ISF peak, node1 / node2 / node3 (s/C)             1702 / 1702 / 1700  1125 / 1114 / 1121
+white noise into a node, over the cycle (A²/Hz)   3.7e-23 to 6.0e-23  4.4e-23 to 6.8e-23
+*a* (Hz)                                          5972                3073
+*b* (Hz²)                                         1.545e9             1.366e9
+L(1 MHz) (dBc/Hz)                                 -81.2               -83.5
+flicker corner (kHz)                              259                 445
+refbuf, one edge (fs rms)                         129                 80
+detector, one decision (fs rms)                   194                 107
+detector sampler / d buffer part (fs rms)         29 / 192            14 / 106
+detector window *T*\ :sub:`e` (ps)                15.2                12.3
 ISF step error, 1 ps against 0.5 ps (% of peak)   0.61
 ISF linearity, 1 fC against 0.5 fC (% of peak)    1.83
-minutes of the command                            9.4
-================================================  ==========
+minutes of the command                            9.4                 9.1
+================================================  ==================  ==================
 
-At ss the ring misses its phase-noise budget by 3.8 dB, and its white part
-alone gives -82.2 dBc/Hz at 1 MHz. The detector meets its budget, and most
-of its noise is that of the ``d`` buffer at its switching point.
+The ring misses its phase-noise budget by 3.8 dB at ss and by 1.5 dB at tt.
+Its white part alone gives -82.2 dBc/Hz at 1 MHz at ss and -85.1 dBc/Hz at
+tt. The detector meets its budget at both corners, and most of its noise is
+that of the ``d`` buffer at its switching point. The ISF run takes 7.1 to
+8.0 minutes of the command on one process, 4 copies of 291 devices over
+about 9.8 ns.
