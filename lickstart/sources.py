@@ -40,6 +40,7 @@ RELEASE = 100e-12
 FIRST_KICK = 700e-12          # about five periods after the release
 STEP = 1e-12
 FINE_STEP = 0.5e-12
+DEVICE_POINTS = 15e6          # largest devices times time points of one ISF run, 10 min at 40 us each
 BIAS_STOP = 1.5e-9            # unkicked run for the period and the bias points
 SETTLED = 500e-12             # edges after it count for the period
 
@@ -190,7 +191,7 @@ def periodic(tau, values, period, points=GRID):
     """values at tau, taken around the period and interpolated linearly onto a uniform grid."""
     tau, values = np.asarray(tau, float), np.asarray(values, float)
     if tau.shape != values.shape or tau.size < 3:
-        raise SourcesError(f"an ISF or noise curve needs at least three points, and as many places as values")
+        raise SourcesError("an ISF or noise curve needs at least three points, and as many places as values")
     order = np.argsort(tau % period)
     grid = np.arange(points) * period / points
     return np.interp(grid, tau[order] % period, values[order], period=period)
@@ -325,15 +326,32 @@ def code_params(coarse, units, prop):
     return {"coarse": coarse, "nfine": units, "prop": prop}
 
 
+def devices(body):
+    """Transistors in a deck whose includes are named from the project's root."""
+    return loop.devices(re.sub(r"(?im)^\.include\s+(\S+)", lambda found: f".include {spice.ROOT / found[1]}", body))
+
+
 def isf_run(at, folder, codes, period, kicks, step, charge, stop=None):
-    """The ISF deck with kicks spaced by SPACING_PERIODS + 1/kicks periods. Returns waves and kick starts."""
+    """The ISF deck with kicks spaced by SPACING_PERIODS + 1/kicks periods.
+
+    Returns the waves, the kick starts and the run's size and cost.
+    """
     spacing = (SPACING_PERIODS + 1 / kicks) * period
     stop = stop or FIRST_KICK + kicks * spacing
     params = {**codes, "qkick": charge, "tkick": FIRST_KICK, "tspace": spacing, "twidth": KICK_WIDTH,
               "tedge": KICK_EDGE, "trel": RELEASE, "tstop": stop, "tstep": step}
-    log = spice.run(spice.deck(RING_ISF, params), folder, "ring_isf", at, title="ring ISF testbench")
+    body = spice.deck(RING_ISF, params)
+
+    # size before the run
+    count = devices(body)
+    if count * stop / step > DEVICE_POINTS:
+        raise SourcesError(f"an ISF run of {count} devices over {stop / step:.0f} steps exceeds "
+                           f"{DEVICE_POINTS:.3g} device time points")
+
+    log = spice.run(body, folder, "ring_isf", at, title="ring ISF testbench")
     waves = read_wrdata(Path(folder) / "ring_isf.txt", WAVES)
-    return waves, kick_times(FIRST_KICK, spacing, kicks), log
+    cost, points = loop.cost(log, count)
+    return waves, kick_times(FIRST_KICK, spacing, kicks), {"devices": count, "points": points, "cost_s": cost}
 
 
 def rising(waves, name, at):
@@ -440,7 +458,7 @@ def matched(found, curve, period):
     """h of a check run moved to the places of its kicks in the compared run along the ISF curve.
 
     Earlier kicks move a copy's phase by a different amount in each run, so the same kick time lands
-    at slightly different places of the cycle (up to about 1.5 ps here).
+    at slightly different places of the cycle (up to 1.6 ps apart at ss).
     """
     tau, h = found[:2]
     order = np.argsort(curve[0] % period)
@@ -495,7 +513,7 @@ def measure(at, folder, pool, coarse, units, prop=0, checks=False):
                   for index in range(BIAS_POINTS)]
 
     # ISF from the long run
-    waves, kicks, _ = main.result()
+    waves, kicks, usage = main.result()
     f0 = 1 / float(np.mean(np.diff(settled_edges(waves, at))))
     isf = isf_from(waves, kicks, at, 1 / f0, KICK_CHARGE)
     h = np.array([periodic(*isf[node][:2], 1 / f0) for node in NODES])
@@ -521,7 +539,7 @@ def measure(at, folder, pool, coarse, units, prop=0, checks=False):
 
     details = {
         "corner": at.label, "coarse": coarse, "units": units, "prop": prop,
-        "f0_bias_hz": f0_bias, "kick_charge_c": KICK_CHARGE, "kicks": KICKS,
+        "f0_bias_hz": f0_bias, "kick_charge_c": KICK_CHARGE, "kicks": KICKS, "isf_run": usage,
         "isf": {node: {"tau_s": isf[node][0].tolist(), "h_s_per_c": isf[node][1].tolist(),
                        "window_spread_s": isf[node][2]} for node in NODES},
         "bias": {"tau_s": tau_bias.tolist(), **{node: volts[node].tolist() for node in NODES}},

@@ -136,6 +136,14 @@ def test_check_runs_compare_at_the_same_place():
         100 * np.max(np.abs(isf_shape(tau))) / peak, rel=1e-9)
 
 
+def test_an_isf_run_too_large_for_its_limit_raises_before_it_starts(monkeypatch, tmp_path):
+    monkeypatch.setattr(sources, "DEVICE_POINTS", 1e6)
+    with pytest.raises(sources.SourcesError, match="device time points"):
+        sources.isf_run(spice.Corner("tt", "tt", 0.7, 25.0), tmp_path, sources.code_params(33, 32, 0), PERIOD,
+                        24, sources.STEP, CHARGE)
+    assert not (tmp_path / "ring_isf.sp").exists()
+
+
 def test_periodic_resampling_wraps_around_the_period():
     tau = np.array([0.1, 0.4, 0.7]) * PERIOD
     grid = sources.periodic(tau, [1.0, 4.0, 7.0], PERIOD, points=10)
