@@ -395,6 +395,6 @@ minutes of the command                            9.4                 9.1
 The ring misses its phase-noise budget by 3.8 dB at ss and by 1.5 dB at tt.
 Its white part alone gives -82.2 dBc/Hz at 1 MHz at ss and -85.1 dBc/Hz at
 tt. The detector meets its budget at both corners, and most of its noise is
-that of the ``d`` buffer at its switching point. The ISF run takes 7.1 to
-8.0 minutes of the command on one process, 4 copies of 291 devices over
-about 9.8 ns.
+that of the ``d`` buffer at its switching point. The ISF run, 4 copies of
+291 devices over 9.8 ns, took 7.1 minutes at ss and 8.0 at tt on one process,
+10,098 and 10,159 accepted time points at 35 and 40 µs a device and point.
