@@ -6,7 +6,8 @@
 .include spice/bbpd.sp
 .include spice/retimer.sp
 * No KLU here, because it breaks the noise analysis. The retimer's flops need
-* the longer operating-point search, as in the refbuf bench.
+* the longer operating-point search, as in the refbuf bench, and without KLU
+* the shunt is needed as well for a transient operating point at ss.
 .option method=trap itl1=1000 rshunt=1e10
 
 vsup vdd 0 {vdd}

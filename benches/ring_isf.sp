@@ -15,7 +15,7 @@
 .param prop   = 0
 
 * The code lines are held stiff, because through a shared 1 kohm line the
-* copies would pull each other towards one phase.
+* copies could pull each other towards one phase.
 .param rline  = 1m
 
 * kicks, every tspace from tkick, each a trapezoid of charge qkick
