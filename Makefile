@@ -101,10 +101,10 @@ $(RESTART_6GHZ_DIR)/%.status:
 	@mkdir -p $(@D)
 	$(PYTHON) -m lickstart.benches.restart --corner $* --ratio 24 --workers $(RESTART_WORKERS) --out $(RESTART_6GHZ_DIR)/$* \
 	    >$(RESTART_6GHZ_DIR)/$*.out 2>$(RESTART_6GHZ_DIR)/$*.err; echo $$? >$@
-# The model bench: block fits and noise sources at CORNER on two workers, the loop's noise model, the
+# The model bench: block fits and noise sources at CORNER on three workers, the loop's noise model, the
 # logic's cold start around it, and the phase noise plot
 model: netlists
-	$(PYTHON) -m lickstart.benches.model --corner $(CORNER) --workers 2 --out $(BUILD)/runs/model_$(CORNER)
+	$(PYTHON) -m lickstart.benches.model --corner $(CORNER) --workers 3 --out $(BUILD)/runs/model_$(CORNER)
 	$(PYTHON) -m lickstart.plots noise $(BUILD)/runs/model_$(CORNER)/phase_noise.json doc/img/phase_noise_$(CORNER).png
 
 # Ring ISF and device noise, refbuf and detector noise. CHECKS=1 adds the ISF's step and linearity runs.

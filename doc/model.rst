@@ -159,10 +159,13 @@ their runs, and the sources are added in power.
 
 The model bench (``python3 -m lickstart.benches.model --out DIR``, ``--corner``
 outside signoff, ``make model CORNER=ss``) measures the blocks at the corner
-through ``lickstart.spice`` on two workers: the block fits
+through ``lickstart.spice`` on three workers: the block fits
 (``lickstart.blockfit.fits``), written into ``model_record.json`` in the run
-folder, and then ``lickstart.sources.measure`` at the fitted coarse code and the
-narrow gear's lock units. It then builds the model and runs the logic's cold
+folder, and beside them ``lickstart.sources.measure`` at the coarse code of the
+search and fine code 32. The noise runs start as soon as the search has its
+code, so the ring's ISF transient overlaps the other block runs. The lock code
+lies 10 to 20 fine units away, which moves the ring's period by under 0.6 %.
+It then builds the model and runs the logic's cold
 start, the RTL in Icarus under cocotb with ``lickstart.harness`` around
 ``lickstart.model`` read from that record (``lickstart/benches/model_cases.py``),
 at ratio 32 from reset release to the logic's ``narrow`` status. The following

@@ -143,8 +143,11 @@ def retimer_ends(at, folder):
     return found[0]["ring_delay_s"], found[last]["ring_delay_s"], found[0]["div_delay_s"]
 
 
-def fits(at, folder, pool):
-    """Every figure of the record but its heading, from block runs side by side in pool."""
+def fits(at, folder, pool, on_coarse=None):
+    """Every figure of the record but its heading, from block runs side by side in pool.
+
+    on_coarse, when given, is called with the coarse code as soon as the search has found it.
+    """
     folder = Path(folder)
     releases = {}
 
@@ -164,6 +167,8 @@ def fits(at, folder, pool):
     retimer = pool.submit(retimer_ends, at, folder / "retimer")
     code, scanned, found = choose_coarse(at, folder / "ring", pool)
     say(at, f"coarse code {code} at {scanned[code] / 1e9:.4f} GHz with fine {FINE_MID}")
+    if on_coarse is not None:
+        on_coarse(code)
     mid = 1 / found[code]["freq_hz"]
 
     # the chain at that code, its presets as fits.fit sets them

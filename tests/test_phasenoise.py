@@ -268,7 +268,11 @@ def test_loop_without_a_crossing_fails():
 def stand_in_runs(monkeypatch, calls):
     record = json.loads((Path(__file__).parent / "cases" / "model_ss.json").read_text())
     fitted = {key: record[key] for key in ("ring", "retimer", "dividers", "detector")}
-    monkeypatch.setattr(blockfit, "fits", lambda at, folder, pool: fitted)
+    def fits(at, folder, pool, on_coarse=None):
+        if on_coarse is not None:
+            on_coarse(fitted["ring"]["fine_coarse"])
+        return fitted
+    monkeypatch.setattr(blockfit, "fits", fits)
 
     def measure(at, folder, pool, coarse, units, prop=0):
         calls.append((at.name, coarse, units, prop))
@@ -288,7 +292,8 @@ def test_model_bench_prints_its_figures(monkeypatch, tmp_path, capsys):
         assert math.isfinite(float(printed[name])), name
     assert float(printed["spur_dbc"]) < 0
     assert 1 < float(printed["coldstart_us"]) < 4
-    assert calls == [("ss", fitted["ring"]["fine_coarse"], int(printed["noise_units"]), 0)]
+    assert calls == [("ss", fitted["ring"]["fine_coarse"], blockfit.FINE_MID, 0)]
+    assert int(printed["noise_units"]) == blockfit.FINE_MID
     assert json.loads((tmp_path / bench.RECORD).read_text())["corner"] == "ss"
 
 
@@ -296,3 +301,10 @@ def test_model_bench_without_noise_sources_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setitem(sys.modules, "lickstart.sources", None)
     assert bench.main(["--corner", "ss", "--out", str(tmp_path)]) == 1
     assert "lickstart.sources" in capsys.readouterr().err
+
+
+def test_model_bench_without_a_coarse_code_fails(monkeypatch, tmp_path, capsys):
+    fitted = stand_in_runs(monkeypatch, [])
+    monkeypatch.setattr(blockfit, "fits", lambda at, folder, pool, on_coarse=None: fitted)
+    assert bench.main(["--corner", "ss", "--out", str(tmp_path)]) == 1
+    assert "coarse code" in capsys.readouterr().err

@@ -17,7 +17,7 @@ from lickstart.benches import bbpd, logic
 from lickstart.model import ModelError, Parameters
 
 RATIO      = 32
-WORKERS    = 2
+WORKERS    = 3
 CASES      = "lickstart.benches.model_cases"
 RECORD     = "model_record.json"
 SPECTRA    = "phase_noise.json"
@@ -45,23 +45,34 @@ def noise_sources():
 # block runs
 # ---------------------------------------------------------------------------
 def measure_blocks(at, folder, workers):
-    """Block fits at the corner, written as a model record, then the noise sources at the lock code."""
+    """Block fits at the corner, written as a model record, and the noise sources beside them.
+
+    The noise runs start as soon as the coarse search has found its code, at the search's fine code, so
+    that the ring's long ISF transient overlaps the rest of the block fits.
+    """
     sources = noise_sources()
     pool = ThreadPoolExecutor(max_workers=workers)
+    side = ThreadPoolExecutor(max_workers=1)
+    started = []
+
+    def start_noise(coarse):
+        started.append(side.submit(sources.measure, at, folder / "noise", pool, coarse, blockfit.FINE_MID, 0))
+
     try:
-        fitted = blockfit.fits(at, folder / "blocks", pool)
+        fitted = blockfit.fits(at, folder / "blocks", pool, on_coarse=start_noise)
         record = folder / RECORD
         blockfit.write(record, {"corner": at.name,
                                 "source": f"written by python3 -m lickstart.benches.model from transistor block runs "
                                           f"(schematic) at {at.label}",
                                 "vdd_v": at.vdd, "temp_c": at.temp, **fitted})
         parameters = Parameters.read(record)
-        ring = phasenoise.Ring.fitted(parameters, RATIO)
-        units = int(round(ring.lock_units(phasenoise.gears()["narrow"])))
-        noise = sources.measure(at, folder / "noise", pool, parameters.fine_coarse, units, 0)
+        if not started:
+            raise BenchError("the block fits never reported their coarse code, so no noise run was started")
+        noise = started[0].result()
     finally:
+        side.shutdown(cancel_futures=True)
         pool.shutdown(cancel_futures=True)
-    return record, parameters, units, noise
+    return record, parameters, blockfit.FINE_MID, noise
 
 
 # ---------------------------------------------------------------------------
