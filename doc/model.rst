@@ -183,3 +183,84 @@ source, both stability margins, the ring's L(1 MHz), the jitter by source,
 the time-domain check and its own minutes. Random jitter, σ and phase noise
 are estimates from simulated sensitivities and device noise, and the
 reference in them is assumed.
+
+6 Results
+=========
+
+The following table gives the model bench's figures from one run a corner
+(``make model CORNER=C``, two workers) on 2026-12-21, at ss on commit 7415812
+and at tt on commit 28c309f, whose model is the same. The blocks are
+schematic, and every figure is a model figure. Random jitter, σ and phase noise
+are estimates from simulated sensitivities and device noise, and they carry
+the assumed reference. The run at ff stopped in the noise sources: the
+operating point of ``benches/refbuf_noise.sp`` did not converge at ff, so it
+printed no figures.
+
+======================================================  ========  ==========  ==========
+figure                                                  limit     tt          ss
+======================================================  ========  ==========  ==========
+``jitter_ps``, narrow gear, 1 to 100 MHz (ps rms)       4.0 (ss)  1.65        1.98
+``bw_wide_mhz`` (MHz)                                   25        19.9        20.8
+``bw_narrow_mhz`` (MHz)                                 25        6.9         7.7
+``spur_dbc`` (dBc)                                      -35       -38.7       -37.4
+frequency of that tone (MHz)                                      14.6        36.6
+``coldstart_us``, reset release to the narrow gear      4.0 (ss)  2.82        3.11
+σ at the detector, wide and narrow gear (ps)                      2.51, 1.71  3.05, 2.06
+gain margin, wide and narrow gear (dB)                            9.0, 17.6   8.7, 16.1
+phase margin, wide and narrow gear (degrees)                      47, 31      47, 38
+ring L(1 MHz) at the lock code (dBc/Hz)                           -83.6       -81.3
+ring flicker corner (kHz)                                         444         258
+refbuf and detector noise (fs rms)                                80, 107     129, 194
+lock code, coarse and fine units                                  33, 51.06   8, 51.85
+bench run time (minutes)                                          20.6        21.5
+======================================================  ========  ==========  ==========
+
+The ring's flicker and white noise set the jitter. The following table
+gives the narrow gear's jitter from 1 to 100 MHz by source (ps rms, added in
+power).
+
+=============  =====  =====
+source         tt     ss
+=============  =====  =====
+ring           1.53   1.86
+decision       0.44   0.52
+fine bank      0.35   0.25
+limit cycle    0.24   0.36
+reference      0.11   0.11
+detector       0.04   0.07
+refbuf         0.03   0.04
+total          1.65   1.98
+=============  =====  =====
+
+The time-domain check of the same runs agrees with the linear model as the
+following table shows (time-domain less linear, over linear).
+
+===========================  =========  =========
+quantity                     tt         ss
+===========================  =========  =========
+σ, wide gear                 -5.1 %     -4.2 %
+jitter, wide gear            -3.6 %     +3.1 %
+σ, narrow gear               +5.0 %     +8.5 %
+jitter, narrow gear          +3.9 %     +7.2 %
+===========================  =========  =========
+
+``doc/img/phase_noise_ss.png`` is the ss run above, drawn by
+``python3 -m lickstart.plots noise`` from the run's ``phase_noise.json``. It
+shows the narrow gear's output phase noise by source and the free-running
+ring, all model estimates.
+
+7 Gains
+=======
+
+With the register defaults (``ki_wide`` 2, ``ki_narrow`` 1, ``prop_wide`` 3,
+``prop_narrow`` 1) both gears stay at or below 25 MHz at tt and ss. At ff the
+block fits of the stopped run with the tt noise figures give 19.7 MHz in the
+wide gear and 5.2 MHz in the narrow gear, and 21.1 and 7.5 MHz with half that
+noise power. The wide gear's σ is set mostly by its own rounding and limit
+cycle, which scale with its steps, so its bandwidth moves little with the
+noise or the element: ``prop_wide`` 2 alone would give 14.2 MHz at ss and
+14.4 MHz at ff. No register default needs to change for the bandwidth rows.
+
+The narrow gear's phase margin is the smallest at ff (23 degrees with the tt
+noise figures), where the quarter element is only 0.25 of a unit, against
+38 degrees at ss.
