@@ -104,9 +104,13 @@ The leaf cells are hand-written xschem schematics in `xschem/`, with the reason 
 | `make ring`, `make gate`, `make duty`, `make monitor` | one block bench at `CORNER` |
 | `make logic` | the logic bench: the RTL in Icarus under cocotb around the loop model at tt, ss and ff, with the reset test (about 4 minutes) |
 | `make model-parameters` | the block fits of the phase-domain loop model (ring steps, supply and temperature slopes, retimer, divider and detector timing) from transistor block runs at tt, ss and ff, the three side by side with two runs each, written to `tests/cases/model_<corner>.json` (about 11 minutes) |
+| `make model` | the model bench at `CORNER`: block fits and noise sources from transistor runs, the loop's noise model, the logic's cold start around it, and `doc/img/phase_noise_<corner>.png` (about 15 to 20 minutes on three workers) |
+| `make sources` | the noise sources alone at `CORNER`: ring ISF and device noise, refbuf and detector noise (`CHECKS=1` adds the ISF's step and linearity runs) |
+| `make restart` | the restart bench at `CORNER` and `RATIO` (32 by default): the logic's calibration around the model, then lock, standby and restart on transistors |
+| `make restart-6ghz` | the restart bench at ratio 24 at ss and ff side by side, recorded with its failures in `doc/runs/restart_6ghz.txt` |
 | `make acquisition` | the loop model's worst acquisition over its grid of ring parameters, preset errors, start errors and detector offsets |
 | `make crossings` | every block's shortest bench once at the four corner crossings (ss at -40 C, ff at 0.665 V and 125 C, ss with passives scaled by 0.8, ff with passives scaled by 1.2), four runs at a time, collected into `doc/runs/crossings.rst`. It fails when a run fails, a figure is missing or a limit is missed. `CROSSINGS`, `BENCHES` and `DRIVERS` narrow it, and `CROSSING_DOC` moves the table |
 
 The block drivers (`python3 -m lickstart.benches.<block>`) take `--at NAME=VALUE,...` to move `temp`, `vdd` or a corner parameter off their `--corner`, as the crossings do.
 
-The design documents are `doc/design_review.rst` (the review's findings and their cover), `doc/design_notes.rst` (failures met while designing, with cause and fix) and `doc/logic.rst` (the logic, its registers, crossings and bench).
+The design documents are `doc/design_review.rst` (the review's findings and their cover), `doc/design_notes.rst` (failures met while designing, with cause and fix), `doc/blocks.rst` (the blocks and their benches), `doc/logic.rst` (the logic, its registers, crossings and bench) and `doc/model.rst` (the loop's noise model and the model bench).
