@@ -26,6 +26,16 @@ vdiv div 0 0
 vrun run 0 0
 vtrim trim 0 0
 
+* output hold at vdd/2
+* The open output does not converge at its switching point at ff, so the sweep
+* and the operating point hold it at vdd/2 through 1 ohm, and the input that
+* sets the hold's current to zero is the switching point. The 1 MH inductor
+* (6 Gohm at 1 kHz) keeps the hold off the noise run, and 1e15 ohm in the
+* transient keeps it off the edge.
+vhold hold 0 {vdd/2}
+lhold hold hold_l 1e6
+rhold hold_l ref 1e15
+
 * Slew at the switching point on the rising output edge, then the input that
 * holds the output there, then the output noise at that input.
 .control
@@ -36,12 +46,12 @@ let high = 0.9*v(vdd)[0]
 let slope = deriv(v(ref))
 meas tran slew_v_per_s find slope when v(ref)=$&half rise=1
 meas tran rise_s trig v(ref) val=$&low rise=1 targ v(ref) val=$&high rise=1
+alter rhold = 1
 dc vref 0 1 0.25m
-let half = v(vdd)[0]/2
-meas dc vswitch when v(ref)=$&half rise=1
+meas dc vswitch when i(vhold)=0 cross=1
 alter vref dc = $&vswitch
 op
-print v(ref)
+print v(ref) i(vhold)
 noise v(ref) vref dec 10 1k 1t
 setplot noise1
 wrdata refbuf_noise.txt onoise_spectrum

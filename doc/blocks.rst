@@ -426,9 +426,10 @@ gave a *b* 550 times lower.
 
 ``benches/refbuf_noise.sp`` loads the buffer with the detector and the
 retimer, as the refbuf bench does. A short transient gives the output slew at
-vdd/2 and the 10 to 90 % rise time *T*\ :sub:`r`. A DC sweep finds the input
-that holds the output at vdd/2, and ``.noise`` gives the output noise
-*S*\ :sub:`v` there. The timing noise of one edge is σ\ :sub:`v` over the
+vdd/2 and the 10 to 90 % rise time *T*\ :sub:`r`. A DC sweep with the output
+held at vdd/2 finds the input at which the hold carries no current, and
+``.noise`` gives the output noise *S*\ :sub:`v` there, with the hold behind an
+inductor that is open over the sweep. The timing noise of one edge is σ\ :sub:`v` over the
 slew, with σ\ :sub:`v`\ ² = ∫ *S*\ :sub:`v` 4 sin²(π *f* *T*\ :sub:`r`) d\ *f*,
 the mean square change of the output noise over one transition. The weight
 removes the noise slower than an edge, which moves neighbouring edges alike,

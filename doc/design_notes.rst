@@ -446,3 +446,13 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    measured ISF, 1 fC gives twice the shift of 0.5 fC within 1.83 % of the
    ISF's peak, and the ISF run's 1 ps largest step agrees with 0.5 ps within
    0.61 % of the peak (six kicks a node, ss, coarse 8, fine 32).
+5. At ff, with its 0.735 V and -40 °C, the DC sweep of
+   ``benches/refbuf_noise.sp`` stopped with "Timestep too small" on refbuf's
+   ``mid`` right at the switching point, and the operating point there failed
+   as well. The gain of both inverters is highest there, and finer or
+   downward steps, a lower ``rshunt`` or ``gmin`` and more gmin steps did not
+   help. The sweep and the operating point now hold the output at vdd/2
+   through 1 Ω, and the input at which the hold carries no current is the
+   switching point. A 1 MH inductor in series keeps the hold off the noise
+   run, and 1e15 Ω keeps it off the transient. The timing noise is 57 fs at
+   ff, and 80 fs at tt and 129 fs at ss as before.
