@@ -372,3 +372,14 @@ The phase errors after the restart were -6.70, -7.12, -7.24, -6.87, -5.38,
 -1.40 ps. The narrow gear pulls the first error in at about 0.5 ps a
 reference cycle, so the figure is set mostly by the first error, which lies
 within half a trim step of the locked value.
+
+``make restart-6ghz`` runs the bench at ratio 24 at ss and ff side by side
+and writes ``doc/runs/restart_6ghz.txt``. Its run of 2026-12-21, with one
+worker a corner, failed both. At ss the logic restarted with trim 9 and
+starts 1 and 5, and the first error was -1324.9 ps (the model predicted
+-7.7 ps), two ``ck4`` periods early, for ``error_ps`` of 1317.5 ps in
+63 minutes. div678 at modulus 6 gives its first edge on ``ck4`` edge 4 for
+start 5, where the model and the sequencer take edge 6 (design notes,
+restart bench 4). At ff the logic chose coarse code 102 around the model and
+the transistor fit 104, so the bench stopped before its transistor run
+(design notes, restart bench 6).

@@ -376,11 +376,25 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    ``ck4`` edge 4 at modulus 6, two edges (1.33 ns at 6.0 GHz) before the
    edge 6 that the model's divider counts. The model's ``release_dividers``
    and the sequencer's ``presets_for`` both take the start as the edge
-   count less one. The loop fit's own presets now follow the block's table
-   (``fits.presets_for`` and ``fits.first_quarter``).
+   count less one. ``make restart-6ghz`` showed it at ss: the logic's
+   restart (trim 9, starts 1 and 5) gave a first error of -1324.9 ps on
+   transistors, against -7.7 ps predicted by the model, and the figure was
+   1317.5 ps (``doc/runs/restart_6ghz.txt``). The loop fit's own presets now
+   follow the block's table (``fits.presets_for`` and
+   ``fits.first_quarter``). The model and the sequencer are still to be
+   mended to the same table. Until they are, the sequencer's presets for
+   ring edges past the sixteenth land two ``ck4`` edges early at ratio 24
+   and one at ratio 28.
 5. The restart run keeps the loop bench's transistor step, 1 ps under trap,
    and was not run again at a finer step. At 1 ps the ring ran 0.016 % slow
    against 0.5 ps (the loop bench's measurement). Over the 29 ring periods
    from a release to the first divided edge that moves the edge by about
    0.6 ps, and the transistor fit takes the same slowing into its lock code,
    since its chain run uses the same step.
+6. At ff and ratio 24 the logic chose coarse code 102 around the model,
+   while the transistor fit chose 104, so the bench stopped before its
+   transistor run. Near these codes the model's ring runs about 0.9 % slow
+   against the ring releases at fine 32 (5.978 against 6.030 GHz at code
+   103), because its bank is fitted from the single bits and the carries at
+   fine 0, with the fine step taken at the 8.0 GHz code (61 at ff). The model
+   bench is to fit the bank near the code of each ratio.
