@@ -346,32 +346,38 @@ step and range of the corner (from the fit's trim ends) and the minutes of
 each part.
 
 The figures below come from the schematic, in ngspice with the ASAP7 models,
-from ``make restart CORNER=ss`` (ratio 32) run on 2026-12-21 with three
-workers. The row ``restart_phase`` (``restart.error_ps``, at most 30 ps)
-is met at ss with 2.61 ps.
+from ``make restart CORNER=<corner>`` (ratio 32) run on 2026-12-21, at ss
+with three workers and at tt with one. The row ``restart_phase``
+(``restart.error_ps``, at most 30 ps) is met at both.
 
-==============================================  ==============
-figure                                          ss, ratio 32
-==============================================  ==============
-``error_ps``, from the eighth compared edge     2.61
-first error after the restart (ps)              -6.70
-first error from the locked value (ps)          -5.32
-locked value (ps)                               -1.38
-first error predicted by the model (ps)         -8.58
-trim chosen by the logic                        9
-``div4_start`` and ``div678_start``             0 and 7
-coarse code, logic and fit                      8
-fine code, logic (model) and transistor lock    51.9 and 48.4
-trim step and range of the corner (ps)          13.1 and 406
-ngspice cost (us a transistor and step)         29.3
-minutes: fits and calibration, run, bench       16.0, 24.7, 40.7
-==============================================  ==============
+==============================================  ==============  ==============
+figure                                          ss              tt
+==============================================  ==============  ==============
+``error_ps``, from the eighth compared edge     2.61            8.04
+first error after the restart (ps)              -6.70           -6.57
+first error from the locked value (ps)          -5.32           -7.97
+locked value (ps)                               -1.38           1.40
+first error predicted by the model (ps)         -8.58           -8.47
+trim chosen by the logic                        9               10
+``div4_start`` and ``div678_start``             0 and 7         1 and 7
+coarse code, logic and fit                      8               33
+fine code, logic (model) and transistor lock    51.9 and 48.4   51.0 and 47.2
+trim step and range of the corner (ps)          13.1 and 406    8.80 and 273
+ngspice cost (us a transistor and step)         29.3            29.7
+minutes: fits and calibration                   16.0            33.8
+minutes: transistor run                         24.7            24.8
+minutes: bench                                  40.7            58.7
+==============================================  ==============  ==============
 
-The phase errors after the restart were -6.70, -7.12, -7.24, -6.87, -5.38,
--4.88, -4.44, -3.99, -2.43 and -1.89 ps, and those in lock -0.75 to
--1.40 ps. The narrow gear pulls the first error in at about 0.5 ps a
-reference cycle, so the figure is set mostly by the first error, which lies
-within half a trim step of the locked value.
+At ss the phase errors after the restart were -6.70, -7.12, -7.24, -6.87,
+-5.38, -4.88, -4.44, -3.99, -2.43 and -1.89 ps, and those in lock -0.75 to
+-1.40 ps. At tt they were -6.57 to -7.08 ps over the first seven edges and
+-6.64, -6.56 and -6.48 ps on the judged ones, against 2.22 to 1.30 ps in
+lock. The first error lies within a trim step of the locked value at both
+corners, and the figure then follows from how fast the narrow gear pulls it
+in: about 0.5 ps a reference cycle at ss and 0.08 ps at tt, where the
+element is weakest. The logic itself wakes into the wide gear, which pulls
+in faster.
 
 ``make restart-6ghz`` runs the bench at ratio 24 at ss and ff side by side
 and writes ``doc/runs/restart_6ghz.txt``. Its run of 2026-12-21, with one
