@@ -375,9 +375,8 @@ At ss the phase errors after the restart were -6.70, -7.12, -7.24, -6.87,
 -6.64, -6.56 and -6.48 ps on the judged ones, against 2.22 to 1.30 ps in
 lock. The first error lies within a trim step of the locked value at both
 corners, and the figure then follows from how fast the narrow gear pulls it
-in: about 0.5 ps a reference cycle at ss and 0.08 ps at tt, where the
-element is weakest. The logic itself wakes into the wide gear, which pulls
-in faster.
+in: about 0.5 ps a reference cycle at ss and 0.08 ps at tt. The logic
+itself wakes into the wide gear, which pulls in faster.
 
 ``make restart-6ghz`` runs the bench at ratio 24 at ss and ff side by side
 and writes ``doc/runs/restart_6ghz.txt``. Its run of 2026-12-21, with one
