@@ -347,34 +347,35 @@ each part.
 
 The figures below come from the schematic, in ngspice with the ASAP7 models,
 from ``make restart CORNER=<corner>`` (ratio 32) run on 2026-12-21, at ss
-with three workers and at tt with one. The row ``restart_phase``
-(``restart.error_ps``, at most 30 ps) is met at both.
+with three workers and at tt and ff with one. The row ``restart_phase``
+(``restart.error_ps``, at most 30 ps) is met at every corner.
 
-==============================================  ==============  ==============
-figure                                          ss              tt
-==============================================  ==============  ==============
-``error_ps``, from the eighth compared edge     2.61            8.04
-first error after the restart (ps)              -6.70           -6.57
-first error from the locked value (ps)          -5.32           -7.97
-locked value (ps)                               -1.38           1.40
-first error predicted by the model (ps)         -8.58           -8.47
-trim chosen by the logic                        9               10
-``div4_start`` and ``div678_start``             0 and 7         1 and 7
-coarse code, logic and fit                      8               33
-fine code, logic (model) and transistor lock    51.9 and 48.4   51.0 and 47.2
-trim step and range of the corner (ps)          13.1 and 406    8.80 and 273
-ngspice cost (us a transistor and step)         29.3            29.7
-minutes: fits and calibration                   16.0            33.8
-minutes: transistor run                         24.7            24.8
-minutes: bench                                  40.7            58.7
-==============================================  ==============  ==============
+==============================================  ==============  ==============  ==============
+figure                                          ss              tt              ff
+==============================================  ==============  ==============  ==============
+``error_ps``, from the eighth compared edge     2.61            8.04            1.59
+first error after the restart (ps)              -6.70           -6.57           -4.48
+first error from the locked value (ps)          -5.32           -7.97           -2.32
+locked value (ps)                               -1.38           1.40            -2.16
+first error predicted by the model (ps)         -8.58           -8.47           -6.56
+trim chosen by the logic                        9               10              6
+``div4_start`` and ``div678_start``             0 and 7         1 and 7         2 and 7
+coarse code, logic and fit                      8               33              61
+fine code, logic (model) and transistor lock    51.9 and 48.4   51.0 and 47.2   21.9 and 22.8
+trim step and range of the corner (ps)          13.1 and 406    8.80 and 273    5.46 and 169
+ngspice cost (us a transistor and step)         29.3            29.7            29.5
+minutes: fits and calibration                   16.0            33.8            35.0
+minutes: transistor run                         24.7            24.8            24.7
+minutes: bench                                  40.7            58.7            59.6
+==============================================  ==============  ==============  ==============
 
 At ss the phase errors after the restart were -6.70, -7.12, -7.24, -6.87,
 -5.38, -4.88, -4.44, -3.99, -2.43 and -1.89 ps, and those in lock -0.75 to
 -1.40 ps. At tt they were -6.57 to -7.08 ps over the first seven edges and
 -6.64, -6.56 and -6.48 ps on the judged ones, against 2.22 to 1.30 ps in
-lock. The first error lies within a trim step of the locked value at both
-corners, and the figure then follows from how fast the narrow gear pulls it
+lock. At ff they fell from -4.48 to -3.03 ps against -0.02 to -2.23 ps in
+lock. The first error lies within a trim step of the locked value at every
+corner, and the figure then follows from how fast the narrow gear pulls it
 in: about 0.5 ps a reference cycle at ss and 0.08 ps at tt. The logic
 itself wakes into the wide gear, which pulls in faster.
 
