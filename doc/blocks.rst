@@ -346,32 +346,49 @@ step and range of the corner (from the fit's trim ends) and the minutes of
 each part.
 
 The figures below come from the schematic, in ngspice with the ASAP7 models,
-from ``make restart CORNER=ss`` (ratio 32) run on 2026-12-21 with three
-workers. The row ``restart_phase`` (``restart.error_ps``, at most 30 ps)
-is met at ss with 2.61 ps.
+from ``make restart CORNER=<corner>`` (ratio 32) run on 2026-12-21, at ss
+with three workers and at tt and ff with one. The row ``restart_phase``
+(``restart.error_ps``, at most 30 ps) is met at every corner.
 
-==============================================  ==============
-figure                                          ss, ratio 32
-==============================================  ==============
-``error_ps``, from the eighth compared edge     2.61
-first error after the restart (ps)              -6.70
-first error from the locked value (ps)          -5.32
-locked value (ps)                               -1.38
-first error predicted by the model (ps)         -8.58
-trim chosen by the logic                        9
-``div4_start`` and ``div678_start``             0 and 7
-coarse code, logic and fit                      8
-fine code, logic (model) and transistor lock    51.9 and 48.4
-trim step and range of the corner (ps)          13.1 and 406
-ngspice cost (us a transistor and step)         29.3
-minutes: fits and calibration, run, bench       16.0, 24.7, 40.7
-==============================================  ==============
+==============================================  ==============  ==============  ==============
+figure                                          ss              tt              ff
+==============================================  ==============  ==============  ==============
+``error_ps``, from the eighth compared edge     2.61            8.04            1.59
+first error after the restart (ps)              -6.70           -6.57           -4.48
+first error from the locked value (ps)          -5.32           -7.97           -2.32
+locked value (ps)                               -1.38           1.40            -2.16
+first error predicted by the model (ps)         -8.58           -8.47           -6.56
+trim chosen by the logic                        9               10              6
+``div4_start`` and ``div678_start``             0 and 7         1 and 7         2 and 7
+coarse code, logic and fit                      8               33              61
+fine code, logic (model) and transistor lock    51.9 and 48.4   51.0 and 47.2   21.9 and 22.8
+trim step and range of the corner (ps)          13.1 and 406    8.80 and 273    5.46 and 169
+ngspice cost (us a transistor and step)         29.3            29.7            29.5
+minutes: fits and calibration                   16.0            33.8            35.0
+minutes: transistor run                         24.7            24.8            24.7
+minutes: bench                                  40.7            58.7            59.6
+==============================================  ==============  ==============  ==============
 
-The phase errors after the restart were -6.70, -7.12, -7.24, -6.87, -5.38,
--4.88, -4.44, -3.99, -2.43 and -1.89 ps, and those in lock -0.75 to
--1.40 ps. The narrow gear pulls the first error in at about 0.5 ps a
-reference cycle, so the figure is set mostly by the first error, which lies
-within half a trim step of the locked value.
+At ss the phase errors after the restart were -6.70, -7.12, -7.24, -6.87,
+-5.38, -4.88, -4.44, -3.99, -2.43 and -1.89 ps, and those in lock -0.75 to
+-1.40 ps. At tt they were -6.57 to -7.08 ps over the first seven edges and
+-6.64, -6.56 and -6.48 ps on the judged ones, against 2.22 to 1.30 ps in
+lock. At ff they fell from -4.48 to -3.03 ps against -0.02 to -2.23 ps in
+lock. The first error lies within a trim step of the locked value at every
+corner, and the figure then follows from how fast the narrow gear pulls it
+in: about 0.5 ps a reference cycle at ss and 0.08 ps at tt. The logic
+itself wakes into the wide gear, which pulls in faster.
+
+``make restart-6ghz`` runs the bench at ratio 24 at ss and ff side by side
+and writes ``doc/runs/restart_6ghz.txt``. Its run of 2026-12-21, with one
+worker a corner, failed both. At ss the logic restarted with trim 9 and
+starts 1 and 5, and the first error was -1324.9 ps (the model predicted
+-7.7 ps), two ``ck4`` periods early, for ``error_ps`` of 1317.5 ps in
+63 minutes. div678 at modulus 6 gives its first edge on ``ck4`` edge 4 for
+start 5, where the model and the sequencer take edge 6 (design notes,
+restart bench 4). At ff the logic chose coarse code 102 around the model and
+the transistor fit 104, so the bench stopped before its transistor run
+(design notes, restart bench 6).
 
 14 Noise sources
 ================
