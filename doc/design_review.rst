@@ -44,17 +44,21 @@ the ``lock-full`` record at tt on the first release's ring.
      - high
      - div4 gets a two-bit start state; the trim has 5 bits with a step from
        5.4 ps (ff) to 14 ps (ss) and at least 167 ps of range at ff.
-     - Retimer bench: trim step and range at every corner. Restarts at 6.0
-       and 8.0 GHz come with the restart bench.
+     - Retimer bench: trim step and range at every corner. The restart bench
+       at 8.0 GHz at every corner, and at 6.0 GHz at ss and ff
+       (``make restart-6ghz``).
      - step 8.80, 13.10 and 5.46 ps (tt, ss, ff) and range 169 ps at ff;
-       restarts pending
+       8.0 GHz restarts within 8.04, 2.61 and 1.59 ps of lock (tt, ss, ff).
+       At 6.0 GHz the restart failed at ss (1317 ps, div678's held-state
+       table) and stopped at ff (band mismatch); pending
    * - DR3
      - The restart bench only locked, entered standby and restarted, so the
        7 ps trim term assumed a calibration that was never run.
      - medium
      - The restart bench runs the trial-restart calibration first.
      - Restart bench.
-     - pending: the calibration logic is not built
+     - built; the logic's own preset search and trim calibration run around
+       the model at each corner before the restart on transistors
    * - DR4
      - A one-unit element toggled on and off moves the phase by half a unit,
        and with two-edge latency the wide gear grew from 40 to 71 ps.
@@ -64,8 +68,9 @@ the ``lock-full`` record at tt on the first release's ring.
        here moved it to both elements (1.25 units), and an acquisition phase
        now opens it (design notes, logic and co-simulation 6, 8 and 10 to
        12).
-     - Loop bench (wide-gear acquisition from the start error). The model's
-       stability margin comes with the model.
+     - Loop bench (wide-gear acquisition from the start error), and the
+       model bench's stability margins and bandwidth in each gear at every
+       corner.
      - loop bench at tt, ss and ff (settling run: narrow gear by cycle 104,
        89, 113); the acquisition model's stability ratios are 13.5, 16.8 and
        4.8 (``doc/logic.rst`` section 2.2)
@@ -75,9 +80,10 @@ the ``lock-full`` record at tt on the first release's ring.
      - high
      - First-order sigma-delta of the integral's fraction on one fine unit,
        narrow gear only.
-     - Filter unit test of the sigma-delta mean (exact to 1/64 unit). The
-       model's jitter row comes with the model.
-     - unit test passes; jitter row pending
+     - Filter unit test of the sigma-delta mean (exact to 1/64 unit), and the
+       model bench's jitter row at ss, which carries the fine bank with the
+       sigma-delta and the limit cycle.
+     - unit test passes; jitter row met (``doc/model.rst`` section 6)
    * - DR6
      - One ck4 edge is 1.04 % of a 16-cycle count at 6 GHz, so a misjudged
        last coarse bit could end in ``alarm`` for a reachable frequency.
@@ -86,7 +92,8 @@ the ``lock-full`` record at tt on the first release's ring.
        and 128 cycles, one coarse step and a second fine search before
        ``alarm``.
      - Logic bench cases at band edges and outside the range.
-     - pending: the band search is not built
+     - built; cold starts at every ratio and corner, ``count_phase`` and
+       ``no_band`` pass (``doc/logic.rst`` section 10)
    * - DR7
      - After the search the dividers had run free, so the loop would close at
        an arbitrary phase and need thousands of cycles.
@@ -94,7 +101,8 @@ the ``lock-full`` record at tt on the first release's ring.
      - The cold start closes the loop through a calibrated phase-aligned
        restart; the reference's return realigns the dividers alone.
      - The model's cold start at ss and the logic bench's holdover case.
-     - pending: sequencer and model not built
+     - built; the model bench's cold start to the narrow gear and the
+       holdover case pass
    * - DR8
      - An enable flopped on the falling edge must settle with the latch in
        half a period, which fails at ss and passes a runt.
@@ -139,7 +147,8 @@ the ``lock-full`` record at tt on the first release's ring.
 A second reading of the plan and the specification found the cases below.
 Each held for the plan. R1 to R4 are now covered by cases of the logic bench
 (``doc/logic.rst`` section 10), run around the loop model with block fits from
-transistor runs (schematic) on 2026-12-21. R5 is still to be built.
+transistor runs (schematic) on 2026-12-21. R5 is covered by the loop bench's
+transistor run at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -168,8 +177,11 @@ transistor runs (schematic) on 2026-12-21. R5 is still to be built.
      - The logic finds the preset by four-cycle trial restarts at the least
        trim before the trim search; the restart bench also runs at 6 GHz.
      - built; cases ``preset_ss_24`` and ``preset_ff_24`` start within one
-       trim step (-10.2 and -3.6 ps). The restart bench at 6 GHz on
-       transistors is still to be built.
+       trim step (-10.2 and -3.6 ps) around the model. On transistors the
+       6 GHz restart failed at ss: div678 held at start 5 with modulus 6
+       gives its first edge two ``ck4`` edges before the one that the model
+       and the sequencer count on (design notes, restart bench 4). The model
+       and the sequencer must follow the block's held-state table; pending.
    * - R3
      - A one-edge count error in the coarse search can leave the coarse code a
        band off, and a single-band correction then ends a good cold start in
@@ -193,10 +205,11 @@ transistor runs (schematic) on 2026-12-21. R5 is still to be built.
        step would pass.
      - At each corner a short transistor run starts with a phase step, and
        the row's figure compares its correction per cycle with the model's.
-     - pending (model). The elements are now fitted with their lines
-       driven as in the loop, after the ring has settled from its release,
-       and the transistor run's element response is printed against that
-       fit (R8, R11).
+     - built; ``step_error_pct`` compares the transistor run's change of
+       phase error per cycle after its two reference steps with the change
+       that the model's ring steps give for the same codes. The elements are
+       fitted with their lines driven as in the loop, after the ring has
+       settled from its release (R8, R11).
 
 3 Review of the first release
 =============================

@@ -267,3 +267,11 @@ noise or the element: ``prop_wide`` 2 alone would give 14.2 MHz at ss and
 The narrow gear's phase margin is the smallest at ff (23 degrees with the tt
 noise figures), where the quarter element is only 0.25 of a unit, against
 38 degrees at ss.
+
+A gear whose σ is set by its own limit cycle keeps its bandwidth near 25 MHz
+whatever its element, because σ, and with it 1/K, grows with the element.
+With the quarter element drawn as a whole unit (the circuit fault
+``tests/faults/ring_prop_unit.patch``) the model bench gave 24.7 MHz in the
+wide gear and 25.05 MHz in the narrow gear at ss, in a run of 2026-12-21
+outside signoff, against 20.8 and 7.7 MHz without it. The narrow gear's row
+catches that slip, but only by 0.05 MHz.

@@ -21,6 +21,7 @@ WORKERS     = 3
 CASES       = "lickstart.benches.restart_cases"
 NAME        = "restart"
 STEP        = 1e-12
+NICENESS    = 10
 
 # The run starts in lock, compares LOCK_EDGES reference edges, is held on HOLD_EDGE and released again on
 # RESTART, two reference cycles later, then compares AFTER_EDGES edges. The figure takes the compared edges
@@ -327,4 +328,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    # The sign-off starts this bench before the model and loop benches and then waits on the loop, so the
+    # bench and its ngspice runs give way to them at a lower priority. Its figures do not depend on it.
+    os.nice(NICENESS)
     sys.exit(main())
