@@ -137,9 +137,10 @@ the ``lock-full`` record at tt on the first release's ring.
      - The two-run form at every corner; the full transistor lock at tt once,
        as a recorded make target.
      - Loop bench minutes and the ``lock-full`` record.
-     - two-run form at every corner, 43 to 44 minutes a corner; ``lock-full``
-       run at tt over 50 reference cycles only, on the first release's ring
-       (``doc/runs/full_lock_tt.txt``)
+     - two-run form at every corner; ``lock-full`` at tt on the re-sized
+       ring reached the narrow gear at reference cycle 111 and held within
+       1.54 ps over the last 16 of 125 cycles, in 205 minutes of transistor
+       run after a 16-minute fit (``doc/runs/full_lock_tt.txt``)
 
 2 Second review
 ===============

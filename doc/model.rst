@@ -190,62 +190,60 @@ reference in them is assumed.
 6 Results
 =========
 
-The following table gives the model bench's figures from one run a corner
-(``make model CORNER=C``, two workers) on 2026-12-21, at ss on commit 7415812
-and at tt on commit 28c309f, whose model is the same. The blocks are
-schematic, and every figure is a model figure. Random jitter, σ and phase noise
-are estimates from simulated sensitivities and device noise, and they carry
-the assumed reference. The run at ff stopped in the noise sources: the
-operating point of ``benches/refbuf_noise.sp`` did not converge at ff, so it
-printed no figures.
+The following table gives the model bench's figures from the signoff run of
+``.ci/run`` on a clean clone of commit ebeb47c (2026-12-21), one run a
+corner on three workers. The blocks are schematic, and every figure is a
+model figure. Random jitter, σ and phase noise are estimates from simulated
+sensitivities and device noise, and they carry the assumed reference. The
+noise sources were measured at fine code 32 of the search's coarse code.
 
-======================================================  ========  ==========  ==========
-figure                                                  limit     tt          ss
-======================================================  ========  ==========  ==========
-``jitter_ps``, narrow gear, 1 to 100 MHz (ps rms)       4.0 (ss)  1.65        1.98
-``bw_wide_mhz`` (MHz)                                   25        19.9        20.8
-``bw_narrow_mhz`` (MHz)                                 25        6.9         7.7
-``spur_dbc`` (dBc)                                      -35       -38.7       -37.4
-frequency of that tone (MHz)                                      14.6        36.6
-``coldstart_us``, reset release to the narrow gear      4.0 (ss)  2.82        3.11
-σ at the detector, wide and narrow gear (ps)                      2.51, 1.71  3.05, 2.06
-gain margin, wide and narrow gear (dB)                            9.0, 17.6   8.7, 16.1
-phase margin, wide and narrow gear (degrees)                      47, 31      47, 38
-ring L(1 MHz) at the lock code (dBc/Hz)                           -83.6       -81.3
-ring flicker corner (kHz)                                         444         258
-refbuf and detector noise (fs rms)                                80, 107     129, 194
-lock code, coarse and fine units                                  33, 51.06   8, 51.85
-bench run time (minutes)                                          20.6        21.5
-======================================================  ========  ==========  ==========
+======================================================  ========  ==========  ==========  ==========
+figure                                                  limit     tt          ss          ff
+======================================================  ========  ==========  ==========  ==========
+``jitter_ps``, narrow gear, 1 to 100 MHz (ps rms)       4.0 (ss)  1.65        1.99        1.30
+``bw_wide_mhz`` (MHz)                                   25        19.85       20.79       20.90
+``bw_narrow_mhz`` (MHz)                                 25        6.91        7.69        7.09
+``spur_dbc`` (dBc)                                      -35       -38.7       -37.4       -41.6
+frequency of that tone (MHz)                                      14.6        36.6        39.1
+``coldstart_us``, reset release to the narrow gear      4.0 (ss)  2.82        3.11        3.64
+σ at the detector, wide and narrow gear (ps)                      2.51, 1.72  3.05, 2.07  2.11, 1.37
+gain margin, wide and narrow gear (dB)                            9.0, 17.6   8.7, 16.1   8.7, 17.7
+phase margin, wide and narrow gear (degrees)                      47, 31      47, 38      46, 27
+ring L(1 MHz) at fine 32 (dBc/Hz)                                 -83.5       -81.2       -85.7
+ring flicker corner (kHz)                                         445         259         639
+refbuf and detector noise (fs rms)                                80, 107     129, 194    57, 68
+lock code, fine units                                             51.1        51.9        21.8
+bench run time in signoff (minutes)                               34.6        34.6        36.8
+======================================================  ========  ==========  ==========  ==========
 
 The ring's flicker and white noise set the jitter. The following table
 gives the narrow gear's jitter from 1 to 100 MHz by source (ps rms, added in
 power).
 
-=============  =====  =====
-source         tt     ss
-=============  =====  =====
-ring           1.53   1.86
-decision       0.44   0.52
-fine bank      0.35   0.25
-limit cycle    0.24   0.36
-reference      0.11   0.11
-detector       0.04   0.07
-refbuf         0.03   0.04
-total          1.65   1.98
-=============  =====  =====
+=============  =====  =====  =====
+source         tt     ss     ff
+=============  =====  =====  =====
+ring           1.53   1.86   1.21
+decision       0.44   0.52   0.38
+fine bank      0.35   0.25   0.22
+limit cycle    0.24   0.36   0.19
+reference      0.11   0.11   0.12
+detector       0.04   0.07   0.02
+refbuf         0.03   0.04   0.02
+total          1.65   1.99   1.30
+=============  =====  =====  =====
 
 The time-domain check of the same runs agrees with the linear model as the
 following table shows (time-domain less linear, over linear).
 
-===========================  =========  =========
-quantity                     tt         ss
-===========================  =========  =========
-σ, wide gear                 -5.1 %     -4.2 %
-jitter, wide gear            -3.6 %     +3.1 %
-σ, narrow gear               +5.0 %     +8.5 %
-jitter, narrow gear          +3.9 %     +7.2 %
-===========================  =========  =========
+===========================  =========  =========  =========
+quantity                     tt         ss         ff
+===========================  =========  =========  =========
+σ, wide gear                 -5.7 %     -5.1 %     -4.7 %
+jitter, wide gear            -4.1 %     +1.6 %     +3.3 %
+σ, narrow gear               +6.5 %     +5.8 %     +10.0 %
+jitter, narrow gear          +5.9 %     +4.1 %     +8.1 %
+===========================  =========  =========  =========
 
 ``doc/img/phase_noise_ss.png`` is the ss run above, drawn by
 ``python3 -m lickstart.plots noise`` from the run's ``phase_noise.json``. It
@@ -256,22 +254,23 @@ ring, all model estimates.
 =======
 
 With the register defaults (``ki_wide`` 2, ``ki_narrow`` 1, ``prop_wide`` 3,
-``prop_narrow`` 1) both gears stay at or below 25 MHz at tt and ss. At ff the
-block fits of the stopped run with the tt noise figures give 19.7 MHz in the
-wide gear and 5.2 MHz in the narrow gear, and 21.1 and 7.5 MHz with half that
-noise power. The wide gear's σ is set mostly by its own rounding and limit
-cycle, which scale with its steps, so its bandwidth moves little with the
-noise or the element: ``prop_wide`` 2 alone would give 14.2 MHz at ss and
-14.4 MHz at ff. No register default needs to change for the bandwidth rows.
+``prop_narrow`` 1) both gears stay at or below 25 MHz at tt, ss and ff in the
+signoff run above, the wide gear at 19.9 to 20.9 MHz. The wide gear's σ is
+set mostly by its own rounding and limit cycle, which scale with its steps,
+so its bandwidth moves little with the noise or the element: ``prop_wide`` 2
+alone would give 14.2 MHz at ss and 14.4 MHz at ff (runs outside signoff on
+the block fits of the same day). No register default needs to change for the
+bandwidth rows.
 
-The narrow gear's phase margin is the smallest at ff (23 degrees with the tt
-noise figures), where the quarter element is only 0.25 of a unit, against
-38 degrees at ss.
+The narrow gear's phase margin is the smallest at ff (27 degrees), where the
+quarter element is only 0.25 of a unit, against 38 degrees at ss.
 
 A gear whose σ is set by its own limit cycle keeps its bandwidth near 25 MHz
 whatever its element, because σ, and with it 1/K, grows with the element.
 With the quarter element drawn as a whole unit (the circuit fault
 ``tests/faults/ring_prop_unit.patch``) the model bench gave 24.7 MHz in the
 wide gear and 25.05 MHz in the narrow gear at ss, in a run of 2026-12-21
-outside signoff, against 20.8 and 7.7 MHz without it. The narrow gear's row
-catches that slip, but only by 0.05 MHz.
+outside signoff, against 20.79 and 7.69 MHz without it. The narrow gear's row
+catches that slip, but only by 0.05 MHz, and the fault is planted at a
+release only because its three model runs would lengthen CI by about
+15 minutes.

@@ -67,6 +67,22 @@ The monitor rows come from the monitor bench of the same signoff run: cntfe on t
 | monitor_step_down | -2 % flagged down | 1 | 1 | 1 | 1 |
 | monitor_quiet | a flag at the nominal frequency | 0 | 0 | 0 | 0 |
 
+The model rows come from the model bench of the same signoff run (`python3 -m lickstart.benches.model`, `make model`), one run a corner. It fits the loop model's blocks from transistor block runs at the corner and measures the noise sources there (the ring's impulse sensitivity from charge kicks and its device noise from `.noise` at bias points over the cycle, refbuf and detector noise from `.noise`), then linearises the detector with the loop's own rms timing error and runs the logic's cold start in Icarus around the model (`doc/model.rst`). These are model figures. Jitter and phase noise are estimates from simulated sensitivities and device noise, and the reference in them is assumed at -150 dBc/Hz flat at 250 MHz.
+
+| row | figure | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| jitter, jitter_stretch | integrated jitter, narrow gear, 1 to 100 MHz (ps rms, estimate) | at most 4.0 (3.0 stretch), ss | 1.65 | 1.99 | 1.30 |
+| bandwidth_wide | loop bandwidth, wide gear (MHz) | at most 25 | 19.85 | 20.79 | 20.90 |
+| bandwidth_narrow | loop bandwidth, narrow gear (MHz) | at most 25 | 6.91 | 7.69 | 7.09 |
+| reference_spur | largest tone of the noiseless narrow gear (dBc, stretch) | at most -35 | -38.7 | -37.4 | -41.6 |
+| cold_start | reset release to the narrow gear, ratio 32 (us) | at most 4.0, ss | 2.82 | 3.11 | 3.64 |
+| (none) | rms error at the detector, wide / narrow gear (ps, estimate) | | 2.51 / 1.72 | 3.05 / 2.07 | 2.11 / 1.37 |
+| (none) | phase margin, wide / narrow gear (degrees) | | 47 / 31 | 47 / 38 | 46 / 27 |
+| (none) | free-running ring L(1 MHz) (dBc/Hz, estimate) and flicker corner (kHz) | | -83.5, 445 | -81.2, 259 | -85.7, 639 |
+| (none) | seeded time-domain run against the linearised model, narrow-gear jitter | | +5.9 % | +4.1 % | +8.1 % |
+
+The register defaults keep both gears at or below 25 MHz at every corner, so they stay as they were. The ring's L(1 MHz) misses the architecture's budget of -85 dBc/Hz at tt and ss, but the jitter row holds with margin. `doc/img/phase_noise_ss.png` shows the narrow gear's phase noise by source at ss, drawn by `python3 -m lickstart.plots noise` from this signoff run's `phase_noise.json`.
+
 The signoff run ended `SIGNOFF OPEN`: 18 of the 29 spec items passed (the rows above and the logic rows below), the 11 others, all of rows not built yet, are in `signoff/pending` with their reasons, and the logic fault was caught. The other block figures at each corner are in `doc/blocks.rst` section 11. Every block's bench was also run once at the four crossings of `make crossings` (slow and cold, fast and hot at 0.665 V, and both passive skews), where every run finished and no figure missed its limit (`doc/runs/crossings.rst`). The lowest fine over coarse there is 1.26, slow and cold.
 
 The control logic (`rtl/`, `doc/logic.rst`) is verified by the logic bench (`make logic`, bench `logic`), which closes the RTL in Icarus under cocotb around the loop model (`lickstart/model.py`). The model's block fits come from transistor block runs (schematic) at each corner, written by `make model-parameters` into `tests/cases/model_<corner>.json` on 2026-12-21. The following table gives the bench's figures from the same signoff run; they are model figures.
@@ -82,7 +98,7 @@ The cases and their outcomes are in `doc/logic.rst` section 10.
 
 The loop model (`make acquisition`, model) puts the narrow gear by reference cycle 155 and the phase within 93.5 ps for every start of its grid (`doc/logic.rst` section 2.3).
 
-`doc/img/lock_transient.png` is the tt loop run above, drawn by `python3 -m lickstart.plots lock` (as `make lock` does). `doc/img/ring_tuning_tt.png` is the ring bench at tt of the same signoff run, drawn by `python3 -m lickstart.plots tuning` from its `tuning.csv`. `doc/runs/full_lock_tt.txt` records the full transistor lock of `make lock-full` on the first release's ring, before junction areas were added: in 115 minutes and 50 reference cycles it pulled the error in from 50.2 ps to 9.75 ps, still in the wide gear. It has not been run on the re-sized ring.
+`doc/img/lock_transient.png` is the tt loop run above, drawn by `python3 -m lickstart.plots lock` (as `make lock` does). `doc/img/ring_tuning_tt.png` is the ring bench at tt of the same signoff run, drawn by `python3 -m lickstart.plots tuning` from its `tuning.csv`. `doc/runs/full_lock_tt.txt` records the full transistor lock of `make lock-full CYCLES=125` at tt on the re-sized ring, run on 2026-12-21 outside CI beside other runs: every analog block on transistors with the filter's RTL in `d_cosim`, from the deliberate start error of 49.6 ps. It reached the narrow gear at reference cycle 111 and held within 1.54 ps over the last 16 of its 125 cycles, with no count error and no wrong sign, in 205 minutes of transistor run after a 16-minute fit (schematic). The settling run of the loop bench at tt reached the narrow gear at cycle 104.
 
 ## 3 Simulation cost
 
