@@ -14,10 +14,11 @@ computing against the specification. Each finding below was shown with a
 failing case, and the plan was fixed. The table gives the case, its severity,
 the fix, the test or run that covers it, and its status in this release.
 The figures in the status column come from the schematic runs named in the
-README: the signoff run of commit 023c06a on a clean clone (the loop bench's
+README: the signoff run of commit ebeb47c on a clean clone (the loop bench's
 settling run with fitted behavioural ring and dividers, its transistor run,
-and the ring, gate and duty benches), the block drivers at each corner, and
-the ``lock-full`` record at tt on the first release's ring.
+the ring, gate, duty, restart and model benches), the block drivers at each
+corner, the ``lock-full`` record at tt and the ``restart-6ghz`` record. The
+model bench's figures are model figures, and its jitter an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +74,9 @@ the ``lock-full`` record at tt on the first release's ring.
        corner.
      - loop bench at tt, ss and ff (settling run: narrow gear by cycle 104,
        89, 113); the acquisition model's stability ratios are 13.5, 16.8 and
-       4.8 (``doc/logic.rst`` section 2.2)
+       4.8 (``doc/logic.rst`` section 2.2); the model bench's wide gear has
+       8.7 to 9.0 dB of gain margin and 46 to 47 degrees of phase margin at
+       20 to 21 MHz (``doc/model.rst`` section 6)
    * - DR5
      - Whole-unit integral steps in the narrow gear cycle at 14 ps peak to
        peak, about 4.2 ps rms in band.
@@ -83,7 +86,9 @@ the ``lock-full`` record at tt on the first release's ring.
      - Filter unit test of the sigma-delta mean (exact to 1/64 unit), and the
        model bench's jitter row at ss, which carries the fine bank with the
        sigma-delta and the limit cycle.
-     - unit test passes; jitter row met (``doc/model.rst`` section 6)
+     - unit test passes; jitter row met, 1.99 ps at ss with 0.25 ps from
+       the fine bank and 0.36 ps from the limit cycle (``doc/model.rst``
+       section 6)
    * - DR6
      - One ck4 edge is 1.04 % of a 16-cycle count at 6 GHz, so a misjudged
        last coarse bit could end in ``alarm`` for a reachable frequency.
@@ -101,8 +106,8 @@ the ``lock-full`` record at tt on the first release's ring.
      - The cold start closes the loop through a calibrated phase-aligned
        restart; the reference's return realigns the dividers alone.
      - The model's cold start at ss and the logic bench's holdover case.
-     - built; the model bench's cold start to the narrow gear and the
-       holdover case pass
+     - met; the model bench's cold start reaches the narrow gear in 3.11 us
+       at ss, and the holdover case passes
    * - DR8
      - An enable flopped on the falling edge must settle with the latch in
        half a period, which fails at ss and passes a runt.
@@ -206,9 +211,10 @@ transistor run at every corner.
        step would pass.
      - At each corner a short transistor run starts with a phase step, and
        the row's figure compares its correction per cycle with the model's.
-     - built; ``step_error_pct`` compares the transistor run's change of
-       phase error per cycle after its two reference steps with the change
-       that the model's ring steps give for the same codes. The elements are
+     - met; ``step_error_pct`` 5.4, 16.2 and 5.8 % (tt, ss, ff) compares the
+       transistor run's change of phase error per cycle after its two
+       reference steps with the change that the model's ring steps give for
+       the same codes. The elements are
        fitted with their lines driven as in the loop, after the ring has
        settled from its release (R8, R11).
 

@@ -31,7 +31,7 @@ The machine must provide ngspice (with OSDI and d_cosim for Icarus), xschem, Ica
 
 ## 2 Results
 
-Every figure below comes from the signoff run of `.ci/run` on a clean clone of commit 023c06a (2026-12-21), in ngspice from the schematics (no layout is drawn yet), with junction areas and perimeters on every transistor. The closed loop is judged in the two-run form of the loop bench (`python3 -m lickstart.loop`, the command of `make lock`), one run of it a corner:
+Every figure below comes from the signoff run of `.ci/run` on a clean clone of commit ebeb47c (2026-12-21), in ngspice from the schematics (no layout is drawn yet), with junction areas and perimeters on every transistor. The closed loop is judged in the two-run form of the loop bench (`python3 -m lickstart.loop`, the command of `make lock`), one run of it a corner:
 
 - the **settling run**: refbuf, retimer and bbpd on transistors, the ring and both dividers behavioural, fitted by the same script to transistor runs at that corner (the fine curve from ring releases, the elements from two runs with their lines driven as in the loop), and the loop filter's RTL in `d_cosim`. It starts from standby with a deliberate late start and with the integral preset one fine-search resolution (one ck4 edge of a 128-cycle count) below the fitted lock code, and runs 180 reference cycles;
 - the **transistor run**: every analog block on transistors with the same logic, started in lock at the fitted lock code in the narrow gear, for 12 reference cycles. Its reference moves 12 ps late at the fourth compared edge and 24 ps early at the seventh, so that the element switches and its phase response can be judged at every corner.
@@ -44,7 +44,7 @@ Every figure below comes from the signoff run of `.ci/run` on a clean clone of c
 | lock_count | reference cycles whose ring cycle count is not 32 | 0 | 0 | 0 | 0 | transistor run |
 | lock_sign | code updates against their decision, and an element response of the wrong sign or outside half to twice the fit | 0 | 0 | 0 | 0 | both runs |
 | (none) | element response, measured against fitted (ps a cycle) | | 0.278 / 0.294 | 0.510 / 0.439 | 0.209 / 0.197 | transistor run |
-| (none) | element fit error (%) | | -5.4 | +16.2 | +5.8 | transistor run against the fit |
+| model_agreement | correction per cycle after the reference steps, transistors against the model's ring steps for the same codes (%, magnitude) | at most 20 | 5.4 | 16.2 | 5.8 | transistor run against the model |
 | power | supply power (mW) | at most 20 | 0.76 | 0.54 | 1.09 | transistor run |
 
 The block rows come from the ring, gate and duty benches of the same signoff run, at each corner:
@@ -66,6 +66,17 @@ The monitor rows come from the monitor bench of the same signoff run: cntfe on t
 | monitor_step_up | +2 % flagged up | 1 | 1 | 1 | 1 |
 | monitor_step_down | -2 % flagged down | 1 | 1 | 1 | 1 |
 | monitor_quiet | a flag at the nominal frequency | 0 | 0 | 0 | 0 |
+
+The restart row comes from the restart bench of the same signoff run (`python3 -m lickstart.benches.restart`, `make restart`), one run a corner at 8.0 GHz. The logic makes its own cold start, preset search and trim calibration in Icarus around the model fitted at the corner. Then, on transistors with the filter's RTL in `d_cosim`, the loop runs five compared cycles in lock, enters standby for two cycles with the ring and both dividers held, and restarts on a retimed reference edge with the logic's trim and presets (schematic, `doc/blocks.rst` section 13).
+
+| row | figure | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| restart_phase | largest distance of the phase error from its locked value, eighth compared edge after the restart on (ps) | at most 30 | 8.04 | 2.61 | 1.59 |
+| (none) | first error after the restart, and the locked value (ps) | | -6.57, +1.40 | -6.70, -1.38 | -4.48, -2.16 |
+| (none) | first error after the restart that the model predicted (ps) | | -8.47 | -8.58 | -6.56 |
+| (none) | trim chosen by the logic, and the trim step (ps) | | 10, 8.80 | 9, 13.11 | 6, 5.46 |
+
+At 6.0 GHz (`make restart-6ghz`, ss and ff, outside CI, `doc/runs/restart_6ghz.txt`) the restart failed. At ss the first error was -1325 ps, because div678 held at start 5 with modulus 6 skips the states that its modulus leaves out, so its first edge comes two `ck4` edges before the one that the model and the sequencer's preset count on. At ff the logic chose coarse code 102 around the model and the transistor fit 104, and the bench stopped. Both stand in `signoff/pending`.
 
 The model rows come from the model bench of the same signoff run (`python3 -m lickstart.benches.model`, `make model`), one run a corner. It fits the loop model's blocks from transistor block runs at the corner and measures the noise sources there (the ring's impulse sensitivity from charge kicks and its device noise from `.noise` at bias points over the cycle, refbuf and detector noise from `.noise`), then linearises the detector with the loop's own rms timing error and runs the logic's cold start in Icarus around the model (`doc/model.rst`). These are model figures. Jitter and phase noise are estimates from simulated sensitivities and device noise, and the reference in them is assumed at -150 dBc/Hz flat at 250 MHz.
 
