@@ -94,7 +94,7 @@ The model rows come from the model bench of the same signoff run (`python3 -m li
 
 The register defaults keep both gears at or below 25 MHz at every corner, so they stay as they were. The ring's L(1 MHz) misses the architecture's budget of -85 dBc/Hz at tt and ss, but the jitter row holds with margin. `doc/img/phase_noise_ss.png` shows the narrow gear's phase noise by source at ss, drawn by `python3 -m lickstart.plots noise` from this signoff run's `phase_noise.json`.
 
-The signoff run ended `SIGNOFF OPEN`: 18 of the 29 spec items passed (the rows above and the logic rows below), the 11 others, all of rows not built yet, are in `signoff/pending` with their reasons, and the logic fault was caught. The other block figures at each corner are in `doc/blocks.rst` section 11. Every block's bench was also run once at the four crossings of `make crossings` (slow and cold, fast and hot at 0.665 V, and both passive skews), where every run finished and no figure missed its limit (`doc/runs/crossings.rst`). The lowest fine over coarse there is 1.26, slow and cold.
+The signoff run ended `SIGNOFF OPEN`: 24 of the 29 spec items passed (every row but the five of the logic's flow, which is not built yet and stands in `signoff/pending`), and the logic and clock-gate faults were caught. The faults are listed in section 3. The other block figures at each corner are in `doc/blocks.rst` section 11. Every block's bench was also run once at the four crossings of `make crossings` (slow and cold, fast and hot at 0.665 V, and both passive skews), where every run finished and no figure missed its limit (`doc/runs/crossings.rst`). The lowest fine over coarse there is 1.26, slow and cold.
 
 The control logic (`rtl/`, `doc/logic.rst`) is verified by the logic bench (`make logic`, bench `logic`), which closes the RTL in Icarus under cocotb around the loop model (`lickstart/model.py`). The model's block fits come from transistor block runs (schematic) at each corner, written by `make model-parameters` into `tests/cases/model_<corner>.json` on 2026-12-21. The following table gives the bench's figures from the same signoff run; they are model figures.
 
@@ -113,9 +113,19 @@ The loop model (`make acquisition`, model) puts the narrow gear by reference cyc
 
 ## 3 Simulation cost
 
-The transistor run of the loop bench holds 627 transistors once every subcircuit is expanded. ngspice's own count (transient analysis time over accepted time points and transistors, at a largest step of 1 ps) gave 33.4 us per transistor and step at tt, 31.7 at ss and 34.8 at ff in the signoff run above, where every run shared the 8 cores with others (26.6 to 28.2 in the run of 27c321d the same day). Twelve reference cycles on transistors took 18.8 to 20.4 minutes, so a full transistor lock of the 90 to 115 cycles that the settling runs needed would take over 2.5 hours a corner: hence the two-run form. The fit took 15.0 to 15.9 minutes a corner, most of it the two element runs, and the settling run (29.3 to 31.1 minutes) and the transistor run then ran side by side, so each loop bench took 44 to 47 minutes. The monitor bench takes 3 to 4 minutes a corner at a 4.9 ps step, and the logic bench 4.5 minutes on one core.
+The transistor run of the loop bench holds 627 transistors once every subcircuit is expanded. ngspice's own count (transient analysis time over accepted time points and transistors, at a largest step of 1 ps) gave 33.7 us per transistor and step at tt, 31.8 at ss and 28.9 at ff in the signoff run above, where every run shared the 8 cores with others. Twelve reference cycles on transistors took 17 to 20 minutes, and the full transistor lock at tt (125 cycles) took 205 minutes, so the two-run form stands in for it at every corner. The loop bench took 60, 58 and 44 minutes (tt, ss, ff; the fit 31, 29 and 18 minutes, then the settling run and the transistor run side by side). The restart bench took 70 to 72 minutes a corner (its transistor run is 19 reference cycles), the model bench 35 to 37, the monitor bench 6 to 7, and the logic bench 4.5 minutes on one core.
 
-The whole `.ci/run` on a clean clone in a folder made by `mktemp -d`, with an empty HOME, took 59 minutes on the 8 cores (the signoff spec group 53.0 of them, the logic fault 5.9), against a target of 75 and the limit of 120. The run of 27c321d, before the last review, took 50.
+The sign-off starts its runs in the order of the specification's rows, eight at a time, so the loop bench at ff, the longest run, starts last, once the first model runs end. In the run above it started 55 minutes in.
+
+The whole `.ci/run` of ebeb47c on a clean clone in a folder made by `mktemp -d`, with an empty HOME, took about 125 minutes on the 8 cores: 3 minutes of build and tests, 96 minutes of the spec group, and the rest the faults, most of it the ring fault's model runs at three corners, while the full transistor lock at tt ran beside it for its first hour. That is over the target of 90 minutes and the limit of 120. Two changes followed that run and were not timed in a whole CI run here: the ring fault is planted at a release only, which takes about 17 minutes of model runs out of CI, and the restart bench runs at a lower priority, so that the model and loop benches, on which the loop at ff waits, get the processors first.
+
+The faults that CI plants are these, each a slip that a designer could make, as a patch whose first lines say that it is a deliberate test bug.
+
+| fault | slip | caught by |
+|---|---|---|
+| `logic_band_sign` | the band search moves the coarse code against the measured error | logic bench (`logic_bench`) |
+| `gate_hold_clock` | the clock gate's hold latch has its clock pins swapped, so it is open while `ck` is high | gate bench (`gate_pulse`; 21.4 % at tt in a run outside signoff) |
+| `ring_prop_unit` | the ring's quarter-unit element is drawn from the one-unit cell | model bench (`bandwidth_narrow`, 25.05 MHz at ss, in the fault run of ebeb47c); planted at a release only since |
 
 ## 4 Layout of the sources
 
