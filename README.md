@@ -94,7 +94,7 @@ The model rows come from the model bench of the same signoff run (`python3 -m li
 
 The register defaults keep both gears at or below 25 MHz at every corner, so they stay as they were. The ring's L(1 MHz) misses the architecture's budget of -85 dBc/Hz at tt and ss, but the jitter row holds with margin. `doc/img/phase_noise_ss.png` shows the narrow gear's phase noise by source at ss, drawn by `python3 -m lickstart.plots noise` from this signoff run's `phase_noise.json`.
 
-The signoff run ended `SIGNOFF OPEN`: 24 of the 29 spec items passed (every row but the five of the logic's flow, which is not built yet and stands in `signoff/pending`), and the logic and clock-gate faults were caught. The faults are listed in section 3. The other block figures at each corner are in `doc/blocks.rst` section 11. Every block's bench was also run once at the four crossings of `make crossings` (slow and cold, fast and hot at 0.665 V, and both passive skews), where every run finished and no figure missed its limit (`doc/runs/crossings.rst`). The lowest fine over coarse there is 1.26, slow and cold.
+The signoff run ended `SIGNOFF OPEN`: 24 of the 29 spec items passed (every row but the five of the logic's flow, which is not built yet and stands in `signoff/pending`), and the three faults of section 3 were caught. The other block figures at each corner are in `doc/blocks.rst` section 11. Every block's bench was also run once at the four crossings of `make crossings` (slow and cold, fast and hot at 0.665 V, and both passive skews), where every run finished and no figure missed its limit (`doc/runs/crossings.rst`). The lowest fine over coarse there is 1.26, slow and cold.
 
 The control logic (`rtl/`, `doc/logic.rst`) is verified by the logic bench (`make logic`, bench `logic`), which closes the RTL in Icarus under cocotb around the loop model (`lickstart/model.py`). The model's block fits come from transistor block runs (schematic) at each corner, written by `make model-parameters` into `tests/cases/model_<corner>.json` on 2026-12-21. The following table gives the bench's figures from the same signoff run; they are model figures.
 
@@ -123,8 +123,8 @@ The faults that CI plants are these, each a slip that a designer could make, as 
 
 | fault | slip | caught by |
 |---|---|---|
-| `logic_band_sign` | the band search moves the coarse code against the measured error | logic bench (`logic_bench`) |
-| `gate_hold_clock` | the clock gate's hold latch has its clock pins swapped, so it is open while `ck` is high | gate bench (`gate_pulse`; 21.4 % at tt in a run outside signoff) |
+| `logic_band_sign` | the band search moves the coarse code against the measured error | logic bench (`logic_bench`; 6 failed checks in the fault run of ebeb47c) |
+| `gate_hold_clock` | the clock gate's hold latch has its clock pins swapped, so it is open while `ck` is high | gate bench (`gate_pulse`; shortest pulse 21.4, 5.8 and 28.9 % at tt, ss and ff in the fault run of ebeb47c) |
 | `ring_prop_unit` | the ring's quarter-unit element is drawn from the one-unit cell | model bench (`bandwidth_narrow`, 25.05 MHz at ss, in the fault run of ebeb47c); planted at a release only since |
 
 ## 4 Layout of the sources
