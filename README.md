@@ -117,7 +117,7 @@ The transistor run of the loop bench holds 627 transistors once every subcircuit
 
 The sign-off starts its runs in the order of the specification's rows, eight at a time, so the loop bench at ff, the longest run, starts last, once the first model runs end. In the run above it started 55 minutes in.
 
-The whole `.ci/run` of ebeb47c on a clean clone in a folder made by `mktemp -d`, with an empty HOME, took about 125 minutes on the 8 cores: 3 minutes of build and tests, 96 minutes of the spec group, and the rest the faults, most of it the ring fault's model runs at three corners, while the full transistor lock at tt ran beside it for its first hour. That is over the target of 90 minutes and the limit of 120. Two changes followed that run and were not timed in a whole CI run here: the ring fault is planted at a release only, which takes about 17 minutes of model runs out of CI, and the restart bench runs at a lower priority, so that the model and loop benches, on which the loop at ff waits, get the processors first.
+The whole `.ci/run` of ebeb47c on a clean clone in a folder made by `mktemp -d`, with an empty HOME, took 136 minutes on the 8 cores and ended `SIGNOFF OPEN` with exit status 0: 3 minutes of build and tests, 96 minutes of the spec group and 39 minutes of faults (3 of 3 caught), most of them the ring fault's model runs at three corners, while the full transistor lock at tt ran beside it for its first hour. That is over the target of 90 minutes and the limit of 120. Two changes followed that run and were not timed in a whole CI run here: the ring fault is planted at a release only, which takes its model runs (about 30 minutes of the fault group) out of CI, and the restart bench runs at a lower priority, so that the model and loop benches, on which the loop at ff waits, get the processors first.
 
 The faults that CI plants are these, each a slip that a designer could make, as a patch whose first lines say that it is a deliberate test bug.
 
