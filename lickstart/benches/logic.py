@@ -26,22 +26,29 @@ def sources():
     return files
 
 
-def simulate(out, models, cases=None, seed=1):
+def run_cases(out, module, env, cases=None, seed=1):
+    """Build the RTL and run the cocotb cases of module in out, with env added. Returns the results file."""
     from cocotb_tools.runner import get_runner
 
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    checks = out / "checks.jsonl"
-    checks.unlink(missing_ok=True)
     runner = get_runner("icarus")
     runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=out / "build", always=True,
                  timescale=("1ps", "1fs"), build_args=["-g2012"], log_file=out / "build.log")
-    results = runner.test(test_module=CASES, hdl_toplevel=TOP, build_dir=out / "build", test_dir=out,
+    results = runner.test(test_module=module, hdl_toplevel=TOP, build_dir=out / "build", test_dir=out,
                           testcase=cases, seed=seed, results_xml=str(out / "results.xml"),
-                          extra_env={"LICKSTART_MODELS": str(Path(models).resolve()), "LICKSTART_CHECKS": str(checks),
-                                     "PYTHONPATH": str(spice.ROOT)},
-                          log_file=out / "test.log")
-    return Path(results), checks
+                          extra_env={**env, "PYTHONPATH": str(spice.ROOT)}, log_file=out / "test.log")
+    return Path(results)
+
+
+def simulate(out, models, cases=None, seed=1):
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    checks = out / "checks.jsonl"
+    checks.unlink(missing_ok=True)
+    results = run_cases(out, CASES, {"LICKSTART_MODELS": str(Path(models).resolve()), "LICKSTART_CHECKS": str(checks)},
+                        cases, seed)
+    return results, checks
 
 
 def crashed(results):

@@ -80,20 +80,12 @@ def measure_blocks(at, folder, workers):
 # ---------------------------------------------------------------------------
 def cold_start(record, folder):
     """Reset release to the narrow gear (us): the RTL in Icarus under cocotb around this run's model."""
-    from cocotb_tools.runner import get_runner
-
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     result = folder / "cold_start.json"
     result.unlink(missing_ok=True)
-    runner = get_runner("icarus")
-    runner.build(sources=logic.sources(), hdl_toplevel=logic.TOP, build_dir=folder / "build", always=True,
-                 timescale=("1ps", "1fs"), build_args=["-g2012"], log_file=folder / "build.log")
-    results = runner.test(test_module=CASES, hdl_toplevel=logic.TOP, build_dir=folder / "build", test_dir=folder,
-                          seed=1, results_xml=str(folder / "results.xml"),
-                          extra_env={"LICKSTART_MODEL_RECORD": str(Path(record).resolve()),
-                                     "LICKSTART_COLD_START": str(result), "PYTHONPATH": str(spice.ROOT)},
-                          log_file=folder / "test.log")
+    results = logic.run_cases(folder, CASES, {"LICKSTART_MODEL_RECORD": str(Path(record).resolve()),
+                                              "LICKSTART_COLD_START": str(result)})
     failed, count = logic.crashed(Path(results))
     if failed or count != 1:
         raise BenchError(f"the cold-start case did not run to its end (see {folder / 'test.log'})")

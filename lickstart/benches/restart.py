@@ -62,19 +62,12 @@ def failures(results):
 def calibrate(out, record, ratio):
     """The logic's cold start, preset search, trim calibration and refinement around the model with the
     parameters in record, then one standby and restart. Returns the codes it held and the model's errors."""
-    from cocotb_tools.runner import get_runner
-
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     result = out / "codes.json"
     result.unlink(missing_ok=True)
-    runner = get_runner("icarus")
-    runner.build(sources=logic.sources(), hdl_toplevel=logic.TOP, build_dir=out / "build", always=True,
-                 timescale=("1ps", "1fs"), build_args=["-g2012"], log_file=out / "build.log")
-    results = runner.test(test_module=CASES, hdl_toplevel=logic.TOP, build_dir=out / "build", test_dir=out, seed=1,
-                          results_xml=str(out / "results.xml"), log_file=out / "test.log",
-                          extra_env={"LICKSTART_RECORD": str(Path(record).resolve()), "LICKSTART_RATIO": str(ratio),
-                                     "LICKSTART_RESULT": str(result), "PYTHONPATH": str(spice.ROOT)})
+    results = logic.run_cases(out, CASES, {"LICKSTART_RECORD": str(Path(record).resolve()),
+                                           "LICKSTART_RATIO": str(ratio), "LICKSTART_RESULT": str(result)})
     failed = failures(results)
     if failed:
         raise RestartError(f"the logic's calibration failed: {failed[0]}")
