@@ -14,6 +14,7 @@ COSIM   := beh/beh_params.sv beh/refbuf.sv beh/retimer.sv beh/ring.sv \
            rtl/lickstart_filter.sv benches/cosim/loop_cosim.sv
 MONITOR := rtl/lickstart_sync.sv rtl/lickstart_edges.sv rtl/lickstart_monitor.sv \
            benches/cosim/monitor_cosim.sv
+LOGIC   := $(wildcard rtl/*.sv) benches/cosim/logic_cosim.sv
 
 .PHONY: all netlists cosim
 
@@ -27,13 +28,18 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/asap7/*.
 	HOME=$(abspath $(BUILD)/home) $(XSCHEM) -o $(@D) $< >$(@D)/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see $(@D)/$*.log)"; exit 1; }
 
-# d_cosim images of the closed loop and of the monitor bench; the package
-# file of the closed loop must come first
-cosim: $(BUILD)/cosim/loop_cosim.vvp $(BUILD)/cosim/monitor_cosim.vvp
+# d_cosim images of the settling run, of the transistor loop with the whole
+# logic and of the monitor bench; the package file of the settling run's
+# image must come first
+cosim: $(BUILD)/cosim/loop_cosim.vvp $(BUILD)/cosim/logic_cosim.vvp $(BUILD)/cosim/monitor_cosim.vvp
 
-$(BUILD)/cosim/loop_cosim.vvp: $(COSIM)
+$(BUILD)/cosim/loop_cosim.vvp: $(COSIM) benches/cosim/input_check.svh
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -s loop_cosim -o $@ $(COSIM)
+	iverilog -g2012 -Wall -I benches/cosim -s loop_cosim -o $@ $(COSIM)
+
+$(BUILD)/cosim/logic_cosim.vvp: $(LOGIC) benches/cosim/input_check.svh
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -I benches/cosim -s logic_cosim -o $@ $(LOGIC)
 
 $(BUILD)/cosim/monitor_cosim.vvp: $(MONITOR)
 	@mkdir -p $(@D)
@@ -42,7 +48,7 @@ $(BUILD)/cosim/monitor_cosim.vvp: $(MONITOR)
 # ---------------------------------------------------------------------------
 # checks and benches
 # ---------------------------------------------------------------------------
-.PHONY: restart restart-6ghz
+.PHONY: restart
 .PHONY: check acquisition lock lock-full ring gate duty monitor logic model model-parameters crossings crossing-runs
 
 check: netlists cosim
@@ -55,8 +61,9 @@ lock: netlists cosim
 	$(PYTHON) -m lickstart.loop --corner $(CORNER) --out $(BUILD)/runs/lock_$(CORNER)
 	$(PYTHON) -m lickstart.plots lock $(BUILD)/runs/lock_$(CORNER)/loop.json doc/img/lock_transient.png
 
+# The transistor loop alone from the settling run's late start, recorded in doc/runs/full_lock_$(CORNER).txt
 lock-full: netlists cosim
-	$(PYTHON) -m lickstart.loop --corner $(CORNER) --full $(if $(CYCLES),--cycles $(CYCLES)) --out $(BUILD)/runs/full_$(CORNER)
+	$(PYTHON) -m lickstart.loop --corner $(CORNER) --full $(or $(CYCLES),130) --out $(BUILD)/runs/full_$(CORNER)
 
 logic:
 	$(PYTHON) -m lickstart.benches.logic --out $(BUILD)/runs/logic
@@ -73,34 +80,13 @@ duty: netlists
 monitor: netlists cosim
 	$(PYTHON) -m lickstart.benches.monitor --corner $(CORNER) --out $(BUILD)/runs/monitor_$(CORNER)
 
-# Standby and restart on transistors after the logic's own calibration around the model
-RATIO           ?= 32
-RESTART_WORKERS ?= 3
+# The loop bench at CORNER and RATIO (32 by default): the logic's calibration around the model, the settling
+# run, and the transistor run with its phase step, standby and restart
+RATIO ?= 32
 
 restart: netlists cosim
-	$(PYTHON) -m lickstart.benches.restart --corner $(CORNER) --ratio $(RATIO) --workers $(RESTART_WORKERS) \
-	    --out $(BUILD)/runs/restart_$(CORNER)_$(RATIO)
+	$(PYTHON) -m lickstart.loop --corner $(CORNER) --ratio $(RATIO) --out $(BUILD)/runs/loop_$(CORNER)_$(RATIO)
 
-# The 6.0 GHz restarts at ss and ff side by side, recorded with their failures
-RESTART_6GHZ     := ss ff
-RESTART_6GHZ_DIR := $(BUILD)/runs/restart_6ghz
-
-restart-6ghz: netlists cosim
-	rm -rf $(RESTART_6GHZ_DIR)
-	$(MAKE) --no-print-directory -j2 $(addprefix $(RESTART_6GHZ_DIR)/,$(addsuffix .status,$(RESTART_6GHZ)))
-	{ echo "# written by 'make restart-6ghz' (python3 -m lickstart.benches.restart --ratio 24) on $$(date -u +%F)"; \
-	  echo "# schematic, every analog block on transistors, the filter in d_cosim, --workers $(RESTART_WORKERS) at each corner"; \
-	  for corner in $(RESTART_6GHZ); do \
-	      echo; echo "[$$corner] exit status $$(cat $(RESTART_6GHZ_DIR)/$$corner.status)"; \
-	      grep ' = ' $(RESTART_6GHZ_DIR)/$$corner.out || true; \
-	      grep '^restart:' $(RESTART_6GHZ_DIR)/$$corner.err || true; \
-	  done; } >doc/runs/restart_6ghz.txt
-	cat doc/runs/restart_6ghz.txt
-
-$(RESTART_6GHZ_DIR)/%.status:
-	@mkdir -p $(@D)
-	$(PYTHON) -m lickstart.benches.restart --corner $* --ratio 24 --workers $(RESTART_WORKERS) --out $(RESTART_6GHZ_DIR)/$* \
-	    >$(RESTART_6GHZ_DIR)/$*.out 2>$(RESTART_6GHZ_DIR)/$*.err; echo $$? >$@
 # The model bench: block fits and noise sources at CORNER on three workers, the loop's noise model, the
 # logic's cold start around it, and the phase noise plot
 model: netlists

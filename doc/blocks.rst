@@ -279,116 +279,76 @@ A window at 2.0, 2.04 and 1.96 GHz holds 256, 261.12 and 250.88 edges, so
 every total is the exact count rounded either way. Each run took 80 to 110 s
 of ngspice analysis on one thread.
 
-13 Restart bench
-================
+13 Loop bench
+============
 
-``lickstart/benches/restart.py`` (the ``restart`` bench of signoff, and
-``make restart CORNER=<corner> RATIO=<ratio>``) restarts the whole loop on
-transistors from standby with the trim and presets that the logic has chosen
-itself. It runs at one corner and one ratio (32 when not given), on three
-ngspice processes, in three steps.
+``lickstart/loop.py`` (the ``loop`` bench of signoff, ``make lock`` at tt and
+``make restart CORNER=<corner> RATIO=<ratio>``) judges the closed loop at one
+corner in two runs, from one set of block fits. It runs in four steps.
 
 1. The block fits of the loop model (``blockfit.fits``) are run afresh at the
-   corner and written into the run folder as ``model_<corner>.json``.
+   corner on three ngspice processes and written into the run folder as
+   ``model_<corner>.json``. The ring's periods are scaled to the chain run
+   (design notes, loop bench 6 and 13).
 2. The logic runs in Icarus under cocotb around the model with those
-   parameters (``lickstart/benches/restart_cases.py``). It makes its own cold
-   start at the bench's ratio, with the band search, the preset search by
-   trial restarts, the trim calibration, the trim refinement and the relock.
-   Once it has held the narrow gear on one coarse code for 64 reference
-   cycles, the bench reads the coarse code, the trim and both presets that it
-   drives, and the model's phase errors over one standby of 40 cycles and
-   the restart after it.
-3. Beside the first two, the loop's own fit (``lickstart.fits``) is made at
-   the bench's ratio without its two element runs, which gives the lock code
-   and the chain timing on transistors. The narrow element for the lock
-   integral then comes from the static releases, which moves the integral by
-   under 0.05 unit.
+   parameters (``lickstart/benches/loop_cases.py``). It makes its own cold
+   start with the band search, the preset search, the trim calibration, the
+   refinement and the relock, and once it has held the narrow gear on one
+   coarse code for 64 reference cycles the bench reads its coarse code, unit
+   count, trim and presets, as the registers give them.
+3. Two runs go side by side. The settling run (``benches/loop_settle.sp``)
+   has refbuf, retimer and bbpd on transistors, the ring and both dividers
+   behavioural with the model's numbers at the logic's coarse code, and the
+   filter's RTL in ``d_cosim``. It starts from standby 50 ps late (the trim
+   that the model puts nearest 50 ps) with the integral one fine-search
+   resolution below the lock code, and runs 180 reference cycles. The
+   transistor run (``benches/loop.sp``) holds every analog block on
+   transistors and all of ``lickstart_logic`` in ``d_cosim``
+   (``benches/cosim/logic_cosim.sv``).
+4. The model's own loop (``phasenoise.run`` with the filter's sequence of
+   gears) repeats the transistor run's reference step from the same codes,
+   integral and first phase error, and every figure is read from the files
+   of both runs.
 
-A logic coarse code other than the fit's stops the bench, because the
-logic's trim and presets belong to the ring's speed at its own code. The
-transistor run then holds every analog block on transistors, with the
-filter's RTL in ``d_cosim`` as in the loop bench's transistor run (1 ps
-largest step under trap, 627 transistors). The following table gives its
-reference edges.
+The transistor run is driven through the register bus by a register master
+in the ``d_cosim`` image, from a script that the bench writes, and its
+reference comes from a piecewise-linear source that the bench writes. The
+following table gives its sequence. Reference edges are counted from the
+first one at 0.5 ns.
 
-===============  ============================================================
-reference edge   event
-===============  ============================================================
-1                release in the narrow gear at the transistor lock integral,
-                 with the fit's presets and the trim aimed from the chain run
-2 to 6           compared in lock
-7                ``run_ring`` and ``run_div`` low and ``gate_en`` low half a
-                 cycle before, so the ring and both dividers are held
-7.5              trim and presets switched to the logic's
-9                released again with the logic's trim and presets
-10 to 19         compared after the restart
-===============  ============================================================
+==================  =========================================================
+reference edge      event
+==================  =========================================================
+1 to 5              the coarse code, the unit count, the trim and the presets
+                    are written to registers 10 to 13, then ``manual`` in
+                    ``CONTROL``
+6, 7                the sequencer leaves ``HOLD`` for ``WAKE`` and raises
+                    ``run_ring`` and ``run_div``
+8                   the retimer releases the ring and both dividers into the
+                    wide gear with the gate open
+10                  the reference moves so that the error there is 8 ps on
+                    the side opposite the first comparison's, as the model
+                    predicts it (the step)
+after ``locked``    a standby request and its release are written, the
+                    sequencer closes the gate, holds the ring two cycles
+                    later, wakes and releases the ring again into the wide
+                    gear
+16 after restart    ``done`` rises and the run stops
+==================  =========================================================
 
-The fine code is the transistor lock code, not the logic's. The logic holds
-the integral that its loop found on the model's ring, which differs from
-the transistor ring's by up to a few fine units, and one unit moves the
-phase by about 1 ps a reference cycle at 8 GHz. That drift would build up
-after the restart and be read as restart error, whereas on silicon the
-logic holds the code its loop found on the ring itself. The filter is
-frozen in standby (its run input is ``run_ring``) and resumes in the narrow
-gear. The logic itself wakes into the wide gear with its integral preset,
-which the bench's filter image cannot follow, but the first error after
-the restart is set by the release alone.
-
-The bench prints ``error_ps``, the largest distance of the phase error
-(divided edge less reference edge) from its locked value, from the eighth
-compared edge after the restart on. The locked value is the mean error of
-compared edges 4 and 5, after the three cycles in which the narrow gear
-holds the whole unit code. It also prints the first error after the
-restart, with the model's prediction for the same codes, the trim and
-presets chosen by the logic, the coarse code, both fine codes, the trim
-step and range of the corner (from the fit's trim ends) and the minutes of
-each part.
-
-The figures below come from the schematic, in ngspice with the ASAP7 models,
-from ``make restart CORNER=<corner>`` (ratio 32) run on 2026-12-21, at ss
-with three workers and at tt and ff with one. The row ``restart_phase``
-(``restart.error_ps``, at most 30 ps) is met at every corner.
-
-==============================================  ==============  ==============  ==============
-figure                                          ss              tt              ff
-==============================================  ==============  ==============  ==============
-``error_ps``, from the eighth compared edge     2.61            8.04            1.59
-first error after the restart (ps)              -6.70           -6.57           -4.48
-first error from the locked value (ps)          -5.32           -7.97           -2.32
-locked value (ps)                               -1.38           1.40            -2.16
-first error predicted by the model (ps)         -8.58           -8.47           -6.56
-trim chosen by the logic                        9               10              6
-``div4_start`` and ``div678_start``             0 and 7         1 and 7         2 and 7
-coarse code, logic and fit                      8               33              61
-fine code, logic (model) and transistor lock    51.9 and 48.4   51.0 and 47.2   21.9 and 22.8
-trim step and range of the corner (ps)          13.1 and 406    8.80 and 273    5.46 and 169
-ngspice cost (us a transistor and step)         29.3            29.7            29.5
-minutes: fits and calibration                   16.0            33.8            35.0
-minutes: transistor run                         24.7            24.8            24.7
-minutes: bench                                  40.7            58.7            59.6
-==============================================  ==============  ==============  ==============
-
-At ss the phase errors after the restart were -6.70, -7.12, -7.24, -6.87,
--5.38, -4.88, -4.44, -3.99, -2.43 and -1.89 ps, and those in lock -0.75 to
--1.40 ps. At tt they were -6.57 to -7.08 ps over the first seven edges and
--6.64, -6.56 and -6.48 ps on the judged ones, against 2.22 to 1.30 ps in
-lock. At ff they fell from -4.48 to -3.03 ps against -0.02 to -2.23 ps in
-lock. The first error lies within a trim step of the locked value at every
-corner, and the figure then follows from how fast the narrow gear pulls it
-in: about 0.5 ps a reference cycle at ss and 0.08 ps at tt. The logic
-itself wakes into the wide gear, which pulls in faster.
-
-``make restart-6ghz`` runs the bench at ratio 24 at ss and ff side by side
-and writes ``doc/runs/restart_6ghz.txt``. Its run of 2026-12-21, with one
-worker a corner, failed both. At ss the logic restarted with trim 9 and
-starts 1 and 5, and the first error was -1324.9 ps (the model predicted
--7.7 ps), two ``ck4`` periods early, for ``error_ps`` of 1317.5 ps in
-63 minutes. div678 at modulus 6 gives its first edge on ``ck4`` edge 4 for
-start 5, where the model and the sequencer take edge 6 (design notes,
-restart bench 4). At ff the logic chose coarse code 102 around the model and
-the transistor fit 104, so the bench stopped before its transistor run
-(design notes, restart bench 6).
+The transistor run's figures are the count of ring cycles between divided
+edges (``count_error``), the code updates that oppose the decision two edges
+earlier over every cycle of both running stretches (``wrong_signs``, with
+the settling run's), the supply power over its last four cycles, the step
+comparison and the restart. ``step_error_pct`` is the largest difference of
+the two corrections (each error less its error at the step edge) over every
+compared edge from the step to the hold, as a percentage of the model's
+largest correction. ``restart_error_ps`` is the largest distance of the
+phase error after the restart from its locked value, the mean of the four
+compared edges before the hold, over compared edges 8 to 16. The largest
+step is 2 ps under trap, the step of the chain that anchors the model
+(design notes, loop bench 7), and the run prints the count of the
+``d_cosim`` shim's time reversals (design notes, loop bench 8).
 
 14 Noise sources
 ================

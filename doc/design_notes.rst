@@ -322,6 +322,80 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    cycles before its judged states (1, 0, 1 and 2, 0, 3). At ss the driven
    fit moved from -0.70 to -0.88 MHz for the quarter element, against
    -0.85 MHz from the ring bench's static releases.
+6. The model's ring ran 0.1 % fast against the loop's own chain at tt
+   (124.41 against 124.54 ps at coarse 33 and fine 32), which is about four
+   fine units and 4 ps of drift a reference cycle. The bank model put the
+   code 0.03 ps below the ring bench's release, and the chain's ring ran
+   0.1 ps slower than the release, which has lighter loads and is read over
+   its first 12 periods. The same offset had left the logic's lock code 3.7
+   units from the transistor lock code at ss. blockfit now scales every ring
+   period of the model's record by one factor, so that the chosen code at
+   fine 32 runs at the chain's settled period. A base period and its loads
+   scaled alike scale every period, so the factor serves every code.
+7. The chain at tt (coarse 33, fine 32) ran at a settled period of
+   124.517 ps with a 0.5 ps largest step, 124.536 ps with 1 ps and
+   124.620 ps with 2 ps, so 2 ps is 0.068 % slower than 1 ps, and its first
+   divided edge came 3.0 ps later after 33 ring periods. 1 ps took 270 s of
+   analysis and 2 ps 159 s for the same 13.5 ns. The transistor run and the
+   chain that anchors the model now take 2 ps, the same step, so the loop
+   and its model share the same numerical ring.
+8. At 2 ps the Icarus shim of ``d_cosim`` printed "time reversal" three
+   times in the first five running cycles of a trial run at tt, each within
+   a picosecond of an output event of the logic (0.76, 0.11 and 0.98 ps
+   back). ngspice had rejected a time point after the shim advanced to it,
+   and the shim, which cannot step back, applies the next inputs at its own
+   later time. The same deck at 1 ps printed none, but took 1.7 times as
+   long. The loop bench now counts the reversals of its runs, prints them,
+   and fails on one of a whole step or more, because a smaller one moves a
+   digital event by less than the step.
+9. The register master of the first transistor run wrote its first register
+   on a falling edge at time zero, when the bridged reference left its
+   unknown start, so every write came one edge early and the ring was
+   released on reference edge 7, while the reference step was placed for a
+   release on edge 8. The master now acts only after the first rising edge.
+10. The same run stopped at once, because the master's end condition
+    compared its count (-1 before the release) with an unsigned register
+    field, and -1 read as the largest number. The count is now compared as
+    a signed integer after a check that the release was seen.
+11. The retimer's release flip-flop comes out of the operating point with
+    ``rel_ring`` high, and the first reference edge lowers it 0.63 ns in, so
+    the ring runs for half a nanosecond before it is held. The judging code
+    took that fall for the standby hold, and now looks for the hold only
+    after the first release.
+12. The block fits' ring releases were tried at the loop's 2 ps step at tt
+    (coarse 33, with a measure of the window in attoseconds, since six
+    printed digits hold only 0.15 fs of a period). Against 1 ps the periods
+    grew by 0.155 % at code 0 and by 0.065 to 0.068 % near the code, the
+    fine unit moved by -0.10 % and the bits by at most 0.12 %, but the
+    quarter element shrank by 1.97 % and the unit element by 5.99 %, where
+    1 ps stands within 1.4 and 0.7 % of 0.5 ps. The bank's releases now run
+    at 2 ps, which cut the model bench at ss from 16.6 to 10.0 minutes
+    together with its new order of runs, and the element releases stay at
+    1 ps. The transistor run's own elements act at 2 ps, so part of its
+    step comparison with the model is this step error.
+13. The first whole transistor run at tt took a 15 ps reference step in the
+    wide gear. The model's own loop from the same start followed it within
+    0.2 ps a cycle, but the transistor ring ran 6 fs a period (0.005 %, a
+    fifth of a fine unit) slower than the model at 44 units, which made the
+    largest difference of the two corrections 19.5 % of the model's. The
+    chain, which anchors the model, held its code lines without the logic's
+    2 fF route, and with them it ran 124.987 ps at coarse 33 and fine 44
+    against 124.978 ps without, and 124.986 ps in the loop. The chain now
+    carries the route on every code line. The coupling of the ring through
+    the switch gates onto lines that only the 1 kohm drive holds is what
+    the route changes.
+14. The same run never reached the narrow gear in the 64 compared edges it
+    had. The wide gear slewed at 0.6 to 0.8 ps a cycle for 22 edges, and
+    while it did, its integral crossed into the next unit count, so the
+    error overshot to 5.6 ps and came back over another 20 edges, always on
+    one side, without the two sign changes in 16 decisions that shift the
+    gear. The model's own loop did the same. The wide gear's integral
+    reaches the ring only in whole units, so a step of 10 to 20 ps takes 20
+    to 60 reference cycles to the narrow gear, against the 10 to 15 cycles
+    first planned. The transistor run now moves its reference so that the
+    error at the step is 8 ps on the side opposite the first comparison,
+    which the model predicts from the manual start's codes, and the model
+    put the narrow gear 9 to 24 edges after such a step at tt.
 
 
 9 Frequency monitor
@@ -376,10 +450,10 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    ``ck4`` edge 4 at modulus 6, two edges (1.33 ns at 6.0 GHz) before the
    edge 6 that the model's divider counts. The model's ``release_dividers``
    and the sequencer's ``presets_for`` both take the start as the edge
-   count less one. ``make restart-6ghz`` showed it at ss: the logic's
+   count less one. The bench's run at ratio 24 showed it at ss: the logic's
    restart (trim 9, starts 1 and 5) gave a first error of -1324.9 ps on
    transistors, against -7.7 ps predicted by the model, and the figure was
-   1317.5 ps (``doc/runs/restart_6ghz.txt``). The loop fit's own presets now
+   1317.5 ps. The loop fit's own presets now
    follow the block's table (``fits.presets_for`` and
    ``fits.first_quarter``). The model and the sequencer are still to be
    mended to the same table. Until they are, the sequencer's presets for

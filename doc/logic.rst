@@ -21,8 +21,9 @@ Yosys reads them all with ``read_slang``. The following table lists them.
 module                   function
 =======================  ==========================================================
 ``lickstart_logic``      top, ports as the architecture's port table
-``lickstart_sequencer``  reset, search, preset and trim calibration, restarts,
-                         tracking, standby and the holdover return
+``lickstart_sequencer``  reset, search, preset and trim calibration, manual
+                         start, restarts, tracking, standby and the holdover
+                         return
 ``lickstart_search``     coarse successive approximation and fine steps on cntfe
 ``lickstart_filter``     proportional-integral filter with its gear shift
 ``lickstart_lock``       loss-of-lock detector
@@ -232,6 +233,33 @@ then found by successive approximation over its five bits, an early decision
 keeping a bit. The result is the largest trim whose first edge is early, so
 the start error lies within one trim step on the early side.
 
+3.3 Manual start
+----------------
+
+A manual start restarts the loop from the codes of an earlier calibration,
+without the band search, the preset search and both trim calibrations. The
+codes are read from registers 10 to 13 while the loop is locked, and writing
+them back to the same addresses stores them for the manual start (section 8).
+
+The sequencer acts on ``manual`` in ``HOLD`` only, on the first cycle that
+sees it, and does not wait out the 16 cycles of the cold start. On that edge
+it loads the coarse code, trim and divider presets from the registers,
+releases cntfe's clear and presets the integral to the middle of the written
+unit count, less the difference of the two gears' mean element weights. The
+written count is taken as a narrow-gear integral, and the preset keeps its
+mean frequency in the wide gear, as on the return from standby. On the next
+edge the sequencer raises ``run_ring`` and ``run_div``, opens the gate and
+starts the filter in the wide gear. ``locked`` rises when the narrow gear is
+reached, and no refinement follows. Tracking, standby, holdover and loss of
+lock then work as after a cold start.
+
+The sequencer is in ``HOLD`` after reset, a ``recalibrate`` pulse or a change
+of ``sel``. With ``manual`` set each of them restarts the loop from the
+written codes, and with it clear each runs the cold start. The band step is
+measured only by the band search, so after a manual start from reset the
+first tracking move offsets the integral by a step of zero. The logic bench
+does not exercise a tracking move after a manual start.
+
 4 Band search
 =============
 
@@ -327,16 +355,20 @@ windows, and a counter that starts away from zero. ``doc/blocks.rst`` section
 ===========
 
 The registers are written on ``clk_ref`` when ``reg_write`` is high, and
-``reg_rdata`` follows ``reg_addr`` combinationally. The following table gives
-the map.
+``reg_rdata`` follows ``reg_addr`` combinationally. Addresses 10 to 13 read
+the live codes. A write to them stores a code for the manual start (section
+3.3), and their reset column gives the stored code's reset value. The
+following table gives the map.
 
 =======  ======================  ====  =======  ==========================================
 address  field                   bits  reset    meaning
 =======  ======================  ====  =======  ==========================================
-0        ``sel``                 1:0   2        ratio 24, 28 or 32; a change reruns the cold
-                                                start
+0        ``sel``                 1:0   2        ratio 24, 28 or 32, and a change restarts
+                                                from ``HOLD``
 0        ``standby``             2     0        standby request
-0        ``recalibrate``         3     0        write 1 to rerun the cold start (reads 0)
+0        ``recalibrate``         3     0        write 1 to restart from ``HOLD`` (reads 0)
+0        ``manual``              4     0        start from registers 10 to 13 instead of
+                                                the calibration
 1        ``ki_acquire``          5:0   12       integral step while acquiring, 1/64 unit
 2        ``ki_wide``             5:0   2        integral step in the wide gear
 3        ``ki_narrow``           5:0   1        integral step in the narrow gear
@@ -352,10 +384,10 @@ address  field                   bits  reset    meaning
                                                 up, monitor down, monitor result valid
 9        monitor reading         7:0   read     last window's count less the nominal,
                                                 signed, in ck4 edges
-10       ``coarse``              6:0   read     coarse code
-11       fine units              6:0   read     whole units of the integral
-12       ``trim``                4:0   read     release trim
-13       presets                 4:0   read     ``div678_start``, ``div4_start``
+10       ``coarse``              6:0   64       coarse code
+11       fine units              6:0   32       whole units of the integral
+12       ``trim``                4:0   0        release trim
+13       presets                 4:0   0        ``div678_start``, ``div4_start``
 14       band step               7:0   read     measured band step in fine units
 15       state                   3:0   read     sequencer state
 =======  ======================  ====  =======  ==========================================
@@ -403,7 +435,7 @@ presets on the reference edge after the logic drove them, as the retimer
 does, and checks each case for its expected outcome.
 
 The following table gives every case and its outcome in the run of
-2026-12-21 on the block fits of that date (97 checks, none failed). A case
+2026-12-21 on the block fits of that date (114 checks, none failed). A case
 that fails stays in, and its failures are counted in ``failures``.
 
 ====================  =========================================================  ========
@@ -431,6 +463,15 @@ case                  expected outcome                                          
                       within 30 ps from the eighth cycle after restart (7.8 ps)
 ``loss_of_lock``      a 3 % ring step: lock lost, search rerun, lock on a new    pass
                       band
+``manual``            codes read back in lock after a cold start at tt and       pass
+                      ratio 32 and written after a reset with ``manual`` set:
+                      no calibration state, ring released with the written
+                      codes on the cycle after ``HOLD`` sees ``manual``, gate
+                      open from then on, narrow gear and ``locked`` within 100
+                      cycles of the release (36 and 37), phase within 30 ps
+                      from the eighth compared edge (3.6 ps), and the same
+                      after a ``recalibrate`` pulse with ``manual`` still set
+                      (``manual_restart``, same figures)
 ``monitor``           no flag at nominal, ``up`` at +2 %, ``down`` at -2 %       pass
 ====================  =========================================================  ========
 
@@ -454,7 +495,7 @@ ratio  tt     ss     ff
 The first case of the bench leaves every register at X, asserts ``rst_n``
 and counts the output bits of ``lickstart_logic`` that are X or Z in reset
 and after eight clock cycles. The bench prints that count as
-``unknown_outputs``. It was 95 before reset and 0 in and after it.
+``unknown_outputs``. It was 96 before reset and 0 in and after it.
 
 10.3 Fault
 ----------

@@ -16,8 +16,8 @@ import numpy as np
 from scipy.optimize import minimize_scalar
 
 from lickstart import measure, spice
-from lickstart.fits import T_REF, LoopError, chain_run, choose_coarse, fit_chain, presets_for, trim_end
-from lickstart.model import COARSE, coarse_loads, loaded_period
+from lickstart.fits import STEP, T_REF, LoopError, chain_run, choose_coarse, fit_chain, presets_for, trim_end
+from lickstart.model import COARSE, Parameters, coarse_loads, loaded_period
 from lickstart.benches import bbpd
 from lickstart.benches import retimer as retimer_bench
 from lickstart.benches import ring as ring_bench
@@ -27,7 +27,8 @@ COARSE_BITS = 7
 FINE_MID = ring_bench.FINE_MAX // 2
 SUPPLY_STEP = 0.05            # vdd moved by this fraction either side of the corner's
 TEMPERATURES = (-40.0, 125.0)
-DIVIDER_GUESS = 60e-12        # div4 and div678 delay that fits.fit takes for its first preset
+DIVIDER_GUESS = 60e-12        # div4 and div678 delay for the chain's first preset
+RING_TIMES = ("period_s", "coarse_s", "carry_s", "fine_s", "prop_s")
 
 # Codes either side of each carry of the upper coarse bits, at fine 0. The single bits do not add up to
 # these, so they set the exponent of the bank's load.
@@ -148,43 +149,60 @@ def fits(at, folder, pool, on_coarse=None):
 
     on_coarse, when given, is called with the coarse code as soon as the search has found it.
     """
+    return fits_and_chain(at, folder, pool, on_coarse)[0]
+
+
+def fits_and_chain(at, folder, pool, on_coarse=None, step=STEP):
+    """The record of fits(), and the chain run's own timing (fits.fit_chain) beside it. The chain and the ring
+    releases take step, the releases of the proportional elements no more than the ring bench's own."""
     folder = Path(folder)
     releases = {}
 
     def release(place, coarse, fine, prop=0, guess=ring_bench.SLOWEST_PERIOD_S, window=ring_bench.WINDOW_EDGES,
-               where=at):
-        key = (place, coarse, fine, prop, window)
+               where=at, time_step=step):
+        key = (place, coarse, fine, prop, window, time_step)
         if key not in releases:
-            releases[key] = pool.submit(ring_bench.measure, where, folder / place, coarse, fine, prop, guess, window)
+            releases[key] = pool.submit(ring_bench.measure, where, folder / place, coarse, fine, prop, guess, window,
+                                        time_step)
         return releases[key]
 
     def period(job):
         return 1 / job.result()["freq_hz"]
 
-    # The detector's bisection and the retimer go on beside the coarse search, which finds the code
-    # fits.fit would find.
-    detector = pool.submit(bbpd.threshold, at, folder / "bbpd")
-    retimer = pool.submit(retimer_ends, at, folder / "retimer")
-    code, scanned, found = choose_coarse(at, folder / "ring", pool)
+    # The search has the pool to itself. The noise runs wait for its code, and the detector and the
+    # retimer are off the critical path.
+    code, scanned, found = choose_coarse(at, folder / "ring", pool, step=step)
     say(at, f"coarse code {code} at {scanned[code] / 1e9:.4f} GHz with fine {FINE_MID}")
     if on_coarse is not None:
         on_coarse(code)
     mid = 1 / found[code]["freq_hz"]
 
-    # the chain at that code, its presets as fits.fit sets them
-    trim0, trim31, div = retimer.result()
-    trims = np.linspace(trim0, trim31, retimer_bench.CODES)
-    probe = retimer_bench.CODES // 2
-    count = int(round((T_REF - (trims[probe] + found[code]["start_delay_s"] + DIVIDER_GUESS)) / mid)) + 1
-    start4, start678 = presets_for(count)
-    chain = pool.submit(chain_run, at, folder / "chain", code, FINE_MID, probe, start4, start678)
+    # The chain is the longest run and needs the retimer's ends for its presets, so both share one job
+    # ahead of the detector and the releases.
+    def retimer_and_chain():
+        trim0, trim31, div = retimer_ends(at, folder / "retimer")
+        trims = np.linspace(trim0, trim31, retimer_bench.CODES)
+        probe = retimer_bench.CODES // 2
+        count = int(round((T_REF - (trims[probe] + found[code]["start_delay_s"] + DIVIDER_GUESS)) / mid)) + 1
+        start4, start678 = presets_for(count)
+        wave = chain_run(at, folder / "chain", code, FINE_MID, probe, start4, start678, step=step)
+        return trims, div, start4, start678, wave
 
-    # coarse bits at fine 0, the fine ends and the elements at the code, and the code at moved conditions
+    chain = pool.submit(retimer_and_chain)
+    detector = pool.submit(bbpd.threshold, at, folder / "bbpd")
+
+    # The elements are a few fs of the period. At 2 ps they came out 2 % and 6 % smaller than at 1 ps (tt),
+    # where 0.5 ps moved them by 1.4 % and 0.7 %, so their releases keep the ring bench's own step. They are
+    # the longest releases and go first.
+    element_step = min(step, ring_bench.STEP)
+    elements = [release("ring", code, FINE_MID, prop, 1.05 * mid, ring_bench.PROP_WINDOW_EDGES, time_step=element_step)
+                for prop in (0, 1, 2)]
+
+    # coarse bits at fine 0, the fine ends at the code, and the code at moved conditions
     top = release("ring", 0, 0, guess=ring_bench.period_guess(scanned, 0))
     bits = [release("ring", 1 << bit, 0, guess=ring_bench.period_guess(scanned, 1 << bit)) for bit in range(COARSE_BITS)]
     carries = [release("ring", carry, 0, guess=ring_bench.period_guess(scanned, carry)) for carry in CARRY_CODES]
     fine = [release("ring", code, units, guess=1.25 * mid) for units in (0, ring_bench.FINE_MAX)]
-    elements = [release("ring", code, FINE_MID, prop, 1.05 * mid, ring_bench.PROP_WINDOW_EDGES) for prop in (0, 1, 2)]
     supplies = [moved(at, "vdd", at.vdd * (1 + sign * SUPPLY_STEP)) for sign in (-1, 1)]
     temperatures = [moved(at, "temp", temp) for temp in TEMPERATURES]
     conditions = [release(place, code, FINE_MID, guess=1.25 * mid, where=where)
@@ -199,8 +217,9 @@ def fits(at, folder, pool, on_coarse=None):
     fine_empty, fine_full = map(period, fine)
     element_off, prop0, prop1 = map(period, elements)
     vdd_low, vdd_high, cold, hot = (math.log(period(job)) for job in conditions)
-    timing = fit_chain(chain.result(), at, start4, start678)
-    return {
+    trims, div, start4, start678, wave = chain.result()
+    timing = fit_chain(wave, at, start4, start678)
+    record = {
         "ring": {"period_s": base,
                  "coarse_s": steps,
                  "coarse_exponent": exponent,
@@ -216,6 +235,25 @@ def fits(at, folder, pool, on_coarse=None):
         "dividers": {"div4_s": float(timing["div4_tcq"]), "div678_s": float(timing["div678_tcq"])},
         "detector": {"offset_s": detector.result().offset_s},
     }
+    return anchored(record, at, timing["period"]), timing
+
+
+def anchored(record, at, chain_period):
+    """The record with every ring period scaled so that the model's ring at the chosen code and mid fine code
+    runs at the chain's settled period.
+
+    The ring bench's releases are short and lightly loaded, and the chain's ring ran 0.08 % (tt) to 0.11 % (ss)
+    slower than a release at the same code and step (design notes, loop bench 6). A load and a base period
+    scaled alike scale every period, so one factor serves every code."""
+    ring = record["ring"]
+    model = Parameters.from_record({"corner": at.name, "vdd_v": at.vdd, "temp_c": at.temp, **record})
+    scale = chain_period / model.ring_period(ring["fine_coarse"], FINE_MID, 0)
+    if not 0.9 < scale < 1.1:
+        raise BlockfitError(f"the chain's ring runs {scale:.4f} times the releases' period, not within 10 %")
+    scaled = {key: ([value * scale for value in ring[key]] if isinstance(ring[key], list) else ring[key] * scale)
+              for key in RING_TIMES}
+    say(at, f"ring periods scaled by {scale:.6f} to the chain's {chain_period * 1e12:.4f} ps")
+    return {**record, "ring": {**ring, **scaled}}
 
 
 # ---------------------------------------------------------------------------

@@ -43,6 +43,7 @@ class Slot:
     monitor_end: int = 0
     monitor_up: int = 0
     monitor_down: int = 0
+    presets: int = 0             # div678_start, div4_start as the PRESETS register
 
 
 @dataclass
@@ -80,6 +81,12 @@ class Harness:
     # -----------------------------------------------------------------------
     def read(self, name):
         return int(getattr(self.dut, name).value)
+
+    async def read_register(self, address):
+        """reg_rdata at address, read between two reference edges."""
+        self.dut.reg_addr.value = address
+        await self.wait_until(self.now + 1)
+        return self.read("reg_rdata")
 
     def outputs(self):
         fine = self.dut.fine.value
@@ -180,7 +187,8 @@ class Harness:
                                narrow=int(dut.narrow.value), early=early,
                                error=oscillator.phase_error(seconds) if present else None,
                                monitor_end=int(dut.monitor_end.value), monitor_up=int(dut.monitor_up.value),
-                               monitor_down=int(dut.monitor_down.value)))
+                               monitor_down=int(dut.monitor_down.value),
+                               presets=driven["start678"] << 2 | driven["start4"]))
         return self.slots[-1]
 
     def retime(self, seconds):

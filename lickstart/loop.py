@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# loop.py  closed-loop lock bench at one corner
+# loop.py  closed-loop bench: settling run, transistor run, model step
 # ---------------------------------------------------------------------------
 import argparse
 import json
@@ -7,100 +7,84 @@ import os
 import re
 import sys
 import time
+import xml.etree.ElementTree as ElementTree
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from lickstart import measure, mismatch, spice
-from lickstart.fits import (ACQUIRE_CHANGES, ANALOG, BRIDGE_DELAY, BRIDGES, COSIM_DELAY, GEAR_CHANGES, KI_ACQUIRE,
-                            KI_NARROW, KI_WIDE, PROP_ACQUIRE, PROP_NARROW, PROP_WIDE, RATIO, RELEASE, SETTLE_WINDOWS,
-                            T_REF, WORKERS, LoopError, blocks, chain, coarse_lines, controls, driven_lines, fit,
-                            front_end, lock_integral, nearest_trim, probe_error, reference_edge, ring_hz, say,
-                            sequence, side_by_side, start_integral, transient)
+from lickstart import blockfit, measure, mismatch, phasenoise, spice
+from lickstart.acquisition import REGISTERS
+from lickstart.benches import bbpd, logic
+from lickstart.fits import (ACQUIRE_CHANGES, COSIM_DELAY, EDGE, FIRST_EDGE, GEAR_CHANGES, KI_ACQUIRE, KI_NARROW,
+                            KI_WIDE, PROP_ACQUIRE, PROP_NARROW, PROP_WIDE, RATIO, RELEASE, SELECTS, STEP, T_REF,
+                            WORKERS, LoopError, behavioural, ring_hz, say, select_for, start_integral)
+from lickstart.model import Codes, ModelError, Oscillator, Parameters
 
 # ---------------------------------------------------------------------------
 # plan of a run
 # ---------------------------------------------------------------------------
-SETTLE_CYCLES     = 180
-TRANSISTOR_CYCLES = 12
-FULL_CYCLES       = 130
-START_ERROR       = 50e-12      # deliberate error of the first comparison
-HOLD_WINDOW       = 16
+SETTLE_CYCLES   = 180
+START_ERROR     = 50e-12      # deliberate error of the settling run's first comparison
+HOLD_WINDOW     = 16
+CASES           = "lickstart.benches.loop_cases"
 
-# The transistor run's phase response to its element must lie within this factor of the fit's prediction.
-PHASE_RANGE       = 2.0
+# Transistor run. The register master writes the logic's codes in four cycles and sets manual in the fifth,
+# the sequencer starts on the next edge and the retimer releases the ring one edge later, so the ring is
+# released on reference edge MANUAL_RELEASE into the wide gear. The reference moves at compared edge STEP_EDGE
+# so that the phase error there is STEP_ERROR on the side opposite the first comparison's, which the model
+# predicts, and the run ends RESTART_EDGES compared edges after the restart.
+MANUAL_RELEASE  = 8
+STEP_EDGE       = 2
+STEP_ERROR      = 8e-12
+RESTART_EDGES   = 16
+JUDGED          = (8, 16)     # compared edges after the restart that the restart figure takes
+LOCKED_EDGES    = 4           # compared edges before the hold that give the locked value
+LONGEST         = 90          # reference edges at most, should the logic never end the run
+MANUAL          = 16          # CONTROL bit
+STANDBY         = 4           # CONTROL bit
+COARSE, UNITS, TRIM, PRESETS, CONTROL, STATUS = 10, 11, 12, 13, 0, 8
 
-# A run started in the narrow gear holds the whole unit code for its first three reference cycles, because
-# the filter's first update comes on the third edge after the release and its cleared sigma-delta can't
-# carry then. The transistor run's first comparison is aimed so that its error is near zero after them.
-HELD_CYCLES       = 3
-# The transistor run's reference moves 12 ps late at compared edge 4 and 24 ps early at edge 7. The phase
-# error then lies on both sides of any detector threshold within about 10 ps of the start error, so the element
-# is on over cycles 6 to 8 and off from cycle 9 even where the trim step leaves the start several ps off.
-EXCURSION         = ((4, 12e-12), (7, -24e-12))
+# A manual start, like a wake, skips the acquisition, so the filter runs its wide gear and then its narrow one.
+WAKE_REGISTERS  = replace(REGISTERS, acquire_changes=0)
 
-PROGRESS_CYCLES   = 10
-VVP               = spice.ROOT / "build" / "cosim" / "loop_cosim.vvp"
+# Inside the bracket that the detector's bisection leaves around its threshold the decision is not known,
+# so the model's detector keeps its last decision there.
+RESOLUTION      = (bbpd.HIGH - bbpd.LOW) / 2 ** bbpd.STEPS
+
+# The Icarus shim of d_cosim cannot step back when ngspice rejects a time point after it advanced, so it
+# reports the reversal and applies the next inputs at its own later time. A reversal under one largest step
+# moves a digital event by less than the step, so each is counted and the largest is held to the step.
+REVERSAL        = re.compile(r"Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!")
+STOPPED         = "condition met: stop  when v(done)"
+
+PROGRESS_CYCLES = 10
+DECK            = spice.ROOT / "benches" / "loop.sp"
+SETTLE_DECK     = spice.ROOT / "benches" / "loop_settle.sp"
+IMAGES          = [spice.ROOT / "build" / "cosim" / name for name in ("logic_cosim.vvp", "loop_cosim.vvp")]
+WAVES           = ["ref", "div", "ck", "early", "rel_ring", "rel_div", "gate_en", "ck_tx", "locked", "narrow", "done",
+                   "supply"]
+SETTLE_WAVES    = ["ref", "div", "early", "narrow", "supply"]
 
 
 # ---------------------------------------------------------------------------
-# deck pieces
+# deck size and cost
 # ---------------------------------------------------------------------------
-def cosim(folder, params, behavioural, trace, drive_codes):
-    """The logic, and the behavioural blocks where there are any, in one Icarus image."""
-    if not VVP.is_file():
-        raise LoopError(f"no d_cosim image {VVP.relative_to(spice.ROOT)}: run 'make cosim'")
-    # ngspice lowers the case of sim_args and d_cosim opens files from the run folder
-    for name, target in (("loop_cosim.vvp", VVP), ("loop.params", params)):
-        link = Path(folder) / name
-        link.unlink(missing_ok=True)
-        link.symlink_to(Path(target).resolve())
-
-    fine_digital = " ".join(f"fine{index}_d" for index in reversed(range(64)))
-    fine_driven = " ".join(f"fine{index}_src" for index in reversed(range(64)))
-    transistor_div = "div678" not in behavioural
-    lines = [
-        BRIDGES.rstrip("\n"),
-        "actl [rst_n preset run_ring run_div ref ref early rel_ring rel_div 0 0 "
-        f"{'div' if transistor_div else '0'}] "
-        "[rst_d preset_d runr_d rund_d raw_d clk_d early_d relr_d reld_d ck_d ck4_d div_in_d] ctl_bridge",
-        f"acosim [rst_d preset_d runr_d rund_d raw_d clk_d early_d relr_d reld_d ck_d ck4_d div_in_d] "
-        f"[clkref_o relring_o reldiv_o ck_o ck4_o div_d early_o prop1_d prop0_d narrow_d {fine_digital}] loop",
-        f".model loop d_cosim simulation=\"ivlng\" delay={COSIM_DELAY}",
-        "+ sim_args=[\"loop_cosim.vvp\" \"+params:loop.params\""
-        f" \"+beh:{':'.join(behavioural) or 'none'}\" \"+show:narrow{':prop:fine' if drive_codes else ''}\""
-        f" \"+out_advance:0\" \"+in_lag:{BRIDGE_DELAY}\" \"+trace:{trace}\"]",
-        f"anarrow [narrow_d] [narrow] code_bridge",
-    ]
-    if drive_codes:
-        lines.append(f"acode [prop1_d prop0_d {fine_digital}] [prop1_src prop0_src {fine_driven}] code_bridge")
-        lines.append(driven_lines(["prop1", "prop0"] + [f"fine{index}" for index in range(64)]).rstrip("\n"))
-    return "\n".join(lines) + "\n"
-
-
-def divided_bridge(rise):
-    return (f".model div_bridge dac_bridge(out_low=0 out_high={{vdd}} t_rise={rise} t_fall={rise})\n"
-            "adiv [div_d] [div] div_bridge\n")
-
-
-def settle_loads():
-    """The retimer's own stand-ins for the ring and divider release inputs."""
-    return ("xload_ring rel_ring load_ring vdd 0 retimer_load_nand\n"
-            "xload_div1 rel_div load_div1 vdd 0 retimer_load_inv2\n"
-            "xload_div2 rel_div load_div2 vdd 0 retimer_load_inv2\n")
-
-
-def devices(body):
-    """Transistors in a deck once every subcircuit is expanded."""
+def devices(body, folder=None):
+    """Transistors in a deck once every subcircuit is expanded. A relative include is looked for in the run
+    folder, then in the project, as ngspice does."""
     inline = [spice.leaf_cells()]
     for line in body.split("\n"):
         words = line.split()
         if words and words[0].lower() == ".include":
-            if len(words) != 2 or not Path(words[1]).is_file():
+            path = Path(words[1]) if len(words) == 2 else None
+            if path is not None and not path.is_absolute():
+                path = next((base / path for base in (Path(folder or "."), spice.ROOT) if (base / path).is_file()),
+                            spice.ROOT / path)
+            if path is None or not path.is_file():
                 raise LoopError(f"the deck includes a file that is not there: {line.strip()}")
-            inline.append(Path(words[1]).read_text())
+            inline.append(path.read_text())
         else:
             inline.append(line)
     try:
@@ -155,46 +139,107 @@ def cost(log, count):
     return usage["seconds"] / (usage["accepted"] * count), usage["accepted"]
 
 
-# ---------------------------------------------------------------------------
-# progress
-# ---------------------------------------------------------------------------
 def watch(at, name, cycles):
     """A progress callback for ngspice's simulated time: one line every ten reference cycles."""
     began = time.monotonic()
     shown = [0]
 
     def seen(now):
-        cycle = min(int((now - reference_edge(RELEASE)) // T_REF), cycles)
+        cycle = min(int((now - FIRST_EDGE) // T_REF), cycles)
         while shown[0] + PROGRESS_CYCLES <= cycle:
             shown[0] += PROGRESS_CYCLES
-            say(at, f"{name} run at reference cycle {shown[0]} of {cycles} "
+            say(at, f"{name} run at reference cycle {shown[0]} of at most {cycles} "
                     f"after {(time.monotonic() - began) / 60:.1f} min")
     return seen
 
 
+def images():
+    for image in IMAGES:
+        if not image.is_file():
+            raise LoopError(f"no d_cosim image {image.relative_to(spice.ROOT)}: run 'make cosim'")
+
+
+def reversals(log, step):
+    """Count and largest size (s) of the shim's time reversals in a log. One of a step or more fails."""
+    found = [float(ahead) - float(back) for ahead, back in REVERSAL.findall(log)]
+    if log.count("time reversal") != len(found):
+        raise LoopError("the log holds a time reversal line that can't be read")
+    largest = max(found, default=0.0)
+    if largest >= step:
+        raise LoopError(f"the Icarus shim went back {largest * 1e12:.3f} ps, not less than the {step * 1e12:g} ps step")
+    return len(found), largest
+
+
+def simulate(at, folder, deck, params, name, cycles):
+    """One run of a loop deck in its own folder. Returns the log, the minutes and the transistor count."""
+    body = spice.deck(deck, params)
+    began = time.monotonic()
+    log = spice.run(body, folder, name, at, title=f"closed loop, {name} run", progress=watch(at, name, cycles),
+                    tolerated=REVERSAL)
+    minutes = (time.monotonic() - began) / 60
+    say(at, f"{name} run done after {minutes:.1f} min")
+    if "FATAL" in log:
+        line = next(line for line in log.split("\n") if "FATAL" in line)
+        raise LoopError(f"the logic stopped the {name} run: {line.strip()}")
+    return log, minutes, devices(body, folder)
+
+
 # ---------------------------------------------------------------------------
-# parameter file of the d_cosim image
+# the logic's calibration around the model
 # ---------------------------------------------------------------------------
-def write_params(path, fit, trim, integral, narrow_force, ratio=RATIO):
+def failures(results):
+    """Message of every failed cocotb test in a results file."""
+    if not Path(results).is_file():
+        raise LoopError(f"cocotb wrote no {Path(results).name}")
+    messages = []
+    for test in ElementTree.parse(results).iter("testcase"):
+        for fault in (test.find("failure"), test.find("error")):
+            if fault is not None:
+                text = fault.get("error_msg") or fault.get("message") or fault.text or "failed"
+                messages.append(f"{test.get('name')}: {text.splitlines()[0]}")
+    return messages
+
+
+def calibrate(out, record, ratio):
+    """The logic's cold start, preset search, trim calibration and refinement around the model with the
+    parameters in record. Returns the codes it holds in lock, as its registers read them."""
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    result = out / "codes.json"
+    result.unlink(missing_ok=True)
+    results = logic.run_cases(out, CASES, {"LICKSTART_RECORD": str(Path(record).resolve()),
+                                           "LICKSTART_RATIO": str(ratio), "LICKSTART_RESULT": str(result)})
+    failed = failures(results)
+    if failed:
+        raise LoopError(f"the logic's calibration failed: {failed[0]}")
+    if not result.is_file():
+        raise LoopError("the logic's calibration wrote no codes")
+    return json.loads(result.read_text())
+
+
+# ---------------------------------------------------------------------------
+# settling run
+# ---------------------------------------------------------------------------
+def write_params(path, found, trim, integral, ratio=RATIO):
     # a bridged div edge crosses half supply the d_cosim delay and half its ramp after model time
-    div678_tcq = fit.div678_tcq - COSIM_DELAY - fit.div_edge / 2
+    div678_tcq = found.div678_tcq - COSIM_DELAY - found.div_edge / 2
     lines = [
-        "# written by lickstart.loop from the block runs of this corner",
+        "# written by lickstart.loop from the model's block fits of this corner",
         "ref_delay_s         0",
         "ret_tcq_s           0",
         f"ret_trim_code       {trim}",
-        "ret_trim_s          " + " ".join(f"{value:.6e}" for value in fit.trims),
-        f"ring_start_s        {fit.ring_start:.6e}",
-        f"ring_first_extra_s  {fit.first_extra:.6e}",
-        f"ring_f0_hz          {fit.f0:.9e}",
-        f"ring_kfine_hz       {fit.kfine:.6e}",
-        f"ring_kfine2_hz      {fit.kfine2:.6e}",
-        f"ring_kprop0_hz      {fit.kprop0:.6e}",
-        f"ring_kprop1_hz      {fit.kprop1:.6e}",
-        f"div4_tcq_s          {fit.div4_tcq:.6e}",
-        f"div4_k0             {fit.div4_k0}",
+        "ret_trim_s          " + " ".join(f"{value:.6e}" for value in found.trims),
+        f"ring_start_s        {found.ring_start:.6e}",
+        f"ring_first_extra_s  {found.first_extra:.6e}",
+        f"ring_f0_hz          {found.f0:.9e}",
+        f"ring_kfine_hz       {found.kfine:.6e}",
+        f"ring_kfine2_hz      {found.kfine2:.6e}",
+        f"ring_kprop0_hz      {found.kprop0:.6e}",
+        f"ring_kprop1_hz      {found.kprop1:.6e}",
+        f"div4_tcq_s          {found.div4_tcq:.6e}",
+        f"div4_k0             {found.div4_k0}",
         f"div678_tcq_s        {div678_tcq:.6e}",
-        f"div678_m0           {fit.div678_m0}",
+        f"div678_m0           {found.div678_m0}",
         f"div678_modulus      {ratio // 4}",
         "pd_offset_s         0",
         "pd_tcq_s            40e-12",
@@ -207,38 +252,80 @@ def write_params(path, fit, trim, integral, narrow_force, ratio=RATIO):
         f"prop_narrow         {PROP_NARROW}",
         f"acquire_changes     {ACQUIRE_CHANGES}",
         f"gear_changes        {GEAR_CHANGES}",
-        f"narrow_force        {int(narrow_force)}",
+        "narrow_force        0",
     ]
     Path(path).write_text("\n".join(lines) + "\n")
     return path
 
 
-# ---------------------------------------------------------------------------
-# closed-loop runs
-# ---------------------------------------------------------------------------
+def first_error(parameters, coarse, units, trim, start4, start678, ratio):
+    """The model's first comparison after a release at these codes (s)."""
+    oscillator = Oscillator(parameters, select_for(ratio))
+    release = FIRST_EDGE + RELEASE * T_REF
+    oscillator.set_codes(0.0, Codes(coarse, units, 0))
+    oscillator.release(release, trim, start4, start678)
+    oscillator.advance(release + 1.5 * T_REF)
+    error = oscillator.phase_error(release + T_REF)
+    if error is None:
+        raise LoopError(f"the model gives no divided edge near the first comparison at trim {trim}")
+    return error
+
+
+def late_trim(parameters, codes, units, ratio):
+    """The trim whose first comparison, predicted by the model at the preset's unit count, comes nearest to
+    START_ERROR late."""
+    errors = {trim: first_error(parameters, codes["coarse"], units, trim, codes["start4"], codes["start678"], ratio)
+              for trim in range(len(parameters.trims))}
+    trim = min(errors, key=lambda code: abs(errors[code] - START_ERROR))
+    return trim, errors[trim]
+
+
+def settle_run(at, folder, found, trim, integral, ratio, step=STEP):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_params(folder / "settle.params", found, trim, integral, ratio)
+    stop = FIRST_EDGE + EDGE / 2 + (RELEASE + SETTLE_CYCLES) * T_REF + 3 * T_REF / 4
+    params = {"trim": trim, "tstop": f"{stop:.6e}", "tstep": f"{step:.3e}",
+              "div_rise": f"{found.div_edge:.4e}"}
+    # Under trap the 180-cycle run stopped at 412 ns with "Timestep too small"; gear ran it through, and it
+    # integrates only refbuf, retimer and bbpd (design notes, logic and co-simulation 9).
+    log, minutes, count = simulate(at, folder, SETTLE_DECK, params, "settle", RELEASE + SETTLE_CYCLES)
+    count_reversed, largest = reversals(log, step)
+    return {"minutes": minutes, "reversals": count_reversed, "reversal_max": largest,
+            "early_inputs": log.count("warning: input")}
+
+
+def read_settle(at, folder):
+    """Compared edges of the settling run, with the codes of its cycle trace."""
+    folder = Path(folder)
+    wave = measure.read_wrdata(folder / "settle.txt", SETTLE_WAVES)
+    references = edges(wave, "ref", at)
+    compared = references[RELEASE + 1:RELEASE + 1 + SETTLE_CYCLES]
+    if compared.size < SETTLE_CYCLES:
+        raise LoopError(f"the settling run ended after {compared.size} of {SETTLE_CYCLES} reference cycles")
+    times, errors = measure.phase_error(compared, edges(wave, "div", at), T_REF / 2)
+    if times.size != compared.size:
+        raise LoopError(f"the settling run lost the divided clock at {compared.size - times.size} reference edges")
+    trace = read_settle_trace(folder / "settle.trace")
+    rows = trace_rows(trace["time"], compared)
+    return Settle(errors=errors, decisions=np.interp(compared + T_REF / 2, wave["time"], wave["early"]) > at.vdd / 2,
+                  units=trace["units"][rows], prop=trace["prop"][rows], narrow=trace["narrow"][rows])
+
+
 @dataclass
-class Run:
-    name: str
-    references: np.ndarray
+class Settle:
     errors: np.ndarray
     decisions: np.ndarray
     units: np.ndarray
     prop: np.ndarray
     narrow: np.ndarray
-    integral: np.ndarray
-    minutes: float
-    wave: dict
-    devices: int = 0
-    points: int = 0
-    cost: float = 0.0
-    early_inputs: int = 0
-    moves: tuple = ()
 
 
-def read_trace(path):
-    rows = [line.split() for line in Path(path).read_text().split("\n") if line.strip() and not line.startswith("#")]
+def read_settle_trace(path):
+    rows = [line.split() for line in Path(path).read_text().split("\n") if line.strip() and not line.startswith("#")] \
+        if Path(path).is_file() else []
     if not rows:
-        raise LoopError(f"the cycle trace {path} is empty")
+        raise LoopError(f"the cycle trace {Path(path).name} is missing or empty")
     try:
         return {"time":     np.array([float(row[1]) for row in rows]) * 1e-12,
                 "units":    np.array([int(row[5]) for row in rows]),
@@ -246,218 +333,414 @@ def read_trace(path):
                 "narrow":   np.array([row[7] == "narrow" for row in rows]),
                 "integral": np.array([int(row[8]) for row in rows])}
     except (IndexError, ValueError) as error:
-        raise LoopError(f"the cycle trace {path} has a line it can't read: {error}") from None
+        raise LoopError(f"the cycle trace {Path(path).name} has a line it can't read: {error}") from None
 
 
-def trace_rows(trace, compared):
+# ---------------------------------------------------------------------------
+# transistor run
+# ---------------------------------------------------------------------------
+def register_script(codes, ratio, end=RESTART_EDGES, standby=True):
+    """The register master's commands: the codes that the calibration read, the manual start, a wait for
+    locked, a standby request and its release, and the end of the run."""
+    select = select_for(ratio)
+    lines = ["# written by lickstart.loop: the logic's calibrated codes, loaded as a manual start",
+             f"write {COARSE} {codes['coarse']}",
+             f"write {UNITS} {codes['integral'] >> 6}",
+             f"write {TRIM} {codes['trim']}",
+             f"write {PRESETS} {codes['start678'] << 2 | codes['start4']}",
+             f"write {CONTROL} {select | MANUAL}"]
+    if standby:
+        lines += [f"until {STATUS} 1 1",
+                  f"write {CONTROL} {select | MANUAL | STANDBY}",
+                  f"write {CONTROL} {select | MANUAL}"]
+    lines.append(f"end {end}")
+    return "\n".join(lines) + "\n"
+
+
+def reference_source(moved_from, size, edges_count=LONGEST):
+    """The reference at its source, its edges from index moved_from on size later."""
+    if not (np.isfinite(size) and abs(size) < T_REF / 2 - EDGE):
+        raise LoopError(f"a reference step of {size!r} s is no phase step within half a cycle")
+    points = ["0 0"]
+    for index in range(edges_count):
+        start = FIRST_EDGE + index * T_REF + (size if index >= moved_from else 0.0)
+        for moment, level in ((start, "0"), (start + EDGE, "{vdd}"), (start + T_REF / 2, "{vdd}"),
+                              (start + T_REF / 2 + EDGE, "0")):
+            points.append(f"{moment:.6e} {level}")
+    lines = ["* written by lickstart.loop: reference source with its phase step",
+             "vref ref_src 0 pwl("]
+    lines += [f"+ {' '.join(points[index:index + 4])}" for index in range(0, len(points), 4)]
+    lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
+def transistor_run(at, folder, codes, ratio, step_size, step=STEP, end=RESTART_EDGES, standby=True,
+                   longest=LONGEST):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "registers.txt").write_text(register_script(codes, ratio, end, standby))
+    (folder / "reference.sp").write_text(reference_source(MANUAL_RELEASE + STEP_EDGE, step_size, longest + 1))
+    stop = FIRST_EDGE + longest * T_REF
+    log, minutes, count = simulate(at, folder, DECK, {"tstop": f"{stop:.6e}", "tstep": f"{step:.3e}"},
+                                   "loop", longest)
+    if STOPPED not in log:
+        raise LoopError(f"the logic never ended the transistor run within {longest} reference cycles")
+    per_step, points = cost(log, count)
+    count_reversed, largest = reversals(log, step)
+    return {"log": log, "minutes": minutes, "devices": count, "points": points, "cost": per_step,
+            "reversals": count_reversed, "reversal_max": largest, "early_inputs": log.count("warning: input")}
+
+
+def read_trace(path):
+    """The logic's cycle trace of the transistor run, one row a reference edge."""
+    path = Path(path)
+    rows = [line.split() for line in path.read_text().split("\n") if line.strip() and not line.startswith("#")] \
+        if path.is_file() else []
+    if not rows:
+        raise LoopError(f"the cycle trace {path.name} is missing or empty")
+    try:
+        return {"time":        np.array([float(row[1]) for row in rows]) * 1e-12,
+                "state":       [row[2] for row in rows],
+                "gear":        [row[3] for row in rows],
+                "early":       np.array([row[4] == "1" for row in rows]),
+                "stepped":     np.array([row[5] == "1" for row in rows]),
+                "units":       np.array([int(row[6]) for row in rows]),
+                "prop":        np.array([int(row[7], 2) for row in rows]),
+                "integral":    np.array([int(row[8]) for row in rows]),
+                "accumulator": np.array([int(row[9]) for row in rows]),
+                "locked":      np.array([row[10] == "1" for row in rows])}
+    except (IndexError, ValueError) as error:
+        raise LoopError(f"the cycle trace {path.name} has a line it can't read: {error}") from None
+
+
+def trace_rows(times, compared):
     """Index of the trace line of each compared reference edge. A line more than a quarter cycle away
     belongs to another edge, so an edge without its own line fails."""
-    nearest = np.array([np.argmin(np.abs(trace["time"] - edge)) for edge in compared], int)
-    apart = np.abs(trace["time"][nearest] - np.asarray(compared))
+    times, compared = np.asarray(times, float), np.asarray(compared, float)
+    nearest = np.array([np.argmin(np.abs(times - edge)) for edge in compared], int)
+    apart = np.abs(times[nearest] - compared)
     if np.any(apart > T_REF / 4):
-        missing = np.asarray(compared)[apart > T_REF / 4]
+        missing = compared[apart > T_REF / 4]
         raise LoopError(f"the cycle trace has no line for {missing.size} compared reference edges, "
                         f"the first at {missing[0] * 1e9:.3f} ns")
     return nearest
 
 
-def closed_loop(at, folder, name, fit, trim, integral, narrow_force, cycles, behavioural, step, method, moves=()):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    start4, start678 = fit.start4, fit.start678
-    params = write_params(folder / f"{name}.params", fit, trim, integral, narrow_force)
-    # The trace line of an edge is written on the falling reference edge after it, so the run goes a
-    # quarter cycle past the last one.
-    stop = reference_edge(RELEASE + cycles) + 3 * T_REF / 4
-    vectors = ["v(ref)", "v(div)", "v(early)", "v(narrow)", "i(vsup)"]
-    if behavioural:
-        body = (blocks(["refbuf", "retimer", "bbpd"]) + front_end() + settle_loads()
-                + divided_bridge(fit.div_edge)
-                + cosim(folder, params, behavioural, f"{name}.trace", drive_codes=False))
-    else:
-        body = (blocks(ANALOG) + front_end(moves, cycles) + chain() + coarse_lines(fit.coarse)
-                + cosim(folder, params, [], f"{name}.trace", drive_codes=True))
-        vectors += ["v(ck)", "v(prop1)", "v(prop0)"] + [f"v(fine{index})" for index in range(64)]
-    body += controls(trim, start4, start678) + sequence() + transient(stop, step, vectors, name, method)
+def edges(wave, name, at, rising=True):
+    return measure.edges(wave["time"], wave[name], at.vdd / 2, rising)
 
-    began = time.monotonic()
-    log = spice.run(body, folder, name, at, title=f"closed loop, {name}", progress=watch(at, name, cycles))
-    minutes = (time.monotonic() - began) / 60
-    say(at, f"{name} run done after {minutes:.1f} min")
-    if "FATAL" in log:
-        line = next(line for line in log.split("\n") if "FATAL" in line)
-        raise LoopError(f"the logic stopped the {name} run: {line.strip()}")
-    # An input within the d_cosim delay of an output change reaches the logic up to that delay early.
-    # The logic only reads it on the next clock edge, and a divided edge lost with it would fail the
-    # edge check below, so such inputs are counted rather than fatal.
-    early_inputs = log.count("warning: input")
 
-    count = devices(body)
-    per_step, points = cost(log, count)
+@dataclass
+class Part:
+    """The compared edges of one running stretch of the transistor run, release to hold or to the end."""
+    references: np.ndarray
+    errors: np.ndarray
+    decisions: np.ndarray
+    units: np.ndarray
+    prop: np.ndarray
+    narrow: np.ndarray
+    wide: np.ndarray
+    stepped: np.ndarray
+    integral: np.ndarray
 
-    names = [vector[2:-1].replace("vsup", "supply") for vector in vectors]
-    wave = measure.read_wrdata(folder / f"{name}.txt", names)
-    references = measure.edges(wave["time"], wave["ref"], at.vdd / 2)
-    divided = measure.edges(wave["time"], wave["div"], at.vdd / 2)
-    compared = references[RELEASE + 1:RELEASE + 1 + cycles]
-    if compared.size < cycles:
-        raise LoopError(f"the {name} run ended after {compared.size} of {cycles} reference cycles")
-    times, errors = measure.phase_error(compared, divided, T_REF / 2)
-    if times.size != compared.size:
-        raise LoopError(f"the {name} run lost the divided clock: {compared.size - times.size} reference edges had no divided edge")
-    decisions = np.interp(compared + T_REF / 2, wave["time"], wave["early"]) > at.vdd / 2
 
-    trace = read_trace(folder / f"{name}.trace")
-    if behavioural:
-        nearest = trace_rows(trace, compared)
-        units, prop = trace["units"][nearest], trace["prop"][nearest]
-        narrow, integral_trace = trace["narrow"][nearest], trace["integral"][nearest]
-    else:
-        sample = compared + T_REF / 4
-        lines = np.array([np.interp(sample, wave["time"], wave[f"fine{index}"]) for index in range(64)]) > at.vdd / 2
-        units = lines.sum(axis=0)
-        prop = 2 * (np.interp(sample, wave["time"], wave["prop1"]) > at.vdd / 2) + (np.interp(sample, wave["time"], wave["prop0"]) > at.vdd / 2)
-        narrow = np.interp(sample, wave["time"], wave["narrow"]) > at.vdd / 2
-        nearest = trace_rows(trace, compared)
-        integral_trace = trace["integral"][nearest]
-    return Run(name, compared, errors, decisions, units, prop.astype(int), narrow, integral_trace, minutes, wave,
-               count, points, per_step, early_inputs, tuple(moves))
+def parts(wave, trace, at):
+    """The locked stretch from the manual start to the hold, and the stretch from the restart to the end."""
+    references = edges(wave, "ref", at)
+    divided = edges(wave, "div", at)
+    # The retimer's flip-flop may come out of the operating point set, so rel_ring can fall once before the
+    # first release.
+    releases = edges(wave, "rel_ring", at)
+    holds = edges(wave, "rel_ring", at, rising=False)
+    holds = holds[holds > releases[0]] if releases.size else holds
+    if releases.size != 2 or holds.size != 1 or not releases[0] < holds[0] < releases[1]:
+        raise LoopError(f"the ring was released {releases.size} and held {holds.size} times, not twice and once "
+                        "in between")
+    start = int(np.searchsorted(references, releases[0])) - 1
+    if start != MANUAL_RELEASE:
+        raise LoopError(f"the manual start released the ring on reference edge {start}, not {MANUAL_RELEASE}, "
+                        "so the reference step missed its edge")
+    held = divided[(divided > holds[0] + T_REF / 2) & (divided < releases[1])]
+    if held.size:
+        raise LoopError(f"{held.size} divided edges in standby: the dividers were not held")
+
+    # The reference edge that holds the ring comes a trim delay before rel_ring falls, and its divided edge
+    # races the hold, so the locked stretch ends with the edge before it.
+    found = []
+    for first, last in ((releases[0], holds[0] - T_REF / 2), (releases[1], references[-1] + T_REF)):
+        compared = references[(references > first) & (references < last)]
+        times, errors = measure.phase_error(compared, divided, T_REF / 2)
+        if times.size != compared.size:
+            raise LoopError(f"{compared.size - times.size} compared edges had no divided edge")
+        rows = trace_rows(trace["time"], compared)
+        found.append(Part(references=compared, errors=errors,
+                          decisions=np.interp(compared + T_REF / 2, wave["time"], wave["early"]) > at.vdd / 2,
+                          units=trace["units"][rows], prop=trace["prop"][rows],
+                          narrow=np.array([trace["gear"][row] == "narrow" for row in rows]),
+                          wide=np.array([trace["gear"][row] == "wide" for row in rows]),
+                          stepped=trace["stepped"][rows], integral=trace["integral"][rows]))
+    if found[1].references.size < JUDGED[1]:
+        raise LoopError(f"the run ended {found[1].references.size} compared edges after the restart, "
+                        f"not {JUDGED[1]}")
+    return found
 
 
 # ---------------------------------------------------------------------------
 # figures
 # ---------------------------------------------------------------------------
-def wrong_signs(run):
+def wrong_signs(decisions, prop, units, narrow, stepped=None):
     """Code updates that oppose the decision that caused them, two reference edges earlier.
 
-    The element of the gear in force must equal the decision (set when early). In the wide gear the unit
-    count follows the integral alone, so a unit step against the decision is wrong as well. In the narrow
-    gear the sigma-delta moves the unit count every cycle by design, so only the element is judged.
+    The elements of the gear in force must be on when the decision was early and off when it was late. In
+    the wide gear the unit count follows the integral alone, so a unit step against the decision is wrong as
+    well. In the narrow gear the sigma-delta moves the unit count every cycle by design, so only the element is
+    judged. stepped, when given, marks the edges that applied a decision; others are not judged.
     """
+    if not len(decisions) == len(prop) == len(units) == len(narrow) or (stepped is not None
+                                                                        and len(stepped) != len(decisions)):
+        raise LoopError("the decisions and the codes of a run must cover the same edges")
     wrong = 0
-    for made in range(run.decisions.size - 2):
+    for made in range(len(decisions) - 2):
         landed = made + 2
-        early = run.decisions[made]
-        element = 1 if run.narrow[landed] else 2
-        if bool(run.prop[landed] & element) != bool(early):
+        if stepped is not None and not stepped[landed]:
+            continue
+        early = bool(decisions[made])
+        expected = (PROP_NARROW if narrow[landed] else PROP_WIDE) if early else 0
+        if prop[landed] != expected:
             wrong += 1
             continue
-        if not run.narrow[landed]:
-            step = run.units[landed] - run.units[landed - 1]
+        if not narrow[landed]:
+            step = units[landed] - units[landed - 1]
             if step * (1 if early else -1) < 0:
                 wrong += 1
     return wrong
 
 
-def cycle_step(found, units, prop):
-    """Change of phase error over one reference cycle that the fit predicts at a code (s)."""
-    return RATIO / ring_hz(found, units, prop) - T_REF
+def count_errors(wave, references, ratio, at):
+    """Compared cycles whose ring cycles between divided edges differ from the ratio."""
+    clocks = edges(wave, "ck", at)
+    divided = edges(wave, "div", at)
+    counted = divided[(divided > references[0] - T_REF / 2) & (divided < references[-1] + T_REF / 2)]
+    counts = measure.cycle_counts(clocks, counted)
+    return int(np.count_nonzero(counts != ratio)), counts
 
 
-def phase_response(run, found):
-    """Measured over predicted phase response of the elements, and the same for the unit count.
-
-    The change of phase error over each reference cycle is fitted to the codes that the ring ran at in it:
-    a constant, the fit's unit response scaled by one factor, and the fit's element response scaled by
-    another. Returns both factors and the fit's element response in s per cycle, averaged where on.
-    """
-    steps = np.diff(np.asarray(run.errors, float)) * 1e12
-    units = np.asarray(run.units[:-1], float)
-    prop = np.asarray(run.prop[:-1], int)
-
-    # The ring is still settling from its release over the first cycles, and a cycle whose reference edge
-    # moved carries the move, not the ring.
-    kept = np.ones(steps.size, bool)
-    kept[:SETTLE_WINDOWS] = False
-    for edge, _ in run.moves:
-        if not 1 <= edge <= steps.size:
-            raise LoopError(f"the reference of the {run.name} run moved at compared edge {edge}, outside the run")
-        kept[edge - 1] = False
-    steps, units, prop = steps[kept], units[kept], prop[kept]
-    if steps.size < 3:
-        raise LoopError(f"a phase response needs at least four compared reference edges, not {steps.size + 1}")
-    element = (cycle_step(found, units, prop) - cycle_step(found, units, 0)) * 1e12
-    on = prop != 0
-    if on.all() or not on.any():
-        raise LoopError(f"the elements never switched in the {run.name} run, so its phase response can't be judged")
-    unit = (cycle_step(found, units, 0) - cycle_step(found, np.mean(units), 0)) * 1e12
-    columns = [np.ones(steps.size), element]
-    if np.ptp(units) > 0:
-        columns.insert(1, unit)
-    design = np.column_stack(columns)
-    solution, _, rank, _ = np.linalg.lstsq(design, steps, rcond=None)
-    if rank < design.shape[1]:
-        raise LoopError(f"the element and unit steps of the {run.name} run can't be told apart")
-    return dict(element_ratio=solution[-1], unit_ratio=solution[1] if np.ptp(units) > 0 else float("nan"),
-                predicted=float(np.mean(element[on])) * 1e-12)
+def power(wave, stop, at, cycles=4):
+    return measure.average(wave["time"], -wave["supply"], stop - cycles * T_REF, stop) * at.vdd
 
 
-def step_error(response):
-    """Model agreement on the phase step (%): the transistor run's correction per cycle against the model's.
-
-    The element carries the correction after each reference step in the narrow gear, so the agreement is the
-    fitted ratio of the measured element response to the one the block fits predict, as a magnitude.
-    """
-    ratio = response["element_ratio"]
-    if not np.isfinite(ratio):
-        raise LoopError("the element response of the transistor run is not a number")
-    return abs(ratio - 1) * 100
-
-
-def phase_wrong(response):
-    """1 when the element's phase response has the wrong sign or lies outside the range about the fit."""
-    return int(not 1 / PHASE_RANGE <= response["element_ratio"] <= PHASE_RANGE)
+def settled(errors, narrow):
+    """Start error, largest error over the last hold window, and the cycle of the narrow gear."""
+    if errors.size < HOLD_WINDOW + 1:
+        raise LoopError(f"the run compared {errors.size} reference edges, fewer than the hold window of "
+                        f"{HOLD_WINDOW} and a start")
+    shift = np.flatnonzero(narrow)
+    return {"start_error_ps": abs(errors[0]) * 1e12,
+            "hold_error_ps":  np.max(np.abs(errors[-HOLD_WINDOW:])) * 1e12,
+            "narrow_cycle":   int(shift[0]) + 1 if shift.size else -1}
 
 
-def count_errors(run, at):
-    """Reference cycles whose ring cycles between divided edges differ from the ratio."""
-    clocks = measure.edges(run.wave["time"], run.wave["ck"], at.vdd / 2)
-    divided = measure.edges(run.wave["time"], run.wave["div"], at.vdd / 2)
-    divided = divided[divided > run.references[0] - T_REF / 2]
-    counts = measure.cycle_counts(clocks, divided)
-    return int(np.count_nonzero(counts != RATIO)), counts
+def restart_figures(lock, after, judged=JUDGED, locked_edges=LOCKED_EDGES):
+    """The locked value (mean error over the last compared edges before the hold), the first error after the
+    restart, and the largest distance from the locked value over the judged compared edges (1 the first)."""
+    lock, after = np.asarray(lock, float), np.asarray(after, float)
+    if lock.size < locked_edges:
+        raise LoopError(f"{lock.size} compared edges before the hold, fewer than the {locked_edges} of the "
+                        "locked value")
+    if after.size < judged[1]:
+        raise LoopError(f"{after.size} compared edges after the restart, fewer than the {judged[1]} judged")
+    if not np.all(np.isfinite(lock)) or not np.all(np.isfinite(after)):
+        raise LoopError("a phase error is not a finite number")
+    locked = float(np.mean(lock[-locked_edges:]))
+    return {"restart_error_ps": float(np.max(np.abs(after[judged[0] - 1:judged[1]] - locked))) * 1e12,
+            "restart_first_ps": float(after[0]) * 1e12,
+            "locked_ps":        locked * 1e12}
 
 
-def power(run, at, cycles=4):
-    stop = run.references[-1]
-    return measure.average(run.wave["time"], -run.wave["supply"], stop - cycles * T_REF, stop) * at.vdd
+def step_size(parameters, codes, ratio):
+    """Reference step (s, later positive) that leaves STEP_ERROR at the step edge on the side opposite the
+    first comparison, which the model predicts for the manual start's codes. Returns it and that first
+    comparison."""
+    first = first_error(parameters, codes["coarse"], codes["integral"] >> 6, codes["trim"], codes["start4"],
+                        codes["start678"], ratio)
+    side = 1.0 if first >= 0 else -1.0
+    return first + side * STEP_ERROR, first
 
 
-def settled(run):
-    """Figures common to every closed-loop run."""
-    if run.errors.size < HOLD_WINDOW + 1:
-        raise LoopError(f"the {run.name} run compared {run.errors.size} reference edges, "
-                        f"fewer than the hold window of {HOLD_WINDOW} and a start")
-    shift = np.flatnonzero(run.narrow)
-    return {"start_error_ps": abs(run.errors[0]) * 1e12,
-            "hold_error_ps":  np.max(np.abs(run.errors[-HOLD_WINDOW:])) * 1e12,
-            "narrow_cycle":   int(shift[0]) + 1 if shift.size else -1,
-            "wrong_signs":    wrong_signs(run)}
+def model_step(parameters, coarse, part, ratio, size, first=STEP_EDGE - 1):
+    """The model's own loop through the same reference step, from the codes, integral and phase of the
+    transistor run's first compared edge, with the filter's own wide and narrow gears from its preset, over the
+    compared edges of the locked stretch. Returns the model's errors and its trace."""
+    if not part.wide[0]:
+        raise LoopError("the loop did not start in the wide gear after the manual start")
+    count = part.errors.size
+    if count < first + 3:
+        raise LoopError(f"the locked stretch holds {count} compared edges, too few for a step response")
+    ring = phasenoise.Ring.fitted(parameters, ratio, coarse)
+    start = phasenoise.Start(integral=int(part.integral[0]), error=float(part.errors[0]))
+    disturbance = phasenoise.reference_step(size, first, count)
+    trace = phasenoise.run(ring, WAKE_REGISTERS, count, disturbance, parameters.offset, RESOLUTION, start=start)
+    return phasenoise.phase_error(trace, disturbance), trace
 
 
-def full_lock(at, folder, found, trim_start, preset, cycles):
-    """Lock on transistors alone from the deliberate start error, and its record."""
-    record = spice.ROOT / "doc" / "runs" / f"full_lock_{at.name}.txt"
-    record.parent.mkdir(parents=True, exist_ok=True)
+# ---------------------------------------------------------------------------
+# bench
+# ---------------------------------------------------------------------------
+def model_side(at, folder, pool, ratio, step=STEP):
+    """Block fits at the corner, written as the model's record, and the logic's calibration around them."""
+    record, chain = blockfit.fits_and_chain(at, folder / "blocks", pool, step=step)
+    path = folder / f"model_{at.name}.json"
+    blockfit.write(path, {"corner": at.name,
+                          "source": f"written by python3 -m lickstart.loop from transistor block runs (schematic) "
+                                    f"at {at.label}",
+                          "vdd_v": at.vdd, "temp_c": at.temp, **record})
+    parameters = Parameters.read(path)
+    say(at, f"model parameters in {path.name}, the logic's calibration at ratio {ratio}")
+    codes = calibrate(folder / "logic", path, ratio)
+    (folder / "codes.json").write_text(json.dumps(codes, indent=1))
+    return parameters, chain, codes
+
+
+def bench(at, folder, ratio, workers, step=STEP):
     began = time.monotonic()
-    lines = [f"# written by 'make lock-full' (python3 -m lickstart.loop --full) at corner {at.name}",
-             f"# schematic, every analog block on transistors, logic in d_cosim, {cycles} reference cycles"]
+    images()
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        parameters, chain, codes = model_side(at, folder, pool, ratio, step)
+    fit_minutes = (time.monotonic() - began) / 60
+    say(at, f"fits and calibration done after {fit_minutes:.1f} min: coarse {codes['coarse']}, integral "
+            f"{codes['integral']}, trim {codes['trim']}, presets {codes['start4']} and {codes['start678']}")
+
+    # settling run from the logic's band, late by about START_ERROR, the integral one search resolution low
+    found = behavioural(parameters, codes["coarse"], codes["start4"], codes["start678"], chain["div_edge"], ratio)
+    preset = start_integral(found, ratio)
+    trim_start, predicted_start = late_trim(parameters, codes, (preset + 32) // 64, ratio)
+
+    size, first = step_size(parameters, codes, ratio)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        say(at, f"settling run ({SETTLE_CYCLES} cycles, trim {trim_start}) and transistor run (reference step "
+                f"{size * 1e12:+.2f} ps) started")
+        settle_job = pool.submit(settle_run, at, folder / "settle", found, trim_start, preset, ratio, step)
+        transistor_job = pool.submit(transistor_run, at, folder / "transistor", codes, ratio, size, step)
+        settle, run = settle_job.result(), transistor_job.result()
+
+    done = {"start_predicted_ps": predicted_start * 1e12, "trim_start": trim_start, "settle_integral": preset,
+            "step_ps": size * 1e12, "manual_first_predicted_ps": first * 1e12,
+            "cosim_reversals": run["reversals"], "cosim_reversal_max_ps": run["reversal_max"] * 1e12,
+            "settle_reversals": settle["reversals"], "early_inputs": settle["early_inputs"] + run["early_inputs"],
+            "transistor_step_ps": step * 1e12, "devices": run["devices"],
+            "accepted_points": run["points"], "cost_us_per_device_step": run["cost"] * 1e6,
+            "fit_minutes": fit_minutes, "settle_minutes": settle["minutes"], "transistor_minutes": run["minutes"]}
+    figures = judge(at, folder, ratio, parameters, codes, found, done)
+    figures["minutes"] = (time.monotonic() - began) / 60
+
+    # Both runs are held to the sign row under its judged name.
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"wrong_signs = {figures['transistor_wrong_signs']}")
+    print(f"wrong_signs = {figures['settle_wrong_signs']}")
+    return figures
+
+
+def judge(at, folder, ratio, parameters, codes, found, done):
+    """Figures of the two runs from their files in folder, with those of the runs themselves in done."""
+    settle = read_settle(at, folder / "settle")
+    wave = measure.read_wrdata(folder / "transistor" / "loop.txt", WAVES)
+    trace = read_trace(folder / "transistor" / "loop.trace")
+    lock, after = parts(wave, trace, at)
+    model_errors, model_trace = model_step(parameters, codes["coarse"], lock, ratio, done["step_ps"] * 1e-12)
+    step_error = measure.step_error(lock.errors, model_errors, STEP_EDGE - 1)
+    counts_wrong = [count_errors(wave, part.references, ratio, at) for part in (lock, after)]
+    restart = restart_figures(lock.errors, after.errors)
+
+    summary = {"corner": at.name, "ratio": ratio, "codes": codes, "fit": asdict(found),
+               "settle": {"errors_ps": (settle.errors * 1e12).tolist(), "units": settle.units.tolist(),
+                          "narrow": settle.narrow.tolist()},
+               "transistor": {part_name: {"errors_ps": (part.errors * 1e12).tolist(), "units": part.units.tolist(),
+                                          "prop": part.prop.tolist(), "narrow": part.narrow.tolist(),
+                                          "wide": part.wide.tolist(), "integral": part.integral.tolist()}
+                              for part_name, part in (("lock", lock), ("restart", after))},
+               "step": {"first": STEP_EDGE, "size_ps": done["step_ps"], "transistor_ps": (lock.errors * 1e12).tolist(),
+                        "model_ps": (model_errors * 1e12).tolist(), "model_gear": list(model_trace.gear)}}
+    (folder / "loop.json").write_text(json.dumps(summary, indent=1, default=float))
+    if not settle.narrow[-1]:
+        raise LoopError(f"the settling run ended in the wide gear after {SETTLE_CYCLES} reference cycles")
+
+    from_settle = settled(settle.errors, settle.narrow)
+    figures = {
+        "start_error_ps":          from_settle["start_error_ps"],
+        "hold_error_ps":           from_settle["hold_error_ps"],
+        "narrow_cycle":            from_settle["narrow_cycle"],
+        "settle_wrong_signs":      wrong_signs(settle.decisions, settle.prop, settle.units, settle.narrow),
+        "count_error":             sum(wrong for wrong, _ in counts_wrong),
+        "transistor_wrong_signs":  sum(wrong_signs(part.decisions, part.prop, part.units, part.narrow, part.stepped)
+                                       for part in (lock, after)),
+        "power_mw":                power(wave, after.references[-1], at) * 1e3,
+        "step_error_pct":          step_error,
+        "step_edges":              lock.errors.size - STEP_EDGE + 1,
+        "model_narrow_edge":       model_trace.gear.index("narrow") + 1 if "narrow" in model_trace.gear else -1,
+        "transistor_narrow_edge":  int(np.flatnonzero(lock.narrow)[0]) + 1 if lock.narrow.any() else -1,
+        **restart,
+        "compared_lock":           lock.references.size,
+        "compared_restart":        after.references.size,
+        "coarse_code":             codes["coarse"],
+        "integral":                codes["integral"],
+        "trim":                    codes["trim"],
+        "div4_start":              codes["start4"],
+        "div678_start":            codes["start678"],
+        "lock_units":              found.units,
+        **done,
+    }
+    summary["figures"] = figures
+    summary["transistor"]["counts"] = [counts.tolist() for _, counts in counts_wrong]
+    (folder / "loop.json").write_text(json.dumps(summary, indent=1, default=float))
+    return figures
+
+
+def full_lock(at, folder, cycles, workers, step=STEP):
+    """The transistor loop alone from the settling run's late start to lock over cycles compared edges, and
+    its record in doc/runs."""
+    record = spice.ROOT / "doc" / "runs" / f"full_lock_{at.name}.txt"
+    began = time.monotonic()
+    lines = [f"# written by 'make lock-full' (python3 -m lickstart.loop --full) at corner {at.label} on "
+             f"{time.strftime('%Y-%m-%d')}",
+             "# schematic, every analog block on transistors, the whole logic in d_cosim, started by the register "
+             "bus as a manual start",
+             f"# at the settling run's late trim and integral preset, {cycles} compared edges, {step * 1e12:g} ps step"]
     try:
-        # trap for the ring's frequency; the run is as long as the settling run, so it risks the same stop
-        run = closed_loop(at, folder / "full", "full", found, trim_start, preset, False, cycles, [], 1e-12, "trap")
-        counts_wrong, _ = count_errors(run, at)
-        response = phase_response(run, found)
-        figures = settled(run)
-        figures["wrong_signs"] += phase_wrong(response)
-        figures |= {"phase_response_ps": response["element_ratio"] * response["predicted"] * 1e12,
-                    "phase_response_predicted_ps": response["predicted"] * 1e12,
-                    "count_error": counts_wrong, "power_mw": power(run, at) * 1e3,
-                                  "devices": run.devices, "time_points": run.points,
-                                  "cost_us_per_device_step": run.cost * 1e6, "minutes": run.minutes}
+        images()
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            parameters, chain, codes = model_side(at, folder, pool, RATIO, step)
+        found = behavioural(parameters, codes["coarse"], codes["start4"], codes["start678"], chain["div_edge"])
+        preset = start_integral(found)
+        trim, predicted = late_trim(parameters, codes, (preset + 32) // 64, RATIO)
+        late = {**codes, "integral": preset, "trim": trim}
+        run = transistor_run(at, folder / "full", late, RATIO, 0.0, step, end=cycles, standby=False,
+                             longest=MANUAL_RELEASE + cycles + 4)
+        wave = measure.read_wrdata(folder / "full" / "loop.txt", WAVES)
+        trace = read_trace(folder / "full" / "loop.trace")
+        references = edges(wave, "ref", at)
+        compared = references[references > edges(wave, "rel_ring", at)[0]][:cycles]
+        times, errors = measure.phase_error(compared, edges(wave, "div", at), T_REF / 2)
+        if times.size != compared.size or compared.size < cycles:
+            raise LoopError(f"the run compared {times.size} of {cycles} reference edges")
+        rows = trace_rows(trace["time"], compared)
+        narrow = np.array([trace["gear"][row] == "narrow" for row in rows])
+        decisions = np.interp(compared + T_REF / 2, wave["time"], wave["early"]) > at.vdd / 2
+        figures = settled(errors, narrow)
+        figures |= {"predicted_start_ps": predicted * 1e12, "trim": trim, "integral": preset,
+                    "count_error": count_errors(wave, compared, RATIO, at)[0],
+                    "wrong_signs": wrong_signs(decisions, trace["prop"][rows], trace["units"][rows], narrow,
+                                               trace["stepped"][rows]),
+                    "power_mw": power(wave, compared[-1], at) * 1e3, "devices": run["devices"],
+                    "accepted_points": run["points"], "cost_us_per_device_step": run["cost"] * 1e6,
+                    "cosim_reversals": run["reversals"], "run_minutes": run["minutes"],
+                    "minutes": (time.monotonic() - began) / 60}
         lines += [f"{name:<26} {value:.6g}" for name, value in figures.items()]
-        lines.append("errors_ps " + " ".join(f"{value:.2f}" for value in run.errors * 1e12))
+        lines.append("errors_ps " + " ".join(f"{value:.2f}" for value in errors * 1e12))
         status = 0
-    except (LoopError, spice.SimulationError, measure.MeasureError) as error:
+    except (LoopError, blockfit.BlockfitError, logic.BenchError, ModelError, spice.SimulationError,
+            measure.MeasureError) as error:
         lines += [f"failed                     {error}",
                   f"minutes                    {(time.monotonic() - began) / 60:.1f}"]
         status = 1
@@ -467,116 +750,37 @@ def full_lock(at, folder, found, trim_start, preset, cycles):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="closed-loop lock at a corner, in the two-run form")
-    parser.add_argument("--corner", default=None)
+    parser = argparse.ArgumentParser(description="closed-loop bench at a corner: settling run, transistor run with "
+                                                 "the whole logic, and the model's step")
+    spice.corner_options(parser)
     parser.add_argument("--out", default=None, help="run folder (SIGNOFF_DIR under signoff)")
-    parser.add_argument("--full", action="store_true", help="lock on transistors alone from the start error instead")
-    parser.add_argument("--cycles", type=int, default=None,
-                        help=f"reference cycles of the --full run ({FULL_CYCLES} when not given)")
+    parser.add_argument("--ratio", type=int, default=RATIO, choices=sorted(SELECTS))
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs side by side in the block fits")
+    parser.add_argument("--step", type=float, default=STEP,
+                        help="largest time step of the chain and transistor runs (s), for the accuracy check")
+    parser.add_argument("--full", type=int, default=None, metavar="CYCLES",
+                        help="lock on transistors alone from the late start over CYCLES compared edges instead")
     args = parser.parse_args(argv)
-    if args.cycles is not None and not args.full:
-        parser.error("--cycles sets the length of the --full run only")
-    cycles = FULL_CYCLES if args.cycles is None else args.cycles
-    if cycles <= HOLD_WINDOW:
-        parser.error(f"--cycles must exceed the hold window of {HOLD_WINDOW} reference cycles")
-    at = spice.corner(args.corner)
+    if args.full is not None and not HOLD_WINDOW < args.full < 256:
+        parser.error(f"--full takes more than {HOLD_WINDOW} and fewer than 256 compared edges")
+    if args.workers < 1:
+        parser.error("--workers must be at least 1")
     folder = args.out or os.environ.get("SIGNOFF_DIR")
     if not folder:
-        raise LoopError("no run folder: pass --out or set SIGNOFF_DIR")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-
-    began = time.monotonic()
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        found = fit(at, folder / "fit", pool)
-        fit_minutes = (time.monotonic() - began) / 60
-        say(at, f"fit done after {fit_minutes:.1f} min")
-
-        # trims: the deliberate late start, and the aligned start at the lock code
-        preset = start_integral(found)
-        locked = lock_integral(found)
-        trim_start, _ = nearest_trim(found.trims, found.trim_probe, START_ERROR - found.error_probe)
-        whole = locked // 64
-        aim = -HELD_CYCLES * cycle_step(found, whole, 0)
-        trim_lock, _ = nearest_trim(found.trims, found.trim_probe, aim - probe_error(found, whole))
-        if args.full:
-            return full_lock(at, folder, found, trim_start, preset, cycles)
-
-        # Under trap the settling run stopped at 412 ns with "Timestep too small" at ngspice's least step
-        # (1e-11 of the largest, 1e-23 s), below the resolution of the time there (5e-23 s); the same deck
-        # under gear ran through (see the design notes). Its ring and dividers are behavioural, so gear
-        # integrates only refbuf, retimer and bbpd; the transistor run keeps trap for the ring's frequency.
-        # The transistor run starts in lock from the fit alone, so the two runs go side by side.
-        say(at, f"settling run ({SETTLE_CYCLES} cycles) and transistor run ({TRANSISTOR_CYCLES} cycles) started")
-        settle, transistor = side_by_side(pool, [
-            (closed_loop, at, folder / "settle", "settle", found, trim_start, preset, False,
-             SETTLE_CYCLES, ["ring", "div4", "div678"], 1e-12, "gear"),
-            (closed_loop, at, folder / "transistor", "transistor", found, trim_lock, locked, True,
-             TRANSISTOR_CYCLES, [], 1e-12, "trap", EXCURSION)])
-
-    # both runs are kept before they are judged, so a failed judgement can be read
-    summary = {"corner": at.name, "fit": asdict(found),
-               "settle": {"errors_ps": (settle.errors * 1e12).tolist(), "units": settle.units.tolist(),
-                          "narrow": settle.narrow.tolist()},
-               "transistor": {"errors_ps": (transistor.errors * 1e12).tolist(), "units": transistor.units.tolist(),
-                              "prop": transistor.prop.tolist(), "narrow": transistor.narrow.tolist()}}
-    (folder / "loop.json").write_text(json.dumps(summary, indent=1, default=float))
-    if not settle.narrow[-1]:
-        raise LoopError(f"the settling run ended in the wide gear after {SETTLE_CYCLES} reference cycles")
-
-    counts_wrong, counts = count_errors(transistor, at)
-    from_settle = settled(settle)
-    response = phase_response(transistor, found)
-    figures = {
-        "start_error_ps":              from_settle["start_error_ps"],
-        "hold_error_ps":               from_settle["hold_error_ps"],
-        "narrow_cycle":                from_settle["narrow_cycle"],
-        "settle_wrong_signs":          from_settle["wrong_signs"],
-        "element_fit_error_pct":       (response["element_ratio"] - 1) * 100,
-        "step_error_pct":              step_error(response),
-        "count_error":                 counts_wrong,
-        "wrong_signs":                 wrong_signs(transistor) + phase_wrong(response),
-        "phase_response_ps":           response["element_ratio"] * response["predicted"] * 1e12,
-        "phase_response_predicted_ps": response["predicted"] * 1e12,
-        "power_mw":                    power(transistor, at) * 1e3,
-        "transistor_error_ps":         np.max(np.abs(transistor.errors)) * 1e12,
-        "transistor_first_ps":         transistor.errors[0] * 1e12,
-        "transistor_integral":         locked,
-        "transistor_aim_ps":           aim * 1e12,
-        "coarse_code":                 found.coarse,
-        "lock_units":                  found.units,
-        "kprop0_mhz":                  found.kprop0 / 1e6,
-        "kprop1_mhz":                  found.kprop1 / 1e6,
-        "kprop0_static_mhz":           found.kprop0_static / 1e6,
-        "kprop1_static_mhz":           found.kprop1_static / 1e6,
-        "trim_start":                  trim_start,
-        "trim_lock":                   trim_lock,
-        "devices":                     transistor.devices,
-        "accepted_points":             transistor.points,
-        "cost_us_per_device_step":     transistor.cost * 1e6,
-        "early_inputs":                settle.early_inputs + transistor.early_inputs,
-        "fit_minutes":                 fit_minutes,
-        "settle_minutes":              settle.minutes,
-        "transistor_minutes":          transistor.minutes,
-        "wall_minutes":                (time.monotonic() - began) / 60,
-    }
-    # the unit response is only known when the sigma-delta moved the unit count
-    if np.isfinite(response["unit_ratio"]):
-        figures["unit_fit_error_pct"] = (response["unit_ratio"] - 1) * 100
-    summary["figures"] = figures
-    summary["transistor"]["counts"] = counts.tolist()
-    (folder / "loop.json").write_text(json.dumps(summary, indent=1, default=float))
-
-    # The settling run's sign figure is printed under the judged name as well, so both runs are held to it.
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"wrong_signs = {figures['settle_wrong_signs']}")
+        parser.error("no run folder: pass --out or set SIGNOFF_DIR")
+    try:
+        at = spice.corner(args.corner, args.at)
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        if args.full is not None:
+            return full_lock(at, folder, args.full, args.workers, args.step)
+        bench(at, folder, args.ratio, args.workers, args.step)
+    except (LoopError, blockfit.BlockfitError, logic.BenchError, phasenoise.NoiseError, ModelError,
+            spice.SimulationError, measure.MeasureError, OSError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (LoopError, spice.SimulationError, measure.MeasureError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())

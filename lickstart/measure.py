@@ -145,6 +145,31 @@ def largest_magnitude(values):
 
 
 # ---------------------------------------------------------------------------
+# step response
+# ---------------------------------------------------------------------------
+def step_error(transistor, model, first):
+    """Largest difference of two loops' corrections to a reference step, in percent of the model's largest.
+
+    Both runs are divided less reference edge errors (s) at the same edges, and first is the edge that sees
+    the step. A run's correction at edge k is its error there less its error at first.
+    """
+    transistor, model = np.asarray(transistor, float), np.asarray(model, float)
+    if transistor.ndim != 1 or transistor.size == 0 or transistor.shape != model.shape:
+        raise MeasureError("the two step responses must be one-dimensional, not empty and of equal length")
+    if not isinstance(first, (int, np.integer)) or not 0 <= first <= transistor.size - 3:
+        raise MeasureError(f"step edge {first!r} must lie in the {transistor.size} edges with three from it on")
+    if not np.all(np.isfinite(transistor)) or not np.all(np.isfinite(model)):
+        raise MeasureError("a step response holds a value that is not finite")
+
+    transistor_correction = transistor[first:] - transistor[first]
+    model_correction = model[first:] - model[first]
+    largest = np.max(np.abs(model_correction))
+    if largest == 0:
+        raise MeasureError("the model does not correct the step")
+    return float(100 * np.max(np.abs(transistor_correction - model_correction)) / largest)
+
+
+# ---------------------------------------------------------------------------
 # phase noise
 # ---------------------------------------------------------------------------
 def integrated_jitter(offset_hz, l_dbc, low, high, carrier_hz):

@@ -73,6 +73,13 @@ class Parameters:
             raise ModelError(f"no model parameters {path}")
         try:
             data = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise ModelError(f"{path}: {error!r}") from error
+        return cls.from_record(data, path)
+
+    @classmethod
+    def from_record(cls, data, source="record"):
+        try:
             ring, retimer = data["ring"], data["retimer"]
             parameters = cls(corner=data["corner"], vdd=data["vdd_v"], temp=data["temp_c"],
                              period=ring["period_s"], coarse=tuple(ring["coarse_s"]),
@@ -82,9 +89,9 @@ class Parameters:
                              first_extra=ring["first_extra_s"], trims=tuple(retimer["ring_s"]),
                              div_release=retimer["div_s"], div4_delay=data["dividers"]["div4_s"],
                              div678_delay=data["dividers"]["div678_s"], offset=data["detector"]["offset_s"])
-        except (KeyError, TypeError, json.JSONDecodeError) as error:
-            raise ModelError(f"{path}: {error!r}") from error
-        parameters.check(path)
+        except (KeyError, TypeError) as error:
+            raise ModelError(f"{source}: {error!r}") from error
+        parameters.check(source)
         return parameters
 
     def check(self, source):

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy import optimize, signal, special
 
-from lickstart import measure
+from lickstart import acquisition, measure
 from lickstart.model import T_REF, UNITS
 
 F_REF       = 1 / T_REF
@@ -304,14 +304,17 @@ class Filter:
     """rtl/lickstart_filter.sv held in one gear, in 1/64 unit, one decision an edge. Unquantised, the
     integral reaches the ring as a fractional unit count."""
 
-    def __init__(self, gear, integral, quantised=True):
+    def __init__(self, gear, integral, quantised=True, accumulator=0, prop=0):
         self.gear = gear
         self.quantised = quantised
         self.integral = int(round(integral)) if quantised else float(integral)
-        self.accumulator = 0
-        self.prop = 0
+        self.accumulator = accumulator
+        self.prop = prop
         if quantised and gear.sigma_delta:
-            self.units = self.integral // STEPS        # a preset clears the sigma-delta
+            # The accumulator holds less than the fraction exactly when its last count carried. A zero
+            # accumulator is taken as a preset's, which clears the sigma-delta and counts whole units.
+            carry = 0 < accumulator < self.integral % STEPS
+            self.units = self.integral // STEPS + int(carry)
         else:
             self.count_units()
 
@@ -338,25 +341,85 @@ class Trace:
     output: np.ndarray           # divided edge timing (s)
     units: np.ndarray
     prop: np.ndarray
+    gear: tuple = ()             # acquire, wide or narrow on each edge, for a sequenced filter
+
+
+class Sequenced:
+    """rtl/lickstart_filter.sv from a preset into its acquisition, then its wide and narrow gears, one run of
+    lickstart.acquisition's filter, which is checked against the RTL edge by edge."""
+
+    def __init__(self, registers, integral):
+        self.filter = acquisition.Filter(registers, 1)
+        self.filter.preset(integral)
+        self.read()
+
+    def step(self, early):
+        self.filter.step(np.array([early]))
+        self.read()
+
+    def read(self):
+        state = self.filter
+        self.units, self.prop = int(state.units[0]), int(state.prop[0])
+        self.gear = "narrow" if state.narrow[0] else ("acquire" if state.acquiring[0] else "wide")
 
 
 @dataclass(frozen=True)
 class Disturbance:
-    """Noise samples of one run, each one value a reference edge (s)."""
+    """Noise samples of one run, each one value a reference edge (s). A positive reference sample is a late
+    reference edge."""
     ring: np.ndarray
     reference: np.ndarray
     detector: np.ndarray
 
 
-def run(ring, gear, cycles, disturbance=None, offset=0.0, resolution=0.0, quantised=True):
-    """The locked loop from its lock code, edge by edge.
+def reference_step(size, edge, cycles):
+    """A reference edge that moves by size (s, positive later) on edge and stays there."""
+    quiet = np.zeros(cycles)
+    stepped = np.where(np.arange(cycles) >= edge, float(size), 0.0)
+    return Disturbance(quiet, stepped, quiet)
 
-    The codes set on edge k answer the decision of edge k - LATENCY and hold until edge k + 1. The detector
-    decides early when the divided edge less the reference is below its offset, as lickstart.model's does,
-    and inside its resolution it keeps its last decision.
+
+@dataclass(frozen=True)
+class Start:
+    """Loop state at the first edge of a run."""
+    integral: int                # filter integral in 1/64 unit
+    error: float                 # divided edge less reference edge at the first edge (s)
+    accumulator: int = 0         # sigma-delta, zero after a preset
+    prop: int = 0                # element code in force at the first edge
+    pending: tuple = ()          # decisions made whose codes have not landed, oldest first
+
+    def __post_init__(self):
+        for name, top in (("integral", FULL), ("accumulator", STEPS - 1), ("prop", 3)):
+            value = getattr(self, name)
+            if not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
+                raise NoiseError(f"start {name} {value!r} is not a whole number from 0 to {top}")
+        if not (isinstance(self.error, (int, float)) and math.isfinite(self.error)):
+            raise NoiseError(f"start error {self.error!r} is not a finite time")
+        if len(self.pending) > LATENCY:
+            raise NoiseError(f"{len(self.pending)} decisions pending, more than the latency of {LATENCY} edges")
+
+
+def run(ring, gear, cycles, disturbance=None, offset=0.0, resolution=0.0, quantised=True, start=None):
+    """The locked loop edge by edge, from its lock code with no error unless a Start is given.
+
+    gear is a Gear, held throughout, or an acquisition.Registers, for the filter's own sequence of gears from
+    a preset at the Start's integral.
+
+    The codes set on edge k answer the decision of edge k - LATENCY and hold until edge k + 1, so pending
+    decisions land on the first edges and a start without any holds its codes for LATENCY edges, as the RTL
+    filter does after a preset. The detector decides early when the divided edge less the reference is below
+    its offset, as lickstart.model's does, and inside its resolution it keeps its last decision.
     """
-    lock = ring.lock_units(gear) * STEPS
-    loop_filter = Filter(gear, lock, quantised)
+    sequenced = isinstance(gear, acquisition.Registers)
+    if sequenced and (start is None or start.accumulator or start.prop or not quantised):
+        raise NoiseError("a sequenced filter starts quantised from a preset, with a Start")
+    if start is None:
+        loop_filter = Filter(gear, ring.lock_units(gear) * STEPS, quantised)
+        theta, pending = 0.0, []
+    else:
+        loop_filter = (Sequenced(gear, start.integral) if sequenced
+                       else Filter(gear, start.integral, quantised, start.accumulator, start.prop))
+        theta, pending = float(start.error), [bool(early) for early in start.pending]
     periods = ring.periods.tolist()
     if disturbance is None:
         quiet = np.zeros(cycles)
@@ -366,13 +429,13 @@ def run(ring, gear, cycles, disturbance=None, offset=0.0, resolution=0.0, quanti
     ring_noise, reference, detector = (samples.tolist() for samples in
                                        (disturbance.ring, disturbance.reference, disturbance.detector))
 
-    error, output, units, prop = [], [], [], []
-    decisions = []
-    theta = 0.0
-    early = False
+    # decisions[k] is the decision of edge k - LATENCY, None before the run
+    error, output, units, prop, gears = [], [], [], [], []
+    decisions = [None] * (LATENCY - len(pending)) + pending
+    early = bool(decisions[-1])
     for edge in range(cycles):
-        if edge >= LATENCY:
-            loop_filter.step(decisions[edge - LATENCY])
+        if decisions[edge] is not None:
+            loop_filter.step(decisions[edge])
         divided = theta + ring_noise[edge]
         seen = divided - reference[edge] + detector[edge] - offset
         if abs(seen) >= resolution / 2:
@@ -382,6 +445,8 @@ def run(ring, gear, cycles, disturbance=None, offset=0.0, resolution=0.0, quanti
         output.append(divided)
         units.append(loop_filter.units)
         prop.append(loop_filter.prop)
+        if sequenced:
+            gears.append(loop_filter.gear)
 
         count = loop_filter.units
         if isinstance(count, int):
@@ -389,7 +454,14 @@ def run(ring, gear, cycles, disturbance=None, offset=0.0, resolution=0.0, quanti
         else:
             period = ring.period(count, loop_filter.prop)
         theta += ring.ratio * period - T_REF
-    return Trace(np.array(error), np.array(output), np.array(units, float), np.array(prop))
+    return Trace(np.array(error), np.array(output), np.array(units, float), np.array(prop), tuple(gears))
+
+
+def phase_error(trace, disturbance=None):
+    """Divided edge less reference edge on every edge of a run (s), positive when the divided edge is late."""
+    if disturbance is None:
+        return trace.output.copy()
+    return trace.output - np.asarray(disturbance.reference, float)[:trace.output.size]
 
 
 def spectral_samples(psd, cycles, rng):

@@ -19,27 +19,42 @@ STYLE = {"figure.figsize": (6.4, 3.6), "figure.dpi": 110, "font.size": 9, "axes.
 
 
 def lock(source, target):
-    """Phase error per reference cycle of the settling run and of the transistor run."""
+    """Phase error per reference cycle: the settling run, and the transistor run with the model's own loop
+    through the same reference step."""
     summary = json.loads(Path(source).read_text())
     settle = summary["settle"]
     transistor = summary["transistor"]
+    step = summary["step"]
     figures = summary["figures"]
-    with plt.rc_context(STYLE):
-        figure, (left, right) = plt.subplots(1, 2, gridspec_kw={"width_ratios": [3, 1]}, sharey=True)
+    with plt.rc_context({**STYLE, "figure.figsize": (7.2, 3.8)}):
+        figure, (left, right) = plt.subplots(1, 2, gridspec_kw={"width_ratios": [3, 2]})
         cycles = range(1, len(settle["errors_ps"]) + 1)
         narrow = [cycle for cycle, flag in zip(cycles, settle["narrow"]) if flag]
         left.plot(cycles, settle["errors_ps"], ".-", markersize=2, linewidth=0.6)
         if narrow:
             left.axvline(narrow[0], color="grey", linestyle="--", linewidth=0.8)
             left.text(narrow[0], max(settle["errors_ps"]), " narrow gear", fontsize=8, va="top")
-        left.set_xlabel("reference cycle after release")
+        left.set_xlabel("compared edge after the release")
         left.set_ylabel("divided less reference edge (ps)")
-        left.set_title(f"settling run, behavioural ring and dividers ({summary['corner']})", fontsize=9)
-        right.plot(range(1, len(transistor["errors_ps"]) + 1), transistor["errors_ps"], "o-", markersize=3)
-        right.set_xlabel("reference cycle")
-        right.set_title("transistors alone,\nreference moved at 4 and 7", fontsize=9)
-        figure.suptitle(f"start {figures['start_error_ps']:.1f} ps, hold {figures['hold_error_ps']:.2f} ps "
-                        f"over the last 16 cycles", fontsize=9)
+        left.set_title("settling run, behavioural ring and dividers", fontsize=9)
+
+        lock, after = transistor["lock"]["errors_ps"], transistor["restart"]["errors_ps"]
+        gap = 3
+        right.plot(range(1, len(lock) + 1), lock, "o-", markersize=2.5, linewidth=0.7, label="transistors")
+        right.plot(range(1, len(step["model_ps"]) + 1), step["model_ps"], "x--", markersize=3, linewidth=0.7,
+                   label="model, same step")
+        restart = range(len(lock) + gap + 1, len(lock) + gap + 1 + len(after))
+        right.plot(restart, after, "o-", markersize=2.5, linewidth=0.7, color="tab:blue")
+        right.axvspan(len(lock) + 0.5, len(lock) + gap + 0.5, color="grey", alpha=0.15)
+        right.text(len(lock) + gap / 2 + 0.5, min(lock + after), "standby", fontsize=7, ha="center",
+                   va="bottom", rotation=90)
+        right.set_xlabel("compared edge, standby left out")
+        moved = "earlier" if step["size_ps"] < 0 else "later"
+        right.set_title(f"transistors, reference {abs(step['size_ps']):.0f} ps {moved}", fontsize=9)
+        right.legend(fontsize=7, loc="upper right")
+        figure.suptitle(f"{summary['corner']}: settling start {figures['start_error_ps']:.1f} ps and hold "
+                        f"{figures['hold_error_ps']:.2f} ps; step {figures['step_error_pct']:.1f} % from the model; "
+                        f"restart {figures['restart_error_ps']:.1f} ps", fontsize=9)
         figure.tight_layout()
         figure.savefig(target)
 

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lickstart import loop, spice
+from lickstart import fits, loop, spice
 from lickstart.measure import MeasureError, edges, read_wrdata
 
 BENCHES = spice.ROOT / "benches"
@@ -480,24 +480,26 @@ def check_error(base, other, curve, period):
 # the measurement
 # ---------------------------------------------------------------------------
 def measure(at, folder, pool, coarse, units, prop=0, checks=False):
-    """Ring ISF and device noise, refbuf and detector noise at one corner, from transistor runs."""
+    """Ring ISF and device noise, refbuf and detector noise at one corner, from transistor runs.
+
+    pool is an executor, or a pair of them: the first for the bias and ISF transients, the second for the
+    short runs."""
     folder = Path(folder)
     began = time.monotonic()
     codes = code_params(coarse, units, prop)
     minutes = {}
+    pool, side = pool if isinstance(pool, tuple) else (pool, pool)
 
-    def timed(name, function, *arguments):
+    def timed(name, function, *arguments, into=pool):
         def run():
             start = time.monotonic()
             result = function(*arguments)
             minutes[name] = (time.monotonic() - start) / 60
             return result
-        return pool.submit(run)
+        return into.submit(run)
 
     # unkicked copies first: the period sets the kick spacing, one period gives the bias points
     bias_run = timed("bias", isf_run, at, folder / "bias", codes, BIAS_STOP, 1, STEP, 0.0, BIAS_STOP)
-    refbuf = timed("refbuf", refbuf_noise, at, folder / "refbuf")
-    detector = timed("detector", detector_noise, at, folder / "bbpd")
     waves, _, _ = bias_run.result()
     f0_bias, tau_bias, volts = bias_points(waves, at, BIAS_POINTS)
     period = 1 / f0_bias
@@ -508,8 +510,12 @@ def measure(at, folder, pool, coarse, units, prop=0, checks=False):
                                   step, charge)
                       for name, step, charge in (("coarse", STEP, KICK_CHARGE), ("fine", FINE_STEP, KICK_CHARGE),
                                                  ("double", STEP, 2 * KICK_CHARGE))}
+
+    # short runs, queued behind the ISF run
+    refbuf = timed("refbuf", refbuf_noise, at, folder / "refbuf", into=side)
+    detector = timed("detector", detector_noise, at, folder / "bbpd", into=side)
     noise_runs = [timed(f"noise{index}", node_noise, at, folder / f"noise{index:02d}", codes,
-                        {node: volts[node][index] for node in NODES})
+                        {node: volts[node][index] for node in NODES}, into=side)
                   for index in range(BIAS_POINTS)]
 
     # ISF from the long run
@@ -599,7 +605,7 @@ def main(argv=None):
         try:
             coarse, units = args.coarse, 32 if args.units is None else args.units
             if coarse is None:
-                coarse, scanned, _ = loop.choose_coarse(at, args.out / "ring", pool)
+                coarse, scanned, _ = fits.choose_coarse(at, args.out / "ring", pool)
                 print(f"# coarse code {coarse} at {scanned[coarse] / 1e9:.4f} GHz with fine 32", flush=True)
             sources = measure(at, args.out, pool, coarse, units, checks=args.checks)
         finally:

@@ -216,10 +216,11 @@ def watched(command, folder, env, progress):
     return b"".join(chunks).decode(errors="replace").replace("\r", "\n"), code
 
 
-def run(body, folder, name, at, cells=True, title=None, progress=None):
+def run(body, folder, name, at, cells=True, title=None, progress=None, tolerated=None):
     """Write and run one deck in folder. Returns the log text; any ngspice error raises.
 
-    progress, when given, is called with the simulated time as the run goes on.
+    progress, when given, is called with the simulated time as the run goes on. tolerated, a compiled
+    pattern, names error lines that the caller judges from the log itself.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -237,7 +238,8 @@ def run(body, folder, name, at, cells=True, title=None, progress=None):
         log, code = watched(command, folder, environment(folder), progress)
     (folder / f"{name}.log").write_text(log)
     # a failed measure is judged by values(), which knows the optional ones
-    errors = [line.strip() for line in log.split("\n") if ERROR.search(line) and not FAILED.match(line)]
+    errors = [line.strip() for line in log.split("\n") if ERROR.search(line) and not FAILED.match(line)
+              and not (tolerated and tolerated.search(line))]
     if errors or code != 0:
         cause = errors[0] if errors else f"exit code {code}"
         raise SimulationError(f"ngspice failed on {deck}: {cause}")

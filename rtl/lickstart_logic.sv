@@ -32,6 +32,11 @@ module lickstart_logic (
     // registers
     logic        standby;
     logic        recalibrate;
+    logic        manual;
+    logic [6:0]  manual_coarse;
+    logic [6:0]  manual_units;
+    logic [4:0]  manual_trim;
+    logic [4:0]  manual_presets;
     logic [5:0]  ki_acquire;
     logic [5:0]  ki_wide;
     logic [5:0]  ki_narrow;
@@ -105,6 +110,11 @@ module lickstart_logic (
         .sel             (sel),
         .standby         (standby),
         .recalibrate     (recalibrate),
+        .manual          (manual),
+        .manual_coarse   (manual_coarse),
+        .manual_units    (manual_units),
+        .manual_trim     (manual_trim),
+        .manual_presets  (manual_presets),
         .ki_acquire      (ki_acquire),
         .ki_wide         (ki_wide),
         .ki_narrow       (ki_narrow),
@@ -208,6 +218,11 @@ module lickstart_logic (
         .ratio          (ratio),
         .standby        (standby),
         .recalibrate    (recalibrate),
+        .manual         (manual),
+        .manual_coarse  (manual_coarse),
+        .manual_units   (manual_units),
+        .manual_trim    (manual_trim),
+        .manual_presets (manual_presets),
         .prop_acquire   (prop_acquire),
         .prop_wide      (prop_wide),
         .prop_narrow    (prop_narrow),

@@ -14,6 +14,11 @@ module lickstart_registers (
     output logic [1:0]  sel,
     output logic        standby,
     output logic        recalibrate,
+    output logic        manual,
+    output logic [6:0]  manual_coarse,
+    output logic [6:0]  manual_units,
+    output logic [4:0]  manual_trim,
+    output logic [4:0]  manual_presets,
     output logic [5:0]  ki_acquire,
     output logic [5:0]  ki_wide,
     output logic [5:0]  ki_narrow,
@@ -57,6 +62,11 @@ module lickstart_registers (
             sel             <= 2'd2;
             standby         <= 1'b0;
             recalibrate     <= 1'b0;
+            manual          <= 1'b0;
+            manual_coarse   <= 7'd64;
+            manual_units    <= 7'd32;
+            manual_trim     <= '0;
+            manual_presets  <= '0;
             ki_acquire      <= 6'd12;
             ki_wide         <= 6'd2;
             ki_narrow       <= 6'd1;
@@ -68,12 +78,16 @@ module lickstart_registers (
             fine_gain       <= 8'd64;
         end else begin
             recalibrate <= 1'b0;
+
+            // A write to a code address stores a manual start code, while a
+            // read of it returns the live code.
             if (reg_write)
                 case (reg_addr)
                     CONTROL: begin
                         sel         <= reg_wdata[1:0];
                         standby     <= reg_wdata[2];
                         recalibrate <= reg_wdata[3];
+                        manual      <= reg_wdata[4];
                     end
                     KI_ACQ:  ki_acquire      <= reg_wdata[5:0];
                     KI_WIDE: ki_wide         <= reg_wdata[5:0];
@@ -82,13 +96,17 @@ module lickstart_registers (
                     ACQUIRE: acquire_changes <= reg_wdata[4:0];
                     GEAR:    gear_changes    <= reg_wdata[4:0];
                     GAIN:    fine_gain       <= reg_wdata;
+                    COARSE:  manual_coarse   <= reg_wdata[6:0];
+                    UNITS:   manual_units    <= reg_wdata[6:0];
+                    TRIM:    manual_trim     <= reg_wdata[4:0];
+                    PRESETS: manual_presets  <= reg_wdata[4:0];
                     default: ;
                 endcase
         end
 
     always_comb
         case (reg_addr)
-            CONTROL:  reg_rdata = {5'b0, standby, sel};
+            CONTROL:  reg_rdata = {3'b0, manual, 1'b0, standby, sel};
             KI_ACQ:   reg_rdata = {2'b0, ki_acquire};
             KI_WIDE:  reg_rdata = {2'b0, ki_wide};
             KI_NAR:   reg_rdata = {2'b0, ki_narrow};

@@ -10,6 +10,11 @@ module lickstart_sequencer (
     input  logic [5:0]  ratio,
     input  logic        standby,
     input  logic        recalibrate,
+    input  logic        manual,
+    input  logic [6:0]  manual_coarse,
+    input  logic [6:0]  manual_units,
+    input  logic [4:0]  manual_trim,
+    input  logic [4:0]  manual_presets,
     input  logic [2:0]  prop_acquire,
     input  logic [1:0]  prop_wide,
     input  logic [1:0]  prop_narrow,
@@ -212,7 +217,22 @@ module lickstart_sequencer (
                         filter_preset <= 1'b1;
                         filter_enable <= 1'b0;
                         integ_init    <= 13'd2048;
-                        if (cycle == 5'(HOLD_CYCLES - 1)) begin
+                        if (manual) begin
+                            // Manual start. WAKE is entered at step 1, so it
+                            // releases the ring on the next edge. clr drops
+                            // here because the monitor and the lock detector
+                            // need cntfe counting once locked.
+                            state         <= WAKE;
+                            step          <= 2'd1;
+                            coarse        <= manual_coarse;
+                            trim          <= manual_trim;
+                            {div678_start, div4_start} <= manual_presets;
+                            acquire_skip  <= 1'b1;
+                            clr           <= 1'b0;
+                            integ_init    <= within_bank($signed({3'b0, manual_units, 6'b100000})
+                                                         + $signed({3'b0, half_narrow})
+                                                         - $signed({3'b0, half_wide}));
+                        end else if (cycle == 5'(HOLD_CYCLES - 1)) begin
                             state        <= SEARCH;
                             search_start <= 1'b1;
                             run_ring     <= 1'b1;
@@ -298,7 +318,8 @@ module lickstart_sequencer (
                     end
 
                     // Phase-aligned restart: into the acquisition after the
-                    // search, into the wide gear after refinement or standby.
+                    // search, into the wide gear after refinement, standby or
+                    // a manual start.
                     START, RESUME, WAKE:
                         if (step == 2'd0) begin
                             run_ring      <= 1'b0;

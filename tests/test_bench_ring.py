@@ -202,6 +202,22 @@ def test_failed_run_is_not_repeated(monkeypatch, tmp_path):
     assert len(releases.params) == 1
 
 
+def test_release_takes_the_step(monkeypatch, tmp_path):
+    releases = Releases([FIGURES, FIGURES])
+    monkeypatch.setattr(ring, "simulate", releases.simulate)
+    ring.measure(TT, tmp_path, 59, 32, 0, 125e-12)
+    ring.measure(TT, tmp_path, 59, 32, 0, 125e-12, step=2e-12)
+    assert [params["tstep"] for params in releases.params] == [1e-12, 2e-12]
+    assert re.search(r"(?m)^\.param\s+tstep\s*=\s*1p\s*$", ring.DECK.read_text())
+
+
+def test_release_step_reaches_the_deck(ngspice, tmp_path):
+    ring.measure(TT, tmp_path / "run", 59, 32, 0, 125e-12, step=2e-12)
+    ring.measure(TT, tmp_path / "run", 59, 32, 0, 125e-12)
+    assert [last_param(deck, "tstep") for deck in ngspice.decks] == ["2e-12", "1e-12"]
+    assert sorted(path.name for path in (tmp_path / "run").glob("*.sp")) == ["c59_f32_p0.sp", "c59_f32_p0_s2.sp"]
+
+
 def test_unknown_code_fails_before_a_run(monkeypatch, tmp_path):
     releases = Releases([FIGURES])
     monkeypatch.setattr(ring, "simulate", releases.simulate)

@@ -2,10 +2,14 @@
 # test_blockfit.py  block fit records: writing, reading and their checks
 # ---------------------------------------------------------------------------
 import json
+from concurrent.futures import Future
+from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from lickstart import blockfit
+from lickstart import blockfit, fits, spice
+from lickstart.benches import ring
 from lickstart.blockfit import BlockfitError
 
 
@@ -89,3 +93,60 @@ def test_exponent_from_known_carries():
     carries = blockfit.carry_periods(base, bits, 0.12)
     assert blockfit.fit_exponent(base, bits, carries) == pytest.approx(0.12, abs=1e-4)
     assert carries[6] > base + sum(bits[:6]) + 1e-12
+
+
+# ---------------------------------------------------------------------------
+# runs of the block fits
+# ---------------------------------------------------------------------------
+class Pool:
+    """Runs every job as it is submitted."""
+
+    def submit(self, function, *arguments, **options):
+        job = Future()
+        try:
+            job.set_result(function(*arguments, **options))
+        except Exception as error:
+            job.set_exception(error)
+        return job
+
+
+def test_runs_take_the_loop_step_and_follow_the_search(monkeypatch, tmp_path):
+    """Every run but the elements' releases takes the loop's step, and only the search runs before the code."""
+    events = []
+
+    def release(at, folder, coarse, fine, prop, period_s=ring.SLOWEST_PERIOD_S, window=ring.WINDOW_EDGES,
+                step=ring.STEP):
+        events.append(("release", Path(folder).name, coarse, fine, window, step))
+        period = (100 + 0.4 * coarse + 0.04 * fine + 0.01 * prop) * 1e-12
+        return {"freq_hz": 1 / period, "start_delay_s": 20e-12}
+
+    def chain(at, folder, coarse, units, trim, start4, start678, step=None):
+        events.append(("chain", step))
+        return {}
+
+    def retimer(at, folder):
+        events.append(("retimer",))
+        return 140e-12, 200e-12, 120e-12
+
+    def detector(at, folder):
+        events.append(("detector",))
+        return SimpleNamespace(offset_s=-1e-12)
+
+    timing = {"ring_start": 49e-12, "first_extra": 1.5e-12, "div4_tcq": 30e-12, "div678_tcq": 35e-12,
+              "period": 125e-12}
+    monkeypatch.setattr(ring, "measure", release)
+    monkeypatch.setattr(blockfit, "chain_run", chain)
+    monkeypatch.setattr(blockfit, "retimer_ends", retimer)
+    monkeypatch.setattr(blockfit.bbpd, "threshold", detector)
+    monkeypatch.setattr(blockfit, "fit_chain", lambda wave, at, start4, start678: timing)
+    monkeypatch.setattr(blockfit, "anchored", lambda record, at, period: record)
+
+    record, _ = blockfit.fits_and_chain(spice.Corner("tt", "tt", 0.7, 25.0), tmp_path, Pool(),
+                                        on_coarse=lambda code: events.append(("coarse", code)))
+    assert record["ring"]["fine_coarse"] == 59
+    elements = [event for event in events if event[0] == "release" and event[4] == ring.PROP_WINDOW_EDGES]
+    assert len(elements) == 3 and {event[-1] for event in elements} == {ring.STEP}
+    assert {event[-1] for event in events if event[0] in ("release", "chain") and event not in elements} == {fits.STEP}
+    found = events.index(("coarse", 59))
+    assert found > 2 and all(event[:2] == ("release", "ring") and event[3] == 32 for event in events[:found])
+    assert events[found + 1:found + 4] == [("retimer",), ("chain", fits.STEP), ("detector",)]

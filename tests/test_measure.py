@@ -121,6 +121,57 @@ def test_average_outside_the_run_fails():
 
 
 # ---------------------------------------------------------------------------
+# step response
+# ---------------------------------------------------------------------------
+STEP_EDGE = 3
+
+
+def step_response():
+    """Divided less reference: a 15 ps step on edge 3, corrected in 12 equal edges, then held."""
+    correction = np.concatenate([np.linspace(0, 15e-12, 13), np.full(5, 15e-12)])
+    return np.concatenate([np.zeros(STEP_EDGE), correction - 15e-12])
+
+
+def test_step_error_of_a_scaled_response():
+    model = step_response()
+    assert measure.step_error(1.3 * model, model, STEP_EDGE) == pytest.approx(30.0, rel=1e-9, abs=0)
+
+
+def test_step_error_in_both_orders():
+    model, larger = step_response(), 1.3 * step_response()
+    assert measure.step_error(larger, model, STEP_EDGE) == pytest.approx(30.0, rel=1e-9, abs=0)
+    assert measure.step_error(model, larger, STEP_EDGE) == pytest.approx(100 * 0.3 / 1.3, rel=1e-9, abs=0)
+
+
+def test_step_error_catches_a_lag_of_one_edge():
+    """A correction one edge late differs by the largest one-edge change, 1.25 ps of 15 ps."""
+    model = step_response()
+    late = np.concatenate([model[:STEP_EDGE + 1], model[STEP_EDGE:-1]])
+    assert measure.step_error(late, model, STEP_EDGE) == pytest.approx(100 * 1.25 / 15, rel=1e-9, abs=0)
+
+
+def test_step_error_of_identical_responses():
+    assert measure.step_error(step_response(), step_response(), STEP_EDGE) == 0.0
+
+
+def test_step_error_rejects_bad_responses():
+    model = step_response()
+    with pytest.raises(MeasureError, match="not empty"):
+        measure.step_error([], [], 0)
+    with pytest.raises(MeasureError, match="equal length"):
+        measure.step_error(model[:-1], model, STEP_EDGE)
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.step_error(np.where(np.arange(model.size) == 6, np.nan, model), model, STEP_EDGE)
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.step_error(model, np.where(np.arange(model.size) == 6, np.nan, model), STEP_EDGE)
+    for first in (-1, model.size - 2, model.size, 3.0):
+        with pytest.raises(MeasureError, match="step edge"):
+            measure.step_error(model, model, first)
+    with pytest.raises(MeasureError, match="does not correct"):
+        measure.step_error(model, np.full(model.size, -15e-12), STEP_EDGE)
+
+
+# ---------------------------------------------------------------------------
 # bad input
 # ---------------------------------------------------------------------------
 def test_missing_waveform_file(tmp_path):

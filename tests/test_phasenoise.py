@@ -14,7 +14,7 @@ import pytest
 from lickstart import acquisition, blockfit, phasenoise
 from lickstart.benches import model as bench
 from lickstart.model import Parameters
-from lickstart.phasenoise import F_REF, T_REF, Loop, NoiseError
+from lickstart.phasenoise import F_REF, STEPS, T_REF, Loop, NoiseError
 
 
 # stand-ins for lickstart.sources
@@ -226,6 +226,88 @@ def test_largest_tone_of_a_sine():
 
 
 # ---------------------------------------------------------------------------
+# runs from a given state
+# ---------------------------------------------------------------------------
+def typical_ring():
+    return phasenoise.Ring.fitted(Parameters.read(Path(__file__).parent / "cases" / "model_tt.json"), 32)
+
+
+@pytest.mark.parametrize("name", ["wide", "narrow"])
+def test_start_at_the_lock_code_repeats_the_plain_run(name):
+    ring, gear = typical_ring(), phasenoise.gears()[name]
+    lock = round(ring.lock_units(gear) * STEPS)
+    plain = phasenoise.run(ring, gear, 200)
+    started = phasenoise.run(ring, gear, 200, start=phasenoise.Start(integral=lock, error=0.0))
+    for array in ("error", "output", "units", "prop"):
+        assert np.array_equal(getattr(started, array), getattr(plain, array)), array
+
+
+def test_start_error_is_the_first_edge_less_reference():
+    ring, wide = typical_ring(), phasenoise.gears()["wide"]
+    lock = round(ring.lock_units(wide) * STEPS)
+    trace = phasenoise.run(ring, wide, 2, start=phasenoise.Start(lock, -2e-12))
+    held = ring.ratio * ring.periods[(lock + STEPS // 2) // STEPS, 0] - T_REF
+    assert phasenoise.phase_error(trace) == pytest.approx([-2e-12, held - 2e-12], rel=1e-9, abs=0)
+
+
+def test_pending_decisions_land_on_the_first_edges():
+    """50 units and 31 steps round to 50 units, one early step of 2 takes them to 51."""
+    ring, wide = typical_ring(), phasenoise.gears()["wide"]
+    integral = 50 * STEPS + 31
+    both = phasenoise.run(ring, wide, 3, start=phasenoise.Start(integral, 0.0, pending=(True, False)))
+    assert list(both.units[:2]) == [51, 50]
+    assert list(both.prop[:2]) == [3, 0]
+
+    # a single pending decision is the last edge's, so it lands on edge 1
+    one = phasenoise.run(ring, wide, 3, start=phasenoise.Start(integral, 0.0, pending=(True,)))
+    assert list(one.units[:2]) == [50, 51]
+    assert list(one.prop[:2]) == [0, 3]
+
+
+def test_narrow_start_counts_units_as_the_sigma_delta():
+    """50 units and 40 steps: a preset counts 50, an accumulator below 40 has just carried. One early step of
+    1 then adds 41 to the accumulator."""
+    ring, narrow = typical_ring(), phasenoise.gears()["narrow"]
+    integral = 50 * STEPS + 40
+    for accumulator, units in ((0, [50, 50]), (30, [51, 51]), (50, [50, 51])):
+        start = phasenoise.Start(integral, 0.0, accumulator, pending=(True,))
+        assert list(phasenoise.run(ring, narrow, 2, start=start).units) == units, accumulator
+
+
+def test_reference_step_in_the_wide_gear():
+    """A reference 15 ps later from edge 2 lands whole. From edge 3 the elements are on and each edge takes
+    back half their period step plus what the rounded unit count adds, times the ratio."""
+    ring, wide = typical_ring(), phasenoise.gears()["wide"]
+    lock_units = ring.lock_units(wide)
+    lock = round(lock_units * STEPS)
+    size, cycles = 15e-12, 14
+    step = phasenoise.reference_step(size, 2, cycles)
+    trace = phasenoise.run(ring, wide, cycles, step, start=phasenoise.Start(lock, 0.0))
+    phase = phasenoise.phase_error(trace, step)
+
+    # start codes held on edges 0 and 1
+    held = ring.ratio * ring.periods[(lock + STEPS // 2) // STEPS, 0] - T_REF
+    assert held < 0
+    assert phase[:3] == pytest.approx([0.0, held, 2 * held - size], rel=1e-9, abs=0)
+
+    # edge 2 answers the late decision of edge 0 (an error of exactly zero), edge 3 on the early ones after it
+    for edge in range(2, cycles - 1):
+        units = (lock + wide.ki * (edge - 3) + STEPS // 2) // STEPS
+        prop = 0 if edge == 2 else wide.elements
+        assert (trace.units[edge], trace.prop[edge]) == (units, prop), edge
+        moved = ring.ratio * ring.periods[units, prop] - T_REF
+        assert phase[edge + 1] - phase[edge] == pytest.approx(moved, rel=1e-9, abs=0), edge
+
+    # shrinking by about the elements' half step and the rounding
+    rise = np.diff(phase[3:])
+    assert np.all(rise > 0) and phase[-1] < 0
+    units = trace.units[3:-1].astype(int)
+    half = ring.ratio * (ring.periods[units, 3] - ring.periods[units, 0]) / 2
+    fine = ring.periods[units + 1, 0] - ring.periods[units, 0]
+    assert rise == pytest.approx(half + ring.ratio * fine * (units - lock_units), rel=1e-3, abs=0)
+
+
+# ---------------------------------------------------------------------------
 # failing inputs
 # ---------------------------------------------------------------------------
 def test_bad_registers_and_steps_fail():
@@ -255,6 +337,17 @@ def test_short_noise_samples_fail():
     short = phasenoise.Disturbance(np.zeros(10), np.zeros(10), np.zeros(10))
     with pytest.raises(NoiseError, match="shorter"):
         phasenoise.run(model.ring, model.gears["narrow"], 100, short)
+
+
+def test_bad_start_fails():
+    with pytest.raises(NoiseError, match="pending"):
+        phasenoise.Start(3236, 0.0, pending=(True,) * (phasenoise.LATENCY + 1))
+    with pytest.raises(NoiseError, match="integral"):
+        phasenoise.Start(phasenoise.FULL + 1, 0.0)
+    with pytest.raises(NoiseError, match="accumulator"):
+        phasenoise.Start(3236, 0.0, accumulator=STEPS)
+    with pytest.raises(NoiseError, match="not a finite time"):
+        phasenoise.Start(3236, math.nan)
 
 
 def test_loop_without_a_crossing_fails():

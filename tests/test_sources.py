@@ -2,6 +2,7 @@
 # test_sources.py  phase-noise arithmetic, kick reading and noise spectra
 # ---------------------------------------------------------------------------
 import math
+from concurrent.futures import Future
 
 import numpy as np
 import pytest
@@ -219,3 +220,48 @@ def test_detector_noise_at_tt(tmp_path):
     assert 10e9 < found["dsa_slew_v_per_s"] < 500e9
     assert 1e-15 < found["sampler_s"] < found["timing_s"] < 1e-12
     assert found["timing_s"] == pytest.approx(math.hypot(found["sampler_s"], found["buffer_s"]), rel=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# scheduling of the runs
+# ---------------------------------------------------------------------------
+class Pool:
+    """Runs every job as it is submitted, noting its own name for each."""
+
+    def __init__(self, name, log):
+        self.name, self.log = name, log
+
+    def submit(self, function):
+        self.log.append(self.name)
+        job = Future()
+        job.set_result(function())
+        return job
+
+
+class Stop(Exception):
+    pass
+
+
+@pytest.mark.parametrize("paired", [True, False])
+def test_isf_runs_keep_their_pool_and_the_short_runs_queue_behind(monkeypatch, tmp_path, paired):
+    pools, folders = [], []
+
+    def run(at, folder, *arguments):
+        folders.append(folder.name)
+        return None, None, None
+
+    def settled(waves, at):
+        raise Stop
+
+    for name in ("isf_run", "refbuf_noise", "detector_noise", "node_noise"):
+        monkeypatch.setattr(sources, name, run)
+    monkeypatch.setattr(sources, "bias_points", lambda waves, at, points: (
+        F0, TAU[:points], {node: np.zeros(points) for node in sources.NODES}))
+    monkeypatch.setattr(sources, "settled_edges", settled)
+    isf = Pool("isf", pools)
+    with pytest.raises(Stop):
+        sources.measure(spice.Corner("tt", "tt", 0.7, 25.0), tmp_path, (isf, Pool("side", pools)) if paired else isf,
+                        33, 32)
+    short = "side" if paired else "isf"
+    names = ["refbuf", "bbpd"] + [f"noise{index:02d}" for index in range(sources.BIAS_POINTS)]
+    assert list(zip(pools, folders)) == [("isf", "bias"), ("isf", "isf")] + [(short, name) for name in names]

@@ -19,6 +19,11 @@ RESTART_LIMIT = 30e-12
 RATIOS        = {0: 24, 1: 28, 2: 32}
 CONTROL       = 0
 STATUS        = 8
+CODES         = (10, 11, 12, 13)  # coarse, units, trim, presets
+RECALIBRATE   = 8
+MANUAL        = 16
+MANUAL_LIMIT  = 100           # release to locked, reference cycles
+CALIBRATION   = ("SEARCH", "PRESET", "TRIM", "START", "REFINE", "RESUME")
 
 
 def parameters(corner):
@@ -351,6 +356,84 @@ async def loss_of_lock(dut):
     record(name, "search rerun", any(slot.state == "SEARCH" for slot in after))
     record(name, "locked again on a new band", harness.slots[-1].locked and harness.slots[-1].coarse != before,
            f"coarse {before} to {harness.slots[-1].coarse}")
+
+
+# ---------------------------------------------------------------------------
+# manual start from the codes of an earlier calibration
+# ---------------------------------------------------------------------------
+async def manual_start(name, harness, codes, release_at):
+    """Runs a manual start from codes until lock and 64 cycles on, with the ring expected to be released in
+    slot release_at."""
+    begin = release_at - 3
+    await harness.run(COLD_SLOTS, until=lambda slot: slot.index > release_at and slot.locked)
+    after = await hold_lock(harness, 64)
+    started = harness.slots[begin:]
+    states = sorted({slot.state for slot in started} & set(CALIBRATION))
+    record(name, "no search, preset or trim calibration", not states, ", ".join(states) or "none")
+
+    held = harness.first(lambda slot: not slot.run_ring, begin)
+    release = harness.first(lambda slot: slot.run_ring, held.index) if held else None
+    if release is None:
+        record(name, "ring released", False)
+        return
+    driven = (release.coarse, release.units, release.trim, release.presets)
+    record(name, "ring released on the cycle after HOLD sees manual", release.index == release_at,
+           f"slot {release.index} against {release_at}")
+
+    record(name, "released with the written codes", driven == codes,
+           f"coarse, units, trim, presets {driven} against {codes}")
+    record(name, "gate open from the release on", all(slot.gate_en for slot in harness.slots[release.index:]))
+
+    narrow = harness.first(lambda slot: slot.narrow, release.index)
+    locked = harness.first(lambda slot: slot.locked, release.index)
+    cycles = [None if slot is None else slot.index - release.index for slot in (narrow, locked)]
+    record(name, f"narrow gear and locked within {MANUAL_LIMIT} cycles of the release",
+           locked is not None and narrow is not None and cycles[1] <= MANUAL_LIMIT,
+           f"narrow gear at {cycles[0]}, locked at {cycles[1]} cycles")
+    record(name, "locked to the end", all(slot.locked for slot in after) and after[-1].state == "LOCKED",
+           f"state {after[-1].state}")
+
+    compared = [slot.error for slot in harness.slots[release.index:] if slot.error is not None]
+    errors = compared[7:]
+    record(name, "phase within 30 ps from the eighth compared edge", worst(errors) <= RESTART_LIMIT,
+           f"{ps(worst(errors))} over {len(errors)} edges")
+
+
+@cocotb.test()
+async def manual(dut):
+    """Codes read back after a cold start, written after a reset with manual set, restart the loop without a
+    calibration, and a recalibrate pulse with manual still set restarts it from them again."""
+    name = "manual"
+
+    # cold start, codes read over the bus
+    first = await cold_start(dut, "tt", 2)
+    if check_lock(name, first) is None:
+        return
+    await first.run(100)
+    tail = first.slots[-32:]
+    record(name, "coarse code held in the narrow gear before the read",
+           all(slot.narrow and slot.state == "LOCKED" and slot.coarse == tail[0].coarse for slot in tail))
+
+    codes = tuple([await first.read_register(address) for address in CODES])
+    last = first.slots[-1]
+    driven = (last.coarse, last.units, last.trim, last.presets)
+
+    # The units register reads the integral, and the ring gets its sigma-delta carry on top.
+    record(name, "codes read back as driven",
+           codes[0] == driven[0] and codes[2:] == driven[2:] and abs(codes[1] - driven[1]) <= 1,
+           f"coarse, units, trim, presets {codes}, driven {driven}")
+
+    # reset, codes written back with manual set
+    writes = [(address, code) for address, code in zip(CODES, codes)] + [(CONTROL, 2 | MANUAL)]
+    harness = Harness(dut, parameters("tt"), 2, Conditions(writes={RESET_SLOTS: writes}))
+    await harness.begin()
+    await manual_start(name, harness, codes, RESET_SLOTS + len(writes) + 1)
+    figure(name, "timeline", timeline(harness))
+
+    # recalibrate with manual still set
+    request = len(harness.slots)
+    harness.conditions.writes[request] = [(CONTROL, 2 | MANUAL | RECALIBRATE)]
+    await manual_start("manual_restart", harness, codes, request + 3)
 
 
 # ---------------------------------------------------------------------------

@@ -45,18 +45,21 @@ def noise_sources():
 # block runs
 # ---------------------------------------------------------------------------
 def measure_blocks(at, folder, workers):
-    """Block fits at the corner, written as a model record, and the noise sources beside them.
+    """Block fits at the corner, written as a model record, the noise sources and the cold start around it.
 
-    The noise runs start as soon as the coarse search has found its code, at the search's fine code, so
-    that the ring's long ISF transient overlaps the rest of the block fits.
+    The bias and ISF runs take one more worker of their own as soon as the coarse search has found its
+    code, because they are the longest path of the bench. The short noise runs and the cold start queue
+    behind the block runs.
     """
     sources = noise_sources()
     pool = ThreadPoolExecutor(max_workers=workers)
-    side = ThreadPoolExecutor(max_workers=1)
+    isf_pool = ThreadPoolExecutor(max_workers=1)
+    noise_thread = ThreadPoolExecutor(max_workers=1)
     started = []
 
     def start_noise(coarse):
-        started.append(side.submit(sources.measure, at, folder / "noise", pool, coarse, blockfit.FINE_MID, 0))
+        started.append(noise_thread.submit(sources.measure, at, folder / "noise", (isf_pool, pool), coarse,
+                                           blockfit.FINE_MID, 0))
 
     try:
         fitted = blockfit.fits(at, folder / "blocks", pool, on_coarse=start_noise)
@@ -66,13 +69,17 @@ def measure_blocks(at, folder, workers):
                                           f"(schematic) at {at.label}",
                                 "vdd_v": at.vdd, "temp_c": at.temp, **fitted})
         parameters = Parameters.read(record)
+        coldstart = pool.submit(cold_start, record, folder / "cold_start")
         if not started:
             raise BenchError("the block fits never reported their coarse code, so no noise run was started")
         noise = started[0].result()
+        narrow_us = coldstart.result()
     finally:
-        side.shutdown(cancel_futures=True)
+        # Queued runs are dropped first, so that a failure waits only for the runs under way.
         pool.shutdown(cancel_futures=True)
-    return record, parameters, blockfit.FINE_MID, noise
+        isf_pool.shutdown(cancel_futures=True)
+        noise_thread.shutdown(cancel_futures=True)
+    return record, parameters, blockfit.FINE_MID, noise, narrow_us
 
 
 # ---------------------------------------------------------------------------
@@ -169,7 +176,8 @@ def main(argv=None):
                                                  "phase-domain loop model, and the logic's cold start around it")
     spice.corner_options(parser)
     parser.add_argument("--out", type=Path, required=True, help="run folder")
-    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs side by side")
+    parser.add_argument("--workers", type=int, default=WORKERS,
+                        help="ngspice runs side by side for the block fits, beside the one of the ISF runs")
     args = parser.parse_args(argv)
     if args.workers < 1:
         parser.error("--workers must be at least 1")
@@ -178,12 +186,11 @@ def main(argv=None):
     try:
         at = spice.corner(args.corner, args.at)
         args.out.mkdir(parents=True, exist_ok=True)
-        record, parameters, units, noise = measure_blocks(at, args.out, args.workers)
+        record, parameters, units, noise, coldstart = measure_blocks(at, args.out, args.workers)
         model = phasenoise.Model(parameters, noise, RATIO, resolution=RESOLUTION)
         results = {name: model.gear(name) for name in ("wide", "narrow")}
         checks = {name: model.time_domain(name) for name in ("wide", "narrow")}
         spur = model.spur()
-        coldstart = cold_start(record, args.out / "cold_start")
         (args.out / SPECTRA).write_text(json.dumps(spectra(model, results, noise, at)) + "\n")
     except (BenchError, phasenoise.NoiseError, blockfit.BlockfitError, loop.LoopError, spice.SimulationError,
             measure.MeasureError, ModelError, ValueError, RuntimeError, OSError) as error:

@@ -16,6 +16,7 @@ COARSE_MAX = 127
 FINE_MAX = 64
 PROP_MAX = 3
 NOMINAL_HZ = 8e9
+STEP = 1e-12                  # the deck's own largest time step
 
 # ck rising edges: settling, measured window, and the longer window for the small proportional steps
 SETTLE_EDGES = 4
@@ -95,11 +96,15 @@ def simulate(at, folder, name, params):
     return figures
 
 
-def measure(at, folder, coarse, fine, prop, period_s=SLOWEST_PERIOD_S, window=WINDOW_EDGES):
+def measure(at, folder, coarse, fine, prop, period_s=SLOWEST_PERIOD_S, window=WINDOW_EDGES, step=STEP):
     """Release the ring at one code and measure ck. period_s is a guess that only sets the run length."""
     check_codes(coarse, fine, prop)
-    name = f"c{coarse}_f{fine}_p{prop}" + ("" if window == WINDOW_EDGES else f"_w{window}")
-    params = {"coarse": coarse, "nfine": fine, "prop": prop, "nset": SETTLE_EDGES, "nwin": window, "trel": RELEASE_S}
+    if not 0 < step < RELEASE_S:
+        raise ValueError(f"a time step of {step!r} s does not fit the release")
+    name = (f"c{coarse}_f{fine}_p{prop}" + ("" if window == WINDOW_EDGES else f"_w{window}")
+            + ("" if step == STEP else f"_s{step * 1e12:g}"))
+    params = {"coarse": coarse, "nfine": fine, "prop": prop, "nset": SETTLE_EDGES, "nwin": window, "trel": RELEASE_S,
+              "tstep": step}
 
     # A short guess only costs one retry at the slowest period.
     guesses = [period_s * PERIOD_MARGIN, max(period_s * PERIOD_MARGIN, SLOWEST_PERIOD_S) * 1.5]

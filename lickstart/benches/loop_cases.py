@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# restart_cases.py  calibration and restart of the logic around the model
+# loop_cases.py  the logic's calibration around the model, for the loop bench
 # ---------------------------------------------------------------------------
 import json
 import os

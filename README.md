@@ -136,15 +136,14 @@ The leaf cells are hand-written xschem schematics in `xschem/`, with the reason 
 | `make netlists` | netlists every leaf cell into `build/xschem/` |
 | `make cosim` | builds the d_cosim images `build/cosim/loop_cosim.vvp` and `build/cosim/monitor_cosim.vvp` |
 | `make check` | both of the above, then every pytest case |
-| `make lock` | the closed-loop bench at `CORNER` (tt by default) and its plot |
-| `make lock-full` | the full transistor lock from the start error over `CYCLES` reference cycles (130 by default), recorded in `doc/runs/` |
+| `make lock` | the loop bench at `CORNER` (tt by default) and its plot `doc/img/lock_transient.png` |
+| `make lock-full` | the transistor loop alone from the settling run's late start over `CYCLES` compared edges (130 by default), recorded in `doc/runs/full_lock_<corner>.txt` |
+| `make restart` | the loop bench at `CORNER` and `RATIO` (32 by default), with its standby and restart on transistors |
 | `make ring`, `make gate`, `make duty`, `make monitor` | one block bench at `CORNER` |
 | `make logic` | the logic bench: the RTL in Icarus under cocotb around the loop model at tt, ss and ff, with the reset test (about 4 minutes) |
 | `make model-parameters` | the block fits of the phase-domain loop model (ring steps, supply and temperature slopes, retimer, divider and detector timing) from transistor block runs at tt, ss and ff, the three side by side with two runs each, written to `tests/cases/model_<corner>.json` (about 11 minutes) |
 | `make model` | the model bench at `CORNER`: block fits and noise sources from transistor runs, the loop's noise model, the logic's cold start around it, and `doc/img/phase_noise_<corner>.png` (about 15 to 20 minutes on three workers) |
 | `make sources` | the noise sources alone at `CORNER`: ring ISF and device noise, refbuf and detector noise (`CHECKS=1` adds the ISF's step and linearity runs) |
-| `make restart` | the restart bench at `CORNER` and `RATIO` (32 by default): the logic's calibration around the model, then lock, standby and restart on transistors |
-| `make restart-6ghz` | the restart bench at ratio 24 at ss and ff side by side, recorded with its failures in `doc/runs/restart_6ghz.txt` |
 | `make acquisition` | the loop model's worst acquisition over its grid of ring parameters, preset errors, start errors and detector offsets |
 | `make crossings` | every block's shortest bench once at the four corner crossings (ss at -40 C, ff at 0.665 V and 125 C, ss with passives scaled by 0.8, ff with passives scaled by 1.2), four runs at a time, collected into `doc/runs/crossings.rst`. It fails when a run fails, a figure is missing or a limit is missed. `CROSSINGS`, `BENCHES` and `DRIVERS` narrow it, and `CROSSING_DOC` moves the table |
 

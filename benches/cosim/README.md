@@ -123,3 +123,31 @@ A missing image makes ivlng report `Unable to open input file` and then hang, so
 | cycles until the error stays within ±1 ps | 174 |
 | error over the last 100 of 400 cycles | -0.60 to +0.90 ps, 0.52 ps rms |
 | ngspice analysis time, 1.65 µs at a 1 ps step | 342 s |
+
+## 9 Whole logic in the transistor loop
+
+`logic_cosim` (`benches/cosim/logic_cosim.sv`, built by `make cosim` from every file of `rtl/` into `build/cosim/logic_cosim.vvp`) holds all of `lickstart_logic` for the transistor run of the loop bench (`benches/loop.sp`), where every analog block is a transistor block. Its ports follow the same rules as those of `loop_cosim`. The inputs are listed below in XSPICE order.
+
+| bit | input |
+|-----|-------|
+| in[11] | rst_n |
+| in[10] | clk_ref, the refbuf output |
+| in[9] | clk_div, the div678 output |
+| in[8] | early, the bbpd output |
+| in[7:0] | count[7:0] from cntfe |
+
+The outputs are coarse[6:0], prop[1:0], run_ring, run_div, trim[4:0], sel[1:0], div4_start[1:0], div678_start[2:0], clr, gate_en, locked, narrow and done in `out[27:0]`, then the fine code in `fine_high` and `fine_low`. `locked` and `narrow` are only observed, and `done` ends the run.
+
+The register bus is driven by a register master inside the image, as a user's firmware would drive it. It reads a script named by `+registers:FILE`, one command a line, and the loop bench writes that script into the run folder.
+
+| command | action |
+|---------|--------|
+| `write ADDRESS DATA` | one bus write |
+| `until ADDRESS MASK VALUE` | read ADDRESS once a cycle until its bits under MASK equal VALUE |
+| `end EDGES` | raise `done` once the ring's next release has been followed by EDGES reference edges |
+
+The master drives the bus on the falling reference edge, half a cycle ahead of the rising edge that samples it, and only after the first rising edge. A read address goes out on one falling edge and its data is taken on the next. The deck stops with `stop when v(done)`, so the run ends a set number of compared edges after the restart whatever the lock took.
+
+`+trace:FILE` writes one line a reference edge on the falling edge after it: the cycle, the edge time, the sequencer state, the gear, the decision, whether the edge applied a decision, the fine unit count, prop, the integral, the sigma-delta accumulator, `locked` and the commands done.
+
+At a 2 ps largest step ngspice sometimes rejects a time point just after an output event, after the shim has advanced Icarus to it. The shim cannot step back, prints `Error: time reversal (AHEAD->BACK) in Icarus Shim VPI!` and applies the next inputs at its own later time. The loop bench counts these lines, prints the count, and fails on one of a whole step or more (design notes, loop bench 8).
