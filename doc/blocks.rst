@@ -326,9 +326,10 @@ reference edge      event
                     ``run_ring`` and ``run_div``
 8                   the retimer releases the ring and both dividers into the
                     wide gear with the gate open
-10                  the reference moves so that the error there is 8 ps on
-                    the side opposite the first comparison's, as the model
-                    predicts it (the step)
+10                  the reference moves by the one of 10 to 20 ps, earlier or
+                    later, after which the model's own loop reaches the
+                    narrow gear soonest with a correction of at least 8 ps
+                    (the step)
 after ``locked``    a standby request and its release are written, the
                     sequencer closes the gate, holds the ring two cycles
                     later, wakes and releases the ring again into the wide

@@ -392,10 +392,13 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     gear. The model's own loop did the same. The wide gear's integral
     reaches the ring only in whole units, so a step of 10 to 20 ps takes 20
     to 60 reference cycles to the narrow gear, against the 10 to 15 cycles
-    first planned. The transistor run now moves its reference so that the
-    error at the step is 8 ps on the side opposite the first comparison,
-    which the model predicts from the manual start's codes, and the model
-    put the narrow gear 9 to 24 edges after such a step at tt.
+    first planned, and which one depends on the first comparison and on
+    where the lock code sits in its unit. The transistor run now moves its
+    reference by the one of 10 to 20 ps, earlier or later, after which the
+    model's own loop, from the manual start's codes and its own first
+    comparison, reaches the narrow gear soonest with a correction of at
+    least 8 ps. At tt that was 16 ps earlier, and the model put the narrow
+    gear 37 compared edges after the release and the transistors 38.
 
 
 9 Frequency monitor

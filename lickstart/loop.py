@@ -32,18 +32,20 @@ CASES           = "lickstart.benches.loop_cases"
 
 # Transistor run. The register master writes the logic's codes in four cycles and sets manual in the fifth,
 # the sequencer starts on the next edge and the retimer releases the ring one edge later, so the ring is
-# released on reference edge MANUAL_RELEASE into the wide gear. The reference moves at compared edge STEP_EDGE
-# so that the phase error there is STEP_ERROR on the side opposite the first comparison's, which the model
-# predicts, and the run ends RESTART_EDGES compared edges after the restart.
-MANUAL_RELEASE  = 8
-STEP_EDGE       = 2
-STEP_ERROR      = 8e-12
-RESTART_EDGES   = 16
-JUDGED          = (8, 16)     # compared edges after the restart that the restart figure takes
-LOCKED_EDGES    = 4           # compared edges before the hold that give the locked value
-LONGEST         = 90          # reference edges at most, should the logic never end the run
-MANUAL          = 16          # CONTROL bit
-STANDBY         = 4           # CONTROL bit
+# released on reference edge MANUAL_RELEASE into the wide gear. The reference moves by one of STEPS at compared
+# edge STEP_EDGE, the one after which the model's own loop reaches the narrow gear soonest among those whose
+# correction is at least LEAST_CORRECTION, and the run ends RESTART_EDGES compared edges after the restart.
+MANUAL_RELEASE   = 8
+STEP_EDGE        = 2
+STEPS            = tuple(sign * size * 1e-12 for size in (10, 12, 14, 16, 18, 20) for sign in (-1, 1))
+LEAST_CORRECTION = 8e-12
+RESTART_EDGES    = 16
+JUDGED           = (8, 16)    # compared edges after the restart that the restart figure takes
+LOCKED_EDGES     = 4          # compared edges before the hold that give the locked value
+LONGEST          = 110        # reference edges at most, should the logic never end the run
+PREDICTED        = 100        # compared edges of the model's runs that choose the step
+MANUAL           = 16         # CONTROL bit
+STANDBY          = 4          # CONTROL bit
 COARSE, UNITS, TRIM, PRESETS, CONTROL, STATUS = 10, 11, 12, 13, 0, 8
 
 # A manual start, like a wake, skips the acquisition, so the filter runs its wide gear and then its narrow one.
@@ -558,13 +560,27 @@ def restart_figures(lock, after, judged=JUDGED, locked_edges=LOCKED_EDGES):
 
 
 def step_size(parameters, codes, ratio):
-    """Reference step (s, later positive) that leaves STEP_ERROR at the step edge on the side opposite the
-    first comparison, which the model predicts for the manual start's codes. Returns it and that first
-    comparison."""
+    """The reference step (s, later positive) of STEPS after which the model's own loop, from the manual start's
+    codes and its own first comparison, reaches the narrow gear soonest with a correction of at least
+    LEAST_CORRECTION. Returns the step, the model's first comparison and its narrow edge (from 1)."""
     first = first_error(parameters, codes["coarse"], codes["integral"] >> 6, codes["trim"], codes["start4"],
                         codes["start678"], ratio)
-    side = 1.0 if first >= 0 else -1.0
-    return first + side * STEP_ERROR, first
+    ring = phasenoise.Ring.fitted(parameters, ratio, codes["coarse"])
+    start = phasenoise.Start(integral=codes["integral"] >> 6 << 6, error=first)
+    best = None
+    for size in STEPS:
+        disturbance = phasenoise.reference_step(size, STEP_EDGE - 1, PREDICTED)
+        trace = phasenoise.run(ring, WAKE_REGISTERS, PREDICTED, disturbance, parameters.offset, RESOLUTION,
+                               start=start)
+        errors = phasenoise.phase_error(trace, disturbance)
+        correction = np.max(np.abs(errors[STEP_EDGE - 1:] - errors[STEP_EDGE - 1]))
+        narrow = trace.gear.index("narrow") + 1 if "narrow" in trace.gear else PREDICTED + 1
+        if correction >= LEAST_CORRECTION and (best is None or narrow < best[2]):
+            best = (size, first, narrow)
+    if best is None:
+        raise LoopError(f"no reference step of 10 to 20 ps gives the model a correction of "
+                        f"{LEAST_CORRECTION * 1e12:g} ps")
+    return best
 
 
 def model_step(parameters, coarse, part, ratio, size, first=STEP_EDGE - 1):
@@ -615,7 +631,7 @@ def bench(at, folder, ratio, workers, step=STEP):
     preset = start_integral(found, ratio)
     trim_start, predicted_start = late_trim(parameters, codes, (preset + 32) // 64, ratio)
 
-    size, first = step_size(parameters, codes, ratio)
+    size, first, predicted_narrow = step_size(parameters, codes, ratio)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         say(at, f"settling run ({SETTLE_CYCLES} cycles, trim {trim_start}) and transistor run (reference step "
@@ -626,6 +642,7 @@ def bench(at, folder, ratio, workers, step=STEP):
 
     done = {"start_predicted_ps": predicted_start * 1e12, "trim_start": trim_start, "settle_integral": preset,
             "step_ps": size * 1e12, "manual_first_predicted_ps": first * 1e12,
+            "model_narrow_predicted": predicted_narrow,
             "cosim_reversals": run["reversals"], "cosim_reversal_max_ps": run["reversal_max"] * 1e12,
             "settle_reversals": settle["reversals"], "early_inputs": settle["early_inputs"] + run["early_inputs"],
             "transistor_step_ps": step * 1e12, "devices": run["devices"],

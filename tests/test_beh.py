@@ -28,7 +28,8 @@ def compile_image(folder, top, sources):
     if missing:
         pytest.fail(f"missing source {missing[0]}")
     image = folder / f"{top}.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image), *map(str, sources)],
+    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "benches" / "cosim"), "-s", top, "-o",
+                           str(image), *map(str, sources)],
                           capture_output=True, text=True)
     if done.returncode != 0:
         pytest.fail(f"iverilog failed on {top}:\n{done.stdout}{done.stderr}")

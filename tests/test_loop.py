@@ -622,7 +622,9 @@ def test_parts_without_the_trace_line_of_a_compared_edge_fails(tmp_path):
 # ---------------------------------------------------------------------------
 # model_step
 # ---------------------------------------------------------------------------
-START_INTEGRAL, START_ERROR, STEP = 3240, 4e-12, -12e-12
+# A wide-gear preset at the whole unit count below the model's narrow-gear lock code, as a manual start has it
+START_INTEGRAL = int(phasenoise.Ring.fitted(PARAMETERS, 32, COARSE[32]).lock_units(phasenoise.gears()["narrow"])) * 64
+START_ERROR, STEP = 4e-12, -12e-12
 
 
 def model_response(size=STEP, first=loop.STEP_EDGE - 1, cycles=60, integral=START_INTEGRAL, error=START_ERROR):
@@ -678,14 +680,26 @@ def test_model_step_of_a_part_too_short_fails():
         loop.model_step(PARAMETERS, COARSE[32], gear_part(errors, gears), 32, STEP)
 
 
-def test_step_size_leaves_the_error_on_the_other_side():
+def test_step_size_is_the_step_that_the_model_settles_soonest():
     codes = {"coarse": COARSE[32], "integral": START_INTEGRAL, "trim": 16, "start4": 1, "start678": 7}
-    size, first = loop.step_size(PARAMETERS, codes, 32)
+    size, first, narrow = loop.step_size(PARAMETERS, codes, 32)
     assert first == pytest.approx(loop.first_error(PARAMETERS, COARSE[32], START_INTEGRAL >> 6, 16, 1, 7, 32),
                                   rel=0, abs=1e-18)
-    after = first - size
-    assert abs(after) == pytest.approx(loop.STEP_ERROR, rel=0, abs=1e-18)
-    assert after * first < 0 or first == 0
+    assert size in loop.STEPS
+
+    # every other step settles no sooner or corrects less
+    ring = phasenoise.Ring.fitted(PARAMETERS, 32, COARSE[32])
+    start = phasenoise.Start(integral=START_INTEGRAL >> 6 << 6, error=first)
+    for other in loop.STEPS:
+        step = phasenoise.reference_step(other, loop.STEP_EDGE - 1, loop.PREDICTED)
+        trace = phasenoise.run(ring, loop.WAKE_REGISTERS, loop.PREDICTED, step, PARAMETERS.offset, loop.RESOLUTION,
+                               start=start)
+        errors = phasenoise.phase_error(trace, step)
+        correction = np.max(np.abs(errors[1:] - errors[1]))
+        settles = trace.gear.index("narrow") + 1 if "narrow" in trace.gear else loop.PREDICTED + 1
+        assert correction < loop.LEAST_CORRECTION or settles >= narrow
+        if other == size:
+            assert settles == narrow and correction >= loop.LEAST_CORRECTION
 
 
 # ---------------------------------------------------------------------------
