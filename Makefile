@@ -49,7 +49,7 @@ $(BUILD)/cosim/monitor_cosim.vvp: $(MONITOR)
 # checks and benches
 # ---------------------------------------------------------------------------
 .PHONY: restart
-.PHONY: check acquisition lock lock-full ring gate duty monitor logic model model-parameters crossings crossing-runs
+.PHONY: check acquisition lock lock-full ring gate duty monitor logic model model-parameters position crossings crossing-runs
 
 check: netlists cosim
 	$(PYTHON) -m pytest -q tests
@@ -92,6 +92,11 @@ restart: netlists cosim
 model: netlists
 	$(PYTHON) -m lickstart.benches.model --corner $(CORNER) --workers 3 --out $(BUILD)/runs/model_$(CORNER)
 	$(PYTHON) -m lickstart.plots noise $(BUILD)/runs/model_$(CORNER)/phase_noise.json doc/img/phase_noise_$(CORNER).png
+
+# A locked gear's bandwidth, sigma and margins with the lock code moved over one fine unit, from a model
+# bench's run folder (RUN, the model target's folder at CORNER by default; GEAR wide or narrow).
+position:
+	$(PYTHON) -m lickstart.position $(or $(RUN),$(BUILD)/runs/model_$(CORNER)) --gear $(or $(GEAR),wide)
 
 # Ring ISF and device noise, refbuf and detector noise. CHECKS=1 adds the ISF's step and linearity runs.
 .PHONY: sources

@@ -371,6 +371,10 @@ loaded as in the ring bench (div4 and its two loads, ckgate, outbuf and
 0.5 fC (a trapezoid of 1 ps edges and a 1 ps top) on one of ``node1``,
 ``node2`` and ``node3``. The kicks are 3 1/24 periods apart, so that they step
 once through the cycle and the amplitude has recovered before the next one.
+Two runs of the deck side by side share the 24 kicks, 12 each, the second
+starting half a period later than the first, so that together they place
+every kick where one run of 24 would and the longest path of the model bench
+is halved.
 The shift of a kick is the change in the difference between the ``node1``
 rising edges of the kicked and the unkicked copy, averaged over the edges from
 1.5 periods after the kick up to the next kick. The ISF *h*\ (τ) is that shift

@@ -400,6 +400,24 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     least 8 ps. At tt that was 16 ps earlier, and the model put the narrow
     gear 37 compared edges after the release and the transistors 38.
 
+15. The signoff run of 21a88db compared the two corrections within
+    16.27 % at tt but 30.68 % at ss and 30.33 % at ff, over the row's 20 %.
+    A third attempt anchored the model's ring at the lock code's whole
+    units instead of fine 32 and timed the chain's period over cycles 2 to
+    4 after a release on edge 8. In a loop bench run at ss outside signoff
+    it gave 45.92 %, so it was reverted. That run's trace shows the cause:
+    the transistors' detector decided late down to a measured error of
+    about -3.2 ps (late at -2.94 ps, early at -3.82 ps on the way down,
+    early at -3.39 ps and late at -2.61 ps on the way back), while the
+    bbpd bench's fit puts the offset at -1.51 ps. The model's loop therefore
+    read the error of -2.13 ps before the 10 ps step as early, counted one
+    sign change more and shifted to the narrow gear on compared edge 14, the
+    transistors on edge 21, and between them the model's error kept falling
+    while the transistors' came back. The bbpd bench drives ``d`` from
+    ``bbpd_drv`` into 1.2 fF, the loop from div678's output stage into the
+    detector, the logic's pin and 2 fF of route, so the two edges differ in
+    slope. The row stays open in ``signoff/pending``; the detector's offset
+    fitted with the loop's own ``d`` driver and load is the next step.
 
 9 Frequency monitor
 ===================
@@ -507,6 +525,30 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    comparison of figures in seconds passed whatever their values. Every
    comparison in ``tests/test_phasenoise.py`` sets ``abs=0``, and
    ``tests/test_measure.py`` compares jitter in ps.
+6. The signoff run of 21a88db gave the wide gear 29.04 MHz at ff, over
+   the limit of 25 MHz, where the run of ebeb47c had given 20.90 MHz. The
+   block fits had hardly moved, but the wide gear's lock code now fell at
+   19.05 fine units, within a twentieth of a whole unit. The wide gear
+   rounds its integral to whole units, so there the fine bank rests on one
+   code, only the elements' limit cycle and the random sources remain, σ at
+   the detector falls from about 2.2 to 1.5 ps, and the detector's
+   linearised gain rises with it. ``python3 -m lickstart.position`` (model
+   runs on the model bench's run folders of that signoff run) moves the
+   lock code over one whole unit: the wide gear spans 18.9 to 29.7 MHz at
+   ff, 19.2 to 28.7 at ss and 19.6 to 28.6 at tt, over 25 MHz within about
+   0.15 unit of a whole code at every corner, while the narrow gear, whose
+   sigma-delta dithers the bank, stays within 6.8 to 7.8 MHz. Where the
+   limit cycle sets σ it scales with the element, so a smaller element
+   hardly lowers the peak: ``prop_wide`` 2 gave at most 27.7 MHz (ff);
+   ``prop_wide`` 2 with ``ki_wide`` 6 at most 23.9 MHz but 19 to 20 degrees
+   of phase margin against 36 to 38; ``prop_wide`` 1 at most 8.4 MHz, no
+   wider than the narrow gear, with 8 to 17 degrees. No register setting
+   meets the row at every place of the lock code with the phase margin of
+   the present one, so the defaults stay and the row stands open in
+   ``signoff/pending``. With the elements' limit cycle alone setting σ the
+   linearised bandwidth is set by the loop's latency, not by the element's
+   size, so what keeps the wide gear under the limit at a whole code is a
+   design change still to make.
 
 12 Noise sources
 ================

@@ -29,7 +29,8 @@ NODES = ("node1", "node2", "node3")
 WAVES = ["ref_node1", "ref_node2", "ref_node3", "kicked1_node1", "kicked2_node1", "kicked3_node1"]
 
 # kicks
-KICKS = 24                    # kicks on each node in the ISF run
+KICKS = 24                    # kicks on each node in the ISF runs
+ISF_RUNS = 2                  # runs side by side that share the kicks, each keeping the spacing
 CHECK_KICKS = 6               # kicks on each node in the step and linearity runs
 KICK_CHARGE = 0.5e-15         # C, 0.85 ps of shift at the ISF's peak at ss
 SPACING_PERIODS = 3           # whole periods between kicks, plus 1/KICKS of a period
@@ -331,14 +332,20 @@ def devices(body):
     return loop.devices(re.sub(r"(?im)^\.include\s+(\S+)", lambda found: f".include {spice.ROOT / found[1]}", body))
 
 
-def isf_run(at, folder, codes, period, kicks, step, charge, stop=None):
+def isf_run(at, folder, codes, period, kicks, step, charge, stop=None, part=0, parts=1):
     """The ISF deck with kicks spaced by SPACING_PERIODS + 1/kicks periods.
 
+    With parts runs, run part takes kicks/parts of them, its first one part/parts of a period after
+    FIRST_KICK, so that the runs together place their kicks where one run of all of them would.
     Returns the waves, the kick starts and the run's size and cost.
     """
+    if parts < 1 or kicks % parts or not 0 <= part < parts:
+        raise SourcesError(f"{kicks} kicks can't be shared as part {part} of {parts} runs")
     spacing = (SPACING_PERIODS + 1 / kicks) * period
-    stop = stop or FIRST_KICK + kicks * spacing
-    params = {**codes, "qkick": charge, "tkick": FIRST_KICK, "tspace": spacing, "twidth": KICK_WIDTH,
+    first = FIRST_KICK + part * period / parts
+    kicks //= parts
+    stop = stop or first + kicks * spacing
+    params = {**codes, "qkick": charge, "tkick": first, "tspace": spacing, "twidth": KICK_WIDTH,
               "tedge": KICK_EDGE, "trel": RELEASE, "tstop": stop, "tstep": step}
     body = spice.deck(RING_ISF, params)
 
@@ -351,7 +358,7 @@ def isf_run(at, folder, codes, period, kicks, step, charge, stop=None):
     log = spice.run(body, folder, "ring_isf", at, title="ring ISF testbench")
     waves = read_wrdata(Path(folder) / "ring_isf.txt", WAVES)
     cost, points = loop.cost(log, count)
-    return waves, kick_times(FIRST_KICK, spacing, kicks), {"devices": count, "points": points, "cost_s": cost}
+    return waves, kick_times(first, spacing, kicks), {"devices": count, "points": points, "cost_s": cost}
 
 
 def rising(waves, name, at):
@@ -504,7 +511,9 @@ def measure(at, folder, pool, coarse, units, prop=0, checks=False):
     f0_bias, tau_bias, volts = bias_points(waves, at, BIAS_POINTS)
     period = 1 / f0_bias
 
-    main = timed("isf", isf_run, at, folder / "isf", codes, period, KICKS, STEP, KICK_CHARGE)
+    # The kicks are shared by ISF_RUNS runs side by side, the longest path of the bench.
+    main = [timed(f"isf{part}", isf_run, at, folder / f"isf{part}", codes, period, KICKS, STEP, KICK_CHARGE, None,
+                  part, ISF_RUNS) for part in range(ISF_RUNS)]
     if checks:
         check_runs = {name: timed(f"isf_{name}", isf_run, at, folder / f"isf_{name}", codes, period, CHECK_KICKS,
                                   step, charge)
@@ -518,10 +527,14 @@ def measure(at, folder, pool, coarse, units, prop=0, checks=False):
                         {node: volts[node][index] for node in NODES}, into=side)
                   for index in range(BIAS_POINTS)]
 
-    # ISF from the long run
-    waves, kicks, usage = main.result()
-    f0 = 1 / float(np.mean(np.diff(settled_edges(waves, at))))
-    isf = isf_from(waves, kicks, at, 1 / f0, KICK_CHARGE)
+    # ISF from the long runs, their kicks joined; the period is the mean of theirs
+    runs = [job.result() for job in main]
+    f0 = 1 / float(np.mean([np.mean(np.diff(settled_edges(waves, at))) for waves, _, _ in runs]))
+    parts = [isf_from(waves, kicks, at, 1 / f0, KICK_CHARGE) for waves, kicks, _ in runs]
+    isf = {node: (np.concatenate([part[node][0] for part in parts]), np.concatenate([part[node][1] for part in parts]),
+                  max(part[node][2] for part in parts)) for node in NODES}
+    usage = {"devices": runs[0][2]["devices"], "points": sum(run[2]["points"] for run in runs),
+             "cost_s": max(run[2]["cost_s"] for run in runs), "runs": len(runs)}
     h = np.array([periodic(*isf[node][:2], 1 / f0) for node in NODES])
 
     # device noise over the cycle on the same grid

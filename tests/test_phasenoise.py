@@ -372,6 +372,7 @@ def stand_in_runs(monkeypatch, calls):
         return Sources(RingNoise(8e9, 500.0, 1e9), refbuf_s=0.1e-12, detector_s=0.2e-12)
     module = types.ModuleType("lickstart.sources")
     module.measure = measure
+    module.ISF_RUNS = 2
     monkeypatch.setitem(sys.modules, "lickstart.sources", module)
     return fitted
 

@@ -145,6 +145,39 @@ def test_an_isf_run_too_large_for_its_limit_raises_before_it_starts(monkeypatch,
     assert not (tmp_path / "ring_isf.sp").exists()
 
 
+def kick_places(monkeypatch, tmp_path, *parts):
+    """Kick times of isf_run's deck parameters, the run stopped before ngspice starts."""
+    captured = []
+
+    def stop(body):
+        raise Stop
+
+    monkeypatch.setattr(sources.spice, "deck", lambda path, params: captured.append(params) or "")
+    monkeypatch.setattr(sources, "devices", stop)
+    with pytest.raises(Stop):
+        sources.isf_run(spice.Corner("tt", "tt", 0.7, 25.0), tmp_path, sources.code_params(33, 32, 0), PERIOD,
+                        24, sources.STEP, CHARGE, None, *parts)
+    params = captured[0]
+    count = round((params["tstop"] - params["tkick"]) / params["tspace"])
+    return params["tkick"] + params["tspace"] * np.arange(count)
+
+
+def test_isf_runs_side_by_side_place_their_kicks_where_one_run_would(monkeypatch, tmp_path):
+    one = kick_places(monkeypatch, tmp_path, 0, 1)
+    shared = np.concatenate([kick_places(monkeypatch, tmp_path, part, 2) for part in range(2)])
+    assert one.size == shared.size == 24
+    places = [np.sort((times - sources.FIRST_KICK) % PERIOD) for times in (one, shared)]
+    assert np.allclose(places[0], places[1], rtol=0, atol=1e-18)
+    assert shared.max() < one.max() / 1.9
+
+
+@pytest.mark.parametrize("part, parts", [(0, 5), (2, 2), (-1, 2), (0, 0)])
+def test_kicks_that_do_not_share_evenly_raise(part, parts, tmp_path):
+    with pytest.raises(sources.SourcesError, match="can't be shared"):
+        sources.isf_run(spice.Corner("tt", "tt", 0.7, 25.0), tmp_path, sources.code_params(33, 32, 0), PERIOD,
+                        24, sources.STEP, CHARGE, None, part, parts)
+
+
 def test_periodic_resampling_wraps_around_the_period():
     tau = np.array([0.1, 0.4, 0.7]) * PERIOD
     grid = sources.periodic(tau, [1.0, 4.0, 7.0], PERIOD, points=10)
@@ -264,4 +297,5 @@ def test_isf_runs_keep_their_pool_and_the_short_runs_queue_behind(monkeypatch, t
                         33, 32)
     short = "side" if paired else "isf"
     names = ["refbuf", "bbpd"] + [f"noise{index:02d}" for index in range(sources.BIAS_POINTS)]
-    assert list(zip(pools, folders)) == [("isf", "bias"), ("isf", "isf")] + [(short, name) for name in names]
+    isf_runs = [("isf", f"isf{part}") for part in range(sources.ISF_RUNS)]
+    assert list(zip(pools, folders)) == [("isf", "bias")] + isf_runs + [(short, name) for name in names]

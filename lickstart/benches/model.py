@@ -47,13 +47,13 @@ def noise_sources():
 def measure_blocks(at, folder, workers):
     """Block fits at the corner, written as a model record, the noise sources and the cold start around it.
 
-    The bias and ISF runs take one more worker of their own as soon as the coarse search has found its
-    code, because they are the longest path of the bench. The short noise runs and the cold start queue
+    The bias run and then the ISF runs take workers of their own as soon as the coarse search has found
+    its code, because they are the longest path of the bench. The short noise runs and the cold start queue
     behind the block runs.
     """
     sources = noise_sources()
     pool = ThreadPoolExecutor(max_workers=workers)
-    isf_pool = ThreadPoolExecutor(max_workers=1)
+    isf_pool = ThreadPoolExecutor(max_workers=sources.ISF_RUNS)
     noise_thread = ThreadPoolExecutor(max_workers=1)
     started = []
 
