@@ -475,3 +475,8 @@ tt. The detector meets its budget at both corners, and most of its noise is
 that of the ``d`` buffer at its switching point. The ISF run, 4 copies of
 291 devices over 9.8 ns, took 7.1 minutes at ss and 8.0 at tt on one process,
 10,098 and 10,159 accepted time points at 35 and 40 µs a device and point.
+Those runs were one ISF run of 24 kicks. With the kicks shared by two runs
+side by side, the model bench at ff (``python3 -m lickstart.benches.model
+--corner ff``, run alone on 2026-12-22) gave the ring's L(1 MHz) as
+-85.69 dBc/Hz and the narrow gear's jitter as 1.2853 ps, against -85.69 and
+1.2860 ps from one run in the signoff run of 21a88db, in 10.1 minutes.

@@ -283,6 +283,12 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    driven, so the fall came a slot late, the divided clock stayed high for a
    whole cycle and the toggle that it samples seemed to stand still. Falls are
    now driven in the slot that holds them.
+5. In the signoff run of 94a005c the ring bench ran out of its 30 minutes at
+   every corner. Its releases run one after another at the lower priority,
+   and the model bench now starts two ISF runs side by side, so beside the
+   three loop benches and three model benches the load stood at 11 to 14 on
+   8 cores and the ring's 22nd release ended 29 minutes in. The ring
+   bench's time-out is now 60 minutes.
 
 8 Loop bench
 ============
@@ -416,8 +422,14 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     while the transistors' came back. The bbpd bench drives ``d`` from
     ``bbpd_drv`` into 1.2 fF, the loop from div678's output stage into the
     detector, the logic's pin and 2 fF of route, so the two edges differ in
-    slope. The row stays open in ``signoff/pending``; the detector's offset
-    fitted with the loop's own ``d`` driver and load is the next step.
+    slope. The signoff runs' traces show a second cause: after the step,
+    with both elements held on or off in the wide gear, the transistors
+    slewed 1.9 ps a cycle at ss and 0.8 at ff against the model's 1.35 and
+    0.6, while at tt both slewed 0.4 ps a cycle; what makes the elements
+    act more strongly on transistors at ss and ff is not found yet. The row
+    stays open in ``signoff/pending``. The detector's offset fitted with the
+    loop's own ``d`` driver and load, and the elements' step measured in a
+    ring that runs in the wide gear, are the next steps.
 
 9 Frequency monitor
 ===================

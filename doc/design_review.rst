@@ -14,11 +14,13 @@ computing against the specification. Each finding below was shown with a
 failing case, and the plan was fixed. The table gives the case, its severity,
 the fix, the test or run that covers it, and its status in this release.
 The figures in the status column come from the schematic runs named in the
-README: the signoff run of commit ebeb47c on a clean clone (the loop bench's
-settling run with fitted behavioural ring and dividers, its transistor run,
-the ring, gate, duty, restart and model benches), the block drivers at each
-corner, the ``lock-full`` record at tt and the ``restart-6ghz`` record. The
-model bench's figures are model figures, and its jitter an estimate.
+README: the signoff run of commit 8fa712a on a clean clone (the loop bench's
+settling run with fitted behavioural ring and dividers, its transistor run
+with the whole logic and its restart, the model's own loop through the same
+step, the ring, gate, duty and model benches), the block drivers at each
+corner and the ``lock-full`` record at tt. Rows that name an earlier run say
+so. The model bench's figures are model figures, and its jitter an
+estimate.
 
 .. list-table::
    :header-rows: 1
@@ -45,21 +47,22 @@ model bench's figures are model figures, and its jitter an estimate.
      - high
      - div4 gets a two-bit start state; the trim has 5 bits with a step from
        5.4 ps (ff) to 14 ps (ss) and at least 167 ps of range at ff.
-     - Retimer bench: trim step and range at every corner. The restart bench
-       at 8.0 GHz at every corner, and at 6.0 GHz at ss and ff
-       (``make restart-6ghz``).
+     - Retimer bench: trim step and range at every corner. The loop bench's
+       restart at 8.0 GHz at every corner; at 6.0 and 7.0 GHz
+       ``make restart RATIO=24`` and ``RATIO=28``, outside CI.
      - step 8.80, 13.10 and 5.46 ps (tt, ss, ff) and range 169 ps at ff;
-       8.0 GHz restarts within 8.04, 2.61 and 1.59 ps of lock (tt, ss, ff).
-       At 6.0 GHz the restart failed at ss (1317 ps, div678's held-state
-       table) and stopped at ff (band mismatch); pending
+       8.0 GHz restarts within 2.77, 5.49 and 2.19 ps of lock (tt, ss, ff,
+       compared edges 8 to 16). At 6.0 GHz the former restart bench failed
+       at ss (1317 ps, div678's held-state table, R13); pending
    * - DR3
      - The restart bench only locked, entered standby and restarted, so the
        7 ps trim term assumed a calibration that was never run.
      - medium
-     - The restart bench runs the trial-restart calibration first.
-     - Restart bench.
+     - The logic's own trial-restart calibration runs first.
+     - Loop bench.
      - built; the logic's own preset search and trim calibration run around
-       the model at each corner before the restart on transistors
+       the model at each corner, and the transistor run loads their codes
+       before its restart
    * - DR4
      - A one-unit element toggled on and off moves the phase by half a unit,
        and with two-edge latency the wide gear grew from 40 to 71 ps.
@@ -72,11 +75,12 @@ model bench's figures are model figures, and its jitter an estimate.
      - Loop bench (wide-gear acquisition from the start error), and the
        model bench's stability margins and bandwidth in each gear at every
        corner.
-     - loop bench at tt, ss and ff (settling run: narrow gear by cycle 104,
-       89, 113); the acquisition model's stability ratios are 13.5, 16.8 and
-       4.8 (``doc/logic.rst`` section 2.2); the model bench's wide gear has
-       8.7 to 9.0 dB of gain margin and 46 to 47 degrees of phase margin at
-       20 to 21 MHz (``doc/model.rst`` section 6)
+     - loop bench at tt, ss and ff (settling run: narrow gear by cycle
+       94, 100 and 119); the acquisition model's stability ratios are 13.5, 16.8
+       and 4.8 (``doc/logic.rst`` section 2.2); the model bench's wide gear
+       has 5.7 to 8.8 dB of gain margin and 37 to 47 degrees
+       of phase margin at 20.5 to 29.0 MHz (``doc/model.rst`` section 6); its bandwidth row is open
+       (``signoff/pending``, design notes, loop noise model 6)
    * - DR5
      - Whole-unit integral steps in the narrow gear cycle at 14 ps peak to
        peak, about 4.2 ps rms in band.
@@ -139,10 +143,12 @@ model bench's figures are model figures, and its jitter an estimate.
      - A lock from a 40 ps start on about 450 devices is likely over 30
        minutes a corner.
      - medium
-     - The two-run form at every corner; the full transistor lock at tt once,
-       as a recorded make target.
+     - The settling run at every corner beside one transistor run from the
+       logic's codes; the full transistor lock at tt once, as a recorded make
+       target.
      - Loop bench minutes and the ``lock-full`` record.
-     - two-run form at every corner; ``lock-full`` at tt on the re-sized
+     - settling run and transistor run at every corner (38 to 58 minutes
+       a corner in the signoff run); ``lock-full`` at tt on the re-sized
        ring reached the narrow gear at reference cycle 111 and held within
        1.54 ps over the last 16 of 125 cycles, in 205 minutes of transistor
        run after a 16-minute fit (``doc/runs/full_lock_tt.txt``)
@@ -154,7 +160,8 @@ A second reading of the plan and the specification found the cases below.
 Each held for the plan. R1 to R4 are now covered by cases of the logic bench
 (``doc/logic.rst`` section 10), run around the loop model with block fits from
 transistor runs (schematic) on 2026-12-21. R5 is covered by the loop bench's
-transistor run at every corner.
+transistor run and the model's own loop through the same step at every
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -174,20 +181,21 @@ transistor run at every corner.
        lock reruns the search. Tested with supply and temperature ramps in
        the model.
      - repaired; case ``drift_tt`` holds lock over the supply and
-       temperature ramps with at most 71.7 ps of phase error while the
-       coarse code moves from 24 to 40. Each carry length learns its own
+       temperature ramps with at most 79.8 ps of phase error while the
+       coarse code moves from 23 to 40. Each carry length learns its own
        band step (design notes, logic 16 and 17).
    * - R2
      - No step chooses the divider presets, and at 6 GHz one fixed preset
        cannot serve both ff and ss.
      - The logic finds the preset by four-cycle trial restarts at the least
        trim before the trim search; the restart bench also runs at 6 GHz.
-     - built; cases ``preset_ss_24`` and ``preset_ff_24`` start within one
-       trim step (-10.2 and -3.6 ps) around the model. On transistors the
-       6 GHz restart failed at ss: div678 held at start 5 with modulus 6
-       gives its first edge two ``ck4`` edges before the one that the model
-       and the sequencer count on (design notes, restart bench 4). The model
-       and the sequencer must follow the block's held-state table; pending.
+     - built; cases ``preset_ss_24`` and ``preset_ff_24`` start within the
+       largest trim step and 2 ps (-13.8 and -6.2 ps) around the model. On transistors the
+       6 GHz restart of the former restart bench failed at ss: div678 held
+       at start 5 with modulus 6 gives its first edge two ``ck4`` edges
+       before the one that the model and the sequencer count on (design
+       notes, restart bench 4). The model and the sequencer must follow the
+       block's held-state table; pending (R13).
    * - R3
      - A one-edge count error in the coarse search can leave the coarse code a
        band off, and a single-band correction then ends a good cold start in
@@ -211,12 +219,10 @@ transistor run at every corner.
        step would pass.
      - At each corner a short transistor run starts with a phase step, and
        the row's figure compares its correction per cycle with the model's.
-     - met; ``step_error_pct`` 5.4, 16.2 and 5.8 % (tt, ss, ff) compares the
-       transistor run's change of phase error per cycle after its two
-       reference steps with the change that the model's ring steps give for
-       the same codes. The elements are
-       fitted with their lines driven as in the loop, after the ring has
-       settled from its release (R8, R11).
+     - replaced by R14: ``step_error_pct`` now compares the transistor
+       run's whole response to its reference step with the model's own loop
+       through the same step, edge by edge; 16.27, 30.68 and 30.33 % (tt, ss, ff), the
+       row open in ``signoff/pending`` (design notes, loop bench 15).
 
 3 Review of the first release
 =============================
@@ -265,8 +271,14 @@ repaired in this release, and the table names the test or run that covers it.
      - The transistor run also fits the change of phase error per cycle
        against the element state, and a wrong sign or a size far from the
        fit counts as a wrong sign.
-     - Loop bench (``wrong_signs``), ``tests/test_loop.py``.
-     - repaired; the transistor run's reference moves so the element switches at every corner. Element response 0.95, 1.16 and 1.06 times the fit (tt, ss, ff), 0 wrong signs
+     - Loop bench (``wrong_signs``, ``step_error_pct``),
+       ``tests/test_loop.py``.
+     - repaired in the signoff run of ebeb47c (element response 0.95, 1.16
+       and 1.06 times the fit). The merged transistor run of this release
+       runs the wide gear, where the element follows every decision, and
+       counts an element or unit step against its decision as a wrong sign
+       (0 at tt, ss and ff); the element's size is now seen through the step
+       comparison of R14, which has no separate element fit
    * - R9
      - The loop figure code had no tests. ``devices()`` counted blank lines
        and ``cost()`` divided by rejected time points too.
@@ -289,8 +301,12 @@ repaired in this release, and the table names the test or run that covers it.
      - low
      - The elements are fitted in the chain run at the lock code with the
        lines driven as in the loop, and the fit's error is printed.
-     - Loop bench (``element_fit_error_pct``).
-     - repaired; the elements come from two runs after the ring has settled from its release (design notes, loop bench 5). Fit error -5.4, +16.2 and +5.8 % (tt, ss, ff)
+     - Loop bench (``element_fit_error_pct`` until ebeb47c, then
+       ``step_error_pct``).
+     - repaired in the signoff run of ebeb47c: fit error -5.4, +16.2 and
+       +5.8 % (tt, ss, ff). The elements still come from two runs after the
+       ring has settled from its release (design notes, loop bench 5); the
+       separate fit error is replaced by the step comparison of R14, open
    * - R12
      - The band search runs the ring up to its highest frequency, but div4
        was benched only to 12 GHz at ff.
@@ -299,3 +315,135 @@ repaired in this release, and the table names the test or run that covers it.
        corner.
      - div4 and cntfe benches at tt, ss and ff.
      - repaired; div4 divided at 12.5, 9.5 and 15.5 GHz and cntfe counted at a quarter of each (tt, ss, ff), about 5 % above the ring's highest frequency
+
+4 Review of the second release
+==============================
+
+The second release was read as a designer reads it (the sequencer and filter
+RTL, the model and its block fits, the loop and restart benches and their
+records), and the project's own nonlinear loop model was run on its committed
+block fits; that review started no transistor run. R14, R18 and R23 are
+repaired in this release. The others are open, each under its key in
+``signoff/pending``, and are taken up in the next release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R13
+     - div678's first divided edge after release depends on the modulus
+       (at modulus 7 starts 4 to 7 give it on ``ck4`` edge ``start``, at
+       modulus 6 they repeat edges 3 to 6), while the sequencer's preset and
+       the model's divider assume one table; the restart at 6.0 GHz at ss was
+       off by -1325 ps.
+     - high
+     - One first-edge table for each modulus in the RTL and the model, the
+       div678 bench measuring it at all three moduli, and the restart on
+       transistors at ratios 24 and 28.
+     - Not yet covered; ``make restart RATIO=24`` and ``RATIO=28`` run the
+       loop bench's transistor run at those ratios, outside CI.
+     - open (``review_preset_search``)
+   * - R14
+     - ``model_agreement`` was the fit error of the ring element's per-cycle
+       step over six cycles, so the model's latency, integral path and gear
+       never ran.
+     - medium-high
+     - The model's own time-domain loop runs the transistor run's phase step
+       from the same codes, integral and state, and the two corrections are
+       compared edge by edge over the whole response.
+     - Loop bench (``step_error_pct``) at tt, ss and ff;
+       ``tests/test_measure.py`` (a response scaled by 1.3 reads 30 %, one
+       edge late is caught, an empty or garbled trace fails).
+     - built, not met: ``step_error_pct`` 16.27, 30.68 and 30.33 % (tt,
+       ss, ff), with the narrow gear on compared edge 38, 11 and 15 on
+       transistors against 38, 14 and 18 in the model; open in
+       ``signoff/pending`` after three attempts, the detector's offset in
+       the loop found as the cause at ss (design notes, loop bench 15)
+   * - R15
+     - After a wake or the reference's return ACQUIRE has no exit but the
+       gear shift, so a ring that drifted past the fine bank's headroom runs
+       off frequency with ``locked`` low and no ``alarm``.
+     - high
+     - The same-sign detector and a clamp exit into a band move or a new
+       search outside a cold start.
+     - Not yet covered.
+     - open (``review_acquire_exit``)
+   * - R16
+     - A supply step of 0.2 mV in lock gave 114 same-sign decisions in the
+       model's narrow gear, past the 96 that declare loss of lock, and loss
+       of lock stops ``ck_tx`` for a 3 us cold start.
+     - high
+     - On loss of lock fall back first to the wide gear with the gate open;
+       the datasheet states the pushing and the steps each gear holds.
+     - Not yet covered.
+     - open (``review_supply_fallback``)
+   * - R17
+     - The restart holds on an ideal supply at constant temperature; 0.5 mV
+       or 1 K of change over standby gave 31.5 and 60 ps in the model.
+     - medium
+     - The restart's sensitivity to supply and temperature change over
+       standby, from the model, in the datasheet.
+     - Not yet covered.
+     - open (``review_standby_drift``)
+   * - R18
+     - The restart benches forced the narrow gear and judged edges 8 to 10,
+       while the sequencer's WAKE enters the wide gear with a shifted
+       integral.
+     - medium
+     - The restart on transistors is driven by the sequencer itself, in the
+       run that shows count and sign, and judged from the eighth compared
+       edge through the sixteenth.
+     - Loop bench (``restart_error_ps``, row ``restart_phase``) at tt, ss
+       and ff.
+     - repaired; ``restart_error_ps`` 2.77, 5.49 and 2.19 ps (tt, ss, ff)
+       over compared edges 8 to 16 after the sequencer's STANDBY and WAKE,
+       in the run that gives ``count_error`` 0 and ``wrong_signs`` 0 over
+       every compared cycle
+   * - R19
+     - After holdover REALIGN's presets ignore the ring's own start delay, so
+       the first divided edge returns 1 to 2.6 ring periods early.
+     - medium
+     - Presets corrected by the whole ring periods of that delay; the first
+       error after the reference returns recorded.
+     - Not yet covered.
+     - open (``review_realign_presets``)
+   * - R20
+     - A coarse move in tracking changes the running ring while ``locked``
+       stays high, and no transistor run switches a carry on a running ring.
+     - medium
+     - ``locked`` low through a move, its phase hit reported apart from the
+       ramp lag, a carry move on transistors.
+     - Not yet covered.
+     - open (``review_band_move``)
+   * - R21
+     - ``ck_tx`` drives an ideal 10 fF, so duty and pulse are shown at one
+       light load.
+     - medium
+     - Duty and pulse at 10, 20 and 40 fF behind a route, in the datasheet.
+     - Not yet covered.
+     - open (``review_ck_tx_load``)
+   * - R22
+     - STANDBY never raises ``clr``, ``reference_spur`` is a limit-cycle
+       tone, and the ring's thermal noise has no second check.
+     - low
+     - ``clr`` raised in standby, and each of the others stated plainly.
+     - Not yet covered.
+     - open (``review_clr_standby``)
+   * - R23
+     - The circuit fault that moves a model row (``ring_prop_unit``) was
+       planted at a release only, so no CI run showed that the model bench
+       catches it.
+     - medium
+     - The fault runs in every CI run, aimed at the narrow gear's bandwidth
+       row, which it moves by more than three times.
+     - The fault group of every signoff run (``ring_prop_unit``, row
+       ``bandwidth_narrow``).
+     - repaired; in the fault group of the signoff run the narrow gear
+       reached 26.17, 25.27 and 27.23 MHz (tt, ss, ff; model figures), over
+       25 MHz at every corner, so the fault was caught

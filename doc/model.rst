@@ -191,30 +191,34 @@ reference in them is assumed.
 =========
 
 The following table gives the model bench's figures from the signoff run of
-``.ci/run`` on a clean clone of commit ebeb47c (2026-12-21), one run a
-corner on three workers. The blocks are schematic, and every figure is a
-model figure. Random jitter, σ and phase noise are estimates from simulated
-sensitivities and device noise, and they carry the assumed reference. The
-noise sources were measured at fine code 32 of the search's coarse code.
+``.ci/run`` on a clean clone of commit 8fa712a (2026-12-22), one run a
+corner on three workers for its block runs and two for its ISF runs. The
+blocks are schematic, and every figure is a model figure. Random jitter, σ
+and phase noise are estimates from simulated sensitivities and device noise,
+and they carry the assumed reference. The noise sources were measured at
+fine code 32 of the search's coarse code.
 
 ======================================================  ========  ==========  ==========  ==========
 figure                                                  limit     tt          ss          ff
 ======================================================  ========  ==========  ==========  ==========
-``jitter_ps``, narrow gear, 1 to 100 MHz (ps rms)       4.0 (ss)  1.65        1.99        1.30
-``bw_wide_mhz`` (MHz)                                   25        19.85       20.79       20.90
-``bw_narrow_mhz`` (MHz)                                 25        6.91        7.69        7.09
-``spur_dbc`` (dBc)                                      -35       -38.7       -37.4       -41.6
-frequency of that tone (MHz)                                      14.6        36.6        39.1
-``coldstart_us``, reset release to the narrow gear      4.0 (ss)  2.82        3.11        3.64
-σ at the detector, wide and narrow gear (ps)                      2.51, 1.72  3.05, 2.07  2.11, 1.37
-gain margin, wide and narrow gear (dB)                            9.0, 17.6   8.7, 16.1   8.7, 17.7
-phase margin, wide and narrow gear (degrees)                      47, 31      47, 38      46, 27
-ring L(1 MHz) at fine 32 (dBc/Hz)                                 -83.5       -81.2       -85.7
-ring flicker corner (kHz)                                         445         259         639
+``jitter_ps``, narrow gear, 1 to 100 MHz (ps rms)       4.0 (ss)  1.62        2.01        1.29
+``bw_wide_mhz`` (MHz)                                   25        21.55       20.54       29.04
+``bw_narrow_mhz`` (MHz)                                 25        7.06        7.64        7.12
+``spur_dbc`` (dBc)                                      -35       -40.9       -39.3       -49.0
+frequency of that tone (MHz)                                      15.6        19.1        108.8
+``coldstart_us``, reset release to the narrow gear      4.0 (ss)  2.84        3.10        2.79
+σ at the detector, wide and narrow gear (ps)                      2.34, 1.67  3.08, 2.08  1.50, 1.36
+gain margin, wide and narrow gear (dB)                            8.4, 17.4   8.8, 16.2   5.7, 17.7
+phase margin, wide and narrow gear (degrees)                      46, 31      47, 38      37, 27
+ring L(1 MHz) at fine 32 (dBc/Hz)                                 -83.5       -81.3       -85.7
+ring flicker corner (kHz)                                         445         258         640
 refbuf and detector noise (fs rms)                                80, 107     129, 194    57, 68
-lock code, fine units                                             51.1        51.9        21.8
-bench run time in signoff (minutes)                               34.6        34.6        36.8
+lock code, fine units                                             44.3        46.0        19.6
+bench run time in signoff (minutes)                               14.6        12.6        15.1
 ======================================================  ========  ==========  ==========  ==========
+
+The wide gear's row misses at ff, where the lock code falls within a
+twentieth of a whole unit (section 7); it stands in ``signoff/pending``.
 
 The ring's flicker and white noise set the jitter. The following table
 gives the narrow gear's jitter from 1 to 100 MHz by source (ps rms, added in
@@ -223,14 +227,14 @@ power).
 =============  =====  =====  =====
 source         tt     ss     ff
 =============  =====  =====  =====
-ring           1.53   1.86   1.21
-decision       0.44   0.52   0.38
-fine bank      0.35   0.25   0.22
-limit cycle    0.24   0.36   0.19
+ring           1.51   1.87   1.20
+decision       0.44   0.53   0.38
+fine bank      0.26   0.38   0.13
+limit cycle    0.25   0.36   0.19
 reference      0.11   0.11   0.12
 detector       0.04   0.07   0.02
 refbuf         0.03   0.04   0.02
-total          1.65   1.99   1.30
+total          1.62   2.01   1.29
 =============  =====  =====  =====
 
 The time-domain check of the same runs agrees with the linear model as the
@@ -239,10 +243,10 @@ following table shows (time-domain less linear, over linear).
 ===========================  =========  =========  =========
 quantity                     tt         ss         ff
 ===========================  =========  =========  =========
-σ, wide gear                 -5.7 %     -5.1 %     -4.7 %
-jitter, wide gear            -4.1 %     +1.6 %     +3.3 %
-σ, narrow gear               +6.5 %     +5.8 %     +10.0 %
-jitter, narrow gear          +5.9 %     +4.1 %     +8.1 %
+σ, wide gear                 -6.7 %     -3.4 %     -0.7 %
+jitter, wide gear            -1.6 %     +5.0 %     +2.3 %
+σ, narrow gear               +11.2 %    +5.3 %     +16.4 %
+jitter, narrow gear          +8.9 %     +3.8 %     +16.5 %
 ===========================  =========  =========  =========
 
 ``doc/img/phase_noise_ss.png`` is the ss run above, drawn by
@@ -254,23 +258,28 @@ ring, all model estimates.
 =======
 
 With the register defaults (``ki_wide`` 2, ``ki_narrow`` 1, ``prop_wide`` 3,
-``prop_narrow`` 1) both gears stay at or below 25 MHz at tt, ss and ff in the
-signoff run above, the wide gear at 19.9 to 20.9 MHz. The wide gear's σ is
-set mostly by its own rounding and limit cycle, which scale with its steps,
-so its bandwidth moves little with the noise or the element: ``prop_wide`` 2
-alone would give 14.2 MHz at ss and 14.4 MHz at ff (runs outside signoff on
-the block fits of the same day). No register default needs to change for the
-bandwidth rows.
+``prop_narrow`` 1) the narrow gear stays at 7.06, 7.64 and 7.12 MHz at tt, ss and ff
+in the signoff run above, but the wide gear reached 29.04 MHz at ff (21.55 at
+tt, 20.54 at ss). Its bandwidth
+depends on where the lock code falls within a whole fine unit: the wide gear
+rounds its integral to whole units, so near a whole code the fine bank rests
+on one code, σ at the detector falls and the detector's linearised gain
+rises. ``python3 -m lickstart.position`` (``make position``) moves the lock
+code over one unit on a model bench's run folder. On the signoff run of
+21a88db it gave the wide gear 18.9 to 29.7 MHz at ff, 19.2 to 28.7 at ss and
+19.6 to 28.6 at tt, and the narrow gear, whose sigma-delta dithers the bank,
+6.8 to 7.8 MHz at every corner (model figures). No register setting tried
+met the row at every place with the present phase margin (design notes,
+loop noise model 6), so the row stands in ``signoff/pending``.
 
-The narrow gear's phase margin is the smallest at ff (27 degrees), where the
-quarter element is only 0.25 of a unit, against 38 degrees at ss.
+The narrow gear's phase margin is the smallest at ff, where the quarter
+element is only 0.25 of a unit.
 
-A gear whose σ is set by its own limit cycle keeps its bandwidth near 25 MHz
-whatever its element, because σ, and with it 1/K, grows with the element.
 With the quarter element drawn as a whole unit (the circuit fault
-``tests/faults/ring_prop_unit.patch``) the model bench gave 24.7 MHz in the
-wide gear and 25.05 MHz in the narrow gear at ss, in a run of 2026-12-21
-outside signoff, against 20.79 and 7.69 MHz without it. The narrow gear's row
-catches that slip, but only by 0.05 MHz, and the fault is planted at a
-release only because its three model runs would lengthen CI by about
-15 minutes.
+``tests/faults/ring_prop_unit.patch``) the narrow gear's element is four
+times as large. In the fault run of the signoff run above the model bench
+gave 26.17, 25.27 and 27.23 MHz in the narrow gear (tt, ss, ff), over the row's 25 MHz
+at every corner, so the fault runs in every CI run and is caught by the
+narrow gear's row. Its three model runs, two at a time, took 7.4 to
+10.1 minutes each, and the fault group 17.7 minutes, with the ISF runs sharing
+their kicks between two runs side by side (``doc/blocks.rst`` section 14.1).
