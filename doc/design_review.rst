@@ -322,9 +322,9 @@ repaired in this release, and the table names the test or run that covers it.
 The second release was read as a designer reads it (the sequencer and filter
 RTL, the model and its block fits, the loop and restart benches and their
 records), and the project's own nonlinear loop model was run on its committed
-block fits; that review started no transistor run. R14, R18 and R23 are
-repaired in this release. The others are open, each under its key in
-``signoff/pending``, and are taken up in the next release.
+block fits; that review started no transistor run. R18 and R23 are
+repaired in this release, and R14 is built, with its row still open. The
+others are open, each under its key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
