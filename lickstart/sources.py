@@ -533,8 +533,9 @@ def measure(at, folder, pool, coarse, units, prop=0, checks=False):
     parts = [isf_from(waves, kicks, at, 1 / f0, KICK_CHARGE) for waves, kicks, _ in runs]
     isf = {node: (np.concatenate([part[node][0] for part in parts]), np.concatenate([part[node][1] for part in parts]),
                   max(part[node][2] for part in parts)) for node in NODES}
-    usage = {"devices": runs[0][2]["devices"], "points": sum(run[2]["points"] for run in runs),
-             "cost_s": max(run[2]["cost_s"] for run in runs), "runs": len(runs)}
+    points = sum(run[2]["points"] for run in runs)
+    usage = {"devices": runs[0][2]["devices"], "points": points, "runs": len(runs),
+             "cost_s": sum(run[2]["cost_s"] * run[2]["points"] for run in runs) / points}
     h = np.array([periodic(*isf[node][:2], 1 / f0) for node in NODES])
 
     # device noise over the cycle on the same grid

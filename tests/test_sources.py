@@ -168,7 +168,8 @@ def test_isf_runs_side_by_side_place_their_kicks_where_one_run_would(monkeypatch
     assert one.size == shared.size == 24
     places = [np.sort((times - sources.FIRST_KICK) % PERIOD) for times in (one, shared)]
     assert np.allclose(places[0], places[1], rtol=0, atol=1e-18)
-    assert shared.max() < one.max() / 1.9
+    # the later part's last kick comes half a period after the single run's twelfth, so each run is half as long
+    assert shared.max() == pytest.approx(one[11] + PERIOD / 2, rel=0, abs=1e-18)
 
 
 @pytest.mark.parametrize("part, parts", [(0, 5), (2, 2), (-1, 2), (0, 0)])
