@@ -6,8 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from lickstart import measure, spice
+from lickstart import measure, model, spice
 from lickstart.benches import ring as ring_bench
+from lickstart.model import ModelError
 
 # ---------------------------------------------------------------------------
 # plan of a run
@@ -180,17 +181,19 @@ def fit_chain(wave, at, start4, start678, ratio=RATIO):
 
 
 def first_quarter(start678, ratio=RATIO):
-    """ck4 edge that first sets div after release. A held state with the counter's top bit set skips the
-    states that the modulus leaves out."""
-    return start678 + 1 - (8 - ratio // 4) * (start678 >= 4)
+    """ck4 edge that first sets div after release, from the model's first-edge table at the ratio's modulus."""
+    try:
+        return model.first_quarter(start678, ratio // 4)
+    except ModelError as error:
+        raise LoopError(str(error)) from None
 
 
 def presets_for(count, ratio=RATIO):
     """div4 and div678 start codes that put the first divided edge on ring edge count (1 to ratio)."""
-    if not 1 <= count <= ratio:
-        raise LoopError(f"no preset gives a first divided edge on ring edge {count}")
-    quarter = (count - 1) // 4 + 1
-    return (count - 1) % 4, quarter - 1 + (8 - ratio // 4) * (quarter > 4)
+    try:
+        return model.presets_for(count, ratio // 4)
+    except ModelError as error:
+        raise LoopError(str(error)) from None
 
 
 def trim_end(at, folder, code):

@@ -26,6 +26,24 @@ def ratio(select):
     return 4 * MODULUS[select]
 
 
+def first_quarter(start678, modulus):
+    """ck4 edge (from 1) on which div678 first sets div after its release from the held state of start678.
+    A held state with the counter's top bit set skips the states that the modulus leaves out, so at moduli 6
+    and 7 the starts 4 to 7 give their first edge 8 - modulus ck4 edges sooner (div678 bench, first edges)."""
+    if modulus not in MODULUS.values() or start678 not in range(8):
+        raise ModelError(f"div678 has no start {start678!r} at modulus {modulus!r}")
+    return start678 + 1 - (8 - modulus) * (start678 >= 4)
+
+
+def presets_for(edges, modulus):
+    """div4 and div678 start codes whose first divided edge falls on ring edge edges (1 to 4 * modulus) after
+    the release: the inverse of first_quarter, as the sequencer's presets_for."""
+    if modulus not in MODULUS.values() or not 1 <= edges <= 4 * modulus:
+        raise ModelError(f"no preset gives a first divided edge on ring edge {edges!r} at modulus {modulus!r}")
+    quarter = (edges - 1) // 4 + 1
+    return (edges - 1) % 4, quarter - 1 + (8 - modulus) * (quarter > 4)
+
+
 def coarse_loads(base, steps, exponent):
     """Load of each coarse bit from its step measured alone: step = (1 + step / base) ** exponent * load."""
     return [step / (1 + step / base) ** exponent for step in steps]
@@ -219,7 +237,7 @@ class Oscillator:
         self.dividing = True
         self.divider_release = time + self.parameters.div_release
         self.to_quarter = start4 + 1
-        self.to_divided = start678 + 1
+        self.to_divided = first_quarter(start678, self.modulus)
 
     def set_clear(self, time, clear):
         self.advance(time)

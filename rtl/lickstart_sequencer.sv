@@ -149,8 +149,19 @@ module lickstart_sequencer (
     assign trial_end      = (step == 2'd0) && (cycle != 0);
     assign holdover_event = holdover_ref & ~holdover_last;
 
-    function automatic logic [4:0] presets_for(logic [5:0] edges);
-        return 5'(edges - 6'd1);
+    // div678 first sets div on ck4 edge start + 1 after its release, but a
+    // held state with the counter's top bit set skips the states that the
+    // modulus leaves out, so at moduli 6 and 7 the starts 4 to 7 come
+    // 8 - modulus ck4 edges sooner (div678 bench, first edges). The presets
+    // invert that table for a first divided edge on ring edge edges.
+    function automatic logic [4:0] presets_for(logic [5:0] edges, logic [5:0] ring_ratio);
+        logic [5:0] earlier;
+        logic [2:0] quarter;
+        earlier = edges - 6'd1;
+        quarter = earlier[4:2];
+        if (quarter >= 3'd4)
+            quarter = quarter + 3'(6'd8 - 6'(ring_ratio[5:2]));
+        return {quarter, earlier[1:0]};
     endfunction
 
     always_ff @(posedge clk_ref or negedge rst_n)
@@ -264,7 +275,7 @@ module lickstart_sequencer (
                                 count        <= ratio;
                                 trials       <= '0;
                                 trim         <= '0;
-                                {div678_start, div4_start} <= presets_for(ratio);
+                                {div678_start, div4_start} <= presets_for(ratio, ratio);
                                 step         <= '0;
                                 cycle        <= '0;
                             end
@@ -288,7 +299,7 @@ module lickstart_sequencer (
                                 alarm <= 1'b1;
                             end else begin
                                 count  <= count - 6'd1;
-                                {div678_start, div4_start} <= presets_for(count - 6'd1);
+                                {div678_start, div4_start} <= presets_for(count - 6'd1, ratio);
                                 trials <= trials + 4'd1;
                             end
                         end

@@ -5,7 +5,7 @@ import json
 
 import pytest
 
-from lickstart.model import T_REF, Codes, ModelError, Oscillator, Parameters, ratio
+from lickstart.model import T_REF, Codes, ModelError, Oscillator, Parameters, first_quarter, presets_for, ratio
 
 PARAMETERS = {
     "corner": "tt", "source": "test", "vdd_v": 0.7, "temp_c": 25,
@@ -73,6 +73,48 @@ def test_first_divided_edge(parameters):
     oscillator.advance(T_REF)
     assert oscillator.divided[0] == pytest.approx(94e-12 + 13 * 100e-12 + 40e-12 + 30e-12)
     assert oscillator.quarters == 10
+
+
+# div678's first edges after release, as its bench measures them: a held state with the top bit set skips
+# the states that moduli 6 and 7 leave out
+FIRST_EDGES = {6: [1, 2, 3, 4, 3, 4, 5, 6], 7: [1, 2, 3, 4, 4, 5, 6, 7], 8: [1, 2, 3, 4, 5, 6, 7, 8]}
+
+
+@pytest.mark.parametrize("select,modulus", [(0, 6), (1, 7), (2, 8)])
+def test_first_divided_edge_of_every_start_at_every_modulus(parameters, select, modulus):
+    """Starts 4 to 7 at moduli 6 and 7 give div 8 - modulus ck4 edges sooner, on the ring edge of the start
+    that names that ck4 edge at modulus 8; the edges after it follow the modulus."""
+    def divided(chosen, start678):
+        oscillator = Oscillator(parameters, select=chosen)
+        oscillator.release(0.0, trim=2, start4=0, start678=start678)
+        oscillator.advance(4 * T_REF)
+        return oscillator.divided, oscillator.period()
+
+    for start678, quarter in enumerate(FIRST_EDGES[modulus]):
+        assert first_quarter(start678, modulus) == quarter
+        edges, period = divided(select, start678)
+        assert edges[0] == pytest.approx(divided(2, quarter - 1)[0][0])
+        assert edges[2] - edges[1] == pytest.approx(4 * modulus * period)
+
+
+@pytest.mark.parametrize("modulus", [6, 7, 8])
+def test_presets_put_the_first_edge_on_every_ring_edge(modulus):
+    for edges in range(1, 4 * modulus + 1):
+        start4, start678 = presets_for(edges, modulus)
+        assert start4 + 1 + 4 * (first_quarter(start678, modulus) - 1) == edges
+
+
+@pytest.mark.parametrize("edges,modulus", [(0, 8), (25, 6), (33, 8), (8, 5), (8, 9)])
+def test_presets_out_of_range_fail(edges, modulus):
+    with pytest.raises(ModelError):
+        presets_for(edges, modulus)
+
+
+def test_first_edge_of_no_start_fails():
+    with pytest.raises(ModelError):
+        first_quarter(8, 8)
+    with pytest.raises(ModelError):
+        first_quarter(0, 5)
 
 
 def test_detector_sign_and_offset(parameters):

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from lickstart import spice
+from lickstart import model, spice
 
 DECK = spice.ROOT / "benches" / "div678.sp"
 MODULUS = {0: 6, 1: 7, 2: 8, 3: 8}
@@ -30,11 +30,11 @@ class Result:
 
 
 def expected_m0(sel, start):
-    """ck4 edge that first sets div: start + 1, less the skipped states for a held state with q2 set."""
+    """ck4 edge that first sets div, from the model's first-edge table (start + 1, less the skipped states
+    for a held state with q2 set)."""
     if sel not in MODULUS or start not in range(8):
         raise ValueError(f"no such setting: sel={sel} start={start}")
-    n = MODULUS[sel]
-    return start + 1 - (8 - n) * (start >= 4)
+    return model.first_quarter(start, MODULUS[sel])
 
 
 def body(**params):
