@@ -27,6 +27,24 @@ def test_checks_and_figures(tmp_path):
     assert sum("FAIL" in line for line in lines) == 2
 
 
+def test_a_listed_miss_is_reported_apart(tmp_path):
+    path = tmp_path / "checks.jsonl"
+    write(path, [dict(case="a", check="held", passed=False, detail="lost", listed="logic_supply_step"),
+                 dict(case="a", check="kept", passed=True, detail="", listed="logic_supply_step"),
+                 dict(case="b", check="other", passed=False, detail="off")])
+    checks, figures = logic.read_checks(path)
+    lines = logic.report(checks, figures, [])
+    assert sum("MISS" in line and "listed: logic_supply_step" in line for line in lines) == 1
+    assert sum("FAIL" in line for line in lines) == 1
+
+
+def test_a_listed_miss_needs_its_pending_key(tmp_path):
+    path = tmp_path / "checks.jsonl"
+    write(path, [dict(case="a", check="held", passed=False, detail="lost", listed="")])
+    with pytest.raises(logic.BenchError):
+        logic.read_checks(path)
+
+
 def test_garbled_or_missing_checks(tmp_path):
     with pytest.raises(logic.BenchError):
         logic.read_checks(tmp_path / "absent.jsonl")

@@ -73,6 +73,8 @@ def read_checks(path):
         except json.JSONDecodeError as error:
             raise BenchError(f"check line {number} is garbled: {line!r}") from error
         if "check" in entry:
+            if "listed" in entry and not (isinstance(entry["listed"], str) and entry["listed"].strip()):
+                raise BenchError(f"check line {number} is listed as a known miss with no pending key")
             checks.append(entry)
         elif "figure" in entry:
             figures[(entry["case"], entry["figure"])] = entry["value"]
@@ -84,8 +86,9 @@ def read_checks(path):
 def report(checks, figures, failed_tests):
     lines = [f"{'case':<16} {'check':<58} result"]
     for entry in checks:
-        result = "pass" if entry["passed"] else "FAIL"
-        lines.append(f"{entry['case']:<16} {entry['check']:<58} {result}  {entry['detail']}")
+        result = "pass" if entry["passed"] else "MISS" if "listed" in entry else "FAIL"
+        listed = f"  (listed: {entry['listed']})" if "listed" in entry and not entry["passed"] else ""
+        lines.append(f"{entry['case']:<16} {entry['check']:<58} {result}  {entry['detail']}{listed}")
     for name in failed_tests:
         lines.append(f"{name:<16} {'the case ran to its end':<58} FAIL")
     for (case, name), value in sorted(figures.items()):
@@ -113,8 +116,9 @@ def main(argv=None):
         print("logic: no case ran", file=sys.stderr)
         return 1
     print("\n".join(report(checks, figures, failed_tests)))
-    failures = sum(not entry["passed"] for entry in checks) + len(failed_tests)
+    failures = sum(not entry["passed"] and "listed" not in entry for entry in checks) + len(failed_tests)
     print(f"failures = {failures}")
+    print(f"listed_misses = {sum(not entry['passed'] and 'listed' in entry for entry in checks)}")
     if ("reset", "unknown_outputs") in figures:
         print(f"unknown_outputs = {figures[('reset', 'unknown_outputs')]}")
     elif not args.case:

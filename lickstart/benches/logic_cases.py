@@ -30,10 +30,14 @@ def parameters(corner):
     return Parameters.read(Path(os.environ["LICKSTART_MODELS"]) / f"model_{corner}.json")
 
 
-def record(case, check, passed, detail=""):
-    """One check of one case, appended to the bench's record."""
+def record(case, check, passed, detail="", listed=None):
+    """One check of one case, appended to the bench's record. listed is the key in signoff/pending of a check
+    known to miss, which the bench reports apart from its failures."""
+    entry = dict(case=case, check=check, passed=bool(passed), detail=str(detail))
+    if listed is not None:
+        entry["listed"] = listed
     with open(os.environ["LICKSTART_CHECKS"], "a") as stream:
-        stream.write(json.dumps(dict(case=case, check=check, passed=bool(passed), detail=str(detail))) + "\n")
+        stream.write(json.dumps(entry) + "\n")
 
 
 def figure(case, name, value):
