@@ -48,7 +48,7 @@ $(BUILD)/cosim/monitor_cosim.vvp: $(MONITOR)
 # ---------------------------------------------------------------------------
 # checks and benches
 # ---------------------------------------------------------------------------
-.PHONY: restart
+.PHONY: restart ratios
 .PHONY: check acquisition lock lock-full ring gate duty monitor logic model model-parameters position crossings crossing-runs
 
 check: netlists cosim
@@ -86,6 +86,11 @@ RATIO ?= 32
 
 restart: netlists cosim
 	$(PYTHON) -m lickstart.loop --corner $(CORNER) --ratio $(RATIO) --out $(BUILD)/runs/loop_$(CORNER)_$(RATIO)
+
+# The loop bench's transistor run with its standby and restart at ratios 24 and 28 at every corner, one set of
+# block fits a corner on two workers and then two transistor runs, recorded in doc/runs/restart_ratios.txt
+ratios: netlists cosim
+	$(PYTHON) -m lickstart.ratios --out $(BUILD)/runs/ratios
 
 # The model bench: block fits and noise sources at CORNER on three workers, the loop's noise model, the
 # logic's cold start around it, and the phase noise plot
