@@ -434,6 +434,33 @@ from transistor block runs (schematic). The harness drives ``clk_ref``,
 presets on the reference edge after the logic drove them, as the retimer
 does, and checks each case for its expected outcome.
 
+The RTL is built once, and the cases run in three Icarus processes side by
+side (``--workers``), each in a folder of its own with its own results and
+checks files, which the bench merges into one report. The cases are shared
+by a fixed table of the reference cycles that each one runs, so
+``drift_tt`` (312 600 cycles, over nine tenths of the bench) runs alone and
+the other cases are split over the other two processes. A case found in no
+results file or in two, a worker that ends with an error, and a results or
+checks file that is missing or garbled fail the bench. A case that raised
+counts as a failure. ``--case`` runs only the named cases, shared in the
+same way.
+
+The following table gives the wall time of two runs of 2d3fe43
+(``nice -n 10 python3 -m lickstart.benches.logic --workers N``), made one
+after the other on the 8 shared cores beside other jobs. Both printed the
+same 114 checks and ``failures = 0``.
+
+=======  =========  ============  =================
+workers  wall time  ``drift_tt``  other 19 cases
+=======  =========  ============  =================
+3        6.7 min    401.5 s       11.4 s and 10.2 s
+1        6.0 min    335.1 s       23.4 s
+=======  =========  ============  =================
+
+The wall time is that of ``drift_tt``, whose own time moved by 66 s with the
+load of the machine between the two runs. The three processes therefore
+save at most the 23 s of the other cases.
+
 The following table gives every case and its outcome in the signoff run of
 8fa712a (2026-12-22), on the block fits that ``make model-parameters`` wrote
 on 2026-12-21 (114 checks, none failed). A case

@@ -120,7 +120,7 @@ The other benches took, a corner: the ring bench 22.3 to 23.7 minutes, the gate 
 
 The whole `.ci/run` of 8fa712a on a clean clone in a folder of its own, with an empty HOME, on the 8 cores of this machine beside no other run, took 76.2 minutes of wall time and 430 processor minutes (user 25 658 s and system 130 s of every process, from `/usr/bin/time -v` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: under a minute of build and tests, 57.9 minutes of the spec group, whose longest run is the loop bench at tt, and 17.7 minutes of faults, most of them the ring fault's three model runs, two at a time. That is 1.2 minutes over the target of 75 and inside the limit of 120, and it stands in `signoff/pending` (`ci_minutes`). On two cores the same processor minutes would take at least 3.6 hours.
 
-signoff starts its runs in the order of the specification's rows, eight at a time, so the three loop benches start first. Every other bench runs at a lower priority (`nice -n 5`) and gives way to them. A bench's own workers count against the same 8 cores: the loop bench uses three ngspice processes for its fits and then two (the settling run and the transistor run), the model bench three for its block runs and two more for its bias and ISF runs, the monitor bench two, and the ring, gate and duty benches one each. At their peaks the three loop benches and the three model benches hold 24 processes, and in the run above the load stood at 11 to 14 on the 8 cores for most of the first hour.
+signoff starts its runs in the order of the specification's rows, eight at a time, so the three loop benches start first. Every other bench runs at a lower priority (`nice -n 5`) and gives way to them. A bench's own workers count against the same 8 cores: the loop bench uses three ngspice processes for its fits and then two (the settling run and the transistor run), the model bench three for its block runs and two more for its bias and ISF runs, the monitor bench two, the logic bench three Icarus processes and then one once its shorter cases are done, and the ring, gate and duty benches one each. At their peaks the three loop benches and the three model benches hold 24 processes, and in the run above the load stood at 11 to 14 on the 8 cores for most of the first hour.
 
 The faults that CI plants are these, each a slip that a designer could make, as a patch whose first lines say that it is a deliberate test bug. All three run in every CI run.
 
@@ -143,7 +143,7 @@ The leaf cells are hand-written xschem schematics in `xschem/`, with the reason 
 | `make lock-full` | the transistor loop alone from the settling run's late start over `CYCLES` compared edges (130 by default), recorded in `doc/runs/full_lock_<corner>.txt` |
 | `make restart` | the loop bench at `CORNER` and `RATIO` (32 by default), with its standby and restart on transistors |
 | `make ring`, `make gate`, `make duty`, `make monitor` | one block bench at `CORNER` |
-| `make logic` | the logic bench: the RTL in Icarus under cocotb around the loop model at tt, ss and ff, with the reset test (about 4 minutes) |
+| `make logic` | the logic bench: the RTL in Icarus under cocotb around the loop model at tt, ss and ff, with the reset test, its cases in three Icarus processes side by side (6.7 minutes in the run of `doc/logic.rst` section 10.1) |
 | `make model-parameters` | the block fits of the phase-domain loop model (ring steps, supply and temperature slopes, retimer, divider and detector timing) from transistor block runs at tt, ss and ff, the three side by side with two runs each, written to `tests/cases/model_<corner>.json` (about 11 minutes) |
 | `make model` | the model bench at `CORNER`: block fits and noise sources from transistor runs, the loop's noise model, the logic's cold start around it, and `doc/img/phase_noise_<corner>.png` (10.1 minutes at ff run alone, on three workers for its block runs and two for its bias and ISF runs) |
 | `make position` | a locked gear's bandwidth, σ and margins with the lock code moved over one fine unit, from a model bench's run folder (`RUN`, `GEAR`) |
