@@ -58,6 +58,7 @@ module lickstart_logic (
     logic              monitor_done;
     logic              monitor_end;
     logic              monitor_enable;
+    logic              lock_enable;
     logic              search_start;
     logic              search_done;
     logic              search_alarm;
@@ -70,7 +71,8 @@ module lickstart_logic (
     logic [12:0]       integ_init;
     logic [12:0]       integral;
     logic              narrow;
-    logic              lost;
+    logic              lost_phase;
+    logic              lost_frequency;
     logic              decision;
     logic              holdover_arm;
     logic              holdover_ref;
@@ -238,7 +240,8 @@ module lickstart_logic (
         .filter_enable  (filter_enable),
         .acquire_skip   (acquire_skip),
         .integ_init     (integ_init),
-        .lost           (lost),
+        .lost_phase     (lost_phase),
+        .lost_frequency (lost_frequency),
         .holdover_ref   (holdover_ref),
         .coarse         (coarse),
         .run_ring       (run_ring),
@@ -251,6 +254,7 @@ module lickstart_logic (
         .locked         (locked),
         .alarm          (alarm),
         .monitor_enable (monitor_enable),
+        .lock_enable    (lock_enable),
         .holdover_arm   (holdover_arm),
         .decision       (decision),
         .moving         (moving),
@@ -258,14 +262,15 @@ module lickstart_logic (
     );
 
     lickstart_lock lock (
-        .clk_ref      (clk_ref),
-        .rst_n        (rst_n),
-        .enable       (monitor_enable),
-        .decision     (decision),
-        .monitor_end  (monitor_end),
-        .monitor_up   (monitor_up),
-        .monitor_down (monitor_down),
-        .lost         (lost)
+        .clk_ref        (clk_ref),
+        .rst_n          (rst_n),
+        .enable         (lock_enable),
+        .decision       (decision),
+        .monitor_end    (monitor_end),
+        .monitor_up     (monitor_up),
+        .monitor_down   (monitor_down),
+        .lost_phase     (lost_phase),
+        .lost_frequency (lost_frequency)
     );
 
     lickstart_holdover detector (

@@ -33,7 +33,8 @@ module lickstart_sequencer (
     output logic        acquire_skip,
     output logic [12:0] integ_init,
 
-    input  logic        lost,
+    input  logic        lost_phase,
+    input  logic        lost_frequency,
     input  logic        holdover_ref,
 
     output logic [6:0]  coarse,
@@ -47,6 +48,7 @@ module lickstart_sequencer (
     output logic        locked,
     output logic        alarm,
     output logic        monitor_enable,
+    output logic        lock_enable,
     output logic        holdover_arm,
     output logic        decision,
     output logic        moving,
@@ -57,6 +59,8 @@ module lickstart_sequencer (
     localparam int         PRESET_TRIALS = 8;
     localparam logic [6:0] TRACK_LOW     = 7'd8;
     localparam logic [6:0] TRACK_HIGH    = 7'd56;
+    localparam logic [12:0] FULL         = 13'd4096;  // the integral's clamp, 64.0 units
+    localparam int         CLAMP_MOVES   = 2;         // band moves from the clamp before a new search
 
     typedef enum logic [3:0] {
         HOLD, SEARCH, PRESET, TRIM, START, ACQUIRE, REFINE, RESUME,
@@ -72,6 +76,10 @@ module lickstart_sequencer (
     logic [4:0]  trim_result;
     logic        early_sampled;
     logic        cold;
+    logic        learn;
+    logic        pinned;
+    logic [1:0]  clamp_moves;
+    logic        at_clamp;
     logic        holdover_last;
     logic        holdover_event;
     logic [5:0]  ratio_last;
@@ -199,10 +207,14 @@ module lickstart_sequencer (
             moving        <= 1'b0;
             move_up       <= 1'b0;
             move_from     <= '0;
+            learn         <= 1'b0;
+            pinned        <= 1'b0;
+            clamp_moves   <= '0;
         end else begin
             search_start  <= 1'b0;
             holdover_last <= holdover_ref;
             ratio_last    <= ratio;
+            pinned        <= (state == ACQUIRE) && at_clamp && !filter_preset && !pinned;
             step          <= step + 2'd1;
             if (cycle != 5'd31)
                 cycle <= cycle + 5'd1;
@@ -218,6 +230,9 @@ module lickstart_sequencer (
                 gate_en       <= 1'b0;
                 locked        <= 1'b0;
                 alarm         <= 1'b0;
+                moving        <= 1'b0;
+                learn         <= 1'b0;
+                clamp_moves   <= '0;
             end else
                 case (state)
                     // ring and dividers held, counter cleared
@@ -353,59 +368,138 @@ module lickstart_sequencer (
                             state         <= ACQUIRE;
                         end
 
-                    // Narrow gear: the first time on to refinement, after
-                    // any other restart into lock.
-                    ACQUIRE:
-                        if (narrow && cold) begin
+                    // Narrow gear: after the cold start's acquisition on to
+                    // refinement, after any other restart into lock (refinement's,
+                    // a wake, the reference's return, a band move or the
+                    // fallback from a loss of lock) into tracking. Outside the
+                    // cold start the loss-of-lock and holdover detectors are
+                    // live. An integral that sits at its clamp moves the band
+                    // one towards the clamp's side while a band is left and
+                    // the moves from the clamp are fewer than CLAMP_MOVES; else
+                    // a new search, or in the cold start, whose search has just
+                    // run, the alarm.
+                    ACQUIRE: begin
+                        filter_preset <= 1'b0;
+                        if (cold && narrow && !filter_preset) begin
                             state       <= REFINE;
                             bit_index   <= 3'd4;
                             trim_result <= '0;
                             trim        <= 5'b10000;
                             step        <= '0;
                             cycle       <= '0;
-                        end else if (narrow) begin
-                            state   <= LOCKED;
-                            gate_en <= 1'b1;
-                            locked  <= 1'b1;
+                            moving      <= 1'b0;
+                            clamp_moves <= '0;
+                        end else if (!cold && holdover_event) begin
+                            state         <= REALIGN;
+                            filter_enable <= 1'b0;
+                            step          <= '0;
+                            moving        <= 1'b0;
+                            learn         <= 1'b0;
+                        end else if (!cold && (lost_phase || lost_frequency)) begin
+                            state         <= SEARCH;
+                            search_start  <= 1'b1;
+                            filter_enable <= 1'b0;
+                            gate_en       <= 1'b0;
+                            moving        <= 1'b0;
+                            learn         <= 1'b0;
+                            clamp_moves   <= '0;
+                        end else if (!cold && narrow && !filter_preset) begin
+                            state       <= LOCKED;
+                            gate_en     <= 1'b1;
+                            locked      <= 1'b1;
+                            moving      <= 1'b0;
+                            learn       <= 1'b0;
+                            clamp_moves <= '0;
+                            // Back in the narrow gear after a tracking move: the
+                            // integral's change is that band's step, taken for
+                            // the next move.
+                            if (moving && learn && !learned[13] && learned[12:6] >= 7'd4) begin
+                                band           <= learned;
+                                steps[level]   <= learned;
+                                stepped[level] <= 1'b1;
+                            end
+                        end else if (at_clamp && !filter_preset && pinned) begin
+                            if (clamp_moves != 2'(CLAMP_MOVES)
+                                && (integral == FULL ? coarse != 7'd127 : coarse != 7'd0)) begin
+                                clamp_moves   <= clamp_moves + 2'd1;
+                                moving        <= 1'b1;
+                                learn         <= 1'b0;
+                                move_up       <= (integral == FULL);
+                                move_from     <= integral;
+                                filter_preset <= 1'b1;
+                                acquire_skip  <= 1'b0;
+                                if (integral == FULL) begin
+                                    coarse     <= coarse + 7'd1;
+                                    level      <= level_up;
+                                    integ_init <= within_bank($signed({3'b0, mean}) - $signed({2'b0, step_up})
+                                                              - $signed({3'b0, half_acquire}));
+                                end else begin
+                                    coarse     <= coarse - 7'd1;
+                                    level      <= level_down;
+                                    integ_init <= within_bank($signed({3'b0, mean}) + $signed({2'b0, step_down})
+                                                              - $signed({3'b0, half_acquire}));
+                                end
+                            end else if (cold) begin
+                                state         <= ALARM;
+                                alarm         <= 1'b1;
+                                moving        <= 1'b0;
+                            end else begin
+                                state         <= SEARCH;
+                                search_start  <= 1'b1;
+                                filter_enable <= 1'b0;
+                                gate_en       <= 1'b0;
+                                moving        <= 1'b0;
+                                learn         <= 1'b0;
+                                clamp_moves   <= '0;
+                            end
                         end
+                    end
 
-                    // Tracking. A fine code near either end moves the coarse
-                    // code one band and offsets the integral by the band's
-                    // measured step, and the filter reacquires from there.
+                    // Tracking in the narrow gear. A fine code near either end
+                    // moves the coarse code one band and offsets the integral
+                    // by the band's measured step, and the filter reacquires
+                    // from there in ACQUIRE with locked low. A loss of lock in
+                    // phase falls back to the wide gear with the gate open, the
+                    // integral preset to keep the mean frequency as in WAKE; a
+                    // loss in frequency (the monitor) starts a new search.
                     LOCKED: begin
                         filter_preset <= 1'b0;
                         acquire_skip  <= 1'b0;
-                        if (holdover_event || lost || standby)
+                        clamp_moves   <= '0;
+                        if (holdover_event || lost_phase || lost_frequency || standby) begin
                             moving <= 1'b0;
+                            learn  <= 1'b0;
+                        end
                         if (holdover_event) begin
                             state         <= REALIGN;
                             filter_enable <= 1'b0;
                             locked        <= 1'b0;
                             step          <= '0;
-                        end else if (lost) begin
+                        end else if (lost_frequency) begin
                             state         <= SEARCH;
                             search_start  <= 1'b1;
                             filter_enable <= 1'b0;
                             gate_en       <= 1'b0;
                             locked        <= 1'b0;
+                        end else if (lost_phase) begin
+                            state         <= ACQUIRE;
+                            cold          <= 1'b0;
+                            locked        <= 1'b0;
+                            filter_preset <= 1'b1;
+                            acquire_skip  <= 1'b1;
+                            integ_init    <= within_bank($signed({3'b0, mean}) - $signed({3'b0, half_wide}));
                         end else if (standby) begin
                             state   <= STANDBY;
                             gate_en <= 1'b0;
                             locked  <= 1'b0;
                             cycle   <= '0;
-                        end else if (narrow && !filter_preset && moving) begin
-                            // Back in the narrow gear after a move: the integral's
-                            // change is that band's step, taken for the next move.
-                            moving <= 1'b0;
-                            if (!learned[13] && learned[12:6] >= 7'd4) begin
-                                band           <= learned;
-                                steps[level]   <= learned;
-                                stepped[level] <= 1'b1;
-                            end
                         end else if (narrow && !filter_preset) begin
                             if (integral[12:6] >= TRACK_HIGH && coarse != 7'd127) begin
+                                state         <= ACQUIRE;
+                                locked        <= 1'b0;
                                 coarse        <= coarse + 7'd1;
                                 moving        <= 1'b1;
+                                learn         <= 1'b1;
                                 move_up       <= 1'b1;
                                 move_from     <= integral;
                                 level         <= level_up;
@@ -413,8 +507,11 @@ module lickstart_sequencer (
                                 integ_init    <= within_bank($signed({3'b0, mean}) - $signed({2'b0, step_up})
                                                                - $signed({3'b0, half_acquire}));
                             end else if (integral[12:6] < TRACK_LOW && coarse != 7'd0) begin
+                                state         <= ACQUIRE;
+                                locked        <= 1'b0;
                                 coarse        <= coarse - 7'd1;
                                 moving        <= 1'b1;
+                                learn         <= 1'b1;
                                 move_up       <= 1'b0;
                                 move_from     <= integral;
                                 level         <= level_down;
@@ -470,8 +567,13 @@ module lickstart_sequencer (
                 endcase
         end
 
+    // The loss-of-lock detector and the holdover detector watch every restart
+    // into lock but the cold start's first acquisition; the monitor's windows
+    // run in tracking only.
+    assign at_clamp       = (integral == '0) || (integral == FULL);
     assign monitor_enable = (state == LOCKED) & ~holdover_ref;
-    assign holdover_arm   = (state == LOCKED);
+    assign lock_enable    = ((state == LOCKED) | ((state == ACQUIRE) & ~cold)) & ~holdover_ref;
+    assign holdover_arm   = (state == LOCKED) | ((state == ACQUIRE) & ~cold);
     assign decision       = early_sampled;
     assign state_code     = state;
 

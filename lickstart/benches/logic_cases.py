@@ -16,6 +16,13 @@ COLD_SLOTS    = 1400          # reset to lock must take fewer
 COLD_LIMIT    = 1000          # reference cycles, 4 us
 SLIP          = 100e-12       # phase error that counts as a slip
 RESTART_LIMIT = 30e-12
+HIT_WINDOW    = 8             # cycles after a band move in which its phase hit is taken
+MOVE_LIMIT    = 200           # reference cycles from a band move to locked again
+RECOVER_LIMIT = 500           # reference cycles, 2 us, from a disturbance to locked again: a cold start takes 760
+SHIFT         = 1.005         # ring shift over standby or holdover
+WATCH         = 2000          # reference cycles watched after a disturbance
+CLAMP_UNITS   = 62            # units written for the clamp cases
+CLAMP_NEED    = 66            # units the ring then needs at the written coarse code
 RATIOS        = {0: 24, 1: 28, 2: 32}
 CONTROL       = 0
 STATUS        = 8
@@ -266,8 +273,32 @@ def ramp_case(corner):
             return
         await harness.run(temp[-1][0] - len(harness.slots) + 200)
         tracked = harness.slots[locked.index:]
-        record(name, "locked throughout", all(slot.locked for slot in tracked))
+        moves = band_moves(harness, locked.index)
+        figure(name, "moves", moves)
+        figure(name, "move_hits_ps", [move["hit_ps"] for move in moves])
+        figure(name, "timeline", "; ".join(f"move {number} at {move['cycle']}: coarse {move['from']} to "
+                                           f"{move['to']}, {move['before_ps']:+.1f} ps before, hit "
+                                           f"{move['hit_ps']:+.1f} ps, locked again after {move['relock']}"
+                                           for number, move in enumerate(moves, 1)))
+        # Locked is low from each move until the narrow gear returns, and high everywhere else.
+        through = set()
+        for move in moves:
+            end = move["cycle"] + (move["relock"] if move["relock"] is not None else len(tracked))
+            through.update(range(move["cycle"], end))
+        record(name, "locked throughout but through band moves",
+               all(slot.locked for offset, slot in enumerate(tracked) if offset not in through),
+               f"{sum(not slot.locked for slot in tracked)} cycles with locked low in {len(moves)} moves")
+        record(name, "locked low through each move until the narrow gear returns",
+               all(not slot.locked and (slot.state == "ACQUIRE")
+                   for move in moves for slot in tracked[move["cycle"]:move["cycle"] + (move["relock"] or 0)])
+               and all(move["relock"] is not None and tracked[move["cycle"] + move["relock"]].narrow for move in moves))
+        record(name, f"every move locked again within {MOVE_LIMIT} cycles",
+               all(move["relock"] is not None and move["relock"] <= MOVE_LIMIT for move in moves),
+               f"{max((move['relock'] or math.inf for move in moves), default=0)} cycles at most")
+        record(name, "no search and the gate open throughout",
+               all(slot.gate_en and slot.state != "SEARCH" for slot in tracked))
         record(name, "no slip", worst(slot.error for slot in tracked) < SLIP, ps(worst(slot.error for slot in tracked)))
+        figure(name, "longest_opposite_runs", opposite_runs(tracked))
         coarse = [slot.coarse for slot in tracked]
         figure(name, "coarse_range", [min(coarse), max(coarse)])
         record(name, "coarse code followed the drift", max(coarse) - min(coarse) >= 2,
@@ -280,6 +311,42 @@ def ramp_case(corner):
 
 
 drift_tt = ramp_case("tt")
+
+
+def band_moves(harness, start):
+    """Each change of the coarse code from slot start on, as a record: cycle from start, codes, the phase error
+    just before, the largest within HIT_WINDOW cycles after, the hit (the one less the other, in magnitude) and
+    the cycles until locked is high again."""
+    slots, moves = harness.slots[start:], []
+    for offset in range(1, len(slots)):
+        if slots[offset].coarse == slots[offset - 1].coarse:
+            continue
+        before = next((slot.error for slot in reversed(slots[:offset]) if slot.error is not None), None)
+        after = [slot.error for slot in slots[offset:offset + HIT_WINDOW] if slot.error is not None]
+        largest = max(after, key=abs) if after else None
+        relock = next((later for later in range(offset, len(slots)) if slots[later].locked), None)
+        moves.append(dict(cycle=offset, to=slots[offset].coarse, relock=None if relock is None else relock - offset,
+                          before_ps=None if before is None else before * 1e12,
+                          largest_ps=None if largest is None else largest * 1e12,
+                          hit_ps=None if before is None or largest is None else (abs(largest) - abs(before)) * 1e12,
+                          worst_ps=worst(slot.error for slot in slots[offset:relock]) * 1e12 if relock else None,
+                          **{"from": slots[offset - 1].coarse}))
+    return moves
+
+
+def opposite_runs(slots):
+    """The longest two successive runs of opposite decisions, as the shorter of the two, over slots with a
+    reference edge: how close tracking comes to the pattern of a cycle slip."""
+    runs, last = [], None
+    for slot in slots:
+        if not slot.present:
+            continue
+        if runs and slot.early == last:
+            runs[-1] += 1
+        else:
+            runs.append(1)
+        last = slot.early
+    return max((min(first, second) for first, second in zip(runs, runs[1:])), default=0)
 
 
 # ---------------------------------------------------------------------------
@@ -345,21 +412,247 @@ async def standby(dut):
 
 @cocotb.test()
 async def loss_of_lock(dut):
+    """A ring step of 0.3 %: the narrow gear's run of same-sign decisions declares the first loss, and the loop
+    falls back to the wide gear with the gate open; the wide gear can't hold that step either, and the second
+    loss before lock returns starts a search. Then a step of 3 %, which the monitor flags: a loss in frequency
+    goes to a search at once, and the loop locks on a new band."""
     name = "loss_of_lock"
-    step = {"at": None}
-    harness = await cold_start(dut, "tt", 2, Conditions(scale=lambda index: 1.03 if step["at"] and index >= step["at"] else 1.0))
+    scale = {"value": 1.0}
+    harness = await cold_start(dut, "tt", 2, Conditions(scale=lambda index: scale["value"]))
     locked = check_lock(name, harness)
     if locked is None:
         return
     await harness.run(100)
-    step["at"] = len(harness.slots)
+    at = len(harness.slots)
+    scale["value"] = 1.003
+    await harness.run(COLD_SLOTS, until=lambda slot: slot.state == "LOCKED" and slot.index > at + 200)
+    figure(name, "timeline", "0.3 %: " + states_after(harness, at))
+    first = harness.first(lambda slot: not slot.locked, at)
+    search = harness.first(lambda slot: slot.state == "SEARCH", at)
+    record(name, "first loss: locked low", first is not None)
+    if first is None or search is None:
+        record(name, "second loss: search", False, "no search")
+        return
+    fallback = harness.slots[first.index:search.index]
+    record(name, "first loss: wide gear with the gate open, no search",
+           all(slot.gate_en and slot.state == "ACQUIRE" for slot in fallback)
+           and any(not slot.narrow for slot in fallback), f"{len(fallback)} cycles in the fallback")
+    record(name, "second loss before lock returns: search", not any(slot.locked for slot in fallback),
+           f"search {search.index - first.index} cycles after the first loss")
+    relock = harness.first(lambda slot: slot.locked, search.index)
+    record(name, "locked again after the search", relock is not None and harness.slots[-1].locked)
+
+    await harness.run(100)
+    at = len(harness.slots)
     before = harness.slots[-1].coarse
-    await harness.run(COLD_SLOTS, until=lambda slot: slot.index > step["at"] + 50 and slot.locked)
-    after = harness.slots[step["at"]:]
-    record(name, "lock lost", any(not slot.locked for slot in after))
-    record(name, "search rerun", any(slot.state == "SEARCH" for slot in after))
-    record(name, "locked again on a new band", harness.slots[-1].locked and harness.slots[-1].coarse != before,
+    scale["value"] *= 1.03
+    await harness.run(COLD_SLOTS, until=lambda slot: slot.index > at + 50 and slot.locked)
+    lost = harness.first(lambda slot: not slot.locked, at)
+    record(name, "3 %: lock lost in frequency, search at once", lost is not None and lost.state == "SEARCH",
+           f"state {lost.state if lost else 'none'} on the loss")
+    record(name, "3 %: locked again on a new band", harness.slots[-1].locked and harness.slots[-1].coarse != before,
            f"coarse {before} to {harness.slots[-1].coarse}")
+
+
+# ---------------------------------------------------------------------------
+# disturbances in lock and over a restart, at tt and ss
+# ---------------------------------------------------------------------------
+# The pending key of each case whose check of recovery misses. The ring follows its supply at about 0.13 % a
+# millivolt (the corner's supply_per_v), and after a loss of lock in phase only the wide gear is left before a
+# search, so a step that the wide gear can't slew misses; the figures are in doc/logic.rst section 10.1.
+MISSES = {}
+
+
+def states_after(harness, start):
+    """Reference cycle from start at which each state begins, with locked, gate and gear changes."""
+    entries, last = [], None
+    for slot in harness.slots[start:]:
+        key = (slot.state, slot.locked, slot.gate_en)
+        if key != last:
+            entries.append(f"{slot.state}{'+locked' if slot.locked else ''}{'' if slot.gate_en else ' gate closed'} "
+                           f"{slot.index - start}")
+            last = key
+    return ", ".join(entries)
+
+
+def recovery(name, harness, event, gate_from):
+    """The outcome of a disturbance at slot event, with the gate expected open from slot gate_from on:
+    held (locked stayed high, no slip), recovered without a cold start (the gate never closed, no search),
+    recovered through a search, or not recovered. Records it as figures and checks it."""
+    after = harness.slots[event:]
+    largest = worst(slot.error for slot in after)
+    searched = any(slot.state == "SEARCH" for slot in after)
+    gate_closed = any(not slot.gate_en for slot in harness.slots[gate_from:])
+    tail = [slot.error for slot in after[-32:]]
+    final = after[-1].locked and after[-1].state == "LOCKED" and worst(tail) < 20e-12
+    low = [offset for offset, slot in enumerate(after) if not slot.locked]
+    relock = None
+    if final:
+        relock = 0 if not low else low[-1] + 1
+    if not final:
+        outcome = ("slipping with locked high" if after[-1].locked else
+                   "not recovered, alarm" if after[-1].alarm else "not recovered")
+    elif not low and largest < SLIP:
+        outcome = "held"
+    elif searched:
+        outcome = "recovered through a search"
+    elif not gate_closed:
+        outcome = "recovered without a cold start"
+    else:
+        outcome = "recovered with the gate closed"
+    figure(name, "outcome", outcome)
+    figure(name, "largest_error_ps", largest * 1e12)
+    figure(name, "relock_cycles", relock)
+    figure(name, "timeline", states_after(harness, event))
+    listed = MISSES.get(name)
+    detail = f"{outcome}, largest error {ps(largest)}, locked again after {relock} cycles"
+    record(name, "recovered without a cold start", outcome in ("held", "recovered without a cold start"), detail,
+           listed=listed)
+    record(name, f"locked again within {RECOVER_LIMIT} cycles", relock is not None and relock <= RECOVER_LIMIT,
+           detail, listed=listed)
+
+
+async def until_relocked(harness, event):
+    """Runs WATCH cycles after slot event, or fewer once the loop has been back in LOCKED for 64 cycles after a
+    search, since nothing is left to see then."""
+    def done(slot):
+        if slot.index < event + 200 or not slot.locked:
+            return False
+        since = harness.slots[event:]
+        return any(entry.state == "SEARCH" for entry in since) and all(entry.locked for entry in since[-64:])
+    await harness.run(event + WATCH - len(harness.slots), until=done)
+
+
+def supply_case(corner, millivolts):
+    """A supply step in lock; the ring's pushing is the corner's block fit (supply_per_v)."""
+    async def case(dut):
+        name = f"supply_{corner}_{str(millivolts).replace('.', 'p').replace('p0', '')}mv"
+        model = parameters(corner)
+        at = {"slot": None}
+        conditions = Conditions(vdd=lambda index: model.vdd + (millivolts * 1e-3 if at["slot"] is not None
+                                                               and index >= at["slot"] else 0.0))
+        harness = await cold_start(dut, corner, 2, conditions)
+        if check_lock(name, harness) is None:
+            return
+        await harness.run(100)
+        at["slot"] = len(harness.slots)
+        figure(name, "pushing_pct", -model.supply_per_v * millivolts * 1e-3 * 100)
+        await until_relocked(harness, at["slot"])
+        recovery(name, harness, at["slot"], at["slot"])
+    case.__name__ = f"supply_{corner}_{str(millivolts).replace('.', 'p').replace('p0', '')}mv"
+    case.__qualname__ = case.__name__
+    return cocotb.test()(case)
+
+
+def shift_case(corner, where):
+    """The ring shifted by SHIFT while in standby (40 cycles) or while the reference is missing (40 cycles)."""
+    async def case(dut):
+        name = f"{where}_shift_{corner}"
+        scale = {"value": 1.0}
+        harness = await cold_start(dut, corner, 2, Conditions(scale=lambda index: scale["value"]))
+        if check_lock(name, harness) is None:
+            return
+        await harness.run(100)
+        begin, gap = len(harness.slots), 40
+        if where == "standby":
+            harness.conditions.writes[begin] = [(CONTROL, 2 | 4)]
+            harness.conditions.writes[begin + gap] = [(CONTROL, 2)]
+        else:
+            harness.conditions.present = lambda index: not begin <= index < begin + gap
+        await harness.run(gap // 2)
+        scale["value"] = SHIFT
+        await harness.run(gap // 2)
+        event = begin + gap
+        if where == "standby":
+            await harness.run(8)
+            opened = harness.first(lambda slot: slot.gate_en, event)
+            gate_from = opened.index if opened else event
+        else:
+            gate_from = begin
+        await until_relocked(harness, event)
+        recovery(name, harness, event, gate_from)
+    case.__name__ = f"{where}_shift_{corner}"
+    case.__qualname__ = case.__name__
+    return cocotb.test()(case)
+
+
+def clamp_case(top):
+    """ACQUIRE's exit at the integral's clamp. After a cold start at tt the loop restarts from its own codes
+    (manual start with recalibrate, so the search's band step is kept) with the units written at 62 and the ring
+    made faster so that its coarse code needs 66 units: the wide gear runs the integral into its clamp, and a band
+    move brings the loop back without a search. With top set the written coarse code is 127, where no move
+    serves, and the search that follows ends in its own alarm because no band serves."""
+    async def case(dut):
+        name = "acquire_clamp_end" if top else "acquire_clamp"
+        model = parameters("tt")
+        scale = {"value": 1.0}
+        harness = await cold_start(dut, "tt", 2, Conditions(scale=lambda index: scale["value"]))
+        if check_lock(name, harness) is None:
+            return
+        await harness.run(100)
+        codes = [await harness.read_register(address) for address in CODES]
+        coarse = 127 if top else codes[0]
+        written = [coarse, CLAMP_UNITS, codes[2], codes[3]]
+        request = len(harness.slots)
+        harness.conditions.writes[request] = [(address, code) for address, code in zip(CODES, written)] \
+            + [(CONTROL, 2 | MANUAL | RECALIBRATE)]
+        release = request + len(CODES) + 1
+        await harness.run(release - len(harness.slots))
+        # The ring's period at CLAMP_NEED units, past the bank's end by the last unit's step.
+        top_period = model.ring_period(coarse, 64, 0)
+        need = top_period + (CLAMP_NEED - 64) * (top_period - model.ring_period(coarse, 63, 0))
+        scale["value"] = need / (T_REF / 32)
+        figure(name, "scale", scale["value"])
+        await harness.run(COLD_SLOTS, until=lambda slot: slot.locked or slot.alarm)
+        await harness.run(64)
+        after = harness.slots[release:]
+        figure(name, "timeline", states_after(harness, release))
+        clamped = harness.first(lambda slot: slot.state == "ACQUIRE" and slot.units >= 64, release)
+        record(name, "integral at its clamp in ACQUIRE", clamped is not None,
+               f"cycle {clamped.index - release}" if clamped else "never")
+        search = harness.first(lambda slot: slot.state == "SEARCH", release)
+        if top:
+            record(name, "coarse code at its end: a new search", search is not None and clamped is not None
+                   and clamped.coarse == 127 and harness.slots[search.index - 1].coarse == 127,
+                   f"search at cycle {search.index - release}" if search else "no search")
+            last = harness.slots[-1]
+            record(name, "no band serves: alarm with the gate closed",
+                   last.alarm and last.state == "ALARM" and not last.gate_en and not last.locked,
+                   f"state {last.state} from cycle {harness.first(lambda slot: slot.alarm, release).index - release}, after "
+                   if last.alarm else f"state {last.state}, after "
+                   + ("the cold start's acquisition clamped" if any(slot.state == "START" for slot in after)
+                      else "the search"))
+            return
+        moved = harness.first(lambda slot: slot.coarse == coarse + 1, release)
+        record(name, "band move up from the clamp", moved is not None and moved.state == "ACQUIRE"
+               and not moved.locked, f"coarse {coarse} to {moved.coarse if moved else coarse}")
+        relock = harness.first(lambda slot: slot.locked, release)
+        record(name, "locked again without a search, gate open from the release",
+               relock is not None and search is None and all(slot.gate_en for slot in after[2:]),
+               f"locked after {relock.index - release if relock else None} cycles, coarse {after[-1].coarse}")
+        record(name, f"locked within {RECOVER_LIMIT} cycles of the release",
+               relock is not None and relock.index - release <= RECOVER_LIMIT)
+        record(name, "phase held after the move", worst(slot.error for slot in after[-32:]) < 20e-12,
+               ps(worst(slot.error for slot in after[-32:])))
+    case.__name__ = "acquire_clamp_end" if top else "acquire_clamp"
+    case.__qualname__ = case.__name__
+    return cocotb.test()(case)
+
+
+acquire_clamp = clamp_case(False)
+acquire_clamp_end = clamp_case(True)
+standby_shift_tt = shift_case("tt", "standby")
+standby_shift_ss = shift_case("ss", "standby")
+holdover_shift_tt = shift_case("tt", "holdover")
+holdover_shift_ss = shift_case("ss", "holdover")
+supply_tt_0p2mv = supply_case("tt", 0.2)
+supply_tt_0p5mv = supply_case("tt", 0.5)
+supply_tt_1mv = supply_case("tt", 1.0)
+supply_tt_5mv = supply_case("tt", 5.0)
+supply_ss_0p2mv = supply_case("ss", 0.2)
+supply_ss_0p5mv = supply_case("ss", 0.5)
+supply_ss_1mv = supply_case("ss", 1.0)
+supply_ss_5mv = supply_case("ss", 5.0)
 
 
 # ---------------------------------------------------------------------------
