@@ -16,31 +16,50 @@ module lickstart_lock (
 );
 
     // Lock is lost in phase on a run of same-sign decisions far longer than
-    // tracking a drift produces, and in frequency on a monitor window off by
-    // 1.5 % or more. A run that declares a loss starts the count again, so a
-    // second loss takes a run of its own.
-    localparam int RUN = 96;
+    // tracking a drift produces, or on cycle slips: a ring off by f of its
+    // frequency slips through the detector's window in runs of 1/(2 f)
+    // decisions of either sign, which stay below RUN from 0.52 % up, so three
+    // successive runs of SLIP or more also declare a loss. SLIP keeps that
+    // up to 1.56 %, where the monitor's 1.5 % takes over. A pull-in from a
+    // large phase error gives two long runs, the second its overshoot, and
+    // not a third. Lock is lost in
+    // frequency on a monitor window off by 1.5 % or more. A loss starts the
+    // counts again, so a second loss takes runs of its own.
+    localparam int RUN  = 96;
+    localparam int SLIP = 32;
 
     logic       last;
     logic [6:0] run;
+    logic [1:0] longs;           // long runs just before this one, at most 2
     always_ff @(posedge clk_ref or negedge rst_n)
         if (!rst_n) begin
             last           <= 1'b0;
             run            <= '0;
+            longs          <= '0;
             lost_phase     <= 1'b0;
             lost_frequency <= 1'b0;
         end else begin
             last           <= decision;
             lost_phase     <= 1'b0;
             lost_frequency <= 1'b0;
-            if (!enable)
-                run <= '0;
-            else begin
-                if (run == 7'(RUN - 1)) begin
+            if (!enable) begin
+                run   <= '0;
+                longs <= '0;
+            end else begin
+                if (run == 7'(RUN - 1) || (longs == 2'd2 && run == 7'(SLIP - 1))) begin
                     lost_phase <= 1'b1;
                     run        <= '0;
-                end else
-                    run <= (decision == last) ? run + 7'd1 : 7'd0;
+                    longs      <= '0;
+                end else if (decision == last)
+                    run <= run + 7'd1;
+                else begin
+                    // run + 1 decisions of the other sign have just ended
+                    if (run < 7'(SLIP - 1))
+                        longs <= '0;
+                    else if (longs != 2'd2)
+                        longs <= longs + 2'd1;
+                    run <= '0;
+                end
                 if (monitor_end && (monitor_up || monitor_down))
                     lost_frequency <= 1'b1;
             end
