@@ -144,6 +144,26 @@ module lickstart_sequencer (
         return 13'(value);
     endfunction
 
+    // A band move goes towards the integral's side of the bank: up from its
+    // upper half (the tracking margin at 56 units and the clamp at 64.0),
+    // down from its lower half. The integral is offset by the band's step
+    // and preset into the acquisition.
+    logic        toward_up;
+    logic        move_possible;
+    logic        track;
+    logic [6:0]  move_coarse;
+    logic [2:0]  move_level;
+    logic [12:0] move_init;
+
+    assign toward_up     = (integral >= 13'd2048);
+    assign move_possible = toward_up ? (coarse != 7'd127) : (coarse != 7'd0);
+    assign track         = (integral[12:6] >= TRACK_HIGH || integral[12:6] < TRACK_LOW) && move_possible;
+    assign move_coarse   = toward_up ? coarse + 7'd1 : coarse - 7'd1;
+    assign move_level    = toward_up ? level_up : level_down;
+    assign move_init     = toward_up
+                           ? within_bank($signed({3'b0, mean}) - $signed({2'b0, step_up}) - $signed({3'b0, half_acquire}))
+                           : within_bank($signed({3'b0, mean}) + $signed({2'b0, step_down}) - $signed({3'b0, half_acquire}));
+
     // -----------------------------------------------------------------------
     // Trial restarts
     // -----------------------------------------------------------------------
@@ -404,11 +424,6 @@ module lickstart_sequencer (
                             learn         <= 1'b0;
                             clamp_moves   <= '0;
                         end else if (!cold && narrow && !filter_preset) begin
-                            state       <= LOCKED;
-                            gate_en     <= 1'b1;
-                            locked      <= 1'b1;
-                            moving      <= 1'b0;
-                            learn       <= 1'b0;
                             clamp_moves <= '0;
                             // Back in the narrow gear after a tracking move: the
                             // integral's change is that band's step, taken for
@@ -418,27 +433,37 @@ module lickstart_sequencer (
                                 steps[level]   <= learned;
                                 stepped[level] <= 1'b1;
                             end
-                        end else if (at_clamp && !filter_preset && pinned) begin
-                            if (clamp_moves != 2'(CLAMP_MOVES)
-                                && (integral == FULL ? coarse != 7'd127 : coarse != 7'd0)) begin
-                                clamp_moves   <= clamp_moves + 2'd1;
+                            // An integral already in a tracking margin moves on
+                            // at once, so locked does not rise for one cycle.
+                            if (track) begin
+                                coarse        <= move_coarse;
+                                level         <= move_level;
+                                integ_init    <= move_init;
                                 moving        <= 1'b1;
-                                learn         <= 1'b0;
-                                move_up       <= (integral == FULL);
+                                learn         <= 1'b1;
+                                move_up       <= toward_up;
                                 move_from     <= integral;
                                 filter_preset <= 1'b1;
                                 acquire_skip  <= 1'b0;
-                                if (integral == FULL) begin
-                                    coarse     <= coarse + 7'd1;
-                                    level      <= level_up;
-                                    integ_init <= within_bank($signed({3'b0, mean}) - $signed({2'b0, step_up})
-                                                              - $signed({3'b0, half_acquire}));
-                                end else begin
-                                    coarse     <= coarse - 7'd1;
-                                    level      <= level_down;
-                                    integ_init <= within_bank($signed({3'b0, mean}) + $signed({2'b0, step_down})
-                                                              - $signed({3'b0, half_acquire}));
-                                end
+                            end else begin
+                                state   <= LOCKED;
+                                gate_en <= 1'b1;
+                                locked  <= 1'b1;
+                                moving  <= 1'b0;
+                                learn   <= 1'b0;
+                            end
+                        end else if (at_clamp && !filter_preset && pinned) begin
+                            if (clamp_moves != 2'(CLAMP_MOVES) && move_possible) begin
+                                clamp_moves   <= clamp_moves + 2'd1;
+                                coarse        <= move_coarse;
+                                level         <= move_level;
+                                integ_init    <= move_init;
+                                moving        <= 1'b1;
+                                learn         <= 1'b0;
+                                move_up       <= toward_up;
+                                move_from     <= integral;
+                                filter_preset <= 1'b1;
+                                acquire_skip  <= 1'b0;
                             end else if (cold) begin
                                 state         <= ALARM;
                                 alarm         <= 1'b1;
@@ -493,32 +518,17 @@ module lickstart_sequencer (
                             gate_en <= 1'b0;
                             locked  <= 1'b0;
                             cycle   <= '0;
-                        end else if (narrow && !filter_preset) begin
-                            if (integral[12:6] >= TRACK_HIGH && coarse != 7'd127) begin
-                                state         <= ACQUIRE;
-                                locked        <= 1'b0;
-                                coarse        <= coarse + 7'd1;
-                                moving        <= 1'b1;
-                                learn         <= 1'b1;
-                                move_up       <= 1'b1;
-                                move_from     <= integral;
-                                level         <= level_up;
-                                filter_preset <= 1'b1;
-                                integ_init    <= within_bank($signed({3'b0, mean}) - $signed({2'b0, step_up})
-                                                               - $signed({3'b0, half_acquire}));
-                            end else if (integral[12:6] < TRACK_LOW && coarse != 7'd0) begin
-                                state         <= ACQUIRE;
-                                locked        <= 1'b0;
-                                coarse        <= coarse - 7'd1;
-                                moving        <= 1'b1;
-                                learn         <= 1'b1;
-                                move_up       <= 1'b0;
-                                move_from     <= integral;
-                                level         <= level_down;
-                                filter_preset <= 1'b1;
-                                integ_init    <= within_bank($signed({3'b0, mean}) + $signed({2'b0, step_down})
-                                                               - $signed({3'b0, half_acquire}));
-                            end
+                        end else if (narrow && !filter_preset && track) begin
+                            state         <= ACQUIRE;
+                            locked        <= 1'b0;
+                            coarse        <= move_coarse;
+                            level         <= move_level;
+                            integ_init    <= move_init;
+                            moving        <= 1'b1;
+                            learn         <= 1'b1;
+                            move_up       <= toward_up;
+                            move_from     <= integral;
+                            filter_preset <= 1'b1;
                         end
                     end
 

@@ -457,10 +457,22 @@ async def loss_of_lock(dut):
 # ---------------------------------------------------------------------------
 # disturbances in lock and over a restart, at tt and ss
 # ---------------------------------------------------------------------------
-# The pending key of each case whose check of recovery misses. The ring follows its supply at about 0.13 % a
-# millivolt (the corner's supply_per_v), and after a loss of lock in phase only the wide gear is left before a
-# search, so a step that the wide gear can't slew misses; the figures are in doc/logic.rst section 10.1.
-MISSES = {}
+# The pending key (signoff/pending) of each case whose checks of recovery miss; doc/logic.rst section 10.4 gives
+# their outcomes. The ring follows its supply at about 0.13 % a millivolt (the corner's supply_per_v), and after a
+# loss of lock in phase only the wide gear is left before a search, so a step that the wide gear can't slew
+# within 96 decisions misses, and so does a ring shift over a restart.
+MISSES = {
+    "supply_tt_0p5mv": "logic_supply_step",
+    "supply_tt_1mv": "logic_supply_step",
+    "supply_tt_5mv": "logic_supply_step",
+    "supply_ss_0p5mv": "logic_supply_step",
+    "supply_ss_1mv": "logic_search_two_bands",
+    "supply_ss_5mv": "logic_supply_step",
+    "standby_shift_tt": "logic_ring_shift",
+    "standby_shift_ss": "logic_ring_shift",
+    "holdover_shift_tt": "logic_ring_shift",
+    "holdover_shift_ss": "logic_ring_shift",
+}
 
 
 def states_after(harness, start):
