@@ -18,11 +18,13 @@ module lickstart_lock (
     // Lock is lost in phase on a run of same-sign decisions far longer than
     // tracking a drift produces, or on cycle slips: a ring off by f of its
     // frequency slips through the detector's window in runs of 1/(2 f)
-    // decisions of either sign, which stay below RUN from 0.52 % up, so three
-    // successive runs of SLIP or more also declare a loss. SLIP keeps that
-    // up to 1.56 %, where the monitor's 1.5 % takes over. A pull-in from a
-    // large phase error gives two long runs, the second its overshoot, and
-    // not a third. Lock is lost in
+    // decisions of either sign, which stay below RUN from 0.52 % up, so four
+    // successive runs of SLIP or more, two beats, also declare a loss. SLIP
+    // keeps that up to 1.56 %, where the monitor's 1.5 % takes over. A
+    // pull-in from a large phase error gives two long runs, the second its
+    // overshoot, and the acquisition after a band move whose step estimate
+    // is far off rings in three (78, 62 and 37 decisions at ff and ratio
+    // 24), each shorter than the one before. Lock is lost in
     // frequency on a monitor window off by 1.5 % or more. A loss starts the
     // counts again, so a second loss takes runs of its own.
     localparam int RUN  = 96;
@@ -30,7 +32,7 @@ module lickstart_lock (
 
     logic       last;
     logic [6:0] run;
-    logic [1:0] longs;           // long runs just before this one, at most 2
+    logic [1:0] longs;           // long runs just before this one, at most 3
     always_ff @(posedge clk_ref or negedge rst_n)
         if (!rst_n) begin
             last           <= 1'b0;
@@ -46,7 +48,7 @@ module lickstart_lock (
                 run   <= '0;
                 longs <= '0;
             end else begin
-                if (run == 7'(RUN - 1) || (longs == 2'd2 && run == 7'(SLIP - 1))) begin
+                if (run == 7'(RUN - 1) || (longs == 2'd3 && run == 7'(SLIP - 1))) begin
                     lost_phase <= 1'b1;
                     run        <= '0;
                     longs      <= '0;
@@ -56,7 +58,7 @@ module lickstart_lock (
                     // run + 1 decisions of the other sign have just ended
                     if (run < 7'(SLIP - 1))
                         longs <= '0;
-                    else if (longs != 2'd2)
+                    else if (longs != 2'd3)
                         longs <= longs + 2'd1;
                     run <= '0;
                 end
