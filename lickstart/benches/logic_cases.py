@@ -630,10 +630,10 @@ def clamp_case(top):
             last = harness.slots[-1]
             record(name, "no band serves: alarm with the gate closed",
                    last.alarm and last.state == "ALARM" and not last.gate_en and not last.locked,
-                   f"state {last.state} from cycle {harness.first(lambda slot: slot.alarm, release).index - release}, after "
-                   if last.alarm else f"state {last.state}, after "
-                   + ("the cold start's acquisition clamped" if any(slot.state == "START" for slot in after)
-                      else "the search"))
+                   f"state {last.state}" + (f" from cycle {harness.first(lambda slot: slot.alarm, release).index - release}"
+                                            if last.alarm else "")
+                   + (", after the cold start's acquisition clamped" if any(slot.state == "START" for slot in after)
+                      else ", after the search"))
             return
         moved = harness.first(lambda slot: slot.coarse == coarse + 1, release)
         record(name, "band move up from the clamp", moved is not None and moved.state == "ACQUIRE"
