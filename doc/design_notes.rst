@@ -260,6 +260,37 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     after a move runs at twice its integral step. The ramp then held lock
     with at most 71.7 ps of phase error, about 40 ps of which is the narrow
     gear lagging the ramp.
+18. With the loss-of-lock detector live after a wake and the fallback to the
+    wide gear built (review rows R15 and R16), a supply step of 5 mV in lock
+    kept ``locked`` high while the ring slipped cycles for as long as the
+    logic bench watched, at tt and ss. The ring ran 0.65 % fast, so the phase
+    swept through the detector's window in runs of about 77 decisions of
+    either sign, under the 96 of a loss, while the monitor only flags 1.5 %.
+    Two successive runs of 32 as a second criterion ended the holdover case's
+    return in a search, because the acquisition's pull-in from the
+    realignment's 640 ps gave runs of 54 and 39 decisions. Three successive
+    runs of 32 then ended one of ``count_phase``'s cold starts at ff and
+    ratio 24 in a search: a band move on reaching the narrow gear, with its
+    step estimate well off, rang in runs of 78, 62 and 37 decisions before it
+    settled. Four successive runs of 32, two beats of a slip, declare the
+    loss; ``drift_tt``, moves included, had no two successive runs of 23.
+19. The fallback to the wide gear after a loss in phase recovered a 0.2 mV
+    supply step without a search at tt and ss, but not 0.5 mV: the wide
+    gear slews its integral 2/64 unit a cycle, and the 3.5 fine units of a
+    0.5 mV step at tt took more than the 96 decisions of the second loss.
+    Falling back into the acquisition instead (integral 12/64 unit a cycle,
+    5.25 units of proportional step; tried in a build before note 18, not
+    kept, since the review asked for the wide gear) recovered 0.5 mV at tt and ss and 1 mV
+    at ss without a search, with up to 190, 181 and 462 ps of phase error and
+    lock again after 250, 218 and 336 cycles; 1 mV at tt still searched.
+20. The case that restarts at coarse code 127 with the ring 2 fine units past
+    the bank's end searched again as planned, but the search ended at code
+    127 with 56 units, 10 units short of the ring's need: its fine estimate
+    scales the count's error by the fine unit fitted at the middle codes,
+    and at code 127 a unit is a smaller share of the period. The cold
+    start's acquisition then sat at the integral's clamp with the gate
+    closed, no ``locked`` and no ``alarm``. The clamp exit now serves the
+    cold start's acquisition too, and with no move left it sets ``alarm``.
 
 
 7 Testbenches

@@ -323,8 +323,9 @@ The second release was read as a designer reads it (the sequencer and filter
 RTL, the model and its block fits, the loop and restart benches and their
 records), and the project's own nonlinear loop model was run on its committed
 block fits; that review started no transistor run. R18 and R23 are
-repaired in this release, and R14 is built, with its row still open. The
-others are open, each under its key in ``signoff/pending``.
+repaired in this release, and R14 is built, with its row still open. R15 and
+R16 were repaired since in the logic, shown around the model, and R20 in
+part. The others are open, each under its key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -370,19 +371,51 @@ others are open, each under its key in ``signoff/pending``.
        gear shift, so a ring that drifted past the fine bank's headroom runs
        off frequency with ``locked`` low and no ``alarm``.
      - high
-     - The same-sign detector and a clamp exit into a band move or a new
-       search outside a cold start.
-     - Not yet covered.
-     - open (``review_acquire_exit``)
+     - Outside the cold start ``ACQUIRE`` keeps the loss-of-lock detector
+       (96 decisions of one sign, or four runs of 32, the cycle slips from
+       0.52 to 1.56 %) and the holdover detector live, and a loss starts a
+       new search. An integral at its clamp on two successive cycles moves
+       the band one towards the clamp, the integral offset by the band's
+       step as in a tracking move, at most twice before the narrow gear
+       returns; with the coarse code at that end, or after two moves, a new
+       search, whose own ``alarm`` marks that no band serves. The cold
+       start's acquisition takes the clamp exit too, with ``alarm`` when no
+       move serves (``doc/logic.rst`` section 5.3).
+     - Logic bench around the model: ``acquire_clamp`` and
+       ``acquire_clamp_end`` (directed clamp at coarse 33 and 127), and
+       ``standby_shift_tt``, ``_ss``, ``holdover_shift_tt``, ``_ss`` (the
+       ring 0.5 % faster over a restart).
+     - repaired around the model in the whole logic bench of f6a9e07:
+       ``acquire_clamp`` moved 33 to 34 and locked 239 cycles after the
+       release with the gate open and no search; ``acquire_clamp_end``
+       searched and set ``alarm``. A 0.5 % shift over standby or holdover
+       is lost and found again only through a search (905 to 932 cycles),
+       listed as ``logic_ring_shift``. No transistor run
    * - R16
      - A supply step of 0.2 mV in lock gave 114 same-sign decisions in the
        model's narrow gear, past the 96 that declare loss of lock, and loss
        of lock stops ``ck_tx`` for a 3 us cold start.
      - high
-     - On loss of lock fall back first to the wide gear with the gate open;
-       the datasheet states the pushing and the steps each gear holds.
-     - Not yet covered.
-     - open (``review_supply_fallback``)
+     - On a loss in phase in the narrow gear the loop falls back to the wide
+       gear with the gate open, ``locked`` low and the integral preset to
+       keep the mean frequency, as ``WAKE`` does; a second loss before the
+       narrow gear and ``locked`` return, or a loss in frequency (1.5 %,
+       beyond the fine bank), starts a search. The detector also counts four
+       runs of 32 as a loss, since a 5 mV step slipped cycles in runs of 77
+       with ``locked`` high (design notes, logic 18). The datasheet's
+       pushing and the steps each gear holds are not written.
+     - Logic bench around the model: ``loss_of_lock`` (0.3 % step: fallback,
+       then a search on the second loss; 3 %: a search at once) and
+       ``supply_tt``/``supply_ss`` at 0.2, 0.5, 1 and 5 mV, the ring's
+       pushing from the corner's block fit.
+     - repaired around the model in the whole logic bench of f6a9e07 for the
+       steps the wide gear holds: 0.2 mV recovered without a cold start at
+       tt and ss (29.1 and 24.1 ps, locked again after 154 and 127 cycles);
+       0.5, 1 and 5 mV at tt and 0.5 and 5 mV at ss ended in a search
+       (``logic_supply_step``), and 1 mV at ss in the search's ``alarm``
+       (``logic_search_two_bands``). A fallback into the acquisition
+       recovered 0.5 mV at tt and ss and 1 mV at ss in a trial build (design
+       notes, logic 19)
    * - R17
      - The restart holds on an ideal supply at constant temperature; 0.5 mV
        or 1 K of change over standby gave 31.5 and 60 ps in the model.
@@ -418,9 +451,17 @@ others are open, each under its key in ``signoff/pending``.
        stays high, and no transistor run switches a carry on a running ring.
      - medium
      - ``locked`` low through a move, its phase hit reported apart from the
-       ramp lag, a carry move on transistors.
-     - Not yet covered.
-     - open (``review_band_move``)
+       ramp lag, a carry move on transistors. A move now goes back to
+       ``ACQUIRE``, and ``locked`` rises when the narrow gear returns; a
+       narrow gear reached with the integral already in a tracking margin
+       moves on without raising ``locked``.
+     - Logic bench around the model: ``drift_tt`` (each move's hit as
+       figures). No transistor run switches a carry on a running ring.
+     - partly repaired: in the whole logic bench of f6a9e07 ``drift_tt``'s
+       45 moves held ``locked`` low for 85 to 152 cycles each, with hits of
+       30 to 59 ps within eight cycles from at most 1.5 ps before the move,
+       and 79.8 ps at worst until lock (model figures). The carry move on
+       transistors is not run yet; open (``review_band_move``)
    * - R21
      - ``ck_tx`` drives an ideal 10 fF, so duty and pulse are shown at one
        light load.

@@ -198,7 +198,7 @@ restart closes the loop into the acquisition. When the filter first reaches
 the narrow gear the trim is refined by a second set of trial restarts with
 the codes held, and the loop restarts into the wide gear. ``locked`` and
 ``gate_en`` rise together when the narrow gear is reached again, and the gate
-stays open from then on. The following table gives the states and their
+stays open from then on unless a new search closes it (section 5). The following table gives the states and their
 length in reference cycles.
 
 ============  ================================================  ==========
@@ -280,16 +280,20 @@ final fine code. A result still within 8 units of an end after one move, a
 move past either end of the coarse code or a band step of zero sets
 ``alarm``, and the loop stays open with the gate closed.
 
-5 Tracking and loss of lock
-===========================
+5 Tracking, loss of lock and the ways back into lock
+====================================================
+
+5.1 Tracking
+------------
 
 While locked in the narrow gear, an integral of 56 units or more moves the
 coarse code one band up, and one below 8 units moves it one band down. The
 integral is offset by the band's step and the filter is preset into its
-acquisition, so the loop settles again through the wide gear while
-``locked`` stays high. The fine range covers about 1.9 % and a drift over the
-supply and temperature ranges moves the ring by 9 and 17 % at tt, so
-tracking without coarse moves would saturate the fine bank.
+acquisition, and the sequencer goes back to ``ACQUIRE`` with ``locked`` low
+and the gate open, so the loop settles again through the wide gear and
+``locked`` rises when the narrow gear returns. The fine range covers about
+1.9 % and a drift over the supply and temperature ranges moves the ring by 9
+and 17 % at tt, so tracking without coarse moves would saturate the fine bank.
 
 The binary slices of the coarse bank do not add up exactly, so a band's step
 depends on how many bits its carry toggles (about 43, 40 and 37 fine units
@@ -302,9 +306,88 @@ measured. The acquisition after a move runs at twice ``ki_acquire``, because
 the error of a step estimate lies outside the acquisition's proportional
 step, whose window is only 2.6 units either side.
 
-Lock is lost when a monitor window reads 1.5 % or more off the nominal count
-or when 96 successive decisions have the same sign. The sequencer then closes
-the gate, drops ``locked`` and reruns the band search with the ring running.
+A move changes the running ring by a whole band less the estimate's offset
+of the integral, and the phase takes that as a hit while the acquisition
+pulls in. ``drift_tt`` gives each move's hit apart from the ramp's own lag
+(section 10.4): 30 to 59 ps within eight cycles of the move, from an error of
+at most 1.5 ps just before it.
+
+5.2 Loss of lock
+----------------
+
+``lickstart_lock`` declares a loss in phase on 96 successive decisions of one
+sign, or on four successive runs of 32 or more. A ring off by a fraction *f*
+of its frequency slips through the detector's window in runs of 1/(2 *f*)
+decisions of either sign, which stay below 96 from 0.52 % up, and four runs
+of 32, two beats, catch the slips up to 1.56 %, where the monitor takes over.
+It declares a loss in frequency when a monitor window reads 1.5 % or more off
+the nominal count. A pull-in from a large phase error gives two long runs,
+the second its overshoot (54 and 39 decisions after the holdover case's
+return), and the acquisition after a band move with a poor step estimate
+rang in three (78, 62 and 37 at ff and ratio 24), each shorter than the last;
+over the whole ``drift_tt`` case, moves included, no two successive runs
+both reached 23 (design notes, logic 18). A loss restarts both counts, so a
+second loss takes runs of its own.
+
+The run detector watches ``LOCKED`` and every ``ACQUIRE`` but the cold
+start's first one, and the monitor's windows run in ``LOCKED`` only, because
+cntfe's count is not kept continuous over a restart. Neither runs while
+``holdover`` is high.
+
+In the narrow gear a loss in phase falls back to the wide gear: ``locked``
+drops, the gate stays open, the ring runs on, and the filter is preset to the
+integral that keeps the mean frequency in the wide gear, as ``WAKE`` presets
+it, and the sequencer reacquires in ``ACQUIRE``. A second loss before the
+narrow gear and ``locked`` return starts a new search with the gate closed
+and the ring running. A loss in frequency starts the search at once, because
+1.5 % is about 80 fine units, more than the fine bank holds.
+
+5.3 The exits of ACQUIRE
+------------------------
+
+Every restart into lock goes through ``ACQUIRE``. The following table gives
+where it is entered from, the gate, and the phase in which the filter
+starts.
+
+=======================  ======  ======================================
+entered from             gate    filter starts in
+=======================  ======  ======================================
+``START`` (cold start)   closed  acquisition, integral from the search
+``RESUME``               closed  wide gear, integral kept
+``WAKE`` (standby,       open    wide gear, integral kept (written on a
+manual start)                    manual start)
+``REALIGN``              open    acquisition, integral kept
+``LOCKED``, band move    open    acquisition at twice ``ki_acquire``,
+                                 integral offset by the band's step
+``LOCKED``, fallback     open    wide gear, integral kept
+=======================  ======  ======================================
+
+After ``START`` the narrow gear leads to ``REFINE``. After any other entry
+the exits are taken in the order of the following table, on the first cycle
+that meets one.
+
+=====================================  =================================================
+condition                              exit
+=====================================  =================================================
+``holdover`` rises                     ``REALIGN``, as from ``LOCKED``
+loss of lock (either kind)             new search, gate closed
+narrow gear                            ``LOCKED``, ``locked`` and ``gate_en`` high; the
+                                       band step is learned after a tracking move
+integral at its clamp (0 or 64.0       band move one band towards the clamp's side, as
+units) on two successive cycles        a tracking move, at most two before the narrow
+                                       gear returns; with the coarse code at that end
+                                       or after two moves, a new search
+=====================================  =================================================
+
+The clamp exit also serves the cold start's acquisition, where a band move
+leads on to ``REFINE`` as usual, and where no move serves the sequencer sets
+``alarm``, because its search has just run. A new search that finds no band
+ends in the search's own ``alarm``. The band step of a move from the clamp is
+not learned, because the clamp hides how far the integral would have gone.
+In the wide gear the integral slews 2/64 unit a cycle, so after a wake the
+run detector usually ends a restart that needs more than about 3 units
+before the clamp is reached; the clamp exit serves a loop whose integral
+rests near an end of the bank (section 10.4, ``acquire_clamp``).
 
 6 Standby, restart and holdover
 ===============================
@@ -324,7 +407,10 @@ divided cycles after the reference returns, so the reference domain sees it
 on its second edge back. The filter is stopped on that edge, before any
 decision against the unaligned dividers is applied. The sequencer then holds
 and releases the dividers alone while the ring runs on, and the filter
-reacquires from its integral. ``gate_en`` stays high throughout.
+reacquires from its integral. ``gate_en`` stays high throughout. The
+detector is armed in ``LOCKED`` and in every ``ACQUIRE`` but the cold
+start's first one, so a reference lost during a band move, a fallback or a
+wake is held over too.
 
 7 Frequency monitor
 ===================
@@ -404,7 +490,7 @@ instance                            signal                     from, to         
 ``counter.count_sync``              ``count[7:0]``             ck4, clk_ref      Johnson word, one bit changes per
                                                                                  edge
 ``detector.toggle_sync``            reference toggle           clk_ref, clk_div  toggles on the falling edge
-``detector.arm_sync``               holdover arm (locked)      clk_ref, clk_div  level
+``detector.arm_sync``               holdover arm               clk_ref, clk_div  level
 ``detector.holdover_sync``          ``holdover``               clk_div, clk_ref  held eight divided cycles
 ==================================  =========================  ================  =================================
 
@@ -436,8 +522,12 @@ does, and checks each case for its expected outcome.
 
 The following table gives every case and its outcome in the signoff run of
 8fa712a (2026-12-22), on the block fits that ``make model-parameters`` wrote
-on 2026-12-21 (114 checks, none failed). A case
-that fails stays in, and its failures are counted in ``failures``.
+on 2026-12-21 (114 checks, none failed). The rows of ``drift_tt`` and
+``loss_of_lock``, whose checks changed with review rows R15, R16 and R20, and
+the cases of section 10.4 give the whole-bench run of f6a9e07 instead. A case
+that fails stays in, and its failures are counted in ``failures``. A check
+known to miss is listed under its key in ``signoff/pending`` and counted in
+``listed_misses`` instead.
 
 ====================  =========================================================  ========
 case                  expected outcome                                           result
@@ -458,14 +548,24 @@ case                  expected outcome                                          
 ``drift_tt``          supply 0.7 to 0.735 to 0.665 to 0.7 V, then 25 to 125 to   pass
                       -40 C, at half the narrow gear's integral slew (31 233
                       and 70 225 cycles a ramp of 0.035 V and 100 C): locked
-                      throughout, phase within 100 ps (79.8 ps), coarse code
-                      following (23 to 40)
+                      throughout but from each band move until the narrow
+                      gear returns, each move locked again within 200 cycles
+                      (152), gate open and no search, phase within 100 ps
+                      (79.8 ps), coarse code following (23 to 40); each
+                      move's hit as figures (section 10.4)
 ``holdover``          40 missing reference cycles: holdover set, codes frozen,   pass
                       dividers realigned, gate enable continuous, relock
 ``standby``           gate closed and ring held with every code kept, phase      pass
                       within 30 ps from the eighth cycle after restart (8.3 ps)
-``loss_of_lock``      a 3 % ring step: lock lost, search rerun, lock on a new    pass
-                      band
+``loss_of_lock``      a 0.3 % ring step: the first loss falls back to the wide   pass
+                      gear with the gate open and no search, and the second,
+                      96 cycles later and before lock returned, starts a
+                      search, then lock; a further 3 % step, which the
+                      monitor flags: a search at once, lock on a new band
+``acquire_clamp``     with ``acquire_clamp_end``, section 10.4                   pass
+``supply_C_S``,       section 10.4                                               listed
+``standby_shift_C``,                                                             misses
+``holdover_shift_C``
 ``manual``            codes read back in lock after a cold start at tt and       pass
                       ratio 32 and written after a reset with ``manual`` set:
                       no calibration state, ring released with the written
@@ -507,3 +607,90 @@ and after eight clock cycles. The bench prints that count as
 coarse correction. Planted by hand in a copy, it sent two of the eight
 ``count_phase`` searches into ``alarm``, and the signoff run plants it and
 reruns the bench, which then fails.
+
+10.4 Disturbances and the ways back into lock
+---------------------------------------------
+
+The cases of review rows R15, R16 and R20 were run in the whole logic bench
+of f6a9e07 on 2026-12-22 in a work tree, not a signoff run, around the model
+on the committed block fits (``tests/cases/model_<corner>.json``): 166
+checks, no failure, 20 listed misses, 352 s in one process on a machine
+loaded near 8 of its 8 cores by other runs. The figures are model figures.
+
+Each case locks by a cold start at ratio 32, waits 100 cycles and then meets
+its disturbance: a supply step in lock, applied to the model's ring through
+the corner's block fit of its supply pushing (``supply_per_v``, 0.131 % a
+millivolt at tt and 0.141 % at ss), or the ring made 0.5 % faster in the
+middle of 40 cycles of standby or of missing reference. Its outcome is one of
+held (``locked`` stayed high and the phase within 100 ps), recovered without
+a cold start (``locked`` dropped, the gate stayed open and no ``SEARCH``
+ran), recovered through a search, or not recovered. Each case checks that
+it recovered without a cold start, and that ``locked`` rose again for good
+within 500 reference cycles (2 us) of the disturbance, or of the wake or the
+reference's return, against the 760 that a cold start takes. Those that miss
+are listed misses under the keys of the table.
+
+=====================  =====================  =================================  =============  =============  ==========================
+case                   disturbance            outcome                            largest        locked again   pending key
+                                                                                 error (ps)     after
+                                                                                                (cycles)
+=====================  =====================  =================================  =============  =============  ==========================
+``supply_tt_0p2mv``    +0.2 mV, tt            recovered without a cold start     29.1           154
+``supply_tt_0p5mv``    +0.5 mV, tt            recovered through a search         1971           944            ``logic_supply_step``
+``supply_tt_1mv``      +1 mV, tt              recovered through a search         1999           933            ``logic_supply_step``
+``supply_tt_5mv``      +5 mV, tt              recovered through a search         1993           1310           ``logic_supply_step``
+``supply_ss_0p2mv``    +0.2 mV, ss            recovered without a cold start     24.1           127
+``supply_ss_0p5mv``    +0.5 mV, ss            recovered through a search         1998           916            ``logic_supply_step``
+``supply_ss_1mv``      +1 mV, ss              not recovered: the search's alarm  2000           none           ``logic_search_two_bands``
+``supply_ss_5mv``      +5 mV, ss              recovered through a search         2000           1264           ``logic_supply_step``
+``standby_shift_tt``   0.5 % in standby, tt   recovered through a search         1987           925            ``logic_ring_shift``
+``standby_shift_ss``   0.5 % in standby, ss   recovered through a search         2000           922            ``logic_ring_shift``
+``holdover_shift_tt``  0.5 % in holdover, tt  recovered through a search         1985           932            ``logic_ring_shift``
+``holdover_shift_ss``  0.5 % in holdover, ss  recovered through a search         1999           905            ``logic_ring_shift``
+=====================  =====================  =================================  =============  =============  ==========================
+
+An error near 2000 ps is a slip, half the divided period. No case held: even
+0.2 mV gives the narrow gear a run of 96 decisions, and the fallback to the
+wide gear then recovers it in 154 and 127 cycles. From 0.5 mV (3.5 fine
+units at tt) the wide gear, which slews its integral 2/64 unit a cycle, runs
+into the second loss and a search. A 5 mV step (0.65 %) slips cycles in runs
+of about 77 decisions, which only the four runs of 32 catch (section 5.2).
+After the 1 mV step at ss the search's coarse trials ended at code 7 against
+8, its first fine count moved it two bands to 9 where one served, and a count
+still near an end after a move sets ``alarm``. A shift of 0.5 % (27 fine
+units at tt) over a restart is more than the wide gear after a wake or the
+acquisition after the reference's return slews before 96 decisions of one
+sign.
+
+The clamp exit is shown by two directed cases at tt. ``acquire_clamp``
+restarts the loop from its own codes (a manual start with ``recalibrate``,
+so the search's band step is kept) with the units written at 62 and the ring
+made 0.53 % faster, so that its coarse code needs 66 units. The wide gear
+ran the integral into its clamp 53 cycles after the release, the band moved
+from 33 to 34, and the loop locked 239 cycles after the release with the
+gate open throughout and no search, holding within 1.5 ps. ``acquire_clamp_end``
+does the same at coarse code 127: no move serves, the new search starts 71
+cycles after the release, ends at code 127 with 56 units against the 66 the
+ring needs (design notes, logic 20), and the cold start's acquisition then
+reaches the clamp and sets ``alarm`` 744 cycles after the release, with the
+gate closed.
+
+``drift_tt`` records each band move: the cycle, the codes, the phase error
+on the last compared edge before it, the largest within the eight cycles
+after it, their difference in magnitude as the move's hit, the largest error
+until ``locked`` rose again and the cycles until then. The following table
+sums its 45 moves.
+
+=========  =====  ==============  =========  ==============  ==============
+moves      count  error before    hit (ps)   largest until   locked again
+                  (ps)                       lock (ps)       after (cycles)
+=========  =====  ==============  =========  ==============  ==============
+up         26     -1.5 to -0.1    30 to 42   43.1            85 to 150
+down       19     -0.5 to +0.8    35 to 59   79.8            104 to 152
+=========  =====  ==============  =========  ==============  ==============
+
+The ramp's own lag before a move is at most 1.5 ps, so the 79.8 ps that the
+case's phase check reports is a move's hit, not the ramp. ``locked`` was low
+for 5362 of the case's cycles. No transistor run switches a carry on a
+running ring yet.
+
