@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from lickstart import spice
+from lickstart import model, spice
 from lickstart.benches import div678
 
 TT = spice.Corner("tt", "tt", 0.7, 25.0)
@@ -198,7 +198,10 @@ def right_counter(at, folder, sel, start, fck=div678.F_USE, ahead=None):
 def test_right_counter_prints_its_map_and_moduli(monkeypatch, capsys, tmp_path):
     code, figures = printed(monkeypatch, capsys, tmp_path, right_counter)
     assert code == 0
-    assert [figures[f"m0_start{start}"] for start in range(8)] == [1, 2, 3, 4, 5, 6, 7, 8]
+    assert [figures[f"m0_sel2_start{start}"] for start in range(8)] == [1, 2, 3, 4, 5, 6, 7, 8]
+    assert [figures[f"m0_sel1_start{start}"] for start in range(8)] == [1, 2, 3, 4, 4, 5, 6, 7]
+    assert [figures[f"m0_sel0_start{start}"] for start in range(8)] == [1, 2, 3, 4, 3, 4, 5, 6]
+    assert figures["first_edge_misses"] == 0
     assert (figures["modulus_sel0"], figures["modulus_sel1"], figures["modulus_sel2"]) == (6, 7, 8)
     assert figures["tcq_ps"] == pytest.approx(25.0)
     assert figures["power_mw"] == pytest.approx(0.2)
@@ -206,14 +209,55 @@ def test_right_counter_prints_its_map_and_moduli(monkeypatch, capsys, tmp_path):
     assert figures["late_release_ok"] == 1
 
 
+def test_every_start_is_measured_at_every_modulus(monkeypatch, capsys, tmp_path):
+    settings = []
+
+    def counter(at, folder, sel, start, fck=div678.F_USE, ahead=None):
+        if fck == div678.F_USE and ahead is None:
+            settings.append((sel, start))
+        return right_counter(at, folder, sel, start, fck, ahead)
+
+    printed(monkeypatch, capsys, tmp_path, counter)
+    assert sorted(settings) == [(sel, start) for sel in (0, 1, 2) for start in range(8)]
+
+
 def test_wrong_preset_clears_map_ok(monkeypatch, capsys, tmp_path):
     def counter(at, folder, sel, start, fck=div678.F_USE, ahead=None):
         found = right_counter(at, folder, sel, start, fck)
-        return div678.Result(4 if start == 5 else found.m0, found.modulus, found.tcq_s, found.power_w)
+        return div678.Result(4 if start == 5 and sel == 2 else found.m0, found.modulus, found.tcq_s, found.power_w)
 
     _, figures = printed(monkeypatch, capsys, tmp_path, counter)
+    assert figures["first_edge_misses"] == 1
     assert figures["map_ok"] == 0
     assert figures["counts_3ghz_ok"] == 1
+
+
+def test_table_of_start_plus_one_at_every_modulus_counts_each_skipped_start(monkeypatch, capsys, tmp_path):
+    """The table that the model and the sequencer assumed before: starts 4 to 7 at moduli 6 and 7 miss."""
+    def counter(at, folder, sel, start, fck=div678.F_USE, ahead=None):
+        found = right_counter(at, folder, sel, start, fck)
+        return div678.Result(start + 1, found.modulus, found.tcq_s, found.power_w)
+
+    code, figures = printed(monkeypatch, capsys, tmp_path, counter)
+    assert code == 0
+    assert figures["first_edge_misses"] == 8
+    assert figures["map_ok"] == 0
+    assert [figures[f"m0_sel0_start{start}"] for start in range(8)] == [1, 2, 3, 4, 5, 6, 7, 8]
+
+
+@pytest.mark.parametrize("table, misses", [
+    ({(0, 4): 3, (1, 4): 4, (2, 4): 5}, 0),
+    ({(0, 4): 5, (1, 4): 4, (2, 4): 5}, 1),
+    ({(0, 5): 6, (0, 6): 7, (1, 7): 8, (2, 7): 8}, 3),
+    ({}, 0),
+])
+def test_first_edge_misses_against_the_model(table, misses):
+    assert div678.first_edge_misses(table) == misses
+
+
+def test_first_edge_misses_follow_the_model_table():
+    table = {(sel, start): model.first_quarter(start, div678.MODULUS[sel]) for sel in (0, 1, 2) for start in range(8)}
+    assert div678.first_edge_misses(table) == 0
 
 
 def test_miscount_at_three_gigahertz_clears_counts_ok(monkeypatch, capsys, tmp_path):

@@ -64,6 +64,11 @@ def measure(at, folder, sel, start, fck=F_USE, ahead=None):
     return Result(int(round(m0)), figures["modulus"], figures["tcq_ps"] * 1e-12, figures["power_mw"] * 1e-3)
 
 
+def first_edge_misses(table):
+    """How many of the measured first edges, {(sel, start): m0}, differ from the model's first-edge table."""
+    return sum(m0 != expected_m0(sel, start) for (sel, start), m0 in table.items())
+
+
 def counts_right(result, sel, start):
     return result.m0 == expected_m0(sel, start) and abs(result.modulus - MODULUS[sel]) < 0.01
 
@@ -72,7 +77,8 @@ def counts_right(result, sel, start):
 # main
 # ---------------------------------------------------------------------------
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="div678 preset map, modulus, clock to div and power at a corner")
+    parser = argparse.ArgumentParser(description="div678 first-edge table at every modulus, modulus, clock to div "
+                                                 "and power at a corner")
     spice.corner_options(parser)
     parser.add_argument("--out", type=Path, required=True, help="run folder")
     args = parser.parse_args(argv)
@@ -80,24 +86,26 @@ def main(argv=None):
         at = spice.corner(args.corner, args.at)
         figures = {}
 
-        # preset map at modulus 8
-        nominal = None
-        for start in range(8):
-            result = measure(at, args.out, 2, start)
-            figures[f"m0_start{start}"] = result.m0
-            if start == 0:
-                nominal = result
+        # first-edge table at every modulus
+        measured = {}
+        for sel in (0, 1, 2):
+            for start in range(8):
+                measured[sel, start] = measure(at, args.out, sel, start)
+                figures[f"m0_sel{sel}_start{start}"] = measured[sel, start].m0
+        nominal = measured[2, 0]
+        misses = first_edge_misses({key: result.m0 for key, result in measured.items()})
 
         # modulus for each select
-        figures["modulus_sel0"] = measure(at, args.out, 0, 0).modulus
-        figures["modulus_sel1"] = measure(at, args.out, 1, 0).modulus
+        figures["modulus_sel0"] = measured[0, 0].modulus
+        figures["modulus_sel1"] = measured[1, 0].modulus
         figures["modulus_sel2"] = nominal.modulus
         figures["tcq_ps"] = nominal.tcq_s * 1e12
         figures["power_mw"] = nominal.power_w * 1e3
 
         # top input frequency, every select, a held state with q2 set
         fast = [counts_right(measure(at, args.out, sel, 7, F_MAX), sel, 7) for sel in (0, 1, 2)]
-        figures["map_ok"] = int(all(figures[f"m0_start{start}"] == expected_m0(2, start) for start in range(8)))
+        figures["first_edge_misses"] = misses
+        figures["map_ok"] = int(misses == 0)
         figures["counts_3ghz_ok"] = int(all(fast))
 
         # held state kept across a long gap after release
