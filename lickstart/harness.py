@@ -44,6 +44,7 @@ class Slot:
     monitor_up: int = 0
     monitor_down: int = 0
     presets: int = 0             # div678_start, div4_start as the PRESETS register
+    clr: int = 0                 # cntfe's clear
 
 
 @dataclass
@@ -188,7 +189,7 @@ class Harness:
                                error=oscillator.phase_error(seconds) if present else None,
                                monitor_end=int(dut.monitor_end.value), monitor_up=int(dut.monitor_up.value),
                                monitor_down=int(dut.monitor_down.value),
-                               presets=driven["start678"] << 2 | driven["start4"]))
+                               presets=driven["start678"] << 2 | driven["start4"], clr=driven["clr"]))
         return self.slots[-1]
 
     def retime(self, seconds):

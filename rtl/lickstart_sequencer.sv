@@ -75,6 +75,8 @@ module lickstart_sequencer (
     logic        holdover_last;
     logic        holdover_event;
     logic [5:0]  ratio_last;
+    logic [4:0]  presets_kept;
+    logic        realigned;
 
     // Detector decision, sampled half a cycle after it is made
     always_ff @(negedge clk_ref or negedge rst_n)
@@ -153,7 +155,9 @@ module lickstart_sequencer (
     // held state with the counter's top bit set skips the states that the
     // modulus leaves out, so at moduli 6 and 7 the starts 4 to 7 come
     // 8 - modulus ck4 edges sooner (div678 bench, first edges). The presets
-    // invert that table for a first divided edge on ring edge edges.
+    // invert that table for a first divided edge on ring edge edges (1 to
+    // ratio), and edges_for gives the ring edge of the presets in force,
+    // a manual start's included.
     function automatic logic [4:0] presets_for(logic [5:0] edges, logic [5:0] ring_ratio);
         logic [5:0] earlier;
         logic [2:0] quarter;
@@ -162,6 +166,25 @@ module lickstart_sequencer (
         if (quarter >= 3'd4)
             quarter = quarter + 3'(6'd8 - 6'(ring_ratio[5:2]));
         return {quarter, earlier[1:0]};
+    endfunction
+
+    function automatic logic [5:0] edges_for(logic [4:0] presets, logic [5:0] ring_ratio);
+        logic [2:0] quarter;
+        quarter = presets[4:2];
+        if (quarter[2])
+            quarter = quarter - 3'(6'd8 - 6'(ring_ratio[5:2]));
+        return {1'b0, quarter, presets[1:0]} + 6'd1;
+    endfunction
+
+    // REALIGN's trials count ring edges modulo the ratio: with the ring
+    // running, a first divided edge on ring edge edges - ratio is followed by
+    // one on ring edge edges, which meets the same reference edge.
+    function automatic logic [5:0] realign_first(logic [5:0] edges, logic [5:0] ring_ratio);
+        return (edges + 6'd3 > ring_ratio) ? edges + 6'd3 - ring_ratio : edges + 6'd3;
+    endfunction
+
+    function automatic logic [5:0] earlier_edge(logic [5:0] edges, logic [5:0] ring_ratio);
+        return (edges <= 6'd1) ? ring_ratio : edges - 6'd1;
     endfunction
 
     always_ff @(posedge clk_ref or negedge rst_n)
@@ -191,6 +214,8 @@ module lickstart_sequencer (
             alarm         <= 1'b0;
             holdover_last <= 1'b0;
             ratio_last    <= '0;
+            presets_kept  <= '0;
+            realigned     <= 1'b0;
             band          <= '0;
             stepped       <= '0;
             level         <= '0;
@@ -346,6 +371,7 @@ module lickstart_sequencer (
                         end else begin
                             run_ring      <= 1'b1;
                             run_div       <= 1'b1;
+                            clr           <= 1'b0;
                             filter_preset <= 1'b0;
                             filter_enable <= 1'b1;
                             gate_en       <= (state == WAKE);
@@ -382,6 +408,7 @@ module lickstart_sequencer (
                             filter_enable <= 1'b0;
                             locked        <= 1'b0;
                             step          <= '0;
+                            cycle         <= '0;
                         end else if (lost) begin
                             state         <= SEARCH;
                             search_start  <= 1'b1;
@@ -426,13 +453,17 @@ module lickstart_sequencer (
                     end
 
                     // The gate closes first, and the ring and dividers are
-                    // held two cycles later with every code kept.
+                    // held two cycles later with every code kept. cntfe is
+                    // cleared with them, because it would hold its count
+                    // only dynamically while ck4 rests; the restart's
+                    // release lowers clr again.
                     STANDBY: begin
                         gate_en       <= 1'b0;
                         filter_enable <= 1'b0;
                         if (cycle == 5'd2) begin
                             run_ring <= 1'b0;
                             run_div  <= 1'b0;
+                            clr      <= 1'b1;
                         end
                         if (cycle > 5'd3 && !standby) begin
                             state <= WAKE;
@@ -440,21 +471,58 @@ module lickstart_sequencer (
                         end
                     end
 
-                    // Reference back after holdover: only the dividers are
-                    // held and released, and the filter reacquires.
+                    // Reference back after holdover: the ring runs on with
+                    // the gate open, and only the dividers are held and
+                    // released. The presets in force were found for a
+                    // restart, whose first ring edge comes a trim delay and
+                    // the ring's start delay after the release, so with the
+                    // ring running their first divided edge returns 1 to
+                    // 2.6 ring periods early. The edge count is found again
+                    // by trial releases of the dividers alone, timed as
+                    // PRESET's trials, from the restart's count plus three
+                    // one ring edge earlier a trial until the decision is
+                    // early, so the divided edge lies within one ring period
+                    // before the reference. The filter is held in preset at
+                    // the lock's mean code meanwhile. The dividers of the
+                    // early trial run on, the restart's presets are put
+                    // back for the next standby, and the filter starts in
+                    // the wide gear. With no early trial in eight the
+                    // filter starts in its acquisition instead.
                     REALIGN: begin
                         filter_enable <= 1'b0;
-                        if (step == 2'd0) begin
-                            run_div       <= 1'b0;
+                        run_div       <= (step != 2'd0);
+                        if (cycle == 5'd0) begin
+                            realigned     <= 1'b0;
+                            presets_kept  <= {div678_start, div4_start};
+                            count         <= realign_first(edges_for({div678_start, div4_start}, ratio), ratio);
+                            {div678_start, div4_start} <= presets_for(realign_first(edges_for({div678_start,
+                                                                      div4_start}, ratio), ratio), ratio);
+                            trials        <= '0;
                             filter_preset <= 1'b1;
-                            acquire_skip  <= 1'b0;
-                            integ_init    <= within_bank($signed({3'b0, mean}) - $signed({3'b0, half_acquire}));
-                        end else if (step == 2'd1) begin
-                            run_div       <= 1'b1;
+                            acquire_skip  <= 1'b1;
+                            integ_init    <= within_bank($signed({3'b0, mean}));
+                        end else if (realigned) begin
+                            realigned     <= 1'b0;
                             filter_preset <= 1'b0;
                             filter_enable <= 1'b1;
                             cold          <= 1'b0;
                             state         <= ACQUIRE;
+                        end else if (trial_end) begin
+                            if (early_sampled || trials == 4'(PRESET_TRIALS - 1)) begin
+                                run_div       <= 1'b1;
+                                realigned     <= 1'b1;
+                                acquire_skip  <= early_sampled;
+                                {div678_start, div4_start} <= presets_kept;
+                                if (early_sampled)
+                                    integ_init <= within_bank($signed({3'b0, integral}) - $signed({3'b0, half_wide}));
+                                else
+                                    integ_init <= within_bank($signed({3'b0, integral})
+                                                              - $signed({3'b0, half_acquire}));
+                            end else begin
+                                count  <= earlier_edge(count, ratio);
+                                {div678_start, div4_start} <= presets_for(earlier_edge(count, ratio), ratio);
+                                trials <= trials + 4'd1;
+                            end
                         end
                     end
 

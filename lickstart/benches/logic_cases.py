@@ -285,11 +285,12 @@ drift_tt = ramp_case("tt")
 # ---------------------------------------------------------------------------
 # missing reference
 # ---------------------------------------------------------------------------
-@cocotb.test()
-async def holdover(dut):
-    name = "holdover"
+async def missing_reference(dut, name, corner, select, harness=None):
+    """40 reference cycles missing in lock: holdover, codes frozen, the dividers realigned by REALIGN's trial
+    releases with the ring running and the gate open, and the first divided edge after the final release
+    within one ring period of the reference. harness, run until locked, replaces the cold start."""
     gap = 40
-    harness = await cold_start(dut, "tt", 2)
+    harness = harness or await cold_start(dut, corner, select)
     locked = check_lock(name, harness)
     if locked is None:
         return
@@ -307,40 +308,155 @@ async def holdover(dut):
     realign = harness.first(lambda slot: slot.state == "REALIGN", first_missing + gap)
     relock = harness.first(lambda slot: slot.locked, realign.index) if realign else None
     record(name, "locked again", relock is not None)
+    if realign is None:
+        return
+
+    # The first divided edge after the dividers' last release meets the reference three slots after the last
+    # slot that drove run_div low, and is judged against one ring period in lock.
+    held = [slot.index for slot in harness.slots[realign.index:relock.index if relock else None] if not slot.run_div]
+    first = harness.first(lambda slot: slot.error is not None, held[-1] + 3) if held else None
+    period = T_REF / RATIOS[select]
+    error = first.error if first else None
+    figure(name, "first_error_ps", None if error is None else error * 1e12)
+    figure(name, "ring_period_ps", period * 1e12)
+    record(name, "first edge after the return within one ring period", error is not None and abs(error) <= period,
+           f"{ps(error)} against {ps(period)}")
+    kept = harness.slots[first_missing - 1].presets
+    record(name, "restart presets put back", harness.slots[-1].presets == kept,
+           f"presets {kept} before, {harness.slots[-1].presets} after")
     if relock:
         figure(name, "relock_cycles", relock.index - realign.index)
         record(name, "phase held after return", worst(slot.error for slot in harness.slots[-32:]) < 20e-12,
                ps(worst(slot.error for slot in harness.slots[-32:])))
 
 
+@cocotb.test()
+async def holdover(dut):
+    await missing_reference(dut, "holdover", "tt", 2)
+
+
+# REALIGN's trial edge counts wrap round the ratio, so the return is run at every ratio and corner.
+def holdover_case(corner, select):
+    async def case(dut):
+        await missing_reference(dut, f"holdover_{corner}_{RATIOS[select]}", corner, select)
+    case.__name__ = f"holdover_{corner}_{RATIOS[select]}"
+    case.__qualname__ = case.__name__
+    return cocotb.test()(case)
+
+
+holdover_tt_24 = holdover_case("tt", 0)
+holdover_tt_28 = holdover_case("tt", 1)
+holdover_ss_24 = holdover_case("ss", 0)
+holdover_ss_28 = holdover_case("ss", 1)
+holdover_ss_32 = holdover_case("ss", 2)
+holdover_ff_24 = holdover_case("ff", 0)
+holdover_ff_28 = holdover_case("ff", 1)
+holdover_ff_32 = holdover_case("ff", 2)
+
+
+@cocotb.test()
+async def holdover_manual(dut):
+    """The return after a manual start, whose presets REALIGN takes from the registers: codes read in lock
+    after a cold start at tt and ratio 32, written after a reset with manual set."""
+    name = "holdover_manual"
+    first = await cold_start(dut, "tt", 2)
+    if check_lock(name, first) is None:
+        return
+    await settle(first)
+    codes = [await first.read_register(address) for address in CODES]
+    writes = [(address, code) for address, code in zip(CODES, codes)] + [(CONTROL, 2 | MANUAL)]
+    harness = Harness(dut, parameters("tt"), 2, Conditions(writes={RESET_SLOTS: writes}))
+    await harness.begin()
+    await harness.run(COLD_SLOTS, until=lambda slot: slot.locked)
+    record(name, "manual start, no calibration", not {slot.state for slot in harness.slots} & set(CALIBRATION))
+    await missing_reference(dut, name, "tt", 2, harness)
+
+
 # ---------------------------------------------------------------------------
 # standby, restart and loss of lock
 # ---------------------------------------------------------------------------
-@cocotb.test()
-async def standby(dut):
-    name = "standby"
-    harness = await cold_start(dut, "tt", 2)
+STANDBY         = 4           # CONTROL bit
+STANDBY_CYCLES  = 40
+SETTLED         = 64          # cycles in the narrow gear on one coarse code before standby
+RESTART_EDGES   = (8, 40)     # compared edges after the restart that are judged, first and last
+
+
+async def settle(harness, slots=COLD_SLOTS):
+    """Runs on until the last SETTLED slots were locked in the narrow gear on one coarse code."""
+    def settled(slot):
+        tail = harness.slots[-SETTLED:]
+        return (len(tail) == SETTLED and all(entry.locked and entry.narrow and entry.state == "LOCKED"
+                                             and entry.coarse == slot.coarse for entry in tail))
+    return await harness.run(slots, until=settled)
+
+
+async def standby_restart(dut, name, corner, select):
+    """Cold start at the ratio, lock, standby through the register bus and wake. Checks the gate and ring held
+    with every code kept and cntfe cleared through standby, and the phase and lock after the restart."""
+    harness = await cold_start(dut, corner, select)
     locked = check_lock(name, harness)
     if locked is None:
         return
-    await harness.run(100)
+    await settle(harness)
     before = harness.slots[-1]
     request = len(harness.slots)
-    harness.conditions.writes[request] = [(CONTROL, 2 | 4)]
-    harness.conditions.writes[request + 40] = [(CONTROL, 2)]
-    await harness.run(40)
+    harness.conditions.writes[request] = [(CONTROL, select | STANDBY)]
+    harness.conditions.writes[request + STANDBY_CYCLES] = [(CONTROL, select)]
+    await harness.run(STANDBY_CYCLES)
     held = harness.slots[request + 8:]
     record(name, "gate closed and ring held", all(not slot.gate_en and not slot.run_ring for slot in held))
     record(name, "codes kept in standby", all((slot.coarse, slot.units, slot.trim) ==
                                               (before.coarse, held[0].units, before.trim) for slot in held)
            and abs(held[0].units - before.units) <= 1)
-    await harness.run(200)
-    woken = harness.slots[request + 40:]
-    errors = [slot.error for slot in woken[8:40]]
-    record(name, "phase within 30 ps from the eighth cycle", worst(errors) <= RESTART_LIMIT, ps(worst(errors)))
-    figure(name, "restart_error_ps", worst(errors) * 1e12)
+    await harness.run(240)
+
+    # cntfe is cleared from the hold to the restart's release and counts from then on
+    hold = harness.first(lambda slot: not slot.run_ring, request)
+    release = harness.first(lambda slot: slot.run_ring, hold.index) if hold else None
+    if release is None:
+        record(name, "ring released after standby", False)
+        return
+    record(name, "clr held from the hold to the release",
+           all(slot.clr for slot in harness.slots[hold.index:release.index]) and not harness.slots[request].clr,
+           "clr " + "".join(str(slot.clr) for slot in harness.slots[request:release.index + 1])
+           + f" from the request to the release (slots {request} to {release.index})")
+    record(name, "clr low from the release on", not any(slot.clr for slot in harness.slots[release.index:]))
+
+    first, last = RESTART_EDGES
+    compared = [slot.error for slot in harness.slots[release.index:] if slot.error is not None]
+    errors = compared[first - 1:last]
+    record(name, f"phase within 30 ps from compared edge {first} to {last}",
+           len(errors) == last - first + 1 and worst(errors) <= RESTART_LIMIT,
+           f"{ps(worst(errors))} over {len(errors)} edges")
+    figure(name, "restart_error_ps", worst(errors) * 1e12 if errors else None)
+    figure(name, "first_error_ps", compared[0] * 1e12 if compared else None)
     record(name, "locked again with the same coarse code",
-           harness.slots[-1].locked and harness.slots[-1].coarse == before.coarse)
+           harness.slots[-1].locked and harness.slots[-1].coarse == before.coarse,
+           f"locked {harness.slots[-1].locked}, coarse {before.coarse} to {harness.slots[-1].coarse}")
+
+
+@cocotb.test()
+async def standby(dut):
+    await standby_restart(dut, "standby", "tt", 2)
+
+
+def restart_case(corner, select):
+    async def case(dut):
+        await standby_restart(dut, f"restart_{corner}_{RATIOS[select]}", corner, select)
+    case.__name__ = f"restart_{corner}_{RATIOS[select]}"
+    case.__qualname__ = case.__name__
+    return cocotb.test()(case)
+
+
+restart_tt_24 = restart_case("tt", 0)
+restart_tt_28 = restart_case("tt", 1)
+restart_tt_32 = restart_case("tt", 2)
+restart_ss_24 = restart_case("ss", 0)
+restart_ss_28 = restart_case("ss", 1)
+restart_ss_32 = restart_case("ss", 2)
+restart_ff_24 = restart_case("ff", 0)
+restart_ff_28 = restart_case("ff", 1)
+restart_ff_32 = restart_case("ff", 2)
 
 
 @cocotb.test()
