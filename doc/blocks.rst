@@ -128,7 +128,17 @@ standby and ``div`` is low. ``qb`` is dynamic only from release to the first
 ``ck4`` edge, and the testbench releases across a 2 ns gap. After release the
 first ``div`` rise follows ``ck4`` rising edge *m0*.
 
-The following table gives *m0* for each start code.
+A held state with the counter's top bit set skips the states that the
+modulus leaves out, so at moduli 6 and 7 the starts 4 to 7 give their first
+edge 8 - modulus ``ck4`` edges sooner. The div678 bench
+(``lickstart/benches/div678.py``) releases every start at every modulus and
+counts the starts whose *m0* differs from the model's table
+(``first_edge_misses``). The following table gives *m0* for each start code
+at ss, from ``nice -n 10 python3 -m lickstart.benches.div678 --corner ss
+--out build/runs/div678_ss`` at commit 73e090f on the schematic netlists,
+with ``first_edge_misses`` 0 and moduli of 6.0021, 7.0022 and 8.0021. It is
+the model's table (``lickstart.model.first_quarter``), from which the
+sequencer's presets are taken.
 
 =================  ===  ===  ===  ===  ===  ===  ===  ===
 start              0    1    2    3    4    5    6    7
@@ -220,7 +230,8 @@ cntfe highest input tested and counted (GHz)     3.125     2.375     3.875
 ===============================================  ========  ========  ========
 
 div4 gives its first output edge on ring edge 1 to 4 for start codes 0 to 3,
-and div678 on ck4 edge 1 to 8 for start codes 0 to 7, with moduli of 6.0019,
+and div678 on ck4 edge 1 to 8 for start codes 0 to 7 at modulus 8 (section 6
+for moduli 6 and 7), with moduli of 6.0019,
 7.0019 and 8.0019 over the first output period at tt (the first edge comes
 about 1 ps early, section 2 of the design notes). div4 and cntfe are tested
 at about 5 % above the ring's highest frequency of each corner and a quarter
