@@ -155,9 +155,8 @@ module lickstart_sequencer (
     // held state with the counter's top bit set skips the states that the
     // modulus leaves out, so at moduli 6 and 7 the starts 4 to 7 come
     // 8 - modulus ck4 edges sooner (div678 bench, first edges). The presets
-    // invert that table for a first divided edge on ring edge edges (1 to
-    // ratio), and edges_for gives the ring edge of the presets in force,
-    // a manual start's included.
+    // invert that table for a first divided edge on ring edge edges, and
+    // edges_for reads it back from any presets, a manual start's included.
     function automatic logic [4:0] presets_for(logic [5:0] edges, logic [5:0] ring_ratio);
         logic [5:0] earlier;
         logic [2:0] quarter;
@@ -176,9 +175,9 @@ module lickstart_sequencer (
         return {1'b0, quarter, presets[1:0]} + 6'd1;
     endfunction
 
-    // REALIGN's trials count ring edges modulo the ratio: with the ring
-    // running, a first divided edge on ring edge edges - ratio is followed by
-    // one on ring edge edges, which meets the same reference edge.
+    // REALIGN's trials count ring edges modulo the ratio, because with the
+    // ring running a first divided edge on ring edge edges - ratio is
+    // followed by one on ring edge edges, which meets the same reference.
     function automatic logic [5:0] realign_first(logic [5:0] edges, logic [5:0] ring_ratio);
         return (edges + 6'd3 > ring_ratio) ? edges + 6'd3 - ring_ratio : edges + 6'd3;
     endfunction
@@ -454,9 +453,8 @@ module lickstart_sequencer (
 
                     // The gate closes first, and the ring and dividers are
                     // held two cycles later with every code kept. cntfe is
-                    // cleared with them, because it would hold its count
-                    // only dynamically while ck4 rests; the restart's
-                    // release lowers clr again.
+                    // cleared with them, because with ck4 resting it would
+                    // keep its state only dynamically.
                     STANDBY: begin
                         gate_en       <= 1'b0;
                         filter_enable <= 1'b0;
@@ -471,23 +469,17 @@ module lickstart_sequencer (
                         end
                     end
 
-                    // Reference back after holdover: the ring runs on with
-                    // the gate open, and only the dividers are held and
-                    // released. The presets in force were found for a
-                    // restart, whose first ring edge comes a trim delay and
-                    // the ring's start delay after the release, so with the
-                    // ring running their first divided edge returns 1 to
-                    // 2.6 ring periods early. The edge count is found again
-                    // by trial releases of the dividers alone, timed as
-                    // PRESET's trials, from the restart's count plus three
-                    // one ring edge earlier a trial until the decision is
-                    // early, so the divided edge lies within one ring period
-                    // before the reference. The filter is held in preset at
-                    // the lock's mean code meanwhile. The dividers of the
-                    // early trial run on, the restart's presets are put
-                    // back for the next standby, and the filter starts in
-                    // the wide gear. With no early trial in eight the
-                    // filter starts in its acquisition instead.
+                    // Reference back after holdover. The presets in force
+                    // were found for a restart, whose first ring edge comes
+                    // a trim delay and the ring's start delay after the
+                    // release, so with the ring running they bring the
+                    // divided edge back 1 to 2.6 ring periods early. Trials
+                    // of the dividers alone, timed as PRESET's, step from
+                    // the restart's count plus three one ring edge earlier
+                    // until the decision is early, with the gate open and
+                    // the filter held at the lock's mean code. The early
+                    // trial's dividers run on, and with none early in eight
+                    // the filter starts in its acquisition.
                     REALIGN: begin
                         filter_enable <= 1'b0;
                         run_div       <= (step != 2'd0);

@@ -319,6 +319,7 @@ async def missing_reference(dut, name, corner, select, harness=None):
     error = first.error if first else None
     figure(name, "first_error_ps", None if error is None else error * 1e12)
     figure(name, "ring_period_ps", period * 1e12)
+    figure(name, "realign_cycles", sum(slot.state == "REALIGN" for slot in harness.slots[realign.index:]))
     record(name, "first edge after the return within one ring period", error is not None and abs(error) <= period,
            f"{ps(error)} against {ps(period)}")
     kept = harness.slots[first_missing - 1].presets

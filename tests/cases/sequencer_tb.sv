@@ -8,7 +8,7 @@ module sequencer_tb;
     logic clk_ref = 1'b0;
     logic rst_n   = 1'b0;
 
-    // Every input at rest: only the sequencer's functions are called.
+    // inputs at rest, functions only
     lickstart_sequencer dut (
         .clk_ref (clk_ref), .rst_n (rst_n), .early (1'b0), .ratio (6'd32), .standby (1'b0),
         .recalibrate (1'b0), .manual (1'b0), .manual_coarse ('0), .manual_units ('0), .manual_trim ('0),
