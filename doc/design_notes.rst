@@ -260,7 +260,28 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     after a move runs at twice its integral step. The ramp then held lock
     with at most 71.7 ps of phase error, about 40 ps of which is the narrow
     gear lagging the ramp.
-
+18. After holdover ``REALIGN`` released the dividers with the restart's
+    presets while the ring ran on. A restart's first ring edge comes a trim
+    delay and the ring's start delay after the release, so the first divided
+    edge returned -257.8 ps from the reference at tt and ratio 32 around the
+    model (the ``holdover`` case on the sequencer of commit 1db2882, two ring
+    periods), and the acquisition took 196 cycles to relock. ``REALIGN`` now
+    finds the count by trial releases of the dividers alone. Around the model
+    (logic bench at commit 886a07e, ``doc/logic.rst`` section 10.1) the first
+    error after the return is -2.2 to -123.5 ps over the three ratios and
+    corners, within one ring period as the method gives. It is where the
+    reference falls within a ring period, so it can take any value in it (at
+    ss and ratio 32 the trial one ring edge later came about 1.5 ps late).
+    The wide gear then relocked in 35 to 229 cycles, the longest from errors
+    of 90 to 124 ps. A variant of commit 9e16361 whose trials ended in the
+    acquisition, run on the same holdover cases and not committed, relocked
+    in 82 to 142 cycles. The wide gear was kept, because it relocks small
+    errors sooner and does not swing the output by the acquisition's four
+    fine units.
+19. ``STANDBY`` held the ring with ``clr`` low, so each cntfe stage kept its
+    state only on its precharge node while ``ck4`` rested. ``clr`` now rises
+    with ``run_ring``'s fall in ``STANDBY`` and falls with its rise in
+    ``WAKE``.
 
 7 Testbenches
 =============
@@ -488,10 +509,11 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    transistors, against -7.7 ps predicted by the model, and the figure was
    1317.5 ps. The loop fit's own presets now
    follow the block's table (``fits.presets_for`` and
-   ``fits.first_quarter``). The model and the sequencer are still to be
-   mended to the same table. Until they are, the sequencer's presets for
-   ring edges past the sixteenth land two ``ck4`` edges early at ratio 24
-   and one at ratio 28.
+   ``fits.first_quarter``), and so do the model's divider and the
+   sequencer's ``presets_for`` (commit 8da6ad8). Around the model the
+   logic bench's restarts after standby at ratios 24 and 28 stay within
+   8.2 ps from the eighth compared edge at tt, ss and ff (``doc/logic.rst``
+   section 10.1).
 5. The restart run keeps the loop bench's transistor step, 1 ps under trap,
    and was not run again at a finer step. At 1 ps the ring ran 0.016 % slow
    against 0.5 ps (the loop bench's measurement). Over the 29 ring periods

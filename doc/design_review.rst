@@ -406,13 +406,26 @@ others are open, each under its key in ``signoff/pending``.
        in the run that gives ``count_error`` 0 and ``wrong_signs`` 0 over
        every compared cycle
    * - R19
-     - After holdover REALIGN's presets ignore the ring's own start delay, so
-       the first divided edge returns 1 to 2.6 ring periods early.
+     - After holdover REALIGN's presets ignored the ring's own start delay,
+       so the first divided edge returned 1 to 2.6 ring periods early
+       (-257.8 ps at tt and ratio 32 around the model, relocked after 196
+       cycles).
      - medium
-     - Presets corrected by the whole ring periods of that delay; the first
-       error after the reference returns recorded.
-     - Not yet covered.
-     - open (``review_realign_presets``)
+     - REALIGN finds the running ring's edge count by trial releases of the
+       dividers alone with the gate open and the filter held at the lock's
+       mean code, from the restart's count (read from the presets in force,
+       a manual start's too) plus three, one ring edge earlier a trial until
+       the decision is early, and then enters ACQUIRE in the wide gear with
+       the restart's presets put back (``doc/logic.rst`` section 6).
+     - Logic bench: ``holdover`` (tt, ratio 32), ``holdover_C_N`` at the
+       other ratios and corners and ``holdover_manual`` after a manual
+       start, each with the first error after the return within one ring
+       period (``first_error_ps``), the gate enable never low and relock;
+       ``tests/test_sequencer_presets.py`` for the edge counts.
+     - repaired; first error -5.8 ps at tt and ratio 32 (relocked in 35
+       cycles) and -2.2 to -123.5 ps over the nine ratios and corners, each
+       within its ring period, in the logic bench run of commit 886a07e
+       (``doc/logic.rst`` section 10.1, model figures)
    * - R20
      - A coarse move in tracking changes the running ring while ``locked``
        stays high, and no transistor run switches a carry on a running ring.
@@ -429,12 +442,23 @@ others are open, each under its key in ``signoff/pending``.
      - Not yet covered.
      - open (``review_ck_tx_load``)
    * - R22
-     - STANDBY never raises ``clr``, ``reference_spur`` is a limit-cycle
+     - STANDBY never raised ``clr``, so cntfe kept its state only dynamically
+       through a standby of any length. ``reference_spur`` is a limit-cycle
        tone, and the ring's thermal noise has no second check.
      - low
-     - ``clr`` raised in standby, and each of the others stated plainly.
-     - Not yet covered.
-     - open (``review_clr_standby``)
+     - ``clr`` raised with the hold in STANDBY and lowered with the
+       restart's release. The spur is stated as a tone of the limit cycle or
+       the sigma-delta (``doc/model.rst`` section 4.1), and the ring's noise
+       is to get a second check.
+     - Logic bench: ``standby`` and the nine ``restart_C_N`` cases check
+       ``clr`` high from the hold to the release and low from then on.
+     - ``clr`` repaired, the standby and restart cases passing in the logic
+       bench run of commit 886a07e. The ring's phase noise still comes from
+       one method, its ISF and its devices' ``.noise`` at bias points over
+       the cycle. ngspice has no periodic noise analysis (its PSS is
+       experimental and carries no noise), and its transient noise comes
+       only from independent sources placed by hand (``trnoise``), so no
+       second method is built. Open (``review_ring_noise_check``).
    * - R23
      - The circuit fault that moves a model row (``ring_prop_unit``) was
        planted at a release only, so no CI run showed that the model bench

@@ -228,7 +228,8 @@ falling edge and judged on the first edge of the next trial.
 
 The preset search starts from the latest first divided edge (``ratio`` ring
 edges) and moves it one ring period earlier a trial until the decision is
-early, at trim 0. At most eight trials are made before ``alarm``. The trim is
+early, at trim 0, with the presets of section 3.4. At most eight trials are
+made before ``alarm``. The trim is
 then found by successive approximation over its five bits, an early decision
 keeping a bit. The result is the largest trim whose first edge is early, so
 the start error lies within one trim step on the early side.
@@ -259,6 +260,68 @@ written codes, and with it clear each runs the cold start. The band step is
 measured only by the band search, so after a manual start from reset the
 first tracking move offsets the integral by a step of zero. The logic bench
 does not exercise a tracking move after a manual start.
+
+3.4 Divider presets
+-------------------
+
+After its release div4 gives its first ``ck4`` edge on ring edge
+``div4_start + 1``, and div678 its first ``div`` edge on ``ck4`` edge *m0*.
+*m0* is ``div678_start + 1`` at modulus 8, but a held state with the
+counter's top bit set skips the states that the modulus leaves out, so at
+moduli 6 and 7 the starts 4 to 7 give their edge 8 - modulus ``ck4`` edges
+sooner (``doc/blocks.rst`` section 6, measured at every modulus by the div678
+bench). The sequencer's ``presets_for`` inverts that table for a first
+divided edge on ring edge *n* (1 to ``ratio``): ``div4_start`` is
+(*n* - 1) mod 4, and for the quarter *q* = (*n* - 1) div 4 ``div678_start`` is
+*q* below 4 and *q* + 8 - modulus from 4 on. The following table gives the
+div678 start for each quarter of ring edges.
+
+=====  ====  ====  =====  =====  =====  =====  =====  =====
+ratio  1-4   5-8   9-12   13-16  17-20  21-24  25-28  29-32
+=====  ====  ====  =====  =====  =====  =====  =====  =====
+24     0     1     2      3      6      7
+28     0     1     2      3      5      6      7
+32     0     1     2      3      4      5      6      7
+=====  ====  ====  =====  =====  =====  =====  =====  =====
+
+The starts left out (4 and 5 at ratio 24, 4 at ratio 28) repeat the edges of
+starts 2 and 3, and 3. ``edges_for`` gives the ring edge of any preset code
+in force, those of a manual start included, from the same table, and REALIGN
+starts from it (section 6). The model's divider (``lickstart.model``,
+``first_quarter`` and ``presets_for``) follows the same table, and
+``tests/test_sequencer_presets.py`` compares both RTL functions in Icarus
+with the model for all 84 edge counts and all 96 preset codes of the three
+ratios.
+
+3.5 States
+----------
+
+The following table gives every state of the sequencer (register 15 reads
+its code, in the order of the table from 0).
+
+===========  ==========================================================  ===============================
+state        action                                                      left for
+===========  ==========================================================  ===============================
+``HOLD``     ring and dividers held, cntfe cleared; after reset,         ``SEARCH`` after 16 cycles,
+             ``recalibrate`` or a change of ``sel``                      ``WAKE`` at once with ``manual``
+``SEARCH``   band search with the ring running, filter held in preset    ``PRESET``, ``ALARM``
+``PRESET``   divider presets by trial restarts at trim 0 (3.2, 3.4)      ``TRIM``, ``ALARM``
+``TRIM``     trim by five trial restarts                                 ``START``
+``START``    restart into the acquisition                                ``ACQUIRE``
+``ACQUIRE``  filter running: acquisition or wide gear to the narrow      ``REFINE`` the first time,
+             gear                                                        ``LOCKED`` after
+``REFINE``   trim by five trial restarts from lock, codes held           ``RESUME``
+``RESUME``   restart into the wide gear                                  ``ACQUIRE``
+``LOCKED``   tracking, ``locked`` and ``gate_en`` high (section 5)       ``STANDBY``, ``REALIGN``,
+                                                                         ``SEARCH``
+``STANDBY``  gate closed, two cycles later ring and dividers held and    ``WAKE`` when the request
+             ``clr`` raised, every code kept                             clears
+``WAKE``     restart into the wide gear with the gate open; ``clr``      ``ACQUIRE``
+             falls with the release
+``REALIGN``  reference back after holdover: divider-only trial           ``ACQUIRE``
+             releases with the ring running and the gate open (6)
+``ALARM``    loop open, gate closed, ``alarm`` high                      ``HOLD`` on ``recalibrate``
+===========  ==========================================================  ===============================
 
 4 Band search
 =============
@@ -310,10 +373,16 @@ the gate, drops ``locked`` and reruns the band search with the ring running.
 ===============================
 
 A standby request closes the gate at once and holds the ring and dividers two
-cycles later. Every code, the trim and the presets are kept. When the request
-is cleared the ring and dividers are released on a retimed reference edge,
-the gate opens on the same edge, and the filter restarts in the wide gear
-from its held integral. ``locked`` rises again in the narrow gear.
+cycles later. Every code, the trim and the presets are kept. cntfe is
+cleared (``clr`` high) on the edge that holds them, because with ``clr`` low
+and ``ck4`` resting each stage would keep its state only dynamically over a
+standby of any length. When the request is cleared the sequencer raises
+``run_ring`` and ``run_div`` and lowers ``clr`` on the same edge, the ring and
+dividers are released on the next, retimed, reference edge, the gate opens
+with the release, and the filter restarts in the wide gear from its held
+integral. cntfe counts from zero after the release, before the monitor and
+the loss-of-lock detector read it again in ``LOCKED``. ``locked`` rises again
+in the narrow gear.
 
 Holdover is detected in the ``clk_div`` domain. The reference domain toggles
 a flag on every falling reference edge, half a cycle away from the divided
@@ -322,9 +391,36 @@ flag set ``holdover`` while the loop is locked. The codes stay as they are
 because the reference domain has no clock. ``holdover`` is held for eight
 divided cycles after the reference returns, so the reference domain sees it
 on its second edge back. The filter is stopped on that edge, before any
-decision against the unaligned dividers is applied. The sequencer then holds
-and releases the dividers alone while the ring runs on, and the filter
-reacquires from its integral. ``gate_en`` stays high throughout.
+decision against the unaligned dividers is applied, and the sequencer enters
+``REALIGN``. ``gate_en`` stays high throughout, and the ring never stops.
+
+The presets in force were found for a restart, in which the ring's first
+edge comes a trim delay and the ring's own start delay after the release.
+With the ring running, a divider release sees its first ring edge within one
+ring period, so the same presets would bring the first divided edge back 1 to
+2.6 ring periods early (-257.8 ps at tt and ratio 32 around the model, design
+notes, logic 18). The sequencer knows no time, so ``REALIGN`` finds the edge
+count again by trial releases of the dividers alone, timed as the trial
+restarts of section 3.2 (four cycles a trial: ``run_div`` low, high with the
+trial presets, the release, and the decision of the first divided edge read
+at the start of the next trial). The first trial is three ring edges after
+the restart's count, which ``edges_for`` reads from the presets in force, so
+it holds after a manual start too, and each further trial is one ring edge
+earlier, until a decision is early. The counts are taken round the ratio:
+with the ring running, a first divided edge on ring edge *n* - ``ratio`` is
+followed by one on ring edge *n*, which meets the same reference edge. The
+last trial's edge is thus early by less than one ring period, and its
+dividers run on. Meanwhile the filter is held in preset at the lock's mean
+code (the narrow gear's integral plus half its element), so the ring keeps
+its frequency within half a fine unit and its phase against the reference
+holds from trial to trial. On the early decision the restart's presets are
+put back for the next standby, the filter is preset in the wide gear from
+the same mean (less half the wide gear's elements, as ``WAKE``), and on the
+next edge it runs, in ``ACQUIRE``. Should no trial of eight be early, the
+dividers of the last one run on and the filter starts in its acquisition
+instead, which pulls in a larger error. Around the model the early trial was
+the second to the fourth (the restart's count plus two to none), and
+``REALIGN`` lasted 10 to 18 reference cycles (section 10.1).
 
 7 Frequency monitor
 ===================
@@ -434,9 +530,11 @@ from transistor block runs (schematic). The harness drives ``clk_ref``,
 presets on the reference edge after the logic drove them, as the retimer
 does, and checks each case for its expected outcome.
 
-The following table gives every case and its outcome in the signoff run of
-8fa712a (2026-12-22), on the block fits that ``make model-parameters`` wrote
-on 2026-12-21 (114 checks, none failed). A case
+The following table gives every case and its outcome in the run of
+``nice -n 10 python3 -m lickstart.benches.logic --out build/runs/logic_a`` at
+commit 886a07e, on the block fits that ``make model-parameters`` wrote on
+2026-12-21 (38 cases, 264 checks, none failed and none listed as a known
+miss, 336 s on the shared machine). Every figure is a model figure. A case
 that fails stays in, and its failures are counted in ``failures``.
 
 ====================  =========================================================  ========
@@ -450,20 +548,29 @@ case                  expected outcome                                          
                       codes static
 ``count_phase``       eight searches at ff and ratio 24 with the ring moved in   pass
                       steps of 0.25 %, every one locked, at least one needing
-                      the coarse correction (four did)
+                      the coarse correction
 ``preset_ss_24``,     first edge after the aligned start within the largest      pass
-                      trim step and 2 ps
-``preset_ff_24``      (-13.8 ps against a step of 13.1 ps at ss, -6.2 ps
-                      against 5.5 ps at ff)
+``preset_ff_24``      trim step and 2 ps (-13.8 ps against a step of 13.1 ps
+                      at ss, -6.2 ps against 5.5 ps at ff)
 ``drift_tt``          supply 0.7 to 0.735 to 0.665 to 0.7 V, then 25 to 125 to   pass
-                      -40 C, at half the narrow gear's integral slew (31 233
-                      and 70 225 cycles a ramp of 0.035 V and 100 C): locked
-                      throughout, phase within 100 ps (79.8 ps), coarse code
-                      following (23 to 40)
-``holdover``          40 missing reference cycles: holdover set, codes frozen,   pass
-                      dividers realigned, gate enable continuous, relock
-``standby``           gate closed and ring held with every code kept, phase      pass
-                      within 30 ps from the eighth cycle after restart (8.3 ps)
+                      -40 C, at half the narrow gear's integral slew (31 235
+                      and 70 196 cycles a ramp of 0.035 V and 100 C): locked
+                      throughout, phase within 100 ps, coarse code following
+                      (23 to 40)
+``holdover``          40 missing reference cycles at tt and ratio 32: holdover   pass
+                      set, codes frozen, dividers realigned with the ring
+                      running, gate enable continuous, first divided edge
+                      after the return within one ring period (-5.8 ps),
+                      restart presets put back, relock and phase within 20 ps
+``holdover_C_N``      the same at the other eight ratios and corners             pass
+``holdover_manual``   the same after a manual start from the codes of a cold     pass
+                      start at tt and ratio 32 (-6.0 ps)
+``standby``           at tt and ratio 32: gate closed and ring held with every   pass
+                      code kept, ``clr`` high from the hold to the release and
+                      low after, phase within 30 ps from compared edge 8 to 40
+                      after the release (4.8 ps), locked again on the same
+                      coarse code
+``restart_C_N``       the same at every ratio and corner                         pass
 ``loss_of_lock``      a 3 % ring step: lock lost, search rerun, lock on a new    pass
                       band
 ``manual``            codes read back in lock after a cold start at tt and       pass
@@ -471,25 +578,51 @@ case                  expected outcome                                          
                       no calibration state, ring released with the written
                       codes on the cycle after ``HOLD`` sees ``manual``, gate
                       open from then on, narrow gear and ``locked`` within 100
-                      cycles of the release (36 and 37), phase within 30 ps
-                      from the eighth compared edge (3.6 ps), and the same
+                      cycles of the release (25 and 26), phase within 30 ps
+                      from the eighth compared edge (4.8 ps), and the same
                       after a ``recalibrate`` pulse with ``manual`` still set
                       (``manual_restart``, same figures)
 ``monitor``           no flag at nominal, ``up`` at +2 %, ``down`` at -2 %       pass
 ====================  =========================================================  ========
 
+The following table gives, for each ratio and corner, the restart's largest
+phase error over compared edges 8 to 40 after the release (``restart_C_N``),
+the first error after the reference's return (``holdover_C_N``, ``holdover``
+at tt and ratio 32) and the reference cycles from the start of ``REALIGN`` to
+``locked``, from the same run.
+
+=====  ======  ==================  ===================  ==============
+ratio  corner  restart error (ps)  first error after    REALIGN to
+                                   holdover (ps)        locked (cycles)
+=====  ======  ==================  ===================  ==============
+24     tt      4.0                 -2.2                 38
+24     ss      8.2                 -38.5                102
+24     ff      2.7                 -4.1                 46
+28     tt      2.9                 -14.4                50
+28     ss      4.2                 -120.2               223
+28     ff      2.5                 -21.4                84
+32     tt      4.8                 -5.8                 35
+32     ss      4.3                 -123.5               210
+32     ff      4.6                 -90.9                229
+=====  ======  ==================  ===================  ==============
+
+The ring periods are 166.7, 142.9 and 125.0 ps at ratios 24, 28 and 32. The
+first error after the return lies within one ring period before the
+reference wherever the reference falls in it, and the wide gear pulls the
+larger errors in over 200 cycles. ``REALIGN`` lasted 10 cycles at tt and
+ratio 32 and 14 to 18 elsewhere.
+
 The cold-start times from reset release to ``locked`` are given in the
-following table, in microseconds (the first narrow gear comes 0.17 to 0.26 us
+following table, in microseconds (the first narrow gear comes 0.16 to 0.22 us
 earlier). A search that moves its band after the first fine count takes
-about 70 reference cycles more, and one that moves after the second count
-about 200 (ff at ratio 32).
+about 70 reference cycles more (ss at ratios 24 and 32, ff at ratio 28).
 
 =====  =====  =====  =====
 ratio  tt     ss     ff
 =====  =====  =====  =====
-24     3.04   3.04   2.99
-28     3.27   3.08   3.25
-32     3.08   3.32   3.85
+24     3.00   3.41   3.04
+28     3.01   2.93   3.21
+32     3.04   3.28   3.02
 =====  =====  =====  =====
 
 10.2 Reset test
