@@ -83,6 +83,8 @@ module lickstart_sequencer (
     logic        holdover_last;
     logic        holdover_event;
     logic [5:0]  ratio_last;
+    logic [4:0]  presets_kept;
+    logic        realigned;
 
     // Detector decision, sampled half a cycle after it is made
     always_ff @(negedge clk_ref or negedge rst_n)
@@ -181,7 +183,8 @@ module lickstart_sequencer (
     // held state with the counter's top bit set skips the states that the
     // modulus leaves out, so at moduli 6 and 7 the starts 4 to 7 come
     // 8 - modulus ck4 edges sooner (div678 bench, first edges). The presets
-    // invert that table for a first divided edge on ring edge edges.
+    // invert that table for a first divided edge on ring edge edges, and
+    // edges_for reads it back from any presets, a manual start's included.
     function automatic logic [4:0] presets_for(logic [5:0] edges, logic [5:0] ring_ratio);
         logic [5:0] earlier;
         logic [2:0] quarter;
@@ -190,6 +193,25 @@ module lickstart_sequencer (
         if (quarter >= 3'd4)
             quarter = quarter + 3'(6'd8 - 6'(ring_ratio[5:2]));
         return {quarter, earlier[1:0]};
+    endfunction
+
+    function automatic logic [5:0] edges_for(logic [4:0] presets, logic [5:0] ring_ratio);
+        logic [2:0] quarter;
+        quarter = presets[4:2];
+        if (quarter[2])
+            quarter = quarter - 3'(6'd8 - 6'(ring_ratio[5:2]));
+        return {1'b0, quarter, presets[1:0]} + 6'd1;
+    endfunction
+
+    // REALIGN's trials count ring edges modulo the ratio, because with the
+    // ring running a first divided edge on ring edge edges - ratio is
+    // followed by one on ring edge edges, which meets the same reference.
+    function automatic logic [5:0] realign_first(logic [5:0] edges, logic [5:0] ring_ratio);
+        return (edges + 6'd3 > ring_ratio) ? edges + 6'd3 - ring_ratio : edges + 6'd3;
+    endfunction
+
+    function automatic logic [5:0] earlier_edge(logic [5:0] edges, logic [5:0] ring_ratio);
+        return (edges <= 6'd1) ? ring_ratio : edges - 6'd1;
     endfunction
 
     always_ff @(posedge clk_ref or negedge rst_n)
@@ -219,6 +241,8 @@ module lickstart_sequencer (
             alarm         <= 1'b0;
             holdover_last <= 1'b0;
             ratio_last    <= '0;
+            presets_kept  <= '0;
+            realigned     <= 1'b0;
             band          <= '0;
             stepped       <= '0;
             level         <= '0;
@@ -381,6 +405,7 @@ module lickstart_sequencer (
                         end else begin
                             run_ring      <= 1'b1;
                             run_div       <= 1'b1;
+                            clr           <= 1'b0;
                             filter_preset <= 1'b0;
                             filter_enable <= 1'b1;
                             gate_en       <= (state == WAKE);
@@ -413,6 +438,7 @@ module lickstart_sequencer (
                             state         <= REALIGN;
                             filter_enable <= 1'b0;
                             step          <= '0;
+                            cycle         <= '0;
                             moving        <= 1'b0;
                             learn         <= 1'b0;
                         end else if (!cold && (lost_phase || lost_frequency)) begin
@@ -500,6 +526,7 @@ module lickstart_sequencer (
                             filter_enable <= 1'b0;
                             locked        <= 1'b0;
                             step          <= '0;
+                            cycle         <= '0;
                         end else if (lost_frequency) begin
                             state         <= SEARCH;
                             search_start  <= 1'b1;
@@ -533,13 +560,16 @@ module lickstart_sequencer (
                     end
 
                     // The gate closes first, and the ring and dividers are
-                    // held two cycles later with every code kept.
+                    // held two cycles later with every code kept. cntfe is
+                    // cleared with them, because with ck4 resting it would
+                    // keep its state only dynamically.
                     STANDBY: begin
                         gate_en       <= 1'b0;
                         filter_enable <= 1'b0;
                         if (cycle == 5'd2) begin
                             run_ring <= 1'b0;
                             run_div  <= 1'b0;
+                            clr      <= 1'b1;
                         end
                         if (cycle > 5'd3 && !standby) begin
                             state <= WAKE;
@@ -547,21 +577,52 @@ module lickstart_sequencer (
                         end
                     end
 
-                    // Reference back after holdover: only the dividers are
-                    // held and released, and the filter reacquires.
+                    // Reference back after holdover. The presets in force
+                    // were found for a restart, whose first ring edge comes
+                    // a trim delay and the ring's start delay after the
+                    // release, so with the ring running they bring the
+                    // divided edge back 1 to 2.6 ring periods early. Trials
+                    // of the dividers alone, timed as PRESET's, step from
+                    // the restart's count plus three one ring edge earlier
+                    // until the decision is early, with the gate open and
+                    // the filter held at the lock's mean code. The early
+                    // trial's dividers run on, and with none early in eight
+                    // the filter starts in its acquisition.
                     REALIGN: begin
                         filter_enable <= 1'b0;
-                        if (step == 2'd0) begin
-                            run_div       <= 1'b0;
+                        run_div       <= (step != 2'd0);
+                        if (cycle == 5'd0) begin
+                            realigned     <= 1'b0;
+                            presets_kept  <= {div678_start, div4_start};
+                            count         <= realign_first(edges_for({div678_start, div4_start}, ratio), ratio);
+                            {div678_start, div4_start} <= presets_for(realign_first(edges_for({div678_start,
+                                                                      div4_start}, ratio), ratio), ratio);
+                            trials        <= '0;
                             filter_preset <= 1'b1;
-                            acquire_skip  <= 1'b0;
-                            integ_init    <= within_bank($signed({3'b0, mean}) - $signed({3'b0, half_acquire}));
-                        end else if (step == 2'd1) begin
-                            run_div       <= 1'b1;
+                            acquire_skip  <= 1'b1;
+                            integ_init    <= within_bank($signed({3'b0, mean}));
+                        end else if (realigned) begin
+                            realigned     <= 1'b0;
                             filter_preset <= 1'b0;
                             filter_enable <= 1'b1;
                             cold          <= 1'b0;
                             state         <= ACQUIRE;
+                        end else if (trial_end) begin
+                            if (early_sampled || trials == 4'(PRESET_TRIALS - 1)) begin
+                                run_div       <= 1'b1;
+                                realigned     <= 1'b1;
+                                acquire_skip  <= early_sampled;
+                                {div678_start, div4_start} <= presets_kept;
+                                if (early_sampled)
+                                    integ_init <= within_bank($signed({3'b0, integral}) - $signed({3'b0, half_wide}));
+                                else
+                                    integ_init <= within_bank($signed({3'b0, integral})
+                                                              - $signed({3'b0, half_acquire}));
+                            end else begin
+                                count  <= earlier_edge(count, ratio);
+                                {div678_start, div4_start} <= presets_for(earlier_edge(count, ratio), ratio);
+                                trials <= trials + 4'd1;
+                            end
                         end
                     end
 
