@@ -15,7 +15,7 @@ module sequencer_tb;
         .manual_presets ('0), .prop_acquire (3'd4), .prop_wide (2'd3), .prop_narrow (2'd1),
         .search_start (), .search_done (1'b0), .search_alarm (1'b0), .search_coarse ('0),
         .search_units ('0), .band_units ('0), .narrow (1'b0), .integral ('0), .filter_preset (),
-        .filter_enable (), .acquire_skip (), .integ_init (), .lost (1'b0), .holdover_ref (1'b0),
+        .filter_enable (), .acquire_skip (), .integ_init (), .lost_phase (1'b0), .lost_frequency (1'b0), .holdover_ref (1'b0),
         .coarse (), .run_ring (), .run_div (), .trim (), .div4_start (), .div678_start (), .clr (),
         .gate_en (), .locked (), .alarm (), .monitor_enable (), .holdover_arm (), .decision (),
         .moving (), .state_code ()
