@@ -313,6 +313,16 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     state only on its precharge node while ``ck4`` rested. ``clr`` now rises
     with ``run_ring``'s fall in ``STANDBY`` and falls with its rise in
     ``WAKE``.
+23. With the loss-of-lock detector live in every ``ACQUIRE`` after a wake or
+    a return (note 18), ``REALIGN``'s entry into the wide gear lost the
+    holdover cases at ss and ratio 28 and at ff and ratio 32 (logic bench of
+    the merged sequencer, around the model): their first errors after the
+    return were -120.2 and -102.8 ps, almost a ring period, and the wide
+    gear's pull-in from there gave runs of same-sign decisions that declared
+    a loss in phase, so the sequencer searched with the gate closed.
+    ``REALIGN`` now always hands over to the acquisition, whose proportional
+    step pulls in a ring period in fewer decisions; every holdover case then
+    relocked with the gate open.
 
 7 Testbenches
 =============

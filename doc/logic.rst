@@ -499,12 +499,14 @@ last trial's edge is thus early by less than one ring period, and its
 dividers run on. Meanwhile the filter is held in preset at the lock's mean
 code (the narrow gear's integral plus half its element), so the ring keeps
 its frequency within half a fine unit and its phase against the reference
-holds from trial to trial. On the early decision the restart's presets are
-put back for the next standby, the filter is preset in the wide gear from
-the same mean (less half the wide gear's elements, as ``WAKE``), and on the
-next edge it runs, in ``ACQUIRE``. Should no trial of eight be early, the
-dividers of the last one run on and the filter starts in its acquisition
-instead, which pulls in a larger error. Around the model the early trial was
+holds from trial to trial. On the early decision (or after the eighth trial) the
+restart's presets are put back for the next standby, the filter is preset
+in its acquisition from the same mean (less half the acquisition's
+elements), and on the next edge it runs, in ``ACQUIRE``. The acquisition is
+used rather than the wide gear because the error left can be almost a whole
+ring period, and the wide gear's pull-in from there runs long enough to trip
+the loss-of-lock detector, which is live in this ``ACQUIRE`` (design notes,
+logic 23). Around the model the early trial was
 the second to the fourth (the restart's count plus two to none), and
 ``REALIGN`` lasted 10 to 18 reference cycles (section 10.1).
 

@@ -586,8 +586,10 @@ module lickstart_sequencer (
                     // the restart's count plus three one ring edge earlier
                     // until the decision is early, with the gate open and
                     // the filter held at the lock's mean code. The early
-                    // trial's dividers run on, and with none early in eight
-                    // the filter starts in its acquisition.
+                    // trial's dividers run on, up to a ring period early, and
+                    // the filter starts in its acquisition, because the wide
+                    // gear's pull-in from a whole period runs long enough to
+                    // trip the loss-of-lock detector.
                     REALIGN: begin
                         filter_enable <= 1'b0;
                         run_div       <= (step != 2'd0);
@@ -611,13 +613,9 @@ module lickstart_sequencer (
                             if (early_sampled || trials == 4'(PRESET_TRIALS - 1)) begin
                                 run_div       <= 1'b1;
                                 realigned     <= 1'b1;
-                                acquire_skip  <= early_sampled;
+                                acquire_skip  <= 1'b0;
                                 {div678_start, div4_start} <= presets_kept;
-                                if (early_sampled)
-                                    integ_init <= within_bank($signed({3'b0, integral}) - $signed({3'b0, half_wide}));
-                                else
-                                    integ_init <= within_bank($signed({3'b0, integral})
-                                                              - $signed({3'b0, half_acquire}));
+                                integ_init    <= within_bank($signed({3'b0, integral}) - $signed({3'b0, half_acquire}));
                             end else begin
                                 count  <= earlier_edge(count, ratio);
                                 {div678_start, div4_start} <= presets_for(earlier_edge(count, ratio), ratio);
