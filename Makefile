@@ -87,8 +87,8 @@ RATIO ?= 32
 restart: netlists cosim
 	$(PYTHON) -m lickstart.loop --corner $(CORNER) --ratio $(RATIO) --out $(BUILD)/runs/loop_$(CORNER)_$(RATIO)
 
-# The loop bench's transistor run with its standby and restart at ratios 24 and 28 at every corner, one set of
-# block fits a corner on two workers and then two transistor runs, recorded in doc/runs/restart_ratios.txt
+# The loop bench's transistor run with its standby and restart at ratios 24 and 28 at every corner, the six side
+# by side, each after block fits in its own band on two workers, recorded in doc/runs/restart_ratios.txt
 ratios: netlists cosim
 	$(PYTHON) -m lickstart.ratios --out $(BUILD)/runs/ratios
 

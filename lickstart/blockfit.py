@@ -16,7 +16,8 @@ import numpy as np
 from scipy.optimize import minimize_scalar
 
 from lickstart import measure, spice
-from lickstart.fits import STEP, T_REF, LoopError, chain_run, choose_coarse, fit_chain, presets_for, trim_end
+from lickstart.fits import (RATIO, STEP, T_REF, LoopError, chain_run, choose_coarse, fit_chain, presets_for, target_for,
+                            trim_end)
 from lickstart.model import COARSE, Parameters, coarse_loads, loaded_period
 from lickstart.benches import bbpd
 from lickstart.benches import retimer as retimer_bench
@@ -152,9 +153,10 @@ def fits(at, folder, pool, on_coarse=None):
     return fits_and_chain(at, folder, pool, on_coarse)[0]
 
 
-def fits_and_chain(at, folder, pool, on_coarse=None, step=STEP):
+def fits_and_chain(at, folder, pool, on_coarse=None, step=STEP, ratio=RATIO):
     """The record of fits(), and the chain run's own timing (fits.fit_chain) beside it. The chain and the ring
-    releases take step, the releases of the proportional elements no more than the ring bench's own."""
+    releases take step, the releases of the proportional elements no more than the ring bench's own. The
+    coarse code, the elements and the chain are those of the band that runs at ratio."""
     folder = Path(folder)
     releases = {}
 
@@ -171,7 +173,7 @@ def fits_and_chain(at, folder, pool, on_coarse=None, step=STEP):
 
     # The search has the pool to itself. The noise runs wait for its code, and the detector and the
     # retimer are off the critical path.
-    code, scanned, found = choose_coarse(at, folder / "ring", pool, step=step)
+    code, scanned, found = choose_coarse(at, folder / "ring", pool, target=target_for(ratio), step=step)
     say(at, f"coarse code {code} at {scanned[code] / 1e9:.4f} GHz with fine {FINE_MID}")
     if on_coarse is not None:
         on_coarse(code)
@@ -184,8 +186,8 @@ def fits_and_chain(at, folder, pool, on_coarse=None, step=STEP):
         trims = np.linspace(trim0, trim31, retimer_bench.CODES)
         probe = retimer_bench.CODES // 2
         count = int(round((T_REF - (trims[probe] + found[code]["start_delay_s"] + DIVIDER_GUESS)) / mid)) + 1
-        start4, start678 = presets_for(count)
-        wave = chain_run(at, folder / "chain", code, FINE_MID, probe, start4, start678, step=step)
+        start4, start678 = presets_for(count, ratio)
+        wave = chain_run(at, folder / "chain", code, FINE_MID, probe, start4, start678, ratio=ratio, step=step)
         return trims, div, start4, start678, wave
 
     chain = pool.submit(retimer_and_chain)
@@ -218,7 +220,7 @@ def fits_and_chain(at, folder, pool, on_coarse=None, step=STEP):
     element_off, prop0, prop1 = map(period, elements)
     vdd_low, vdd_high, cold, hot = (math.log(period(job)) for job in conditions)
     trims, div, start4, start678, wave = chain.result()
-    timing = fit_chain(wave, at, start4, start678)
+    timing = fit_chain(wave, at, start4, start678, ratio)
     record = {
         "ring": {"period_s": base,
                  "coarse_s": steps,

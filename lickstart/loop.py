@@ -604,7 +604,7 @@ def model_step(parameters, coarse, part, ratio, size, first=STEP_EDGE - 1):
 # ---------------------------------------------------------------------------
 def model_side(at, folder, pool, ratio, step=STEP):
     """Block fits at the corner, written as the model's record, and the logic's calibration around them."""
-    record, chain = blockfit.fits_and_chain(at, folder / "blocks", pool, step=step)
+    record, chain = blockfit.fits_and_chain(at, folder / "blocks", pool, step=step, ratio=ratio)
     path = folder / f"model_{at.name}.json"
     blockfit.write(path, {"corner": at.name,
                           "source": f"written by python3 -m lickstart.loop from transistor block runs (schematic) "

@@ -18,7 +18,8 @@ from lickstart.model import ModelError, Parameters
 
 RATIOS    = (24, 28)
 CORNERS   = ("tt", "ss", "ff")
-WORKERS   = 2             # block fits of one corner; its two transistor runs follow
+WORKERS   = 2             # block fits of one ratio and corner; its transistor run follows
+LONGEST   = 160           # reference edges at most, should the loop not lock sooner
 LIMIT_PS  = 30.0
 RECORD    = spice.ROOT / "doc" / "runs" / "restart_ratios.txt"
 
@@ -33,13 +34,13 @@ def restart_run(at, folder, parameters, chain, ratio, step):
     began = time.monotonic()
     result = {"corner": at.name, "ratio": ratio}
     try:
-        codes = loop.calibrate(folder / "logic", folder.parent / f"model_{at.name}.json", ratio)
+        codes = loop.calibrate(folder / "logic", folder / f"model_{at.name}.json", ratio)
         (folder / "codes.json").write_text(json.dumps(codes, indent=1))
         result["codes"] = codes
         found = behavioural(parameters, codes["coarse"], codes["start4"], codes["start678"], chain["div_edge"],
                             ratio)
         result["model_units"] = codes["integral"] / 64
-        result["chain_units"] = float(found.units)
+        result["curve_units"] = float(found.units)
 
         # The step is the loop bench's own choice; a model that finds none runs the restart without it.
         try:
@@ -51,7 +52,7 @@ def restart_run(at, folder, parameters, chain, ratio, step):
         say(at, f"ratio {ratio}: coarse {codes['coarse']}, integral {codes['integral']}, trim {codes['trim']}, "
                 f"presets {codes['start4']} and {codes['start678']}, transistor run started")
 
-        run = loop.transistor_run(at, folder / "transistor", codes, ratio, size, step)
+        run = loop.transistor_run(at, folder / "transistor", codes, ratio, size, step, longest=LONGEST)
         result.update(minutes_transistor=run["minutes"], cost_us=run["cost"] * 1e6, devices=run["devices"])
         wave = measure.read_wrdata(folder / "transistor" / "loop.txt", loop.WAVES)
         trace = loop.read_trace(folder / "transistor" / "loop.trace")
@@ -68,31 +69,28 @@ def restart_run(at, folder, parameters, chain, ratio, step):
     return result
 
 
-def corner_runs(corner, out, workers, step):
-    """Block fits once at the corner, then the restart at every ratio side by side."""
+def ratio_run(corner, ratio, out, workers, step):
+    """Block fits in the band that runs at ratio, then the restart there."""
     at = spice.corner(corner, None)
-    folder = Path(out) / corner
+    folder = Path(out) / corner / f"ratio{ratio}"
     folder.mkdir(parents=True, exist_ok=True)
     began = time.monotonic()
     try:
         with ThreadPoolExecutor(max_workers=workers) as pool:
-            record, chain = blockfit.fits_and_chain(at, folder / "blocks", pool, step=step)
+            record, chain = blockfit.fits_and_chain(at, folder / "blocks", pool, step=step, ratio=ratio)
         blockfit.write(folder / f"model_{at.name}.json",
                        {"corner": at.name,
                         "source": f"written by python3 -m lickstart.ratios from transistor block runs (schematic) "
-                                  f"at {at.label}",
+                                  f"at {at.label}, in the band of ratio {ratio}",
                         "vdd_v": at.vdd, "temp_c": at.temp, **record})
         parameters = Parameters.read(folder / f"model_{at.name}.json")
     except (LoopError, blockfit.BlockfitError, ModelError, spice.SimulationError, OSError) as error:
-        return [{"corner": corner, "ratio": ratio, "failed": f"block fits: {error}"} for ratio in RATIOS]
+        return {"corner": corner, "ratio": ratio, "failed": f"block fits: {error}",
+                "minutes_fits": (time.monotonic() - began) / 60}
     fit_minutes = (time.monotonic() - began) / 60
-    with ThreadPoolExecutor(max_workers=len(RATIOS)) as pool:
-        jobs = [pool.submit(restart_run, at, folder / f"ratio{ratio}", parameters, chain, ratio, step)
-                for ratio in RATIOS]
-        results = [job.result() for job in jobs]
-    for result in results:
-        result["minutes_fits"] = fit_minutes
-    return results
+    result = restart_run(at, folder, parameters, chain, ratio, step)
+    result["minutes_fits"] = fit_minutes
+    return result
 
 
 # ---------------------------------------------------------------------------
@@ -110,12 +108,12 @@ def commit():
 def lines_of(results, at_commit, minutes):
     lines = [f"# written by python3 -m lickstart.ratios (make ratios) at {at_commit}: the loop bench's transistor",
              "# run (schematic, every analog block on transistors, all of lickstart_logic in d_cosim) from the codes",
-             "# that the logic's calibration chose around the model, standby through the register bus and the",
-             "# sequencer's restart; restart error over compared edges 8 to 16 against the locked value",
-             "# model_units is the integral that the logic chose (units), chain_units the lock code of the chain's",
-             "# fit at that coarse code, lock_integral the transistor run's own in lock",
+             "# that the logic's calibration chose around the model fitted in that ratio's band, standby through",
+             "# the register bus and the sequencer's restart; restart error over compared edges 8 to 16 against",
+             "# the locked value. model_units is the integral that the logic chose (units), curve_units the lock",
+             "# code of the model's fine curve at that coarse code, lock_integral the transistor run's own in lock",
              f"{'ratio':<6} {'corner':<7} {'restart_ps':>10} {'first_ps':>9} {'locked_ps':>9} {'within':>7} "
-             f"{'coarse':>6} {'integral':>8} {'trim':>4} {'presets':>7} {'model_units':>11} {'chain_units':>11} "
+             f"{'coarse':>6} {'integral':>8} {'trim':>4} {'presets':>7} {'model_units':>11} {'curve_units':>11} "
              f"{'lock_integral':>13} {'count':>5} {'minutes':>7}"]
     met = True
     for result in sorted(results, key=lambda entry: (entry["ratio"], CORNERS.index(entry["corner"]))):
@@ -130,7 +128,7 @@ def lines_of(results, at_commit, minutes):
                      f"{result['restart_first_ps']:>9.2f} {result['locked_ps']:>9.2f} {'yes' if within else 'NO':>7} "
                      f"{codes['coarse']:>6} {codes['integral']:>8} {codes['trim']:>4} "
                      f"{str(codes['start4']) + ',' + str(codes['start678']):>7} {result['model_units']:>11.2f} "
-                     f"{result['chain_units']:>11.2f} {result['lock_integral']:>13.1f} {result['count_error']:>5} "
+                     f"{result['curve_units']:>11.2f} {result['lock_integral']:>13.1f} {result['count_error']:>5} "
                      f"{result['minutes_fits'] + result['minutes']:>7.1f}")
     for result in results:
         if "step_note" in result:
@@ -157,9 +155,10 @@ def main(argv=None):
     try:
         at_commit = commit()
         loop.images()
-        with ThreadPoolExecutor(max_workers=len(corners)) as pool:
-            jobs = [pool.submit(corner_runs, corner, args.out, args.workers, STEP) for corner in corners]
-            results = [result for job in jobs for result in job.result()]
+        with ThreadPoolExecutor(max_workers=len(corners) * len(RATIOS)) as pool:
+            jobs = [pool.submit(ratio_run, corner, ratio, args.out, args.workers, STEP)
+                    for corner in corners for ratio in RATIOS]
+            results = [job.result() for job in jobs]
         lines, met = lines_of(results, at_commit, (time.monotonic() - began) / 60)
     except (LoopError, OSError) as error:
         print(f"ratios: {error}", file=sys.stderr)

@@ -120,7 +120,7 @@ def test_runs_take_the_loop_step_and_follow_the_search(monkeypatch, tmp_path):
         period = (100 + 0.4 * coarse + 0.04 * fine + 0.01 * prop) * 1e-12
         return {"freq_hz": 1 / period, "start_delay_s": 20e-12}
 
-    def chain(at, folder, coarse, units, trim, start4, start678, step=None):
+    def chain(at, folder, coarse, units, trim, start4, start678, ratio=None, step=None):
         events.append(("chain", step))
         return {}
 
@@ -138,7 +138,7 @@ def test_runs_take_the_loop_step_and_follow_the_search(monkeypatch, tmp_path):
     monkeypatch.setattr(blockfit, "chain_run", chain)
     monkeypatch.setattr(blockfit, "retimer_ends", retimer)
     monkeypatch.setattr(blockfit.bbpd, "threshold", detector)
-    monkeypatch.setattr(blockfit, "fit_chain", lambda wave, at, start4, start678: timing)
+    monkeypatch.setattr(blockfit, "fit_chain", lambda wave, at, start4, start678, ratio: timing)
     monkeypatch.setattr(blockfit, "anchored", lambda record, at, period: record)
 
     record, _ = blockfit.fits_and_chain(spice.Corner("tt", "tt", 0.7, 25.0), tmp_path, Pool(),

@@ -8,7 +8,7 @@ CODES = {"coarse": 40, "integral": 2000, "trim": 9, "start4": 3, "start678": 7}
 
 def result(corner, ratio, error):
     return {"corner": corner, "ratio": ratio, "codes": CODES, "restart_error_ps": error, "restart_first_ps": -4.0,
-            "locked_ps": 1.0, "model_units": 31.25, "chain_units": 31.0, "lock_integral": 1990.0,
+            "locked_ps": 1.0, "model_units": 31.25, "curve_units": 31.0, "lock_integral": 1990.0,
             "count_error": 0, "minutes": 40.0, "minutes_fits": 9.0}
 
 
