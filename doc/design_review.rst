@@ -422,7 +422,11 @@ part. The others are open, each under its key in ``signoff/pending``.
      - medium
      - The restart's sensitivity to supply and temperature change over
        standby, from the model, in the datasheet.
-     - Not yet covered.
+     - Not yet covered: the model run that gives the allowed drift and the
+       datasheet that states it belong to the third release. The logic bench
+       now shows the nearest case around the model, a ring 0.5 % off after
+       standby, which ends in a search (``standby_shift_tt``,
+       ``standby_shift_ss``, listed misses).
      - open (``review_standby_drift``)
    * - R18
      - The restart benches forced the narrow gear and judged edges 8 to 10,
@@ -480,7 +484,9 @@ part. The others are open, each under its key in ``signoff/pending``.
        light load.
      - medium
      - Duty and pulse at 10, 20 and 40 fF behind a route, in the datasheet.
-     - Not yet covered.
+     - Not yet covered: the duty bench runs at the one load of the loop deck,
+       and the runs at 20 and 40 fF belong to the third release with the
+       datasheet.
      - open (``review_ck_tx_load``)
    * - R22
      - STANDBY never raised ``clr``, so cntfe kept its state only dynamically
