@@ -634,7 +634,27 @@ The following table gives the wall time of two runs of 2d3fe43
 after the other on the 8 shared cores beside other jobs. Both printed the
 same 114 checks and ``failures = 0``.
 
-=======  =========  ============  ==========
+=======  =========  ============  =================
+workers  wall time  ``drift_tt``  other 19 cases
+=======  =========  ============  =================
+3        6.7 min    401.5 s       11.4 s and 10.2 s
+1        6.0 min    335.1 s       23.4 s
+=======  =========  ============  =================
+
+The wall time is that of ``drift_tt``, whose own time moved by 66 s with the
+load of the machine between the two runs. The three processes therefore
+save at most the 23 s of the other cases.
+
+The following table gives every case and its outcome in the whole-bench run
+of ``python3 -m lickstart.benches.logic --out build/runs/logic_final`` on the
+RTL of eb434c2 (run at 7ae5a0d, 2026-12-22, on a machine loaded near 14 of
+its 8 cores by other runs, so its 25 minutes say nothing of the bench's own
+time), on the block fits that ``make model-parameters`` wrote on 2026-12-21:
+38 cases plus those of section 10.4, no failure and 20 listed misses. Every
+figure is a model figure. A case that fails stays in, and its failures are
+counted in ``failures``. A check known to miss is listed under its key in
+``signoff/pending`` and counted in ``listed_misses`` instead.
+
 ====================  =========================================================  ========
 case                  expected outcome                                           result
 ====================  =========================================================  ========
@@ -703,21 +723,21 @@ at tt and ratio 32) and the reference cycles from the start of ``REALIGN`` to
 ratio  corner  restart error (ps)  first error after    REALIGN to
                                    holdover (ps)        locked (cycles)
 =====  ======  ==================  ===================  ==============
-24     tt      4.0                 -2.2                 38
-24     ss      8.2                 -38.5                102
-24     ff      2.7                 -4.1                 46
-28     tt      2.9                 -14.4                50
-28     ss      4.2                 -120.2               223
-28     ff      2.5                 -21.4                84
-32     tt      4.8                 -5.8                 35
-32     ss      4.3                 -123.5               210
-32     ff      4.6                 -90.9                229
+24     tt      4.0                 -2.2                 82
+24     ss      8.2                 -38.5                100
+24     ff      2.7                 -4.1                 97
+28     tt      2.9                 -14.4                87
+28     ss      4.2                 -120.2               134
+28     ff      2.5                 -21.4                87
+32     tt      4.8                 -5.8                 83
+32     ss      4.3                 -123.5               142
+32     ff      4.6                 -102.8               123
 =====  ======  ==================  ===================  ==============
 
 The ring periods are 166.7, 142.9 and 125.0 ps at ratios 24, 28 and 32. The
 first error after the return lies within one ring period before the
-reference wherever the reference falls in it, and the wide gear pulls the
-larger errors in over 200 cycles. ``REALIGN`` lasted 10 cycles at tt and
+reference wherever the reference falls in it, and the acquisition pulls the
+largest errors in within 142 cycles. ``REALIGN`` lasted 10 cycles at tt and
 ratio 32 and 14 to 18 elsewhere.
 
 The cold-start times from reset release to ``locked`` are given in the
@@ -730,8 +750,11 @@ ratio  tt     ss     ff
 =====  =====  =====  =====
 24     3.00   3.41   3.04
 28     3.01   2.93   3.21
-32     3.04   3.28   3.02
+32     3.04   3.28   3.72
 =====  =====  =====  =====
+
+At ff and ratio 32 the search leaves the integral in a tracking margin, so
+the band moves on reaching the narrow gear, before ``locked`` rises.
 
 10.2 Reset test
 ---------------
@@ -752,11 +775,10 @@ reruns the bench, which then fails.
 10.4 Disturbances and the ways back into lock
 ---------------------------------------------
 
-The cases of review rows R15, R16 and R20 were run in the whole logic bench
-of f6a9e07 on 2026-12-22 in a work tree, not a signoff run, around the model
-on the committed block fits (``tests/cases/model_<corner>.json``): 166
-checks, no failure, 20 listed misses, 352 s in one process on a machine
-loaded near 8 of its 8 cores by other runs. The figures are model figures.
+The cases of review rows R15, R16 and R20 are given from the whole-bench
+run of section 10.1 (RTL of eb434c2), not a signoff run, around the model on
+the committed block fits (``tests/cases/model_<corner>.json``): no failure
+and 20 listed misses. The figures are model figures.
 
 Each case locks by a cold start at ratio 32, waits 100 cycles and then meets
 its disturbance: a supply step in lock, applied to the model's ring through
@@ -786,8 +808,8 @@ case                   disturbance            outcome                           
 ``supply_ss_5mv``      +5 mV, ss              recovered through a search         2000           1264           ``logic_supply_step``
 ``standby_shift_tt``   0.5 % in standby, tt   recovered through a search         1987           925            ``logic_ring_shift``
 ``standby_shift_ss``   0.5 % in standby, ss   recovered through a search         2000           922            ``logic_ring_shift``
-``holdover_shift_tt``  0.5 % in holdover, tt  recovered through a search         1985           932            ``logic_ring_shift``
-``holdover_shift_ss``  0.5 % in holdover, ss  recovered through a search         1999           905            ``logic_ring_shift``
+``holdover_shift_tt``  0.5 % in holdover, tt  recovered through a search         1980           935            ``logic_ring_shift``
+``holdover_shift_ss``  0.5 % in holdover, ss  recovered through a search         1999           932            ``logic_ring_shift``
 =====================  =====================  =================================  =============  =============  ==========================
 
 An error near 2000 ps is a slip, half the divided period. No case held: even

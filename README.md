@@ -142,6 +142,7 @@ The leaf cells are hand-written xschem schematics in `xschem/`, with the reason 
 | `make lock` | the loop bench at `CORNER` (tt by default): block fits, the logic's calibration, the settling run, the transistor run with its step, standby and restart, and its plot `doc/img/lock_transient.png` |
 | `make lock-full` | the transistor loop alone from the settling run's late start over `CYCLES` compared edges (130 by default), recorded in `doc/runs/full_lock_<corner>.txt` |
 | `make restart` | the loop bench at `CORNER` and `RATIO` (32 by default), with its standby and restart on transistors |
+| `make ratios` | the loop bench's transistor run with its standby and restart at ratios 24 and 28 at tt, ss and ff, the six side by side, each after block fits in its own band, recorded in `doc/runs/restart_ratios.txt` |
 | `make ring`, `make gate`, `make duty`, `make monitor` | one block bench at `CORNER` |
 | `make logic` | the logic bench: the RTL in Icarus under cocotb around the loop model at tt, ss and ff, with the reset test, its cases in three Icarus processes side by side (6.7 minutes in the run of `doc/logic.rst` section 10.1) |
 | `make model-parameters` | the block fits of the phase-domain loop model (ring steps, supply and temperature slopes, retimer, divider and detector timing) from transistor block runs at tt, ss and ff, the three side by side with two runs each, written to `tests/cases/model_<corner>.json` (about 11 minutes) |
