@@ -309,6 +309,7 @@ async def missing_reference(dut, name, corner, select, harness=None):
     relock = harness.first(lambda slot: slot.locked, realign.index) if realign else None
     record(name, "locked again", relock is not None)
     if realign is None:
+        record(name, "first edge after the return within one ring period", False, "no REALIGN")
         return
 
     # The first divided edge after the dividers' last release meets the reference three slots after the last
