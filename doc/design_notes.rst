@@ -568,6 +568,36 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    103), because its bank is fitted from the single bits and the carries at
    fine 0, with the fine step taken at the 8.0 GHz code (61 at ff). The model
    bench is to fit the bank near the code of each ratio.
+7. The first ``make ratios`` (commit c2a823b, the sequencer before the
+   review's repairs R15 to R22, block fits at the 8.0 GHz code) started its
+   six transistor runs from codes that the logic chose around a model fitted
+   away from their bands. At tt and ratio 24 the wide gear was still slewing
+   its integral 2/64 unit a cycle at compared edge 77 (3264 written, 3380
+   reached), and at tt and ratio 28 and ff and ratio 24 the loop had not
+   locked by edge 73 either, and those three runs were stopped unlocked at
+   edges 73 to 79 of their 110, to free the cores for the second run. At ss and ratio 28 the calibration around that model ended in
+   ``ACQUIRE``. At ff and ratio 28 the narrow gear and ``locked`` came on
+   edge 14 from the start transient's sign changes while the ring ran
+   0.15 % fast (model 30.6 units), so the phase ran off 6 ps a cycle before
+   and after the restart and the restart read 46.4 ps against a locked
+   value that was not settled; the loss-of-lock detector, since live in
+   every ``ACQUIRE`` and in ``LOCKED``, now ends such a lock. At ss and ratio
+   24 the restart held 5.94 ps (the loop bench at ss and ratio 24 gave the
+   same figure from the same codes). The block fits now search the coarse
+   code at the ratio's frequency and fit the elements and the chain there,
+   and ``make ratios`` allows 160 reference edges.
+8. In the second ``make ratios`` (commit afe240f, ``doc/runs/restart_ratios.txt``)
+   the model's lock code came within 0.2 to 0.6 units of the transistors'
+   at every ratio and corner that ran, and the restarts held 1.90, 2.54 and
+   0.51 ps at ratio 24 (tt, ss, ff) and 2.91 and 3.69 ps at ratio 28 (tt,
+   ss) from the eighth compared edge. At ss the wide gear after the manual
+   start cycled in runs of 4 to 11 decisions of one sign, so the two sign
+   changes of the gear shift fell inside its window only at compared edges
+   35 and 33 (ratios 24 and 28). At ff and ratio 28 ngspice stopped at
+   196.5 ns with "Timestep too small" under trap, with singular-matrix
+   warnings on the coarse bank's switched-off nodes, while the wide gear was
+   still slewing its integral at compared edge 41; that run is to be
+   repeated at a finer step or under gear integration.
 
 11 Loop noise model
 ===================

@@ -347,9 +347,19 @@ part. The others are open, each under its key in ``signoff/pending``.
      - One first-edge table for each modulus in the RTL and the model, the
        div678 bench measuring it at all three moduli, and the restart on
        transistors at ratios 24 and 28.
-     - Not yet covered; ``make restart RATIO=24`` and ``RATIO=28`` run the
-       loop bench's transistor run at those ratios, outside CI.
-     - open (``review_preset_search``)
+     - The model's ``first_quarter`` and ``presets_for`` and the
+       sequencer's ``presets_for`` share one table (``tests/test_model.py``
+       checks every start and edge count, the sequencer's testbench every
+       ring edge of every ratio); the div678 bench prints the first edge of
+       every start at moduli 6, 7 and 8 and the count that differs from the
+       table (0 at ss, ``doc/blocks.rst``); the logic bench's
+       ``restart_C_N`` cases around the model at every ratio and corner;
+       ``make ratios`` on transistors (``doc/runs/restart_ratios.txt``).
+     - repaired at five of six ratios and corners: restart 1.90, 2.54 and
+       0.51 ps at ratio 24 (tt, ss, ff) and 2.91 and 3.69 ps at ratio 28
+       (tt, ss) on transistors from the eighth compared edge; ff and ratio
+       28 open after two attempts (``review_preset_search``; design notes,
+       restart bench 7 and 8)
    * - R14
      - ``model_agreement`` was the fit error of the ring element's per-cycle
        step over six cycles, so the model's latency, integral path and gear
