@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 import argparse
 import json
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -11,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lickstart import blockfit, loop, measure, phasenoise, spice
+from lickstart import blockfit, crossings, loop, measure, phasenoise, spice
 from lickstart.benches import logic
 from lickstart.fits import STEP, LoopError, behavioural, say
 from lickstart.model import ModelError, Parameters
@@ -21,7 +20,7 @@ CORNERS   = ("tt", "ss", "ff")
 WORKERS   = 2             # block fits of one ratio and corner; its transistor run follows
 LONGEST   = 160           # reference edges at most, should the loop not lock sooner
 LIMIT_PS  = 30.0
-RECORD    = spice.ROOT / "doc" / "runs" / "restart_ratios.txt"
+RECORD    = Path("doc") / "runs" / "restart_ratios.txt"
 
 
 # ---------------------------------------------------------------------------
@@ -96,15 +95,6 @@ def ratio_run(corner, ratio, out, workers, step):
 # ---------------------------------------------------------------------------
 # record
 # ---------------------------------------------------------------------------
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=spice.ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise OSError("git gives no commit for the record")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=spice.ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return done.stdout.strip() + (" with local changes" if dirty else "")
-
-
 def lines_of(results, at_commit, minutes):
     lines = [f"# written by python3 -m lickstart.ratios (make ratios) at {at_commit}: the loop bench's transistor",
              "# run (schematic, every analog block on transistors, all of lickstart_logic in d_cosim) from the codes",
@@ -146,21 +136,21 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=spice.ROOT / "build" / "runs" / "ratios")
     parser.add_argument("--corner", action="append", choices=CORNERS, help="only these corners")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs of one corner's block fits")
-    parser.add_argument("--record", type=Path, default=RECORD)
+    parser.add_argument("--record", type=Path, default=spice.ROOT / RECORD)
     args = parser.parse_args(argv)
     if args.workers < 1:
         parser.error("--workers must be at least 1")
     corners = args.corner or list(CORNERS)
     began = time.monotonic()
     try:
-        at_commit = commit()
+        at_commit = crossings.commit_of(table=RECORD)
         loop.images()
         with ThreadPoolExecutor(max_workers=len(corners) * len(RATIOS)) as pool:
             jobs = [pool.submit(ratio_run, corner, ratio, args.out, args.workers, STEP)
                     for corner in corners for ratio in RATIOS]
             results = [job.result() for job in jobs]
         lines, met = lines_of(results, at_commit, (time.monotonic() - began) / 60)
-    except (LoopError, OSError) as error:
+    except (LoopError, crossings.Unreadable, OSError) as error:
         print(f"ratios: {error}", file=sys.stderr)
         return 1
     args.record.parent.mkdir(parents=True, exist_ok=True)
