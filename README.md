@@ -47,7 +47,7 @@ Every figure below comes from the signoff run of `.ci/run` on a clean clone of c
 | power | supply power over the last four cycles (mW) | at most 20 | 0.757 | 0.544 | 1.093 | transistor run |
 | (none) | reference step, and the compared edge of the narrow gear, transistors / model | | 16 ps earlier; 38 / 38 | 10 ps later; 11 / 14 | 12 ps earlier; 15 / 18 | transistor run, model run |
 | model_agreement | largest difference of the two corrections edge by edge after the step, over the model's largest correction (%) | at most 20 | 16.27 | 30.68 | 30.33 | transistor run against the model run |
-| restart_phase | largest distance of the phase error from its locked value, compared edges 8 to 16 after the restart (ps) | at most 30 | 2.76 | 5.49 | 2.30 | transistor run |
+| restart_phase | largest distance of the phase error from its locked value, compared edges 8 to 16 after the restart (ps) | at most 30 | 2.77 | 5.49 | 2.19 | transistor run |
 | (none) | first error after the restart, and the locked value (ps) | | -6.33, -1.97 | -1.01, +5.59 | -5.07, -5.26 | transistor run |
 | (none) | codes of the logic's calibration: coarse, integral, trim, presets | | 33, 2837, 10, 1 and 7 | 8, 2951, 0, 1 and 7 | 61, 1251, 6, 2 and 7 | logic around the model |
 
@@ -120,7 +120,7 @@ The other benches took, a corner: the ring bench 22.3 to 23.7 minutes, the gate 
 
 The whole `.ci/run` of 8fa712a on a clean clone in a folder of its own, with an empty HOME, on the 8 cores of this machine beside no other run, took 76.2 minutes of wall time and 430 processor minutes (user 25 658 s and system 130 s of every process, from `/usr/bin/time -v` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: under a minute of build and tests, 57.9 minutes of the spec group, whose longest run is the loop bench at tt, and 17.7 minutes of faults, most of them the ring fault's three model runs, two at a time. That is 1.2 minutes over the target of 75 and inside the limit of 120, and it stands in `signoff/pending` (`ci_minutes`). The run of ba8f8ef (every other bench at `nice -n 19`, the merged sequencer) took 84.4 minutes and 474 processor minutes, exit status 0 and `SIGNOFF OPEN` with the same rows, but it shared the cores with another loop bench for its first 40 minutes, so it does not measure the change of priority; its loop figures equal those above but `restart_phase` (2.76, 5.49 and 2.30 ps), moved by `clr` in standby. On two cores the same processor minutes would take at least 3.6 hours.
 
-signoff starts its runs in the order of the specification's rows, eight at a time, so the three loop benches start first. Every other bench runs at the lowest priority (`nice -n 19`) and gives way to them. A bench's own workers count against the same 8 cores: the loop bench uses three ngspice processes for its fits and then two (the settling run and the transistor run), the model bench three for its block runs and two more for its bias and ISF runs, the monitor bench two, the logic bench three Icarus processes and then one once its shorter cases are done, and the ring, gate and duty benches one each. At their peaks the three loop benches and the three model benches hold 24 processes, and in the run above the load stood at 11 to 14 on the 8 cores for most of the first hour.
+signoff starts its runs in the order of the specification's rows, eight at a time, so the three loop benches start first. Every other bench runs at the lowest priority (`nice -n 19`) and gives way to them. A bench's own workers count against the same 8 cores: the loop bench uses three ngspice processes for its fits and then two (the settling run and the transistor run), the model bench three for its block runs and two more for its bias and ISF runs, the monitor bench two, the logic bench three Icarus processes and then one once its shorter cases are done, and the ring, gate and duty benches one each. At their peaks the three loop benches and the three model benches hold 24 processes, and in the run of 8fa712a (before the change to `nice -n 19`) the load stood at 11 to 14 on the 8 cores for most of the first hour.
 
 The faults that CI plants are these, each a slip that a designer could make, as a patch whose first lines say that it is a deliberate test bug. All three run in every CI run.
 
