@@ -95,13 +95,14 @@ def ratio_run(corner, ratio, out, workers, step):
 # ---------------------------------------------------------------------------
 # record
 # ---------------------------------------------------------------------------
-def lines_of(results, at_commit, minutes):
+def lines_of(results, at_commit, minutes, step=STEP):
     lines = [f"# written by python3 -m lickstart.ratios (make ratios) at {at_commit}: the loop bench's transistor",
              "# run (schematic, every analog block on transistors, all of lickstart_logic in d_cosim) from the codes",
              "# that the logic's calibration chose around the model fitted in that ratio's band, standby through",
              "# the register bus and the sequencer's restart; restart error over compared edges 8 to 16 against",
              "# the locked value. model_units is the integral that the logic chose (units), curve_units the lock",
-             "# code of the model's fine curve at that coarse code, lock_integral the transistor run's own in lock",
+             "# code of the model's fine curve at that coarse code, lock_integral the transistor run's own in lock;",
+             f"# largest step {step * 1e12:g} ps under trap in the block fits' chain and the transistor run",
              f"{'ratio':<6} {'corner':<7} {'restart_ps':>10} {'first_ps':>9} {'locked_ps':>9} {'within':>7} "
              f"{'coarse':>6} {'integral':>8} {'trim':>4} {'presets':>7} {'model_units':>11} {'curve_units':>11} "
              f"{'lock_integral':>13} {'count':>5} {'minutes':>7}"]
@@ -135,21 +136,26 @@ def main(argv=None):
                                                  "at every corner, side by side")
     parser.add_argument("--out", type=Path, default=spice.ROOT / "build" / "runs" / "ratios")
     parser.add_argument("--corner", action="append", choices=CORNERS, help="only these corners")
+    parser.add_argument("--ratio", action="append", type=int, choices=RATIOS, help="only these ratios")
+    parser.add_argument("--step", type=float, default=STEP * 1e12,
+                        help="largest time step (ps) of the chain and the transistor run, the loop bench's by default")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs of one corner's block fits")
     parser.add_argument("--record", type=Path, default=spice.ROOT / RECORD)
     args = parser.parse_args(argv)
     if args.workers < 1:
         parser.error("--workers must be at least 1")
-    corners = args.corner or list(CORNERS)
+    if not 0 < args.step <= STEP * 1e12:
+        parser.error(f"--step must be above 0 and at most the loop bench's {STEP * 1e12:g} ps")
+    corners, ratios, step = args.corner or list(CORNERS), args.ratio or list(RATIOS), args.step * 1e-12
     began = time.monotonic()
     try:
         at_commit = crossings.commit_of(table=RECORD)
         loop.images()
-        with ThreadPoolExecutor(max_workers=len(corners) * len(RATIOS)) as pool:
-            jobs = [pool.submit(ratio_run, corner, ratio, args.out, args.workers, STEP)
-                    for corner in corners for ratio in RATIOS]
+        with ThreadPoolExecutor(max_workers=len(corners) * len(ratios)) as pool:
+            jobs = [pool.submit(ratio_run, corner, ratio, args.out, args.workers, step)
+                    for corner in corners for ratio in ratios]
             results = [job.result() for job in jobs]
-        lines, met = lines_of(results, at_commit, (time.monotonic() - began) / 60)
+        lines, met = lines_of(results, at_commit, (time.monotonic() - began) / 60, step)
     except (LoopError, crossings.Unreadable, OSError) as error:
         print(f"ratios: {error}", file=sys.stderr)
         return 1

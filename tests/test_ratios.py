@@ -31,3 +31,18 @@ def test_a_failed_run_is_listed_and_misses():
     lines, met = ratios.lines_of([result("tt", 24, 5.0), failed], "abc1234", 61.0)
     assert not met
     assert any("failed: the logic never ended" in line for line in lines)
+
+
+def test_the_record_names_its_step():
+    lines, _ = ratios.lines_of([result("ff", 28, 5.0)], "abc1234", 61.0, step=1e-12)
+    assert "# largest step 1 ps under trap in the block fits' chain and the transistor run" in lines
+
+
+def test_a_step_above_the_loop_benchs_is_refused(capsys):
+    try:
+        ratios.main(["--step", "3", "--record", "/dev/null"])
+    except SystemExit as stop:
+        assert stop.code == 2
+    else:
+        raise AssertionError("a step of 3 ps was taken")
+    assert "--step must be" in capsys.readouterr().err
