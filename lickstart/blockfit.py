@@ -148,7 +148,8 @@ def retimer_ends(at, folder):
 def fits(at, folder, pool, on_coarse=None):
     """Every figure of the record but its heading, from block runs side by side in pool.
 
-    on_coarse, when given, is called with the coarse code as soon as the search has found it.
+    on_coarse, when given, is called with the coarse code and the period of its release at the mid fine code
+    as soon as the search has found it.
     """
     return fits_and_chain(at, folder, pool, on_coarse)[0]
 
@@ -175,9 +176,9 @@ def fits_and_chain(at, folder, pool, on_coarse=None, step=STEP, ratio=RATIO):
     # retimer are off the critical path.
     code, scanned, found = choose_coarse(at, folder / "ring", pool, target=target_for(ratio), step=step)
     say(at, f"coarse code {code} at {scanned[code] / 1e9:.4f} GHz with fine {FINE_MID}")
-    if on_coarse is not None:
-        on_coarse(code)
     mid = 1 / found[code]["freq_hz"]
+    if on_coarse is not None:
+        on_coarse(code, mid)
 
     # The chain is the longest run and needs the retimer's ends for its presets, so both share one job
     # ahead of the detector and the releases.

@@ -486,11 +486,14 @@ def check_error(base, other, curve, period):
 # ---------------------------------------------------------------------------
 # the measurement
 # ---------------------------------------------------------------------------
-def measure(at, folder, pool, coarse, units, prop=0, checks=False):
+def measure(at, folder, pool, coarse, units, prop=0, checks=False, period=None):
     """Ring ISF and device noise, refbuf and detector noise at one corner, from transistor runs.
 
     pool is an executor, or a pair of them: the first for the bias and ISF transients, the second for the
-    short runs."""
+    short runs. period, when given, is a period of the ring at these codes that spaces the kicks, and the ISF
+    runs are queued at once behind the bias run; without it the bias run ends first and gives the period. The
+    kicks' places are read from the kicked copies' own edges either way, so the spacing only spreads them
+    over the cycle."""
     folder = Path(folder)
     began = time.monotonic()
     codes = code_params(coarse, units, prop)
@@ -505,17 +508,21 @@ def measure(at, folder, pool, coarse, units, prop=0, checks=False):
             return result
         return into.submit(run)
 
-    # unkicked copies first: the period sets the kick spacing, one period gives the bias points
+    if period is not None and not (math.isfinite(period) and period > 0):
+        raise SourcesError(f"a ring period of {period!r} s spaces no kicks")
+
+    # unkicked copies: one period gives the bias points, and without a period given the kick spacing
     bias_run = timed("bias", isf_run, at, folder / "bias", codes, BIAS_STOP, 1, STEP, 0.0, BIAS_STOP)
+    spacing = period if period is not None else 1 / bias_points(bias_run.result()[0], at, BIAS_POINTS)[0]
+
+    # The kicks are shared by ISF_RUNS runs side by side, the longest path of the bench.
+    main = [timed(f"isf{part}", isf_run, at, folder / f"isf{part}", codes, spacing, KICKS, STEP, KICK_CHARGE,
+                  None, part, ISF_RUNS) for part in range(ISF_RUNS)]
     waves, _, _ = bias_run.result()
     f0_bias, tau_bias, volts = bias_points(waves, at, BIAS_POINTS)
     period = 1 / f0_bias
-
-    # The kicks are shared by ISF_RUNS runs side by side, the longest path of the bench.
-    main = [timed(f"isf{part}", isf_run, at, folder / f"isf{part}", codes, period, KICKS, STEP, KICK_CHARGE, None,
-                  part, ISF_RUNS) for part in range(ISF_RUNS)]
     if checks:
-        check_runs = {name: timed(f"isf_{name}", isf_run, at, folder / f"isf_{name}", codes, period, CHECK_KICKS,
+        check_runs = {name: timed(f"isf_{name}", isf_run, at, folder / f"isf_{name}", codes, spacing, CHECK_KICKS,
                                   step, charge)
                       for name, step, charge in (("coarse", STEP, KICK_CHARGE), ("fine", FINE_STEP, KICK_CHARGE),
                                                  ("double", STEP, 2 * KICK_CHARGE))}

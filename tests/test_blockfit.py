@@ -142,11 +142,12 @@ def test_runs_take_the_loop_step_and_follow_the_search(monkeypatch, tmp_path):
     monkeypatch.setattr(blockfit, "anchored", lambda record, at, period: record)
 
     record, _ = blockfit.fits_and_chain(spice.Corner("tt", "tt", 0.7, 25.0), tmp_path, Pool(),
-                                        on_coarse=lambda code: events.append(("coarse", code)))
+                                        on_coarse=lambda code, period: events.append(("coarse", code, period)))
     assert record["ring"]["fine_coarse"] == 59
     elements = [event for event in events if event[0] == "release" and event[4] == ring.PROP_WINDOW_EDGES]
     assert len(elements) == 3 and {event[-1] for event in elements} == {ring.STEP}
     assert {event[-1] for event in events if event[0] in ("release", "chain") and event not in elements} == {fits.STEP}
-    found = events.index(("coarse", 59))
+    found = next(index for index, event in enumerate(events) if event[:2] == ("coarse", 59))
+    assert events[found][2] > 0
     assert found > 2 and all(event[:2] == ("release", "ring") and event[3] == 32 for event in events[:found])
     assert events[found + 1:found + 4] == [("retimer",), ("chain", fits.STEP), ("detector",)]

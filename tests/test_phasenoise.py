@@ -363,16 +363,16 @@ def stand_in_runs(monkeypatch, calls):
     fitted = {key: record[key] for key in ("ring", "retimer", "dividers", "detector")}
     def fits(at, folder, pool, on_coarse=None):
         if on_coarse is not None:
-            on_coarse(fitted["ring"]["fine_coarse"])
+            on_coarse(fitted["ring"]["fine_coarse"], fitted["ring"]["period_s"])
         return fitted
     monkeypatch.setattr(blockfit, "fits", fits)
 
-    def measure(at, folder, pool, coarse, units, prop=0):
-        calls.append((at.name, coarse, units, prop))
+    def measure(at, folder, pool, coarse, units, prop=0, period=None):
+        calls.append((at.name, coarse, units, prop, period))
         return Sources(RingNoise(8e9, 500.0, 1e9), refbuf_s=0.1e-12, detector_s=0.2e-12)
     module = types.ModuleType("lickstart.sources")
     module.measure = measure
-    module.ISF_RUNS = 2
+    module.ISF_RUNS = 3
     monkeypatch.setitem(sys.modules, "lickstart.sources", module)
     return fitted
 
@@ -386,7 +386,7 @@ def test_model_bench_prints_its_figures(monkeypatch, tmp_path, capsys):
         assert math.isfinite(float(printed[name])), name
     assert float(printed["spur_dbc"]) < 0
     assert 1 < float(printed["coldstart_us"]) < 4
-    assert calls == [("ss", fitted["ring"]["fine_coarse"], blockfit.FINE_MID, 0)]
+    assert calls == [("ss", fitted["ring"]["fine_coarse"], blockfit.FINE_MID, 0, fitted["ring"]["period_s"])]
     assert int(printed["noise_units"]) == blockfit.FINE_MID
     assert json.loads((tmp_path / bench.RECORD).read_text())["corner"] == "ss"
 

@@ -2,7 +2,8 @@
 # test_sources.py  phase-noise arithmetic, kick reading and noise spectra
 # ---------------------------------------------------------------------------
 import math
-from concurrent.futures import Future
+from concurrent.futures import Future, ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -300,3 +301,37 @@ def test_isf_runs_keep_their_pool_and_the_short_runs_queue_behind(monkeypatch, t
     names = ["refbuf", "bbpd"] + [f"noise{index:02d}" for index in range(sources.BIAS_POINTS)]
     isf_runs = [("isf", f"isf{part}") for part in range(sources.ISF_RUNS)]
     assert list(zip(pools, folders)) == [("isf", "bias")] + isf_runs + [(short, name) for name in names]
+
+
+# ---------------------------------------------------------------------------
+# order of the runs
+# ---------------------------------------------------------------------------
+def stand_in_isf(monkeypatch, calls):
+    def isf_run(at, folder, codes, period, kicks, step, charge, stop=None, part=0, parts=1):
+        calls.append((Path(folder).name, period, kicks, parts))
+        raise sources.SourcesError("stand-in run")
+    monkeypatch.setattr(sources, "isf_run", isf_run)
+
+
+def test_a_given_period_spaces_the_kicks_before_the_bias_run_ends(monkeypatch, tmp_path):
+    calls = []
+    stand_in_isf(monkeypatch, calls)
+    with ThreadPoolExecutor(max_workers=1) as pool, pytest.raises(sources.SourcesError, match="stand-in"):
+        sources.measure(spice.Corner("ss", "ss", 0.63, 100.0), tmp_path, pool, 8, 32, period=125e-12)
+    assert calls[0][0] == "bias"
+    assert calls[1:] == [(f"isf{part}", 125e-12, sources.KICKS, sources.ISF_RUNS)
+                         for part in range(sources.ISF_RUNS)]
+
+
+def test_without_a_period_the_bias_run_comes_first(monkeypatch, tmp_path):
+    calls = []
+    stand_in_isf(monkeypatch, calls)
+    with ThreadPoolExecutor(max_workers=1) as pool, pytest.raises(sources.SourcesError, match="stand-in"):
+        sources.measure(spice.Corner("ss", "ss", 0.63, 100.0), tmp_path, pool, 8, 32)
+    assert [call[0] for call in calls] == ["bias"]
+
+
+@pytest.mark.parametrize("period", [0.0, -1e-12, math.nan])
+def test_a_period_that_spaces_no_kicks_fails(tmp_path, period):
+    with ThreadPoolExecutor(max_workers=1) as pool, pytest.raises(sources.SourcesError, match="spaces no kicks"):
+        sources.measure(spice.Corner("ss", "ss", 0.63, 100.0), tmp_path, pool, 8, 32, period=period)

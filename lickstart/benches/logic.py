@@ -21,12 +21,13 @@ WORKERS = 3
 # Reference cycles that each case runs (its simulated time over the 4 ns reference period), by which the
 # cases are shared among the workers. A case missing here is taken as a cold start held 200 cycles in lock.
 COSTS = {
-    "reset":        10,
-    "count_phase":  6700,
-    "drift_tt":     312600,
-    "holdover":     1300,
-    "loss_of_lock": 1600,
-    "monitor":      2400,
+    "reset":                10,
+    "count_phase":          6700,
+    "drift_supply_tt":      126400,
+    "drift_temperature_tt": 187600,
+    "holdover":             1300,
+    "loss_of_lock":         1600,
+    "monitor":              2400,
 }
 COST    = 1000
 
@@ -267,13 +268,14 @@ def tally(checks, failed_tests):
 
 
 def report(checks, figures, failed_tests):
-    lines = [f"{'case':<16} {'check':<58} result"]
+    width = max([16] + [len(entry["case"]) for entry in checks] + [len(name) for name in failed_tests])
+    lines = [f"{'case':<{width}} {'check':<58} result"]
     for entry in checks:
         result = "pass" if entry["passed"] else "MISS" if "listed" in entry else "FAIL"
         listed = f"  (listed: {entry['listed']})" if "listed" in entry and not entry["passed"] else ""
-        lines.append(f"{entry['case']:<16} {entry['check']:<58} {result}  {entry['detail']}{listed}")
+        lines.append(f"{entry['case']:<{width}} {entry['check']:<58} {result}  {entry['detail']}{listed}")
     for name in failed_tests:
-        lines.append(f"{name:<16} {'the case ran to its end':<58} FAIL")
+        lines.append(f"{name:<{width}} {'the case ran to its end':<58} FAIL")
     for (case, name), value in sorted(figures.items()):
         if name in ("coldstart_us", "narrow_us") and value is not None:
             lines.append(f"{case}: {name.replace('_us', '')} at {value:.3f} us")

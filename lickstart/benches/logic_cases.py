@@ -250,28 +250,32 @@ def ramp(points, index):
     return points[-1][1]
 
 
-def ramp_case(corner):
+def ramp_case(corner, drift):
+    """Supply (0.7 to 0.735 to 0.665 to 0.7 V at tt) or temperature (25 to 125 to -40 C) ramped in lock after a
+    cold start. The two ramps are cases of their own, each from its own cold start at the nominal conditions,
+    so that they run side by side."""
     async def case(dut):
-        name = f"drift_{corner}"
+        name = f"drift_{drift}_{corner}"
         model = parameters(corner)
         # A drift rate of half the narrow gear's integral slew (1/64 unit a cycle) keeps the loop in lock.
         slew = 0.5 / 64 * model.fine / model.ring_period(64, 32, 0)
-        supply_cycles = int(abs(model.supply_per_v) * 0.035 / slew)
-        temperature_cycles = int(abs(model.temperature_per_k) * 100 / slew)
-        figure(name, "supply_cycles", supply_cycles)
-        figure(name, "temperature_cycles", temperature_cycles)
         settle = COLD_SLOTS
-        vdd = [(0, model.vdd), (settle, model.vdd), (settle + supply_cycles, model.vdd * 1.05),
-               (settle + 3 * supply_cycles, model.vdd * 0.95), (settle + 4 * supply_cycles, model.vdd)]
-        begin = settle + 4 * supply_cycles
-        temp = [(0, model.temp), (begin, model.temp), (begin + temperature_cycles, 125.0),
-                (begin + temperature_cycles + int(temperature_cycles * 165 / 100), -40.0)]
-        conditions = Conditions(vdd=lambda index: ramp(vdd, index), temp=lambda index: ramp(temp, index))
+        if drift == "supply":
+            cycles = int(abs(model.supply_per_v) * 0.035 / slew)
+            points = [(0, model.vdd), (settle, model.vdd), (settle + cycles, model.vdd * 1.05),
+                      (settle + 3 * cycles, model.vdd * 0.95), (settle + 4 * cycles, model.vdd)]
+            conditions = Conditions(vdd=lambda index: ramp(points, index))
+        else:
+            cycles = int(abs(model.temperature_per_k) * 100 / slew)
+            points = [(0, model.temp), (settle, model.temp), (settle + cycles, 125.0),
+                      (settle + cycles + int(cycles * 165 / 100), -40.0)]
+            conditions = Conditions(temp=lambda index: ramp(points, index))
+        figure(name, f"{drift}_cycles", cycles)
         harness = await cold_start(dut, corner, 2, conditions, slots=settle)
         locked = check_lock(name, harness)
         if locked is None:
             return
-        await harness.run(temp[-1][0] - len(harness.slots) + 200)
+        await harness.run(points[-1][0] - len(harness.slots) + 200)
         tracked = harness.slots[locked.index:]
         moves = band_moves(harness, locked.index)
         figure(name, "moves", moves)
@@ -305,12 +309,13 @@ def ramp_case(corner):
                f"coarse from {min(coarse)} to {max(coarse)}")
         record(name, "fine code kept off its ends", all(4 <= slot.units <= 60 for slot in tracked if slot.narrow),
                f"units from {min(slot.units for slot in tracked)} to {max(slot.units for slot in tracked)}")
-    case.__name__ = f"drift_{corner}"
+    case.__name__ = f"drift_{drift}_{corner}"
     case.__qualname__ = case.__name__
     return cocotb.test()(case)
 
 
-drift_tt = ramp_case("tt")
+drift_supply_tt = ramp_case("tt", "supply")
+drift_temperature_tt = ramp_case("tt", "temperature")
 
 
 def band_moves(harness, start):

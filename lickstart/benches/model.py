@@ -47,19 +47,19 @@ def noise_sources():
 def measure_blocks(at, folder, workers):
     """Block fits at the corner, written as a model record, the noise sources and the cold start around it.
 
-    The bias run and then the ISF runs take workers of their own as soon as the coarse search has found
-    its code, because they are the longest path of the bench. The short noise runs and the cold start queue
-    behind the block runs.
+    The bias run and the ISF runs take workers of their own as soon as the coarse search has found its
+    code, the kicks spaced by the period of the search's release at that code, and the short noise runs
+    follow the bias run on its worker, beside the block runs. The cold start follows the block runs.
     """
     sources = noise_sources()
     pool = ThreadPoolExecutor(max_workers=workers)
-    isf_pool = ThreadPoolExecutor(max_workers=sources.ISF_RUNS)
+    isf_pool = ThreadPoolExecutor(max_workers=sources.ISF_RUNS + 1)     # the bias run beside them
     noise_thread = ThreadPoolExecutor(max_workers=1)
     started = []
 
-    def start_noise(coarse):
-        started.append(noise_thread.submit(sources.measure, at, folder / "noise", (isf_pool, pool), coarse,
-                                           blockfit.FINE_MID, 0))
+    def start_noise(coarse, period):
+        started.append(noise_thread.submit(sources.measure, at, folder / "noise", isf_pool, coarse,
+                                           blockfit.FINE_MID, 0, period=period))
 
     try:
         fitted = blockfit.fits(at, folder / "blocks", pool, on_coarse=start_noise)
@@ -177,7 +177,7 @@ def main(argv=None):
     spice.corner_options(parser)
     parser.add_argument("--out", type=Path, required=True, help="run folder")
     parser.add_argument("--workers", type=int, default=WORKERS,
-                        help="ngspice runs side by side for the block fits, beside the one of the ISF runs")
+                        help="ngspice runs side by side for the block fits, beside those of the bias and ISF runs")
     args = parser.parse_args(argv)
     if args.workers < 1:
         parser.error("--workers must be at least 1")
