@@ -180,9 +180,10 @@ corner.
        code one band and offsets the integral by that band's step; loss of
        lock reruns the search. Tested with supply and temperature ramps in
        the model.
-     - repaired; case ``drift_tt`` holds lock over the supply and
-       temperature ramps with at most 79.8 ps of phase error while the
-       coarse code moves from 23 to 40. Each carry length learns its own
+     - repaired; cases ``drift_supply_tt`` and ``drift_temperature_tt``
+       hold lock over the supply and the temperature ramp with at most 62.4
+       and 69.5 ps of phase error while the coarse code moves over 29 to 38
+       and 23 to 40 (logic bench on the cases of 6654776, model). Each carry length learns its own
        band step (design notes, logic 16 and 17).
    * - R2
      - No step chooses the divider presets, and at 6 GHz one fixed preset
@@ -482,13 +483,15 @@ part. The others are open, each under its key in ``signoff/pending``.
        ``ACQUIRE``, and ``locked`` rises when the narrow gear returns; a
        narrow gear reached with the integral already in a tracking margin
        moves on without raising ``locked``.
-     - Logic bench around the model: ``drift_tt`` (each move's hit as
-       figures). No transistor run switches a carry on a running ring.
-     - partly repaired: in the whole logic bench of f6a9e07 ``drift_tt``'s
-       45 moves held ``locked`` low for 85 to 152 cycles each, with hits of
-       30 to 59 ps within eight cycles from at most 1.5 ps before the move,
-       and 79.8 ps at worst until lock (model figures). The carry move on
-       transistors is not run yet; open (``review_band_move``)
+     - Logic bench around the model: ``drift_supply_tt`` and
+       ``drift_temperature_tt`` (each move's hit as figures). No transistor
+       run switches a carry on a running ring.
+     - partly repaired: in the whole logic bench on the cases of 6654776
+       the drift cases' 18 and 27 moves held ``locked`` low for 82 to 154
+       cycles each, with hits of 31 to 66 ps within eight cycles from at
+       most 1.5 ps before the move, and 69.5 ps at worst until lock (model
+       figures). The carry move on transistors is not run yet; open
+       (``review_band_move``)
    * - R21
      - ``ck_tx`` drives an ideal 10 fF, so duty and pulse are shown at one
        light load.

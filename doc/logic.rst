@@ -371,9 +371,9 @@ step, whose window is only 2.6 units either side.
 
 A move changes the running ring by a whole band less the estimate's offset
 of the integral, and the phase takes that as a hit while the acquisition
-pulls in. ``drift_tt`` gives each move's hit apart from the ramp's own lag
-(section 10.4): 30 to 59 ps within eight cycles of the move, from an error of
-at most 1.5 ps just before it.
+pulls in. The drift cases give each move's hit apart from the ramp's own
+lag (section 10.4): 31 to 66 ps within eight cycles of the move, from an
+error of at most 1.5 ps just before it.
 
 5.2 Loss of lock
 ----------------
@@ -388,7 +388,7 @@ the nominal count. A pull-in from a large phase error gives two long runs,
 the second its overshoot (54 and 39 decisions after the holdover case's
 return), and the acquisition after a band move with a poor step estimate
 rang in three (78, 62 and 37 at ff and ratio 24), each shorter than the last;
-over the whole ``drift_tt`` case, moves included, no two successive runs
+over the whole of each drift case, moves included, no two successive runs
 both reached 23 (design notes, logic 18). A loss restarts both counts, so a
 second loss takes runs of its own.
 
@@ -621,9 +621,9 @@ does, and checks each case for its expected outcome.
 The RTL is built once, and the cases run in three Icarus processes side by
 side (``--workers``), each in a folder of its own with its own results and
 checks files, which the bench merges into one report. The cases are shared
-by a fixed table of the reference cycles that each one runs, so
-``drift_tt`` (312 600 cycles, over nine tenths of the bench) runs alone and
-the other cases are split over the other two processes. A case found in no
+by a fixed table of the reference cycles that each one runs, so the two
+drift cases (126 400 and 187 600 cycles, together over nine tenths of the
+bench) run alone, one a process, and the other cases share the third. A case found in no
 results file or in two, a worker that ends with an error, and a results or
 checks file that is missing or garbled fail the bench. A case that raised
 counts as a failure. ``--case`` runs only the named cases, shared in the
@@ -643,75 +643,86 @@ workers  wall time  ``drift_tt``  other 19 cases
 
 The wall time is that of ``drift_tt``, whose own time moved by 66 s with the
 load of the machine between the two runs. The three processes therefore
-save at most the 23 s of the other cases.
+saved at most the 23 s of the other cases. The drift case has since been
+split into ``drift_supply_tt`` and ``drift_temperature_tt``, the supply ramp
+and the temperature ramp, each after its own cold start at the nominal
+conditions, so that the two run side by side. The whole bench on the cases
+of 6654776 (RTL of eb434c2, run on 2026-12-22 beside one transistor run)
+took 88 s of wall time and 179 s of processor time, with ``failures = 0``
+and the same 20 listed misses; ``drift_temperature_tt`` alone had taken 81 s
+in a run of the two drift cases just before.
 
 The following table gives every case and its outcome in the whole-bench run
 of ``python3 -m lickstart.benches.logic --out build/runs/logic_final`` on the
 RTL of eb434c2 (run at 7ae5a0d, 2026-12-22, on a machine loaded near 14 of
 its 8 cores by other runs, so its 25 minutes say nothing of the bench's own
 time), on the block fits that ``make model-parameters`` wrote on 2026-12-21:
-38 cases plus those of section 10.4, no failure and 20 listed misses. Every
-figure is a model figure. A case that fails stays in, and its failures are
+38 cases plus those of section 10.4, no failure and 20 listed misses. The
+two drift rows come from the whole-bench run on the cases of 6654776
+(section 10.1), where the one drift case of the earlier run is split in two;
+the other rows are those of the earlier run. Every figure is a model figure. A case that fails stays in, and its failures are
 counted in ``failures``. A check known to miss is listed under its key in
 ``signoff/pending`` and counted in ``listed_misses`` instead.
 
-====================  =========================================================  ========
-case                  expected outcome                                           result
-====================  =========================================================  ========
-``reset``             every output bit known in reset and after it               pass
-``cold_C_N``          lock within 1000 cycles at ratio N = 24, 28, 32 and        pass
-                      corner C = tt, ss, ff, gate closed until then and open
-                      after, phase within 20 ps in lock
-``no_band``           a ring twice too fast ends in ``alarm``, gate closed,      pass
-                      codes static
-``count_phase``       eight searches at ff and ratio 24 with the ring moved in   pass
-                      steps of 0.25 %, every one locked, at least one needing
-                      the coarse correction
-``preset_ss_24``,     first edge after the aligned start within the largest      pass
-``preset_ff_24``      trim step and 2 ps (-13.8 ps against a step of 13.1 ps
-                      at ss, -6.2 ps against 5.5 ps at ff)
-``drift_tt``          supply 0.7 to 0.735 to 0.665 to 0.7 V, then 25 to 125 to   pass
-                      -40 C, at half the narrow gear's integral slew (31 233
-                      and 70 225 cycles a ramp of 0.035 V and 100 C): locked
-                      throughout but from each band move until the narrow
-                      gear returns, each move locked again within 200 cycles
-                      (152), gate open and no search, phase within 100 ps
-                      (79.8 ps), coarse code following (23 to 40); each
-                      move's hit as figures (section 10.4)
-``holdover``          40 missing reference cycles at tt and ratio 32: holdover   pass
-                      set, codes frozen, dividers realigned with the ring
-                      running, gate enable continuous, first divided edge
-                      after the return within one ring period (-5.8 ps),
-                      restart presets put back, relock and phase within 20 ps
-``holdover_C_N``      the same at the other eight ratios and corners             pass
-``holdover_manual``   the same after a manual start from the codes of a cold     pass
-                      start at tt and ratio 32 (-6.0 ps)
-``standby``           at tt and ratio 32: gate closed and ring held with every   pass
-                      code kept, ``clr`` high from the hold to the release and
-                      low after, phase within 30 ps from compared edge 8 to 40
-                      after the release (4.8 ps), locked again on the same
-                      coarse code
-``restart_C_N``       the same at every ratio and corner                         pass
-``loss_of_lock``      a 0.3 % ring step: the first loss falls back to the wide   pass
-                      gear with the gate open and no search, and the second,
-                      96 cycles later and before lock returned, starts a
-                      search, then lock; a further 3 % step, which the
-                      monitor flags: a search at once, lock on a new band
-``acquire_clamp``     with ``acquire_clamp_end``, section 10.4                   pass
-``supply_C_S``,       section 10.4                                               listed
-``standby_shift_C``,                                                             misses
+========================  =========================================================  ========
+case                      expected outcome                                           result
+========================  =========================================================  ========
+``reset``                 every output bit known in reset and after it               pass
+``cold_C_N``              lock within 1000 cycles at ratio N = 24, 28, 32 and        pass
+                          corner C = tt, ss, ff, gate closed until then and open
+                          after, phase within 20 ps in lock
+``no_band``               a ring twice too fast ends in ``alarm``, gate closed,      pass
+                          codes static
+``count_phase``           eight searches at ff and ratio 24 with the ring moved in   pass
+                          steps of 0.25 %, every one locked, at least one needing
+                          the coarse correction
+``preset_ss_24``,         first edge after the aligned start within the largest      pass
+``preset_ff_24``          trim step and 2 ps (-13.8 ps against a step of 13.1 ps
+                          at ss, -6.2 ps against 5.5 ps at ff)
+``drift_supply_tt``       supply 0.7 to 0.735 to 0.665 to 0.7 V at half the narrow   pass
+                          gear's integral slew (31 235 cycles a ramp of 0.035 V):
+                          locked throughout but from each band move until the
+                          narrow gear returns, each move locked again within 200
+                          cycles (152), gate open and no search, phase within
+                          100 ps (62.4 ps), coarse code following (29 to 38);
+                          each move's hit as figures (section 10.4)
+``drift_temperature_tt``  the same over 25 to 125 to -40 C (70 196 cycles a ramp     pass
+                          of 100 C), from a cold start of its own: relock within
+                          154 cycles, phase within 69.5 ps, coarse 23 to 40
+``holdover``              40 missing reference cycles at tt and ratio 32: holdover   pass
+                          set, codes frozen, dividers realigned with the ring
+                          running, gate enable continuous, first divided edge
+                          after the return within one ring period (-5.8 ps),
+                          restart presets put back, relock and phase within 20 ps
+``holdover_C_N``          the same at the other eight ratios and corners             pass
+``holdover_manual``       the same after a manual start from the codes of a cold     pass
+                          start at tt and ratio 32 (-6.0 ps)
+``standby``               at tt and ratio 32: gate closed and ring held with every   pass
+                          code kept, ``clr`` high from the hold to the release and
+                          low after, phase within 30 ps from compared edge 8 to 40
+                          after the release (4.8 ps), locked again on the same
+                          coarse code
+``restart_C_N``           the same at every ratio and corner                         pass
+``loss_of_lock``          a 0.3 % ring step: the first loss falls back to the wide   pass
+                          gear with the gate open and no search, and the second,
+                          96 cycles later and before lock returned, starts a
+                          search, then lock; a further 3 % step, which the
+                          monitor flags: a search at once, lock on a new band
+``acquire_clamp``         with ``acquire_clamp_end``, section 10.4                   pass
+``supply_C_S``,           section 10.4                                               listed
+``standby_shift_C``,                                                                 misses
 ``holdover_shift_C``
-``manual``            codes read back in lock after a cold start at tt and       pass
-                      ratio 32 and written after a reset with ``manual`` set:
-                      no calibration state, ring released with the written
-                      codes on the cycle after ``HOLD`` sees ``manual``, gate
-                      open from then on, narrow gear and ``locked`` within 100
-                      cycles of the release (25 and 26), phase within 30 ps
-                      from the eighth compared edge (4.8 ps), and the same
-                      after a ``recalibrate`` pulse with ``manual`` still set
-                      (``manual_restart``, same figures)
-``monitor``           no flag at nominal, ``up`` at +2 %, ``down`` at -2 %       pass
-====================  =========================================================  ========
+``manual``                codes read back in lock after a cold start at tt and       pass
+                          ratio 32 and written after a reset with ``manual`` set:
+                          no calibration state, ring released with the written
+                          codes on the cycle after ``HOLD`` sees ``manual``, gate
+                          open from then on, narrow gear and ``locked`` within 100
+                          cycles of the release (25 and 26), phase within 30 ps
+                          from the eighth compared edge (4.8 ps), and the same
+                          after a ``recalibrate`` pulse with ``manual`` still set
+                          (``manual_restart``, same figures)
+``monitor``               no flag at nominal, ``up`` at +2 %, ``down`` at -2 %       pass
+========================  =========================================================  ========
 
 The following table gives, for each ratio and corner, the restart's largest
 phase error over compared edges 8 to 40 after the release (``restart_C_N``),
@@ -838,22 +849,25 @@ ring needs (design notes, logic 20), and the cold start's acquisition then
 reaches the clamp and sets ``alarm`` 744 cycles after the release, with the
 gate closed.
 
-``drift_tt`` records each band move: the cycle, the codes, the phase error
-on the last compared edge before it, the largest within the eight cycles
-after it, their difference in magnitude as the move's hit, the largest error
-until ``locked`` rose again and the cycles until then. The following table
-sums its 45 moves.
+``drift_supply_tt`` and ``drift_temperature_tt`` record each band move: the
+cycle, the codes, the phase error on the last compared edge before it, the
+largest within the eight cycles after it, their difference in magnitude as
+the move's hit, the largest error until ``locked`` rose again and the cycles
+until then. The following table sums their 18 and 27 moves in the
+whole-bench run of section 10.1 on the cases of 6654776.
 
-=========  =====  ==============  =========  ==============  ==============
-moves      count  error before    hit (ps)   largest until   locked again
-                  (ps)                       lock (ps)       after (cycles)
-=========  =====  ==============  =========  ==============  ==============
-up         26     -1.5 to -0.1    30 to 42   43.1            85 to 150
-down       19     -0.5 to +0.8    35 to 59   79.8            104 to 152
-=========  =====  ==============  =========  ==============  ==============
+===========  =====  ==============  =========  ==============  ==============
+moves        count  error before    hit (ps)   largest until   locked again
+                    (ps)                       lock (ps)       after (cycles)
+===========  =====  ==============  =========  ==============  ==============
+supply up    9      -1.5 to -0.1    34 to 42   43.1            96 to 150
+supply down  9      -0.5 to +0.7    35 to 59   62.4            104 to 152
+temp. up     17     -1.4 to +0.0    31 to 44   43.9            82 to 131
+temp. down   10     -0.4 to +0.6    35 to 66   69.5            111 to 154
+===========  =====  ==============  =========  ==============  ==============
 
-The ramp's own lag before a move is at most 1.5 ps, so the 79.8 ps that the
-case's phase check reports is a move's hit, not the ramp. ``locked`` was low
-for 5362 of the case's cycles. No transistor run switches a carry on a
-running ring yet.
+The ramp's own lag before a move is at most 1.5 ps, so the 62.4 and 69.5 ps
+that the cases' phase checks report are a move's hit, not the ramp.
+``locked`` was low for 2133 and 3171 of the cases' cycles. No transistor run
+switches a carry on a running ring yet.
 
