@@ -598,6 +598,16 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    warnings on the coarse bank's switched-off nodes, while the wide gear was
    still slewing its integral at compared edge 41; that run is to be
    repeated at a finer step or under gear integration.
+9. The third run at ff and ratio 28 (``python3 -m lickstart.ratios --corner
+   ff --ratio 28 --step 1``, commit ae37edb, ``doc/runs/restart_ratios_ff28.txt``)
+   took a largest step of 1 ps in the block fits' chain and in the
+   transistor run alike, so that the model stays anchored to the same
+   numerical ring. It ran to its end: lock, standby and restart, no count
+   error and no time reversal of the ``d_cosim`` shim, with the restart
+   within 1.19 ps of the locked value from the eighth compared edge, in
+   46.6 minutes (43.0 of them the transistor run, 13.9 us a transistor and
+   step on this machine). The run at 2 ps was not repeated, so the cause of
+   its stop is not known beyond its singular-matrix warnings.
 
 11 Loop noise model
 ===================

@@ -52,8 +52,10 @@ estimate.
        ``make restart RATIO=24`` and ``RATIO=28``, outside CI.
      - step 8.80, 13.10 and 5.46 ps (tt, ss, ff) and range 169 ps at ff;
        8.0 GHz restarts within 2.77, 5.49 and 2.19 ps of lock (tt, ss, ff,
-       compared edges 8 to 16). At 6.0 GHz the former restart bench failed
-       at ss (1317 ps, div678's held-state table, R13); pending
+       compared edges 8 to 16). At 6.0 and 7.0 GHz ``make ratios`` restarts
+       within 3.69 ps at every corner on transistors (R13); the former
+       restart bench's failure at ss (1317 ps, div678's held-state table) is
+       repaired
    * - DR3
      - The restart bench only locked, entered standby and restarted, so the
        7 ps trim term assumed a calibration that was never run.
@@ -195,8 +197,9 @@ corner.
        6 GHz restart of the former restart bench failed at ss: div678 held
        at start 5 with modulus 6 gives its first edge two ``ck4`` edges
        before the one that the model and the sequencer count on (design
-       notes, restart bench 4). The model and the sequencer must follow the
-       block's held-state table; pending (R13).
+       notes, restart bench 4). The model and the sequencer now follow the
+       block's table at every modulus, and the restarts at 6.0 and 7.0 GHz
+       hold within 3.69 ps at every corner on transistors (R13).
    * - R3
      - A one-edge count error in the coarse search can leave the coarse code a
        band off, and a single-band correction then ends a good cold start in
@@ -355,12 +358,13 @@ part. The others are open, each under its key in ``signoff/pending``.
        every start at moduli 6, 7 and 8 and the count that differs from the
        table (0 at ss, ``doc/blocks.rst``); the logic bench's
        ``restart_C_N`` cases around the model at every ratio and corner;
-       ``make ratios`` on transistors (``doc/runs/restart_ratios.txt``).
-     - repaired at five of six ratios and corners: restart 1.90, 2.54 and
-       0.51 ps at ratio 24 (tt, ss, ff) and 2.91 and 3.69 ps at ratio 28
-       (tt, ss) on transistors from the eighth compared edge; ff and ratio
-       28 open after two attempts (``review_preset_search``; design notes,
-       restart bench 7 and 8)
+       ``make ratios`` on transistors (``doc/runs/restart_ratios.txt`` and,
+       for ff at ratio 28, ``doc/runs/restart_ratios_ff28.txt``).
+     - repaired: restart 1.90, 2.54 and 0.51 ps at ratio 24 (tt, ss, ff)
+       and 2.91, 3.69 and 1.19 ps at ratio 28 (tt, ss, ff) on transistors
+       (schematic) from the eighth compared edge, against 30 ps; ff at ratio
+       28 at a 1 ps step in its third attempt (design notes, restart bench 7
+       to 9)
    * - R14
      - ``model_agreement`` was the fit error of the ring element's per-cycle
        step over six cycles, so the model's latency, integral path and gear

@@ -51,7 +51,7 @@ Every figure below comes from the signoff run of `.ci/run` on a clean clone of c
 | (none) | first error after the restart, and the locked value (ps) | | -6.33, -1.97 | -1.01, +5.59 | -5.07, -5.26 | transistor run |
 | (none) | codes of the logic's calibration: coarse, integral, trim, presets | | 33, 2837, 10, 1 and 7 | 8, 2951, 0, 1 and 7 | 61, 1251, 6, 2 and 7 | logic around the model |
 
-The restart at 6.0 and 7.0 GHz is run outside CI by `make ratios` (`doc/runs/restart_ratios.txt`, commit afe240f, schematic): the loop bench's transistor run at ratios 24 and 28 at every corner, each after block fits in its own band, from the codes that the logic's calibration chose around that model. div678's first divided edge after a release depends on the modulus, and the model's divider and the sequencer's presets now follow the block's table at every modulus. The restart held 1.90, 2.54 and 0.51 ps at ratio 24 (tt, ss, ff) and 2.91 and 3.69 ps at ratio 28 (tt, ss) from the eighth compared edge, against 30 ps. The run at ff and ratio 28 stopped with "Timestep too small" before its lock and stands in `signoff/pending` with the model agreement row (`doc/design_review.rst` section 4, design notes, restart bench 7 and 8, loop bench 15).
+The restart at 6.0 and 7.0 GHz is run outside CI by `make ratios` (`doc/runs/restart_ratios.txt`, commit afe240f, schematic): the loop bench's transistor run at ratios 24 and 28 at every corner, each after block fits in its own band, from the codes that the logic's calibration chose around that model. div678's first divided edge after a release depends on the modulus, and the model's divider and the sequencer's presets now follow the block's table at every modulus. The restart held 1.90, 2.54 and 0.51 ps at ratio 24 (tt, ss, ff) and 2.91 and 3.69 ps at ratio 28 (tt, ss) from the eighth compared edge, against 30 ps. The run at ff and ratio 28 stopped there with "Timestep too small" before its lock; its third attempt, `python3 -m lickstart.ratios --corner ff --ratio 28 --step 1` at commit ae37edb (`doc/runs/restart_ratios_ff28.txt`, schematic), took a largest step of 1 ps in the chain and the transistor run alike and held the restart within 1.19 ps (`doc/design_review.rst` R13, design notes, restart bench 7 to 9).
 
 The block rows come from the ring, gate and duty benches of the same signoff run, at each corner:
 
