@@ -120,7 +120,7 @@ The other benches took, a corner: the ring bench 22.3 to 23.7 minutes, the gate 
 
 The whole `.ci/run` of 8fa712a on a clean clone in a folder of its own, with an empty HOME, on the 8 cores of this machine beside no other run, took 76.2 minutes of wall time and 430 processor minutes (user 25 658 s and system 130 s of every process, from `/usr/bin/time -v` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: under a minute of build and tests, 57.9 minutes of the spec group, whose longest run is the loop bench at tt, and 17.7 minutes of faults, most of them the ring fault's three model runs, two at a time. That is 1.2 minutes over the target of 75 and inside the limit of 120, and it stands in `signoff/pending` (`ci_minutes`). The run of ba8f8ef (every other bench at `nice -n 19`, the merged sequencer) took 84.4 minutes and 474 processor minutes, exit status 0 and `SIGNOFF OPEN` with the same rows, but it shared the cores with another loop bench for its first 40 minutes, so it does not measure the change of priority; its loop figures equal those above but `restart_phase` (2.76, 5.49 and 2.30 ps), moved by `clr` in standby. On two cores the same processor minutes would take at least 3.6 hours.
 
-signoff starts its runs in the order of the specification's rows, eight at a time, so the three loop benches start first. Every other bench runs at the lowest priority (`nice -n 19`) and gives way to them. A bench's own workers count against the same 8 cores: the loop bench uses three ngspice processes for its fits and then two (the settling run and the transistor run), the model bench three for its block runs and two more for its bias and ISF runs, the monitor bench two, the logic bench three Icarus processes and then one once its shorter cases are done, and the ring, gate and duty benches one each. At their peaks the three loop benches and the three model benches hold 24 processes, and in the run of 8fa712a (before the change to `nice -n 19`) the load stood at 11 to 14 on the 8 cores for most of the first hour.
+signoff starts its runs in the order of the specification's rows, eight at a time, so the three loop benches start first. Every other bench runs at the lowest priority (`nice -n 19`) and gives way to them. A bench's own workers count against the same 8 cores: the loop bench uses three ngspice processes for its fits and then two (the settling run and the transistor run), the model bench three for its block runs and three more for its bias and ISF runs and then its short noise runs, the monitor bench two, the logic bench three Icarus processes (one for each drift case and one for the other cases), and the ring, gate and duty benches one each. At their peaks the three loop benches and the three model benches hold 27 processes, and in the run of 8fa712a (before the change to `nice -n 19`) the load stood at 11 to 14 on the 8 cores for most of the first hour.
 
 The faults that CI plants are these, each a slip that a designer could make, as a patch whose first lines say that it is a deliberate test bug. All three run in every CI run.
 
@@ -144,9 +144,9 @@ The leaf cells are hand-written xschem schematics in `xschem/`, with the reason 
 | `make restart` | the loop bench at `CORNER` and `RATIO` (32 by default), with its standby and restart on transistors |
 | `make ratios` | the loop bench's transistor run with its standby and restart at ratios 24 and 28 at tt, ss and ff, the six side by side, each after block fits in its own band, recorded in `doc/runs/restart_ratios.txt` |
 | `make ring`, `make gate`, `make duty`, `make monitor` | one block bench at `CORNER` |
-| `make logic` | the logic bench: the RTL in Icarus under cocotb around the loop model at tt, ss and ff, with the reset test, its cases in three Icarus processes side by side (6.7 minutes in the run of `doc/logic.rst` section 10.1) |
+| `make logic` | the logic bench: the RTL in Icarus under cocotb around the loop model at tt, ss and ff, with the reset test, its cases in three Icarus processes side by side (1.5 minutes on the cases of 6654776, `doc/logic.rst` section 10.1) |
 | `make model-parameters` | the block fits of the phase-domain loop model (ring steps, supply and temperature slopes, retimer, divider and detector timing) from transistor block runs at tt, ss and ff, the three side by side with two runs each, written to `tests/cases/model_<corner>.json` (about 11 minutes) |
-| `make model` | the model bench at `CORNER`: block fits and noise sources from transistor runs, the loop's noise model, the logic's cold start around it, and `doc/img/phase_noise_<corner>.png` (10.1 minutes at ff run alone, on three workers for its block runs and two for its bias and ISF runs) |
+| `make model` | the model bench at `CORNER`: block fits and noise sources from transistor runs, the loop's noise model, the logic's cold start around it, and `doc/img/phase_noise_<corner>.png` (2.8 minutes at ss at commit 6654776 beside one transistor run, on three workers for its block runs and three for its bias, ISF and short noise runs) |
 | `make position` | a locked gear's bandwidth, σ and margins with the lock code moved over one fine unit, from a model bench's run folder (`RUN`, `GEAR`) |
 | `make sources` | the noise sources alone at `CORNER`: ring ISF and device noise, refbuf and detector noise (`CHECKS=1` adds the ISF's step and linearity runs) |
 | `make acquisition` | the loop model's worst acquisition over its grid of ring parameters, preset errors, start errors and detector offsets |
