@@ -400,9 +400,9 @@ node voltages at 20 points over one period. Its period spaces the kicks of
 search's release at the same codes, so that the ISF runs start beside the
 bias run instead of after it. The kicks' places are read from the kicked
 copies' own edges either way, so the spacing only spreads them over the
-cycle: at ss the model bench's figures moved by at most 0.0004 ps of
-jitter and 0.001 MHz of bandwidth with the change (runs of 2026-12-22,
-schematic, estimates). At each point
+cycle: at ss the model bench's rows moved by at most 0.0004 ps of jitter
+and 0.001 MHz of bandwidth with the change, and its time-domain checks by
+up to 0.05 ps (runs of 2026-12-22, schematic, estimates). At each point
 ``benches/ring_noise.sp`` holds the nodes at those voltages and runs
 ``.noise``, without KLU, on the current of each holding source, read through
 a current-controlled voltage source of 1 V/A. Each node's short-circuit noise
