@@ -31,7 +31,7 @@ The machine must provide ngspice (with OSDI and d_cosim for Icarus), xschem, Ica
 
 ## 2 Results
 
-Every figure below comes from the signoff run of `.ci/run` on a clean clone of commit 8fa712a (2026-12-22), in ngspice from the schematics (no layout is drawn yet), with junction areas and perimeters on every transistor. The closed loop is judged by the loop bench (`python3 -m lickstart.loop`, the command of `make lock` and `make restart`), one run of it a corner at ratio 32 (`doc/blocks.rst` section 13). One set of block fits at the corner serves three runs:
+Every figure below comes from the signoff run of `.ci/run` on a clean clone of commit d847fdd (2026-12-22), in ngspice from the schematics (no layout is drawn yet), with junction areas and perimeters on every transistor. The closed loop is judged by the loop bench (`python3 -m lickstart.loop`, the command of `make lock` and `make restart`), one run of it a corner at ratio 32 (`doc/blocks.rst` section 13). One set of block fits at the corner serves three runs:
 
 - the **settling run**: refbuf, retimer and bbpd on transistors, the ring and both dividers behavioural with the model's numbers at the logic's coarse code, and the loop filter's RTL in `d_cosim`. It starts from standby about 50 ps late with the integral one fine-search resolution below the lock code, and runs 180 reference cycles;
 - the **transistor run**: every analog block on transistors and all of `lickstart_logic` in `d_cosim`. A register master loads the codes that the logic's own calibration chose around the model at the corner, as a manual start, and the ring is released into the wide gear. The reference then steps by the one of 10 to 20 ps, earlier or later, after which the model's own loop reaches the narrow gear soonest; once `locked` rises the master requests standby and releases it, and the sequencer's STANDBY and WAKE restart the ring into the wide gear for 16 compared edges;
@@ -47,9 +47,9 @@ Every figure below comes from the signoff run of `.ci/run` on a clean clone of c
 | power | supply power over the last four cycles (mW) | at most 20 | 0.757 | 0.544 | 1.093 | transistor run |
 | (none) | reference step, and the compared edge of the narrow gear, transistors / model | | 16 ps earlier; 38 / 38 | 10 ps later; 11 / 14 | 12 ps earlier; 15 / 18 | transistor run, model run |
 | model_agreement | largest difference of the two corrections edge by edge after the step, over the model's largest correction (%) | at most 20 | 16.27 | 30.68 | 30.33 | transistor run against the model run |
-| restart_phase | largest distance of the phase error from its locked value, compared edges 8 to 16 after the restart (ps) | at most 30 | 2.77 | 5.49 | 2.19 | transistor run |
-| (none) | first error after the restart, and the locked value (ps) | | -6.33, -1.97 | -1.01, +5.59 | -5.07, -5.26 | transistor run |
-| (none) | codes of the logic's calibration: coarse, integral, trim, presets | | 33, 2837, 10, 1 and 7 | 8, 2951, 0, 1 and 7 | 61, 1251, 6, 2 and 7 | logic around the model |
+| restart_phase | largest distance of the phase error from its locked value, compared edges 8 to 16 after the restart (ps) | at most 30 | 2.76 | 5.49 | 2.30 | transistor run |
+| (none) | first error after the restart, and the locked value (ps) | | -6.33, -1.97 | -1.01, +5.59 | -4.94, -5.26 | transistor run |
+| (none) | codes of the logic's calibration: coarse, integral, trim, presets | | 33, 2837, 10, 1 and 7 | 8, 2951, 0, 1 and 7 | 61, 1252, 6, 2 and 7 | logic around the model |
 
 The restart at 6.0 and 7.0 GHz is run outside CI by `make ratios` (`doc/runs/restart_ratios.txt`, commit afe240f, schematic): the loop bench's transistor run at ratios 24 and 28 at every corner, each after block fits in its own band, from the codes that the logic's calibration chose around that model. div678's first divided edge after a release depends on the modulus, and the model's divider and the sequencer's presets now follow the block's table at every modulus. The restart held 1.90, 2.54 and 0.51 ps at ratio 24 (tt, ss, ff) and 2.91 and 3.69 ps at ratio 28 (tt, ss) from the eighth compared edge, against 30 ps. The run at ff and ratio 28 stopped there with "Timestep too small" before its lock; its third attempt, `python3 -m lickstart.ratios --corner ff --ratio 28 --step 1` at commit ae37edb (`doc/runs/restart_ratios_ff28.txt`, schematic), took a largest step of 1 ps in the chain and the transistor run alike and held the restart within 1.19 ps (`doc/design_review.rst` R13, design notes, restart bench 7 to 9).
 
@@ -85,7 +85,7 @@ The model rows come from the model bench of the same signoff run (`python3 -m li
 | (none) | rms error at the detector, wide / narrow gear (ps, estimate) | | 2.34 / 1.67 | 3.08 / 2.08 | 1.50 / 1.36 |
 | (none) | phase margin, wide / narrow gear (degrees) | | 46 / 31 | 47 / 38 | 37 / 27 |
 | (none) | free-running ring L(1 MHz) (dBc/Hz, estimate) and flicker corner (kHz) | | -83.5, 445 | -81.3, 258 | -85.7, 640 |
-| (none) | seeded time-domain run against the linearised model, narrow-gear jitter | | +8.9 % | +3.8 % | +16.5 % |
+| (none) | seeded time-domain run against the linearised model, narrow-gear jitter | | +12.6 % | +6.0 % | +5.9 % |
 
 The narrow gear meets its bandwidth row at every corner. The wide gear's bandwidth depends on where the lock code falls within a whole fine unit, and at ff, where it falls within a twentieth of a whole unit, it gave 29.04 MHz; with no register setting that meets it at every place with the present phase margin, the row stands in `signoff/pending` (`doc/model.rst` section 7). The ring's L(1 MHz) misses the architecture's budget of -85 dBc/Hz at tt and ss, but the jitter row holds with margin. `doc/img/phase_noise_ss.png` shows the narrow gear's phase noise by source at ss, drawn by `python3 -m lickstart.plots noise` from this signoff run's `phase_noise.json`.
 
@@ -95,10 +95,10 @@ The control logic (`rtl/`, `doc/logic.rst`) is verified by the logic bench (`mak
 
 | row | figure | limit | result |
 |---|---|---|---|
-| logic_bench | failed checks of 114 | 0 | 0 |
+| logic_bench | failed checks, of 322 (the 20 listed misses of `signoff/pending` are not counted) | 0 | 0 |
 | logic_reset | output bits unknown after reset | 0 | 0 |
-| (none) | cold start, reset release to `locked`, ratio 24 / 28 / 32 (us) | | tt 3.00 / 3.01 / 3.04, ss 3.41 / 2.93 / 3.28, ff 3.04 / 3.21 / 3.02 |
-| (none) | largest phase error over the supply and temperature ramps at tt (ps) | | 79.8 |
+| (none) | cold start, reset release to `locked`, ratio 24 / 28 / 32 (us) | | tt 3.00 / 3.01 / 3.04, ss 3.41 / 2.93 / 3.28, ff 3.04 / 3.21 / 3.72 |
+| (none) | largest phase error over the supply ramp and over the temperature ramp at tt (ps) | | 62.4 and 69.5 |
 
 The cases and their outcomes are in `doc/logic.rst` section 10.
 
@@ -108,17 +108,17 @@ The loop model (`make acquisition`, model) puts the narrow gear by reference cyc
 
 ## 3 Simulation cost
 
-The transistor run of the loop bench holds 627 transistors once every subcircuit is expanded, and takes a largest step of 2 ps. ngspice's own count (transient analysis time over accepted time points and transistors) gave 32.1, 31.3 and 35.4 us per transistor and accepted step (tt, ss, ff) in the signoff run above, where every run shared the 8 cores with others. The loop bench's minutes a corner, with the block fits and the logic's calibration first, then the settling run and the transistor run side by side:
+The transistor run of the loop bench holds 627 transistors once every subcircuit is expanded, and takes a largest step of 2 ps. ngspice's own count (transient analysis time over accepted time points and transistors) gave 19.1, 18.2 and 20.5 us per transistor and accepted step (tt, ss, ff) in the signoff run above, where every run shared the 8 cores with others; the restart run at ff and ratio 28, alone on the same machine, gave 13.9 us, and the signoff run of 8fa712a on the machine of the earlier records 32.1, 31.3 and 35.4 us. The loop bench's minutes a corner, with the block fits and the logic's calibration first, then the settling run and the transistor run side by side:
 
 | corner | fits and calibration | settling run | transistor run | whole bench | compared edges on transistors, before and after the restart |
 |---|---|---|---|---|---|
-| tt | 7.5 | 14.2 | 50.4 | 57.9 | 44 and 16 |
-| ss | 7.1 | 14.1 | 30.9 | 38.1 | 17 and 16 |
-| ff | 7.8 | 14.2 | 39.7 | 47.5 | 21 and 16 |
+| tt | 3.1 | 8.1 | 30.0 | 33.1 | 44 and 16 |
+| ss | 3.2 | 8.0 | 18.0 | 21.3 | 17 and 16 |
+| ff | 3.5 | 8.2 | 22.9 | 26.4 | 21 and 16 |
 
-The other benches took, a corner: the ring bench 22.3 to 23.7 minutes, the gate bench 4.1 to 5.2, the duty bench 8.1 to 15.9, the monitor bench 3.4 to 3.7, the model bench 12.6 to 15.1, and the logic bench 13.0 minutes for all three corners.
+The other benches took, a corner, from the start to the end of their command's log: the ring bench 12.0 to 12.3 minutes, the gate bench 1.8 to 4.3, the duty bench 5.4 to 7.0, the monitor bench 3.3 to 3.6, the model bench 6.0 to 7.3, and the logic bench 3.8 minutes for all three corners. In the signoff run of 8fa712a on the slower machine of the earlier records the loop bench took 57.9, 38.1 and 47.5 minutes.
 
-The whole `.ci/run` of 8fa712a on a clean clone in a folder of its own, with an empty HOME, on the 8 cores of this machine beside no other run, took 76.2 minutes of wall time and 430 processor minutes (user 25 658 s and system 130 s of every process, from `/usr/bin/time -v` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: under a minute of build and tests, 57.9 minutes of the spec group, whose longest run is the loop bench at tt, and 17.7 minutes of faults, most of them the ring fault's three model runs, two at a time. That is 1.2 minutes over the target of 75 and inside the limit of 120, and it stands in `signoff/pending` (`ci_minutes`). The run of ba8f8ef (every other bench at `nice -n 19`, the merged sequencer) took 84.4 minutes and 474 processor minutes, exit status 0 and `SIGNOFF OPEN` with the same rows, but it shared the cores with another loop bench for its first 40 minutes, so it does not measure the change of priority; its loop figures equal those above but `restart_phase` (2.76, 5.49 and 2.30 ps), moved by `clr` in standby. On two cores the same processor minutes would take at least 3.6 hours.
+The whole `.ci/run` of d847fdd on a clean clone in a folder of its own, with an empty HOME, on the 8 cores of this machine beside no other run, took 43.9 minutes of wall time and 252 processor minutes (user 14 998 s and system 107 s of every process, from `/usr/bin/time -v` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: under a minute of build and tests, 33.1 minutes of the spec group, whose longest run is the loop bench at tt, and 10.3 minutes of faults. signoff runs each fault as `signoff run --only =spec -j 2` on the rows it names, so the ring fault's three model runs go two at a time, and its ff run, alone at the end, took 5.3 minutes, most of them its ISF runs, whose start from the patched ring took about three times the iterations of the unpatched ring's (14 728 against 5 071 in the bias run at ff). That is inside the target of 75 minutes on this machine. Its ngspice is about 2.3 times as fast as that of the earlier records' machine (13.9 against 32 to 35 us a transistor and step), where the run of 8fa712a took 76.2 minutes and 430 processor minutes and CI's own record of c18f1fc 78.1 minutes (4683 s). Since then the model bench starts its ISF runs beside its bias run, the kicks spaced by the search's release, which took its run at ss from 3.1 minutes alone to 2.8 beside one transistor run, and the drift case is split into its supply and temperature ramps, which run side by side (the whole logic bench in 1.5 minutes); the older code was not run again on this machine, so the run above does not measure those changes apart from the machine. The loop bench's transistor run at tt, 74 reference edges at a 2 ps step, is unchanged and stays the longest path. On two cores the same processor minutes would take at least 2.1 hours.
 
 signoff starts its runs in the order of the specification's rows, eight at a time, so the three loop benches start first. Every other bench runs at the lowest priority (`nice -n 19`) and gives way to them. A bench's own workers count against the same 8 cores: the loop bench uses three ngspice processes for its fits and then two (the settling run and the transistor run), the model bench three for its block runs and three more for its bias and ISF runs and then its short noise runs, the monitor bench two, the logic bench three Icarus processes (one for each drift case and one for the other cases), and the ring, gate and duty benches one each. At their peaks the three loop benches and the three model benches hold 27 processes, and in the run of 8fa712a (before the change to `nice -n 19`) the load stood at 11 to 14 on the 8 cores for most of the first hour.
 
@@ -126,7 +126,7 @@ The faults that CI plants are these, each a slip that a designer could make, as 
 
 | fault | slip | caught by |
 |---|---|---|
-| `logic_band_sign` | the band search moves the coarse code against the measured error | logic bench (`logic_bench`; 8 failed checks in the fault run) |
+| `logic_band_sign` | the band search moves the coarse code against the measured error | logic bench (`logic_bench`; 21 failed checks in the fault run) |
 | `gate_hold_clock` | the clock gate's hold latch has its clock pins swapped, so it is open while `ck` is high | gate bench (`gate_pulse`; shortest pulse 5.79 % of the period at ss, and under 45 % at every corner, in the fault run) |
 | `ring_prop_unit` | the ring's quarter-unit element is drawn from the one-unit cell | model bench (`bandwidth_narrow`; 26.17, 25.27 and 27.23 MHz at tt, ss and ff in the fault run, model figures) |
 
