@@ -382,10 +382,15 @@ loaded as in the ring bench (div4 and its two loads, ckgate, outbuf and
 0.5 fC (a trapezoid of 1 ps edges and a 1 ps top) on one of ``node1``,
 ``node2`` and ``node3``. The kicks are 3 1/24 periods apart, so that they step
 once through the cycle and the amplitude has recovered before the next one.
-Two runs of the deck side by side share the 24 kicks, 12 each, the second
-starting half a period later than the first, so that together they place
-every kick where one run of 24 would and the longest path of the model bench
-is halved.
+Three runs of the deck side by side share the 24 kicks, 8 each, each
+starting a third of a period later than the one before, so that together
+they place every kick where one run of 24 would and the longest path of the
+model bench is shortened. Each run repeats the ring's start, so three runs
+simulate 11.2 ns where two simulated 10.5 ns. In the ring fault's model runs
+of the signoff run of d847fdd, two runs of 12 kicks were the longest path
+(248 s of analysis at ff), half of it the patched ring's start. At ss the
+model bench's rows moved by at most 0.0006 ps of jitter from two runs to
+three (runs of 2026-12-22, schematic, estimates).
 The shift of a kick is the change in the difference between the ``node1``
 rising edges of the kicked and the unkicked copy, averaged over the edges from
 1.5 periods after the kick up to the next kick. The ISF *h*\ (τ) is that shift

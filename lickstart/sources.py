@@ -30,7 +30,7 @@ WAVES = ["ref_node1", "ref_node2", "ref_node3", "kicked1_node1", "kicked2_node1"
 
 # kicks
 KICKS = 24                    # kicks on each node in the ISF runs
-ISF_RUNS = 2                  # runs side by side that share the kicks, each keeping the spacing
+ISF_RUNS = 3                  # runs side by side that share the kicks, each keeping the spacing
 CHECK_KICKS = 6               # kicks on each node in the step and linearity runs
 KICK_CHARGE = 0.5e-15         # C, 0.85 ps of shift at the ISF's peak at ss
 SPACING_PERIODS = 3           # whole periods between kicks, plus 1/KICKS of a period

@@ -120,7 +120,7 @@ The other benches took, a corner, from the start to the end of their command's l
 
 The whole `.ci/run` of d847fdd on a clean clone in a folder of its own, with an empty HOME, on the 8 cores of this machine beside no other run, took 43.9 minutes of wall time and 252 processor minutes (user 14 998 s and system 107 s of every process, from `/usr/bin/time -v` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: under a minute of build and tests, 33.1 minutes of the spec group, whose longest run is the loop bench at tt, and 10.3 minutes of faults. signoff runs each fault as `signoff run --only =spec -j 2` on the rows it names, so the ring fault's three model runs go two at a time, and its ff run, alone at the end, took 5.3 minutes, most of them its ISF runs, whose start from the patched ring took about three times the iterations of the unpatched ring's (14 728 against 5 071 in the bias run at ff). That is inside the target of 75 minutes on this machine. Its ngspice is about 2.3 times as fast as that of the earlier records' machine (13.9 against 32 to 35 us a transistor and step), where the run of 8fa712a took 76.2 minutes and 430 processor minutes and CI's own record of c18f1fc 78.1 minutes (4683 s). Since then the model bench starts its ISF runs beside its bias run, the kicks spaced by the search's release, which took its run at ss from 3.1 minutes alone to 2.8 beside one transistor run, and the drift case is split into its supply and temperature ramps, which run side by side (the whole logic bench in 1.5 minutes); the older code was not run again on this machine, so the run above does not measure those changes apart from the machine. The loop bench's transistor run at tt, 74 reference edges at a 2 ps step, is unchanged and stays the longest path. On two cores the same processor minutes would take at least 2.1 hours.
 
-signoff starts its runs in the order of the specification's rows, eight at a time, so the three loop benches start first. Every other bench runs at the lowest priority (`nice -n 19`) and gives way to them. A bench's own workers count against the same 8 cores: the loop bench uses three ngspice processes for its fits and then two (the settling run and the transistor run), the model bench three for its block runs and three more for its bias and ISF runs and then its short noise runs, the monitor bench two, the logic bench three Icarus processes (one for each drift case and one for the other cases), and the ring, gate and duty benches one each. At their peaks the three loop benches and the three model benches hold 27 processes, and in the run of 8fa712a (before the change to `nice -n 19`) the load stood at 11 to 14 on the 8 cores for most of the first hour.
+signoff starts its runs in the order of the specification's rows, eight at a time, so the three loop benches start first. Every other bench runs at the lowest priority (`nice -n 19`) and gives way to them. A bench's own workers count against the same 8 cores: the loop bench uses three ngspice processes for its fits and then two (the settling run and the transistor run), the model bench three for its block runs and four more for its bias run and its three ISF runs and then its short noise runs, the monitor bench two, the logic bench three Icarus processes (one for each drift case and one for the other cases), and the ring, gate and duty benches one each. At their peaks the three loop benches and the three model benches hold 30 processes, and in the run of 8fa712a (before the change to `nice -n 19`) the load stood at 11 to 14 on the 8 cores for most of the first hour.
 
 The faults that CI plants are these, each a slip that a designer could make, as a patch whose first lines say that it is a deliberate test bug. All three run in every CI run.
 
@@ -146,7 +146,7 @@ The leaf cells are hand-written xschem schematics in `xschem/`, with the reason 
 | `make ring`, `make gate`, `make duty`, `make monitor` | one block bench at `CORNER` |
 | `make logic` | the logic bench: the RTL in Icarus under cocotb around the loop model at tt, ss and ff, with the reset test, its cases in three Icarus processes side by side (1.5 minutes on the cases of 6654776, `doc/logic.rst` section 10.1) |
 | `make model-parameters` | the block fits of the phase-domain loop model (ring steps, supply and temperature slopes, retimer, divider and detector timing) from transistor block runs at tt, ss and ff, the three side by side with two runs each, written to `tests/cases/model_<corner>.json` (about 11 minutes) |
-| `make model` | the model bench at `CORNER`: block fits and noise sources from transistor runs, the loop's noise model, the logic's cold start around it, and `doc/img/phase_noise_<corner>.png` (2.8 minutes at ss at commit 6654776 beside one transistor run, on three workers for its block runs and three for its bias, ISF and short noise runs) |
+| `make model` | the model bench at `CORNER`: block fits and noise sources from transistor runs, the loop's noise model, the logic's cold start around it, and `doc/img/phase_noise_<corner>.png` (2.8 minutes at ss at commit 6654776 beside one transistor run, on three workers for its block runs and, with the two ISF runs of then, three for its bias, ISF and short noise runs) |
 | `make position` | a locked gear's bandwidth, σ and margins with the lock code moved over one fine unit, from a model bench's run folder (`RUN`, `GEAR`) |
 | `make sources` | the noise sources alone at `CORNER`: ring ISF and device noise, refbuf and detector noise (`CHECKS=1` adds the ISF's step and linearity runs) |
 | `make acquisition` | the loop model's worst acquisition over its grid of ring parameters, preset errors, start errors and detector offsets |
