@@ -14,7 +14,7 @@ computing against the specification. Each finding below was shown with a
 failing case, and the plan was fixed. The table gives the case, its severity,
 the fix, the test or run that covers it, and its status in this release.
 The figures in the status column come from the schematic runs named in the
-README: the signoff run of commit 8fa712a on a clean clone (the loop bench's
+README: the signoff run of commit 34696cf on a clean clone (the loop bench's
 settling run with fitted behavioural ring and dividers, its transistor run
 with the whole logic and its restart, the model's own loop through the same
 step, the ring, gate, duty and model benches), the block drivers at each
@@ -51,7 +51,7 @@ estimate.
        restart at 8.0 GHz at every corner; at 6.0 and 7.0 GHz
        ``make restart RATIO=24`` and ``RATIO=28``, outside CI.
      - step 8.80, 13.10 and 5.46 ps (tt, ss, ff) and range 169 ps at ff;
-       8.0 GHz restarts within 2.77, 5.49 and 2.19 ps of lock (tt, ss, ff,
+       8.0 GHz restarts within 2.76, 5.49 and 2.30 ps of lock (tt, ss, ff,
        compared edges 8 to 16). At 6.0 and 7.0 GHz ``make ratios`` restarts
        within 3.69 ps at every corner on transistors (R13); the former
        restart bench's failure at ss (1317 ps, div678's held-state table) is
@@ -92,7 +92,7 @@ estimate.
      - Filter unit test of the sigma-delta mean (exact to 1/64 unit), and the
        model bench's jitter row at ss, which carries the fine bank with the
        sigma-delta and the limit cycle.
-     - unit test passes; jitter row met, 1.99 ps at ss with 0.25 ps from
+     - unit test passes; jitter row met, 2.01 ps at ss with 0.38 ps from
        the fine bank and 0.36 ps from the limit cycle (``doc/model.rst``
        section 6)
    * - DR6
@@ -453,10 +453,10 @@ part. The others are open, each under its key in ``signoff/pending``.
        edge through the sixteenth.
      - Loop bench (``restart_error_ps``, row ``restart_phase``) at tt, ss
        and ff.
-     - repaired; ``restart_error_ps`` 2.77, 5.49 and 2.19 ps (tt, ss, ff)
+     - repaired; ``restart_error_ps`` 2.76, 5.49 and 2.30 ps (tt, ss, ff)
        over compared edges 8 to 16 after the sequencer's STANDBY and WAKE,
        in the run that gives ``count_error`` 0 and ``wrong_signs`` 0 over
-       every compared cycle
+       every compared cycle (signoff run of 34696cf, schematic)
    * - R19
      - After holdover REALIGN's presets ignored the ring's own start delay,
        so the first divided edge returned 1 to 2.6 ring periods early
@@ -533,5 +533,5 @@ part. The others are open, each under its key in ``signoff/pending``.
      - The fault group of every signoff run (``ring_prop_unit``, row
        ``bandwidth_narrow``).
      - repaired; in the fault group of the signoff run the narrow gear
-       reached 26.17, 25.27 and 27.23 MHz (tt, ss, ff; model figures), over
+       reached 26.16, 25.27 and 27.21 MHz (tt, ss, ff; model figures), over
        25 MHz at every corner, so the fault was caught

@@ -191,8 +191,9 @@ reference in them is assumed.
 =========
 
 The following table gives the model bench's figures from the signoff run of
-``.ci/run`` on a clean clone of commit 8fa712a (2026-12-22), one run a
-corner on three workers for its block runs and two for its ISF runs. The
+``.ci/run`` on a clean clone of commit 34696cf (2026-12-22), one run a
+corner on three workers for its block runs and four for its bias and three
+ISF runs. The
 blocks are schematic, and every figure is a model figure. Random jitter, σ
 and phase noise are estimates from simulated sensitivities and device noise,
 and they carry the assumed reference. The noise sources were measured at
@@ -202,19 +203,19 @@ fine code 32 of the search's coarse code.
 figure                                                  limit     tt          ss          ff
 ======================================================  ========  ==========  ==========  ==========
 ``jitter_ps``, narrow gear, 1 to 100 MHz (ps rms)       4.0 (ss)  1.62        2.01        1.29
-``bw_wide_mhz`` (MHz)                                   25        21.55       20.54       29.04
-``bw_narrow_mhz`` (MHz)                                 25        7.06        7.64        7.12
+``bw_wide_mhz`` (MHz)                                   25        21.55       20.54       29.03
+``bw_narrow_mhz`` (MHz)                                 25        7.05        7.64        7.11
 ``spur_dbc`` (dBc)                                      -35       -40.9       -39.3       -49.0
 frequency of that tone (MHz)                                      15.6        19.1        108.8
 ``coldstart_us``, reset release to the narrow gear      4.0 (ss)  2.84        3.10        2.79
-σ at the detector, wide and narrow gear (ps)                      2.34, 1.67  3.08, 2.08  1.50, 1.36
+σ at the detector, wide and narrow gear (ps)                      2.34, 1.68  3.08, 2.08  1.50, 1.36
 gain margin, wide and narrow gear (dB)                            8.4, 17.4   8.8, 16.2   5.7, 17.7
 phase margin, wide and narrow gear (degrees)                      46, 31      47, 38      37, 27
 ring L(1 MHz) at fine 32 (dBc/Hz)                                 -83.5       -81.3       -85.7
 ring flicker corner (kHz)                                         445         258         640
 refbuf and detector noise (fs rms)                                80, 107     129, 194    57, 68
 lock code, fine units                                             44.3        46.0        19.6
-bench run time in signoff (minutes)                               14.6        12.6        15.1
+bench run time in signoff (minutes)                               8.0         6.7         8.1
 ======================================================  ========  ==========  ==========  ==========
 
 The wide gear's row misses at ff, where the lock code falls within a
@@ -227,7 +228,7 @@ power).
 =============  =====  =====  =====
 source         tt     ss     ff
 =============  =====  =====  =====
-ring           1.51   1.87   1.20
+ring           1.51   1.87   1.21
 decision       0.44   0.53   0.38
 fine bank      0.26   0.38   0.13
 limit cycle    0.25   0.36   0.19
@@ -243,10 +244,10 @@ following table shows (time-domain less linear, over linear).
 ===========================  =========  =========  =========
 quantity                     tt         ss         ff
 ===========================  =========  =========  =========
-σ, wide gear                 -6.7 %     -3.4 %     -0.7 %
-jitter, wide gear            -1.6 %     +5.0 %     +2.3 %
-σ, narrow gear               +11.2 %    +5.3 %     +16.4 %
-jitter, narrow gear          +8.9 %     +3.8 %     +16.5 %
+σ, wide gear                 -7.3 %     -3.8 %     -1.0 %
+jitter, wide gear            -2.2 %     +4.6 %     +2.2 %
+σ, narrow gear               +9.9 %     +7.1 %     +8.1 %
+jitter, narrow gear          +7.4 %     +5.9 %     +5.0 %
 ===========================  =========  =========  =========
 
 ``doc/img/phase_noise_ss.png`` is the ss run above, drawn by
@@ -258,8 +259,8 @@ ring, all model estimates.
 =======
 
 With the register defaults (``ki_wide`` 2, ``ki_narrow`` 1, ``prop_wide`` 3,
-``prop_narrow`` 1) the narrow gear stays at 7.06, 7.64 and 7.12 MHz at tt, ss and ff
-in the signoff run above, but the wide gear reached 29.04 MHz at ff (21.55 at
+``prop_narrow`` 1) the narrow gear stays at 7.05, 7.64 and 7.11 MHz at tt, ss and ff
+in the signoff run above, but the wide gear reached 29.03 MHz at ff (21.55 at
 tt, 20.54 at ss). Its bandwidth
 depends on where the lock code falls within a whole fine unit: the wide gear
 rounds its integral to whole units, so near a whole code the fine bank rests
@@ -278,8 +279,9 @@ element is only 0.25 of a unit.
 With the quarter element drawn as a whole unit (the circuit fault
 ``tests/faults/ring_prop_unit.patch``) the narrow gear's element is four
 times as large. In the fault run of the signoff run above the model bench
-gave 26.17, 25.27 and 27.23 MHz in the narrow gear (tt, ss, ff), over the row's 25 MHz
-at every corner, so the fault runs in every CI run and is caught by the
-narrow gear's row. Its three model runs, two at a time, took 7.4 to
-10.1 minutes each, and the fault group 17.7 minutes, with the ISF runs sharing
-their kicks between two runs side by side (``doc/blocks.rst`` section 14.1).
+gave 26.16, 25.27 and 27.21 MHz in the narrow gear (tt, ss, ff), over the
+row's 25 MHz at every corner, so the fault runs in every CI run and is
+caught by the narrow gear's row. Its three model runs, two at a time, took
+5.3 and 5.0 minutes (tt and ss side by side) and 4.2 minutes (ff), and the
+fault group 9.3 minutes, with the ISF runs sharing their kicks among three
+runs side by side (``doc/blocks.rst`` section 14.1).

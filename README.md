@@ -31,7 +31,7 @@ The machine must provide ngspice (with OSDI and d_cosim for Icarus), xschem, Ica
 
 ## 2 Results
 
-Every figure below comes from the signoff run of `.ci/run` on a clean clone of commit d847fdd (2026-12-22), in ngspice from the schematics (no layout is drawn yet), with junction areas and perimeters on every transistor. The closed loop is judged by the loop bench (`python3 -m lickstart.loop`, the command of `make lock` and `make restart`), one run of it a corner at ratio 32 (`doc/blocks.rst` section 13). One set of block fits at the corner serves three runs:
+Every figure below comes from the signoff run of `.ci/run` on a clean clone of commit 34696cf (2026-12-22), in ngspice from the schematics (no layout is drawn yet), with junction areas and perimeters on every transistor. The closed loop is judged by the loop bench (`python3 -m lickstart.loop`, the command of `make lock` and `make restart`), one run of it a corner at ratio 32 (`doc/blocks.rst` section 13). One set of block fits at the corner serves three runs:
 
 - the **settling run**: refbuf, retimer and bbpd on transistors, the ring and both dividers behavioural with the model's numbers at the logic's coarse code, and the loop filter's RTL in `d_cosim`. It starts from standby about 50 ps late with the integral one fine-search resolution below the lock code, and runs 180 reference cycles;
 - the **transistor run**: every analog block on transistors and all of `lickstart_logic` in `d_cosim`. A register master loads the codes that the logic's own calibration chose around the model at the corner, as a manual start, and the ring is released into the wide gear. The reference then steps by the one of 10 to 20 ps, earlier or later, after which the model's own loop reaches the narrow gear soonest; once `locked` rises the master requests standby and releases it, and the sequencer's STANDBY and WAKE restart the ring into the wide gear for 16 compared edges;
@@ -78,16 +78,16 @@ The model rows come from the model bench of the same signoff run (`python3 -m li
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | jitter, jitter_stretch | integrated jitter, narrow gear, 1 to 100 MHz (ps rms, estimate) | at most 4.0 (3.0 stretch), ss | 1.62 | 2.01 | 1.29 |
-| bandwidth_wide | loop bandwidth, wide gear (MHz) | at most 25 | 21.55 | 20.54 | 29.04 (open) |
-| bandwidth_narrow | loop bandwidth, narrow gear (MHz) | at most 25 | 7.06 | 7.64 | 7.12 |
+| bandwidth_wide | loop bandwidth, wide gear (MHz) | at most 25 | 21.55 | 20.54 | 29.03 (open) |
+| bandwidth_narrow | loop bandwidth, narrow gear (MHz) | at most 25 | 7.05 | 7.64 | 7.11 |
 | reference_spur | largest tone of the noiseless narrow gear (dBc, stretch) | at most -35 | -40.9 | -39.3 | -49.0 |
 | cold_start | reset release to the narrow gear, ratio 32 (us) | at most 4.0, ss | 2.84 | 3.10 | 2.79 |
-| (none) | rms error at the detector, wide / narrow gear (ps, estimate) | | 2.34 / 1.67 | 3.08 / 2.08 | 1.50 / 1.36 |
+| (none) | rms error at the detector, wide / narrow gear (ps, estimate) | | 2.34 / 1.68 | 3.08 / 2.08 | 1.50 / 1.36 |
 | (none) | phase margin, wide / narrow gear (degrees) | | 46 / 31 | 47 / 38 | 37 / 27 |
 | (none) | free-running ring L(1 MHz) (dBc/Hz, estimate) and flicker corner (kHz) | | -83.5, 445 | -81.3, 258 | -85.7, 640 |
-| (none) | seeded time-domain run against the linearised model, narrow-gear jitter | | +12.6 % | +6.0 % | +5.9 % |
+| (none) | seeded time-domain run against the linearised model, narrow-gear jitter | | +7.4 % | +5.9 % | +5.0 % |
 
-The narrow gear meets its bandwidth row at every corner. The wide gear's bandwidth depends on where the lock code falls within a whole fine unit, and at ff, where it falls within a twentieth of a whole unit, it gave 29.04 MHz; with no register setting that meets it at every place with the present phase margin, the row stands in `signoff/pending` (`doc/model.rst` section 7). The ring's L(1 MHz) misses the architecture's budget of -85 dBc/Hz at tt and ss, but the jitter row holds with margin. `doc/img/phase_noise_ss.png` shows the narrow gear's phase noise by source at ss, drawn by `python3 -m lickstart.plots noise` from this signoff run's `phase_noise.json`.
+The narrow gear meets its bandwidth row at every corner. The wide gear's bandwidth depends on where the lock code falls within a whole fine unit, and at ff, where it falls within a twentieth of a whole unit, it gave 29.03 MHz; with no register setting that meets it at every place with the present phase margin, the row stands in `signoff/pending` (`doc/model.rst` section 7). The ring's L(1 MHz) misses the architecture's budget of -85 dBc/Hz at tt and ss, but the jitter row holds with margin. `doc/img/phase_noise_ss.png` shows the narrow gear's phase noise by source at ss, drawn by `python3 -m lickstart.plots noise` from this signoff run's `phase_noise.json`.
 
 The signoff run ended `SIGNOFF OPEN`: 22 of the 29 spec items passed, and the seven that failed all stand in `signoff/pending` (the five rows of the logic's flow, which is not built yet, `bandwidth_wide` and `model_agreement`), and the three faults of section 3 were caught. The other block figures at each corner are in `doc/blocks.rst` section 11. Every block's bench was also run once at the four crossings of `make crossings` (slow and cold, fast and hot at 0.665 V, and both passive skews), where every run finished and no figure missed its limit (`doc/runs/crossings.rst`). The lowest fine over coarse there is 1.26, slow and cold.
 
@@ -108,17 +108,17 @@ The loop model (`make acquisition`, model) puts the narrow gear by reference cyc
 
 ## 3 Simulation cost
 
-The transistor run of the loop bench holds 627 transistors once every subcircuit is expanded, and takes a largest step of 2 ps. ngspice's own count (transient analysis time over accepted time points and transistors) gave 19.1, 18.2 and 20.5 us per transistor and accepted step (tt, ss, ff) in the signoff run above, where every run shared the 8 cores with others; the restart run at ff and ratio 28, alone on the same machine, gave 13.9 us, and the signoff run of 8fa712a on the machine of the earlier records 32.1, 31.3 and 35.4 us. The loop bench's minutes a corner, with the block fits and the logic's calibration first, then the settling run and the transistor run side by side:
+The transistor run of the loop bench holds 627 transistors once every subcircuit is expanded, and takes a largest step of 2 ps. ngspice's own count (transient analysis time over accepted time points and transistors) gave 20.0, 18.1 and 21.3 us per transistor and accepted step (tt, ss, ff) in the signoff run above, where every run shared the 8 cores with others; the restart run at ff and ratio 28, alone on the same machine, gave 13.9 us, and the signoff run of 8fa712a on the machine of the earlier records 32.1, 31.3 and 35.4 us. The loop bench's minutes a corner, with the block fits and the logic's calibration first, then the settling run and the transistor run side by side:
 
 | corner | fits and calibration | settling run | transistor run | whole bench | compared edges on transistors, before and after the restart |
 |---|---|---|---|---|---|
-| tt | 3.1 | 8.1 | 30.0 | 33.1 | 44 and 16 |
-| ss | 3.2 | 8.0 | 18.0 | 21.3 | 17 and 16 |
-| ff | 3.5 | 8.2 | 22.9 | 26.4 | 21 and 16 |
+| tt | 3.3 | 7.8 | 31.4 | 34.8 | 44 and 16 |
+| ss | 3.2 | 7.7 | 17.9 | 21.2 | 17 and 16 |
+| ff | 3.4 | 7.6 | 23.9 | 27.3 | 21 and 16 |
 
-The other benches took, a corner, from the start to the end of their command's log: the ring bench 12.0 to 12.3 minutes, the gate bench 1.8 to 4.3, the duty bench 5.4 to 7.0, the monitor bench 3.3 to 3.6, the model bench 6.0 to 7.3, and the logic bench 3.8 minutes for all three corners. In the signoff run of 8fa712a on the slower machine of the earlier records the loop bench took 57.9, 38.1 and 47.5 minutes.
+The other benches took, a corner, from the start to the end of their command's log: the ring bench 11.6 to 12.3 minutes, the gate bench 1.8 to 4.1, the duty bench 5.7 to 6.9, the monitor bench 3.2 to 3.6, the model bench 6.8 to 8.1, and the logic bench 4.7 minutes for all three corners. In the signoff run of 8fa712a on the slower machine of the earlier records the loop bench took 57.9, 38.1 and 47.5 minutes.
 
-The whole `.ci/run` of d847fdd on a clean clone in a folder of its own, with an empty HOME, on the 8 cores of this machine beside no other run, took 43.9 minutes of wall time and 252 processor minutes (user 14 998 s and system 107 s of every process, from `/usr/bin/time -v` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: under a minute of build and tests, 33.1 minutes of the spec group, whose longest run is the loop bench at tt, and 10.3 minutes of faults. signoff runs each fault as `signoff run --only =spec -j 2` on the rows it names, so the ring fault's three model runs go two at a time, and its ff run, alone at the end, took 5.3 minutes, most of them its ISF runs, whose start from the patched ring took about three times the iterations of the unpatched ring's (14 728 against 5 071 in the bias run at ff). That is inside the target of 75 minutes on this machine. Its ngspice is about 2.3 times as fast as that of the earlier records' machine (13.9 against 32 to 35 us a transistor and step), where the run of 8fa712a took 76.2 minutes and 430 processor minutes and CI's own record of c18f1fc 78.1 minutes (4683 s). Since then the model bench starts its ISF runs beside its bias run, the kicks spaced by the search's release, which took its run at ss from 3.1 minutes alone to 2.8 beside one transistor run, and the drift case is split into its supply and temperature ramps, which run side by side (the whole logic bench in 1.5 minutes); the older code was not run again on this machine, so the run above does not measure those changes apart from the machine. The loop bench's transistor run at tt, 74 reference edges at a 2 ps step, is unchanged and stays the longest path. On two cores the same processor minutes would take at least 2.1 hours.
+The whole `.ci/run` of 34696cf on a clean clone in a folder of its own, with an empty HOME, on the 8 cores of this machine beside no other run, took 44.6 minutes of wall time and 261 processor minutes (user 15 537 s and system 107 s of every process, from `/usr/bin/time -v` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: under a minute of build and tests, 34.8 minutes of the spec group, whose longest run is the loop bench at tt, and 9.3 minutes of faults. signoff runs each fault as `signoff run --only =spec -j 2` on the rows it names, so the ring fault's three model runs go two at a time: tt and ss took 5.3 and 5.0 minutes side by side, and ff 4.2 minutes alone after them, most of it its ISF runs, whose start from the patched ring takes about three times the iterations of the unpatched ring's (14 728 against 5 071 in the bias run at ff). The run of d847fdd, the same but for two ISF runs instead of three, took 43.9 minutes and 252 processor minutes, 33.1 of spec and 10.3 of faults (its ff fault run 5.3 minutes); the loop bench's transistor run at tt took 30.0 minutes there and 31.4 here, at 19.1 and 20.0 us a transistor and step. Both are inside the target of 75 minutes on this machine. Its ngspice is about 2.3 times as fast as that of the earlier records' machine (13.9 against 32 to 35 us a transistor and step), where the run of 8fa712a took 76.2 minutes and 430 processor minutes and CI's own record of c18f1fc 78.1 minutes (4683 s). Since c18f1fc the model bench starts its ISF runs beside its bias run, the kicks spaced by the search's release and shared by three runs, and the drift case is split into its supply and temperature ramps, which run side by side (the whole logic bench in 1.5 minutes alone); the older code was not run again on this machine, so these runs do not measure those changes apart from the machine. The loop bench's transistor run at tt, 74 reference edges at a 2 ps step, is unchanged and stays the longest path. On two cores the same processor minutes would take at least 2.2 hours.
 
 signoff starts its runs in the order of the specification's rows, eight at a time, so the three loop benches start first. Every other bench runs at the lowest priority (`nice -n 19`) and gives way to them. A bench's own workers count against the same 8 cores: the loop bench uses three ngspice processes for its fits and then two (the settling run and the transistor run), the model bench three for its block runs and four more for its bias run and its three ISF runs and then its short noise runs, the monitor bench two, the logic bench three Icarus processes (one for each drift case and one for the other cases), and the ring, gate and duty benches one each. At their peaks the three loop benches and the three model benches hold 30 processes, and in the run of 8fa712a (before the change to `nice -n 19`) the load stood at 11 to 14 on the 8 cores for most of the first hour.
 
@@ -128,7 +128,7 @@ The faults that CI plants are these, each a slip that a designer could make, as 
 |---|---|---|
 | `logic_band_sign` | the band search moves the coarse code against the measured error | logic bench (`logic_bench`; 21 failed checks in the fault run) |
 | `gate_hold_clock` | the clock gate's hold latch has its clock pins swapped, so it is open while `ck` is high | gate bench (`gate_pulse`; shortest pulse 5.79 % of the period at ss, and under 45 % at every corner, in the fault run) |
-| `ring_prop_unit` | the ring's quarter-unit element is drawn from the one-unit cell | model bench (`bandwidth_narrow`; 26.17, 25.27 and 27.23 MHz at tt, ss and ff in the fault run, model figures) |
+| `ring_prop_unit` | the ring's quarter-unit element is drawn from the one-unit cell | model bench (`bandwidth_narrow`; 26.16, 25.27 and 27.21 MHz at tt, ss and ff in the fault run, model figures) |
 
 ## 4 Layout of the sources
 
