@@ -489,8 +489,8 @@ def check_error(base, other, curve, period):
 def measure(at, folder, pool, coarse, units, prop=0, checks=False, period=None):
     """Ring ISF and device noise, refbuf and detector noise at one corner, from transistor runs.
 
-    pool is an executor, or a pair of them: the first for the bias and ISF transients, the second for the
-    short runs. period, when given, is a period of the ring at these codes that spaces the kicks, and the ISF
+    pool is the executor of every run: the bias and ISF transients first, then the short runs. period, when
+    given, is a period of the ring at these codes that spaces the kicks, and the ISF
     runs are queued at once behind the bias run; without it the bias run ends first and gives the period. The
     kicks' places are read from the kicked copies' own edges either way, so the spacing only spreads them
     over the cycle."""
@@ -498,15 +498,14 @@ def measure(at, folder, pool, coarse, units, prop=0, checks=False, period=None):
     began = time.monotonic()
     codes = code_params(coarse, units, prop)
     minutes = {}
-    pool, side = pool if isinstance(pool, tuple) else (pool, pool)
 
-    def timed(name, function, *arguments, into=pool):
+    def timed(name, function, *arguments):
         def run():
             start = time.monotonic()
             result = function(*arguments)
             minutes[name] = (time.monotonic() - start) / 60
             return result
-        return into.submit(run)
+        return pool.submit(run)
 
     if period is not None and not (math.isfinite(period) and period > 0):
         raise SourcesError(f"a ring period of {period!r} s spaces no kicks")
@@ -528,10 +527,10 @@ def measure(at, folder, pool, coarse, units, prop=0, checks=False, period=None):
                                                  ("double", STEP, 2 * KICK_CHARGE))}
 
     # short runs, queued behind the ISF run
-    refbuf = timed("refbuf", refbuf_noise, at, folder / "refbuf", into=side)
-    detector = timed("detector", detector_noise, at, folder / "bbpd", into=side)
+    refbuf = timed("refbuf", refbuf_noise, at, folder / "refbuf")
+    detector = timed("detector", detector_noise, at, folder / "bbpd")
     noise_runs = [timed(f"noise{index}", node_noise, at, folder / f"noise{index:02d}", codes,
-                        {node: volts[node][index] for node in NODES}, into=side)
+                        {node: volts[node][index] for node in NODES})
                   for index in range(BIAS_POINTS)]
 
     # ISF from the long runs, their kicks joined; the period is the mean of theirs

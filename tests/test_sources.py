@@ -277,8 +277,7 @@ class Stop(Exception):
     pass
 
 
-@pytest.mark.parametrize("paired", [True, False])
-def test_isf_runs_keep_their_pool_and_the_short_runs_queue_behind(monkeypatch, tmp_path, paired):
+def test_the_short_runs_queue_behind_the_isf_runs(monkeypatch, tmp_path):
     pools, folders = [], []
 
     def run(at, folder, *arguments):
@@ -295,12 +294,10 @@ def test_isf_runs_keep_their_pool_and_the_short_runs_queue_behind(monkeypatch, t
     monkeypatch.setattr(sources, "settled_edges", settled)
     isf = Pool("isf", pools)
     with pytest.raises(Stop):
-        sources.measure(spice.Corner("tt", "tt", 0.7, 25.0), tmp_path, (isf, Pool("side", pools)) if paired else isf,
-                        33, 32)
-    short = "side" if paired else "isf"
+        sources.measure(spice.Corner("tt", "tt", 0.7, 25.0), tmp_path, isf, 33, 32)
     names = ["refbuf", "bbpd"] + [f"noise{index:02d}" for index in range(sources.BIAS_POINTS)]
     isf_runs = [("isf", f"isf{part}") for part in range(sources.ISF_RUNS)]
-    assert list(zip(pools, folders)) == [("isf", "bias")] + isf_runs + [(short, name) for name in names]
+    assert list(zip(pools, folders)) == [("isf", "bias")] + isf_runs + [("isf", name) for name in names]
 
 
 # ---------------------------------------------------------------------------
