@@ -118,7 +118,7 @@ The transistor run of the loop bench holds 627 transistors once every subcircuit
 
 The other benches took, a corner, from the start to the end of their command's log: the ring bench 11.6 to 12.3 minutes, the gate bench 1.8 to 4.1, the duty bench 5.7 to 6.9, the monitor bench 3.2 to 3.6, the model bench 6.8 to 8.1, and the logic bench 4.7 minutes for all three corners. In the signoff run of 8fa712a on the slower machine of the earlier records the loop bench took 57.9, 38.1 and 47.5 minutes.
 
-The whole `.ci/run` of 34696cf on a clean clone in a folder of its own, with an empty HOME, on the 8 cores of this machine beside no other run, took 44.6 minutes of wall time and 261 processor minutes (user 15 537 s and system 107 s of every process, from `/usr/bin/time -v` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: under a minute of build and tests, 34.8 minutes of the spec group, whose longest run is the loop bench at tt, and 9.3 minutes of faults. signoff runs each fault as `signoff run --only =spec -j 2` on the rows it names, so the ring fault's three model runs go two at a time: tt and ss took 5.3 and 5.0 minutes side by side, and ff 4.2 minutes alone after them, most of it its ISF runs, whose start from the patched ring takes about three times the iterations of the unpatched ring's (14 728 against 5 071 in the bias run at ff). The run of d847fdd, the same but for two ISF runs instead of three, took 43.9 minutes and 252 processor minutes, 33.1 of spec and 10.3 of faults (its ff fault run 5.3 minutes); the loop bench's transistor run at tt took 30.0 minutes there and 31.4 here, at 19.1 and 20.0 us a transistor and step. Both are inside the target of 75 minutes on this machine. Its ngspice is about 2.3 times as fast as that of the earlier records' machine (13.9 against 32 to 35 us a transistor and step), where the run of 8fa712a took 76.2 minutes and 430 processor minutes and CI's own record of c18f1fc 78.1 minutes (4683 s). Since c18f1fc the model bench starts its ISF runs beside its bias run, the kicks spaced by the search's release and shared by three runs, and the drift case is split into its supply and temperature ramps, which run side by side (the whole logic bench in 1.5 minutes alone); the older code was not run again on this machine, so these runs do not measure those changes apart from the machine. The loop bench's transistor run at tt, 74 reference edges at a 2 ps step, is unchanged and stays the longest path. On two cores the same processor minutes would take at least 2.2 hours.
+The whole `.ci/run` of 34696cf on a clean clone in a folder of its own, with an empty HOME, on the 8 cores of this machine beside no other run, took 44.6 minutes of wall time and 261 processor minutes (user 15 537 s and system 107 s of every process, from `/usr/bin/time -v` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: under a minute of build and tests, 34.8 minutes of the spec group, whose longest run is the loop bench at tt, and 9.3 minutes of faults. signoff runs each fault as `signoff run --only =spec -j 2` on the rows it names, so the ring fault's three model runs go two at a time: tt and ss took 5.3 and 5.0 minutes side by side, and ff 4.2 minutes alone after them, most of it its ISF runs, whose start from the patched ring takes about three times the iterations of the unpatched ring's (14 728 against 5 071 in the bias run at ff). The run of d847fdd, the same but for two ISF runs instead of three, took 43.9 minutes and 252 processor minutes, 33.1 of spec and 10.3 of faults (its ff fault run 5.3 minutes); the loop bench's transistor run at tt took 30.0 minutes there and 31.4 here, at 19.1 and 20.0 us a transistor and step. The run of 3768344, which only tidies how the model bench hands its runs to one pool, gave the same figures in every row and took 46.2 minutes and 273 processor minutes (user 16 250 s, system 111 s), 36.2 of spec, its loop transistor run at tt 32.4 minutes at 20.6 us, and 9.5 of faults. All three are inside the target of 75 minutes and the limit of 120 on this machine. Its ngspice is about 2.3 times as fast as that of the earlier records' machine (13.9 against 32 to 35 us a transistor and step), where the run of 8fa712a took 76.2 minutes and 430 processor minutes and CI's own record of c18f1fc 78.1 minutes (4683 s). Since c18f1fc the model bench starts its ISF runs beside its bias run, the kicks spaced by the search's release and shared by three runs, and the drift case is split into its supply and temperature ramps, which run side by side (the whole logic bench in 1.5 minutes alone); the older code was not run again on this machine, so these runs do not measure those changes apart from the machine. The loop bench's transistor run at tt, 74 reference edges at a 2 ps step, is unchanged and stays the longest path. On two cores the same processor minutes would take at least 2.2 hours.
 
 signoff starts its runs in the order of the specification's rows, eight at a time, so the three loop benches start first. Every other bench runs at the lowest priority (`nice -n 19`) and gives way to them. A bench's own workers count against the same 8 cores: the loop bench uses three ngspice processes for its fits and then two (the settling run and the transistor run), the model bench three for its block runs and four more for its bias run and its three ISF runs and then its short noise runs, the monitor bench two, the logic bench three Icarus processes (one for each drift case and one for the other cases), and the ring, gate and duty benches one each. At their peaks the three loop benches and the three model benches hold 30 processes, and in the run of 8fa712a (before the change to `nice -n 19`) the load stood at 11 to 14 on the 8 cores for most of the first hour.
 
