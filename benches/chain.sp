@@ -192,7 +192,7 @@ xdiv678  ck4 rel_div sel1 sel0 seight2 seight1 seight0 div vdd 0 div678
 xcntfe   ck4 clr count7 count6 count5 count4 count3 count2 count1 count0 vdd 0 cntfe
 xckgate  ck gate_en gck vdd 0 ckgate
 xoutbuf  gck ck_tx vdd 0 outbuf
-cload    ck_tx 0 10f
+cload    ck_tx 0 {10f*cscale}
 
 * logic inputs: one flip-flop D pin and its route on each block output
 cearly_pin    early   0 {dpin}

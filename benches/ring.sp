@@ -49,7 +49,7 @@ xload1  ck4 load1 vdd 0 div4_load
 xload2  ck4 load2 vdd 0 div4_load
 xckgate ck vdd gck vdd 0 ckgate
 xoutbuf gck ck_tx vdd 0 outbuf
-cload   ck_tx 0 10f
+cload   ck_tx 0 {10f*cscale}
 
 * supply charge, for the power over whole periods
 bcharge 0 charge i={-i(vsup)}

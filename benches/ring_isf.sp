@@ -62,7 +62,7 @@ xload1_r  ck4_r load1_r vdd 0 div4_load
 xload2_r  ck4_r load2_r vdd 0 div4_load
 xckgate_r ck_r vdd gck_r vdd 0 ckgate
 xoutbuf_r gck_r tx_r vdd 0 outbuf
-cload_r   tx_r 0 10f
+cload_r   tx_r 0 {10f*cscale}
 
 * ---------------------------------------------------------------------------
 * copy kicked on node1
@@ -75,7 +75,7 @@ xload1_1  ck4_1 load1_1 vdd 0 div4_load
 xload2_1  ck4_1 load2_1 vdd 0 div4_load
 xckgate_1 ck_1 vdd gck_1 vdd 0 ckgate
 xoutbuf_1 gck_1 tx_1 vdd 0 outbuf
-cload_1   tx_1 0 10f
+cload_1   tx_1 0 {10f*cscale}
 ikick1 0 x1.node1 pulse(0 {ikick} {tkick} {tedge} {tedge} {twidth} {tspace})
 
 * ---------------------------------------------------------------------------
@@ -89,7 +89,7 @@ xload1_2  ck4_2 load1_2 vdd 0 div4_load
 xload2_2  ck4_2 load2_2 vdd 0 div4_load
 xckgate_2 ck_2 vdd gck_2 vdd 0 ckgate
 xoutbuf_2 gck_2 tx_2 vdd 0 outbuf
-cload_2   tx_2 0 10f
+cload_2   tx_2 0 {10f*cscale}
 ikick2 0 x2.node2 pulse(0 {ikick} {tkick} {tedge} {tedge} {twidth} {tspace})
 
 * ---------------------------------------------------------------------------
@@ -103,7 +103,7 @@ xload1_3  ck4_3 load1_3 vdd 0 div4_load
 xload2_3  ck4_3 load2_3 vdd 0 div4_load
 xckgate_3 ck_3 vdd gck_3 vdd 0 ckgate
 xoutbuf_3 gck_3 tx_3 vdd 0 outbuf
-cload_3   tx_3 0 10f
+cload_3   tx_3 0 {10f*cscale}
 ikick3 0 x3.node3 pulse(0 {ikick} {tkick} {tedge} {tedge} {twidth} {tspace})
 
 * The standby state seeds the operating point, as in the ring bench.
