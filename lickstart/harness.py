@@ -45,6 +45,9 @@ class Slot:
     monitor_down: int = 0
     presets: int = 0             # div678_start, div4_start as the PRESETS register
     clr: int = 0                 # cntfe's clear
+    integral: int = 0            # the filter's integral, 1/64 unit
+    acquiring: int = 0           # the filter in its acquisition
+    band: int = 0                # band step in force, whole fine units as the BAND register
 
 
 @dataclass
@@ -189,7 +192,9 @@ class Harness:
                                error=oscillator.phase_error(seconds) if present else None,
                                monitor_end=int(dut.monitor_end.value), monitor_up=int(dut.monitor_up.value),
                                monitor_down=int(dut.monitor_down.value),
-                               presets=driven["start678"] << 2 | driven["start4"], clr=driven["clr"]))
+                               presets=driven["start678"] << 2 | driven["start4"], clr=driven["clr"],
+                               integral=self.read("integral"), acquiring=self.read("acquiring"),
+                               band=self.read("band_step")))
         return self.slots[-1]
 
     def retime(self, seconds):

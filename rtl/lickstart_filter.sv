@@ -22,6 +22,7 @@ module lickstart_filter (
     output logic [63:0] fine,
     output logic [1:0]  prop,
     output logic        narrow,
+    output logic        acquiring,
     output logic [12:0] integral
 );
 
@@ -72,7 +73,6 @@ module lickstart_filter (
     logic [5:0]        accumulator;
     logic [WINDOW-2:0] history;
     logic [WINDOW-2:0] history_valid;
-    logic              acquiring;
     logic [4:0]        changes_seen;
     logic              started;
     logic              narrow_held;

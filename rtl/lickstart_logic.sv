@@ -37,6 +37,7 @@ module lickstart_logic (
     logic [6:0]  manual_units;
     logic [4:0]  manual_trim;
     logic [4:0]  manual_presets;
+    logic [7:0]  manual_band;
     logic [5:0]  ki_acquire;
     logic [5:0]  ki_wide;
     logic [5:0]  ki_narrow;
@@ -65,12 +66,14 @@ module lickstart_logic (
     logic [6:0]        search_coarse;
     logic [6:0]        search_units;
     logic [7:0]        band_units;
+    logic [7:0]        band_step;
     logic              filter_preset;
     logic              filter_enable;
     logic              acquire_skip;
     logic [12:0]       integ_init;
     logic [12:0]       integral;
     logic              narrow;
+    logic              acquiring;
     logic              lost_phase;
     logic              lost_frequency;
     logic              decision;
@@ -117,6 +120,7 @@ module lickstart_logic (
         .manual_units    (manual_units),
         .manual_trim     (manual_trim),
         .manual_presets  (manual_presets),
+        .manual_band     (manual_band),
         .ki_acquire      (ki_acquire),
         .ki_wide         (ki_wide),
         .ki_narrow       (ki_narrow),
@@ -132,7 +136,7 @@ module lickstart_logic (
         .units           (integral[12:6]),
         .trim            (trim),
         .presets         ({div678_start, div4_start}),
-        .band_units      (band_units),
+        .band_units      (band_step),
         .state           (state_code)
     );
 
@@ -207,6 +211,7 @@ module lickstart_logic (
         .fine            (fine),
         .prop            (prop),
         .narrow          (narrow),
+        .acquiring       (acquiring),
         .integral        (integral)
     );
 
@@ -225,6 +230,7 @@ module lickstart_logic (
         .manual_units   (manual_units),
         .manual_trim    (manual_trim),
         .manual_presets (manual_presets),
+        .manual_band    (manual_band),
         .prop_acquire   (prop_acquire),
         .prop_wide      (prop_wide),
         .prop_narrow    (prop_narrow),
@@ -235,6 +241,7 @@ module lickstart_logic (
         .search_units   (search_units),
         .band_units     (band_units),
         .narrow         (narrow),
+        .acquiring      (acquiring),
         .integral       (integral),
         .filter_preset  (filter_preset),
         .filter_enable  (filter_enable),
@@ -258,6 +265,7 @@ module lickstart_logic (
         .holdover_arm   (holdover_arm),
         .decision       (decision),
         .moving         (moving),
+        .band_step      (band_step),
         .state_code     (state_code)
     );
 

@@ -19,6 +19,7 @@ module lickstart_registers (
     output logic [6:0]  manual_units,
     output logic [4:0]  manual_trim,
     output logic [4:0]  manual_presets,
+    output logic [7:0]  manual_band,
     output logic [5:0]  ki_acquire,
     output logic [5:0]  ki_wide,
     output logic [5:0]  ki_narrow,
@@ -67,6 +68,7 @@ module lickstart_registers (
             manual_units    <= 7'd32;
             manual_trim     <= '0;
             manual_presets  <= '0;
+            manual_band     <= '0;
             ki_acquire      <= 6'd12;
             ki_wide         <= 6'd2;
             ki_narrow       <= 6'd1;
@@ -100,6 +102,7 @@ module lickstart_registers (
                     UNITS:   manual_units    <= reg_wdata[6:0];
                     TRIM:    manual_trim     <= reg_wdata[4:0];
                     PRESETS: manual_presets  <= reg_wdata[4:0];
+                    BAND:    manual_band     <= reg_wdata;
                     default: ;
                 endcase
         end

@@ -64,18 +64,22 @@ module lickstart_search (
     assign error  = $signed({1'b0, sum}) - target;
 
     // Units for an error, in the window that counted it: 64 cycles weigh an
-    // edge twice. Rounded to the nearest unit.
-    function automatic logic signed [11:0] correction(logic signed [12:0] edge_error, logic [7:0] cycles);
+    // edge twice. Rounded to the nearest unit. The gain is an argument,
+    // because a simulator re-evaluates a continuous assignment only on the
+    // function's arguments, and a change of sel with a first error of zero
+    // left first_units unknown.
+    function automatic logic signed [11:0] correction(logic signed [12:0] edge_error, logic [7:0] cycles,
+                                                      logic [12:0] edge_gain);
         logic signed [25:0] scaled;
-        scaled = 26'(edge_error) * $signed({1'b0, gain});
+        scaled = 26'(edge_error) * $signed({1'b0, edge_gain});
         if (cycles == 8'd64)
             scaled = scaled <<< 1;
         return 12'((scaled + 26'sd8) >>> 4);
     endfunction
 
-    assign first_units  = 9'($signed({2'b00, MIDDLE})) + 9'(correction(first_error, 8'd64));
-    assign second_units = 9'($signed({2'b00, units})) + 9'(correction(error, 8'd128));
-    assign band_step    = correction((base == 7'd127) ? error - first_error : first_error - error, 8'd64);
+    assign first_units  = 9'($signed({2'b00, MIDDLE})) + 9'(correction(first_error, 8'd64, gain));
+    assign second_units = 9'($signed({2'b00, units})) + 9'(correction(error, 8'd128, gain));
+    assign band_step    = correction((base == 7'd127) ? error - first_error : first_error - error, 8'd64, gain);
 
     // -----------------------------------------------------------------------
     // Sequence

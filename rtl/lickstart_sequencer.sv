@@ -15,6 +15,7 @@ module lickstart_sequencer (
     input  logic [6:0]  manual_units,
     input  logic [4:0]  manual_trim,
     input  logic [4:0]  manual_presets,
+    input  logic [7:0]  manual_band,
     input  logic [2:0]  prop_acquire,
     input  logic [1:0]  prop_wide,
     input  logic [1:0]  prop_narrow,
@@ -27,6 +28,7 @@ module lickstart_sequencer (
     input  logic [7:0]  band_units,
 
     input  logic        narrow,
+    input  logic        acquiring,
     input  logic [12:0] integral,
     output logic        filter_preset,
     output logic        filter_enable,
@@ -52,6 +54,7 @@ module lickstart_sequencer (
     output logic        holdover_arm,
     output logic        decision,
     output logic        moving,
+    output logic [7:0]  band_step,
     output logic [3:0]  state_code
 );
 
@@ -84,6 +87,7 @@ module lickstart_sequencer (
     logic        holdover_event;
     logic [5:0]  ratio_last;
     logic [4:0]  presets_kept;
+    logic [12:0] mean_kept;
     logic        realigned;
 
     // Detector decision, sampled half a cycle after it is made
@@ -167,6 +171,28 @@ module lickstart_sequencer (
                            : within_bank($signed({3'b0, mean}) + $signed({2'b0, step_down}) - $signed({3'b0, half_acquire}));
 
     // -----------------------------------------------------------------------
+    // Mean code over a stop
+    // -----------------------------------------------------------------------
+    // A running filter's mean is its integral plus half the weight that its
+    // phase toggles, and a preset not yet loaded adds that of the phase it
+    // will start in. REALIGN holds the filter at the mean kept on entry. A
+    // wake goes back into the acquisition if the filter was acquiring, so
+    // that an interrupted move keeps its pull-in, and into the wide gear
+    // otherwise.
+    logic [12:0] half_running;
+    logic [12:0] current_mean;
+    logic        resume_acquire;
+    logic [12:0] wake_init;
+
+    assign half_running   = narrow ? half_narrow : (acquiring ? half_acquire : half_wide);
+    assign current_mean   = (state == REALIGN) ? mean_kept
+                          : filter_preset      ? integ_init + (acquire_skip ? half_wide : half_acquire)
+                          :                      integral + half_running;
+    assign resume_acquire = (state != REALIGN) && (filter_preset ? !acquire_skip : acquiring);
+    assign wake_init      = within_bank($signed({3'b0, current_mean})
+                                        - $signed({3'b0, resume_acquire ? half_acquire : half_wide}));
+
+    // -----------------------------------------------------------------------
     // Trial restarts
     // -----------------------------------------------------------------------
     // A restart takes four reference cycles. Step 0 drops run, so the
@@ -242,6 +268,7 @@ module lickstart_sequencer (
             holdover_last <= 1'b0;
             ratio_last    <= '0;
             presets_kept  <= '0;
+            mean_kept     <= '0;
             realigned     <= 1'b0;
             band          <= '0;
             stepped       <= '0;
@@ -288,20 +315,25 @@ module lickstart_sequencer (
                         filter_enable <= 1'b0;
                         integ_init    <= 13'd2048;
                         if (manual) begin
-                            // Manual start. WAKE is entered at step 1, so it
-                            // releases the ring on the next edge. clr drops
-                            // here because the monitor and the lock detector
-                            // need cntfe counting once locked.
-                            state         <= WAKE;
-                            step          <= 2'd1;
-                            coarse        <= manual_coarse;
-                            trim          <= manual_trim;
-                            {div678_start, div4_start} <= manual_presets;
-                            acquire_skip  <= 1'b1;
-                            clr           <= 1'b0;
-                            integ_init    <= within_bank($signed({3'b0, manual_units, 6'b100000})
-                                                         + $signed({3'b0, half_narrow})
-                                                         - $signed({3'b0, half_wide}));
+                            // Manual start, held while standby is requested.
+                            // WAKE is entered at step 1, so it releases the
+                            // ring on the next edge. clr drops here because
+                            // the monitor and the lock detector need cntfe
+                            // counting once locked.
+                            if (!standby) begin
+                                state         <= WAKE;
+                                step          <= 2'd1;
+                                coarse        <= manual_coarse;
+                                trim          <= manual_trim;
+                                {div678_start, div4_start} <= manual_presets;
+                                band          <= {manual_band, 6'b000000};
+                                stepped       <= '0;
+                                acquire_skip  <= 1'b1;
+                                clr           <= 1'b0;
+                                integ_init    <= within_bank($signed({3'b0, manual_units, 6'b100000})
+                                                             + $signed({3'b0, half_narrow})
+                                                             - $signed({3'b0, half_wide}));
+                            end
                         end else if (cycle == 5'(HOLD_CYCLES - 1)) begin
                             state        <= SEARCH;
                             search_start <= 1'b1;
@@ -365,7 +397,9 @@ module lickstart_sequencer (
                     end
 
                     // Trim by successive approximation: an early edge keeps
-                    // the bit, because more delay moves the edge later.
+                    // the bit, because more delay moves the edge later. A
+                    // cold start under a standby request rests in STANDBY
+                    // once the trim is refined.
                     TRIM, REFINE: begin
                         run_ring      <= (step != 2'd0);
                         run_div       <= (step != 2'd0);
@@ -375,6 +409,8 @@ module lickstart_sequencer (
                                 trim  <= early_sampled ? trim : trim_result;
                                 if (state == TRIM)
                                     state <= START;
+                                else if (standby)
+                                    state <= STANDBY;
                                 else
                                     state <= RESUME;
                                 step  <= '0;
@@ -388,20 +424,29 @@ module lickstart_sequencer (
                     end
 
                     // Phase-aligned restart: into the acquisition after the
-                    // search, into the wide gear after refinement, standby or
-                    // a manual start.
+                    // search, into the wide gear after refinement, and after
+                    // standby or a manual start from the preset that STANDBY
+                    // or HOLD left.
                     START, RESUME, WAKE:
-                        if (step == 2'd0) begin
+                        if (state != START && standby) begin
+                            state         <= STANDBY;
+                            gate_en       <= 1'b0;
+                            filter_enable <= 1'b0;
+                            cycle         <= '0;
+                            learn         <= 1'b0;
+                        end else if (step == 2'd0) begin
                             run_ring      <= 1'b0;
                             run_div       <= 1'b0;
                             filter_preset <= 1'b1;
                             filter_enable <= 1'b0;
-                            acquire_skip  <= (state != START);
-                            if (state == START)
-                                integ_init <= within_bank($signed({3'b0, search_units, 6'b0})
+                            if (state == START) begin
+                                acquire_skip <= 1'b0;
+                                integ_init   <= within_bank($signed({3'b0, search_units, 6'b0})
                                                             - $signed({3'b0, half_acquire}));
-                            else
-                                integ_init <= within_bank($signed({3'b0, mean}) - $signed({3'b0, half_wide}));
+                            end else if (state == RESUME) begin
+                                acquire_skip <= 1'b1;
+                                integ_init   <= within_bank($signed({3'b0, mean}) - $signed({3'b0, half_wide}));
+                            end
                         end else begin
                             run_ring      <= 1'b1;
                             run_div       <= 1'b1;
@@ -417,11 +462,12 @@ module lickstart_sequencer (
                     // refinement, after any other restart into lock (refinement's,
                     // a wake, the reference's return, a band move or the
                     // fallback from a loss of lock) into tracking. Outside the
-                    // cold start the loss-of-lock and holdover detectors are
-                    // live. An integral that sits at its clamp moves the band
-                    // one towards the clamp's side while a band is left and
-                    // the moves from the clamp are fewer than CLAMP_MOVES; else
-                    // a new search, or in the cold start, whose search has just
+                    // cold start a standby request, the holdover detector and
+                    // the loss-of-lock detector are acted on, in that order.
+                    // An integral that sits at its clamp moves the band one
+                    // towards the clamp's side while a band is left and the
+                    // moves from the clamp are fewer than CLAMP_MOVES; else a
+                    // new search, or in the cold start, whose search has just
                     // run, the alarm.
                     ACQUIRE: begin
                         filter_preset <= 1'b0;
@@ -434,11 +480,19 @@ module lickstart_sequencer (
                             cycle       <= '0;
                             moving      <= 1'b0;
                             clamp_moves <= '0;
+                        end else if (!cold && standby) begin
+                            state         <= STANDBY;
+                            gate_en       <= 1'b0;
+                            filter_enable <= 1'b0;
+                            cycle         <= '0;
+                            learn         <= 1'b0;
                         end else if (!cold && holdover_event) begin
                             state         <= REALIGN;
                             filter_enable <= 1'b0;
                             step          <= '0;
                             cycle         <= '0;
+                            mean_kept     <= current_mean;
+                            presets_kept  <= {div678_start, div4_start};
                             moving        <= 1'b0;
                             learn         <= 1'b0;
                         end else if (!cold && (lost_phase || lost_frequency)) begin
@@ -510,23 +564,32 @@ module lickstart_sequencer (
                     // moves the coarse code one band and offsets the integral
                     // by the band's measured step, and the filter reacquires
                     // from there in ACQUIRE with locked low. A loss of lock in
-                    // phase falls back to the wide gear with the gate open, the
-                    // integral preset to keep the mean frequency as in WAKE; a
-                    // loss in frequency (the monitor) starts a new search.
+                    // phase falls back into the acquisition with the gate
+                    // open, from the same mean code, because the wide gear's
+                    // integral slews too slowly for a supply step of 0.5 mV;
+                    // a loss in frequency (the monitor) starts a new search.
                     LOCKED: begin
                         filter_preset <= 1'b0;
                         acquire_skip  <= 1'b0;
                         clamp_moves   <= '0;
-                        if (holdover_event || lost_phase || lost_frequency || standby) begin
+                        if (standby || holdover_event || lost_phase || lost_frequency) begin
                             moving <= 1'b0;
                             learn  <= 1'b0;
                         end
-                        if (holdover_event) begin
+                        if (standby) begin
+                            state         <= STANDBY;
+                            gate_en       <= 1'b0;
+                            locked        <= 1'b0;
+                            filter_enable <= 1'b0;
+                            cycle         <= '0;
+                        end else if (holdover_event) begin
                             state         <= REALIGN;
                             filter_enable <= 1'b0;
                             locked        <= 1'b0;
                             step          <= '0;
                             cycle         <= '0;
+                            mean_kept     <= current_mean;
+                            presets_kept  <= {div678_start, div4_start};
                         end else if (lost_frequency) begin
                             state         <= SEARCH;
                             search_start  <= 1'b1;
@@ -538,13 +601,7 @@ module lickstart_sequencer (
                             cold          <= 1'b0;
                             locked        <= 1'b0;
                             filter_preset <= 1'b1;
-                            acquire_skip  <= 1'b1;
-                            integ_init    <= within_bank($signed({3'b0, mean}) - $signed({3'b0, half_wide}));
-                        end else if (standby) begin
-                            state   <= STANDBY;
-                            gate_en <= 1'b0;
-                            locked  <= 1'b0;
-                            cycle   <= '0;
+                            integ_init    <= within_bank($signed({3'b0, mean}) - $signed({3'b0, half_acquire}));
                         end else if (narrow && !filter_preset && track) begin
                             state         <= ACQUIRE;
                             locked        <= 1'b0;
@@ -560,20 +617,37 @@ module lickstart_sequencer (
                     end
 
                     // The gate closes first, and the ring and dividers are
-                    // held two cycles later with every code kept. cntfe is
-                    // cleared with them, because with ck4 resting it would
-                    // keep its state only dynamically.
+                    // held two cycles later with every code kept. The filter
+                    // is held in preset at the wake's integral from the first
+                    // cycle. cntfe is cleared with the hold, because with ck4
+                    // resting it would keep its state only dynamically. A hold
+                    // waits while holdover is high, so that the dividers run
+                    // until the detector has seen the reference back. A wake
+                    // after ALARM returns to it.
                     STANDBY: begin
                         gate_en       <= 1'b0;
+                        locked        <= 1'b0;
                         filter_enable <= 1'b0;
+                        if (cycle == 5'd0) begin
+                            filter_preset <= 1'b1;
+                            integ_init    <= wake_init;
+                            acquire_skip  <= !resume_acquire;
+                        end
                         if (cycle == 5'd2) begin
-                            run_ring <= 1'b0;
-                            run_div  <= 1'b0;
-                            clr      <= 1'b1;
+                            if (holdover_ref)
+                                cycle <= cycle;
+                            else begin
+                                run_ring <= 1'b0;
+                                run_div  <= 1'b0;
+                                clr      <= 1'b1;
+                            end
                         end
                         if (cycle > 5'd3 && !standby) begin
-                            state <= WAKE;
-                            step  <= '0;
+                            if (alarm)
+                                state <= ALARM;
+                            else
+                                state <= WAKE;
+                            step <= '0;
                         end
                     end
 
@@ -585,24 +659,45 @@ module lickstart_sequencer (
                     // of the dividers alone, timed as PRESET's, step from
                     // the restart's count plus three one ring edge earlier
                     // until the decision is early, with the gate open and
-                    // the filter held at the lock's mean code. The early
+                    // the filter held at the kept mean code. The early
                     // trial's dividers run on, up to a ring period early, and
                     // the filter starts in its acquisition, because the wide
                     // gear's pull-in from a whole period runs long enough to
-                    // trip the loss-of-lock detector.
+                    // trip the loss-of-lock detector. The trials wait, with
+                    // the dividers running, until holdover falls, and a
+                    // second gap sets it again and starts them over, because
+                    // a decision taken across a gap is meaningless. A
+                    // standby request restores the restart's presets for the
+                    // wake.
                     REALIGN: begin
                         filter_enable <= 1'b0;
                         run_div       <= (step != 2'd0);
-                        if (cycle == 5'd0) begin
+                        if (standby) begin
+                            state         <= STANDBY;
+                            gate_en       <= 1'b0;
+                            cycle         <= '0;
+                            run_div       <= 1'b1;
+                            filter_preset <= 1'b1;
+                            acquire_skip  <= 1'b1;
+                            integ_init    <= within_bank($signed({3'b0, mean_kept}) - $signed({3'b0, half_wide}));
+                            {div678_start, div4_start} <= presets_kept;
+                        end else if (holdover_ref) begin
+                            cycle         <= '0;
+                            step          <= '0;
+                            run_div       <= 1'b1;
                             realigned     <= 1'b0;
-                            presets_kept  <= {div678_start, div4_start};
-                            count         <= realign_first(edges_for({div678_start, div4_start}, ratio), ratio);
-                            {div678_start, div4_start} <= presets_for(realign_first(edges_for({div678_start,
-                                                                      div4_start}, ratio), ratio), ratio);
+                            filter_preset <= 1'b1;
+                            acquire_skip  <= 1'b1;
+                            integ_init    <= mean_kept;
+                        end else if (cycle == 5'd0) begin
+                            realigned     <= 1'b0;
+                            count         <= realign_first(edges_for(presets_kept, ratio), ratio);
+                            {div678_start, div4_start} <= presets_for(realign_first(edges_for(presets_kept,
+                                                                      ratio), ratio), ratio);
                             trials        <= '0;
                             filter_preset <= 1'b1;
                             acquire_skip  <= 1'b1;
-                            integ_init    <= within_bank($signed({3'b0, mean}));
+                            integ_init    <= mean_kept;
                         end else if (realigned) begin
                             realigned     <= 1'b0;
                             filter_preset <= 1'b0;
@@ -615,7 +710,7 @@ module lickstart_sequencer (
                                 realigned     <= 1'b1;
                                 acquire_skip  <= 1'b0;
                                 {div678_start, div4_start} <= presets_kept;
-                                integ_init    <= within_bank($signed({3'b0, integral}) - $signed({3'b0, half_acquire}));
+                                integ_init    <= within_bank($signed({3'b0, mean_kept}) - $signed({3'b0, half_acquire}));
                             end else begin
                                 count  <= earlier_edge(count, ratio);
                                 {div678_start, div4_start} <= presets_for(earlier_edge(count, ratio), ratio);
@@ -629,6 +724,10 @@ module lickstart_sequencer (
                         gate_en       <= 1'b0;
                         locked        <= 1'b0;
                         filter_enable <= 1'b0;
+                        if (standby) begin
+                            state <= STANDBY;
+                            cycle <= '0;
+                        end
                     end
 
                     default:
@@ -636,14 +735,15 @@ module lickstart_sequencer (
                 endcase
         end
 
-    // The loss-of-lock detector and the holdover detector watch every restart
-    // into lock but the cold start's first acquisition; the monitor's windows
-    // run in tracking only.
+    // The loss-of-lock detector watches every restart into lock but the cold
+    // start's first acquisition, and the holdover detector REALIGN as well;
+    // the monitor's windows run in tracking only.
     assign at_clamp       = (integral == '0) || (integral == FULL);
     assign monitor_enable = (state == LOCKED) & ~holdover_ref;
     assign lock_enable    = ((state == LOCKED) | ((state == ACQUIRE) & ~cold)) & ~holdover_ref;
-    assign holdover_arm   = (state == LOCKED) | ((state == ACQUIRE) & ~cold);
+    assign holdover_arm   = (state == LOCKED) | ((state == ACQUIRE) & ~cold) | (state == REALIGN);
     assign decision       = early_sampled;
+    assign band_step      = band[13:6];
     assign state_code     = state;
 
 endmodule

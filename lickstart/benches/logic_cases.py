@@ -26,7 +26,7 @@ CLAMP_NEED    = 66            # units the ring then needs at the written coarse 
 RATIOS        = {0: 24, 1: 28, 2: 32}
 CONTROL       = 0
 STATUS        = 8
-CODES         = (10, 11, 12, 13)  # coarse, units, trim, presets
+CODES         = (10, 11, 12, 13, 14)  # coarse, units, trim, presets, band step
 RECALIBRATE   = 8
 MANUAL        = 16
 MANUAL_LIMIT  = 100           # release to locked, reference cycles
@@ -384,17 +384,7 @@ async def missing_reference(dut, name, corner, select, harness=None):
         record(name, "first edge after the return within one ring period", False, "no REALIGN")
         return
 
-    # The first divided edge after the dividers' last release meets the reference three slots after the last
-    # slot that drove run_div low, and is judged against one ring period in lock.
-    held = [slot.index for slot in harness.slots[realign.index:relock.index if relock else None] if not slot.run_div]
-    first = harness.first(lambda slot: slot.error is not None, held[-1] + 3) if held else None
-    period = T_REF / RATIOS[select]
-    error = first.error if first else None
-    figure(name, "first_error_ps", None if error is None else error * 1e12)
-    figure(name, "ring_period_ps", period * 1e12)
-    figure(name, "realign_cycles", sum(slot.state == "REALIGN" for slot in harness.slots[realign.index:]))
-    record(name, "first edge after the return within one ring period", error is not None and abs(error) <= period,
-           f"{ps(error)} against {ps(period)}")
+    realigned_edge(name, harness, realign, relock, select)
     kept = harness.slots[first_missing - 1].presets
     record(name, "restart presets put back", harness.slots[-1].presets == kept,
            f"presets {kept} before, {harness.slots[-1].presets} after")
@@ -402,6 +392,23 @@ async def missing_reference(dut, name, corner, select, harness=None):
         figure(name, "relock_cycles", relock.index - realign.index)
         record(name, "phase held after return", worst(slot.error for slot in harness.slots[-32:]) < 20e-12,
                ps(worst(slot.error for slot in harness.slots[-32:])))
+
+
+def realigned_edge(name, harness, realign, relock, select):
+    """The first divided edge after REALIGN's last release, within one ring period of the detector's threshold,
+    on whose side the trials judge it. It meets the reference three slots after the last slot that drove run_div
+    low."""
+    held = [slot.index for slot in harness.slots[realign.index:relock.index if relock else None] if not slot.run_div]
+    first = harness.first(lambda slot: slot.error is not None, held[-1] + 3) if held else None
+    period = T_REF / RATIOS[select]
+    error = first.error if first else None
+    offset = harness.parameters.offset
+    figure(name, "first_error_ps", None if error is None else error * 1e12)
+    figure(name, "ring_period_ps", period * 1e12)
+    figure(name, "realign_cycles", sum(slot.state == "REALIGN" for slot in harness.slots[realign.index:]))
+    record(name, "first edge after the return within one ring period",
+           error is not None and abs(error - offset) <= period,
+           f"{ps(error)} against {ps(period)} from the detector's threshold at {ps(offset)}")
 
 
 @cocotb.test()
@@ -464,6 +471,18 @@ async def settle(harness, slots=COLD_SLOTS):
     return await harness.run(slots, until=settled)
 
 
+def restart_phase(name, harness, release):
+    """The restart row from slot release on: phase within RESTART_LIMIT over the compared edges RESTART_EDGES."""
+    first, last = RESTART_EDGES
+    compared = [slot.error for slot in harness.slots[release.index:] if slot.error is not None]
+    errors = compared[first - 1:last]
+    record(name, f"phase within 30 ps from compared edge {first} to {last}",
+           len(errors) == last - first + 1 and worst(errors) <= RESTART_LIMIT,
+           f"{ps(worst(errors))} over {len(errors)} edges")
+    figure(name, "restart_error_ps", worst(errors) * 1e12 if errors else None)
+    figure(name, "first_error_ps", compared[0] * 1e12 if compared else None)
+
+
 async def standby_restart(dut, name, corner, select):
     """Cold start at the ratio, lock, standby through the register bus and wake. Checks the gate and ring held
     with every code kept and cntfe cleared through standby, and the phase and lock after the restart."""
@@ -496,14 +515,7 @@ async def standby_restart(dut, name, corner, select):
            + f" from the request to the release (slots {request} to {release.index})")
     record(name, "clr low from the release on", not any(slot.clr for slot in harness.slots[release.index:]))
 
-    first, last = RESTART_EDGES
-    compared = [slot.error for slot in harness.slots[release.index:] if slot.error is not None]
-    errors = compared[first - 1:last]
-    record(name, f"phase within 30 ps from compared edge {first} to {last}",
-           len(errors) == last - first + 1 and worst(errors) <= RESTART_LIMIT,
-           f"{ps(worst(errors))} over {len(errors)} edges")
-    figure(name, "restart_error_ps", worst(errors) * 1e12 if errors else None)
-    figure(name, "first_error_ps", compared[0] * 1e12 if compared else None)
+    restart_phase(name, harness, release)
     record(name, "locked again with the same coarse code",
            harness.slots[-1].locked and harness.slots[-1].coarse == before.coarse,
            f"locked {harness.slots[-1].locked}, coarse {before.coarse} to {harness.slots[-1].coarse}")
@@ -536,8 +548,8 @@ restart_ff_32 = restart_case("ff", 2)
 @cocotb.test()
 async def loss_of_lock(dut):
     """A ring step of 0.3 %: the narrow gear's run of same-sign decisions declares the first loss, and the loop
-    falls back to the wide gear with the gate open; the wide gear can't hold that step either, and the second
-    loss before lock returns starts a search. Then a step of 3 %, which the monitor flags: a loss in frequency
+    falls back into the acquisition with the gate open; the acquisition can't hold that step either, and the
+    second loss before lock returns starts a search. Then a step of 3 %, which the monitor flags: a loss in frequency
     goes to a search at once, and the loop locks on a new band."""
     name = "loss_of_lock"
     scale = {"value": 1.0}
@@ -557,9 +569,9 @@ async def loss_of_lock(dut):
         record(name, "second loss: search", False, "no search")
         return
     fallback = harness.slots[first.index:search.index]
-    record(name, "first loss: wide gear with the gate open, no search",
-           all(slot.gate_en and slot.state == "ACQUIRE" for slot in fallback)
-           and any(not slot.narrow for slot in fallback), f"{len(fallback)} cycles in the fallback")
+    record(name, "first loss: acquisition with the gate open, no search",
+           all(slot.gate_en and slot.state == "ACQUIRE" for slot in fallback) and len(fallback) > 1
+           and fallback[1].acquiring, f"{len(fallback)} cycles in the fallback")
     record(name, "second loss before lock returns: search", not any(slot.locked for slot in fallback),
            f"search {search.index - first.index} cycles after the first loss")
     relock = harness.first(lambda slot: slot.locked, search.index)
@@ -582,14 +594,12 @@ async def loss_of_lock(dut):
 # ---------------------------------------------------------------------------
 # The pending key (signoff/pending) of each case whose checks of recovery miss; doc/logic.rst section 10.4 gives
 # their outcomes. The ring follows its supply at about 0.13 % a millivolt (the corner's supply_per_v), and after a
-# loss of lock in phase only the wide gear is left before a search, so a step that the wide gear can't slew
-# within 96 decisions misses, and so does a ring shift over a restart.
+# loss of lock in phase only the acquisition is left before a search, so a step that the acquisition can't slew
+# within 96 decisions misses. A ring shift over a restart misses too, because the wide gear after a wake and the
+# acquisition after the reference's return have no fallback of their own.
 MISSES = {
-    "supply_tt_0p5mv": "logic_supply_step",
     "supply_tt_1mv": "logic_supply_step",
     "supply_tt_5mv": "logic_supply_step",
-    "supply_ss_0p5mv": "logic_supply_step",
-    "supply_ss_1mv": "logic_search_two_bands",
     "supply_ss_5mv": "logic_supply_step",
     "standby_shift_tt": "logic_ring_shift",
     "standby_shift_ss": "logic_ring_shift",
@@ -727,7 +737,7 @@ def clamp_case(top):
         await harness.run(100)
         codes = [await harness.read_register(address) for address in CODES]
         coarse = 127 if top else codes[0]
-        written = [coarse, CLAMP_UNITS, codes[2], codes[3]]
+        written = [coarse, CLAMP_UNITS, *codes[2:]]
         request = len(harness.slots)
         harness.conditions.writes[request] = [(address, code) for address, code in zip(CODES, written)] \
             + [(CONTROL, 2 | MANUAL | RECALIBRATE)]
@@ -808,12 +818,12 @@ async def manual_start(name, harness, codes, release_at):
     if release is None:
         record(name, "ring released", False)
         return
-    driven = (release.coarse, release.units, release.trim, release.presets)
+    driven = (release.coarse, release.units, release.trim, release.presets, release.band)
     record(name, "ring released on the cycle after HOLD sees manual", release.index == release_at,
            f"slot {release.index} against {release_at}")
 
     record(name, "released with the written codes", driven == codes,
-           f"coarse, units, trim, presets {driven} against {codes}")
+           f"coarse, units, trim, presets, band step {driven} against {codes}")
     record(name, "gate open from the release on", all(slot.gate_en for slot in harness.slots[release.index:]))
 
     narrow = harness.first(lambda slot: slot.narrow, release.index)
@@ -848,12 +858,12 @@ async def manual(dut):
 
     codes = tuple([await first.read_register(address) for address in CODES])
     last = first.slots[-1]
-    driven = (last.coarse, last.units, last.trim, last.presets)
+    driven = (last.coarse, last.units, last.trim, last.presets, last.band)
 
     # The units register reads the integral, and the ring gets its sigma-delta carry on top.
     record(name, "codes read back as driven",
            codes[0] == driven[0] and codes[2:] == driven[2:] and abs(codes[1] - driven[1]) <= 1,
-           f"coarse, units, trim, presets {codes}, driven {driven}")
+           f"coarse, units, trim, presets, band step {codes}, driven {driven}")
 
     # reset, codes written back with manual set
     writes = [(address, code) for address, code in zip(CODES, codes)] + [(CONTROL, 2 | MANUAL)]
@@ -896,3 +906,460 @@ async def monitor(dut):
                f"up {window.monitor_up}, down {window.monitor_down}" if window else "no window")
         await harness.run(COLD_SLOTS, until=lambda slot: slot.locked and slot.state == "LOCKED"
                           and slot.index > window.index + 40)
+
+
+# ---------------------------------------------------------------------------
+# standby requested in every state
+# ---------------------------------------------------------------------------
+SEARCH_WAIT  = 50            # cycles into SEARCH before the request
+MOVE_WAIT    = 6             # cycles into a band move's ACQUIRE before a request
+REALIGN_WAIT = 6             # cycles into REALIGN before the request
+TRACK_SLOTS  = 6000          # reference cycles allowed for a ramp to reach a tracking move
+WAKE_SLOTS   = 240           # cycles watched after a wake
+
+
+def held_off(name, harness, request, clear):
+    """gate_en and locked low from the slot after the request was written through the slot that clears it."""
+    window = harness.slots[request + 1:clear + 1]
+    opened = sum(slot.gate_en for slot in window)
+    pulses = sum(slot.locked for slot in window)
+    record(name, "gate closed and locked low while standby is requested", window and not opened and not pulses,
+           f"{len(window)} cycles requested, gate open in {opened}, locked in {pulses}")
+
+
+async def wake_restart(name, harness, clear):
+    """The wake after the request is cleared in slot clear: ring held until then, released, the restart row met
+    and locked again in the narrow gear."""
+    await harness.run(WAKE_SLOTS)
+    record(name, "ring held when the request clears", not harness.slots[clear].run_ring,
+           f"state {harness.slots[clear].state}")
+    release = harness.first(lambda slot: slot.run_ring, clear)
+    if release is None:
+        record(name, "ring released after the wake", False)
+        return
+    restart_phase(name, harness, release)
+    last = harness.slots[-1]
+    figure(name, "timeline", states_after(harness, clear))
+    record(name, "locked again after the wake", last.locked and last.state == "LOCKED",
+           f"state {last.state}, locked {last.locked}")
+
+
+async def rest_in_standby(name, harness, request):
+    """Runs until the ring is held in STANDBY with cntfe cleared, at least two slots after the one that wrote the
+    request, and STANDBY_CYCLES on. Returns the slot that clears the request."""
+    rested = await harness.run(COLD_SLOTS, until=lambda slot: slot.index > request + 1 and slot.state == "STANDBY"
+                               and not slot.run_ring and slot.clr)
+    await harness.run(STANDBY_CYCLES)
+    resting = harness.slots[rested.index:] if rested and rested.state == "STANDBY" else []
+    record(name, "resting in STANDBY with the ring held and clr high",
+           resting and all(slot.state == "STANDBY" and not slot.run_ring and slot.clr for slot in resting),
+           f"from cycle {rested.index - request} after the request" if resting else "never")
+    return len(harness.slots)
+
+
+def request(harness, select, standby, extra=0):
+    """CONTROL written in the next slot, with standby set or clear. Returns that slot."""
+    slot = len(harness.slots)
+    harness.conditions.writes[slot] = [(CONTROL, select | (STANDBY if standby else 0) | extra)]
+    return slot
+
+
+@cocotb.test()
+async def standby_manual(dut):
+    """CONTROL written with manual and standby together after reset, the codes of a cold start written before it:
+    HOLD waits with the ring held and the gate closed, and the manual start runs when the request clears."""
+    name = "standby_manual"
+    first = await cold_start(dut, "tt", 2)
+    if check_lock(name, first) is None:
+        return
+    await settle(first)
+    codes = [await first.read_register(address) for address in CODES]
+    writes = [(address, code) for address, code in zip(CODES, codes)] + [(CONTROL, 2 | MANUAL | STANDBY)]
+    harness = Harness(dut, parameters("tt"), 2, Conditions(writes={RESET_SLOTS: writes}))
+    await harness.begin()
+    asked = RESET_SLOTS + len(writes) - 1
+    await harness.run(asked + STANDBY_CYCLES - len(harness.slots))
+    clear = request(harness, 2, False, MANUAL)
+    await harness.run(1)
+    record(name, "manual start waits in HOLD", all(slot.state == "HOLD" and not slot.run_ring
+                                                    for slot in harness.slots[asked + 1:clear + 1]))
+    held_off(name, harness, asked, clear)
+    await wake_restart(name, harness, clear)
+
+
+def standby_search_case(select):
+    """Standby written during the cold start's SEARCH: the search, presets and both trim calibrations finish with
+    the gate closed, the loop rests in STANDBY, and the wake restarts it."""
+    async def case(dut):
+        name = f"standby_search_{RATIOS[select]}"
+        conditions = Conditions()
+        if select != 2:
+            conditions.writes[RESET_SLOTS] = [(CONTROL, select)]
+        harness = Harness(dut, parameters("tt"), select, conditions)
+        await harness.begin()
+        await harness.run(COLD_SLOTS, until=lambda slot: slot.state == "SEARCH")
+        await harness.run(SEARCH_WAIT)
+        asked = request(harness, select, True)
+        clear = await rest_in_standby(name, harness, asked)
+        request(harness, select, False)
+        await harness.run(1)
+        states = {slot.state for slot in harness.slots[asked:clear]}
+        record(name, "calibration finished before STANDBY", {"PRESET", "TRIM", "REFINE"} <= states
+               and not states & {"RESUME", "LOCKED", "ALARM"}, ", ".join(sorted(states)))
+        held_off(name, harness, asked, clear)
+        await wake_restart(name, harness, clear)
+    case.__name__ = f"standby_search_{RATIOS[select]}"
+    case.__qualname__ = case.__name__
+    return cocotb.test()(case)
+
+
+standby_search_24 = standby_search_case(0)
+standby_search_28 = standby_search_case(1)
+standby_search_32 = standby_search_case(2)
+
+
+@cocotb.test()
+async def standby_sel(dut):
+    """A sel write in STANDBY with standby held: a cold start at the new ratio with the gate closed, rest in
+    STANDBY, and a wake at that ratio."""
+    name = "standby_sel"
+    harness = await cold_start(dut, "tt", 2)
+    if check_lock(name, harness) is None:
+        return
+    await settle(harness)
+    asked = request(harness, 2, True)
+    await harness.run(STANDBY_CYCLES)
+    changed = request(harness, 0, True)
+    clear = await rest_in_standby(name, harness, changed)
+    request(harness, 0, False)
+    await harness.run(1)
+    states = {slot.state for slot in harness.slots[changed:clear]}
+    record(name, "cold start at ratio 24 before STANDBY", {"SEARCH", "REFINE"} <= states
+           and not states & {"RESUME", "LOCKED"} and int(dut.sel.value) == 0, ", ".join(sorted(states)))
+    held_off(name, harness, asked, clear)
+    await wake_restart(name, harness, clear)
+
+
+@cocotb.test()
+async def standby_wake(dut):
+    """Standby written again on WAKE's release cycle: back to STANDBY with the gate never opened, then a wake."""
+    name = "standby_wake"
+    harness = await cold_start(dut, "tt", 2)
+    if check_lock(name, harness) is None:
+        return
+    await settle(harness)
+    request(harness, 2, True)
+    await harness.run(STANDBY_CYCLES)
+    request(harness, 2, False)
+    await harness.run(COLD_SLOTS, until=lambda slot: slot.state == "WAKE")
+    asked = request(harness, 2, True)
+    await harness.run(STANDBY_CYCLES)
+    record(name, "back to STANDBY from WAKE", harness.slots[asked].state == "WAKE"
+           and all(slot.state in ("WAKE", "STANDBY") for slot in harness.slots[asked:]),
+           states_after(harness, asked))
+    clear = request(harness, 2, False)
+    await harness.run(1)
+    held_off(name, harness, asked, clear)
+    await wake_restart(name, harness, clear)
+
+
+async def tracking_move(harness, model):
+    """Ramps the ring faster at half the narrow gear's integral slew from the last slot until the coarse code
+    moves, and holds it there. Returns the slot of the move, or None."""
+    start, coarse = len(harness.slots), harness.slots[-1].coarse
+    slew = 0.5 / 64 * model.fine / model.ring_period(64, 32, 0)
+    stop = {"slot": None}
+
+    def scale(index):
+        end = index if stop["slot"] is None else stop["slot"]
+        return 1.0 + slew * max(0, end - start)
+    harness.conditions.scale = scale
+    moved = await harness.run(TRACK_SLOTS, until=lambda slot: slot.coarse != coarse)
+    stop["slot"] = len(harness.slots)
+    return moved if moved is not None and moved.coarse != coarse else None
+
+
+@cocotb.test()
+async def standby_moving(dut):
+    """Standby written in a tracking move's ACQUIRE while the filter acquires: STANDBY at once, and the wake goes
+    back into the acquisition from the same mean code."""
+    name = "standby_moving"
+    harness = await cold_start(dut, "tt", 2)
+    if check_lock(name, harness) is None:
+        return
+    await settle(harness)
+    moved = await tracking_move(harness, harness.parameters)
+    record(name, "band move up", moved is not None, f"coarse {moved.coarse}" if moved else "no move")
+    if moved is None:
+        return
+    await harness.run(MOVE_WAIT)
+    asked = request(harness, 2, True)
+    await harness.run(2)
+    before = harness.slots[asked]
+    record(name, "STANDBY from the move's acquisition", before.state == "ACQUIRE" and before.acquiring
+           and harness.slots[asked + 1].state == "STANDBY", f"state {before.state}, acquiring {before.acquiring}")
+    await harness.run(STANDBY_CYCLES)
+    clear = request(harness, 2, False)
+    await harness.run(1)
+    held_off(name, harness, asked, clear)
+    await wake_restart(name, harness, clear)
+    woke = harness.first(lambda slot: slot.state == "ACQUIRE", clear)
+    record(name, "wake into the acquisition", woke is not None and woke.acquiring)
+
+
+def standby_realign_case(select):
+    """Standby written during REALIGN after 40 missing reference cycles: STANDBY at once with the restart's
+    presets put back, and the wake restarts the loop."""
+    async def case(dut):
+        name = f"standby_realign_{RATIOS[select]}"
+        harness = await cold_start(dut, "tt", select)
+        if check_lock(name, harness) is None:
+            return
+        await harness.run(100)
+        kept = harness.slots[-1].presets
+        gap = len(harness.slots)
+        harness.conditions.present = lambda index: not gap <= index < gap + 40
+        realign = await harness.run(COLD_SLOTS, until=lambda slot: slot.state == "REALIGN")
+        await harness.run(REALIGN_WAIT)
+        asked = request(harness, select, True)
+        await harness.run(2)
+        record(name, "STANDBY from REALIGN", realign is not None and harness.slots[asked].state == "REALIGN"
+               and harness.slots[asked + 1].state == "STANDBY", states_after(harness, gap + 40))
+        clear = await rest_in_standby(name, harness, asked)
+        request(harness, select, False)
+        await harness.run(1)
+        hold = harness.first(lambda slot: not slot.run_ring, asked)
+        record(name, "restart presets put back, holdover low at the hold",
+               hold is not None and hold.presets == kept and not hold.holdover,
+               f"presets {kept} before the gap, {hold.presets if hold else None} at the hold")
+        held_off(name, harness, asked, clear)
+        await wake_restart(name, harness, clear)
+    case.__name__ = f"standby_realign_{RATIOS[select]}"
+    case.__qualname__ = case.__name__
+    return cocotb.test()(case)
+
+
+standby_realign_24 = standby_realign_case(0)
+standby_realign_28 = standby_realign_case(1)
+standby_realign_32 = standby_realign_case(2)
+
+
+@cocotb.test()
+async def standby_alarm(dut):
+    """Standby in ALARM (a ring twice too fast): STANDBY with the ring held and alarm high, and a wake back to
+    ALARM. With the ring mended, recalibrate with standby held runs the cold start with the gate closed into
+    STANDBY, and the wake restarts the loop."""
+    name = "standby_alarm"
+    scale = {"value": 2.0}
+    harness = await cold_start(dut, "tt", 2, Conditions(scale=lambda index: scale["value"]))
+    record(name, "alarm set", harness.slots[-1].alarm == 1, f"state {harness.slots[-1].state}")
+    asked = request(harness, 2, True)
+    await harness.run(STANDBY_CYCLES)
+    held = harness.slots[asked + 4:]
+    record(name, "STANDBY from ALARM, ring held, alarm high",
+           all(slot.state == "STANDBY" and not slot.run_ring and slot.alarm for slot in held))
+    woken = request(harness, 2, False)
+    await harness.run(STANDBY_CYCLES)
+    back = harness.slots[woken + 2:]
+    record(name, "wake back to ALARM, ring held, gate closed",
+           all(slot.state == "ALARM" and slot.alarm and not slot.run_ring and not slot.gate_en for slot in back),
+           states_after(harness, woken))
+    request(harness, 2, True)
+    await harness.run(STANDBY_CYCLES)
+    scale["value"] = 1.0
+    restarted = request(harness, 2, True, RECALIBRATE)
+    clear = await rest_in_standby(name, harness, restarted)
+    request(harness, 2, False)
+    await harness.run(1)
+    states = {slot.state for slot in harness.slots[restarted:clear]}
+    record(name, "cold start into STANDBY after recalibrate", {"SEARCH", "REFINE"} <= states
+           and not states & {"RESUME", "LOCKED", "ALARM"} and not harness.slots[clear].alarm,
+           ", ".join(sorted(states)))
+    held_off(name, harness, asked, clear)
+    await wake_restart(name, harness, clear)
+
+
+# ---------------------------------------------------------------------------
+# a second gap in the reference during REALIGN, and a gap during a move
+# ---------------------------------------------------------------------------
+FIRST_GAP     = 40
+SECOND_GAP    = 20
+SECOND_AFTER  = 14           # cycles from the reference's return to the second gap
+
+
+def holdover_gap_case(select):
+    """A second gap of SECOND_GAP cycles SECOND_AFTER cycles after the reference returns, while REALIGN's trials
+    run: holdover high through it, REALIGN's trials again from the restart's presets, the first divided edge
+    after the return within one ring period, and lock. The gap starts on a cycle whose dividers run, because a
+    gap that starts while a trial holds them stops clk_div and cannot be seen."""
+    async def case(dut):
+        name = f"holdover_gap_{RATIOS[select]}"
+        harness = await cold_start(dut, "tt", select)
+        if check_lock(name, harness) is None:
+            return
+        await harness.run(100)
+        kept = harness.slots[-1].presets
+        first = len(harness.slots)
+        back = first + FIRST_GAP
+        second = {"slot": None}
+
+        def present(index):
+            if first <= index < back:
+                return False
+            return second["slot"] is None or not second["slot"] <= index < second["slot"] + SECOND_GAP
+        harness.conditions.present = present
+        await harness.run(back + SECOND_AFTER - 1 - len(harness.slots))
+        start = await harness.run(COLD_SLOTS, until=lambda slot: slot.state == "REALIGN"
+                                  and not slot.holdover and harness.slots[-2].run_div)
+        second["slot"] = len(harness.slots)
+        record(name, "second gap during REALIGN's trials", start is not None and start.state == "REALIGN",
+               f"{second['slot'] - back} cycles after the return")
+        await harness.run(SECOND_GAP + 400)
+        returned = second["slot"] + SECOND_GAP
+        during = harness.slots[second["slot"] + 6:returned]
+        record(name, "holdover high through the second gap", during and all(slot.holdover for slot in during))
+        realign = harness.first(lambda slot: slot.state == "REALIGN", returned)
+        relock = harness.first(lambda slot: slot.locked, returned)
+        trials = harness.first(lambda slot: not slot.run_div, returned)
+        record(name, "REALIGN's trials again after it", realign is not None and trials is not None
+               and trials.state == "REALIGN")
+        record(name, "no gap in the gate enable, no search",
+               all(slot.gate_en and slot.state != "SEARCH" for slot in harness.slots[first:]))
+        record(name, "locked again", relock is not None)
+        if realign is None:
+            return
+        realigned_edge(name, harness, realign, relock, select)
+        record(name, "restart presets put back", harness.slots[-1].presets == kept,
+               f"presets {kept} before, {harness.slots[-1].presets} after")
+        figure(name, "timeline", states_after(harness, first))
+        if relock:
+            figure(name, "relock_cycles", relock.index - returned)
+            record(name, "phase held after return", worst(slot.error for slot in harness.slots[-32:]) < 20e-12,
+                   ps(worst(slot.error for slot in harness.slots[-32:])))
+    case.__name__ = f"holdover_gap_{RATIOS[select]}"
+    case.__qualname__ = case.__name__
+    return cocotb.test()(case)
+
+
+holdover_gap_24 = holdover_gap_case(0)
+holdover_gap_28 = holdover_gap_case(1)
+holdover_gap_32 = holdover_gap_case(2)
+
+
+@cocotb.test()
+async def holdover_moving(dut):
+    """40 missing reference cycles from a tracking move's acquisition: REALIGN from the acquisition's mean code,
+    the first divided edge within one ring period, and lock without a search."""
+    name = "holdover_moving"
+    harness = await cold_start(dut, "tt", 2)
+    if check_lock(name, harness) is None:
+        return
+    await settle(harness)
+    moved = await tracking_move(harness, harness.parameters)
+    record(name, "band move up", moved is not None, f"coarse {moved.coarse}" if moved else "no move")
+    if moved is None:
+        return
+    await harness.run(MOVE_WAIT)
+    gap = len(harness.slots)
+    record(name, "gap from the move's acquisition", harness.slots[-1].acquiring)
+    harness.conditions.present = lambda index: not gap <= index < gap + FIRST_GAP
+    await harness.run(FIRST_GAP + 400)
+    realign = harness.first(lambda slot: slot.state == "REALIGN", gap)
+    relock = harness.first(lambda slot: slot.locked, gap)
+    record(name, "holdover entered", any(slot.holdover for slot in harness.slots[gap:gap + FIRST_GAP]))
+    record(name, "no gap in the gate enable, no search",
+           all(slot.gate_en and slot.state != "SEARCH" for slot in harness.slots[gap:]))
+    record(name, "locked again", relock is not None and harness.slots[-1].locked)
+    figure(name, "timeline", states_after(harness, gap))
+    if realign is None:
+        record(name, "first edge after the return within one ring period", False, "no REALIGN")
+        return
+    realigned_edge(name, harness, realign, relock, 2)
+    record(name, "phase held after return", worst(slot.error for slot in harness.slots[-32:]) < 20e-12,
+           ps(worst(slot.error for slot in harness.slots[-32:])))
+
+
+# ---------------------------------------------------------------------------
+# band step with the manual codes, recalibrate during a move
+# ---------------------------------------------------------------------------
+HALF_NARROW  = 8             # the narrow gear's mean element weight, 1/64 unit, at the reset gains
+HALF_ACQUIRE = 168           # the acquisition's mean units and elements
+
+
+@cocotb.test()
+async def manual_band_step(dut):
+    """The band step read in lock after a cold start and written back with the other codes: a manual start from
+    reset loads it, and the first tracking move offsets the integral by exactly that step."""
+    name = "manual_band_step"
+    first = await cold_start(dut, "tt", 2)
+    if check_lock(name, first) is None:
+        return
+    await settle(first)
+    codes = [await first.read_register(address) for address in CODES]
+    measured = int(dut.search.band_units.value)
+    record(name, "band step read back as the search measured it", codes[4] == measured and measured > 0,
+           f"read {codes[4]}, search {measured}")
+    writes = [(address, code) for address, code in zip(CODES, codes)] + [(CONTROL, 2 | MANUAL)]
+    harness = Harness(dut, parameters("tt"), 2, Conditions(writes={RESET_SLOTS: writes}))
+    await harness.begin()
+    await harness.run(COLD_SLOTS, until=lambda slot: slot.locked)
+    await settle(harness)
+    record(name, "manual start with the written step", harness.slots[-1].band == codes[4]
+           and not {slot.state for slot in harness.slots} & set(CALIBRATION), f"band step {harness.slots[-1].band}")
+    moved = await tracking_move(harness, harness.parameters)
+    if moved is None:
+        record(name, "tracking move", False, "no move")
+        return
+    await harness.run(1)
+    before, preset = harness.slots[moved.index - 1], harness.slots[moved.index + 1]
+    offset = before.integral + HALF_NARROW - HALF_ACQUIRE - preset.integral
+    figure(name, "move_offset_units", offset / 64)
+    record(name, "the move offsets the integral by the written step", offset == 64 * codes[4],
+           f"{offset / 64:.3f} units against {codes[4]}, coarse {before.coarse} to {moved.coarse}")
+    await harness.run(COLD_SLOTS, until=lambda slot: slot.locked)
+    record(name, "locked again after the move", harness.slots[-1].locked)
+
+
+@cocotb.test()
+async def recalibrate_moving(dut):
+    """A recalibrate pulse with manual set in a tracking move's ACQUIRE, the codes of that moment written for the
+    manual start: the restart's first narrow gear learns no step from the interrupted move. A cold start would
+    not show it, because its own acquisition clears the move before its first narrow gear."""
+    name = "recalibrate_moving"
+    harness = await cold_start(dut, "tt", 2)
+    if check_lock(name, harness) is None:
+        return
+    await settle(harness)
+    moved = await tracking_move(harness, harness.parameters)
+    record(name, "band move up", moved is not None, f"coarse {moved.coarse}" if moved else "no move")
+    if moved is None:
+        return
+    await harness.run(MOVE_WAIT)
+
+    # The live codes of the move, with the units the ring needs at the new band, so that the restart reaches the
+    # narrow gear within the wide gear's pull-in.
+    codes = [await harness.read_register(address) for address in CODES]
+    scale = harness.conditions.scale(len(harness.slots))
+    codes[1] = min(range(65), key=lambda units: abs(harness.parameters.ring_period(codes[0], units, 0) / scale
+                                                    - T_REF / 32))
+    asked = len(harness.slots) + len(CODES)
+    harness.conditions.writes[len(harness.slots)] = [(address, code) for address, code in zip(CODES, codes)] \
+        + [(CONTROL, 2 | MANUAL | RECALIBRATE)]
+    await harness.run(len(CODES) + 2)
+    record(name, "recalibrate during the move's ACQUIRE", harness.slots[asked].state == "ACQUIRE"
+           and harness.slots[asked + 1].state == "HOLD", f"state {harness.slots[asked].state}")
+
+    # A stale move would be learned on the edge after the restart's first narrow gear.
+    narrow = await harness.run(COLD_SLOTS, until=lambda slot: slot.state == "ACQUIRE" and slot.narrow)
+    await harness.run(1)
+    learned = int(dut.sequencer.stepped.value)
+    band = int(dut.band_step.value)
+    record(name, "manual restart to the narrow gear", narrow is not None and narrow.narrow
+           and not {slot.state for slot in harness.slots[asked:]} & set(CALIBRATION))
+    record(name, "no step learned at the first narrow gear", learned == 0 and band == codes[4],
+           f"learned carries {learned:07b}, band step {band} against the written {codes[4]}, units "
+           f"{harness.slots[-1].integral / 64:.1f} against {harness.slots[moved.index - 1].integral / 64:.1f} "
+           f"before the move")
+    locked = await harness.run(COLD_SLOTS, until=lambda slot: slot.locked)
+    figure(name, "timeline", states_after(harness, asked))
+    record(name, "locked", locked is not None and locked.locked)
