@@ -323,6 +323,34 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     ``REALIGN`` now always hands over to the acquisition, whose proportional
     step pulls in a ring period in fewer decisions; every holdover case then
     relocked with the gate open.
+24. The band search's correction function read its gain as a module signal
+    from a continuous assignment, and Icarus evaluates such an assignment
+    again only when one of the function's arguments changes. After ``sel``
+    moved to ratio 28, a first fine count with an error of exactly zero left
+    ``first_units`` unknown, so the cold start at ss and ratio 28 ran its
+    presets, trims and first acquisition on an unknown integral. The logic
+    bench did not see it, because the harness counted only the ones of
+    ``fine``. The gain is now an argument of the function, and the harness
+    records the integral, whose unknown value fails the case.
+25. With the holdover detector armed through ``REALIGN`` (review row R25), a
+    second gap that starts while ``holdover`` is still high from the first
+    raises no new event, so the trials would run on across it. ``REALIGN``
+    now holds its trials, with the dividers running, until ``holdover`` has
+    fallen, and a new rise starts them over. The wait lengthened ``REALIGN``
+    from 10 to 18 cycles to 23 to 28 around the model, and ``holdover_ss_32``
+    then returned at -126.2 ps, past its ring period of 125 ps. The trials
+    judge the edge against the detector's threshold (-1.51 ps at ss), so the
+    edge lies within one ring period before the threshold, not before the
+    reference. The holdover cases now judge the first error from the
+    threshold.
+26. The fallback into the acquisition of note 19, now built (review row
+    R26), gave the same figures as the trial build: 0.5 mV at tt and ss and
+    1 mV at ss recovered without a search, with 190, 181 and 462 ps of phase
+    error and lock again after 250, 218 and 336 cycles. 1 mV at tt still
+    searched. Its first loss came 99 cycles after the step, when the phase
+    had run far from the reference, and the acquisition's pull-in declared
+    the second loss 181 cycles later. It stays a listed miss
+    (``logic_supply_step``), as does 5 mV, which slips cycles.
 
 7 Testbenches
 =============
@@ -351,6 +379,15 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    three loop benches and three model benches the load stood at 11 to 14 on
    8 cores and the ring's 22nd release ended 29 minutes in. The ring
    bench's time-out is now 60 minutes.
+6. The first form of the logic case ``recalibrate_moving`` pulsed
+   ``recalibrate`` with ``manual`` clear, and a sequencer whose
+   ``recalibrate`` left the move's flags set passed it, because the cold
+   start's own first narrow gear clears a move before any narrow gear that
+   learns a step. A manual restart from the codes read during the move then
+   lost lock in the wide gear and searched, because the units read in the
+   acquisition lay several units from the ring's need. The case now writes
+   the units that the model's ring needs at the new band, and the same
+   faulty sequencer learned a step of 39 units there and failed it.
 
 8 Loop bench
 ============

@@ -535,3 +535,86 @@ part. The others are open, each under its key in ``signoff/pending``.
      - repaired; in the fault group of the signoff run the narrow gear
        reached 26.16, 25.27 and 27.21 MHz (tt, ss, ff; model figures), over
        25 MHz at every corner, so the fault was caught
+
+5 Review of the restarts at every ratio and the guarded modes
+=============================================================
+
+The release that restarts at every ratio and guards every way back into lock
+was read as a designer reads it (the sequencer, filter and holdover RTL, the
+logic's document and cases, the loop deck and its records, and the pending
+list). One reviewer confirmed the first finding in a short Icarus run, and
+the project's nonlinear loop model was run again on the committed block fits
+with supply steps in lock. R24, R25 and R26 concern the sequencer and are
+repaired in the logic, shown around the model in the whole logic bench run
+of d2c6cb2 (``doc/logic.rst`` sections 10.4 and 10.5, model figures).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R24
+     - A standby request was acted on in ``LOCKED`` alone. From reset,
+       ``CONTROL`` written with ``manual`` and ``standby`` together opened
+       the gate for 8 reference cycles and pulsed ``locked`` for one before
+       ``STANDBY``; a cold start under the request pulsed ``locked`` at its
+       end, ``ACQUIRE`` waited for the narrow gear with the gate open, and
+       ``ALARM`` ignored the request.
+     - high
+     - A request closes the gate at once in every state and ``locked``
+       never rises under it. A cold start finishes its search and both trim
+       calibrations with the gate closed and rests in ``STANDBY``, a manual
+       start waits in ``HOLD``, and every other state enters ``STANDBY``
+       directly, ``ALARM`` included, whose wake returns to ``ALARM``. The
+       wake restarts the filter from the mean code of the phase it stopped
+       in (``doc/logic.rst`` section 6.1).
+     - Logic bench around the model: ``standby_manual``,
+       ``standby_search_24``, ``_28``, ``_32``, ``standby_sel``,
+       ``standby_wake``, ``standby_moving``, ``standby_realign_24``,
+       ``_28``, ``_32`` and ``standby_alarm``, each with ``gate_en`` and
+       ``locked`` low while requested and the restart row after the wake.
+     - repaired around the model: every case passed, restart errors 2.9 to
+       4.8 ps from the eighth compared edge, and 10.5 ps after a standby in
+       a band move's acquisition (model figures)
+   * - R25
+     - The holdover detector was not armed in ``REALIGN``, so a second gap
+       in the reference during its trials set no ``holdover``, left the gate
+       open with no flag, and could end ``REALIGN`` on a decision taken
+       across the gap. A loss while the dividers are held cannot be seen
+       from ``clk_div``.
+     - medium
+     - The detector stays armed in ``REALIGN``, whose trials wait with the
+       dividers running until ``holdover`` falls and start again from the
+       kept presets after a second gap. The loss that ``clk_div`` cannot
+       see (``STANDBY`` after the hold, ``WAKE``'s release cycle, a trial's
+       hold cycle) is stated in ``doc/logic.rst`` section 6.2.
+     - Logic bench around the model: ``holdover_gap_24``, ``_28``, ``_32``
+       (a second gap of 20 cycles 15 cycles after the return) and
+       ``holdover_moving`` (a gap from a band move's acquisition).
+     - repaired around the model: ``holdover`` high through every second
+       gap, first errors after the return -12.9 to -27.6 ps and lock 99 to
+       117 cycles after it, with the gate open and no search (model
+       figures)
+   * - R26
+     - The fallback to the wide gear after a loss in phase held a 0.2 mV
+       supply step but not 0.5 mV, because the wide gear's integral slews
+       2/64 unit a cycle.
+     - medium-high
+     - The first loss in phase in the narrow gear falls back into the
+       acquisition (12/64 unit a cycle, 5.25 units of proportional step)
+       with the gate open and the mean code kept, and only a second loss
+       searches.
+     - Logic bench around the model: ``loss_of_lock`` and
+       ``supply_tt``/``supply_ss`` at 0.2, 0.5, 1 and 5 mV, and the ring
+       shifts over a restart (``doc/logic.rst`` section 10.4).
+     - repaired around the model for 0.2 and 0.5 mV at tt and ss and 1 mV
+       at ss (lock again after 167 to 336 cycles, no search); 1 mV at tt and
+       5 mV at tt and ss still end in a search and stay listed misses
+       (``logic_supply_step``), and the 0.5 % ring shifts over a restart
+       (``logic_ring_shift``). The operating limits are not restated here
+

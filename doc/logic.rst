@@ -198,8 +198,10 @@ restart closes the loop into the acquisition. When the filter first reaches
 the narrow gear the trim is refined by a second set of trial restarts with
 the codes held, and the loop restarts into the wide gear. ``locked`` and
 ``gate_en`` rise together when the narrow gear is reached again, and the gate
-stays open from then on unless a new search closes it (section 5). The following table gives the states and their
-length in reference cycles.
+stays open from then on unless a new search closes it (section 5). Under a
+standby request the cold start ends after the refinement and rests in
+``STANDBY`` with the gate closed (section 6). The following table gives the
+states and their length in reference cycles.
 
 ============  ================================================  ==========
 state         action                                            cycles
@@ -239,12 +241,15 @@ the start error lies within one trim step on the early side.
 
 A manual start restarts the loop from the codes of an earlier calibration,
 without the band search, the preset search and both trim calibrations. The
-codes are read from registers 10 to 13 while the loop is locked, and writing
-them back to the same addresses stores them for the manual start (section 8).
+codes, the band step among them, are read from registers 10 to 14 while the
+loop is locked, and writing them back to the same addresses stores them for
+the manual start (section 8).
 
 The sequencer acts on ``manual`` in ``HOLD`` only, on the first cycle that
-sees it, and does not wait out the 16 cycles of the cold start. On that edge
-it loads the coarse code, trim and divider presets from the registers,
+sees it without a standby request, and does not wait out the 16 cycles of
+the cold start. With ``standby`` set as well it waits in ``HOLD``. On the
+edge that starts it, it loads the coarse code, trim, divider presets and
+band step from the registers, forgets the steps learned by earlier moves,
 releases cntfe's clear and presets the integral to the middle of the written
 unit count, less the difference of the two gears' mean element weights. The
 written count is taken as a narrow-gear integral, and the preset keeps its
@@ -256,10 +261,10 @@ lock then work as after a cold start.
 
 The sequencer is in ``HOLD`` after reset, a ``recalibrate`` pulse or a change
 of ``sel``. With ``manual`` set each of them restarts the loop from the
-written codes, and with it clear each runs the cold start. The band step is
-measured only by the band search, so after a manual start from reset the
-first tracking move offsets the integral by a step of zero. The logic bench
-does not exercise a tracking move after a manual start.
+written codes, and with it clear each runs the cold start. The first
+tracking move after a manual start offsets the integral by the written band
+step, which resets to 0, so the step read in lock must be written back with
+the other codes.
 
 3.4 Divider presets
 -------------------
@@ -303,25 +308,48 @@ its code, in the order of the table from 0).
 state        action                                                      left for
 ===========  ==========================================================  ===============================
 ``HOLD``     ring and dividers held, cntfe cleared; after reset,         ``SEARCH`` after 16 cycles,
-             ``recalibrate`` or a change of ``sel``                      ``WAKE`` at once with ``manual``
+             ``recalibrate`` or a change of ``sel``                      ``WAKE`` with ``manual`` once
+                                                                         ``standby`` is clear
 ``SEARCH``   band search with the ring running, filter held in preset    ``PRESET``, ``ALARM``
 ``PRESET``   divider presets by trial restarts at trim 0 (3.2, 3.4)      ``TRIM``, ``ALARM``
 ``TRIM``     trim by five trial restarts                                 ``START``
 ``START``    restart into the acquisition                                ``ACQUIRE``
 ``ACQUIRE``  filter running: acquisition or wide gear to the narrow      ``REFINE`` the first time,
-             gear                                                        ``LOCKED`` after
-``REFINE``   trim by five trial restarts from lock, codes held           ``RESUME``
-``RESUME``   restart into the wide gear                                  ``ACQUIRE``
+             gear                                                        ``LOCKED`` after, and the exits
+                                                                         of section 5.3
+``REFINE``   trim by five trial restarts from lock, codes held           ``RESUME``, ``STANDBY`` under a
+                                                                         request
+``RESUME``   restart into the wide gear                                  ``ACQUIRE``, ``STANDBY``
 ``LOCKED``   tracking, ``locked`` and ``gate_en`` high (section 5)       ``STANDBY``, ``REALIGN``,
-                                                                         ``SEARCH``
-``STANDBY``  gate closed, two cycles later ring and dividers held and    ``WAKE`` when the request
-             ``clr`` raised, every code kept                             clears
-``WAKE``     restart into the wide gear with the gate open; ``clr``      ``ACQUIRE``
-             falls with the release
-``REALIGN``  reference back after holdover: divider-only trial           ``ACQUIRE``
+                                                                         ``ACQUIRE``, ``SEARCH``
+``STANDBY``  gate closed, filter preset for the wake, two cycles later   ``WAKE`` when the request
+             ring and dividers held and ``clr`` raised, every code kept  clears, ``ALARM`` if ``alarm``
+                                                                         is set
+``WAKE``     restart from the preset that ``STANDBY`` or ``HOLD`` left,  ``ACQUIRE``, ``STANDBY``
+             gate open; ``clr`` falls with the release
+``REALIGN``  reference back after holdover: divider-only trial           ``ACQUIRE``, ``STANDBY``
              releases with the ring running and the gate open (6)
-``ALARM``    loop open, gate closed, ``alarm`` high                      ``HOLD`` on ``recalibrate``
+``ALARM``    loop open, gate closed, ``alarm`` high                      ``HOLD`` on ``recalibrate``,
+                                                                         ``STANDBY``
 ===========  ==========================================================  ===============================
+
+A ``recalibrate`` pulse or a new ``sel`` returns every state to ``HOLD``.
+The following table gives what a standby request and a loss of the
+reference do in each state (section 6).
+
+==========================================  ==========================================  ======================================
+state                                       standby request                             reference lost
+==========================================  ==========================================  ======================================
+``HOLD``                                    a manual start waits, a cold start runs     not watched, ring held
+``SEARCH`` to ``START``, cold ``ACQUIRE``   run on with the gate closed                 not watched
+``REFINE``                                  ``STANDBY`` at its end                      not watched
+``RESUME``, ``WAKE``                        ``STANDBY`` at once                         not watched (``WAKE``: section 6)
+``LOCKED``, ``ACQUIRE`` after a restart     ``STANDBY`` at once                         ``holdover``, then ``REALIGN``
+``REALIGN``                                 ``STANDBY`` at once, restart presets put    ``holdover`` again, trials start over
+                                            back
+``STANDBY``                                 stays                                       not seen once the dividers are held
+``ALARM``                                   ``STANDBY``, wake back to ``ALARM``         not watched
+==========================================  ==========================================  ======================================
 
 4 Band search
 =============
@@ -397,13 +425,18 @@ start's first one, and the monitor's windows run in ``LOCKED`` only, because
 cntfe's count is not kept continuous over a restart. Neither runs while
 ``holdover`` is high.
 
-In the narrow gear a loss in phase falls back to the wide gear: ``locked``
-drops, the gate stays open, the ring runs on, and the filter is preset to the
-integral that keeps the mean frequency in the wide gear, as ``WAKE`` presets
-it, and the sequencer reacquires in ``ACQUIRE``. A second loss before the
-narrow gear and ``locked`` return starts a new search with the gate closed
-and the ring running. A loss in frequency starts the search at once, because
-1.5 % is about 80 fine units, more than the fine bank holds.
+In the narrow gear a loss in phase falls back into the acquisition:
+``locked`` drops, the gate stays open, the ring runs on, and the filter is
+preset in its acquisition to the integral that keeps the lock's mean code
+(the integral plus half the quarter element, less half the acquisition's
+units and elements), and the sequencer reacquires in ``ACQUIRE``. The
+acquisition slews its integral 12/64 unit a cycle, six times the wide gear,
+and its 5.25 units of proportional step hold a frequency error of 2.6 units
+on their own, which the wide gear's 1.25 units cannot (section 10.4). A
+second loss before the narrow gear and ``locked`` return starts a new search
+with the gate closed and the ring running. A loss in frequency starts the
+search at once, because 1.5 % is about 80 fine units, more than the fine bank
+holds.
 
 5.3 The exits of ACQUIRE
 ------------------------
@@ -416,22 +449,26 @@ starts.
 entered from             gate    filter starts in
 =======================  ======  ======================================
 ``START`` (cold start)   closed  acquisition, integral from the search
-``RESUME``               closed  wide gear, integral kept
-``WAKE`` (standby,       open    wide gear, integral kept (written on a
-manual start)                    manual start)
-``REALIGN``              open    acquisition, integral kept
+``RESUME``               closed  wide gear, mean code kept
+``WAKE`` (standby)       open    the phase it stopped in if that was
+                                 the acquisition, else the wide gear,
+                                 mean code kept
+``WAKE`` (manual start)  open    wide gear, integral from the written
+                                 units
+``REALIGN``              open    acquisition, mean code kept
 ``LOCKED``, band move    open    acquisition at twice ``ki_acquire``,
                                  integral offset by the band's step
-``LOCKED``, fallback     open    wide gear, integral kept
+``LOCKED``, fallback     open    acquisition, mean code kept
 =======================  ======  ======================================
 
-After ``START`` the narrow gear leads to ``REFINE``. After any other entry
-the exits are taken in the order of the following table, on the first cycle
-that meets one.
+After ``START`` the narrow gear leads to ``REFINE``, and only the clamp exit
+applies. After any other entry the exits are taken in the order of the
+following table, on the first cycle that meets one.
 
 =====================================  =================================================
 condition                              exit
 =====================================  =================================================
+standby requested                      ``STANDBY``, gate closed
 ``holdover`` rises                     ``REALIGN``, as from ``LOCKED``
 loss of lock (either kind)             new search, gate closed
 narrow gear                            ``LOCKED``, ``locked`` and ``gate_en`` high; the
@@ -455,60 +492,107 @@ rests near an end of the bank (section 10.4, ``acquire_clamp``).
 6 Standby, restart and holdover
 ===============================
 
-A standby request closes the gate at once and holds the ring and dividers two
-cycles later. Every code, the trim and the presets are kept. cntfe is
-cleared (``clr`` high) on the edge that holds them, because with ``clr`` low
-and ``ck4`` resting each stage would keep its state only dynamically over a
-standby of any length. When the request is cleared the sequencer raises
-``run_ring`` and ``run_div`` and lowers ``clr`` on the same edge, the ring and
-dividers are released on the next, retimed, reference edge, the gate opens
-with the release, and the filter restarts in the wide gear from its held
-integral. cntfe counts from zero after the release, before the monitor and
-the loss-of-lock detector read it again in ``LOCKED``. ``locked`` rises again
-in the narrow gear.
+6.1 Standby and restart
+-----------------------
+
+A standby request closes the gate at once in every state, and ``locked``
+never rises while it is set. From ``LOCKED``, from every ``ACQUIRE`` outside
+the cold start, and from ``RESUME``, ``WAKE``, ``REALIGN`` and ``ALARM``
+the sequencer enters ``STANDBY`` on the next edge. A cold start under a
+request runs its search, presets and both trim calibrations with the gate
+closed, as it always does, and enters ``STANDBY`` at the end of ``REFINE``
+instead of restarting into the wide gear. A manual start waits in ``HOLD``
+until the request clears. A request in ``REALIGN`` puts the restart's
+presets back first.
+
+In ``STANDBY`` the ring and dividers are held two cycles after the gate
+closes, and every code, the trim and the presets are kept. cntfe is cleared
+(``clr`` high) on the edge that holds them, because with ``clr`` low and
+``ck4`` resting each stage would keep its state only dynamically over a
+standby of any length. The hold waits while ``holdover`` is high, with the
+dividers running, so that the detector can see the reference back and clear
+the flag. On its first cycle ``STANDBY`` presets the filter to the integral
+that the wake starts from. It keeps the mean code of the phase in which the
+filter stopped, which is the integral plus half the weight that phase
+toggles (the narrow gear's quarter element, the wide gear's two elements,
+or those and the acquisition's four units), or ``REALIGN``'s kept mean. A
+filter that was acquiring restarts in the acquisition, so that a band move
+interrupted by standby keeps its pull-in, and any other restarts in the wide
+gear.
+
+When the request is cleared the sequencer raises ``run_ring`` and
+``run_div`` and lowers ``clr`` on the same edge, the ring and dividers are
+released on the next, retimed, reference edge, the gate opens with the
+release, and the filter runs from its preset. cntfe counts from zero after
+the release, before the monitor and the loss-of-lock detector read it again
+in ``LOCKED``. ``locked`` rises again in the narrow gear. A request raised
+again in ``WAKE`` returns to ``STANDBY`` before the gate opens.
+
+A request in ``ALARM`` holds the ring and dividers with ``alarm`` kept high,
+and the wake returns to ``ALARM`` with the ring still held, because the codes
+of a failed search would open the gate on a wrong frequency. Only
+``recalibrate`` leaves ``ALARM``, and with the request still set the cold
+start then rests in ``STANDBY``.
+
+6.2 Holdover and realignment
+----------------------------
 
 Holdover is detected in the ``clk_div`` domain. The reference domain toggles
 a flag on every falling reference edge, half a cycle away from the divided
 edge that samples it. Four divided cycles with no change of the synchronised
-flag set ``holdover`` while the loop is locked. The codes stay as they are
+flag set ``holdover`` while the detector is armed. The codes stay as they are
 because the reference domain has no clock. ``holdover`` is held for eight
 divided cycles after the reference returns, so the reference domain sees it
 on its second edge back. The filter is stopped on that edge, before any
 decision against the unaligned dividers is applied, and the sequencer enters
 ``REALIGN``. ``gate_en`` stays high throughout, and the ring never stops. The
-detector is armed in ``LOCKED`` and in every ``ACQUIRE`` but the cold
-start's first one, so a reference lost during a band move, a fallback or a
-wake is held over too.
+detector is armed in ``LOCKED``, in every ``ACQUIRE`` but the cold start's
+first one, and in ``REALIGN``, so a reference lost during a band move, a
+fallback, a wake or a realignment is held over too.
 
 The presets in force were found for a restart, in which the ring's first
 edge comes a trim delay and the ring's own start delay after the release.
 With the ring running, a divider release sees its first ring edge within one
 ring period, so the same presets would bring the first divided edge back 1 to
 2.6 ring periods early (-257.8 ps at tt and ratio 32 around the model, design
-notes, logic 18). The sequencer knows no time, so ``REALIGN`` finds the edge
+notes, logic 21). The sequencer knows no time, so ``REALIGN`` finds the edge
 count again by trial releases of the dividers alone, timed as the trial
 restarts of section 3.2 (four cycles a trial: ``run_div`` low, high with the
 trial presets, the release, and the decision of the first divided edge read
 at the start of the next trial). The first trial is three ring edges after
-the restart's count, which ``edges_for`` reads from the presets in force, so
-it holds after a manual start too, and each further trial is one ring edge
-earlier, until a decision is early. The counts are taken round the ratio:
-with the ring running, a first divided edge on ring edge *n* - ``ratio`` is
-followed by one on ring edge *n*, which meets the same reference edge. The
-last trial's edge is thus early by less than one ring period, and its
-dividers run on. Meanwhile the filter is held in preset at the lock's mean
-code (the narrow gear's integral plus half its element), so the ring keeps
-its frequency within half a fine unit and its phase against the reference
-holds from trial to trial. On the early decision (or after the eighth trial) the
-restart's presets are put back for the next standby, the filter is preset
-in its acquisition from the same mean (less half the acquisition's
+the restart's count, which ``edges_for`` reads from the presets kept on
+entry, so it holds after a manual start too, and each further trial is one
+ring edge earlier, until a decision is early. The counts are taken round the
+ratio: with the ring running, a first divided edge on ring edge *n* -
+``ratio`` is followed by one on ring edge *n*, which meets the same reference
+edge. The last trial's edge is thus early of the detector's threshold by
+less than one ring period, and its dividers run on.
+
+The trials start only once ``holdover`` has fallen, and the dividers run
+free until then. A second gap during the trials sets ``holdover`` again, and
+the trials start over from the kept presets once it falls, because a
+decision taken across a gap is meaningless. Meanwhile the filter is held in
+preset at the mean code kept on entry, so the ring keeps its frequency
+within half a fine unit and its phase against the reference holds from
+trial to trial. On the early decision (or after the eighth trial) the
+restart's presets are put back for the next standby, the filter is preset in
+its acquisition from the same mean (less half the acquisition's units and
 elements), and on the next edge it runs, in ``ACQUIRE``. The acquisition is
 used rather than the wide gear because the error left can be almost a whole
 ring period, and the wide gear's pull-in from there runs long enough to trip
 the loss-of-lock detector, which is live in this ``ACQUIRE`` (design notes,
-logic 23). Around the model the early trial was
-the second to the fourth (the restart's count plus two to none), and
-``REALIGN`` lasted 10 to 18 reference cycles (section 10.1).
+logic 23). Around the model ``REALIGN`` lasted 23 to 28 reference cycles
+(section 10.1).
+
+The detector sees the reference only through ``clk_div``, so a loss while
+the dividers are held is not seen. This happens in ``STANDBY`` after the
+hold, in ``WAKE``'s release cycle, and in the one cycle of each ``REALIGN``
+trial that holds the dividers. In ``STANDBY`` nothing runs until the wake,
+whose release needs the reference. A loss in ``WAKE``'s release cycle leaves
+the ring and dividers held with ``gate_en`` already high, so ``ck_tx`` stops
+with no flag raised until the reference returns and releases them as in any
+wake. A loss in a trial's hold cycle moves that trial's release to the first
+edge back, which is retimed, so the trial's decision stays valid.
 
 7 Frequency monitor
 ===================
@@ -539,7 +623,7 @@ windows, and a counter that starts away from zero. ``doc/blocks.rst`` section
 ===========
 
 The registers are written on ``clk_ref`` when ``reg_write`` is high, and
-``reg_rdata`` follows ``reg_addr`` combinationally. Addresses 10 to 13 read
+``reg_rdata`` follows ``reg_addr`` combinationally. Addresses 10 to 14 read
 the live codes. A write to them stores a code for the manual start (section
 3.3), and their reset column gives the stored code's reset value. The
 following table gives the map.
@@ -551,7 +635,7 @@ address  field                   bits  reset    meaning
                                                 from ``HOLD``
 0        ``standby``             2     0        standby request
 0        ``recalibrate``         3     0        write 1 to restart from ``HOLD`` (reads 0)
-0        ``manual``              4     0        start from registers 10 to 13 instead of
+0        ``manual``              4     0        start from registers 10 to 14 instead of
                                                 the calibration
 1        ``ki_acquire``          5:0   12       integral step while acquiring, 1/64 unit
 2        ``ki_wide``             5:0   2        integral step in the wide gear
@@ -572,7 +656,8 @@ address  field                   bits  reset    meaning
 11       fine units              6:0   32       whole units of the integral
 12       ``trim``                4:0   0        release trim
 13       presets                 4:0   0        ``div678_start``, ``div4_start``
-14       band step               7:0   read     measured band step in fine units
+14       band step               7:0   0        band step in whole fine units, the
+                                                search's or the last learned
 15       state                   3:0   read     sequencer state
 =======  ======================  ====  =======  ==========================================
 
@@ -652,15 +737,15 @@ took 88 s of wall time and 179 s of processor time, with ``failures = 0``
 and the same 20 listed misses; ``drift_temperature_tt`` alone had taken 81 s
 in a run of the two drift cases just before.
 
-The following table gives every case and its outcome in the whole-bench run
-of ``python3 -m lickstart.benches.logic --out build/runs/logic_final`` on the
-RTL of eb434c2 (run at 7ae5a0d, 2026-12-22, on a machine loaded near 14 of
-its 8 cores by other runs, so its 25 minutes say nothing of the bench's own
-time), on the block fits that ``make model-parameters`` wrote on 2026-12-21:
-38 cases plus those of section 10.4, no failure and 20 listed misses. The
-two drift rows come from the whole-bench run on the cases of 6654776
-(section 10.1), where the one drift case of the earlier run is split in two;
-the other rows are those of the earlier run. Every figure is a model figure. A case that fails stays in, and its failures are
+The whole bench on the RTL and cases of d2c6cb2 (run on 2026-12-22 on a
+machine loaded near 7 of its 8 cores by other runs) took 96 s of wall time and
+190 s of processor time.
+
+The following table gives every case and its outcome in that whole-bench run
+(``python3 -m lickstart.benches.logic --out build/runs/logic_final`` at
+d2c6cb2), on the block fits that ``make model-parameters`` wrote on
+2026-12-21: 70 cases with 448 checks, no failure and 14 listed misses. Every
+figure is a model figure. A case that fails stays in, and its failures are
 counted in ``failures``. A check known to miss is listed under its key in
 ``signoff/pending`` and counted in ``listed_misses`` instead.
 
@@ -692,28 +777,30 @@ case                      expected outcome                                      
 ``holdover``              40 missing reference cycles at tt and ratio 32: holdover   pass
                           set, codes frozen, dividers realigned with the ring
                           running, gate enable continuous, first divided edge
-                          after the return within one ring period (-5.8 ps),
-                          restart presets put back, relock and phase within 20 ps
+                          after the return within one ring period of the
+                          detector's threshold (-11.1 ps), restart presets put
+                          back, relock and phase within 20 ps
 ``holdover_C_N``          the same at the other eight ratios and corners             pass
 ``holdover_manual``       the same after a manual start from the codes of a cold     pass
-                          start at tt and ratio 32 (-6.0 ps)
+                          start at tt and ratio 32 (-11.4 ps)
 ``standby``               at tt and ratio 32: gate closed and ring held with every   pass
                           code kept, ``clr`` high from the hold to the release and
                           low after, phase within 30 ps from compared edge 8 to 40
                           after the release (4.8 ps), locked again on the same
                           coarse code
 ``restart_C_N``           the same at every ratio and corner                         pass
-``loss_of_lock``          a 0.3 % ring step: the first loss falls back to the wide   pass
-                          gear with the gate open and no search, and the second,
-                          96 cycles later and before lock returned, starts a
-                          search, then lock; a further 3 % step, which the
-                          monitor flags: a search at once, lock on a new band
+``loss_of_lock``          a 0.3 % ring step: the first loss falls back into the      pass
+                          acquisition with the gate open and no search, and the
+                          second, 96 cycles later and before lock returned,
+                          starts a search, then lock; a further 3 % step, which
+                          the monitor flags: a search at once, lock on a new band
 ``acquire_clamp``         with ``acquire_clamp_end``, section 10.4                   pass
 ``supply_C_S``,           section 10.4                                               listed
 ``standby_shift_C``,                                                                 misses
 ``holdover_shift_C``
-``manual``                codes read back in lock after a cold start at tt and       pass
-                          ratio 32 and written after a reset with ``manual`` set:
+``manual``                codes and band step read back in lock after a cold start   pass
+                          at tt and ratio 32 and written after a reset with
+                          ``manual`` set:
                           no calibration state, ring released with the written
                           codes on the cycle after ``HOLD`` sees ``manual``, gate
                           open from then on, narrow gear and ``locked`` within 100
@@ -722,6 +809,11 @@ case                      expected outcome                                      
                           after a ``recalibrate`` pulse with ``manual`` still set
                           (``manual_restart``, same figures)
 ``monitor``               no flag at nominal, ``up`` at +2 %, ``down`` at -2 %       pass
+``standby_*``,            requests in every state, section 10.5                      pass
+``holdover_gap_N``,
+``holdover_moving``,
+``manual_band_step``,
+``recalibrate_moving``
 ========================  =========================================================  ========
 
 The following table gives, for each ratio and corner, the restart's largest
@@ -734,22 +826,23 @@ at tt and ratio 32) and the reference cycles from the start of ``REALIGN`` to
 ratio  corner  restart error (ps)  first error after    REALIGN to
                                    holdover (ps)        locked (cycles)
 =====  ======  ==================  ===================  ==============
-24     tt      4.0                 -2.2                 82
-24     ss      8.2                 -38.5                100
-24     ff      2.7                 -4.1                 97
-28     tt      2.9                 -14.4                87
-28     ss      4.2                 -120.2               134
-28     ff      2.5                 -21.4                87
-32     tt      4.8                 -5.8                 83
-32     ss      4.3                 -123.5               142
-32     ff      4.6                 -102.8               123
+24     tt      4.0                 -4.2                 92
+24     ss      8.2                 -38.4                109
+24     ff      2.9                 -4.5                 97
+28     tt      2.9                 -16.7                104
+28     ss      4.2                 -119.5               136
+28     ff      2.5                 -19.5                95
+32     tt      4.8                 -11.1                99
+32     ss      2.9                 -126.2               156
+32     ff      4.6                 -100.1               147
 =====  ======  ==================  ===================  ==============
 
 The ring periods are 166.7, 142.9 and 125.0 ps at ratios 24, 28 and 32. The
 first error after the return lies within one ring period before the
-reference wherever the reference falls in it, and the acquisition pulls the
-largest errors in within 142 cycles. ``REALIGN`` lasted 10 cycles at tt and
-ratio 32 and 14 to 18 elsewhere.
+detector's threshold wherever the reference falls in it, so at ss and ratio
+32 it reached -126.2 ps against a threshold of -1.5 ps, and the acquisition
+pulls the largest errors in within 156 cycles. ``REALIGN`` lasted 23 to 28
+cycles, its wait for ``holdover`` to fall included.
 
 The cold-start times from reset release to ``locked`` are given in the
 following table, in microseconds (the first narrow gear comes 0.16 to 0.22 us
@@ -786,10 +879,10 @@ reruns the bench, which then fails.
 10.4 Disturbances and the ways back into lock
 ---------------------------------------------
 
-The cases of review rows R15, R16 and R20 are given from the whole-bench
-run of section 10.1 (RTL of eb434c2), not a signoff run, around the model on
-the committed block fits (``tests/cases/model_<corner>.json``): no failure
-and 20 listed misses. The figures are model figures.
+The cases of review rows R15, R16, R20 and R26 are given from the
+whole-bench run of section 10.1 (d2c6cb2), not a signoff run, around the
+model on the committed block fits (``tests/cases/model_<corner>.json``): no
+failure and 14 listed misses. The figures are model figures.
 
 Each case locks by a cold start at ratio 32, waits 100 cycles and then meets
 its disturbance: a supply step in lock, applied to the model's ring through
@@ -809,36 +902,35 @@ case                   disturbance            outcome                           
                                                                                  error (ps)     after
                                                                                                 (cycles)
 =====================  =====================  =================================  =============  =============  ==========================
-``supply_tt_0p2mv``    +0.2 mV, tt            recovered without a cold start     29.1           154
-``supply_tt_0p5mv``    +0.5 mV, tt            recovered through a search         1971           944            ``logic_supply_step``
-``supply_tt_1mv``      +1 mV, tt              recovered through a search         1999           933            ``logic_supply_step``
-``supply_tt_5mv``      +5 mV, tt              recovered through a search         1993           1310           ``logic_supply_step``
-``supply_ss_0p2mv``    +0.2 mV, ss            recovered without a cold start     24.1           127
-``supply_ss_0p5mv``    +0.5 mV, ss            recovered through a search         1998           916            ``logic_supply_step``
-``supply_ss_1mv``      +1 mV, ss              not recovered: the search's alarm  2000           none           ``logic_search_two_bands``
-``supply_ss_5mv``      +5 mV, ss              recovered through a search         2000           1264           ``logic_supply_step``
+``supply_tt_0p2mv``    +0.2 mV, tt            recovered without a cold start     29.1           167
+``supply_tt_0p5mv``    +0.5 mV, tt            recovered without a cold start     190            250
+``supply_tt_1mv``      +1 mV, tt              recovered through a search         1992           1018           ``logic_supply_step``
+``supply_tt_5mv``      +5 mV, tt              recovered through a search         2000           1211           ``logic_supply_step``
+``supply_ss_0p2mv``    +0.2 mV, ss            recovered without a cold start     24.1           171
+``supply_ss_0p5mv``    +0.5 mV, ss            recovered without a cold start     181            218
+``supply_ss_1mv``      +1 mV, ss              recovered without a cold start     462            336
+``supply_ss_5mv``      +5 mV, ss              recovered through a search         1991           1176           ``logic_supply_step``
 ``standby_shift_tt``   0.5 % in standby, tt   recovered through a search         1987           925            ``logic_ring_shift``
-``standby_shift_ss``   0.5 % in standby, ss   recovered through a search         2000           922            ``logic_ring_shift``
-``holdover_shift_tt``  0.5 % in holdover, tt  recovered through a search         1980           935            ``logic_ring_shift``
-``holdover_shift_ss``  0.5 % in holdover, ss  recovered through a search         1999           932            ``logic_ring_shift``
+``standby_shift_ss``   0.5 % in standby, ss   recovered through a search         1997           922            ``logic_ring_shift``
+``holdover_shift_tt``  0.5 % in holdover, tt  recovered through a search         1998           944            ``logic_ring_shift``
+``holdover_shift_ss``  0.5 % in holdover, ss  recovered through a search         1997           945            ``logic_ring_shift``
 =====================  =====================  =================================  =============  =============  ==========================
 
 An error near 2000 ps is a slip, half the divided period. No case held: even
-0.2 mV gives the narrow gear a run of 96 decisions, and the fallback to the
-wide gear then recovers it in 154 and 127 cycles. From 0.5 mV (3.5 fine
-units at tt) the wide gear, which slews its integral 2/64 unit a cycle, runs
-into the second loss and a search. A 5 mV step (0.65 %) slips cycles in runs
-of about 77 decisions, which only the four runs of 32 catch (section 5.2).
-After the 1 mV step at ss the search's coarse trials ended at code 7 against
-8, its first fine count moved it two bands to 9 where one served, and a count
-still near an end after a move sets ``alarm``. A shift of 0.5 % (27 fine
-units at tt) over a restart is more than the wide gear after a wake or the
-acquisition after the reference's return slews before 96 decisions of one
-sign.
+0.2 mV gives the narrow gear a run of 96 decisions. The fallback into the
+acquisition then recovers 0.2 and 0.5 mV at tt and ss and 1 mV at ss
+without a search, with the gate open throughout. After 1 mV at tt (7 fine
+units) the first loss came 99 cycles after the step, and the acquisition
+declared the second loss 181 cycles later, so a search followed. A 5 mV step
+(0.65 %) slips cycles in runs of about 77 decisions, which only the four
+runs of 32 catch (section 5.2), and the acquisition does not hold it either.
+A shift of 0.5 % (27 fine units at tt) over a restart is more than the wide
+gear after a wake or the acquisition after the reference's return slews
+before 96 decisions of one sign, and a loss there searches at once.
 
 The clamp exit is shown by two directed cases at tt. ``acquire_clamp``
-restarts the loop from its own codes (a manual start with ``recalibrate``,
-so the search's band step is kept) with the units written at 62 and the ring
+restarts the loop from its own codes and band step, written back for a
+manual start with ``recalibrate``, with the units written at 62 and the ring
 made 0.53 % faster, so that its coarse code needs 66 units. The wide gear
 ran the integral into its clamp 53 cycles after the release, the band moved
 from 33 to 34, and the loop locked 239 cycles after the release with the
@@ -854,7 +946,7 @@ cycle, the codes, the phase error on the last compared edge before it, the
 largest within the eight cycles after it, their difference in magnitude as
 the move's hit, the largest error until ``locked`` rose again and the cycles
 until then. The following table sums their 18 and 27 moves in the
-whole-bench run of section 10.1 on the cases of 6654776.
+whole-bench run of section 10.1 (d2c6cb2).
 
 ===========  =====  ==============  =========  ==============  ==============
 moves        count  error before    hit (ps)   largest until   locked again
@@ -871,3 +963,75 @@ that the cases' phase checks report are a move's hit, not the ramp.
 ``locked`` was low for 2133 and 3171 of the cases' cycles. No transistor run
 switches a carry on a running ring yet.
 
+10.5 Requests in every state
+----------------------------
+
+The cases of review rows R24 and R25 and of the band step register are
+given from the whole-bench run of section 10.1 (d2c6cb2), around the model
+at tt. Every ``standby_*`` case checks that ``gate_en`` and ``locked`` stay
+low from the cycle after the request is written until the cycle that clears
+it, and that the wake meets the restart row (30 ps from the eighth compared
+edge through the 40th) and locks again. The following table gives the
+request, the outcome and the restart's largest error.
+
+========================  ==============================================  ==============================================  =======
+case                      request                                         outcome                                         restart
+                                                                                                                          (ps)
+========================  ==============================================  ==============================================  =======
+``standby_manual``        ``manual`` and ``standby`` written together     waits in ``HOLD`` with the ring held, manual    4.8
+                          after reset, cleared 40 cycles later            start when the request clears
+``standby_search_24``     standby 50 cycles into the cold start's         search, presets and both trims with the gate    3.5
+                          ``SEARCH`` at ratio 24                          closed, then rest in ``STANDBY``
+``standby_search_28``     the same at ratio 28                            the same                                        2.9
+``standby_search_32``     the same at ratio 32                            the same                                        4.8
+``standby_sel``           ``sel`` written to ratio 24 in ``STANDBY``      cold start at ratio 24 with the gate closed,    3.3
+                          with the request held                           then rest in ``STANDBY``
+``standby_wake``          request written again on ``WAKE``'s release     back to ``STANDBY`` before the gate opens       4.8
+                          cycle
+``standby_moving``        six cycles into a tracking move's               ``STANDBY`` at once, wake into the              10.5
+                          acquisition                                     acquisition, lock 115 cycles after the clear
+``standby_realign_24``    six cycles into ``REALIGN`` after 40 missing    ``STANDBY`` at once, restart presets put back,  3.2
+                          reference cycles, ratio 24                      ring held once ``holdover`` fell
+``standby_realign_28``    the same at ratio 28                            the same                                        2.9
+``standby_realign_32``    the same at ratio 32                            the same                                        4.8
+``standby_alarm``         in ``ALARM`` (a ring twice too fast), cleared,  ``STANDBY`` with ``alarm`` high and the wake    4.8
+                          raised again, then ``recalibrate`` with the     back to ``ALARM``, then a cold start with the
+                          ring mended                                     gate closed into ``STANDBY``
+========================  ==============================================  ==============================================  =======
+
+The restart figures repeat because the cold starts at tt reach the same
+codes, and a restart from the same codes meets the same edges.
+
+The following table gives the cases of a missing reference during
+``REALIGN`` and during a band move. Each checks the gate enable continuous
+and no search, the first divided edge after the last return within one ring
+period of the detector's threshold, and lock.
+
+===================  =========================================  =========================================  ===========  ============
+case                 gap                                        outcome                                    first error  locked after
+                                                                                                           (ps)         (cycles)
+===================  =========================================  =========================================  ===========  ============
+``holdover_gap_24``  40 cycles, then 20 cycles from 15 cycles   ``holdover`` high through the second gap,  -12.9        104
+                     after the return, ratio 24                 trials again from the kept presets
+``holdover_gap_28``  the same at ratio 28                       the same                                   -27.6        117
+``holdover_gap_32``  the same at ratio 32                       the same                                   -26.8        99
+``holdover_moving``  40 cycles from a tracking move's           ``REALIGN`` from the acquisition's mean    -28.2        106
+                     acquisition, ratio 32                      code, no search
+===================  =========================================  =========================================  ===========  ============
+
+The cycles to lock count from the second return in ``holdover_gap_N`` and
+from the return in ``holdover_moving``. Each second gap starts on a cycle in
+which the dividers run, because a gap that starts while a trial holds them
+stops ``clk_div`` and is not seen (section 6.2).
+
+``manual_band_step`` reads the codes and the band step (40 units at tt) in
+lock after a cold start, writes them back after a reset with ``manual`` set,
+and ramps the ring faster until a tracking move. The manual start loaded the
+written step, and the move offset the integral by exactly 40.000 units.
+``recalibrate_moving`` pulses ``recalibrate`` with ``manual`` set six cycles
+into a tracking move's acquisition, with the codes of that moment written
+and the units the ring needs at the new band. The restart's first narrow
+gear, at 16.7 units against 56.0 before the move, learned no step and kept
+the written one. A trial build without the clearing of the move by
+``recalibrate`` learned a step of 39 units there and failed the case. A cold
+start would not show it, because its own first narrow gear clears the move.
