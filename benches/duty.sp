@@ -6,6 +6,7 @@
 .include spice/div4.sp
 .include spice/ckgate.sp
 .include spice/outbuf.sp
+.include spice/tx_route.sp
 * The shunt gives floating bank nodes a defined operating point, without which it fails at ff.
 * KLU, as in the loop decks: with the default sparse solver the operating point of seed 1 at ff
 * failed on a singular matrix.
@@ -24,6 +25,10 @@
 .param tstep  = 1p
 .param vmid   = {vdd/2}
 .param rline  = 1k
+
+* transmitter load, behind tx_route when route is 1
+.param load   = 10f
+.param route  = 0
 
 * supply
 vsup vdd 0 {vdd}
@@ -52,7 +57,12 @@ xload1  ck4   load1 vdd 0         div4_load
 xload2  ck4   load2 vdd 0         div4_load
 xckgate ck    en    gck vdd 0     ckgate
 xoutbuf gck   ck_tx vdd 0         outbuf
-cload   ck_tx 0     {10f*cscale}
+.if (route == 0)
+cload   ck_tx 0     {load*cscale}
+.else
+xroute  ck_tx ck_rx 0             tx_route
+cload   ck_rx 0     {load*cscale}
+.endif
 
 * The standby state seeds the operating point, because Newton from zero can fail at -40 C.
 .nodeset v(xring.node1)={vdd} v(xring.node2)=0 v(xring.node3)={vdd} v(xring.tap)={vdd} v(ck)=0
@@ -82,7 +92,9 @@ cload   ck_tx 0     {10f*cscale}
 * ---------------------------------------------------------------------------
 * The gate passes or blocks the first ck pulse, depending on the state its
 * latches take at the operating point, so ck_tx counts its own edges and its
-* window may end a period after that of ck.
+* window may end a period after that of ck. With the route in, its edges are
+* read at the transmitter pin (ck_rx).
+.if (route == 0)
 .meas tran tx_rise0 when v(ck_tx)=vmid rise={nset}
 .meas tran tx_fall0 when v(ck_tx)=vmid fall={nset}
 .meas tran tx_rise1 when v(ck_tx)=vmid rise={nset+1}
@@ -92,6 +104,17 @@ cload   ck_tx 0     {10f*cscale}
 .meas tran tx_rise3 when v(ck_tx)=vmid rise={nset+3}
 .meas tran tx_fall3 when v(ck_tx)=vmid fall={nset+3}
 .meas tran tx_rise4 when v(ck_tx)=vmid rise={nset+4}
+.else
+.meas tran tx_rise0 when v(ck_rx)=vmid rise={nset}
+.meas tran tx_fall0 when v(ck_rx)=vmid fall={nset}
+.meas tran tx_rise1 when v(ck_rx)=vmid rise={nset+1}
+.meas tran tx_fall1 when v(ck_rx)=vmid fall={nset+1}
+.meas tran tx_rise2 when v(ck_rx)=vmid rise={nset+2}
+.meas tran tx_fall2 when v(ck_rx)=vmid fall={nset+2}
+.meas tran tx_rise3 when v(ck_rx)=vmid rise={nset+3}
+.meas tran tx_fall3 when v(ck_rx)=vmid fall={nset+3}
+.meas tran tx_rise4 when v(ck_rx)=vmid rise={nset+4}
+.endif
 .meas tran tx_high    param='tx_fall0-tx_rise0 + tx_fall1-tx_rise1 + tx_fall2-tx_rise2 + tx_fall3-tx_rise3'
 .meas tran tx_span    param='tx_rise4 - tx_rise0'
 .meas tran duty_pct    param='100*tx_high/tx_span'

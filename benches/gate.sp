@@ -4,6 +4,7 @@
 * ---------------------------------------------------------------------------
 .include spice/ckgate.sp
 .include spice/outbuf.sp
+.include spice/tx_route.sp
 .option method=trap
 
 * timing
@@ -18,6 +19,10 @@
 .param tstop = {tre + 9*per}
 .param vmid  = {vdd/2}
 
+* transmitter load, behind tx_route when route is 1
+.param load  = 10f
+.param route = 0
+
 * supplies
 vsup vdd  0 {vdd}
 vdrv vdrv 0 {vdd}
@@ -31,10 +36,19 @@ xdrv ckdrv ck vdrv 0 ckgate_drv
 ven  enin 0 pwl(0 0 {ton} 0 {ton+tedge} {vdd} {toff} {vdd} {toff+tedge} 0 {tre} 0 {tre+tedge} {vdd})
 ren  enin en 100
 
-* gate, buffer and transmitter clock input
+* gate, buffer and transmitter clock input (out)
 xgate ck  en  gck vdd 0 ckgate
-xbuf  gck out vdd 0     outbuf
-cload out 0 {10f*cscale}
+
+* With the route in, the buffer drives ck_tx and out stays the transmitter pin
+* that every measure reads.
+.if (route == 0)
+xbuf   gck   out   vdd 0 outbuf
+cload  out   0     {load*cscale}
+.else
+xbuf   gck   ck_tx vdd 0 outbuf
+xroute ck_tx out   0     tx_route
+cload  out   0     {load*cscale}
+.endif
 
 .tran 0.2p {tstop} 0 0.5p
 

@@ -1,0 +1,23 @@
+* ---------------------------------------------------------------------------
+* tx_route.sp  ck_tx route to the transmitter clock pin
+* ---------------------------------------------------------------------------
+* 50 um of minimum-width M4 (24 nm) in five pi sections of 10 um. The layer
+* values are those of the OpenROAD flow platform for ASAP7 (setRC.tcl):
+* 20.3083 ohm and 0.189434 fF a micrometre.
+.subckt tx_route near far vss
+
+* series resistance
+r1 near n1  {203.083*rscale}     $ 10 um at 20.3083 ohm/um
+r2 n1   n2  {203.083*rscale}
+r3 n2   n3  {203.083*rscale}
+r4 n3   n4  {203.083*rscale}
+r5 n4   far {203.083*rscale}
+
+* shunt capacitance
+c0 near vss {0.94717f*cscale}    $ half a section, 5 um at 0.189434 fF/um
+c1 n1   vss {1.89434f*cscale}    $ two half sections meet, 10 um
+c2 n2   vss {1.89434f*cscale}
+c3 n3   vss {1.89434f*cscale}
+c4 n4   vss {1.89434f*cscale}
+c5 far  vss {0.94717f*cscale}
+.ends tx_route
