@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from lickstart import mismatch, spice
-from lickstart.benches import ring
+from lickstart.benches import gate, ring
 
 DECK = spice.ROOT / "benches" / "duty.sp"
 TARGET_HZ = 8e9
@@ -186,6 +186,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="duty cycle testbench: nominal and fixed mismatch seeds")
     spice.corner_options(parser)
     parser.add_argument("--out", type=Path, default=None, help="run folder, SIGNOFF_DIR when not given")
+    parser.add_argument("--load", type=int, choices=sorted(gate.LOADS), default=10,
+                        help="ck_tx load in fF, 20 and 40 behind the transmitter route")
     args = parser.parse_args(argv)
     folder = args.out or (Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else None)
     if folder is None:
@@ -193,14 +195,16 @@ def main(argv=None):
 
     try:
         at = spice.corner(args.corner, args.at)
+        load = gate.load_params(args.load)
         code, frequency = search(at, folder / "search")
-        flat = circuit({"coarse": code, "nfine": FINE, "tper": f"{1 / frequency:.6g}"})
+        flat = circuit({"coarse": code, "nfine": FINE, "tper": f"{1 / frequency:.6g}", **load})
         nominal = simulate(flat, at, folder, "nominal")
         seeded = [simulate(with_offsets(flat, seed), at, folder, f"seed{seed:02d}") for seed in SEEDS]
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"duty: {error}", file=sys.stderr)
         return 1
 
+    print(gate.load_line(args.load, at))
     print(f"# coarse {code} at {at.label}, schematic, ck_tx and ck duty in %")
     print(f"# nominal  {nominal['duty_pct']:.4f}  {nominal['duty_ck_pct']:.4f}")
     for seed, result in zip(SEEDS, seeded):

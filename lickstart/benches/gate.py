@@ -13,9 +13,28 @@ STEPS = 16
 FIGURES = ("min_pulse_pct", "duty_pct", "duty_ck_pct", "power_mw")
 BLOCK = re.compile(r"(?im)^\.include\s+spice/(\w+)\.sp\s*$")
 
+# ck_tx loads in fF and the deck parameters that set them, 10 fF being the deck as written
+LOADS = {10: {},
+         20: {"load": "20f", "route": 1},
+         40: {"load": "40f", "route": 1}}
 
-def body(step, deck=DECK):
-    """The testbench deck without its title line and .end, with the enable step set."""
+
+def load_params(load_ff):
+    """The deck parameters of a ck_tx load in fF."""
+    if load_ff not in LOADS:
+        raise spice.SimulationError(f"no deck for a {load_ff} fF load; the loads are "
+                                    + ", ".join(f"{load} fF" for load in LOADS))
+    return LOADS[load_ff]
+
+
+def load_line(load_ff, at):
+    """The comment line that names a run's ck_tx load and corner."""
+    place = "behind tx_route" if load_params(load_ff) else "at the buffer"
+    return f"# load {load_ff} fF {place} at {at.label}"
+
+
+def body(step, deck=DECK, params=None):
+    """The testbench deck without its title line and .end, with the enable step and any parameters set."""
     text = Path(deck).read_text()
     if not text.startswith("*"):
         raise spice.SimulationError(f"{Path(deck).name} does not begin with a title line")
@@ -23,11 +42,13 @@ def body(step, deck=DECK):
 
     # Block includes become absolute, so the deck runs in any run folder.
     text = BLOCK.sub(lambda found: spice.blocks([found.group(1)]).strip(), text)
-    return text + f"\n.param step={step}\n"
+    text += f"\n.param step={step}\n"
+    return text + "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
 
 
-def run_step(step, at, folder):
-    log = spice.run(body(step), folder, f"gate_{step:02d}", at, title=f"gate testbench, enable step {step}")
+def run_step(step, at, folder, params=None):
+    log = spice.run(body(step, params=params), folder, f"gate_{step:02d}", at,
+                    title=f"gate testbench, enable step {step}")
     figures = spice.values(log)
     missing = [name for name in FIGURES if name not in figures]
     if missing:
@@ -50,15 +71,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="clock gate testbench: enable swept over one clock period")
     spice.corner_options(parser)
     parser.add_argument("--out", type=Path, required=True, help="run folder")
+    parser.add_argument("--load", type=int, choices=sorted(LOADS), default=10,
+                        help="ck_tx load in fF, 20 and 40 behind the transmitter route")
     args = parser.parse_args(argv)
 
     try:
         at = spice.corner(args.corner, args.at)
-        results = [run_step(step, at, args.out) for step in range(STEPS)]
+        params = load_params(args.load)
+        results = [run_step(step, at, args.out, params) for step in range(STEPS)]
     except (spice.SimulationError, OSError) as error:
         print(f"gate: {error}", file=sys.stderr)
         return 1
 
+    print(load_line(args.load, at))
     for step, result in enumerate(results):
         print(f"# step {step:2d}: " + "  ".join(f"{name} {value:.4g}" for name, value in result.items()))
     for name, value in summary(results).items():
