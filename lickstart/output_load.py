@@ -143,8 +143,8 @@ def section(number, points, results, bounds, date, commit):
              crossings.paragraph(f"""The transmitter's clock pin was loaded with {heavy} fF behind the route of
                  ``spice/tx_route.sp``, and with the 10 fF of the signoff decks at the buffer output. Behind the
                  route every edge is read at the pin. The gate and duty benches ran at each corner
-                 (``make load-report``, one run at a time) in ngspice on {date} at commit {commit}. The figures
-                 are schematic figures."""), "",
+                 (``make load-report``, one run at a time) in ngspice on {date} at commit {commit}. Every figure
+                 comes from the schematics."""), "",
              crossings.paragraph(f"""The following table gives the shortest ``ck_tx`` pulse of the gate bench
                  over its enable sweep and the lowest and highest duty cycle of the duty bench over its nominal
                  run and {len(duty.SEEDS)} mismatch seeds. Each margin is taken to the row
@@ -152,8 +152,9 @@ def section(number, points, results, bounds, date, commit):
                  missed."""), "",
              table(points, results, bounds), ""]
     if found:
-        parts += [crossings.paragraph("The following figures miss their rows. These rows are judged by signoff at "
-                                      "10 fF alone, so the misses gate nothing but are listed as open items."), ""]
+        parts += [crossings.paragraph("""The following figures miss their rows. Signoff holds these rows at 10 fF
+                                      alone, and a miss at a heavier load stands as an open item. The design notes on
+                                      the clock gate and output buffer give the cause."""), ""]
         parts += [f"* {line}" for line in found] + [""]
     else:
         parts += [crossings.paragraph("Every figure meets its row at every load."), ""]
