@@ -145,6 +145,27 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    stage's pull-up was slower than its pull-down and the stages did not
    cancel. Each stage is now balanced on its own, and the shift is -0.23 to
    -0.01 % over the corners.
+2. Behind the 50 um route of ``tx_route`` the transmitter pin missed the gate
+   row with 40 fF at tt and ss (shortest pulse 34.18 and 11.17 %) and with 20
+   fF at ss (39.23 %), and the duty row at the same three points (46.87,
+   42.37 and 45.75 %), in the ``make load-report`` runs of commit bccf7f0
+   (``doc/limits.rst``, section Output load). The route's 1.02 kohm with half
+   its own 9.47 fF and 40 fF at the pin has an Elmore time constant of 45 ps
+   (65 ps at ss, where rscale and cscale are 1.2), against a half period of
+   62.5 ps. The pin therefore swings only part of the supply, and the first
+   pulse after the gate opens starts from a fully discharged line. The buffer
+   does not set the pulse. A deck of the route and load alone, driven by an
+   ideal 8 GHz source with 10 ps edges and the ring's 49 % duty at ss (run
+   once on 2026-12-22 with the route of bccf7f0, not a project bench), gave a
+   first pulse of 38.98 % at tt and 24.83 % at ss with 40 fF, and 44.06 % at
+   ss with 20 fF (45.25 % from exactly 50 % duty). With 40 fF it swung 0.14
+   to 0.54 V at tt and 0.20 to 0.49 V at ss. The same deck kept the duty at
+   47.81 to 48.62 %, so the rest of each duty miss comes from the buffer's
+   unequal rise and fall, which the small swing at the pin magnifies. The
+   buffer was not resized, because no driver meets the pulse row behind this
+   route and a stronger pull-up would move the 10 fF rows. A repeater at the
+   transmitter pin, or a route of lower resistance, is needed before the pin
+   carries 40 fF, or 20 fF at ss (``ck_tx_load_20ff``, ``ck_tx_load_40ff``).
 
 6 Logic and co-simulation
 =========================

@@ -501,10 +501,16 @@ part. The others are open, each under its key in ``signoff/pending``.
        light load.
      - medium
      - Duty and pulse at 10, 20 and 40 fF behind a route, in the datasheet.
-     - Not yet covered: the duty bench runs at the one load of the loop deck,
-       and the runs at 20 and 40 fF belong to the third release with the
-       datasheet.
-     - open (``review_ck_tx_load``)
+     - ``make load-report``: the gate and duty benches at every corner with
+       10 fF at the buffer and with 20 and 40 fF behind 50 um of M4
+       (``tx_route``), read at the transmitter pin, in ``doc/limits.rst``
+       (section Output load).
+     - table built from the runs of bccf7f0 (schematic). 20 fF meets both
+       rows at tt and ff, and 40 fF at ff alone. 20 fF at ss and 40 fF at tt
+       and ss miss the gate and duty rows (11.17 to 39.23 % shortest pulse,
+       42.37 to 46.87 % lowest duty), set mainly by the route's RC (design
+       notes, clock gate and output buffer 2); open (``ck_tx_load_20ff``,
+       ``ck_tx_load_40ff``)
    * - R22
      - STANDBY never raised ``clr``, so cntfe kept its state only dynamically
        through a standby of any length. ``reference_spur`` is a limit-cycle
