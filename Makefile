@@ -103,6 +103,11 @@ model: netlists
 position:
 	$(PYTHON) -m lickstart.position $(or $(RUN),$(BUILD)/runs/model_$(CORNER)) --gear $(or $(GEAR),wide)
 
+# Operating limits from the model at every corner and ratio, written into the tables of doc/limits.rst
+.PHONY: limits
+limits:
+	$(PYTHON) -m lickstart.limits --out $(BUILD)/runs/limits --doc doc/limits.rst
+
 # Ring ISF and device noise, refbuf and detector noise. CHECKS=1 adds the ISF's step and linearity runs.
 .PHONY: sources
 sources: netlists
