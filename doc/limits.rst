@@ -78,7 +78,9 @@ then by twelve bisections, and the figure is the largest step that held.
 Ramps are tried up to the rate that covers the span in 256 cycles, and a
 gear that held at that rate is given as above it. Each figure was also
 tried at a quarter, a half and three quarters of its value, and a figure
-marked (a) failed at one of them.
+marked (a) failed at one of them. A figure marked (b) is set by the fine
+bank, whose end the fine code met before any loss of lock, so it depends on
+where the lock code lies and a tracking move would come first.
 
 The following table gives the largest supply step and the fastest
 temperature ramp that each gear holds at ratio 32.

@@ -209,7 +209,7 @@ def fastest_ramp(loop, sign):
 class Trial:
     held: bool
     lost: object                 # edge of the first loss of lock, or None
-    bank: bool                   # the fine code met an end of the bank
+    bank: bool                   # the fine code met an end of the bank before any loss
     largest: float               # largest error at the detector after the disturbance began (s)
 
 
@@ -232,8 +232,10 @@ def judge(trace, at=SETTLE):
     """Held when lickstart_lock never declares a loss over the run's own decisions and the fine code stays
     off both ends of the bank."""
     lost = losses(trace.error < 0)
-    bank = bool(np.any((trace.units <= 0) | (trace.units >= UNITS)))
-    return Trial(not lost and not bank, lost[0] if lost else None, bank, float(np.max(np.abs(trace.error[at:]))))
+    ends = np.flatnonzero((trace.units <= 0) | (trace.units >= UNITS))
+    bank = ends.size > 0 and (not lost or ends[0] < lost[0])
+    return Trial(not lost and not ends.size, lost[0] if lost else None, bool(bank),
+                 float(np.max(np.abs(trace.error[at:]))))
 
 
 def step_trial(loop, gear, volts):
@@ -257,6 +259,7 @@ class Limit:
     failing: object              # least magnitude seen to fail, None when the cap held
     capped: bool                 # the cap held, so the limit lies above it
     gaps: tuple = ()             # magnitudes below value that failed
+    bank: bool = False           # the least failing magnitude met an end of the fine bank before any loss
 
     @property
     def monotonic(self):
@@ -326,12 +329,21 @@ class Hold:
 
 
 def gear_holds(loop, gear):
+    def searched(search, trial):
+        trials = {}
+
+        def held(magnitude):
+            trials[magnitude] = trial(magnitude)
+            return trials[magnitude].held
+        limit = drive(search, held)
+        return dataclasses.replace(limit, bank=limit.failing is not None and trials[limit.failing].bank)
+
     def step(sign):
-        return drive(limit_search(FIRST_STEP), lambda volts: step_trial(loop, gear, sign * volts).held)
+        return searched(limit_search(FIRST_STEP), lambda volts: step_trial(loop, gear, sign * volts))
 
     def ramp(sign):
         cap = abs(fastest_ramp(loop, sign))
-        return drive(limit_search(cap, cap=cap), lambda rate: ramp_trial(loop, gear, sign * rate).held)
+        return searched(limit_search(cap, cap=cap), lambda rate: ramp_trial(loop, gear, sign * rate))
 
     return Hold(gear, step(1), step(-1), ramp(1), ramp(-1))
 
@@ -468,12 +480,12 @@ def table(headers, rows):
 
 
 def figure(limit, scale, digits=2):
-    """A limit in the table's unit: at least the cap, a bracket's holding value, and a mark where a smaller
-    magnitude failed."""
+    """A limit in the table's unit: above the cap, or a bracket's holding value, marked (a) where a smaller
+    magnitude failed and (b) where the bank's end set it."""
     text = f"{limit.value * scale:.{digits}f}"
     if limit.capped:
         return f"> {text}"
-    return text + (" (a)" if limit.gaps else "")
+    return text + " (a)" * bool(limit.gaps) + " (b)" * limit.bank
 
 
 def signed(value, digits):

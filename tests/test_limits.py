@@ -152,6 +152,14 @@ def test_a_ramp_at_half_the_narrow_slew_holds_and_at_twice_it_fails(tt):
         assert not limits.ramp_trial(tt, "narrow", sign * 2 * slew).held
 
 
+def test_a_step_past_the_bank_is_not_held_and_says_so():
+    loop = limits.loop_at(limits.read_fits(limits.MODELS, "tt"), 24)
+    assert loop.lock > 50
+    trial = limits.step_trial(loop, "acquisition", 1.2e-3)
+    assert not trial.held and trial.bank
+    assert not limits.step_trial(loop, "narrow", 1.2e-3).bank
+
+
 def test_no_such_gear(tt):
     with pytest.raises(limits.LimitsError):
         limits.step_trial(tt, "medium", 0.1e-3)
