@@ -105,12 +105,17 @@ coarse code, and then a supply step. The trial passes when ``locked`` stays
 high, or when after a loss the sequencer returns to ``LOCKED`` in the narrow
 gear with the gate open throughout and stays there for 400 cycles. A search,
 an alarm, a closed gate, or no such return within 2000 cycles of the step
-fails it. Band moves are allowed. The largest step is found by doubling from
-0.5 mV and eight bisections, with the same checks as in section 3.1.
+fails it. Band moves are allowed. Whether a step near the limit recovers
+depends on where in the narrow gear's limit cycle it falls, so each step is
+applied at seven instants, 0 to 42 cycles after tracking settled, each from
+its own cold start, and passes only if every one passes. The largest step is
+found by doubling from 0.5 mV and eight bisections, with the same checks as
+in section 3.1.
 
 The following table gives the largest supply step from which the sequencer
 returns to the narrow gear without a search, with the largest phase error
-and the cycles until ``locked`` rose for good at that step.
+and the most cycles until ``locked`` rose for good over the seven instants
+of that step.
 
 .. generated: recovery
 .. end
@@ -126,7 +131,8 @@ must stay within 30 ps. Each trial is a cold start, tracking as in section
 3.2, a standby of 40 cycles through the register bus with the ring's supply
 or temperature moved halfway through it while the ring is held, and the wake.
 The change at which the error reaches 30 ps is found by doubling from 0.125
-mV or 0.125 K and eight bisections.
+mV or 0.125 K and eight bisections. The wake presets the filter, so the
+error does not depend on when the standby begins.
 
 The following table gives the restart's largest error with no change, and
 the largest change in each direction that keeps it within 30 ps. The smallest

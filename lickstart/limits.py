@@ -533,9 +533,15 @@ def listed(values):
 
 
 def at_limit(entry):
-    """The trial of a recovery search at its limit."""
+    """The largest error (ps) and the longest relock (cycles, or the outcome where none) over the instants of a
+    recovery search's limit."""
     target = entry["sign"] * entry["limit_mv"]
-    return min(entry["trials"], key=lambda trial: abs(trial["mv"] - target))
+    trials = [trial for trial in entry["trials"] if math.isclose(trial["mv"], target, rel_tol=1e-9, abs_tol=1e-12)]
+    if not trials:
+        raise LimitsError(f"the recovery record at {entry['corner']} and ratio {entry['ratio']} has no trial at "
+                          f"its limit")
+    relocks = [trial["relock"] for trial in trials if trial["outcome"] == "recovered"]
+    return max(trial["largest_ps"] for trial in trials), str(max(relocks)) if relocks else trials[0]["outcome"]
 
 
 def mark(value, gaps, digits):
@@ -589,9 +595,8 @@ def blocks_of(run, loops, holds, entries):
             cells = [str(ratio), corner]
             for sign in (1, -1):
                 entry = pick(entries, "recovery", corner=corner, ratio=ratio, sign=sign)
-                trial = at_limit(entry)
-                cells += [mark(entry["limit_mv"], entry["gaps_mv"], 2), f"{trial['largest_ps']:.1f}",
-                          str(trial["relock"]) if trial["outcome"] == "recovered" else trial["outcome"]]
+                largest, relock = at_limit(entry)
+                cells += [mark(entry["limit_mv"], entry["gaps_mv"], 2), f"{largest:.1f}", relock]
             rows.append(cells)
     blocks["recovery"] = table(["ratio", "corner", "rise (mV)", "error (ps)", "relock", "fall (mV)", "error (ps)",
                                 "relock"], rows) + stamped

@@ -14,6 +14,7 @@ from lickstart.model import T_REF
 
 ITERATIONS     = 8
 FIRST_STEP     = 0.5          # mV
+INSTANTS       = range(0, 43, 7)  # cycles from settled tracking to a step
 FIRST_DRIFT    = 0.125        # mV or K
 WAKE_SLOTS     = 48           # slots run after the wake request
 RAMP_FRACTION  = 0.25         # of the narrow gear's integral slew
@@ -66,19 +67,30 @@ def ps(seconds):
 # ---------------------------------------------------------------------------
 # supply step from tracking
 # ---------------------------------------------------------------------------
-async def recovery_trial(dut, corner, select, volts, trials):
+async def recovery_trial(dut, corner, select, volts, trials, delay=0):
     model = parameters(corner)
     at = {"slot": math.inf}
     conditions = Conditions(vdd=lambda index: model.vdd + (volts if index >= at["slot"] else 0.0))
     harness = await tracking(dut, corner, select, conditions)
+    await harness.run(delay)
     at["slot"] = start = len(harness.slots)
     await harness.run(limits.RECOVER_MAX, until=lambda slot: limits.recovery_done(harness.slots[start:]))
     after = harness.slots[start:]
     outcome = limits.recovery_outcome(after)
     low = [offset for offset, slot in enumerate(after) if not slot.locked]
-    trials.append(dict(mv=volts * 1e3, outcome=outcome, largest_ps=ps(worst(slot.error for slot in after)),
-                       relock=low[-1] + 1 if low and outcome == "recovered" else None, cycles=len(after)))
+    trials.append(dict(mv=volts * 1e3, delay=delay, outcome=outcome, cycles=len(after),
+                       largest_ps=ps(worst(slot.error for slot in after)),
+                       relock=low[-1] + 1 if low and outcome == "recovered" else None))
     return outcome in ("held", "recovered")
+
+
+async def recovered_always(dut, corner, select, volts, trials):
+    """The step recovered at every instant of INSTANTS, tried until one fails. The outcome of a step depends on
+    where in the narrow gear's limit cycle it falls."""
+    for delay in INSTANTS if volts else INSTANTS[:1]:
+        if not await recovery_trial(dut, corner, select, volts, trials, delay):
+            return False
+    return True
 
 
 def recovery_case(corner):
@@ -88,7 +100,7 @@ def recovery_case(corner):
             for sign in (1, -1):
                 trials = []
                 limit = await drive(limits.limit_search(FIRST_STEP, ITERATIONS),
-                                    lambda mv: recovery_trial(dut, corner, select, sign * mv * 1e-3, trials))
+                                    lambda mv: recovered_always(dut, corner, select, sign * mv * 1e-3, trials))
                 write(dict(kind="recovery", corner=corner, ratio=ratio, sign=sign, limit_mv=limit.value,
                            failing_mv=limit.failing, gaps_mv=list(limit.gaps), trials=trials))
     case.__name__ = case.__qualname__ = f"recovery_{corner}"
