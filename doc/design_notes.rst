@@ -323,6 +323,19 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     ``REALIGN`` now always hands over to the acquisition, whose proportional
     step pulls in a ring period in fewer decisions; every holdover case then
     relocked with the gate open.
+24. The logic bench's ``supply_tt_1mv`` steps the supply 100 cycles after
+    lock and ended in a search, while the first recovery search of
+    ``make limits``, which stepped once right after 64 cycles of settled
+    tracking, recovered 1.0 mV at tt and ratio 32. Stepped at 16 instants 4
+    cycles apart (a one-off run of the limits harness on the merged logic of
+    947a8d8, not kept), 1.0 mV searched at 5 of them and 0.9 mV recovered at
+    every one, so where the step falls in the narrow gear's limit cycle
+    decides whether the fallback's acquisition declares a second loss. The
+    recovery search now applies each step at seven instants 0 to 42 cycles
+    after tracking settled and counts it as recovered only if every one
+    recovers, which gave 0.97 mV at tt (``doc/limits.rst`` section 3.2). The
+    restart after standby showed no such dependence in the same kind of run,
+    its error the same to 0.01 ps at seven instants 7 cycles apart.
 
 7 Testbenches
 =============

@@ -329,7 +329,9 @@ records), and the project's own nonlinear loop model was run on its committed
 block fits; that review started no transistor run. R18 and R23 are
 repaired in this release, and R14 is built, with its row still open. R15 and
 R16 were repaired since in the logic, shown around the model, and R20 in
-part. The others are open, each under its key in ``signoff/pending``.
+part. R17 is answered by the operating limits from the model
+(``doc/limits.rst``). The others are open, each under its key in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -417,8 +419,9 @@ part. The others are open, each under its key in ``signoff/pending``.
        narrow gear and ``locked`` return, or a loss in frequency (1.5 %,
        beyond the fine bank), starts a search. The detector also counts four
        runs of 32 as a loss, since a 5 mV step slipped cycles in runs of 77
-       with ``locked`` high (design notes, logic 18). The datasheet's
-       pushing and the steps each gear holds are not written.
+       with ``locked`` high (design notes, logic 18). The ring's pushing
+       and the steps and ramps that each gear holds are stated from the
+       model in ``doc/limits.rst``.
      - Logic bench around the model: ``loss_of_lock`` (0.3 % step: fallback,
        then a search on the second loss; 3 %: a search at once) and
        ``supply_tt``/``supply_ss`` at 0.2, 0.5, 1 and 5 mV, the ring's
@@ -430,19 +433,32 @@ part. The others are open, each under its key in ``signoff/pending``.
        (``logic_supply_step``), and 1 mV at ss in the search's ``alarm``
        (``logic_search_two_bands``). A fallback into the acquisition
        recovered 0.5 mV at tt and ss and 1 mV at ss in a trial build (design
-       notes, logic 19)
+       notes, logic 19). The operating limits (``make limits`` at commit
+       087061b, model figures, ``doc/limits.rst`` section 3) give at ratio 32
+       0.155 to 0.191 mV for the narrow gear alone, 0.32 to 0.50 mV for the
+       wide gear and 2.0 to 2.3 mV for the acquisition, and with the
+       fallback into the acquisition merged the sequencer returns to the
+       narrow gear without a search from 0.97 to 1.17 mV at every instant
+       tried (0.71 mV at worst, tt and ratio 24)
    * - R17
      - The restart holds on an ideal supply at constant temperature; 0.5 mV
        or 1 K of change over standby gave 31.5 and 60 ps in the model.
      - medium
      - The restart's sensitivity to supply and temperature change over
        standby, from the model, in the datasheet.
-     - Not yet covered: the model run that gives the allowed drift and the
-       datasheet that states it belong to the third release. The logic bench
-       now shows the nearest case around the model, a ring 0.5 % off after
-       standby, which ends in a search (``standby_shift_tt``,
-       ``standby_shift_ss``, listed misses).
-     - open (``review_standby_drift``)
+     - ``make limits``: the sequencer's standby and wake in the logic
+       harness around the model, with the ring's supply or temperature moved
+       while it is held, bisected to 30 ps over compared edges 8 to 16 in
+       each direction at every corner and ratio (``doc/limits.rst`` section
+       4). The logic bench shows a ring 0.5 % off after standby, which ends
+       in a search (``standby_shift_tt``, ``standby_shift_ss``, listed
+       misses).
+     - repaired in the model (``make limits`` at commit 087061b, model
+       figures): at ratio 32 the restart stays within 30 ps for supply
+       changes over standby of +0.38 and -0.49 mV at tt, +0.52 and -0.52 mV
+       at ss and +0.43 and -0.62 mV at ff, and temperature changes of +0.62
+       and -0.49 K, +0.67 and -0.67 K and +0.68 and -0.47 K; over the three
+       ratios 0.34 mV and 0.44 K at worst (ss, ratio 24)
    * - R18
      - The restart benches forced the narrow gear and judged edges 8 to 10,
        while the sequencer's WAKE enters the wide gear with a shifted

@@ -41,6 +41,11 @@ gives its ratio, with the registers at their reset values.
 sections 2 to 5 and the run below.
 
 .. generated: run
+
+The run at commit 087061b9eba1 on 2026-12-22, at ratios 32, 24 and 28, took
+23.8 minutes of wall time and 23.8 processor minutes in one process at a time,
+of which the logic harness took 19.3 minutes.
+
 .. end
 
 2 Frequency pushing
@@ -52,6 +57,18 @@ that lock code that makes up for the pushing. A faster ring needs more fine
 units. The lock code is given with the coarse code at which it lies.
 
 .. generated: pushing
+
+======  ======  ======  ========  ======  =========  ========  =======
+corner  %/mV    %/K     unit (%)  coarse  lock code  units/mV  units/K
+======  ======  ======  ========  ======  =========  ========  =======
+tt      +0.131  -0.103  0.0245    33      44.3       +5.33     -4.19
+ss      +0.141  -0.108  0.0295    8       46.0       +4.78     -3.67
+ff      +0.108  -0.098  0.0220    61      19.6       +4.92     -4.47
+======  ======  ======  ========  ======  =========  ========  =======
+
+Model figures from ``make limits`` (``python3 -m lickstart.limits``) at commit
+087061b9eba1, run on 2026-12-22.
+
 .. end
 
 3 Supply steps and temperature ramps in lock
@@ -86,6 +103,24 @@ The following table gives the largest supply step and the fastest
 temperature ramp that each gear holds at ratio 32.
 
 .. generated: holds
+
+======  ===========  ================  ================  ==============  ==============
+corner  gear         supply rise (mV)  supply fall (mV)  warming (K/us)  cooling (K/us)
+======  ===========  ================  ================  ==============  ==============
+tt      narrow       0.155             0.165             0.84            0.85
+tt      wide         0.349             0.401             1.60            1.68
+tt      acquisition  2.051             2.045             > 3.26          > 3.26
+ss      narrow       0.191             0.172             0.97            0.96
+ss      wide         0.409             0.451             1.94            1.94
+ss      acquisition  2.151 (b)         2.271             > 3.73          > 3.72
+ff      narrow       0.160             0.172             0.79            0.79
+ff      wide         0.499             0.321             1.51            1.48
+ff      acquisition  2.182             2.130 (b)         > 3.06          > 3.06
+======  ===========  ================  ================  ==============  ==============
+
+Model figures from ``make limits`` (``python3 -m lickstart.limits``) at commit
+087061b9eba1, run on 2026-12-22.
+
 .. end
 
 The following table gives the same at ratios 24 and 28, each as the smaller
@@ -93,6 +128,21 @@ of its two directions, step in mV and ramp in K/us. The ring is taken at the
 coarse code whose lock code lies nearest the middle of the fine bank.
 
 .. generated: holds_ratios
+
+=====  ======  ======  =========  ===========  ===========  =================
+ratio  corner  coarse  lock code  narrow       wide         acquisition
+=====  ======  ======  =========  ===========  ===========  =================
+24     tt      66      51.1       0.125, 0.67  0.300, 1.29  1.054 (b), > 1.63
+24     ss      33      36.8       0.139, 0.77  0.325, 1.45  1.794, > 2.97
+24     ff      102     43.9       0.123, 0.63  0.308, 1.20  1.738, > 2.41
+28     tt      48      15.5       0.141, 0.75  0.275, 1.42  1.432 (b), > 2.41
+28     ss      19      34.7       0.159, 0.87  0.339, 1.67  2.044, > 3.36
+28     ff      79      30.6       0.149, 0.70  0.299, 1.35  1.969, > 2.74
+=====  ======  ======  =========  ===========  ===========  =================
+
+Model figures from ``make limits`` (``python3 -m lickstart.limits``) at commit
+087061b9eba1, run on 2026-12-22.
+
 .. end
 
 3.2 Recovery without a search
@@ -110,7 +160,8 @@ depends on where in the narrow gear's limit cycle it falls, so each step is
 applied at seven instants, 0 to 42 cycles after tracking settled, each from
 its own cold start, and passes only if every one passes. The largest step is
 found by doubling from 0.5 mV and eight bisections, with the same checks as
-in section 3.1.
+in section 3.1. The gate stays open through a recovery, so ``ck_tx`` runs on
+with the phase error of the table while ``locked`` is low.
 
 The following table gives the largest supply step from which the sequencer
 returns to the narrow gear without a search, with the largest phase error
@@ -118,6 +169,24 @@ and the most cycles until ``locked`` rose for good over the seven instants
 of that step.
 
 .. generated: recovery
+
+=====  ======  =========  ==========  ======  =========  ==========  ======
+ratio  corner  rise (mV)  error (ps)  relock  fall (mV)  error (ps)  relock
+=====  ======  =========  ==========  ======  =========  ==========  ======
+32     tt      0.97       457.0       382     1.02       458.1       386
+32     ss      1.10       558.1       376     1.17       566.9       379
+32     ff      1.06       409.1       383     1.11       417.1       393
+24     tt      0.71       318.9       572     0.82       367.8       379
+24     ss      0.89       453.1       381     0.92       444.4       376
+24     ff      0.82       322.9       382     0.86       320.6       383
+28     tt      0.96       453.3       362     0.92       416.0       372
+28     ss      1.00       502.4       381     1.04       503.5       380
+28     ff      0.95       365.4       385     0.98       366.2       392
+=====  ======  =========  ==========  ======  =========  ==========  ======
+
+Model figures from ``make limits`` (``python3 -m lickstart.limits``) at commit
+087061b9eba1, run on 2026-12-22.
+
 .. end
 
 4 Supply and temperature change over standby
@@ -139,6 +208,24 @@ the largest change in each direction that keeps it within 30 ps. The smallest
 change of a row is the drift over standby that the restart row allows there.
 
 .. generated: standby
+
+=====  ======  ==============  ================  ================  ===========  ===========
+ratio  corner  no change (ps)  supply rise (mV)  supply fall (mV)  warming (K)  cooling (K)
+=====  ======  ==============  ================  ================  ===========  ===========
+32     tt      4.8             0.38              0.49              0.62         0.49
+32     ss      2.0             0.52              0.52              0.67         0.67
+32     ff      4.6             0.43              0.62              0.68         0.47
+24     tt      1.8             0.46              0.50              0.64         0.58
+24     ss      8.2             0.34              0.55              0.72         0.44
+24     ff      1.5             0.54              0.62              0.69         0.60
+28     tt      2.9             0.41              0.50              0.64         0.52
+28     ss      4.2             0.41              0.51              0.67         0.54
+28     ff      2.5             0.47              0.60              0.66         0.52
+=====  ======  ==============  ================  ================  ===========  ===========
+
+Model figures from ``make limits`` (``python3 -m lickstart.limits``) at commit
+087061b9eba1, run on 2026-12-22.
+
 .. end
 
 5 Band moves in tracking
@@ -152,7 +239,9 @@ temperature ramp at a quarter of the narrow gear's integral slew until the
 first move. That move offsets the integral by the band step that the search
 measured, because no step has been learned yet. The move's phase hit is the
 largest error from the move until ``locked`` rises again. The error on the
-last compared edge before the move is the ramp's lag, given apart.
+last compared edge before the move is the ramp's lag, given apart. The hit
+grows with the difference between the search's step and the band's own,
+which the first move across each carry length must take on trust.
 
 The following table gives each move with its coarse codes, the bits that its
 carry toggles, the search's band step and the step learned after the move
@@ -160,6 +249,33 @@ carry toggles, the search's band step and the step learned after the move
 the hit and the cycles from the move to ``locked``.
 
 .. generated: moves
+
+=====  ======  ==========  ====  ===========  ============  ========  =============  ========  ======
+ratio  corner  coarse      bits  search step  learned step  lag (ps)  8 cycles (ps)  hit (ps)  relock
+=====  ======  ==========  ====  ===========  ============  ========  =============  ========  ======
+32     tt      33 to 34    2     40           39.6          -0.7      37.4           37.4      100
+32     tt      33 to 32    1     40           42.2          +0.6      65.7           65.7      132
+32     ss      8 to 9      1     48           46.3          -1.4      50.6           50.6      101
+32     ss      8 to 7      4     48           37.6          -1.1      44.0           136.7     157
+32     ff      61 to 62    2     37           35.9          -1.0      29.8           29.8      87
+32     ff      61 to 60    1     37           36.8          -0.2      41.6           41.6      108
+24     tt      66 to 67    1     32           41.9          -0.5      70.7           122.7     197
+24     tt      66 to 65    2     32           39.2          -0.1      72.8           91.3      154
+24     ss      33 to 34    2     43           43.1          -1.3      37.7           37.7      129
+24     ss      33 to 32    1     43           46.1          -1.6      74.3           74.3      133
+24     ff      102 to 103  1     32           37.1          -0.5      37.3           40.2      157
+24     ff      102 to 101  2     32           35.8          -0.4      47.1           47.1      143
+28     tt      47 to 48    5     37           35.2          -0.9      29.6           29.6      100
+28     tt      47 to 46    1     37           42.2          -0.5      75.4           80.8      152
+28     ss      19 to 20    3     37           40.1          -1.9      45.4           45.4      135
+28     ss      19 to 18    1     37           45.9          -1.0      119.2          171.7     205
+28     ff      79 to 80    5     28           30.4          -0.8      24.9           24.9      117
+28     ff      79 to 78    1     28           36.7          -0.2      78.8           113.5     170
+=====  ======  ==========  ====  ===========  ============  ========  =============  ========  ======
+
+Model figures from ``make limits`` (``python3 -m lickstart.limits``) at commit
+087061b9eba1, run on 2026-12-22.
+
 .. end
 
 6 Output load
