@@ -78,7 +78,8 @@ Model figures from ``make limits`` (``python3 -m lickstart.limits``) at commit
 -------------------
 
 Each gear is run alone, held in its gains, in the loop's own model. The loop
-starts at its lock code, runs 1024 reference cycles, and then takes a supply
+starts at its lock code (the acquisition from its preset half its step
+below), runs 1024 reference cycles, and then takes a supply
 step or a temperature ramp, applied to the ring as the lengthening of each
 reference cycle. The run detector of ``lickstart_lock`` is applied to the
 run's own decisions, and ``tests/test_limits.py`` checks its Python form

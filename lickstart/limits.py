@@ -646,9 +646,10 @@ def report(loops, holds):
                      f"{push.temperature_units:+.3f} units/K")
         for gear in GEARS:
             hold = holds[corner, ratio, gear]
-            lines.append(f"  {gear:<12} supply rise {figure(hold.step_up, 1e3, 4)} mV, fall {figure(hold.step_down, 1e3, 4)}"
-                         f" mV, warming {figure(hold.ramp_rising, 1e-6, 3)} K/us, cooling "
-                         f"{figure(hold.ramp_falling, 1e-6, 3)} K/us")
+            lines.append(f"  {gear:<12} supply rise {figure(hold.step_up, 1e3, 4)} mV, "
+                         f"fall {figure(hold.step_down, 1e3, 4)} mV, "
+                         f"warming {figure(hold.ramp_rising, 1e-6, 3)} K/us, "
+                         f"cooling {figure(hold.ramp_falling, 1e-6, 3)} K/us")
     return lines
 
 

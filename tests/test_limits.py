@@ -9,7 +9,6 @@ import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
-import numpy as np
 import pytest
 from icarus import compile_image
 
