@@ -297,7 +297,7 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     loss; ``drift_tt``, moves included, had no two successive runs of 23.
 19. The fallback to the wide gear after a loss in phase recovered a 0.2 mV
     supply step without a search at tt and ss, but not 0.5 mV: the wide
-    gear slews its integral 2/64 unit a cycle, and the 3.5 fine units of a
+    gear slews its integral 2/64 unit a cycle, and the 2.7 fine units of a
     0.5 mV step at tt took more than the 96 decisions of the second loss.
     Falling back into the acquisition instead (integral 12/64 unit a cycle,
     5.25 units of proportional step; tried in a build before note 18, not

@@ -924,7 +924,7 @@ units) the first loss came 99 cycles after the step, and the acquisition
 declared the second loss 181 cycles later, so a search followed. A 5 mV step
 (0.65 %) slips cycles in runs of about 77 decisions, which only the four
 runs of 32 catch (section 5.2), and the acquisition does not hold it either.
-A shift of 0.5 % (27 fine units at tt) over a restart is more than the wide
+A shift of 0.5 % (20 fine units at tt) over a restart is more than the wide
 gear after a wake or the acquisition after the reference's return slews
 before 96 decisions of one sign, and a loss there searches at once.
 
