@@ -123,7 +123,8 @@ model-parameters-%:
 # ---------------------------------------------------------------------------
 # output load
 # ---------------------------------------------------------------------------
-# The gate and duty benches at every corner with each ck_tx load, one run at a
+# The gate and duty benches at every corner with the signoff load at the
+# buffer and each heavier ck_tx load behind each route length, one run at a
 # time, and their table as the last section of doc/limits.rst. As with the
 # crossings, each run records its exit status and never stops make.
 .PHONY: load-report load-runs
@@ -131,23 +132,29 @@ model-parameters-%:
 LOAD_DIR     := $(BUILD)/load
 LOAD_DOC     ?= doc/limits.rst
 LOAD_CORNERS := tt ss ff
-LOAD_VALUES  := 10 20 40
+LOAD_SIGNOFF := 10
+LOAD_VALUES  := 20 40
+LOAD_ROUTES  := 10 50
 LOAD_JOBS    ?= 1
-LOAD_RUNS     = $(foreach bench,gate duty,$(foreach corner,$(LOAD_CORNERS),$(foreach load,$(LOAD_VALUES),\
-                $(LOAD_DIR)/$(bench)_$(corner)_$(load).status)))
+LOAD_RUNS     = $(foreach bench,gate duty,$(foreach corner,$(LOAD_CORNERS),\
+                $(LOAD_DIR)/$(bench)_$(corner)_$(LOAD_SIGNOFF).status \
+                $(foreach route,$(LOAD_ROUTES),$(foreach load,$(LOAD_VALUES),\
+                $(LOAD_DIR)/$(bench)_$(corner)_$(load)_$(route).status))))
 
 load-report: netlists
 	rm -rf $(LOAD_DIR)
 	$(MAKE) --no-print-directory -j$(LOAD_JOBS) load-runs
-	$(PYTHON) -m lickstart.output_load $(LOAD_DIR) $(LOAD_DOC) $(addprefix --corner ,$(LOAD_CORNERS))
+	$(PYTHON) -m lickstart.output_load $(LOAD_DIR) $(LOAD_DOC) $(addprefix --corner ,$(LOAD_CORNERS)) \
+	    $(addprefix --route ,$(LOAD_ROUTES))
 
 load-runs: $(LOAD_RUNS)
 
-# one bench at one corner and load, from the name BENCH_CORNER_LOAD
+# one bench at one corner and load, from the name BENCH_CORNER_LOAD or BENCH_CORNER_LOAD_ROUTE
 $(LOAD_RUNS): $(LOAD_DIR)/%.status:
 	@mkdir -p $(@D)
 	$(PYTHON) -m lickstart.benches.$(word 1,$(subst _, ,$*)) --corner $(word 2,$(subst _, ,$*)) \
-	    --load $(word 3,$(subst _, ,$*)) --out $(LOAD_DIR)/$* >$(LOAD_DIR)/$*.out 2>$(LOAD_DIR)/$*.err; echo $$? >$@
+	    --load $(word 3,$(subst _, ,$*)) $(addprefix --route ,$(word 4,$(subst _, ,$*))) \
+	    --out $(LOAD_DIR)/$* >$(LOAD_DIR)/$*.out 2>$(LOAD_DIR)/$*.err; echo $$? >$@
 
 # ---------------------------------------------------------------------------
 # corner crossings

@@ -26,7 +26,7 @@
 .param vmid   = {vdd/2}
 .param rline  = 1k
 
-* transmitter load, behind tx_route when route is 1
+* transmitter load, behind route um of M4 when route is 10 or 50
 .param load   = 10f
 .param route  = 0
 
@@ -57,9 +57,13 @@ xload1  ck4   load1 vdd 0         div4_load
 xload2  ck4   load2 vdd 0         div4_load
 xckgate ck    en    gck vdd 0     ckgate
 xoutbuf gck   ck_tx vdd 0         outbuf
+* Any other route leaves ck_rx out, so the run fails on its measures.
 .if (route == 0)
 cload   ck_tx 0     {load*cscale}
-.else
+.elseif (route == 10)
+xroute  ck_tx ck_rx 0             tx_route_short
+cload   ck_rx 0     {load*cscale}
+.elseif (route == 50)
 xroute  ck_tx ck_rx 0             tx_route
 cload   ck_rx 0     {load*cscale}
 .endif
@@ -92,7 +96,7 @@ cload   ck_rx 0     {load*cscale}
 * ---------------------------------------------------------------------------
 * The gate passes or blocks the first ck pulse, depending on the state its
 * latches take at the operating point, so ck_tx counts its own edges and its
-* window may end a period after that of ck. With the route in, its edges are
+* window may end a period after that of ck. With a route in, its edges are
 * read at the transmitter pin (ck_rx).
 .if (route == 0)
 .meas tran tx_rise0 when v(ck_tx)=vmid rise={nset}

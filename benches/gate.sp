@@ -19,7 +19,7 @@
 .param tstop = {tre + 9*per}
 .param vmid  = {vdd/2}
 
-* transmitter load, behind tx_route when route is 1
+* transmitter load, behind route um of M4 when route is 10 or 50
 .param load  = 10f
 .param route = 0
 
@@ -39,12 +39,17 @@ ren  enin en 100
 * gate, buffer and transmitter clock input (out)
 xgate ck  en  gck vdd 0 ckgate
 
-* With the route in, the buffer drives ck_tx and out stays the transmitter pin
-* that every measure reads.
+* With a route in, the buffer drives ck_tx and out stays the transmitter pin
+* that every measure reads. Any other route leaves out undriven, so the run
+* fails on its measures.
 .if (route == 0)
 xbuf   gck   out   vdd 0 outbuf
 cload  out   0     {load*cscale}
-.else
+.elseif (route == 10)
+xbuf   gck   ck_tx vdd 0 outbuf
+xroute ck_tx out   0     tx_route_short
+cload  out   0     {load*cscale}
+.elseif (route == 50)
 xbuf   gck   ck_tx vdd 0 outbuf
 xroute ck_tx out   0     tx_route
 cload  out   0     {load*cscale}

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# output_load.py  gate and duty figures at each ck_tx load
+# output_load.py  gate and duty figures at each ck_tx load and route
 # ---------------------------------------------------------------------------
 import argparse
 import datetime
@@ -9,7 +9,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from lickstart import crossings
+from lickstart import crossings, spice
 from lickstart.benches import duty, gate
 
 DOCUMENT = Path("doc") / "limits.rst"
@@ -20,7 +20,7 @@ TITLE = "Output load"
 FIGURES = {"gate": ("min_pulse_pct",), "duty": ("min_pct", "max_pct", "seeds")}
 ROWS = {"gate.min_pulse_pct": "gate_pulse", "duty.min_pct": "duty_low", "duty.max_pct": "duty_high"}
 
-LOAD_LINE = re.compile(r"^# load (\d+) fF (behind tx_route|at the buffer) at (.+)$")
+LOAD_LINE = re.compile(r"^# load (\d+) fF (?:behind (\d+) um of M4|at the buffer) at (.+)$")
 HEADING = re.compile(r"^(\d+) (.+)\n(=+)$", re.M)
 
 
@@ -32,10 +32,26 @@ class Unreadable(ValueError):
 class Point:
     corner: str
     load: int
+    route: int | None = None    # um, None at the buffer
 
     @property
     def name(self):
-        return f"{self.corner}_{self.load}"
+        return f"{self.corner}_{self.load}" + (f"_{self.route}" if self.route else "")
+
+    @property
+    def label(self):
+        return f"{self.corner} at {self.load} fF" + (f" behind {self.route} um" if self.route else "")
+
+
+def load_points(corners, routes):
+    """Every corner with the signoff load at the buffer, then each routed load behind each route."""
+    chosen = []
+    for corner in corners:
+        for load, params in sorted(gate.LOADS.items()):
+            for route in (sorted(routes) if params else [None]):
+                gate.load_params(load, route)
+                chosen.append(Point(corner, load, route))
+    return chosen
 
 
 # ---------------------------------------------------------------------------
@@ -47,10 +63,9 @@ def figures(text, bench, point):
     found = [LOAD_LINE.match(line) for line in lines if line.startswith("# load ")]
     if len(found) != 1 or not found[0]:
         raise Unreadable(f"{bench} at {point.name}: no single '# load' line")
-    place = "behind tx_route" if gate.load_params(point.load) else "at the buffer"
-    if (int(found[0][1]), found[0][2], found[0][3]) != (point.load, place, point.corner):
-        raise Unreadable(f"{bench} at {point.name}: the run names load {found[0][1]} fF "
-                         f"{found[0][2]} at {found[0][3]}")
+    named = (int(found[0][1]), int(found[0][2]) if found[0][2] else None, found[0][3])
+    if named != (point.load, point.route, point.corner):
+        raise Unreadable(f"{bench} at {point.name}: the run names {found[0][0][2:]}")
 
     try:
         values = crossings.driver_figures(text)
@@ -112,19 +127,40 @@ def misses(points, results, bounds):
         result = results[point]
         for key, figure in (("pulse", "gate.min_pulse_pct"), ("low", "duty.min_pct"), ("high", "duty.max_pct")):
             if result[f"{key}_margin"] < 0:
-                lines.append(f"{point.corner} at {point.load} fF: {figure} {result[key]:.2f} % "
-                             f"(row {bounds[figure].row})")
+                lines.append(f"{point.label}: {figure} {result[key]:.2f} % (row {bounds[figure].row})")
     return lines
 
 
+def longest_routes(points, results, bounds):
+    """{load: the longest route measured at which every corner meets every row, or None} of each routed load."""
+    missed = {(point.load, point.route) for point in points if misses([point], results, bounds)}
+    routed = {(point.load, point.route) for point in points if point.route}
+    return {load: max((route for other, route in routed if other == load and (load, route) not in missed),
+                      default=None)
+            for load in sorted({load for load, _ in routed})}
+
+
+def reach(longest):
+    """One sentence on the longest route that meets every row at each routed load."""
+    met = [f"{route} um with {load} fF" for load, route in longest.items() if route]
+    unmet = [f"{load}" for load, route in longest.items() if not route]
+    if not met:
+        return f"No route measured meets every row at every corner with {crossings.listed(unmet)} fF."
+    sentence = f"The longest route measured that meets every row at every corner is {crossings.listed(met)}"
+    if unmet:
+        sentence += f", and no route measured does so with {crossings.listed(unmet)} fF"
+    return sentence + "."
+
+
 def table(points, results, bounds):
-    header = ["corner", "load (fF)", "shortest pulse (%)", f"margin to {bounds['gate.min_pulse_pct'].low:g} %",
+    header = ["corner", "route (um)", "load (fF)",
+              "shortest pulse (%)", f"margin to {bounds['gate.min_pulse_pct'].low:g} %",
               "lowest duty (%)", f"margin to {bounds['duty.min_pct'].low:g} %",
               "highest duty (%)", f"margin to {bounds['duty.max_pct'].high:g} %"]
     rows = []
     for point in points:
         result = results[point]
-        rows.append([point.corner, str(point.load)]
+        rows.append([point.corner, str(point.route) if point.route else "none", str(point.load)]
                     + [f"{result[key]:.2f}" if "margin" not in key else f"{result[key]:+.2f}"
                        for key in ("pulse", "pulse_margin", "low", "low_margin", "high", "high_margin")])
     return crossings.simple_table(header, rows)
@@ -135,14 +171,14 @@ def table(points, results, bounds):
 # ---------------------------------------------------------------------------
 def section(number, points, results, bounds, date, commit):
     heading = f"{number} {TITLE}"
-    loads = sorted({point.load for point in points if gate.load_params(point.load)})
-    heavy = " and ".join(f"{load}" for load in loads)
+    loads = crossings.listed([str(load) for load in sorted({point.load for point in points if point.route})])
+    routes = crossings.listed([str(route) for route in sorted({point.route for point in points if point.route})])
     found = misses(points, results, bounds)
     parts = [heading, "=" * len(heading), "",
              ".. Written by 'make load-report' (python3 -m lickstart.output_load), not by hand.", "",
-             crossings.paragraph(f"""The transmitter's clock pin was loaded with {heavy} fF behind the route of
-                 ``spice/tx_route.sp``, and with the 10 fF of the signoff decks at the buffer output. Behind the
-                 route every edge is read at the pin. The gate and duty benches ran at each corner
+             crossings.paragraph(f"""The transmitter's clock pin was loaded with {loads} fF behind {routes} um
+                 of minimum-width M4 (``spice/tx_route.sp``), and with the 10 fF of the signoff decks at the buffer
+                 output. Behind a route every edge is read at the pin. The gate and duty benches ran at each corner
                  (``make load-report``, one run at a time) in ngspice on {date} at commit {commit}. Every figure
                  comes from the schematics."""), "",
              crossings.paragraph(f"""The following table gives the shortest ``ck_tx`` pulse of the gate bench
@@ -150,7 +186,8 @@ def section(number, points, results, bounds, date, commit):
                  run and {len(duty.SEEDS)} mismatch seeds. Each margin is taken to the row
                  ({', '.join(bound.row for bound in bounds.values())}) and is negative where the row is
                  missed."""), "",
-             table(points, results, bounds), ""]
+             table(points, results, bounds), "",
+             crossings.paragraph(reach(longest_routes(points, results, bounds))), ""]
     if found:
         parts += [crossings.paragraph("""The following figures miss their rows. Signoff holds these rows at 10 fF
                                       alone, and a miss at a heavier load stands as an open item. The design notes on
@@ -192,26 +229,28 @@ def main(argv=None):
     parser.add_argument("runs", type=Path, help="run folder of make load-report")
     parser.add_argument("document", type=Path, help="reStructuredText document that takes the section")
     parser.add_argument("--corner", action="append", default=[], help="corners run, tt, ss and ff when not given")
+    parser.add_argument("--route", action="append", type=int, choices=gate.ROUTES, default=[],
+                        help="route lengths run in um, all when not given")
     parser.add_argument("--date", default=None, help="run date, today when not given")
     parser.add_argument("--commit", default=None, help="commit, that of the checkout when not given")
     args = parser.parse_args(argv)
 
-    points = [Point(corner, load) for corner in args.corner or CORNERS for load in sorted(gate.LOADS)]
     try:
+        chosen = load_points(args.corner or CORNERS, args.route or gate.ROUTES)
         bounds = limits(crossings.limits())
         results = {point: margins(read(args.runs, "gate", point), read(args.runs, "duty", point), bounds)
-                   for point in points}
+                   for point in chosen}
         commit = args.commit or crossings.commit_of(table=args.document)
         date = args.date or datetime.date.today().isoformat()
         text = args.document.read_text() if args.document.is_file() else new_document()
-        text = with_section(text, lambda number: section(number, points, results, bounds, date, commit))
-    except (Unreadable, crossings.Unreadable, OSError) as error:
+        text = with_section(text, lambda number: section(number, chosen, results, bounds, date, commit))
+    except (Unreadable, crossings.Unreadable, spice.SimulationError, OSError) as error:
         print(f"output_load: {error}", file=sys.stderr)
         return 1
     args.document.write_text(text)
 
-    found = misses(points, results, bounds)
-    print(f"output_load: {len(points)} points, {len(found)} misses; section {TITLE} in {args.document}")
+    found = misses(chosen, results, bounds)
+    print(f"output_load: {len(chosen)} points, {len(found)} misses; section {TITLE} in {args.document}")
     for line in found:
         print(f"  {line}")
     return 1 if found else 0

@@ -12,15 +12,18 @@ from lickstart.output_load import Point, Unreadable
 TT = spice.corners()["tt"]
 
 
-def gate_text(load=40, corner="tt", pulse=47.25, place=None):
-    place = place or ("behind tx_route" if load != 10 else "at the buffer")
+def place_of(load, route):
+    return "at the buffer" if load == 10 else f"behind {route} um of M4"
+
+
+def gate_text(load=40, corner="tt", pulse=47.25, place=None, route=50):
+    place = place or place_of(load, route)
     return (f"# load {load} fF {place} at {corner}\n# step  0: min_pulse_pct {pulse:.4g}\n"
             f"min_pulse_pct = {pulse}\nduty_pct = 49.4\nduty_shift_pct = -0.1\npower_mw = 0.12\n")
 
 
-def duty_text(load=40, corner="tt", low=48.1, high=49.9, seeds=20):
-    place = "behind tx_route" if load != 10 else "at the buffer"
-    return (f"# load {load} fF {place} at {corner}\n# coarse 33 at {corner}, schematic\n"
+def duty_text(load=40, corner="tt", low=48.1, high=49.9, seeds=20, route=50):
+    return (f"# load {load} fF {place_of(load, route)} at {corner}\n# coarse 33 at {corner}, schematic\n"
             f"min_pct = {low}\nmax_pct = {high}\nnominal_pct = 49.3\nck_nominal_pct = 49.4\n"
             f"worst_shift_pct = 0.5\nseeds = {seeds}\ncoarse_code = 33\nfreq_ghz = 8.03\n")
 
@@ -33,11 +36,9 @@ def write_run(folder, bench, point, text, status="0", error=""):
 
 
 def write_all(folder, corners=("tt",), pulse=47.0, low=48.0, high=50.0):
-    for corner in corners:
-        for load in gate.LOADS:
-            point = Point(corner, load)
-            write_run(folder, "gate", point, gate_text(load, corner, pulse))
-            write_run(folder, "duty", point, duty_text(load, corner, low, high))
+    for point in output_load.load_points(corners, gate.ROUTES):
+        write_run(folder, "gate", point, gate_text(point.load, point.corner, pulse, route=point.route))
+        write_run(folder, "duty", point, duty_text(point.load, point.corner, low, high, route=point.route))
 
 
 BOUNDS = output_load.limits(crossings.limits())
@@ -54,11 +55,49 @@ def test_unknown_load_has_no_deck():
             driver.main(["--corner", "tt", "--load", "30", "--out", "unused"])
 
 
+def test_unknown_route_has_no_deck():
+    with pytest.raises(spice.SimulationError, match="no deck for a 20 um route"):
+        gate.load_params(40, 20)
+    with pytest.raises(spice.SimulationError, match="no deck for 10 fF behind a route"):
+        gate.load_params(10, 50)
+    for driver in (gate, duty):
+        with pytest.raises(SystemExit):
+            driver.main(["--corner", "tt", "--load", "40", "--route", "20", "--out", "unused"])
+    assert gate.main(["--corner", "tt", "--load", "10", "--route", "10", "--out", "unused"]) == 1
+
+
 def test_signoff_load_writes_no_parameter():
     assert gate.load_params(10) == {}
     assert gate.body(0, params=gate.load_params(10)) == gate.body(0)
     assert gate.body(0).endswith("\n.param step=0\n")
-    assert gate.body(0, params=gate.load_params(40)).endswith("\n.param step=0\n.param load=40f\n.param route=1\n")
+
+
+def test_routed_load_names_its_route():
+    assert gate.load_params(40) == {"load": "40f", "route": 50}
+    assert gate.load_params(20, 10) == {"load": "20f", "route": 10}
+    assert gate.body(0, params=gate.load_params(40)).endswith("\n.param step=0\n.param load=40f\n.param route=50\n")
+    assert gate.body(0, params=gate.load_params(40, 10)).endswith("\n.param load=40f\n.param route=10\n")
+
+
+@pytest.mark.parametrize("deck", [gate.DECK, duty.DECK])
+def test_decks_hold_every_route(deck):
+    text = deck.read_text()
+    for route in gate.ROUTES:
+        assert len(re.findall(rf"(?m)^\.(?:else)?if \(route == {route}\)$", text)) >= 1
+    assert re.search(r"(?m)^x\w+\s+ck_tx\s+\w+\s+0\s+tx_route_short\s*$", text)
+    assert re.search(r"(?m)^x\w+\s+ck_tx\s+\w+\s+0\s+tx_route\s*$", text)
+
+
+def test_routes_scale_with_length():
+    text = (spice.BLOCKS / "tx_route.sp").read_text()
+    totals = {}
+    for name in ("tx_route", "tx_route_short"):
+        body = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends {name}$", text)[0]
+        ohms = sum(float(value) for value in re.findall(r"(?m)^r\d\s+\S+\s+\S+\s+\{([\d.]+)\*rscale\}", body))
+        farads = sum(float(value) for value in re.findall(r"(?m)^c\d\s+\S+\s+\S+\s+\{([\d.]+)f\*cscale\}", body))
+        totals[name] = (ohms, farads)
+    assert totals["tx_route"] == pytest.approx((50 * 20.3083, 50 * 0.189434))
+    assert totals["tx_route_short"] == pytest.approx((10 * 20.3083, 10 * 0.189434))
 
 
 @pytest.mark.parametrize("deck", [gate.DECK, duty.DECK])
@@ -69,24 +108,35 @@ def test_decks_default_to_the_signoff_load(deck):
 
 
 def test_load_line_is_read_back():
-    for load in gate.LOADS:
-        found = output_load.LOAD_LINE.match(gate.load_line(load, TT))
-        assert found and int(found[1]) == load and found[3] == "tt"
+    assert gate.load_line(40, None, TT) == "# load 40 fF behind 50 um of M4 at tt"
+    for point in output_load.load_points(["tt"], gate.ROUTES):
+        found = output_load.LOAD_LINE.match(gate.load_line(point.load, point.route, TT))
+        assert found and int(found[1]) == point.load and found[3] == "tt"
+        assert (int(found[2]) if found[2] else None) == point.route
+
+
+def test_points_are_the_signoff_load_and_each_route():
+    names = [point.name for point in output_load.load_points(["tt", "ss"], (50, 10))]
+    assert names == ["tt_10", "tt_20_10", "tt_20_50", "tt_40_10", "tt_40_50",
+                     "ss_10", "ss_20_10", "ss_20_50", "ss_40_10", "ss_40_50"]
 
 
 # ---------------------------------------------------------------------------
 # one run's figures
 # ---------------------------------------------------------------------------
 def test_figures_known_answer():
-    assert output_load.figures(gate_text(pulse=46.5), "gate", Point("tt", 40)) == {"min_pulse_pct": 46.5}
-    taken = output_load.figures(duty_text(low=47.9, high=51.2), "duty", Point("tt", 40))
+    assert output_load.figures(gate_text(pulse=46.5), "gate", Point("tt", 40, 50)) == {"min_pulse_pct": 46.5}
+    taken = output_load.figures(duty_text(low=47.9, high=51.2, route=10), "duty", Point("tt", 40, 10))
     assert taken == {"min_pct": 47.9, "max_pct": 51.2, "seeds": 20}
+    assert output_load.figures(gate_text(load=10, pulse=49.4), "gate", Point("tt", 10)) == {"min_pulse_pct": 49.4}
 
 
 @pytest.mark.parametrize("text, match", [
     (gate_text(load=20), "names load 20 fF"),
     (gate_text(corner="ss"), "at ss"),
     (gate_text(place="at the buffer"), "at the buffer"),
+    (gate_text(route=10), "behind 10 um"),
+    (gate_text(place="behind tx_route"), "no single '# load' line"),
     (gate_text().replace("# load", "# weight"), "no single '# load' line"),
     (gate_text() + gate_text().splitlines()[0] + "\n", "no single '# load' line"),
     (gate_text().replace("min_pulse_pct = 47.25", "min_pulse_pct = nan"), "not a plain number"),
@@ -95,16 +145,16 @@ def test_figures_known_answer():
 ])
 def test_wrong_or_garbled_gate_run_fails(text, match):
     with pytest.raises(Unreadable, match=match):
-        output_load.figures(text, "gate", Point("tt", 40))
+        output_load.figures(text, "gate", Point("tt", 40, 50))
 
 
 def test_duty_run_with_fewer_seeds_fails():
     with pytest.raises(Unreadable, match="19 seeds"):
-        output_load.figures(duty_text(seeds=19), "duty", Point("tt", 40))
+        output_load.figures(duty_text(seeds=19), "duty", Point("tt", 40, 50))
 
 
 def test_failed_or_unfinished_run_fails(tmp_path):
-    point = Point("ss", 40)
+    point = Point("ss", 40, 50)
     with pytest.raises(Unreadable, match="did not finish"):
         output_load.read(tmp_path, "duty", point)
     write_run(tmp_path, "duty", point, "", status="1", error="duty: measure tx_rise4 failed\n")
@@ -140,11 +190,30 @@ def test_margins_sign_and_size():
 def test_misses_name_each_missed_row_in_any_order():
     good = output_load.margins({"min_pulse_pct": 49.0}, {"min_pct": 48.0, "max_pct": 51.0}, BOUNDS)
     bad = output_load.margins({"min_pulse_pct": 44.0}, {"min_pct": 48.0, "max_pct": 53.5}, BOUNDS)
-    first, second = Point("tt", 20), Point("ss", 40)
+    first, second = Point("tt", 20, 50), Point("ss", 40, 10)
     for points in ([first, second], [second, first]):
         found = output_load.misses(points, {first: good, second: bad}, BOUNDS)
-        assert found == ["ss at 40 fF: gate.min_pulse_pct 44.00 % (row gate_pulse)",
-                         "ss at 40 fF: duty.max_pct 53.50 % (row duty_high)"]
+        assert found == ["ss at 40 fF behind 10 um: gate.min_pulse_pct 44.00 % (row gate_pulse)",
+                         "ss at 40 fF behind 10 um: duty.max_pct 53.50 % (row duty_high)"]
+
+
+def test_longest_route_that_meets_every_row():
+    good = output_load.margins({"min_pulse_pct": 49.0}, {"min_pct": 48.0, "max_pct": 51.0}, BOUNDS)
+    bad = output_load.margins({"min_pulse_pct": 34.0}, {"min_pct": 48.0, "max_pct": 51.0}, BOUNDS)
+    points = output_load.load_points(["tt", "ss"], gate.ROUTES)
+    results = {point: good for point in points}
+    results[Point("ss", 20, 50)] = bad
+    results[Point("tt", 40, 50)] = bad
+    results[Point("tt", 40, 10)] = bad
+    longest = output_load.longest_routes(points, results, BOUNDS)
+    assert longest == {20: 10, 40: None}
+    assert output_load.reach(longest) == ("The longest route measured that meets every row at every corner is "
+                                          "10 um with 20 fF, and no route measured does so with 40 fF.")
+    results[Point("tt", 40, 10)] = good
+    results[Point("ss", 20, 50)] = good
+    longest = output_load.longest_routes(points, results, BOUNDS)
+    assert longest == {20: 50, 40: 10}
+    assert output_load.reach(longest).endswith("is 50 um with 20 fF and 10 um with 40 fF.")
 
 
 # ---------------------------------------------------------------------------
@@ -180,21 +249,43 @@ def test_report_writes_the_table(tmp_path):
     assert code == 0
     assert "1 Output load\n=============" in text
     assert "2026-12-22 at commit 0123456789ab" in text
-    assert re.search(r"(?m)^tt\s+40\s+47\.00\s+\+2\.00\s+48\.00\s+\+1\.00\s+50\.00\s+\+3\.00$", text)
-    assert len(re.findall(r"(?m)^tt\s+(10|20|40)\s", text)) == 3
+    assert re.search(r"(?m)^tt\s+10\s+40\s+47\.00\s+\+2\.00\s+48\.00\s+\+1\.00\s+50\.00\s+\+3\.00$", text)
+    assert re.search(r"(?m)^tt\s+none\s+10\s+47\.00\s", text)
+    assert [found for found in re.findall(r"(?m)^tt\s+(\w+)\s+(\d+)\s", text)] == [
+        ("none", "10"), ("10", "20"), ("50", "20"), ("10", "40"), ("50", "40")]
+    assert "20 and 40 fF behind 10 and 50 um" in " ".join(text.split())
+    assert "is 50 um with 20 fF and 50 um with 40 fF." in " ".join(text.split())
 
 
 def test_report_with_a_miss_writes_and_fails(tmp_path):
     write_all(tmp_path, low=46.5)
     document = tmp_path / "limits.rst"
     assert output_load.main([str(tmp_path), str(document), "--corner", "tt", "--commit", "0123456789ab"]) == 1
-    assert "tt at 40 fF: duty.min_pct 46.50 % (row duty_low)" in document.read_text()
+    assert "tt at 40 fF behind 10 um: duty.min_pct 46.50 % (row duty_low)" in document.read_text()
+    assert "tt at 10 fF: duty.min_pct 46.50 % (row duty_low)" in document.read_text()
 
 
-def test_report_with_a_missing_run_writes_nothing(tmp_path):
+@pytest.mark.parametrize("missing", ["duty_tt_20_10", "gate_tt_40_50", "gate_tt_10"])
+def test_report_with_a_missing_run_writes_nothing(tmp_path, missing):
     write_all(tmp_path)
-    (tmp_path / "duty_tt_20.status").unlink()
+    (tmp_path / f"{missing}.status").unlink()
     document = tmp_path / "limits.rst"
     document.write_text("kept\n")
     assert output_load.main([str(tmp_path), str(document), "--corner", "tt", "--commit", "0123456789ab"]) == 1
     assert document.read_text() == "kept\n"
+
+
+def test_report_at_one_route_needs_no_other(tmp_path):
+    write_all(tmp_path)
+    for stem in ("gate_tt_20_10", "duty_tt_40_10"):
+        (tmp_path / f"{stem}.status").unlink()
+    document = tmp_path / "limits.rst"
+    assert output_load.main([str(tmp_path), str(document), "--corner", "tt", "--route", "50",
+                             "--commit", "0123456789ab"]) == 0
+    assert len(re.findall(r"(?m)^tt\s+(none|50)\s", document.read_text())) == 3
+
+
+def test_report_at_an_unknown_route_fails(tmp_path):
+    write_all(tmp_path)
+    with pytest.raises(SystemExit):
+        output_load.main([str(tmp_path), str(tmp_path / "limits.rst"), "--route", "30"])

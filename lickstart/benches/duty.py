@@ -186,8 +186,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="duty cycle testbench: nominal and fixed mismatch seeds")
     spice.corner_options(parser)
     parser.add_argument("--out", type=Path, default=None, help="run folder, SIGNOFF_DIR when not given")
-    parser.add_argument("--load", type=int, choices=sorted(gate.LOADS), default=10,
-                        help="ck_tx load in fF, 20 and 40 behind the transmitter route")
+    gate.load_options(parser)
     args = parser.parse_args(argv)
     folder = args.out or (Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else None)
     if folder is None:
@@ -195,7 +194,7 @@ def main(argv=None):
 
     try:
         at = spice.corner(args.corner, args.at)
-        load = gate.load_params(args.load)
+        load = gate.load_params(args.load, args.route)
         code, frequency = search(at, folder / "search")
         flat = circuit({"coarse": code, "nfine": FINE, "tper": f"{1 / frequency:.6g}", **load})
         nominal = simulate(flat, at, folder, "nominal")
@@ -204,7 +203,7 @@ def main(argv=None):
         print(f"duty: {error}", file=sys.stderr)
         return 1
 
-    print(gate.load_line(args.load, at))
+    print(gate.load_line(args.load, args.route, at))
     print(f"# coarse {code} at {at.label}, schematic, ck_tx and ck duty in %")
     print(f"# nominal  {nominal['duty_pct']:.4f}  {nominal['duty_ck_pct']:.4f}")
     for seed, result in zip(SEEDS, seeded):

@@ -15,22 +15,43 @@ BLOCK = re.compile(r"(?im)^\.include\s+spice/(\w+)\.sp\s*$")
 
 # ck_tx loads in fF and the deck parameters that set them, 10 fF being the deck as written
 LOADS = {10: {},
-         20: {"load": "20f", "route": 1},
-         40: {"load": "40f", "route": 1}}
+         20: {"load": "20f"},
+         40: {"load": "40f"}}
+
+# route lengths in um that the decks hold, and that of a routed load when none is named
+ROUTES = (10, 50)
+ROUTE = 50
 
 
-def load_params(load_ff):
-    """The deck parameters of a ck_tx load in fF."""
+def load_params(load_ff, route_um=None):
+    """The deck parameters of a ck_tx load in fF, behind a route of route_um when the load is routed."""
     if load_ff not in LOADS:
         raise spice.SimulationError(f"no deck for a {load_ff} fF load; the loads are "
                                     + ", ".join(f"{load} fF" for load in LOADS))
-    return LOADS[load_ff]
+    if not LOADS[load_ff]:
+        if route_um is not None:
+            raise spice.SimulationError(f"no deck for {load_ff} fF behind a route; it sits at the buffer")
+        return {}
+
+    route_um = ROUTE if route_um is None else route_um
+    if route_um not in ROUTES:
+        raise spice.SimulationError(f"no deck for a {route_um} um route; the routes are "
+                                    + ", ".join(f"{route} um" for route in ROUTES))
+    return {**LOADS[load_ff], "route": route_um}
 
 
-def load_line(load_ff, at):
-    """The comment line that names a run's ck_tx load and corner."""
-    place = "behind tx_route" if load_params(load_ff) else "at the buffer"
+def load_line(load_ff, route_um, at):
+    """The comment line that names a run's ck_tx load, route and corner."""
+    params = load_params(load_ff, route_um)
+    place = f"behind {params['route']} um of M4" if params else "at the buffer"
     return f"# load {load_ff} fF {place} at {at.label}"
+
+
+def load_options(parser):
+    parser.add_argument("--load", type=int, choices=sorted(LOADS), default=10,
+                        help="ck_tx load in fF, 20 and 40 behind a route")
+    parser.add_argument("--route", type=int, choices=ROUTES, default=None,
+                        help=f"route length in um for 20 and 40 fF, {ROUTE} when not given")
 
 
 def body(step, deck=DECK, params=None):
@@ -71,19 +92,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="clock gate testbench: enable swept over one clock period")
     spice.corner_options(parser)
     parser.add_argument("--out", type=Path, required=True, help="run folder")
-    parser.add_argument("--load", type=int, choices=sorted(LOADS), default=10,
-                        help="ck_tx load in fF, 20 and 40 behind the transmitter route")
+    load_options(parser)
     args = parser.parse_args(argv)
 
     try:
         at = spice.corner(args.corner, args.at)
-        params = load_params(args.load)
+        params = load_params(args.load, args.route)
         results = [run_step(step, at, args.out, params) for step in range(STEPS)]
     except (spice.SimulationError, OSError) as error:
         print(f"gate: {error}", file=sys.stderr)
         return 1
 
-    print(load_line(args.load, at))
+    print(load_line(args.load, args.route, at))
     for step, result in enumerate(results):
         print(f"# step {step:2d}: " + "  ".join(f"{name} {value:.4g}" for name, value in result.items()))
     for name, value in summary(results).items():
