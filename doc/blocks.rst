@@ -187,19 +187,31 @@ from ``ck`` to ``gck`` has at least 16 fins. ``en`` must fall at least two
 ``outbuf in out vdd vss`` is two inverters (27 and 24 fins, then 51 and 48)
 driving 10 fF and its wire. ``out`` follows ``in``.
 
-The transmitter's clock pin can also sit behind a route, which
-``tx_route near far vss`` models as 50 um of minimum-width M4 (24 nm) in five
-pi sections. Its 20.3083 ohm and 0.189434 fF a micrometre are the M4 layer
-values of the OpenROAD flow platform for ASAP7 (``setRC.tcl``), so the whole
-route is 1.02 kohm and 9.47 fF before ``rscale`` and ``cscale``. The gate and
-duty benches put 20 or 40 fF at the far end when their deck parameter
-``route`` is 1 (``--load 20`` or ``--load 40`` of their drivers) and then read
-every ``ck_tx`` edge at the pin. With the defaults (``load`` 10 fF, ``route``
-0) the decks are those of signoff. ``make load-report`` runs both benches at
-every corner and load and writes the figures into ``doc/limits.rst``. With
-40 fF behind the route, a finer step (0.1 ps in the gate deck at tt, 0.25 ps
-in the duty deck at ss) moved the pulse and duty by at most 0.011 % of a
-period, in single runs of each deck at commit bccf7f0 on 2026-12-22.
+The transmitter's clock pin can also sit behind a route of minimum-width M4
+(24 nm), which ``spice/tx_route.sp`` models in five pi sections at two
+lengths: ``tx_route near far vss`` is 50 um and ``tx_route_short near far
+vss`` is 10 um. Their 20.3083 ohm and 0.189434 fF a micrometre are the M4
+layer values of the OpenROAD flow platform for ASAP7 (``setRC.tcl``), so the
+long route is 1.02 kohm and 9.47 fF and the short one 203 ohm and 1.89 fF
+before ``rscale`` and ``cscale``. The gate and duty benches put 20 or 40 fF at
+the far end when their deck parameter ``route`` is 10 or 50 (``--load 20`` or
+``--load 40`` of their drivers, with ``--route 10`` or ``--route 50``, and 50
+when it is not given) and then read every ``ck_tx`` edge at the pin. Any other
+``route`` leaves the pin undriven, so the run fails on its measures, and the
+drivers refuse any load or route that has no deck. With the defaults (``load``
+10 fF, ``route`` 0) the decks are those of signoff. In runs at tt on
+2026-12-22, both benches gave the same figures and measures to the last digit
+at commit 756691f as at 957bb4e, before the short route was added.
+``make load-report`` runs both benches at every corner, load and route and
+writes the figures into ``doc/limits.rst``.
+
+The step was checked against a finer one with 40 fF at each route. Behind the
+long route, 0.1 ps in the gate deck at tt and 0.25 ps in the duty deck at ss
+moved the pulse and duty by at most 0.011 % of a period, in single runs of each
+deck at commit bccf7f0 on 2026-12-22. Behind the short route the same steps
+moved the shortest pulse by 0.0001 % and the duty by at most 0.0073 %, in runs
+of two enable steps of the gate deck and of the duty deck's nominal run at
+commit 756691f on 2026-12-22.
 
 11 Measured figures
 ===================
