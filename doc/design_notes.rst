@@ -166,6 +166,24 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    route and a stronger pull-up would move the 10 fF rows. A repeater at the
    transmitter pin, or a route of lower resistance, is needed before the pin
    carries 40 fF, or 20 fF at ss (``ck_tx_load_20ff``, ``ck_tx_load_40ff``).
+3. Behind the 10 um route of ``tx_route_short`` the pin still missed both rows
+   with 40 fF at ss (shortest pulse 44.87 %, lowest duty 45.20 %), while 20 fF
+   met every row at every corner, in the ``make load-report`` runs of commit
+   756691f (``doc/limits.rst``, section Output load). This route adds only 244
+   ohm and 2.3 fF at ss, and the buffer and the route share the miss. Single
+   runs of the gate deck at its first enable step at ss, fed its 49.50 % clock
+   (commit 756691f, 2026-12-22, not a project bench), gave 49.23 % shortest
+   pulse and 49.25 % duty with 10 fF at the buffer output, and 47.58 and 47.64
+   % with 40 fF there and no route. The output then rose in 23.2 ps and fell
+   in 18.2 ps (20 to 80 %), against 7.3 and 6.1 ps with 10 fF, so the heavier
+   load widens the gap between the buffer's rise and fall. Behind the 10 um
+   route the same deck gave 44.87 and 46.44 %, and the pin swung only 0.03 to
+   0.61 V of the 0.665 V supply. The buffer alone thus costs 1.61 % of duty at
+   40 fF, more than the 1.35 % margin of the 10 fF duty row at ss. The buffer
+   was not resized, for the reason given in note 2. A pin of 40 fF needs a
+   repeater of its own, and a pin of 20 fF must sit no more than 10 um of
+   minimum-width M4 from the buffer (``ck_tx_load_20ff``,
+   ``ck_tx_load_40ff``).
 
 6 Logic and co-simulation
 =========================
