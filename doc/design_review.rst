@@ -505,11 +505,15 @@ part. The others are open, each under its key in ``signoff/pending``.
        10 fF at the buffer and with 20 and 40 fF behind 50 um of M4
        (``tx_route``), read at the transmitter pin, in ``doc/limits.rst``
        (section Output load).
-     - table built from the runs of bccf7f0 (schematic). 20 fF meets both
-       rows at tt and ff, and 40 fF at ff alone. 20 fF at ss and 40 fF at tt
-       and ss miss the gate and duty rows (11.17 to 39.23 % shortest pulse,
-       42.37 to 46.87 % lowest duty), set mainly by the route's RC (design
-       notes, clock gate and output buffer 2); open (``ck_tx_load_20ff``,
+     - table built from the runs of 756691f (schematic), now also behind
+       10 um of the same M4 (``tx_route_short``). Behind 10 um, 20 fF meets
+       both rows at every corner, so a 20 fF pin may sit up to 10 um from
+       the buffer, and 40 fF still misses at ss (44.87 % shortest pulse,
+       45.20 % lowest duty), set by the buffer and the route together.
+       Behind 50 um, 20 fF at ss and 40 fF at tt and ss miss the gate and
+       duty rows (11.17 to 39.23 % shortest pulse, 42.37 to 46.87 % lowest
+       duty), set mainly by the route's RC (design notes, clock gate and
+       output buffer 2 and 3); open (``ck_tx_load_20ff``,
        ``ck_tx_load_40ff``)
    * - R22
      - STANDBY never raised ``clr``, so cntfe kept its state only dynamically
