@@ -393,15 +393,18 @@ def transistor_run(at, folder, codes, ratio, step_size, step=STEP, end=RESTART_E
             "reversals": count_reversed, "reversal_max": largest, "early_inputs": log.count("warning: input")}
 
 
-def read_trace(path):
-    """The logic's cycle trace of the transistor run, one row a reference edge."""
+def read_trace(path, coarse=False):
+    """The logic's cycle trace of the transistor run, one row a reference edge, with the coarse code when
+    coarse is set."""
     path = Path(path)
     rows = [line.split() for line in path.read_text().split("\n") if line.strip() and not line.startswith("#")] \
         if path.is_file() else []
     if not rows:
         raise LoopError(f"the cycle trace {path.name} is missing or empty")
     try:
-        return {"time":        np.array([float(row[1]) for row in rows]) * 1e-12,
+        codes = {"coarse": np.array([int(row[12]) for row in rows])} if coarse else {}
+        return {**codes,
+                "time":        np.array([float(row[1]) for row in rows]) * 1e-12,
                 "state":       [row[2] for row in rows],
                 "gear":        [row[3] for row in rows],
                 "early":       np.array([row[4] == "1" for row in rows]),
@@ -602,15 +605,17 @@ def model_step(parameters, coarse, part, ratio, size, first=STEP_EDGE - 1):
 # ---------------------------------------------------------------------------
 # bench
 # ---------------------------------------------------------------------------
-def model_side(at, folder, pool, ratio, step=STEP):
-    """Block fits at the corner, written as the model's record, and the logic's calibration around them."""
+def model_side(at, folder, pool, ratio, step=STEP, calibrated=True, by="python3 -m lickstart.loop"):
+    """Block fits at the corner, written as the model's record, and the logic's calibration around them
+    unless calibrated is clear (the codes are then None)."""
     record, chain = blockfit.fits_and_chain(at, folder / "blocks", pool, step=step, ratio=ratio)
     path = folder / f"model_{at.name}.json"
     blockfit.write(path, {"corner": at.name,
-                          "source": f"written by python3 -m lickstart.loop from transistor block runs (schematic) "
-                                    f"at {at.label}",
+                          "source": f"written by {by} from transistor block runs (schematic) at {at.label}",
                           "vdd_v": at.vdd, "temp_c": at.temp, **record})
     parameters = Parameters.read(path)
+    if not calibrated:
+        return parameters, chain, None
     say(at, f"model parameters in {path.name}, the logic's calibration at ratio {ratio}")
     codes = calibrate(folder / "logic", path, ratio)
     (folder / "codes.json").write_text(json.dumps(codes, indent=1))

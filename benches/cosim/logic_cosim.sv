@@ -86,11 +86,13 @@ module logic_cosim (
     //                              under MASK equal VALUE
     //   end EDGES                  raise done once the ring's next release
     //                              has been followed by EDGES reference edges
+    //   stop EDGES                 raise done once EDGES reference edges have
+    //                              followed the command before
     // The bus is driven on the falling reference edge, half a cycle ahead of
     // the rising edge that samples it, and the master idles after the script.
     localparam int COMMANDS = 64;
 
-    typedef enum logic [1:0] {WRITE, UNTIL, FINISH} command_t;
+    typedef enum logic [1:0] {WRITE, UNTIL, FINISH, STOP} command_t;
 
     command_t    kind     [COMMANDS];
     logic [3:0]  address  [COMMANDS];
@@ -155,6 +157,11 @@ module logic_cosim (
                 address[commands] = '0;
                 data[commands]    = 8'(first);
                 mask[commands]    = '0;
+            end else if (word == "stop" && $sscanf(line, "%s %d", word, first) == 2 && first > 0 && first < 256) begin
+                kind[commands]    = STOP;
+                address[commands] = '0;
+                data[commands]    = 8'(first);
+                mask[commands]    = '0;
             end else
                 $fatal(1, "%s line %0d is no command: %s", file, number, line);
             commands++;
@@ -167,7 +174,7 @@ module logic_cosim (
             trace = $fopen(file, "w");
             if (trace == 0)
                 $fatal(1, "cannot open the trace file %s", file);
-            $fdisplay(trace, "# cycle  time_ps  state    gear     early  stepped  units  prop  integral  accumulator  locked  command");
+            $fdisplay(trace, "# cycle  time_ps  state    gear     early  stepped  units  prop  integral  accumulator  locked  command  coarse");
         end
     end
 
@@ -218,6 +225,17 @@ module logic_cosim (
         if (next < commands && kind[next] == FINISH && counted >= 0 && counted >= integer'(data[next]))
             done = 1'b1;
 
+    // stop counts the rising edges since the master reached it
+    integer waited = 0;
+
+    always @(posedge clk_ref)
+        if (next < commands && kind[next] == STOP)
+            waited = waited + 1;
+
+    always @(negedge clk_ref)
+        if (next < commands && kind[next] == STOP && waited >= integer'(data[next]))
+            done = 1'b1;
+
     // -----------------------------------------------------------------------
     // Cycle trace
     // -----------------------------------------------------------------------
@@ -261,9 +279,9 @@ module logic_cosim (
             string state;
             gear  = narrow ? "narrow" : (logic_top.filter.acquiring ? "acquire" : "wide");
             state = state_name(logic_top.sequencer.state_code);
-            $fdisplay(trace, "%7d %14.3f %-8s %-7s %6b %7b %6d %5b %9d %12d %7b %8d", cycle, ref_time, state, gear,
-                      early, stepped, $countones(fine), prop, logic_top.filter.integral,
-                      logic_top.filter.accumulator, locked, next);
+            $fdisplay(trace, "%7d %14.3f %-8s %-7s %6b %7b %6d %5b %9d %12d %7b %8d %7d", cycle, ref_time, state,
+                      gear, early, stepped, $countones(fine), prop, logic_top.filter.integral,
+                      logic_top.filter.accumulator, locked, next, coarse);
             $fflush(trace);
         end
 
