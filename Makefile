@@ -48,7 +48,7 @@ $(BUILD)/cosim/monitor_cosim.vvp: $(MONITOR)
 # ---------------------------------------------------------------------------
 # checks and benches
 # ---------------------------------------------------------------------------
-.PHONY: restart ratios
+.PHONY: restart ratios band-move
 .PHONY: check acquisition lock lock-full ring gate duty monitor logic model model-parameters position crossings crossing-runs
 
 check: netlists cosim
@@ -91,6 +91,16 @@ restart: netlists cosim
 # by side, each after block fits in its own band on two workers, recorded in doc/runs/restart_ratios.txt
 ratios: netlists cosim
 	$(PYTHON) -m lickstart.ratios --out $(BUILD)/runs/ratios
+
+# A tracking band move across the carry from coarse 63 to 64, which toggles all seven bits, at tt and
+# ratio 24 with the supply set so that the lock code at 63 lies just past the narrow gear's upper margin: on
+# transistors and around the model from the same register writes, recorded in doc/runs/band_move_tt.txt
+BAND_AT    := vdd=0.6847
+BAND_UNITS := 54
+
+band-move: netlists cosim
+	$(PYTHON) -m lickstart.band --corner tt --at $(BAND_AT) --ratio 24 --coarse 63 --units $(BAND_UNITS) \
+	    --workers 2 --out $(BUILD)/runs/band_move
 
 # The model bench: block fits and noise sources at CORNER on three workers, the loop's noise model, the
 # logic's cold start around it, and the phase noise plot
