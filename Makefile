@@ -95,8 +95,8 @@ ratios: netlists cosim
 # A tracking band move across the carry from coarse 63 to 64, which toggles all seven bits, at tt and
 # ratio 24 with the supply set so that the lock code at 63 lies just past the narrow gear's upper margin: on
 # transistors and around the model from the same register writes, recorded in doc/runs/band_move_tt.txt
-BAND_AT    := vdd=0.6847
-BAND_UNITS := 54
+BAND_AT    := vdd=0.68488
+BAND_UNITS := 55
 
 band-move: netlists cosim
 	$(PYTHON) -m lickstart.band --corner tt --at $(BAND_AT) --ratio 24 --coarse 63 --units $(BAND_UNITS) \

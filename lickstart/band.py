@@ -26,7 +26,7 @@ MARGIN_HIGH   = 56            # upper tracking margin of the narrow gear's integ
 FINE_POINTS   = (0, 32, 64)   # fine codes of the ring releases on either side of the carry
 PRESET_TRIALS = 8
 TRIM_BITS     = 5
-STATUS, COARSE, UNITS, TRIM, PRESETS, CONTROL = 8, 10, 11, 12, 13, 0
+STATUS, COARSE, UNITS, TRIM, PRESETS, BAND, CONTROL = 8, 10, 11, 12, 13, 14, 0
 LOCKED        = 1             # STATUS bit
 MANUAL        = 16            # CONTROL bit
 
@@ -55,10 +55,10 @@ def lock_code(frequencies, target):
         raise BandError(str(error)) from None
 
 
-def model_locks(parameters, codes, ratio):
-    """The model's lock code at each coarse code of codes."""
+def model_locks(parameters, codes, ratio, scale=1.0):
+    """The model's lock code at each coarse code of codes, its ring scaled by scale."""
     return {code: lock_code({units: 1 / parameters.ring_period(code, units, 0) for units in FINE_POINTS},
-                            target_for(ratio)) for code in codes}
+                            target_for(ratio) / scale) for code in codes}
 
 
 def ring_locks(at, folder, pool, parameters, codes, ratio, step=STEP):
@@ -118,12 +118,12 @@ def start_codes(parameters, coarse, units, ratio, scale):
 # ---------------------------------------------------------------------------
 # register writes
 # ---------------------------------------------------------------------------
-def writes_for(coarse, units, trim, presets, ratio):
-    """Register writes of a manual start."""
-    if not 0 <= coarse < 128 or not 0 <= units < 64:
-        raise BandError(f"coarse {coarse} and units {units} are no manual start codes")
+def writes_for(coarse, units, trim, presets, band, ratio):
+    """Register writes of a manual start, the band step in whole fine units among them."""
+    if not 0 <= coarse < 128 or not 0 <= units < 64 or not 0 < band < 256:
+        raise BandError(f"coarse {coarse}, units {units} and band step {band} are no manual start codes")
     start4, start678 = presets
-    return [(COARSE, coarse), (UNITS, units), (TRIM, trim), (PRESETS, start678 << 2 | start4),
+    return [(COARSE, coarse), (UNITS, units), (TRIM, trim), (PRESETS, start678 << 2 | start4), (BAND, band),
             (CONTROL, select_for(ratio) | MANUAL)]
 
 
@@ -285,13 +285,16 @@ def plan_move(at, folder, coarse, units, ratio, workers=WORKERS, step=STEP):
         model = model_locks(parameters, (coarse, target), ratio)
         ring, anchor = ring_locks(at, folder / "ring", pool, parameters, (coarse, target), ratio, step)
     scale = model_scale(parameters, coarse, ring[coarse], ratio)
+    scaled = model_locks(parameters, (coarse, target), ratio, scale)
     trim, presets = start_codes(parameters, coarse, units, ratio, scale)
     plan = {"coarse": coarse, "target": target, "bits": carry_bits(coarse), "units": units, "trim": trim,
             "presets": presets, "model_locks": model, "ring_locks": ring, "anchor": anchor, "scale": scale,
+            "band": round(ring[coarse] - ring[target]), "model_band": round(-np.diff(list(scaled.values()))[0]),
             "record": folder / f"model_{at.name}.json", "fit_minutes": (time.monotonic() - began) / 60}
     say(at, f"carry from coarse {coarse} ({plan['bits']} bits): lock codes {ring[coarse]:.2f} and {ring[target]:.2f} "
             f"units on the ring's releases, {model[coarse]:.2f} and {model[target]:.2f} in the model (scaled by "
-            f"{scale:.6f}); manual start at {units} units, trim {trim}, presets {presets[0]} and {presets[1]}")
+            f"{scale:.6f}); manual start at {units} units, trim {trim}, presets {presets[0]} and {presets[1]}, "
+            f"band step {plan['band']} units (the model's own {plan['model_band']})")
     return plan
 
 
@@ -326,10 +329,13 @@ def bench(at, folder, coarse, units, ratio, workers=WORKERS, step=STEP, longest=
     loop.images()
     began = time.monotonic()
     plan = plan_move(at, folder, coarse, units, ratio, workers, step)
-    writes = writes_for(coarse, units, plan["trim"], plan["presets"], ratio)
-    sides = {"model": model_side(folder / "model", plan, writes, ratio, longest)}
-    say(at, "around the model: " + ", ".join(f"{name} {value}" for name, value in sides["model"].items()
-                                             if name != "errors"))
+    writes = writes_for(coarse, units, plan["trim"], plan["presets"], plan["band"], ratio)
+    own = writes_for(coarse, units, plan["trim"], plan["presets"], plan["model_band"], ratio)
+    sides = {"model": model_side(folder / "model", plan, writes, ratio, longest),
+             "model_own": model_side(folder / "model_own", plan, own, ratio, longest)}
+    for side in ("model", "model_own"):
+        say(at, f"around the model, {side}: " + ", ".join(f"{name} {value}" for name, value in sides[side].items()
+                                                          if name != "errors"))
     sides["transistors"] = transistor_side(at, folder / "transistor", writes, plan["target"], ratio, step, longest)
     plan["minutes"] = (time.monotonic() - began) / 60
     return plan, sides
@@ -376,30 +382,33 @@ def error_line(side, figures):
 def lines_of(at, ratio, plan, sides, at_commit, nominal, step=STEP):
     coarse, target = plan["coarse"], plan["target"]
     ring, model = plan["ring_locks"], plan["model_locks"]
+    largest = ", the bank's largest, where the binary slices add up least exactly" if plan["bits"] == 7 else ""
     lines = [
         f"# written by python3 -m lickstart.band (make band-move) at {at_commit} on {time.strftime('%Y-%m-%d')}",
-        f"# a tracking move of the coarse code from {coarse} to {target}, a carry of {plan['bits']} bits, at "
-        f"{at.name} with the supply at {at.vdd:g} V ({(at.vdd - nominal) * 1e3:+.2f} mV from the corner's",
-        f"# {nominal:g} V, a static offset as a drift would give) and ratio {ratio}, so that the narrow gear's "
-        f"integral at coarse {coarse} settles past its margin of {MARGIN_HIGH} units",
-        f"# lock codes, the ring's own releases (scaled to the chain by {plan['anchor']:.6f}, as the model): "
+        f"# a tracking move of the coarse code from {coarse} to {target}, a carry of {plan['bits']} bits{largest},",
+        f"# at {at.name} and ratio {ratio} with the supply at {at.vdd:g} V ({(at.vdd - nominal) * 1e3:+.2f} mV from "
+        f"the corner's {nominal:g} V, a static offset as a drift",
+        f"# would give), so that the narrow gear's integral at coarse {coarse} settles past its margin of "
+        f"{MARGIN_HIGH} units and the sequencer moves on its own",
+        f"# lock codes on the ring's own releases, scaled to the chain by {plan['anchor']:.6f} as the model is: "
         f"{ring[coarse]:.2f} units at {coarse}, {ring[target]:.2f} at {target},",
-        f"# a step of {ring[coarse] - ring[target]:.2f} units; the model fitted there: {model[coarse]:.2f} and "
+        f"# a step of {ring[coarse] - ring[target]:.2f} units; in the model fitted there {model[coarse]:.2f} and "
         f"{model[target]:.2f}, a step of {model[coarse] - model[target]:.2f} units",
-        f"# the model's ring runs {plan['scale']:.6f} times faster around the logic, so that its lock code at "
-        f"{coarse} meets the releases'",
-        f"# register writes, the same on both sides after reset: a manual start at coarse {coarse}, {plan['units']} "
-        f"units, trim {plan['trim']} and presets {plan['presets'][0]} and {plan['presets'][1]}",
-        "# (the model's first comparison, as the logic's preset and trim calibration finds them)",
+        f"# register writes after reset: a manual start at coarse {coarse}, {plan['units']} units, trim "
+        f"{plan['trim']}, presets {plan['presets'][0]} and {plan['presets'][1]} (the model's first",
+        f"# comparison, as the logic's preset and trim calibration finds them) and a band step of {plan['band']} "
+        "units, the ring's own step at the carry",
         "# transistors: schematic, every analog block on transistors, all of lickstart_logic in d_cosim, largest "
         f"step {step * 1e12:g} ps under trap",
         "# model: the same RTL in Icarus under cocotb around the loop model fitted from transistor block runs "
-        "(schematic) at the same conditions",
-        f"{'figure':<16} {'transistors':>12} {'model':>12}  meaning",
+        f"(schematic) there, its ring {plan['scale']:.6f} times",
+        f"# faster so that its lock code at {coarse} meets the releases'; from the same writes, and with the band "
+        f"step of {plan['model_band']} units, the model's own",
+        f"{'figure':<16} {'transistors':>12} {'model':>12} {'model_own':>12}  meaning",
     ]
-    lines += [f"{name:<16} {cell(sides['transistors'], name, form):>12} {cell(sides['model'], name, form):>12}  "
-              f"{meaning}" for name, form, meaning in FIGURES]
-    for side in ("transistors", "model"):
+    lines += [f"{name:<16} {cell(sides['transistors'], name, form):>12} {cell(sides['model'], name, form):>12} "
+              f"{cell(sides['model_own'], name, form):>12}  {meaning}" for name, form, meaning in FIGURES]
+    for side in ("transistors", "model", "model_own"):
         if "failed" in sides[side]:
             lines.append(f"# {side} failed: {sides[side]['failed']}")
         elif "move_edge" in sides[side]:

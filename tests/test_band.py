@@ -67,6 +67,7 @@ def test_model_scale_moves_the_lock_code():
     period = PARAMETERS.ring_period(33, 50.0, 0) / scale
     assert period == pytest.approx(125e-12, rel=1e-12)
     assert scale > 1.0
+    assert band.model_locks(PARAMETERS, (33,), 32, scale)[33] == pytest.approx(50.0, abs=1e-3)
 
 
 def test_start_codes_are_the_last_early_ones():
@@ -81,17 +82,19 @@ def test_start_codes_are_the_last_early_ones():
 # register writes
 # ---------------------------------------------------------------------------
 def test_register_script_known_writes():
-    writes = band.writes_for(63, 57, 4, (2, 7), 24)
-    assert writes == [(10, 63), (11, 57), (12, 4), (13, 30), (0, 16)]
+    # presets 7 << 2 | 2, sel 0 for ratio 24 with manual
+    writes = band.writes_for(63, 57, 4, (2, 7), 23, 24)
+    assert writes == [(10, 63), (11, 57), (12, 4), (13, 30), (14, 23), (0, 16)]
     lines = [line for line in band.register_script(writes, 64).split("\n") if line and not line.startswith("#")]
-    assert lines == ["write 10 63", "write 11 57", "write 12 4", "write 13 30", "write 0 16", "until 10 127 64",
-                     "until 8 1 1", f"stop {band.AFTER}"]
+    assert lines == ["write 10 63", "write 11 57", "write 12 4", "write 13 30", "write 14 23", "write 0 16",
+                     "until 10 127 64", "until 8 1 1", f"stop {band.AFTER}"]
 
 
-@pytest.mark.parametrize("coarse, units", [(128, 40), (63, 64), (-1, 40)])
-def test_writes_of_codes_out_of_range_fail(coarse, units):
+@pytest.mark.parametrize("coarse, units, step", [(128, 40, 23), (63, 64, 23), (-1, 40, 23), (63, 40, 0),
+                                                 (63, 40, 256)])
+def test_writes_of_codes_out_of_range_fail(coarse, units, step):
     with pytest.raises(BandError, match="no manual start codes"):
-        band.writes_for(coarse, units, 4, (2, 7), 24)
+        band.writes_for(coarse, units, 4, (2, 7), step, 24)
 
 
 # ---------------------------------------------------------------------------

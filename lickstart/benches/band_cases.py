@@ -42,7 +42,7 @@ async def band_move(dut):
             start = slot.coarse
         moved = moved or slot.coarse != start
         rows.append({"error_s": slot.error, "coarse": slot.coarse, "narrow": slot.narrow, "locked": slot.locked,
-                     "state": slot.state, "integral": int(dut.filter.integral.value)})
+                     "state": slot.state, "integral": slot.integral})
         if moved and relocked is None and slot.locked:
             relocked = slot.index
         if relocked is not None and slot.index - relocked >= after:
