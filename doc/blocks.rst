@@ -362,6 +362,24 @@ step is 2 ps under trap, the step of the chain that anchors the model
 (design notes, loop bench 7), and the run prints the count of the
 ``d_cosim`` shim's time reversals (design notes, loop bench 8).
 
+The band-move bench (``lickstart/band.py``, ``make band-move``, outside CI)
+runs the same transistor deck through a tracking move of the coarse code
+across the carry from 63 to 64, which toggles all seven bits. It runs at tt
+and ratio 24 with the supply set so that the narrow gear's integral at
+coarse 63 settles just past its upper margin of 56 units, and the sequencer
+then moves the band on its own. The lock codes on either side of the carry
+and the written band step come from the ring's own releases at fine 0, 32
+and 64, scaled to the chain as the model is, because the model's bank misses
+this carry by about 4 units (design notes, loop bench 16 and 17). The
+register master writes a manual start at coarse 63 with that band step,
+waits for the coarse code to reach 64 and for ``locked`` to rise again, and
+raises ``done`` 16 reference edges later. The logic takes the same writes
+around the model, its ring scaled to the releases' lock code at 63, once
+with the written step and once with the model's own. The run records the
+phase error before the move, the largest error until the narrow gear
+returns, the cycles until it returns and the step that the sequencer
+learns, in ``doc/runs/band_move_tt.txt``.
+
 14 Noise sources
 ================
 

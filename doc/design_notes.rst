@@ -351,6 +351,18 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     had run far from the reference, and the acquisition's pull-in declared
     the second loss 181 cycles later. It stays a listed miss
     (``logic_supply_step``), as does 5 mV, which slips cycles.
+27. The cold start around the model fitted at tt and 0.6858 V (14.2 mV low)
+    ended in ``alarm`` at ratio 24. The band step is the difference of two
+    64-cycle counts, and at ratio 24 with ``fine_gain`` at its reset value
+    one ck4 edge there stands for 10.75 fine units. At the 63 to 64 carry,
+    where the model's step is 18.8 units, the search read 11. Its second
+    count at coarse 63 put the lock code 27 units above the middle, past
+    the bank's margin, and the move by measured bands took the code two
+    bands up to 65, where no fine code reaches 6.0 GHz, so the search ended
+    in ``alarm``. One band would have served (64 at 40 units). The same
+    model 1.1 mV lower locked at coarse 63. The logic is not changed here.
+    A step read from a longer count, or a move that checks the band it
+    reaches before a second, would avoid it (``logic_search_band_step``).
 
 7 Testbenches
 =============
@@ -529,6 +541,32 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     stays open in ``signoff/pending``. The detector's offset fitted with the
     loop's own ``d`` driver and load, and the elements' step measured in a
     ring that runs in the wide gear, are the next steps.
+16. The band move across the 63 to 64 carry (review row R20) was first
+    planned from the model fitted at tt and 0.6847 V. Its bank put coarse
+    63 at a lock code of 50.3 units, but the ring's own releases at fine 0,
+    32 and 64, scaled to the chain as the model is, put it at 54.7, and
+    both put coarse 64 at 31.8. The model's carries are fitted within
+    0.29 ps over eight codes (note 16 of the logic section), and at code 63
+    it runs 0.14 ps slow, so its step at this carry is 18.6 units against
+    23.0. A manual start written from the model would have been 4 units
+    off, and the wide gear slews only 2/64 unit a cycle. Around the model,
+    a start written 1.3 units above the lock code had not reached the
+    narrow gear after 112 cycles. The band-move bench now takes both lock
+    codes and the written band step from the releases, and scales the
+    model's ring around the logic so that its lock code at 63 meets theirs.
+17. A sequencer move out of ``LOCKED`` needs the narrow gear reached with
+    its integral under the margin of 56 units and a lock code above it.
+    Around the model, with the unit count written about a unit under the
+    lock code, that held for lock codes 56.0 to 56.3 units (55.85 to 56.15
+    as narrow-gear integrals). A higher one moved on as the narrow gear
+    arrived, which the sequencer allows, and ``locked`` never rose. The
+    ring's releases move that lock code by 7.4 units a millivolt of supply
+    there. A first transistor run at 0.6847 V from 54 units locked at coarse
+    63 with a mean narrow integral of 54.76 units, 0.02 above the releases'
+    lock code, and did not move in 111 compared edges (53 minutes). The
+    move's run takes 0.68488 V, 0.18 mV higher, where its own releases give
+    56.01 units. It locked with a mean narrow integral of 55.95 units and
+    moved out of ``LOCKED`` after 7 locked edges.
 
 9 Frequency monitor
 ===================

@@ -328,8 +328,9 @@ RTL, the model and its block fits, the loop and restart benches and their
 records), and the project's own nonlinear loop model was run on its committed
 block fits; that review started no transistor run. R18 and R23 are
 repaired in this release, and R14 is built, with its row still open. R15 and
-R16 were repaired since in the logic, shown around the model, and R20 in
-part. The others are open, each under its key in ``signoff/pending``.
+R16 were repaired since in the logic, shown around the model, and R20 with
+a carry move on transistors. The others are open, each under its key in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -488,14 +489,24 @@ part. The others are open, each under its key in ``signoff/pending``.
        narrow gear reached with the integral already in a tracking margin
        moves on without raising ``locked``.
      - Logic bench around the model: ``drift_supply_tt`` and
-       ``drift_temperature_tt`` (each move's hit as figures). No transistor
-       run switches a carry on a running ring.
-     - partly repaired: in the whole logic bench on the cases of 6654776
-       the drift cases' 18 and 27 moves held ``locked`` low for 82 to 154
-       cycles each, with hits of 31 to 66 ps within eight cycles from at
-       most 1.5 ps before the move, and 69.5 ps at worst until lock (model
-       figures). The carry move on transistors is not run yet; open
-       (``review_band_move``)
+       ``drift_temperature_tt`` (each move's hit as figures). The
+       band-move bench (``make band-move``, outside CI): the sequencer's
+       own move across the carry from 63 to 64, all seven bits, on
+       transistors at tt and ratio 24 with the supply 15.1 mV low, beside
+       the logic around the model from the same writes.
+     - repaired: in the whole logic bench on the cases of 6654776 the drift
+       cases' 18 and 27 moves held ``locked`` low for 82 to 154 cycles
+       each, with hits of 31 to 66 ps within eight cycles from at most
+       1.5 ps before the move, and 69.5 ps at worst until lock (model
+       figures). In ``doc/runs/band_move_tt.txt`` (commit fb31410,
+       schematic) the move left ``LOCKED`` after 7 locked edges with a
+       band step of 23 units written, the ring's own. The phase went from
+       -2.75 ps to 13.88 ps on the next edge, the narrow gear returned
+       after 105 cycles, the sequencer learned 22.92 units against 22.89
+       on the ring's releases, and no cycle miscounted. Around the model
+       with its own step of 18 units: 13.03 ps and 87 cycles; with the
+       written 23 units, 5 off its own step, -14.87 ps and 120 cycles
+       (model figures)
    * - R21
      - ``ck_tx`` drives an ideal 10 fF, so duty and pulse are shown at one
        light load.

@@ -289,7 +289,7 @@ def plan_move(at, folder, coarse, units, ratio, workers=WORKERS, step=STEP):
     trim, presets = start_codes(parameters, coarse, units, ratio, scale)
     plan = {"coarse": coarse, "target": target, "bits": carry_bits(coarse), "units": units, "trim": trim,
             "presets": presets, "model_locks": model, "ring_locks": ring, "anchor": anchor, "scale": scale,
-            "band": round(ring[coarse] - ring[target]), "model_band": round(-np.diff(list(scaled.values()))[0]),
+            "band": round(ring[coarse] - ring[target]), "model_band": round(scaled[coarse] - scaled[target]),
             "record": folder / f"model_{at.name}.json", "fit_minutes": (time.monotonic() - began) / 60}
     say(at, f"carry from coarse {coarse} ({plan['bits']} bits): lock codes {ring[coarse]:.2f} and {ring[target]:.2f} "
             f"units on the ring's releases, {model[coarse]:.2f} and {model[target]:.2f} in the model (scaled by "
