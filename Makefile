@@ -108,6 +108,20 @@ position:
 sources: netlists
 	$(PYTHON) -m lickstart.sources --corner $(CORNER) --out $(BUILD)/runs/sources_$(CORNER) $(if $(CHECKS),--checks)
 
+# The ring's phase noise again from a seeded transient-noise run at CORNER, at the lock code of the
+# signoff run of 34696cf, beside the ISF estimate at that code; the floor run beside the noise run.
+# STEP_CHECK=1 adds the noise run at half the step over its first 1000 cycles.
+LOCK_CODE.tt := 33 44
+LOCK_CODE.ss := 8 46
+LOCK_CODE.ff := 61 20
+
+.PHONY: ring-noise-check
+ring-noise-check: netlists
+	$(if $(LOCK_CODE.$(CORNER)),,$(error no lock code for corner $(CORNER)))
+	$(PYTHON) -m lickstart.tnoise --corner $(CORNER) --coarse $(word 1,$(LOCK_CODE.$(CORNER))) \
+	    --units $(word 2,$(LOCK_CODE.$(CORNER))) --workers 2 --out $(BUILD)/runs/tnoise_$(CORNER) \
+	    --record doc/runs/ring_noise_check_$(CORNER).txt $(if $(STEP_CHECK),--step-check 1000)
+
 # Block fits of the phase-domain loop model, the three corners side by side with two ngspice runs each
 MODEL_CORNERS := tt ss ff
 MODEL_WORKERS ?= 2

@@ -565,12 +565,16 @@ def measure(at, folder, pool, coarse, units, prop=0, checks=False, period=None):
 
     details = {
         "corner": at.label, "coarse": coarse, "units": units, "prop": prop,
+        "ring": {"f0_hz": ring.f0_hz, "white_hz": ring.white_hz, "flicker_hz2": ring.flicker_hz2},
         "f0_bias_hz": f0_bias, "kick_charge_c": KICK_CHARGE, "kicks": KICKS, "isf_run": usage,
         "isf": {node: {"tau_s": isf[node][0].tolist(), "h_s_per_c": isf[node][1].tolist(),
                        "window_spread_s": isf[node][2]} for node in NODES},
         "bias": {"tau_s": tau_bias.tolist(), **{node: volts[node].tolist() for node in NODES}},
         "noise": {node: {"white_a2_per_hz": [point[node]["white"] for point in noise],
                          "flicker_a2": [point[node]["flicker"] for point in noise],
+                         "device_flicker_a2": {name: [point[node]["devices"][name] for point in noise]
+                                               for name in sorted(noise[0][node]["devices"])
+                                               if any(point[node]["devices"][name] > 0 for point in noise)},
                          "fit_error": max(point[node]["fit_error"] for point in noise)} for node in NODES},
         "grid_s": grid.tolist(),
         "flicker_node_sum_hz2": node_sum,
