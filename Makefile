@@ -114,13 +114,14 @@ sources: netlists
 LOCK_CODE.tt := 33 44
 LOCK_CODE.ss := 8 46
 LOCK_CODE.ff := 61 20
+TNOISE_WORKERS ?= 2
 
 .PHONY: ring-noise-check
 ring-noise-check: netlists
 	$(if $(LOCK_CODE.$(CORNER)),,$(error no lock code for corner $(CORNER)))
 	$(PYTHON) -m lickstart.tnoise --corner $(CORNER) --coarse $(word 1,$(LOCK_CODE.$(CORNER))) \
-	    --units $(word 2,$(LOCK_CODE.$(CORNER))) --workers 2 --out $(BUILD)/runs/tnoise_$(CORNER) \
-	    --record doc/runs/ring_noise_check_$(CORNER).txt $(if $(STEP_CHECK),--step-check 1000)
+	    --units $(word 2,$(LOCK_CODE.$(CORNER))) --workers $(TNOISE_WORKERS) --out $(BUILD)/runs/tnoise_$(CORNER) \
+	    --record doc/runs/ring_noise_check_$(CORNER).txt $(if $(STEP_CHECK),--step-check)
 
 # Block fits of the phase-domain loop model, the three corners side by side with two ngspice runs each
 MODEL_CORNERS := tt ss ff

@@ -506,6 +506,7 @@ def printed(result, found):
     lines["white_ratio"] = white["measured"] / white["placed"]
     lines["white_ratio_error"] = white["error"]
     lines["white_ratio_to_estimate"] = white["measured"] / white["estimate"]
+    lines["white_agrees"] = int(abs(lines["white_ratio_to_estimate"] - 1) <= AGREEMENT)
     lines["white_placed_share"] = white["placed"] / white["estimate"]
     lines["flicker_placed_share"] = result["flicker_b_over_f0_squared"]["placed"] / found.model_flicker \
         if found.model_flicker > 0 else 1.0
@@ -534,8 +535,8 @@ def main(argv=None):
     parser.add_argument("--sources", type=Path, default=None,
                         help="folder of a lickstart.sources run at the same codes, measured again when not given")
     parser.add_argument("--workers", type=int, default=1, help="ngspice runs side by side")
-    parser.add_argument("--step-check", type=int, default=0, metavar="CYCLES",
-                        help="also run the noise at the fine step over this many cycles")
+    parser.add_argument("--step-check", type=int, nargs="?", const=STEP_CHECK_CYCLES, default=0, metavar="CYCLES",
+                        help=f"also run the noise at the fine step over CYCLES ({STEP_CHECK_CYCLES} when not given)")
     parser.add_argument("--record", type=Path, default=None, help="text record of the run's table and figures")
     args = parser.parse_args(argv)
     if args.workers < 1 or args.cycles < 2 * min(LAGS) or args.step_check < 0:
