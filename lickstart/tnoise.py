@@ -517,9 +517,9 @@ def printed(result, found):
         lines[f"fom_{name}_db"] = figure_of_merit(l_white, f0, OFFSET_HZ, result["ring_power_w"])
     if "step_check" in result:
         check = result["step_check"]
-        lines["step_edge_difference_fs"] = check["edge_difference_rms_s"] * 1e15
-        lines["step_variance_difference"] = float(np.max(np.abs(np.array(check["fine_s2"]) /
-                                                                np.array(check["coarse_s2"]) - 1)))
+        for index, lag in enumerate(check["lags"]):
+            if lag in (1, 10, 100):
+                lines[f"step_ratio{lag}"] = check["fine_s2"][index] / check["coarse_s2"][index]
     lines["minutes"] = result["minutes"]["total"]
     return lines
 
@@ -543,6 +543,7 @@ def main(argv=None):
         parser.error("--workers must be at least 1, --cycles at least 2 and --step-check not negative")
 
     try:
+        commit, date = crossings.commit_of(), datetime.date.today().isoformat()
         at = spice.corner(args.corner, args.at)
         codes = sources.code_params(args.coarse, args.units, 0)
         record = args.sources / "sources.json" if args.sources else args.out / "sources" / "sources.json"
@@ -557,7 +558,6 @@ def main(argv=None):
                                                                                        args.units):
             raise NoiseRunError(f"{record} was measured at {recorded.get('corner')}, coarse "
                                 f"{recorded.get('coarse')}, fine {recorded.get('units')}, not at these codes")
-        commit, date = crossings.commit_of(), datetime.date.today().isoformat()
         result = measure(at, args.out, codes, found, args.cycles, args.seed, args.workers, args.step_check)
         result.update(command="python3 -m lickstart.tnoise " + " ".join(argv if argv is not None else sys.argv[1:]),
                       commit=commit, date=date)
