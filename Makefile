@@ -110,7 +110,8 @@ sources: netlists
 
 # The ring's phase noise again from a seeded transient-noise run at CORNER, at the lock code of the
 # signoff run of 34696cf, beside the ISF estimate at that code; the floor run beside the noise run.
-# STEP_CHECK=1 adds the noise run at half the step over its first 1000 cycles.
+# STEP_CHECK=1 adds the noise run at half the step over its first 1000 cycles, TEST_CURRENTS=1 the
+# flicker conversion of each device kind.
 LOCK_CODE.tt := 33 44
 LOCK_CODE.ss := 8 46
 LOCK_CODE.ff := 61 20
@@ -121,7 +122,8 @@ ring-noise-check: netlists
 	$(if $(LOCK_CODE.$(CORNER)),,$(error no lock code for corner $(CORNER)))
 	$(PYTHON) -m lickstart.tnoise --corner $(CORNER) --coarse $(word 1,$(LOCK_CODE.$(CORNER))) \
 	    --units $(word 2,$(LOCK_CODE.$(CORNER))) --workers $(TNOISE_WORKERS) --out $(BUILD)/runs/tnoise_$(CORNER) \
-	    --record doc/runs/ring_noise_check_$(CORNER).txt $(if $(STEP_CHECK),--step-check)
+	    --record doc/runs/ring_noise_check_$(CORNER).txt $(if $(STEP_CHECK),--step-check) \
+	    $(if $(TEST_CURRENTS),--test-currents)
 
 # Block fits of the phase-domain loop model, the three corners side by side with two ngspice runs each
 MODEL_CORNERS := tt ss ff

@@ -44,6 +44,10 @@ FLICKER_HIGH = 3e9
 POLES_PER_DECADE = 3
 DEVICE_SHARE = 0.995          # share of the flicker coefficient placed as sources
 
+# flicker conversion, a modulated test current of each device type in turn
+TEST_CURRENT = 2e-6           # peak, about 0.1 % of the period at tt
+TEST_CYCLES = 60
+
 # figure of merit
 OFFSET_HZ = 1e6
 BOLTZMANN = 1.380649e-23
@@ -343,8 +347,10 @@ def phase_of(at, folder, codes, step, period_guess):
 # ---------------------------------------------------------------------------
 # the measurement
 # ---------------------------------------------------------------------------
-def measure(at, folder, codes, found, cycles=CYCLES, seed=SEED, workers=1, step_check=0):
-    """Floor and noise runs at one corner, their accumulated jitter and the ISF estimate's prediction."""
+def measure(at, folder, codes, found, cycles=CYCLES, seed=SEED, workers=1, step_check=0, noise=True,
+            test_currents=False):
+    """Floor and noise runs at one corner, their accumulated jitter and the ISF estimate's prediction, and
+    with test_currents the flicker conversion of each device kind."""
     folder = Path(folder)
     began = time.monotonic()
     minutes = {}
@@ -356,8 +362,28 @@ def measure(at, folder, codes, found, cycles=CYCLES, seed=SEED, workers=1, step_
         minutes[name] = (time.monotonic() - start) / 60
         return result
 
-    # place of the cycle, then the floor and the noise run beside each other
+    # place of the cycle for the waveform files
     first, period, _ = timed("phase", phase_of, at, folder / "phase", codes, STEP, 1 / found.f0_hz)
+    result = {"corner": at.label, **codes, "seed": seed, "step_s": STEP, "interval_s": STEP,
+              "period_s": period, "f0_hz": 1 / period,
+              "white_c_s": {"estimate": found.model_white, "placed": kept["white"]},
+              "flicker_b_over_f0_squared": {"estimate": found.model_flicker, "placed": kept["flicker"]},
+              "devices": [f"{NODES[index]}:{name}" for index, name in kept["devices"]]}
+    if noise:
+        result.update(noise_runs(at, folder, codes, found, kept, first, period, cycles, seed, workers, timed))
+        if step_check:
+            result["step_check"] = timed("step_check", check_step, at, folder, codes, found, kept, seed, step_check,
+                                         result.pop("noise_edges"), period)
+        result.pop("noise_edges", None)
+    if test_currents:
+        result["conversion"] = timed("conversion", conversion, at, folder / "conversion", codes, found,
+                                     kept["devices"], first, period)
+    result["minutes"] = {**minutes, "total": (time.monotonic() - began) / 60}
+    return result
+
+
+def noise_runs(at, folder, codes, found, kept, first, period, cycles, seed, workers, timed):
+    """The floor and the noise run beside each other, and their lag variances against the prediction."""
     stop = stop_time(period, cycles)
     times, currents = node_currents(found, kept["devices"], np.random.default_rng(seed), first, stop, STEP,
                                     first, period)
@@ -387,23 +413,16 @@ def measure(at, folder, codes, found, cycles=CYCLES, seed=SEED, workers=1, step_
     spread = scatter(kept["white"], kept["flicker"], period, cycles + 1, lags)
     net = measured - floor
     white_c, white_error = fit_white(net, white_part, flicker_part, kept["white"], spread, lags, cycles)
-    result = {
-        "corner": at.label, **codes, "seed": seed, "cycles": cycles, "step_s": STEP, "interval_s": STEP,
-        "period_s": period, "f0_hz": 1 / period, "ring_power_w": power,
-        "lags": lags.tolist(),
+    return {
+        "cycles": cycles, "ring_power_w": power, "lags": lags.tolist(),
         "floor_s2": floor.tolist(), "measured_s2": measured.tolist(), "net_s2": net.tolist(),
-        "predicted_s2": predicted.tolist(), "estimate_s2": estimate.tolist(), "scatter": spread.tolist(),
+        "predicted_s2": predicted.tolist(), "flicker_part_s2": flicker_part.tolist(),
+        "estimate_s2": estimate.tolist(), "scatter": spread.tolist(),
         "ratio": (net / predicted).tolist(), "ratio_to_estimate": (net / estimate).tolist(),
         "white_c_s": {"estimate": found.model_white, "placed": kept["white"], "measured": white_c,
                       "error": white_error},
-        "flicker_b_over_f0_squared": {"estimate": found.model_flicker, "placed": kept["flicker"]},
-        "devices": [f"{NODES[index]}:{name}" for index, name in kept["devices"]],
-        "runs": {"floor": floor_usage, "noise": noise_usage},
+        "runs": {"floor": floor_usage, "noise": noise_usage}, "noise_edges": noise_edges,
     }
-    if step_check:
-        result["step_check"] = check_step(at, folder, codes, found, kept, seed, step_check, noise_edges, period)
-    result["minutes"] = {**minutes, "total": (time.monotonic() - began) / 60}
-    return result
 
 
 def fit_white(net, white, flicker, coefficient, spread, lags, cycles):
@@ -447,6 +466,75 @@ def check_step(at, folder, codes, found, kept, seed, cycles, coarse_edges, coars
 
 
 # ---------------------------------------------------------------------------
+# flicker conversion
+# ---------------------------------------------------------------------------
+def device_kind(name):
+    """The device's own name within its stage, the same on every node."""
+    return name.rsplit(".", 1)[-1]
+
+
+def kind_shape(found, kept, kind):
+    """Per node, the sum of sqrt(K) over the placed devices of one kind, scaled to a peak of 1."""
+    rows = np.zeros((len(NODES), GRID))
+    for index, name in kept:
+        if device_kind(name) == kind:
+            rows[index] += np.sqrt(found.devices[index][name])
+    if not np.max(rows) > 0:
+        raise NoiseRunError(f"no placed device of kind {kind} carries flicker noise")
+    return rows / np.max(rows)
+
+
+def period_change(found, shape, current, interval):
+    """Period change of the ring for a current of current * shape into each node, from the ISF.
+
+    A charge q at tau moves the later edges by -h q, so a current i over a cycle moves the next edge
+    by -T mean(h i).
+    """
+    h = smoothed(found.h, found.f0_hz, interval)
+    return -current * float(np.sum(np.mean(h * shape, axis=1))) / found.f0_hz
+
+
+def conversion(at, folder, codes, found, kept, first, period):
+    """Each device kind's test current at +TEST_CURRENT and -TEST_CURRENT: the period change against the ISF's.
+
+    The test current has the shape of the devices' flicker modulation, so its period change is the DC
+    part of h sqrt(K) on which the flicker coefficient rests. Half the difference of the two signs
+    leaves out the even order.
+    """
+    folder = Path(folder)
+    stop = stop_time(period, TEST_CYCLES)
+    found_kinds = {}
+    for kind in sorted({device_kind(name) for _, name in kept}):
+        shape = kind_shape(found, kept, kind)
+        times = first + STEP * np.arange(int(math.floor((stop - first) / STEP)) + 1)
+        place = cycle_place(times, first, period)
+        periods = {}
+        for sign, label in ((1, "plus"), (-1, "minus")):
+            run = folder / f"{kind}_{label}"
+            run.mkdir(parents=True, exist_ok=True)
+            for index, node in enumerate(NODES):
+                write_waveform(run / f"ring_tnoise_{node}.txt", times,
+                               sign * TEST_CURRENT * on_grid(shape[index], place))
+            rises, _, _ = tnoise_run(at, run, codes, stop, STEP, noise=True)
+            settled = rises[rises > first + 5 * period]
+            if settled.size < TEST_CYCLES // 2:
+                raise NoiseRunError(f"the test current run in {run} gave {settled.size} edges")
+            periods[label] = float(np.polyfit(np.arange(settled.size), settled, 1)[0])
+        predicted = period_change(found, shape, TEST_CURRENT, STEP)
+        measured = (periods["plus"] - periods["minus"]) / 2
+        share = sum(float(np.mean(smoothed(found.h, found.f0_hz, STEP)[index] *
+                                  np.sqrt(found.devices[index][name]))) ** 2 / 2
+                    for index, name in kept if device_kind(name) == kind)
+        found_kinds[kind] = {"predicted_s": predicted, "measured_s": measured, "ratio": measured / predicted,
+                             "even_s": (periods["plus"] + periods["minus"]) / 2 - period,
+                             "flicker_share": share}
+    placed_flicker = sum(item["flicker_share"] for item in found_kinds.values())
+    return {"current_a": TEST_CURRENT, "cycles": TEST_CYCLES, "kinds": found_kinds,
+            "flicker_ratio": sum(item["flicker_share"] * item["ratio"] ** 2 for item in found_kinds.values())
+            / placed_flicker}
+
+
+# ---------------------------------------------------------------------------
 # figure of merit
 # ---------------------------------------------------------------------------
 def figure_of_merit(l_dbc, f0, offset, power):
@@ -468,23 +556,37 @@ def thermal_bound(temperature_c, eta=1.0, characteristic=1.0):
 # record
 # ---------------------------------------------------------------------------
 def record_text(result, lines):
-    """The run's lag table and figures, with a header naming the run."""
+    """The run's tables and figures, with a header naming the run."""
     head = [f"# written by {result['command']} at {result['commit']} on {result['date']}: the loaded ring",
             f"# (schematic) free-running at {result['corner']}, coarse {result['coarse']}, fine {result['nfine']},",
-            f"# with seeded noise currents at its three nodes (seed {result['seed']}), sized from .noise at the",
-            "# bias points of lickstart.sources and modulated over the cycle; largest step and file interval",
-            f"# {result['step_s'] * 1e12:g} ps under trap, {result['cycles']} cycles; estimates from device noise.",
-            "# sigma is the rms of t[i+k] - t[i] over the run, net the noise run's less the floor run's in power,",
-            "# predicted the ISF estimate's for the placed sources and scatter its relative spread over seeds",
-            "lag   floor_fs  sigma_fs    net_fs  predicted_fs  estimate_fs  ratio  scatter"]
+            "# with noise currents at its three nodes sized from .noise at the bias points of lickstart.sources",
+            f"# and modulated over the cycle; largest step and file interval {result['step_s'] * 1e12:g} ps under",
+            "# trap; estimates from device noise."]
     rows = []
-    for index, lag in enumerate(result["lags"]):
-        rows.append(f"{lag:<5d} {math.sqrt(result['floor_s2'][index]) * 1e15:9.2f} "
-                    f"{math.sqrt(result['measured_s2'][index]) * 1e15:9.2f} "
-                    f"{math.sqrt(max(result['net_s2'][index], 0.0)) * 1e15:9.2f} "
-                    f"{math.sqrt(result['predicted_s2'][index]) * 1e15:13.2f} "
-                    f"{math.sqrt(result['estimate_s2'][index]) * 1e15:12.2f} "
-                    f"{result['ratio'][index]:6.3f} {result['scatter'][index]:8.3f}")
+    if "lags" in result:
+        head += [f"# {result['cycles']} cycles, seed {result['seed']}. sigma is the rms of t[i+k] - t[i] over the",
+                 "# run, net the noise run's less the floor run's in power, predicted the ISF estimate's for the",
+                 "# placed sources, estimate that of the whole ISF estimate and scatter the relative spread of",
+                 "# the variance over synthetic runs",
+                 "lag   floor_fs  sigma_fs    net_fs  predicted_fs  estimate_fs  ratio  scatter"]
+        for index, lag in enumerate(result["lags"]):
+            rows.append(f"{lag:<5d} {math.sqrt(result['floor_s2'][index]) * 1e15:9.2f} "
+                        f"{math.sqrt(result['measured_s2'][index]) * 1e15:9.2f} "
+                        f"{math.sqrt(max(result['net_s2'][index], 0.0)) * 1e15:9.2f} "
+                        f"{math.sqrt(result['predicted_s2'][index]) * 1e15:13.2f} "
+                        f"{math.sqrt(result['estimate_s2'][index]) * 1e15:12.2f} "
+                        f"{result['ratio'][index]:6.3f} {result['scatter'][index]:8.3f}")
+    if "conversion" in result:
+        test = result["conversion"]
+        rows += [f"# flicker conversion: each device kind's test current of {test['current_a'] * 1e6:g} uA peak, "
+                 f"shaped as its sqrt(K) over the cycle,",
+                 f"# at both signs over {test['cycles']} cycles; period change from the ISF and from the run",
+                 "kind   predicted_fs  measured_fs  ratio  even_fs  flicker_share"]
+        placed_flicker = result["flicker_b_over_f0_squared"]["placed"]
+        for kind, item in test["kinds"].items():
+            rows.append(f"{kind:<6s} {item['predicted_s'] * 1e15:12.2f} {item['measured_s'] * 1e15:12.2f} "
+                        f"{item['ratio']:6.3f} {item['even_s'] * 1e15:8.2f} "
+                        f"{item['flicker_share'] / placed_flicker:14.3f}")
     figures = [f"# {name} = {value:.6g}" for name, value in lines.items()]
     return "\n".join(head + rows + figures) + "\n"
 
@@ -493,33 +595,37 @@ def record_text(result, lines):
 # command line
 # ---------------------------------------------------------------------------
 def printed(result, found):
-    net, predicted, estimate = (np.array(result[name]) for name in ("net_s2", "predicted_s2", "estimate_s2"))
-    lags = result["lags"]
-    lines = {"f0_ghz": result["f0_hz"] / 1e9, "ring_power_mw": result["ring_power_w"] * 1e3}
-    for index, lag in enumerate(lags):
-        if lag in (10, 100, 1000):
-            lines[f"sigma{lag}_fs"] = math.sqrt(max(net[index], 0.0)) * 1e15
-            lines[f"sigma{lag}_estimate_fs"] = math.sqrt(estimate[index]) * 1e15
-            lines[f"floor{lag}_fs"] = math.sqrt(result["floor_s2"][index]) * 1e15
-            lines[f"ratio{lag}"] = net[index] / predicted[index]
+    lines = {"f0_ghz": result["f0_hz"] / 1e9}
     white = result["white_c_s"]
-    lines["white_ratio"] = white["measured"] / white["placed"]
-    lines["white_ratio_error"] = white["error"]
-    lines["white_ratio_to_estimate"] = white["measured"] / white["estimate"]
-    lines["white_agrees"] = int(abs(lines["white_ratio_to_estimate"] - 1) <= AGREEMENT)
     lines["white_placed_share"] = white["placed"] / white["estimate"]
     lines["flicker_placed_share"] = result["flicker_b_over_f0_squared"]["placed"] / found.model_flicker \
         if found.model_flicker > 0 else 1.0
-    f0 = result["f0_hz"]
-    for name, c in (("estimate", white["estimate"]), ("measured", white["measured"])):
-        l_white = 10 * math.log10(c * f0 ** 2 / OFFSET_HZ ** 2)
-        lines[f"l_white_1mhz_{name}_dbc"] = l_white
-        lines[f"fom_{name}_db"] = figure_of_merit(l_white, f0, OFFSET_HZ, result["ring_power_w"])
+    if "lags" in result:
+        net, predicted, estimate = (np.array(result[name]) for name in ("net_s2", "predicted_s2", "estimate_s2"))
+        lines["ring_power_mw"] = result["ring_power_w"] * 1e3
+        for index, lag in enumerate(result["lags"]):
+            if lag in (10, 100, 1000):
+                lines[f"sigma{lag}_fs"] = math.sqrt(max(net[index], 0.0)) * 1e15
+                lines[f"sigma{lag}_estimate_fs"] = math.sqrt(estimate[index]) * 1e15
+                lines[f"floor{lag}_fs"] = math.sqrt(result["floor_s2"][index]) * 1e15
+                lines[f"ratio{lag}"] = net[index] / predicted[index]
+        lines["white_ratio"] = white["measured"] / white["placed"]
+        lines["white_ratio_error"] = white["error"]
+        lines["white_ratio_to_estimate"] = white["measured"] / white["estimate"]
+        lines["white_agrees"] = int(abs(lines["white_ratio_to_estimate"] - 1) <= AGREEMENT)
+        f0 = result["f0_hz"]
+        for name, c in (("estimate", white["estimate"]), ("measured", white["measured"])):
+            l_white = 10 * math.log10(c * f0 ** 2 / OFFSET_HZ ** 2)
+            lines[f"l_white_1mhz_{name}_dbc"] = l_white
+            lines[f"fom_{name}_db"] = figure_of_merit(l_white, f0, OFFSET_HZ, result["ring_power_w"])
     if "step_check" in result:
         check = result["step_check"]
         for index, lag in enumerate(check["lags"]):
             if lag in (1, 10, 100):
                 lines[f"step_ratio{lag}"] = check["fine_s2"][index] / check["coarse_s2"][index]
+    if "conversion" in result:
+        lines["flicker_ratio"] = result["conversion"]["flicker_ratio"]
+        lines["flicker_agrees"] = int(abs(lines["flicker_ratio"] - 1) <= AGREEMENT)
     lines["minutes"] = result["minutes"]["total"]
     return lines
 
@@ -537,10 +643,15 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=1, help="ngspice runs side by side")
     parser.add_argument("--step-check", type=int, nargs="?", const=STEP_CHECK_CYCLES, default=0, metavar="CYCLES",
                         help=f"also run the noise at the fine step over CYCLES ({STEP_CHECK_CYCLES} when not given)")
+    parser.add_argument("--test-currents", action="store_true",
+                        help="also run each device kind's test current for the flicker conversion")
+    parser.add_argument("--no-noise", action="store_true", help="leave out the floor and noise runs")
     parser.add_argument("--record", type=Path, default=None, help="text record of the run's table and figures")
     args = parser.parse_args(argv)
     if args.workers < 1 or args.cycles < 2 * min(LAGS) or args.step_check < 0:
         parser.error("--workers must be at least 1, --cycles at least 2 and --step-check not negative")
+    if args.no_noise and (args.step_check or not args.test_currents):
+        parser.error("--no-noise needs --test-currents and leaves no noise run for --step-check")
 
     try:
         commit, date = crossings.commit_of(), datetime.date.today().isoformat()
@@ -558,7 +669,8 @@ def main(argv=None):
                                                                                        args.units):
             raise NoiseRunError(f"{record} was measured at {recorded.get('corner')}, coarse "
                                 f"{recorded.get('coarse')}, fine {recorded.get('units')}, not at these codes")
-        result = measure(at, args.out, codes, found, args.cycles, args.seed, args.workers, args.step_check)
+        result = measure(at, args.out, codes, found, args.cycles, args.seed, args.workers, args.step_check,
+                         not args.no_noise, args.test_currents)
         result.update(command="python3 -m lickstart.tnoise " + " ".join(argv if argv is not None else sys.argv[1:]),
                       commit=commit, date=date)
         args.out.mkdir(parents=True, exist_ok=True)

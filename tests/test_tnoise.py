@@ -280,3 +280,30 @@ def test_thermal_bound_at_room_temperature():
     # 3 / (8 kT) in mW at 300 K
     assert tnoise.thermal_bound(26.85) == pytest.approx(10 * math.log10(3e-3 / (8 * 1.380649e-23 * 300)), abs=1e-9)
     assert tnoise.thermal_bound(125) < tnoise.thermal_bound(-40)
+
+
+# ---------------------------------------------------------------------------
+# flicker conversion
+# ---------------------------------------------------------------------------
+def test_a_current_against_a_flat_isf_moves_the_period_by_its_charge():
+    found = node_sources()
+    flat = tnoise.NodeSources(8e9, np.full((3, sources.GRID), 400.0), found.white, found.devices,
+                              found.model_white, found.model_flicker)
+    shape = np.full((3, sources.GRID), 0.5)
+    # 3 nodes x 1 uA x 0.5 x 400 s/C over 125 ps
+    change = tnoise.period_change(flat, shape, 1e-6, INTERVAL)
+    assert change / (-3 * 0.5e-6 * 400 * 125e-12) == pytest.approx(1.0, rel=1e-9)
+    assert tnoise.period_change(flat, -shape, 1e-6, INTERVAL) / change == pytest.approx(-1.0, rel=1e-9)
+
+
+def test_device_kinds_are_shaped_per_node():
+    found = node_sources()
+    kept = [(0, "x.xstage1.up"), (1, "x.xstage2.up"), (2, "x.xstage3.up")]
+    devices = [{"x.xstage1.up": found.devices[0]["up"]}, {"x.xstage2.up": 4 * found.devices[1]["up"]},
+               {"x.xstage3.up": found.devices[2]["up"]}]
+    found = tnoise.NodeSources(8e9, found.h, found.white, devices, found.model_white, found.model_flicker)
+    shape = tnoise.kind_shape(found, kept, "up")
+    assert tnoise.device_kind("x.xstage2.up") == "up"
+    assert np.max(shape[1]) == 1.0 and np.max(shape[0]) == pytest.approx(0.5, rel=1e-12)
+    with pytest.raises(NoiseRunError):
+        tnoise.kind_shape(found, kept, "down")
