@@ -266,11 +266,11 @@ def node_currents(found, kept, rng, start, stop, interval, first_edge, period):
     poles = flicker_poles()
     currents = []
     for index, node in enumerate(NODES):
-        white = white_sequence(rng, times.size, interval, 1.0) * np.sqrt(on_grid(found.white[index], place))
+        current = white_sequence(rng, times.size, interval, 1.0) * np.sqrt(on_grid(found.white[index], place))
         for name in (name for number, name in kept if number == index):
             unit = flicker_sequence(rng, times.size, interval, 1.0, poles)
-            white += unit * np.sqrt(on_grid(found.devices[index][name], place))
-        currents.append(white)
+            current += unit * np.sqrt(on_grid(found.devices[index][name], place))
+        currents.append(current)
     return times, currents
 
 
