@@ -520,6 +520,11 @@ def conversion(at, folder, codes, found, kept, first, period):
             if settled.size < TEST_CYCLES // 2:
                 raise NoiseRunError(f"the test current run in {run} gave {settled.size} edges")
             periods[label] = float(np.polyfit(np.arange(settled.size), settled, 1)[0])
+
+            # a slow state behind the nodes would keep moving the period after the current starts
+            half = settled.size // 2
+            periods[f"{label}_late"] = float(np.polyfit(np.arange(settled.size - half), settled[half:], 1)[0]) - \
+                float(np.polyfit(np.arange(half + 1), settled[:half + 1], 1)[0])
         predicted = period_change(found, shape, TEST_CURRENT, STEP)
         measured = (periods["plus"] - periods["minus"]) / 2
         share = sum(float(np.mean(smoothed(found.h, found.f0_hz, STEP)[index] *
@@ -527,6 +532,7 @@ def conversion(at, folder, codes, found, kept, first, period):
                     for index, name in kept if device_kind(name) == kind)
         found_kinds[kind] = {"predicted_s": predicted, "measured_s": measured, "ratio": measured / predicted,
                              "even_s": (periods["plus"] + periods["minus"]) / 2 - period,
+                             "late_s": (periods["plus_late"] - periods["minus_late"]) / 2,
                              "flicker_share": share}
     placed_flicker = sum(item["flicker_share"] for item in found_kinds.values())
     return {"current_a": TEST_CURRENT, "cycles": TEST_CYCLES, "kinds": found_kinds,
@@ -581,11 +587,12 @@ def record_text(result, lines):
         rows += [f"# flicker conversion: each device kind's test current of {test['current_a'] * 1e6:g} uA peak, "
                  f"shaped as its sqrt(K) over the cycle,",
                  f"# at both signs over {test['cycles']} cycles; period change from the ISF and from the run",
-                 "kind   predicted_fs  measured_fs  ratio  even_fs  flicker_share"]
+                 "# (late is the second half's change less the first half's)",
+                 "kind   predicted_fs  measured_fs  ratio  even_fs  late_fs  flicker_share"]
         placed_flicker = result["flicker_b_over_f0_squared"]["placed"]
         for kind, item in test["kinds"].items():
             rows.append(f"{kind:<6s} {item['predicted_s'] * 1e15:12.2f} {item['measured_s'] * 1e15:12.2f} "
-                        f"{item['ratio']:6.3f} {item['even_s'] * 1e15:8.2f} "
+                        f"{item['ratio']:6.3f} {item['even_s'] * 1e15:8.2f} {item['late_s'] * 1e15:8.2f} "
                         f"{item['flicker_share'] / placed_flicker:14.3f}")
     figures = [f"# {name} = {value:.6g}" for name, value in lines.items()]
     return "\n".join(head + rows + figures) + "\n"
