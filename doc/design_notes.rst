@@ -704,3 +704,25 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    switching point. A 1 MH inductor in series keeps the hold off the noise
    run, and 1e15 Ω keeps it off the transient. The timing noise is 57 fs at
    ff, and 80 fs at tt and 129 fs at ss as before.
+6. A first transient-noise run of the ring over 300 cycles at tt gave 4.7
+   times the ISF estimate's σ²(k) at lag 100 and 2.3 times at lag 50, while
+   lags 1 and 2 agreed within 3 %. Synthetic runs of the same coefficients
+   put so large an excess at a chance of 0.4 %, so the cause could have been
+   a slow state that the kicks' short windows miss. Over 4000 cycles the
+   same deck stays within 1.5 spreads of the prediction at every lag and
+   within 7 % up to lag 100 (``doc/model.rst`` section 8), and the check
+   now runs 4000 cycles.
+7. The first step check compared the noise runs at 1 and 0.5 ps edge by
+   edge and found them 0.72 ps rms apart over 1000 cycles. The two runs see
+   the same samples, but a small difference of phase places them on other
+   parts of the ISF, so their trajectories part like two seeds. The step is
+   now judged by the floor run's own jitter and by the two runs' σ²(k) at
+   the short lags.
+8. At ss the transient-noise check gave 20 to 30 % more σ²(k) than the ISF
+   estimate at lags of 20 to 100 cycles, while lag 1 agreed within 5 %. The
+   ring has a slow state that the ISF's kicks, each read within four
+   periods, cannot see: the noiseless ring's period still rises by 5.9 fs
+   over about 1000 cycles after the release at ss (1.2 fs at tt), and a
+   test current's period change falls by up to 11 % at ss (6 % at tt)
+   from the first to the second half of 60 cycles. The difference is stated
+   in ``doc/model.rst`` section 8.3, and the model is not changed.

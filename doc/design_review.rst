@@ -512,17 +512,25 @@ part. The others are open, each under its key in ``signoff/pending``.
      - low
      - ``clr`` raised with the hold in STANDBY and lowered with the
        restart's release. The spur is stated as a tone of the limit cycle or
-       the sigma-delta (``doc/model.rst`` section 4.1), and the ring's noise
-       is to get a second check.
+       the sigma-delta (``doc/model.rst`` section 4.1). The ring's noise is
+       checked a second way by seeded noise currents at its nodes in a
+       transient, sized from the same bias points and modulated over the
+       cycle (``doc/model.rst`` section 8).
      - Logic bench: ``standby`` and the nine ``restart_C_N`` cases check
        ``clr`` high from the hold to the release and low from then on.
+       ``make ring-noise-check`` at each corner, with the test currents of
+       ``python3 -m lickstart.tnoise --test-currents``.
      - ``clr`` repaired, the standby and restart cases passing in the logic
-       bench run of commit 886a07e. The ring's phase noise still comes from
-       one method, its ISF and its devices' ``.noise`` at bias points over
-       the cycle. ngspice has no periodic noise analysis (its PSS is
-       experimental and carries no noise), and its transient noise comes
-       only from independent sources placed by hand (``trnoise``), so no
-       second method is built. Open (``review_ring_noise_check``).
+       bench run of commit 886a07e. In the transient-noise runs of 3bc36b9,
+       522c3d0 and ada240b (schematic, estimates from device noise) the
+       white coefficient came within 7 % of the ISF estimate at tt, ss
+       and ff, and the test currents of 5a9f0d4 gave the flicker
+       coefficient within 10 %. The ring's FoM is 165.4, 164.2 and
+       166.3 dB, 4.1 to 4.4 dB under the ceiling of the ring
+       bound. At ss the transient's σ² exceeds the estimate by 20 to 30 %
+       at lags of 20 to 100 cycles, stated with its likely cause, a slow
+       state of the ring that the kicks cannot see. Repaired, the slow
+       state open (``ring_noise_slow_state``)
    * - R23
      - The circuit fault that moves a model row (``ring_prop_unit``) was
        planted at a release only, so no CI run showed that the model bench

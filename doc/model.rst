@@ -285,3 +285,219 @@ caught by the narrow gear's row. Its three model runs, two at a time, took
 5.3 and 5.0 minutes (tt and ss side by side) and 4.2 minutes (ff), and the
 fault group 9.3 minutes, with the ISF runs sharing their kicks among three
 runs side by side (``doc/blocks.rst`` section 14.1).
+
+8 Transient-noise check of the ring
+===================================
+
+The ring's L(f) of section 3 rests on its impulse sensitivity and on device
+noise at bias points, and ngspice's devices are silent in a transient. The
+check therefore places noise currents by hand at the ring's three nodes and
+lets the free-running ring accumulate their effect over 4000 cycles.
+``benches/ring_tnoise.sp`` holds the ring with the loads of the ISF bench's
+reference copy, a supply of its own for the ring and one ``filesource`` a
+node, whose voltage drives a current into the node. ``python3 -m
+lickstart.tnoise`` (``make ring-noise-check CORNER=tt``) measures the
+sources with ``lickstart.sources`` at the same code, writes each node's
+current from a fixed seed, runs the deck with and without the currents, and
+compares the accumulated jitter with what the ISF estimate predicts for the
+same sources. Every figure of this section is an estimate from device noise
+on the schematic.
+
+8.1 Sources
+-----------
+
+Each node's current is the sum of the parts in the following table, drawn in
+a fixed order from ``numpy.random.default_rng`` with seed 20261222.
+
+=======  ==============================================  ===================================================
+part     density                                         sequence
+=======  ==============================================  ===================================================
+white    S\ :sub:`white`\ (τ), the fitted white current  independent samples Δ = 1 ps apart of variance
+         noise of every device on the node               S/(2Δ), linear between samples
+flicker  K\ :sub:`d`\ (τ)/f of each device *d* on the    16 first-order processes with poles 3 a decade
+         node, taken by their share of *b* until         from 30 kHz to 3 GHz, each of variance
+         99.5 % of it is placed                          K ln 10\ :sup:`1/3` and started in its steady state
+=======  ==============================================  ===================================================
+
+At every corner the placed flicker devices are the five of each stage's
+NAND (15 in all), and they carry 99.95 % of *b*. Linear interpolation gives
+the white part the density S sinc⁴(fΔ), which is 6 % low at 96 GHz, the
+ISF's twelfth harmonic. The prediction uses the ISF smoothed by the same
+interpolation, which takes 0.05 % from c. The flicker sum lies within 4.5 %
+of K/f from 300 kHz to 300 MHz, and its exact density enters the
+prediction.
+
+The densities depend on where the ring is in its cycle. Each sample is
+scaled by the square root of its density at τ, the time since node1's last
+rising edge, as in the ISF and the bias points. The edges come from a
+noiseless run of the same deck over 200 cycles, so the modulation follows
+the ring's own cycle. This is the estimate's own model of a cyclostationary
+source (each device's noise a stationary process scaled by its bias), so the
+comparison is like for like. It checks the ISF, the linearity of its kicks
+and the cycle integrals, but neither that model nor the device noise, which
+both methods share. The noisy ring drifts from the noiseless cycle by its
+own jitter, by up to 13 ps at tt over the run. At tt, moving the densities
+5 ps against the ISF moves c by 2.5 % and the flicker coefficient by 24 to
+32 %.
+
+8.2 Accumulated jitter
+----------------------
+
+The measure is σ²(k), the variance of t\ :sub:`i+k` - t\ :sub:`i` over the
+N = 4001 node1 rising edges of one run, less its own mean. For a time
+deviation of one-sided density S\ :sub:`x`\ (f) its expectation is
+
+    E σ²(k) = ∫ S\ :sub:`x`\ (f) 4 sin²(π f k T) (1 - D(f)²) df,
+    D(f) = sin(π f M T) / (M sin(π f T)),   M = N - k,
+
+where D is the part that the run's own mean takes, and
+
+    S\ :sub:`x`\ (f) = c / (2π² f²) + q r(f) / (2π² f³),   c = a / f0²,   q = b / f0²,
+
+with *a* and *b* of L(f) = a/f² + b/f³ and r(f) the flicker sequence's
+density over K/f. With white noise alone E σ²(k) is c k T less the mean's
+share. ``lickstart.tnoise.expected_variance`` evaluates it for the placed
+sources, which is the prediction below. The spread of one run's σ²(k) is
+taken from 200 synthetic runs of the same c and q. c is read back from the
+lags with at least 100 differences of their own where white noise gives 90 %
+of the prediction (lags 1 to 20), each weighted by the inverse square of its
+spread.
+
+The floor run is the same deck with the currents off, and its σ²(k) is
+subtracted in power. The noiseless ring's jitter is 1.3, 2.1 and 0.9 fs a
+cycle at tt, ss and ff, and it grows to 103, 490 and 64 fs at lag 1000
+against 2.72, 3.45 and 1.26 ps with the currents on, so it takes at most 2 %
+of any variance. A
+noise run at a 0.5 ps largest step over the first 1000 cycles at tt, from
+the same samples, gave 0.98, 0.90 and 0.96 times the 1 ps run's σ²(k) at lags
+1, 10 and 100, within the spread of 1000 cycles (4, 12 and 37 %). The two
+runs' edges part by 0.72 ps rms, because a small difference of phase places
+the same samples on other parts of the ISF.
+
+8.3 Results
+-----------
+
+The following table compares the two methods at the lock code of each corner
+in the signoff run of 34696cf. The ring's power is that of its own supply in
+the floor run. A ratio is the transient's σ² over the prediction, with the
+relative spread of one run beside it.
+
+===========================================  =================  =================  =================
+figure                                       tt                 ss                 ff
+===========================================  =================  =================  =================
+lock code, coarse and fine                   33, 44             8, 46              61, 20
+ring frequency (GHz)                         8.009              8.011              8.004
+ring supply power (mW)                       0.603              0.409              0.907
+c, ISF estimate (10⁻¹⁷ s)                    4.75               9.19               2.60
+c, transient (10⁻¹⁷ s)                       4.70 ± 0.10        9.82 ± 0.20        2.58 ± 0.05
+ratio of c, transient over ISF estimate      0.99               1.07               0.99
+σ(10), transient and predicted (fs)          250, 244           364, 339           190, 181
+ratio and spread at lag 10                   1.05, 0.06         1.15, 0.06         1.10, 0.06
+σ(100), transient and predicted (fs)         763, 776           1207, 1070         574, 579
+ratio and spread at lag 100                  0.97, 0.19         1.27, 0.18         0.98, 0.19
+σ(1000), transient and predicted (fs)        2723, 2220         3451, 2986         1262, 1697
+ratio and spread at lag 1000                 1.50, 0.67         1.34, 0.67         0.55, 0.68
+flicker share of the prediction, lag 1000    0.15               0.10               0.21
+white L(1 MHz), ISF, transient (dBc/Hz)      -85.16, -85.21     -82.30, -82.00     -87.78, -87.82
+L(1 MHz) and flicker corner, ISF estimate    -83.56, 444 kHz    -81.29, 259 kHz    -85.64, 638 kHz
+===========================================  =================  =================  =================
+
+The white coefficient agrees within 7 % at every corner, inside the 30 %
+that the check allows, and the ISF estimate's L(1 MHz) at the lock code is
+within 0.1 dB of the model bench's at fine 32 (section 6). At lags of 200 and
+more one run holds too few independent differences to check the flicker
+part, and the ratios there stay within 1.5 spreads.
+
+At lags of 5 to 50 the transient lies above the prediction at every corner,
+by up to 7 % at tt, 16 % at ff and 32 % at ss. At tt and ff this is within
+two spreads. At ss the ratio rises from 1.05 at lag 1 to 1.32 at lag 50 and
+1.27 at lag 100, which white and flicker noise alone give in about 3 % of
+synthetic runs. The likely cause is a slow state of the ring that the kicks
+of the ISF cannot see, because each kick's shift is read within four
+periods. The floor run shows such a state: after the release its period
+still rises by 5.9 fs at ss over about 1000 cycles, against 1.2 fs at tt and
+0.4 fs at ff. The test currents of section 8.4 show it too, since their
+period change falls by up to 11 % at ss, 6 % at tt and 3 % at ff from the
+first to the second half of their run. Noise that moves such a state adds
+frequency noise over tens to hundreds of cycles, so at ss the ISF estimate
+may understate the ring's phase noise by 20 to 30 % in power at offsets of
+about 10 to 100 MHz. The model is left as it is, because reading the kicks
+over hundreds of cycles would lengthen the model bench well beyond its
+present run time. The difference stands in ``signoff/pending``.
+
+8.4 Flicker conversion
+----------------------
+
+The flicker coefficient rests on the DC part of h √K\ :sub:`d` for each
+device, which one run of 4000 cycles cannot resolve. It is checked in the
+time domain by a test current into every node, shaped as one device kind's
+√K over the cycle with a peak of 2 µA, whose period change by the ISF is
+-T mean(h i). Each kind runs at both signs over 60 cycles, and half the
+difference of the two periods is compared (``--test-currents``). The
+following table gives the ratio of the run's period change to the ISF's for
+each kind, and *b* rebuilt from those ratios over the ISF estimate's *b*.
+
+====================  ======  ======  ======
+device kind           tt      ss      ff
+====================  ======  ======  ======
+``npa2`` (pull-up)    0.98    0.95    0.99
+``npa1`` (pull-up)    1.00    0.96    1.00
+``nna1`` (pull-down)  0.97    0.94    0.99
+``nna2`` (pull-down)  0.97    0.93    0.99
+``nnb`` (pull-down)   0.99    0.98    1.00
+*b* rebuilt           0.96    0.90    0.98
+====================  ======  ======  ======
+
+Pull-up and pull-down devices convert with opposite signs, and every kind
+agrees within 7 %, so the flicker coefficient stands within 10 %.
+
+8.5 Figure of merit
+-------------------
+
+The figure of merit is FoM = -L(Δf) + 20 log10(f0/Δf) - 10 log10(P/1 mW),
+taken with the white part of L at 1 MHz and P the ring's own supply power.
+Hajimiri, Limotyrakis and Lee ("Jitter and Phase Noise in Ring Oscillators",
+IEEE Journal of Solid-State Circuits, vol. 34, no. 6, 1999, in their
+expression for single-ended CMOS rings) give L(Δf) = (8/(3η)) (kT/P)
+(V\ :sub:`DD`/V\ :sub:`char`) (f0/Δf)², so that a ring's FoM is
+10 log10(3η V\ :sub:`char` / (8 kT V\ :sub:`DD`) × 1 mW). With η = 1 and
+V\ :sub:`char` = V\ :sub:`DD` this gives a ceiling, which the following table
+compares with the ring.
+
+==========================================  =======  =======  =======
+figure                                      tt       ss       ff
+==========================================  =======  =======  =======
+FoM, ISF estimate (dB)                      165.4    164.2    166.3
+FoM, transient (dB)                         165.5    164.0    166.3
+ceiling of the ring bound (dB)              169.6    168.3    170.7
+==========================================  =======  =======  =======
+
+The ring lies 4.1 to 4.4 dB under the ceiling at every corner. With
+V\ :sub:`char` a third of V\ :sub:`DD` the expression gives 164.8 dB at
+25 °C, so the ring's FoM implies a V\ :sub:`char` of about 0.4 V\ :sub:`DD`
+or more. V\ :sub:`char` of the ASAP7 devices was not derived here, and the
+device noise that both methods share is the kit's own.
+
+8.6 Runs
+--------
+
+The following table names the runs, all on the schematic. Each record in
+``doc/runs`` (``ring_noise_check_*.txt`` and
+``ring_flicker_conversion_*.txt``) holds its full command. The noise runs
+measured the sources again at the lock code, and the conversion runs used
+those sources.
+
+======  ==========================================================  =======  ==========  =========
+corner  command                                                     commit   date        processor
+                                                                                         minutes
+======  ==========================================================  =======  ==========  =========
+tt      ``make ring-noise-check CORNER=tt STEP_CHECK=1``            3bc36b9  2026-12-22  115
+ss      ``make ring-noise-check CORNER=ss TNOISE_WORKERS=1``        522c3d0  2026-12-22  80
+ff      ``make ring-noise-check CORNER=ff TNOISE_WORKERS=1``        ada240b  2026-12-22  95
+tt      ``python3 -m lickstart.tnoise --test-currents --no-noise``  5a9f0d4  2026-12-22  13
+ss      the same                                                    5a9f0d4  2026-12-22  13
+ff      the same                                                    5a9f0d4  2026-12-23  14
+======  ==========================================================  =======  ==========  =========
+
+The record of tt names 3bc36b9 with uncommitted changes, because the
+changes of 522c3d0 to the printed figures were made while it ran.
