@@ -307,3 +307,17 @@ def test_device_kinds_are_shaped_per_node():
     assert np.max(shape[1]) == 1.0 and np.max(shape[0]) == pytest.approx(0.5, rel=1e-12)
     with pytest.raises(NoiseRunError):
         tnoise.kind_shape(found, kept, "down")
+
+
+# ---------------------------------------------------------------------------
+# command line
+# ---------------------------------------------------------------------------
+def test_a_missing_or_foreign_sources_record_stops_the_run(tmp_path, capsys):
+    arguments = ["--corner", "tt", "--coarse", "33", "--out", str(tmp_path / "run")]
+    assert tnoise.main(arguments + ["--units", "44", "--sources", str(tmp_path / "none")]) == 1
+    assert "no sources record" in capsys.readouterr().err
+
+    sources_record(tmp_path)
+    assert tnoise.main(arguments + ["--units", "40", "--sources", str(tmp_path)]) == 1
+    assert "not at these codes" in capsys.readouterr().err
+    assert not (tmp_path / "run" / "tnoise.json").exists()
