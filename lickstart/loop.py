@@ -26,6 +26,7 @@ from lickstart.model import Codes, ModelError, Oscillator, Parameters
 # plan of a run
 # ---------------------------------------------------------------------------
 SETTLE_CYCLES   = 180
+SETTLE_RETRY_STEPS = (1.5e-12, 1e-12)   # finer largest steps of the settling run after a stop
 START_ERROR     = 50e-12      # deliberate error of the settling run's first comparison
 HOLD_WINDOW     = 16
 CASES           = "lickstart.benches.loop_cases"
@@ -282,19 +283,38 @@ def late_trim(parameters, codes, units, ratio):
     return trim, errors[trim]
 
 
+def finer_steps(step):
+    """The largest steps of the settling run's attempts: the bench's own, then two finer ones."""
+    return [step] + [size for size in SETTLE_RETRY_STEPS if size < step]
+
+
 def settle_run(at, folder, found, trim, integral, ratio, step=STEP):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_params(folder / "settle.params", found, trim, integral, ratio)
     stop = FIRST_EDGE + EDGE / 2 + (RELEASE + SETTLE_CYCLES) * T_REF + 3 * T_REF / 4
-    params = {"trim": trim, "tstop": f"{stop:.6e}", "tstep": f"{step:.3e}",
-              "div_rise": f"{found.div_edge:.4e}"}
+
     # Under trap the 180-cycle run stopped at 412 ns with "Timestep too small"; gear ran it through, and it
-    # integrates only refbuf, retimer and bbpd (design notes, logic and co-simulation 9).
-    log, minutes, count = simulate(at, folder, SETTLE_DECK, params, "settle", RELEASE + SETTLE_CYCLES)
-    count_reversed, largest = reversals(log, step)
-    return {"minutes": minutes, "reversals": count_reversed, "reversal_max": largest,
-            "early_inputs": log.count("warning: input")}
+    # integrates only refbuf, retimer and bbpd (design notes, logic and co-simulation 9). Under gear the same
+    # stop still comes at some fits, always about 36 ps after a reference edge, and a finer largest step runs
+    # through it, so the run is repeated at a finer step once or twice before it fails (loop bench 18).
+    stopped = []
+    for size in finer_steps(step):
+        params = {"trim": trim, "tstop": f"{stop:.6e}", "tstep": f"{size:.3e}",
+                  "div_rise": f"{found.div_edge:.4e}"}
+        try:
+            log, minutes, count = simulate(at, folder, SETTLE_DECK, params, "settle", RELEASE + SETTLE_CYCLES)
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error):
+                raise
+            stopped.append(size)
+            say(at, f"settling run stopped at a {size * 1e12:g} ps largest step: {error}")
+            continue
+        count_reversed, largest = reversals(log, size)
+        return {"minutes": minutes, "reversals": count_reversed, "reversal_max": largest,
+                "early_inputs": log.count("warning: input"), "step": size, "stopped": len(stopped)}
+    raise LoopError(f"the settling run stopped with \"Timestep too small\" at every largest step "
+                    f"({', '.join(f'{size * 1e12:g} ps' for size in stopped)})")
 
 
 def read_settle(at, folder):
@@ -650,6 +670,7 @@ def bench(at, folder, ratio, workers, step=STEP):
             "model_narrow_predicted": predicted_narrow,
             "cosim_reversals": run["reversals"], "cosim_reversal_max_ps": run["reversal_max"] * 1e12,
             "settle_reversals": settle["reversals"], "early_inputs": settle["early_inputs"] + run["early_inputs"],
+            "settle_step_ps": settle["step"] * 1e12, "settle_stops": settle["stopped"],
             "transistor_step_ps": step * 1e12, "devices": run["devices"],
             "accepted_points": run["points"], "cost_us_per_device_step": run["cost"] * 1e6,
             "fit_minutes": fit_minutes, "settle_minutes": settle["minutes"], "transistor_minutes": run["minutes"]}

@@ -1208,3 +1208,50 @@ def test_main_without_a_usable_command_line_fails(monkeypatch, tmp_path, argumen
     with pytest.raises(SystemExit) as stopped:
         loop.main(arguments)
     assert stopped.value.code == 2
+
+
+# ---------------------------------------------------------------------------
+# settling run's finer steps after a stop
+# ---------------------------------------------------------------------------
+def stopping_simulate(stops, calls):
+    """A stand-in for loop.simulate whose first stops runs stop with "Timestep too small"."""
+    def simulate(at, folder, deck, params, name, cycles):
+        calls.append(float(params["tstep"]))
+        if len(calls) <= stops:
+            raise spice.SimulationError("ngspice failed on settle.sp: doAnalyses: TRAN:  Timestep too small; "
+                                        "time = 3.36536e-07, timestep = 2.5e-24: cause unrecorded.")
+        return "", 1.0, 100
+    return simulate
+
+
+def test_finer_steps_after_the_bench_step():
+    assert loop.finer_steps(2e-12) == [2e-12, 1.5e-12, 1e-12]
+    assert loop.finer_steps(1e-12) == [1e-12]
+
+
+@pytest.mark.parametrize("stops, used", [(0, 2e-12), (1, 1.5e-12), (2, 1e-12)])
+def test_settle_run_repeats_a_stopped_run_at_a_finer_step(tmp_path, monkeypatch, stops, used):
+    calls = []
+    monkeypatch.setattr(loop, "simulate", stopping_simulate(stops, calls))
+    found = fits.behavioural(PARAMETERS, COARSE[32], 1, 5, 31e-12, 32)
+    result = loop.settle_run(TT, tmp_path, found, 10, 2837, 32, 2e-12)
+    assert calls == [2e-12, 1.5e-12, 1e-12][:stops + 1]
+    assert result["step"] == used and result["stopped"] == stops
+
+
+def test_settle_run_fails_when_every_step_stops(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(loop, "simulate", stopping_simulate(3, calls))
+    found = fits.behavioural(PARAMETERS, COARSE[32], 1, 5, 31e-12, 32)
+    with pytest.raises(LoopError, match="every largest step"):
+        loop.settle_run(TT, tmp_path, found, 10, 2837, 32, 2e-12)
+    assert len(calls) == 3
+
+
+def test_settle_run_does_not_repeat_other_failures(tmp_path, monkeypatch):
+    def simulate(at, folder, deck, params, name, cycles):
+        raise spice.SimulationError("ngspice failed on settle.sp: singular matrix")
+    monkeypatch.setattr(loop, "simulate", simulate)
+    found = fits.behavioural(PARAMETERS, COARSE[32], 1, 5, 31e-12, 32)
+    with pytest.raises(spice.SimulationError, match="singular"):
+        loop.settle_run(TT, tmp_path, found, 10, 2837, 32, 2e-12)
