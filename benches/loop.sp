@@ -15,10 +15,7 @@
 .include spice/cntfe.sp
 .include spice/ckgate.sp
 .include spice/outbuf.sp
-* Breakpoints closer than 10 fs are merged. A d_cosim event that lands a few
-* ulps from a breakpoint otherwise asks for a step below the resolution of
-* the time itself, and the run stops with "Timestep too small".
-.option method=trap klu rshunt=1e10 minbreak=1e-14
+.option method=trap klu rshunt=1e10
 
 .param tstop  = 200n
 .param tstep  = 2p

@@ -9,10 +9,7 @@
 .include spice/refbuf.sp
 .include spice/retimer.sp
 .include spice/bbpd.sp
-* Breakpoints closer than 10 fs are merged. A d_cosim event that lands a few
-* ulps from a breakpoint otherwise asks for a step below the resolution of
-* the time itself, and the run stops with "Timestep too small".
-.option method=gear klu rshunt=1e10 minbreak=1e-14
+.option method=gear klu rshunt=1e10
 
 * codes
 .param trim    = 16
