@@ -308,7 +308,10 @@ def settle_run(at, folder, found, trim, integral, ratio, step=STEP):
             if "Timestep too small" not in str(error):
                 raise
             stopped.append(size)
-            say(at, f"settling run stopped at a {size * 1e12:g} ps largest step: {error}")
+            kept = folder / f"settle_{size * 1e12:g}ps.log"
+            (folder / "settle.log").replace(kept)
+            say(at, f"settling run stopped on the least step at a {size * 1e12:g} ps largest step, its log kept "
+                    f"as {kept.name}; repeated at a finer step")
             continue
         count_reversed, largest = reversals(log, size)
         return {"minutes": minutes, "reversals": count_reversed, "reversal_max": largest,

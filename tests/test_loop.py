@@ -1217,6 +1217,7 @@ def stopping_simulate(stops, calls):
     """A stand-in for loop.simulate whose first stops runs stop with "Timestep too small"."""
     def simulate(at, folder, deck, params, name, cycles):
         calls.append(float(params["tstep"]))
+        (Path(folder) / "settle.log").write_text("stopped\n" if len(calls) <= stops else "ran\n")
         if len(calls) <= stops:
             raise spice.SimulationError("ngspice failed on settle.sp: doAnalyses: TRAN:  Timestep too small; "
                                         "time = 3.36536e-07, timestep = 2.5e-24: cause unrecorded.")
@@ -1237,6 +1238,8 @@ def test_settle_run_repeats_a_stopped_run_at_a_finer_step(tmp_path, monkeypatch,
     result = loop.settle_run(TT, tmp_path, found, 10, 2837, 32, 2e-12)
     assert calls == [2e-12, 1.5e-12, 1e-12][:stops + 1]
     assert result["step"] == used and result["stopped"] == stops
+    assert sorted(path.name for path in tmp_path.glob("settle_*ps.log")) == \
+        sorted(f"settle_{size * 1e12:g}ps.log" for size in calls[:stops])
 
 
 def test_settle_run_fails_when_every_step_stops(tmp_path, monkeypatch):
