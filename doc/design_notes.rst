@@ -70,6 +70,12 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     1.41), against 12.1 to 4.2 GHz (2.85) for the transmission-gate slice,
     because a MOS capacitor's overlap and fringe capacitance stays on the node
     when it is off. The transmission-gate slice is kept.
+13. Only the stage outputs' wire loads followed ``ring_wire``. The stages'
+    inner nets, the coarse slices' nets and code inverters, and the tap and
+    clock driver outputs kept ``cwire*cscale``, so a doubled ``ring_wire``
+    moved 1 of the 132 wire loads on a ring node with every coarse bit on.
+    Every wire load in a ``ring_*`` leaf cell now carries ``ring_wire``. It
+    is 1 at every corner, so no sign-off figure moves.
 
 2 Dividers
 ==========

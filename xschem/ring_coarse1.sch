@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l6 lab=codeb}
 C {lab_pin.sym} 20 630 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l8 lab=vss}
 T {1 fin: matched to the pull-up} 60 640 0 0 0.15 0.15 {}
-C {capa.sym} 300 0 0 0 {name=C1 value="\{cwire*cscale\}" m=1}
+C {capa.sym} 300 0 0 0 {name=C1 value="\{cwire*cscale*ring_wire\}" m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l9 lab=codeb}
 C {lab_pin.sym} 300 30 0 0 {name=l10 lab=vss}
 C {asap7/nfet.sym} 600 -400 0 0 {name=Nsn1 model=nmos_slvt nfin=1}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 920 370 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} 920 430 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 920 400 0 1 {name=l26 lab=vss}
 T {2 fins: loads the high half of the swing} 960 440 0 0 0.15 0.15 {}
-C {capa.sym} 1200 -200 0 0 {name=C2 value="\{cwire*cscale\}" m=1}
+C {capa.sym} 1200 -200 0 0 {name=C2 value="\{cwire*cscale*ring_wire\}" m=1}
 C {lab_pin.sym} 1200 -230 0 0 {name=l27 lab=x1}
 C {lab_pin.sym} 1200 -170 0 0 {name=l28 lab=vss}
 C {asap7/nfet.sym} 1500 -400 0 0 {name=Nsn2 model=nmos_slvt nfin=1}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 1820 370 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 1820 430 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1820 400 0 1 {name=l44 lab=vss}
 T {2 fins: loads the high half of the swing} 1860 440 0 0 0.15 0.15 {}
-C {capa.sym} 2100 -200 0 0 {name=C3 value="\{cwire*cscale\}" m=1}
+C {capa.sym} 2100 -200 0 0 {name=C3 value="\{cwire*cscale*ring_wire\}" m=1}
 C {lab_pin.sym} 2100 -230 0 0 {name=l45 lab=x2}
 C {lab_pin.sym} 2100 -170 0 0 {name=l46 lab=vss}
 C {asap7/nfet.sym} 2400 -400 0 0 {name=Nsn3 model=nmos_slvt nfin=1}
@@ -104,6 +104,6 @@ C {lab_pin.sym} 2720 370 0 1 {name=l60 lab=vss}
 C {lab_pin.sym} 2720 430 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 2720 400 0 1 {name=l62 lab=vss}
 T {2 fins: loads the high half of the swing} 2760 440 0 0 0.15 0.15 {}
-C {capa.sym} 3000 -200 0 0 {name=C4 value="\{cwire*cscale\}" m=1}
+C {capa.sym} 3000 -200 0 0 {name=C4 value="\{cwire*cscale*ring_wire\}" m=1}
 C {lab_pin.sym} 3000 -230 0 0 {name=l63 lab=x3}
 C {lab_pin.sym} 3000 -170 0 0 {name=l64 lab=vss}

@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l6 lab=codeb}
 C {lab_pin.sym} 20 630 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l8 lab=vss}
 T {2 fins: matched to the pull-up} 60 640 0 0 0.15 0.15 {}
-C {capa.sym} 300 0 0 0 {name=C1 value="\{cwire*cscale\}" m=1}
+C {capa.sym} 300 0 0 0 {name=C1 value="\{cwire*cscale*ring_wire\}" m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l9 lab=codeb}
 C {lab_pin.sym} 300 30 0 0 {name=l10 lab=vss}
 C {asap7/nfet.sym} 600 -400 0 0 {name=Nsn1 model=nmos_slvt nfin=16}
@@ -50,10 +50,10 @@ C {lab_pin.sym} 920 370 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} 920 430 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 920 400 0 1 {name=l26 lab=vss}
 T {32 fins: loads the high half of the swing} 960 440 0 0 0.15 0.15 {}
-C {capa.sym} 1200 -200 0 0 {name=C2 value="\{cwire*cscale\}" m=1}
+C {capa.sym} 1200 -200 0 0 {name=C2 value="\{cwire*cscale*ring_wire\}" m=1}
 C {lab_pin.sym} 1200 -230 0 0 {name=l27 lab=x1}
 C {lab_pin.sym} 1200 -170 0 0 {name=l28 lab=vss}
-C {capa.sym} 1200 200 0 0 {name=C3 value="\{15*cwire*cscale\}" m=1}
+C {capa.sym} 1200 200 0 0 {name=C3 value="\{15*cwire*cscale*ring_wire\}" m=1}
 C {lab_pin.sym} 1200 170 0 0 {name=l29 lab=x1}
 C {lab_pin.sym} 1200 230 0 0 {name=l30 lab=vss}
 T {15 wire loads: with the slice's own wire the weight stays binary} 1230 240 0 0 0.15 0.15 {}
@@ -81,10 +81,10 @@ C {lab_pin.sym} 1820 370 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} 1820 430 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 1820 400 0 1 {name=l46 lab=vss}
 T {32 fins: loads the high half of the swing} 1860 440 0 0 0.15 0.15 {}
-C {capa.sym} 2100 -200 0 0 {name=C4 value="\{cwire*cscale\}" m=1}
+C {capa.sym} 2100 -200 0 0 {name=C4 value="\{cwire*cscale*ring_wire\}" m=1}
 C {lab_pin.sym} 2100 -230 0 0 {name=l47 lab=x2}
 C {lab_pin.sym} 2100 -170 0 0 {name=l48 lab=vss}
-C {capa.sym} 2100 200 0 0 {name=C5 value="\{15*cwire*cscale\}" m=1}
+C {capa.sym} 2100 200 0 0 {name=C5 value="\{15*cwire*cscale*ring_wire\}" m=1}
 C {lab_pin.sym} 2100 170 0 0 {name=l49 lab=x2}
 C {lab_pin.sym} 2100 230 0 0 {name=l50 lab=vss}
 T {15 wire loads: with the slice's own wire the weight stays binary} 2130 240 0 0 0.15 0.15 {}
@@ -112,10 +112,10 @@ C {lab_pin.sym} 2720 370 0 1 {name=l64 lab=vss}
 C {lab_pin.sym} 2720 430 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 2720 400 0 1 {name=l66 lab=vss}
 T {32 fins: loads the high half of the swing} 2760 440 0 0 0.15 0.15 {}
-C {capa.sym} 3000 -200 0 0 {name=C6 value="\{cwire*cscale\}" m=1}
+C {capa.sym} 3000 -200 0 0 {name=C6 value="\{cwire*cscale*ring_wire\}" m=1}
 C {lab_pin.sym} 3000 -230 0 0 {name=l67 lab=x3}
 C {lab_pin.sym} 3000 -170 0 0 {name=l68 lab=vss}
-C {capa.sym} 3000 200 0 0 {name=C7 value="\{15*cwire*cscale\}" m=1}
+C {capa.sym} 3000 200 0 0 {name=C7 value="\{15*cwire*cscale*ring_wire\}" m=1}
 C {lab_pin.sym} 3000 170 0 0 {name=l69 lab=x3}
 C {lab_pin.sym} 3000 230 0 0 {name=l70 lab=vss}
 T {15 wire loads: with the slice's own wire the weight stays binary} 3030 240 0 0 0.15 0.15 {}

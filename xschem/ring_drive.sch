@@ -21,6 +21,6 @@ C {lab_pin.sym} 20 170 0 1 {name=l6 lab=out}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
 T {16 fins: matched to the pull-up} 60 240 0 0 0.15 0.15 {}
-C {capa.sym} 300 0 0 0 {name=C1 value="\{cwire*cscale\}" m=1}
+C {capa.sym} 300 0 0 0 {name=C1 value="\{cwire*cscale*ring_wire\}" m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l9 lab=out}
 C {lab_pin.sym} 300 30 0 0 {name=l10 lab=vss}

@@ -49,12 +49,12 @@ T {54 fins, two in series under b: three n in series fall as fast as two p rise}
 C {capa.sym} 1200 -400 0 0 {name=C1 value="\{cwire*cscale*ring_wire\}" m=1}
 C {lab_pin.sym} 1200 -430 0 0 {name=l29 lab=y}
 C {lab_pin.sym} 1200 -370 0 0 {name=l30 lab=vss}
-C {capa.sym} 1500 -400 0 0 {name=C2 value="\{cwire*cscale\}" m=1}
+C {capa.sym} 1500 -400 0 0 {name=C2 value="\{cwire*cscale*ring_wire\}" m=1}
 C {lab_pin.sym} 1500 -430 0 0 {name=l31 lab=p1}
 C {lab_pin.sym} 1500 -370 0 0 {name=l32 lab=vss}
-C {capa.sym} 2100 -400 0 0 {name=C4 value="\{cwire*cscale\}" m=1}
+C {capa.sym} 2100 -400 0 0 {name=C4 value="\{cwire*cscale*ring_wire\}" m=1}
 C {lab_pin.sym} 2100 -430 0 0 {name=l35 lab=n1}
 C {lab_pin.sym} 2100 -370 0 0 {name=l36 lab=vss}
-C {capa.sym} 2400 -400 0 0 {name=C5 value="\{cwire*cscale\}" m=1}
+C {capa.sym} 2400 -400 0 0 {name=C5 value="\{cwire*cscale*ring_wire\}" m=1}
 C {lab_pin.sym} 2400 -430 0 0 {name=l37 lab=n2}
 C {lab_pin.sym} 2400 -370 0 0 {name=l38 lab=vss}
