@@ -166,3 +166,58 @@ $(DRIVER_RUNS): $(CROSSING_DIR)/%.status:
 	@mkdir -p $(@D)
 	$(PYTHON) -m lickstart.benches.$(*F) --corner $(corner.$(*D)) --at $(at.$(*D)) --out $(CROSSING_DIR)/$* \
 	    >$(CROSSING_DIR)/$*.out 2>$(CROSSING_DIR)/$*.err; echo $$? >$@
+
+# ---------------------------------------------------------------------------
+# doubled ring wire load
+# ---------------------------------------------------------------------------
+# Each bench runs at tt, ss and ff with ring_wire = 2, one bench after another,
+# and the report sets its figures beside those of a run at ring_wire = 1: the
+# report.json of a whole signoff run, or the folders of wire-base. signoff's
+# parallel runs are set for each bench so that about three ngspice processes
+# run at a time with the bench's own workers. The model bench cannot be told
+# fewer under signoff, and its bias and ISF runs add four beside its block runs.
+WIRE_DIR     := $(BUILD)/wire
+WIRE_DOC     ?= doc/wire_loads.rst
+WIRE_BENCHES := ring gate duty monitor model loop
+WIRE_CORNERS := tt,ss,ff
+BASE         ?= $(BUILD)/signoff/lickstart/report.json
+
+jobs.ring    := 3
+jobs.gate    := 3
+jobs.duty    := 3
+jobs.monitor := 1
+jobs.model   := 1
+jobs.loop    := 1
+
+WIRE_RUNS := $(addprefix wire-,$(WIRE_BENCHES))
+BASE_RUNS := $(addprefix wire-base-,$(WIRE_BENCHES))
+
+.PHONY: wire-report wire-doc wire-base $(WIRE_RUNS) $(BASE_RUNS)
+
+wire-report: $(WIRE_RUNS)
+	$(MAKE) --no-print-directory wire-doc
+
+wire-doc:
+	$(PYTHON) -m lickstart.wire_report $(addprefix --base ,$(BASE)) \
+	    $(addprefix --wire ,$(addprefix $(WIRE_DIR)/,$(WIRE_BENCHES))) --out $(WIRE_DOC)
+
+wire-base: $(BASE_RUNS)
+
+# One bench at every corner. A missed row still ends in the table, so the run's
+# status is kept beside its folder with the commit and date, and make goes on.
+$(WIRE_RUNS): wire-%: netlists cosim
+	@mkdir -p $(WIRE_DIR)
+	rm -rf $(WIRE_DIR)/$*
+	$(call wire-sim,$*,$(WIRE_DIR)/$*,--at ring_wire=2)
+
+$(BASE_RUNS): wire-base-%: netlists cosim
+	@mkdir -p $(WIRE_DIR)/base
+	rm -rf $(WIRE_DIR)/base/$*
+	$(call wire-sim,$*,$(WIRE_DIR)/base/$*,)
+
+define wire-sim
+printf 'commit %s\ndate %s\n' "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with changes')" \
+    "$$(date -u +%F)" >$(2).stamp
+/usr/bin/time -f '%e %U %S' -o $(2).time signoff sim signoff/lickstart.toml $(1) -j $(jobs.$(1)) \
+    --corner $(WIRE_CORNERS) $(3) --out $(2) >$(2).out 2>&1; echo $$? >$(2).status
+endef
