@@ -1,0 +1,382 @@
+# ---------------------------------------------------------------------------
+# wire_report.py  margins at doubled ring wire load, one table
+# ---------------------------------------------------------------------------
+import argparse
+import csv
+import json
+import math
+import re
+import sys
+import textwrap
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from lickstart import spice
+
+DOCUMENT = Path("doc") / "wire_loads.rst"
+RING_WIRE = 2
+CORNERS = ("tt", "ss", "ff")
+HEADER = ["row", "where", "value", "unit", "netlist"]
+PAIR = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
+STAMP = re.compile(r"^commit (\S.*)\ndate (\d{4}-\d\d-\d\d)\n?$")
+
+# Rows of these benches do not see the ring's wire load.
+NOT_RING_WIRE = {"logic": "the logic bench runs the RTL around the loop model at no analog corner",
+                 "flow": "the logic's flow is not built yet"}
+
+
+class Unreadable(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# rows
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Row:
+    name: str
+    bench: str
+    unit: str
+    low: float = None
+    high: float = None
+    corners: tuple = CORNERS
+    stretch: bool = False
+
+    def margin(self, value):
+        """Distance inside the limit in the row's unit, negative outside it."""
+        margins = []
+        if self.low is not None:
+            margins.append(value - self.low)
+        if self.high is not None:
+            margins.append(self.high - value)
+        return min(margins)
+
+    @property
+    def limit(self):
+        if self.low is not None and self.high is not None:
+            return f"{self.low:g} to {self.high:g}"
+        return f"at least {self.low:g}" if self.low is not None else f"at most {self.high:g}"
+
+
+def rows(path=spice.LIMITS):
+    """(ring-wire rows, {bench: [row names]} of the others) from the specification's rows."""
+    with open(path, "rb") as stream:
+        table = tomllib.load(stream)
+    for corner in table.get("corner", []):
+        if corner.get("params", {}).get("ring_wire") != 1:
+            raise Unreadable(f"corner {corner.get('name')} does not set ring_wire = 1")
+    found, others = [], {}
+    for entry in table.get("spec", []):
+        bench = entry["figure"].split(".", 1)[0]
+        if bench in NOT_RING_WIRE:
+            others.setdefault(bench, []).append(entry["name"])
+            continue
+        if "min" not in entry and "max" not in entry:
+            raise Unreadable(f"row {entry['name']} has no limit")
+        found.append(Row(entry["name"], bench, entry.get("unit", ""), entry.get("min"), entry.get("max"),
+                         tuple(entry.get("corners", CORNERS)), bool(entry.get("stretch"))))
+    if not found:
+        raise Unreadable(f"{path} holds no row")
+    return found, others
+
+
+# ---------------------------------------------------------------------------
+# figures
+# ---------------------------------------------------------------------------
+def number(word, what):
+    try:
+        return spice.number(word, what)
+    except spice.SimulationError as error:
+        raise Unreadable(str(error)) from None
+
+
+def place(where, ring_wire):
+    """The corner of a values.csv 'where', which must be a plain corner at the given ring_wire."""
+    corner, *changes = where.split()
+    moved = {}
+    for word in changes:
+        pair = PAIR.match(word)
+        if not pair:
+            raise Unreadable(f"unparsed condition {word!r} in {where!r}")
+        moved[pair[1]] = number(pair[2], pair[1])
+    if ring_wire == 1:
+        moved.setdefault("ring_wire", 1.0)
+    if corner not in CORNERS or moved != {"ring_wire": ring_wire}:
+        raise Unreadable(f"a figure at {where!r}, where {' or '.join(CORNERS)} at ring_wire = {ring_wire} was wanted")
+    return corner
+
+
+def values(path, ring_wire):
+    """{(row, corner): (value, unit)} from a signoff spec/values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise Unreadable(f"no {path}")
+    with open(path, newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != HEADER:
+        raise Unreadable(f"{path} does not begin with the header {','.join(HEADER)}")
+    found = {}
+    for line in lines[1:]:
+        if len(line) != len(HEADER):
+            raise Unreadable(f"{path}: unparsed line {','.join(line)!r}")
+        row, where, word, unit, netlist = line
+        if netlist != "schematic":
+            raise Unreadable(f"{path}: {row} comes from a {netlist} netlist, not from the schematics")
+        key = (row, place(where, ring_wire))
+        if key in found:
+            raise Unreadable(f"{path}: {row} at {key[1]} is given twice")
+        found[key] = (number(word, f"{row} at {where}"), unit)
+    return found
+
+
+def stamp(path):
+    """(commit, date) of a run, from the stamp that make writes beside its folder."""
+    path = Path(path)
+    if not path.is_file():
+        raise Unreadable(f"no {path}")
+    found = STAMP.match(path.read_text())
+    if not found:
+        raise Unreadable(f"{path} is not 'commit ...' and 'date YYYY-MM-DD'")
+    return found[1], found[2]
+
+
+@dataclass
+class Run:
+    bench: str
+    commit: str
+    date: str
+    wall_min: float
+    cpu_min: float
+
+
+def wire_run(folder):
+    """The figures of one bench at ring_wire = 2, and the run's commit, date and minutes."""
+    folder = Path(folder)
+    status = Path(f"{folder}.status")
+    if not status.is_file():
+        raise Unreadable(f"no {status}: the run did not finish")
+    code = status.read_text().strip()
+    if code not in ("0", "1"):
+        raise Unreadable(f"signoff sim in {folder} ended with status {code!r}")
+    timing = Path(f"{folder}.time")
+    if not timing.is_file():
+        raise Unreadable(f"no {timing}")
+    words = timing.read_text().split()
+    if len(words) != 3:
+        raise Unreadable(f"{timing} is not 'wall user system' in seconds")
+    wall, user, system = (number(word, str(timing)) for word in words)
+    commit, date = stamp(f"{folder}.stamp")
+    return (values(folder / "spec" / "values.csv", RING_WIRE), int(code),
+            Run(folder.name, commit, date, wall / 60, (user + system) / 60))
+
+
+def base_values(path):
+    """Figures at ring_wire = 1: a signoff run's report.json, or a signoff sim folder."""
+    path = Path(path)
+    if path.suffix == ".json":
+        try:
+            report = json.loads(path.read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise Unreadable(f"{path}: {error}") from None
+        if not isinstance(report, dict) or "spec" not in report.get("checks", {}):
+            raise Unreadable(f"{path} holds no spec check")
+        path = path.parent
+    elif not path.is_dir():
+        raise Unreadable(f"no {path}")
+    return values(path / "spec" / "values.csv", 1)
+
+
+# ---------------------------------------------------------------------------
+# table
+# ---------------------------------------------------------------------------
+@dataclass
+class Line:
+    row: Row
+    corner: str
+    base: float
+    wire: float
+
+    @property
+    def change(self):
+        return self.row.margin(self.wire) - self.row.margin(self.base)
+
+
+def judge(found_rows, base, wire):
+    """A Line for each ring-wire row at each of its corners; a missing figure or unit fails."""
+    lines, missing = [], []
+    for row in found_rows:
+        for corner in row.corners:
+            pair = []
+            for name, figures in (("ring_wire = 1", base), (f"ring_wire = {RING_WIRE}", wire)):
+                if (row.name, corner) not in figures:
+                    missing.append(f"{row.name} at {corner}, {name}")
+                    continue
+                value, unit = figures[row.name, corner]
+                if unit != row.unit:
+                    raise Unreadable(f"{row.name} at {corner}, {name}, is in {unit!r}, not {row.unit!r}")
+                pair.append(value)
+            if len(pair) == 2:
+                lines.append(Line(row, corner, *pair))
+    if missing:
+        raise Unreadable("no figure for " + "; ".join(missing))
+    return lines
+
+
+def shown(value):
+    text = f"{value:.4g}"
+    return "0" if re.fullmatch(r"-?0(\.0*)?", text) else text
+
+
+def signed(value):
+    text = shown(value)
+    return text if text == "0" or text.startswith("-") else "+" + text
+
+
+def simple_table(header, lines):
+    widths = [max(len(str(line[column])) for line in [header] + lines) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    out = [rule, "  ".join(word.ljust(width) for word, width in zip(header, widths)).rstrip(), rule]
+    out += ["  ".join(str(word).ljust(width) for word, width in zip(line, widths)).rstrip() for line in lines]
+    return "\n".join(out + [rule])
+
+
+def paragraph(text):
+    return textwrap.fill(" ".join(text.split()), 78)
+
+
+def listed(names):
+    names = list(names)
+    return " and ".join([", ".join(names[:-1]), names[-1]]) if len(names) > 1 else names[0]
+
+
+def document(lines, others, runs, base_run):
+    banner = "\n".join([".. " + "-" * 75,
+                        ".. wire_loads.rst  margins at doubled ring wire load",
+                        ".. " + "-" * 75,
+                        ".. Written by 'make wire-report' (python3 -m lickstart.wire_report), not by hand."])
+    title = "lickstart at doubled ring wire load"
+    excluded = ""
+    if others:
+        groups = listed(f"the {bench} rows ({listed(names)})" for bench, names in others.items())
+        excluded = (f"{groups[0].upper()}{groups[1:]} are not ring-wire rows, because "
+                    f"{listed(NOT_RING_WIRE[bench] for bench in others)}.")
+    missed = [line for line in lines if line.row.margin(line.wire) < 0]
+    dates = sorted({run.date for run in runs})
+    parts = [banner, "", "=" * len(title), title, "=" * len(title), "",
+             "1 Conditions", "============", "",
+             paragraph("""No analog block of lickstart is drawn, so the gated ring's estimated wire load is
+                       doubled to stand in for its layout. Every wire load in the ring's leaf cells is
+                       ``cwire*cscale*ring_wire``, which covers the stage outputs and inner nets, the coarse
+                       slices and their code inverters, the taps and the clock driver. ``ring_wire`` is 1 at
+                       every corner of the sign-off and 2 in these runs, and every other block is unchanged."""),
+             "",
+             paragraph(f"""Every figure comes from ngspice on the schematics. Jitter and bandwidth are estimates
+                       of the model from simulated sensitivities and device noise, which the model bench
+                       measures again at the doubled load. {excluded}"""), "",
+             "2 Margins", "=========", "",
+             paragraph(f"""The following table gives each ring-wire row at each of its corners at
+                       ``ring_wire`` = 1 and {RING_WIRE}. The margin is the figure's distance inside its limit
+                       in the row's unit (the limit less the figure for a maximum, the figure less the limit
+                       for a minimum), and the change is the margin at {RING_WIRE} less that at 1, so a
+                       negative change is lost margin. A row with its own corners appears at those alone,
+                       and the last column says whether the figure at {RING_WIRE} meets the limit."""), "",
+             simple_table(["row", "limit", "unit", "corner", "ring_wire 1", f"ring_wire {RING_WIRE}", "change",
+                           f"at {RING_WIRE}"],
+                          [[line.row.name + " (stretch)" * line.row.stretch, line.row.limit, line.row.unit,
+                            line.corner, shown(line.base), shown(line.wire), signed(line.change),
+                            "missed" if line.row.margin(line.wire) < 0 else "met"] for line in lines]), "",
+             "3 Runs", "======", "",
+             paragraph(f"""Each bench ran at tt, ss and ff with ``signoff sim signoff/lickstart.toml BENCH
+                       --corner tt,ss,ff --at ring_wire={RING_WIRE}`` ({listed(dates)}). The figures at
+                       ``ring_wire`` = 1 come from {base_run}. The following table gives the commit of each
+                       run at {RING_WIRE}, its wall time and the processor time of signoff and every process
+                       it started."""), "",
+             simple_table(["bench", "commit", "date", "minutes", "processor minutes"],
+                          [[run.bench, run.commit, run.date, f"{run.wall_min:.1f}", f"{run.cpu_min:.1f}"]
+                           for run in runs]), "",
+             paragraph(f"""The runs at ``ring_wire`` = {RING_WIRE} took {sum(run.cpu_min for run in runs):.0f}
+                       processor minutes in all."""), "",
+             "4 Rows missed", "=============", ""]
+    if missed:
+        parts += ["The following rows miss their limit at the doubled load::", ""]
+        parts += [f"   {line.row.name}{' (stretch)' * line.row.stretch} at {line.corner}: {line.wire:.6g} "
+                  f"{line.row.unit} ({line.row.limit}), against {line.base:.6g} at ring_wire = 1, which "
+                  + ("misses it too" if line.row.margin(line.base) < 0 else "meets it") for line in missed]
+    else:
+        parts.append(paragraph(f"Every ring-wire row meets its limit at ``ring_wire`` = {RING_WIRE}."))
+    return "\n".join(parts) + "\n"
+
+
+def base_described(paths, commit, date):
+    """The sentence's words for the runs at ring_wire = 1."""
+    if commit and date:
+        return f"the signoff run of {commit} ({date})"
+    stamps = []
+    for path in paths:
+        if Path(path).suffix == ".json":
+            raise Unreadable(f"give the commit and date of the run of {path} (--base-commit, --base-date)")
+        stamps.append(stamp(f"{Path(path)}.stamp"))
+    commits = listed(sorted({one for one, _ in stamps}))
+    dates = listed(sorted({one for _, one in stamps}))
+    return (f"the same ``signoff sim`` runs without ``--at`` at commit {commits} ({dates})")
+
+
+# ---------------------------------------------------------------------------
+# main
+# ---------------------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="margins of every ring-wire row at ring_wire = 2, one table")
+    parser.add_argument("--base", action="append", default=[], type=Path,
+                        help="a signoff run's report.json, or a signoff sim folder at ring_wire = 1")
+    parser.add_argument("--base-commit", default=None, help="commit of the run of a report.json")
+    parser.add_argument("--base-date", default=None, help="date of the run of a report.json")
+    parser.add_argument("--wire", action="append", default=[], type=Path,
+                        help="a signoff sim folder of one bench at ring_wire = 2")
+    parser.add_argument("--limits", type=Path, default=spice.LIMITS, help="the specification's limits")
+    parser.add_argument("--out", type=Path, default=DOCUMENT, help="document to write")
+    args = parser.parse_args(argv)
+
+    try:
+        if not args.base or not args.wire:
+            raise Unreadable("give at least one --base and one --wire")
+        found_rows, others = rows(args.limits)
+        base, wire, runs, codes = {}, {}, [], {}
+        for path in args.base:
+            for key, value in base_values(path).items():
+                if key in base:
+                    raise Unreadable(f"{key[0]} at {key[1]} at ring_wire = 1 is given by two runs")
+                base[key] = value
+        for folder in args.wire:
+            figures, codes[Path(folder).name], run = wire_run(folder)
+            if set(figures) & set(wire):
+                raise Unreadable(f"{folder} repeats figures of another run")
+            wire.update(figures)
+            runs.append(run)
+        order = [run.bench for run in runs]
+        unknown = sorted({row.bench for row in found_rows} - set(order))
+        if unknown:
+            raise Unreadable(f"no run at ring_wire = {RING_WIRE} of bench {listed(unknown)}")
+        found_rows.sort(key=lambda row: order.index(row.bench))
+        lines = judge(found_rows, base, wire)
+
+        # an exit status of 1 must come from a missed row
+        for bench, code in codes.items():
+            held = [row for row in found_rows if row.bench == bench and not row.stretch]
+            if code == 1 and not any(row.margin(wire[row.name, corner][0]) < 0 for row in held
+                                     for corner in CORNERS if (row.name, corner) in wire):
+                raise Unreadable(f"signoff sim of {bench} ended with status 1, though no figure missed its limit")
+        text = document(lines, others, runs, base_described(args.base, args.base_commit, args.base_date))
+    except Unreadable as error:
+        print(f"wire_report: {error}", file=sys.stderr)
+        return 1
+
+    args.out.write_text(text)
+    missed = [line for line in lines if line.row.margin(line.wire) < 0]
+    print(f"wire_report: {len(lines)} figures from {len(runs)} runs, {len(missed)} outside their limit; "
+          f"written to {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
