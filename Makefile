@@ -218,6 +218,6 @@ $(BASE_RUNS): wire-base-%: netlists cosim
 define wire-sim
 printf 'commit %s\ndate %s\n' "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with changes')" \
     "$$(date -u +%F)" >$(2).stamp
-/usr/bin/time -f '%e %U %S' -o $(2).time signoff sim signoff/lickstart.toml $(1) -j $(jobs.$(1)) \
+/usr/bin/time -q -f '%e %U %S' -o $(2).time signoff sim signoff/lickstart.toml $(1) -j $(jobs.$(1)) \
     --corner $(WIRE_CORNERS) $(3) --out $(2) >$(2).out 2>&1; echo $$? >$(2).status
 endef

@@ -162,7 +162,11 @@ def wire_run(folder):
     timing = Path(f"{folder}.time")
     if not timing.is_file():
         raise Unreadable(f"no {timing}")
-    words = timing.read_text().split()
+    # GNU time puts its own line about a non-zero status before the format's
+    lines = timing.read_text().strip().splitlines()
+    if len(lines) == 2 and lines[0] == f"Command exited with non-zero status {code}":
+        lines = lines[1:]
+    words = lines[0].split() if len(lines) == 1 else []
     if len(words) != 3:
         raise Unreadable(f"{timing} is not 'wall user system' in seconds")
     wall, user, system = (number(word, str(timing)) for word in words)

@@ -154,6 +154,15 @@ def test_missing_files_fail(tmp_path, capsys):
     assert not (tmp_path / "wire_loads.rst").exists()
 
 
+def test_time_of_a_run_that_missed_a_row_is_read(tmp_path):
+    arguments = lay_out(tmp_path)
+    (tmp_path / "wire" / "ring.status").write_text("1\n")
+    (tmp_path / "wire" / "ring.time").write_text("Command exited with non-zero status 1\n600.0 1500.0 30.0\n")
+    assert wire_report.main(arguments) == 0
+    (tmp_path / "wire" / "ring.time").write_text("Command exited with non-zero status 2\n600.0 1500.0 30.0\n")
+    assert wire_report.main(arguments) == 1
+
+
 def test_a_bench_without_its_run_fails(tmp_path, capsys):
     arguments = lay_out(tmp_path)
     where = arguments.index(str(tmp_path / "wire" / "monitor"))
