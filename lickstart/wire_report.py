@@ -21,6 +21,10 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 PAIR = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
 STAMP = re.compile(r"^commit (\S.*)\ndate (\d{4}-\d\d-\d\d)\n?$")
 
+# Benches whose decks hold no ring cell, so that ring_wire cannot move them
+NO_RING = {"gate": "drives the clock gate from a stand-in for the ring's tap",
+           "monitor": "feeds the counter front end from a pulse source"}
+
 # Rows of these benches do not see the ring's wire load.
 NOT_RING_WIRE = {"logic": "the logic bench runs the RTL around the loop model at no analog corner",
                  "flow": "the logic's flow is not built yet"}
@@ -265,6 +269,9 @@ def document(lines, others, runs, base_run):
         groups = listed(f"the {bench} rows ({listed(names)})" for bench, names in others.items())
         excluded = (f"{groups[0].upper()}{groups[1:]} are not ring-wire rows, because "
                     f"{listed(NOT_RING_WIRE[bench] for bench in others)}.")
+    benches = [run.bench for run in runs if run.bench in NO_RING]
+    reasons = [f"the {bench} bench {NO_RING[bench]}" for bench in benches]
+    unmoved = f"The {listed(benches)} bench{'es' * (len(benches) > 1)}" if benches else ""
     missed = [line for line in lines if line.row.margin(line.wire) < 0]
     dates = sorted({run.date for run in runs})
     parts = [banner, "", "=" * len(title), title, "=" * len(title), "",
@@ -275,9 +282,13 @@ def document(lines, others, runs, base_run):
                        slices and their code inverters, the taps and the clock driver. ``ring_wire`` is 1 at
                        every corner of the sign-off and 2 in these runs, and every other block is unchanged."""),
              "",
-             paragraph(f"""Every figure comes from ngspice on the schematics. Jitter and bandwidth are estimates
-                       of the model from simulated sensitivities and device noise, which the model bench
-                       measures again at the doubled load. {excluded}"""), "",
+             paragraph(f"""Every figure comes from ngspice on the schematics, and the model rows from the
+                       phase-domain model whose block fits and noise sources the model bench measures again on
+                       transistors at the doubled load. Jitter is an estimate from simulated sensitivities and
+                       device noise. {excluded}"""), "",
+             *([paragraph(f"""{unmoved} hold no ring cell ({listed(reasons)}), so ``ring_wire`` cannot move
+                          their figures. They are run all the same, as every bench that bears on a row
+                          is."""), ""] if reasons else []),
              "2 Margins", "=========", "",
              paragraph(f"""The following table gives each ring-wire row at each of its corners at
                        ``ring_wire`` = 1 and {RING_WIRE}. The margin is the figure's distance inside its limit
