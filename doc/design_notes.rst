@@ -76,6 +76,16 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     moved 1 of the 132 wire loads on a ring node with every coarse bit on.
     Every wire load in a ``ring_*`` leaf cell now carries ``ring_wire``. It
     is 1 at every corner, so no sign-off figure moves.
+14. At ``ring_wire`` = 2 the fine range over the largest coarse step fell to
+    1.14 at ss (1.31 at tt, 1.58 at ff), under the 1.2 of its row, against
+    1.39, 1.55 and 1.83 at ``ring_wire`` = 1. The largest coarse step is that
+    of the first slice at coarse 0, and it grew from 1.49 to 1.80 % at ss
+    because the slice's doubled wire loads add about a fifth to its
+    capacitance. The fine range is taken near 8.0 GHz, where the frequency
+    sets the ring's capacitance, and moved only from 2.07 to 2.05 %. A wider
+    fine range or a smaller first slice would mend it, but either re-sizes
+    the ring and moves every row, so the case stands in ``signoff/pending``
+    (``doc/wire_loads.rst``).
 
 2 Dividers
 ==========
