@@ -175,8 +175,11 @@ $(DRIVER_RUNS): $(CROSSING_DIR)/%.status:
 # report.json of a whole signoff run, or the folders of wire-base. signoff's
 # parallel runs are set for each bench so that about three ngspice processes
 # run at a time with the bench's own workers. The model bench cannot be told
-# fewer under signoff, and its bias and ISF runs add four beside its block runs.
+# fewer under signoff, and its bias and ISF runs add four beside its block runs,
+# so WIRE_CPUS (a taskset list such as 5,6,7) pins every run to those
+# processors instead, and the jobs of each bench may then be raised.
 WIRE_DIR     := $(BUILD)/wire
+WIRE_CPUS    ?=
 WIRE_DOC     ?= doc/wire_loads.rst
 WIRE_BENCHES := ring gate duty monitor model loop
 WIRE_CORNERS := tt,ss,ff
@@ -218,6 +221,6 @@ $(BASE_RUNS): wire-base-%: netlists cosim
 define wire-sim
 printf 'commit %s\ndate %s\n' "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with changes')" \
     "$$(date -u +%F)" >$(2).stamp
-/usr/bin/time -q -f '%e %U %S' -o $(2).time signoff sim signoff/lickstart.toml $(1) -j $(jobs.$(1)) \
+/usr/bin/time -q -f '%e %U %S' -o $(2).time $(if $(WIRE_CPUS),taskset -c $(WIRE_CPUS)) signoff sim signoff/lickstart.toml $(1) -j $(jobs.$(1)) \
     --corner $(WIRE_CORNERS) $(3) --out $(2) >$(2).out 2>&1; echo $$? >$(2).status
 endef
