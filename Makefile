@@ -170,19 +170,24 @@ $(DRIVER_RUNS): $(CROSSING_DIR)/%.status:
 # ---------------------------------------------------------------------------
 # doubled ring wire load
 # ---------------------------------------------------------------------------
-# Each bench runs at tt, ss and ff with ring_wire = 2, one bench after another,
+# Each bench runs at tt, ss and ff with ring_wire = 2, one run after another,
 # and the report sets its figures beside those of a run at ring_wire = 1: the
 # report.json of a whole signoff run, or the folders of wire-base. signoff's
 # parallel runs are set for each bench so that about three ngspice processes
 # run at a time with the bench's own workers. The model bench cannot be told
 # fewer under signoff, and its bias and ISF runs add four beside its block runs,
 # so WIRE_CPUS (a taskset list such as 5,6,7) pins every run to those
-# processors instead, and the jobs of each bench may then be raised.
+# processors instead, and make -j may then run them side by side.
+#
+# The loop bench runs one corner at a time: signoff gives no row a figure at
+# any corner when one corner's run fails, and its runs are the longest.
 WIRE_DIR     := $(BUILD)/wire
 WIRE_CPUS    ?=
 WIRE_DOC     ?= doc/wire_loads.rst
-WIRE_BENCHES := ring gate duty monitor model loop
-WIRE_CORNERS := tt,ss,ff
+WIRE_CORNERS := tt ss ff
+WIRE_WHOLE   := ring gate duty monitor model
+WIRE_SPLIT   := loop
+WIRE_NAMES   := $(WIRE_WHOLE) $(foreach bench,$(WIRE_SPLIT),$(addprefix $(bench)-,$(WIRE_CORNERS)))
 BASE         ?= $(BUILD)/signoff/lickstart/report.json
 
 jobs.ring    := 3
@@ -192,8 +197,8 @@ jobs.monitor := 1
 jobs.model   := 1
 jobs.loop    := 1
 
-WIRE_RUNS := $(addprefix wire-,$(WIRE_BENCHES))
-BASE_RUNS := $(addprefix wire-base-,$(WIRE_BENCHES))
+WIRE_RUNS := $(addprefix wire-,$(WIRE_NAMES))
+BASE_RUNS := $(addprefix wire-base-,$(WIRE_NAMES))
 
 .PHONY: wire-report wire-doc wire-base $(WIRE_RUNS) $(BASE_RUNS)
 
@@ -202,12 +207,13 @@ wire-report: $(WIRE_RUNS)
 
 wire-doc:
 	$(PYTHON) -m lickstart.wire_report $(addprefix --base ,$(BASE)) \
-	    $(addprefix --wire ,$(addprefix $(WIRE_DIR)/,$(WIRE_BENCHES))) --out $(WIRE_DOC)
+	    $(addprefix --wire ,$(addprefix $(WIRE_DIR)/,$(WIRE_NAMES))) --out $(WIRE_DOC)
 
 wire-base: $(BASE_RUNS)
 
-# One bench at every corner. A missed row still ends in the table, so the run's
-# status is kept beside its folder with the commit and date, and make goes on.
+# One bench at its corners. A missed row or a failed corner still ends in the
+# table, so the run's status is kept beside its folder with the commit and
+# date, and make goes on.
 $(WIRE_RUNS): wire-%: netlists cosim
 	@mkdir -p $(WIRE_DIR)
 	rm -rf $(WIRE_DIR)/$*
@@ -218,9 +224,15 @@ $(BASE_RUNS): wire-base-%: netlists cosim
 	rm -rf $(WIRE_DIR)/base/$*
 	$(call wire-sim,$*,$(WIRE_DIR)/base/$*,)
 
+# run NAME (BENCH or BENCH-CORNER), its folder and the conditions moved
+wire-bench   = $(firstword $(subst -, ,$(1)))
+wire-corners = $(or $(word 2,$(subst -, ,$(1))),$(subst $(space),$(comma),$(WIRE_CORNERS)))
+space        := $(subst ,, )
+
 define wire-sim
 printf 'commit %s\ndate %s\n' "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with changes')" \
     "$$(date -u +%F)" >$(2).stamp
-/usr/bin/time -q -f '%e %U %S' -o $(2).time $(if $(WIRE_CPUS),taskset -c $(WIRE_CPUS)) signoff sim signoff/lickstart.toml $(1) -j $(jobs.$(1)) \
-    --corner $(WIRE_CORNERS) $(3) --out $(2) >$(2).out 2>&1; echo $$? >$(2).status
+/usr/bin/time -q -f '%e %U %S' -o $(2).time $(if $(WIRE_CPUS),taskset -c $(WIRE_CPUS)) \
+    signoff sim signoff/lickstart.toml $(call wire-bench,$(1)) -j $(jobs.$(call wire-bench,$(1))) \
+    --corner $(call wire-corners,$(1)) $(3) --out $(2) >$(2).out 2>&1; echo $$? >$(2).status
 endef

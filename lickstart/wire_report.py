@@ -20,6 +20,9 @@ CORNERS = ("tt", "ss", "ff")
 HEADER = ["row", "where", "value", "unit", "netlist"]
 PAIR = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
 STAMP = re.compile(r"^commit (\S.*)\ndate (\d{4}-\d\d-\d\d)\n?$")
+RUN_NAME = re.compile(r"^([a-z]+)(?:-(tt|ss|ff))?$")
+PENDING = spice.ROOT / "signoff" / "pending"
+FAILED_KEY = "ring_wire_{bench}_{corner}"      # pending key of a bench's run that failed at a corner
 
 # Benches whose decks hold no ring cell, so that ring_wire cannot move them
 NO_RING = {"gate": "drives the clock gate from a stand-in for the ring's tap",
@@ -147,36 +150,68 @@ def stamp(path):
 
 @dataclass
 class Run:
+    name: str
     bench: str
+    corners: tuple
+    code: int
     commit: str
     date: str
     wall_min: float
     cpu_min: float
+    figures: dict
 
 
-def wire_run(folder):
-    """The figures of one bench at ring_wire = 2, and the run's commit, date and minutes."""
+def minutes(path, code):
+    """(wall, processor) minutes from the 'wall user system' seconds that GNU time wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise Unreadable(f"no {path}")
+
+    # GNU time puts its own line about a non-zero status before the format's
+    lines = path.read_text().strip().splitlines()
+    if len(lines) == 2 and lines[0] == f"Command exited with non-zero status {code}":
+        lines = lines[1:]
+    words = lines[0].split() if len(lines) == 1 else []
+    if len(words) != 3:
+        raise Unreadable(f"{path} is not 'wall user system' in seconds")
+    wall, user, system = (number(word, str(path)) for word in words)
+    return wall / 60, (user + system) / 60
+
+
+def wire_run(folder, benches):
+    """One run at ring_wire = 2, from a folder named BENCH (every corner) or BENCH-CORNER."""
     folder = Path(folder)
+    found = RUN_NAME.match(folder.name)
+    if not found:
+        raise Unreadable(f"run folder {folder.name!r} is not named BENCH or BENCH-CORNER")
+    bench, corner = found.groups()
+    corners = (corner,) if corner else CORNERS
     status = Path(f"{folder}.status")
     if not status.is_file():
         raise Unreadable(f"no {status}: the run did not finish")
     code = status.read_text().strip()
     if code not in ("0", "1"):
         raise Unreadable(f"signoff sim in {folder} ended with status {code!r}")
-    timing = Path(f"{folder}.time")
-    if not timing.is_file():
-        raise Unreadable(f"no {timing}")
-    # GNU time puts its own line about a non-zero status before the format's
-    lines = timing.read_text().strip().splitlines()
-    if len(lines) == 2 and lines[0] == f"Command exited with non-zero status {code}":
-        lines = lines[1:]
-    words = lines[0].split() if len(lines) == 1 else []
-    if len(words) != 3:
-        raise Unreadable(f"{timing} is not 'wall user system' in seconds")
-    wall, user, system = (number(word, str(timing)) for word in words)
+    figures = values(folder / "spec" / "values.csv", RING_WIRE)
+    for name, where in figures:
+        if benches.get(name) != bench or where not in corners:
+            raise Unreadable(f"{folder} holds {name} at {where}, which is not a figure of bench {bench} at "
+                             f"{listed(corners)}")
     commit, date = stamp(f"{folder}.stamp")
-    return (values(folder / "spec" / "values.csv", RING_WIRE), int(code),
-            Run(folder.name, commit, date, wall / 60, (user + system) / 60))
+    return Run(folder.name, bench, corners, int(code), commit, date, *minutes(f"{folder}.time", code), figures)
+
+
+def pending(path=PENDING):
+    """{key: reason} of the pending list."""
+    path = Path(path)
+    if not path.is_file():
+        raise Unreadable(f"no {path}")
+    rows = {}
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            key, _, reason = line.strip().partition(" ")
+            rows[key] = reason.strip()
+    return rows
 
 
 def base_values(path):
@@ -203,14 +238,31 @@ class Line:
     row: Row
     corner: str
     base: float
-    wire: float
+    wire: float = None      # None where the bench's run failed at the corner
+
+    @property
+    def missed(self):
+        return self.wire is not None and self.row.margin(self.wire) < 0
 
     @property
     def change(self):
         return self.row.margin(self.wire) - self.row.margin(self.base)
 
 
-def judge(found_rows, base, wire):
+def failed_corners(found_rows, wire, listed_rows):
+    """{(bench, corner): reason} where no row of the bench has a figure at the corner and the pending list
+    names the failure."""
+    failed = {}
+    for bench in dict.fromkeys(row.bench for row in found_rows):
+        for corner in CORNERS:
+            held = [row for row in found_rows if row.bench == bench and corner in row.corners]
+            key = FAILED_KEY.format(bench=bench, corner=corner)
+            if held and key in listed_rows and not any((row.name, corner) in wire for row in held):
+                failed[bench, corner] = listed_rows[key]
+    return failed
+
+
+def judge(found_rows, base, wire, failed):
     """A Line for each ring-wire row at each of its corners; a missing figure or unit fails."""
     lines, missing = [], []
     for row in found_rows:
@@ -218,7 +270,10 @@ def judge(found_rows, base, wire):
             pair = []
             for name, figures in (("ring_wire = 1", base), (f"ring_wire = {RING_WIRE}", wire)):
                 if (row.name, corner) not in figures:
-                    missing.append(f"{row.name} at {corner}, {name}")
+                    if figures is wire and (row.bench, corner) in failed:
+                        pair.append(None)
+                    else:
+                        missing.append(f"{row.name} at {corner}, {name}")
                     continue
                 value, unit = figures[row.name, corner]
                 if unit != row.unit:
@@ -229,6 +284,17 @@ def judge(found_rows, base, wire):
     if missing:
         raise Unreadable("no figure for " + "; ".join(missing))
     return lines
+
+
+def check_status(runs, found_rows):
+    """An exit status of 1 must come from a missed row or a corner without figures."""
+    for run in runs:
+        held = [row for row in found_rows if row.bench == run.bench and not row.stretch]
+        missed = any(row.margin(run.figures[row.name, corner][0]) < 0
+                     for row in held for corner in run.corners if (row.name, corner) in run.figures)
+        empty = any(not any((row.name, corner) in run.figures for row in held) for corner in run.corners)
+        if run.code == 1 and not (missed or empty):
+            raise Unreadable(f"signoff sim of {run.name} ended with status 1, though every figure meets its limit")
 
 
 def shown(value):
@@ -258,7 +324,14 @@ def listed(names):
     return " and ".join([", ".join(names[:-1]), names[-1]]) if len(names) > 1 else names[0]
 
 
-def document(lines, others, runs, base_run):
+def cells(line):
+    """The table's figure at 2, change and outcome of a line."""
+    if line.wire is None:
+        return ["failed", "failed", "failed"]
+    return [shown(line.wire), signed(line.change), "missed" if line.missed else "met"]
+
+
+def document(lines, others, runs, base_run, failed):
     banner = "\n".join([".. " + "-" * 75,
                         ".. wire_loads.rst  margins at doubled ring wire load",
                         ".. " + "-" * 75,
@@ -269,10 +342,10 @@ def document(lines, others, runs, base_run):
         groups = listed(f"the {bench} rows ({listed(names)})" for bench, names in others.items())
         excluded = (f"{groups[0].upper()}{groups[1:]} are not ring-wire rows, because "
                     f"{listed(NOT_RING_WIRE[bench] for bench in others)}.")
-    benches = [run.bench for run in runs if run.bench in NO_RING]
+    benches = [bench for bench in dict.fromkeys(run.bench for run in runs) if bench in NO_RING]
     reasons = [f"the {bench} bench {NO_RING[bench]}" for bench in benches]
     unmoved = f"The {listed(benches)} bench{'es' * (len(benches) > 1)}" if benches else ""
-    missed = [line for line in lines if line.row.margin(line.wire) < 0]
+    missed = [line for line in lines if line.missed]
     dates = sorted({run.date for run in runs})
     parts = [banner, "", "=" * len(title), title, "=" * len(title), "",
              "1 Conditions", "============", "",
@@ -299,16 +372,15 @@ def document(lines, others, runs, base_run):
              simple_table(["row", "limit", "unit", "corner", "ring_wire 1", f"ring_wire {RING_WIRE}", "change",
                            f"at {RING_WIRE}"],
                           [[line.row.name + " (stretch)" * line.row.stretch, line.row.limit, line.row.unit,
-                            line.corner, shown(line.base), shown(line.wire), signed(line.change),
-                            "missed" if line.row.margin(line.wire) < 0 else "met"] for line in lines]), "",
+                            line.corner, shown(line.base), *cells(line)] for line in lines]), "",
              "3 Runs", "======", "",
-             paragraph(f"""Each bench ran at tt, ss and ff with ``signoff sim signoff/lickstart.toml BENCH
-                       --corner tt,ss,ff --at ring_wire={RING_WIRE}`` ({listed(dates)}). The figures at
-                       ``ring_wire`` = 1 come from {base_run}. The following table gives the commit of each
-                       run at {RING_WIRE}, its wall time and the processor time of signoff and every process
-                       it started."""), "",
-             simple_table(["bench", "commit", "date", "minutes", "processor minutes"],
-                          [[run.bench, run.commit, run.date, f"{run.wall_min:.1f}", f"{run.cpu_min:.1f}"]
+             paragraph(f"""Each run is ``signoff sim signoff/lickstart.toml BENCH --corner CORNERS
+                       --at ring_wire={RING_WIRE}`` ({listed(dates)}), at every corner in one run or, for a
+                       bench named with its corner, at that corner alone. The figures at ``ring_wire`` = 1
+                       come from {base_run}. The following table gives the commit of each run at {RING_WIRE},
+                       its wall time and the processor time of signoff and every process it started."""), "",
+             simple_table(["run", "commit", "date", "minutes", "processor minutes"],
+                          [[run.name, run.commit, run.date, f"{run.wall_min:.1f}", f"{run.cpu_min:.1f}"]
                            for run in runs]), "",
              paragraph(f"""The runs at ``ring_wire`` = {RING_WIRE} took {sum(run.cpu_min for run in runs):.0f}
                        processor minutes in all."""), "",
@@ -319,7 +391,11 @@ def document(lines, others, runs, base_run):
                   f"{line.row.unit} ({line.row.limit}), against {line.base:.6g} at ring_wire = 1, which "
                   + ("misses it too" if line.row.margin(line.base) < 0 else "meets it") for line in missed]
     else:
-        parts.append(paragraph(f"Every ring-wire row meets its limit at ``ring_wire`` = {RING_WIRE}."))
+        parts.append(paragraph(f"Every ring-wire row that was measured meets its limit at ``ring_wire`` = "
+                               f"{RING_WIRE}."))
+    if failed:
+        parts += ["", "The following runs failed, so their rows have no figure at the doubled load::", ""]
+        parts += [f"   {bench} at {corner}: {reason}" for (bench, corner), reason in failed.items()]
     return "\n".join(parts) + "\n"
 
 
@@ -347,8 +423,9 @@ def main(argv=None):
     parser.add_argument("--base-commit", default=None, help="commit of the run of a report.json")
     parser.add_argument("--base-date", default=None, help="date of the run of a report.json")
     parser.add_argument("--wire", action="append", default=[], type=Path,
-                        help="a signoff sim folder of one bench at ring_wire = 2")
+                        help="a signoff sim folder at ring_wire = 2, named BENCH or BENCH-CORNER")
     parser.add_argument("--limits", type=Path, default=spice.LIMITS, help="the specification's limits")
+    parser.add_argument("--pending", type=Path, default=PENDING, help="the pending list")
     parser.add_argument("--out", type=Path, default=DOCUMENT, help="document to write")
     args = parser.parse_args(argv)
 
@@ -356,40 +433,40 @@ def main(argv=None):
         if not args.base or not args.wire:
             raise Unreadable("give at least one --base and one --wire")
         found_rows, others = rows(args.limits)
-        base, wire, runs, codes = {}, {}, [], {}
+        benches = {row.name: row.bench for row in found_rows}
+        base, wire, runs = {}, {}, []
         for path in args.base:
             for key, value in base_values(path).items():
                 if key in base:
                     raise Unreadable(f"{key[0]} at {key[1]} at ring_wire = 1 is given by two runs")
                 base[key] = value
         for folder in args.wire:
-            figures, codes[Path(folder).name], run = wire_run(folder)
-            if set(figures) & set(wire):
+            run = wire_run(folder, benches)
+            if set(run.figures) & set(wire):
                 raise Unreadable(f"{folder} repeats figures of another run")
-            wire.update(figures)
+            wire.update(run.figures)
             runs.append(run)
-        order = [run.bench for run in runs]
+
+        # A run whose one failed corner left every corner without figures is kept in the list, so its
+        # corners may be run again alone.
+        order = list(dict.fromkeys(run.bench for run in runs))
         unknown = sorted({row.bench for row in found_rows} - set(order))
         if unknown:
             raise Unreadable(f"no run at ring_wire = {RING_WIRE} of bench {listed(unknown)}")
         found_rows.sort(key=lambda row: order.index(row.bench))
-        lines = judge(found_rows, base, wire)
 
-        # an exit status of 1 must come from a missed row
-        for bench, code in codes.items():
-            held = [row for row in found_rows if row.bench == bench and not row.stretch]
-            if code == 1 and not any(row.margin(wire[row.name, corner][0]) < 0 for row in held
-                                     for corner in CORNERS if (row.name, corner) in wire):
-                raise Unreadable(f"signoff sim of {bench} ended with status 1, though no figure missed its limit")
-        text = document(lines, others, runs, base_described(args.base, args.base_commit, args.base_date))
+        failed = failed_corners(found_rows, wire, pending(args.pending))
+        lines = judge(found_rows, base, wire, failed)
+        check_status(runs, found_rows)
+        text = document(lines, others, runs, base_described(args.base, args.base_commit, args.base_date), failed)
     except Unreadable as error:
         print(f"wire_report: {error}", file=sys.stderr)
         return 1
 
     args.out.write_text(text)
-    missed = [line for line in lines if line.row.margin(line.wire) < 0]
-    print(f"wire_report: {len(lines)} figures from {len(runs)} runs, {len(missed)} outside their limit; "
-          f"written to {args.out}")
+    missed = [line for line in lines if line.missed]
+    print(f"wire_report: {len(lines)} figures from {len(runs)} runs, {len(missed)} outside their limit, "
+          f"{len(failed)} failed corners listed as pending; written to {args.out}")
     return 0
 
 

@@ -43,17 +43,21 @@ def write_values(folder, table, suffix, skip=(), garble=None):
     (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
 
 
-def lay_out(tmp_path, skip=(), garble=None, status="0", base_report=False):
-    """Base and wire runs as make wire-report leaves them. Returns the report's arguments."""
+def lay_out(tmp_path, skip=(), garble=None, status="0", base_report=False, fail_loop_ff=False, listed=False):
+    """Base and wire runs as make wire-report leaves them, the loop bench a corner a run. Returns the report's
+    arguments."""
     base, wire = figures(1), figures(2)
     arguments = []
-    for bench in BENCHES:
-        folder = tmp_path / "wire" / bench
-        write_values(folder, {key: item for key, item in wire.items() if item[1].bench == bench},
-                     " ring_wire=2.0", skip, garble)
-        (tmp_path / "wire" / f"{bench}.status").write_text(status + "\n")
-        (tmp_path / "wire" / f"{bench}.time").write_text("600.0 1500.0 30.0\n")
-        (tmp_path / "wire" / f"{bench}.stamp").write_text("commit 0123abc\ndate 2026-12-23\n")
+    names = [(bench, None) for bench in BENCHES if bench != "loop"] + [("loop", corner) for corner in ("tt", "ss", "ff")]
+    for bench, corner in names:
+        name = f"{bench}-{corner}" if corner else bench
+        folder = tmp_path / "wire" / name
+        chosen = {key: item for key, item in wire.items() if item[1].bench == bench and corner in (None, key[1])}
+        failed = fail_loop_ff and name == "loop-ff"
+        write_values(folder, {} if failed else chosen, " ring_wire=2.0", skip, garble)
+        (tmp_path / "wire" / f"{name}.status").write_text(("1" if failed else status) + "\n")
+        (tmp_path / "wire" / f"{name}.time").write_text("600.0 1500.0 30.0\n")
+        (tmp_path / "wire" / f"{name}.stamp").write_text("commit 0123abc\ndate 2026-12-23\n")
         arguments += ["--wire", str(folder)]
     if base_report:
         folder = tmp_path / "signoff"
@@ -66,7 +70,11 @@ def lay_out(tmp_path, skip=(), garble=None, status="0", base_report=False):
             write_values(folder, {key: item for key, item in base.items() if item[1].bench == bench}, "")
             (tmp_path / "base" / f"{bench}.stamp").write_text("commit 0123abc\ndate 2026-12-23\n")
             arguments += ["--base", str(folder)]
-    return arguments + ["--out", str(tmp_path / "wire_loads.rst")]
+    rows = ["# pending", "lickstart:spec:flow_routing  not built"]
+    if listed:
+        rows.append("ring_wire_loop_ff            settling run stopped: Timestep too small at 396.5 ns")
+    (tmp_path / "pending").write_text("\n".join(rows) + "\n")
+    return arguments + ["--pending", str(tmp_path / "pending"), "--out", str(tmp_path / "wire_loads.rst")]
 
 
 def table_line(text, row, corner):
@@ -113,7 +121,8 @@ def test_runs_are_named_with_commit_date_and_minutes(tmp_path):
     text = " ".join((tmp_path / "wire_loads.rst").read_text().split())
     assert "the signoff run of 4567def (2026-12-24)" in text
     assert "ring 0123abc 2026-12-23 10.0 25.5" in text
-    assert "The runs at ``ring_wire`` = 2 took 153 processor minutes in all." in text
+    assert "loop-ff 0123abc 2026-12-23 10.0 25.5" in text
+    assert "The runs at ``ring_wire`` = 2 took 204 processor minutes in all." in text
 
 
 # ---------------------------------------------------------------------------
@@ -143,9 +152,9 @@ def test_a_run_at_the_wrong_load_fails(tmp_path, capsys):
 
 def test_missing_files_fail(tmp_path, capsys):
     arguments = lay_out(tmp_path, base_report=True)
-    (tmp_path / "wire" / "loop.time").unlink()
+    (tmp_path / "wire" / "loop-ss.time").unlink()
     assert wire_report.main(arguments) == 1
-    (tmp_path / "wire" / "loop.time").write_text("600.0 1500.0 30.0\n")
+    (tmp_path / "wire" / "loop-ss.time").write_text("600.0 1500.0 30.0\n")
     (tmp_path / "signoff" / "report.json").write_text("{\"checks\": ")
     assert wire_report.main(arguments) == 1
     (tmp_path / "signoff" / "report.json").unlink()
@@ -161,6 +170,32 @@ def test_time_of_a_run_that_missed_a_row_is_read(tmp_path):
     assert wire_report.main(arguments) == 0
     (tmp_path / "wire" / "ring.time").write_text("Command exited with non-zero status 2\n600.0 1500.0 30.0\n")
     assert wire_report.main(arguments) == 1
+
+
+def test_a_failed_corner_listed_as_pending_is_shown_as_failed(tmp_path):
+    assert wire_report.main(lay_out(tmp_path, fail_loop_ff=True, listed=True)) == 0
+    text = (tmp_path / "wire_loads.rst").read_text()
+    assert table_line(text, "lock_count", "ff")[-3:] == ["failed", "failed", "failed"]
+    assert table_line(text, "lock_count", "ss")[-1] == "met"
+    assert "loop at ff: settling run stopped: Timestep too small at 396.5 ns" in text
+
+
+def test_a_failed_corner_not_listed_fails(tmp_path, capsys):
+    assert wire_report.main(lay_out(tmp_path, fail_loop_ff=True)) == 1
+    assert "no figure for restart_phase at ff" in capsys.readouterr().err
+    assert not (tmp_path / "wire_loads.rst").exists()
+
+
+def test_a_listed_corner_with_some_figures_still_fails(tmp_path):
+    assert wire_report.main(lay_out(tmp_path, skip=[("power", "tt")], listed=True)) == 1
+    assert wire_report.main(lay_out(tmp_path, skip=[("lock_count", "ff")], listed=True)) == 1
+
+
+def test_a_figure_given_by_two_runs_fails(tmp_path, capsys):
+    arguments = lay_out(tmp_path)
+    arguments[:0] = ["--wire", str(tmp_path / "wire" / "loop-tt")]
+    assert wire_report.main(arguments) == 1
+    assert "repeats figures" in capsys.readouterr().err
 
 
 def test_a_bench_without_its_run_fails(tmp_path, capsys):
