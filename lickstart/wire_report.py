@@ -237,8 +237,12 @@ def base_values(path):
 class Line:
     row: Row
     corner: str
-    base: float
-    wire: float = None      # None where the bench's run failed at the corner
+    base: float = None      # None where the bench's run failed at the corner
+    wire: float = None
+
+    @property
+    def failed(self):
+        return self.base is None or self.wire is None
 
     @property
     def missed(self):
@@ -249,16 +253,21 @@ class Line:
         return self.row.margin(self.wire) - self.row.margin(self.base)
 
 
-def failed_corners(found_rows, wire, listed_rows):
-    """{(bench, corner): reason} where no row of the bench has a figure at the corner and the pending list
-    names the failure."""
+def failed_corners(found_rows, base, wire, listed_rows):
+    """{(bench, corner): reason} where the pending list names a bench's run that failed at a corner, and no
+    row of the bench has a figure there at ring_wire = 1 or at 2."""
     failed = {}
     for bench in dict.fromkeys(row.bench for row in found_rows):
         for corner in CORNERS:
             held = [row for row in found_rows if row.bench == bench and corner in row.corners]
             key = FAILED_KEY.format(bench=bench, corner=corner)
-            if held and key in listed_rows and not any((row.name, corner) in wire for row in held):
-                failed[bench, corner] = listed_rows[key]
+            if not held or key not in listed_rows:
+                continue
+            empty = [not any((row.name, corner) in figures for row in held) for figures in (base, wire)]
+            if not any(empty):
+                raise Unreadable(f"the pending row {key} names a failed run, but bench {bench} has every figure "
+                                 f"at {corner}: remove the row")
+            failed[bench, corner] = listed_rows[key]
     return failed
 
 
@@ -270,7 +279,9 @@ def judge(found_rows, base, wire, failed):
             pair = []
             for name, figures in (("ring_wire = 1", base), (f"ring_wire = {RING_WIRE}", wire)):
                 if (row.name, corner) not in figures:
-                    if figures is wire and (row.bench, corner) in failed:
+                    if (row.bench, corner) in failed and not any((other.name, corner) in figures
+                                                                 for other in found_rows
+                                                                 if other.bench == row.bench):
                         pair.append(None)
                     else:
                         missing.append(f"{row.name} at {corner}, {name}")
@@ -325,10 +336,12 @@ def listed(names):
 
 
 def cells(line):
-    """The table's figure at 2, change and outcome of a line."""
+    """The table's figures at 1 and 2, change and outcome of a line."""
+    base = "failed" if line.base is None else shown(line.base)
     if line.wire is None:
-        return ["failed", "failed", "failed"]
-    return [shown(line.wire), signed(line.change), "missed" if line.missed else "met"]
+        return [base, "failed", "failed", "failed"]
+    outcome = "missed" if line.missed else "met"
+    return [base, shown(line.wire), "failed" if line.base is None else signed(line.change), outcome]
 
 
 def document(lines, others, runs, base_run, failed):
@@ -372,7 +385,7 @@ def document(lines, others, runs, base_run, failed):
              simple_table(["row", "limit", "unit", "corner", "ring_wire 1", f"ring_wire {RING_WIRE}", "change",
                            f"at {RING_WIRE}"],
                           [[line.row.name + " (stretch)" * line.row.stretch, line.row.limit, line.row.unit,
-                            line.corner, shown(line.base), *cells(line)] for line in lines]), "",
+                            line.corner, *cells(line)] for line in lines]), "",
              "3 Runs", "======", "",
              paragraph(f"""Each run is ``signoff sim signoff/lickstart.toml BENCH --corner CORNERS
                        --at ring_wire={RING_WIRE}`` ({listed(dates)}), at every corner in one run or, for a
@@ -388,13 +401,15 @@ def document(lines, others, runs, base_run, failed):
     if missed:
         parts += ["The following rows miss their limit at the doubled load::", ""]
         parts += [f"   {line.row.name}{' (stretch)' * line.row.stretch} at {line.corner}: {line.wire:.6g} "
-                  f"{line.row.unit} ({line.row.limit}), against {line.base:.6g} at ring_wire = 1, which "
-                  + ("misses it too" if line.row.margin(line.base) < 0 else "meets it") for line in missed]
+                  f"{line.row.unit} ({line.row.limit}), against "
+                  + ("no figure at ring_wire = 1" if line.base is None else
+                     f"{line.base:.6g} at ring_wire = 1, which "
+                     + ("misses it too" if line.row.margin(line.base) < 0 else "meets it")) for line in missed]
     else:
         parts.append(paragraph(f"Every ring-wire row that was measured meets its limit at ``ring_wire`` = "
                                f"{RING_WIRE}."))
     if failed:
-        parts += ["", "The following runs failed, so their rows have no figure at the doubled load::", ""]
+        parts += ["", "The following runs failed, so their rows have no figure where the table says so::", ""]
         parts += [f"   {bench} at {corner}: {reason}" for (bench, corner), reason in failed.items()]
     return "\n".join(parts) + "\n"
 
@@ -455,7 +470,7 @@ def main(argv=None):
             raise Unreadable(f"no run at ring_wire = {RING_WIRE} of bench {listed(unknown)}")
         found_rows.sort(key=lambda row: order.index(row.bench))
 
-        failed = failed_corners(found_rows, wire, pending(args.pending))
+        failed = failed_corners(found_rows, base, wire, pending(args.pending))
         lines = judge(found_rows, base, wire, failed)
         check_status(runs, found_rows)
         text = document(lines, others, runs, base_described(args.base, args.base_commit, args.base_date), failed)

@@ -43,7 +43,8 @@ def write_values(folder, table, suffix, skip=(), garble=None):
     (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
 
 
-def lay_out(tmp_path, skip=(), garble=None, status="0", base_report=False, fail_loop_ff=False, listed=False):
+def lay_out(tmp_path, skip=(), garble=None, status="0", base_report=False, fail_loop_ff=False, listed=False,
+            base_fail_loop_ff=False):
     """Base and wire runs as make wire-report leaves them, the loop bench a corner a run. Returns the report's
     arguments."""
     base, wire = figures(1), figures(2)
@@ -67,7 +68,9 @@ def lay_out(tmp_path, skip=(), garble=None, status="0", base_report=False, fail_
     else:
         for bench in BENCHES:
             folder = tmp_path / "base" / bench
-            write_values(folder, {key: item for key, item in base.items() if item[1].bench == bench}, "")
+            chosen = {key: item for key, item in base.items() if item[1].bench == bench
+                      and not (base_fail_loop_ff and bench == "loop" and key[1] == "ff")}
+            write_values(folder, chosen, "")
             (tmp_path / "base" / f"{bench}.stamp").write_text("commit 0123abc\ndate 2026-12-23\n")
             arguments += ["--base", str(folder)]
     rows = ["# pending", "lickstart:spec:flow_routing  not built"]
@@ -186,9 +189,24 @@ def test_a_failed_corner_not_listed_fails(tmp_path, capsys):
     assert not (tmp_path / "wire_loads.rst").exists()
 
 
-def test_a_listed_corner_with_some_figures_still_fails(tmp_path):
-    assert wire_report.main(lay_out(tmp_path, skip=[("power", "tt")], listed=True)) == 1
+def test_a_failed_corner_at_both_loads_is_shown_in_both_columns(tmp_path):
+    assert wire_report.main(lay_out(tmp_path, fail_loop_ff=True, base_fail_loop_ff=True, listed=True)) == 0
+    text = (tmp_path / "wire_loads.rst").read_text()
+    assert table_line(text, "power", "tt")[-4:-1] == ["18.99", "18.98", "+0.01"]
+    assert table_line(text, "lock_count", "ff")[-4:] == ["failed", "failed", "failed", "failed"]
+
+
+def test_a_failed_corner_only_at_one_load_keeps_the_other_figure(tmp_path):
+    assert wire_report.main(lay_out(tmp_path, base_fail_loop_ff=True, listed=True)) == 0
+    text = (tmp_path / "wire_loads.rst").read_text()
+    assert table_line(text, "lock_count", "ff")[-4:] == ["failed", "-1.02", "failed", "met"]
+
+
+def test_a_listed_corner_with_some_figures_still_fails(tmp_path, capsys):
+    assert wire_report.main(lay_out(tmp_path, fail_loop_ff=True, skip=[("power", "tt")], listed=True)) == 1
+    assert "no figure for power at tt" in capsys.readouterr().err
     assert wire_report.main(lay_out(tmp_path, skip=[("lock_count", "ff")], listed=True)) == 1
+    assert "remove the row" in capsys.readouterr().err
 
 
 def test_a_figure_given_by_two_runs_fails(tmp_path, capsys):
