@@ -508,16 +508,17 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     stays open in ``signoff/pending``. The detector's offset fitted with the
     loop's own ``d`` driver and load, and the elements' step measured in a
     ring that runs in the wide gear, are the next steps.
-16. At ff with ``ring_wire`` = 2 the settling run stopped with "Timestep
-    too small" at 396.5 ns, at the bench's 2 ps largest step under gear, and
-    at 704.5 ns in a run of the bench at 1.9 ps (``python3 -m lickstart.loop
-    --corner ff --at ring_wire=2 --step 1.9e-12``). The transistor run went
-    through both times, as did the settling runs at tt and ss. It is the trap
-    of logic and co-simulation note 9: once an event forces the least step,
-    1e-11 of the largest, the time no longer moves that late in the run.
-    signoff gives the loop rows no figure at any corner when one corner's run
-    fails, so the wire report runs the loop bench a corner at a time. The
-    settling run's step is that of every corner, and the case stands in
+16. At ff the settling run stopped with "Timestep too small" at 408.5 ns
+    with ``ring_wire`` = 1 and at 396.5 ns with 2, at the bench's 2 ps
+    largest step under gear, and at 704.5 ns in a run of the bench at 1.9 ps
+    with ``ring_wire`` = 2 (``python3 -m lickstart.loop --corner ff --at
+    ring_wire=2 --step 1.9e-12``). The transistor runs went through, as did
+    the settling runs at tt and ss, and the signoff run of 3768344 ran the
+    settling run at ff through. It is the trap of logic and co-simulation
+    note 9: once an event forces the least step, 1e-11 of the largest, the
+    time no longer moves that late in the run. signoff gives the loop rows
+    no figure at any corner when one corner's run fails, so the wire report
+    runs the loop bench a corner at a time. The case stands in
     ``signoff/pending``.
 
 9 Frequency monitor
