@@ -298,13 +298,17 @@ def judge(found_rows, base, wire, failed):
 
 
 def check_status(runs, found_rows):
-    """An exit status of 1 must come from a missed row or a corner without figures."""
+    """An exit status of 1 must come from a missed row or a row without a figure at one of the run's corners.
+
+    signoff sim also judges a row with corners of its own at the corners it is given, where it may find the
+    figure implausible (power at ss) and leave it out.
+    """
     for run in runs:
         held = [row for row in found_rows if row.bench == run.bench and not row.stretch]
         missed = any(row.margin(run.figures[row.name, corner][0]) < 0
                      for row in held for corner in run.corners if (row.name, corner) in run.figures)
-        empty = any(not any((row.name, corner) in run.figures for row in held) for corner in run.corners)
-        if run.code == 1 and not (missed or empty):
+        lacking = any((row.name, corner) not in run.figures for row in held for corner in run.corners)
+        if run.code == 1 and not (missed or lacking):
             raise Unreadable(f"signoff sim of {run.name} ended with status 1, though every figure meets its limit")
 
 
