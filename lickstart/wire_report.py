@@ -363,6 +363,7 @@ def document(lines, others, runs, base_run, failed):
     reasons = [f"the {bench} bench {NO_RING[bench]}" for bench in benches]
     unmoved = f"The {listed(benches)} bench{'es' * (len(benches) > 1)}" if benches else ""
     missed = [line for line in lines if line.missed]
+    voided = [f"Run {run.name}" for run in runs if not run.figures]
     dates = sorted({run.date for run in runs})
     parts = [banner, "", "=" * len(title), title, "=" * len(title), "",
              "1 Conditions", "============", "",
@@ -399,6 +400,9 @@ def document(lines, others, runs, base_run, failed):
              simple_table(["run", "commit", "date", "minutes", "processor minutes"],
                           [[run.name, run.commit, run.date, f"{run.wall_min:.1f}", f"{run.cpu_min:.1f}"]
                            for run in runs]), "",
+             *([paragraph(f"""{listed(voided)} gave no figure, because one of {'its' if len(voided) == 1
+                          else 'their'} corners failed and signoff then gives a row no figure at any corner. The
+                          corners that ran through were run again alone."""), ""] if voided else []),
              paragraph(f"""The runs at ``ring_wire`` = {RING_WIRE} took {sum(run.cpu_min for run in runs):.0f}
                        processor minutes in all."""), "",
              "4 Rows missed", "=============", ""]

@@ -222,3 +222,17 @@ def test_a_bench_without_its_run_fails(tmp_path, capsys):
     del arguments[where - 1:where + 1]
     assert wire_report.main(arguments) == 1
     assert "no run at ring_wire = 2 of bench monitor" in capsys.readouterr().err
+
+
+def test_a_run_voided_by_a_failed_corner_is_listed_beside_its_reruns(tmp_path):
+    arguments = lay_out(tmp_path, fail_loop_ff=True, listed=True)
+    folder = tmp_path / "wire" / "loop"
+    write_values(folder, {}, " ring_wire=2.0")
+    (tmp_path / "wire" / "loop.status").write_text("1\n")
+    (tmp_path / "wire" / "loop.time").write_text("Command exited with non-zero status 1\n1200.0 3000.0 60.0\n")
+    (tmp_path / "wire" / "loop.stamp").write_text("commit 0123abc\ndate 2026-12-22\n")
+    assert wire_report.main(arguments + ["--wire", str(folder)]) == 0
+    text = " ".join((tmp_path / "wire_loads.rst").read_text().split())
+    assert "loop 0123abc 2026-12-22 20.0 51.0" in text
+    assert "Run loop gave no figure, because one of its corners failed" in text
+    assert "took 255 processor minutes in all" in text
