@@ -363,7 +363,7 @@ def document(lines, others, runs, base_run, failed):
     reasons = [f"the {bench} bench {NO_RING[bench]}" for bench in benches]
     unmoved = f"The {listed(benches)} bench{'es' * (len(benches) > 1)}" if benches else ""
     missed = [line for line in lines if line.missed]
-    voided = [f"Run {run.name}" for run in runs if not run.figures]
+    voided = [f"Run {run.name}" for run in runs if not run.figures and len(run.corners) > 1]
     dates = sorted({run.date for run in runs})
     parts = [banner, "", "=" * len(title), title, "=" * len(title), "",
              "1 Conditions", "============", "",
