@@ -4,7 +4,6 @@
 import argparse
 import csv
 import json
-import math
 import re
 import sys
 import textwrap
@@ -114,8 +113,11 @@ def place(where, ring_wire):
     return corner
 
 
-def values(path, ring_wire):
-    """{(row, corner): (value, unit)} from a signoff spec/values.csv."""
+def values(path, ring_wire, wanted=None):
+    """{(row, corner): (value, unit)} of the wanted rows from a signoff spec/values.csv.
+
+    A whole signoff run's table also holds the rows that are not ring-wire rows, at places of their own.
+    """
     path = Path(path)
     if not path.is_file():
         raise Unreadable(f"no {path}")
@@ -128,6 +130,8 @@ def values(path, ring_wire):
         if len(line) != len(HEADER):
             raise Unreadable(f"{path}: unparsed line {','.join(line)!r}")
         row, where, word, unit, netlist = line
+        if wanted is not None and row not in wanted:
+            continue
         if netlist != "schematic":
             raise Unreadable(f"{path}: {row} comes from a {netlist} netlist, not from the schematics")
         key = (row, place(where, ring_wire))
@@ -214,7 +218,7 @@ def pending(path=PENDING):
     return rows
 
 
-def base_values(path):
+def base_values(path, wanted):
     """Figures at ring_wire = 1: a signoff run's report.json, or a signoff sim folder."""
     path = Path(path)
     if path.suffix == ".json":
@@ -227,7 +231,7 @@ def base_values(path):
         path = path.parent
     elif not path.is_dir():
         raise Unreadable(f"no {path}")
-    return values(path / "spec" / "values.csv", 1)
+    return values(path / "spec" / "values.csv", 1, wanted)
 
 
 # ---------------------------------------------------------------------------
@@ -459,7 +463,7 @@ def main(argv=None):
         benches = {row.name: row.bench for row in found_rows}
         base, wire, runs = {}, {}, []
         for path in args.base:
-            for key, value in base_values(path).items():
+            for key, value in base_values(path, benches).items():
                 if key in base:
                     raise Unreadable(f"{key[0]} at {key[1]} at ring_wire = 1 is given by two runs")
                 base[key] = value

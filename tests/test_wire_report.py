@@ -236,3 +236,10 @@ def test_a_run_voided_by_a_failed_corner_is_listed_beside_its_reruns(tmp_path):
     assert "loop 0123abc 2026-12-22 20.0 51.0" in text
     assert "Run loop gave no figure, because one of its corners failed" in text
     assert "took 255 processor minutes in all" in text
+
+
+def test_rows_that_are_not_ring_wire_rows_are_passed_over_in_a_whole_run(tmp_path):
+    arguments = lay_out(tmp_path, base_report=True)
+    values = tmp_path / "signoff" / "spec" / "values.csv"
+    values.write_text(values.read_text() + "logic_bench,no corner,0,checks,configured\n")
+    assert wire_report.main(arguments) == 0
