@@ -520,6 +520,16 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     no figure at any corner when one corner's run fails, so the wire report
     runs the loop bench a corner at a time. The case stands in
     ``signoff/pending``.
+17. With ``ring_wire`` = 2 two rows missed at tt that hold there at 1: the
+    wide gear's bandwidth (28.05 MHz against 21.55) and the model's agreement
+    with the transistors (32.23 % against 16.27). The doubled load moved the
+    tt lock to coarse 26 at 24.47 fine units, and over one unit of lock code
+    places the wide gear gives 19.5 to 29.6 MHz (``python3 -m
+    lickstart.position`` on the model bench's run), the spread that already
+    fails the row at ff. After the 14 ps step the model's loop reached the
+    narrow gear on compared edge 23 and the transistors on edge 26, the
+    mechanism of note 15. Both cases stand in ``signoff/pending`` beside the
+    rows' own entries.
 
 9 Frequency monitor
 ===================
