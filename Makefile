@@ -205,8 +205,10 @@ BASE_RUNS := $(addprefix wire-base-,$(WIRE_NAMES))
 wire-report: $(WIRE_RUNS)
 	$(MAKE) --no-print-directory wire-doc
 
+# A report.json names neither its commit nor its date, so BASE_COMMIT and BASE_DATE give them.
 wire-doc:
 	$(PYTHON) -m lickstart.wire_report $(addprefix --base ,$(BASE)) \
+	    $(if $(BASE_COMMIT),--base-commit $(BASE_COMMIT)) $(if $(BASE_DATE),--base-date $(BASE_DATE)) \
 	    $(addprefix --wire ,$(addprefix $(WIRE_DIR)/,$(WIRE_NAMES))) --out $(WIRE_DOC)
 
 wire-base: $(BASE_RUNS)
