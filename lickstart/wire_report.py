@@ -428,16 +428,19 @@ def document(lines, others, runs, base_run, failed):
 
 def base_described(paths, commit, date):
     """The sentence's words for the runs at ring_wire = 1."""
-    if commit and date:
-        return f"the signoff run of {commit} ({date})"
-    stamps = []
-    for path in paths:
-        if Path(path).suffix == ".json":
-            raise Unreadable(f"give the commit and date of the run of {path} (--base-commit, --base-date)")
-        stamps.append(stamp(f"{Path(path)}.stamp"))
-    commits = listed(sorted({one for one, _ in stamps}))
-    dates = listed(sorted({one for _, one in stamps}))
-    return (f"the same ``signoff sim`` runs without ``--at`` at commit {commits} ({dates})")
+    reports = [path for path in paths if Path(path).suffix == ".json"]
+    folders = [path for path in paths if Path(path).suffix != ".json"]
+    parts = []
+    if reports:
+        if not (commit and date):
+            raise Unreadable(f"give the commit and date of the run of {reports[0]} (--base-commit, --base-date)")
+        parts.append(f"the signoff run of {commit} ({date})")
+    if folders:
+        stamps = [stamp(f"{Path(path)}.stamp") for path in folders]
+        commits = listed(sorted({one for one, _ in stamps}))
+        dates = listed(sorted({one for _, one in stamps}))
+        parts.append(f"the same ``signoff sim`` runs without ``--at`` at commit {commits} ({dates})")
+    return listed(parts)
 
 
 # ---------------------------------------------------------------------------
