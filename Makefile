@@ -234,3 +234,75 @@ $(DRIVER_RUNS): $(CROSSING_DIR)/%.status:
 	@mkdir -p $(@D)
 	$(PYTHON) -m lickstart.benches.$(*F) --corner $(corner.$(*D)) --at $(at.$(*D)) --out $(CROSSING_DIR)/$* \
 	    >$(CROSSING_DIR)/$*.out 2>$(CROSSING_DIR)/$*.err; echo $$? >$@
+
+# ---------------------------------------------------------------------------
+# doubled ring wire load
+# ---------------------------------------------------------------------------
+# Each bench runs at tt, ss and ff with ring_wire = 2, one run after another,
+# and the report sets its figures beside those of a run at ring_wire = 1: the
+# report.json of a whole signoff run, or the folders of wire-base. signoff's
+# parallel runs are set for each bench so that about three ngspice processes
+# run at a time with the bench's own workers. The model bench cannot be told
+# fewer under signoff, and its bias and ISF runs add four beside its block runs,
+# so WIRE_CPUS (a taskset list such as 5,6,7) pins every run to those
+# processors instead, and make -j may then run them side by side.
+#
+# The loop bench runs one corner at a time: signoff gives no row a figure at
+# any corner when one corner's run fails, and its runs are the longest.
+WIRE_DIR     := $(BUILD)/wire
+WIRE_CPUS    ?=
+WIRE_DOC     ?= doc/wire_loads.rst
+WIRE_CORNERS := tt ss ff
+WIRE_WHOLE   := ring gate duty monitor model
+WIRE_SPLIT   := loop
+WIRE_NAMES   := $(WIRE_WHOLE) $(foreach bench,$(WIRE_SPLIT),$(addprefix $(bench)-,$(WIRE_CORNERS)))
+BASE         ?= $(BUILD)/signoff/lickstart/report.json
+
+jobs.ring    := 3
+jobs.gate    := 3
+jobs.duty    := 3
+jobs.monitor := 1
+jobs.model   := 1
+jobs.loop    := 1
+
+WIRE_RUNS := $(addprefix wire-,$(WIRE_NAMES))
+BASE_RUNS := $(addprefix wire-base-,$(WIRE_NAMES))
+
+.PHONY: wire-report wire-doc wire-base $(WIRE_RUNS) $(BASE_RUNS)
+
+wire-report: $(WIRE_RUNS)
+	$(MAKE) --no-print-directory wire-doc
+
+# A report.json names neither its commit nor its date, so BASE_COMMIT and BASE_DATE give them.
+wire-doc:
+	$(PYTHON) -m lickstart.wire_report $(addprefix --base ,$(BASE)) \
+	    $(if $(BASE_COMMIT),--base-commit $(BASE_COMMIT)) $(if $(BASE_DATE),--base-date $(BASE_DATE)) \
+	    $(addprefix --wire ,$(addprefix $(WIRE_DIR)/,$(WIRE_NAMES))) --out $(WIRE_DOC)
+
+wire-base: $(BASE_RUNS)
+
+# One bench at its corners. A missed row or a failed corner still ends in the
+# table, so the run's status is kept beside its folder with the commit and
+# date, and make goes on.
+$(WIRE_RUNS): wire-%: netlists cosim
+	@mkdir -p $(WIRE_DIR)
+	rm -rf $(WIRE_DIR)/$*
+	$(call wire-sim,$*,$(WIRE_DIR)/$*,--at ring_wire=2)
+
+$(BASE_RUNS): wire-base-%: netlists cosim
+	@mkdir -p $(WIRE_DIR)/base
+	rm -rf $(WIRE_DIR)/base/$*
+	$(call wire-sim,$*,$(WIRE_DIR)/base/$*,)
+
+# run NAME (BENCH or BENCH-CORNER), its folder and the conditions moved
+wire-bench   = $(firstword $(subst -, ,$(1)))
+wire-corners = $(or $(word 2,$(subst -, ,$(1))),$(subst $(space),$(comma),$(WIRE_CORNERS)))
+space        := $(subst ,, )
+
+define wire-sim
+printf 'commit %s\ndate %s\n' "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with changes')" \
+    "$$(date -u +%F)" >$(2).stamp
+/usr/bin/time -q -f '%e %U %S' -o $(2).time $(if $(WIRE_CPUS),taskset -c $(WIRE_CPUS)) \
+    signoff sim signoff/lickstart.toml $(call wire-bench,$(1)) -j $(jobs.$(call wire-bench,$(1))) \
+    --corner $(call wire-corners,$(1)) $(3) --out $(2) >$(2).out 2>&1; echo $$? >$(2).status
+endef

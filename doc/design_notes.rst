@@ -70,6 +70,22 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     1.41), against 12.1 to 4.2 GHz (2.85) for the transmission-gate slice,
     because a MOS capacitor's overlap and fringe capacitance stays on the node
     when it is off. The transmission-gate slice is kept.
+13. Only the stage outputs' wire loads followed ``ring_wire``. The stages'
+    inner nets, the coarse slices' nets and code inverters, and the tap and
+    clock driver outputs kept ``cwire*cscale``, so a doubled ``ring_wire``
+    moved 1 of the 132 wire loads on a ring node with every coarse bit on.
+    Every wire load in a ``ring_*`` leaf cell now carries ``ring_wire``. It
+    is 1 at every corner, so no sign-off figure moves.
+14. At ``ring_wire`` = 2 the fine range over the largest coarse step fell to
+    1.14 at ss (1.31 at tt, 1.58 at ff), under the 1.2 of its row, against
+    1.39, 1.55 and 1.83 at ``ring_wire`` = 1. The largest coarse step is that
+    of the first slice at coarse 0, and it grew from 1.49 to 1.80 % at ss
+    because the slice's doubled wire loads add about a fifth to its
+    capacitance. The fine range is taken near 8.0 GHz, where the frequency
+    sets the ring's capacitance, and moved only from 2.07 to 2.05 %. A wider
+    fine range or a smaller first slice would mend it, but either re-sizes
+    the ring and moves every row, so the case stands in ``signoff/pending``
+    (``doc/wire_loads.rst``).
 
 2 Dividers
 ==========
@@ -619,6 +635,39 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     move's run takes 0.68488 V, 0.18 mV higher, where its own releases give
     56.01 units. It locked with a mean narrow integral of 55.95 units and
     moved out of ``LOCKED`` after 7 locked edges.
+18. At ff the settling run stopped with "Timestep too small" at 408.5 ns
+    with ``ring_wire`` = 1 and at 396.5 ns with 2, at the bench's 2 ps
+    largest step under gear, and at 704.5 ns in a run of the bench at 1.9 ps
+    with ``ring_wire`` = 2 (``python3 -m lickstart.loop --corner ff --at
+    ring_wire=2 --step 1.9e-12``). The transistor runs went through, as did
+    the settling runs at tt and ss, and the signoff run of 3768344 ran the
+    settling run at ff through. It is the trap of logic and co-simulation
+    note 9: once an event forces the least step, 1e-11 of the largest, the
+    time no longer moves that late in the run. signoff gives the loop rows
+    no figure at any corner when one corner's run fails, so the wire report
+    runs the loop bench a corner at a time. Note 20 gives the repair.
+19. With ``ring_wire`` = 2 two rows missed at tt that hold there at 1: the
+    wide gear's bandwidth (28.05 MHz against 21.55) and the model's agreement
+    with the transistors (32.23 % against 16.27). The doubled load moved the
+    tt lock to coarse 26 at 24.47 fine units, and over one unit of lock code
+    places the wide gear gives 19.5 to 29.6 MHz (``python3 -m
+    lickstart.position`` on the model bench's run), the spread that already
+    fails the row at ff. After the 14 ps step the model's loop reached the
+    narrow gear on compared edge 23 and the transistors on edge 26, the
+    mechanism of note 15. Both cases stand in ``signoff/pending`` beside the
+    rows' own entries.
+20. The stop of note 18 is not the float resolution of the time alone. On
+    the settling deck of ff with ``ring_wire`` = 2 (fits of 2026-12-23) it
+    came at 336.5 ns at every trial at the 2 ps largest step: with
+    breakpoints closer than 10 fs merged (``minbreak``), with ``itl4`` at
+    100, and with the detector's decision bridged 5 ps late instead of 1 ps.
+    Each stop, here and in note 18, came about 36 ps after a reference edge,
+    where the detector resolves. The same deck ran through at 1.5 ps in 614 s
+    and at 1 ps in 921 s of analysis. The settling run is now repeated at
+    1.5 and then 1 ps after such a stop, the stopped run's log kept beside
+    it, and the step it ran at and the stops before it are printed
+    (``settle_step_ps``, ``settle_stops``). A run that stops at all three
+    steps fails the bench.
 
 9 Frequency monitor
 ===================

@@ -297,7 +297,8 @@ def settle_run(at, folder, found, trim, integral, ratio, step=STEP):
     # Under trap the 180-cycle run stopped at 412 ns with "Timestep too small"; gear ran it through, and it
     # integrates only refbuf, retimer and bbpd (design notes, logic and co-simulation 9). Under gear the same
     # stop still comes at some fits, always about 36 ps after a reference edge, and a finer largest step runs
-    # through it, so the run is repeated at a finer step once or twice before it fails (loop bench 18).
+    # through it, so the run is repeated at a finer step once or twice before it fails (design notes, loop
+    # bench 18 and 20).
     stopped = []
     for size in finer_steps(step):
         params = {"trim": trim, "tstop": f"{stop:.6e}", "tstep": f"{size:.3e}",
