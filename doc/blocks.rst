@@ -12,8 +12,9 @@ lickstart analog blocks
 Every block is one hand-written SPICE subcircuit in ``spice/``, built from
 xschem leaf cells, with its supplies ``vdd`` and ``vss`` last. Buses are
 separate nodes with the most significant bit first. Every net that a leaf cell
-drives carries ``cwire*cscale`` of wire load, and the ring's own nodes carry
-``cwire*cscale*ring_wire``. Ideal capacitors and resistors scale with
+drives carries ``cwire*cscale`` of wire load, and every net of the ring's
+leaf cells (stage outputs and inner nets, coarse slices and their code
+inverters, taps and the clock driver) carries ``cwire*cscale*ring_wire``. Ideal capacitors and resistors scale with
 ``cscale`` and ``rscale``, because the kit has no passive devices.
 
 The figures quoted here are collected in sections 11 and 12 with the runs
