@@ -82,25 +82,11 @@ def model_scale(parameters, coarse, lock, ratio):
     return parameters.ring_period(coarse, lock, 0) * target_for(ratio)
 
 
-def first_error(parameters, coarse, units, trim, start4, start678, ratio, scale):
-    """The model's first comparison after a release at these codes (s), its ring scaled by scale."""
-    oscillator = Oscillator(parameters, select_for(ratio))
-    oscillator.scale = scale
-    release = fits.FIRST_EDGE + fits.RELEASE * T_REF
-    oscillator.set_codes(0.0, Codes(coarse, units, 0))
-    oscillator.release(release, trim, start4, start678)
-    oscillator.advance(release + 1.5 * T_REF)
-    error = oscillator.phase_error(release + T_REF)
-    if error is None:
-        raise BandError(f"the model gives no divided edge near the first comparison at trim {trim}")
-    return error
-
-
 def start_codes(parameters, coarse, units, ratio, scale):
     """Presets and trim as the logic's calibration finds them, from the model's first comparison: the latest
     first divided edge that is early at trim 0, then the largest trim whose edge is still early."""
     def early(trim, presets):
-        return first_error(parameters, coarse, units, trim, *presets, ratio, scale) < parameters.offset
+        return loop.first_error(parameters, coarse, units, trim, *presets, ratio, scale) < parameters.offset
 
     for edges in range(ratio, ratio - PRESET_TRIALS, -1):
         presets = fits.presets_for(edges, ratio)

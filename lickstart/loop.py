@@ -261,9 +261,10 @@ def write_params(path, found, trim, integral, ratio=RATIO):
     return path
 
 
-def first_error(parameters, coarse, units, trim, start4, start678, ratio):
-    """The model's first comparison after a release at these codes (s)."""
+def first_error(parameters, coarse, units, trim, start4, start678, ratio, scale=1.0):
+    """The model's first comparison after a release at these codes (s), its ring's frequency times scale."""
     oscillator = Oscillator(parameters, select_for(ratio))
+    oscillator.scale = scale
     release = FIRST_EDGE + RELEASE * T_REF
     oscillator.set_codes(0.0, Codes(coarse, units, 0))
     oscillator.release(release, trim, start4, start678)

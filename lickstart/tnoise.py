@@ -382,14 +382,19 @@ def measure(at, folder, codes, found, cycles=CYCLES, seed=SEED, workers=1, step_
     return result
 
 
+def place_currents(folder, found, kept, seed, first, stop, period):
+    """The seeded noise current of each ring node from first to stop, written into folder as PWL files."""
+    times, currents = node_currents(found, kept["devices"], np.random.default_rng(seed), first, stop, STEP,
+                                    first, period)
+    folder.mkdir(parents=True, exist_ok=True)
+    for node, current in zip(NODES, currents):
+        write_waveform(folder / f"ring_tnoise_{node}.txt", times, current)
+
+
 def noise_runs(at, folder, codes, found, kept, first, period, cycles, seed, workers, timed):
     """The floor and the noise run beside each other, and their lag variances against the prediction."""
     stop = stop_time(period, cycles)
-    times, currents = node_currents(found, kept["devices"], np.random.default_rng(seed), first, stop, STEP,
-                                    first, period)
-    (folder / "noise").mkdir(parents=True, exist_ok=True)
-    for node, current in zip(NODES, currents):
-        write_waveform(folder / "noise" / f"ring_tnoise_{node}.txt", times, current)
+    place_currents(folder / "noise", found, kept, seed, first, stop, period)
     silent(folder / "floor", stop)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         floor_job = pool.submit(timed, "floor", tnoise_run, at, folder / "floor", codes, stop, STEP, False)
@@ -446,11 +451,7 @@ def check_step(at, folder, codes, found, kept, seed, cycles, coarse_edges, coars
     """The noise run again at FINE_STEP over its first cycles: the same draws, placed on that run's cycle."""
     first, period, _ = phase_of(at, folder / "phase_fine", codes, FINE_STEP, 1 / found.f0_hz)
     stop = stop_time(period, cycles)
-    times, currents = node_currents(found, kept["devices"], np.random.default_rng(seed), first, stop, STEP,
-                                    first, period)
-    (folder / "noise_fine").mkdir(parents=True, exist_ok=True)
-    for node, current in zip(NODES, currents):
-        write_waveform(folder / "noise_fine" / f"ring_tnoise_{node}.txt", times, current)
+    place_currents(folder / "noise_fine", found, kept, seed, first, stop, period)
     rises, _, usage = tnoise_run(at, folder / "noise_fine", codes, stop, FINE_STEP, True)
     fine = settled_edges(rises, first + period / 2, cycles, "the fine-step noise run")
     coarse = coarse_edges[:cycles + 1]

@@ -72,8 +72,8 @@ def test_model_scale_moves_the_lock_code():
 
 def test_start_codes_are_the_last_early_ones():
     trim, presets = band.start_codes(PARAMETERS, 33, 44, 32, 1.0)
-    error = band.first_error(PARAMETERS, 33, 44, trim, *presets, 32, 1.0)
-    later = band.first_error(PARAMETERS, 33, 44, trim + 1, *presets, 32, 1.0)
+    error = loop.first_error(PARAMETERS, 33, 44, trim, *presets, 32, 1.0)
+    later = loop.first_error(PARAMETERS, 33, 44, trim + 1, *presets, 32, 1.0)
     assert error < PARAMETERS.offset <= later
     assert 0 <= trim < 31
 

@@ -56,6 +56,13 @@ def ps(seconds):
     return "none" if seconds is None or not math.isfinite(seconds) else f"{seconds * 1e12:.1f} ps"
 
 
+def named_case(case, name):
+    """The cocotb test of a case made for one corner, ratio or size, under its own name."""
+    case.__name__ = name
+    case.__qualname__ = name
+    return cocotb.test()(case)
+
+
 async def cold_start(dut, corner, select, conditions=None, slots=COLD_SLOTS):
     """A harness after reset at sel, run until locked or slots end."""
     conditions = conditions or Conditions()
@@ -161,9 +168,7 @@ def cold_case(corner, select):
         record(name, "gate and lock held after lock", all(slot.gate_en and slot.locked for slot in after))
         record(name, "phase held in lock", worst(slot.error for slot in after[-64:]) < 20e-12,
                ps(worst(slot.error for slot in after[-64:])))
-    case.__name__ = f"cold_{corner}_{RATIOS[select]}"
-    case.__qualname__ = case.__name__
-    return cocotb.test()(case)
+    return named_case(case, f"cold_{corner}_{RATIOS[select]}")
 
 
 cold_tt_24 = cold_case("tt", 0)
@@ -230,9 +235,7 @@ def preset_case(corner):
         record(name, "first edge after the aligned start within a trim step",
                error is not None and abs(error) <= step + 2e-12, f"{ps(error)} against a step of {ps(step)}")
         figure(name, "start_error_ps", None if error is None else error * 1e12)
-    case.__name__ = f"preset_{corner}_24"
-    case.__qualname__ = case.__name__
-    return cocotb.test()(case)
+    return named_case(case, f"preset_{corner}_24")
 
 
 preset_ss_24 = preset_case("ss")
@@ -309,9 +312,7 @@ def ramp_case(corner, drift):
                f"coarse from {min(coarse)} to {max(coarse)}")
         record(name, "fine code kept off its ends", all(4 <= slot.units <= 60 for slot in tracked if slot.narrow),
                f"units from {min(slot.units for slot in tracked)} to {max(slot.units for slot in tracked)}")
-    case.__name__ = f"drift_{drift}_{corner}"
-    case.__qualname__ = case.__name__
-    return cocotb.test()(case)
+    return named_case(case, f"drift_{drift}_{corner}")
 
 
 drift_supply_tt = ramp_case("tt", "supply")
@@ -420,9 +421,7 @@ async def holdover(dut):
 def holdover_case(corner, select):
     async def case(dut):
         await missing_reference(dut, f"holdover_{corner}_{RATIOS[select]}", corner, select)
-    case.__name__ = f"holdover_{corner}_{RATIOS[select]}"
-    case.__qualname__ = case.__name__
-    return cocotb.test()(case)
+    return named_case(case, f"holdover_{corner}_{RATIOS[select]}")
 
 
 holdover_tt_24 = holdover_case("tt", 0)
@@ -529,9 +528,7 @@ async def standby(dut):
 def restart_case(corner, select):
     async def case(dut):
         await standby_restart(dut, f"restart_{corner}_{RATIOS[select]}", corner, select)
-    case.__name__ = f"restart_{corner}_{RATIOS[select]}"
-    case.__qualname__ = case.__name__
-    return cocotb.test()(case)
+    return named_case(case, f"restart_{corner}_{RATIOS[select]}")
 
 
 restart_tt_24 = restart_case("tt", 0)
@@ -684,9 +681,7 @@ def supply_case(corner, millivolts):
         figure(name, "pushing_pct", -model.supply_per_v * millivolts * 1e-3 * 100)
         await until_relocked(harness, at["slot"])
         recovery(name, harness, at["slot"], at["slot"])
-    case.__name__ = f"supply_{corner}_{str(millivolts).replace('.', 'p').replace('p0', '')}mv"
-    case.__qualname__ = case.__name__
-    return cocotb.test()(case)
+    return named_case(case, f"supply_{corner}_{str(millivolts).replace('.', 'p').replace('p0', '')}mv")
 
 
 def shift_case(corner, where):
@@ -716,9 +711,7 @@ def shift_case(corner, where):
             gate_from = begin
         await until_relocked(harness, event)
         recovery(name, harness, event, gate_from)
-    case.__name__ = f"{where}_shift_{corner}"
-    case.__qualname__ = case.__name__
-    return cocotb.test()(case)
+    return named_case(case, f"{where}_shift_{corner}")
 
 
 def clamp_case(top):
@@ -779,9 +772,7 @@ def clamp_case(top):
                relock is not None and relock.index - release <= RECOVER_LIMIT)
         record(name, "phase held after the move", worst(slot.error for slot in after[-32:]) < 20e-12,
                ps(worst(slot.error for slot in after[-32:])))
-    case.__name__ = "acquire_clamp_end" if top else "acquire_clamp"
-    case.__qualname__ = case.__name__
-    return cocotb.test()(case)
+    return named_case(case, "acquire_clamp_end" if top else "acquire_clamp")
 
 
 acquire_clamp = clamp_case(False)
@@ -1008,9 +999,7 @@ def standby_search_case(select):
                and not states & {"RESUME", "LOCKED", "ALARM"}, ", ".join(sorted(states)))
         held_off(name, harness, asked, clear)
         await wake_restart(name, harness, clear)
-    case.__name__ = f"standby_search_{RATIOS[select]}"
-    case.__qualname__ = case.__name__
-    return cocotb.test()(case)
+    return named_case(case, f"standby_search_{RATIOS[select]}")
 
 
 standby_search_24 = standby_search_case(0)
@@ -1134,9 +1123,7 @@ def standby_realign_case(select):
                f"presets {kept} before the gap, {hold.presets if hold else None} at the hold")
         held_off(name, harness, asked, clear)
         await wake_restart(name, harness, clear)
-    case.__name__ = f"standby_realign_{RATIOS[select]}"
-    case.__qualname__ = case.__name__
-    return cocotb.test()(case)
+    return named_case(case, f"standby_realign_{RATIOS[select]}")
 
 
 standby_realign_24 = standby_realign_case(0)
@@ -1236,9 +1223,7 @@ def holdover_gap_case(select):
             figure(name, "relock_cycles", relock.index - returned)
             record(name, "phase held after return", worst(slot.error for slot in harness.slots[-32:]) < 20e-12,
                    ps(worst(slot.error for slot in harness.slots[-32:])))
-    case.__name__ = f"holdover_gap_{RATIOS[select]}"
-    case.__qualname__ = case.__name__
-    return cocotb.test()(case)
+    return named_case(case, f"holdover_gap_{RATIOS[select]}")
 
 
 holdover_gap_24 = holdover_gap_case(0)

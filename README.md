@@ -137,7 +137,7 @@ The leaf cells are hand-written xschem schematics in `xschem/`, with the reason 
 | make target | does |
 |---|---|
 | `make netlists` | netlists every leaf cell into `build/xschem/` |
-| `make cosim` | builds the d_cosim images `build/cosim/loop_cosim.vvp` and `build/cosim/monitor_cosim.vvp` |
+| `make cosim` | builds the d_cosim images `build/cosim/loop_cosim.vvp`, `build/cosim/logic_cosim.vvp` and `build/cosim/monitor_cosim.vvp` |
 | `make check` | both of the above, then every pytest case |
 | `make lock` | the loop bench at `CORNER` (tt by default): block fits, the logic's calibration, the settling run, the transistor run with its step, standby and restart, and its plot `doc/img/lock_transient.png` |
 | `make lock-full` | the transistor loop alone from the settling run's late start over `CYCLES` compared edges (130 by default), recorded in `doc/runs/full_lock_<corner>.txt` |
@@ -151,6 +151,13 @@ The leaf cells are hand-written xschem schematics in `xschem/`, with the reason 
 | `make sources` | the noise sources alone at `CORNER`: ring ISF and device noise, refbuf and detector noise (`CHECKS=1` adds the ISF's step and linearity runs) |
 | `make acquisition` | the loop model's worst acquisition over its grid of ring parameters, preset errors, start errors and detector offsets |
 | `make crossings` | every block's shortest bench once at the four corner crossings (ss at -40 C, ff at 0.665 V and 125 C, ss with passives scaled by 0.8, ff with passives scaled by 1.2), four runs at a time, collected into `doc/runs/crossings.rst`. It fails when a run fails, a figure is missing or a limit is missed. `CROSSINGS`, `BENCHES` and `DRIVERS` narrow it, and `CROSSING_DOC` moves the table |
+| `make limits` | the operating limits from the model and the block fits at every corner and ratio (pushing by supply and temperature, the steps and ramps that each gear holds and recovers, the drift over standby that keeps the restart within 30 ps, a band move's phase hit), written into the tables of `doc/limits.rst` |
+| `make band-move` | a tracking band move across the coarse carry from 63 to 64 at tt and ratio 24, on transistors and around the model from the same register writes, recorded in `doc/runs/band_move_tt.txt` |
+| `make load-report` | the gate and duty benches at every corner with `ck_tx` loaded by 20 and 40 fF behind 10 and 50 um of M4 (`spice/tx_route.sp`), one run at a time, and their table as the last section of `doc/limits.rst` |
+| `make ring-noise-check` | the free-running ring at `CORNER` and its lock code in a seeded transient with noise currents sized from the devices' `.noise`, beside the ISF estimate, recorded in `doc/runs/ring_noise_check_<corner>.txt` |
+| `make wire-report` | the ring, gate, duty, monitor, model and loop benches at tt, ss and ff with the ring's wire loads doubled (`ring_wire = 2`) through `signoff sim`, then `make wire-doc` |
+| `make wire-doc` | the table of `doc/wire_loads.rst`: every ring-wire row at `ring_wire = 2` beside its figure in `BASE` (a signoff run's `report.json`, named with `BASE_COMMIT` and `BASE_DATE`, or the folders of `make wire-base`) |
+| `make wire-base` | the same runs as `make wire-report` at `ring_wire = 1` |
 
 The block drivers (`python3 -m lickstart.benches.<block>`) take `--at NAME=VALUE,...` to move `temp`, `vdd` or a corner parameter off their `--corner`, as the crossings do.
 
