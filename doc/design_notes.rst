@@ -667,7 +667,9 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     1.5 and then 1 ps after such a stop, the stopped run's log kept beside
     it, and the step it ran at and the stops before it are printed
     (``settle_step_ps``, ``settle_stops``). A run that stops at all three
-    steps fails the bench.
+    steps fails the bench. ``make wire-loop-ff`` of dc47ee1 (ff, ``ring_wire``
+    = 2, 2026-12-23) stopped once at 396.5 ns at 2 ps, ran through at 1.5 ps
+    in 9.3 minutes, and gave every loop row at ff.
 
 9 Frequency monitor
 ===================

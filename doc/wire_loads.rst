@@ -88,36 +88,35 @@ reference_spur (stretch)  at most -35   dBc          ss      -41.06       -37.17
 reference_spur (stretch)  at most -35   dBc          ff      -47.56       -42.66       -4.9       met
 restart_phase             at most 30    ps           tt      2.76         3.591        -0.8312    met
 restart_phase             at most 30    ps           ss      5.203        1.337        +3.866     met
-restart_phase             at most 30    ps           ff      failed       failed       failed     failed
+restart_phase             at most 30    ps           ff      3.584        1.014        +2.57      met
 lock_start                at least 40   ps           tt      51.96        52.69        +0.727     met
 lock_start                at least 40   ps           ss      48.94        56.73        +7.79      met
-lock_start                at least 40   ps           ff      failed       failed       failed     failed
+lock_start                at least 40   ps           ff      51.04        51.1         +0.0575    met
 lock_typical              at most 10    ps           tt      2.08         1.948        +0.132     met
 lock_corners              at most 10    ps           tt      2.08         1.948        +0.132     met
 lock_corners              at most 10    ps           ss      4.162        4.267        -0.1057    met
-lock_corners              at most 10    ps           ff      failed       failed       failed     failed
+lock_corners              at most 10    ps           ff      2.061        1.729        +0.3326    met
 lock_count                at most 0     cycles       tt      0            0            0          met
 lock_count                at most 0     cycles       ss      0            0            0          met
-lock_count                at most 0     cycles       ff      failed       failed       failed     failed
+lock_count                at most 0     cycles       ff      0            0            0          met
 lock_sign                 at most 0     updates      tt      0            0            0          met
 lock_sign                 at most 0     updates      ss      0            0            0          met
-lock_sign                 at most 0     updates      ff      failed       failed       failed     failed
+lock_sign                 at most 0     updates      ff      0            0            0          met
 power                     at most 20    mW           tt      0.7572       0.7647       -0.007456  met
 model_agreement           at most 20    %            tt      16.28        32.23        -15.95     missed
 model_agreement           at most 20    %            ss      30.67        18.82        +11.85     met
-model_agreement           at most 20    %            ff      failed       failed       failed     failed
+model_agreement           at most 20    %            ff      28.45        22.52        +5.925     missed
 ========================  ============  ===========  ======  ===========  ===========  =========  ======
 
 3 Runs
 ======
 
 Each run is ``signoff sim signoff/lickstart.toml BENCH --corner CORNERS --at
-ring_wire=2`` (2026-12-22), at every corner in one run or, for a bench named
-with its corner, at that corner alone. The figures at ``ring_wire`` = 1 come
-from the same ``signoff sim`` runs without ``--at`` at commit 65ec337, de878b9
-and ecdb092 (2026-12-22 and 2026-12-23). The following table gives the commit
-of each run at 2, its wall time and the processor time of signoff and every
-process it started.
+ring_wire=2`` (2026-12-22 and 2026-12-23), at every corner in one run or, for
+a bench named with its corner, at that corner alone. The figures at
+``ring_wire`` = 1 come from the signoff run of dc47ee1 (2026-12-23). The
+following table gives the commit of each run at 2, its wall time and the
+processor time of signoff and every process it started.
 
 =======  =======  ==========  =======  =================
 run      commit   date        minutes  processor minutes
@@ -127,16 +126,12 @@ gate     0c56607  2026-12-22  1.0      2.5
 duty     0c56607  2026-12-22  2.8      8.2
 monitor  0c56607  2026-12-22  5.3      8.0
 model    ecdb092  2026-12-22  21.3     57.4
-loop     ecdb092  2026-12-22  43.4     123.1
 loop-tt  b3bc512  2026-12-22  42.5     43.7
 loop-ss  b3bc512  2026-12-22  44.8     44.2
+loop-ff  d3fa8e5  2026-12-23  21.1     38.6
 =======  =======  ==========  =======  =================
 
-Run loop gave no figure, because one of its corners failed and signoff then
-gives a row no figure at any corner. The corners that ran through were run
-again alone.
-
-The runs at ``ring_wire`` = 2 took 303 processor minutes in all.
+The runs at ``ring_wire`` = 2 took 218 processor minutes in all.
 
 4 Rows missed
 =============
@@ -146,7 +141,4 @@ The following rows miss their limit at the doubled load::
    fine_overlap at ss: 1.1373 ratio (at least 1.2), against 1.38752 at ring_wire = 1, which meets it
    bandwidth_wide at tt: 28.05 MHz (at most 25), against 21.548 at ring_wire = 1, which meets it
    model_agreement at tt: 32.227 % (at most 20), against 16.2753 at ring_wire = 1, which meets it
-
-The following runs failed, so their rows have no figure where the table says so::
-
-   loop at ff: the loop bench at ff gives no figure at ring_wire = 1 or 2 in the runs of ecdb092 (make wire-report and wire-base): its settling run stops with "Timestep too small" at 408.5 ns (ring_wire = 1) and 396.5 ns (2) at the 2 ps largest step under gear, and at 704.5 ns at 1.9 ps (ring_wire = 2), while the signoff run of 3768344 ran it through; its transistor runs went through (design notes, loop bench 18)
+   model_agreement at ff: 22.5218 % (at most 20), against 28.4466 at ring_wire = 1, which misses it too

@@ -31,7 +31,7 @@ The machine must provide ngspice (with OSDI and d_cosim for Icarus), xschem, Ica
 
 ## 2 Results
 
-Every figure below comes from the signoff run of `.ci/run` on a clean clone of commit 34696cf (2026-12-22), in ngspice from the schematics (no layout is drawn yet), with junction areas and perimeters on every transistor. The closed loop is judged by the loop bench (`python3 -m lickstart.loop`, the command of `make lock` and `make restart`), one run of it a corner at ratio 32 (`doc/blocks.rst` section 13). One set of block fits at the corner serves three runs:
+Every figure below comes from the signoff run of `.ci/run` on a clean clone of commit dc47ee1 (2026-12-23), in ngspice from the schematics (no layout is drawn yet), with junction areas and perimeters on every transistor. The closed loop is judged by the loop bench (`python3 -m lickstart.loop`, the command of `make lock` and `make restart`), one run of it a corner at ratio 32 (`doc/blocks.rst` section 13). One set of block fits at the corner serves three runs:
 
 - the **settling run**: refbuf, retimer and bbpd on transistors, the ring and both dividers behavioural with the model's numbers at the logic's coarse code, and the loop filter's RTL in `d_cosim`. It starts from standby about 50 ps late with the integral one fine-search resolution below the lock code, and runs 180 reference cycles;
 - the **transistor run**: every analog block on transistors and all of `lickstart_logic` in `d_cosim`. A register master loads the codes that the logic's own calibration chose around the model at the corner, as a manual start, and the ring is released into the wide gear. The reference then steps by the one of 10 to 20 ps, earlier or later, after which the model's own loop reaches the narrow gear soonest; once `locked` rises the master requests standby and releases it, and the sequencer's STANDBY and WAKE restart the ring into the wide gear for 16 compared edges;
@@ -39,17 +39,19 @@ Every figure below comes from the signoff run of `.ci/run` on a clean clone of c
 
 | row | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|---|
-| lock_start | start error of the first comparison (ps) | at least 40 | 51.96 | 48.94 | 52.25 | settling run |
-| lock_typical, lock_corners | largest phase error over the last 16 cycles (ps) | at most 10 | 2.08 | 4.18 | 1.95 | settling run |
+| lock_start | start error of the first comparison (ps) | at least 40 | 51.96 | 48.94 | 51.04 | settling run |
+| lock_typical, lock_corners | largest phase error over the last 16 cycles (ps) | at most 10 | 2.08 | 4.16 | 2.06 | settling run |
 | (none) | reference cycle of the narrow gear | | 94 | 100 | 119 | settling run |
 | lock_count | reference cycles whose ring cycle count is not 32, every compared cycle | 0 | 0 | 0 | 0 | transistor run |
 | lock_sign | code updates against the decision that caused them, every cycle | 0 | 0 | 0 | 0 | settling and transistor runs |
-| power | supply power over the last four cycles (mW) | at most 20 | 0.757 | 0.544 | 1.093 | transistor run |
-| (none) | reference step, and the compared edge of the narrow gear, transistors / model | | 16 ps earlier; 38 / 38 | 10 ps later; 11 / 14 | 12 ps earlier; 15 / 18 | transistor run, model run |
-| model_agreement | largest difference of the two corrections edge by edge after the step, over the model's largest correction (%) | at most 20 | 16.27 | 30.68 | 30.33 | transistor run against the model run |
-| restart_phase | largest distance of the phase error from its locked value, compared edges 8 to 16 after the restart (ps) | at most 30 | 2.76 | 5.49 | 2.30 | transistor run |
-| (none) | first error after the restart, and the locked value (ps) | | -6.33, -1.97 | -1.01, +5.59 | -4.94, -5.26 | transistor run |
+| power | supply power over the last four cycles (mW) | at most 20 | 0.757 | 0.551 | 1.084 | transistor run |
+| (none) | reference step, and the compared edge of the narrow gear, transistors / model | | 16 ps earlier; 38 / 38 | 10 ps later; 11 / 14 | 12 ps earlier; 16 / 18 | transistor run, model run |
+| model_agreement | largest difference of the two corrections edge by edge after the step, over the model's largest correction (%) | at most 20 | 16.28 | 30.67 | 28.45 | transistor run against the model run |
+| restart_phase | largest distance of the phase error from its locked value, compared edges 8 to 16 after the restart (ps) | at most 30 | 2.76 | 5.20 | 3.58 | transistor run |
+| (none) | first error after the restart, and the locked value (ps) | | -6.33, -1.97 | -1.01, +5.30 | -4.97, -5.99 | transistor run |
 | (none) | codes of the logic's calibration: coarse, integral, trim, presets | | 33, 2837, 10, 1 and 7 | 8, 2951, 0, 1 and 7 | 61, 1252, 6, 2 and 7 | logic around the model |
+
+At ff the settling run stopped once at its 2 ps largest step with the simulator's least step, and the bench ran it again at 1.5 ps, as it now does after such a stop (design notes, loop bench 18 to 20). Since the run of 34696cf the `ck_tx` load of the loop, ring and ISF decks follows `cscale` as the benches' loads do. At tt, where `cscale` is 1, every loop and model figure is the same as in that run; at ss and ff they moved a little (model_agreement at ff from 30.33 to 28.45 %, the restart at ss from 5.49 to 5.20 ps), at ff also with the settling run's finer step.
 
 The restart at 6.0 and 7.0 GHz is run outside CI by `make ratios` (`doc/runs/restart_ratios.txt`, commit afe240f, schematic): the loop bench's transistor run at ratios 24 and 28 at every corner, each after block fits in its own band, from the codes that the logic's calibration chose around that model. div678's first divided edge after a release depends on the modulus, and the model's divider and the sequencer's presets now follow the block's table at every modulus. The restart held 1.90, 2.54 and 0.51 ps at ratio 24 (tt, ss, ff) and 2.91 and 3.69 ps at ratio 28 (tt, ss) from the eighth compared edge, against 30 ps. The run at ff and ratio 28 stopped there with "Timestep too small" before its lock; its third attempt, `python3 -m lickstart.ratios --corner ff --ratio 28 --step 1` at commit ae37edb (`doc/runs/restart_ratios_ff28.txt`, schematic), took a largest step of 1 ps in the chain and the transistor run alike and held the restart within 1.19 ps (`doc/design_review.rst` R13, design notes, restart bench 7 to 9).
 
@@ -77,17 +79,17 @@ The model rows come from the model bench of the same signoff run (`python3 -m li
 
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| jitter, jitter_stretch | integrated jitter, narrow gear, 1 to 100 MHz (ps rms, estimate) | at most 4.0 (3.0 stretch), ss | 1.62 | 2.01 | 1.29 |
-| bandwidth_wide | loop bandwidth, wide gear (MHz) | at most 25 | 21.55 | 20.54 | 29.03 (open) |
-| bandwidth_narrow | loop bandwidth, narrow gear (MHz) | at most 25 | 7.05 | 7.64 | 7.11 |
-| reference_spur | largest tone of the noiseless narrow gear (dBc, stretch) | at most -35 | -40.9 | -39.3 | -49.0 |
+| jitter, jitter_stretch | integrated jitter, narrow gear, 1 to 100 MHz (ps rms, estimate) | at most 4.0 (3.0 stretch), ss | 1.62 | 2.01 | 1.32 |
+| bandwidth_wide | loop bandwidth, wide gear (MHz) | at most 25 | 21.55 | 20.23 | 28.93 (open) |
+| bandwidth_narrow | loop bandwidth, narrow gear (MHz) | at most 25 | 7.05 | 7.63 | 6.94 |
+| reference_spur | largest tone of the noiseless narrow gear (dBc, stretch) | at most -35 | -40.9 | -41.1 | -47.6 |
 | cold_start | reset release to the narrow gear, ratio 32 (us) | at most 4.0, ss | 2.84 | 3.10 | 2.79 |
-| (none) | rms error at the detector, wide / narrow gear (ps, estimate) | | 2.34 / 1.68 | 3.08 / 2.08 | 1.50 / 1.36 |
-| (none) | phase margin, wide / narrow gear (degrees) | | 46 / 31 | 47 / 38 | 37 / 27 |
-| (none) | free-running ring L(1 MHz) (dBc/Hz, estimate) and flicker corner (kHz) | | -83.5, 445 | -81.3, 258 | -85.7, 640 |
-| (none) | seeded time-domain run against the linearised model, narrow-gear jitter | | +7.4 % | +5.9 % | +5.0 % |
+| (none) | rms error at the detector, wide / narrow gear (ps, estimate) | | 2.34 / 1.68 | 3.12 / 2.09 | 1.50 / 1.39 |
+| (none) | phase margin, wide / narrow gear (degrees) | | 46 / 31 | 48 / 38 | 37 / 26 |
+| (none) | free-running ring L(1 MHz) (dBc/Hz, estimate) and flicker corner (kHz) | | -83.5, 445 | -81.3, 258 | -85.7, 638 |
+| (none) | seeded time-domain run against the linearised model, narrow-gear jitter | | +7.4 % | +4.4 % | +11.6 % |
 
-The narrow gear meets its bandwidth row at every corner. The wide gear's bandwidth depends on where the lock code falls within a whole fine unit, and at ff, where it falls within a twentieth of a whole unit, it gave 29.03 MHz; with no register setting that meets it at every place with the present phase margin, the row stands in `signoff/pending` (`doc/model.rst` section 7). The ring's L(1 MHz) misses the architecture's budget of -85 dBc/Hz at tt and ss, but the jitter row holds with margin. `doc/img/phase_noise_ss.png` shows the narrow gear's phase noise by source at ss, drawn by `python3 -m lickstart.plots noise` from this signoff run's `phase_noise.json`.
+The narrow gear meets its bandwidth row at every corner. The wide gear's bandwidth depends on where the lock code falls within a whole fine unit, and at ff it gave 28.93 MHz, where over one unit of lock code places the reset values give 18.9 to 29.7 MHz (`python3 -m lickstart.position`, model, on the run of 21a88db); with no register setting that meets it at every place with the present phase margin, the row stands in `signoff/pending` (`doc/model.rst` section 7). The ring's L(1 MHz) misses the architecture's budget of -85 dBc/Hz at tt and ss, but the jitter row holds with margin. `doc/img/phase_noise_ss.png` shows the narrow gear's phase noise by source at ss, drawn by `python3 -m lickstart.plots noise` from this signoff run's `phase_noise.json`.
 
 The signoff run ended `SIGNOFF OPEN`: 22 of the 29 spec items passed, and the seven that failed all stand in `signoff/pending` (the five rows of the logic's flow, which is not built yet, `bandwidth_wide` and `model_agreement`), and the three faults of section 3 were caught. The other block figures at each corner are in `doc/blocks.rst` section 11. Every block's bench was also run once at the four crossings of `make crossings` (slow and cold, fast and hot at 0.665 V, and both passive skews), where every run finished and no figure missed its limit (`doc/runs/crossings.rst`). The lowest fine over coarse there is 1.26, slow and cold.
 
@@ -95,7 +97,7 @@ The control logic (`rtl/`, `doc/logic.rst`) is verified by the logic bench (`mak
 
 | row | figure | limit | result |
 |---|---|---|---|
-| logic_bench | failed checks, of 322 (the 20 listed misses of `signoff/pending` are not counted) | 0 | 0 |
+| logic_bench | failed checks, of 448 (the 14 listed misses of `signoff/pending` are not counted) | 0 | 0 |
 | logic_reset | output bits unknown after reset | 0 | 0 |
 | (none) | cold start, reset release to `locked`, ratio 24 / 28 / 32 (us) | | tt 3.00 / 3.01 / 3.04, ss 3.41 / 2.93 / 3.28, ff 3.04 / 3.21 / 3.72 |
 | (none) | largest phase error over the supply ramp and over the temperature ramp at tt (ps) | | 62.4 and 69.5 |
@@ -106,19 +108,38 @@ The loop model (`make acquisition`, model) puts the narrow gear by reference cyc
 
 `doc/img/lock_transient.png` is the tt loop bench of the signoff run above, drawn by `python3 -m lickstart.plots lock` from its `loop.json` (as `make lock` does): the settling run on the left, and on the right the transistor run's response to its reference step beside the model's own loop through the same step, then its restart after standby. `doc/img/ring_tuning_tt.png` is the ring bench at tt of the same signoff run, drawn by `python3 -m lickstart.plots tuning` from its `tuning.csv`. `doc/runs/full_lock_tt.txt` records the full transistor lock of `make lock-full CYCLES=125` at tt on the re-sized ring, run on 2026-12-21 outside CI beside other runs: every analog block on transistors with the filter's RTL in `d_cosim`, from the deliberate start error of 49.6 ps. It reached the narrow gear at reference cycle 111 and held within 1.54 ps over the last 16 of its 125 cycles, with no count error and no wrong sign, in 205 minutes of transistor run after a 16-minute fit (schematic). The settling run of the loop bench at tt reached the narrow gear at cycle 94.
 
+### 2.1 Margins at doubled wire load and operating limits
+
+No analog block is drawn on ASAP7, so the gated ring's estimated wire load is doubled (`ring_wire = 2`) to stand in for its layout. `make wire-report` runs the ring, gate, duty, monitor, model and loop benches at each corner at the doubled load through `signoff sim`, and `doc/wire_loads.rst` gives every ring-wire row beside its figure at `ring_wire = 1` with the change of its margin (schematic, model rows from the model bench at the doubled load). The figures at `ring_wire = 1` are those of the signoff run of dc47ee1 above. The margins that moved most are the fine range over the largest coarse step (1.55, 1.39 and 1.83 fell to 1.31, 1.14 and 1.58 at tt, ss and ff, so ss misses its 1.2), the wide gear's bandwidth at tt (21.55 to 28.05 MHz, a miss of the same cause as `bandwidth_wide` at ff) and the model's agreement at tt (16.3 to 32.2 %, the mechanism of `model_agreement`). Three rows thus miss at the doubled load where they meet at 1, and `model_agreement` at ff misses at both (28.4 and 22.5 %); each stands in `signoff/pending` with its figures. The first needs a ring with a wider fine range or a smaller first coarse slice. The loop bench at ff at the doubled load ran its settling run at 1.5 ps after a stop at 2 ps, as the bench now does, and gave every loop row there.
+
+The ring follows its supply at 0.131 % a millivolt and its temperature at -0.103 % a kelvin at tt. `make limits` (`doc/limits.rst`, run at 087061b on 2026-12-22, model figures from the block fits of each corner, the RTL of the sequencer around the model where the sequencer decides) gives the limits within which the rows hold:
+
+| limit (ratio 32, over tt, ss and ff) | narrow gear | wide gear | acquisition |
+|---|---|---|---|
+| largest supply step held without a loss of lock (mV) | 0.155 to 0.191 | 0.32 to 0.50 | 2.05 to 2.27 |
+| fastest temperature ramp held (K/us) | 0.79 to 0.97 | 1.48 to 1.94 | above 3.06 to 3.73 (the largest tried) |
+
+A first loss in phase falls back into the acquisition with the gate open, so a supply step of up to 0.97 to 1.17 mV at ratio 32 (0.71 mV at worst, tt and ratio 24) returns to the narrow gear without a search, after up to 570 ps of phase error. The restart row allows 0.38 to 0.62 mV of supply and 0.47 to 0.68 K of temperature change over standby at ratio 32 (0.34 mV and 0.44 K at ss and ratio 24). A band move in tracking hits the phase by 29.6 to 171.7 ps and the narrow gear returns in 87 to 205 cycles (model).
+
+A band move on transistors is recorded by `make band-move` in `doc/runs/band_move_tt.txt` (schematic, commit fb31410): at tt and ratio 24 with the supply 15.12 mV low, the sequencer moved the coarse code from 63 to 64, the bank's seven-bit carry, on its own out of `LOCKED`. The phase error peaked at 13.9 ps on the first edge, the narrow gear returned after 105 cycles, and no cycle was miscounted. The model from the same register writes gave 14.9 ps and 120 cycles.
+
+`ck_tx` meets its rows with 20 fF behind 10 um of minimum-width M4 at every corner, but not behind 50 um at ss, and 40 fF misses at ss even behind 10 um (`make load-report`, `doc/limits.rst` section 6, schematic, commit 756691f). Such a load needs a repeater at the transmitter or a stronger output buffer; both rows stand in `signoff/pending`.
+
+The ring's phase noise was checked a second way by `make ring-noise-check` (`doc/model.rst` section 8, runs of 2026-12-22 whose commits are in `doc/runs/ring_noise_check_<corner>.txt`): seeded noise currents sized from the devices' `.noise` at the cycle's bias points drive a transient of the free-running ring for 4000 cycles. Its white-noise coefficient is 0.99, 1.07 and 0.99 times the ISF estimate's at tt, ss and ff, and its accumulated jitter over 100 cycles 763, 1207 and 574 fs against the ISF's 776, 1070 and 579 fs (estimates from device noise, schematic). At ss the transient carries 20 to 30 % more jitter variance over 20 to 100 cycles, which a slow state of the ring that the ISF's short kick windows cannot see would explain (`ring_noise_slow_state` in `signoff/pending`). The ring's figure of merit is 164 to 166 dB, 4.1 to 4.4 dB under the thermal bound for ring oscillators of "Jitter and Phase Noise in Ring Oscillators" (Hajimiri, Limotyrakis and Lee).
+
 ## 3 Simulation cost
 
-The transistor run of the loop bench holds 627 transistors once every subcircuit is expanded, and takes a largest step of 2 ps. ngspice's own count (transient analysis time over accepted time points and transistors) gave 20.0, 18.1 and 21.3 us per transistor and accepted step (tt, ss, ff) in the signoff run above, where every run shared the 8 cores with others; the restart run at ff and ratio 28, alone on the same machine, gave 13.9 us, and the signoff run of 8fa712a on the machine of the earlier records 32.1, 31.3 and 35.4 us. The loop bench's minutes a corner, with the block fits and the logic's calibration first, then the settling run and the transistor run side by side:
+The transistor run of the loop bench holds 627 transistors once every subcircuit is expanded, and takes a largest step of 2 ps. ngspice's own count (transient analysis time over accepted time points and transistors) gave 21.1, 17.8 and 21.5 us per transistor and accepted step (tt, ss, ff) in the signoff run above, where every run shared the 8 cores with others; the restart run at ff and ratio 28, alone on the same machine, gave 13.9 us, and the signoff run of 8fa712a on the machine of the earlier records 32.1, 31.3 and 35.4 us. The loop bench's minutes a corner, with the block fits and the logic's calibration first, then the settling run and the transistor run side by side:
 
 | corner | fits and calibration | settling run | transistor run | whole bench | compared edges on transistors, before and after the restart |
 |---|---|---|---|---|---|
-| tt | 3.3 | 7.8 | 31.4 | 34.8 | 44 and 16 |
-| ss | 3.2 | 7.7 | 17.9 | 21.2 | 17 and 16 |
-| ff | 3.4 | 7.6 | 23.9 | 27.3 | 21 and 16 |
+| tt | 3.3 | 7.8 | 33.1 | 36.5 | 44 and 16 |
+| ss | 3.4 | 7.8 | 17.7 | 21.1 | 17 and 16 |
+| ff | 3.6 | 10.7 (at 1.5 ps, after a stop at 2 ps) | 24.6 | 28.1 | 22 and 16 |
 
-The other benches took, a corner, from the start to the end of their command's log: the ring bench 11.6 to 12.3 minutes, the gate bench 1.8 to 4.1, the duty bench 5.7 to 6.9, the monitor bench 3.2 to 3.6, the model bench 6.8 to 8.1, and the logic bench 4.7 minutes for all three corners. In the signoff run of 8fa712a on the slower machine of the earlier records the loop bench took 57.9, 38.1 and 47.5 minutes.
+The other benches took, a corner, from the start to the end of their command's log: the ring bench 11.8 to 12.9 minutes, the gate bench 1.8 to 4.3, the duty bench 5.8 to 7.2, the monitor bench 3.5 to 3.8, the model bench 7.7 to 8.8, and the logic bench 4.9 minutes for all three corners. In the signoff run of 8fa712a on the slower machine of the earlier records the loop bench took 57.9, 38.1 and 47.5 minutes.
 
-The whole `.ci/run` of 34696cf on a clean clone in a folder of its own, with an empty HOME, on the 8 cores of this machine beside no other run, took 44.6 minutes of wall time and 261 processor minutes (user 15 537 s and system 107 s of every process, from `/usr/bin/time -v` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: under a minute of build and tests, 34.8 minutes of the spec group, whose longest run is the loop bench at tt, and 9.3 minutes of faults. signoff runs each fault as `signoff run --only =spec -j 2` on the rows it names, so the ring fault's three model runs go two at a time: tt and ss took 5.3 and 5.0 minutes side by side, and ff 4.2 minutes alone after them, most of it its ISF runs, whose start from the patched ring takes about three times the iterations of the unpatched ring's (14 728 against 5 071 in the bias run at ff). The run of d847fdd, the same but for two ISF runs instead of three, took 43.9 minutes and 252 processor minutes, 33.1 of spec and 10.3 of faults (its ff fault run 5.3 minutes); the loop bench's transistor run at tt took 30.0 minutes there and 31.4 here, at 19.1 and 20.0 us a transistor and step. The run of 3768344, which only tidies how the model bench hands its runs to one pool, gave the same figures in every row and took 46.2 minutes and 273 processor minutes (user 16 250 s, system 111 s), 36.2 of spec, its loop transistor run at tt 32.4 minutes at 20.6 us, and 9.5 of faults. All three are inside the target of 75 minutes and the limit of 120 on this machine. Its ngspice is about 2.3 times as fast as that of the earlier records' machine (13.9 against 32 to 35 us a transistor and step), where the run of 8fa712a took 76.2 minutes and 430 processor minutes and CI's own record of c18f1fc 78.1 minutes (4683 s). Since c18f1fc the model bench starts its ISF runs beside its bias run, the kicks spaced by the search's release and shared by three runs, and the drift case is split into its supply and temperature ramps, which run side by side (the whole logic bench in 1.5 minutes alone); the older code was not run again on this machine, so these runs do not measure those changes apart from the machine. The loop bench's transistor run at tt, 74 reference edges at a 2 ps step, is unchanged and stays the longest path. On two cores the same processor minutes would take at least 2.2 hours.
+The whole `.ci/run` of dc47ee1 on a clean clone in a folder of its own, with an empty HOME, on the 8 cores of this machine beside no other run, took 48.2 minutes of wall time and 284 processor minutes (user 16 918 s and system 122 s of every process, from `/usr/bin/time -v` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: under a minute of build and tests, 36.5 minutes of the spec group, whose longest run is the loop bench at tt (its transistor run 33.1 minutes at 21.1 us a transistor and step), and 11.2 minutes of faults. signoff runs each fault as `signoff run --only =spec -j 2` on the rows it names, so the ring fault's three model runs go two at a time: tt and ss took 6.4 and 6.2 minutes side by side, and ff 5.0 minutes alone after them, most of it its ISF runs, whose start from the patched ring takes about three times the iterations of the unpatched ring's (14 728 against 5 071 in the bias run at ff, run of 34696cf). CI's own record of d3fa8e5, whose sources differ from dc47ee1 only in three helpers of the Python drawn together, one test and the README, gives 41.0 minutes (2463 s). The run of 34696cf took 44.6 minutes and 261 processor minutes (user 15 537 s, system 107 s), 34.8 of spec and 9.3 of faults, and that of 3768344 46.2 minutes and 273 processor minutes; all of these are inside the target of 75 minutes and the limit of 120 on this machine. This release adds no bench: the logic bench has 70 cases and took 4.9 minutes beside the loop benches, off the longest path, and the loop bench's transistor run at tt, 74 reference edges at a 2 ps step, is unchanged and stays the longest path. The run of 74e43a3 on a machine whose ngspice ran 36.6 to 39.3 us a transistor and step took 88.1 minutes and 513 processor minutes (user 30 604 s, system 191 s), exit 0, `SIGNOFF OPEN`, outside the target there, with the loop bench's transistor run at tt 61.7 minutes of its 70-minute spec group; that is why `ci_minutes` stays in `signoff/pending`. This machine's ngspice is about 2.3 times as fast as that of the earlier records' machine (13.9 against 32 to 35 us a transistor and step alone), where the run of 8fa712a took 76.2 minutes and 430 processor minutes and CI's own record of c18f1fc 78.1 minutes (4683 s). On two cores the processor minutes of dc47ee1 would take at least 2.4 hours.
 
 signoff starts its runs in the order of the specification's rows, eight at a time, so the three loop benches start first. Every other bench runs at the lowest priority (`nice -n 19`) and gives way to them. A bench's own workers count against the same 8 cores: the loop bench uses three ngspice processes for its fits and then two (the settling run and the transistor run), the model bench three for its block runs and four more for its bias run and its three ISF runs and then its short noise runs, the monitor bench two, the logic bench three Icarus processes (one for each drift case and one for the other cases), and the ring, gate and duty benches one each. At their peaks the three loop benches and the three model benches hold 30 processes, and in the run of 8fa712a (before the change to `nice -n 19`) the load stood at 11 to 14 on the 8 cores for most of the first hour.
 
@@ -126,9 +147,9 @@ The faults that CI plants are these, each a slip that a designer could make, as 
 
 | fault | slip | caught by |
 |---|---|---|
-| `logic_band_sign` | the band search moves the coarse code against the measured error | logic bench (`logic_bench`; 21 failed checks in the fault run) |
+| `logic_band_sign` | the band search moves the coarse code against the measured error | logic bench (`logic_bench`; 23 failed checks in the fault run) |
 | `gate_hold_clock` | the clock gate's hold latch has its clock pins swapped, so it is open while `ck` is high | gate bench (`gate_pulse`; shortest pulse 5.79 % of the period at ss, and under 45 % at every corner, in the fault run) |
-| `ring_prop_unit` | the ring's quarter-unit element is drawn from the one-unit cell | model bench (`bandwidth_narrow`; 26.16, 25.27 and 27.21 MHz at tt, ss and ff in the fault run, model figures) |
+| `ring_prop_unit` | the ring's quarter-unit element is drawn from the one-unit cell | model bench (`bandwidth_narrow`; 26.07, 25.14 and 27.20 MHz at tt, ss and ff in the fault run, model figures) |
 
 ## 4 Layout of the sources
 
@@ -144,7 +165,7 @@ The leaf cells are hand-written xschem schematics in `xschem/`, with the reason 
 | `make restart` | the loop bench at `CORNER` and `RATIO` (32 by default), with its standby and restart on transistors |
 | `make ratios` | the loop bench's transistor run with its standby and restart at ratios 24 and 28 at tt, ss and ff, the six side by side, each after block fits in its own band, recorded in `doc/runs/restart_ratios.txt` |
 | `make ring`, `make gate`, `make duty`, `make monitor` | one block bench at `CORNER` |
-| `make logic` | the logic bench: the RTL in Icarus under cocotb around the loop model at tt, ss and ff, with the reset test, its cases in three Icarus processes side by side (1.5 minutes on the cases of 6654776, `doc/logic.rst` section 10.1) |
+| `make logic` | the logic bench: the RTL in Icarus under cocotb around the loop model at tt, ss and ff, with the reset test, its 70 cases in three Icarus processes side by side (4.9 minutes in the signoff run of dc47ee1 beside other runs, `doc/logic.rst` section 10.1) |
 | `make model-parameters` | the block fits of the phase-domain loop model (ring steps, supply and temperature slopes, retimer, divider and detector timing) from transistor block runs at tt, ss and ff, the three side by side with two runs each, written to `tests/cases/model_<corner>.json` (about 11 minutes) |
 | `make model` | the model bench at `CORNER`: block fits and noise sources from transistor runs, the loop's noise model, the logic's cold start around it, and `doc/img/phase_noise_<corner>.png` (2.8 minutes at ss at commit 6654776 beside one transistor run, on three workers for its block runs and, with the two ISF runs of then, three for its bias, ISF and short noise runs) |
 | `make position` | a locked gear's bandwidth, σ and margins with the lock code moved over one fine unit, from a model bench's run folder (`RUN`, `GEAR`) |
