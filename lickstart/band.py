@@ -15,7 +15,7 @@ from lickstart import blockfit, crossings, fits, loop, measure, spice
 from lickstart.benches import logic
 from lickstart.benches import ring as ring_bench
 from lickstart.fits import RATIO, SELECTS, STEP, T_REF, LoopError, say, select_for, target_for
-from lickstart.model import Codes, ModelError, Oscillator
+from lickstart.model import ModelError
 
 CASES         = "lickstart.benches.band_cases"
 WORKERS       = 2             # ngspice runs side by side in the block fits and the ring releases
