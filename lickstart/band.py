@@ -16,6 +16,7 @@ from lickstart.benches import logic
 from lickstart.benches import ring as ring_bench
 from lickstart.fits import RATIO, SELECTS, STEP, T_REF, LoopError, say, select_for, target_for
 from lickstart.model import ModelError
+from lickstart.regmap import BAND_STEP, COARSE, CONTROL, LOCKED, MANUAL, PRESETS, STATUS, TRIM, UNITS
 
 CASES         = "lickstart.benches.band_cases"
 WORKERS       = 2             # ngspice runs side by side in the block fits and the ring releases
@@ -26,9 +27,6 @@ MARGIN_HIGH   = 56            # upper tracking margin of the narrow gear's integ
 FINE_POINTS   = (0, 32, 64)   # fine codes of the ring releases on either side of the carry
 PRESET_TRIALS = 8
 TRIM_BITS     = 5
-STATUS, COARSE, UNITS, TRIM, PRESETS, BAND, CONTROL = 8, 10, 11, 12, 13, 14, 0
-LOCKED        = 1             # STATUS bit
-MANUAL        = 16            # CONTROL bit
 
 
 class BandError(RuntimeError):
@@ -109,7 +107,7 @@ def writes_for(coarse, units, trim, presets, band, ratio):
     if not 0 <= coarse < 128 or not 0 <= units < 64 or not 0 < band < 256:
         raise BandError(f"coarse {coarse}, units {units} and band step {band} are no manual start codes")
     start4, start678 = presets
-    return [(COARSE, coarse), (UNITS, units), (TRIM, trim), (PRESETS, start678 << 2 | start4), (BAND, band),
+    return [(COARSE, coarse), (UNITS, units), (TRIM, trim), (PRESETS, start678 << 2 | start4), (BAND_STEP, band),
             (CONTROL, select_for(ratio) | MANUAL)]
 
 

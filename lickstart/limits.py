@@ -17,11 +17,11 @@ from pathlib import Path
 import numpy as np
 
 from lickstart import acquisition, crossings, phasenoise, spice
+from lickstart.fits import SELECTS
 from lickstart.model import COARSE, T_REF, UNITS, ModelError, Parameters
 
 CORNERS     = ("tt", "ss", "ff")
 RATIOS      = (32, 24, 28)
-SELECTS     = {24: 0, 28: 1, 32: 2}
 MODELS      = spice.ROOT / "tests" / "cases"
 DOC         = Path("doc") / "limits.rst"
 CASES       = "lickstart.benches.limits_cases"

@@ -6,10 +6,9 @@ import os
 
 import cocotb
 
+from lickstart.fits import SELECTS
 from lickstart.harness import RESET_SLOTS, Conditions, Harness
 from lickstart.model import Parameters
-
-SELECTS = {24: 0, 28: 1, 32: 2}
 
 
 @cocotb.test()

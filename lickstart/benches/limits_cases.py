@@ -8,9 +8,10 @@ import os
 import cocotb
 
 from lickstart import limits
-from lickstart.benches.logic_cases import CONTROL, STANDBY, STANDBY_CYCLES, cold_start, parameters, settle
+from lickstart.benches.logic_cases import STANDBY_CYCLES, cold_start, parameters, settle
 from lickstart.harness import Conditions, worst
 from lickstart.model import T_REF
+from lickstart.regmap import BAND_STEP, CONTROL, STANDBY
 
 ITERATIONS     = 8
 FIRST_STEP     = 0.5          # mV
@@ -21,7 +22,6 @@ RAMP_FRACTION  = 0.25         # of the narrow gear's integral slew
 RAMP_SLOTS     = 40000        # slots at most before a band move
 MOVE_WATCH     = 1000         # slots at most from a move to locked
 HIT_WINDOW     = 8
-BAND_REGISTER  = 14
 
 
 def ratios():
@@ -166,7 +166,7 @@ async def band_move(dut, corner, ratio, direction):
     ramp = {"start": math.inf, "slope": 0.0}
     conditions = Conditions(temp=lambda index: model.temp + ramp["slope"] * max(0, index - ramp["start"]))
     harness = await tracking(dut, corner, limits.select_of(ratio), conditions)
-    band = await harness.read_register(BAND_REGISTER)
+    band = await harness.read_register(BAND_STEP)
 
     # A faster ring needs more fine units, so a move up needs the ring to speed up.
     last = harness.slots[-1]

@@ -11,6 +11,7 @@ from cocotb.triggers import Timer
 
 from lickstart.harness import RESET_SLOTS, Conditions, Harness, worst
 from lickstart.model import T_REF, Parameters
+from lickstart.regmap import CODES, CONTROL, MANUAL, RECALIBRATE, STANDBY
 
 COLD_SLOTS    = 1400          # reset to lock must take fewer
 COLD_LIMIT    = 1000          # reference cycles, 4 us
@@ -24,11 +25,6 @@ WATCH         = 2000          # reference cycles watched after a disturbance
 CLAMP_UNITS   = 62            # units written for the clamp cases
 CLAMP_NEED    = 66            # units the ring then needs at the written coarse code
 RATIOS        = {0: 24, 1: 28, 2: 32}
-CONTROL       = 0
-STATUS        = 8
-CODES         = (10, 11, 12, 13, 14)  # coarse, units, trim, presets, band step
-RECALIBRATE   = 8
-MANUAL        = 16
 MANUAL_LIMIT  = 100           # release to locked, reference cycles
 CALIBRATION   = ("SEARCH", "PRESET", "TRIM", "START", "REFINE", "RESUME")
 
@@ -455,7 +451,6 @@ async def holdover_manual(dut):
 # ---------------------------------------------------------------------------
 # standby, restart and loss of lock
 # ---------------------------------------------------------------------------
-STANDBY         = 4           # CONTROL bit
 STANDBY_CYCLES  = 40
 SETTLED         = 64          # cycles in the narrow gear on one coarse code before standby
 RESTART_EDGES   = (8, 40)     # compared edges after the restart that are judged, first and last

@@ -6,12 +6,11 @@ import os
 
 import cocotb
 
+from lickstart.fits import SELECTS
 from lickstart.harness import RESET_SLOTS, Conditions, Harness
 from lickstart.model import Parameters
+from lickstart.regmap import CONTROL, STANDBY
 
-SELECTS       = {24: 0, 28: 1, 32: 2}
-CONTROL       = 0
-STANDBY       = 4             # control register bit
 COLD_SLOTS    = 1400
 HOLD_SLOTS    = 64            # reference cycles held in lock before the codes are read
 HOLD_ROUNDS   = 8

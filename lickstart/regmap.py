@@ -1,0 +1,16 @@
+# ---------------------------------------------------------------------------
+# regmap.py  addresses and bits of rtl/lickstart_registers.sv that the benches write and read
+# ---------------------------------------------------------------------------
+CONTROL     = 0               # sel[1:0], standby, recalibrate, manual
+STATUS      = 8               # locked, holdover, alarm, narrow, monitor up, down, done
+COARSE      = 10              # the code addresses: a write stores a manual start code, a read gives the live one
+UNITS       = 11
+TRIM        = 12
+PRESETS     = 13              # start678 << 2 | start4
+BAND_STEP   = 14
+CODES       = (COARSE, UNITS, TRIM, PRESETS, BAND_STEP)
+
+STANDBY     = 4               # CONTROL bits
+RECALIBRATE = 8
+MANUAL      = 16
+LOCKED      = 1               # STATUS bit
