@@ -342,8 +342,10 @@ state                                       standby request                     
 ==========================================  ==========================================  ======================================
 ``HOLD``                                    a manual start waits, a cold start runs     not watched, ring held
 ``SEARCH`` to ``START``, cold ``ACQUIRE``   run on with the gate closed                 not watched
-``REFINE``                                  ``STANDBY`` at its end                      not watched
-``RESUME``, ``WAKE``                        ``STANDBY`` at once                         not watched (``WAKE``: section 6)
+``REFINE``                                  ``STANDBY`` at its end, or in a tracking    not watched
+                                            margin after the band move, gate closed
+``RESUME``, ``WAKE``                        ``STANDBY`` at once (not while a cold       not watched (``WAKE``: section 6)
+                                            start settles its band move)
 ``LOCKED``, ``ACQUIRE`` after a restart     ``STANDBY`` at once                         ``holdover``, then ``REALIGN``
 ``REALIGN``                                 ``STANDBY`` at once, restart presets put    ``holdover`` again, trials start over
                                             back
@@ -501,8 +503,12 @@ the cold start, and from ``RESUME``, ``WAKE``, ``REALIGN`` and ``ALARM``
 the sequencer enters ``STANDBY`` on the next edge. A cold start under a
 request runs its search, presets and both trim calibrations with the gate
 closed, as it always does, and enters ``STANDBY`` at the end of ``REFINE``
-instead of restarting into the wide gear. A manual start waits in ``HOLD``
-until the request clears. A request in ``REALIGN`` puts the restart's
+instead of restarting into the wide gear. An integral that ends
+``REFINE`` in a tracking margin would move the band on the narrow gear's
+first cycle after the wake, within the restart's compared edges, so such a
+cold start resumes with the gate closed and ``locked`` low, takes the band
+move, and enters ``STANDBY`` when the narrow gear returns. A manual start
+waits in ``HOLD`` until the request clears. A request in ``REALIGN`` puts the restart's
 presets back first.
 
 In ``STANDBY`` the ring and dividers are held two cycles after the gate

@@ -79,6 +79,7 @@ module lickstart_sequencer (
     logic [4:0]  trim_result;
     logic        early_sampled;
     logic        cold;
+    logic        settling;     // a cold start under standby, settling its first band move
     logic        learn;
     logic        pinned;
     logic [1:0]  clamp_moves;
@@ -250,6 +251,7 @@ module lickstart_sequencer (
             count         <= '0;
             trim_result   <= '0;
             cold          <= 1'b0;
+            settling      <= 1'b0;
             search_start  <= 1'b0;
             filter_preset <= 1'b1;
             filter_enable <= 1'b0;
@@ -286,6 +288,8 @@ module lickstart_sequencer (
             holdover_last <= holdover_ref;
             ratio_last    <= ratio;
             pinned        <= (state == ACQUIRE) && at_clamp && !filter_preset && !pinned;
+            if (state != REFINE && state != RESUME && state != ACQUIRE)
+                settling <= 1'b0;
             step          <= step + 2'd1;
             if (cycle != 5'd31)
                 cycle <= cycle + 5'd1;
@@ -399,7 +403,11 @@ module lickstart_sequencer (
                     // Trim by successive approximation: an early edge keeps
                     // the bit, because more delay moves the edge later. A
                     // cold start under a standby request rests in STANDBY
-                    // once the trim is refined.
+                    // once the trim is refined. If its integral ends in a
+                    // tracking margin, it first resumes with the gate
+                    // closed, takes the band move and rests once the narrow
+                    // gear returns, so that the wake does not move the band
+                    // within the restart's first compared edges.
                     TRIM, REFINE: begin
                         run_ring      <= (step != 2'd0);
                         run_div       <= (step != 2'd0);
@@ -409,10 +417,12 @@ module lickstart_sequencer (
                                 trim  <= early_sampled ? trim : trim_result;
                                 if (state == TRIM)
                                     state <= START;
-                                else if (standby)
+                                else if (standby && !track)
                                     state <= STANDBY;
-                                else
-                                    state <= RESUME;
+                                else begin
+                                    state    <= RESUME;
+                                    settling <= standby;
+                                end
                                 step  <= '0;
                                 cycle <= '0;
                             end else begin
@@ -428,7 +438,7 @@ module lickstart_sequencer (
                     // standby or a manual start from the preset that STANDBY
                     // or HOLD left.
                     START, RESUME, WAKE:
-                        if (state != START && standby) begin
+                        if (state != START && standby && !settling) begin
                             state         <= STANDBY;
                             gate_en       <= 1'b0;
                             filter_enable <= 1'b0;
@@ -480,7 +490,7 @@ module lickstart_sequencer (
                             cycle       <= '0;
                             moving      <= 1'b0;
                             clamp_moves <= '0;
-                        end else if (!cold && standby) begin
+                        end else if (!cold && standby && !settling) begin
                             state         <= STANDBY;
                             gate_en       <= 1'b0;
                             filter_enable <= 1'b0;
@@ -525,6 +535,12 @@ module lickstart_sequencer (
                                 move_from     <= integral;
                                 filter_preset <= 1'b1;
                                 acquire_skip  <= 1'b0;
+                            end else if (settling && standby) begin
+                                state         <= STANDBY;
+                                filter_enable <= 1'b0;
+                                cycle         <= '0;
+                                moving        <= 1'b0;
+                                learn         <= 1'b0;
                             end else begin
                                 state   <= LOCKED;
                                 gate_en <= 1'b1;

@@ -28,12 +28,13 @@ COSTS = {
     "holdover":             1300,
     "loss_of_lock":         1600,
     "monitor":              2400,
-    "standby_moving":       4300,
-    "standby_alarm":        1900,
-    "standby_sel":          2000,
-    "holdover_moving":      4400,
-    "manual_band_step":     4500,
-    "recalibrate_moving":   4300,
+    **{f"{name}_{corner}": cycles for corner in ("tt", "ss", "ff") for name, cycles in (
+        ("standby_moving",     4300),
+        ("standby_alarm",      1900),
+        ("standby_sel",        2000),
+        ("holdover_moving",    4400),
+        ("manual_band_step",   4500),
+        ("recalibrate_moving", 4300))},
 }
 COST    = 1000
 

@@ -593,6 +593,7 @@ MISSES = {
     "supply_tt_1mv": "logic_supply_step",
     "supply_tt_5mv": "logic_supply_step",
     "supply_ss_5mv": "logic_supply_step",
+    "supply_ff_5mv": "logic_supply_step",
     "standby_shift_tt": "logic_ring_shift",
     "standby_shift_ss": "logic_ring_shift",
     "holdover_shift_tt": "logic_ring_shift",
@@ -784,6 +785,10 @@ supply_ss_0p2mv = supply_case("ss", 0.2)
 supply_ss_0p5mv = supply_case("ss", 0.5)
 supply_ss_1mv = supply_case("ss", 1.0)
 supply_ss_5mv = supply_case("ss", 5.0)
+supply_ff_0p2mv = supply_case("ff", 0.2)
+supply_ff_0p5mv = supply_case("ff", 0.5)
+supply_ff_1mv = supply_case("ff", 1.0)
+supply_ff_5mv = supply_case("ff", 5.0)
 
 
 # ---------------------------------------------------------------------------
@@ -950,38 +955,45 @@ def request(harness, select, standby, extra=0):
     return slot
 
 
-@cocotb.test()
-async def standby_manual(dut):
+def standby_manual_case(corner):
     """CONTROL written with manual and standby together after reset, the codes of a cold start written before it:
     HOLD waits with the ring held and the gate closed, and the manual start runs when the request clears."""
-    name = "standby_manual"
-    first = await cold_start(dut, "tt", 2)
-    if check_lock(name, first) is None:
-        return
-    await settle(first)
-    codes = [await first.read_register(address) for address in CODES]
-    writes = [(address, code) for address, code in zip(CODES, codes)] + [(CONTROL, 2 | MANUAL | STANDBY)]
-    harness = Harness(dut, parameters("tt"), 2, Conditions(writes={RESET_SLOTS: writes}))
-    await harness.begin()
-    asked = RESET_SLOTS + len(writes) - 1
-    await harness.run(asked + STANDBY_CYCLES - len(harness.slots))
-    clear = request(harness, 2, False, MANUAL)
-    await harness.run(1)
-    record(name, "manual start waits in HOLD", all(slot.state == "HOLD" and not slot.run_ring
-                                                    for slot in harness.slots[asked + 1:clear + 1]))
-    held_off(name, harness, asked, clear)
-    await wake_restart(name, harness, clear)
-
-
-def standby_search_case(select):
-    """Standby written during the cold start's SEARCH: the search, presets and both trim calibrations finish with
-    the gate closed, the loop rests in STANDBY, and the wake restarts it."""
     async def case(dut):
-        name = f"standby_search_{RATIOS[select]}"
+        name = f"standby_manual_{corner}"
+        first = await cold_start(dut, corner, 2)
+        if check_lock(name, first) is None:
+            return
+        await settle(first)
+        codes = [await first.read_register(address) for address in CODES]
+        writes = [(address, code) for address, code in zip(CODES, codes)] + [(CONTROL, 2 | MANUAL | STANDBY)]
+        harness = Harness(dut, parameters(corner), 2, Conditions(writes={RESET_SLOTS: writes}))
+        await harness.begin()
+        asked = RESET_SLOTS + len(writes) - 1
+        await harness.run(asked + STANDBY_CYCLES - len(harness.slots))
+        clear = request(harness, 2, False, MANUAL)
+        await harness.run(1)
+        record(name, "manual start waits in HOLD", all(slot.state == "HOLD" and not slot.run_ring
+                                                        for slot in harness.slots[asked + 1:clear + 1]))
+        held_off(name, harness, asked, clear)
+        await wake_restart(name, harness, clear)
+    return named_case(case, f"standby_manual_{corner}")
+
+
+standby_manual_tt = standby_manual_case("tt")
+standby_manual_ss = standby_manual_case("ss")
+standby_manual_ff = standby_manual_case("ff")
+
+
+def standby_search_case(corner, select):
+    """Standby written during the cold start's SEARCH: the search, presets and both trim calibrations finish with
+    the gate closed, and a band move too where the refinement ends in a tracking margin, with locked low; the loop
+    rests in STANDBY, and the wake restarts it."""
+    async def case(dut):
+        name = f"standby_search_{corner}_{RATIOS[select]}"
         conditions = Conditions()
         if select != 2:
             conditions.writes[RESET_SLOTS] = [(CONTROL, select)]
-        harness = Harness(dut, parameters("tt"), select, conditions)
+        harness = Harness(dut, parameters(corner), select, conditions)
         await harness.begin()
         await harness.run(COLD_SLOTS, until=lambda slot: slot.state == "SEARCH")
         await harness.run(SEARCH_WAIT)
@@ -991,60 +1003,78 @@ def standby_search_case(select):
         await harness.run(1)
         states = {slot.state for slot in harness.slots[asked:clear]}
         record(name, "calibration finished before STANDBY", {"PRESET", "TRIM", "REFINE"} <= states
-               and not states & {"RESUME", "LOCKED", "ALARM"}, ", ".join(sorted(states)))
+               and not states & {"LOCKED", "ALARM"}, ", ".join(sorted(states)))
         held_off(name, harness, asked, clear)
         await wake_restart(name, harness, clear)
-    return named_case(case, f"standby_search_{RATIOS[select]}")
+    return named_case(case, f"standby_search_{corner}_{RATIOS[select]}")
 
 
-standby_search_24 = standby_search_case(0)
-standby_search_28 = standby_search_case(1)
-standby_search_32 = standby_search_case(2)
+standby_search_tt_24 = standby_search_case("tt", 0)
+standby_search_tt_28 = standby_search_case("tt", 1)
+standby_search_tt_32 = standby_search_case("tt", 2)
+standby_search_ss_24 = standby_search_case("ss", 0)
+standby_search_ss_28 = standby_search_case("ss", 1)
+standby_search_ss_32 = standby_search_case("ss", 2)
+standby_search_ff_24 = standby_search_case("ff", 0)
+standby_search_ff_28 = standby_search_case("ff", 1)
+standby_search_ff_32 = standby_search_case("ff", 2)
 
 
-@cocotb.test()
-async def standby_sel(dut):
+def standby_sel_case(corner):
     """A sel write in STANDBY with standby held: a cold start at the new ratio with the gate closed, rest in
     STANDBY, and a wake at that ratio."""
-    name = "standby_sel"
-    harness = await cold_start(dut, "tt", 2)
-    if check_lock(name, harness) is None:
-        return
-    await settle(harness)
-    asked = request(harness, 2, True)
-    await harness.run(STANDBY_CYCLES)
-    changed = request(harness, 0, True)
-    clear = await rest_in_standby(name, harness, changed)
-    request(harness, 0, False)
-    await harness.run(1)
-    states = {slot.state for slot in harness.slots[changed:clear]}
-    record(name, "cold start at ratio 24 before STANDBY", {"SEARCH", "REFINE"} <= states
-           and not states & {"RESUME", "LOCKED"} and int(dut.sel.value) == 0, ", ".join(sorted(states)))
-    held_off(name, harness, asked, clear)
-    await wake_restart(name, harness, clear)
+    async def case(dut):
+        name = f"standby_sel_{corner}"
+        harness = await cold_start(dut, corner, 2)
+        if check_lock(name, harness) is None:
+            return
+        await settle(harness)
+        asked = request(harness, 2, True)
+        await harness.run(STANDBY_CYCLES)
+        changed = request(harness, 0, True)
+        clear = await rest_in_standby(name, harness, changed)
+        request(harness, 0, False)
+        await harness.run(1)
+        states = {slot.state for slot in harness.slots[changed:clear]}
+        record(name, "cold start at ratio 24 before STANDBY", {"SEARCH", "REFINE"} <= states
+               and "LOCKED" not in states and int(dut.sel.value) == 0, ", ".join(sorted(states)))
+        held_off(name, harness, asked, clear)
+        await wake_restart(name, harness, clear)
+    return named_case(case, f"standby_sel_{corner}")
 
 
-@cocotb.test()
-async def standby_wake(dut):
+standby_sel_tt = standby_sel_case("tt")
+standby_sel_ss = standby_sel_case("ss")
+standby_sel_ff = standby_sel_case("ff")
+
+
+def standby_wake_case(corner):
     """Standby written again on WAKE's release cycle: back to STANDBY with the gate never opened, then a wake."""
-    name = "standby_wake"
-    harness = await cold_start(dut, "tt", 2)
-    if check_lock(name, harness) is None:
-        return
-    await settle(harness)
-    request(harness, 2, True)
-    await harness.run(STANDBY_CYCLES)
-    request(harness, 2, False)
-    await harness.run(COLD_SLOTS, until=lambda slot: slot.state == "WAKE")
-    asked = request(harness, 2, True)
-    await harness.run(STANDBY_CYCLES)
-    record(name, "back to STANDBY from WAKE", harness.slots[asked].state == "WAKE"
-           and all(slot.state in ("WAKE", "STANDBY") for slot in harness.slots[asked:]),
-           states_after(harness, asked))
-    clear = request(harness, 2, False)
-    await harness.run(1)
-    held_off(name, harness, asked, clear)
-    await wake_restart(name, harness, clear)
+    async def case(dut):
+        name = f"standby_wake_{corner}"
+        harness = await cold_start(dut, corner, 2)
+        if check_lock(name, harness) is None:
+            return
+        await settle(harness)
+        request(harness, 2, True)
+        await harness.run(STANDBY_CYCLES)
+        request(harness, 2, False)
+        await harness.run(COLD_SLOTS, until=lambda slot: slot.state == "WAKE")
+        asked = request(harness, 2, True)
+        await harness.run(STANDBY_CYCLES)
+        record(name, "back to STANDBY from WAKE", harness.slots[asked].state == "WAKE"
+               and all(slot.state in ("WAKE", "STANDBY") for slot in harness.slots[asked:]),
+               states_after(harness, asked))
+        clear = request(harness, 2, False)
+        await harness.run(1)
+        held_off(name, harness, asked, clear)
+        await wake_restart(name, harness, clear)
+    return named_case(case, f"standby_wake_{corner}")
+
+
+standby_wake_tt = standby_wake_case("tt")
+standby_wake_ss = standby_wake_case("ss")
+standby_wake_ff = standby_wake_case("ff")
 
 
 async def tracking_move(harness, model):
@@ -1063,40 +1093,46 @@ async def tracking_move(harness, model):
     return moved if moved is not None and moved.coarse != coarse else None
 
 
-@cocotb.test()
-async def standby_moving(dut):
+def standby_moving_case(corner):
     """Standby written in a tracking move's ACQUIRE while the filter acquires: STANDBY at once, and the wake goes
     back into the acquisition from the same mean code."""
-    name = "standby_moving"
-    harness = await cold_start(dut, "tt", 2)
-    if check_lock(name, harness) is None:
-        return
-    await settle(harness)
-    moved = await tracking_move(harness, harness.parameters)
-    record(name, "band move up", moved is not None, f"coarse {moved.coarse}" if moved else "no move")
-    if moved is None:
-        return
-    await harness.run(MOVE_WAIT)
-    asked = request(harness, 2, True)
-    await harness.run(2)
-    before = harness.slots[asked]
-    record(name, "STANDBY from the move's acquisition", before.state == "ACQUIRE" and before.acquiring
-           and harness.slots[asked + 1].state == "STANDBY", f"state {before.state}, acquiring {before.acquiring}")
-    await harness.run(STANDBY_CYCLES)
-    clear = request(harness, 2, False)
-    await harness.run(1)
-    held_off(name, harness, asked, clear)
-    await wake_restart(name, harness, clear)
-    woke = harness.first(lambda slot: slot.state == "ACQUIRE", clear)
-    record(name, "wake into the acquisition", woke is not None and woke.acquiring)
+    async def case(dut):
+        name = f"standby_moving_{corner}"
+        harness = await cold_start(dut, corner, 2)
+        if check_lock(name, harness) is None:
+            return
+        await settle(harness)
+        moved = await tracking_move(harness, harness.parameters)
+        record(name, "band move up", moved is not None, f"coarse {moved.coarse}" if moved else "no move")
+        if moved is None:
+            return
+        await harness.run(MOVE_WAIT)
+        asked = request(harness, 2, True)
+        await harness.run(2)
+        before = harness.slots[asked]
+        record(name, "STANDBY from the move's acquisition", before.state == "ACQUIRE" and before.acquiring
+               and harness.slots[asked + 1].state == "STANDBY", f"state {before.state}, acquiring {before.acquiring}")
+        await harness.run(STANDBY_CYCLES)
+        clear = request(harness, 2, False)
+        await harness.run(1)
+        held_off(name, harness, asked, clear)
+        await wake_restart(name, harness, clear)
+        woke = harness.first(lambda slot: slot.state == "ACQUIRE", clear)
+        record(name, "wake into the acquisition", woke is not None and woke.acquiring)
+    return named_case(case, f"standby_moving_{corner}")
 
 
-def standby_realign_case(select):
+standby_moving_tt = standby_moving_case("tt")
+standby_moving_ss = standby_moving_case("ss")
+standby_moving_ff = standby_moving_case("ff")
+
+
+def standby_realign_case(corner, select):
     """Standby written during REALIGN after 40 missing reference cycles: STANDBY at once with the restart's
     presets put back, and the wake restarts the loop."""
     async def case(dut):
-        name = f"standby_realign_{RATIOS[select]}"
-        harness = await cold_start(dut, "tt", select)
+        name = f"standby_realign_{corner}_{RATIOS[select]}"
+        harness = await cold_start(dut, corner, select)
         if check_lock(name, harness) is None:
             return
         await harness.run(100)
@@ -1118,47 +1154,60 @@ def standby_realign_case(select):
                f"presets {kept} before the gap, {hold.presets if hold else None} at the hold")
         held_off(name, harness, asked, clear)
         await wake_restart(name, harness, clear)
-    return named_case(case, f"standby_realign_{RATIOS[select]}")
+    return named_case(case, f"standby_realign_{corner}_{RATIOS[select]}")
 
 
-standby_realign_24 = standby_realign_case(0)
-standby_realign_28 = standby_realign_case(1)
-standby_realign_32 = standby_realign_case(2)
+standby_realign_tt_24 = standby_realign_case("tt", 0)
+standby_realign_tt_28 = standby_realign_case("tt", 1)
+standby_realign_tt_32 = standby_realign_case("tt", 2)
+standby_realign_ss_24 = standby_realign_case("ss", 0)
+standby_realign_ss_28 = standby_realign_case("ss", 1)
+standby_realign_ss_32 = standby_realign_case("ss", 2)
+standby_realign_ff_24 = standby_realign_case("ff", 0)
+standby_realign_ff_28 = standby_realign_case("ff", 1)
+standby_realign_ff_32 = standby_realign_case("ff", 2)
 
 
-@cocotb.test()
-async def standby_alarm(dut):
-    """Standby in ALARM (a ring twice too fast): STANDBY with the ring held and alarm high, and a wake back to
-    ALARM. With the ring mended, recalibrate with standby held runs the cold start with the gate closed into
+def standby_alarm_case(corner):
+    """Standby in ALARM (a ring too fast for every band): STANDBY with the ring held and alarm high, and a wake
+    back to ALARM. With the ring mended, recalibrate with standby held runs the cold start with the gate closed into
     STANDBY, and the wake restarts the loop."""
-    name = "standby_alarm"
-    scale = {"value": 2.0}
-    harness = await cold_start(dut, "tt", 2, Conditions(scale=lambda index: scale["value"]))
-    record(name, "alarm set", harness.slots[-1].alarm == 1, f"state {harness.slots[-1].state}")
-    asked = request(harness, 2, True)
-    await harness.run(STANDBY_CYCLES)
-    held = harness.slots[asked + 4:]
-    record(name, "STANDBY from ALARM, ring held, alarm high",
-           all(slot.state == "STANDBY" and not slot.run_ring and slot.alarm for slot in held))
-    woken = request(harness, 2, False)
-    await harness.run(STANDBY_CYCLES)
-    back = harness.slots[woken + 2:]
-    record(name, "wake back to ALARM, ring held, gate closed",
-           all(slot.state == "ALARM" and slot.alarm and not slot.run_ring and not slot.gate_en for slot in back),
-           states_after(harness, woken))
-    request(harness, 2, True)
-    await harness.run(STANDBY_CYCLES)
-    scale["value"] = 1.0
-    restarted = request(harness, 2, True, RECALIBRATE)
-    clear = await rest_in_standby(name, harness, restarted)
-    request(harness, 2, False)
-    await harness.run(1)
-    states = {slot.state for slot in harness.slots[restarted:clear]}
-    record(name, "cold start into STANDBY after recalibrate", {"SEARCH", "REFINE"} <= states
-           and not states & {"RESUME", "LOCKED", "ALARM"} and not harness.slots[clear].alarm,
-           ", ".join(sorted(states)))
-    held_off(name, harness, asked, clear)
-    await wake_restart(name, harness, clear)
+    async def case(dut):
+        name = f"standby_alarm_{corner}"
+        # The ring 25 % above the target at its slowest code, so that no band serves at any corner.
+        scale = {"value": 1.25 * parameters(corner).ring_period(127, 64, 0) * 32 / T_REF}
+        harness = await cold_start(dut, corner, 2, Conditions(scale=lambda index: scale["value"]))
+        record(name, "alarm set", harness.slots[-1].alarm == 1, f"state {harness.slots[-1].state}")
+        asked = request(harness, 2, True)
+        await harness.run(STANDBY_CYCLES)
+        held = harness.slots[asked + 4:]
+        record(name, "STANDBY from ALARM, ring held, alarm high",
+               all(slot.state == "STANDBY" and not slot.run_ring and slot.alarm for slot in held))
+        woken = request(harness, 2, False)
+        await harness.run(STANDBY_CYCLES)
+        back = harness.slots[woken + 2:]
+        record(name, "wake back to ALARM, ring held, gate closed",
+               all(slot.state == "ALARM" and slot.alarm and not slot.run_ring and not slot.gate_en for slot in back),
+               states_after(harness, woken))
+        request(harness, 2, True)
+        await harness.run(STANDBY_CYCLES)
+        scale["value"] = 1.0
+        restarted = request(harness, 2, True, RECALIBRATE)
+        clear = await rest_in_standby(name, harness, restarted)
+        request(harness, 2, False)
+        await harness.run(1)
+        states = {slot.state for slot in harness.slots[restarted:clear]}
+        record(name, "cold start into STANDBY after recalibrate", {"SEARCH", "REFINE"} <= states
+               and not states & {"LOCKED", "ALARM"} and not harness.slots[clear].alarm,
+               ", ".join(sorted(states)))
+        held_off(name, harness, asked, clear)
+        await wake_restart(name, harness, clear)
+    return named_case(case, f"standby_alarm_{corner}")
+
+
+standby_alarm_tt = standby_alarm_case("tt")
+standby_alarm_ss = standby_alarm_case("ss")
+standby_alarm_ff = standby_alarm_case("ff")
 
 
 # ---------------------------------------------------------------------------
@@ -1169,14 +1218,14 @@ SECOND_GAP    = 20
 SECOND_AFTER  = 14           # cycles from the reference's return to the second gap
 
 
-def holdover_gap_case(select):
+def holdover_gap_case(corner, select):
     """A second gap of SECOND_GAP cycles SECOND_AFTER cycles after the reference returns, while REALIGN's trials
     run: holdover high through it, REALIGN's trials again from the restart's presets, the first divided edge
     after the return within one ring period, and lock. The gap starts on a cycle whose dividers run, because a
     gap that starts while a trial holds them stops clk_div and cannot be seen."""
     async def case(dut):
-        name = f"holdover_gap_{RATIOS[select]}"
-        harness = await cold_start(dut, "tt", select)
+        name = f"holdover_gap_{corner}_{RATIOS[select]}"
+        harness = await cold_start(dut, corner, select)
         if check_lock(name, harness) is None:
             return
         await harness.run(100)
@@ -1218,45 +1267,57 @@ def holdover_gap_case(select):
             figure(name, "relock_cycles", relock.index - returned)
             record(name, "phase held after return", worst(slot.error for slot in harness.slots[-32:]) < 20e-12,
                    ps(worst(slot.error for slot in harness.slots[-32:])))
-    return named_case(case, f"holdover_gap_{RATIOS[select]}")
+    return named_case(case, f"holdover_gap_{corner}_{RATIOS[select]}")
 
 
-holdover_gap_24 = holdover_gap_case(0)
-holdover_gap_28 = holdover_gap_case(1)
-holdover_gap_32 = holdover_gap_case(2)
+holdover_gap_tt_24 = holdover_gap_case("tt", 0)
+holdover_gap_tt_28 = holdover_gap_case("tt", 1)
+holdover_gap_tt_32 = holdover_gap_case("tt", 2)
+holdover_gap_ss_24 = holdover_gap_case("ss", 0)
+holdover_gap_ss_28 = holdover_gap_case("ss", 1)
+holdover_gap_ss_32 = holdover_gap_case("ss", 2)
+holdover_gap_ff_24 = holdover_gap_case("ff", 0)
+holdover_gap_ff_28 = holdover_gap_case("ff", 1)
+holdover_gap_ff_32 = holdover_gap_case("ff", 2)
 
 
-@cocotb.test()
-async def holdover_moving(dut):
+def holdover_moving_case(corner):
     """40 missing reference cycles from a tracking move's acquisition: REALIGN from the acquisition's mean code,
     the first divided edge within one ring period, and lock without a search."""
-    name = "holdover_moving"
-    harness = await cold_start(dut, "tt", 2)
-    if check_lock(name, harness) is None:
-        return
-    await settle(harness)
-    moved = await tracking_move(harness, harness.parameters)
-    record(name, "band move up", moved is not None, f"coarse {moved.coarse}" if moved else "no move")
-    if moved is None:
-        return
-    await harness.run(MOVE_WAIT)
-    gap = len(harness.slots)
-    record(name, "gap from the move's acquisition", harness.slots[-1].acquiring)
-    harness.conditions.present = lambda index: not gap <= index < gap + FIRST_GAP
-    await harness.run(FIRST_GAP + 400)
-    realign = harness.first(lambda slot: slot.state == "REALIGN", gap)
-    relock = harness.first(lambda slot: slot.locked, gap)
-    record(name, "holdover entered", any(slot.holdover for slot in harness.slots[gap:gap + FIRST_GAP]))
-    record(name, "no gap in the gate enable, no search",
-           all(slot.gate_en and slot.state != "SEARCH" for slot in harness.slots[gap:]))
-    record(name, "locked again", relock is not None and harness.slots[-1].locked)
-    figure(name, "timeline", states_after(harness, gap))
-    if realign is None:
-        record(name, "first edge after the return within one ring period", False, "no REALIGN")
-        return
-    realigned_edge(name, harness, realign, relock, 2)
-    record(name, "phase held after return", worst(slot.error for slot in harness.slots[-32:]) < 20e-12,
-           ps(worst(slot.error for slot in harness.slots[-32:])))
+    async def case(dut):
+        name = f"holdover_moving_{corner}"
+        harness = await cold_start(dut, corner, 2)
+        if check_lock(name, harness) is None:
+            return
+        await settle(harness)
+        moved = await tracking_move(harness, harness.parameters)
+        record(name, "band move up", moved is not None, f"coarse {moved.coarse}" if moved else "no move")
+        if moved is None:
+            return
+        await harness.run(MOVE_WAIT)
+        gap = len(harness.slots)
+        record(name, "gap from the move's acquisition", harness.slots[-1].acquiring)
+        harness.conditions.present = lambda index: not gap <= index < gap + FIRST_GAP
+        await harness.run(FIRST_GAP + 400)
+        realign = harness.first(lambda slot: slot.state == "REALIGN", gap)
+        relock = harness.first(lambda slot: slot.locked, gap)
+        record(name, "holdover entered", any(slot.holdover for slot in harness.slots[gap:gap + FIRST_GAP]))
+        record(name, "no gap in the gate enable, no search",
+               all(slot.gate_en and slot.state != "SEARCH" for slot in harness.slots[gap:]))
+        record(name, "locked again", relock is not None and harness.slots[-1].locked)
+        figure(name, "timeline", states_after(harness, gap))
+        if realign is None:
+            record(name, "first edge after the return within one ring period", False, "no REALIGN")
+            return
+        realigned_edge(name, harness, realign, relock, 2)
+        record(name, "phase held after return", worst(slot.error for slot in harness.slots[-32:]) < 20e-12,
+               ps(worst(slot.error for slot in harness.slots[-32:])))
+    return named_case(case, f"holdover_moving_{corner}")
+
+
+holdover_moving_tt = holdover_moving_case("tt")
+holdover_moving_ss = holdover_moving_case("ss")
+holdover_moving_ff = holdover_moving_case("ff")
 
 
 # ---------------------------------------------------------------------------
@@ -1266,80 +1327,95 @@ HALF_NARROW  = 8             # the narrow gear's mean element weight, 1/64 unit,
 HALF_ACQUIRE = 168           # the acquisition's mean units and elements
 
 
-@cocotb.test()
-async def manual_band_step(dut):
+def manual_band_step_case(corner):
     """The band step read in lock after a cold start and written back with the other codes: a manual start from
     reset loads it, and the first tracking move offsets the integral by exactly that step."""
-    name = "manual_band_step"
-    first = await cold_start(dut, "tt", 2)
-    if check_lock(name, first) is None:
-        return
-    await settle(first)
-    codes = [await first.read_register(address) for address in CODES]
-    measured = int(dut.search.band_units.value)
-    record(name, "band step read back as the search measured it", codes[4] == measured and measured > 0,
-           f"read {codes[4]}, search {measured}")
-    writes = [(address, code) for address, code in zip(CODES, codes)] + [(CONTROL, 2 | MANUAL)]
-    harness = Harness(dut, parameters("tt"), 2, Conditions(writes={RESET_SLOTS: writes}))
-    await harness.begin()
-    await harness.run(COLD_SLOTS, until=lambda slot: slot.locked)
-    await settle(harness)
-    record(name, "manual start with the written step", harness.slots[-1].band == codes[4]
-           and not {slot.state for slot in harness.slots} & set(CALIBRATION), f"band step {harness.slots[-1].band}")
-    moved = await tracking_move(harness, harness.parameters)
-    if moved is None:
-        record(name, "tracking move", False, "no move")
-        return
-    await harness.run(1)
-    before, preset = harness.slots[moved.index - 1], harness.slots[moved.index + 1]
-    offset = before.integral + HALF_NARROW - HALF_ACQUIRE - preset.integral
-    figure(name, "move_offset_units", offset / 64)
-    record(name, "the move offsets the integral by the written step", offset == 64 * codes[4],
-           f"{offset / 64:.3f} units against {codes[4]}, coarse {before.coarse} to {moved.coarse}")
-    await harness.run(COLD_SLOTS, until=lambda slot: slot.locked)
-    record(name, "locked again after the move", harness.slots[-1].locked)
+    async def case(dut):
+        name = f"manual_band_step_{corner}"
+        first = await cold_start(dut, corner, 2)
+        if check_lock(name, first) is None:
+            return
+        await settle(first)
+        codes = [await first.read_register(address) for address in CODES]
+        # A tracking move while the case settled replaces the search's step by the step it learned.
+        measured, held = int(dut.search.band_units.value), int(dut.band_step.value)
+        record(name, "band step read back as the sequencer holds it", codes[4] == held and held > 0,
+               f"read {codes[4]}, held {held}, search {measured}")
+        writes = [(address, code) for address, code in zip(CODES, codes)] + [(CONTROL, 2 | MANUAL)]
+        harness = Harness(dut, parameters(corner), 2, Conditions(writes={RESET_SLOTS: writes}))
+        await harness.begin()
+        await harness.run(COLD_SLOTS, until=lambda slot: slot.locked)
+        await settle(harness)
+        record(name, "manual start with the written step", harness.slots[-1].band == codes[4]
+               and not {slot.state for slot in harness.slots} & set(CALIBRATION), f"band step {harness.slots[-1].band}")
+        moved = await tracking_move(harness, harness.parameters)
+        if moved is None:
+            record(name, "tracking move", False, "no move")
+            return
+        await harness.run(1)
+        before, preset = harness.slots[moved.index - 1], harness.slots[moved.index + 1]
+        offset = before.integral + HALF_NARROW - HALF_ACQUIRE - preset.integral
+        figure(name, "move_offset_units", offset / 64)
+        record(name, "the move offsets the integral by the written step", offset == 64 * codes[4],
+               f"{offset / 64:.3f} units against {codes[4]}, coarse {before.coarse} to {moved.coarse}")
+        await harness.run(COLD_SLOTS, until=lambda slot: slot.locked)
+        record(name, "locked again after the move", harness.slots[-1].locked)
+    return named_case(case, f"manual_band_step_{corner}")
 
 
-@cocotb.test()
-async def recalibrate_moving(dut):
+manual_band_step_tt = manual_band_step_case("tt")
+manual_band_step_ss = manual_band_step_case("ss")
+manual_band_step_ff = manual_band_step_case("ff")
+
+
+def recalibrate_moving_case(corner):
     """A recalibrate pulse with manual set in a tracking move's ACQUIRE, the codes of that moment written for the
     manual start: the restart's first narrow gear learns no step from the interrupted move. A cold start would
     not show it, because its own acquisition clears the move before its first narrow gear."""
-    name = "recalibrate_moving"
-    harness = await cold_start(dut, "tt", 2)
-    if check_lock(name, harness) is None:
-        return
-    await settle(harness)
-    moved = await tracking_move(harness, harness.parameters)
-    record(name, "band move up", moved is not None, f"coarse {moved.coarse}" if moved else "no move")
-    if moved is None:
-        return
-    await harness.run(MOVE_WAIT)
+    async def case(dut):
+        name = f"recalibrate_moving_{corner}"
+        harness = await cold_start(dut, corner, 2)
+        if check_lock(name, harness) is None:
+            return
+        await settle(harness)
+        moved = await tracking_move(harness, harness.parameters)
+        record(name, "band move up", moved is not None, f"coarse {moved.coarse}" if moved else "no move")
+        if moved is None:
+            return
+        await harness.run(MOVE_WAIT)
 
-    # The live codes of the move, with the units the ring needs at the new band, so that the restart reaches the
-    # narrow gear within the wide gear's pull-in.
-    codes = [await harness.read_register(address) for address in CODES]
-    scale = harness.conditions.scale(len(harness.slots))
-    codes[1] = min(range(65), key=lambda units: abs(harness.parameters.ring_period(codes[0], units, 0) / scale
-                                                    - T_REF / 32))
-    asked = len(harness.slots) + len(CODES)
-    harness.conditions.writes[len(harness.slots)] = [(address, code) for address, code in zip(CODES, codes)] \
-        + [(CONTROL, 2 | MANUAL | RECALIBRATE)]
-    await harness.run(len(CODES) + 2)
-    record(name, "recalibrate during the move's ACQUIRE", harness.slots[asked].state == "ACQUIRE"
-           and harness.slots[asked + 1].state == "HOLD", f"state {harness.slots[asked].state}")
+        # The live codes of the move, with the units the ring needs at the new band, so that the restart reaches the
+        # narrow gear within the wide gear's pull-in.
+        codes = [await harness.read_register(address) for address in CODES]
+        scale = harness.conditions.scale(len(harness.slots))
+        codes[1] = min(range(65), key=lambda units: abs(harness.parameters.ring_period(codes[0], units, 0) / scale
+                                                        - T_REF / 32))
+        asked = len(harness.slots) + len(CODES)
+        harness.conditions.writes[len(harness.slots)] = [(address, code) for address, code in zip(CODES, codes)] \
+            + [(CONTROL, 2 | MANUAL | RECALIBRATE)]
+        await harness.run(len(CODES) + 2)
+        record(name, "recalibrate during the move's ACQUIRE", harness.slots[asked].state == "ACQUIRE"
+               and harness.slots[asked + 1].state == "HOLD", f"state {harness.slots[asked].state}")
 
-    # A stale move would be learned on the edge after the restart's first narrow gear.
-    narrow = await harness.run(COLD_SLOTS, until=lambda slot: slot.state == "ACQUIRE" and slot.narrow)
-    await harness.run(1)
-    learned = int(dut.sequencer.stepped.value)
-    band = int(dut.band_step.value)
-    record(name, "manual restart to the narrow gear", narrow is not None and narrow.narrow
-           and not {slot.state for slot in harness.slots[asked:]} & set(CALIBRATION))
-    record(name, "no step learned at the first narrow gear", learned == 0 and band == codes[4],
-           f"learned carries {learned:07b}, band step {band} against the written {codes[4]}, units "
-           f"{harness.slots[-1].integral / 64:.1f} against {harness.slots[moved.index - 1].integral / 64:.1f} "
-           f"before the move")
-    locked = await harness.run(COLD_SLOTS, until=lambda slot: slot.locked)
-    figure(name, "timeline", states_after(harness, asked))
-    record(name, "locked", locked is not None and locked.locked)
+        # A stale move would be learned on the edge after the restart's first narrow gear.
+        narrow = await harness.run(COLD_SLOTS, until=lambda slot: slot.state == "ACQUIRE" and slot.narrow)
+        await harness.run(1)
+        learned = int(dut.sequencer.stepped.value)
+        band = int(dut.band_step.value)
+        record(name, "manual restart to the narrow gear", narrow is not None and narrow.narrow
+               and not {slot.state for slot in harness.slots[asked:]} & set(CALIBRATION))
+        record(name, "no step learned at the first narrow gear", learned == 0 and band == codes[4],
+               f"learned carries {learned:07b}, band step {band} against the written {codes[4]}, units "
+               f"{harness.slots[-1].integral / 64:.1f} against {harness.slots[moved.index - 1].integral / 64:.1f} "
+               f"before the move")
+        locked = await harness.run(COLD_SLOTS, until=lambda slot: slot.locked)
+        figure(name, "timeline", states_after(harness, asked))
+        record(name, "locked", locked is not None and locked.locked)
+    return named_case(case, f"recalibrate_moving_{corner}")
+
+
+recalibrate_moving_tt = recalibrate_moving_case("tt")
+recalibrate_moving_ss = recalibrate_moving_case("ss")
+recalibrate_moving_ff = recalibrate_moving_case("ff")
+
+
