@@ -431,6 +431,21 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     model 1.1 mV lower locked at coarse 63. The logic is not changed here.
     A step read from a longer count, or a move that checks the band it
     reaches before a second, would avoid it (``logic_search_band_step``).
+29. The request cases, run at ss and ff as well as tt (tree of 046c874 with
+    the cases extended), failed nine checks. At ff and ratio 32 a cold start
+    under standby ended its refinement with the integral at 57 units, in the
+    upper tracking margin, and rested. The narrow gear's first cycle after
+    the wake then moved the band, within the restart's compared edges, and
+    the restart row gave 43.9 ps. Moving the band at the end of the
+    refinement with the ring held, offset by the search's step of 32 units
+    against the 37 that the loop later learned, gave 27.8 ps and lock only
+    113 cycles after the wake. The sequencer now resumes such a cold start
+    with the gate closed and ``locked`` low, takes the move, and rests when
+    the narrow gear returns: 4.6 ps, as a restart from lock at ff. The alarm
+    case's ring at twice the frequency still reached 8.0 GHz at ss, so it set
+    no alarm, and the band step case compared the register with the search's
+    step where a tracking move had learned another; both cases are mended.
+    A 5 mV step at ff searched, as at tt and ss (listed miss).
 
 7 Testbenches
 =============

@@ -612,19 +612,23 @@ of d2c6cb2 (``doc/logic.rst`` sections 10.4 and 10.5, model figures).
      - high
      - A request closes the gate at once in every state and ``locked``
        never rises under it. A cold start finishes its search and both trim
-       calibrations with the gate closed and rests in ``STANDBY``, a manual
+       calibrations with the gate closed and rests in ``STANDBY`` (after
+       its first band move, still with the gate closed, where the
+       refinement ends in a tracking margin), a manual
        start waits in ``HOLD``, and every other state enters ``STANDBY``
        directly, ``ALARM`` included, whose wake returns to ``ALARM``. The
        wake restarts the filter from the mean code of the phase it stopped
        in (``doc/logic.rst`` section 6.1).
-     - Logic bench around the model: ``standby_manual``,
-       ``standby_search_24``, ``_28``, ``_32``, ``standby_sel``,
-       ``standby_wake``, ``standby_moving``, ``standby_realign_24``,
-       ``_28``, ``_32`` and ``standby_alarm``, each with ``gate_en`` and
-       ``locked`` low while requested and the restart row after the wake.
-     - repaired around the model: every case passed, restart errors 2.9 to
-       4.8 ps from the eighth compared edge, and 10.5 ps after a standby in
-       a band move's acquisition (model figures)
+     - Logic bench around the model, each case at tt, ss and ff
+       (``doc/logic.rst`` section 10.5): ``standby_manual_C``,
+       ``standby_search_C_N`` and ``standby_realign_C_N`` at ratios 24, 28
+       and 32, ``standby_sel_C``, ``standby_wake_C``, ``standby_moving_C``
+       and ``standby_alarm_C``, each with ``gate_en`` and ``locked`` low
+       while requested and the restart row after the wake.
+     - repaired around the model: every case passed in the signoff run of
+       623402a, restart errors 2.5 to 8.2 ps from the eighth compared edge,
+       and 10.5 to 17.5 ps after a standby in a band move's acquisition
+       (model figures)
    * - R25
      - The holdover detector was not armed in ``REALIGN``, so a second gap
        in the reference during its trials set no ``holdover``, left the gate
@@ -637,13 +641,15 @@ of d2c6cb2 (``doc/logic.rst`` sections 10.4 and 10.5, model figures).
        kept presets after a second gap. The loss that ``clk_div`` cannot
        see (``STANDBY`` after the hold, ``WAKE``'s release cycle, a trial's
        hold cycle) is stated in ``doc/logic.rst`` section 6.2.
-     - Logic bench around the model: ``holdover_gap_24``, ``_28``, ``_32``
-       (a second gap of 20 cycles 15 cycles after the return) and
-       ``holdover_moving`` (a gap from a band move's acquisition).
+     - Logic bench around the model, each case at tt, ss and ff:
+       ``holdover_gap_C_N`` at ratios 24, 28 and 32 (a second gap of 20
+       cycles 15 cycles after the return) and ``holdover_moving_C`` (a gap
+       from a band move's acquisition).
      - repaired around the model: ``holdover`` high through every second
-       gap, first errors after the return -12.9 to -27.6 ps and lock 99 to
-       117 cycles after it, with the gate open and no search (model
-       figures)
+       gap, first errors after the return -6.1 to -115.1 ps, each within
+       one ring period of the detector's threshold, and lock 94 to 146
+       cycles after it, with the gate open and no search, in the signoff
+       run of 623402a (model figures)
    * - R26
      - The fallback to the wide gear after a loss in phase held a 0.2 mV
        supply step but not 0.5 mV, because the wide gear's integral slews
@@ -654,11 +660,12 @@ of d2c6cb2 (``doc/logic.rst`` sections 10.4 and 10.5, model figures).
        with the gate open and the mean code kept, and only a second loss
        searches.
      - Logic bench around the model: ``loss_of_lock`` and
-       ``supply_tt``/``supply_ss`` at 0.2, 0.5, 1 and 5 mV, and the ring
+       ``supply_tt``/``supply_ss``/``supply_ff`` at 0.2, 0.5, 1 and 5 mV,
+       and the ring
        shifts over a restart (``doc/logic.rst`` section 10.4).
-     - repaired around the model for 0.2 and 0.5 mV at tt and ss and 1 mV
-       at ss (lock again after 167 to 336 cycles, no search); 1 mV at tt and
-       5 mV at tt and ss still end in a search and stay listed misses
+     - repaired around the model for 0.2 and 0.5 mV at every corner and
+       1 mV at ss and ff (lock again after 162 to 354 cycles, no search);
+       1 mV at tt and 5 mV at every corner still end in a search and stay listed misses
        (``logic_supply_step``), and the 0.5 % ring shifts over a restart
        (``logic_ring_shift``). The operating limits are not restated here
 

@@ -747,11 +747,13 @@ The whole bench on the RTL and cases of d2c6cb2 (run on 2026-12-22 on a
 machine loaded near 7 of its 8 cores by other runs) took 96 s of wall time and
 190 s of processor time.
 
-The following table gives every case and its outcome in that whole-bench run
-(``python3 -m lickstart.benches.logic --out build/runs/logic_final`` at
-d2c6cb2), on the block fits that ``make model-parameters`` wrote on
-2026-12-21: 70 cases with 448 checks, no failure and 14 listed misses. Every
-figure is a model figure. A case that fails stays in, and its failures are
+The following table gives every case and its outcome in the logic bench of
+the signoff run of 623402a (``.ci/run`` on a clean clone, 2026-12-23), on
+the block fits that ``make model-parameters`` wrote on 2026-12-21: 108 cases
+with 708 checks, no failure and 16 listed misses. Since d2c6cb2 the
+requests of section 10.5 run at tt, ss and ff, and the supply steps at ff
+as well (section 10.4); every figure of the cases that ran in both is the
+same. Every figure is a model figure. A case that fails stays in, and its failures are
 counted in ``failures``. A check known to miss is listed under its key in
 ``signoff/pending`` and counted in ``listed_misses`` instead.
 
@@ -816,10 +818,10 @@ case                      expected outcome                                      
                           (``manual_restart``, same figures)
 ``monitor``               no flag at nominal, ``up`` at +2 %, ``down`` at -2 %       pass
 ``standby_*``,            requests in every state, section 10.5                      pass
-``holdover_gap_N``,
-``holdover_moving``,
-``manual_band_step``,
-``recalibrate_moving``
+``holdover_gap_C_N``,
+``holdover_moving_C``,
+``manual_band_step_C``,
+``recalibrate_moving_C``
 ========================  =========================================================  ========
 
 The following table gives, for each ratio and corner, the restart's largest
@@ -886,14 +888,15 @@ reruns the bench, which then fails.
 ---------------------------------------------
 
 The cases of review rows R15, R16, R20 and R26 are given from the
-whole-bench run of section 10.1 (d2c6cb2), not a signoff run, around the
-model on the committed block fits (``tests/cases/model_<corner>.json``): no
-failure and 14 listed misses. The figures are model figures.
+whole-bench run of d2c6cb2, not a signoff run, and the supply steps at ff
+from the signoff run of 623402a (section 10.1), which gave the same figures
+for every case of the earlier run, around the model on the committed block
+fits (``tests/cases/model_<corner>.json``). The figures are model figures.
 
 Each case locks by a cold start at ratio 32, waits 100 cycles and then meets
 its disturbance: a supply step in lock, applied to the model's ring through
 the corner's block fit of its supply pushing (``supply_per_v``, 0.131 % a
-millivolt at tt and 0.141 % at ss), or the ring made 0.5 % faster in the
+millivolt at tt, 0.141 % at ss and 0.108 % at ff), or the ring made 0.5 % faster in the
 middle of 40 cycles of standby or of missing reference. Its outcome is one of
 held (``locked`` stayed high and the phase within 100 ps), recovered without
 a cold start (``locked`` dropped, the gate stayed open and no ``SEARCH``
@@ -916,6 +919,10 @@ case                   disturbance            outcome                           
 ``supply_ss_0p5mv``    +0.5 mV, ss            recovered without a cold start     181            218
 ``supply_ss_1mv``      +1 mV, ss              recovered without a cold start     462            336
 ``supply_ss_5mv``      +5 mV, ss              recovered through a search         1991           1176           ``logic_supply_step``
+``supply_ff_0p2mv``    +0.2 mV, ff            recovered without a cold start     24.7           162
+``supply_ff_0p5mv``    +0.5 mV, ff            recovered without a cold start     153            244
+``supply_ff_1mv``      +1 mV, ff              recovered without a cold start     380            354
+``supply_ff_5mv``      +5 mV, ff              recovered through a search         1997           1197           ``logic_supply_step``
 ``standby_shift_tt``   0.5 % in standby, tt   recovered through a search         1987           925            ``logic_ring_shift``
 ``standby_shift_ss``   0.5 % in standby, ss   recovered through a search         1997           922            ``logic_ring_shift``
 ``holdover_shift_tt``  0.5 % in holdover, tt  recovered through a search         1998           944            ``logic_ring_shift``
@@ -924,8 +931,8 @@ case                   disturbance            outcome                           
 
 An error near 2000 ps is a slip, half the divided period. No case held: even
 0.2 mV gives the narrow gear a run of 96 decisions. The fallback into the
-acquisition then recovers 0.2 and 0.5 mV at tt and ss and 1 mV at ss
-without a search, with the gate open throughout. After 1 mV at tt (7 fine
+acquisition then recovers 0.2 and 0.5 mV at every corner and 1 mV at ss
+and ff without a search, with the gate open throughout. After 1 mV at tt (7 fine
 units) the first loss came 99 cycles after the step, and the acquisition
 declared the second loss 181 cycles later, so a search followed. A 5 mV step
 (0.65 %) slips cycles in runs of about 77 decisions, which only the four
@@ -973,71 +980,100 @@ switches a carry on a running ring yet.
 ----------------------------
 
 The cases of review rows R24 and R25 and of the band step register are
-given from the whole-bench run of section 10.1 (d2c6cb2), around the model
-at tt. Every ``standby_*`` case checks that ``gate_en`` and ``locked`` stay
-low from the cycle after the request is written until the cycle that clears
-it, and that the wake meets the restart row (30 ps from the eighth compared
+given from the logic bench of the signoff run of 623402a (section 10.1),
+around the model at tt, ss and ff, each case at each corner under the name
+it has with the corner (``standby_manual_ss``, ``standby_search_ff_24``).
+Every ``standby_*`` case checks that ``gate_en`` and ``locked`` stay low
+from the cycle after the request is written until the cycle that clears it,
+and that the wake meets the restart row (30 ps from the eighth compared
 edge through the 40th) and locks again. The following table gives the
-request, the outcome and the restart's largest error.
+request, the outcome and the restart's largest error at each corner.
 
-========================  ==============================================  ==============================================  =======
-case                      request                                         outcome                                         restart
-                                                                                                                          (ps)
-========================  ==============================================  ==============================================  =======
-``standby_manual``        ``manual`` and ``standby`` written together     waits in ``HOLD`` with the ring held, manual    4.8
+========================  ==============================================  ==============================================  ==================
+case                      request                                         outcome                                         restart (ps),
+                                                                                                                          tt / ss / ff
+========================  ==============================================  ==============================================  ==================
+``standby_manual``        ``manual`` and ``standby`` written together     waits in ``HOLD`` with the ring held, manual    4.8 / 3.7 / 4.6
                           after reset, cleared 40 cycles later            start when the request clears
-``standby_search_24``     standby 50 cycles into the cold start's         search, presets and both trims with the gate    3.5
+``standby_search_24``     standby 50 cycles into the cold start's         search, presets and both trims with the gate    3.5 / 7.3 / 3.1
                           ``SEARCH`` at ratio 24                          closed, then rest in ``STANDBY``
-``standby_search_28``     the same at ratio 28                            the same                                        2.9
-``standby_search_32``     the same at ratio 32                            the same                                        4.8
-``standby_sel``           ``sel`` written to ratio 24 in ``STANDBY``      cold start at ratio 24 with the gate closed,    3.3
+``standby_search_28``     the same at ratio 28                            the same                                        2.9 / 4.2 / 2.5
+``standby_search_32``     the same at ratio 32                            the same; at ff the refinement ended in a       4.8 / 6.8 / 4.6
+                                                                          tracking margin, and the band move ran with
+                                                                          the gate closed before the rest
+``standby_sel``           ``sel`` written to ratio 24 in ``STANDBY``      cold start at ratio 24 with the gate closed,    3.3 / 7.3 / 3.1
                           with the request held                           then rest in ``STANDBY``
-``standby_wake``          request written again on ``WAKE``'s release     back to ``STANDBY`` before the gate opens       4.8
+``standby_wake``          request written again on ``WAKE``'s release     back to ``STANDBY`` before the gate opens       4.8 / 2.9 / 4.6
                           cycle
-``standby_moving``        six cycles into a tracking move's               ``STANDBY`` at once, wake into the              10.5
-                          acquisition                                     acquisition, lock 115 cycles after the clear
-``standby_realign_24``    six cycles into ``REALIGN`` after 40 missing    ``STANDBY`` at once, restart presets put back,  3.2
+``standby_moving``        six cycles into a tracking move's               ``STANDBY`` at once, wake into the              10.5 / 13.7 / 17.5
+                          acquisition                                     acquisition and lock
+``standby_realign_24``    six cycles into ``REALIGN`` after 40 missing    ``STANDBY`` at once, restart presets put back,  3.2 / 8.2 / 3.1
                           reference cycles, ratio 24                      ring held once ``holdover`` fell
-``standby_realign_28``    the same at ratio 28                            the same                                        2.9
-``standby_realign_32``    the same at ratio 32                            the same                                        4.8
-``standby_alarm``         in ``ALARM`` (a ring twice too fast), cleared,  ``STANDBY`` with ``alarm`` high and the wake    4.8
-                          raised again, then ``recalibrate`` with the     back to ``ALARM``, then a cold start with the
-                          ring mended                                     gate closed into ``STANDBY``
-========================  ==============================================  ==============================================  =======
+``standby_realign_28``    the same at ratio 28                            the same                                        2.9 / 4.2 / 2.5
+``standby_realign_32``    the same at ratio 32                            the same                                        4.8 / 4.3 / 4.6
+``standby_alarm``         in ``ALARM`` (the ring 25 % above the target    ``STANDBY`` with ``alarm`` high and the wake    4.8 / 6.8 / 4.6
+                          at its slowest code), cleared, raised again,    back to ``ALARM``, then a cold start with the
+                          then ``recalibrate`` with the ring mended       gate closed into ``STANDBY``
+========================  ==============================================  ==============================================  ==================
 
-The restart figures repeat because the cold starts at tt reach the same
-codes, and a restart from the same codes meets the same edges.
+Many restart figures repeat because the cold starts at a corner and ratio
+reach the same codes, and a restart from the same codes meets the same
+edges.
+
+The first run of these cases at ss and ff (on the tree of 046c874 with the
+cases extended, not kept) found three faults. At ff and ratio 32 the
+refinement of ``standby_search`` and of ``standby_alarm``'s recalibration
+ended with the integral at 57 units, in the upper tracking margin, and the
+band move then came on the narrow gear's first cycle after the wake, inside
+the restart's compared edges: 43.9 ps. The sequencer now resumes such a
+cold start with the gate closed and ``locked`` low, takes the move, and
+rests when the narrow gear returns (section 6.1), which gave 4.6 ps, the
+figure of ``restart_ff_32``. ``standby_alarm`` made its ring twice too
+fast, which at ss (2.99 to 9.06 GHz) still reaches 8.0 GHz, so no alarm
+was set; its ring is now 25 % above the target at its slowest code at each
+corner. ``manual_band_step`` at ff compared the band step read in lock with
+the search's measurement (32 units), while a tracking move during the
+case's settling had replaced it by its learned 37; the case now compares
+with the step the sequencer holds (design notes, logic 29).
 
 The following table gives the cases of a missing reference during
 ``REALIGN`` and during a band move. Each checks the gate enable continuous
 and no search, the first divided edge after the last return within one ring
 period of the detector's threshold, and lock.
 
-===================  =========================================  =========================================  ===========  ============
-case                 gap                                        outcome                                    first error  locked after
-                                                                                                           (ps)         (cycles)
-===================  =========================================  =========================================  ===========  ============
-``holdover_gap_24``  40 cycles, then 20 cycles from 15 cycles   ``holdover`` high through the second gap,  -12.9        104
+===================  =========================================  =========================================  =====================  ==================
+case                 gap                                        outcome                                    first error (ps),      locked after
+                                                                                                           tt / ss / ff           (cycles)
+===================  =========================================  =========================================  =====================  ==================
+``holdover_gap_24``  40 cycles, then 20 cycles from 15 cycles   ``holdover`` high through the second gap,  -12.9 / -37.9 / -6.1   104 / 115 / 102
                      after the return, ratio 24                 trials again from the kept presets
-``holdover_gap_28``  the same at ratio 28                       the same                                   -27.6        117
-``holdover_gap_32``  the same at ratio 32                       the same                                   -26.8        99
-``holdover_moving``  40 cycles from a tracking move's           ``REALIGN`` from the acquisition's mean    -28.2        106
-                     acquisition, ratio 32                      code, no search
-===================  =========================================  =========================================  ===========  ============
+``holdover_gap_28``  the same at ratio 28                       the same                                   -27.6 / -115.1 /       117 / 132 / 94
+                                                                                                           -11.9
+``holdover_gap_32``  the same at ratio 32                       the same                                   -26.8 / -9.4 / -90.9   99 / 101 / 146
+``holdover_moving``  40 cycles from a tracking move's           ``REALIGN`` from the acquisition's mean    -28.2 / -23.6 /        not counted
+                     acquisition, ratio 32                      code, no search, locked again              -124.4
+===================  =========================================  =========================================  =====================  ==================
 
-The cycles to lock count from the second return in ``holdover_gap_N`` and
-from the return in ``holdover_moving``. Each second gap starts on a cycle in
+At ss and ratio 28 and at ff and ratio 32 the first edge after the return
+lies most of a ring period (142.9 and 125 ps) before the threshold, within
+the case's bound, as in ``holdover_ss_28`` and ``holdover_ff_32`` of
+section 10.1 (-119.5 and -100.1 ps): the trials step a whole ring edge at a time
+(section 6.2). ``holdover_moving_ff`` came back 124.4 ps early against its
+ring period of 125 ps, the closest of all to that bound.
+
+The cycles to lock count from the second return in ``holdover_gap_N``. Each second gap starts on a cycle in
 which the dividers run, because a gap that starts while a trial holds them
 stops ``clk_div`` and is not seen (section 6.2).
 
-``manual_band_step`` reads the codes and the band step (40 units at tt) in
-lock after a cold start, writes them back after a reset with ``manual`` set,
-and ramps the ring faster until a tracking move. The manual start loaded the
-written step, and the move offset the integral by exactly 40.000 units.
+``manual_band_step`` reads the codes and the band step (40, 48 and 37 units
+at tt, ss and ff) in lock after a cold start, writes them back after a reset
+with ``manual`` set, and ramps the ring faster until a tracking move. The
+manual start loaded the written step, and the move offset the integral by
+exactly that step at each corner.
 ``recalibrate_moving`` pulses ``recalibrate`` with ``manual`` set six cycles
 into a tracking move's acquisition, with the codes of that moment written
-and the units the ring needs at the new band. The restart's first narrow
-gear, at 16.7 units against 56.0 before the move, learned no step and kept
+and the units the ring needs at the new band. It passed at every corner. At
+tt the restart's first narrow gear, at 16.7 units against 56.0 before the move, learned no step and kept
 the written one. A trial build without the clearing of the move by
 ``recalibrate`` learned a step of 39 units there and failed the case. A cold
 start would not show it, because its own first narrow gear clears the move.

@@ -31,7 +31,7 @@ The machine must provide ngspice (with OSDI and d_cosim for Icarus), xschem, Ica
 
 ## 2 Results
 
-Every figure below comes from the signoff run of `.ci/run` on a clean clone of commit dc47ee1 (2026-12-23), in ngspice from the schematics (no layout is drawn yet), with junction areas and perimeters on every transistor. The closed loop is judged by the loop bench (`python3 -m lickstart.loop`, the command of `make lock` and `make restart`), one run of it a corner at ratio 32 (`doc/blocks.rst` section 13). One set of block fits at the corner serves three runs:
+Every figure below comes from the signoff run of `.ci/run` on a clean clone of commit 623402a (2026-12-23), in ngspice from the schematics (no layout is drawn yet), with junction areas and perimeters on every transistor. The closed loop is judged by the loop bench (`python3 -m lickstart.loop`, the command of `make lock` and `make restart`), one run of it a corner at ratio 32 (`doc/blocks.rst` section 13). One set of block fits at the corner serves three runs:
 
 - the **settling run**: refbuf, retimer and bbpd on transistors, the ring and both dividers behavioural with the model's numbers at the logic's coarse code, and the loop filter's RTL in `d_cosim`. It starts from standby about 50 ps late with the integral one fine-search resolution below the lock code, and runs 180 reference cycles;
 - the **transistor run**: every analog block on transistors and all of `lickstart_logic` in `d_cosim`. A register master loads the codes that the logic's own calibration chose around the model at the corner, as a manual start, and the ring is released into the wide gear. The reference then steps by the one of 10 to 20 ps, earlier or later, after which the model's own loop reaches the narrow gear soonest; once `locked` rises the master requests standby and releases it, and the sequencer's STANDBY and WAKE restart the ring into the wide gear for 16 compared edges;
@@ -97,7 +97,7 @@ The control logic (`rtl/`, `doc/logic.rst`) is verified by the logic bench (`mak
 
 | row | figure | limit | result |
 |---|---|---|---|
-| logic_bench | failed checks, of 448 (the 14 listed misses of `signoff/pending` are not counted) | 0 | 0 |
+| logic_bench | failed checks, of 708 (the 16 listed misses of `signoff/pending` are not counted) | 0 | 0 |
 | logic_reset | output bits unknown after reset | 0 | 0 |
 | (none) | cold start, reset release to `locked`, ratio 24 / 28 / 32 (us) | | tt 3.00 / 3.01 / 3.04, ss 3.41 / 2.93 / 3.28, ff 3.04 / 3.21 / 3.72 |
 | (none) | largest phase error over the supply ramp and over the temperature ramp at tt (ps) | | 62.4 and 69.5 |
@@ -110,7 +110,7 @@ The loop model (`make acquisition`, model) puts the narrow gear by reference cyc
 
 ### 2.1 Margins at doubled wire load and operating limits
 
-No analog block is drawn on ASAP7, so the gated ring's estimated wire load is doubled (`ring_wire = 2`) to stand in for its layout. `make wire-report` runs the ring, gate, duty, monitor, model and loop benches at each corner at the doubled load through `signoff sim`, and `doc/wire_loads.rst` gives every ring-wire row beside its figure at `ring_wire = 1` with the change of its margin (schematic, model rows from the model bench at the doubled load). The figures at `ring_wire = 1` are those of the signoff run of dc47ee1 above. The margins that moved most are the fine range over the largest coarse step (1.55, 1.39 and 1.83 fell to 1.31, 1.14 and 1.58 at tt, ss and ff, so ss misses its 1.2), the wide gear's bandwidth at tt (21.55 to 28.05 MHz, a miss of the same cause as `bandwidth_wide` at ff) and the model's agreement at tt (16.3 to 32.2 %, the mechanism of `model_agreement`). Three rows thus miss at the doubled load where they meet at 1, and `model_agreement` at ff misses at both (28.4 and 22.5 %); each stands in `signoff/pending` with its figures. The first needs a ring with a wider fine range or a smaller first coarse slice. The loop bench at ff at the doubled load ran its settling run at 1.5 ps after a stop at 2 ps, as the bench now does, and gave every loop row there.
+No analog block is drawn on ASAP7, so the gated ring's estimated wire load is doubled (`ring_wire = 2`) to stand in for its layout. `make wire-report` runs the ring, gate, duty, monitor, model and loop benches at each corner at the doubled load through `signoff sim`, and `doc/wire_loads.rst` gives every ring-wire row beside its figure at `ring_wire = 1` with the change of its margin (schematic, model rows from the model bench at the doubled load). The figures at `ring_wire = 1` are those of the signoff run of dc47ee1, the same as those above. The margins that moved most are the fine range over the largest coarse step (1.55, 1.39 and 1.83 fell to 1.31, 1.14 and 1.58 at tt, ss and ff, so ss misses its 1.2), the wide gear's bandwidth at tt (21.55 to 28.05 MHz, a miss of the same cause as `bandwidth_wide` at ff) and the model's agreement at tt (16.3 to 32.2 %, the mechanism of `model_agreement`). Three rows thus miss at the doubled load where they meet at 1, and `model_agreement` at ff misses at both (28.4 and 22.5 %); each stands in `signoff/pending` with its figures. The first needs a ring with a wider fine range or a smaller first coarse slice. The loop bench at ff at the doubled load ran its settling run at 1.5 ps after a stop at 2 ps, as the bench now does, and gave every loop row there.
 
 The ring follows its supply at 0.131 % a millivolt and its temperature at -0.103 % a kelvin at tt. `make limits` (`doc/limits.rst`, run at 087061b on 2026-12-22, model figures from the block fits of each corner, the RTL of the sequencer around the model where the sequencer decides) gives the limits within which the rows hold:
 
@@ -129,17 +129,17 @@ The ring's phase noise was checked a second way by `make ring-noise-check` (`doc
 
 ## 3 Simulation cost
 
-The transistor run of the loop bench holds 627 transistors once every subcircuit is expanded, and takes a largest step of 2 ps. ngspice's own count (transient analysis time over accepted time points and transistors) gave 21.1, 17.8 and 21.5 us per transistor and accepted step (tt, ss, ff) in the signoff run above, where every run shared the 8 cores with others; the restart run at ff and ratio 28, alone on the same machine, gave 13.9 us, and the signoff run of 8fa712a on the machine of the earlier records 32.1, 31.3 and 35.4 us. The loop bench's minutes a corner, with the block fits and the logic's calibration first, then the settling run and the transistor run side by side:
+The transistor run of the loop bench holds 627 transistors once every subcircuit is expanded, and takes a largest step of 2 ps. ngspice's own count (transient analysis time over accepted time points and transistors) gave 19.2, 17.5 and 20.1 us per transistor and accepted step (tt, ss, ff) in the signoff run above, where every run shared the 8 cores with others; the restart run at ff and ratio 28, alone on the same machine, gave 13.9 us, and the signoff run of 8fa712a on the machine of the earlier records 32.1, 31.3 and 35.4 us. The loop bench's minutes a corner, with the block fits and the logic's calibration first, then the settling run and the transistor run side by side:
 
 | corner | fits and calibration | settling run | transistor run | whole bench | compared edges on transistors, before and after the restart |
 |---|---|---|---|---|---|
-| tt | 3.3 | 7.8 | 33.1 | 36.5 | 44 and 16 |
-| ss | 3.4 | 7.8 | 17.7 | 21.1 | 17 and 16 |
-| ff | 3.6 | 10.7 (at 1.5 ps, after a stop at 2 ps) | 24.6 | 28.1 | 22 and 16 |
+| tt | 3.7 | 7.7 | 30.2 | 34.0 | 44 and 16 |
+| ss | 3.7 | 7.7 | 17.3 | 21.1 | 17 and 16 |
+| ff | 3.8 | 10.8 (at 1.5 ps, after a stop at 2 ps) | 22.9 | 26.7 | 22 and 16 |
 
-The other benches took, a corner, from the start to the end of their command's log: the ring bench 11.8 to 12.9 minutes, the gate bench 1.8 to 4.3, the duty bench 5.8 to 7.2, the monitor bench 3.5 to 3.8, the model bench 7.7 to 8.8, and the logic bench 4.9 minutes for all three corners. In the signoff run of 8fa712a on the slower machine of the earlier records the loop bench took 57.9, 38.1 and 47.5 minutes.
+The other benches took, a corner, from the start to the end of their command's log: the ring bench 12.0 to 12.8 minutes, the gate bench 1.9 to 4.5, the duty bench 5.9 to 6.9, the monitor bench 3.7 to 3.9, the model bench 8.0 to 8.3, and the logic bench 5.6 minutes for its 108 cases. In the signoff run of 8fa712a on the slower machine of the earlier records the loop bench took 57.9, 38.1 and 47.5 minutes.
 
-The whole `.ci/run` of dc47ee1 on a clean clone in a folder of its own, with an empty HOME, on the 8 cores of this machine beside no other run, took 48.2 minutes of wall time and 284 processor minutes (user 16 918 s and system 122 s of every process, from `/usr/bin/time -v` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: under a minute of build and tests, 36.5 minutes of the spec group, whose longest run is the loop bench at tt (its transistor run 33.1 minutes at 21.1 us a transistor and step), and 11.2 minutes of faults. signoff runs each fault as `signoff run --only =spec -j 2` on the rows it names, so the ring fault's three model runs go two at a time: tt and ss took 6.4 and 6.2 minutes side by side, and ff 5.0 minutes alone after them, most of it its ISF runs, whose start from the patched ring takes about three times the iterations of the unpatched ring's (14 728 against 5 071 in the bias run at ff, run of 34696cf). CI's own record of d3fa8e5, whose sources differ from dc47ee1 only in three helpers of the Python drawn together, one test and the README, gives 41.0 minutes (2463 s). The run of 34696cf took 44.6 minutes and 261 processor minutes (user 15 537 s, system 107 s), 34.8 of spec and 9.3 of faults, and that of 3768344 46.2 minutes and 273 processor minutes; all of these are inside the target of 75 minutes and the limit of 120 on this machine. This release adds no bench: the logic bench has 70 cases and took 4.9 minutes beside the loop benches, off the longest path, and the loop bench's transistor run at tt, 74 reference edges at a 2 ps step, is unchanged and stays the longest path. The run of 74e43a3 on a machine whose ngspice ran 36.6 to 39.3 us a transistor and step took 88.1 minutes and 513 processor minutes (user 30 604 s, system 191 s), exit 0, `SIGNOFF OPEN`, outside the target there, with the loop bench's transistor run at tt 61.7 minutes of its 70-minute spec group; that is why `ci_minutes` stays in `signoff/pending`. This machine's ngspice is about 2.3 times as fast as that of the earlier records' machine (13.9 against 32 to 35 us a transistor and step alone), where the run of 8fa712a took 76.2 minutes and 430 processor minutes and CI's own record of c18f1fc 78.1 minutes (4683 s). On two cores the processor minutes of dc47ee1 would take at least 2.4 hours.
+The whole `.ci/run` of 623402a on a clean clone in a folder of its own, with an empty HOME, on the 8 cores of this machine beside no other run, took 44.2 minutes of wall time and 270 processor minutes (user 16 094 s and system 117 s of every process, from `/usr/bin/time -v` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: under a minute of build and tests, 34.0 minutes of the spec group, whose longest run is the loop bench at tt (its transistor run 30.2 minutes at 19.2 us a transistor and step), and 9.7 minutes of faults. signoff runs each fault as `signoff run --only =spec -j 2` on the rows it names, so the ring fault's three model runs go two at a time: tt and ss took 5.6 and 5.3 minutes side by side, and ff 4.3 minutes alone after them, most of it its ISF runs, whose start from the patched ring takes about three times the iterations of the unpatched ring's (14 728 against 5 071 in the bias run at ff, run of 34696cf). Every spec figure is the same as in the run of dc47ee1, which took 48.2 minutes and 284 processor minutes (user 16 918 s, system 122 s), 36.5 of spec and 11.2 of faults, with its loop transistor run at tt 33.1 minutes at 21.1 us; the difference follows ngspice's time a transistor and step on the machine (19.2 against 21.1 us in the loop's transistor run at tt, with the same accepted steps), not the sources. CI's own record of d3fa8e5 gives 41.0 minutes (2463 s). The run of 34696cf took 44.6 minutes and 261 processor minutes (user 15 537 s, system 107 s), 34.8 of spec and 9.3 of faults, and that of 3768344 46.2 minutes and 273 processor minutes; all of these are inside the target of 75 minutes and the limit of 120 on this machine. This release adds no bench: the logic bench has 108 cases and took 5.6 minutes beside the loop benches, off the longest path, and the loop bench's transistor run at tt, 74 reference edges at a 2 ps step, is unchanged and stays the longest path. The run of 74e43a3 on a machine whose ngspice ran 36.6 to 39.3 us a transistor and step took 88.1 minutes and 513 processor minutes (user 30 604 s, system 191 s), exit 0, `SIGNOFF OPEN`, outside the target there, with the loop bench's transistor run at tt 61.7 minutes of its 70-minute spec group; that is why `ci_minutes` stays in `signoff/pending`. This machine's ngspice is about 2.3 times as fast as that of the earlier records' machine (13.9 against 32 to 35 us a transistor and step alone), where the run of 8fa712a took 76.2 minutes and 430 processor minutes and CI's own record of c18f1fc 78.1 minutes (4683 s). On two cores the processor minutes of 623402a would take at least 2.3 hours.
 
 signoff starts its runs in the order of the specification's rows, eight at a time, so the three loop benches start first. Every other bench runs at the lowest priority (`nice -n 19`) and gives way to them. A bench's own workers count against the same 8 cores: the loop bench uses three ngspice processes for its fits and then two (the settling run and the transistor run), the model bench three for its block runs and four more for its bias run and its three ISF runs and then its short noise runs, the monitor bench two, the logic bench three Icarus processes (one for each drift case and one for the other cases), and the ring, gate and duty benches one each. At their peaks the three loop benches and the three model benches hold 30 processes, and in the run of 8fa712a (before the change to `nice -n 19`) the load stood at 11 to 14 on the 8 cores for most of the first hour.
 
@@ -147,7 +147,7 @@ The faults that CI plants are these, each a slip that a designer could make, as 
 
 | fault | slip | caught by |
 |---|---|---|
-| `logic_band_sign` | the band search moves the coarse code against the measured error | logic bench (`logic_bench`; 23 failed checks in the fault run) |
+| `logic_band_sign` | the band search moves the coarse code against the measured error | logic bench (`logic_bench`; 42 failed checks in the fault run) |
 | `gate_hold_clock` | the clock gate's hold latch has its clock pins swapped, so it is open while `ck` is high | gate bench (`gate_pulse`; shortest pulse 5.79 % of the period at ss, and under 45 % at every corner, in the fault run) |
 | `ring_prop_unit` | the ring's quarter-unit element is drawn from the one-unit cell | model bench (`bandwidth_narrow`; 26.07, 25.14 and 27.20 MHz at tt, ss and ff in the fault run, model figures) |
 
@@ -165,7 +165,7 @@ The leaf cells are hand-written xschem schematics in `xschem/`, with the reason 
 | `make restart` | the loop bench at `CORNER` and `RATIO` (32 by default), with its standby and restart on transistors |
 | `make ratios` | the loop bench's transistor run with its standby and restart at ratios 24 and 28 at tt, ss and ff, the six side by side, each after block fits in its own band, recorded in `doc/runs/restart_ratios.txt` |
 | `make ring`, `make gate`, `make duty`, `make monitor` | one block bench at `CORNER` |
-| `make logic` | the logic bench: the RTL in Icarus under cocotb around the loop model at tt, ss and ff, with the reset test, its 70 cases in three Icarus processes side by side (4.9 minutes in the signoff run of dc47ee1 beside other runs, `doc/logic.rst` section 10.1) |
+| `make logic` | the logic bench: the RTL in Icarus under cocotb around the loop model at tt, ss and ff, with the reset test, its 108 cases in three Icarus processes side by side (`doc/logic.rst` section 10.1) |
 | `make model-parameters` | the block fits of the phase-domain loop model (ring steps, supply and temperature slopes, retimer, divider and detector timing) from transistor block runs at tt, ss and ff, the three side by side with two runs each, written to `tests/cases/model_<corner>.json` (about 11 minutes) |
 | `make model` | the model bench at `CORNER`: block fits and noise sources from transistor runs, the loop's noise model, the logic's cold start around it, and `doc/img/phase_noise_<corner>.png` (2.8 minutes at ss at commit 6654776 beside one transistor run, on three workers for its block runs and, with the two ISF runs of then, three for its bias, ISF and short noise runs) |
 | `make position` | a locked gear's bandwidth, σ and margins with the lock code moved over one fine unit, from a model bench's run folder (`RUN`, `GEAR`) |
