@@ -28,6 +28,12 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/asap7/*.
 	HOME=$(abspath $(BUILD)/home) $(XSCHEM) -o $(@D) $< >$(@D)/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see $(@D)/$*.log)"; exit 1; }
 
+# Reference netlists of the drawn sheets, for tests/test_sheets.py. Renew them
+# only when a sheet's circuit changes on purpose.
+.PHONY: sheet-refs
+sheet-refs:
+	$(PYTHON) -m lickstart.sheets
+
 # d_cosim images of the settling run, of the transistor loop with the whole
 # logic and of the monitor bench; the package file of the settling run's
 # image must come first
