@@ -23,16 +23,22 @@ all: netlists cosim
 # leaf cells
 netlists: $(NETLIST)
 
-$(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/asap7/*.sym)
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym xschem/asap7/*.sym)
 	@mkdir -p $(@D) $(BUILD)/home/.xschem
 	HOME=$(abspath $(BUILD)/home) $(XSCHEM) -o $(@D) $< >$(@D)/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see $(@D)/$*.log)"; exit 1; }
 
 # Reference netlists of the drawn sheets, for tests/test_sheets.py. Renew them
 # only when a sheet's circuit changes on purpose.
-.PHONY: sheet-refs
+.PHONY: sheet-refs sheets
 sheet-refs:
-	$(PYTHON) -m lickstart.sheets
+	$(PYTHON) -m lickstart.sheets refs
+
+# Pictures of the drawn sheets in doc/img, from xschem's SVG through
+# rsvg-convert (Debian's librsvg2-bin). They are committed, and CI does not
+# rebuild them.
+sheets:
+	$(PYTHON) -m lickstart.sheets png --out doc/img
 
 # d_cosim images of the settling run, of the transistor loop with the whole
 # logic and of the monitor bench; the package file of the settling run's

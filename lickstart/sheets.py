@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# sheets.py  drawn leaf sheets and their reference netlists
+# sheets.py  drawn leaf sheets: reference netlists and pictures
 # ---------------------------------------------------------------------------
 import argparse
 import os
@@ -15,9 +15,18 @@ from lickstart import mismatch
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATICS = ROOT / "xschem"
 REFERENCES = ROOT / "tests" / "cases" / "sheets"
+PICTURES = ROOT / "doc" / "img"
 
-# the leaf sheets drawn with wires and a symbol
-DRAWN = ("ring_nand", "ring_fine", "bbpd_sa", "div4_tspc1", "ckgate_latch")
+# drawn sheets and the area each picture shows (x1, y1, x2, y2 in sheet units)
+AREAS = {"ring_nand":    (-360, -560, 1420, 280),
+         "ring_fine":    (-320, -260, 460, 180),
+         "bbpd_sa":      (-860, -600, 860, 340),
+         "div4_tspc1":   (-460, -420, 2840, 320),
+         "ckgate_latch": (-600, -460, 1360, 360)}
+DRAWN = tuple(AREAS)
+PIXELS_PER_UNIT = 1.3
+COLOURS = 64
+LINE_WIDTH = 1.6
 
 PIN = re.compile(r"^B 5 \S+ \S+ \S+ \S+ \{(.*)\}\s*$")
 ATTRIBUTE = re.compile(r"(\w+)=(\S+)")
@@ -108,6 +117,46 @@ def ports(text):
     return [(name, info[name]) for name in names]
 
 
+def render(cell, folder, target):
+    """The sheet as xschem prints it in light colours, as a palette PNG on white."""
+    from PIL import Image, PngImagePlugin
+
+    for tool in ("xschem", "rsvg-convert"):
+        if shutil.which(tool) is None:
+            raise SheetError(f"{tool} is not installed")
+    x1, y1, x2, y2 = AREAS[cell]
+    width, height = round((x2 - x1) * PIXELS_PER_UNIT), round((y2 - y1) * PIXELS_PER_UNIT)
+    svg, png = Path(folder) / f"{cell}.svg", Path(folder) / f"{cell}.png"
+    home = Path(folder) / "home"
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    command = ["xschem", "-q", "-x", "--rcfile", str(SCHEMATICS / "xschemrc"), "--tcl", "set dark_colorscheme 0",
+               "--command", f"xschem line_width {LINE_WIDTH}; xschem print svg {svg} {width} {height} {x1} {y1} {x2} {y2}",
+               str(SCHEMATICS / f"{cell}.sch")]
+    subprocess.run(command, capture_output=True, text=True, timeout=120, env={**os.environ, "HOME": str(home)})
+    if not svg.is_file():
+        raise SheetError(f"xschem printed no picture of {cell}")
+    result = subprocess.run(["rsvg-convert", "--background-color", "white", "-o", str(png), str(svg)],
+                            capture_output=True, text=True, timeout=120)
+    if result.returncode != 0:
+        raise SheetError(f"rsvg-convert failed on {cell}: {result.stderr}")
+
+    # a palette keeps each picture small
+    notes = PngImagePlugin.PngInfo()
+    notes.add_text("Source", f"xschem/{cell}.sch")
+    notes.add_text("Software", "make sheets (lickstart/sheets.py), xschem and rsvg-convert")
+    picture = Image.open(png).convert("RGB")
+    picture.quantize(colors=COLOURS, method=Image.Quantize.MEDIANCUT).save(target, optimize=True, pnginfo=notes)
+
+
+def write_pictures(folder, destination):
+    """Render every drawn sheet into destination as sheet_<cell>.png."""
+    destination.mkdir(parents=True, exist_ok=True)
+    for cell in DRAWN:
+        target = destination / f"sheet_{cell}.png"
+        render(cell, folder, target)
+        print(f"wrote {target} ({target.stat().st_size // 1024} kB)")
+
+
 def write_references(folder):
     """Netlist every drawn sheet and write its canonical form beside the tests."""
     REFERENCES.mkdir(parents=True, exist_ok=True)
@@ -118,11 +167,16 @@ def write_references(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="renew the reference netlists of the drawn sheets")
-    parser.parse_args(argv)
+    parser = argparse.ArgumentParser(description="reference netlists and pictures of the drawn sheets")
+    parser.add_argument("task", choices=("refs", "png"))
+    parser.add_argument("--out", type=Path, default=PICTURES, help="folder of the pictures")
+    arguments = parser.parse_args(argv)
     with tempfile.TemporaryDirectory() as folder:
         try:
-            write_references(folder)
+            if arguments.task == "refs":
+                write_references(folder)
+            else:
+                write_pictures(folder, arguments.out)
         except SheetError as error:
             sys.exit(f"sheets: {error}")
 

@@ -2,7 +2,7 @@
 # test_sheets.py  drawn leaf sheets against their reference netlists
 # ---------------------------------------------------------------------------
 # The references in tests/cases/sheets are renewed with `make sheet-refs`
-# (python3 -m lickstart.sheets) whenever a sheet's circuit changes on purpose.
+# (python3 -m lickstart.sheets refs) whenever a sheet's circuit changes on purpose.
 import re
 
 import pytest
@@ -81,3 +81,26 @@ def test_ports_read_the_pininfo():
 def test_a_missing_sheet_fails(tmp_path):
     with pytest.raises(sheets.SheetError):
         sheets.netlist("no_such_cell", tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# pictures
+# ---------------------------------------------------------------------------
+PLACED = re.compile(r"^(?:N (-?[\d.]+) (-?[\d.]+) (-?[\d.]+) (-?[\d.]+)|[CT] \{[^}]*\} (-?[\d.]+) (-?[\d.]+)) ")
+
+
+@pytest.mark.parametrize("cell", sheets.DRAWN)
+def test_picture_area_holds_the_sheet(cell):
+    x1, y1, x2, y2 = sheets.AREAS[cell]
+    for line in (sheets.SCHEMATICS / f"{cell}.sch").read_text().splitlines():
+        match = PLACED.match(line)
+        if match:
+            numbers = [float(value) for value in match.groups() if value is not None]
+            for x, y in zip(numbers[::2], numbers[1::2]):
+                assert x1 < x < x2 and y1 < y < y2, f"{cell}: {line} lies outside its picture"
+
+
+def test_a_missing_converter_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(sheets.shutil, "which", lambda tool: None if tool == "rsvg-convert" else "/bin/true")
+    with pytest.raises(sheets.SheetError, match="rsvg-convert"):
+        sheets.render("ring_fine", tmp_path, tmp_path / "sheet.png")

@@ -36,12 +36,12 @@ N 300 0 400 0 {lab=x}
 N -80 -300 -80 -240 {lab=vdd}
 N -80 -180 -80 -150 {lab=k1}
 N -80 -150 -80 -120 {lab=k1}
-N -80 -150 200 -150 {lab=k1}
+N -80 -150 260 -150 {lab=k1}
 N -80 -60 -80 0 {lab=x}
 N -80 0 -80 60 {lab=x}
 N -80 120 -80 150 {lab=k2}
 N -80 150 -80 180 {lab=k2}
-N -80 150 200 150 {lab=k2}
+N -80 150 260 150 {lab=k2}
 N -80 240 -80 300 {lab=vss}
 N -80 -210 -170 -210 {lab=vdd}
 N -80 -90 -170 -90 {lab=vdd}
@@ -119,9 +119,9 @@ C {capa.sym} 300 30 0 0 {name=Cw1 value="\{cwire*cscale\}" m=1}
 C {lab_pin.sym} 300 60 0 0 {name=l11 lab=vss}
 C {capa.sym} 700 30 0 0 {name=Cw2 value="\{cwire*cscale\}" m=1}
 C {lab_pin.sym} 700 60 0 0 {name=l12 lab=vss}
-C {capa.sym} 200 -120 0 0 {name=Cw3 value="\{cwire*cscale\}" m=1}
-C {lab_pin.sym} 200 -90 0 0 {name=l13 lab=vss}
-C {capa.sym} 200 180 0 0 {name=Cw4 value="\{cwire*cscale\}" m=1}
-C {lab_pin.sym} 200 210 0 0 {name=l14 lab=vss}
+C {capa.sym} 260 -120 0 0 {name=Cw3 value="\{cwire*cscale\}" m=1}
+C {lab_pin.sym} 260 -90 0 0 {name=l13 lab=vss}
+C {capa.sym} 260 180 0 0 {name=Cw4 value="\{cwire*cscale\}" m=1}
+C {lab_pin.sym} 260 210 0 0 {name=l14 lab=vss}
 C {capa.sym} 1100 30 0 0 {name=Cw5 value="\{cwire*cscale\}" m=1}
 C {lab_pin.sym} 1100 60 0 0 {name=l15 lab=vss}
