@@ -153,6 +153,32 @@ model-parameters-%:
 	    --out $(BUILD)/runs/blockfit_$* --write tests/cases/model_$*.json
 
 # ---------------------------------------------------------------------------
+# datasheet
+# ---------------------------------------------------------------------------
+# The electrical characteristics of doc/datasheet.rst from a signoff run's
+# report.json, with spec/values.csv beside it. A report names neither its
+# commit nor its date, so RUN_NAME and RUN_DATE give them.
+.PHONY: datasheet datasheet-plots
+
+REPORT        ?= $(BUILD)/signoff/lickstart/report.json
+NOISE_CORNERS ?= tt ss ff
+
+datasheet:
+	$(if $(RUN_NAME),,$(error RUN_NAME=<commit of the run> is needed))
+	$(if $(RUN_DATE),,$(error RUN_DATE=<YYYY-MM-DD of the run> is needed))
+	$(PYTHON) -m lickstart.datasheet $(REPORT) --run-name $(RUN_NAME) --run-date $(RUN_DATE) --doc doc/datasheet.rst
+
+# The datasheet's plots from a signoff run's folder (RUN, build/signoff/lickstart by default)
+datasheet-plots:
+	$(PYTHON) -m lickstart.plots tuning-corners $(or $(RUN),$(BUILD)/signoff/lickstart)/spec/ring doc/img/ring_tuning.png
+	$(PYTHON) -m lickstart.plots restart $(or $(RUN),$(BUILD)/signoff/lickstart)/spec/loop doc/img/restart_transient.png
+	$(PYTHON) -m lickstart.plots lock $(or $(RUN),$(BUILD)/signoff/lickstart)/spec/loop/tt/loop.json \
+	    doc/img/lock_transient.png
+	$(foreach corner,$(NOISE_CORNERS),$(PYTHON) -m lickstart.plots noise \
+	    $(or $(RUN),$(BUILD)/signoff/lickstart)/spec/model/$(corner)/phase_noise.json \
+	    doc/img/phase_noise_$(corner).png &&) true
+
+# ---------------------------------------------------------------------------
 # output load
 # ---------------------------------------------------------------------------
 # The gate and duty benches at every corner with the signoff load at the

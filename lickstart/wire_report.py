@@ -48,6 +48,8 @@ class Row:
     high: float = None
     corners: tuple = CORNERS
     stretch: bool = False
+    about: str = ""
+    reason: str = ""
 
     def margin(self, value):
         """Distance inside the limit in the row's unit, negative outside it."""
@@ -65,25 +67,41 @@ class Row:
         return f"at least {self.low:g}" if self.low is not None else f"at most {self.high:g}"
 
 
-def rows(path=spice.LIMITS):
-    """(ring-wire rows, {bench: [row names]} of the others) from the specification's rows."""
-    with open(path, "rb") as stream:
-        table = tomllib.load(stream)
+def every_row(path=spice.LIMITS):
+    """Every row of the specification, in the order of the limits file."""
+    path = Path(path)
+    if not path.is_file():
+        raise Unreadable(f"no {path}")
+    try:
+        with open(path, "rb") as stream:
+            table = tomllib.load(stream)
+    except tomllib.TOMLDecodeError as error:
+        raise Unreadable(f"{path}: {error}") from None
     for corner in table.get("corner", []):
         if corner.get("params", {}).get("ring_wire") != 1:
             raise Unreadable(f"corner {corner.get('name')} does not set ring_wire = 1")
-    found, others = [], {}
+    found = []
     for entry in table.get("spec", []):
-        bench = entry["figure"].split(".", 1)[0]
-        if bench in NOT_RING_WIRE:
-            others.setdefault(bench, []).append(entry["name"])
-            continue
         if "min" not in entry and "max" not in entry:
             raise Unreadable(f"row {entry['name']} has no limit")
-        found.append(Row(entry["name"], bench, entry.get("unit", ""), entry.get("min"), entry.get("max"),
-                         tuple(entry.get("corners", CORNERS)), bool(entry.get("stretch"))))
+        found.append(Row(entry["name"], entry["figure"].split(".", 1)[0], entry.get("unit", ""), entry.get("min"),
+                         entry.get("max"), tuple(entry.get("corners", CORNERS)), bool(entry.get("stretch")),
+                         entry.get("about", ""), entry.get("reason", "")))
     if not found:
         raise Unreadable(f"{path} holds no row")
+    return found
+
+
+def rows(path=spice.LIMITS):
+    """(ring-wire rows, {bench: [row names]} of the others) from the specification's rows."""
+    found, others = [], {}
+    for row in every_row(path):
+        if row.bench in NOT_RING_WIRE:
+            others.setdefault(row.bench, []).append(row.name)
+        else:
+            found.append(row)
+    if not found:
+        raise Unreadable(f"{path} holds no ring-wire row")
     return found, others
 
 
@@ -113,8 +131,9 @@ def place(where, ring_wire):
     return corner
 
 
-def values(path, ring_wire, wanted=None):
-    """{(row, corner): (value, unit)} of the wanted rows from a signoff spec/values.csv.
+def values(path, ring_wire, wanted=None, netlists=("schematic",)):
+    """{(row, corner): (value, unit)} of the wanted rows from a signoff spec/values.csv, each from one of the
+    given netlists.
 
     A whole signoff run's table also holds the rows that are not ring-wire rows, at places of their own.
     """
@@ -132,8 +151,8 @@ def values(path, ring_wire, wanted=None):
         row, where, word, unit, netlist = line
         if wanted is not None and row not in wanted:
             continue
-        if netlist != "schematic":
-            raise Unreadable(f"{path}: {row} comes from a {netlist} netlist, not from the schematics")
+        if netlist not in netlists:
+            raise Unreadable(f"{path}: {row} comes from a {netlist} netlist, not from {' or '.join(netlists)}")
         key = (row, place(where, ring_wire))
         if key in found:
             raise Unreadable(f"{path}: {row} at {key[1]} is given twice")
