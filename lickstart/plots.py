@@ -16,6 +16,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 from PIL import Image  # noqa: E402
 
 STYLE = {"figure.figsize": (6.4, 3.6), "figure.dpi": 110, "font.size": 9, "axes.grid": True, "grid.alpha": 0.3}
+CORNERS = ("tt", "ss", "ff")
+COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
+RESTART_LIMIT_PS = 30
 
 
 def lock(source, target):
@@ -80,6 +83,87 @@ def tuning(source, target):
         figure.savefig(target)
 
 
+def tuning_points(source):
+    """(coarse, fine, prop, GHz) of a ring bench's tuning.csv."""
+    with open(source, newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    if not rows:
+        raise ValueError(f"{source} holds no tuning points")
+    try:
+        return [(int(row["coarse"]), int(row["fine"]), int(row["prop"]), float(row["freq_ghz"])) for row in rows]
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"{source}: unparsed tuning point ({error})") from None
+
+
+def corner_files(folder, name):
+    """{corner: path} of a signoff bench folder's runs at tt, ss and ff; every corner must be there."""
+    files = {corner: Path(folder) / corner / name for corner in CORNERS}
+    missing = [str(path) for path in files.values() if not path.is_file()]
+    if missing:
+        raise ValueError(f"no {', '.join(missing)}")
+    return files
+
+
+def tuning_corners(source, target):
+    """Ring frequency against coarse code at fine 0 at every corner, with both ends of the range, from a
+    signoff ring bench folder."""
+    with plt.rc_context(STYLE):
+        figure, axis = plt.subplots()
+        for corner, path in corner_files(source, "tuning.csv").items():
+            points = tuning_points(path)
+            colour = COLOURS[corner]
+            curve = sorted((coarse, ghz) for coarse, fine, prop, ghz in points if fine == 0 and prop == 0)
+            if len(curve) < 2:
+                raise ValueError(f"{path} holds fewer than two points at fine 0")
+            axis.plot(*zip(*curve), "o-", color=colour, markersize=3, linewidth=1, label=f"{corner}, fine 0")
+            slowest = [(coarse, ghz) for coarse, fine, prop, ghz in points if coarse == 127 and fine == 64 and prop == 3]
+            if slowest:
+                axis.plot(*zip(*slowest), "s", color=colour, markersize=5, markerfacecolor="none")
+        axis.plot([], [], "s", color="grey", markerfacecolor="none", label="every unit on")
+        axis.axhspan(6.0, 8.0, color="green", alpha=0.08, label="6.0 to 8.0 GHz")
+        axis.set_xlabel("coarse code")
+        axis.set_ylabel("ring frequency (GHz)")
+        axis.set_title("ring bench at tt, ss and ff (schematic)", fontsize=9)
+        axis.legend(fontsize=8)
+        figure.tight_layout()
+        figure.savefig(target)
+
+
+def restart(source, target):
+    """Phase error after the restart from standby, less its locked value, in the loop bench's transistor run
+    at every corner, from a signoff loop bench folder."""
+    from lickstart.loop import JUDGED
+
+    with plt.rc_context(STYLE):
+        figure, axis = plt.subplots()
+        for corner, path in corner_files(source, "loop.json").items():
+            summary = json.loads(path.read_text())
+            try:
+                errors = np.array(summary["transistor"]["restart"]["errors_ps"], float)
+                locked = float(summary["figures"]["locked_ps"])
+                worst = float(summary["figures"]["restart_error_ps"])
+            except (KeyError, TypeError, ValueError) as error:
+                raise ValueError(f"{path}: no restart errors ({error})") from None
+            if errors.size < JUDGED[1] or not np.all(np.isfinite(errors)):
+                raise ValueError(f"{path}: {errors.size} restart errors, fewer than {JUDGED[1]} finite ones")
+            edges = np.arange(1, errors.size + 1)
+            axis.plot(edges, errors - locked, "o-", color=COLOURS[corner], markersize=3, linewidth=1,
+                      label=f"{corner}: locked at {locked:+.2f} ps, largest {worst:.2f} ps")
+        axis.axvspan(JUDGED[0] - 0.5, JUDGED[1] + 0.5, color="grey", alpha=0.1)
+        for sign in (-1, 1):
+            axis.hlines(sign * RESTART_LIMIT_PS, JUDGED[0] - 0.5, JUDGED[1] + 0.5, color="black",
+                        linestyle="--", linewidth=0.9)
+        axis.text(JUDGED[0] - 0.5, RESTART_LIMIT_PS, " limit of restart_phase", fontsize=7, va="bottom")
+        axis.text(JUDGED[0] - 0.5, -1.35 * RESTART_LIMIT_PS, " judged edges", fontsize=7, va="bottom")
+        axis.set_ylim(-1.4 * RESTART_LIMIT_PS, 1.4 * RESTART_LIMIT_PS)
+        axis.set_xlabel("compared edge after the restart from standby")
+        axis.set_ylabel("phase error less its locked value (ps)")
+        axis.set_title("loop bench, transistor run (schematic), ratio 32", fontsize=9)
+        axis.legend(fontsize=7, loc="upper left")
+        figure.tight_layout()
+        figure.savefig(target)
+
+
 def noise(source, target):
     """Output phase noise of the narrow gear by source, from the model bench's phase_noise.json."""
     summary = json.loads(Path(source).read_text())
@@ -115,16 +199,24 @@ def noise(source, target):
 
 
 def main(argv=None):
+    kinds = {"lock": lock, "tuning": tuning, "noise": noise, "tuning-corners": tuning_corners, "restart": restart}
+    folders = {"tuning-corners": "ring", "restart": "loop"}
     parser = argparse.ArgumentParser(description="datasheet figures")
-    parser.add_argument("kind", choices=["lock", "tuning", "noise"])
-    parser.add_argument("source", type=Path)
+    parser.add_argument("kind", choices=list(kinds))
+    parser.add_argument("source", type=Path, help="a bench's result file, or for tuning-corners and restart "
+                                                  "the ring or loop folder of a signoff run's spec")
     parser.add_argument("target", type=Path)
     args = parser.parse_args(argv)
-    if not args.source.is_file():
-        print(f"plots: no such file {args.source}", file=sys.stderr)
+    wanted = args.source.is_dir() if args.kind in folders else args.source.is_file()
+    if not wanted:
+        print(f"plots: no such {'folder' if args.kind in folders else 'file'} {args.source}", file=sys.stderr)
         return 1
     args.target.parent.mkdir(parents=True, exist_ok=True)
-    {"lock": lock, "tuning": tuning, "noise": noise}[args.kind](args.source, args.target)
+    try:
+        kinds[args.kind](args.source, args.target)
+    except ValueError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
