@@ -64,8 +64,9 @@ The blocks, the logic and the loop model are described in
 =======
 
 The register bus and the status outputs other than ``holdover`` are in the
-domain of ``clk_ref``, the reference after the reference buffer (about 12 ps
-after ``ref_in`` at tt). The following table lists the ports of the IP.
+domain of ``clk_ref``, the reference after the reference buffer, which
+follows ``ref_in`` by 11.8 ps at tt (refbuf bench, schematic, ``doc/blocks.rst``
+section 11). The following table lists the ports of the IP.
 
 ==================  =========  ===========================  =========================================================
 port                direction  domain                       description
@@ -105,14 +106,14 @@ Registers are written on the rising edge of ``clk_ref`` when ``reg_write`` is
 high, and ``reg_rdata`` follows ``reg_addr`` combinationally. Addresses 10 to
 14 read the live codes, and a write to them stores a code for the manual
 start (section 4.2). Gains are read by the filter on every cycle, so a gain
-written in lock applies from the next decision. Bits not listed read 0. The
-following table gives the map. Gains and steps are in 1/64 fine unit.
+written in lock applies from the next decision. Bits not listed read 0, and
+integral steps are in 1/64 fine unit. The following table gives the map.
 
 =======  ===================  ====  =====  ======  =============================================================
 address  name                 bits  reset  access  description
 =======  ===================  ====  =====  ======  =============================================================
-0        ``sel``              1:0   2      RW      ratio 24, 28 or 32 for 0, 1 and 2 (3 gives 32); a change
-                                                   restarts from ``HOLD``
+0        ``sel``              1:0   2      RW      ratio 24, 28 or 32 for 0, 1 and 2 (3 gives 32), and a
+                                                   change restarts from ``HOLD``
 0        ``standby``          2     0      RW      standby request
 0        ``recalibrate``      3     0      W1      restart from ``HOLD``, clears itself and reads 0
 0        ``manual``           4     0      RW      start from addresses 10 to 14 instead of a calibration
@@ -182,11 +183,12 @@ code  state        action
 After reset the ring and dividers are held for 16 reference cycles with the
 gate closed. The band search then finds the coarse code by successive
 approximation on counts of ck4 edges, and the fine code by two
-frequency-locked counts over 64 and 128 reference cycles. If the fine code
-lies within 8 units of either end of the bank, the coarse code moves by the
-measured band steps nearest the error and the fine count is repeated. The divider presets and the five-bit release
-trim are then found by trial restarts, each judged by the detector's first
-decision, and a phase-aligned restart closes the loop into the acquisition.
+frequency-locked counts over 64 and 128 reference cycles. If the fine code lies
+within 8 units of either end of the bank, the coarse code moves by the
+measured band steps nearest the error and the fine count is repeated. The
+divider presets and the five-bit release trim are then found by trial
+restarts, each judged by the detector's first decision, and a phase-aligned
+restart closes the loop into the acquisition.
 
 The filter runs in three phases. The acquisition pulls in with a large
 proportional step and ends after ``acquire_changes`` sign changes. The wide
@@ -214,16 +216,16 @@ while ``manual`` is set and a cold start while it is clear.
 4.3 Standby and restart
 -----------------------
 
-A standby request closes the gate at once in every state, and ``locked``
-stays low while it is set. The ring and the dividers are held two cycles
-after the gate closes, with every code, the trim and the presets kept, and
-the counter front end is cleared. When the request is cleared the ring and
-the dividers are released together on the next reference edge, the gate
-opens with the release, and the loop restarts from its kept codes in the
-wide gear, or in the acquisition if it was acquiring. The phase error is then within 30 ps of its locked value from the
-eighth compared edge (``restart_phase``, section 5). A cold start under a
-standby request runs its search and calibration with the gate closed and then
-rests in standby.
+A standby request closes the gate at once in every state, and ``locked`` stays
+low while it is set. The ring and the dividers are held two cycles after the
+gate closes, with every code, the trim and the presets kept, and the counter
+front end is cleared. When the request is cleared the ring and the dividers
+are released together on the next reference edge, the gate opens with the
+release, and the loop restarts from its kept codes in the wide gear, or in the
+acquisition if it was acquiring. The phase error is then within 30 ps of its
+locked value from the eighth compared edge (``restart_phase``, section 5). A
+cold start under a standby request runs its search and calibration with the
+gate closed and then rests in standby.
 
 A ring that moves while it is held restarts off frequency. The supply and
 temperature must therefore stay within the drift of section 8.1 over a
@@ -362,7 +364,8 @@ of the limits file.
 
 The following table is generated by ``make datasheet`` from the signoff run of
 commit 623402a (2026-12-23). Min and max are taken over the corners at which a
-row is judged, and typ is the figure at tt.
+row is judged, and typ is the figure at tt. A row judged at one other corner
+gives its figure on the side that its limit bounds.
 
 +----------------------------------------------+---------+---------+---------+-------------+-----------------------+------------+--------------+----------------+
 | Parameter                                    | Min     | Typ     | Max     | Unit        | Limit                 | Corners    | Result       | Source         |
@@ -470,15 +473,17 @@ row is judged, and typ is the figure at tt.
 
 The following rows are judged at one corner only:
 
-* cold_start, jitter and jitter_stretch at ss, because the specification names
-  the slow corner.
-* lock_typical at tt, because the first release locks at the typical corner.
-* power at tt, because the specification names the typical corner.
-* logic_bench and logic_reset at tt, because logic simulation has no analog
+* ``cold_start``, ``jitter`` and ``jitter_stretch`` at ss, because the
+  specification names the slow corner.
+* ``lock_typical`` at tt, because the first release locks at the typical
   corner.
+* ``power`` at tt, because the specification names the typical corner.
+* ``logic_bench`` and ``logic_reset`` at tt, because logic simulation has no
+  analog corner.
 
-The rows flow_routing, slack_slow_setup, slack_slow_hold, slack_fast_setup and
-slack_fast_hold were not run in this signoff run (no flow bench in the run).
+The rows ``flow_routing``, ``slack_slow_setup``, ``slack_slow_hold``,
+``slack_fast_setup`` and ``slack_fast_hold`` were not run in this signoff run
+(no flow bench in the run).
 
 .. end generated: characteristics
 
@@ -535,7 +540,7 @@ every analog block, closed loop in lock (mW)      0.757     0.551  1.084  loop b
 logic, at the flow's corner (mW)                  @@FLOW@@                stock flow, estimate
 ================================================  ========  =====  =====  ==========================================
 
-The ring takes about four fifths of the analog power. By difference of the
+The ring takes 74 to 84 % of the analog power. By difference of the
 first two rows, div4, the clock gate and the output buffer with their loads
 take 0.12 to 0.15 mW. The reference buffer, the retimer, the detector, div678
 and the counter front end add 0.02 to 0.03 mW beyond the two div4 loads that
@@ -546,8 +551,8 @@ budget for the analog blocks is 6 mW, and the specification's limit is
 7 Logic implementation
 ======================
 
-The logic is taken through the kit's stock OpenROAD flow for ASAP7 by one
-script. @@FLOW@@ The routed logic occupies @@FLOW@@ um² in @@FLOW@@ cells.
+@@FLOW@@ The logic is taken through the kit's stock OpenROAD flow for ASAP7
+by one script. @@FLOW@@ The routed logic occupies @@FLOW@@ um² in @@FLOW@@ cells.
 @@FLOW@@ The flow's power estimate is @@FLOW@@ mW at a 250 MHz reference.
 @@FLOW@@ Routing ends with @@FLOW@@ violations, and the worst slack with a
 5 % derate is @@FLOW@@ ps for setup and @@FLOW@@ ps for hold at the slow
@@ -695,8 +700,8 @@ device noise, with the reference assumed at -150 dBc/Hz.
 
    Phase noise by source at ff (estimate)
 
-``make datasheet-plots RUN=<signoff folder>`` draws the four plots above
-from one signoff run.
+``make datasheet-plots RUN=<signoff folder>`` draws the plots above from one
+signoff run.
 
 .. figure:: img/logic_routed.png
 
