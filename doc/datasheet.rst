@@ -777,7 +777,8 @@ transistor run at tt.
 ---------------------------
 
 The following rows miss at ``ring_wire = 2`` though they meet at the
-estimated load (section 8.2).
+estimated load, in the runs of section 8.2 (schematic, ``bandwidth_wide`` a
+model figure).
 
 =============================  ==============================  ========================================================
 item                           best figure                     reason
@@ -803,32 +804,38 @@ The datasheet (``datasheet``) is listed until this document is released.
 10.5 Output load
 ----------------
 
-The following loads of ``ck_tx`` miss their rows (section 8.3).
+The following loads of ``ck_tx`` miss their rows in the runs of section 8.3
+(schematic).
 
-=====================  ==========================================  ================================================
-item                   best figure                                 reason
-=====================  ==========================================  ================================================
-``ck_tx_load_20ff``    behind 50 um at ss: shortest pulse 39.23 %  the route and load alone give a first pulse of
-                       and lowest duty 45.75 %; every row met      44.06 % at ss from an ideal source, so no buffer
-                       behind 10 um                                meets it, and a repeater is needed
-``ck_tx_load_40ff``    behind 10 um at ss: 44.87 % and 45.20 %;    the buffer's rise slows more than its fall at
-                       behind 50 um tt and ss miss as well         40 fF and costs 1.61 % of duty at ss
-=====================  ==========================================  ================================================
+=====================  ===============================================  ================================================
+item                   best figure                                      reason
+=====================  ===============================================  ================================================
+``ck_tx_load_20ff``    every row met behind 10 um, but behind 50 um at  the route and load alone give a first pulse of
+                       ss a shortest pulse of 39.23 % and a lowest      44.06 % at ss from an ideal source, so no buffer
+                       duty of 45.75 %                                  meets it, and a repeater is needed
+``ck_tx_load_40ff``    behind 10 um at ss a shortest pulse of 44.87 %   the buffer's rise slows more than its fall at
+                       and a lowest duty of 45.20 %, and behind 50 um   40 fF and costs 1.61 % of duty at ss
+                       misses at tt and ss
+=====================  ===============================================  ================================================
 
 10.6 Noise model
 ----------------
 
 The ring's impulse sensitivity is read within four periods of each kick, so
 a slow state of the ring is missing from the estimate (``ring_noise_slow_state``).
-At ss the transient-noise check gave 20 to 30 % more accumulated jitter
-variance than the estimate over 20 to 100 cycles. Reading the kicks over
-hundreds of cycles would lengthen the model bench.
+At ss the transient-noise check (``make ring-noise-check``, 2026-12-22,
+schematic, estimates from device noise) gave 20 to 30 % more accumulated
+jitter variance than the estimate over 20 to 100 cycles. Reading the kicks
+over hundreds of cycles would lengthen the model bench.
 
 10.7 Logic
 ----------
 
 The following cases of the logic bench are listed misses, and two weaknesses
-were seen once and have no case now. They are model figures.
+were seen once and have no case now. They are model figures from the logic
+bench of the signoff run of 623402a and the whole-bench run of d2c6cb2
+(``doc/logic.rst`` section 10.4), and the last from a cold start around the
+model (design notes, logic 28).
 
 ==========================  ===================================================  ==============================================
 item                        outcome                                              reason
