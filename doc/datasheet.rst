@@ -832,10 +832,11 @@ over hundreds of cycles would lengthen the model bench.
 ----------
 
 The following cases of the logic bench are listed misses, and two weaknesses
-were seen once and have no case now. They are model figures from the logic
-bench of the signoff run of 623402a and the whole-bench run of d2c6cb2
-(``doc/logic.rst`` section 10.4), and the last from a cold start around the
-model (design notes, logic 28).
+were seen once and have no case now. They are model figures. The listed
+misses come from the logic bench of the signoff run of 623402a and the
+whole-bench run of d2c6cb2 (``doc/logic.rst`` section 10.4), the first
+weakness from an earlier run of the bench's supply step at ss, and the last
+from a cold start around the model (design notes, logic 28).
 
 ==========================  ===================================================  ==============================================
 item                        outcome                                              reason
