@@ -15,6 +15,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from PIL import Image  # noqa: E402
 
+from lickstart.loop import JUDGED  # noqa: E402
+
 STYLE = {"figure.figsize": (6.4, 3.6), "figure.dpi": 110, "font.size": 9, "axes.grid": True, "grid.alpha": 0.3}
 CORNERS = ("tt", "ss", "ff")
 COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
@@ -132,8 +134,6 @@ def tuning_corners(source, target):
 def restart(source, target):
     """Phase error after the restart from standby, less its locked value, in the loop bench's transistor run
     at every corner, from a signoff loop bench folder."""
-    from lickstart.loop import JUDGED
-
     with plt.rc_context(STYLE):
         figure, axis = plt.subplots()
         for corner, path in corner_files(source, "loop.json").items():
