@@ -55,7 +55,7 @@ The key features are these:
 * holdover on a missing reference, with the output kept running
 * a frequency monitor over 32 reference cycles that flags a 2 % step
 * a latch-based clock gate that gives only whole pulses at ``ck_tx``
-* one 0.7 V supply and about 1 mW of analog power at 8.0 GHz
+* one 0.7 V supply and about 1 mW of analog power at 8.0 GHz (section 6)
 
 The blocks, the logic and the loop model are described in
 ``doc/blocks.rst``, ``doc/logic.rst`` and ``doc/model.rst``.
@@ -65,8 +65,8 @@ The blocks, the logic and the loop model are described in
 
 The register bus and the status outputs other than ``holdover`` are in the
 domain of ``clk_ref``, the reference after the reference buffer, which
-follows ``ref_in`` by 11.8 ps at tt (refbuf bench, schematic, ``doc/blocks.rst``
-section 11). The following table lists the ports of the IP.
+follows ``ref_in`` by 11.8 ps at tt (refbuf bench on 2026-12-20, schematic,
+``doc/blocks.rst`` section 11). The following table lists the ports of the IP.
 
 ==================  =========  ===========================  =========================================================
 port                direction  domain                       description
@@ -240,9 +240,10 @@ reference edge raise ``holdover``. The codes stay frozen, the ring runs on and
 the gate stays open, so ``ck_tx`` continues at the held frequency. While the
 reference is missing the outputs of the reference domain, ``locked`` among
 them, keep their last values. When the reference returns, the dividers alone
-are realigned by trial releases with the ring running (``REALIGN``, 23 to 28
-reference cycles around the model), and the loop reacquires through the
-acquisition. A second gap during the realignment starts its trials again.
+are realigned by trial releases with the ring running, and the loop reacquires
+through the acquisition. ``REALIGN`` lasted 23 to 28 reference cycles around
+the model (logic bench of the signoff run of 623402a). A second gap during the
+realignment starts its trials again.
 
 Holdover is watched in ``LOCKED``, in every ``ACQUIRE`` but the cold start's
 first and in ``REALIGN``. A loss of the reference while the dividers are held
@@ -280,7 +281,8 @@ four successive runs of 32 or more. In the narrow gear a first loss drops
 ``locked`` and falls back into the acquisition with the gate open and the ring
 running, and ``locked`` rises again when the narrow gear returns. A second
 loss before then starts a new search with the gate closed. A loss in
-frequency starts the search at once. A search stops ``ck_tx`` for about 3 us.
+frequency starts the search at once. A search stops ``ck_tx`` for about 3 us
+(model).
 
 While locked, an integral of 56 fine units or more moves the coarse code one
 band up, and one below 8 units moves it one band down. The loop then
@@ -532,7 +534,7 @@ comes from the schematics.
 part                                              tt        ss     ff     run
 ================================================  ========  =====  =====  ==========================================
 ring alone, its own supply (mW)                   0.603     0.409  0.907  floor run of ``make ring-noise-check``,
-                                                                          2026-12-22 (``doc/runs``)
+                                                                          2026-12-22, commits in ``doc/runs``
 ring with div4 and two div4 loads, clock gate,    0.736     0.533  1.054  ring bench, signoff run of 623402a,
 output buffer and 10 fF (mW)                                              2026-12-23
 every analog block, closed loop in lock (mW)      0.757     0.551  1.084  loop bench transistor run, signoff run of
