@@ -823,12 +823,13 @@ item                   best figure                                      reason
 10.6 Noise model
 ----------------
 
-The ring's impulse sensitivity is read within four periods of each kick, so
-a slow state of the ring is missing from the estimate (``ring_noise_slow_state``).
-At ss the transient-noise check (``make ring-noise-check``, 2026-12-22,
-schematic, estimates from device noise) gave 20 to 30 % more accumulated
-jitter variance than the estimate over 20 to 100 cycles. Reading the kicks
-over hundreds of cycles would lengthen the model bench.
+The ring's impulse sensitivity is read within four periods of each kick, so a
+slow state of the ring is missing from the estimate
+(``ring_noise_slow_state``). At ss the transient-noise check (``make
+ring-noise-check``, 2026-12-22, schematic, estimates from device noise) gave
+20 to 30 % more accumulated jitter variance than the estimate over 20 to 100
+cycles. Reading the kicks over hundreds of cycles would lengthen the model
+bench.
 
 10.7 Logic
 ----------
