@@ -119,7 +119,7 @@ The ring follows its supply at 0.131 % a millivolt and its temperature at -0.103
 | largest supply step held without a loss of lock (mV) | 0.155 to 0.191 | 0.32 to 0.50 | 2.05 to 2.27 |
 | fastest temperature ramp held (K/us) | 0.79 to 0.97 | 1.48 to 1.94 | above 3.06 to 3.73 (the largest tried) |
 
-A first loss in phase falls back into the acquisition with the gate open, so a supply step of up to 0.97 to 1.17 mV at ratio 32 (0.71 mV at worst, tt and ratio 24) returns to the narrow gear without a search, after up to 570 ps of phase error. The restart row allows 0.38 to 0.62 mV of supply and 0.47 to 0.68 K of temperature change over standby at ratio 32 (0.34 mV and 0.44 K at ss and ratio 24). A band move in tracking hits the phase by 29.6 to 171.7 ps and the narrow gear returns in 87 to 205 cycles (model).
+A first loss in phase falls back into the acquisition with the gate open, so a supply step of up to 0.97 to 1.17 mV at ratio 32 (0.71 mV at worst, tt and ratio 24) returns to the narrow gear without a search, after up to 570 ps of phase error. The restart row allows 0.38 to 0.62 mV of supply and 0.47 to 0.68 K of temperature change over standby at ratio 32 (0.34 mV and 0.44 K at ss and ratio 24). A band move in tracking hits the phase by 24.9 to 171.7 ps and the narrow gear returns in 87 to 205 cycles (model).
 
 A band move on transistors is recorded by `make band-move` in `doc/runs/band_move_tt.txt` (schematic, commit fb31410): at tt and ratio 24 with the supply 15.12 mV low, the sequencer moved the coarse code from 63 to 64, the bank's seven-bit carry, on its own out of `LOCKED`. The phase error peaked at 13.9 ps on the first edge, the narrow gear returned after 105 cycles, and no cycle was miscounted. The model from the same register writes gave 14.9 ps and 120 cycles.
 
