@@ -33,6 +33,7 @@ module lickstart_logic (
     logic        standby;
     logic        recalibrate;
     logic        manual;
+    logic        selftest;
     logic [6:0]  manual_coarse;
     logic [6:0]  manual_units;
     logic [4:0]  manual_trim;
@@ -84,6 +85,9 @@ module lickstart_logic (
     logic [7:0]        monitor_reading;
     logic              moving;
     logic [5:0]        ki_move;
+    logic              selftest_busy;
+    logic              selftest_pass;
+    logic              selftest_fail;
 
     always_comb
         case (sel)
@@ -116,6 +120,7 @@ module lickstart_logic (
         .standby         (standby),
         .recalibrate     (recalibrate),
         .manual          (manual),
+        .selftest        (selftest),
         .manual_coarse   (manual_coarse),
         .manual_units    (manual_units),
         .manual_trim     (manual_trim),
@@ -137,7 +142,8 @@ module lickstart_logic (
         .trim            (trim),
         .presets         ({div678_start, div4_start}),
         .band_units      (band_step),
-        .state           (state_code)
+        .state           (state_code),
+        .selftest_status ({selftest_fail, selftest_pass, selftest_busy})
     );
 
     // -----------------------------------------------------------------------
@@ -151,6 +157,9 @@ module lickstart_logic (
         .valid   (edges_valid)
     );
 
+    // A self-test runs in tracking only, where the monitor is enabled, and
+    // waits there through every other state. The alarm drops it, because
+    // no lock will follow without a new start.
     lickstart_monitor monitor (
         .clk_ref    (clk_ref),
         .rst_n      (rst_n),
@@ -158,12 +167,17 @@ module lickstart_logic (
         .sel        (sel),
         .edges      (edges),
         .valid      (edges_valid),
+        .test       (selftest),
+        .cancel     (alarm),
         .total      (monitor_total),
         .error      (monitor_error),
         .up         (monitor_up),
         .down       (monitor_down),
         .done       (monitor_done),
-        .window_end (monitor_end)
+        .window_end (monitor_end),
+        .test_busy  (selftest_busy),
+        .test_pass  (selftest_pass),
+        .test_fail  (selftest_fail)
     );
 
     lickstart_search search (

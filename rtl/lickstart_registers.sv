@@ -15,6 +15,7 @@ module lickstart_registers (
     output logic        standby,
     output logic        recalibrate,
     output logic        manual,
+    output logic        selftest,
     output logic [6:0]  manual_coarse,
     output logic [6:0]  manual_units,
     output logic [4:0]  manual_trim,
@@ -37,7 +38,8 @@ module lickstart_registers (
     input  logic [4:0]  trim,
     input  logic [4:0]  presets,
     input  logic [7:0]  band_units,
-    input  logic [3:0]  state
+    input  logic [3:0]  state,
+    input  logic [2:0]  selftest_status
 );
 
     // addresses
@@ -64,6 +66,7 @@ module lickstart_registers (
             standby         <= 1'b0;
             recalibrate     <= 1'b0;
             manual          <= 1'b0;
+            selftest        <= 1'b0;
             manual_coarse   <= 7'd64;
             manual_units    <= 7'd32;
             manual_trim     <= '0;
@@ -80,6 +83,7 @@ module lickstart_registers (
             fine_gain       <= 8'd64;
         end else begin
             recalibrate <= 1'b0;
+            selftest    <= 1'b0;
 
             // A write to a code address stores a manual start code, while a
             // read of it returns the live code.
@@ -90,6 +94,7 @@ module lickstart_registers (
                         standby     <= reg_wdata[2];
                         recalibrate <= reg_wdata[3];
                         manual      <= reg_wdata[4];
+                        selftest    <= reg_wdata[5];
                     end
                     KI_ACQ:  ki_acquire      <= reg_wdata[5:0];
                     KI_WIDE: ki_wide         <= reg_wdata[5:0];
@@ -124,7 +129,7 @@ module lickstart_registers (
             TRIM:     reg_rdata = {3'b0, trim};
             PRESETS:  reg_rdata = {3'b0, presets};
             BAND:     reg_rdata = band_units;
-            default:  reg_rdata = {4'b0, state};
+            default:  reg_rdata = {1'b0, selftest_status, state};
         endcase
 
 endmodule

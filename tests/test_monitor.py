@@ -1,6 +1,9 @@
 # ---------------------------------------------------------------------------
 # test_monitor.py  edge counter and frequency monitor cases in Icarus
 # ---------------------------------------------------------------------------
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -10,9 +13,14 @@ ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "lickstart_sync.sv", ROOT / "rtl" / "lickstart_edges.sv",
            ROOT / "rtl" / "lickstart_monitor.sv", ROOT / "tests" / "cases" / "monitor_tb.sv"]
 
+FAULT = ROOT / "tests" / "cases" / "monitor_up_stuck.patch"
+SELFTEST = re.compile(r"^SELFTEST (\S+) busy=([01]) pass=([01]) fail=([01])$", re.M)
+
 # ratio 24, 28 and 32 at the nominal ck4 frequency and 2 % above and below it,
-# and a counter that starts away from zero
-CASES = [f"r{ratio}_{step}" for ratio in (24, 28, 32) for step in ("nominal", "up", "down")] + ["stray_start"]
+# a counter that starts away from zero, and the self-test at each ratio, with
+# ck4 2 % fast, and broken by the enable and by cancel
+CASES = [f"r{ratio}_{step}" for ratio in (24, 28, 32) for step in ("nominal", "up", "down")] + ["stray_start"] \
+    + [f"selftest_r{ratio}" for ratio in (24, 28, 32)] + ["selftest_off", "selftest_break"]
 
 
 @pytest.fixture(scope="module")
@@ -31,3 +39,21 @@ def test_monitor(image, case):
 def test_unknown_case_fails(image):
     name, checks, failures, failed = run_case(image, "no_such_case")
     assert failures == 1 and failed, "an unknown case name must be reported as a failure"
+
+
+def test_selftest_fails_with_the_up_flag_stuck_low(tmp_path):
+    """The deliberate test bug of FAULT applied to a copy of the monitor: the self-test ends and reports fail."""
+    assert FAULT.read_text().startswith("This is a deliberate test bug")
+    if shutil.which("patch") is None:
+        pytest.fail("patch not found on PATH", pytrace=False)
+    (tmp_path / "rtl").mkdir()
+    shutil.copy(ROOT / "rtl" / "lickstart_monitor.sv", tmp_path / "rtl")
+    done = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(FAULT)], capture_output=True, text=True)
+    assert done.returncode == 0, f"the fault does not apply:\n{done.stdout}{done.stderr}"
+    sources = [tmp_path / "rtl" / "lickstart_monitor.sv" if path.name == "lickstart_monitor.sv" else path
+               for path in SOURCES]
+    image = compile_image(tmp_path, "monitor_fault_tb", sources)
+    log = subprocess.run(["vvp", "-n", str(image), "+case=selftest_r32"], capture_output=True, text=True).stdout
+    result = SELFTEST.search(log)
+    assert result, f"the self-test printed no result:\n{log}"
+    assert result.groups() == ("selftest_r32", "0", "0", "1"), result[0]

@@ -13,7 +13,7 @@ module monitor_tb;
     localparam time RELEASE    = 10500;     // rst_n rises between reference edges
     localparam time CK4_START  = 3100;      // first ck4 rise, 1.1 ns after a reference rise
     localparam int  CYCLES     = 32;
-    localparam int  EDGES      = 200;       // watchdog, reference rises
+    localparam int  EDGES      = 400;       // watchdog, reference rises
 
     // Reference rises after the release up to the first result: two for the
     // synchroniser, one for the first index, one for the first difference,
@@ -29,6 +29,8 @@ module monitor_tb;
     logic [1:0] sel     = 2'd2;
     logic       ck4     = 1'b0;
     logic [7:0] count   = '0;
+    logic       test    = 1'b0;
+    logic       cancel  = 1'b0;
 
     logic [3:0]        edges;
     logic              valid;
@@ -37,6 +39,10 @@ module monitor_tb;
     logic              up;
     logic              down;
     logic              done;
+    logic              window_end;
+    logic              busy;
+    logic              pass;
+    logic              failed;
 
     lickstart_edges counter (
         .clk_ref (clk_ref),
@@ -47,17 +53,23 @@ module monitor_tb;
     );
 
     lickstart_monitor dut (
-        .clk_ref (clk_ref),
-        .rst_n   (rst_n),
-        .enable  (enable),
-        .sel     (sel),
-        .edges   (edges),
-        .valid   (valid),
-        .total   (total),
-        .error   (error),
-        .up      (up),
-        .down    (down),
-        .done    (done)
+        .clk_ref    (clk_ref),
+        .rst_n      (rst_n),
+        .enable     (enable),
+        .sel        (sel),
+        .edges      (edges),
+        .valid      (valid),
+        .test       (test),
+        .cancel     (cancel),
+        .total      (total),
+        .error      (error),
+        .up         (up),
+        .down       (down),
+        .done       (done),
+        .window_end (window_end),
+        .test_busy  (busy),
+        .test_pass  (pass),
+        .test_fail  (failed)
     );
 
     always #(REF_PERIOD / 2) clk_ref = ~clk_ref;
@@ -177,6 +189,111 @@ module monitor_tb;
     endtask
 
     // -----------------------------------------------------------------------
+    // Self-test after the first window
+    // -----------------------------------------------------------------------
+    // The request is taken on the rise after it is written and the windows
+    // start on the next: 31 and 33 cycles of test, then the normal window of
+    // 32 that judges them, whose end gives the result.
+    localparam int TEST_CYCLES = 2 + 31 + 33 + 32;
+
+    task automatic request;
+        @(negedge clk_ref);
+        test = 1'b1;
+        @(negedge clk_ref);
+        test = 1'b0;
+    endtask
+
+    task automatic report;
+        $display("SELFTEST %s busy=%0b pass=%0b fail=%0b", name, busy, pass, failed);
+    endtask
+
+    // No window ends and the normal result holds through the test windows,
+    // and the window that judges them is quiet.
+    task automatic selftest(input logic [1:0] select, input int ratio);
+        int asked;
+        int seen;
+        logic [8:0] held;
+        sel      = select;
+        ck4_half = 2.0 * REF_PERIOD / ratio;
+        #(RELEASE) rst_n = 1'b1;
+        enable = 1'b1;
+        while (!done)
+            @(negedge clk_ref);
+        check(!busy && !pass && !failed, $sformatf("busy %b, pass %b, fail %b before the request", busy, pass, failed));
+        request();
+        asked   = rises;
+        held    = total;
+        seen    = 0;
+        while (busy && rises < asked + TEST_CYCLES + 4) begin
+            if (rises < asked + TEST_CYCLES - 1)
+                seen += int'(window_end || total != held);
+            @(negedge clk_ref);
+        end
+        report();
+        check(rises == asked + TEST_CYCLES - 1, $sformatf("result %0d rises after the request, not %0d",
+                                                          rises - asked, TEST_CYCLES - 1));
+        check(pass === 1'b1 && failed === 1'b0, $sformatf("pass %b, fail %b", pass, failed));
+        check(seen == 0, $sformatf("a window ended or the total moved in %0d cycles of the test windows", seen));
+        check(window_end && !up && !down, $sformatf("window_end %b, up %b, down %b at the result", window_end, up,
+                                                    down));
+    endtask
+
+    // ck4 2 % fast: the judging window flags, so the test runs again and
+    // never reports while the ring stays off
+    task automatic selftest_off;
+        sel      = 2'd2;
+        ck4_half = 2.0 * REF_PERIOD / (32 * 1.02);
+        #(RELEASE) rst_n = 1'b1;
+        enable = 1'b1;
+        while (!done)
+            @(negedge clk_ref);
+        request();
+        repeat (2 * TEST_CYCLES + 8)
+            @(negedge clk_ref);
+        report();
+        check(busy === 1'b1 && !pass && !failed, $sformatf("busy %b, pass %b, fail %b with ck4 2 %% fast",
+                                                           busy, pass, failed));
+    endtask
+
+    // enable low for 10 cycles in the long window: the test waits and runs
+    // whole from the return; cancel then drops a second request
+    task automatic selftest_break;
+        int back;
+        sel      = 2'd2;
+        ck4_half = 2.0 * REF_PERIOD / 32;
+        #(RELEASE) rst_n = 1'b1;
+        enable = 1'b1;
+        while (!done)
+            @(negedge clk_ref);
+        request();
+        repeat (40)
+            @(negedge clk_ref);
+        enable = 1'b0;
+        repeat (10)
+            @(negedge clk_ref);
+        check(busy === 1'b1 && !pass && !failed, $sformatf("busy %b, pass %b, fail %b while disabled",
+                                                           busy, pass, failed));
+        enable = 1'b1;
+        back   = rises;
+        while (busy && rises < back + TEST_CYCLES + 4)
+            @(negedge clk_ref);
+        report();
+        check(rises == back + TEST_CYCLES - 1, $sformatf("result %0d rises after the return, not %0d",
+                                                         rises - back, TEST_CYCLES - 1));
+        check(pass === 1'b1 && failed === 1'b0, $sformatf("pass %b, fail %b", pass, failed));
+        request();
+        repeat (5)
+            @(negedge clk_ref);
+        check(busy === 1'b1 && !pass && !failed, "a second request did not clear the result");
+        cancel = 1'b1;
+        @(negedge clk_ref);
+        cancel = 1'b0;
+        repeat (TEST_CYCLES)
+            @(negedge clk_ref);
+        check(!busy && !pass && !failed, $sformatf("busy %b, pass %b, fail %b after cancel", busy, pass, failed));
+    endtask
+
+    // -----------------------------------------------------------------------
     // Dispatch
     // -----------------------------------------------------------------------
     initial begin
@@ -196,6 +313,11 @@ module monitor_tb;
             else if (name == "r32_up"     ) window(2'd2, 32,  0.02, 1'b1, 1'b0);
             else if (name == "r32_down"   ) window(2'd2, 32, -0.02, 1'b0, 1'b1);
             else if (name == "stray_start") stray_start();
+            else if (name == "selftest_r24") selftest(2'd0, 24);
+            else if (name == "selftest_r28") selftest(2'd1, 28);
+            else if (name == "selftest_r32") selftest(2'd2, 32);
+            else if (name == "selftest_off") selftest_off();
+            else if (name == "selftest_break") selftest_break();
             else                            fail("unknown case");
         end
         $display("RESULT %s checks=%0d failures=%0d", name, checks, failures);
