@@ -48,6 +48,9 @@ class Slot:
     integral: int = 0            # the filter's integral, 1/64 unit
     acquiring: int = 0           # the filter in its acquisition
     band: int = 0                # band step in force, whole fine units as the BAND register
+    test_busy: int = 0           # the self-test's status bits
+    test_pass: int = 0
+    test_fail: int = 0
 
 
 @dataclass
@@ -194,7 +197,8 @@ class Harness:
                                monitor_down=int(dut.monitor_down.value),
                                presets=driven["start678"] << 2 | driven["start4"], clr=driven["clr"],
                                integral=self.read("integral"), acquiring=self.read("acquiring"),
-                               band=self.read("band_step")))
+                               band=self.read("band_step"), test_busy=self.read("selftest_busy"),
+                               test_pass=self.read("selftest_pass"), test_fail=self.read("selftest_fail")))
         return self.slots[-1]
 
     def retime(self, seconds):

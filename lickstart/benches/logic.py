@@ -28,6 +28,9 @@ COSTS = {
     "holdover":             1300,
     "loss_of_lock":         1600,
     "monitor":              2400,
+    "selftest_band_move":   4500,
+    "selftest_manual_hold": 2300,
+    "selftest_loss":        2300,
     **{f"{name}_{corner}": cycles for corner in ("tt", "ss", "ff") for name, cycles in (
         ("standby_moving",     4300),
         ("standby_alarm",      1900),

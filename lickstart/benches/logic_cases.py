@@ -11,7 +11,7 @@ from cocotb.triggers import Timer
 
 from lickstart.harness import RESET_SLOTS, Conditions, Harness, worst
 from lickstart.model import T_REF, Parameters
-from lickstart.regmap import CODES, CONTROL, MANUAL, RECALIBRATE, STANDBY
+from lickstart.regmap import CODES, CONTROL, MANUAL, RECALIBRATE, SELFTEST, SEQUENCE, STANDBY, TEST_PASS
 
 COLD_SLOTS    = 1400          # reset to lock must take fewer
 COLD_LIMIT    = 1000          # reference cycles, 4 us
@@ -1419,3 +1419,350 @@ recalibrate_moving_ss = recalibrate_moving_case("ss")
 recalibrate_moving_ff = recalibrate_moving_case("ff")
 
 
+
+
+# ---------------------------------------------------------------------------
+# monitor self-test
+# ---------------------------------------------------------------------------
+# The request is taken on the edge that writes it and reaches the monitor on the next. The windows start one edge
+# later, and the normal window after the 31 and 33 cycles of test ends with the result: busy in the slots from the
+# one after the write up to TEST_CYCLES after it. A normal window may still end on the edge that takes the request,
+# but none after it until the result. From the slot where LOCKED begins the result comes in TEST_CYCLES - 1.
+TEST_CYCLES  = 1 + 1 + 31 + 33 + 32
+TEST_STEP    = 1.03          # ring step during a test, past what the window that judges it lets by
+
+
+def ask_selftest(harness, select, extra=0):
+    """The self-test requested in the next slot, with CONTROL's other bits as extra. Returns that slot."""
+    return request(harness, select, False, SELFTEST | extra)
+
+
+def selftest_held(name, harness, start, stop, what):
+    """busy high and no result from slot start through slot stop."""
+    window = harness.slots[start:stop + 1]
+    record(name, f"busy with no result {what}", window and all(slot.test_busy and not slot.test_pass
+                                                                 and not slot.test_fail for slot in window),
+           f"{len(window)} cycles, busy low in {sum(not slot.test_busy for slot in window)}, a result in "
+           f"{sum(slot.test_pass or slot.test_fail for slot in window)}")
+
+
+async def selftest_result(name, harness, begin, held_from, during, what="after lock"):
+    """The result TEST_CYCLES - 1 slots after slot begin, where LOCKED begins or the request reaches the monitor: busy
+    with no result from slot held_from up to it, then a pass held while the loop stays locked, and the sequence
+    register read with it. Returns the result's slot."""
+    await harness.run(begin.index + TEST_CYCLES + 8 - len(harness.slots))
+    end = harness.slots[begin.index + TEST_CYCLES - 1]
+    selftest_held(name, harness, held_from, end.index - 1, during)
+    record(name, f"pass {TEST_CYCLES - 1} cycles {what}", end.test_pass and not end.test_fail and not end.test_busy,
+           f"busy {end.test_busy}, pass {end.test_pass}, fail {end.test_fail}")
+    tail = harness.slots[begin.index:]
+    record(name, "locked held through the test, no search or band move",
+           all(slot.locked and slot.state == "LOCKED" and slot.coarse == begin.coarse for slot in tail),
+           states_after(harness, begin.index))
+    status = await harness.read_register(SEQUENCE)
+    control = await harness.read_register(CONTROL)
+    record(name, "sequence register: pass, LOCKED; CONTROL's request bit reads 0",
+           status == TEST_PASS | 8 and not control & SELFTEST, f"sequence {status:#04x}, control {control:#04x}")
+    return end
+
+
+def selftest_lock_case(corner, select):
+    """The self-test in lock after a cold start: busy from the request, a pass after the test windows and the normal
+    window that judges them, the loop locked throughout, and no window end or monitor flag until that window."""
+    async def case(dut):
+        name = f"selftest_{corner}_{RATIOS[select]}"
+        harness = await cold_start(dut, corner, select)
+        if check_lock(name, harness) is None:
+            return
+        await settle(harness)
+        status = await harness.read_register(SEQUENCE)
+        record(name, "no result before the first request", status >> 4 == 0, f"sequence {status:#04x}")
+        asked = ask_selftest(harness, select)
+        await harness.run(2)
+        end = await selftest_result(name, harness, harness.slots[asked + 1], asked + 1, "from the request",
+                                    "after the request reaches the monitor")
+        inside = harness.slots[asked + 2:end.index]
+        record(name, "no window end and no monitor flag in the test windows",
+               not any(slot.monitor_end or slot.monitor_up or slot.monitor_down for slot in inside),
+               f"{sum(slot.monitor_end for slot in inside)} window ends")
+        record(name, "the judging window ends quiet with the result", end.monitor_end and not end.monitor_up
+               and not end.monitor_down)
+        figure(name, "selftest", "pass" if end.test_pass else "fail" if end.test_fail else "none")
+    return named_case(case, f"selftest_{corner}_{RATIOS[select]}")
+
+
+selftest_tt_24 = selftest_lock_case("tt", 0)
+selftest_tt_28 = selftest_lock_case("tt", 1)
+selftest_tt_32 = selftest_lock_case("tt", 2)
+selftest_ss_24 = selftest_lock_case("ss", 0)
+selftest_ss_28 = selftest_lock_case("ss", 1)
+selftest_ss_32 = selftest_lock_case("ss", 2)
+selftest_ff_24 = selftest_lock_case("ff", 0)
+selftest_ff_28 = selftest_lock_case("ff", 1)
+selftest_ff_32 = selftest_lock_case("ff", 2)
+
+
+def selftest_cold_case(state):
+    """The self-test requested during the cold start's SEARCH or its first ACQUIRE: busy with no result through the
+    calibration, and the test from the lock on."""
+    async def case(dut):
+        name = f"selftest_{state.lower()}"
+        harness = Harness(dut, parameters("tt"), 2, Conditions())
+        await harness.begin()
+        await harness.run(COLD_SLOTS, until=lambda slot: slot.state == state)
+        await harness.run(SEARCH_WAIT if state == "SEARCH" else MOVE_WAIT)
+        asked = ask_selftest(harness, 2)
+        locked = await harness.run(COLD_SLOTS, until=lambda slot: slot.locked)
+        record(name, f"request in {state}", harness.slots[asked].state == state, f"state {harness.slots[asked].state}")
+        if locked is None or not locked.locked:
+            record(name, "locked", False)
+            return
+        await selftest_result(name, harness, locked, asked + 1, "through the calibration")
+        figure(name, "timeline", states_after(harness, asked))
+    return named_case(case, f"selftest_{state.lower()}")
+
+
+selftest_search = selftest_cold_case("SEARCH")
+selftest_acquire = selftest_cold_case("ACQUIRE")
+
+
+@cocotb.test()
+async def selftest_standby(dut):
+    """The self-test requested while resting in STANDBY: busy with no result through standby and the wake, and the
+    test from the lock after the wake."""
+    name = "selftest_standby"
+    harness = await cold_start(dut, "tt", 2)
+    if check_lock(name, harness) is None:
+        return
+    await settle(harness)
+    rest = request(harness, 2, True)
+    await harness.run(STANDBY_CYCLES)
+    asked = ask_selftest(harness, 2, STANDBY)
+    await harness.run(STANDBY_CYCLES)
+    record(name, "request in STANDBY", all(slot.state == "STANDBY" for slot in harness.slots[rest + 4:]))
+    request(harness, 2, False)
+    locked = await harness.run(COLD_SLOTS, until=lambda slot: slot.locked)
+    if locked is None or not locked.locked:
+        record(name, "locked again after the wake", False)
+        return
+    await selftest_result(name, harness, locked, asked + 1, "through standby and the wake")
+    figure(name, "timeline", states_after(harness, rest))
+
+
+def selftest_break_case(event):
+    """A test broken 40 cycles in by a standby request (40 cycles) or by 40 missing reference cycles: abandoned
+    with no result, and run again whole from the next lock."""
+    async def case(dut):
+        name = f"selftest_{event}_break"
+        harness = await cold_start(dut, "tt", 2)
+        if check_lock(name, harness) is None:
+            return
+        await settle(harness)
+        asked = ask_selftest(harness, 2)
+        await harness.run(40)
+        begin = len(harness.slots)
+        if event == "standby":
+            harness.conditions.writes[begin] = [(CONTROL, 2 | STANDBY)]
+            harness.conditions.writes[begin + 40] = [(CONTROL, 2)]
+        else:
+            harness.conditions.present = lambda index: not begin <= index < begin + 40
+        # The sequencer sees a missing reference only once it returns, so locked falls after the gap.
+        await harness.run(41)
+        await harness.run(COLD_SLOTS, until=lambda slot: not slot.locked)
+        locked = await harness.run(COLD_SLOTS, until=lambda slot: slot.locked)
+        if locked is None or not locked.locked:
+            record(name, "locked again", False)
+            return
+        record(name, "no search", not any(slot.state == "SEARCH" for slot in harness.slots[begin:]))
+        await selftest_result(name, harness, locked, asked + 1, f"through the {event} and relock")
+        figure(name, "timeline", states_after(harness, begin))
+    return named_case(case, f"selftest_{event}_break")
+
+
+selftest_standby_break = selftest_break_case("standby")
+selftest_holdover_break = selftest_break_case("holdover")
+
+
+@cocotb.test()
+async def selftest_realign(dut):
+    """The self-test requested in REALIGN after 40 missing reference cycles: busy until the lock that follows, then
+    the test. No request can be taken while the reference is missing, because the registers run on it."""
+    name = "selftest_realign"
+    harness = await cold_start(dut, "tt", 2)
+    if check_lock(name, harness) is None:
+        return
+    await settle(harness)
+    gap = len(harness.slots)
+    harness.conditions.present = lambda index: not gap <= index < gap + 40
+    await harness.run(COLD_SLOTS, until=lambda slot: slot.state == "REALIGN")
+    await harness.run(REALIGN_WAIT)
+    asked = ask_selftest(harness, 2)
+    locked = await harness.run(COLD_SLOTS, until=lambda slot: slot.locked)
+    record(name, "request in REALIGN", harness.slots[asked].state == "REALIGN", f"state {harness.slots[asked].state}")
+    if locked is None or not locked.locked:
+        record(name, "locked again", False)
+        return
+    await selftest_result(name, harness, locked, asked + 1, "through REALIGN and relock")
+    figure(name, "timeline", states_after(harness, gap))
+
+
+@cocotb.test()
+async def selftest_alarm(dut):
+    """A request during the SEARCH of a cold start that ends in alarm is dropped there with no result, and a request
+    in ALARM is not taken."""
+    name = "selftest_alarm"
+    # The ring 25 % above the target at its slowest code, as in the standby alarm cases.
+    scale = 1.25 * parameters("tt").ring_period(127, 64, 0) * 32 / T_REF
+    harness = Harness(dut, parameters("tt"), 2, Conditions(scale=lambda index: scale))
+    await harness.begin()
+    await harness.run(COLD_SLOTS, until=lambda slot: slot.state == "SEARCH")
+    await harness.run(SEARCH_WAIT)
+    asked = ask_selftest(harness, 2)
+    alarm = await harness.run(COLD_SLOTS, until=lambda slot: slot.alarm)
+    if alarm is None or not alarm.alarm:
+        record(name, "alarm set", False, f"state {harness.slots[-1].state}")
+        return
+    await harness.run(8)
+    selftest_held(name, harness, asked + 1, alarm.index - 1, "until the alarm")
+    after = harness.slots[alarm.index + 1:]
+    record(name, "dropped with no result at the alarm", all(not slot.test_busy and not slot.test_pass
+                                                             and not slot.test_fail for slot in after))
+    again = ask_selftest(harness, 2)
+    await harness.run(TEST_CYCLES)
+    record(name, "a request in ALARM is not taken", all(slot.state == "ALARM" and not slot.test_busy
+                                                        and not slot.test_pass and not slot.test_fail
+                                                        for slot in harness.slots[again:]))
+    status = await harness.read_register(SEQUENCE)
+    record(name, "sequence register: ALARM with no busy, pass or fail", status == 12, f"sequence {status:#04x}")
+
+
+@cocotb.test()
+async def selftest_manual_hold(dut):
+    """The self-test requested while a manual start waits in HOLD for its standby request to clear: busy until the
+    manual start locks, then the test."""
+    name = "selftest_manual_hold"
+    first = await cold_start(dut, "tt", 2)
+    if check_lock(name, first) is None:
+        return
+    await settle(first)
+    codes = [await first.read_register(address) for address in CODES]
+    writes = [(address, code) for address, code in zip(CODES, codes)] + [(CONTROL, 2 | MANUAL | STANDBY)]
+    harness = Harness(dut, parameters("tt"), 2, Conditions(writes={RESET_SLOTS: writes}))
+    await harness.begin()
+    await harness.run(RESET_SLOTS + len(writes) + STANDBY_CYCLES - len(harness.slots))
+    asked = ask_selftest(harness, 2, MANUAL | STANDBY)
+    await harness.run(STANDBY_CYCLES)
+    record(name, "request in HOLD", all(slot.state == "HOLD" and not slot.run_ring for slot in harness.slots[asked:]))
+    request(harness, 2, False, MANUAL)
+    locked = await harness.run(COLD_SLOTS, until=lambda slot: slot.locked)
+    if locked is None or not locked.locked:
+        record(name, "manual start locked", False)
+        return
+    await selftest_result(name, harness, locked, asked + 1, "through the manual start")
+    figure(name, "timeline", states_after(harness, asked))
+
+
+@cocotb.test()
+async def selftest_band_move(dut):
+    """Self-tests requested back to back while the ring is ramped to a tracking move: each test that ends passes,
+    the one broken by the move (or requested at it) runs again from the lock after the move, and passes."""
+    name = "selftest_band_move"
+    harness = await cold_start(dut, "tt", 2)
+    if check_lock(name, harness) is None:
+        return
+    await settle(harness)
+    model, start, coarse = harness.parameters, len(harness.slots), harness.slots[-1].coarse
+    slew = 0.5 / 64 * model.fine / model.ring_period(64, 32, 0)
+    stop = {"slot": None}
+
+    def scale(index):
+        end = index if stop["slot"] is None else stop["slot"]
+        return 1.0 + slew * max(0, end - start)
+    harness.conditions.scale = scale
+    asked = ask_selftest(harness, 2)
+    moved = None
+    for _ in range(TRACK_SLOTS):
+        slot = await harness.step()
+        if slot.coarse != coarse:
+            moved = slot
+            break
+        if slot.index > asked + 1 and not slot.test_busy:
+            asked = ask_selftest(harness, 2)
+    stop["slot"] = len(harness.slots)
+    if moved is None:
+        record(name, "band move up", False, "no move")
+        return
+    ramp = harness.slots[start:moved.index]
+    results = [slot for slot in ramp if slot.test_pass and not harness.slots[slot.index - 1].test_pass]
+    figure(name, "tests_before_move", len(results))
+    record(name, "every test before the move passed", results and not any(slot.test_fail for slot in ramp),
+           f"{len(results)} passes")
+    running = moved.test_busy
+    if not running:
+        asked = ask_selftest(harness, 2)
+    locked = await harness.run(COLD_SLOTS, until=lambda slot: slot.locked)
+    if locked is None or not locked.locked:
+        record(name, "locked again after the move", False)
+        return
+    record(name, "move through ACQUIRE, no search", all(slot.state == "ACQUIRE" for slot in
+                                                        harness.slots[moved.index:locked.index]))
+    await selftest_result(name, harness, locked, moved.index if running else asked + 1,
+                          "from the move through its relock" if running else "from a request at the move",
+                          "after the lock that follows the move")
+    figure(name, "broken_by_move", int(running))
+
+
+@cocotb.test()
+async def selftest_repeat(dut):
+    """A second request while busy is not taken: the test ends when the first request set it to. A request after
+    the result clears it, and the test runs again."""
+    name = "selftest_repeat"
+    harness = await cold_start(dut, "tt", 2)
+    if check_lock(name, harness) is None:
+        return
+    await settle(harness)
+    asked = ask_selftest(harness, 2)
+    await harness.run(40)
+    ask_selftest(harness, 2)
+    await harness.run(1)
+    end = await selftest_result(name, harness, harness.slots[asked + 1], asked + 1,
+                                "from the first request through the second", "after the first request")
+    again = ask_selftest(harness, 2)
+    await harness.run(TEST_CYCLES + 4)
+    cleared = harness.slots[again + 1]
+    record(name, "a request after the result clears it", cleared.test_busy and not cleared.test_pass
+           and not cleared.test_fail, f"busy {cleared.test_busy}, pass {cleared.test_pass}")
+    record(name, "and passes again", harness.slots[again + TEST_CYCLES].test_pass and end.test_pass)
+
+
+@cocotb.test()
+async def selftest_loss(dut):
+    """The ring stepped 3 % fast ten cycles into a test: the flags of the test windows reach nothing, the normal
+    window that judges them flags up, the loss of lock in frequency follows with a search, and the test runs again
+    from the new lock, with no result before."""
+    name = "selftest_loss"
+    step = {"slot": None}
+    conditions = Conditions(scale=lambda index: TEST_STEP if step["slot"] is not None and index >= step["slot"]
+                            else 1.0)
+    harness = await cold_start(dut, "tt", 2, conditions)
+    if check_lock(name, harness) is None:
+        return
+    await settle(harness)
+    asked = ask_selftest(harness, 2)
+    step["slot"] = asked + 10
+    await harness.run(TEST_CYCLES + 4)
+    judged = harness.slots[asked + TEST_CYCLES]
+    record(name, "the judging window flags up", judged.monitor_end and judged.monitor_up,
+           f"window end {judged.monitor_end}, up {judged.monitor_up}")
+    record(name, "no window end in the test windows",
+           not any(slot.monitor_end for slot in harness.slots[asked + 2:judged.index]))
+    fell = harness.first(lambda slot: not slot.locked, asked)
+    record(name, "locked falls after the judging window", fell is not None and fell.index > judged.index,
+           f"{fell.index - asked if fell else None} cycles after the request")
+    locked = await harness.run(COLD_SLOTS, until=lambda slot: slot.locked)
+    if locked is None or not locked.locked:
+        record(name, "locked again", False)
+        return
+    record(name, "a search after the loss", any(slot.state == "SEARCH" for slot in harness.slots[judged.index:]))
+    await selftest_result(name, harness, locked, asked + 1, "through the loss and the search")
+    figure(name, "timeline", states_after(harness, asked))
