@@ -3,7 +3,9 @@
 * monitor.sp  ck4 frequency monitor over one 32-cycle reference window
 * ---------------------------------------------------------------------------
 * The logic reads the image monitor_cosim.vvp from the run folder. One run
-* holds one ck4 frequency, fck; the driver sets it and the time step.
+* holds one ck4 frequency, fck; the driver sets it and the time step. With
+* test = 1 the self-test is requested on the second reference rise after
+* rst_n, and the driver sets nlat to its result.
 .include spice/cntfe.sp
 
 * ---------------------------------------------------------------------------
@@ -18,6 +20,8 @@
 .param tclr   = 300p      $ clr falls, before ck4 starts
 .param trst   = 1.5n      $ rst_n rises, between reference edges
 .param sel    = 2         $ ratio 32
+.param test   = 0         $ 1 requests the self-test
+.param ttest  = {tref0+1.5*tref}
 .param cpin   = 0.559f    $ a logic input: one flip-flop D pin
 .param croute = 2f        $ and its route
 .param tstep  = 1p
@@ -25,7 +29,8 @@
 * Reference rises after rst_n up to the first result: two in the
 * synchroniser, one for the first index, one for the first difference, one
 * that starts the count, then the 32 of the window. The rise at tdone ends the
-* window, and the outputs are read half a reference cycle after it.
+* window, and the outputs are read half a reference cycle after it. The
+* self-test's windows of 31 and 33 cycles come first and add 64.
 .param nlat   = 37
 .param tdone  = {tref0+redge/2+nlat*tref}
 .param tread  = {tdone+tref/2}
@@ -52,6 +57,8 @@ cref  ref  0 50f
 * the logic's static controls
 vrst    srst 0 pwl(0 0 {trst} 0 {trst+redge} {vdd})
 rrst    srst rst_n 1k
+vtest   stest 0 pwl(0 0 {ttest} 0 {ttest+redge} {vdd*test} {ttest+tref} {vdd*test} {ttest+tref+redge} 0)
+rtest   stest test 1k
 venable enable 0 {vdd}
 vsel1   sel1 0 {vdd*floor(sel/2)}
 vsel0   sel0 0 {vdd*(sel-2*floor(sel/2))}
@@ -85,16 +92,20 @@ crt0  count0 0 {croute}
 .model in_bridge  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model out_bridge dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
 
-ain [rst_n enable sel1 sel0 ref count7 count6 count5 count4 count3 count2 count1 count0]
-+   [rst_d enable_d sel1_d sel0_d ref_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d]
+ain [rst_n enable test sel1 sel0 ref count7 count6 count5 count4 count3 count2 count1 count0]
++   [rst_d enable_d test_d sel1_d sel0_d ref_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d
++    count0_d]
 +   in_bridge
-alogic [rst_d enable_d sel1_d sel0_d ref_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d]
-+      [done_d up_d down_d total8_d total7_d total6_d total5_d total4_d total3_d total2_d total1_d total0_d
+alogic [rst_d enable_d test_d sel1_d sel0_d ref_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d
++       count0_d]
++      [done_d up_d down_d busy_d pass_d fail_d
++       total8_d total7_d total6_d total5_d total4_d total3_d total2_d total1_d total0_d
 +       error9_d error8_d error7_d error6_d error5_d error4_d error3_d error2_d error1_d error0_d]
 +      monitor
-aout [done_d up_d down_d total8_d total7_d total6_d total5_d total4_d total3_d total2_d total1_d total0_d
+aout [done_d up_d down_d busy_d pass_d fail_d
++     total8_d total7_d total6_d total5_d total4_d total3_d total2_d total1_d total0_d
 +     error9_d error8_d error7_d error6_d error5_d error4_d error3_d error2_d error1_d error0_d]
-+    [done up down total8 total7 total6 total5 total4 total3 total2 total1 total0
++    [done up down busy pass fail total8 total7 total6 total5 total4 total3 total2 total1 total0
 +     error9 error8 error7 error6 error5 error4 error3 error2 error1 error0]
 +    out_bridge
 .model monitor d_cosim simulation="ivlng" delay=1p
@@ -108,6 +119,10 @@ aout [done_d up_d down_d total8_d total7_d total6_d total5_d total4_d total3_d t
 * largest step to 100 steps a cycle of ck4 at +2 % (see its notes).
 .option method=trap rshunt=1e10
 .tran {tstep} {tstop} 0 {tstep}
+
+* usage lines for the cost a transistor and step, in place of a control
+* block, with which the batch run simulated the deck twice
+.option acct
 
 .meas tran vdd_v    param='vdd'
 .meas tran t_done   when v(done)={vdd/2} rise=1
@@ -133,5 +148,8 @@ aout [done_d up_d down_d total8_d total7_d total6_d total5_d total4_d total3_d t
 .meas tran error_v2 find v(error2)  at={tread}
 .meas tran error_v1 find v(error1)  at={tread}
 .meas tran error_v0 find v(error0)  at={tread}
+.meas tran busy_v   find v(busy)    at={tread}
+.meas tran pass_v   find v(pass)    at={tread}
+.meas tran fail_v   find v(fail)    at={tread}
 .meas tran tread_s  param='tread'
 .end

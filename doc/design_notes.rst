@@ -483,6 +483,17 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    acquisition lay several units from the ring's need. The case now writes
    the units that the model's ring needs at the new band, and the same
    faulty sequencer learned a step of 39 units there and failed it.
+7. The first self-test cases of the logic bench failed two checks that
+   were wrong, not the logic. ``selftest_tt_32`` found a window end inside
+   the test, because the normal window in progress may still end on the
+   edge that takes the request, and the check now starts an edge later
+   (``doc/logic.rst`` section 7.1 gives the timing). ``selftest_holdover_break``
+   waited for ``locked`` straight after the gap, which returned at once,
+   because the sequencer sees a missing reference only when it comes back.
+   The case now waits for ``locked`` to fall first. In the monitor
+   testbench a count of window ends on the falling edge raced the loop that
+   reads it there and counted the judging window too early or not at all,
+   so the case checks ``window_end`` in each cycle it reads instead.
 
 8 Loop bench
 ============
@@ -710,6 +721,19 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    tried, but with the logic in, the tighter tolerance lost the operating
    point at ff. The bench now takes 100 steps a cycle (4.9 ps) under trap,
    and all nine runs of the three corners ran through.
+3. The self-test run of the monitor bench first brought the errors of the
+   31 and 33-cycle windows out of the co-simulation through 20 more
+   dac_bridges (a 45-bit output vector). At tt it stopped advancing at
+   144.05 ns, just before the reference rise that ends the 31-cycle window,
+   where the first of those outputs changes: ngspice ran on at full load
+   with no progress for three minutes, at the 4.9 ps step and at 2.45 ps.
+   The same deck without the two buses ran through in 165 s of analysis.
+   The errors now go to the co-simulation's cycle trace, which the driver
+   reads, and only ``busy``, ``pass`` and ``fail`` leave through bridges.
+   A ``.control`` block with ``run`` and ``rusage all``, added for the run's
+   cost, made the batch run simulate the deck twice, and the measures of
+   the second pass, with the logic's own time already at the end, read
+   ``done`` low. The deck now sets ``.option acct`` instead.
 
 
 10 Restart bench

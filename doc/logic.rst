@@ -353,6 +353,28 @@ state                                       standby request                     
 ``ALARM``                                   ``STANDBY``, wake back to ``ALARM``         not watched
 ==========================================  ==========================================  ======================================
 
+The following table gives what a self-test request (section 7.1) does in
+each state. A request waits with ``busy`` high, and the test runs whole from
+the next ``LOCKED``.
+
+==========================================  ==================================================================
+state                                       self-test request
+==========================================  ==================================================================
+``HOLD``, a manual start waiting included   waits through the start
+``SEARCH`` to ``RESUME``                    waits through the calibration
+``LOCKED``                                  runs at once; the result 97 cycles after the request is taken
+``ACQUIRE`` after a restart or band move    waits; a band move or a loss of lock in phase drops a test in
+                                            progress, which runs again
+``STANDBY``, ``WAKE``                       waits; a standby request drops a test in progress
+``REALIGN``                                 waits; a missing reference drops a test in progress
+``ALARM``                                   not taken, and a waiting request is dropped when ``alarm`` rises
+==========================================  ==================================================================
+
+A ``recalibrate`` pulse or a new ``sel`` drops a test in progress too, and
+it runs again after the new start. A judging window that flags sends the
+loop into a search as a loss of lock in frequency, and the test runs again
+after it.
+
 4 Band search
 =============
 
@@ -625,6 +647,76 @@ and 32, and checks the latency, ``total``, ``error`` and both flags over two
 windows, and a counter that starts away from zero. ``doc/blocks.rst`` section
 12 gives the monitor on the transistor cntfe.
 
+7.1 Self-test
+-------------
+
+The self-test checks the monitor's count and flags against known offsets
+while the ring stays locked at its nominal frequency. It is requested by
+writing 1 to ``selftest`` (address 0, bit 5). With the loop in ``LOCKED``
+the monitor counts one window over 31 reference cycles and one over 33, and
+compares each with the nominal count of 32 cycles. Each is off by 1/32 of
+the nominal count (3.1 %, six to eight edges), twice the flag threshold of
+1/64. The 31-cycle window must give ``down`` alone and the 33-cycle window
+``up`` alone. The flags of these two windows stay inside the monitor, so
+neither the status bits, the monitor reading nor the loss-of-lock detector
+sees them, and the test moves no code of the loop.
+
+The normal 32-cycle window after them judges the test. If it is quiet, the
+test ends with ``pass`` or ``fail`` from the two test windows. If it flags,
+the ring itself is off, the loss-of-lock detector acts on that window as on
+any other, and the test runs again once the loop is back in ``LOCKED``, with
+``busy`` still high. The following table gives the timing of a request
+written on reference edge r in ``LOCKED``.
+
+=================================================================  ==============
+event                                                              reference edge
+=================================================================  ==============
+request written, ``selftest`` high                                 r
+``busy`` high, ``pass`` and ``fail`` cleared; a normal window may   r + 1
+still end here
+window in progress dropped, 31-cycle window starts                 r + 2
+31-cycle window ends                                               r + 33
+33-cycle window ends                                               r + 66
+judging window ends: ``busy`` low, ``pass`` or ``fail`` high       r + 98
+=================================================================  ==============
+
+A request taken outside ``LOCKED`` waits with ``busy`` high, and the
+windows start on the edge after ``LOCKED`` begins, so the result comes 97
+cycles after that edge. ``pass`` and ``fail`` are both low after reset and
+from each new request taken until its result. A request while ``busy`` is
+high is not taken, and the test in progress keeps its timing.
+
+While the monitor is disabled (any state but ``LOCKED``, or ``holdover``
+high) a test in progress is dropped with no result and runs again whole
+from the next ``LOCKED``, because a test broken by the loop says nothing
+about the monitor. In ``ALARM`` no lock can come without a new start, so a
+waiting request is dropped when ``alarm`` rises, and a request written
+while it is high is not taken. ``busy``, ``pass`` and ``fail`` then all read
+0, and ``alarm`` gives the reason. The registers run on the reference, so no
+request can be written while it is missing. Section 3.5 gives the request in
+every state.
+
+Through the two test windows the status bits of the monitor (address 8, bits
+4 to 6) and its reading (address 9) keep the last normal window's result,
+and the judging window then sets them as any window does. No window ends
+for 96 cycles after the request is taken, so the loss-of-lock detector gets
+no frequency verdict over that time, while its phase runs stay live. A
+frequency step of more than 1.56 % early in a test is caught by the judging
+window up to 98 cycles after the step, against 64 cycles outside a test.
+A test therefore takes 97 reference cycles (388 ns) in lock.
+
+``tests/test_monitor.py`` runs the self-test in Icarus at ratios 24, 28 and
+32 with ``ck4`` at its nominal frequency, and checks the result's edge, the
+pass, and that no window ends and ``total`` holds through the test windows.
+With ``ck4`` 2 % fast the judging window flags every time, and the test stays
+busy with no result. A disable of 10 cycles within the 33-cycle window
+restarts the test whole, and ``cancel`` (the top's ``alarm``) drops a
+request. A deliberate test bug, ``tests/cases/monitor_up_stuck.patch``, holds
+the over-frequency flag low in a copy of the monitor, and the self-test on it
+must end with ``fail``. Section 10.6 gives the self-test cases of the logic
+bench, and ``doc/blocks.rst`` section 12 the self-test on the transistor
+cntfe.
+
 8 Registers
 ===========
 
@@ -643,6 +735,8 @@ address  field                   bits  reset    meaning
 0        ``recalibrate``         3     0        write 1 to restart from ``HOLD`` (reads 0)
 0        ``manual``              4     0        start from registers 10 to 14 instead of
                                                 the calibration
+0        ``selftest``            5     0        write 1 to request the monitor's
+                                                self-test (reads 0, section 7.1)
 1        ``ki_acquire``          5:0   12       integral step while acquiring, 1/64 unit
 2        ``ki_wide``             5:0   2        integral step in the wide gear
 3        ``ki_narrow``           5:0   1        integral step in the narrow gear
@@ -665,6 +759,9 @@ address  field                   bits  reset    meaning
 14       band step               7:0   0        band step in whole fine units, the
                                                 search's or the last learned
 15       state                   3:0   read     sequencer state
+15       self-test busy          4     read     a self-test requested and not yet judged
+15       self-test pass          5     read     the last self-test passed
+15       self-test fail          6     read     the last self-test failed
 =======  ======================  ====  =======  ==========================================
 
 9 Clock-domain crossings
@@ -817,6 +914,8 @@ case                      expected outcome                                      
                           after a ``recalibrate`` pulse with ``manual`` still set
                           (``manual_restart``, same figures)
 ``monitor``               no flag at nominal, ``up`` at +2 %, ``down`` at -2 %       pass
+``selftest_*``            the monitor's self-test in lock at every ratio and         see 10.6
+                          corner and requested in every other state, section 10.6
 ``standby_*``,            requests in every state, section 10.5                      pass
 ``holdover_gap_C_N``,
 ``holdover_moving_C``,

@@ -203,3 +203,122 @@ def test_run_with_another_failed_measure_fails(fake_ngspice, image, tmp_path):
     fake_ngspice(log(figures) + " .meas tran total_v4 find v(total4) at=1.505e-07 failed!\n")
     with pytest.raises(spice.SimulationError, match="total_v4"):
         monitor.measure(TT, tmp_path / "runs", "nominal", 2.0e9)
+
+
+# ---------------------------------------------------------------------------
+# self-test run
+# ---------------------------------------------------------------------------
+HEADER = "# cycle  time_ps  rst_n  valid  edges  done  total  error  up  down  busy  pass  fail  short  long"
+
+
+def trace(cycles=103, short=-8, long=8, short_end=37, long_end=70):
+    """A cycle trace whose test windows end on cycles short_end and long_end (rises 36 and 69 after reset)."""
+    lines = [HEADER]
+    for cycle in range(1, cycles + 1):
+        first = short if cycle >= short_end else 0
+        second = long if cycle >= long_end else 0
+        lines.append(f"{cycle:7d} {(cycle - 1) * 4000 + 520.074:12.3f}      1 1 8 0 0 0 0 0 "
+                     f"1 0 0 {first:6d} {second:5d}")
+    return "\n".join(lines) + "\n"
+
+
+def test_window_errors_at_the_result_rise():
+    assert monitor.window_errors(trace()) == (-8, 8)
+    assert monitor.window_errors(trace(short=-7, long=9)) == (-7, 9)
+    # the result is read on rise 101 after reset, the trace's line 102
+    assert monitor.window_errors(trace(cycles=102)) == (-8, 8)
+
+
+def test_window_errors_take_the_result_rise_not_the_last():
+    text = trace(cycles=110)
+    lines = text.splitlines()
+    lines[105] = lines[105].rsplit(None, 2)[0] + "      0     0"
+    assert monitor.window_errors("\n".join(lines)) == (-8, 8)
+
+
+def test_trace_that_ends_before_the_result_fails():
+    with pytest.raises(spice.SimulationError, match="before the self-test's result"):
+        monitor.window_errors(trace(cycles=101))
+
+
+def line_changed(index, change):
+    def apply(text):
+        lines = text.splitlines()
+        lines[index] = change(lines[index])
+        return "\n".join(lines) + "\n"
+    return apply
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: "", "no header"),
+    (lambda text: text.replace("short", "first"), "no column short"),
+    (line_changed(60, lambda line: line.rsplit(None, 1)[0]), "line 61 of the cycle trace is garbled"),
+    (line_changed(50, lambda line: line.replace(" 8 ", " x ", 1)), "line 51 of the cycle trace is garbled"),
+    (line_changed(50, lambda line: "     51" + line[7:]), "cycle 51, not 50"),
+    (lambda text: text.rstrip()[:-9], "line 104 of the cycle trace is garbled"),
+])
+def test_garbled_or_missing_trace_fails(change, message):
+    with pytest.raises(spice.SimulationError, match=message):
+        monitor.window_errors(change(trace()))
+
+
+def status(busy=0, passed=1, failed=0):
+    figures = samples(256, 0)
+    level = {0: 0.007, 1: 0.693}
+    figures.update(busy_v=level[busy], pass_v=level[passed], fail_v=level[failed])
+    return figures
+
+
+def test_selftest_reads_its_status_and_window_errors():
+    result = monitor.selftest(status(), trace())
+    assert result == monitor.SelfTest(0, 1, 0, -8, 8)
+    assert monitor.selftest_figures(result) == {"selftest_pass": 1, "selftest_short": -8, "selftest_long": 8}
+
+
+@pytest.mark.parametrize("flags", [(1, 0, 0), (0, 0, 1), (0, 1, 1), (1, 1, 0), (0, 0, 0)])
+def test_selftest_pass_needs_a_finished_pass_alone(flags):
+    assert monitor.selftest_figures(monitor.selftest(status(*flags), trace()))["selftest_pass"] == 0
+
+
+@pytest.mark.parametrize("key", ["busy_v", "pass_v", "fail_v"])
+def test_selftest_missing_status_fails(key):
+    figures = status()
+    del figures[key]
+    with pytest.raises(spice.SimulationError, match=key):
+        monitor.selftest(figures, trace())
+
+
+def test_selftest_deck_requests_the_test_and_reads_after_it():
+    body = monitor.body(2.0e9, test=True)
+    params = dict(re.findall(r"(?m)^\.param (\w+)=(\S+)$", body))
+    assert params["test"] == "1"
+    assert params["nlat"] == "101"
+    assert float(params["tstep"]) == pytest.approx(4.9e-12)
+    assert "test" not in dict(re.findall(r"(?m)^\.param (\w+)=(\S+)$", monitor.body(2.0e9)))
+
+
+def test_selftest_run_without_a_trace_fails(fake_ngspice, image, tmp_path):
+    fake_ngspice(log(status()))
+    with pytest.raises(spice.SimulationError, match="no monitor.trace"):
+        monitor.measure_selftest(TT, tmp_path / "runs")
+
+
+def test_bench_fails_at_tt_when_the_selftest_fails(monkeypatch, image, tmp_path, capsys):
+    monkeypatch.setattr(monitor, "measure", lambda at, folder, name, fck: readings()[name])
+    outcome = {"value": monitor.SelfTest(0, 0, 1, -8, 2)}
+    monkeypatch.setattr(monitor, "measure_selftest", lambda at, folder: (
+        outcome["value"], {"minutes": 1.0, "cost_us": 20.0, "devices": 100, "points": 1000}))
+    assert monitor.main(["--corner", "tt", "--out", str(tmp_path)]) == 1
+    printed = capsys.readouterr()
+    assert "selftest_pass = 0" in printed.out
+    assert "the self-test did not pass at tt" in printed.err
+    outcome["value"] = monitor.SelfTest(0, 1, 0, -8, 8)
+    assert monitor.main(["--corner", "tt", "--out", str(tmp_path)]) == 0
+    assert "selftest_pass = 1" in capsys.readouterr().out
+
+
+def test_bench_runs_no_selftest_away_from_tt(monkeypatch, image, tmp_path, capsys):
+    monkeypatch.setattr(monitor, "measure", lambda at, folder, name, fck: readings()[name])
+    monkeypatch.setattr(monitor, "measure_selftest", lambda at, folder: pytest.fail("a self-test at ss"))
+    assert monitor.main(["--corner", "ss", "--out", str(tmp_path)]) == 0
+    assert "selftest" not in capsys.readouterr().out

@@ -4,11 +4,12 @@
 import argparse
 import math
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from lickstart import spice
+from lickstart import loop, spice
 from lickstart.fits import LOGIC_PIN, ROUTE
 
 DECK = spice.ROOT / "benches" / "monitor.sp"
@@ -27,6 +28,12 @@ ERROR_BITS = 10
 
 # The three runs: ck4 at the nominal frequency and 2 % above and below it.
 STEPS = {"nominal": 0.0, "up": 0.02, "down": -0.02}
+
+# The self-test run, at tt only: ck4 at its nominal frequency, the test requested before the first window, and its
+# result read after the windows of 31 and 33 cycles and the normal one that judges them (the deck's nlat).
+SELFTEST_CORNER = "tt"
+SELFTEST_LATENCY = 37 + 31 + 33
+TRACE = "monitor.trace"
 
 # Largest time step: 100 steps a cycle of the fastest clock in the deck, ck4 at +2 %, rounded down to 0.1 ps,
 # 4.9 ps. At 50 steps a cycle (9.8 ps) runs stopped with "Timestep too small" at a step of 1.2e-23 s, an
@@ -76,6 +83,15 @@ def level(figures, key):
     return int(figures[key] > figures["vdd_v"] / 2)
 
 
+@dataclass(frozen=True)
+class SelfTest:
+    busy: int
+    passed: int
+    failed: int
+    short: int      # error of the 31-cycle window against the 32-cycle nominal, edges
+    long: int       # and of the 33-cycle window
+
+
 def reading(figures, name="run"):
     """The monitor's result read after its first window, which must have ended before the read."""
     for key in ("vdd_v", "tread_s"):
@@ -90,6 +106,52 @@ def reading(figures, name="run"):
         raise spice.SimulationError(f"{name}: the monitor gave error {result.error} for total {result.total}, "
                                     f"not the total less {NOMINAL_EDGES}")
     return result
+
+
+def window_errors(text, rises=SELFTEST_LATENCY):
+    """The errors of the 31 and 33-cycle windows from the logic's cycle trace, whose columns short and long hold
+    them from each window's end. The trace has one line a reference rise from the first, which comes before rst_n
+    rises, and must reach the rise rises after it, where the test's result comes."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines or not lines[0].startswith("#"):
+        raise spice.SimulationError("the cycle trace has no header")
+    columns = lines[0].lstrip("#").split()
+    missing = [name for name in ("cycle", "rst_n", "short", "long") if name not in columns]
+    if missing:
+        raise spice.SimulationError(f"the cycle trace has no column {missing[0]}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        try:
+            if len(words) != len(columns):
+                raise ValueError
+            row = {name: float(word) if name == "time_ps" else int(word) for name, word in zip(columns, words)}
+        except ValueError:
+            raise spice.SimulationError(f"line {number} of the cycle trace is garbled: {line.strip()!r}") from None
+        if row["cycle"] != len(rows) + 1:
+            raise spice.SimulationError(f"line {number} of the cycle trace is cycle {row['cycle']}, "
+                                        f"not {len(rows) + 1}")
+        rows.append(row)
+    if len(rows) <= rises:
+        raise spice.SimulationError(f"the cycle trace ends {len(rows) - 1} reference rises after reset, before "
+                                    f"the self-test's result on rise {rises}")
+    result = rows[rises]
+    if result["rst_n"] != 1:
+        raise spice.SimulationError("the cycle trace has rst_n low at the self-test's result")
+    return result["short"], result["long"]
+
+
+def selftest(figures, trace, name="selftest"):
+    """The self-test's status, read with the window that judged it, and the errors of its two windows."""
+    reading(figures, name)
+    short, long = window_errors(trace)
+    return SelfTest(level(figures, "busy_v"), level(figures, "pass_v"), level(figures, "fail_v"), short, long)
+
+
+def selftest_figures(result):
+    """selftest_pass is 1 only for a finished test that passed and did not fail."""
+    return {"selftest_pass": int(result.passed == 1 and result.failed == 0 and result.busy == 0),
+            "selftest_short": result.short, "selftest_long": result.long}
 
 
 # ---------------------------------------------------------------------------
@@ -133,21 +195,47 @@ def check_image():
                                     "run 'make cosim'")
 
 
-def body(fck):
-    return spice.deck(DECK, {"fck": f"{fck:.9g}", "tstep": f"{STEP_S:.4g}", "sel": SELECT,
-                             "cpin": f"{LOGIC_PIN:.4g}", "croute": ROUTE})
+def body(fck, test=False):
+    params = {"fck": f"{fck:.9g}", "tstep": f"{STEP_S:.4g}", "sel": SELECT, "cpin": f"{LOGIC_PIN:.4g}",
+              "croute": ROUTE}
+    if test:
+        params.update(test=1, nlat=SELFTEST_LATENCY)
+    return spice.deck(DECK, params)
 
 
-def measure(at, folder, name, fck):
-    """One run at ck4 frequency fck in its own folder, where d_cosim finds the image and writes its trace."""
+def run(at, folder, name, fck, test=False):
+    """One run at ck4 frequency fck in its own folder, where d_cosim finds the image and writes its trace.
+    Returns its figures, the deck body and its wall seconds."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     # ngspice lowers the case of sim_args, and d_cosim opens files from the run folder
     link = folder / IMAGE.name
     link.unlink(missing_ok=True)
     link.symlink_to(IMAGE.resolve())
-    log = spice.run(body(fck), folder, f"monitor_{name}", at, title=f"monitor bench, ck4 at {fck / 1e9:.3f} GHz")
-    return reading(spice.values(log, optional=("t_done",)), name)
+    text = body(fck, test)
+    began = time.monotonic()
+    log = spice.run(text, folder, f"monitor_{name}", at, title=f"monitor bench, ck4 at {fck / 1e9:.3f} GHz"
+                    + (", self-test" if test else ""))
+    return spice.values(log, optional=("t_done",)), log, text, time.monotonic() - began
+
+
+def measure(at, folder, name, fck):
+    return reading(run(at, folder, name, fck)[0], name)
+
+
+def measure_selftest(at, folder):
+    """The self-test run, with its wall minutes and its cost a transistor and step from ngspice's usage."""
+    values, log, text, seconds = run(at, folder, "selftest", F_NOMINAL, test=True)
+    trace = Path(folder) / "selftest" / TRACE
+    if not trace.is_file():
+        raise spice.SimulationError(f"selftest: the logic wrote no {TRACE}")
+    result = selftest(values, trace.read_text())
+    try:
+        count = loop.devices(text, Path(folder) / "selftest")
+        cost, points = loop.cost(log, count)
+    except loop.LoopError as error:
+        raise spice.SimulationError(f"selftest: {error}") from None
+    return result, {"minutes": seconds / 60, "cost_us": cost * 1e6, "devices": count, "points": points}
 
 
 # ---------------------------------------------------------------------------
@@ -163,8 +251,11 @@ def main(argv=None):
         at = spice.corner(args.corner, args.at)
         check_image()
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            # the longest run first
+            test = pool.submit(measure_selftest, at, args.out) if at.name == SELFTEST_CORNER else None
             jobs = {name: pool.submit(measure, at, args.out, name, fck) for name, fck in sources.items()}
             readings = {name: job.result() for name, job in jobs.items()}
+            tested = test.result() if test else None
         result = figures(readings, sources)
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"monitor: {error}", file=sys.stderr)
@@ -173,6 +264,19 @@ def main(argv=None):
     print(f"# three runs at {at.label}, schematic, time step {STEP_S * 1e12:.1f} ps")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    if tested is None:
+        return 0
+
+    outcome, cost = tested
+    print(f"# self-test run at {at.label}, schematic: busy {outcome.busy}, pass {outcome.passed}, "
+          f"fail {outcome.failed}; {cost['minutes']:.2f} minutes, {cost['cost_us']:.2f} us a transistor and step "
+          f"({cost['devices']} transistors, {cost['points']} accepted steps)")
+    for name, value in selftest_figures(outcome).items():
+        print(f"{name} = {value}")
+    if not selftest_figures(outcome)["selftest_pass"]:
+        print(f"monitor: the self-test did not pass at {at.name} (busy {outcome.busy}, pass {outcome.passed}, "
+              f"fail {outcome.failed}, window errors {outcome.short} and {outcome.long} edges)", file=sys.stderr)
+        return 1
     return 0
 
 
