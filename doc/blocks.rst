@@ -273,8 +273,9 @@ returned from its farthest stray state at every corner.
 under the frequency monitor logic (``doc/logic.rst`` section 7) in d_cosim.
 The image ``build/cosim/monitor_cosim.vvp`` holds the three logic modules
 under ``benches/cosim/monitor_cosim.sv``, with one input vector (``rst_n``,
-``enable``, ``sel``, the reference and ``count[7:0]``) and one output vector
-(``done``, ``up``, ``down``, ``total`` and ``error``).
+``enable``, the self-test request ``test``, ``sel``, the reference and
+``count[7:0]``) and one output vector (``done``, ``up``, ``down``, the
+self-test's ``busy``, ``pass`` and ``fail``, ``total`` and ``error``).
 
 * ``ck4`` comes from a pulse source with 15 ps edges behind 100 ohm, as in the
   cntfe bench. The reference has 25 ps edges behind 50 ohm with 50 fF on its
@@ -316,6 +317,47 @@ minutes of the bench                            2.8            3.4            2.
 A window at 2.0, 2.04 and 1.96 GHz holds 256, 261.12 and 250.88 edges, so
 every total is the exact count rounded either way. Each run took 80 to 110 s
 of ngspice analysis on one thread.
+
+At tt a fourth run requests the monitor's self-test (``doc/logic.rst``
+section 7.1) with ``ck4`` at 2.0 GHz and the same transistor cntfe. The
+request covers the second reference rise after reset, the windows of 31
+and 33 cycles follow the first count, and the outputs are read after the
+101st rise, which ends the normal window that judges them. The errors of
+the two test windows are taken inside the co-simulation and written to its
+cycle trace (``monitor.trace`` in the run folder), from which the driver
+reads them, because bridged out they stopped the run (design notes,
+frequency monitor 3). The driver prints ``selftest_pass``, 1 when the test
+ended with ``pass`` alone, and ``selftest_short`` and ``selftest_long``, the
+two windows' errors in ``ck4`` edges. The bench fails at tt when
+``selftest_pass`` is 0, since no row of the limits holds it. The other
+corners run the three runs alone.
+
+The following table gives the self-test run from the schematic, in ngspice
+with the ASAP7 models, in ``python3 -m lickstart.benches.monitor --corner tt
+--out build/runs/monitor_tt`` on b8f3037 (2026-12-23). The three other runs
+of that bench gave the figures of the table above at tt, unchanged, and so
+did the bench at ff on the same commit, which runs no self-test. ss was not
+run again. A run of
+the self-test alone at half the step (2.45 ps) gave the same status and
+errors, in 177 386 accepted steps and 4.8 minutes.
+
+==============================================  =============
+figure                                          tt
+==============================================  =============
+``busy``, ``pass``, ``fail`` at the read        0, 1, 0
+``selftest_pass``                               1
+error of the 31-cycle window (edges)            -8
+error of the 33-cycle window (edges)            8
+total of the judging window (edges)             256
+wall time of the run (minutes)                  3.23
+accepted steps                                  94 665
+cost a transistor and step (us), 118 devices    17.3
+==============================================  =============
+
+A window of 31 or 33 cycles at 2.0 GHz holds 248 or 264 edges, so each
+error is exact against the nominal 256. The whole bench at tt took 3.5
+minutes of wall time and 6.6 minutes of processor time on two ngspice
+processes, against 2.8 minutes for the three runs alone.
 
 13 Loop bench
 ============

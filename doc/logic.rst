@@ -28,7 +28,8 @@ module                   function
 ``lickstart_filter``     proportional-integral filter with its gear shift
 ``lickstart_lock``       loss-of-lock detector
 ``lickstart_edges``      cntfe's Johnson word synchronised, ck4 edges per cycle
-``lickstart_monitor``    ck4 frequency over windows of 32 reference cycles
+``lickstart_monitor``    ck4 frequency over windows of 32 reference cycles, and its
+                         self-test
 ``lickstart_holdover``   missing-reference detector in the ``clk_div`` domain
 ``lickstart_registers``  register block
 ``lickstart_sync``       two-flop synchroniser
@@ -914,7 +915,7 @@ case                      expected outcome                                      
                           after a ``recalibrate`` pulse with ``manual`` still set
                           (``manual_restart``, same figures)
 ``monitor``               no flag at nominal, ``up`` at +2 %, ``down`` at -2 %       pass
-``selftest_*``            the monitor's self-test in lock at every ratio and         see 10.6
+``selftest_*``            the monitor's self-test in lock at every ratio and         pass
                           corner and requested in every other state, section 10.6
 ``standby_*``,            requests in every state, section 10.5                      pass
 ``holdover_gap_C_N``,
@@ -1176,3 +1177,69 @@ tt the restart's first narrow gear, at 16.7 units against 56.0 before the move, 
 the written one. A trial build without the clearing of the move by
 ``recalibrate`` learned a step of 39 units there and failed the case. A cold
 start would not show it, because its own first narrow gear clears the move.
+
+10.6 Self-test
+--------------
+
+The self-test cases (``selftest_*`` in ``lickstart/benches/logic_cases.py``)
+request the monitor's self-test (section 7.1) in lock and in every other
+state. Each case that ends in lock checks that ``busy`` stays high with no
+result from the cycle after the request until the result, that the result is
+a pass 97 cycles after the request reaches the monitor or after ``LOCKED``
+begins, that the loop stays in ``LOCKED`` on one coarse code through the test
+and after it, and that register 15 then reads pass with the state ``LOCKED``
+and ``CONTROL`` bit 5 reads 0. The following table gives the cases and their
+outcome in the logic bench run of b8f3037 (``python3 -m lickstart.benches.logic
+--workers 2``, 2026-12-23, around the model at each corner). The whole bench
+gave 128 cases with 847 checks, ``failures = 0`` and the 16 listed misses of
+section 10.4, in 2.5 minutes of wall time and 4.8 minutes of processor time.
+The 20 self-test cases made 139 checks, and every one passed.
+
+==============================  ==============================================  ==============================================  ======
+case                            request                                         expected outcome                                result
+==============================  ==============================================  ==============================================  ======
+``selftest_C_N``                in lock after a cold start at ratio N = 24,     no result before it, busy for 97 cycles, then   pass
+                                28, 32 and corner C = tt, ss, ff                pass; no window end and no monitor flag in the
+                                                                                test windows, the judging window quiet
+``selftest_search``             50 cycles into the cold start's ``SEARCH``      busy through the calibration, pass 97 cycles    pass
+                                                                                after ``LOCKED`` begins
+``selftest_acquire``            six cycles into the cold start's first          the same                                        pass
+                                ``ACQUIRE``
+``selftest_standby``            while resting in ``STANDBY``                    busy through standby and the wake, then the     pass
+                                                                                test from the next ``LOCKED``
+``selftest_standby_break``      standby requested 40 cycles into a test and     the test dropped with no result, run again      pass
+                                cleared 40 cycles later                         whole after the wake, no search
+``selftest_holdover_break``     40 missing reference cycles from 40 cycles      the same after ``REALIGN``                      pass
+                                into a test
+``selftest_realign``            six cycles into ``REALIGN`` after 40 missing    busy until ``LOCKED``, then the test            pass
+                                reference cycles
+``selftest_manual_hold``        while a manual start waits in ``HOLD`` under    busy until the manual start locks, then the     pass
+                                a standby request                               test
+``selftest_alarm``              50 cycles into the ``SEARCH`` of a cold start   busy until ``alarm`` rises, then busy, pass     pass
+                                with the ring 25 % above the target at its      and fail low; the request in ``ALARM`` not
+                                slowest code, and again in ``ALARM``            taken, register 15 reads ``ALARM`` alone
+``selftest_band_move``          back to back while the ring is ramped to a      every test before the move passes, the one      pass
+                                tracking move                                   broken by the move runs again after the
+                                                                                move's lock and passes
+``selftest_repeat``             again 40 cycles into a test, and again after    the second not taken (the result comes when     pass
+                                its result                                      the first set it), the third clears the
+                                                                                result and passes
+``selftest_loss``               the ring stepped 3 % fast ten cycles into a     no window end in the test windows, the          pass
+                                test                                            judging window flags ``up``, ``locked`` falls
+                                                                                after it and a search follows, the test runs
+                                                                                again from the new lock and passes
+==============================  ==============================================  ==============================================  ======
+
+In ``selftest_search`` the request waited 790 cycles through the
+calibration, and in ``selftest_alarm`` 526 cycles until the alarm dropped
+it. ``selftest_band_move`` passed 19 tests before the move, which broke the
+20th. In ``selftest_loss`` ``locked`` fell 100 cycles after the request, two
+cycles after the judging window flagged, the search locked again 836 cycles
+after the request, and the test passed 97 cycles after that.
+
+The case in which the monitor must fail the test is no case of the bench,
+because it needs a faulty monitor. ``tests/test_monitor.py`` applies the
+deliberate test bug ``tests/cases/monitor_up_stuck.patch`` to a copy of
+``rtl/lickstart_monitor.sv``, which holds the over-frequency flag low, and
+runs the self-test there in Icarus at ratio 32 with ``ck4`` at its nominal
+frequency: it must end with ``busy`` low, ``pass`` low and ``fail`` high.
