@@ -328,8 +328,10 @@ cycle trace (``monitor.trace`` in the run folder), from which the driver
 reads them, because bridged out they stopped the run (design notes,
 frequency monitor 3). The driver prints ``selftest_pass``, 1 when the test
 ended with ``pass`` alone, and ``selftest_short`` and ``selftest_long``, the
-two windows' errors in ``ck4`` edges. The bench fails at tt when
-``selftest_pass`` is 0, since no row of the limits holds it. The other
+two windows' errors in ``ck4`` edges. No row of the limits holds the
+figure, and a ``[[goal]]`` of signoff bounds a figure of the whole run with
+no corner of its own, so the bench itself exits with an error at tt when
+``selftest_pass`` is 0, naming the status and both errors. The other
 corners run the three runs alone.
 
 The following table gives the self-test run from the schematic, in ngspice

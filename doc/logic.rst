@@ -673,17 +673,17 @@ written on reference edge r in ``LOCKED``.
 event                                                              reference edge
 =================================================================  ==============
 request written, ``selftest`` high                                 r
-``busy`` high, ``pass`` and ``fail`` cleared; a normal window may   r + 1
-still end here
+``busy`` high, ``pass`` and ``fail`` cleared                       r + 1
 window in progress dropped, 31-cycle window starts                 r + 2
 31-cycle window ends                                               r + 33
 33-cycle window ends                                               r + 66
 judging window ends: ``busy`` low, ``pass`` or ``fail`` high       r + 98
 =================================================================  ==============
 
-A request taken outside ``LOCKED`` waits with ``busy`` high, and the
-windows start on the edge after ``LOCKED`` begins, so the result comes 97
-cycles after that edge. ``pass`` and ``fail`` are both low after reset and
+A normal window may still end on edge r + 1, and none ends after it until
+the judging window. A request taken outside ``LOCKED`` waits with ``busy``
+high, and the windows start on the edge after ``LOCKED`` begins, so the
+result comes 97 cycles after that edge. ``pass`` and ``fail`` are both low after reset and
 from each new request taken until its result. A request while ``busy`` is
 high is not taken, and the test in progress keeps its timing.
 
