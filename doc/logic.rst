@@ -1243,3 +1243,9 @@ deliberate test bug ``tests/cases/monitor_up_stuck.patch`` to a copy of
 ``rtl/lickstart_monitor.sv``, which holds the over-frequency flag low, and
 runs the self-test there in Icarus at ratio 32 with ``ck4`` at its nominal
 frequency: it must end with ``busy`` low, ``pass`` low and ``fail`` high.
+The same test bug is then applied to a copy of the whole RTL, which is
+built and closed around the model at tt under cocotb as in the logic bench
+(``tests/cases/selftest_fault_case.py``). A cold start locks, the self-test
+is requested through ``CONTROL``, and register 15 must read ``fail`` with
+the state ``LOCKED`` 98 cycles later, with ``locked`` held. On the RTL as it
+is the same case reads ``pass`` and misses both of its result checks.

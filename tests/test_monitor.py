@@ -9,6 +9,8 @@ from pathlib import Path
 import pytest
 from icarus import compile_image, run_case
 
+from lickstart.benches import logic
+
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "lickstart_sync.sv", ROOT / "rtl" / "lickstart_edges.sv",
            ROOT / "rtl" / "lickstart_monitor.sv", ROOT / "tests" / "cases" / "monitor_tb.sv"]
@@ -57,3 +59,24 @@ def test_selftest_fails_with_the_up_flag_stuck_low(tmp_path):
     result = SELFTEST.search(log)
     assert result, f"the self-test printed no result:\n{log}"
     assert result.groups() == ("selftest_r32", "0", "0", "1"), result[0]
+
+
+def test_selftest_of_the_logic_fails_with_the_up_flag_stuck_low(tmp_path, monkeypatch):
+    """The whole logic built with the faulty monitor of FAULT and closed around the model: the self-test requested in
+    lock through the register ends with fail in register 15. On the RTL as it is the same case reads pass."""
+    # cocotb hands the simulator this process's path, where the case module must be found
+    monkeypatch.syspath_prepend(str(ROOT))
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    done = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(FAULT)], capture_output=True, text=True)
+    assert done.returncode == 0, f"the fault does not apply:\n{done.stdout}{done.stderr}"
+    built = logic.build(tmp_path / "run", sorted(rtl.glob("*.sv")))
+    checks = tmp_path / "checks.jsonl"
+    env = {"LICKSTART_MODELS": str(logic.MODELS), "LICKSTART_CHECKS": str(checks)}
+    results = logic.execute(tmp_path / "run", built, "tests.cases.selftest_fault_case", env)
+    found, ran, failed = logic.outcomes(results)
+    assert ran == ["selftest_fault"] and not failed
+    entries, _ = logic.read_checks(checks)
+    assert [entry["check"] for entry in entries] == ["locked", "fail alone at the result",
+                                                     "sequence register: fail, LOCKED", "locked held"]
+    assert all(entry["passed"] for entry in entries), [entry for entry in entries if not entry["passed"]]

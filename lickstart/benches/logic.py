@@ -56,13 +56,13 @@ def sources():
 # ---------------------------------------------------------------------------
 # build and run
 # ---------------------------------------------------------------------------
-def build(out):
-    """The RTL built for Icarus in out/build. Returns that folder."""
+def build(out, files=None):
+    """The RTL, or the files given in its place, built for Icarus in out/build. Returns that folder."""
     from cocotb_tools.runner import get_runner
 
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    get_runner("icarus").build(sources=sources(), hdl_toplevel=TOP, build_dir=out / "build", always=True,
+    get_runner("icarus").build(sources=files or sources(), hdl_toplevel=TOP, build_dir=out / "build", always=True,
                                timescale=("1ps", "1fs"), build_args=["-g2012"], log_file=out / "build.log")
     return out / "build"
 
