@@ -157,9 +157,9 @@ module lickstart_logic (
         .valid   (edges_valid)
     );
 
-    // A self-test runs in tracking only, where the monitor is enabled, and
-    // waits there through every other state. The alarm drops it, because
-    // no lock will follow without a new start.
+    // A self-test runs only in tracking, where the monitor is enabled, and a
+    // request waits through every other state. The alarm drops it, because
+    // no lock follows without a new start.
     lickstart_monitor monitor (
         .clk_ref    (clk_ref),
         .rst_n      (rst_n),
