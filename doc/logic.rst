@@ -1189,10 +1189,11 @@ a pass 97 cycles after the request reaches the monitor or after ``LOCKED``
 begins, that the loop stays in ``LOCKED`` on one coarse code through the test
 and after it, and that register 15 then reads pass with the state ``LOCKED``
 and ``CONTROL`` bit 5 reads 0. The following table gives the cases and their
-outcome in the logic bench run of b8f3037 (``python3 -m lickstart.benches.logic
+outcome in the logic bench run of 145d6f3 (``python3 -m lickstart.benches.logic
 --workers 2``, 2026-12-23, around the model at each corner). The whole bench
 gave 128 cases with 847 checks, ``failures = 0`` and the 16 listed misses of
-section 10.4, in 2.5 minutes of wall time and 4.8 minutes of processor time.
+section 10.4, in 2.5 minutes of wall time and 4.8 minutes of processor time,
+as did the same run of b8f3037.
 The 20 self-test cases made 139 checks, and every one passed.
 
 ==============================  ==============================================  ==============================================  ======
