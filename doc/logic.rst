@@ -28,7 +28,8 @@ module                   function
 ``lickstart_filter``     proportional-integral filter with its gear shift
 ``lickstart_lock``       loss-of-lock detector
 ``lickstart_edges``      cntfe's Johnson word synchronised, ck4 edges per cycle
-``lickstart_monitor``    ck4 frequency over windows of 32 reference cycles
+``lickstart_monitor``    ck4 frequency over windows of 32 reference cycles, and its
+                         self-test
 ``lickstart_holdover``   missing-reference detector in the ``clk_div`` domain
 ``lickstart_registers``  register block
 ``lickstart_sync``       two-flop synchroniser
@@ -353,6 +354,28 @@ state                                       standby request                     
 ``ALARM``                                   ``STANDBY``, wake back to ``ALARM``         not watched
 ==========================================  ==========================================  ======================================
 
+The following table gives what a self-test request (section 7.1) does in
+each state. A request waits with ``busy`` high, and the test runs whole from
+the next ``LOCKED``.
+
+==========================================  ==================================================================
+state                                       self-test request
+==========================================  ==================================================================
+``HOLD``, a manual start waiting included   waits through the start
+``SEARCH`` to ``RESUME``                    waits through the calibration
+``LOCKED``                                  runs at once; the result 97 cycles after the request is taken
+``ACQUIRE`` after a restart or band move    waits; a band move or a loss of lock in phase drops a test in
+                                            progress, which runs again
+``STANDBY``, ``WAKE``                       waits; a standby request drops a test in progress
+``REALIGN``                                 waits; a missing reference drops a test in progress
+``ALARM``                                   not taken, and a waiting request is dropped when ``alarm`` rises
+==========================================  ==================================================================
+
+A ``recalibrate`` pulse or a new ``sel`` drops a test in progress too, and
+it runs again after the new start. A judging window that flags sends the
+loop into a search as a loss of lock in frequency, and the test runs again
+after it.
+
 4 Band search
 =============
 
@@ -625,6 +648,76 @@ and 32, and checks the latency, ``total``, ``error`` and both flags over two
 windows, and a counter that starts away from zero. ``doc/blocks.rst`` section
 12 gives the monitor on the transistor cntfe.
 
+7.1 Self-test
+-------------
+
+The self-test checks the monitor's count and flags against known offsets
+while the ring stays locked at its nominal frequency. It is requested by
+writing 1 to ``selftest`` (address 0, bit 5). With the loop in ``LOCKED``
+the monitor counts one window over 31 reference cycles and one over 33, and
+compares each with the nominal count of 32 cycles. Each is off by 1/32 of
+the nominal count (3.1 %, six to eight edges), twice the flag threshold of
+1/64. The 31-cycle window must give ``down`` alone and the 33-cycle window
+``up`` alone. The flags of these two windows stay inside the monitor, so
+neither the status bits, the monitor reading nor the loss-of-lock detector
+sees them, and the test moves no code of the loop.
+
+The normal 32-cycle window after them judges the test. If it is quiet, the
+test ends with ``pass`` or ``fail`` from the two test windows. If it flags,
+the ring itself is off, the loss-of-lock detector acts on that window as on
+any other, and the test runs again once the loop is back in ``LOCKED``, with
+``busy`` still high. The following table gives the timing of a request
+written on reference edge r in ``LOCKED``.
+
+=================================================================  ==============
+event                                                              reference edge
+=================================================================  ==============
+request written, ``selftest`` high                                 r
+``busy`` high, ``pass`` and ``fail`` cleared                       r + 1
+window in progress dropped, 31-cycle window starts                 r + 2
+31-cycle window ends                                               r + 33
+33-cycle window ends                                               r + 66
+judging window ends: ``busy`` low, ``pass`` or ``fail`` high       r + 98
+=================================================================  ==============
+
+A normal window may still end on edge r + 1, and none ends after it until
+the judging window. A request taken outside ``LOCKED`` waits with ``busy``
+high, and the windows start on the edge after ``LOCKED`` begins, so the
+result comes 97 cycles after that edge. ``pass`` and ``fail`` are both low after reset and
+from each new request taken until its result. A request while ``busy`` is
+high is not taken, and the test in progress keeps its timing.
+
+While the monitor is disabled (any state but ``LOCKED``, or ``holdover``
+high) a test in progress is dropped with no result and runs again whole
+from the next ``LOCKED``, because a test broken by the loop says nothing
+about the monitor. In ``ALARM`` no lock can come without a new start, so a
+waiting request is dropped when ``alarm`` rises, and a request written
+while it is high is not taken. ``busy``, ``pass`` and ``fail`` then all read
+0, and ``alarm`` gives the reason. The registers run on the reference, so no
+request can be written while it is missing. Section 3.5 gives the request in
+every state.
+
+Through the two test windows the status bits of the monitor (address 8, bits
+4 to 6) and its reading (address 9) keep the last normal window's result,
+and the judging window then sets them as any window does. No window ends
+for 96 cycles after the request is taken, so the loss-of-lock detector gets
+no frequency verdict over that time, while its phase runs stay live. A
+frequency step of more than 1.56 % early in a test is caught by the judging
+window up to 98 cycles after the step, against 64 cycles outside a test.
+A test therefore takes 97 reference cycles (388 ns) in lock.
+
+``tests/test_monitor.py`` runs the self-test in Icarus at ratios 24, 28 and
+32 with ``ck4`` at its nominal frequency, and checks the result's edge, the
+pass, and that no window ends and ``total`` holds through the test windows.
+With ``ck4`` 2 % fast the judging window flags every time, and the test stays
+busy with no result. A disable of 10 cycles within the 33-cycle window
+restarts the test whole, and ``cancel`` (the top's ``alarm``) drops a
+request. A deliberate test bug, ``tests/cases/monitor_up_stuck.patch``, holds
+the over-frequency flag low in a copy of the monitor, and the self-test on it
+must end with ``fail``. Section 10.6 gives the self-test cases of the logic
+bench, and ``doc/blocks.rst`` section 12 the self-test on the transistor
+cntfe.
+
 8 Registers
 ===========
 
@@ -643,6 +736,8 @@ address  field                   bits  reset    meaning
 0        ``recalibrate``         3     0        write 1 to restart from ``HOLD`` (reads 0)
 0        ``manual``              4     0        start from registers 10 to 14 instead of
                                                 the calibration
+0        ``selftest``            5     0        write 1 to request the monitor's
+                                                self-test (reads 0, section 7.1)
 1        ``ki_acquire``          5:0   12       integral step while acquiring, 1/64 unit
 2        ``ki_wide``             5:0   2        integral step in the wide gear
 3        ``ki_narrow``           5:0   1        integral step in the narrow gear
@@ -665,6 +760,9 @@ address  field                   bits  reset    meaning
 14       band step               7:0   0        band step in whole fine units, the
                                                 search's or the last learned
 15       state                   3:0   read     sequencer state
+15       self-test busy          4     read     a self-test requested and not yet judged
+15       self-test pass          5     read     the last self-test passed
+15       self-test fail          6     read     the last self-test failed
 =======  ======================  ====  =======  ==========================================
 
 9 Clock-domain crossings
@@ -817,6 +915,8 @@ case                      expected outcome                                      
                           after a ``recalibrate`` pulse with ``manual`` still set
                           (``manual_restart``, same figures)
 ``monitor``               no flag at nominal, ``up`` at +2 %, ``down`` at -2 %       pass
+``selftest_*``            the monitor's self-test in lock at every ratio and         pass
+                          corner and requested in every other state, section 10.6
 ``standby_*``,            requests in every state, section 10.5                      pass
 ``holdover_gap_C_N``,
 ``holdover_moving_C``,
@@ -1077,3 +1177,76 @@ tt the restart's first narrow gear, at 16.7 units against 56.0 before the move, 
 the written one. A trial build without the clearing of the move by
 ``recalibrate`` learned a step of 39 units there and failed the case. A cold
 start would not show it, because its own first narrow gear clears the move.
+
+10.6 Self-test
+--------------
+
+The self-test cases (``selftest_*`` in ``lickstart/benches/logic_cases.py``)
+request the monitor's self-test (section 7.1) in lock and in every other
+state. Each case that ends in lock checks that ``busy`` stays high with no
+result from the cycle after the request until the result, that the result is
+a pass 97 cycles after the request reaches the monitor or after ``LOCKED``
+begins, that the loop stays in ``LOCKED`` on one coarse code through the test
+and after it, and that register 15 then reads pass with the state ``LOCKED``
+and ``CONTROL`` bit 5 reads 0. The following table gives the cases and their
+outcome in the logic bench run of 145d6f3 (``python3 -m lickstart.benches.logic
+--workers 2``, 2026-12-23, around the model at each corner). The whole bench
+gave 128 cases with 847 checks, ``failures = 0`` and the 16 listed misses of
+section 10.4, in 2.5 minutes of wall time and 4.8 minutes of processor time,
+as did the same run of b8f3037.
+The 20 self-test cases made 139 checks, and every one passed.
+
+==============================  ==============================================  ==============================================  ======
+case                            request                                         expected outcome                                result
+==============================  ==============================================  ==============================================  ======
+``selftest_C_N``                in lock after a cold start at ratio N = 24,     no result before it, busy for 97 cycles, then   pass
+                                28, 32 and corner C = tt, ss, ff                pass; no window end and no monitor flag in the
+                                                                                test windows, the judging window quiet
+``selftest_search``             50 cycles into the cold start's ``SEARCH``      busy through the calibration, pass 97 cycles    pass
+                                                                                after ``LOCKED`` begins
+``selftest_acquire``            six cycles into the cold start's first          the same                                        pass
+                                ``ACQUIRE``
+``selftest_standby``            while resting in ``STANDBY``                    busy through standby and the wake, then the     pass
+                                                                                test from the next ``LOCKED``
+``selftest_standby_break``      standby requested 40 cycles into a test and     the test dropped with no result, run again      pass
+                                cleared 40 cycles later                         whole after the wake, no search
+``selftest_holdover_break``     40 missing reference cycles from 40 cycles      the same after ``REALIGN``                      pass
+                                into a test
+``selftest_realign``            six cycles into ``REALIGN`` after 40 missing    busy until ``LOCKED``, then the test            pass
+                                reference cycles
+``selftest_manual_hold``        while a manual start waits in ``HOLD`` under    busy until the manual start locks, then the     pass
+                                a standby request                               test
+``selftest_alarm``              50 cycles into the ``SEARCH`` of a cold start   busy until ``alarm`` rises, then busy, pass     pass
+                                with the ring 25 % above the target at its      and fail low; the request in ``ALARM`` not
+                                slowest code, and again in ``ALARM``            taken, register 15 reads ``ALARM`` alone
+``selftest_band_move``          back to back while the ring is ramped to a      every test before the move passes, the one      pass
+                                tracking move                                   broken by the move runs again after the
+                                                                                move's lock and passes
+``selftest_repeat``             again 40 cycles into a test, and again after    the second not taken (the result comes when     pass
+                                its result                                      the first set it), the third clears the
+                                                                                result and passes
+``selftest_loss``               the ring stepped 3 % fast ten cycles into a     no window end in the test windows, the          pass
+                                test                                            judging window flags ``up``, ``locked`` falls
+                                                                                after it and a search follows, the test runs
+                                                                                again from the new lock and passes
+==============================  ==============================================  ==============================================  ======
+
+In ``selftest_search`` the request waited 790 cycles through the
+calibration, and in ``selftest_alarm`` 526 cycles until the alarm dropped
+it. ``selftest_band_move`` passed 19 tests before the move, which broke the
+20th. In ``selftest_loss`` ``locked`` fell 100 cycles after the request, two
+cycles after the judging window flagged, the search locked again 836 cycles
+after the request, and the test passed 97 cycles after that.
+
+The case in which the monitor must fail the test is no case of the bench,
+because it needs a faulty monitor. ``tests/test_monitor.py`` applies the
+deliberate test bug ``tests/cases/monitor_up_stuck.patch`` to a copy of
+``rtl/lickstart_monitor.sv``, which holds the over-frequency flag low, and
+runs the self-test there in Icarus at ratio 32 with ``ck4`` at its nominal
+frequency: it must end with ``busy`` low, ``pass`` low and ``fail`` high.
+The same test bug is then applied to a copy of the whole RTL, which is
+built and closed around the model at tt under cocotb as in the logic bench
+(``tests/cases/selftest_fault_case.py``). A cold start locks, the self-test
+is requested through ``CONTROL``, and register 15 must read ``fail`` with
+the state ``LOCKED`` 98 cycles later, with ``locked`` held. On the RTL as it
+is the same case reads ``pass`` and misses both of its result checks.
