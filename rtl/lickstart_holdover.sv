@@ -24,6 +24,14 @@ module lickstart_holdover (
         if (!rst_n) toggle <= 1'b0;
         else        toggle <= ~toggle;
 
+    // The arm is a decode of the sequencer's state, so it is registered in
+    // clk_ref before its synchroniser to keep decode glitches out of it.
+    logic arm_ref;
+
+    always_ff @(posedge clk_ref or negedge rst_n)
+        if (!rst_n) arm_ref <= 1'b0;
+        else        arm_ref <= arm;
+
     // -----------------------------------------------------------------------
     // Divided domain
     // -----------------------------------------------------------------------
@@ -43,7 +51,7 @@ module lickstart_holdover (
     lickstart_sync arm_sync (
         .clk   (clk_div),
         .rst_n (rst_n),
-        .d     (arm),
+        .d     (arm_ref),
         .q     (armed)
     );
 

@@ -95,7 +95,7 @@ module lickstart_logic (
     // -----------------------------------------------------------------------
     // Registers
     // -----------------------------------------------------------------------
-    assign status = {1'b0, monitor_done, monitor_down, monitor_up, narrow, alarm, holdover, locked};
+    assign status = {1'b0, monitor_done, monitor_down, monitor_up, narrow, alarm, holdover_ref, locked};
 
     always_comb
         if (monitor_error > 10'sd127)
