@@ -49,7 +49,7 @@ $(BUILD)/cosim/monitor_cosim.vvp: $(MONITOR)
 # checks and benches
 # ---------------------------------------------------------------------------
 .PHONY: restart ratios band-move
-.PHONY: check acquisition lock lock-full ring gate duty monitor logic model model-parameters position crossings crossing-runs
+.PHONY: check acquisition lock lock-full ring gate duty monitor logic flow flow-image model model-parameters position crossings crossing-runs
 
 check: netlists cosim
 	$(PYTHON) -m pytest -q tests
@@ -67,6 +67,18 @@ lock-full: netlists cosim
 
 logic:
 	$(PYTHON) -m lickstart.benches.logic --out $(BUILD)/runs/logic
+
+# The stock ORFS flow of the logic from rtl/ with flow/config.mk and its SDC,
+# and the routed logic drawn from its final GDS
+FLOW_CORES ?= 3
+FLOW_GDS   := $(BUILD)/runs/flow/orfs/results/asap7/lickstart_logic/base/6_final.gds
+
+flow:
+	$(PYTHON) -m lickstart.benches.flow --cores $(FLOW_CORES) --out $(BUILD)/runs/flow
+
+flow-image:
+	$(if $(PYTHON_EXE),,$(error PYTHON_EXE names no Python with the klayout module))
+	$(PYTHON_EXE) -m lickstart.flow_image $(FLOW_GDS) doc/img/logic_routed.png
 
 ring: netlists
 	$(PYTHON) -m lickstart.benches.ring --corner $(CORNER) --out $(BUILD)/runs/ring_$(CORNER)

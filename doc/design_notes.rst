@@ -919,3 +919,22 @@ them come from schematic simulation in ngspice with the ASAP7 models.
    test current's period change falls by up to 11 % at ss (6 % at tt)
    from the first to the second half of 60 cycles. The difference is stated
    in ``doc/model.rst`` section 8.3, and the model is not changed.
+
+13 Logic flow
+=============
+
+1. The first SDC bounded the toggle's crossing into ``clk_div`` with a
+   ``set_max_delay`` of half a period beside the asynchronous clock groups
+   of ``clk_ref`` and ``clk_div``. OpenSTA found no path for it, because a
+   clock group cuts a path ahead of any path delay, so no crossing was timed.
+   The crossings are now timed through ``clk_div_lock``, a second clock on
+   the ``clk_div`` port for the divided clock in lock, created once the tree
+   is built and physically exclusive with ``clk_div``. It gives the toggle
+   its half-cycle check and carries the other crossings' bounds
+   (``doc/logic.rst`` section 11.1).
+2. The first routed run stopped in the final report with STA-0562, because
+   the flow's OpenSTA has no ``-corner`` on ``report_worst_slack``. Its log
+   stayed behind, and a second ``make`` took the report as done and left the
+   corner file empty. Each corner's slack is now read from ``report_checks
+   -scenes CORNER -format slack_only`` over every path group, and the flow
+   bench empties its work folder before each run.

@@ -669,3 +669,45 @@ of d2c6cb2 (``doc/logic.rst`` sections 10.4 and 10.5, model figures).
        (``logic_supply_step``), and the 0.5 % ring shifts over a restart
        (``logic_ring_shift``). The operating limits are not restated here
 
+
+6 Review of the logic's constraints
+===================================
+
+The logic had no constraints when it was reviewed after the release of
+623402a. The finding below is repaired in the RTL and the logic's SDC, and
+shown by the flow bench and the logic bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R28
+     - ``holdover_arm`` reached the ``clk_div`` domain from a combinational
+       decode of the sequencer's state, so a glitch of the decode could be
+       sampled by its synchroniser, and the holdover bit of the status
+       register was read from the ``clk_div`` domain through the register
+       read mux. No constraints existed for the logic.
+     - low
+     - The arm is registered in ``clk_ref`` (``detector.arm_ref``) before
+       ``detector.arm_sync``, and the status bit is read from the
+       synchronised ``holdover_ref``. ``flow/lickstart_logic.sdc`` declares
+       ``clk_div`` asynchronous to ``clk_ref``, times the falling-edge
+       samples over their half period and bounds every crossing of
+       ``doc/logic.rst`` section 9 through ``clk_div_lock``, the divided
+       clock in lock. The ``holdover`` port is stated as asynchronous
+       (``doc/logic.rst`` sections 9 and 11.1).
+     - Flow bench (``flow_routing`` and the four slack rows) on the stock
+       ORFS flow at its slow and fast corners; the whole logic bench around
+       the model.
+     - repaired: in the flow bench's run of 1b0bd57 (``make flow``,
+       2026-12-23, routed netlist of the stock flow) no routing violation,
+       setup slack 194.62 and 224.29 ps and hold slack 35.38 and 19.14 ps
+       (slow, fast); the whole logic bench at e05a5cc printed
+       ``failures = 0`` with the same 16 listed misses and every check's
+       outcome and figure as at 636bd04 (model figures)

@@ -654,8 +654,9 @@ address  field                   bits  reset    meaning
                                                 gear (the gear-shift count)
 7        ``fine_gain``           7:0   64       fine units of one ck4 edge in a 128-cycle
                                                 count at ratio 32, in 1/16 unit
-8        status                  6:0   read     locked, holdover, alarm, narrow, monitor
-                                                up, monitor down, monitor result valid
+8        status                  6:0   read     locked, holdover (synchronised to
+                                                ``clk_ref``), alarm, narrow, monitor up,
+                                                monitor down, monitor result valid
 9        monitor reading         7:0   read     last window's count less the nominal,
                                                 signed, in ck4 edges
 10       ``coarse``              6:0   64       coarse code
@@ -679,13 +680,20 @@ instance                            signal                     from, to         
 ``counter.count_sync``              ``count[7:0]``             ck4, clk_ref      Johnson word, one bit changes per
                                                                                  edge
 ``detector.toggle_sync``            reference toggle           clk_ref, clk_div  toggles on the falling edge
-``detector.arm_sync``               holdover arm               clk_ref, clk_div  level
+``detector.arm_sync``               holdover arm, registered   clk_ref, clk_div  level
+                                    in ``clk_ref``
 ``detector.holdover_sync``          ``holdover``               clk_div, clk_ref  held eight divided cycles
 ==================================  =========================  ================  =================================
 
-The detector's ``early`` is launched by the reference edge and is sampled on
-the falling edge of ``clk_ref`` half a cycle later, which is a timed path and
-no crossing. The ``holdover`` output is driven from the ``clk_div`` domain.
+The sequencer's arm is a decode of its state, so it is registered in
+``clk_ref`` (``detector.arm_ref``) before its synchroniser, and no glitch of
+the decode can reach the divided domain. The holdover bit of the status
+register is read from ``holdover_ref``, the synchroniser's output, so every
+bit of ``reg_rdata`` comes from the reference domain. The detector's
+``early`` is launched by the reference edge and is sampled on the falling
+edge of ``clk_ref`` half a cycle later, which is a timed path and no
+crossing. The ``holdover`` output is driven from the ``clk_div`` domain and
+is asynchronous to every reader (section 11.1).
 
 10 Verification
 ===============
@@ -1077,3 +1085,135 @@ tt the restart's first narrow gear, at 16.7 units against 56.0 before the move, 
 the written one. A trial build without the clearing of the move by
 ``recalibrate`` learned a step of 39 units there and failed the case. A cold
 start would not show it, because its own first narrow gear clears the move.
+
+11 Flow
+=======
+
+The logic is taken through the stock OpenROAD flow (ORFS) for ASAP7 by the
+flow bench (``python3 -m lickstart.benches.flow``, ``make flow``, bench
+``flow``). It synthesises the same ``rtl/*.sv`` files as the logic bench with
+Yosys's ``read_slang``, under ``flow/config.mk`` and the constraints of
+``flow/lickstart_logic.sdc``, and writes everything under its output folder
+in ``build/``. The bench reads its figures from the flow's own reports, and
+a missing report, corner or line fails it.
+
+11.1 Constraints
+----------------
+
+Times are in ps and capacitances in fF, the units of the ASAP7 Liberty. The
+following table gives the clocks.
+
+================  ======  =========  =====================================================
+clock             port    period     role
+================  ======  =========  =====================================================
+``clk_ref``       clk_ref 4000 ps    reference domain
+``clk_div``       clk_div 4000 ps    divided domain, asynchronous to ``clk_ref``
+``clk_div_lock``  clk_div 4000 ps    the divided clock aligned with the reference in lock,
+                                     created once the clock tree is built, for the
+                                     synchronisers' first stages alone
+================  ======  =========  =====================================================
+
+``clk_ref`` and ``clk_div`` form two asynchronous clock groups, so no path
+between the domains is timed through them. Every crossing of section 9 is
+bounded instead through ``clk_div_lock``, which is physically exclusive with
+``clk_div`` and times nothing inside the divided domain. The reference
+toggle moves on the falling edge of ``clk_ref`` and is sampled by the aligned
+divided edge, so its path to ``detector.toggle_sync`` is timed over half a
+period for setup and hold. The arm (``detector.arm_ref`` to
+``detector.arm_sync``) and ``holdover`` (to ``detector.holdover_sync``) are
+levels, whose launch and sampling edges coincide in lock, so their data path
+is bounded to one period with the clock latency ignored and their hold is not
+checked. cntfe's Johnson word has no clock of the logic, and each bit must
+reach ``counter.count_sync`` within 250 ps, a ck4 period of a 16 GHz ring, so
+that a sample is the old word or the new one. The reset is released with the
+dividers held, so its paths to ``clk_div_lock`` are false. The falling-edge
+samples of ``early`` (``sequencer.decision``, into which synthesis merges
+the filter's sample) and the toggle itself lie in ``clk_ref`` and are timed
+over the half period that the clock's edges give, with no exception.
+
+The clocks carry an uncertainty of 20 ps for setup and 10 ps for hold, and
+every cell and net a derate of 0.95 early and 1.05 late. Inputs are driven by
+``BUFx2_ASAP7_75t_R``, and each output carries 2 fF. The following table
+gives the ports' budgets against ``clk_ref``.
+
+=================================================  ==============  ==============  ==============================================
+ports                                              input delay     output delay    source or load
+=================================================  ==============  ==============  ==============================================
+``rst_n``, ``reg_addr``, ``reg_wdata``,            100 to 1600 ps                  register master clocked on ``clk_ref``
+``reg_write``
+``reg_rdata``, ``locked``, ``alarm``                               0 to 1600 ps    the same master
+``early``                                          20 to 500 ps                    detector's latch, sampled on the falling edge
+``coarse``, ``fine``, ``prop``, ``trim``,                          0 to 1000 ps    analog banks, retimed or settled by the next
+``sel``, ``div4_start``, ``div678_start``,                                         reference edge
+``run_ring``, ``run_div``, ``clr``, ``gate_en``
+``count``                                          asynchronous                    cntfe (ck4), 250 ps to its first stage
+``holdover``                                                       asynchronous    driven from ``clk_div``, 1000 ps to the port
+=================================================  ==============  ==============  ==============================================
+
+11.2 Flow settings
+------------------
+
+Synthesis maps to the slow Liberty (``CORNER = WC``). Placement, the clock
+tree, routing and the final report time the design at two corners at once,
+``CORNERS = slow fast``, with the kit's slow (SS, 0.63 V, 100 C) and fast
+(FF, 0.77 V, 25 C) NLDM libraries, and repair setup and hold against both with
+a margin of 20 ps each. The stock repair inside clock tree synthesis is
+skipped (``SKIP_CTS_REPAIR_TIMING = 1``), and a hook after the tree sets
+``clock_tree_built``, reads the SDC again with the clocks propagated and
+``clk_div_lock`` created, then repairs timing and legalises the placement.
+After routing, a second hook writes each corner's worst setup and hold slack
+over every path group and its power into ``6_corners.rpt`` beside the flow's
+own reports.
+
+The die is 50 by 50 um with a core of 45.68 by 45.68 um inset by 2.16 um, and
+the global placement density is 0.50. Synthesis gave 6581 cells of 813 um²
+(639 flip-flops, 242 um² of them), so the core is about 42 % full after the
+flow's repairs.
+
+11.3 Results
+------------
+
+The following table gives the figures of the run of ``make flow``
+(``python3 -m lickstart.benches.flow --cores 3 --out build/runs/flow``) at
+commit 1b0bd57 on 2026-12-23. They come from the routed netlist of the stock
+flow with the parasitics that OpenRCX extracted from its routing, timed by
+the flow's own OpenSTA.
+
+=====================================  ==========  ==========  =====================
+figure                                 slow        fast        row
+=====================================  ==========  ==========  =====================
+violations after detailed routing      0                       ``flow_routing``
+worst setup slack (ps)                 194.62      224.29      ``slack_slow_setup``,
+                                                               ``slack_fast_setup``
+worst hold slack (ps)                  35.38       19.14       ``slack_slow_hold``,
+                                                               ``slack_fast_hold``
+power, estimate (mW)                   1.31        2.10
+standard-cell area (um²)               872.9
+standard cells                         7660
+=====================================  ==========  ==========  =====================
+
+The detailed router left 1625, 150, 77 and 0 violations after its first four
+passes. The cell count takes in 423 tap cells and 640 tie cells, one at the
+unused set input of each flip-flop, and no filler. The power is OpenSTA's
+estimate from the flow's default switching activity at each corner, not from
+a simulated workload, and serves only as a scale. After the clock tree 79
+endpoints missed hold at one corner or the other, and the repair with its
+20 ps margin inserted 14 hold buffers, and one more after global routing.
+
+The run took 11.6 minutes of wall time and 26.0 processor minutes (user
+1472 s and system 88 s, from ``/usr/bin/time -v``) on 3 threads beside no
+other flow. Detailed routing took 428 s of the 660 s that the steps logged,
+and global routing with its timing repair 57 s. Only the detailed router's
+stock limit of 64 passes bounds it.
+
+11.4 Fault
+----------
+
+The fault ``flow_period_ns`` (``tests/faults/flow_period_ns.patch``) writes
+the clock periods in ns (4.0) in the ps-unit SDC. In a copy of 1b0bd57 with
+the patch applied, the flow bench still routed with no violation, and gave a
+worst setup slack of -3605.11 ps and a hold slack of -126.43 ps at the slow
+corner (-3400.65 and -66.26 ps at the fast one), so ``slack_slow_setup``
+fails. That run took 15.0 minutes of wall time and 34.8 processor minutes,
+most of the extra time in the timing repairs after the tree (97 s) and after
+global routing (193 s), which gave up on all 1353 violating endpoints.

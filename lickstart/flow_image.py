@@ -2,26 +2,23 @@
 # flow_image.py  routed logic drawn from the flow's final GDS
 # ---------------------------------------------------------------------------
 import argparse
-import os
 import sys
 from pathlib import Path
 
-PIXELS = 720
+PIXELS = 480
+
+# routing layers of the ASAP7 GDS (layer/datatype) and their colours
+LAYERS = (
+    ("M3", "30/0", 0x1f77b4),
+    ("M4", "40/0", 0x2ca02c),
+    ("M5", "50/0", 0xff7f0e),
+    ("M6", "60/0", 0x9467bd),
+    ("M7", "70/0", 0x8c564b),
+)
 
 
 class ImageError(RuntimeError):
     pass
-
-
-def layer_file():
-    """The kit's KLayout layer properties under $FLOW_HOME."""
-    home = os.environ.get("FLOW_HOME")
-    if not home:
-        raise ImageError("FLOW_HOME is not set")
-    path = Path(home) / "platforms" / "asap7" / "KLayout" / "asap7.lyp"
-    if not path.is_file():
-        raise ImageError(f"no layer properties at {path}")
-    return path
 
 
 def draw(gds, png, pixels=PIXELS):
@@ -36,8 +33,24 @@ def draw(gds, png, pixels=PIXELS):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(str(gds), True)
-    view.load_layer_props(str(layer_file()))
+    view.set_config("cell-box-visible", "false")
+    index = view.load_layout(str(gds), False)
+    layout = view.cellview(index).layout()
+
+    # routing layers alone, so that the cells' own shapes do not hide the wires
+    found = {(info.layer, info.datatype) for info in layout.layer_infos()}
+    for name, source, colour in LAYERS:
+        layer, datatype = (int(part) for part in source.split("/"))
+        if (layer, datatype) not in found:
+            raise ImageError(f"{gds} has no layer {name} ({source})")
+        properties = lay.LayerPropertiesNode()
+        properties.source = f"{source}@1"
+        properties.name = name
+        properties.fill_color = colour
+        properties.frame_color = colour
+        properties.dither_pattern = 0
+        properties.transparent = True
+        view.insert_layer(view.end_layers(), properties)
     view.max_hier()
     view.zoom_fit()
 
