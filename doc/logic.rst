@@ -1200,6 +1200,13 @@ a simulated workload, and serves only as a scale. After the clock tree 79
 endpoints missed hold at one corner or the other, and the repair with its
 20 ps margin inserted 14 hold buffers, and one more after global routing.
 
+The following figure shows routing layers M3 to M7 of that run's final GDS,
+drawn by ``make flow-image`` (``lickstart/flow_image.py``). The power grid's
+M5 and M6 stripes cross the core, and the pins sit on its edges.
+
+.. image:: img/logic_routed.png
+   :width: 480
+
 The run took 11.6 minutes of wall time and 26.0 processor minutes (user
 1472 s and system 88 s, from ``/usr/bin/time -v``) on 3 threads beside no
 other flow. Detailed routing took 428 s of the 660 s that the steps logged,
@@ -1214,6 +1221,7 @@ the clock periods in ns (4.0) in the ps-unit SDC. In a copy of 1b0bd57 with
 the patch applied, the flow bench still routed with no violation, and gave a
 worst setup slack of -3605.11 ps and a hold slack of -126.43 ps at the slow
 corner (-3400.65 and -66.26 ps at the fast one), so ``slack_slow_setup``
-fails. That run took 15.0 minutes of wall time and 34.8 processor minutes,
-most of the extra time in the timing repairs after the tree (97 s) and after
-global routing (193 s), which gave up on all 1353 violating endpoints.
+fails. That run took 15.0 minutes of wall time and 34.8 processor minutes.
+Most of the extra time went to the clock tree step (97 s against 24 s) and
+global routing (193 s against 57 s), whose timing repairs gave up on all 1353
+violating endpoints.
