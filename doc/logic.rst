@@ -1211,7 +1211,10 @@ The run took 11.6 minutes of wall time and 26.0 processor minutes (user
 1472 s and system 88 s, from ``/usr/bin/time -v``) on 3 threads beside no
 other flow. Detailed routing took 428 s of the 660 s that the steps logged,
 and global routing with its timing repair 57 s. Only the detailed router's
-stock limit of 64 passes bounds it.
+stock limit of 64 passes bounds it. The bench under ``signoff run
+signoff/lickstart.toml --only =spec`` at d093a9d, with that row alone judged,
+printed the same figures in 10.2 minutes (23.5 processor minutes), and
+``flow_routing`` passed.
 
 11.4 Fault
 ----------
