@@ -362,7 +362,7 @@ minutes of wall time and 6.6 minutes of processor time on two ngspice
 processes, against 2.8 minutes for the three runs alone.
 
 13 Loop bench
-============
+=============
 
 ``lickstart/loop.py`` (the ``loop`` bench of signoff, ``make lock`` at tt and
 ``make restart CORNER=<corner> RATIO=<ratio>``) judges the closed loop at one

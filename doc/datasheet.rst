@@ -117,7 +117,7 @@ address  name                 bits  reset  access  description
 0        ``standby``          2     0      RW      standby request
 0        ``recalibrate``      3     0      W1      restart from ``HOLD``, clears itself and reads 0
 0        ``manual``           4     0      RW      start from addresses 10 to 14 instead of a calibration
-0        ``selftest``         5     0      W1      @@SELFTEST@@ request the monitor's self-test, clears itself
+0        ``selftest``         5     0      W1      request the monitor's self-test, clears itself
                                                    and reads 0
 1        ``ki_acquire``       5:0   12     RW      integral step while acquiring
 2        ``ki_wide``          5:0   2      RW      integral step in the wide gear
@@ -147,9 +147,9 @@ address  name                 bits  reset  access  description
 14       band step            7:0   0      RW      band step in whole fine units, the search's or the last
                                                    learned (live read, manual written)
 15       state                3:0   0      R       sequencer state, as in the table below
-15       busy                 4     0      R       @@SELFTEST@@ the self-test is running
-15       pass                 5     0      R       @@SELFTEST@@ the last self-test passed
-15       fail                 6     0      R       @@SELFTEST@@ the last self-test failed
+15       busy                 4     0      R       the self-test is running or waiting for lock
+15       pass                 5     0      R       the last self-test passed
+15       fail                 6     0      R       the last self-test failed
 =======  ===================  ====  =====  ======  =============================================================
 
 The reset column of addresses 10 to 14 gives the reset of the stored manual
@@ -263,15 +263,20 @@ below nominal sets ``up`` or ``down`` in the status register, so a 2 % step is
 flagged and the reading error of one edge never is. A window 1.5 % or more off
 nominal is also a loss of lock in frequency (section 4.6).
 
-@@SELFTEST@@ A write of 1 to ``CONTROL`` bit 5 requests the monitor's
-self-test. @@SELFTEST@@ With the loop locked at its nominal frequency, the
-monitor counts one window over 31 reference cycles, which must raise
-``down`` alone, and one over 33, which must raise ``up`` alone, each 3.1 %
-off the nominal count. @@SELFTEST@@ Address 15 reads ``busy`` while the test
-runs, and then ``pass`` or ``fail``. @@SELFTEST@@ ``pass`` and ``fail`` are 0
-before the first test and are cleared by a new request. @@SELFTEST@@ The
-offsets of the test windows never reach the loss-of-lock detector, so
-``locked`` stays high through a test.
+A write of 1 to ``CONTROL`` bit 5 requests the monitor's self-test. With
+the loop locked at its nominal frequency, the monitor counts one window over
+31 reference cycles, which must raise ``down`` alone, and one over 33, which
+must raise ``up`` alone, each 3.1 % off the nominal count. The normal window
+after them judges the test. If it is quiet, the test ends with ``pass`` or
+``fail`` in address 15, 98 reference cycles after the request in
+``LOCKED``. If it flags, the ring itself is off, the loss-of-lock detector
+acts on it as on any window, and the test runs again from the next lock.
+``busy`` is high from the request to the result, and ``pass`` and ``fail``
+are 0 after reset and from each new request until its result. The flags of
+the two test windows never reach the status bits, the monitor reading or the
+loss-of-lock detector, so ``locked`` stays high through a test. Because no
+window ends during the test windows, a frequency step of more than 1.56 % is
+caught up to 98 cycles after it, against 64 cycles outside a test.
 
 4.6 Loss of lock and band moves
 -------------------------------
@@ -329,19 +334,21 @@ after a restart           closed                           closed               
                           ``ALARM``
 ========================  ===============================  ===================  ====================  =============================
 
-@@SELFTEST@@ The following table gives what a self-test request does in each
-state.
+The following table gives what a self-test request does in each state.
 
-===========================================  ==================================================================
-state                                        self-test request
-===========================================  ==================================================================
-``LOCKED``                                   @@SELFTEST@@ the test runs at once, ``busy`` high, ``locked`` stays
-                                             high
-every other state                            @@SELFTEST@@ ``busy`` high, the test waits until ``locked`` rises
-                                             and then runs
-a loss of lock, a band move or a standby     @@SELFTEST@@ the test is abandoned and runs again once ``locked``
-request during the test                      returns
-===========================================  ==================================================================
+=============================================  ==================================================================
+state or event                                 self-test request
+=============================================  ==================================================================
+``LOCKED``                                     the test runs at once with ``busy`` high, and ``locked`` stays
+                                               high
+``ALARM``                                      not taken, and a waiting request is dropped when ``alarm`` rises;
+                                               ``busy``, ``pass`` and ``fail`` read 0
+every other state                              ``busy`` high, the test waits until ``LOCKED`` and then runs
+a loss of lock, a band move, a standby         the test is dropped with no result and runs again whole from the
+request, a missing reference, ``recalibrate``  next ``LOCKED``
+or a change of ``sel`` during the test
+a request while ``busy`` is high               not taken, and the test in progress keeps its timing
+=============================================  ==================================================================
 
 5 Electrical characteristics
 ============================
@@ -527,8 +534,9 @@ come from the kit's stock OpenROAD flow on the logic (section 7).
 =======
 
 The following table gives the supply power at 8.0 GHz in three nested
-measurements, at the code nearest 8.0 GHz or at the lock code. Every figure
-comes from the schematics.
+measurements, at the code nearest 8.0 GHz or at the lock code, and the
+logic's estimate. The analog figures come from the schematics, and the
+logic's from the routed netlist of the stock flow.
 
 ================================================  ========  =====  =====  ==========================================
 part                                              tt        ss     ff     run
@@ -539,7 +547,9 @@ ring with div4 and two div4 loads, clock gate,    0.736     0.533  1.054  ring b
 output buffer and 10 fF (mW)                                              2026-12-23
 every analog block, closed loop in lock (mW)      0.757     0.551  1.084  loop bench transistor run, signoff run of
                                                                           623402a, 2026-12-23
-logic, at the flow's corner (mW)                  @@FLOW@@                stock flow, estimate
+logic at 250 MHz, estimate (mW)                             1.11   1.78   flow bench at 6ff30c0, default switching
+                                                                          activity, at the kit's slow and fast
+                                                                          corners
 ================================================  ========  =====  =====  ==========================================
 
 The ring takes 74 to 84 % of the analog power. By difference of the
@@ -553,13 +563,29 @@ budget for the analog blocks is 6 mW, and the specification's limit is
 7 Logic implementation
 ======================
 
-@@FLOW@@ The logic is taken through the kit's stock OpenROAD flow for ASAP7
-by one script. @@FLOW@@ The routed logic occupies @@FLOW@@ um² in @@FLOW@@ cells.
-@@FLOW@@ The flow's power estimate is @@FLOW@@ mW at a 250 MHz reference.
-@@FLOW@@ Routing ends with @@FLOW@@ violations, and the worst slack with a
-5 % derate is @@FLOW@@ ps for setup and @@FLOW@@ ps for hold at the slow
-corner and @@FLOW@@ ps and @@FLOW@@ ps at the fast corner. The routed logic
-is shown in ``doc/img/logic_routed.png`` (section 9).
+The logic is taken through the kit's stock OpenROAD flow for ASAP7 by one
+script (``make flow``), from the same RTL as the logic bench, with its clocks
+at 4000 ps, ``clk_div`` asynchronous to ``clk_ref``, and a 5 % derate. The
+following table gives the routed logic's figures from the flow bench at
+commit 6ff30c0 (2026-12-23), from the routed netlist with the parasitics that
+the flow extracted, at the kit's slow and fast corners. The power is the
+flow's estimate from its default switching activity, not from a workload.
+
+=====================================  ==========  ==========
+figure                                 slow        fast
+=====================================  ==========  ==========
+violations after detailed routing      0
+worst setup slack (ps)                 194.78      224.38
+worst hold slack (ps)                  41.30       18.49
+power, estimate (mW)                   1.11        1.78
+standard-cell area (um²)               893.0
+standard cells, taps and ties among    7784
+them
+die (um)                               50 by 50
+=====================================  ==========  ==========
+
+The routed logic is shown in ``doc/img/logic_routed.png`` (section 9), and
+``doc/logic.rst`` section 11 gives the constraints and the flow's settings.
 
 8 Operating limits
 ==================
@@ -707,7 +733,7 @@ signoff run.
 
 .. figure:: img/logic_routed.png
 
-   Routed logic from the stock flow (@@FLOW@@)
+   Routed logic from the stock flow, layers M3 to M7 (flow bench at 6ff30c0)
 
 The leaf cells' schematic sheets are shown below: the ring's NAND stage, the
 fine bank unit, the detector's sense amplifier, the first TSPC stage of div4
@@ -742,16 +768,11 @@ tables state them in its groups, each with its best figure and its reason.
 10.1 Specification rows
 -----------------------
 
-The following rows of the specification are not met or not built.
+The following rows of the specification are not met.
 
 =====================  ===============================  =========================================================
 row                    best figure                      reason
 =====================  ===============================  =========================================================
-``flow_routing``       not run                          the logic has not yet been taken through the stock flow
-``slack_slow_setup``   not run                          the logic has not yet been taken through the stock flow
-``slack_slow_hold``    not run                          the logic has not yet been taken through the stock flow
-``slack_fast_setup``   not run                          the logic has not yet been taken through the stock flow
-``slack_fast_hold``    not run                          the logic has not yet been taken through the stock flow
 ``model_agreement``    30.67 % at ss against 20 %       at ss the detector in the loop switched at about -3.2 ps
                        (tt 16.28, ff 28.45), the best   of error against the -1.51 ps fitted from its own bench,
                        of three attempts                so the model reached the narrow gear seven edges earlier,
@@ -795,15 +816,7 @@ item                           best figure                     reason
                                                                ``model_agreement``
 =============================  ==============================  ========================================================
 
-10.4 Parts not built
---------------------
-
-The specification's fault in the logic's flow (``fault_flow``) is not built,
-because the flow script does not yet exist. @@SELFTEST@@ The monitor's
-self-test (``monitor_self_test``) is listed until both its benches pass it.
-The datasheet (``datasheet``) is listed until this document is released.
-
-10.5 Output load
+10.4 Output load
 ----------------
 
 The following loads of ``ck_tx`` miss their rows in the runs of section 8.3
@@ -820,7 +833,7 @@ item                   best figure                                      reason
                        misses at tt and ss
 =====================  ===============================================  ================================================
 
-10.6 Noise model
+10.5 Noise model
 ----------------
 
 The ring's impulse sensitivity is read within four periods of each kick, so a
@@ -831,7 +844,7 @@ ring-noise-check``, 2026-12-22, schematic, estimates from device noise) gave
 cycles. Reading the kicks over hundreds of cycles would lengthen the model
 bench.
 
-10.7 Logic
+10.6 Logic
 ----------
 
 The following cases of the logic bench are listed misses, and two weaknesses

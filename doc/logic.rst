@@ -1276,15 +1276,15 @@ a missing report, corner or line fails it.
 Times are in ps and capacitances in fF, the units of the ASAP7 Liberty. The
 following table gives the clocks.
 
-================  ======  =========  =====================================================
-clock             port    period     role
-================  ======  =========  =====================================================
-``clk_ref``       clk_ref 4000 ps    reference domain
-``clk_div``       clk_div 4000 ps    divided domain, asynchronous to ``clk_ref``
-``clk_div_lock``  clk_div 4000 ps    the divided clock aligned with the reference in lock,
-                                     created once the clock tree is built, for the
-                                     synchronisers' first stages alone
-================  ======  =========  =====================================================
+================  =======  =========  =====================================================
+clock             port     period     role
+================  =======  =========  =====================================================
+``clk_ref``       clk_ref  4000 ps    reference domain
+``clk_div``       clk_div  4000 ps    divided domain, asynchronous to ``clk_ref``
+``clk_div_lock``  clk_div  4000 ps    the divided clock aligned with the reference in lock,
+                                      created once the clock tree is built, for the
+                                      synchronisers' first stages alone
+================  =======  =========  =====================================================
 
 ``clk_ref`` and ``clk_div`` form two asynchronous clock groups, so no path
 between the domains is timed through them. Every crossing of section 9 is
@@ -1339,39 +1339,40 @@ over every path group and its power into ``6_corners.rpt`` beside the flow's
 own reports.
 
 The die is 50 by 50 um with a core of 45.68 by 45.68 um inset by 2.16 um, and
-the global placement density is 0.50. Synthesis gave 6581 cells of 813 um²
-(639 flip-flops, 242 um² of them), so the core is about 42 % full after the
+the global placement density is 0.50. Synthesis gave 6698 cells of 831 um²
+(649 flip-flops, 246 um² of them), so the core is about 43 % full after the
 flow's repairs.
 
 11.3 Results
 ------------
 
-The following table gives the figures of the run of ``make flow``
-(``python3 -m lickstart.benches.flow --cores 3 --out build/runs/flow``) at
-commit 1b0bd57 on 2026-12-23. They come from the routed netlist of the stock
-flow with the parasitics that OpenRCX extracted from its routing, timed by
-the flow's own OpenSTA.
+The following table gives the figures of the flow bench
+(``python3 -m lickstart.benches.flow --cores 3``) on the RTL with the
+self-test, at commit 6ff30c0 on 2026-12-23. They come from the routed
+netlist of the stock flow with the parasitics that OpenRCX extracted from its
+routing, timed by the flow's own OpenSTA.
 
 =====================================  ==========  ==========  =====================
 figure                                 slow        fast        row
 =====================================  ==========  ==========  =====================
 violations after detailed routing      0                       ``flow_routing``
-worst setup slack (ps)                 194.62      224.29      ``slack_slow_setup``,
+worst setup slack (ps)                 194.78      224.38      ``slack_slow_setup``,
                                                                ``slack_fast_setup``
-worst hold slack (ps)                  35.38       19.14       ``slack_slow_hold``,
+worst hold slack (ps)                  41.30       18.49       ``slack_slow_hold``,
                                                                ``slack_fast_hold``
-power, estimate (mW)                   1.31        2.10
-standard-cell area (um²)               872.9
-standard cells                         7660
+power, estimate (mW)                   1.11        1.78
+standard-cell area (um²)               893.0
+standard cells                         7784
 =====================================  ==========  ==========  =====================
 
-The detailed router left 1625, 150, 77 and 0 violations after its first four
-passes. The cell count takes in 423 tap cells and 640 tie cells, one at the
-unused set input of each flip-flop, and no filler. The power is OpenSTA's
-estimate from the flow's default switching activity at each corner, not from
-a simulated workload, and serves only as a scale. After the clock tree 79
-endpoints missed hold at one corner or the other, and the repair with its
-20 ps margin inserted 14 hold buffers, and one more after global routing.
+The detailed router left 1579, 137, 103, 4 and 4 violations after its first
+five passes and none after the sixth. The cell count takes in the tap cells
+and one tie cell at the unused set input of each flip-flop, and no filler.
+The power is OpenSTA's estimate from the flow's default switching activity at
+each corner, not from a simulated workload, and serves only as a scale. The
+repair after the clock tree inserted 23 hold buffers. The run of 1b0bd57,
+before the self-test, gave 0 violations, setup slack of 194.62 and 224.29 ps,
+hold slack of 35.38 and 19.14 ps, 872.9 um² and 7660 cells.
 
 The following figure shows routing layers M3 to M7 of that run's final GDS,
 drawn by ``make flow-image`` (``lickstart/flow_image.py``). The power grid's
@@ -1380,9 +1381,10 @@ M5 and M6 stripes cross the core, and the pins sit on its edges.
 .. image:: img/logic_routed.png
    :width: 480
 
-The run took 11.6 minutes of wall time and 26.0 processor minutes (user
-1472 s and system 88 s, from ``/usr/bin/time -v``) on 3 threads beside no
-other flow. Detailed routing took 428 s of the 660 s that the steps logged,
+The run of 6ff30c0 took 10.3 minutes of wall time and 23.7 processor
+minutes (user 1331 s and system 90 s, from ``/usr/bin/time -v``) on 3
+threads beside one logic bench, and that of 1b0bd57 11.6 minutes and 26.0
+processor minutes. In the run of 1b0bd57 detailed routing took 428 s of the 660 s that the steps logged,
 and global routing with its timing repair 57 s. Only the detailed router's
 stock limit of 64 passes bounds it. The bench under ``signoff run
 signoff/lickstart.toml --only =spec`` at d093a9d, with that row alone judged,

@@ -165,9 +165,13 @@ The leaf cells are hand-written xschem schematics in `xschem/`, with the reason 
 | `make restart` | the loop bench at `CORNER` and `RATIO` (32 by default), with its standby and restart on transistors |
 | `make ratios` | the loop bench's transistor run with its standby and restart at ratios 24 and 28 at tt, ss and ff, the six side by side, each after block fits in its own band, recorded in `doc/runs/restart_ratios.txt` |
 | `make ring`, `make gate`, `make duty`, `make monitor` | one block bench at `CORNER` |
-| `make logic` | the logic bench: the RTL in Icarus under cocotb around the loop model at tt, ss and ff, with the reset test, its 108 cases in three Icarus processes side by side (`doc/logic.rst` section 10.1) |
+| `make logic` | the logic bench: the RTL in Icarus under cocotb around the loop model at tt, ss and ff, with the reset test, its 128 cases in three Icarus processes side by side (`doc/logic.rst` section 10.1) |
 | `make flow` | the stock ORFS flow of `lickstart_logic` for ASAP7 from `rtl/` with `flow/config.mk` and `flow/lickstart_logic.sdc`, under `build/runs/flow/`, and its routed figures: route violations, setup and hold slack at the slow and fast corners, area, cell count and power estimate (`FLOW_CORES`, 3 by default) |
 | `make flow-image` | the routed logic drawn from the flow's final GDS into `doc/img/logic_routed.png`, with the klayout module of `$PYTHON_EXE` |
+| `make datasheet` | the electrical characteristics table of `doc/datasheet.rst` from a signoff run's `report.json` (`REPORT`, `RUN_NAME`, `RUN_DATE`) |
+| `make datasheet-plots` | the datasheet's plots from one signoff run's folder (`RUN`): ring tuning at tt, ss and ff, the lock and restart transients, and phase noise by source at each corner |
+| `make sheets` | the drawn leaf sheets (ring stage, fine bank unit, detector sense amplifier, TSPC stage, gate latch) as `doc/img/sheet_<cell>.png`, from xschem's SVG through `rsvg-convert` (Debian's `librsvg2-bin`, not needed by CI) |
+| `make sheet-refs` | the reference netlists of the drawn sheets in `tests/cases/sheets/`, which `tests/test_sheets.py` compares with xschem's netlist |
 | `make model-parameters` | the block fits of the phase-domain loop model (ring steps, supply and temperature slopes, retimer, divider and detector timing) from transistor block runs at tt, ss and ff, the three side by side with two runs each, written to `tests/cases/model_<corner>.json` (about 11 minutes) |
 | `make model` | the model bench at `CORNER`: block fits and noise sources from transistor runs, the loop's noise model, the logic's cold start around it, and `doc/img/phase_noise_<corner>.png` (2.8 minutes at ss at commit 6654776 beside one transistor run, on three workers for its block runs and, with the two ISF runs of then, three for its bias, ISF and short noise runs) |
 | `make position` | a locked gear's bandwidth, σ and margins with the lock code moved over one fine unit, from a model bench's run folder (`RUN`, `GEAR`) |
