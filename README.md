@@ -27,11 +27,11 @@ make check
 
 The sign-off of the project is `signoff`, a tool that the project needs and does not contain: `signoff run signoff/lickstart.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell and fault of the specification not met or not built yet. CI (`.ci/run`) runs `make check`, then `signoff run` whole, then prints `signoff/pending`.
 
-The machine must provide ngspice (with OSDI and d_cosim for Icarus), xschem, Icarus Verilog, Yosys, GNU make, Python 3.11 and the ASAP7 kit under `$PDK_ROOT`. The Python packages, cocotb among them, are pinned in `requirements.txt`.
+The machine must provide ngspice (with OSDI and d_cosim for Icarus), xschem, Icarus Verilog, Yosys, OpenROAD with its stock flow scripts (ORFS) under `$FLOW_HOME` and their ASAP7 platform, KLayout and a Python in `$PYTHON_EXE` with its klayout module, GNU make, Python 3.11 and the ASAP7 kit under `$PDK_ROOT`. The Python packages, cocotb among them, are pinned in `requirements.txt`.
 
 ## 2 Results
 
-Every figure below comes from the signoff run of `.ci/run` on a clean clone of commit 623402a (2026-12-23), in ngspice from the schematics (no layout is drawn yet), with junction areas and perimeters on every transistor. The closed loop is judged by the loop bench (`python3 -m lickstart.loop`, the command of `make lock` and `make restart`), one run of it a corner at ratio 32 (`doc/blocks.rst` section 13). One set of block fits at the corner serves three runs:
+Every figure below comes from the signoff run of `.ci/run` on a clean clone of commit cb83bd4 (2026-12-23), in ngspice from the schematics (no layout is drawn yet), with junction areas and perimeters on every transistor. The closed loop is judged by the loop bench (`python3 -m lickstart.loop`, the command of `make lock` and `make restart`), one run of it a corner at ratio 32 (`doc/blocks.rst` section 13). One set of block fits at the corner serves three runs:
 
 - the **settling run**: refbuf, retimer and bbpd on transistors, the ring and both dividers behavioural with the model's numbers at the logic's coarse code, and the loop filter's RTL in `d_cosim`. It starts from standby about 50 ps late with the integral one fine-search resolution below the lock code, and runs 180 reference cycles;
 - the **transistor run**: every analog block on transistors and all of `lickstart_logic` in `d_cosim`. A register master loads the codes that the logic's own calibration chose around the model at the corner, as a manual start, and the ring is released into the wide gear. The reference then steps by the one of 10 to 20 ps, earlier or later, after which the model's own loop reaches the narrow gear soonest; once `locked` rises the master requests standby and releases it, and the sequencer's STANDBY and WAKE restart the ring into the wide gear for 16 compared edges;
@@ -39,19 +39,19 @@ Every figure below comes from the signoff run of `.ci/run` on a clean clone of c
 
 | row | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|---|
-| lock_start | start error of the first comparison (ps) | at least 40 | 51.96 | 48.94 | 51.04 | settling run |
-| lock_typical, lock_corners | largest phase error over the last 16 cycles (ps) | at most 10 | 2.08 | 4.16 | 2.06 | settling run |
-| (none) | reference cycle of the narrow gear | | 94 | 100 | 119 | settling run |
+| lock_start | start error of the first comparison (ps) | at least 40 | 51.96 | 48.94 | 52.25 | settling run |
+| lock_typical, lock_corners | largest phase error over the last 16 cycles (ps) | at most 10 | 2.08 | 4.16 | 2.05 | settling run |
+| (none) | reference cycle of the narrow gear | | 94 | 100 | 117 | settling run |
 | lock_count | reference cycles whose ring cycle count is not 32, every compared cycle | 0 | 0 | 0 | 0 | transistor run |
 | lock_sign | code updates against the decision that caused them, every cycle | 0 | 0 | 0 | 0 | settling and transistor runs |
 | power | supply power over the last four cycles (mW) | at most 20 | 0.757 | 0.551 | 1.084 | transistor run |
 | (none) | reference step, and the compared edge of the narrow gear, transistors / model | | 16 ps earlier; 38 / 38 | 10 ps later; 11 / 14 | 12 ps earlier; 16 / 18 | transistor run, model run |
-| model_agreement | largest difference of the two corrections edge by edge after the step, over the model's largest correction (%) | at most 20 | 16.28 | 30.67 | 28.45 | transistor run against the model run |
-| restart_phase | largest distance of the phase error from its locked value, compared edges 8 to 16 after the restart (ps) | at most 30 | 2.76 | 5.20 | 3.58 | transistor run |
-| (none) | first error after the restart, and the locked value (ps) | | -6.33, -1.97 | -1.01, +5.30 | -4.97, -5.99 | transistor run |
+| model_agreement | largest difference of the two corrections edge by edge after the step, over the model's largest correction (%) | at most 20 | 16.50 | 30.67 | 27.99 | transistor run against the model run |
+| restart_phase | largest distance of the phase error from its locked value, compared edges 8 to 16 after the restart (ps) | at most 30 | 2.79 | 5.20 | 3.55 | transistor run |
+| (none) | first error after the restart, and the locked value (ps) | | -6.33, -2.00 | -1.01, +5.30 | -5.00, -5.98 | transistor run |
 | (none) | codes of the logic's calibration: coarse, integral, trim, presets | | 33, 2837, 10, 1 and 7 | 8, 2951, 0, 1 and 7 | 61, 1252, 6, 2 and 7 | logic around the model |
 
-At ff the settling run stopped once at its 2 ps largest step with the simulator's least step, and the bench ran it again at 1.5 ps, as it now does after such a stop (design notes, loop bench 18 to 20). Since the run of 34696cf the `ck_tx` load of the loop, ring and ISF decks follows `cscale` as the benches' loads do. At tt, where `cscale` is 1, every loop and model figure is the same as in that run; at ss and ff they moved a little (model_agreement at ff from 30.33 to 28.45 %, the restart at ss from 5.49 to 5.20 ps), at ff also with the settling run's finer step.
+At ff the settling run ran through at its 2 ps largest step. In the run of 623402a it stopped once there with the simulator's least step, and the bench ran it again at 1.5 ps, as it does after such a stop (design notes, loop bench 18 to 20). The figures that moved against the run of 623402a moved in their last digits (model_agreement at tt from 16.28 to 16.50 % and at ff from 28.45 to 27.99 %, duty_low at tt from 48.98 to 48.94 %, the jitter at ss from 2.010 to 2.014 ps), while the ring, gate and monitor figures stayed the same. The five redrawn leaf sheets netlist their devices in another order, and neither the arm's register nor the self-test adds an event to these runs, so the device order is the likely cause. No run isolated it.
 
 The restart at 6.0 and 7.0 GHz is run outside CI by `make ratios` (`doc/runs/restart_ratios.txt`, commit afe240f, schematic): the loop bench's transistor run at ratios 24 and 28 at every corner, each after block fits in its own band, from the codes that the logic's calibration chose around that model. div678's first divided edge after a release depends on the modulus, and the model's divider and the sequencer's presets now follow the block's table at every modulus. The restart held 1.90, 2.54 and 0.51 ps at ratio 24 (tt, ss, ff) and 2.91 and 3.69 ps at ratio 28 (tt, ss) from the eighth compared edge, against 30 ps. The run at ff and ratio 28 stopped there with "Timestep too small" before its lock; its third attempt, `python3 -m lickstart.ratios --corner ff --ratio 28 --step 1` at commit ae37edb (`doc/runs/restart_ratios_ff28.txt`, schematic), took a largest step of 1 ps in the chain and the transistor run alike and held the restart within 1.19 ps (`doc/design_review.rst` R13, design notes, restart bench 7 to 9).
 
@@ -63,8 +63,8 @@ The block rows come from the ring, gate and duty benches of the same signoff run
 | range_high | ring frequency, coarse 0 with every fine unit and element off (GHz) | at least 8.0 | 11.90 | 9.06 | 14.84 | ring |
 | fine_overlap | fine range over the largest coarse step | at least 1.2 | 1.55 | 1.39 | 1.83 | ring |
 | gate_pulse | shortest `ck_tx` pulse after the gate opens (% of period) | at least 45 | 49.44 | 49.21 | 49.53 | gate |
-| duty_low | lowest `ck_tx` duty cycle, nominal and 20 mismatch seeds (%) | at least 47 | 48.98 | 48.35 | 49.52 | duty |
-| duty_high | highest `ck_tx` duty cycle, nominal and 20 mismatch seeds (%) | at most 53 | 49.82 | 49.35 | 50.26 | duty |
+| duty_low | lowest `ck_tx` duty cycle, nominal and 20 mismatch seeds (%) | at least 47 | 48.94 | 48.33 | 49.48 | duty |
+| duty_high | highest `ck_tx` duty cycle, nominal and 20 mismatch seeds (%) | at most 53 | 49.85 | 49.39 | 50.28 | duty |
 
 The monitor rows come from the monitor bench of the same signoff run: cntfe on transistors with the monitor's RTL in `d_cosim`, its ck4 fed through a source impedance at 2.0 GHz and 2 % either side, one window of 32 reference cycles each (schematic):
 
@@ -75,38 +75,56 @@ The monitor rows come from the monitor bench of the same signoff run: cntfe on t
 | monitor_step_down | -2 % flagged down | 1 | 1 | 1 | 1 |
 | monitor_quiet | a flag at the nominal frequency | 0 | 0 | 0 | 0 |
 
+At tt the monitor bench also runs the monitor's self-test once on the same transistor front end at the nominal frequency, with the monitor's RTL requesting it: the 31-cycle window read -8 edges and the 33-cycle window +8, and the test ended with `pass` (busy 0, pass 1, fail 0) in 4.3 minutes at 23.3 us a transistor and step (schematic). The bench fails at tt when the self-test does not pass. The self-test is described in `doc/logic.rst` section 7.1.
+
 The model rows come from the model bench of the same signoff run (`python3 -m lickstart.benches.model`, `make model`), one run a corner. It fits the loop model's blocks from transistor block runs at the corner and measures the noise sources there (the ring's impulse sensitivity from charge kicks and its device noise from `.noise` at bias points over the cycle, refbuf and detector noise from `.noise`), then linearises the detector with the loop's own rms timing error and runs the logic's cold start in Icarus around the model (`doc/model.rst`). These are model figures. Jitter and phase noise are estimates from simulated sensitivities and device noise, and the reference in them is assumed at -150 dBc/Hz flat at 250 MHz.
 
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | jitter, jitter_stretch | integrated jitter, narrow gear, 1 to 100 MHz (ps rms, estimate) | at most 4.0 (3.0 stretch), ss | 1.62 | 2.01 | 1.32 |
-| bandwidth_wide | loop bandwidth, wide gear (MHz) | at most 25 | 21.55 | 20.23 | 28.93 (open) |
+| bandwidth_wide | loop bandwidth, wide gear (MHz) | at most 25 | 21.55 | 20.22 | 28.93 (open) |
 | bandwidth_narrow | loop bandwidth, narrow gear (MHz) | at most 25 | 7.05 | 7.63 | 6.94 |
-| reference_spur | largest tone of the noiseless narrow gear (dBc, stretch) | at most -35 | -40.9 | -41.1 | -47.6 |
+| reference_spur | largest tone of the noiseless narrow gear (dBc, stretch) | at most -35 | -41.0 | -41.1 | -47.6 |
 | cold_start | reset release to the narrow gear, ratio 32 (us) | at most 4.0, ss | 2.84 | 3.10 | 2.79 |
 | (none) | rms error at the detector, wide / narrow gear (ps, estimate) | | 2.34 / 1.68 | 3.12 / 2.09 | 1.50 / 1.39 |
 | (none) | phase margin, wide / narrow gear (degrees) | | 46 / 31 | 48 / 38 | 37 / 26 |
 | (none) | free-running ring L(1 MHz) (dBc/Hz, estimate) and flicker corner (kHz) | | -83.5, 445 | -81.3, 258 | -85.7, 638 |
-| (none) | seeded time-domain run against the linearised model, narrow-gear jitter | | +7.4 % | +4.4 % | +11.6 % |
+| (none) | seeded time-domain run against the linearised model, narrow-gear jitter | | +11.6 % | +5.1 % | +6.1 % |
 
-The narrow gear meets its bandwidth row at every corner. The wide gear's bandwidth depends on where the lock code falls within a whole fine unit, and at ff it gave 28.93 MHz, where over one unit of lock code places the reset values give 18.9 to 29.7 MHz (`python3 -m lickstart.position`, model, on the run of 21a88db); with no register setting that meets it at every place with the present phase margin, the row stands in `signoff/pending` (`doc/model.rst` section 7). The ring's L(1 MHz) misses the architecture's budget of -85 dBc/Hz at tt and ss, but the jitter row holds with margin. `doc/img/phase_noise_ss.png` shows the narrow gear's phase noise by source at ss, drawn by `python3 -m lickstart.plots noise` from this signoff run's `phase_noise.json`.
+The narrow gear meets its bandwidth row at every corner. The wide gear's bandwidth depends on where the lock code falls within a whole fine unit, and at ff it gave 28.93 MHz, where over one unit of lock code places the reset values give 18.9 to 29.7 MHz (`python3 -m lickstart.position`, model, on the run of 21a88db); with no register setting that meets it at every place with the present phase margin, the row stands in `signoff/pending` (`doc/model.rst` section 7). The ring's L(1 MHz) misses the architecture's budget of -85 dBc/Hz at tt and ss, but the jitter row holds with margin. `doc/img/phase_noise_tt.png`, `phase_noise_ss.png` and `phase_noise_ff.png` show the narrow gear's phase noise by source at each corner, drawn by `python3 -m lickstart.plots noise` from this signoff run's `phase_noise.json`.
 
-The signoff run ended `SIGNOFF OPEN`: 22 of the 29 spec items passed, and the seven that failed all stand in `signoff/pending` (the five rows of the logic's flow, which is not built yet, `bandwidth_wide` and `model_agreement`), and the three faults of section 3 were caught. The other block figures at each corner are in `doc/blocks.rst` section 11. Every block's bench was also run once at the four crossings of `make crossings` (slow and cold, fast and hot at 0.665 V, and both passive skews), where every run finished and no figure missed its limit (`doc/runs/crossings.rst`). The lowest fine over coarse there is 1.26, slow and cold.
+The signoff run ended `SIGNOFF OPEN`: 27 of the 29 spec items passed, the two that failed (`bandwidth_wide` and `model_agreement`) stand in `signoff/pending`, and the four faults of section 3 were caught. The other block figures at each corner are in `doc/blocks.rst` section 11. Every block's bench was also run once at the four crossings of `make crossings` (slow and cold, fast and hot at 0.665 V, and both passive skews), where every run finished and no figure missed its limit (`doc/runs/crossings.rst`). The lowest fine over coarse there is 1.26, slow and cold.
 
 The control logic (`rtl/`, `doc/logic.rst`) is verified by the logic bench (`make logic`, bench `logic`), which closes the RTL in Icarus under cocotb around the loop model (`lickstart/model.py`). The model's block fits come from transistor block runs (schematic) at each corner, written by `make model-parameters` into `tests/cases/model_<corner>.json` on 2026-12-21. The following table gives the bench's figures from the same signoff run; they are model figures.
 
 | row | figure | limit | result |
 |---|---|---|---|
-| logic_bench | failed checks, of 708 (the 16 listed misses of `signoff/pending` are not counted) | 0 | 0 |
+| logic_bench | failed checks of 128 cases (the 16 listed misses of `signoff/pending` are not counted) | 0 | 0 |
 | logic_reset | output bits unknown after reset | 0 | 0 |
 | (none) | cold start, reset release to `locked`, ratio 24 / 28 / 32 (us) | | tt 3.00 / 3.01 / 3.04, ss 3.41 / 2.93 / 3.28, ff 3.04 / 3.21 / 3.72 |
 | (none) | largest phase error over the supply ramp and over the temperature ramp at tt (ps) | | 62.4 and 69.5 |
 
 The cases and their outcomes are in `doc/logic.rst` section 10.
 
+The monitor's self-test is requested through `CONTROL` bit 5 and reported in the read of address 15 (busy, pass, fail). In lock it counts one window over 31 reference cycles and one over 33, which must raise `down` alone and `up` alone, and the next normal window judges it, 98 reference cycles after the request. Its 20 cases in the logic bench (`selftest_*`) passed: at ratios 24, 28 and 32 at every corner, and requested in every other state, where it waits for lock, is dropped by a loss of lock, standby, holdover or a band move and runs again, and is not taken in `ALARM` (`doc/logic.rst` sections 7.1 and 10.6). `tests/test_monitor.py` applies a deliberate test bug that holds the `up` flag low to a copy of the monitor, and the self-test there ends in `fail`.
+
+The logic is taken through the kit's stock OpenROAD flow for ASAP7 by the flow bench (`make flow`, bench `flow`), from the same `rtl/*.sv` as the logic bench, under `flow/config.mk` and the ps-unit constraints of `flow/lickstart_logic.sdc`: `clk_ref` and `clk_div` at 4000 ps in asynchronous groups, the falling-edge samples timed over their half period, the crossings bounded at their synchronisers' first stages through a second clock for the divided clock in lock, and a 5 % derate (`doc/logic.rst` section 11). It synthesises at the slow corner and repairs and times at the kit's slow and fast corners together. The following table gives its figures in the signoff run above, from the routed netlist with the parasitics that the flow extracted.
+
+| row | figure | limit | slow | fast |
+|---|---|---|---|---|
+| flow_routing | violations after detailed routing | 0 | 0 | |
+| slack_slow_setup, slack_fast_setup | worst setup slack, 5 % derate (ps) | at least 0 | 194.78 | 224.38 |
+| slack_slow_hold, slack_fast_hold | worst hold slack, 5 % derate (ps) | at least 0 | 41.30 | 18.49 |
+| (none) | power, the flow's estimate from its default switching activity (mW) | | 1.11 | 1.78 |
+| (none) | standard-cell area (um²) and cells, taps and ties among them | | 893.0, 7784 | |
+
+The flow bench took 15.6 minutes in the signoff run, on 3 threads at the lowest priority beside the other benches. `doc/img/logic_routed.png` shows layers M3 to M7 of its final GDS, drawn by `make flow-image`, whose GDS is not committed. The review's R28 is repaired with it: the holdover arm is registered in `clk_ref` before its synchroniser, and the status register reads the synchronised holdover bit (`doc/design_review.rst`).
+
+The datasheet, `doc/datasheet.rst`, gathers the ports, registers, modes with each request in every state, the electrical characteristics of this signoff run (generated by `make datasheet`), power by block, the logic's flow figures, the operating limits, the wire-load margins, the `ck_tx` load table and the open items. Its plots are drawn by `make datasheet-plots` from this signoff run, and the five leaf sheets that it shows (ring stage, fine bank unit, detector sense amplifier, TSPC stage, gate latch) are drawn in xschem with wires and a symbol each, pictured by `make sheets`.
+
 The loop model (`make acquisition`, model) puts the narrow gear by reference cycle 155 and the phase within 93.5 ps for every start of its grid (`doc/logic.rst` section 2.3).
 
-`doc/img/lock_transient.png` is the tt loop bench of the signoff run above, drawn by `python3 -m lickstart.plots lock` from its `loop.json` (as `make lock` does): the settling run on the left, and on the right the transistor run's response to its reference step beside the model's own loop through the same step, then its restart after standby. `doc/img/ring_tuning_tt.png` is the ring bench at tt of the same signoff run, drawn by `python3 -m lickstart.plots tuning` from its `tuning.csv`. `doc/runs/full_lock_tt.txt` records the full transistor lock of `make lock-full CYCLES=125` at tt on the re-sized ring, run on 2026-12-21 outside CI beside other runs: every analog block on transistors with the filter's RTL in `d_cosim`, from the deliberate start error of 49.6 ps. It reached the narrow gear at reference cycle 111 and held within 1.54 ps over the last 16 of its 125 cycles, with no count error and no wrong sign, in 205 minutes of transistor run after a 16-minute fit (schematic). The settling run of the loop bench at tt reached the narrow gear at cycle 94.
+`doc/img/lock_transient.png` is the tt loop bench of the signoff run above, drawn by `python3 -m lickstart.plots lock` from its `loop.json` (as `make lock` does): the settling run on the left, and on the right the transistor run's response to its reference step beside the model's own loop through the same step, then its restart after standby. `doc/img/ring_tuning.png` is the ring bench at tt, ss and ff of the same signoff run, drawn by `python3 -m lickstart.plots tuning-corners` from their `tuning.csv`, and `doc/img/restart_transient.png` the restart from standby of the loop bench's transistor run at each corner, drawn by `python3 -m lickstart.plots restart`. `doc/runs/full_lock_tt.txt` records the full transistor lock of `make lock-full CYCLES=125` at tt on the re-sized ring, run on 2026-12-21 outside CI beside other runs: every analog block on transistors with the filter's RTL in `d_cosim`, from the deliberate start error of 49.6 ps. It reached the narrow gear at reference cycle 111 and held within 1.54 ps over the last 16 of its 125 cycles, with no count error and no wrong sign, in 205 minutes of transistor run after a 16-minute fit (schematic). The settling run of the loop bench at tt reached the narrow gear at cycle 94.
 
 ### 2.1 Margins at doubled wire load and operating limits
 
@@ -129,27 +147,28 @@ The ring's phase noise was checked a second way by `make ring-noise-check` (`doc
 
 ## 3 Simulation cost
 
-The transistor run of the loop bench holds 627 transistors once every subcircuit is expanded, and takes a largest step of 2 ps. ngspice's own count (transient analysis time over accepted time points and transistors) gave 19.2, 17.5 and 20.1 us per transistor and accepted step (tt, ss, ff) in the signoff run above, where every run shared the 8 cores with others; the restart run at ff and ratio 28, alone on the same machine, gave 13.9 us, and the signoff run of 8fa712a on the machine of the earlier records 32.1, 31.3 and 35.4 us. The loop bench's minutes a corner, with the block fits and the logic's calibration first, then the settling run and the transistor run side by side:
+The transistor run of the loop bench holds 627 transistors once every subcircuit is expanded, and takes a largest step of 2 ps. ngspice's own count (transient analysis time over accepted time points and transistors) gave 17.6, 15.8 and 19.3 us per transistor and accepted step (tt, ss, ff) in the signoff run above, where every run shared the 8 cores with others; the restart run at ff and ratio 28, alone on the same machine, gave 13.9 us, and the signoff run of 8fa712a on the machine of the earlier records 32.1, 31.3 and 35.4 us. The loop bench's minutes a corner, with the block fits and the logic's calibration first, then the settling run and the transistor run side by side:
 
 | corner | fits and calibration | settling run | transistor run | whole bench | compared edges on transistors, before and after the restart |
 |---|---|---|---|---|---|
-| tt | 3.7 | 7.7 | 30.2 | 34.0 | 44 and 16 |
-| ss | 3.7 | 7.7 | 17.3 | 21.1 | 17 and 16 |
-| ff | 3.8 | 10.8 (at 1.5 ps, after a stop at 2 ps) | 22.9 | 26.7 | 22 and 16 |
+| tt | 2.9 | 7.2 | 27.6 | 30.5 | 44 and 16 |
+| ss | 2.9 | 7.2 | 15.6 | 18.6 | 17 and 16 |
+| ff | 3.1 | 7.3 | 22.0 | 25.2 | 22 and 16 |
 
-The other benches took, a corner, from the start to the end of their command's log: the ring bench 12.0 to 12.8 minutes, the gate bench 1.9 to 4.5, the duty bench 5.9 to 6.9, the monitor bench 3.7 to 3.9, the model bench 8.0 to 8.3, and the logic bench 5.6 minutes for its 108 cases. In the signoff run of 8fa712a on the slower machine of the earlier records the loop bench took 57.9, 38.1 and 47.5 minutes.
+The other benches took, a corner, from the start to the end of their command's log in the release run of cb83bd4 (section 5), which ran the same benches in the same order: the ring bench 10.3 to 10.9 minutes, the gate bench 1.5 to 3.8, the duty bench 5.0 to 6.1, the monitor bench 3.2 to 3.3 (5.1 at tt with its self-test run), the model bench 6.2 to 13.6, the logic bench 4.2 minutes for its 128 cases, and the flow bench 15.7 minutes. In the signoff run of 8fa712a on the slower machine of the earlier records the loop bench took 57.9, 38.1 and 47.5 minutes.
 
-The whole `.ci/run` of 623402a on a clean clone in a folder of its own, with an empty HOME, on the 8 cores of this machine beside no other run, took 44.2 minutes of wall time and 270 processor minutes (user 16 094 s and system 117 s of every process, from `/usr/bin/time -v` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: under a minute of build and tests, 34.0 minutes of the spec group, whose longest run is the loop bench at tt (its transistor run 30.2 minutes at 19.2 us a transistor and step), and 9.7 minutes of faults. signoff runs each fault as `signoff run --only =spec -j 2` on the rows it names, so the ring fault's three model runs go two at a time: tt and ss took 5.6 and 5.3 minutes side by side, and ff 4.3 minutes alone after them, most of it its ISF runs, whose start from the patched ring takes about three times the iterations of the unpatched ring's (14 728 against 5 071 in the bias run at ff, run of 34696cf). Every spec figure is the same as in the run of dc47ee1, which took 48.2 minutes and 284 processor minutes (user 16 918 s, system 122 s), 36.5 of spec and 11.2 of faults, with its loop transistor run at tt 33.1 minutes at 21.1 us; the difference follows ngspice's time a transistor and step on the machine (19.2 against 21.1 us in the loop's transistor run at tt, with the same accepted steps), not the sources. CI's own record of d3fa8e5 gives 41.0 minutes (2463 s). The run of 34696cf took 44.6 minutes and 261 processor minutes (user 15 537 s, system 107 s), 34.8 of spec and 9.3 of faults, and that of 3768344 46.2 minutes and 273 processor minutes; all of these are inside the target of 75 minutes and the limit of 120 on this machine. This release adds no bench: the logic bench has 108 cases and took 5.6 minutes beside the loop benches, off the longest path, and the loop bench's transistor run at tt, 74 reference edges at a 2 ps step, is unchanged and stays the longest path. The run of 74e43a3 on a machine whose ngspice ran 36.6 to 39.3 us a transistor and step took 88.1 minutes and 513 processor minutes (user 30 604 s, system 191 s), exit 0, `SIGNOFF OPEN`, outside the target there, with the loop bench's transistor run at tt 61.7 minutes of its 70-minute spec group; that is why `ci_minutes` stays in `signoff/pending`. This machine's ngspice is about 2.3 times as fast as that of the earlier records' machine (13.9 against 32 to 35 us a transistor and step alone), where the run of 8fa712a took 76.2 minutes and 430 processor minutes and CI's own record of c18f1fc 78.1 minutes (4683 s). On two cores the processor minutes of 623402a would take at least 2.3 hours.
+The whole `.ci/run` of cb83bd4 on a clean clone in a folder of its own, with an empty HOME, on the 8 cores of this machine beside no other run, took 46.7 minutes of wall time and 306 processor minutes (user 18 029 s and system 326 s of every process, from `/usr/bin/time -v` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: under a minute of build and tests, 31.0 minutes of the spec group, whose longest run is the loop bench at tt (30.5 minutes, its transistor run 27.6 minutes at 17.6 us a transistor and step), and 15.3 minutes of faults, whose longest run is the flow fault's flow (15.3 minutes on 3 threads). This release adds the flow bench, which took 15.6 minutes in the spec group at the lowest priority beside the loop and model benches, off the longest path, and its fault, which now sets the length of the fault group (9.7 minutes in the run of 623402a, whose faults were all ngspice and Icarus runs). The self-test adds one transistor run of 4.3 minutes to the monitor bench at tt, and the logic bench has 128 cases. The run of 623402a took 44.2 minutes and 270 processor minutes (user 16 094 s, system 117 s), that of dc47ee1 48.2 minutes and 284, that of 34696cf 44.6 minutes and 261, and CI's own record of d3fa8e5 41.0 minutes. All of these are inside the target of 75 minutes and the limit of 120 on this machine. The run of 74e43a3 on a machine whose ngspice ran 36.6 to 39.3 us a transistor and step took 88.1 minutes and 513 processor minutes (user 30 604 s, system 191 s), exit 0, `SIGNOFF OPEN`, outside the target there, with the loop bench's transistor run at tt 61.7 minutes of its 70-minute spec group; that is why `ci_minutes` stays in `signoff/pending`. On such a machine the loop bench at tt would still set the length of the spec group, and the flow fault would add its own minutes after it. This machine's ngspice is about 2.3 times as fast as that of the earlier records' machine (13.9 against 32 to 35 us a transistor and step alone), where the run of 8fa712a took 76.2 minutes and 430 processor minutes and CI's own record of c18f1fc 78.1 minutes (4683 s). On two cores the processor minutes of cb83bd4 would take at least 2.6 hours.
 
-signoff starts its runs in the order of the specification's rows, eight at a time, so the three loop benches start first. Every other bench runs at the lowest priority (`nice -n 19`) and gives way to them. A bench's own workers count against the same 8 cores: the loop bench uses three ngspice processes for its fits and then two (the settling run and the transistor run), the model bench three for its block runs and four more for its bias run and its three ISF runs and then its short noise runs, the monitor bench two, the logic bench three Icarus processes (one for each drift case and one for the other cases), and the ring, gate and duty benches one each. At their peaks the three loop benches and the three model benches hold 30 processes, and in the run of 8fa712a (before the change to `nice -n 19`) the load stood at 11 to 14 on the 8 cores for most of the first hour.
+signoff starts its runs in the order of the specification's rows, eight at a time, so the three loop benches start first. Every other bench runs at the lowest priority (`nice -n 19`) and gives way to them. A bench's own workers count against the same 8 cores: the loop bench uses three ngspice processes for its fits and then two (the settling run and the transistor run), the model bench three for its block runs and four more for its bias run and its three ISF runs and then its short noise runs, the monitor bench two, the logic bench three Icarus processes (one for each drift case and one for the other cases), the ring, gate and duty benches one each, and the flow bench one OpenROAD process on three threads. At their peaks the three loop benches and the three model benches hold 30 processes, and in the run of 8fa712a (before the change to `nice -n 19`) the load stood at 11 to 14 on the 8 cores for most of the first hour.
 
-The faults that CI plants are these, each a slip that a designer could make, as a patch whose first lines say that it is a deliberate test bug. All three run in every CI run.
+The faults that CI plants are these, each a slip that a designer could make, as a patch whose first lines say that it is a deliberate test bug. All four run in every CI run, and the figures below are those of the fault runs of cb83bd4.
 
 | fault | slip | caught by |
 |---|---|---|
-| `logic_band_sign` | the band search moves the coarse code against the measured error | logic bench (`logic_bench`; 42 failed checks in the fault run) |
+| `logic_band_sign` | the band search moves the coarse code against the measured error | logic bench (`logic_bench`; 45 failed checks in the fault run) |
 | `gate_hold_clock` | the clock gate's hold latch has its clock pins swapped, so it is open while `ck` is high | gate bench (`gate_pulse`; shortest pulse 5.79 % of the period at ss, and under 45 % at every corner, in the fault run) |
-| `ring_prop_unit` | the ring's quarter-unit element is drawn from the one-unit cell | model bench (`bandwidth_narrow`; 26.07, 25.14 and 27.20 MHz at tt, ss and ff in the fault run, model figures) |
+| `ring_prop_unit` | the ring's quarter-unit element is drawn from the one-unit cell | model bench (`bandwidth_narrow`; 26.12, 25.11 and 27.13 MHz at tt, ss and ff in the fault run, model figures) |
+| `flow_period_ns` | the clock periods of the ps-unit SDC written in ns (4.0), so both clocks run at 4 ps | flow bench (`slack_slow_setup`; -3623.21 ps at the slow corner and -3412.56 ps at the fast one, hold -138.22 and -70.90 ps, with no routing violation, in the fault run) |
 
 ## 4 Layout of the sources
 
@@ -189,3 +208,14 @@ The leaf cells are hand-written xschem schematics in `xschem/`, with the reason 
 The block drivers (`python3 -m lickstart.benches.<block>`) take `--at NAME=VALUE,...` to move `temp`, `vdd` or a corner parameter off their `--corner`, as the crossings do.
 
 The design documents are `doc/design_review.rst` (the review's findings and their cover), `doc/design_notes.rst` (failures met while designing, with cause and fix), `doc/blocks.rst` (the blocks and their benches), `doc/logic.rst` (the logic, its registers, crossings and bench) and `doc/model.rst` (the loop's noise model and the model bench).
+
+## 5 Release
+
+`signoff run signoff/lickstart.toml --release`, which lets no pending row excuse a failure, was run once on cb83bd4, in the clean clone of the CI run of section 3 right after it, on the same machine. It ended `SIGNOFF FAIL` with exit status 1 after 47.2 minutes (user 18 296 s, system 333 s): 27 of the 29 spec items passed with the same figures as the CI run, and the four faults were caught. Two rows of the specification stand against the release, both after three recorded attempts:
+
+| row | figure | limit | why |
+|---|---|---|---|
+| `bandwidth_wide` | 28.93 MHz at ff (tt 21.55, ss 20.22), model | at most 25 | the wide gear reaches the ring only in whole fine units, so its bandwidth depends on where the lock code falls within a unit (18.9 to 29.7 MHz at ff over one unit, `python3 -m lickstart.position`); no register setting met it at every place with the present phase margin |
+| `model_agreement` | 30.67 % at ss and 27.99 % at ff (tt 16.50), transistors against the model | at most 20 | the step comparison starts the model from the transistors' integral code, so a difference of about a third of a fine unit at the lock code becomes a drift of the whole response, and at ss the loop's detector decided late against its bench's fitted offset |
+
+The design review's fix for both (R27: the sigma-delta in every gear, and the model started from the transistors' phase-domain state before the step) is the next work. The other rows of `signoff/pending` are the project's own items, which signoff does not judge: `ci_minutes` (the slower machine), the margins at doubled ring wire load, the heavier `ck_tx` loads, the ring noise estimate's slow state, and the logic bench's listed misses and weaknesses. `doc/datasheet.rst` section 10 states each of them.
