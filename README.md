@@ -157,7 +157,7 @@ The transistor run of the loop bench holds 627 transistors once every subcircuit
 
 The other benches took, a corner, from the start to the end of their command's log in the release run of cb83bd4 (section 5), which ran the same benches in the same order: the ring bench 10.3 to 10.9 minutes, the gate bench 1.5 to 3.8, the duty bench 5.0 to 6.1, the monitor bench 3.2 to 3.3 (5.1 at tt with its self-test run), the model bench 6.2 to 13.6, the logic bench 4.2 minutes for its 128 cases, and the flow bench 15.7 minutes. In the signoff run of 8fa712a on the slower machine of the earlier records the loop bench took 57.9, 38.1 and 47.5 minutes.
 
-The whole `.ci/run` of cb83bd4 on a clean clone in a folder of its own, with an empty HOME, on the 8 cores of this machine beside no other run, took 46.7 minutes of wall time and 306 processor minutes (user 18 029 s and system 326 s of every process, from `/usr/bin/time -v` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: under a minute of build and tests, 31.0 minutes of the spec group, whose longest run is the loop bench at tt (30.5 minutes, its transistor run 27.6 minutes at 17.6 us a transistor and step), and 15.3 minutes of faults, whose longest run is the flow fault's flow (15.3 minutes on 3 threads). This release adds the flow bench, which took 15.6 minutes in the spec group at the lowest priority beside the loop and model benches, off the longest path, and its fault, which now sets the length of the fault group (9.7 minutes in the run of 623402a, whose faults were all ngspice and Icarus runs). The self-test adds one transistor run of 4.3 minutes to the monitor bench at tt, and the logic bench has 128 cases. The run of 623402a took 44.2 minutes and 270 processor minutes (user 16 094 s, system 117 s), that of dc47ee1 48.2 minutes and 284, that of 34696cf 44.6 minutes and 261, and CI's own record of d3fa8e5 41.0 minutes. All of these are inside the target of 75 minutes and the limit of 120 on this machine. The run of 74e43a3 on a machine whose ngspice ran 36.6 to 39.3 us a transistor and step took 88.1 minutes and 513 processor minutes (user 30 604 s, system 191 s), exit 0, `SIGNOFF OPEN`, outside the target there, with the loop bench's transistor run at tt 61.7 minutes of its 70-minute spec group; that is why `ci_minutes` stays in `signoff/pending`. On such a machine the loop bench at tt would still set the length of the spec group, and the flow fault would add its own minutes after it. This machine's ngspice is about 2.3 times as fast as that of the earlier records' machine (13.9 against 32 to 35 us a transistor and step alone), where the run of 8fa712a took 76.2 minutes and 430 processor minutes and CI's own record of c18f1fc 78.1 minutes (4683 s). On two cores the processor minutes of cb83bd4 would take at least 2.6 hours.
+The whole `.ci/run` of cb83bd4 on a clean clone in a folder of its own, with an empty HOME, on the 8 cores of this machine beside no other run, took 46.7 minutes of wall time and 306 processor minutes (user 18 029 s and system 326 s of every process, from `/usr/bin/time -v` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: under a minute of build and tests, 31.0 minutes of the spec group, whose longest run is the loop bench at tt (30.5 minutes, its transistor run 27.6 minutes at 17.6 us a transistor and step), and 15.3 minutes of faults, whose longest run is the flow fault's flow (15.3 minutes on 3 threads). This release adds the flow bench, which took 15.6 minutes in the spec group at the lowest priority beside the loop and model benches, off the longest path, and its fault, which now sets the length of the fault group (9.7 minutes in the run of 623402a, whose faults were all ngspice and Icarus runs). The self-test adds one transistor run of 4.3 minutes to the monitor bench at tt, and the logic bench has 128 cases. The same run on a clean clone of c09197d, which changes only documents and pending reasons after cb83bd4, took 51.8 minutes and 336 processor minutes (user 19 793 s, system 354 s), 36.4 minutes of spec and 14.8 of faults, with the same figures and verdict. The run of 623402a took 44.2 minutes and 270 processor minutes (user 16 094 s, system 117 s), that of dc47ee1 48.2 minutes and 284, that of 34696cf 44.6 minutes and 261, and CI's own record of d3fa8e5 41.0 minutes. All of these are inside the target of 75 minutes and the limit of 120 on this machine. The run of 74e43a3 on a machine whose ngspice ran 36.6 to 39.3 us a transistor and step took 88.1 minutes and 513 processor minutes (user 30 604 s, system 191 s), exit 0, `SIGNOFF OPEN`, outside the target there, with the loop bench's transistor run at tt 61.7 minutes of its 70-minute spec group; that is why `ci_minutes` stays in `signoff/pending`. On such a machine the loop bench at tt would still set the length of the spec group, and the flow fault would add its own minutes after it. This machine's ngspice is about 2.3 times as fast as that of the earlier records' machine (13.9 against 32 to 35 us a transistor and step alone), where the run of 8fa712a took 76.2 minutes and 430 processor minutes and CI's own record of c18f1fc 78.1 minutes (4683 s). On two cores the processor minutes of cb83bd4 would take at least 2.6 hours.
 
 signoff starts its runs in the order of the specification's rows, eight at a time, so the three loop benches start first. Every other bench runs at the lowest priority (`nice -n 19`) and gives way to them. A bench's own workers count against the same 8 cores: the loop bench uses three ngspice processes for its fits and then two (the settling run and the transistor run), the model bench three for its block runs and four more for its bias run and its three ISF runs and then its short noise runs, the monitor bench two, the logic bench three Icarus processes (one for each drift case and one for the other cases), the ring, gate and duty benches one each, and the flow bench one OpenROAD process on three threads. At their peaks the three loop benches and the three model benches hold 30 processes, and in the run of 8fa712a (before the change to `nice -n 19`) the load stood at 11 to 14 on the 8 cores for most of the first hour.
 
