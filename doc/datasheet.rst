@@ -546,9 +546,9 @@ ring with div4 and two div4 loads, clock gate,    0.736     0.533  1.054  ring b
 output buffer and 10 fF (mW)                                              2026-12-23
 every analog block, closed loop in lock (mW)      0.757     0.551  1.084  loop bench transistor run, signoff run of
                                                                           cb83bd4, 2026-12-23
-logic at 250 MHz, estimate (mW)                             1.11   1.78   flow bench at 6ff30c0, default switching
-                                                                          activity, at the kit's slow and fast
-                                                                          corners
+logic at 250 MHz, estimate (mW)                             1.11   1.78   flow bench, signoff run of cb83bd4, default
+                                                                          switching activity, at the kit's slow
+                                                                          and fast corners
 ================================================  ========  =====  =====  ==========================================
 
 The ring takes 74 to 84 % of the analog power. By difference of the
@@ -564,18 +564,16 @@ budget for the analog blocks is 6 mW, and the specification's limit is
 
 The logic is taken through the kit's stock OpenROAD flow for ASAP7 by one
 script (``make flow``), from the same RTL as the logic bench, with its clocks
-at 4000 ps, ``clk_div`` asynchronous to ``clk_ref``, and a 5 % derate. The
-following table gives the routed logic's figures from the flow bench at
-commit 6ff30c0 (2026-12-23), from the routed netlist with the parasitics that
-the flow extracted, at the kit's slow and fast corners. The power is the
+at 4000 ps, ``clk_div`` asynchronous to ``clk_ref``, and a 5 % derate. Its
+route violations and its setup and hold slack at the kit's slow and fast
+corners are rows of section 5. The following table gives the rest of the
+routed logic's figures from the flow bench of the same signoff run, from the
+routed netlist with the parasitics that the flow extracted. The power is the
 flow's estimate from its default switching activity, not from a workload.
 
 =====================================  ==========  ==========
 figure                                 slow        fast
 =====================================  ==========  ==========
-violations after detailed routing      0
-worst setup slack (ps)                 194.78      224.38
-worst hold slack (ps)                  41.30       18.49
 power, estimate (mW)                   1.11        1.78
 standard-cell area (um²)               893.0
 standard cells, taps and ties among    7784
@@ -732,7 +730,7 @@ signoff run.
 
 .. figure:: img/logic_routed.png
 
-   Routed logic from the stock flow, layers M3 to M7 (flow bench at 6ff30c0)
+   Routed logic from the stock flow, layers M3 to M7 (flow bench at 6ff30c0, the same figures as cb83bd4)
 
 The leaf cells' schematic sheets are shown below: the ring's NAND stage, the
 fine bank unit, the detector's sense amplifier, the first TSPC stage of div4

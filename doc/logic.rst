@@ -1194,8 +1194,8 @@ request the monitor's self-test (section 7.1) in lock and in every other
 state. Each case that ends in lock checks that ``busy`` stays high with no
 result from the cycle after the request until the result, that the result is
 a pass 97 cycles after the request reaches the monitor or after ``LOCKED``
-begins, that the loop stays in ``LOCKED`` on one coarse code through the test
-and after it, and that register 15 then reads pass with the state ``LOCKED``
+begins, that the loop stays in ``LOCKED`` on one coarse code with ``locked``
+and ``gate_en`` high through the test and after it, and that register 15 then reads pass with the state ``LOCKED``
 and ``CONTROL`` bit 5 reads 0. The following table gives the cases and their
 outcome in the logic bench run of 145d6f3 (``python3 -m lickstart.benches.logic
 --workers 2``, 2026-12-23, around the model at each corner). The whole bench
@@ -1384,8 +1384,9 @@ M5 and M6 stripes cross the core, and the pins sit on its edges.
 The run of 6ff30c0 took 10.3 minutes of wall time and 23.7 processor
 minutes (user 1331 s and system 90 s, from ``/usr/bin/time -v``) on 3
 threads beside one logic bench, and that of 1b0bd57 11.6 minutes and 26.0
-processor minutes. In the run of 1b0bd57 detailed routing took 428 s of the 660 s that the steps logged,
-and global routing with its timing repair 57 s. Only the detailed router's
+processor minutes. In the run of 1b0bd57 detailed routing took 428 s of
+the 660 s that the steps logged, and global routing with its timing repair
+57 s. Only the detailed router's
 stock limit of 64 passes bounds it. The bench under ``signoff run
 signoff/lickstart.toml --only =spec`` at d093a9d, with that row alone judged,
 printed the same figures in 10.2 minutes (23.5 processor minutes), and

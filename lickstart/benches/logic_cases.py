@@ -1456,8 +1456,9 @@ async def selftest_result(name, harness, begin, held_from, during, what="after l
     record(name, f"pass {TEST_CYCLES - 1} cycles {what}", end.test_pass and not end.test_fail and not end.test_busy,
            f"busy {end.test_busy}, pass {end.test_pass}, fail {end.test_fail}")
     tail = harness.slots[begin.index:]
-    record(name, "locked held through the test, no search or band move",
-           all(slot.locked and slot.state == "LOCKED" and slot.coarse == begin.coarse for slot in tail),
+    record(name, "locked and the gate open through the test, no search or band move",
+           all(slot.locked and slot.gate_en and slot.state == "LOCKED" and slot.coarse == begin.coarse
+               for slot in tail),
            states_after(harness, begin.index))
     status = await harness.read_register(SEQUENCE)
     control = await harness.read_register(CONTROL)
