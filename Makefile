@@ -80,6 +80,12 @@ lock-full: netlists cosim
 logic:
 	$(PYTHON) -m lickstart.benches.logic --out $(BUILD)/runs/logic
 
+# Cold starts of the logic around the model with the ring's frequency scaled from 0.985 to 1.015, in steps of
+# 0.0001 at tt and 0.001 at ss and ff, at every ratio, recorded in doc/runs/search_sweep.txt
+.PHONY: search-sweep
+search-sweep:
+	$(PYTHON) -m lickstart.search_sweep --out $(BUILD)/runs/search_sweep --table doc/runs/search_sweep.txt
+
 # The stock ORFS flow of the logic from rtl/ with flow/config.mk and its SDC,
 # and the routed logic drawn from its final GDS
 FLOW_CORES ?= 3

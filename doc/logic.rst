@@ -208,7 +208,7 @@ states and their length in reference cycles.
 state         action                                            cycles
 ============  ================================================  ==========
 ``HOLD``      ring and dividers held, cntfe cleared             16
-``SEARCH``    band search (section 4)                           about 580
+``SEARCH``    band search (section 4)                           571 to 641
 ``PRESET``    divider presets by trial restarts at trim 0       4 a trial
 ``TRIM``      trim, five trial restarts                         20
 ``START``     restart into the acquisition                      2
@@ -383,18 +383,36 @@ The coarse code is found by successive approximation from the most
 significant bit with the fine code at 32 units. Each trial waits four cycles
 for the code and the synchroniser to settle, counts ck4 edges over 16
 reference cycles for the four upper bits and 64 for the three lower bits, and
-keeps the bit when the count exceeds ``window * ratio / 4``.
+keeps the bit when the count exceeds ``window * ratio / 4``. The last trial
+kept was counted at the result and the last trial dropped one code above it,
+so the search holds a 64-cycle count at both codes. A code whose trial was a
+16-cycle one is counted again over 64 cycles, which adds 70 cycles.
 
-The fine search counts 64 cycles at the result and 64 cycles one band up,
-which gives the band's step in fine units. The fine code for the first count's
-error is its middle code plus the error times ``fine_gain`` (fine units of one
-ck4 edge in a 128-cycle count at ratio 32, in 1/16 unit, scaled by 32/ratio
-for the other ratios). When that code lies within 8 units of either end, the
-coarse code moves by the number of measured band steps nearest the error and
-the first count is repeated there. The second count, over 128 cycles, sets the
-final fine code. A result still within 8 units of an end after one move, a
-move past either end of the coarse code or a band step of zero sets
-``alarm``, and the loop stays open with the gate closed.
+A count's error converts to fine units through ``fine_gain``, the fine units
+of one ck4 edge in a 128-cycle count at ratio 32, in 1/16 unit. At ratios 28
+and 24 it is scaled by 41/32 and 54/32, because an edge is a share 32/ratio
+larger of the frequency and a fine unit a share about 32/ratio smaller of the
+longer period (1.27 to 1.29 and 1.68 in the model fits at every corner).
+
+The fine search then counts 128 cycles at whichever of the two codes lies
+nearer the middle of the bank, with the fine code at that code's estimate,
+and 128 cycles at the next code towards the side where the first result
+lies, with the fine code offset by the step of the two 64-cycle counts. The
+difference of the two results is the band step handed to the sequencer, and
+the code whose result lies nearer 32 units is taken with that result as its
+fine code, in a tracking margin (under 8 or over 56 units) too when the two
+lie on either side of the margins. When the later result lies past the
+margin on the far side, the search goes on one code at a time in that
+direction, with the fine code offset by the measured step, for at most four
+128-cycle counts in all and never past either end of the coarse bank. A
+second count that shows no step, or a taken result outside the bank (0 to
+64 units), sets ``alarm``, and the loop stays open with the gate closed.
+
+Every count has an error of up to one ck4 edge, which is 3.3 to 7.5 fine
+units in a 128-cycle count, so the step is measured between two 128-cycle
+counts rather than two of 64 cycles, and the choice between two neighbouring
+codes rests on both results. The search takes 571 reference cycles, or 641
+when a code is counted again, and 132 more for each further code.
 
 5 Tracking, loss of lock and the ways back into lock
 ====================================================

@@ -23,6 +23,8 @@ WORKERS = 3
 COSTS = {
     "reset":                10,
     "count_phase":          6700,
+    "search_scale_tt_28":   16800,
+    "search_jump":          5600,
     "drift_supply_tt":      126400,
     "drift_temperature_tt": 187600,
     "holdover":             1300,

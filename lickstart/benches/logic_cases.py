@@ -200,7 +200,7 @@ async def no_band(dut):
 @cocotb.test()
 async def count_phase(dut):
     """The ring frequency moved in steps of a quarter edge of a 16-cycle count at ff and ratio 24: every
-    search ends locked, and at least one needed the coarse correction by the measured bands."""
+    search ends locked, and at least one ended on another band than its successive approximation's."""
     name = "count_phase"
     moves = 0
     for step in range(8):
@@ -209,9 +209,54 @@ async def count_phase(dut):
         locked = lock_slot(harness)
         record(name, f"locked at scale {scale:.4f}", locked is not None and not harness.slots[-1].alarm,
                f"state {harness.slots[-1].state}")
-        moved = int(dut.search.moved.value)
-        moves += moved
+        moves += int(dut.search.coarse.value) != int(dut.search.base.value)
     record(name, "coarse correction exercised", moves > 0, f"{moves} of 8 searches moved the coarse code")
+
+
+# ---------------------------------------------------------------------------
+# cold starts over a narrow span of the ring's frequency
+# ---------------------------------------------------------------------------
+SCALE_SPAN = [round(1.006 + step * 0.0001, 4) for step in range(21)]
+
+
+@cocotb.test()
+async def search_scale_tt_28(dut):
+    """Cold starts at tt and ratio 28 with the ring 0.60 to 0.80 % fast in steps of 0.01 %, where the lock
+    code crosses the band edge between coarse 48 and 49: every one must lock."""
+    name = "search_scale_tt_28"
+    failed = []
+    for scale in SCALE_SPAN:
+        harness = await cold_start(dut, "tt", 1, Conditions(scale=lambda index, scale=scale: scale))
+        if lock_slot(harness) is None or harness.slots[-1].alarm:
+            failed.append(f"{scale:.4f} {harness.slots[-1].state}")
+    record(name, f"every one of {len(SCALE_SPAN)} cold starts locked", not failed,
+           ", ".join(failed) or f"scales {SCALE_SPAN[0]:.4f} to {SCALE_SPAN[-1]:.4f}")
+
+
+# The successive approximation takes 300 reference cycles after HOLD, whatever the ring does, so a jump on this
+# slot falls after its last count and before the fine search's first 128-cycle count ends.
+JUMP_SLOT = RESET_SLOTS + 16 + 310
+
+
+@cocotb.test()
+async def search_jump(dut):
+    """The ring 2 % faster or slower from the end of the successive approximation, about three bands, at ratio 32
+    at every corner: the fine search walks past the bands that the coarse trials pointed to, and every cold start
+    locks."""
+    name = "search_jump"
+    walked = 0
+    for corner in ("tt", "ss", "ff"):
+        for jump in (1.02, 0.98):
+            conditions = Conditions(scale=lambda index, jump=jump: jump if index >= JUMP_SLOT else 1.0)
+            harness = await cold_start(dut, corner, 2, conditions)
+            locked = lock_slot(harness)
+            looks = int(dut.search.looks.value) + 1
+            walked += looks > 2
+            record(name, f"locked at {corner} with the ring {jump:.2f} times as fast",
+                   locked is not None and not harness.slots[-1].alarm,
+                   f"state {harness.slots[-1].state}, {looks} fine counts, coarse {int(dut.search.base.value)} to "
+                   f"{int(dut.search.coarse.value)}")
+    record(name, "the fine search walked past its second band", walked > 0, f"in {walked} of 6 cold starts")
 
 
 # ---------------------------------------------------------------------------
