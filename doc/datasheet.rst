@@ -182,10 +182,12 @@ code  state        action
 
 After reset the ring and dividers are held for 16 reference cycles with the
 gate closed. The band search then finds the coarse code by successive
-approximation on counts of ck4 edges, and the fine code by two
-frequency-locked counts over 64 and 128 reference cycles. If the fine code lies
-within 8 units of either end of the bank, the coarse code moves by the
-measured band steps nearest the error and the fine count is repeated. The
+approximation on counts of ck4 edges. Counts over 128 reference cycles at
+the two neighbouring codes that hold the ring nearest the middle of the fine
+bank give the band step and the fine code, and the code whose fine code lies
+nearer the middle is taken. While the ring lies past a margin of 8 units on
+the far side, the search goes on one code at a time. It takes 2.3 to 2.6 us,
+and sets ``alarm`` when no code within reach holds the ring. The
 divider presets and the five-bit release trim are then found by trial
 restarts, each judged by the detector's first decision, and a phase-aligned
 restart closes the loop into the acquisition.
@@ -198,8 +200,9 @@ switches the quarter-unit element, and a first-order sigma-delta puts the
 integral's fraction onto one fine unit. At the first narrow gear the trim is
 refined from lock, the loop restarts into the wide gear, and ``locked`` and
 the gate rise together when the narrow gear returns. Around the model the
-cold start reached ``locked`` in 2.93 to 3.72 us at every ratio and corner
-(logic bench of the signoff run of cb83bd4 on 2026-12-23, model).
+cold start reached ``locked`` in 2.90 to 3.38 us at every ratio and corner
+(whole logic bench at fc2d780 on 2026-12-24, model), and in at most 3.85 us
+with the ring 1.5 % faster or slower (``doc/runs/search_sweep.txt``).
 
 4.2 Manual start
 ----------------
@@ -845,27 +848,28 @@ bench.
 10.6 Logic
 ----------
 
-The following cases of the logic bench are listed misses, and two weaknesses
-were seen once and have no case now. They are model figures. The listed
-misses come from the logic bench of the signoff run of cb83bd4 and the
-whole-bench run of d2c6cb2 (``doc/logic.rst`` section 10.4), the first
-weakness from an earlier run of the bench's supply step at ss, and the last
-from a cold start around the model (design notes, logic 28).
+The following cases of the logic bench are listed misses, and three
+weaknesses were found outside the bench and have no case now. They are model
+figures. The listed misses come from the whole-bench run of fc2d780
+(``doc/logic.rst`` section 10.4), and the weaknesses from runs of the band
+search's sweep driver at fc2d780 and of a search build that was not kept
+(design notes, logic 30).
 
-==========================  ===================================================  ==============================================
-item                        outcome                                              reason
-==========================  ===================================================  ==============================================
-``logic_supply_step``       supply steps of 1 mV at tt and of 5 mV at every      1 mV is 5.3 fine units at tt, and the
-                            corner end in a search                               acquisition declared a second loss 181 cycles
-                                                                                 after the first, while 5 mV slips cycles
-``logic_ring_shift``        a ring shift of 0.5 % over 40 cycles of standby or   neither the wide gear after a wake nor the
-                            of a missing reference ends in a search at tt and    acquisition after the reference's return
-                            ss                                                   covers 20 fine units before 96 decisions of
-                                                                                 one sign
-``logic_search_two_bands``  a search after a 1 mV step at ss ended in ``alarm``  the first fine count moved two bands where one
-                            with the ring within a band                          served, and the fallback into the acquisition
-                                                                                 now recovers that step without a search
-``logic_search_band_step``  a cold start at tt, 0.6858 V and ratio 24 ended in   the band step read 11 units at the 63 to 64
-                            ``alarm``                                            carry against the model's 18.8, and the move
-                                                                                 went two bands
-==========================  ===================================================  ==============================================
+===========================  ===================================================  ==============================================
+item                         outcome                                              reason
+===========================  ===================================================  ==============================================
+``logic_supply_step``        a supply step of 5 mV ends in a search at every      5 mV slips cycles; 1 mV at tt recovered in the
+                             corner                                               run of fc2d780 but lies past the 0.97 mV limit
+                                                                                  and depends on where the step falls
+``logic_ring_shift``         a ring shift of 0.5 % over 40 cycles of standby or   neither the wide gear after a wake nor the
+                             of a missing reference ends in a search at tt and    acquisition after the reference's return
+                             ss                                                   covers 20 fine units before 96 decisions of
+                                                                                  one sign
+``logic_track_clamp_cycle``  a band move with a step read 7 units high cycled     each narrow gear clears the count of clamp
+                             between two bands with no bound                      moves
+``logic_search_bank_end``    a lock code within about 5 units of either end of    the acquisition's mean sits 2.6 units above
+                             the bank ends in ``alarm``                           its integral; both ends lie far outside 6.0
+                                                                                  to 8.0 GHz
+``logic_gain_register``      ``fine_gain`` at a quarter or twice its reset value  the cold start's ``ACQUIRE`` has no bound of
+                             left 5 of 126 cold starts with no lock and no alarm  its own
+===========================  ===================================================  ==============================================

@@ -430,7 +430,7 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     in ``alarm``. One band would have served (64 at 40 units). The same
     model 1.1 mV lower locked at coarse 63. The logic is not changed here.
     A step read from a longer count, or a move that checks the band it
-    reaches before a second, would avoid it (``logic_search_band_step``).
+    reaches before a second, would avoid it (note 30).
 29. The request cases, run at ss and ff as well as tt (tree of 046c874 with
     the cases extended), failed nine checks. At ff and ratio 32 a cold start
     under standby ended its refinement with the integral at 57 units, in the
@@ -446,6 +446,25 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     no alarm, and the band step case compared the register with the search's
     step where a tracking move had learned another; both cases are mended.
     A 5 mV step at ff searched, as at tt and ss (listed miss).
+30. A cold start at tt and ratio 28 ended in ``alarm`` with the ring 0.66 to
+    0.78 % fast, and ``make search-sweep`` on the search of 2ca3d8a failed 11
+    of 1089 cold starts at every corner (model). The band step was the
+    difference of two 64-cycle counts, so one ck4 edge (10 to 15 fine units)
+    decided it, and ``fine_gain`` was scaled by 32/ratio where the units of an
+    edge grow nearly as its square, 12 % short at ratio 28 and 25 % at 24. A
+    move by the nearest number of such steps went two bands where one served,
+    and a result near an end after it set ``alarm`` (note 28). Moves
+    of one band judged on 64-cycle counts locked every start of the sweep,
+    but at ss and ff in steps of 0.0001 they left three starts in margins
+    with steps read up to 58 % high, and the tracking move after lock then
+    cycled between two bands. The search now takes the step between two
+    128-cycle counts at neighbouring codes, and the code nearer the middle of
+    the two (``doc/logic.rst`` section 4). Its step error fell from 4 to 8
+    units rms, 10 high at ss, to 2 to 5.5 with no bias, and every start of the
+    sweep at fc2d780 locks (``doc/runs/search_sweep.txt``). So did every start
+    of a one-off run of the same driver at ss and ff in steps of 0.0001, one
+    of them (ss, ratio 32, 1.0025) reaching ``locked`` after 4.08 us behind a
+    tracking move from a lock code at the margin.
 
 7 Testbenches
 =============

@@ -431,8 +431,9 @@ model (``doc/limits.rst``). The others are open, each under its key in
        tt and ss (29.1 and 24.1 ps, locked again after 154 and 127 cycles);
        0.5, 1 and 5 mV at tt and 0.5 and 5 mV at ss ended in a search
        (``logic_supply_step``), and 1 mV at ss in the search's ``alarm``
-       (``logic_search_two_bands``). A fallback into the acquisition
-       recovered 0.5 mV at tt and ss and 1 mV at ss in a trial build (design
+       (a two-band move of the search, mended since, design notes, logic
+       30). A fallback into the acquisition recovered 0.5 mV at tt and ss
+       and 1 mV at ss in a trial build (design
        notes, logic 19). The operating limits (``make limits`` at commit
        087061b, model figures, ``doc/limits.rst`` section 3) give at ratio 32
        0.155 to 0.191 mV for the narrow gear alone, 0.32 to 0.50 mV for the
@@ -711,3 +712,26 @@ shown by the flow bench and the logic bench.
        (slow, fast); the whole logic bench at e05a5cc printed
        ``failures = 0`` with the same 16 listed misses and every check's
        outcome and figure as at 636bd04 (model figures)
+
+7 Faults found after the reviews
+================================
+
+The fault below was found by sweeping the cold start over the ring's
+frequency around the model, and is repaired in the RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - Cold start at tt, ratio 28, ring 0.66 to 0.78 % fast: ``alarm``.
+     - high
+     - Band step between two 128-cycle counts; nearer of two codes taken.
+     - ``search_scale_tt_28``, ``search_jump``, ``make search-sweep``
+     - repaired: 1089 of 1089 locked at fc2d780 (model)

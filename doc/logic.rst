@@ -880,6 +880,9 @@ as well (section 10.4); every figure of the cases that ran in both is the
 same. Every figure is a model figure. A case that fails stays in, and its failures are
 counted in ``failures``. A check known to miss is listed under its key in
 ``signoff/pending`` and counted in ``listed_misses`` instead.
+The rows of ``count_phase`` and of the band search's own cases come from
+the whole-bench run of fc2d780 (2026-12-24), which gave 130 cases with 855
+checks, ``failures = 0`` and 14 listed misses.
 
 ========================  =========================================================  ========
 case                      expected outcome                                           result
@@ -891,8 +894,17 @@ case                      expected outcome                                      
 ``no_band``               a ring twice too fast ends in ``alarm``, gate closed,      pass
                           codes static
 ``count_phase``           eight searches at ff and ratio 24 with the ring moved in   pass
-                          steps of 0.25 %, every one locked, at least one needing
-                          the coarse correction
+                          steps of 0.25 %, every one locked, at least one ending
+                          on another code than the coarse trials' (7 of 8 at
+                          fc2d780)
+``search_scale_tt_28``    21 cold starts at tt and ratio 28 with the ring 0.60 to    pass
+                          0.80 % fast in steps of 0.01 %, across the edge between
+                          coarse 48 and 49, every one locked (5 in ``alarm`` on
+                          the search of 2ca3d8a)
+``search_jump``           the ring 2 % faster or slower from the end of the coarse   pass
+                          trials at ratio 32 at every corner, every one locked,
+                          and the fine search walked past its second code (5 of 6
+                          at fc2d780)
 ``preset_ss_24``,         first edge after the aligned start within the largest      pass
 ``preset_ff_24``          trim step and 2 ps (-13.8 ps against a step of 13.1 ps
                           at ss, -6.2 ps against 5.5 ps at ff)
@@ -1005,10 +1017,11 @@ and after eight clock cycles. The bench prints that count as
 10.3 Fault
 ----------
 
-``tests/faults/logic_band_sign.patch`` swaps the sign of the band search's
-coarse correction. Planted by hand in a copy, it sent two of the eight
-``count_phase`` searches into ``alarm``, and the signoff run plants it and
-reruns the bench, which then fails.
+``tests/faults/logic_band_sign.patch`` sends the band search to the next
+code against its measured error. The second fine count then shows no step,
+so nearly every cold start ends in ``alarm``: applied to a copy of
+fc2d780, the whole bench printed ``failures = 153``. The signoff run plants
+it and reruns the bench, which then fails.
 
 10.4 Disturbances and the ways back into lock
 ---------------------------------------------
@@ -1017,7 +1030,10 @@ The cases of review rows R15, R16, R20 and R26 are given from the
 whole-bench run of d2c6cb2, not a signoff run, and the supply steps at ff
 from the signoff run of 623402a (section 10.1), which gave the same figures
 for every case of the earlier run, around the model on the committed block
-fits (``tests/cases/model_<corner>.json``). The figures are model figures.
+fits (``tests/cases/model_<corner>.json``). The table of supply steps and
+shifts below is that of the whole-bench run of fc2d780 (``python3 -m
+lickstart.benches.logic --workers 3``, 2026-12-24), whose band search
+leaves other codes than before. The figures are model figures.
 
 Each case locks by a cold start at ratio 32, waits 100 cycles and then meets
 its disturbance: a supply step in lock, applied to the model's ring through
@@ -1037,32 +1053,34 @@ case                   disturbance            outcome                           
                                                                                  error (ps)     after
                                                                                                 (cycles)
 =====================  =====================  =================================  =============  =============  ==========================
-``supply_tt_0p2mv``    +0.2 mV, tt            recovered without a cold start     29.1           167
-``supply_tt_0p5mv``    +0.5 mV, tt            recovered without a cold start     190            250
-``supply_tt_1mv``      +1 mV, tt              recovered through a search         1992           1018           ``logic_supply_step``
-``supply_tt_5mv``      +5 mV, tt              recovered through a search         2000           1211           ``logic_supply_step``
+``supply_tt_0p2mv``    +0.2 mV, tt            recovered without a cold start     29.2           165
+``supply_tt_0p5mv``    +0.5 mV, tt            recovered without a cold start     187            245
+``supply_tt_1mv``      +1 mV, tt              recovered without a cold start     456            371            ``logic_supply_step``
+``supply_tt_5mv``      +5 mV, tt              recovered through a search         1996           1134           ``logic_supply_step``
 ``supply_ss_0p2mv``    +0.2 mV, ss            recovered without a cold start     24.1           171
 ``supply_ss_0p5mv``    +0.5 mV, ss            recovered without a cold start     181            218
 ``supply_ss_1mv``      +1 mV, ss              recovered without a cold start     462            336
-``supply_ss_5mv``      +5 mV, ss              recovered through a search         1991           1176           ``logic_supply_step``
-``supply_ff_0p2mv``    +0.2 mV, ff            recovered without a cold start     24.7           162
-``supply_ff_0p5mv``    +0.5 mV, ff            recovered without a cold start     153            244
-``supply_ff_1mv``      +1 mV, ff              recovered without a cold start     380            354
-``supply_ff_5mv``      +5 mV, ff              recovered through a search         1997           1197           ``logic_supply_step``
-``standby_shift_tt``   0.5 % in standby, tt   recovered through a search         1987           925            ``logic_ring_shift``
-``standby_shift_ss``   0.5 % in standby, ss   recovered through a search         1997           922            ``logic_ring_shift``
-``holdover_shift_tt``  0.5 % in holdover, tt  recovered through a search         1998           944            ``logic_ring_shift``
-``holdover_shift_ss``  0.5 % in holdover, ss  recovered through a search         1997           945            ``logic_ring_shift``
+``supply_ss_5mv``      +5 mV, ss              recovered through a search         1991           1168           ``logic_supply_step``
+``supply_ff_0p2mv``    +0.2 mV, ff            recovered without a cold start     25.6           163
+``supply_ff_0p5mv``    +0.5 mV, ff            recovered without a cold start     154            246
+``supply_ff_1mv``      +1 mV, ff              recovered without a cold start     381            351
+``supply_ff_5mv``      +5 mV, ff              recovered through a search         1993           1193           ``logic_supply_step``
+``standby_shift_tt``   0.5 % in standby, tt   recovered through a search         1993           848            ``logic_ring_shift``
+``standby_shift_ss``   0.5 % in standby, ss   recovered through a search         1997           891            ``logic_ring_shift``
+``holdover_shift_tt``  0.5 % in holdover, tt  recovered through a search         1991           867            ``logic_ring_shift``
+``holdover_shift_ss``  0.5 % in holdover, ss  recovered through a search         1997           914            ``logic_ring_shift``
 =====================  =====================  =================================  =============  =============  ==========================
 
 An error near 2000 ps is a slip, half the divided period. No case held: even
 0.2 mV gives the narrow gear a run of 96 decisions. The fallback into the
-acquisition then recovers 0.2 and 0.5 mV at every corner and 1 mV at ss
-and ff without a search, with the gate open throughout. After 1 mV at tt (7 fine
-units) the first loss came 99 cycles after the step, and the acquisition
-declared the second loss 181 cycles later, so a search followed. A 5 mV step
-(0.65 %) slips cycles in runs of about 77 decisions, which only the four
-runs of 32 catch (section 5.2), and the acquisition does not hold it either.
+acquisition then recovers 0.2, 0.5 and 1 mV at every corner without a
+search, with the gate open throughout. Up to 2ca3d8a, 1 mV at tt (7 fine
+units) searched: the first loss came 99 cycles after the step, and the
+acquisition declared the second loss 181 cycles later. Whether it does
+depends on where the step falls in the narrow gear's limit cycle (design
+notes, logic 27), so the case stays listed. A 5 mV step (0.65 %) slips
+cycles in runs of about 77 decisions, which only the four runs of 32 catch
+(section 5.2), and the acquisition does not hold it either.
 A shift of 0.5 % (20 fine units at tt) over a restart is more than the wide
 gear after a wake or the acquisition after the reference's return slews
 before 96 decisions of one sign, and a loss there searches at once.
