@@ -31,7 +31,7 @@ The machine must provide ngspice (with OSDI and d_cosim for Icarus), xschem, Ica
 
 ## 2 Results
 
-Every figure below comes from the signoff run of `.ci/run` on a clean clone of commit cb83bd4 (2026-12-23), in ngspice from the schematics (no layout is drawn yet), with junction areas and perimeters on every transistor. The closed loop is judged by the loop bench (`python3 -m lickstart.loop`, the command of `make lock` and `make restart`), one run of it a corner at ratio 32 (`doc/blocks.rst` section 13). One set of block fits at the corner serves three runs:
+Every figure below comes from the signoff run of `.ci/run` on a clean clone of commit 31127bb (2026-12-24), in ngspice from the schematics (no layout is drawn yet), with junction areas and perimeters on every transistor. The closed loop is judged by the loop bench (`python3 -m lickstart.loop`, the command of `make lock` and `make restart`), one run of it a corner at ratio 32 (`doc/blocks.rst` section 13). One set of block fits at the corner serves three runs:
 
 - the **settling run**: refbuf, retimer and bbpd on transistors, the ring and both dividers behavioural with the model's numbers at the logic's coarse code, and the loop filter's RTL in `d_cosim`. It starts from standby about 50 ps late with the integral one fine-search resolution below the lock code, and runs 180 reference cycles;
 - the **transistor run**: every analog block on transistors and all of `lickstart_logic` in `d_cosim`. A register master loads the codes that the logic's own calibration chose around the model at the corner, as a manual start, and the ring is released into the wide gear. The reference then steps by the one of 10 to 20 ps, earlier or later, after which the model's own loop reaches the narrow gear soonest; once `locked` rises the master requests standby and releases it, and the sequencer's STANDBY and WAKE restart the ring into the wide gear for 16 compared edges;
@@ -49,7 +49,7 @@ Every figure below comes from the signoff run of `.ci/run` on a clean clone of c
 | model_agreement | largest difference of the two corrections edge by edge after the step, over the model's largest correction (%) | at most 20 | 16.50 | 30.67 | 27.99 | transistor run against the model run |
 | restart_phase | largest distance of the phase error from its locked value, compared edges 8 to 16 after the restart (ps) | at most 30 | 2.79 | 5.20 | 3.55 | transistor run |
 | (none) | first error after the restart, and the locked value (ps) | | -6.33, -2.00 | -1.01, +5.30 | -5.00, -5.98 | transistor run |
-| (none) | codes of the logic's calibration: coarse, integral, trim, presets | | 33, 2837, 10, 1 and 7 | 8, 2951, 0, 1 and 7 | 61, 1252, 6, 2 and 7 | logic around the model |
+| (none) | codes of the logic's calibration: coarse, integral, trim, presets | | 33, 2835, 10, 1 and 7 | 8, 2951, 0, 1 and 7 | 61, 1253, 6, 2 and 7 | logic around the model |
 
 At ff the settling run ran through at its 2 ps largest step. In the run of 623402a it stopped once there with the simulator's least step, and the bench ran it again at 1.5 ps, as it does after such a stop (design notes, loop bench 18 to 20). The figures that moved against the run of 623402a moved in their last digits (model_agreement at tt from 16.28 to 16.50 % and at ff from 28.45 to 27.99 %, duty_low at tt from 48.98 to 48.94 %, the jitter at ss from 2.010 to 2.014 ps), while the ring, gate and monitor figures stayed the same. The five redrawn leaf sheets netlist their devices in another order, and neither the arm's register nor the self-test adds an event to these runs, so the device order is the likely cause. No run isolated it.
 
@@ -85,7 +85,7 @@ The model rows come from the model bench of the same signoff run (`python3 -m li
 | bandwidth_wide | loop bandwidth, wide gear (MHz) | at most 25 | 21.55 | 20.22 | 28.93 (open) |
 | bandwidth_narrow | loop bandwidth, narrow gear (MHz) | at most 25 | 7.05 | 7.63 | 6.94 |
 | reference_spur | largest tone of the noiseless narrow gear (dBc, stretch) | at most -35 | -41.0 | -41.1 | -47.6 |
-| cold_start | reset release to the narrow gear, ratio 32 (us) | at most 4.0, ss | 2.84 | 3.10 | 2.79 |
+| cold_start | reset release to the narrow gear, ratio 32 (us) | at most 4.0, ss | 2.78 | 3.07 | 2.70 |
 | (none) | rms error at the detector, wide / narrow gear (ps, estimate) | | 2.34 / 1.68 | 3.12 / 2.09 | 1.50 / 1.39 |
 | (none) | phase margin, wide / narrow gear (degrees) | | 46 / 31 | 48 / 38 | 37 / 26 |
 | (none) | free-running ring L(1 MHz) (dBc/Hz, estimate) and flicker corner (kHz) | | -83.5, 445 | -81.3, 258 | -85.7, 638 |
@@ -99,10 +99,10 @@ The control logic (`rtl/`, `doc/logic.rst`) is verified by the logic bench (`mak
 
 | row | figure | limit | result |
 |---|---|---|---|
-| logic_bench | failed checks of 128 cases (the 16 listed misses of `signoff/pending` are not counted) | 0 | 0 |
+| logic_bench | failed checks of 130 cases (the 14 listed misses of `signoff/pending` are not counted) | 0 | 0 |
 | logic_reset | output bits unknown after reset | 0 | 0 |
-| (none) | cold start, reset release to `locked`, ratio 24 / 28 / 32 (us) | | tt 3.00 / 3.01 / 3.04, ss 3.41 / 2.93 / 3.28, ff 3.04 / 3.21 / 3.72 |
-| (none) | largest phase error over the supply ramp and over the temperature ramp at tt (ps) | | 62.4 and 69.5 |
+| (none) | cold start, reset release to `locked`, ratio 24 / 28 / 32 (us) | | tt 2.98 / 3.23 / 2.98, ss 3.38 / 2.93 / 3.25, ff 2.99 / 2.90 / 2.90 |
+| (none) | largest phase error over the supply ramp and over the temperature ramp at tt (ps) | | 63.2 and 69.5 |
 
 The cases and their outcomes are in `doc/logic.rst` section 10.
 
@@ -113,12 +113,12 @@ The logic is taken through the kit's stock OpenROAD flow for ASAP7 by the flow b
 | row | figure | limit | slow | fast |
 |---|---|---|---|---|
 | flow_routing | violations after detailed routing | 0 | 0 | |
-| slack_slow_setup, slack_fast_setup | worst setup slack, 5 % derate (ps) | at least 0 | 194.78 | 224.38 |
-| slack_slow_hold, slack_fast_hold | worst hold slack, 5 % derate (ps) | at least 0 | 41.30 | 18.49 |
-| (none) | power, the flow's estimate from its default switching activity (mW) | | 1.11 | 1.78 |
-| (none) | standard-cell area (um²) and cells, taps and ties among them | | 893.0, 7784 | |
+| slack_slow_setup, slack_fast_setup | worst setup slack, 5 % derate (ps) | at least 0 | 193.94 | 224.15 |
+| slack_slow_hold, slack_fast_hold | worst hold slack, 5 % derate (ps) | at least 0 | 29.50 | 19.03 |
+| (none) | power, the flow's estimate from its default switching activity (mW) | | 1.70 | 2.71 |
+| (none) | standard-cell area (um²) and cells, taps and ties among them | | 1026.4, 9156 | |
 
-The flow bench took 15.6 minutes in the signoff run, on 3 threads at the lowest priority beside the other benches. `doc/img/logic_routed.png` shows layers M3 to M7 of its final GDS, drawn by `make flow-image`, whose GDS is not committed. The review's R28 is repaired with it: the holdover arm is registered in `clk_ref` before its synchroniser, and the status register reads the synchronised holdover bit (`doc/design_review.rst`).
+The flow bench took 40.0 minutes in the signoff run, on 3 threads at the lowest priority beside the other benches. The band search of fc2d780 added 1372 cells and 133 um² against the run of cb83bd4. `doc/img/logic_routed.png` shows layers M3 to M7 of its final GDS, drawn by `make flow-image`, whose GDS is not committed. The review's R28 is repaired with it: the holdover arm is registered in `clk_ref` before its synchroniser, and the status register reads the synchronised holdover bit (`doc/design_review.rst`).
 
 The datasheet, `doc/datasheet.rst`, gathers the ports, registers, modes with each request in every state, the electrical characteristics of this signoff run (generated by `make datasheet`), power by block, the logic's flow figures, the operating limits, the wire-load margins, the `ck_tx` load table and the open items. Its plots are drawn by `make datasheet-plots` from this signoff run, and the five leaf sheets that it shows (ring stage, fine bank unit, detector sense amplifier, TSPC stage, gate latch) are drawn in xschem with wires and a symbol each, pictured by `make sheets`.
 
@@ -147,28 +147,30 @@ The ring's phase noise was checked a second way by `make ring-noise-check` (`doc
 
 ## 3 Simulation cost
 
-The transistor run of the loop bench holds 627 transistors once every subcircuit is expanded, and takes a largest step of 2 ps. ngspice's own count (transient analysis time over accepted time points and transistors) gave 17.6, 15.8 and 19.3 us per transistor and accepted step (tt, ss, ff) in the signoff run above, where every run shared the 8 cores with others; the restart run at ff and ratio 28, alone on the same machine, gave 13.9 us, and the signoff run of 8fa712a on the machine of the earlier records 32.1, 31.3 and 35.4 us. The loop bench's minutes a corner, with the block fits and the logic's calibration first, then the settling run and the transistor run side by side:
+The transistor run of the loop bench holds 627 transistors once every subcircuit is expanded, and takes a largest step of 2 ps. ngspice's own count (transient analysis time over accepted time points and transistors) gave 41.8, 39.1 and 46.0 us per transistor and accepted step (tt, ss, ff) in the signoff run above, the slowest machine of the records, where every run shared the 8 cores with others. The signoff run of cb83bd4 gave 17.6, 15.8 and 19.3 us on another machine, where the restart run at ff and ratio 28, alone, gave 13.9 us, and the signoff run of 8fa712a 32.1, 31.3 and 35.4 us. The loop bench's minutes a corner, with the block fits and the logic's calibration first, then the settling run and the transistor run side by side, in the runs of 31127bb and of cb83bd4:
 
 | corner | fits and calibration | settling run | transistor run | whole bench | compared edges on transistors, before and after the restart |
 |---|---|---|---|---|---|
-| tt | 2.9 | 7.2 | 27.6 | 30.5 | 44 and 16 |
-| ss | 2.9 | 7.2 | 15.6 | 18.6 | 17 and 16 |
-| ff | 3.1 | 7.3 | 22.0 | 25.2 | 22 and 16 |
+| tt | 6.6 (2.9) | 14.6 (7.2) | 65.6 (27.6) | 72.2 (30.5) | 44 and 16 |
+| ss | 6.5 (2.9) | 16.4 (7.2) | 38.6 (15.6) | 45.1 (18.6) | 17 and 16 |
+| ff | 6.9 (3.1) | 16.2 (7.3) | 52.5 (22.0) | 59.4 (25.2) | 22 and 16 |
+
+The whole `.ci/run` of 31127bb on a clean clone in a folder of its own, with an empty HOME, on the 8 cores of that machine beside no other run, took 116.9 minutes of wall time and 734 processor minutes (user 43 467 s and system 581 s, from `/usr/bin/time -v` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: 78.9 minutes of the spec group, whose longest run is the loop bench at tt, and 37.1 minutes of faults, whose longest run is the flow fault's flow (37.1 minutes on 3 threads, 21 of them alone after the other three faults had ended). That is 3 minutes inside the limit of 120 and outside the target of 75, and the band search's change adds two cases of about 10 s to the logic bench and nothing else. The flow bench in the spec group took 40.0 minutes. On two cores of that machine its 734 processor minutes would take at least 6.1 hours.
 
 The other benches took, a corner, from the start to the end of their command's log in the release run of cb83bd4 (section 5), which ran the same benches in the same order: the ring bench 10.3 to 10.9 minutes, the gate bench 1.5 to 3.8, the duty bench 5.0 to 6.1, the monitor bench 3.2 to 3.3 (5.1 at tt with its self-test run), the model bench 6.2 to 13.6, the logic bench 4.2 minutes for its 128 cases, and the flow bench 15.7 minutes. In the signoff run of 8fa712a on the slower machine of the earlier records the loop bench took 57.9, 38.1 and 47.5 minutes.
 
-The whole `.ci/run` of cb83bd4 on a clean clone in a folder of its own, with an empty HOME, on the 8 cores of this machine beside no other run, took 46.7 minutes of wall time and 306 processor minutes (user 18 029 s and system 326 s of every process, from `/usr/bin/time -v` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: under a minute of build and tests, 31.0 minutes of the spec group, whose longest run is the loop bench at tt (30.5 minutes, its transistor run 27.6 minutes at 17.6 us a transistor and step), and 15.3 minutes of faults, whose longest run is the flow fault's flow (15.3 minutes on 3 threads). This release adds the flow bench, which took 15.6 minutes in the spec group at the lowest priority beside the loop and model benches, off the longest path, and its fault, which now sets the length of the fault group (9.7 minutes in the run of 623402a, whose faults were all ngspice and Icarus runs). The self-test adds one transistor run of 4.3 minutes to the monitor bench at tt, and the logic bench has 128 cases. The same run on a clean clone of c09197d, which changes only documents and pending reasons after cb83bd4, took 51.8 minutes and 336 processor minutes (user 19 793 s, system 354 s), 36.4 minutes of spec and 14.8 of faults, with the same figures and verdict. The run of 623402a took 44.2 minutes and 270 processor minutes (user 16 094 s, system 117 s), that of dc47ee1 48.2 minutes and 284, that of 34696cf 44.6 minutes and 261, and CI's own record of d3fa8e5 41.0 minutes. All of these are inside the target of 75 minutes and the limit of 120 on this machine. The run of 74e43a3 on a machine whose ngspice ran 36.6 to 39.3 us a transistor and step took 88.1 minutes and 513 processor minutes (user 30 604 s, system 191 s), exit 0, `SIGNOFF OPEN`, outside the target there, with the loop bench's transistor run at tt 61.7 minutes of its 70-minute spec group; that is why `ci_minutes` stays in `signoff/pending`. On such a machine the loop bench at tt would still set the length of the spec group, and the flow fault would add its own minutes after it. This machine's ngspice is about 2.3 times as fast as that of the earlier records' machine (13.9 against 32 to 35 us a transistor and step alone), where the run of 8fa712a took 76.2 minutes and 430 processor minutes and CI's own record of c18f1fc 78.1 minutes (4683 s). On two cores the processor minutes of cb83bd4 would take at least 2.6 hours.
+The whole `.ci/run` of cb83bd4 on a clean clone in a folder of its own, with an empty HOME, on the 8 cores of a faster machine beside no other run, took 46.7 minutes of wall time and 306 processor minutes (user 18 029 s and system 326 s of every process, from `/usr/bin/time -v` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: under a minute of build and tests, 31.0 minutes of the spec group, whose longest run is the loop bench at tt (30.5 minutes, its transistor run 27.6 minutes at 17.6 us a transistor and step), and 15.3 minutes of faults, whose longest run is the flow fault's flow (15.3 minutes on 3 threads). This release adds the flow bench, which took 15.6 minutes in the spec group at the lowest priority beside the loop and model benches, off the longest path, and its fault, which now sets the length of the fault group (9.7 minutes in the run of 623402a, whose faults were all ngspice and Icarus runs). The self-test adds one transistor run of 4.3 minutes to the monitor bench at tt, and the logic bench has 128 cases. The same run on a clean clone of c09197d, which changes only documents and pending reasons after cb83bd4, took 51.8 minutes and 336 processor minutes (user 19 793 s, system 354 s), 36.4 minutes of spec and 14.8 of faults, with the same figures and verdict. The run of 623402a took 44.2 minutes and 270 processor minutes (user 16 094 s, system 117 s), that of dc47ee1 48.2 minutes and 284, that of 34696cf 44.6 minutes and 261, and CI's own record of d3fa8e5 41.0 minutes. All of these are inside the target of 75 minutes and the limit of 120 on that machine. The run of 74e43a3 on a machine whose ngspice ran 36.6 to 39.3 us a transistor and step took 88.1 minutes and 513 processor minutes (user 30 604 s, system 191 s), exit 0, `SIGNOFF OPEN`, outside the target there, with the loop bench's transistor run at tt 61.7 minutes of its 70-minute spec group; that is why `ci_minutes` stays in `signoff/pending`. On such a machine the loop bench at tt would still set the length of the spec group, and the flow fault would add its own minutes after it. That machine's ngspice is about 2.3 times as fast as that of the earlier records' machine (13.9 against 32 to 35 us a transistor and step alone), where the run of 8fa712a took 76.2 minutes and 430 processor minutes and CI's own record of c18f1fc 78.1 minutes (4683 s). On two cores the processor minutes of cb83bd4 would take at least 2.6 hours.
 
 signoff starts its runs in the order of the specification's rows, eight at a time, so the three loop benches start first. Every other bench runs at the lowest priority (`nice -n 19`) and gives way to them. A bench's own workers count against the same 8 cores: the loop bench uses three ngspice processes for its fits and then two (the settling run and the transistor run), the model bench three for its block runs and four more for its bias run and its three ISF runs and then its short noise runs, the monitor bench two, the logic bench three Icarus processes (one for each drift case and one for the other cases), the ring, gate and duty benches one each, and the flow bench one OpenROAD process on three threads. At their peaks the three loop benches and the three model benches hold 30 processes, and in the run of 8fa712a (before the change to `nice -n 19`) the load stood at 11 to 14 on the 8 cores for most of the first hour.
 
-The faults that CI plants are these, each a slip that a designer could make, as a patch whose first lines say that it is a deliberate test bug. All four run in every CI run, and the figures below are those of the fault runs of cb83bd4.
+The faults that CI plants are these, each a slip that a designer could make, as a patch whose first lines say that it is a deliberate test bug. All four run in every CI run, and the figures below are those of the fault runs of 31127bb.
 
 | fault | slip | caught by |
 |---|---|---|
-| `logic_band_sign` | the band search moves the coarse code against the measured error | logic bench (`logic_bench`; 45 failed checks in the fault run) |
+| `logic_band_sign` | the band search moves the coarse code against the measured error | logic bench (`logic_bench`; 153 failed checks in the fault run, as the second fine count shows no step) |
 | `gate_hold_clock` | the clock gate's hold latch has its clock pins swapped, so it is open while `ck` is high | gate bench (`gate_pulse`; shortest pulse 5.79 % of the period at ss, and under 45 % at every corner, in the fault run) |
 | `ring_prop_unit` | the ring's quarter-unit element is drawn from the one-unit cell | model bench (`bandwidth_narrow`; 26.12, 25.11 and 27.13 MHz at tt, ss and ff in the fault run, model figures) |
-| `flow_period_ns` | the clock periods of the ps-unit SDC written in ns (4.0), so both clocks run at 4 ps | flow bench (`slack_slow_setup`; -3623.21 ps at the slow corner and -3412.56 ps at the fast one, hold -138.22 and -70.90 ps, with no routing violation, in the fault run) |
+| `flow_period_ns` | the clock periods of the ps-unit SDC written in ns (4.0), so both clocks run at 4 ps | flow bench (`slack_slow_setup`; -3613.00 ps at the slow corner and -3396.59 ps at the fast one, hold -142.07 and -74.35 ps, with no routing violation, in the fault run) |
 
 ## 4 Layout of the sources
 
