@@ -10,7 +10,9 @@ from datetime import date
 from pathlib import Path
 
 from lickstart import crossings, spice
+from lickstart.benches.logic_cases import COLD_LIMIT, COLD_SLOTS
 from lickstart.limits import processor_minutes
+from lickstart.model import T_REF
 
 CASES      = "lickstart.benches.search_cases"
 MODELS     = spice.ROOT / "tests" / "cases"
@@ -20,7 +22,6 @@ CORNERS    = ("tt", "ss", "ff")
 SPAN       = 0.015            # ring scale either side of 1
 STEPS      = {"tt": 0.0001, "ss": 0.001, "ff": 0.001}
 CHUNK      = 40               # cold starts of one Icarus process
-COLD_LIMIT = 1000             # reference cycles, 4 us
 WORKERS    = 8
 
 
@@ -128,7 +129,7 @@ def late(row):
 def longest(rows, key):
     """The largest of key over rows in us, or none."""
     values = [row[key] for row in rows if row[key] is not None]
-    return f"{max(values) * 4e-3:.3f}" if values else "none"
+    return f"{max(values) * T_REF * 1e6:.3f}" if values else "none"
 
 
 def summary(rows, corners, ratios):
@@ -186,7 +187,7 @@ def main(argv=None):
                 "(tests/cases/model_<corner>.json), the ring's",
                 f"# frequency scaled by a constant from {1 - SPAN:g} to {1 + SPAN:g} in the given steps (model). A "
                 "start fails on alarm, on no lock",
-                f"# within 1400 reference cycles, or on the narrow gear after {COLD_LIMIT} (4 us); moved counts the "
+                f"# within {COLD_SLOTS} reference cycles, or on the narrow gear after {COLD_LIMIT} (4 us); moved counts the "
                 "searches that ended on another band",
                 "# than their successive approximation's; narrow_us and lock_us are the longest from reset"]
         args.table.write_text("\n".join(head + lines) + "\n")

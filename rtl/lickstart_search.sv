@@ -244,11 +244,11 @@ module lickstart_search (
                     end
 
                     // 64-cycle counts at the result and one band up (down from
-                    // the top code), counted here only where the trials left
-                    // none.
+                    // the top code, where no trial was dropped), counted here
+                    // only where the trials left none.
                     FINE_FIRST: begin
                         band_error <= dropped_error;
-                        band_known <= dropped_known && base != 7'd127;
+                        band_known <= dropped_known;
                         if (kept_known) begin
                             first_error <= kept_error;
                             state       <= BAND;
@@ -278,8 +278,6 @@ module lickstart_search (
 
                     BAND_COUNTED: begin
                         band_error <= error;
-                        band_known <= 1'b1;
-                        coarse     <= base;
                         state      <= STEP;
                     end
 
