@@ -460,11 +460,13 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     cycled between two bands. The search now takes the step between two
     128-cycle counts at neighbouring codes, and the code nearer the middle of
     the two (``doc/logic.rst`` section 4). Its step error fell from 4 to 8
-    units rms, 10 high at ss, to 2 to 5.5 with no bias, and every start of the
-    sweep at fc2d780 locks (``doc/runs/search_sweep.txt``). So did every start
-    of a one-off run of the same driver at ss and ff in steps of 0.0001, one
-    of them (ss, ratio 32, 1.0025) reaching ``locked`` after 4.08 us behind a
-    tracking move from a lock code at the margin.
+    units rms, 10 high at ss, to 2 to 5.5 with no bias. Every start of the
+    sweep locks at fc2d780 and at b2867a6, whose band count no longer
+    toggles the coarse code for one cycle (``doc/runs/search_sweep.txt``).
+    So did every start of a one-off run of the same driver at fc2d780 at ss
+    and ff in steps of 0.0001, one of them (ss, ratio 32, 1.0025) reaching
+    ``locked`` after 4.08 us behind a tracking move from a lock code at the
+    margin.
 
 7 Testbenches
 =============

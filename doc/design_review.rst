@@ -734,4 +734,4 @@ frequency around the model, and is repaired in the RTL.
      - high
      - Band step between two 128-cycle counts; nearer of two codes taken.
      - ``search_scale_tt_28``, ``search_jump``, ``make search-sweep``
-     - repaired: 1089 of 1089 locked at fc2d780 (model)
+     - repaired: 1089 of 1089 locked at fc2d780 and b2867a6 (model)

@@ -882,7 +882,8 @@ counted in ``failures``. A check known to miss is listed under its key in
 ``signoff/pending`` and counted in ``listed_misses`` instead.
 The rows of ``count_phase`` and of the band search's own cases come from
 the whole-bench run of fc2d780 (2026-12-24), which gave 130 cases with 855
-checks, ``failures = 0`` and 14 listed misses.
+checks, ``failures = 0`` and 14 listed misses. The run of b2867a6 printed
+the same report line for line, and its fault run ``failures = 153`` as well.
 
 ========================  =========================================================  ========
 case                      expected outcome                                           result
