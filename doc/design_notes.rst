@@ -467,6 +467,11 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     and ff in steps of 0.0001, one of them (ss, ratio 32, 1.0025) reaching
     ``locked`` after 4.08 us behind a tracking move from a lock code at the
     margin.
+31. A build of the new search held its fine estimates in 9 bits, so a ring
+    2.5 times too fast, as in the standby alarm cases, gave an error of 131
+    ck4 edges that wrapped to 56 units, and those cases locked at coarse 127
+    instead of ending in ``alarm``. Every correction now saturates at 255
+    units, and the estimates are 11 bits wide.
 
 7 Testbenches
 =============
