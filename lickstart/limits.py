@@ -27,10 +27,12 @@ DOC         = Path("doc") / "limits.rst"
 CASES       = "lickstart.benches.limits_cases"
 COMMAND     = "make limits"
 
-# lickstart_lock
+# lickstart_lock and lickstart_monitor
 RUN         = 96              # decisions of one sign
-SLIP        = 32              # decisions of the four successive runs that mark slips
+SLIP        = 32              # decisions of the four successive runs that mark slips without the windows
 SLIP_RUNS   = 4
+WINDOW      = 32              # reference cycles of a monitor window
+DRIFT       = 4               # ck4 edges that the windows' running count may be off, in lock
 
 # the gears' own loop
 GEARS       = ("narrow", "wide", "acquisition")
@@ -135,30 +137,49 @@ def pushing(loop):
 # loss of lock
 # ---------------------------------------------------------------------------
 class RunDetector:
-    """The loss in phase of rtl/lickstart_lock.sv, enabled throughout, one decision a reference edge."""
+    """The loss in phase of rtl/lickstart_lock.sv, enabled throughout, one decision a reference edge. With the
+    monitor's windows running, as in lock, the four runs of SLIP no longer declare a loss."""
 
-    def __init__(self):
+    def __init__(self, windows=False):
+        self.windows = windows
         self.last = False
         self.run = 0
         self.longs = 0
 
     def step(self, decision):
         """True on the edge on which lost_phase is set, where decision is the one this edge registers."""
-        lost = self.run == RUN - 1 or (self.longs == SLIP_RUNS - 1 and self.run == SLIP - 1)
+        lost = self.run == RUN - 1 or (not self.windows and self.longs == SLIP_RUNS - 1 and self.run == SLIP - 1)
         if lost:
             self.run, self.longs = 0, 0
         elif bool(decision) == self.last:
             self.run += 1
         else:
-            self.longs = 0 if self.run < SLIP - 1 else min(self.longs + 1, SLIP_RUNS - 1)
+            slip = not self.windows and self.run >= SLIP - 1
+            self.longs = min(self.longs + 1, SLIP_RUNS - 1) if slip else 0
             self.run = 0
         self.last = bool(decision)
         return lost
 
 
-def losses(decisions):
-    detector = RunDetector()
+def losses(decisions, windows=False):
+    detector = RunDetector(windows)
     return [edge for edge, decision in enumerate(decisions) if detector.step(decision)]
+
+
+def count_losses(errors, ratio, delay):
+    """Edges on which the monitor's windows of rtl/lickstart_monitor.sv declare a loss in frequency, from the
+    divided edge less the reference edge of every edge (s): a window off by 1/64 of its nominal count, or the
+    running count of the windows since the first edge off by DRIFT ck4 edges. ck4 leads the divided edge by delay,
+    and an edge that leads the reference edge is counted in its cycle, so the count of edge k less its nominal is
+    floor((delay - error) / ck4 period) plus a constant."""
+    quarter = 4 * T_REF / ratio
+    count = np.floor((delay - np.asarray(errors, float)) / quarter)
+    lost = []
+    for end in range(WINDOW, count.size, WINDOW):
+        reading = count[end] - count[end - WINDOW]
+        if 8 * abs(reading) >= ratio or abs(count[end] - count[0]) >= DRIFT:
+            lost.append(end)
+    return lost
 
 
 # ---------------------------------------------------------------------------
@@ -228,10 +249,13 @@ def gear_run(loop, gear, drift):
     return phasenoise.run(loop.ring, LOCKED_GEARS[gear], cycles, disturbance, offset)
 
 
-def judge(trace, at=SETTLE):
-    """Held when lickstart_lock never declares a loss over the run's own decisions and the fine code stays
-    off both ends of the bank."""
-    lost = losses(trace.error < 0)
+def judge(trace, loop, gear, at=SETTLE):
+    """Held when lickstart_lock never declares a loss over the run's own decisions, nor in lock (the narrow
+    gear) over the monitor's count, and the fine code stays off both ends of the bank."""
+    windows = gear == "narrow"
+    lost = losses(trace.error < 0, windows)
+    if windows:
+        lost = sorted(lost + count_losses(trace.output, loop.ratio, loop.parameters.div678_delay))
     ends = np.flatnonzero((trace.units <= 0) | (trace.units >= UNITS))
     bank = ends.size > 0 and (not lost or ends[0] < lost[0])
     return Trial(not lost and not ends.size, lost[0] if lost else None, bool(bank),
@@ -239,15 +263,15 @@ def judge(trace, at=SETTLE):
 
 
 def step_trial(loop, gear, volts):
-    return judge(gear_run(loop, gear, supply_step(loop.parameters, volts, SETTLE + WATCH)))
+    return judge(gear_run(loop, gear, supply_step(loop.parameters, volts, SETTLE + WATCH)), loop, gear)
 
 
 def ramp_trial(loop, gear, kelvin_per_second):
     if kelvin_per_second == 0:
-        return judge(gear_run(loop, gear, np.zeros(SETTLE + WATCH)))
+        return judge(gear_run(loop, gear, np.zeros(SETTLE + WATCH)), loop, gear)
     edges = ramp_edges(loop, kelvin_per_second)
     drift = temperature_ramp(loop.parameters, kelvin_per_second, edges, SETTLE + edges + WATCH // 2)
-    return judge(gear_run(loop, gear, drift))
+    return judge(gear_run(loop, gear, drift), loop, gear)
 
 
 # ---------------------------------------------------------------------------

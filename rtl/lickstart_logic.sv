@@ -57,6 +57,7 @@ module lickstart_logic (
     logic signed [9:0] monitor_error;
     logic              monitor_up;
     logic              monitor_down;
+    logic              monitor_slip;
     logic              monitor_done;
     logic              monitor_end;
     logic              monitor_enable;
@@ -173,6 +174,7 @@ module lickstart_logic (
         .error      (monitor_error),
         .up         (monitor_up),
         .down       (monitor_down),
+        .slip       (monitor_slip),
         .done       (monitor_done),
         .window_end (monitor_end),
         .test_busy  (selftest_busy),
@@ -287,10 +289,12 @@ module lickstart_logic (
         .clk_ref        (clk_ref),
         .rst_n          (rst_n),
         .enable         (lock_enable),
+        .windows        (monitor_enable),
         .decision       (decision),
         .monitor_end    (monitor_end),
         .monitor_up     (monitor_up),
         .monitor_down   (monitor_down),
+        .monitor_slip   (monitor_slip),
         .lost_phase     (lost_phase),
         .lost_frequency (lost_frequency)
     );

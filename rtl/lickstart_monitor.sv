@@ -16,6 +16,7 @@ module lickstart_monitor (
     output logic signed [9:0] error,
     output logic              up,
     output logic              down,
+    output logic              slip,
     output logic              done,
     output logic              window_end,
     output logic              test_busy,
@@ -42,6 +43,9 @@ module lickstart_monitor (
     logic signed [13:0] margin;
     logic       over;
     logic       under;
+    logic signed [3:0]  drift;
+    logic signed [10:0] moved;
+    logic       slipped;
 
     // ratios 24, 28 and 32 give 6, 7 and 8 ck4 edges a cycle
     always_comb
@@ -70,6 +74,18 @@ module lickstart_monitor (
     assign over  = scaled >= margin;
     assign under = scaled <= -margin;
 
+    // The normal windows run back to back, so the sum of their readings is
+    // the count of ck4 edges gained or lost since the first of them began:
+    // the phase of ck4 in whole edges, off by at most one edge while the
+    // loop holds it. Four edges is a phase moved by more than three ck4
+    // periods, 1.5 ns at ratio 32 and 2 ns at 24, most of the half
+    // reference period over which the detector's decision keeps its sign:
+    // the ring has slipped, where the locked loop's own noise moves the
+    // phase by a few ps. drift keeps that sum, up to 4 either side, and
+    // starts again wherever the windows do.
+    assign moved   = 11'(drift) + 11'(reading);
+    assign slipped = moved >= 11'sd4 || moved <= -11'sd4;
+
     // Windows run back to back while enabled, and each result is held until
     // the next one ends. A self-test counts one window over 31 cycles and one
     // over 33 against the 32-cycle nominal, each 1/32 off, so the first must
@@ -89,6 +105,8 @@ module lickstart_monitor (
             error      <= '0;
             up         <= 1'b0;
             down       <= 1'b0;
+            slip       <= 1'b0;
+            drift      <= '0;
             done       <= 1'b0;
             window_end <= 1'b0;
             test_busy  <= 1'b0;
@@ -112,12 +130,14 @@ module lickstart_monitor (
                 judging  <= 1'b0;
                 cycle    <= '0;
                 sum      <= '0;
+                drift    <= '0;
                 counting <= 1'b0;
             end else if (!counting || (test_busy && window == NORMAL && !judging)) begin
                 if (test_busy)
                     window <= SHORT;
                 cycle    <= '0;
                 sum      <= '0;
+                drift    <= '0;
                 counting <= 1'b1;
             end else if (cycle == last) begin
                 cycle <= '0;
@@ -137,6 +157,8 @@ module lickstart_monitor (
                         error      <= reading;
                         up         <= over;
                         down       <= under;
+                        slip       <= slipped;
+                        drift      <= slipped ? (moved > 0 ? 4'sd4 : -4'sd4) : 4'(moved);
                         done       <= 1'b1;
                         window_end <= 1'b1;
                         judging    <= 1'b0;

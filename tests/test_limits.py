@@ -9,6 +9,7 @@ import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 from icarus import compile_image
 
@@ -60,10 +61,11 @@ def lock_image(tmp_path_factory):
     return compile_image(tmp_path_factory.mktemp("lock"), "lock_tb", LOCK_SOURCES)
 
 
-def rtl_losses(image, folder, decisions):
+def rtl_losses(image, folder, decisions, windows=False):
     path = folder / "stream.txt"
     path.write_text("".join("1" if decision else "0" for decision in decisions))
-    done = subprocess.run(["vvp", "-n", str(image), f"+stream={path}"], capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(image), f"+stream={path}"] + ["+windows"] * windows,
+                          capture_output=True, text=True)
     assert f"DONE {len(decisions)}" in done.stdout and "ERROR" not in done.stdout, done.stdout + done.stderr
     return [int(index) for index in re.findall(r"^LOST (\d+)$", done.stdout, re.M)]
 
@@ -73,6 +75,33 @@ def test_the_detector_agrees_with_the_rtl(lock_image, tmp_path, name):
     found = rtl_losses(lock_image, tmp_path, STREAMS[name])
     assert found, "every stream holds a loss"
     assert limits.losses(STREAMS[name]) == found
+
+
+@pytest.mark.parametrize("name", sorted(STREAMS))
+def test_with_the_windows_running_the_detector_agrees_with_the_rtl(lock_image, tmp_path, name):
+    assert limits.losses(STREAMS[name], windows=True) == rtl_losses(lock_image, tmp_path, STREAMS[name], windows=True)
+
+
+def test_with_the_windows_running_four_runs_of_32_are_no_loss():
+    assert limits.losses(runs(40, 40, 40, 32, 1), windows=True) == []
+    assert limits.losses(STREAMS["slips"], windows=True) == []
+    assert limits.losses(runs(40, 40, 40, 96, 1), windows=True) == [216]
+
+
+def test_the_windows_count_a_slip_and_not_a_few_ps():
+    ratio, delay = 32, 30e-12
+    quarter = 4 * T_REF / ratio
+    wander = 5e-12 * np.sin(np.arange(1024) / 9)
+    assert limits.count_losses(wander, ratio, delay) == []
+    # a ring 1 % slow: the divided edge 40 ps later every cycle, four edges (2 ns) in 50 cycles
+    slipping = 40e-12 * np.arange(256)
+    first = limits.count_losses(slipping, ratio, delay)[0]
+    assert first == 64 and slipping[first] >= 3 * quarter
+    # a window of 4 edges is 1/64 of the nominal 256 at ratio 32, 3 of 144 at 24
+    step = np.zeros(128)
+    step[40:] = -4 * quarter + 1e-12
+    assert limits.count_losses(step, ratio, delay)[0] == 64
+    assert limits.count_losses(-np.arange(128) * 3 * 4 * T_REF / 24 / 32, 24, delay)[0] == 32
 
 
 def test_the_detector_agrees_with_the_rtl_on_a_loop_run(lock_image, tmp_path, tt):

@@ -19,9 +19,11 @@ FAULT = ROOT / "tests" / "cases" / "monitor_up_stuck.patch"
 SELFTEST = re.compile(r"^SELFTEST (\S+) busy=([01]) pass=([01]) fail=([01])$", re.M)
 
 # ratio 24, 28 and 32 at the nominal ck4 frequency and 2 % above and below it,
-# a counter that starts away from zero, and the self-test at each ratio, with
+# a counter that starts away from zero, the windows' running count of a ck4
+# 0.7 % fast at 32 and 0.9 % slow at 24, and the self-test at each ratio, with
 # ck4 2 % fast, and broken by the enable and by cancel
 CASES = [f"r{ratio}_{step}" for ratio in (24, 28, 32) for step in ("nominal", "up", "down")] + ["stray_start"] \
+    + ["drift_r32_fast", "drift_r24_slow"] \
     + [f"selftest_r{ratio}" for ratio in (24, 28, 32)] + ["selftest_off", "selftest_break"]
 
 

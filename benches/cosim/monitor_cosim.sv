@@ -52,6 +52,7 @@ module monitor_cosim (
         .error      (error),
         .up         (up),
         .down       (down),
+        .slip       (),
         .done       (done),
         .window_end (),
         .test_busy  (busy),

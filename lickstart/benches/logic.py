@@ -25,6 +25,8 @@ COSTS = {
     "count_phase":          6700,
     "search_scale_tt_28":   16800,
     "search_jump":          5600,
+    **{f"noise_lock_{corner}": 59000 for corner in ("tt", "ss", "ff")},
+    **{f"slip_steps_{corner}": 6500 for corner in ("tt", "ss", "ff")},
     "drift_supply_tt":      126400,
     "drift_temperature_tt": 187600,
     "holdover":             1300,

@@ -7,6 +7,7 @@ import os
 from pathlib import Path
 
 import cocotb
+import numpy as np
 from cocotb.triggers import Timer
 
 from lickstart.harness import RESET_SLOTS, Conditions, Harness, worst
@@ -257,6 +258,78 @@ async def search_jump(dut):
                    f"state {harness.slots[-1].state}, {looks} fine counts, coarse {int(dut.search.base.value)} to "
                    f"{int(dut.search.coarse.value)}")
     record(name, "the fine search walked past its second band", walked > 0, f"in {walked} of 6 cold starts")
+
+
+# ---------------------------------------------------------------------------
+# lock held against the ring's own thermal noise
+# ---------------------------------------------------------------------------
+NOISE_RECORDS = Path(__file__).resolve().parents[2] / "doc" / "runs"
+NOISE_SEEDS   = range(1, 21)  # one numpy generator a record
+NOISE_CYCLES  = 2000          # reference cycles watched in each record
+NOISE_AFTER   = 100           # cycles in lock before the noise starts
+
+
+def white_jitter(corner):
+    """Relative rms change of one reference cycle's ring period from the ring's white noise at corner: the
+    ISF estimate of the white coefficient c in the ring noise check's record (lickstart.tnoise), c the variance
+    of the ring's accumulated jitter per second of delay, over one reference cycle T_REF. An estimate from
+    simulated sensitivities and device noise; flicker is left out."""
+    path = NOISE_RECORDS / f"ring_noise_check_{corner}.txt"
+    if not path.is_file():
+        raise FileNotFoundError(f"no ring noise record {path}")
+    values = {}
+    for line in path.read_text().splitlines():
+        key, equals, value = line.lstrip("# ").partition(" = ")
+        if equals:
+            values[key] = value
+    try:
+        level = 10 ** (float(values["l_white_1mhz_estimate_dbc"]) / 10)      # L(1 MHz) = f0^2 c / (1 MHz)^2
+        f0 = float(values["f0_ghz"]) * 1e9
+    except (KeyError, ValueError) as error:
+        raise ValueError(f"{path} holds no white level or frequency: {error!r}") from None
+    c = level * 1e6 ** 2 / f0 ** 2
+    return math.sqrt(c / T_REF)
+
+
+def noise_case(corner):
+    async def case(dut):
+        """Cold starts at ratio 32, each held NOISE_CYCLES reference cycles after lock with every reference
+        cycle's ring period scaled by 1 + sigma N(0, 1), sigma the ring's white period jitter over one reference
+        cycle: no record may leave LOCKED."""
+        name = f"noise_lock_{corner}"
+        sigma = white_jitter(corner)
+        figure(name, "cycle_jitter_fs", sigma * T_REF * 1e15)
+        exits, unlocked, worst_rms = [], [], 0.0
+        for seed in NOISE_SEEDS:
+            draws = {}
+            conditions = Conditions(scale=lambda index, draws=draws: draws.get(index, 1.0))
+            harness = await cold_start(dut, corner, 2, conditions)
+            locked = lock_slot(harness)
+            if locked is None or harness.slots[-1].alarm:
+                unlocked.append(f"seed {seed} {harness.slots[-1].state}")
+                continue
+            await harness.run(NOISE_AFTER)
+            start = len(harness.slots)
+            periods = 1 + sigma * np.random.default_rng(seed).standard_normal(NOISE_CYCLES)
+            draws.update({start + offset: 1 / period for offset, period in enumerate(periods)})
+            await hold_lock(harness, NOISE_CYCLES)
+            watched = harness.slots[start - 1:]
+            left = [after.index - start for before, after in zip(watched, watched[1:])
+                    if before.state == "LOCKED" and after.state != "LOCKED"]
+            if left or not all(slot.locked for slot in watched):
+                exits.append(f"seed {seed}: {len(left)} exits, at cycles {left}")
+            errors = [slot.error for slot in watched if slot.error is not None]
+            rms = math.sqrt(sum(error * error for error in errors) / len(errors)) if errors else math.inf
+            worst_rms = max(worst_rms, rms)
+        record(name, f"every one of {len(NOISE_SEEDS)} cold starts locked", not unlocked, ", ".join(unlocked))
+        record(name, f"no exit from LOCKED in {len(NOISE_SEEDS)} records of {NOISE_CYCLES} cycles", not exits,
+               "; ".join(exits) or f"largest phase error {ps(worst_rms)} rms in a record")
+    return named_case(case, f"noise_lock_{corner}")
+
+
+noise_lock_tt = noise_case("tt")
+noise_lock_ss = noise_case("ss")
+noise_lock_ff = noise_case("ff")
 
 
 # ---------------------------------------------------------------------------
@@ -624,6 +697,41 @@ async def loss_of_lock(dut):
            f"state {lost.state if lost else 'none'} on the loss")
     record(name, "3 %: locked again on a new band", harness.slots[-1].locked and harness.slots[-1].coarse != before,
            f"coarse {before} to {harness.slots[-1].coarse}")
+
+
+SLIP_STEPS    = (1.0055, 0.99, 1.015)   # ring steps between the run of 96 and the monitor's 1.5 %
+SLIP_DETECT   = 160           # reference cycles from the step to locked low: five ck4 edges of drift at 0.55 %
+                              # (114 cycles at ratio 32) and one 32-cycle window
+
+
+def slip_case(corner):
+    async def case(dut):
+        """Ring steps in lock that the narrow gear can't hold, slips that neither a run of 96 decisions nor one
+        monitor window off by 1.5 % need catch: locked falls within SLIP_DETECT cycles, and lock returns."""
+        name = f"slip_steps_{corner}"
+        for step in SLIP_STEPS:
+            scale = {"value": 1.0}
+            harness = await cold_start(dut, corner, 2, Conditions(scale=lambda index, scale=scale: scale["value"]))
+            if check_lock(name, harness) is None:
+                return
+            await harness.run(100)
+            at = len(harness.slots)
+            scale["value"] = step
+            await harness.run(COLD_SLOTS, until=lambda slot: slot.index > at + 200 and slot.state == "LOCKED")
+            lost = harness.first(lambda slot: not slot.locked, at)
+            cycles = lost.index - at if lost else None
+            figure(name, f"timeline_{step:.4f}", states_after(harness, at))
+            record(name, f"ring {step:.4f} times as fast: locked low within {SLIP_DETECT} cycles",
+                   cycles is not None and cycles <= SLIP_DETECT,
+                   f"after {cycles} cycles, into {lost.state if lost else 'none'}")
+            record(name, f"ring {step:.4f} times as fast: locked again", harness.slots[-1].locked,
+                   f"state {harness.slots[-1].state}")
+    return named_case(case, f"slip_steps_{corner}")
+
+
+slip_steps_tt = slip_case("tt")
+slip_steps_ss = slip_case("ss")
+slip_steps_ff = slip_case("ff")
 
 
 # ---------------------------------------------------------------------------

@@ -10,6 +10,7 @@ module lock_tb;
     logic clk_ref  = 1'b0;
     logic rst_n    = 1'b0;
     logic decision = 1'b0;
+    logic windows  = 1'b0;
     logic lost_phase;
     logic lost_frequency;
 
@@ -17,10 +18,12 @@ module lock_tb;
         .clk_ref        (clk_ref),
         .rst_n          (rst_n),
         .enable         (1'b1),
+        .windows        (windows),
         .decision       (decision),
         .monitor_end    (1'b0),
         .monitor_up     (1'b0),
         .monitor_down   (1'b0),
+        .monitor_slip   (1'b0),
         .lost_phase     (lost_phase),
         .lost_frequency (lost_frequency)
     );
@@ -28,13 +31,15 @@ module lock_tb;
     always #(PERIOD / 2) clk_ref = ~clk_ref;
 
     // One character a decision, 1 early and 0 late; each loss is printed with
-    // the index of the decision registered on its edge.
+    // the index of the decision registered on its edge. +windows runs the
+    // detector as in lock, with the monitor's windows running and silent.
     string path;
     int    stream;
     int    character;
     int    index;
 
     initial begin
+        windows = $test$plusargs("windows");
         if (!$value$plusargs("stream=%s", path)) begin
             $display("ERROR no +stream=");
             $finish;

@@ -38,6 +38,7 @@ module monitor_tb;
     logic signed [9:0] error;
     logic              up;
     logic              down;
+    logic              slip;
     logic              done;
     logic              window_end;
     logic              busy;
@@ -65,6 +66,7 @@ module monitor_tb;
         .error      (error),
         .up         (up),
         .down       (down),
+        .slip       (slip),
         .done       (done),
         .window_end (window_end),
         .test_busy  (busy),
@@ -164,11 +166,47 @@ module monitor_tb;
             @(negedge clk_ref);
         check(rises == LATENCY, $sformatf("first result after %0d reference rises, not %0d", rises, LATENCY));
         expect_result(ratio, step, want_up, want_down, "first window");
+        check(slip === (error >= 10'sd4 || error <= -10'sd4),
+              $sformatf("first window: slip %b for error %0d", slip, error));
 
         // the next window follows back to back
         while (rises < LATENCY + CYCLES)
             @(negedge clk_ref);
         expect_result(ratio, step, want_up, want_down, "second window");
+    endtask
+
+    // -----------------------------------------------------------------------
+    // ck4 off by step, less than one window flags: the running count of the
+    // windows since the first began is the exact count rounded either way,
+    // and slip must rise where its floor is 4 edges or more, not where its
+    // ceiling is below 4, and stay high after
+    // -----------------------------------------------------------------------
+    task automatic drift(input logic [1:0] select, input int ratio, input real step);
+        int  ends;
+        real exact;
+        logic seen;
+        sel      = select;
+        ck4_half = 2.0 * REF_PERIOD / (ratio * (1.0 + step));
+        #(RELEASE) rst_n = 1'b1;
+        enable = 1'b1;
+        ends = 0;
+        seen = 1'b0;
+        while (ends < 6 && rises < LATENCY + 6 * CYCLES + 4) begin
+            @(negedge clk_ref);
+            if (window_end) begin
+                ends++;
+                exact = ends * CYCLES * ratio * step / 4.0;
+                check(!up && !down, $sformatf("window %0d: up %b, down %b", ends, up, down));
+                if ($floor($abs(exact)) >= 4.0)
+                    check(slip === 1'b1, $sformatf("window %0d: slip low at %.2f edges", ends, exact));
+                if ($ceil($abs(exact)) < 4.0)
+                    check(slip === 1'b0, $sformatf("window %0d: slip high at %.2f edges", ends, exact));
+                if (seen)
+                    check(slip === 1'b1, $sformatf("window %0d: slip fell again", ends));
+                seen = seen | slip;
+            end
+        end
+        check(ends == 6 && seen, $sformatf("%0d window ends, slip seen %b", ends, seen));
     endtask
 
     // -----------------------------------------------------------------------
@@ -312,6 +350,8 @@ module monitor_tb;
             else if (name == "r32_nominal") window(2'd2, 32,  0.00, 1'b0, 1'b0);
             else if (name == "r32_up"     ) window(2'd2, 32,  0.02, 1'b1, 1'b0);
             else if (name == "r32_down"   ) window(2'd2, 32, -0.02, 1'b0, 1'b1);
+            else if (name == "drift_r32_fast") drift(2'd2, 32,  0.007);
+            else if (name == "drift_r24_slow") drift(2'd0, 24, -0.009);
             else if (name == "stray_start") stray_start();
             else if (name == "selftest_r24") selftest(2'd0, 24);
             else if (name == "selftest_r28") selftest(2'd1, 28);
