@@ -267,7 +267,9 @@ while the loop is locked and compares each total with the nominal count
 (``8 * ratio``). A reading of ``ratio / 8`` edges (1.56 %) or more above or
 below nominal sets ``up`` or ``down`` in the status register, so a 2 % step is
 flagged and the reading error of one edge never is. A window 1.5 % or more off
-nominal is also a loss of lock in frequency (section 4.6).
+nominal is also a loss of lock in frequency, and so is the running count of
+the windows since the loop locked four edges or more off, a phase moved by
+over three ck4 periods (section 4.6).
 
 A write of 1 to ``CONTROL`` bit 5 requests the monitor's self-test. With
 the loop locked at its nominal frequency, the monitor counts one window over
@@ -287,13 +289,20 @@ caught up to 98 cycles after it, against 64 cycles outside a test.
 4.6 Loss of lock and band moves
 -------------------------------
 
-A loss in phase is declared on 96 successive decisions of one sign, or on
-four successive runs of 32 or more. In the narrow gear a first loss drops
-``locked`` and falls back into the acquisition with the gate open and the ring
-running, and ``locked`` rises again when the narrow gear returns. A second
-loss before then starts a new search with the gate closed. A loss in
-frequency starts the search at once. A search stops ``ck_tx`` for about 3 us
-(model).
+``locked`` falls on a loss of lock. In the narrow gear a loss in phase is
+declared on 96 successive decisions of one sign, and a loss in frequency on a
+monitor window 1.5 % or more off nominal or on the windows' running count four
+ck4 edges or more off. A cycle slip of a ring 0.55 to 1.5 % off is caught 62
+to 126 reference cycles after the step, and the ring's own noise in lock
+caused no loss in 20 records of 8 us at each corner (logic bench around the
+model, ``slip_steps`` and ``noise_lock`` at 6d796ea; the noise is the ring's
+white period jitter from the ISF estimate, 322 to 606 fs a reference cycle).
+A first loss in phase drops ``locked`` and falls back into the acquisition
+with the gate open and the ring running, and ``locked`` rises again when the
+narrow gear returns. In the acquisition four successive runs of 32 or more
+also declare a loss in phase, and a second loss before the narrow gear
+returns starts a new search with the gate closed. A loss in frequency starts
+the search at once. A search stops ``ck_tx`` for about 3 us (model).
 
 While locked, an integral of 56 fine units or more moves the coarse code one
 band up, and one below 8 units moves it one band down. The loop then
@@ -616,16 +625,16 @@ The following table gives the other limits, over tt, ss and ff.
 ====================================================  ===================================================
 limit                                                 figure
 ====================================================  ===================================================
-supply step recovered without a search                0.97 to 1.17 mV at ratio 32, 0.71 mV at worst (tt,
+supply step recovered without a search                0.98 to 1.17 mV at ratio 32, 0.82 mV at worst (tt,
                                                       ratio 24), with up to 567 ps of phase error
 supply change over standby within the restart row     0.38 mV at ratio 32, 0.34 mV at worst (ss, ratio 24)
 temperature change over standby within the row        0.47 K at ratio 32, 0.44 K at worst (ss, ratio 24)
-phase hit of a band move in tracking                  24.9 to 171.7 ps, narrow gear back in 87 to 205
+phase hit of a band move in tracking                  24.4 to 182.4 ps, narrow gear back in 103 to 202
                                                       cycles
 ====================================================  ===================================================
 
-These are model figures from ``make limits`` at commit 087061b, run on
-2026-12-22, with the block fits of each corner and the sequencer's RTL
+These are model figures from ``make limits`` at commit 6d796ea, run on
+2026-12-24, with the block fits of each corner and the sequencer's RTL
 around the model where the sequencer decides. ``doc/limits.rst`` gives them
 at every corner and ratio.
 
@@ -864,7 +873,7 @@ search's sweep driver at fc2d780 and of a search build that was not kept
 item                         outcome                                              reason
 ===========================  ===================================================  ==============================================
 ``logic_supply_step``        a supply step of 5 mV ends in a search at every      5 mV slips cycles; 1 mV at tt recovered in the
-                             corner                                               run of fc2d780 but lies past the 0.97 mV limit
+                             corner                                               run of fc2d780 but lies past the 0.98 mV limit
                                                                                   and depends on where the step falls
 ``logic_ring_shift``         a ring shift of 0.5 % over 40 cycles of standby or   neither the wide gear after a wake nor the
                              of a missing reference ends in a search at tt and    acquisition after the reference's return

@@ -472,6 +472,22 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     ck4 edges that wrapped to 56 units, and those cases locked at coarse 127
     instead of ending in ``alarm``. Every correction now saturates at 255
     units, and the estimates are 11 bits wide.
+32. With the ring's white period jitter drawn every reference cycle from the
+    ISF estimate (322, 436 and 606 fs at ff, tt and ss), 20 records of 2000
+    cycles in lock at each corner left ``LOCKED`` once at ff, twice at tt
+    and once at ss (``noise_lock``). The narrow gear's quarter element moves
+    the phase 0.22 ps a cycle at ff, less than the ring's own random walk,
+    and its loop peaks near 3 MHz, so the noise swung the phase a few ps in
+    four runs of 35 to 42 decisions, which the four-run slip test took for a
+    slip. In lock the monitor's windows now keep their running count of ck4
+    edges, and a count four edges off, a phase moved over three ck4 periods,
+    is the loss instead: no exit in any record, and slips of 0.55 to 1.5 %
+    are caught in 62 to 126 cycles (``slip_steps``; before, 186 at 1 % and at
+    ff none at 0.55 % within 200). A first version fell back into the
+    acquisition on that count, and a ring 1.5 % fast then stayed in
+    ``ACQUIRE`` for good at tt and ss, slipping in runs of 31 and 32 that the
+    four-run test there does not see; the count's loss now searches at once,
+    as a window 1.5 % off does (``logic_acquire_slip``).
 
 7 Testbenches
 =============

@@ -417,9 +417,10 @@ model (``doc/limits.rst``). The others are open, each under its key in
        gear with the gate open, ``locked`` low and the integral preset to
        keep the mean frequency, as ``WAKE`` does; a second loss before the
        narrow gear and ``locked`` return, or a loss in frequency (1.5 %,
-       beyond the fine bank), starts a search. The detector also counts four
-       runs of 32 as a loss, since a 5 mV step slipped cycles in runs of 77
-       with ``locked`` high (design notes, logic 18). The ring's pushing
+       beyond the fine bank), starts a search. A 5 mV step slipped cycles in
+       runs of 77 with ``locked`` high; the acquisition counts four runs of
+       32 as a loss, and in lock the monitor windows' count four ck4 edges
+       off is one (F2; design notes, logic 18 and 32). The ring's pushing
        and the steps and ramps that each gear holds are stated from the
        model in ``doc/limits.rst``.
      - Logic bench around the model: ``loss_of_lock`` (0.3 % step: fallback,
@@ -435,12 +436,12 @@ model (``doc/limits.rst``). The others are open, each under its key in
        30). A fallback into the acquisition recovered 0.5 mV at tt and ss
        and 1 mV at ss in a trial build (design
        notes, logic 19). The operating limits (``make limits`` at commit
-       087061b, model figures, ``doc/limits.rst`` section 3) give at ratio 32
+       6d796ea, model figures, ``doc/limits.rst`` section 3) give at ratio 32
        0.155 to 0.191 mV for the narrow gear alone, 0.32 to 0.50 mV for the
        wide gear and 2.0 to 2.3 mV for the acquisition, and with the
        fallback into the acquisition merged the sequencer returns to the
-       narrow gear without a search from 0.97 to 1.17 mV at every instant
-       tried (0.71 mV at worst, tt and ratio 24)
+       narrow gear without a search from 0.98 to 1.17 mV at every instant
+       tried (0.82 mV at worst, tt and ratio 24)
    * - R17
      - The restart holds on an ideal supply at constant temperature; 0.5 mV
        or 1 K of change over standby gave 31.5 and 60 ps in the model.
@@ -454,7 +455,7 @@ model (``doc/limits.rst``). The others are open, each under its key in
        4). The logic bench shows a ring 0.5 % off after standby, which ends
        in a search (``standby_shift_tt``, ``standby_shift_ss``, listed
        misses).
-     - repaired in the model (``make limits`` at commit 087061b, model
+     - repaired in the model (``make limits`` at commit 6d796ea, model
        figures): at ratio 32 the restart stays within 30 ps for supply
        changes over standby of +0.38 and -0.49 mV at tt, +0.52 and -0.52 mV
        at ss and +0.43 and -0.62 mV at ff, and temperature changes of +0.62
@@ -716,8 +717,9 @@ shown by the flow bench and the logic bench.
 7 Faults found after the reviews
 ================================
 
-The fault below was found by sweeping the cold start over the ring's
-frequency around the model, and is repaired in the RTL.
+The faults below were found around the model, F1 by sweeping the cold start
+over the ring's frequency and F2 by holding lock with the ring's noise, and
+are repaired in the RTL.
 
 .. list-table::
    :header-rows: 1
@@ -735,3 +737,9 @@ frequency around the model, and is repaired in the RTL.
      - Band step between two 128-cycle counts; nearer of two codes taken.
      - ``search_scale_tt_28``, ``search_jump``, ``make search-sweep``
      - repaired: 1089 of 1089 locked at fc2d780 and b2867a6 (model)
+   * - F2
+     - Ring thermal noise at ff: the four-run slip test exits ``LOCKED``.
+     - high
+     - In lock a slip is the monitor windows' count four ck4 edges off.
+     - ``noise_lock_C``, ``slip_steps_C``
+     - repaired: no exit in 60 records at 6d796ea (model)

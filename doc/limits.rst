@@ -17,7 +17,9 @@ cycle. The wide gear moves the integral by 2/64 unit, and the acquisition by
 12/64 unit with 5.25 units of proportional step. A disturbance that the gear
 in force cannot follow gives long runs of detector decisions of one sign, and
 ``lickstart_lock`` declares a loss in phase on 96 successive decisions of one
-sign or on four successive runs of 32 or more (``doc/logic.rst`` section 5.2).
+sign. In lock a cycle slip is a loss in frequency, read from the monitor
+windows' running count of ck4 edges, and in the acquisition four successive
+runs of 32 or more are a loss in phase (``doc/logic.rst`` section 5.2).
 A first loss in the narrow gear drops ``locked`` and falls back into the
 acquisition's gains with the gate open. A second loss before the narrow gear
 returns starts a new search with the gate closed, which stops ``ck_tx`` for
@@ -42,9 +44,9 @@ sections 2 to 5 and the run below.
 
 .. generated: run
 
-The run at commit 087061b9eba1 on 2026-12-22, at ratios 32, 24 and 28, took
-23.8 minutes of wall time and 23.8 processor minutes in one process at a time,
-of which the logic harness took 19.3 minutes.
+The run at commit 6d796eacc030 on 2026-12-24, at ratios 32, 24 and 28, took
+41.7 minutes of wall time and 41.8 processor minutes in one process at a time,
+of which the logic harness took 33.6 minutes.
 
 .. end
 
@@ -67,7 +69,7 @@ ff      +0.108  -0.098  0.0220    61      19.6       +4.92     -4.47
 ======  ======  ======  ========  ======  =========  ========  =======
 
 Model figures from ``make limits`` (``python3 -m lickstart.limits``) at commit
-087061b9eba1, run on 2026-12-22.
+6d796eacc030, run on 2026-12-24.
 
 .. end
 
@@ -83,7 +85,10 @@ below), runs 1024 reference cycles, and then takes a supply
 step or a temperature ramp, applied to the ring as the lengthening of each
 reference cycle. The run detector of ``lickstart_lock`` is applied to the
 run's own decisions, and ``tests/test_limits.py`` checks its Python form
-against the RTL. A disturbance is held when the detector never fires and the
+against the RTL. For the narrow gear, the gear of lock, the four-run test is
+off and the monitor's windows are applied instead, back to back from the
+run's first cycle, with the count of ck4 edges taken from the divided edge's
+error. A disturbance is held when the detector never fires and the
 fine code stays off both ends of the bank. A step is watched for 4096 cycles.
 A ramp runs until it has moved the lock code by 14 fine units, or fewer where
 the bank leaves less room with 4 units to spare, and the run goes on for
@@ -114,13 +119,13 @@ tt      acquisition  2.051             2.045             > 3.26          > 3.26
 ss      narrow       0.191             0.172             0.97            0.96
 ss      wide         0.409             0.451             1.94            1.94
 ss      acquisition  2.151 (b)         2.271             > 3.73          > 3.72
-ff      narrow       0.160             0.172             0.79            0.79
+ff      narrow       0.160             0.174             0.79            0.79
 ff      wide         0.499             0.321             1.51            1.48
 ff      acquisition  2.182             2.130 (b)         > 3.06          > 3.06
 ======  ===========  ================  ================  ==============  ==============
 
 Model figures from ``make limits`` (``python3 -m lickstart.limits``) at commit
-087061b9eba1, run on 2026-12-22.
+6d796eacc030, run on 2026-12-24.
 
 .. end
 
@@ -135,14 +140,14 @@ ratio  corner  coarse  lock code  narrow       wide         acquisition
 =====  ======  ======  =========  ===========  ===========  =================
 24     tt      66      51.1       0.125, 0.67  0.300, 1.29  1.054 (b), > 1.63
 24     ss      33      36.8       0.139, 0.77  0.325, 1.45  1.794, > 2.97
-24     ff      102     43.9       0.123, 0.63  0.308, 1.20  1.738, > 2.41
+24     ff      102     43.9       0.125, 0.63  0.308, 1.20  1.738, > 2.41
 28     tt      48      15.5       0.141, 0.75  0.275, 1.42  1.432 (b), > 2.41
 28     ss      19      34.7       0.159, 0.87  0.339, 1.67  2.044, > 3.36
 28     ff      79      30.6       0.149, 0.70  0.299, 1.35  1.969, > 2.74
 =====  ======  ======  =========  ===========  ===========  =================
 
 Model figures from ``make limits`` (``python3 -m lickstart.limits``) at commit
-087061b9eba1, run on 2026-12-22.
+6d796eacc030, run on 2026-12-24.
 
 .. end
 
@@ -174,19 +179,19 @@ of that step.
 =====  ======  =========  ==========  ======  =========  ==========  ======
 ratio  corner  rise (mV)  error (ps)  relock  fall (mV)  error (ps)  relock
 =====  ======  =========  ==========  ======  =========  ==========  ======
-32     tt      0.97       457.0       382     1.02       458.1       386
+32     tt      0.98       458.1       369     1.02       460.7       384
 32     ss      1.10       558.1       376     1.17       566.9       379
-32     ff      1.06       409.1       383     1.11       417.1       393
-24     tt      0.71       318.9       572     0.82       367.8       379
+32     ff      1.08       416.8       388     1.11       414.1       393
+24     tt      0.82       384.2       342     0.82       367.8       379
 24     ss      0.89       453.1       381     0.92       444.4       376
 24     ff      0.82       322.9       382     0.86       320.6       383
-28     tt      0.96       453.3       362     0.92       416.0       372
-28     ss      1.00       502.4       381     1.04       503.5       380
+28     tt      0.89       418.1       389     0.95 (a)   433.4       416
+28     ss      1.02       510.8       388     1.04       503.3       390
 28     ff      0.95       365.4       385     0.98       366.2       392
 =====  ======  =========  ==========  ======  =========  ==========  ======
 
 Model figures from ``make limits`` (``python3 -m lickstart.limits``) at commit
-087061b9eba1, run on 2026-12-22.
+6d796eacc030, run on 2026-12-24.
 
 .. end
 
@@ -219,13 +224,13 @@ ratio  corner  no change (ps)  supply rise (mV)  supply fall (mV)  warming (K)  
 24     tt      1.8             0.46              0.50              0.64         0.58
 24     ss      8.2             0.34              0.55              0.72         0.44
 24     ff      1.5             0.54              0.62              0.69         0.60
-28     tt      2.9             0.41              0.50              0.64         0.52
+28     tt      5.8             0.35              0.51              0.65         0.45
 28     ss      4.2             0.41              0.51              0.67         0.54
 28     ff      2.5             0.47              0.60              0.66         0.52
 =====  ======  ==============  ================  ================  ===========  ===========
 
 Model figures from ``make limits`` (``python3 -m lickstart.limits``) at commit
-087061b9eba1, run on 2026-12-22.
+6d796eacc030, run on 2026-12-24.
 
 .. end
 
@@ -254,28 +259,28 @@ the hit and the cycles from the move to ``locked``.
 =====  ======  ==========  ====  ===========  ============  ========  =============  ========  ======
 ratio  corner  coarse      bits  search step  learned step  lag (ps)  8 cycles (ps)  hit (ps)  relock
 =====  ======  ==========  ====  ===========  ============  ========  =============  ========  ======
-32     tt      33 to 34    2     40           39.6          -0.7      37.4           37.4      100
-32     tt      33 to 32    1     40           42.2          +0.6      65.7           65.7      132
-32     ss      8 to 9      1     48           46.3          -1.4      50.6           50.6      101
-32     ss      8 to 7      4     48           37.6          -1.1      44.0           136.7     157
-32     ff      61 to 62    2     37           35.9          -1.0      29.8           29.8      87
-32     ff      61 to 60    1     37           36.8          -0.2      41.6           41.6      108
-24     tt      66 to 67    1     32           41.9          -0.5      70.7           122.7     197
-24     tt      66 to 65    2     32           39.2          -0.1      72.8           91.3      154
-24     ss      33 to 34    2     43           43.1          -1.3      37.7           37.7      129
-24     ss      33 to 32    1     43           46.1          -1.6      74.3           74.3      133
-24     ff      102 to 103  1     32           37.1          -0.5      37.3           40.2      157
-24     ff      102 to 101  2     32           35.8          -0.4      47.1           47.1      143
-28     tt      47 to 48    5     37           35.2          -0.9      29.6           29.6      100
-28     tt      47 to 46    1     37           42.2          -0.5      75.4           80.8      152
-28     ss      19 to 20    3     37           40.1          -1.9      45.4           45.4      135
-28     ss      19 to 18    1     37           45.9          -1.0      119.2          171.7     205
-28     ff      79 to 80    5     28           30.4          -0.8      24.9           24.9      117
-28     ff      79 to 78    1     28           36.7          -0.2      78.8           113.5     170
+32     tt      33 to 34    2     40           39.7          -0.1      37.8           37.8      105
+32     tt      33 to 32    1     40           42.3          +0.1      66.4           66.4      114
+32     ss      8 to 9      1     44           46.2          -1.4      54.5           54.5      107
+32     ss      8 to 7      4     44           37.8          -1.1      44.0           61.1      115
+32     ff      61 to 62    2     36           35.8          -1.0      29.7           29.7      103
+32     ff      61 to 60    1     36           36.9          -0.3      48.8           48.8      114
+24     tt      66 to 67    1     47           42.3          -0.5      31.5           31.5      115
+24     tt      66 to 65    2     47           39.2          -0.1      30.1           65.7      149
+24     ss      33 to 34    2     52           42.8          -1.3      37.6           95.5      155
+24     ss      33 to 32    1     52           46.2          -1.6      45.9           56.9      154
+24     ff      102 to 103  1     41           36.9          -0.5      24.4           24.4      109
+24     ff      102 to 101  2     41           35.8          -0.4      24.7           33.6      141
+28     tt      48 to 49    1     36           42.1          -0.5      59.0           70.5      142
+28     tt      48 to 47    5     36           35.1          +0.0      41.0           41.0      125
+28     ss      19 to 20    3     53           39.8          -1.1      48.7           182.4     202
+28     ss      19 to 18    1     53           46.0          -1.1      48.0           74.7      137
+28     ff      79 to 80    5     36           30.2          -0.8      22.5           34.9      126
+28     ff      79 to 78    1     36           36.9          -0.2      43.7           43.7      114
 =====  ======  ==========  ====  ===========  ============  ========  =============  ========  ======
 
 Model figures from ``make limits`` (``python3 -m lickstart.limits``) at commit
-087061b9eba1, run on 2026-12-22.
+6d796eacc030, run on 2026-12-24.
 
 .. end
 

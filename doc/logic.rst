@@ -450,18 +450,35 @@ error of at most 1.5 ps just before it.
 ----------------
 
 ``lickstart_lock`` declares a loss in phase on 96 successive decisions of one
-sign, or on four successive runs of 32 or more. A ring off by a fraction *f*
-of its frequency slips through the detector's window in runs of 1/(2 *f*)
-decisions of either sign, which stay below 96 from 0.52 % up, and four runs
-of 32, two beats, catch the slips up to 1.56 %, where the monitor takes over.
-It declares a loss in frequency when a monitor window reads 1.5 % or more off
-the nominal count. A pull-in from a large phase error gives two long runs,
-the second its overshoot (54 and 39 decisions after the holdover case's
+sign. How it finds cycle slips depends on whether the monitor's windows run.
+
+In ``LOCKED`` the monitor's normal windows run back to back, and the monitor
+keeps the sum of their readings: the count of ck4 edges gained or lost since
+the first window began, the phase of ck4 in whole edges, which a held loop
+keeps within one edge. A sum four edges or more off is a phase moved by over
+three ck4 periods (1.5 ns at ratio 32, 2 ns at 24), and the detector declares
+a loss in frequency on it, as on a window that reads 1.5 % or more off the
+nominal count. A ring stepped 0.55 to 1.5 % in lock is caught 62 to 126
+cycles after the step (section 10.1, ``slip_steps``). The narrow gear's own
+noise swings its phase by a few ps in runs of decisions as long as a slip's
+(four in a row of 35 to 42 at ff in one record of ``noise_lock``), and no
+such swing reaches the count. A ring
+off by less than about 0.5 % gives the run of 96 first.
+
+In every ``ACQUIRE`` but the cold start's first, where no window runs, four
+successive runs of 32 or more also declare a loss in phase. A ring off by a
+fraction *f* of its frequency slips through the detector's window in runs of
+1/(2 *f*) decisions of either sign, which stay below 96 from 0.52 % up, and
+four runs of 32, two beats, catch the slips up to 1.56 %. Beyond that an
+``ACQUIRE`` has no test of its own (``signoff/pending``,
+``logic_acquire_slip``). A pull-in from a large phase error gives two long
+runs, the second its overshoot (54 and 39 decisions after the holdover case's
 return), and the acquisition after a band move with a poor step estimate
 rang in three (78, 62 and 37 at ff and ratio 24), each shorter than the last;
 over the whole of each drift case, moves included, no two successive runs
-both reached 23 (design notes, logic 18). A loss restarts both counts, so a
-second loss takes runs of its own.
+both reached 23 (design notes, logic 18). A loss restarts both counts, and
+the monitor's sum starts again with its windows, so a second loss takes runs
+and windows of its own.
 
 The run detector watches ``LOCKED`` and every ``ACQUIRE`` but the cold
 start's first one, and the monitor's windows run in ``LOCKED`` only, because
@@ -478,8 +495,9 @@ and its 5.25 units of proportional step hold a frequency error of 2.6 units
 on their own, which the wide gear's 1.25 units cannot (section 10.4). A
 second loss before the narrow gear and ``locked`` return starts a new search
 with the gate closed and the ring running. A loss in frequency starts the
-search at once, because 1.5 % is about 80 fine units, more than the fine bank
-holds.
+search at once: 1.5 % is about 80 fine units, more than the fine bank holds,
+and a count four edges off comes from a ring that the narrow gear did not
+hold.
 
 5.3 The exits of ACQUIRE
 ------------------------
@@ -657,13 +675,18 @@ The nominal count is ``8 * ratio`` (192, 224 and 256), and a window's total is
 the exact edge count rounded either way, so its reading error is one edge,
 0.52 % at ratio 24. A reading of ``ratio / 8`` edges or more above or below
 the nominal count (1.56 % of it) sets ``up`` or ``down``, so a 2 % step is
-flagged and the one-edge reading error never is. Each result holds until the
-next window ends.
+flagged and the one-edge reading error never is. Because the windows follow
+each other without a gap, the monitor also keeps the sum of their readings
+since the first began, which stays within one edge while the phase of ck4
+does, and sets ``slip`` when it is four edges or more off (section 5.2). The
+sum starts again wherever the windows do: after reset, a disable, a cancel
+and the self-test's windows. Each result holds until the next window ends.
 
 ``tests/test_monitor.py`` runs the three modules in Icarus on Johnson words at
 ck4 periods of the nominal ratio and 2 % above and below it, at ratios 24, 28
 and 32, and checks the latency, ``total``, ``error`` and both flags over two
-windows, and a counter that starts away from zero. ``doc/blocks.rst`` section
+windows, ``slip`` over six windows of a ck4 0.7 % fast at ratio 32 and 0.9 %
+slow at 24, and a counter that starts away from zero. ``doc/blocks.rst`` section
 12 gives the monitor on the transistor cntfe.
 
 7.1 Self-test
@@ -884,6 +907,10 @@ The rows of ``count_phase`` and of the band search's own cases come from
 the whole-bench run of fc2d780 (2026-12-24), which gave 130 cases with 855
 checks, ``failures = 0`` and 14 listed misses. The run of b2867a6 printed
 the same report line for line, and its fault run ``failures = 153`` as well.
+The rows of ``noise_lock_C`` and ``slip_steps_C`` come from the whole-bench
+run of 6d796ea (2026-12-24, 137 cases with 888 checks, ``failures = 0`` and
+14 listed misses, 3.9 minutes on three workers); every other row's checks
+passed there as before.
 
 ========================  =========================================================  ========
 case                      expected outcome                                           result
@@ -934,6 +961,19 @@ case                      expected outcome                                      
                           after the release (4.8 ps), locked again on the same
                           coarse code
 ``restart_C_N``           the same at every ratio and corner                         pass
+``noise_lock_C``          20 cold starts at ratio 32 and corner C, each held 2000    pass
+                          cycles after lock with every reference cycle's ring
+                          period scaled by 1 + s N(0, 1), s the ring's white
+                          jitter over a cycle from the ISF estimate of
+                          ``doc/runs/ring_noise_check_C.txt`` (436, 606 and
+                          322 fs at tt, ss, ff; numpy seeds 1 to 20): no exit
+                          from ``LOCKED`` (before 6d796ea one exit at ff, two
+                          at tt, one at ss); largest phase error 1.9, 2.9 and
+                          1.6 ps rms in a record
+``slip_steps_C``          ring steps of +0.55, -1 and +1.5 % in lock at ratio 32     pass
+                          and corner C: ``locked`` low within 160 cycles (62 to
+                          126) and locked again (before 6d796ea 186 cycles at
+                          -1 %, and at ff +0.55 % not caught within 200)
 ``loss_of_lock``          a 0.3 % ring step: the first loss falls back into the      pass
                           acquisition with the gate open and no search, and the
                           second, 96 cycles later and before lock returned,
@@ -1032,9 +1072,11 @@ whole-bench run of d2c6cb2, not a signoff run, and the supply steps at ff
 from the signoff run of 623402a (section 10.1), which gave the same figures
 for every case of the earlier run, around the model on the committed block
 fits (``tests/cases/model_<corner>.json``). The table of supply steps and
-shifts below is that of the whole-bench run of fc2d780 (``python3 -m
-lickstart.benches.logic --workers 3``, 2026-12-24), whose band search
-leaves other codes than before. The figures are model figures.
+shifts below is that of the whole-bench run of 6d796ea (``python3 -m
+lickstart.benches.logic --workers 3``, 2026-12-24), whose loss-of-lock
+detector reads slips in lock from the monitor's windows (section 5.2); of
+its cases only the 5 mV steps changed from the run of fc2d780 before it.
+The figures are model figures.
 
 Each case locks by a cold start at ratio 32, waits 100 cycles and then meets
 its disturbance: a supply step in lock, applied to the model's ring through
@@ -1057,15 +1099,15 @@ case                   disturbance            outcome                           
 ``supply_tt_0p2mv``    +0.2 mV, tt            recovered without a cold start     29.2           165
 ``supply_tt_0p5mv``    +0.5 mV, tt            recovered without a cold start     187            245
 ``supply_tt_1mv``      +1 mV, tt              recovered without a cold start     456            371            ``logic_supply_step``
-``supply_tt_5mv``      +5 mV, tt              recovered through a search         1996           1134           ``logic_supply_step``
+``supply_tt_5mv``      +5 mV, tt              recovered through a search         1997           824            ``logic_supply_step``
 ``supply_ss_0p2mv``    +0.2 mV, ss            recovered without a cold start     24.1           171
 ``supply_ss_0p5mv``    +0.5 mV, ss            recovered without a cold start     181            218
 ``supply_ss_1mv``      +1 mV, ss              recovered without a cold start     462            336
-``supply_ss_5mv``      +5 mV, ss              recovered through a search         1991           1168           ``logic_supply_step``
+``supply_ss_5mv``      +5 mV, ss              recovered through a search         2000           880            ``logic_supply_step``
 ``supply_ff_0p2mv``    +0.2 mV, ff            recovered without a cold start     25.6           163
 ``supply_ff_0p5mv``    +0.5 mV, ff            recovered without a cold start     154            246
 ``supply_ff_1mv``      +1 mV, ff              recovered without a cold start     381            351
-``supply_ff_5mv``      +5 mV, ff              recovered through a search         1993           1193           ``logic_supply_step``
+``supply_ff_5mv``      +5 mV, ff              recovered through a search         1996           852            ``logic_supply_step``
 ``standby_shift_tt``   0.5 % in standby, tt   recovered through a search         1993           848            ``logic_ring_shift``
 ``standby_shift_ss``   0.5 % in standby, ss   recovered through a search         1997           891            ``logic_ring_shift``
 ``holdover_shift_tt``  0.5 % in holdover, tt  recovered through a search         1991           867            ``logic_ring_shift``
@@ -1079,9 +1121,11 @@ search, with the gate open throughout. Up to 2ca3d8a, 1 mV at tt (7 fine
 units) searched: the first loss came 99 cycles after the step, and the
 acquisition declared the second loss 181 cycles later. Whether it does
 depends on where the step falls in the narrow gear's limit cycle (design
-notes, logic 27), so the case stays listed. A 5 mV step (0.65 %) slips
-cycles in runs of about 77 decisions, which only the four runs of 32 catch
-(section 5.2), and the acquisition does not hold it either.
+notes, logic 27), so the case stays listed. A 5 mV step (0.54 to 0.70 %)
+slips cycles, and the windows' running count declares a loss in frequency 94
+to 126 cycles after the step, which searches at once (section 5.2); before
+6d796ea the four runs of 32 caught it after 253 to 320 cycles, and the
+acquisition then declared a second loss.
 A shift of 0.5 % (20 fine units at tt) over a restart is more than the wide
 gear after a wake or the acquisition after the reference's return slews
 before 96 decisions of one sign, and a loss there searches at once.

@@ -31,11 +31,11 @@ module lickstart_lock (
     // While the windows run (in lock) slips are read from their count
     // instead, because runs of decisions alone can't tell a slip from the
     // locked loop's own noise, which swings the narrow gear's phase by a
-    // few ps in runs of up to about 55 decisions. A count off by four ck4
-    // edges, a phase moved by most of half a reference period, is a loss in
-    // frequency, as is a window off by 1.5 % or more: the ring runs where
-    // the fine bank can't hold it. A loss starts the counts again, so a
-    // second loss takes runs of its own.
+    // few ps in runs as long as a slip's (four in a row of 35 to 42
+    // decisions at ff). A count off by four ck4 edges, a phase moved by
+    // over three ck4 periods, is a loss in frequency, as is a window off by
+    // 1.5 % or more: the ring runs where the narrow gear can't hold it. A
+    // loss starts the counts again, so a second loss takes runs of its own.
     localparam int RUN  = 96;
     localparam int SLIP = 32;
 
