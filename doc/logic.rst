@@ -1061,7 +1061,9 @@ and after eight clock cycles. The bench prints that count as
 ``tests/faults/logic_band_sign.patch`` sends the band search to the next
 code against its measured error. The second fine count then shows no step,
 so nearly every cold start ends in ``alarm``: applied to a copy of
-fc2d780, the whole bench printed ``failures = 153``. The signoff run plants
+fc2d780, the whole bench printed ``failures = 153``, and 159 in the signoff
+run of ed63338, whose cases ``noise_lock_C`` and ``slip_steps_C`` begin with
+cold starts too. The signoff run plants
 it and reruns the bench, which then fails.
 
 10.4 Disturbances and the ways back into lock

@@ -31,7 +31,7 @@ The machine must provide ngspice (with OSDI and d_cosim for Icarus), xschem, Ica
 
 ## 2 Results
 
-Every figure below comes from the signoff run of `.ci/run` on a clean clone of commit ef12fe5 (2026-12-24), in ngspice from the schematics (no layout is drawn yet), with junction areas and perimeters on every transistor. The closed loop is judged by the loop bench (`python3 -m lickstart.loop`, the command of `make lock` and `make restart`), one run of it a corner at ratio 32 (`doc/blocks.rst` section 13). One set of block fits at the corner serves three runs:
+Every figure below comes from the signoff run of `.ci/run` on a clean clone of commit ed63338 (2026-12-24), in ngspice from the schematics (no layout is drawn yet), with junction areas and perimeters on every transistor. The closed loop is judged by the loop bench (`python3 -m lickstart.loop`, the command of `make lock` and `make restart`), one run of it a corner at ratio 32 (`doc/blocks.rst` section 13). One set of block fits at the corner serves three runs:
 
 - the **settling run**: refbuf, retimer and bbpd on transistors, the ring and both dividers behavioural with the model's numbers at the logic's coarse code, and the loop filter's RTL in `d_cosim`. It starts from standby about 50 ps late with the integral one fine-search resolution below the lock code, and runs 180 reference cycles;
 - the **transistor run**: every analog block on transistors and all of `lickstart_logic` in `d_cosim`. A register master loads the codes that the logic's own calibration chose around the model at the corner, as a manual start, and the ring is released into the wide gear. The reference then steps by the one of 10 to 20 ps, earlier or later, after which the model's own loop reaches the narrow gear soonest; once `locked` rises the master requests standby and releases it, and the sequencer's STANDBY and WAKE restart the ring into the wide gear for 16 compared edges;
@@ -113,12 +113,12 @@ The logic is taken through the kit's stock OpenROAD flow for ASAP7 by the flow b
 | row | figure | limit | slow | fast |
 |---|---|---|---|---|
 | flow_routing | violations after detailed routing | 0 | 0 | |
-| slack_slow_setup, slack_fast_setup | worst setup slack, 5 % derate (ps) | at least 0 | 139.84 | 224.18 |
-| slack_slow_hold, slack_fast_hold | worst hold slack, 5 % derate (ps) | at least 0 | 43.17 | 18.17 |
-| (none) | power, the flow's estimate from its default switching activity (mW) | | 4.29 | 6.95 |
-| (none) | standard-cell area (um²) and cells, taps and ties among them | | 1027.9, 9146 | |
+| slack_slow_setup, slack_fast_setup | worst setup slack, 5 % derate (ps) | at least 0 | 128.45 | 224.29 |
+| slack_slow_hold, slack_fast_hold | worst hold slack, 5 % derate (ps) | at least 0 | 48.34 | 19.41 |
+| (none) | power, the flow's estimate from its default switching activity (mW) | | 1.68 | 2.69 |
+| (none) | standard-cell area (um²) and cells, taps and ties among them | | 1035.5, 9229 | |
 
-The flow bench took 35.1 minutes in the signoff run, on 3 threads at the lowest priority beside the other benches. The band search of fc2d780 added 1362 cells and 135 um² against the run of cb83bd4. The power estimate is 90.7 % combinational at the slow corner and moved from 1.70 and 2.71 mW in the run of 31127bb to 4.29 and 6.95 mW here, whose logic differs only by two redundant assignments of the search. That suggests the flow's default activity propagated through the arithmetic rather than the logic's operation; no run isolated it, and no workload activity was used. `doc/img/logic_routed.png` shows layers M3 to M7 of the final GDS of the run of 31127bb (this run's route left M6 and M7 empty, which the picture's script refuses), drawn by `make flow-image`, whose GDS is not committed. The review's R28 is repaired with it: the holdover arm is registered in `clk_ref` before its synchroniser, and the status register reads the synchronised holdover bit (`doc/design_review.rst`).
+The flow bench took 33.0 minutes in the signoff run, on 3 threads at the lowest priority beside the other benches. The monitor's running count and the detector's change of 6d796ea added 83 cells and 7.6 um² against the run of ef12fe5. The power estimate moved from 1.70 and 2.71 mW in the run of 31127bb to 4.29 and 6.95 mW in that of ef12fe5, whose logic differed only by two redundant assignments of the search, and back to 1.68 and 2.69 mW here. The flow's default activity therefore swings with the synthesis and route rather than with the logic's operation; no run isolated it, and no workload activity was used. `doc/img/logic_routed.png` shows layers M3 to M7 of the final GDS of this run, drawn by `python3 -m lickstart.flow_image` (as `make flow-image` does), whose GDS is not committed. The review's R28 is repaired with it: the holdover arm is registered in `clk_ref` before its synchroniser, and the status register reads the synchronised holdover bit (`doc/design_review.rst`).
 
 The datasheet, `doc/datasheet.rst`, gathers the ports, registers, modes with each request in every state, the electrical characteristics of this signoff run (generated by `make datasheet`), power by block, the logic's flow figures, the operating limits, the wire-load margins, the `ck_tx` load table and the open items. Its plots are drawn by `make datasheet-plots` from this signoff run, and the five leaf sheets that it shows (ring stage, fine bank unit, detector sense amplifier, TSPC stage, gate latch) are drawn in xschem with wires and a symbol each, pictured by `make sheets`.
 
@@ -147,15 +147,15 @@ The ring's phase noise was checked a second way by `make ring-noise-check` (`doc
 
 ## 3 Simulation cost
 
-The transistor run of the loop bench holds 627 transistors once every subcircuit is expanded, and takes a largest step of 2 ps. ngspice's own count (transient analysis time over accepted time points and transistors) gave 31.6, 28.2 and 32.8 us per transistor and accepted step (tt, ss, ff) in the signoff run above, where every run shared the 8 cores with others, and 41.8, 39.1 and 46.0 us in that of 31127bb on the same machine, the slowest of the records. The signoff run of cb83bd4 gave 17.6, 15.8 and 19.3 us on another machine, where the restart run at ff and ratio 28, alone, gave 13.9 us, and the signoff run of 8fa712a 32.1, 31.3 and 35.4 us. The loop bench's minutes a corner, with the block fits and the logic's calibration first, then the settling run and the transistor run side by side, in the runs of ef12fe5 and of cb83bd4:
+The transistor run of the loop bench holds 627 transistors once every subcircuit is expanded, and takes a largest step of 2 ps. ngspice's own count (transient analysis time over accepted time points and transistors) gave 33.0, 32.8 and 38.9 us per transistor and accepted step (tt, ss, ff) in the signoff run above, where every run shared the 8 cores with others, 31.6, 28.2 and 32.8 us in that of ef12fe5, and 41.8, 39.1 and 46.0 us in that of 31127bb on the same machine, the slowest of the records. The signoff run of cb83bd4 gave 17.6, 15.8 and 19.3 us on another machine, where the restart run at ff and ratio 28, alone, gave 13.9 us, and the signoff run of 8fa712a 32.1, 31.3 and 35.4 us. The loop bench's minutes a corner, with the block fits and the logic's calibration first, then the settling run and the transistor run side by side, in the runs of ed63338 and of cb83bd4:
 
 | corner | fits and calibration | settling run | transistor run | whole bench | compared edges on transistors, before and after the restart |
 |---|---|---|---|---|---|
-| tt | 5.8 (2.9) | 11.7 (7.2) | 49.6 (27.6) | 55.4 (30.5) | 44 and 16 |
-| ss | 6.2 (2.9) | 12.5 (7.2) | 27.8 (15.6) | 34.0 (18.6) | 17 and 16 |
-| ff | 6.2 (3.1) | 12.5 (7.3) | 37.4 (22.0) | 43.6 (25.2) | 22 and 16 |
+| tt | 5.7 (2.9) | 13.2 (7.2) | 51.8 (27.6) | 57.5 (30.5) | 44 and 16 |
+| ss | 5.9 (2.9) | 15.9 (7.2) | 32.3 (15.6) | 38.3 (18.6) | 17 and 16 |
+| ff | 6.5 (3.1) | 13.9 (7.3) | 44.3 (22.0) | 50.9 (25.2) | 22 and 16 |
 
-The whole `.ci/run` of ef12fe5 on a clean clone in a folder made by `mktemp -d`, with an empty HOME, on the 8 cores of that machine beside no other run, took 100.8 minutes of wall time and 612 processor minutes (user 35 373 s and system 654 s, from `/usr/bin/time -v` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: 62.8 minutes of the spec group, whose longest run is the loop bench at tt (55.4 minutes), and 37.3 minutes of faults, whose longest run is the flow fault's flow (37.3 minutes on 3 threads, most of it alone after the other three faults had ended). That is inside the limit of 120 and outside the target of 75. The run of 31127bb on the same machine, with the search's two redundant assignments that b2867a6 removed, took 116.9 minutes and 734 processor minutes (spec 78.9, faults 37.1), 3 minutes inside the limit, at 39 to 46 us a transistor and step. The band search's change adds two cases of about 10 s to the logic bench and nothing else. On two cores of that machine the 612 processor minutes of ef12fe5 would take at least 5.1 hours.
+The whole `.ci/run` of ed63338 on a clean clone in a folder made by `mktemp -d`, with an empty HOME, on the 8 cores of that machine beside no other run, took 98.0 minutes of wall time and 618 processor minutes (user 36 590 s and system 512 s, from the shell's `time` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: 66.7 minutes of the spec group, whose longest run is the loop bench at tt (57.5 minutes at 33.0 us a transistor and step), and 30.6 minutes of faults. That is inside the limit of 120 and outside the target of 75. The loss-of-lock change of 6d796ea adds six logic bench cases of about 3.4 processor minutes, off the longest path. The run of ef12fe5 on the same machine took 100.8 minutes and 612 processor minutes (spec 62.8, faults 37.3) at 28 to 33 us a transistor and step. The run of 31127bb on the same machine, with the search's two redundant assignments that b2867a6 removed, took 116.9 minutes and 734 processor minutes (spec 78.9, faults 37.1), 3 minutes inside the limit, at 39 to 46 us a transistor and step. The band search's change adds two cases of about 10 s to the logic bench and nothing else. On two cores of that machine the 618 processor minutes of ed63338 would take at least 5.2 hours.
 
 The other benches took, a corner, from the start to the end of their command's log in the release run of cb83bd4 (section 5), which ran the same benches in the same order: the ring bench 10.3 to 10.9 minutes, the gate bench 1.5 to 3.8, the duty bench 5.0 to 6.1, the monitor bench 3.2 to 3.3 (5.1 at tt with its self-test run), the model bench 6.2 to 13.6, the logic bench 4.2 minutes for its 128 cases, and the flow bench 15.7 minutes. In the signoff run of 8fa712a on the slower machine of the earlier records the loop bench took 57.9, 38.1 and 47.5 minutes.
 
@@ -163,14 +163,14 @@ The whole `.ci/run` of cb83bd4 on a clean clone in a folder of its own, with an 
 
 signoff starts its runs in the order of the specification's rows, eight at a time, so the three loop benches start first. Every other bench runs at the lowest priority (`nice -n 19`) and gives way to them. A bench's own workers count against the same 8 cores: the loop bench uses three ngspice processes for its fits and then two (the settling run and the transistor run), the model bench three for its block runs and four more for its bias run and its three ISF runs and then its short noise runs, the monitor bench two, the logic bench three Icarus processes (one for each drift case and one for the other cases), the ring, gate and duty benches one each, and the flow bench one OpenROAD process on three threads. At their peaks the three loop benches and the three model benches hold 30 processes, and in the run of 8fa712a (before the change to `nice -n 19`) the load stood at 11 to 14 on the 8 cores for most of the first hour.
 
-The faults that CI plants are these, each a slip that a designer could make, as a patch whose first lines say that it is a deliberate test bug. All four run in every CI run, and the figures below are those of the fault runs of ef12fe5.
+The faults that CI plants are these, each a slip that a designer could make, as a patch whose first lines say that it is a deliberate test bug. All four run in every CI run, and the figures below are those of the fault runs of ed63338.
 
 | fault | slip | caught by |
 |---|---|---|
-| `logic_band_sign` | the band search moves the coarse code against the measured error | logic bench (`logic_bench`; 153 failed checks in the fault run, as the second fine count shows no step) |
+| `logic_band_sign` | the band search moves the coarse code against the measured error | logic bench (`logic_bench`; 159 failed checks in the fault run, as the second fine count shows no step) |
 | `gate_hold_clock` | the clock gate's hold latch has its clock pins swapped, so it is open while `ck` is high | gate bench (`gate_pulse`; shortest pulse 5.79 % of the period at ss, and under 45 % at every corner, in the fault run) |
 | `ring_prop_unit` | the ring's quarter-unit element is drawn from the one-unit cell | model bench (`bandwidth_narrow`; 26.12, 25.11 and 27.13 MHz at tt, ss and ff in the fault run, model figures) |
-| `flow_period_ns` | the clock periods of the ps-unit SDC written in ns (4.0), so both clocks run at 4 ps | flow bench (`slack_slow_setup`; -3737.37 ps at the slow corner and -3401.22 ps at the fast one, hold -135.84 and -68.21 ps, with no routing violation, in the fault run) |
+| `flow_period_ns` | the clock periods of the ps-unit SDC written in ns (4.0), so both clocks run at 4 ps | flow bench (`slack_slow_setup`; -3731.70 ps at the slow corner and -3394.19 ps at the fast one, hold -138.79 and -70.72 ps, with no routing violation, in the fault run) |
 
 ## 4 Layout of the sources
 
