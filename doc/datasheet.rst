@@ -294,8 +294,9 @@ declared on 96 successive decisions of one sign, and a loss in frequency on a
 monitor window 1.5 % or more off nominal or on the windows' running count four
 ck4 edges or more off. A cycle slip of a ring 0.55 to 1.5 % off is caught 62
 to 126 reference cycles after the step, and the ring's own noise in lock
-caused no loss in 20 records of 8 us at each corner (logic bench around the
-model, ``slip_steps`` and ``noise_lock`` at 6d796ea; the noise is the ring's
+caused no loss in 20 records of 8 us at each corner and ratio (logic bench
+around the model, ``slip_steps`` and ``noise_lock`` on the RTL of 6d796ea; the
+noise is the ring's
 white period jitter from the ISF estimate, 322 to 606 fs a reference cycle).
 A first loss in phase drops ``locked`` and falls back into the acquisition
 with the gate open and the ring running, and ``locked`` rises again when the

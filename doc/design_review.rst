@@ -741,5 +741,5 @@ are repaired in the RTL.
      - Ring thermal noise at ff: the four-run slip test exits ``LOCKED``.
      - high
      - In lock a slip is the monitor windows' count four ck4 edges off.
-     - ``noise_lock_C``, ``slip_steps_C``
-     - repaired: no exit in 60 records at 6d796ea (model)
+     - ``noise_lock_C_N``, ``slip_steps_C_N``
+     - repaired: no exit in 180 records, RTL of 6d796ea (model)

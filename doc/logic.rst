@@ -907,10 +907,12 @@ The rows of ``count_phase`` and of the band search's own cases come from
 the whole-bench run of fc2d780 (2026-12-24), which gave 130 cases with 855
 checks, ``failures = 0`` and 14 listed misses. The run of b2867a6 printed
 the same report line for line, and its fault run ``failures = 153`` as well.
-The rows of ``noise_lock_C`` and ``slip_steps_C`` come from the whole-bench
-run of 6d796ea (2026-12-24, 137 cases with 888 checks, ``failures = 0`` and
-14 listed misses, 3.9 minutes on three workers); every other row's checks
-passed there as before.
+The rows of ``noise_lock_C_N`` and ``slip_steps_C_N`` come from a
+whole-bench run on 2026-12-24 of the RTL of 6d796ea with these cases at
+every ratio (149 cases with 954 checks, ``failures = 0`` and 14 listed
+misses, 5.3 minutes on three workers); every other row's checks passed
+there as before. The run of 6d796ea itself, with the two cases at ratio 32
+alone, gave 137 cases and 888 checks.
 
 ========================  =========================================================  ========
 case                      expected outcome                                           result
@@ -961,19 +963,21 @@ case                      expected outcome                                      
                           after the release (4.8 ps), locked again on the same
                           coarse code
 ``restart_C_N``           the same at every ratio and corner                         pass
-``noise_lock_C``          20 cold starts at ratio 32 and corner C, each held 2000    pass
+``noise_lock_C_N``        20 cold starts at ratio N and corner C, each held 2000     pass
                           cycles after lock with every reference cycle's ring
                           period scaled by 1 + s N(0, 1), s the ring's white
                           jitter over a cycle from the ISF estimate of
                           ``doc/runs/ring_noise_check_C.txt`` (436, 606 and
                           322 fs at tt, ss, ff; numpy seeds 1 to 20): no exit
-                          from ``LOCKED`` (before 6d796ea one exit at ff, two
-                          at tt, one at ss); largest phase error 1.9, 2.9 and
-                          1.6 ps rms in a record
-``slip_steps_C``          ring steps of +0.55, -1 and +1.5 % in lock at ratio 32     pass
+                          from ``LOCKED`` (before 6d796ea, at ratio 32, one
+                          exit at ff, two at tt, one at ss); largest phase
+                          error in a record 1.6 to 3.4 ps rms (1.9, 2.9 and
+                          1.6 at ratio 32)
+``slip_steps_C_N``        ring steps of +0.55, -1 and +1.5 % in lock at ratio N      pass
                           and corner C: ``locked`` low within 160 cycles (62 to
-                          126) and locked again (before 6d796ea 186 cycles at
-                          -1 %, and at ff +0.55 % not caught within 200)
+                          126) and locked again (before 6d796ea, at ratio 32,
+                          186 cycles at -1 %, and at ff +0.55 % not caught
+                          within 200)
 ``loss_of_lock``          a 0.3 % ring step: the first loss falls back into the      pass
                           acquisition with the gate open and no search, and the
                           second, 96 cycles later and before lock returned,
@@ -1062,8 +1066,8 @@ and after eight clock cycles. The bench prints that count as
 code against its measured error. The second fine count then shows no step,
 so nearly every cold start ends in ``alarm``: applied to a copy of
 fc2d780, the whole bench printed ``failures = 153``, and 159 in the signoff
-run of ed63338, whose cases ``noise_lock_C`` and ``slip_steps_C`` begin with
-cold starts too. The signoff run plants
+run of ed63338, whose noise and slip cases at ratio 32 begin with cold
+starts too. The signoff run plants
 it and reruns the bench, which then fails.
 
 10.4 Disturbances and the ways back into lock

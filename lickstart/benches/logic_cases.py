@@ -10,6 +10,7 @@ import cocotb
 import numpy as np
 from cocotb.triggers import Timer
 
+from lickstart import spice
 from lickstart.harness import RESET_SLOTS, Conditions, Harness, worst
 from lickstart.model import T_REF, Parameters
 from lickstart.regmap import CODES, CONTROL, MANUAL, RECALIBRATE, SELFTEST, SEQUENCE, STANDBY, TEST_PASS
@@ -263,7 +264,7 @@ async def search_jump(dut):
 # ---------------------------------------------------------------------------
 # lock held against the ring's own thermal noise
 # ---------------------------------------------------------------------------
-NOISE_RECORDS = Path(__file__).resolve().parents[2] / "doc" / "runs"
+NOISE_RECORDS = spice.ROOT / "doc" / "runs"
 NOISE_SEEDS   = range(1, 21)  # one numpy generator a record
 NOISE_CYCLES  = 2000          # reference cycles watched in each record
 NOISE_AFTER   = 100           # cycles in lock before the noise starts
@@ -291,19 +292,19 @@ def white_jitter(corner):
     return math.sqrt(c / T_REF)
 
 
-def noise_case(corner):
+def noise_case(corner, select):
     async def case(dut):
-        """Cold starts at ratio 32, each held NOISE_CYCLES reference cycles after lock with every reference
+        """Cold starts at the ratio of select, each held NOISE_CYCLES reference cycles after lock with every reference
         cycle's ring period scaled by 1 + sigma N(0, 1), sigma the ring's white period jitter over one reference
         cycle: no record may leave LOCKED."""
-        name = f"noise_lock_{corner}"
+        name = f"noise_lock_{corner}_{RATIOS[select]}"
         sigma = white_jitter(corner)
         figure(name, "cycle_jitter_fs", sigma * T_REF * 1e15)
         exits, unlocked, worst_rms = [], [], 0.0
         for seed in NOISE_SEEDS:
             draws = {}
             conditions = Conditions(scale=lambda index, draws=draws: draws.get(index, 1.0))
-            harness = await cold_start(dut, corner, 2, conditions)
+            harness = await cold_start(dut, corner, select, conditions)
             locked = lock_slot(harness)
             if locked is None or harness.slots[-1].alarm:
                 unlocked.append(f"seed {seed} {harness.slots[-1].state}")
@@ -324,12 +325,18 @@ def noise_case(corner):
         record(name, f"every one of {len(NOISE_SEEDS)} cold starts locked", not unlocked, ", ".join(unlocked))
         record(name, f"no exit from LOCKED in {len(NOISE_SEEDS)} records of {NOISE_CYCLES} cycles", not exits,
                "; ".join(exits) or f"largest phase error {ps(worst_rms)} rms in a record")
-    return named_case(case, f"noise_lock_{corner}")
+    return named_case(case, f"noise_lock_{corner}_{RATIOS[select]}")
 
 
-noise_lock_tt = noise_case("tt")
-noise_lock_ss = noise_case("ss")
-noise_lock_ff = noise_case("ff")
+noise_lock_tt_24 = noise_case("tt", 0)
+noise_lock_tt_28 = noise_case("tt", 1)
+noise_lock_tt_32 = noise_case("tt", 2)
+noise_lock_ss_24 = noise_case("ss", 0)
+noise_lock_ss_28 = noise_case("ss", 1)
+noise_lock_ss_32 = noise_case("ss", 2)
+noise_lock_ff_24 = noise_case("ff", 0)
+noise_lock_ff_28 = noise_case("ff", 1)
+noise_lock_ff_32 = noise_case("ff", 2)
 
 
 # ---------------------------------------------------------------------------
@@ -704,14 +711,14 @@ SLIP_DETECT   = 160           # reference cycles from the step to locked low: fi
                               # (114 cycles at ratio 32) and one 32-cycle window
 
 
-def slip_case(corner):
+def slip_case(corner, select):
     async def case(dut):
         """Ring steps in lock that the narrow gear can't hold, slips that neither a run of 96 decisions nor one
         monitor window off by 1.5 % need catch: locked falls within SLIP_DETECT cycles, and lock returns."""
-        name = f"slip_steps_{corner}"
+        name = f"slip_steps_{corner}_{RATIOS[select]}"
         for step in SLIP_STEPS:
             scale = {"value": 1.0}
-            harness = await cold_start(dut, corner, 2, Conditions(scale=lambda index, scale=scale: scale["value"]))
+            harness = await cold_start(dut, corner, select, Conditions(scale=lambda index, scale=scale: scale["value"]))
             if check_lock(name, harness) is None:
                 return
             await harness.run(100)
@@ -726,12 +733,18 @@ def slip_case(corner):
                    f"after {cycles} cycles, into {lost.state if lost else 'none'}")
             record(name, f"ring {step:.4f} times as fast: locked again", harness.slots[-1].locked,
                    f"state {harness.slots[-1].state}")
-    return named_case(case, f"slip_steps_{corner}")
+    return named_case(case, f"slip_steps_{corner}_{RATIOS[select]}")
 
 
-slip_steps_tt = slip_case("tt")
-slip_steps_ss = slip_case("ss")
-slip_steps_ff = slip_case("ff")
+slip_steps_tt_24 = slip_case("tt", 0)
+slip_steps_tt_28 = slip_case("tt", 1)
+slip_steps_tt_32 = slip_case("tt", 2)
+slip_steps_ss_24 = slip_case("ss", 0)
+slip_steps_ss_28 = slip_case("ss", 1)
+slip_steps_ss_32 = slip_case("ss", 2)
+slip_steps_ff_24 = slip_case("ff", 0)
+slip_steps_ff_28 = slip_case("ff", 1)
+slip_steps_ff_32 = slip_case("ff", 2)
 
 
 # ---------------------------------------------------------------------------
