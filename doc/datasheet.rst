@@ -888,3 +888,19 @@ item                         outcome                                            
 ``logic_gain_register``      ``fine_gain`` at a quarter or twice its reset value  the cold start's ``ACQUIRE`` has no bound of
                              left 5 of 126 cold starts with no lock and no alarm  its own
 ===========================  ===================================================  ==============================================
+
+10.7 Corner crossings
+---------------------
+
+The ring bench reads the fine range at the code of the largest coarse step.
+A band sweep of every code whose band meets 6.0 to 8.0 GHz, run outside the
+sign-off, found the following miss (schematic).
+
+==============================  ===============================  ======================================================
+item                            best figure                      reason
+==============================  ===============================  ======================================================
+``ring_crossing_fine_overlap``  1.133 at ss, 0.665 V and -40 C   the fine range's share falls towards 6 GHz faster than
+                                against 1.2 (coarse 50)          the coarse step's; the mends tried re-size the ring and
+                                                                 every ring-derived view, and with the sweep in the
+                                                                 ring bench a CI run took 115.4 of its 120 minutes
+==============================  ===============================  ======================================================

@@ -81,11 +81,21 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     1.39, 1.55 and 1.83 at ``ring_wire`` = 1. The largest coarse step is that
     of the first slice at coarse 0, and it grew from 1.49 to 1.80 % at ss
     because the slice's doubled wire loads add about a fifth to its
-    capacitance. The fine range is taken near 8.0 GHz, where the frequency
-    sets the ring's capacitance, and moved only from 2.07 to 2.05 %. A wider
+    capacitance. The fine range, which the ring bench reads at that code
+    too, moved only from 2.07 to 2.05 %. A wider
     fine range or a smaller first slice would mend it, but either re-sizes
     the ring and moves every row, so the case stands in ``signoff/pending``
     (``doc/wire_loads.rst``).
+15. Slow and cold (ss, 0.665 V, -40 C), coarse 50 at 6.08 GHz has a fine
+    range of 1.120 % against a step of 0.988 %, 1.133 times it: the fine
+    range's share falls towards 6 GHz faster than the coarse step's as the
+    switched coarse capacitance grows, and the ring bench reads it only at
+    coarse 0, above 10 GHz. A band sweep of every code in one release per
+    run (branch ``ring-band-sweep``) shows it, but in the ring bench the
+    bench at ff passed its 60-minute limit in the clean-clone CI run of
+    add2901, which took 115.4 minutes against 99.0 without the sweep, so it
+    stays outside the sign-off. Three re-sized coarse
+    capacitors were tried (``signoff/pending``); none is in the ring.
 
 2 Dividers
 ==========

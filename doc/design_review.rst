@@ -717,9 +717,10 @@ shown by the flow bench and the logic bench.
 7 Faults found after the reviews
 ================================
 
-The faults below were found around the model, F1 by sweeping the cold start
-over the ring's frequency and F2 by holding lock with the ring's noise, and
-are repaired in the RTL.
+The faults below were found after the reviews: F1 around the model by
+sweeping the cold start over the ring's frequency and F2 by holding lock with
+the ring's noise, both repaired in the RTL, and F3 by a band sweep of the ring
+at a corner crossing, still open.
 
 .. list-table::
    :header-rows: 1
@@ -743,3 +744,9 @@ are repaired in the RTL.
      - In lock a slip is the monitor windows' count four ck4 edges off.
      - ``noise_lock_C_N``, ``slip_steps_C_N``
      - repaired: no exit in 180 records, RTL of 6d796ea (model)
+   * - F3
+     - ss, 0.665 V, -40 C: coarse 50's fine range 1.133 times its step.
+     - low
+     - Bench sweep of every band; not in signoff (CI time); ring not re-sized.
+     - band sweep, branch ``ring-band-sweep``
+     - open (schematic; ``signoff/pending``)

@@ -93,7 +93,7 @@ The model rows come from the model bench of the same signoff run (`python3 -m li
 
 The narrow gear meets its bandwidth row at every corner. The wide gear's bandwidth depends on where the lock code falls within a whole fine unit, and at ff it gave 28.93 MHz, where over one unit of lock code places the reset values give 18.9 to 29.7 MHz (`python3 -m lickstart.position`, model, on the run of 21a88db); with no register setting that meets it at every place with the present phase margin, the row stands in `signoff/pending` (`doc/model.rst` section 7). The ring's L(1 MHz) misses the architecture's budget of -85 dBc/Hz at tt and ss, but the jitter row holds with margin. `doc/img/phase_noise_tt.png`, `phase_noise_ss.png` and `phase_noise_ff.png` show the narrow gear's phase noise by source at each corner, drawn by `python3 -m lickstart.plots noise` from this signoff run's `phase_noise.json`.
 
-The signoff run ended `SIGNOFF OPEN`: 27 of the 29 spec items passed, the two that failed (`bandwidth_wide` and `model_agreement`) stand in `signoff/pending`, and the four faults of section 3 were caught. The other block figures at each corner are in `doc/blocks.rst` section 11. Every block's bench was also run once at the four crossings of `make crossings` (slow and cold, fast and hot at 0.665 V, and both passive skews), where every run finished and no figure missed its limit (`doc/runs/crossings.rst`). The lowest fine over coarse there is 1.26, slow and cold.
+The signoff run ended `SIGNOFF OPEN`: 27 of the 29 spec items passed, the two that failed (`bandwidth_wide` and `model_agreement`) stand in `signoff/pending`, and the four faults of section 3 were caught. The other block figures at each corner are in `doc/blocks.rst` section 11. Every block's bench was also run once at the four crossings of `make crossings` (slow and cold, fast and hot at 0.665 V, and both passive skews), where every run finished and no figure missed its limit (`doc/runs/crossings.rst`). The ring bench reads fine over coarse at the code of the largest coarse step, coarse 0, where the lowest there is 1.26, slow and cold; at the bands near 6 GHz slow and cold it is lower (`ring_crossing_fine_overlap` in `signoff/pending`).
 
 The control logic (`rtl/`, `doc/logic.rst`) is verified by the logic bench (`make logic`, bench `logic`), which closes the RTL in Icarus under cocotb around the loop model (`lickstart/model.py`). The model's block fits come from transistor block runs (schematic) at each corner, written by `make model-parameters` into `tests/cases/model_<corner>.json` on 2026-12-21. The following table gives the bench's figures from the same signoff run; they are model figures.
 
