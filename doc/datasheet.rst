@@ -894,7 +894,8 @@ item                         outcome                                            
 
 The ring bench reads the fine range at the code of the largest coarse step.
 A band sweep of every code whose band meets 6.0 to 8.0 GHz, run outside the
-sign-off, found the following miss (schematic).
+sign-off (``make crossings`` at 9754d6a, branch ``ring-band-sweep``), found the
+following miss (schematic).
 
 ==============================  ===============================  ======================================================
 item                            best figure                      reason

@@ -60,8 +60,8 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     are 32 fins (the spare speed pays for the duty-cycle mismatch of note 9).
     The ring bench gave 9.06, 11.90 and 14.84 GHz with every unit off and
     2.99, 4.08 and 5.25 GHz with every unit on (ss, tt, ff), and fine over
-    coarse 1.39, 1.55 and 1.83. At the ss crossing at 0.665 V and -40 C fine
-    over coarse is 1.26, the lowest of the corners and crossings run.
+    coarse 1.39, 1.55 and 1.83, read at coarse 0. At the ss crossing at
+    0.665 V and -40 C it is 1.26 there (note 15 gives the bands near 6 GHz).
 12. The switch drains of the coarse bank put junction load on the ring nodes
     in both states. Two slices that keep them off the nodes were tried at tt
     with the new stage: capacitor gates on the node with the switches to the
@@ -91,11 +91,11 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     range's share falls towards 6 GHz faster than the coarse step's as the
     switched coarse capacitance grows, and the ring bench reads it only at
     coarse 0, above 10 GHz. A band sweep of every code in one release per
-    run (branch ``ring-band-sweep``) shows it, but in the ring bench the
-    bench at ff passed its 60-minute limit in the clean-clone CI run of
-    add2901, which took 115.4 minutes against 99.0 without the sweep, so it
-    stays outside the sign-off. Three re-sized coarse
-    capacitors were tried (``signoff/pending``); none is in the ring.
+    run (branch ``ring-band-sweep``, ``make crossings`` at 9754d6a) shows
+    it, but in the ring bench the bench at ff passed its 60-minute limit in
+    the clean-clone CI run of add2901, which took 115.4 minutes against 99.0
+    without the sweep, so it stays outside the sign-off. Three re-sized
+    coarse capacitors were tried (``signoff/pending``); none is in the ring.
 
 2 Dividers
 ==========
