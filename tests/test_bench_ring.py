@@ -3,11 +3,13 @@
 # ---------------------------------------------------------------------------
 import csv
 import re
+import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from lickstart import spice
+from lickstart import measure, spice
 from lickstart.benches import ring
 
 TT = spice.Corner("tt", "tt", 0.7, 25.0)
@@ -33,13 +35,18 @@ def model_period(coarse, fine, prop, bulge=0.0):
 
 
 class ModelRing:
-    def __init__(self, bulge=0.0, base=BASE):
+    def __init__(self, bulge=0.0, base=BASE, slope=COARSE):
         self.bulge = bulge
         self.shift = base - BASE
+        self.slope = slope - COARSE
+        self.extra = {}
         self.calls = []
+        self.sweeps = []
 
     def period(self, coarse, fine, prop):
-        return model_period(coarse, fine, prop, self.bulge) + self.shift
+        """extra {code: ps} lengthens the period from that code up, a larger step to it."""
+        added = sum(value for code, value in self.extra.items() if coarse >= code)
+        return model_period(coarse, fine, prop, self.bulge) + self.shift + self.slope * coarse + added
 
     def measure(self, at, folder, coarse, fine, prop, period_s=ring.SLOWEST_PERIOD_S, window=ring.WINDOW_EDGES):
         ring.check_codes(coarse, fine, prop)
@@ -54,8 +61,20 @@ class ModelRing:
                 "power_w": (1 + coarse / 1000 + fine / 10000) * 1e-3}
 
 
+    def band_sweep(self, at, folder, first, ncodes, step=ring.BAND_STEP):
+        self.sweeps.append((first, ncodes))
+        return {(coarse, fine): 1e12 / self.period(coarse, fine, 0) for coarse, fine in ring.band_slots(first, ncodes)}
+
+
 def swept(monkeypatch, tmp_path, model):
+    """Figures and releases of the sweep on the model ring."""
+    figures, runs, _ = swept_bands(monkeypatch, tmp_path, model)
+    return figures, runs
+
+
+def swept_bands(monkeypatch, tmp_path, model):
     monkeypatch.setattr(ring, "measure", model.measure)
+    monkeypatch.setattr(ring, "band_sweep", model.band_sweep)
     return ring.sweep(TT, tmp_path)
 
 
@@ -112,7 +131,7 @@ def test_neighbour_code_on_either_side(monkeypatch, tmp_path, bulge, candidate, 
 
 
 def test_target_outside_the_range_fails(monkeypatch, tmp_path):
-    with pytest.raises(ValueError, match="outside the measured curve"):
+    with pytest.raises(ValueError, match="no coarse code's band meets 6.0 to 8.0 GHz"):
         swept(monkeypatch, tmp_path, ModelRing(base=60.0))
 
 
@@ -123,7 +142,7 @@ def test_each_setting_is_released_once(monkeypatch, tmp_path):
     model = ModelRing()
     _, runs = swept(monkeypatch, tmp_path, model)
     settings = [setting for setting, _, _ in model.calls]
-    assert len(settings) == len(set(settings)) == len(runs) == 23
+    assert len(settings) == len(set(settings)) == len(runs) == 24
     for prop in range(3):
         assert (59, 32, prop, ring.PROP_WINDOW_EDGES) in runs
 
@@ -144,6 +163,168 @@ def test_curve_file(tmp_path):
     assert rows == [["coarse", "fine", "prop", "window", "freq_ghz", "duty_pct", "power_mw"],
                     ["0", "0", "0", "8", "9.980000", "49.500", "1.2000"],
                     ["59", "32", "0", "8", "8.000000", "50.123", "1.5000"]]
+
+
+# ---------------------------------------------------------------------------
+# band sweep
+# ---------------------------------------------------------------------------
+def model_curve(model):
+    codes = ring.STEP_CODES + ring.CURVE_CODES
+    return {code: 1e12 / model.period(code, 0, 0) for code in codes}
+
+
+def test_band_slots_hold_each_code_at_both_fine_ends_then_the_next_code():
+    assert ring.band_slots(50, 2) == [(50, 0), (50, 64), (51, 0), (51, 64), (52, 0)]
+
+
+def test_slot_frequency_from_the_edges_after_the_skip():
+    start, slot, skip = ring.BAND_START_S, ring.BAND_SLOT_S, ring.BAND_SKIP_S
+    first = [start + 0.05e-9 + k * 125e-12 for k in range(9)]             # 8.0 GHz, the first three skipped
+    second = [start + slot + skip + 0.01e-9 + k * 160e-12 for k in range(5)]
+    found = ring.slot_frequencies(first + second, [(3, 0), (3, 64)])
+    assert found == {(3, 0): pytest.approx(8e9), (3, 64): pytest.approx(6.25e9)}
+
+
+def test_slot_with_too_few_edges_fails():
+    start, slot = ring.BAND_START_S, ring.BAND_SLOT_S
+    rises = [start + 0.5e-9 + k * 125e-12 for k in range(5)] + [start + slot + 0.5e-9, start + slot + 0.6e-9]
+    with pytest.raises(spice.SimulationError, match="2 ck edges at coarse 3, fine 64"):
+        ring.slot_frequencies(rises, [(3, 0), (3, 64)])
+
+
+def test_band_span_from_the_curve():
+    # 8 GHz / 0.97 is a period of 121.25 ps, reached at code 53; 6 GHz is below code 127, so the span stops at 126
+    assert ring.band_span(model_curve(ModelRing())) == (51, 126)
+
+
+def steep():
+    """A model ring whose bands meet 6.0 to 8.0 GHz from code 38 to code 109."""
+    return ModelRing(slope=0.6)
+
+
+def test_band_span_ends_past_the_low_end_of_the_range():
+    assert ring.band_span(model_curve(steep())) == (34, 111)
+
+
+def test_band_span_needs_both_curve_ends():
+    curve = model_curve(ModelRing())
+    del curve[ring.COARSE_MAX]
+    with pytest.raises(ValueError, match="coarse 0 and 127"):
+        ring.band_span(curve)
+
+
+def test_band_span_outside_the_range_fails():
+    with pytest.raises(ValueError, match="no coarse code's band meets"):
+        ring.band_span(model_curve(ModelRing(base=200.0)))
+
+
+def test_band_chunks_cover_the_span_in_consecutive_runs():
+    assert ring.band_chunks(51, 126, 3) == [(51, 26), (77, 26), (103, 24)]
+    assert ring.band_chunks(10, 11, 3) == [(10, 1), (11, 1)]
+    with pytest.raises(ValueError):
+        ring.band_chunks(60, 127)
+
+
+def test_sweeps_run_the_chunks_of_the_span(monkeypatch, tmp_path):
+    model = ModelRing()
+    swept(monkeypatch, tmp_path, model)
+    assert sorted(model.sweeps) == ring.band_chunks(51, 126)
+
+
+def test_overlap_is_the_tightest_band_in_the_range(monkeypatch, tmp_path):
+    model = ModelRing()
+    model.extra = {91: 1.2}                           # 1.6 ps from code 90 to 91 against 1.4 at the carry
+    figures, _, bands = swept_bands(monkeypatch, tmp_path, model)
+    top, bottom, below = (1e3 / model.period(code, fine, 0) for code, fine in ((90, 0), (90, 64), (91, 0)))
+    fine_range, step = ring.relative_step(top, bottom), ring.relative_step(top, below)
+    assert figures["fine_over_coarse_code"] == 90
+    assert figures["fine_over_coarse"] == pytest.approx(fine_range / step)
+    assert figures["band_fine_range_pct"] == pytest.approx(fine_range * 100)
+    assert figures["band_step_pct"] == pytest.approx(step * 100)
+    assert figures["coarse_step_max_code"] == 63      # the releases' curve holds no code 90 and 91
+    assert bands[90][2:] == (pytest.approx(fine_range), pytest.approx(step))
+
+
+def test_largest_step_above_the_range_is_not_the_overlap(monkeypatch, tmp_path):
+    model = ModelRing()
+    model.extra = {16: 2.0}                           # the largest step, from 15 to 16, near 9.4 GHz
+    figures, _, _ = swept_bands(monkeypatch, tmp_path, model)
+    assert figures["coarse_step_max_code"] == 15
+    assert figures["fine_range_pct"] / figures["coarse_step_max_pct"] < 1.2
+    assert figures["fine_over_coarse_code"] == 63
+    assert figures["fine_over_coarse"] > 1.6
+
+
+def test_bands_in_the_range():
+    model = steep()
+    bands = ring.band_overlaps([model.band_sweep(TT, None, 30, 90)])
+    assert ring.bands_in_range(bands) == list(range(38, 110))
+    assert 1e3 / model.period(37, 64, 0) > 8.0 >= 1e3 / model.period(38, 64, 0)
+    assert 1e3 / model.period(109, 0, 0) >= 6.0 > 1e3 / model.period(110, 0, 0)
+
+
+@pytest.mark.parametrize("first, ncodes, message", [(45, 80, "starts inside"), (10, 50, "ends inside")])
+def test_span_that_does_not_hold_the_range_fails(first, ncodes, message):
+    bands = ring.band_overlaps([steep().band_sweep(TT, None, first, ncodes)])
+    with pytest.raises(ValueError, match=message):
+        ring.bands_in_range(bands)
+
+
+def test_skipped_code_in_the_bands_fails():
+    model = steep()
+    bands = ring.band_overlaps([model.band_sweep(TT, None, 30, 20), model.band_sweep(TT, None, 51, 60)])
+    with pytest.raises(ValueError, match="skipped a code between 30 and 110"):
+        ring.bands_in_range(bands)
+
+
+def test_band_without_the_next_code_fails():
+    found = ModelRing().band_sweep(TT, None, 60, 3)
+    del found[63, 0]
+    with pytest.raises(ValueError, match="no fine 0 at coarse 63"):
+        ring.band_overlaps([found])
+
+
+def test_bands_file(tmp_path):
+    bands = ring.band_overlaps([steep().band_sweep(TT, None, 30, 90)])
+    ring.write_bands(tmp_path / "bands.csv", bands)
+    with open(tmp_path / "bands.csv", newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    assert [int(row["coarse"]) for row in rows] == list(range(30, 120))
+    assert [int(row["coarse"]) for row in rows if row["in_range"] == "1"] == list(range(38, 110))
+    row = rows[50 - 30]
+    assert float(row["ratio"]) == pytest.approx(bands[50][2] / bands[50][3], abs=1e-4)
+
+
+def test_band_sweep_outside_the_codes_fails_before_a_run(tmp_path):
+    for first, ncodes in ((120, 8), (-1, 3), (5, 0)):
+        with pytest.raises(ValueError, match="does not fit"):
+            ring.band_sweep(TT, tmp_path, first, ncodes)
+    assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("first", [0, 45, 63, 100])
+def test_band_code_lines_in_ngspice(tmp_path, first):
+    """The band sweep's code-line sources, run in ngspice alone, give each slot's code in the middle of the slot."""
+    ncodes = min(27, ring.COARSE_MAX - first)
+    slot, start = 100e-12, 50e-12
+    slots = ring.band_slots(first, ncodes)
+    lines = [f"coarse{bit}" for bit in range(7)] + [f"fine{unit}" for unit in (0, 31, 63)]
+    deck = tmp_path / "codes.sp"
+    deck.write_text("* band code lines alone\n"
+                    f".param vdd=0.7 first={first} tstart={start} tslot={slot} redge=20p rline=1k\n"
+                    f".include {spice.ROOT / 'benches' / 'ring_band_codes.sp'}\n"
+                    + "".join(f"c{name} {name} 0 1f\n" for name in lines)
+                    + f".tran 1p {start + len(slots) * slot}\n.control\nrun\n"
+                    + f"wrdata codes.txt {' '.join(f'v({name})' for name in lines)}\n.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    wave = measure.read_wrdata(tmp_path / "codes.txt", lines)
+    for index, (coarse, fine) in enumerate(slots):
+        middle = start + (index + 0.5) * slot
+        levels = ring.line_levels(coarse, fine, 0)
+        for name in lines:
+            volts = np.interp(middle, wave["time"], wave[name])
+            assert volts == pytest.approx(0.7 * levels[name], abs=0.01), (index, coarse, fine, name)
 
 
 # ---------------------------------------------------------------------------
