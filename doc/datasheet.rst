@@ -514,7 +514,10 @@ The following rows are judged at one corner only:
 The block rows were made in ngspice on the schematics with the ASAP7 models,
 with junction areas and perimeters on every transistor and the estimated
 wire load on every net. The ring bench releases the loaded ring at each end of
-its banks and at the codes near 8.0 GHz. The gate bench sweeps the enable
+its banks and at the codes near 8.0 GHz, and within one release a run it moves
+the code lines through fine 0 and fine 64 at every coarse code whose band meets
+6.0 to 8.0 GHz; fine_overlap is the smallest of those bands' fine range over
+the step to the next code. The gate bench sweeps the enable
 across a period, and the duty bench runs the nominal circuit and 20 fixed
 mismatch seeds. The monitor bench runs the counter front end on transistors
 with the monitor's RTL in ``d_cosim``, from a source impedance at 2.0 GHz and
@@ -822,9 +825,9 @@ model figure).
 =============================  ==============================  ========================================================
 item                           best figure                     reason
 =============================  ==============================  ========================================================
-``ring_wire_fine_overlap``     1.137 at ss against 1.2         the doubled load of the first coarse slice raises the
-                                                               largest coarse step from 1.49 to 1.80 %, and a wider
-                                                               fine range or a smaller first slice re-sizes the ring
+``ring_wire_fine_overlap``     1.012 at ss, 1.141 at tt        the doubled load of the coarse slices raises each band's
+                               against 1.2                     step, and a wider fine range or smaller slices re-size
+                                                               the ring (``make wire-ring`` at 951383d)
 ``ring_wire_bandwidth_wide``   28.05 MHz at tt against 25 MHz  the lock code moves within its fine unit, the cause of
                                                                ``bandwidth_wide``
 ``ring_wire_model_agreement``  32.23 % at tt against 20 %      the model reached the narrow gear on compared edge 23
@@ -892,16 +895,13 @@ item                         outcome                                            
 10.7 Corner crossings
 ---------------------
 
-The ring bench reads the fine range at the code of the largest coarse step.
-A band sweep of every code whose band meets 6.0 to 8.0 GHz, run outside the
-sign-off (``make crossings`` at 9754d6a, branch ``ring-band-sweep``), found the
-following miss (schematic).
+The ring bench's band sweep at the crossings of ``make crossings`` at 951383d
+(``doc/runs/crossings.rst``) found the following miss (schematic).
 
 ==============================  ===============================  ======================================================
 item                            best figure                      reason
 ==============================  ===============================  ======================================================
-``ring_crossing_fine_overlap``  1.133 at ss, 0.665 V and -40 C   the fine range's share falls towards 6 GHz faster than
+``ring_crossing_fine_overlap``  1.149 at ss, 0.665 V and -40 C   the fine range's share falls towards 6 GHz faster than
                                 against 1.2 (coarse 50)          the coarse step's; the mends tried re-size the ring and
-                                                                 every ring-derived view, and with the sweep in the
-                                                                 ring bench a CI run took 115.4 of its 120 minutes
+                                                                 every ring-derived view
 ==============================  ===============================  ======================================================

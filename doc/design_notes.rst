@@ -60,8 +60,9 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     are 32 fins (the spare speed pays for the duty-cycle mismatch of note 9).
     The ring bench gave 9.06, 11.90 and 14.84 GHz with every unit off and
     2.99, 4.08 and 5.25 GHz with every unit on (ss, tt, ff), and fine over
-    coarse 1.39, 1.55 and 1.83, read at coarse 0. At the ss crossing at
-    0.665 V and -40 C it is 1.26 there (note 15 gives the bands near 6 GHz).
+    coarse in the tightest band that meets 6.0 to 8.0 GHz 1.30, 1.41 and
+    1.63 (coarse 32, 66 and 90; ``signoff sim`` of the ring bench at
+    951383d, schematic). Slow and cold it misses (note 15).
 12. The switch drains of the coarse bank put junction load on the ring nodes
     in both states. Two slices that keep them off the nodes were tried at tt
     with the new stage: capacitor gates on the node with the switches to the
@@ -76,26 +77,27 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     moved 1 of the 132 wire loads on a ring node with every coarse bit on.
     Every wire load in a ``ring_*`` leaf cell now carries ``ring_wire``. It
     is 1 at every corner, so no sign-off figure moves.
-14. At ``ring_wire`` = 2 the fine range over the largest coarse step fell to
-    1.14 at ss (1.31 at tt, 1.58 at ff), under the 1.2 of its row, against
-    1.39, 1.55 and 1.83 at ``ring_wire`` = 1. The largest coarse step is that
-    of the first slice at coarse 0, and it grew from 1.49 to 1.80 % at ss
-    because the slice's doubled wire loads add about a fifth to its
-    capacitance. The fine range, which the ring bench reads at that code
-    too, moved only from 2.07 to 2.05 %. A wider
-    fine range or a smaller first slice would mend it, but either re-sizes
-    the ring and moves every row, so the case stands in ``signoff/pending``
-    (``doc/wire_loads.rst``).
-15. Slow and cold (ss, 0.665 V, -40 C), coarse 50 at 6.08 GHz has a fine
-    range of 1.120 % against a step of 0.988 %, 1.133 times it: the fine
-    range's share falls towards 6 GHz faster than the coarse step's as the
-    switched coarse capacitance grows, and the ring bench reads it only at
-    coarse 0, above 10 GHz. A band sweep of every code in one release per
-    run (branch ``ring-band-sweep``, ``make crossings`` at 9754d6a) shows
-    it, but in the ring bench the bench at ff passed its 60-minute limit in
-    the clean-clone CI run of add2901, which took 115.4 minutes against 99.0
-    without the sweep, so it stays outside the sign-off. Three re-sized
-    coarse capacitors were tried (``signoff/pending``); none is in the ring.
+14. At ``ring_wire`` = 2 the fine range over the step to the next code, in
+    the tightest band that meets 6.0 to 8.0 GHz, falls to 1.14 at tt
+    (coarse 50) and 1.01 at ss (coarse 24), under the 1.2 of its row, and
+    to 1.36 at ff, against 1.41, 1.30 and 1.63 at ``ring_wire`` = 1
+    (``make wire-ring`` at 951383d, schematic). The doubled wire loads add
+    to the coarse slices' switched capacitance: at ss, coarse 24's step
+    grows from 1.21 to 1.49 % while its fine range falls only from 1.59 to
+    1.51 %. A wider fine range or smaller coarse
+    slices would mend it, but either re-sizes the ring and moves every row,
+    so the case stands in ``signoff/pending``.
+15. Slow and cold (ss, 0.665 V, -40 C) the ring bench gave fine over
+    coarse 1.26, read at coarse 0 above 10 GHz, where the fine range's share
+    is widest. As the switched coarse capacitance grows, that share falls
+    towards 6 GHz faster than the coarse step's: ``make crossings`` at
+    951383d gives 1.149 at coarse 50, 6.1 GHz (1.128 % over a step of
+    0.981 %). The bench now sweeps every band that meets 6.0 to 8.0 GHz and
+    takes the tightest. Its first version swept up to coarse 126 in two runs
+    after the releases and passed the 60-minute limit at ff in CI; the span
+    now ends two codes past the curve's estimate, with coarse 127 on the
+    curve, and three runs go beside the releases. The ring is not yet
+    re-sized (``signoff/pending``).
 
 2 Dividers
 ==========

@@ -745,8 +745,8 @@ at a corner crossing, still open.
      - ``noise_lock_C_N``, ``slip_steps_C_N``
      - repaired: no exit in 180 records, RTL of 6d796ea (model)
    * - F3
-     - ss, 0.665 V, -40 C: coarse 50's fine range 1.133 times its step.
+     - ss, 0.665 V, -40 C: coarse 50's fine range 1.149 times its step.
      - low
-     - Bench sweep of every band; not in signoff (CI time); ring not re-sized.
-     - band sweep, branch ``ring-band-sweep``
-     - open (schematic; ``signoff/pending``)
+     - Ring bench sweeps every band in 6.0 to 8.0 GHz; ring not re-sized.
+     - ring bench, ``make crossings``
+     - open: 1.149 at 951383d (schematic)
