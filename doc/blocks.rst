@@ -220,7 +220,9 @@ commit 756691f on 2026-12-22.
 The figures below come from schematic runs in ngspice with the ASAP7 models,
 with junction areas on every device. The ring, gate and duty rows are those
 of the signoff run of CI on a clean clone (``build/signoff/lickstart/spec``),
-which the README names. The other rows come from the block drivers
+which the README names; the two rows of the ring's tightest band come from
+that of f934f77, whose ring bench sweeps every band that meets 6.0 to 8.0
+GHz. The other rows come from the block drivers
 (``python3 -m lickstart.benches.<block> --corner <corner>``), run on
 2026-12-20 at each corner on the circuits of that signoff run. The
 closed-loop figures are in the README, and the crossings in
@@ -235,7 +237,8 @@ ring, lowest frequency (GHz)                     4.08      2.99      5.25
 ring, highest frequency (GHz)                    11.90     9.06      14.84
 ring, largest coarse step (%)                    1.42      1.49      1.35
 ring, fine unit (%)                              0.0246    0.0297    0.0220
-ring, fine range over largest coarse step        1.55      1.39      1.83
+ring, fine range over step, tightest band        1.41      1.30      1.63
+ring, coarse code of the tightest band           66        32        90
 ring, quarter-unit element (units)               0.30      0.37      0.25
 ring, one-unit element (units)                   1.00      1.00      1.02
 ring, first period less settled period (ps)      1.32      1.25      1.28

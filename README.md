@@ -55,13 +55,13 @@ At ff the settling run ran through at its 2 ps largest step. In the run of 62340
 
 The restart at 6.0 and 7.0 GHz is run outside CI by `make ratios` (`doc/runs/restart_ratios.txt`, commit afe240f, schematic): the loop bench's transistor run at ratios 24 and 28 at every corner, each after block fits in its own band, from the codes that the logic's calibration chose around that model. div678's first divided edge after a release depends on the modulus, and the model's divider and the sequencer's presets now follow the block's table at every modulus. The restart held 1.90, 2.54 and 0.51 ps at ratio 24 (tt, ss, ff) and 2.91 and 3.69 ps at ratio 28 (tt, ss) from the eighth compared edge, against 30 ps. The run at ff and ratio 28 stopped there with "Timestep too small" before its lock; its third attempt, `python3 -m lickstart.ratios --corner ff --ratio 28 --step 1` at commit ae37edb (`doc/runs/restart_ratios_ff28.txt`, schematic), took a largest step of 1 ps in the chain and the transistor run alike and held the restart within 1.19 ps (`doc/design_review.rst` R13, design notes, restart bench 7 to 9).
 
-The block rows come from the ring, gate and duty benches of the same signoff run, at each corner:
+The block rows come from the ring, gate and duty benches of the same signoff run, at each corner, but for fine_overlap, which comes from the signoff run of `.ci/run` on a clean clone of f934f77 (2026-12-25), whose ring bench sweeps every band that meets 6.0 to 8.0 GHz (coarse 66, 32 and 90 are the tightest); every other row of that run gave the figure of ed63338's:
 
 | row | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|---|
 | range_low | ring frequency, coarse 127 with every fine unit and both elements on (GHz) | at most 6.0 | 4.08 | 2.99 | 5.25 | ring |
 | range_high | ring frequency, coarse 0 with every fine unit and element off (GHz) | at least 8.0 | 11.90 | 9.06 | 14.84 | ring |
-| fine_overlap | fine range over the largest coarse step | at least 1.2 | 1.55 | 1.39 | 1.83 | ring |
+| fine_overlap | fine range over the step to the next code, tightest band that meets 6.0 to 8.0 GHz (run of f934f77) | at least 1.2 | 1.41 | 1.30 | 1.63 | ring |
 | gate_pulse | shortest `ck_tx` pulse after the gate opens (% of period) | at least 45 | 49.44 | 49.21 | 49.53 | gate |
 | duty_low | lowest `ck_tx` duty cycle, nominal and 20 mismatch seeds (%) | at least 47 | 48.94 | 48.33 | 49.48 | duty |
 | duty_high | highest `ck_tx` duty cycle, nominal and 20 mismatch seeds (%) | at most 53 | 49.85 | 49.39 | 50.28 | duty |
@@ -155,7 +155,7 @@ The transistor run of the loop bench holds 627 transistors once every subcircuit
 | ss | 5.9 (2.9) | 15.9 (7.2) | 32.3 (15.6) | 38.3 (18.6) | 17 and 16 |
 | ff | 6.5 (3.1) | 13.9 (7.3) | 44.3 (22.0) | 50.9 (25.2) | 22 and 16 |
 
-The whole `.ci/run` of ed63338 on a clean clone in a folder made by `mktemp -d`, with an empty HOME, on the 8 cores of that machine beside no other run, took 98.0 minutes of wall time and 618 processor minutes (user 36 590 s and system 512 s, from the shell's `time` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: 66.7 minutes of the spec group, whose longest run is the loop bench at tt (57.5 minutes at 33.0 us a transistor and step), and 30.6 minutes of faults. That is inside the limit of 120 and outside the target of 75. The loss-of-lock change of 6d796ea adds six logic bench cases of about 3.4 processor minutes, off the longest path. The run of ef12fe5 on the same machine took 100.8 minutes and 612 processor minutes (spec 62.8, faults 37.3) at 28 to 33 us a transistor and step. The run of 31127bb on the same machine, with the search's two redundant assignments that b2867a6 removed, took 116.9 minutes and 734 processor minutes (spec 78.9, faults 37.1), 3 minutes inside the limit, at 39 to 46 us a transistor and step. The band search's change adds two cases of about 10 s to the logic bench and nothing else. On two cores of that machine the 618 processor minutes of ed63338 would take at least 5.2 hours. The same run of add2901 (branch `ring-band-sweep`, whose ring bench sweeps every band near 6.0 to 8.0 GHz) took 115.4 minutes and 723 processor minutes on that machine and ended `SIGNOFF FAIL` with exit status 1, its ring bench at ff stopped at its 60-minute limit; main does not hold that bench (`ring_crossing_fine_overlap` in `signoff/pending`).
+The whole `.ci/run` of ed63338 on a clean clone in a folder made by `mktemp -d`, with an empty HOME, on the 8 cores of that machine beside no other run, took 98.0 minutes of wall time and 618 processor minutes (user 36 590 s and system 512 s, from the shell's `time` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: 66.7 minutes of the spec group, whose longest run is the loop bench at tt (57.5 minutes at 33.0 us a transistor and step), and 30.6 minutes of faults. That is inside the limit of 120 and outside the target of 75. The loss-of-lock change of 6d796ea adds six logic bench cases of about 3.4 processor minutes, off the longest path. The run of ef12fe5 on the same machine took 100.8 minutes and 612 processor minutes (spec 62.8, faults 37.3) at 28 to 33 us a transistor and step. The run of 31127bb on the same machine, with the search's two redundant assignments that b2867a6 removed, took 116.9 minutes and 734 processor minutes (spec 78.9, faults 37.1), 3 minutes inside the limit, at 39 to 46 us a transistor and step. The band search's change adds two cases of about 10 s to the logic bench and nothing else. On two cores of that machine the 618 processor minutes of ed63338 would take at least 5.2 hours. The same run of f934f77, whose ring bench adds the band sweep, took 65.6 minutes of wall time and 420 processor minutes (user 24 788 s, system 400 s) on a faster machine, whose ngspice ran 21.3, 19.4 and 23.1 us a transistor and step in the loop bench (tt, ss, ff), and ended `SIGNOFF OPEN` with exit status 0: 45.1 minutes of the spec group, whose longest run is the loop bench at tt (37.9 minutes), with the ring bench 18 to 19 minutes a corner, and 19.7 minutes of faults. That is inside the target of 75 on that machine.
 
 The other benches took, a corner, from the start to the end of their command's log in the release run of cb83bd4 (section 5), which ran the same benches in the same order: the ring bench 10.3 to 10.9 minutes, the gate bench 1.5 to 3.8, the duty bench 5.0 to 6.1, the monitor bench 3.2 to 3.3 (5.1 at tt with its self-test run), the model bench 6.2 to 13.6, the logic bench 4.2 minutes for its 128 cases, and the flow bench 15.7 minutes. In the signoff run of 8fa712a on the slower machine of the earlier records the loop bench took 57.9, 38.1 and 47.5 minutes.
 
