@@ -234,7 +234,7 @@ def test_sweeps_run_the_chunks_of_the_span(monkeypatch, tmp_path):
 def test_overlap_is_the_tightest_band_in_the_range(monkeypatch, tmp_path):
     model = ModelRing()
     model.extra = {91: 1.2}                           # 1.6 ps from code 90 to 91 against 1.4 at the carry
-    figures, _, bands = swept_bands(monkeypatch, tmp_path, model)
+    figures, _, (bands, inside) = swept_bands(monkeypatch, tmp_path, model)
     top, bottom, below = (1e3 / model.period(code, fine, 0) for code, fine in ((90, 0), (90, 64), (91, 0)))
     fine_range, step = ring.relative_step(top, bottom), ring.relative_step(top, below)
     assert figures["fine_over_coarse_code"] == 90
@@ -243,6 +243,7 @@ def test_overlap_is_the_tightest_band_in_the_range(monkeypatch, tmp_path):
     assert figures["band_step_pct"] == pytest.approx(step * 100)
     assert figures["coarse_step_max_code"] == 63      # the releases' curve holds no code 90 and 91
     assert bands[90][2:] == (pytest.approx(fine_range), pytest.approx(step))
+    assert inside == ring.bands_in_range(bands)
 
 
 def test_largest_step_above_the_range_is_not_the_overlap(monkeypatch, tmp_path):
@@ -286,7 +287,7 @@ def test_band_without_the_next_code_fails():
 
 def test_bands_file(tmp_path):
     bands = ring.band_overlaps([steep().band_sweep(TT, None, 30, 90)])
-    ring.write_bands(tmp_path / "bands.csv", bands)
+    ring.write_bands(tmp_path / "bands.csv", bands, ring.bands_in_range(bands))
     with open(tmp_path / "bands.csv", newline="") as stream:
         rows = list(csv.DictReader(stream))
     assert [int(row["coarse"]) for row in rows] == list(range(30, 120))

@@ -150,6 +150,13 @@ def test_each_bench_takes_the_code_lines_from_the_shared_deck(bench):
     assert not re.search(r"(?im)^[vr][cf]\d+\s", text)
 
 
+@pytest.mark.parametrize("bench", ["ring.sp", "ring_bands.sp"])
+def test_each_ring_bench_takes_the_loaded_ring_from_the_shared_deck(bench):
+    text = (ring.spice.ROOT / "benches" / bench).read_text()
+    assert len(re.findall(r"(?im)^\.include\s+benches/ring_loaded\.sp\s*$", text)) == 1
+    assert not re.search(r"(?im)^(x\w+|cload|\.include\s+spice/|\.nodeset|\.option)\b", text)
+
+
 def test_shared_deck_drives_the_levels_of_the_driver():
     codes = [(coarse, 0) for coarse in range(ring.COARSE_MAX + 1)] + [(5, fine) for fine in range(ring.FINE_MAX + 1)]
     for coarse, fine in codes:

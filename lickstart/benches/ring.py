@@ -256,11 +256,6 @@ def band_chunks(first, last, runs=BAND_RUNS):
     return [(start, min(size, last + 1 - start)) for start in range(first, last + 1, size)]
 
 
-def band_sweeps(at, folder, chunks, pool):
-    """Submit one band sweep a chunk to pool. Returns their futures."""
-    return [pool.submit(band_sweep, at, folder, start, count) for start, count in chunks]
-
-
 def band_overlaps(sweeps):
     """Every swept band as {coarse: (fine-64 frequency, fine-0 frequency, fine range, step to the next code)}."""
     bands = {}
@@ -293,8 +288,8 @@ def bands_in_range(bands):
     return inside
 
 
-def write_bands(path, bands):
-    inside = set(bands_in_range(bands))
+def write_bands(path, bands, inside):
+    """bands as band_overlaps gives them, inside the codes of those that meet the range."""
     with open(path, "w", newline="") as stream:
         table = csv.writer(stream)
         table.writerow(["coarse", "fine64_ghz", "fine0_ghz", "fine_range_pct", "step_pct", "ratio", "in_range"])
@@ -309,7 +304,8 @@ def write_bands(path, bands):
 def sweep(at, folder):
     """About two dozen releases over the codes and a band sweep beside them.
 
-    Returns the figures, every release by (coarse, fine, prop, window), and every swept band by coarse code.
+    Returns the figures, every release by (coarse, fine, prop, window), and every swept band by coarse code with
+    the codes of those that meet the range.
     """
     runs = {}
 
@@ -332,7 +328,7 @@ def sweep(at, folder):
 
     # every band near the range, swept beside the releases that follow
     with ThreadPoolExecutor(max_workers=BAND_RUNS) as pool:
-        pending = band_sweeps(at, folder, band_chunks(*band_span(curve)), pool)
+        pending = [pool.submit(band_sweep, at, folder, start, count) for start, count in band_chunks(*band_span(curve))]
 
         # fine range where the coarse step is largest
         wide = run(step_code, FINE_MAX, 0, period_guess(curve, step_code))
@@ -385,7 +381,7 @@ def sweep(at, folder):
         "nominal_code": code,
         "nominal_ghz": at_code["freq_hz"] / 1e9,
     }
-    return figures, runs, bands
+    return figures, runs, (bands, inside)
 
 
 def write_curve(path, runs):
@@ -406,9 +402,9 @@ def main(argv=None):
 
     try:
         at = spice.corner(args.corner, args.at)
-        figures, runs, bands = sweep(at, args.out)
+        figures, runs, (bands, inside) = sweep(at, args.out)
         write_curve(args.out / "tuning.csv", runs)
-        write_bands(args.out / "bands.csv", bands)
+        write_bands(args.out / "bands.csv", bands, inside)
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"ring: {error}", file=sys.stderr)
         return 1
