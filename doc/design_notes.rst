@@ -78,26 +78,26 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     Every wire load in a ``ring_*`` leaf cell now carries ``ring_wire``. It
     is 1 at every corner, so no sign-off figure moves.
 14. At ``ring_wire`` = 2 the fine range over the step to the next code, in
-    the tightest band that meets 6.0 to 8.0 GHz, falls to 1.14 at tt
-    (coarse 50) and 1.01 at ss (coarse 24), under the 1.2 of its row, and
-    to 1.36 at ff, against 1.41, 1.30 and 1.63 at ``ring_wire`` = 1
-    (``make wire-ring`` at 951383d, schematic). The doubled wire loads add
-    to the coarse slices' switched capacitance: at ss, coarse 24's step
-    grows from 1.21 to 1.49 % while its fine range falls only from 1.59 to
-    1.51 %. A wider fine range or smaller coarse
-    slices would mend it, but either re-sizes the ring and moves every row,
-    so the case stands in ``signoff/pending``.
-15. Slow and cold (ss, 0.665 V, -40 C) the ring bench gave fine over
-    coarse 1.26, read at coarse 0 above 10 GHz, where the fine range's share
-    is widest. As the switched coarse capacitance grows, that share falls
-    towards 6 GHz faster than the coarse step's: ``make crossings`` at
-    951383d gives 1.149 at coarse 50, 6.1 GHz (1.128 % over a step of
-    0.981 %). The bench now sweeps every band that meets 6.0 to 8.0 GHz and
-    takes the tightest. Its first version swept up to coarse 126 in two runs
-    after the releases and passed the 60-minute limit at ff in CI; the span
-    now ends two codes past the curve's estimate, with coarse 127 on the
-    curve, and three runs go beside the releases. The ring is not yet
-    re-sized (``signoff/pending``).
+    the tightest band that meets 6.0 to 8.0 GHz, is 1.07 at ss (coarse 26),
+    under the 1.2 of its row, 1.22 at tt (coarse 52) and 1.49 at ff
+    (``make wire-ring`` at e4e111b, schematic). The doubled wire loads add
+    to the coarse slices' switched capacitance and not to the fine bank's:
+    at ss, coarse 26's step is 1.39 % against a fine range of 1.49 %. The
+    case stands in ``signoff/pending``.
+15. Slow and cold (ss, 0.665 V, -40 C) the ring's tightest band that meets
+    6.0 to 8.0 GHz had a fine range of 1.149 times its step to the next
+    code (coarse 50 at 6.1 GHz, ``make crossings`` at 951383d), against
+    1.2. As the switched coarse capacitance grows, the fine range's share
+    of frequency falls towards 6 GHz faster than the coarse step's. The
+    ring bench had read the ratio at coarse 0, above 10 GHz, where that
+    share is widest, and gave 1.26. It now sweeps every band that meets
+    6.0 to 8.0 GHz and takes the tightest. Each coarse weight unit now
+    holds three fins of capacitor instead of four, which gives 1.235 at
+    coarse 56 there (``make crossings`` at e4e111b). lvt capacitors gave
+    1.18, and one p and one n fin a unit 1.35 but brought the lowest
+    frequency at ff near 6.0 GHz. The sweep's first version ran to coarse 126 and
+    passed the ring bench's 60-minute limit at ff in CI; it now ends two
+    codes past the coarse curve's estimate of the last such band.
 
 2 Dividers
 ==========
