@@ -306,10 +306,14 @@ returns starts a new search with the gate closed. A loss in frequency starts
 the search at once. A search stops ``ck_tx`` for about 3 us (model).
 
 While locked, an integral of 56 fine units or more moves the coarse code one
-band up, and one below 8 units moves it one band down. The loop then
+band up, and one below 8 units moves it one band down, once the integral
+offset by the band's step lands clear of the new band's other margin (8 units
+or more after a move up, under 56 after a move down); in the bank's last unit
+the move is taken anyway. Two bands whose overlap is under the two margins
+thus hold the loop in one of them instead of moving to and fro. The loop then
 reacquires through the acquisition with the gate open and ``locked`` low. The
 step learned at each carry is used for the next move across a carry of the
-same length. After a restart, an integral held at its clamp for two cycles
+same length, and at once for a move straight back. After a restart, an integral held at its clamp for two cycles
 also moves the band, and where no move serves it starts a new search.
 
 4.7 Requests in every state
@@ -883,6 +887,13 @@ item                         outcome                                            
                              of a missing reference ends in a search at tt and    acquisition after the reference's return
                              ss                                                   covers 20 fine units before 96 decisions of
                                                                                   one sign
+``logic_move_first_carry``   a tracking move across a carry not yet learned       the step taken for a carry not yet crossed is
+                             swings the phase past the drift, wake and holdover   off by up to 13 units
+                             cases' bounds (134 ps against 100 at tt)
+``logic_clamp_loss``         after a band move from the integral's clamp the      the phase drifted to -125 ps while the
+                             loss-of-lock detector searches (acquire_clamp)       integral sat at its clamp
+``logic_wide_step_56``       with a step of 56.5 units one cold start ends in     a fine range of 1.133 steps, under the 1.2 of
+                             alarm and a drift cycles                             the ring row
 ``logic_track_clamp_cycle``  a band move with a step read 7 units high cycled     each narrow gear clears the count of clamp
                              between two bands with no bound                      moves
 ``logic_search_bank_end``    a lock code within about 5 units of either end of    the acquisition's mean sits 2.6 units above

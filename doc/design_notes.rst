@@ -500,6 +500,25 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     ``ACQUIRE`` for good at tt and ss, slipping in runs of 31 and 32 that the
     four-run test there does not see; the count's loss now searches at once,
     as a window 1.5 % off does (``logic_acquire_slip``).
+33. The sequencer moved the band whenever the integral lay in a tracking
+    margin (under 8 or from 56 units), without looking at where the move
+    would land. Where a step exceeds 48 units the margins of two bands
+    overlap, and a lock code in both moved the band to and fro: around the
+    ss fit with coarse 36 to 37 a step of 52.5 units, 9 of 21 cold starts
+    over ring scales 1.0025 to 1.0045 (ratio 24) ended with neither lock
+    nor alarm, and a drift through that window made 30 moves with
+    ``locked`` low for 2842 cycles. A tracking move now waits until the
+    integral offset by the step lands clear of the new band's other margin,
+    or the integral reaches the bank's last unit. A first version also
+    kept a guard of 8 units for the search's error in the step; it moved
+    every first move at ss to the bank's last unit and still missed a cold
+    start whose step the search read 11 units low (38 against 49), whose
+    move back met the clamp. Instead, a move back across the same carry
+    takes the step the move has just measured, and a move whose
+    acquisition meets the clamp on the side it came from keeps the distance
+    to that clamp as the carry's step (``wide_step_cold_ss``,
+    ``wide_step_cold_ss_cold`` and the drifts: every start locked, one move
+    each way).
 
 7 Testbenches
 =============

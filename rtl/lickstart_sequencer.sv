@@ -118,6 +118,9 @@ module lickstart_sequencer (
     logic        move_up;
     logic [12:0] move_from;
     logic [13:0] learned;
+    logic        fresh;
+    logic        clamp_back;
+    logic [13:0] bound_step;
 
     assign half_wide    = 13'({prop_wide[1], 1'b0, prop_wide[0], 3'b000});
     assign half_narrow  = 13'({prop_narrow[1], 1'b0, prop_narrow[0], 3'b000});
@@ -128,7 +131,13 @@ module lickstart_sequencer (
     // The step of a band depends mostly on how many bits its carry toggles,
     // because the binary slices do not add up exactly, so a step is learned
     // for each carry length (the trailing ones of the lower code). A carry
-    // not yet crossed takes the last step learned, or the search's.
+    // not yet crossed takes the last step learned, or the search's. On the
+    // cycle that the narrow gear returns after a tracking move, the step
+    // just measured serves a move back across the same carry at once. A
+    // tracking move whose acquisition meets the clamp on the side it came
+    // from took a step too small: the step is at least the distance from
+    // the integral it left to that clamp, which is kept for the carry and
+    // brings the move back to the integral it left.
     function automatic logic [2:0] carry_length(logic [6:0] code);
         logic [2:0] length;
         length = 3'd0;
@@ -140,8 +149,15 @@ module lickstart_sequencer (
 
     assign level_up   = carry_length(coarse);
     assign level_down = carry_length(coarse - 7'd1);
-    assign step_up    = stepped[level_up] ? steps[level_up] : band;
-    assign step_down  = stepped[level_down] ? steps[level_down] : band;
+    assign fresh      = moving && learn && narrow && !filter_preset && !learned[13] && (learned[12:6] >= 7'd4);
+    assign clamp_back = moving && learn && (move_up ? (integral == '0) : (integral == FULL));
+    assign bound_step = move_up ? 14'(move_from) : 14'(FULL) - 14'(move_from);
+    assign step_up    = (fresh && level_up == level) ? learned
+                      : (clamp_back && level_up == level) ? bound_step
+                      : stepped[level_up] ? steps[level_up] : band;
+    assign step_down  = (fresh && level_down == level) ? learned
+                      : (clamp_back && level_down == level) ? bound_step
+                      : stepped[level_down] ? steps[level_down] : band;
 
     function automatic logic [12:0] within_bank(logic signed [15:0] value);
         if (value < 0)
@@ -154,9 +170,18 @@ module lickstart_sequencer (
     // A band move goes towards the integral's side of the bank: up from its
     // upper half (the tracking margin at 56 units and the clamp at 64.0),
     // down from its lower half. The integral is offset by the band's step
-    // and preset into the acquisition.
+    // and preset into the acquisition. A tracking move waits until the
+    // integral offset by the step lands clear of the new band's other
+    // margin: where a step exceeds 48 units the two margins overlap, and a
+    // lock code in both would move the band to and fro for as long as the
+    // ring stays there. In the bank's last unit the move is taken anyway,
+    // for a step read high. A move back across the same carry takes the
+    // step measured by the move, so it then needs a step over 62 units,
+    // where the specification's fine range of 1.2 steps keeps each under 54.
     logic        toward_up;
     logic        move_possible;
+    logic signed [15:0] landing;
+    logic        lands_clear;
     logic        track;
     logic [6:0]  move_coarse;
     logic [2:0]  move_level;
@@ -164,7 +189,12 @@ module lickstart_sequencer (
 
     assign toward_up     = (integral >= 13'd2048);
     assign move_possible = toward_up ? (coarse != 7'd127) : (coarse != 7'd0);
-    assign track         = (integral[12:6] >= TRACK_HIGH || integral[12:6] < TRACK_LOW) && move_possible;
+    assign landing       = toward_up ? $signed({3'b0, integral}) - $signed({2'b0, step_up})
+                                     : $signed({3'b0, integral}) + $signed({2'b0, step_down});
+    assign lands_clear   = toward_up ? (landing >= $signed({3'b0, TRACK_LOW, 6'b0}))
+                                     : (landing < $signed({3'b0, TRACK_HIGH, 6'b0}));
+    assign track         = (integral[12:6] >= TRACK_HIGH || integral[12:6] < TRACK_LOW) && move_possible
+                           && (lands_clear || integral[12:6] >= 7'd63 || integral[12:6] == 7'd0);
     assign move_coarse   = toward_up ? coarse + 7'd1 : coarse - 7'd1;
     assign move_level    = toward_up ? level_up : level_down;
     assign move_init     = toward_up
@@ -518,7 +548,7 @@ module lickstart_sequencer (
                             // Back in the narrow gear after a tracking move: the
                             // integral's change is that band's step, taken for
                             // the next move.
-                            if (moving && learn && !learned[13] && learned[12:6] >= 7'd4) begin
+                            if (fresh) begin
                                 band           <= learned;
                                 steps[level]   <= learned;
                                 stepped[level] <= 1'b1;
@@ -550,6 +580,10 @@ module lickstart_sequencer (
                             end
                         end else if (at_clamp && !filter_preset && pinned) begin
                             if (clamp_moves != 2'(CLAMP_MOVES) && move_possible) begin
+                                if (clamp_back) begin
+                                    steps[level]   <= bound_step;
+                                    stepped[level] <= 1'b1;
+                                end
                                 clamp_moves   <= clamp_moves + 2'd1;
                                 coarse        <= move_coarse;
                                 level         <= move_level;

@@ -4,6 +4,7 @@
 import json
 import math
 import os
+from dataclasses import replace
 from pathlib import Path
 
 import cocotb
@@ -38,6 +39,8 @@ def parameters(corner):
 def record(case, check, passed, detail="", listed=None):
     """One check of one case, appended to the bench's record. listed is the key in signoff/pending of a check
     known to miss, which the bench reports apart from its failures."""
+    if listed is None:
+        listed = LISTED_CHECKS.get((case, check))
     entry = dict(case=case, check=check, passed=bool(passed), detail=str(detail))
     if listed is not None:
         entry["listed"] = listed
@@ -61,12 +64,12 @@ def named_case(case, name):
     return cocotb.test()(case)
 
 
-async def cold_start(dut, corner, select, conditions=None, slots=COLD_SLOTS):
-    """A harness after reset at sel, run until locked or slots end."""
+async def cold_start(dut, corner, select, conditions=None, slots=COLD_SLOTS, model=None):
+    """A harness after reset at sel, run until locked or slots end, around model or the fit at corner."""
     conditions = conditions or Conditions()
     if select != 2:
         conditions.writes.setdefault(RESET_SLOTS, []).append((CONTROL, select))
-    harness = Harness(dut, parameters(corner), select, conditions)
+    harness = Harness(dut, model or parameters(corner), select, conditions)
     await harness.begin()
     await harness.run(slots, until=lambda slot: slot.locked or slot.alarm)
     return harness
@@ -477,6 +480,106 @@ def opposite_runs(slots):
 
 
 # ---------------------------------------------------------------------------
+# bands whose overlap is under the two tracking margins
+# ---------------------------------------------------------------------------
+# The model fitted at ss with the first coarse bit's weight raised so that the step from coarse 36 to 37, a carry
+# of that bit alone, is as wide as the ring's band sweep gives: 49.0 fine units at ss in the signoff run of
+# add2901, 51.8 slow and cold on the present ring (make crossings at d21f40b) and 56.5 slow and cold on the ring
+# before it (make crossings at 9754d6a). Each is over the 48 units of bank that the two tracking margins of 8
+# leave, so at ratio 24 some ring scales put the lock code in 36's upper margin and in 37's lower one.
+WIDE_BAND     = 36            # lower code of the carry
+WIDE_STEP     = 1e-4          # ring scale step of the cold starts
+WIDE_SIDE     = 3             # steps of the cold starts past each end of that window
+WIDE_FROM     = 40.0          # lock code at 36 where the drift starts
+WIDE_TO       = 24.0          # lock code at 37 where it turns
+WIDE_CYCLES   = 10000         # reference cycles of each drift
+WIDE_HOLD     = 500           # reference cycles held at each end
+
+
+def wide_step_model(units):
+    """The ss fit with coarse bit 0 weighted so that WIDE_BAND to WIDE_BAND + 1 is a step of units fine units."""
+    from scipy.optimize import brentq
+
+    model = parameters("ss")
+
+    def weighted(factor):
+        return replace(model, coarse=(model.coarse[0] * factor,) + tuple(model.coarse[1:]))
+
+    def step(factor):
+        ring = weighted(factor)
+        unit = ring.ring_period(WIDE_BAND, 33, 0) - ring.ring_period(WIDE_BAND, 32, 0)
+        return (ring.ring_period(WIDE_BAND + 1, 32, 0) - ring.ring_period(WIDE_BAND, 32, 0)) / unit - units
+    return weighted(brentq(step, 0.5, 2.0))
+
+
+def lock_units(model, coarse, scale):
+    """The fine code, in units, at which the ring scaled by scale runs at ratio 24 in band coarse."""
+    from scipy.optimize import brentq
+
+    target = T_REF / RATIOS[0]
+    return brentq(lambda units: model.ring_period(coarse, units, 0) / scale - target, -64.0, 128.0)
+
+
+def scale_at(model, coarse, units):
+    return model.ring_period(coarse, units, 0) / (T_REF / RATIOS[0])
+
+
+def wide_step_cases(units, tag):
+    """Cold starts over the ring scales that put the lock code in both margins and a few steps past, and a
+    drift in lock through that window and back: every start locks within its bound, and the drift crosses with
+    one band move each way, each locked again within its bound, with no search and the gate open."""
+    async def cold(dut):
+        name = f"wide_step_cold_{tag}"
+        model = wide_step_model(units)
+        low = scale_at(model, WIDE_BAND, 56.0)
+        high = scale_at(model, WIDE_BAND + 1, 8.0)
+        first = math.floor(low / WIDE_STEP) - WIDE_SIDE
+        scales = [round(index * WIDE_STEP, 6) for index in range(first, math.ceil(high / WIDE_STEP) + WIDE_SIDE + 1)]
+        figure(name, "window", [round(low, 6), round(high, 6)])
+        for scale in scales:
+            harness = await cold_start(dut, "ss", 0, Conditions(scale=lambda index, scale=scale: scale), model=model)
+            locked, last = lock_slot(harness), harness.slots[-1]
+            record(name, f"scale {scale:.4f}: locked within {COLD_SLOTS} cycles, no alarm",
+                   locked is not None and not last.alarm,
+                   f"{'LOCKED' if locked and not last.alarm else last.state} at coarse {last.coarse}, "
+                   f"{last.units} units", listed=WIDE_MISSES.get(tag))
+
+    async def drift(dut):
+        name = f"wide_step_drift_{tag}"
+        model = wide_step_model(units)
+        start, turn = scale_at(model, WIDE_BAND, WIDE_FROM), scale_at(model, WIDE_BAND + 1, WIDE_TO)
+        points = [(0, start), (COLD_SLOTS, start), (COLD_SLOTS + WIDE_CYCLES, turn),
+                  (COLD_SLOTS + WIDE_CYCLES + WIDE_HOLD, turn), (COLD_SLOTS + 2 * WIDE_CYCLES + WIDE_HOLD, start)]
+        harness = await cold_start(dut, "ss", 0, Conditions(scale=lambda index: ramp(points, index)), model=model)
+        locked = check_lock(name, harness)
+        if locked is None:
+            return
+        await harness.run(points[-1][0] + WIDE_HOLD - len(harness.slots))
+        tracked = harness.slots[locked.index:]
+        moves = band_moves(harness, locked.index)
+        figure(name, "timeline", "; ".join(f"move {number} at {move['cycle']}: coarse {move['from']} to "
+                                           f"{move['to']}, locked again after {move['relock']}"
+                                           for number, move in enumerate(moves, 1)))
+        listed = WIDE_MISSES.get(tag)
+        record(name, "one move up and one back",
+               [(move["from"], move["to"]) for move in moves] == [(WIDE_BAND, WIDE_BAND + 1), (WIDE_BAND + 1, WIDE_BAND)],
+               f"{len(moves)} moves", listed=listed)
+        record(name, f"every move locked again within {MOVE_LIMIT} cycles",
+               all(move["relock"] is not None and move["relock"] <= MOVE_LIMIT for move in moves),
+               f"{sum(not slot.locked for slot in tracked)} cycles with locked low", listed=listed)
+        record(name, "no search and the gate open throughout",
+               all(slot.gate_en and slot.state != "SEARCH" and not slot.alarm for slot in tracked), listed=listed)
+    return named_case(cold, f"wide_step_cold_{tag}"), named_case(drift, f"wide_step_drift_{tag}")
+
+
+# a step of 56.5 units is a fine range of 1.133 steps, under the specification's 1.2
+WIDE_MISSES = {"ss_earlier": "logic_wide_step_56"}
+wide_step_cold_ss, wide_step_drift_ss = wide_step_cases(49.0, "ss")
+wide_step_cold_ss_cold, wide_step_drift_ss_cold = wide_step_cases(51.8, "ss_cold")
+wide_step_cold_ss_earlier, wide_step_drift_ss_earlier = wide_step_cases(56.5, "ss_earlier")
+
+
+# ---------------------------------------------------------------------------
 # missing reference
 # ---------------------------------------------------------------------------
 async def missing_reference(dut, name, corner, select, harness=None):
@@ -764,6 +867,16 @@ MISSES = {
     "standby_shift_ss": "logic_ring_shift",
     "holdover_shift_tt": "logic_ring_shift",
     "holdover_shift_ss": "logic_ring_shift",
+}
+
+# single checks known to miss, by case and check, with their key in signoff/pending
+LISTED_CHECKS = {
+    ("drift_temperature_tt", "no slip"): "logic_move_first_carry",
+    ("standby_moving_tt", "phase within 30 ps from compared edge 8 to 40"): "logic_move_first_carry",
+    ("standby_moving_ss", "phase within 30 ps from compared edge 8 to 40"): "logic_move_first_carry",
+    ("holdover_moving_ss", "first edge after the return within one ring period"): "logic_move_first_carry",
+    ("acquire_clamp", "locked again without a search, gate open from the release"): "logic_clamp_loss",
+    ("acquire_clamp", f"locked within {RECOVER_LIMIT} cycles of the release"): "logic_clamp_loss",
 }
 
 
