@@ -123,10 +123,8 @@ ratios: netlists cosim
 	$(PYTHON) -m lickstart.ratios --out $(BUILD)/runs/ratios
 
 # A tracking band move across the carry from coarse 63 to 64, which toggles all seven bits, at tt and
-# ratio 24 with the supply set so that the lock code at 63 lay just past the narrow gear's upper margin on the
-# ring of fb31410, whose coarse unit held four capacitor fins (on the present ring the conditions are to be
-# chosen again, signoff/pending): on transistors and around the model from the same register writes,
-# recorded in doc/runs/band_move_tt.txt
+# ratio 24 with the supply set so that the lock code at 63 lies just past the narrow gear's upper margin: on
+# transistors and around the model from the same register writes, recorded in doc/runs/band_move_tt.txt
 BAND_AT    := vdd=0.68488
 BAND_UNITS := 55
 

@@ -94,11 +94,8 @@ spread over the three nodes.
 
 * Coarse: seven binary bits. Each slice is a transmission gate onto a p and an
   n MOS capacitor, so the bank follows the transistor corner and loads both
-  halves of the swing. Each weight unit holds three fins of capacitor, half p
-  and half n (weight 1: a 2-fin p and a 1-fin n device), so that slow and
-  cold the fine range still tops the step to the next code by 20 % near
-  6 GHz (design notes, ring 16). A slice of weight *w* carries (*w* - 1)
-  extra wire loads so that the weights stay binary. The switch drains are the only bank
+  halves of the swing. A slice of weight *w* carries (*w* - 1) extra wire loads
+  so that the weights stay binary. The switch drains are the only bank
   junctions on the ring nodes. Slices that keep them off the nodes, with the
   capacitor gates on the node and the switches behind them, tune too little
   (design notes, ring 12).

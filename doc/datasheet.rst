@@ -307,9 +307,9 @@ the search at once. A search stops ``ck_tx`` for about 3 us (model).
 
 While locked, an integral of 56 fine units or more moves the coarse code one
 band up, and one below 8 units moves it one band down, once the integral
-offset by the band's step lands clear of the new band's other margin (8 units
-or more after a move up, under 56 after a move down); in the bank's last unit
-the move is taken anyway. Two bands whose overlap is under the two margins
+offset by the band's step lands 2 units clear of the new band's other margin
+(10 units or more after a move up, under 54 after a move down); in the bank's
+last unit the move is taken anyway. Two bands whose overlap is under the two margins
 thus hold the loop in one of them instead of moving to and fro. The loop then
 reacquires through the acquisition with the gate open and ``locked`` low. The
 step learned at each carry is used for the next move across a carry of the
@@ -887,18 +887,12 @@ item                         outcome                                            
                              of a missing reference ends in a search at tt and    acquisition after the reference's return
                              ss                                                   covers 20 fine units before 96 decisions of
                                                                                   one sign
-``logic_move_first_carry``   a tracking move across a carry not yet learned       the step taken for a carry not yet crossed is
-                             swings the phase past the drift, wake and holdover   off by up to 13 units
-                             cases' bounds (134 ps against 100 at tt)
-``logic_clamp_loss``         after a band move from the integral's clamp the      the phase drifted to -125 ps while the
-                             loss-of-lock detector searches (acquire_clamp)       integral sat at its clamp
-``logic_wide_step_56``       with a step of 56.5 units one cold start ends in     a fine range of 1.133 steps, under the 1.2 of
-                             alarm and a drift cycles                             the ring row
 ``logic_track_clamp_cycle``  a band move with a step read 7 units high cycled     each narrow gear clears the count of clamp
                              between two bands with no bound                      moves
 ``logic_search_bank_end``    a lock code within about 5 units of either end of    the acquisition's mean sits 2.6 units above
-                             the bank ends in ``alarm``                           its integral; both ends lie far outside 6.0
-                                                                                  to 8.0 GHz
+                             the bank ends in ``alarm``, and one cold start of    its integral; the bank's ends lie far outside
+                             ``wide_step_cold_ss_cold`` whose search read a step  6.0 to 8.0 GHz, a band's end does not
+                             of 66 units for 56.5
 ``logic_gain_register``      ``fine_gain`` at a quarter or twice its reset value  the cold start's ``ACQUIRE`` has no bound of
                              left 5 of 126 cold starts with no lock and no alarm  its own
 ===========================  ===================================================  ==============================================
@@ -913,6 +907,7 @@ The ring bench's band sweep at the crossings of ``make crossings`` at 951383d
 item                            best figure                      reason
 ==============================  ===============================  ======================================================
 ``ring_crossing_fine_overlap``  1.149 at ss, 0.665 V and -40 C   the fine range's share falls towards 6 GHz faster than
-                                against 1.2 (coarse 50)          the coarse step's; the mends tried re-size the ring and
-                                                                 every ring-derived view
+                                against 1.2 (coarse 50); 1.235   the coarse step's; three fins of capacitor a coarse
+                                with three fins a unit           unit gave 1.235 but worsened ``model_agreement`` at ss
+                                                                 from 30.7 to 103.4 %, so the ring is as it was
 ==============================  ===============================  ======================================================

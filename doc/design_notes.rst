@@ -78,26 +78,30 @@ them come from schematic simulation in ngspice with the ASAP7 models.
     Every wire load in a ``ring_*`` leaf cell now carries ``ring_wire``. It
     is 1 at every corner, so no sign-off figure moves.
 14. At ``ring_wire`` = 2 the fine range over the step to the next code, in
-    the tightest band that meets 6.0 to 8.0 GHz, is 1.07 at ss (coarse 26),
-    under the 1.2 of its row, 1.22 at tt (coarse 52) and 1.49 at ff
-    (``make wire-ring`` at e4e111b, schematic). The doubled wire loads add
-    to the coarse slices' switched capacitance and not to the fine bank's:
-    at ss, coarse 26's step is 1.39 % against a fine range of 1.49 %. The
-    case stands in ``signoff/pending``.
-15. Slow and cold (ss, 0.665 V, -40 C) the ring's tightest band that meets
-    6.0 to 8.0 GHz had a fine range of 1.149 times its step to the next
-    code (coarse 50 at 6.1 GHz, ``make crossings`` at 951383d), against
-    1.2. As the switched coarse capacitance grows, the fine range's share
-    of frequency falls towards 6 GHz faster than the coarse step's. The
-    ring bench had read the ratio at coarse 0, above 10 GHz, where that
-    share is widest, and gave 1.26. It now sweeps every band that meets
-    6.0 to 8.0 GHz and takes the tightest. Each coarse weight unit now
-    holds three fins of capacitor instead of four, which gives 1.235 at
-    coarse 56 there (``make crossings`` at e4e111b). lvt capacitors gave
-    1.18, and one p and one n fin a unit 1.35 but brought the lowest
-    frequency at ff near 6.0 GHz. The sweep's first version ran to coarse 126 and
-    passed the ring bench's 60-minute limit at ff in CI; it now ends two
-    codes past the coarse curve's estimate of the last such band.
+    the tightest band that meets 6.0 to 8.0 GHz, falls to 1.14 at tt
+    (coarse 50) and 1.01 at ss (coarse 24), under the 1.2 of its row, and
+    to 1.36 at ff, against 1.41, 1.30 and 1.63 at ``ring_wire`` = 1
+    (``make wire-ring`` at 951383d, schematic). The doubled wire loads add
+    to the coarse slices' switched capacitance: at ss, coarse 24's step
+    grows from 1.21 to 1.49 % while its fine range falls only from 1.59 to
+    1.51 %. A wider fine range or smaller coarse
+    slices would mend it, but either re-sizes the ring and moves every row,
+    so the case stands in ``signoff/pending``.
+15. Slow and cold (ss, 0.665 V, -40 C) the ring bench gave fine over
+    coarse 1.26, read at coarse 0 above 10 GHz, where the fine range's share
+    is widest. As the switched coarse capacitance grows, that share falls
+    towards 6 GHz faster than the coarse step's: ``make crossings`` at
+    951383d gives 1.149 at coarse 50, 6.1 GHz (1.128 % over a step of
+    0.981 %). The bench now sweeps every band that meets 6.0 to 8.0 GHz and
+    takes the tightest. Its first version swept up to coarse 126 in two runs
+    after the releases and passed the 60-minute limit at ff in CI; the span
+    now ends two codes past the curve's estimate, with coarse 127 on the
+    curve, and three runs go beside the releases. Three fins of capacitor a
+    coarse weight unit instead of four gave 1.235 at coarse 56 there
+    (``make crossings`` at d21f40b), but in the loop bench of the signoff
+    run at ss the model's agreement with the transistors after the phase
+    step fell from 30.7 to 103.4 % (narrow gear on compared edge 33 against
+    43), so that ring was left out (``signoff/pending``).
 
 2 Dividers
 ==========
@@ -503,22 +507,26 @@ them come from schematic simulation in ngspice with the ASAP7 models.
 33. The sequencer moved the band whenever the integral lay in a tracking
     margin (under 8 or from 56 units), without looking at where the move
     would land. Where a step exceeds 48 units the margins of two bands
-    overlap, and a lock code in both moved the band to and fro: around the
-    ss fit with coarse 36 to 37 a step of 52.5 units, 9 of 21 cold starts
-    over ring scales 1.0025 to 1.0045 (ratio 24) ended with neither lock
-    nor alarm, and a drift through that window made 30 moves with
-    ``locked`` low for 2842 cycles. A tracking move now waits until the
-    integral offset by the step lands clear of the new band's other margin,
-    or the integral reaches the bank's last unit. A first version also
-    kept a guard of 8 units for the search's error in the step; it moved
-    every first move at ss to the bank's last unit and still missed a cold
-    start whose step the search read 11 units low (38 against 49), whose
-    move back met the clamp. Instead, a move back across the same carry
-    takes the step the move has just measured, and a move whose
-    acquisition meets the clamp on the side it came from keeps the distance
-    to that clamp as the carry's step (``wide_step_cold_ss``,
-    ``wide_step_cold_ss_cold`` and the drifts: every start locked, one move
-    each way).
+    overlap, and a lock code in both moved the band to and fro. Around the
+    ss fit with coarse 36 to 37 a step of 56.5 units, as the ring gave slow
+    and cold at 9754d6a, 20 of 28 cold starts over the ring scales that put
+    the lock code in both margins ended with neither lock nor alarm, and a
+    drift through them in lock made 74 moves and a search; at 49.0 units
+    (ss) 1 of 10 starts failed and the drift made 6 moves. A tracking move
+    now waits until the integral offset by the step lands 2 units clear of
+    the new band's other margin, or the integral reaches the bank's last
+    unit. A move back across the same carry takes the step the move has just
+    measured, and a move whose acquisition meets the clamp on the side it
+    came from moves back only after 16 cycles there, keeping the distance to
+    that clamp as the carry's step. Attempts: a guard of 8 units moved every
+    first move at ss to the bank's last unit and still missed a start whose
+    step the search read 11 units low; with no guard a learned step half a
+    unit short moved the band back at once at 49.0 units; with no wait at
+    the clamp the acquisition's swing past a lock code 6.5 units from the
+    end moved the band back and cycled at 56.5. Now every start and both
+    drifts pass but one start at 56.5, whose search read a step of 66 units
+    and took the band's end (``logic_search_bank_end``).
+
 
 7 Testbenches
 =============

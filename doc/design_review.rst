@@ -720,9 +720,8 @@ shown by the flow bench and the logic bench.
 The faults below were found after the reviews: F1 around the model by
 sweeping the cold start over the ring's frequency and F2 by holding lock with
 the ring's noise, both repaired in the RTL, and F3 by a band sweep of the ring
-at a corner crossing, repaired in the ring's coarse bank, and F4 around the
-model with a band step as wide as the ring's band sweep gives at ss,
-repaired in the RTL.
+at a corner crossing, still open, and F4 around the model with a band step
+as wide as the ring's band sweep gives at ss, repaired in the RTL.
 
 .. list-table::
    :header-rows: 1
@@ -749,14 +748,14 @@ repaired in the RTL.
    * - F3
      - ss, 0.665 V, -40 C: coarse 50's fine range 1.149 times its step.
      - low
-     - Ring bench sweeps every band in 6.0 to 8.0 GHz; three capacitor
-       fins a coarse weight unit.
+     - Ring bench sweeps every band in 6.0 to 8.0 GHz; ring not re-sized.
      - ring bench, ``make crossings``
-     - repaired: 1.235 at d21f40b (schematic)
+     - open: 1.149 at 951383d (schematic); three fins a unit gave 1.235
+       but worsened ``model_agreement``
    * - F4
-     - ss, coarse 36 to 37 a step of 52.5 units: bands move to and fro.
+     - ss, coarse 36 to 37 a step of 56.5 units: bands move to and fro.
      - medium
-     - A tracking move waits until the integral less its step lands clear
-       of the new band's other margin.
+     - A tracking move waits until the integral offset by its step lands
+       2 units clear of the new band's other margin.
      - ``wide_step_cold_ss*``, ``wide_step_drift_ss*``
-     - repaired at 49.0 and 51.8 units (model); 56.5 listed
+     - repaired (model); one start listed under ``logic_search_bank_end``

@@ -422,12 +422,13 @@ when a code is counted again, and 132 more for each further code.
 
 While locked in the narrow gear, an integral of 56 units or more moves the
 coarse code one band up, and one below 8 units moves it one band down, once
-the integral offset by the band's step lands clear of the new band's other
-margin: at 8 units or more after a move up, under 56 after a move down. In
-the bank's last unit (63 units or more, or under 1) the move is taken
-anyway, for a step read too high. Where a step exceeds 48 units the two
+the integral offset by the band's step lands 2 units clear of the new band's
+other margin: at 10 units or more after a move up, under 54 after a move
+down. In the bank's last unit (63 units or more, or under 1) the move is
+taken anyway, for a step read too high. Where a step exceeds 48 units the two
 margins overlap, and without this a lock code in both would move the band to
-and fro for as long as the ring stayed there. The integral is offset by the
+and fro for as long as the ring stayed there; the 2 units cover the spread of
+a learned step. The integral is offset by the
 band's step and the filter is preset into its
 acquisition, and the sequencer goes back to ``ACQUIRE`` with ``locked`` low
 and the gate open, so the loop settles again through the wide gear and
@@ -446,9 +447,10 @@ measured. On the cycle that the narrow gear returns after a move, the step
 just measured already serves a move back across the same carry, which then
 needs a step over 62 units; the ring row's fine range of 1.2 steps keeps every
 step under 54. A move whose acquisition meets the integral's clamp on the side
-it came from took too small a step: the step of that carry is then kept as the
-distance from the integral the move left to that clamp, and the move back from
-the clamp returns to that integral. The acquisition after a move runs at twice ``ki_acquire``, because
+it came from may be swinging past a lock code near the bank's end, so it moves
+back only after 16 cycles at the clamp. It then took too small a step: the
+step of that carry is kept as the distance from the integral the move left to
+that clamp, and the move back from the clamp returns to that integral. The acquisition after a move runs at twice ``ki_acquire``, because
 the error of a step estimate lies outside the acquisition's proportional
 step, whose window is only 2.6 units either side.
 
@@ -926,19 +928,14 @@ misses, 5.3 minutes on three workers); every other row's checks passed
 there as before. The run of 6d796ea itself, with the two cases at ratio 32
 alone, gave 137 cases and 888 checks.
 
-On the block fits of the ring with three capacitor fins a coarse weight unit
-(``make model-parameters`` at e4e111b) and the sequencer whose tracking moves
-land clear of the other margin (section 5.1), the whole bench (``nice -n 10
+With the sequencer whose tracking moves land clear of the other margin
+(section 5.1) and the ``wide_step`` cases, the whole bench (``nice -n 10
 python3 -m lickstart.benches.logic --workers 3`` on the tree of the commit
-that adds the ``wide_step`` cases, 2026-12-25) gave 154 cases with 1021
-checks, ``failures = 0`` and 26 listed misses. Against the table below,
-``drift_temperature_tt``'s slip check, the phase after the wake of
-``standby_moving_tt`` and ``standby_moving_ss``, the first edge of
-``holdover_moving_ss`` and the two recovery checks of ``acquire_clamp`` now
-miss, each listed (``logic_move_first_carry``, ``logic_clamp_loss``), and
-the ``wide_step`` cases at 56.5 units miss as listed
-(``logic_wide_step_56``). The table's rows and figures are those of the
-runs named above, on the earlier fits, and were not made again.
+that adds them, 2026-12-25) gave 152 cases with 1000 checks,
+``failures = 0`` and 15 listed misses: those of the table below and one cold
+start of ``wide_step_cold_ss_cold`` (``logic_search_bank_end``). Every other
+row's checks passed there; the figures of the table are those of the runs
+named above.
 
 ========================  =========================================================  ========
 case                      expected outcome                                           result
@@ -975,17 +972,17 @@ case                      expected outcome                                      
                           of 100 C), from a cold start of its own: relock within
                           154 cycles, phase within 69.5 ps, coarse 23 to 40
 ``wide_step_cold_T``      around the ss fit with coarse 36 to 37 a step of 49.0      pass
-                          (T = ``ss``) or 51.8 units (``ss_cold``), cold starts at
+                          (T = ``ss``) or 56.5 units (``ss_cold``), cold starts at
                           ratio 24 over the ring scales that put the lock code in
                           both bands' margins, three steps of 0.0001 past each
                           end: every one locked within 1400 cycles (run of
-                          2026-12-25); at 56.5 units (``ss_earlier``) one of 23
-                          ends in ``alarm``, a listed miss
+                          2026-12-25) but one of 28 at 56.5 units, whose search
+                          read a step of 66 units and took coarse 37 at 0 units
+                          (``logic_search_bank_end``)
 ``wide_step_drift_T``     the same models in lock, the ring drifting from 40 units   pass
                           at 36 to 24 at 37 over 10 000 cycles and back: one move
-                          each way, each locked again within 200 cycles (149 at
-                          most), no search, gate open; at 56.5 units 18 moves and
-                          a search, a listed miss
+                          each way, each locked again within 200 cycles, no
+                          search, gate open
 ``holdover``              40 missing reference cycles at tt and ratio 32: holdover   pass
                           set, codes frozen, dividers realigned with the ring
                           running, gate enable continuous, first divided edge

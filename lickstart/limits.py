@@ -92,12 +92,11 @@ class Loop:
     unit: float                  # one fine unit at the lock code, relative to the period
 
 
-def loop_at(parameters, ratio, code=None):
-    """The locked loop at ratio in the band whose lock code lies nearest mid fine, or in coarse band code."""
+def loop_at(parameters, ratio):
     select_of(ratio)
     target = T_REF / ratio
     places = []
-    for coarse in range(1 << COARSE) if code is None else (code,):
+    for coarse in range(1 << COARSE):
         if not parameters.ring_period(coarse, 0, 0) < target < parameters.ring_period(coarse, UNITS, 0):
             continue
         ring = phasenoise.Ring.fitted(parameters, ratio, coarse)
@@ -107,8 +106,7 @@ def loop_at(parameters, ratio, code=None):
             continue
         places.append((abs(lock - UNITS / 2), coarse, ring, lock))
     if not places:
-        which = "no coarse code brings" if code is None else f"coarse {code} does not bring"
-        raise LimitsError(f"{which} the {parameters.corner} ring to ratio {ratio}")
+        raise LimitsError(f"no coarse code brings the {parameters.corner} ring to ratio {ratio}")
     _, coarse, ring, lock = min(places, key=lambda place: place[:2])
     whole = min(int(lock), UNITS - 1)
     unit = (ring.periods[whole + 1, 0] - ring.periods[whole, 0]) / target

@@ -62,6 +62,8 @@ module lickstart_sequencer (
     localparam int         PRESET_TRIALS = 8;
     localparam logic [6:0] TRACK_LOW     = 7'd8;
     localparam logic [6:0] TRACK_HIGH    = 7'd56;
+    localparam logic [6:0] LAND_GUARD    = 7'd2;   // units past the other margin, over a learned step's spread
+    localparam int         PIN_BACK      = 16;     // cycles at the clamp before a move back across a new carry
     localparam logic [12:0] FULL         = 13'd4096;  // the integral's clamp, 64.0 units
     localparam int         CLAMP_MOVES   = 2;         // band moves from the clamp before a new search
 
@@ -82,6 +84,7 @@ module lickstart_sequencer (
     logic        settling;     // a cold start under standby, settling its first band move
     logic        learn;
     logic        pinned;
+    logic [3:0]  pin_count;    // cycles at the clamp in ACQUIRE, up to PIN_BACK - 1
     logic [1:0]  clamp_moves;
     logic        at_clamp;
     logic        holdover_last;
@@ -135,9 +138,11 @@ module lickstart_sequencer (
     // cycle that the narrow gear returns after a tracking move, the step
     // just measured serves a move back across the same carry at once. A
     // tracking move whose acquisition meets the clamp on the side it came
-    // from took a step too small: the step is at least the distance from
-    // the integral it left to that clamp, which is kept for the carry and
-    // brings the move back to the integral it left.
+    // from may only be swinging past a lock code near the bank's end, so it
+    // moves back only after PIN_BACK cycles there; it then took a step too
+    // small, the step is at least the distance from the integral it left to
+    // that clamp, and that is kept for the carry and brings the move back
+    // to the integral it left.
     function automatic logic [2:0] carry_length(logic [6:0] code);
         logic [2:0] length;
         length = 3'd0;
@@ -171,13 +176,14 @@ module lickstart_sequencer (
     // upper half (the tracking margin at 56 units and the clamp at 64.0),
     // down from its lower half. The integral is offset by the band's step
     // and preset into the acquisition. A tracking move waits until the
-    // integral offset by the step lands clear of the new band's other
-    // margin: where a step exceeds 48 units the two margins overlap, and a
-    // lock code in both would move the band to and fro for as long as the
-    // ring stays there. In the bank's last unit the move is taken anyway,
-    // for a step read high. A move back across the same carry takes the
-    // step measured by the move, so it then needs a step over 62 units,
-    // where the specification's fine range of 1.2 steps keeps each under 54.
+    // integral offset by the step lands LAND_GUARD units clear of the new
+    // band's other margin: where a step exceeds 48 units the two margins
+    // overlap, and a lock code in both would move the band to and fro for
+    // as long as the ring stays there; the guard covers the spread of a
+    // learned step. In the bank's last unit the move is taken anyway, for a
+    // step read high. A move back across the same carry takes the step
+    // measured by the move, so it then needs a step over 62 units, where
+    // the specification's fine range of 1.2 steps keeps each under 54.
     logic        toward_up;
     logic        move_possible;
     logic signed [15:0] landing;
@@ -191,8 +197,8 @@ module lickstart_sequencer (
     assign move_possible = toward_up ? (coarse != 7'd127) : (coarse != 7'd0);
     assign landing       = toward_up ? $signed({3'b0, integral}) - $signed({2'b0, step_up})
                                      : $signed({3'b0, integral}) + $signed({2'b0, step_down});
-    assign lands_clear   = toward_up ? (landing >= $signed({3'b0, TRACK_LOW, 6'b0}))
-                                     : (landing < $signed({3'b0, TRACK_HIGH, 6'b0}));
+    assign lands_clear   = toward_up ? (landing >= $signed({3'b0, TRACK_LOW + LAND_GUARD, 6'b0}))
+                                     : (landing < $signed({3'b0, TRACK_HIGH - LAND_GUARD, 6'b0}));
     assign track         = (integral[12:6] >= TRACK_HIGH || integral[12:6] < TRACK_LOW) && move_possible
                            && (lands_clear || integral[12:6] >= 7'd63 || integral[12:6] == 7'd0);
     assign move_coarse   = toward_up ? coarse + 7'd1 : coarse - 7'd1;
@@ -312,12 +318,17 @@ module lickstart_sequencer (
             move_from     <= '0;
             learn         <= 1'b0;
             pinned        <= 1'b0;
+            pin_count     <= '0;
             clamp_moves   <= '0;
         end else begin
             search_start  <= 1'b0;
             holdover_last <= holdover_ref;
             ratio_last    <= ratio;
             pinned        <= (state == ACQUIRE) && at_clamp && !filter_preset && !pinned;
+            if (state != ACQUIRE || !at_clamp || filter_preset)
+                pin_count <= '0;
+            else if (pin_count != 4'(PIN_BACK - 1))
+                pin_count <= pin_count + 4'd1;
             if (state != REFINE && state != RESUME && state != ACQUIRE)
                 settling <= 1'b0;
             step          <= step + 2'd1;
@@ -578,7 +589,7 @@ module lickstart_sequencer (
                                 moving  <= 1'b0;
                                 learn   <= 1'b0;
                             end
-                        end else if (at_clamp && !filter_preset && pinned) begin
+                        end else if (at_clamp && !filter_preset && (clamp_back ? pin_count == 4'(PIN_BACK - 1) : pinned)) begin
                             if (clamp_moves != 2'(CLAMP_MOVES) && move_possible) begin
                                 if (clamp_back) begin
                                     steps[level]   <= bound_step;

@@ -56,18 +56,18 @@ def test_lock_code_without_every_point_fails():
 
 
 def test_model_locks_straddle_the_carry():
-    # model_tt.json at ratio 28: lock code 62.6 units at coarse 52, 53 slower than 52
-    locks = band.model_locks(PARAMETERS, (52, 53), 28)
-    assert locks[52] == pytest.approx(62.57, abs=0.05)
-    assert locks[53] < locks[52] - 30
+    # model_tt.json at ratio 32: lock code 44.4 units at coarse 33, 33 slower than 34
+    locks = band.model_locks(PARAMETERS, (33, 34), 32)
+    assert locks[33] == pytest.approx(44.42, abs=0.05)
+    assert locks[34] < locks[33] - 30
 
 
 def test_model_scale_moves_the_lock_code():
-    scale = band.model_scale(PARAMETERS, 37, 50.0, 32)
-    period = PARAMETERS.ring_period(37, 50.0, 0) / scale
+    scale = band.model_scale(PARAMETERS, 33, 50.0, 32)
+    period = PARAMETERS.ring_period(33, 50.0, 0) / scale
     assert period == pytest.approx(125e-12, rel=1e-12)
     assert scale > 1.0
-    assert band.model_locks(PARAMETERS, (37,), 32, scale)[37] == pytest.approx(50.0, abs=1e-3)
+    assert band.model_locks(PARAMETERS, (33,), 32, scale)[33] == pytest.approx(50.0, abs=1e-3)
 
 
 def test_start_codes_are_the_last_early_ones():

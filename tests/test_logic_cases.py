@@ -21,8 +21,7 @@ def test_every_listed_miss_has_its_pending_key_under_its_heading():
     assert HEADING in text
     section = text.split(HEADING, 1)[1].split("\n#", 1)[0]
     keys = {line.split()[0] for line in section.splitlines() if line.strip()}
-    listed = (set(logic_cases.MISSES.values()) | set(logic_cases.LISTED_CHECKS.values())
-              | set(logic_cases.WIDE_MISSES.values()))
+    listed = set(logic_cases.MISSES.values()) | set(logic_cases.WIDE_MISSES.values())
     assert listed <= keys
     assert not any(":" in key for key in listed)
 

@@ -22,7 +22,7 @@ PS         = 1e-12
 PARAMETERS = Parameters.read(CASES / "model_tt.json")
 
 # coarse codes of model_tt.json whose mid fine code lies nearest each ratio's target
-COARSE     = {24: 74, 28: 53, 32: 37}
+COARSE     = {24: 67, 28: 48, 32: 33}
 
 
 # ---------------------------------------------------------------------------

@@ -43,13 +43,13 @@ C {lab_pin.sym} 880 -400 0 0 {name=l19 lab=x1}
 C {lab_pin.sym} 920 -430 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} 920 -370 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 920 -400 0 1 {name=l22 lab=vdd}
-T {2 fins: with the n device a unit of 3: near 6 GHz the fine range tops the step by 20 %} 960 -360 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 900 400 0 0 {name=Ncn1 model=nmos_slvt nfin=1}
+T {2 fins: loads the low half of the swing} 960 -360 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 900 400 0 0 {name=Ncn1 model=nmos_slvt nfin=2}
 C {lab_pin.sym} 880 400 0 0 {name=l23 lab=x1}
 C {lab_pin.sym} 920 370 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} 920 430 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 920 400 0 1 {name=l26 lab=vss}
-T {1 fin: 3 fins a unit, no half fin} 960 440 0 0 0.15 0.15 {}
+T {2 fins: loads the high half of the swing} 960 440 0 0 0.15 0.15 {}
 C {capa.sym} 1200 -200 0 0 {name=C2 value="\{cwire*cscale*ring_wire\}" m=1}
 C {lab_pin.sym} 1200 -230 0 0 {name=l27 lab=x1}
 C {lab_pin.sym} 1200 -170 0 0 {name=l28 lab=vss}
@@ -70,13 +70,13 @@ C {lab_pin.sym} 1780 -400 0 0 {name=l37 lab=x2}
 C {lab_pin.sym} 1820 -430 0 1 {name=l38 lab=vdd}
 C {lab_pin.sym} 1820 -370 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 1820 -400 0 1 {name=l40 lab=vdd}
-T {2 fins: with the n device a unit of 3: near 6 GHz the fine range tops the step by 20 %} 1860 -360 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1800 400 0 0 {name=Ncn2 model=nmos_slvt nfin=1}
+T {2 fins: loads the low half of the swing} 1860 -360 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1800 400 0 0 {name=Ncn2 model=nmos_slvt nfin=2}
 C {lab_pin.sym} 1780 400 0 0 {name=l41 lab=x2}
 C {lab_pin.sym} 1820 370 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 1820 430 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1820 400 0 1 {name=l44 lab=vss}
-T {1 fin: 3 fins a unit, no half fin} 1860 440 0 0 0.15 0.15 {}
+T {2 fins: loads the high half of the swing} 1860 440 0 0 0.15 0.15 {}
 C {capa.sym} 2100 -200 0 0 {name=C3 value="\{cwire*cscale*ring_wire\}" m=1}
 C {lab_pin.sym} 2100 -230 0 0 {name=l45 lab=x2}
 C {lab_pin.sym} 2100 -170 0 0 {name=l46 lab=vss}
@@ -97,13 +97,13 @@ C {lab_pin.sym} 2680 -400 0 0 {name=l55 lab=x3}
 C {lab_pin.sym} 2720 -430 0 1 {name=l56 lab=vdd}
 C {lab_pin.sym} 2720 -370 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 2720 -400 0 1 {name=l58 lab=vdd}
-T {2 fins: with the n device a unit of 3: near 6 GHz the fine range tops the step by 20 %} 2760 -360 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 2700 400 0 0 {name=Ncn3 model=nmos_slvt nfin=1}
+T {2 fins: loads the low half of the swing} 2760 -360 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 2700 400 0 0 {name=Ncn3 model=nmos_slvt nfin=2}
 C {lab_pin.sym} 2680 400 0 0 {name=l59 lab=x3}
 C {lab_pin.sym} 2720 370 0 1 {name=l60 lab=vss}
 C {lab_pin.sym} 2720 430 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 2720 400 0 1 {name=l62 lab=vss}
-T {1 fin: 3 fins a unit, no half fin} 2760 440 0 0 0.15 0.15 {}
+T {2 fins: loads the high half of the swing} 2760 440 0 0 0.15 0.15 {}
 C {capa.sym} 3000 -200 0 0 {name=C4 value="\{cwire*cscale*ring_wire\}" m=1}
 C {lab_pin.sym} 3000 -230 0 0 {name=l63 lab=x3}
 C {lab_pin.sym} 3000 -170 0 0 {name=l64 lab=vss}

@@ -38,18 +38,18 @@ C {lab_pin.sym} 620 370 0 1 {name=l16 lab=n1}
 C {lab_pin.sym} 620 430 0 1 {name=l17 lab=x1}
 C {lab_pin.sym} 620 400 0 1 {name=l18 lab=vdd}
 T {64 fins: transmission gate, full swing onto the capacitors} 660 440 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 900 -400 0 0 {name=Ncp1 model=pmos_slvt nfin=96}
+C {asap7/pfet.sym} 900 -400 0 0 {name=Ncp1 model=pmos_slvt nfin=128}
 C {lab_pin.sym} 880 -400 0 0 {name=l19 lab=x1}
 C {lab_pin.sym} 920 -430 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} 920 -370 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 920 -400 0 1 {name=l22 lab=vdd}
-T {96 fins, 3 a unit: near 6 GHz the fine range tops the step by 20 %} 960 -360 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 900 400 0 0 {name=Ncn1 model=nmos_slvt nfin=96}
+T {128 fins: loads the low half of the swing} 960 -360 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 900 400 0 0 {name=Ncn1 model=nmos_slvt nfin=128}
 C {lab_pin.sym} 880 400 0 0 {name=l23 lab=x1}
 C {lab_pin.sym} 920 370 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} 920 430 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 920 400 0 1 {name=l26 lab=vss}
-T {96 fins: 3 a unit with the p device} 960 440 0 0 0.15 0.15 {}
+T {128 fins: loads the high half of the swing} 960 440 0 0 0.15 0.15 {}
 C {capa.sym} 1200 -200 0 0 {name=C2 value="\{cwire*cscale*ring_wire\}" m=1}
 C {lab_pin.sym} 1200 -230 0 0 {name=l27 lab=x1}
 C {lab_pin.sym} 1200 -170 0 0 {name=l28 lab=vss}
@@ -69,18 +69,18 @@ C {lab_pin.sym} 1520 370 0 1 {name=l36 lab=n2}
 C {lab_pin.sym} 1520 430 0 1 {name=l37 lab=x2}
 C {lab_pin.sym} 1520 400 0 1 {name=l38 lab=vdd}
 T {64 fins: transmission gate, full swing onto the capacitors} 1560 440 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1800 -400 0 0 {name=Ncp2 model=pmos_slvt nfin=96}
+C {asap7/pfet.sym} 1800 -400 0 0 {name=Ncp2 model=pmos_slvt nfin=128}
 C {lab_pin.sym} 1780 -400 0 0 {name=l39 lab=x2}
 C {lab_pin.sym} 1820 -430 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 1820 -370 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1820 -400 0 1 {name=l42 lab=vdd}
-T {96 fins, 3 a unit: near 6 GHz the fine range tops the step by 20 %} 1860 -360 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1800 400 0 0 {name=Ncn2 model=nmos_slvt nfin=96}
+T {128 fins: loads the low half of the swing} 1860 -360 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1800 400 0 0 {name=Ncn2 model=nmos_slvt nfin=128}
 C {lab_pin.sym} 1780 400 0 0 {name=l43 lab=x2}
 C {lab_pin.sym} 1820 370 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} 1820 430 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 1820 400 0 1 {name=l46 lab=vss}
-T {96 fins: 3 a unit with the p device} 1860 440 0 0 0.15 0.15 {}
+T {128 fins: loads the high half of the swing} 1860 440 0 0 0.15 0.15 {}
 C {capa.sym} 2100 -200 0 0 {name=C4 value="\{cwire*cscale*ring_wire\}" m=1}
 C {lab_pin.sym} 2100 -230 0 0 {name=l47 lab=x2}
 C {lab_pin.sym} 2100 -170 0 0 {name=l48 lab=vss}
@@ -100,18 +100,18 @@ C {lab_pin.sym} 2420 370 0 1 {name=l56 lab=n3}
 C {lab_pin.sym} 2420 430 0 1 {name=l57 lab=x3}
 C {lab_pin.sym} 2420 400 0 1 {name=l58 lab=vdd}
 T {64 fins: transmission gate, full swing onto the capacitors} 2460 440 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 2700 -400 0 0 {name=Ncp3 model=pmos_slvt nfin=96}
+C {asap7/pfet.sym} 2700 -400 0 0 {name=Ncp3 model=pmos_slvt nfin=128}
 C {lab_pin.sym} 2680 -400 0 0 {name=l59 lab=x3}
 C {lab_pin.sym} 2720 -430 0 1 {name=l60 lab=vdd}
 C {lab_pin.sym} 2720 -370 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 2720 -400 0 1 {name=l62 lab=vdd}
-T {96 fins, 3 a unit: near 6 GHz the fine range tops the step by 20 %} 2760 -360 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 2700 400 0 0 {name=Ncn3 model=nmos_slvt nfin=96}
+T {128 fins: loads the low half of the swing} 2760 -360 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 2700 400 0 0 {name=Ncn3 model=nmos_slvt nfin=128}
 C {lab_pin.sym} 2680 400 0 0 {name=l63 lab=x3}
 C {lab_pin.sym} 2720 370 0 1 {name=l64 lab=vss}
 C {lab_pin.sym} 2720 430 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 2720 400 0 1 {name=l66 lab=vss}
-T {96 fins: 3 a unit with the p device} 2760 440 0 0 0.15 0.15 {}
+T {128 fins: loads the high half of the swing} 2760 440 0 0 0.15 0.15 {}
 C {capa.sym} 3000 -200 0 0 {name=C6 value="\{cwire*cscale*ring_wire\}" m=1}
 C {lab_pin.sym} 3000 -230 0 0 {name=l67 lab=x3}
 C {lab_pin.sym} 3000 -170 0 0 {name=l68 lab=vss}

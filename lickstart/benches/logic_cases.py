@@ -39,8 +39,6 @@ def parameters(corner):
 def record(case, check, passed, detail="", listed=None):
     """One check of one case, appended to the bench's record. listed is the key in signoff/pending of a check
     known to miss, which the bench reports apart from its failures."""
-    if listed is None:
-        listed = LISTED_CHECKS.get((case, check))
     entry = dict(case=case, check=check, passed=bool(passed), detail=str(detail))
     if listed is not None:
         entry["listed"] = listed
@@ -484,9 +482,9 @@ def opposite_runs(slots):
 # ---------------------------------------------------------------------------
 # The model fitted at ss with the first coarse bit's weight raised so that the step from coarse 36 to 37, a carry
 # of that bit alone, is as wide as the ring's band sweep gives: 49.0 fine units at ss in the signoff run of
-# add2901, 51.8 slow and cold on the present ring (make crossings at d21f40b) and 56.5 slow and cold on the ring
-# before it (make crossings at 9754d6a). Each is over the 48 units of bank that the two tracking margins of 8
-# leave, so at ratio 24 some ring scales put the lock code in 36's upper margin and in 37's lower one.
+# add2901 and 56.5 slow and cold in make crossings at 9754d6a. Each is over the 48 units of bank that the two
+# tracking margins of 8 leave, so at ratio 24 some ring scales put the lock code in 36's upper margin and in
+# 37's lower one.
 WIDE_BAND     = 36            # lower code of the carry
 WIDE_STEP     = 1e-4          # ring scale step of the cold starts
 WIDE_SIDE     = 3             # steps of the cold starts past each end of that window
@@ -542,7 +540,7 @@ def wide_step_cases(units, tag):
             record(name, f"scale {scale:.4f}: locked within {COLD_SLOTS} cycles, no alarm",
                    locked is not None and not last.alarm,
                    f"{'LOCKED' if locked and not last.alarm else last.state} at coarse {last.coarse}, "
-                   f"{last.units} units", listed=WIDE_MISSES.get(tag))
+                   f"{last.units} units", listed=WIDE_MISSES.get((tag, scale)))
 
     async def drift(dut):
         name = f"wide_step_drift_{tag}"
@@ -560,23 +558,21 @@ def wide_step_cases(units, tag):
         figure(name, "timeline", "; ".join(f"move {number} at {move['cycle']}: coarse {move['from']} to "
                                            f"{move['to']}, locked again after {move['relock']}"
                                            for number, move in enumerate(moves, 1)))
-        listed = WIDE_MISSES.get(tag)
         record(name, "one move up and one back",
                [(move["from"], move["to"]) for move in moves] == [(WIDE_BAND, WIDE_BAND + 1), (WIDE_BAND + 1, WIDE_BAND)],
-               f"{len(moves)} moves", listed=listed)
+               f"{len(moves)} moves")
         record(name, f"every move locked again within {MOVE_LIMIT} cycles",
                all(move["relock"] is not None and move["relock"] <= MOVE_LIMIT for move in moves),
-               f"{sum(not slot.locked for slot in tracked)} cycles with locked low", listed=listed)
+               f"{sum(not slot.locked for slot in tracked)} cycles with locked low")
         record(name, "no search and the gate open throughout",
-               all(slot.gate_en and slot.state != "SEARCH" and not slot.alarm for slot in tracked), listed=listed)
+               all(slot.gate_en and slot.state != "SEARCH" and not slot.alarm for slot in tracked))
     return named_case(cold, f"wide_step_cold_{tag}"), named_case(drift, f"wide_step_drift_{tag}")
 
 
-# a step of 56.5 units is a fine range of 1.133 steps, under the specification's 1.2
-WIDE_MISSES = {"ss_earlier": "logic_wide_step_56"}
+# cold starts whose search ends on a code with its lock code within a few units of an end of the bank
+WIDE_MISSES = {("ss_cold", 1.0364): "logic_search_bank_end"}
 wide_step_cold_ss, wide_step_drift_ss = wide_step_cases(49.0, "ss")
-wide_step_cold_ss_cold, wide_step_drift_ss_cold = wide_step_cases(51.8, "ss_cold")
-wide_step_cold_ss_earlier, wide_step_drift_ss_earlier = wide_step_cases(56.5, "ss_earlier")
+wide_step_cold_ss_cold, wide_step_drift_ss_cold = wide_step_cases(56.5, "ss_cold")
 
 
 # ---------------------------------------------------------------------------
@@ -867,16 +863,6 @@ MISSES = {
     "standby_shift_ss": "logic_ring_shift",
     "holdover_shift_tt": "logic_ring_shift",
     "holdover_shift_ss": "logic_ring_shift",
-}
-
-# single checks known to miss, by case and check, with their key in signoff/pending
-LISTED_CHECKS = {
-    ("drift_temperature_tt", "no slip"): "logic_move_first_carry",
-    ("standby_moving_tt", "phase within 30 ps from compared edge 8 to 40"): "logic_move_first_carry",
-    ("standby_moving_ss", "phase within 30 ps from compared edge 8 to 40"): "logic_move_first_carry",
-    ("holdover_moving_ss", "first edge after the return within one ring period"): "logic_move_first_carry",
-    ("acquire_clamp", "locked again without a search, gate open from the release"): "logic_clamp_loss",
-    ("acquire_clamp", f"locked within {RECOVER_LIMIT} cycles of the release"): "logic_clamp_loss",
 }
 
 

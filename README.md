@@ -93,7 +93,7 @@ The model rows come from the model bench of the same signoff run (`python3 -m li
 
 The narrow gear meets its bandwidth row at every corner. The wide gear's bandwidth depends on where the lock code falls within a whole fine unit, and at ff it gave 28.93 MHz, where over one unit of lock code places the reset values give 18.9 to 29.7 MHz (`python3 -m lickstart.position`, model, on the run of 21a88db); with no register setting that meets it at every place with the present phase margin, the row stands in `signoff/pending` (`doc/model.rst` section 7). The ring's L(1 MHz) misses the architecture's budget of -85 dBc/Hz at tt and ss, but the jitter row holds with margin. `doc/img/phase_noise_tt.png`, `phase_noise_ss.png` and `phase_noise_ff.png` show the narrow gear's phase noise by source at each corner, drawn by `python3 -m lickstart.plots noise` from this signoff run's `phase_noise.json`.
 
-The signoff run ended `SIGNOFF OPEN`: 27 of the 29 spec items passed, the two that failed (`bandwidth_wide` and `model_agreement`) stand in `signoff/pending`, and the four faults of section 3 were caught. The other block figures at each corner are in `doc/blocks.rst` section 11. Every block's bench was also run once at the four crossings of `make crossings` (slow and cold, fast and hot at 0.665 V, and both passive skews), where every run finished and every figure met its limit (`doc/runs/crossings.rst`, commit d21f40b, schematic): slow and cold, the ring's fine range over the step to the next code is 1.235 in its tightest band that meets 6.0 to 8.0 GHz, coarse 56, against 1.2.
+The signoff run ended `SIGNOFF OPEN`: 27 of the 29 spec items passed, the two that failed (`bandwidth_wide` and `model_agreement`) stand in `signoff/pending`, and the four faults of section 3 were caught. The other block figures at each corner are in `doc/blocks.rst` section 11. Every block's bench was also run once at the four crossings of `make crossings` (slow and cold, fast and hot at 0.665 V, and both passive skews), where every run finished and every figure met its limit but one (`doc/runs/crossings.rst`, commit 951383d, schematic): slow and cold, the ring's fine range over the step to the next code is 1.149 in its tightest band that meets 6.0 to 8.0 GHz, coarse 50 at 6.1 GHz, against 1.2 (`ring_crossing_fine_overlap` in `signoff/pending`).
 
 The control logic (`rtl/`, `doc/logic.rst`) is verified by the logic bench (`make logic`, bench `logic`), which closes the RTL in Icarus under cocotb around the loop model (`lickstart/model.py`). The model's block fits come from transistor block runs (schematic) at each corner, written by `make model-parameters` into `tests/cases/model_<corner>.json` on 2026-12-21. The following table gives the bench's figures from the same signoff run; they are model figures.
 
@@ -128,7 +128,7 @@ The loop model (`make acquisition`, model) puts the narrow gear by reference cyc
 
 ### 2.1 Margins at doubled wire load and operating limits
 
-No analog block is drawn on ASAP7, so the gated ring's estimated wire load is doubled (`ring_wire = 2`) to stand in for its layout. `make wire-report` runs the ring, gate, duty, monitor, model and loop benches at each corner at the doubled load through `signoff sim`, and `doc/wire_loads.rst` gives every ring-wire row beside its figure at `ring_wire = 1` with the change of its margin (schematic, model rows from the model bench at the doubled load). The figures at `ring_wire = 1` are those of the signoff run of dc47ee1, on the ring before its coarse unit was re-sized; the wire report was not made again on the present ring (`ring_records_earlier_unit` in `signoff/pending`). The margins that moved most are the fine range over the largest coarse step as the ring bench then read it, at coarse 0 (1.55, 1.39 and 1.83 fell to 1.31, 1.14 and 1.58 at tt, ss and ff, so ss misses its 1.2; on the present ring, with three capacitor fins a coarse weight unit, the band sweep of `make wire-ring` at e4e111b gives 1.22, 1.07 and 1.49, so ss misses), the wide gear's bandwidth at tt (21.55 to 28.05 MHz, a miss of the same cause as `bandwidth_wide` at ff) and the model's agreement at tt (16.3 to 32.2 %, the mechanism of `model_agreement`). Three rows thus miss at the doubled load where they meet at 1, and `model_agreement` at ff misses at both (28.4 and 22.5 %); each stands in `signoff/pending` with its figures. The first needs a fine range that grows with the wire load as the coarse slices' does. The loop bench at ff at the doubled load ran its settling run at 1.5 ps after a stop at 2 ps, as the bench now does, and gave every loop row there.
+No analog block is drawn on ASAP7, so the gated ring's estimated wire load is doubled (`ring_wire = 2`) to stand in for its layout. `make wire-report` runs the ring, gate, duty, monitor, model and loop benches at each corner at the doubled load through `signoff sim`, and `doc/wire_loads.rst` gives every ring-wire row beside its figure at `ring_wire = 1` with the change of its margin (schematic, model rows from the model bench at the doubled load). The figures at `ring_wire = 1` are those of the signoff run of dc47ee1, the same as those above. The margins that moved most are the fine range over the largest coarse step as the ring bench then read it, at coarse 0 (1.55, 1.39 and 1.83 fell to 1.31, 1.14 and 1.58 at tt, ss and ff, so ss misses its 1.2; with the band sweep, `make wire-ring` at 951383d gives 1.14, 1.01 and 1.36, against 1.41, 1.30 and 1.63 at `ring_wire = 1`, so tt and ss miss), the wide gear's bandwidth at tt (21.55 to 28.05 MHz, a miss of the same cause as `bandwidth_wide` at ff) and the model's agreement at tt (16.3 to 32.2 %, the mechanism of `model_agreement`). Three rows thus miss at the doubled load where they meet at 1, and `model_agreement` at ff misses at both (28.4 and 22.5 %); each stands in `signoff/pending` with its figures. The first needs a ring with a wider fine range or a smaller first coarse slice. The loop bench at ff at the doubled load ran its settling run at 1.5 ps after a stop at 2 ps, as the bench now does, and gave every loop row there.
 
 The ring follows its supply at 0.131 % a millivolt and its temperature at -0.103 % a kelvin at tt. `make limits` (`doc/limits.rst`, run at 6d796ea on 2026-12-24, model figures from the block fits of each corner, the RTL of the sequencer around the model where the sequencer decides) gives the limits within which the rows hold:
 
@@ -186,7 +186,7 @@ The leaf cells are hand-written xschem schematics in `xschem/`, with the reason 
 | `make restart` | the loop bench at `CORNER` and `RATIO` (32 by default), with its standby and restart on transistors |
 | `make ratios` | the loop bench's transistor run with its standby and restart at ratios 24 and 28 at tt, ss and ff, the six side by side, each after block fits in its own band, recorded in `doc/runs/restart_ratios.txt` |
 | `make ring`, `make gate`, `make duty`, `make monitor` | one block bench at `CORNER` |
-| `make logic` | the logic bench: the RTL in Icarus under cocotb around the loop model at tt, ss and ff, with the reset test, its 154 cases in three Icarus processes side by side (`doc/logic.rst` section 10.1) |
+| `make logic` | the logic bench: the RTL in Icarus under cocotb around the loop model at tt, ss and ff, with the reset test, its 152 cases in three Icarus processes side by side (`doc/logic.rst` section 10.1) |
 | `make search-sweep` | cold starts of the logic around the model with the ring's frequency scaled by 0.985 to 1.015, in steps of 0.0001 at tt and 0.001 at ss and ff, at every ratio, eight Icarus processes side by side, recorded in `doc/runs/search_sweep.txt` (1.6 minutes at b2867a6). It fails when a start ends in `alarm`, does not lock, or reaches the narrow gear after 4 us |
 | `make flow` | the stock ORFS flow of `lickstart_logic` for ASAP7 from `rtl/` with `flow/config.mk` and `flow/lickstart_logic.sdc`, under `build/runs/flow/`, and its routed figures: route violations, setup and hold slack at the slow and fast corners, area, cell count and power estimate (`FLOW_CORES`, 3 by default) |
 | `make flow-image` | the routed logic drawn from the flow's final GDS into `doc/img/logic_routed.png`, with the klayout module of `$PYTHON_EXE` |
