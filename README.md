@@ -187,7 +187,7 @@ The leaf cells are hand-written xschem schematics in `xschem/`, with the reason 
 | `make ratios` | the loop bench's transistor run with its standby and restart at ratios 24 and 28 at tt, ss and ff, the six side by side, each after block fits in its own band, recorded in `doc/runs/restart_ratios.txt` |
 | `make ring`, `make gate`, `make duty`, `make monitor` | one block bench at `CORNER` |
 | `make logic` | the logic bench: the RTL in Icarus under cocotb around the loop model at tt, ss and ff, with the reset test, its 152 cases in three Icarus processes side by side (`doc/logic.rst` section 10.1) |
-| `make search-sweep` | cold starts of the logic around the model with the ring's frequency scaled by 0.985 to 1.015, in steps of 0.0001 at tt and 0.001 at ss and ff, at every ratio, eight Icarus processes side by side, recorded in `doc/runs/search_sweep.txt` (1.6 minutes at b2867a6). It fails when a start ends in `alarm`, does not lock, or reaches the narrow gear after 4 us |
+| `make search-sweep` | cold starts of the logic around the model with the ring's frequency scaled by 0.985 to 1.015, in steps of 0.0001 at tt and 0.001 at ss and ff, at every ratio, eight Icarus processes side by side, recorded in `doc/runs/search_sweep.txt` (1.6 minutes at b2867a6; 3.3 minutes on two processes at 6f0e943, with the same figures). It fails when a start ends in `alarm`, does not lock, or reaches the narrow gear after 4 us |
 | `make flow` | the stock ORFS flow of `lickstart_logic` for ASAP7 from `rtl/` with `flow/config.mk` and `flow/lickstart_logic.sdc`, under `build/runs/flow/`, and its routed figures: route violations, setup and hold slack at the slow and fast corners, area, cell count and power estimate (`FLOW_CORES`, 3 by default) |
 | `make flow-image` | the routed logic drawn from the flow's final GDS into `doc/img/logic_routed.png`, with the klayout module of `$PYTHON_EXE` |
 | `make datasheet` | the electrical characteristics table of `doc/datasheet.rst` from a signoff run's `report.json` (`REPORT`, `RUN_NAME`, `RUN_DATE`) |
