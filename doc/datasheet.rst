@@ -637,12 +637,12 @@ supply step recovered without a search                0.98 to 1.17 mV at ratio 3
                                                       ratio 24), with up to 567 ps of phase error
 supply change over standby within the restart row     0.38 mV at ratio 32, 0.34 mV at worst (ss, ratio 24)
 temperature change over standby within the row        0.47 K at ratio 32, 0.44 K at worst (ss, ratio 24)
-phase hit of a band move in tracking                  24.4 to 182.4 ps, narrow gear back in 103 to 202
+phase hit of a band move in tracking                  24.4 to 183.1 ps, narrow gear back in 103 to 207
                                                       cycles
 ====================================================  ===================================================
 
-These are model figures from ``make limits`` at commit 6d796ea, run on
-2026-12-24, with the block fits of each corner and the sequencer's RTL
+These are model figures from ``make limits`` at commit 645bcfa, run on
+2026-12-25, with the block fits of each corner and the sequencer's RTL
 around the model where the sequencer decides. ``doc/limits.rst`` gives them
 at every corner and ratio.
 

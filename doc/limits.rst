@@ -44,9 +44,9 @@ sections 2 to 5 and the run below.
 
 .. generated: run
 
-The run at commit 6d796eacc030 on 2026-12-24, at ratios 32, 24 and 28, took
-41.7 minutes of wall time and 41.8 processor minutes in one process at a time,
-of which the logic harness took 33.6 minutes.
+The run at commit 645bcfaf1d6e on 2026-12-25, at ratios 32, 24 and 28, took
+29.1 minutes of wall time and 26.7 processor minutes in one process at a time,
+of which the logic harness took 22.6 minutes.
 
 .. end
 
@@ -69,7 +69,7 @@ ff      +0.108  -0.098  0.0220    61      19.6       +4.92     -4.47
 ======  ======  ======  ========  ======  =========  ========  =======
 
 Model figures from ``make limits`` (``python3 -m lickstart.limits``) at commit
-6d796eacc030, run on 2026-12-24.
+645bcfaf1d6e, run on 2026-12-25.
 
 .. end
 
@@ -125,7 +125,7 @@ ff      acquisition  2.182             2.130 (b)         > 3.06          > 3.06
 ======  ===========  ================  ================  ==============  ==============
 
 Model figures from ``make limits`` (``python3 -m lickstart.limits``) at commit
-6d796eacc030, run on 2026-12-24.
+645bcfaf1d6e, run on 2026-12-25.
 
 .. end
 
@@ -147,7 +147,7 @@ ratio  corner  coarse  lock code  narrow       wide         acquisition
 =====  ======  ======  =========  ===========  ===========  =================
 
 Model figures from ``make limits`` (``python3 -m lickstart.limits``) at commit
-6d796eacc030, run on 2026-12-24.
+645bcfaf1d6e, run on 2026-12-25.
 
 .. end
 
@@ -191,7 +191,7 @@ ratio  corner  rise (mV)  error (ps)  relock  fall (mV)  error (ps)  relock
 =====  ======  =========  ==========  ======  =========  ==========  ======
 
 Model figures from ``make limits`` (``python3 -m lickstart.limits``) at commit
-6d796eacc030, run on 2026-12-24.
+645bcfaf1d6e, run on 2026-12-25.
 
 .. end
 
@@ -230,7 +230,7 @@ ratio  corner  no change (ps)  supply rise (mV)  supply fall (mV)  warming (K)  
 =====  ======  ==============  ================  ================  ===========  ===========
 
 Model figures from ``make limits`` (``python3 -m lickstart.limits``) at commit
-6d796eacc030, run on 2026-12-24.
+645bcfaf1d6e, run on 2026-12-25.
 
 .. end
 
@@ -238,9 +238,11 @@ Model figures from ``make limits`` (``python3 -m lickstart.limits``) at commit
 ========================
 
 While tracking, an integral of 56 units or more moves the coarse code one
-band up and one below 8 units moves it one band down, and the loop
-reacquires in ``ACQUIRE`` with ``locked`` low (``doc/logic.rst`` section
-5.1). Each run is a cold start, tracking as in section 3.2, and then a
+band up and one below 8 units moves it one band down, once the integral
+offset by the band's step lands 2 units clear of the new band's other margin
+or reaches the bank's last unit, and the loop reacquires in ``ACQUIRE`` with
+``locked`` low (``doc/logic.rst`` section 5.1). Each run is a cold start,
+tracking as in section 3.2, and then a
 temperature ramp at a quarter of the narrow gear's integral slew until the
 first move. That move offsets the integral by the band step that the search
 measured, because no step has been learned yet. The move's phase hit is the
@@ -265,22 +267,22 @@ ratio  corner  coarse      bits  search step  learned step  lag (ps)  8 cycles (
 32     ss      8 to 7      4     44           37.8          -1.1      44.0           61.1      115
 32     ff      61 to 62    2     36           35.8          -1.0      29.7           29.7      103
 32     ff      61 to 60    1     36           36.9          -0.3      48.8           48.8      114
-24     tt      66 to 67    1     47           42.3          -0.5      31.5           31.5      115
-24     tt      66 to 65    2     47           39.2          -0.1      30.1           65.7      149
-24     ss      33 to 34    2     52           42.8          -1.3      37.6           95.5      155
-24     ss      33 to 32    1     52           46.2          -1.6      45.9           56.9      154
+24     tt      66 to 67    1     47           42.3          -0.1      31.7           31.7      117
+24     tt      66 to 65    2     47           39.2          -0.4      30.2           65.2      175
+24     ss      33 to 34    2     52           42.8          -2.0      37.2           96.4      159
+24     ss      33 to 32    1     52           46.1          -1.7      45.7           57.6      136
 24     ff      102 to 103  1     41           36.9          -0.5      24.4           24.4      109
 24     ff      102 to 101  2     41           35.8          -0.4      24.7           33.6      141
 28     tt      48 to 49    1     36           42.1          -0.5      59.0           70.5      142
 28     tt      48 to 47    5     36           35.1          +0.0      41.0           41.0      125
-28     ss      19 to 20    3     53           39.8          -1.1      48.7           182.4     202
-28     ss      19 to 18    1     53           46.0          -1.1      48.0           74.7      137
+28     ss      19 to 20    3     53           39.8          -1.7      48.9           183.1     207
+28     ss      19 to 18    1     53           46.0          -1.3      48.3           75.5      153
 28     ff      79 to 80    5     36           30.2          -0.8      22.5           34.9      126
 28     ff      79 to 78    1     36           36.9          -0.2      43.7           43.7      114
 =====  ======  ==========  ====  ===========  ============  ========  =============  ========  ======
 
 Model figures from ``make limits`` (``python3 -m lickstart.limits``) at commit
-6d796eacc030, run on 2026-12-24.
+645bcfaf1d6e, run on 2026-12-25.
 
 .. end
 

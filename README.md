@@ -130,14 +130,14 @@ The loop model (`make acquisition`, model) puts the narrow gear by reference cyc
 
 No analog block is drawn on ASAP7, so the gated ring's estimated wire load is doubled (`ring_wire = 2`) to stand in for its layout. `make wire-report` runs the ring, gate, duty, monitor, model and loop benches at each corner at the doubled load through `signoff sim`, and `doc/wire_loads.rst` gives every ring-wire row beside its figure at `ring_wire = 1` with the change of its margin (schematic, model rows from the model bench at the doubled load). The figures at `ring_wire = 1` are those of the signoff run of dc47ee1, the same as those above. The margins that moved most are the fine range over the largest coarse step as the ring bench then read it, at coarse 0 (1.55, 1.39 and 1.83 fell to 1.31, 1.14 and 1.58 at tt, ss and ff, so ss misses its 1.2; with the band sweep, `make wire-ring` at 951383d gives 1.14, 1.01 and 1.36, against 1.41, 1.30 and 1.63 at `ring_wire = 1`, so tt and ss miss), the wide gear's bandwidth at tt (21.55 to 28.05 MHz, a miss of the same cause as `bandwidth_wide` at ff) and the model's agreement at tt (16.3 to 32.2 %, the mechanism of `model_agreement`). Three rows thus miss at the doubled load where they meet at 1, and `model_agreement` at ff misses at both (28.4 and 22.5 %); each stands in `signoff/pending` with its figures. The first needs a ring with a wider fine range or a smaller first coarse slice. The loop bench at ff at the doubled load ran its settling run at 1.5 ps after a stop at 2 ps, as the bench now does, and gave every loop row there.
 
-The ring follows its supply at 0.131 % a millivolt and its temperature at -0.103 % a kelvin at tt. `make limits` (`doc/limits.rst`, run at 6d796ea on 2026-12-24, model figures from the block fits of each corner, the RTL of the sequencer around the model where the sequencer decides) gives the limits within which the rows hold:
+The ring follows its supply at 0.131 % a millivolt and its temperature at -0.103 % a kelvin at tt. `make limits` (`doc/limits.rst`, run at 645bcfa on 2026-12-25, model figures from the block fits of each corner, the RTL of the sequencer around the model where the sequencer decides) gives the limits within which the rows hold:
 
 | limit (ratio 32, over tt, ss and ff) | narrow gear | wide gear | acquisition |
 |---|---|---|---|
 | largest supply step held without a loss of lock (mV) | 0.155 to 0.191 | 0.32 to 0.50 | 2.05 to 2.27 |
 | fastest temperature ramp held (K/us) | 0.79 to 0.97 | 1.48 to 1.94 | above 3.06 to 3.73 (the largest tried) |
 
-A first loss in phase falls back into the acquisition with the gate open, so a supply step of up to 0.98 to 1.17 mV at ratio 32 (0.82 mV at worst, tt and ratio 24) returns to the narrow gear without a search, after up to 570 ps of phase error. The restart row allows 0.38 to 0.62 mV of supply and 0.47 to 0.68 K of temperature change over standby at ratio 32 (0.34 mV and 0.44 K at ss and ratio 24). A band move in tracking hits the phase by 24.4 to 182.4 ps and the narrow gear returns in 103 to 202 cycles (model).
+A first loss in phase falls back into the acquisition with the gate open, so a supply step of up to 0.98 to 1.17 mV at ratio 32 (0.82 mV at worst, tt and ratio 24) returns to the narrow gear without a search, after up to 570 ps of phase error. The restart row allows 0.38 to 0.62 mV of supply and 0.47 to 0.68 K of temperature change over standby at ratio 32 (0.34 mV and 0.44 K at ss and ratio 24). A band move in tracking hits the phase by 24.4 to 183.1 ps and the narrow gear returns in 103 to 207 cycles (model).
 
 A band move on transistors is recorded by `make band-move` in `doc/runs/band_move_tt.txt` (schematic, commit fb31410): at tt and ratio 24 with the supply 15.12 mV low, the sequencer moved the coarse code from 63 to 64, the bank's seven-bit carry, on its own out of `LOCKED`. The phase error peaked at 13.9 ps on the first edge, the narrow gear returned after 105 cycles, and no cycle was miscounted. The model from the same register writes gave 14.9 ps and 120 cycles.
 
