@@ -95,11 +95,11 @@ The narrow gear meets its bandwidth row at every corner. The wide gear's bandwid
 
 The signoff run ended `SIGNOFF OPEN`: 27 of the 29 spec items passed, the two that failed (`bandwidth_wide` and `model_agreement`) stand in `signoff/pending`, and the four faults of section 3 were caught. The other block figures at each corner are in `doc/blocks.rst` section 11. Every block's bench was also run once at the four crossings of `make crossings` (slow and cold, fast and hot at 0.665 V, and both passive skews), where every run finished and every figure met its limit but one (`doc/runs/crossings.rst`, commit 951383d, schematic): slow and cold, the ring's fine range over the step to the next code is 1.149 in its tightest band that meets 6.0 to 8.0 GHz, coarse 50 at 6.1 GHz, against 1.2 (`ring_crossing_fine_overlap` in `signoff/pending`).
 
-The control logic (`rtl/`, `doc/logic.rst`) is verified by the logic bench (`make logic`, bench `logic`), which closes the RTL in Icarus under cocotb around the loop model (`lickstart/model.py`). The model's block fits come from transistor block runs (schematic) at each corner, written by `make model-parameters` into `tests/cases/model_<corner>.json` on 2026-12-21. The following table gives the bench's figures from the same signoff run; they are model figures.
+The control logic (`rtl/`, `doc/logic.rst`) is verified by the logic bench (`make logic`, bench `logic`), which closes the RTL in Icarus under cocotb around the loop model (`lickstart/model.py`). The model's block fits come from transistor block runs (schematic) at each corner, written by `make model-parameters` into `tests/cases/model_<corner>.json` on 2026-12-21. The following table gives the bench's figures from the signoff run of `.ci/run` on a clean clone of 645bcfa (2026-12-25), whose sequencer holds a tracking move until it lands clear of the other margin; the cold starts and ramps gave the same figures as in the run of ed63338. They are model figures.
 
 | row | figure | limit | result |
 |---|---|---|---|
-| logic_bench | failed checks of 137 cases (the 14 listed misses of `signoff/pending` are not counted) | 0 | 0 |
+| logic_bench | failed checks of 152 cases (the 15 listed misses of `signoff/pending` are not counted) | 0 | 0 |
 | logic_reset | output bits unknown after reset | 0 | 0 |
 | (none) | cold start, reset release to `locked`, ratio 24 / 28 / 32 (us) | | tt 2.98 / 3.23 / 2.98, ss 3.38 / 2.93 / 3.25, ff 2.99 / 2.90 / 2.90 |
 | (none) | largest phase error over the supply ramp and over the temperature ramp at tt (ps) | | 63.2 and 69.5 |
@@ -113,12 +113,12 @@ The logic is taken through the kit's stock OpenROAD flow for ASAP7 by the flow b
 | row | figure | limit | slow | fast |
 |---|---|---|---|---|
 | flow_routing | violations after detailed routing | 0 | 0 | |
-| slack_slow_setup, slack_fast_setup | worst setup slack, 5 % derate (ps) | at least 0 | 128.45 | 224.29 |
-| slack_slow_hold, slack_fast_hold | worst hold slack, 5 % derate (ps) | at least 0 | 48.34 | 19.41 |
-| (none) | power, the flow's estimate from its default switching activity (mW) | | 1.68 | 2.69 |
-| (none) | standard-cell area (um²) and cells, taps and ties among them | | 1035.5, 9229 | |
+| slack_slow_setup, slack_fast_setup | worst setup slack, 5 % derate (ps) | at least 0 | 131.68 | 223.84 |
+| slack_slow_hold, slack_fast_hold | worst hold slack, 5 % derate (ps) | at least 0 | 42.93 | 18.45 |
+| (none) | power, the flow's estimate from its default switching activity (mW) | | 4.27 | 6.93 |
+| (none) | standard-cell area (um²) and cells, taps and ties among them | | 1071.4, 9568 | |
 
-The flow bench took 33.0 minutes in the signoff run, on 3 threads at the lowest priority beside the other benches. The monitor's running count and the detector's change of 6d796ea added 83 cells and 7.6 um² against the run of ef12fe5. The power estimate moved from 1.70 and 2.71 mW in the run of 31127bb to 4.29 and 6.95 mW in that of ef12fe5, whose logic differed only by two redundant assignments of the search, and back to 1.68 and 2.69 mW here. The flow's default activity therefore swings with the synthesis and route rather than with the logic's operation; no run isolated it, and no workload activity was used. `doc/img/logic_routed.png` shows layers M3 to M7 of the final GDS of this run, drawn by `python3 -m lickstart.flow_image` (as `make flow-image` does), whose GDS is not committed. The review's R28 is repaired with it: the holdover arm is registered in `clk_ref` before its synchroniser, and the status register reads the synchronised holdover bit (`doc/design_review.rst`).
+The flow rows above come from the signoff run of `.ci/run` on a clean clone of 645bcfa (2026-12-25), whose sequencer holds a tracking move until it lands clear of the other margin (`doc/logic.rst` section 5.1); its flow bench took 22.6 minutes, on 3 threads at the lowest priority beside the other benches. That move rule added 339 cells and 35.9 um² against the run of ed63338 (9229 cells, 1035.5 um², setup slack 128.45 and 224.29 ps, hold slack 48.34 and 19.41 ps). The monitor's running count and the detector's change of 6d796ea had added 83 cells and 7.6 um² against the run of ef12fe5. The power estimate moved from 1.70 and 2.71 mW in the run of 31127bb to 4.29 and 6.95 mW in that of ef12fe5, whose logic differed only by two redundant assignments of the search, back to 1.68 and 2.69 mW in that of ed63338, and to 4.27 and 6.93 mW here. The flow's default activity therefore swings with the synthesis and route rather than with the logic's operation; no run isolated it, and no workload activity was used. `doc/img/logic_routed.png` shows layers M3 to M7 of the final GDS of the run of 645bcfa, drawn by `python3 -m lickstart.flow_image` (as `make flow-image` does), whose GDS is not committed. The review's R28 is repaired with it: the holdover arm is registered in `clk_ref` before its synchroniser, and the status register reads the synchronised holdover bit (`doc/design_review.rst`).
 
 The datasheet, `doc/datasheet.rst`, gathers the ports, registers, modes with each request in every state, the electrical characteristics of this signoff run (generated by `make datasheet`), power by block, the logic's flow figures, the operating limits, the wire-load margins, the `ck_tx` load table and the open items. Its plots are drawn by `make datasheet-plots` from this signoff run, and the five leaf sheets that it shows (ring stage, fine bank unit, detector sense amplifier, TSPC stage, gate latch) are drawn in xschem with wires and a symbol each, pictured by `make sheets`.
 
@@ -155,7 +155,7 @@ The transistor run of the loop bench holds 627 transistors once every subcircuit
 | ss | 5.9 (2.9) | 15.9 (7.2) | 32.3 (15.6) | 38.3 (18.6) | 17 and 16 |
 | ff | 6.5 (3.1) | 13.9 (7.3) | 44.3 (22.0) | 50.9 (25.2) | 22 and 16 |
 
-The whole `.ci/run` of ed63338 on a clean clone in a folder made by `mktemp -d`, with an empty HOME, on the 8 cores of that machine beside no other run, took 98.0 minutes of wall time and 618 processor minutes (user 36 590 s and system 512 s, from the shell's `time` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: 66.7 minutes of the spec group, whose longest run is the loop bench at tt (57.5 minutes at 33.0 us a transistor and step), and 30.6 minutes of faults. That is inside the limit of 120 and outside the target of 75. The loss-of-lock change of 6d796ea adds six logic bench cases of about 3.4 processor minutes, off the longest path. The run of ef12fe5 on the same machine took 100.8 minutes and 612 processor minutes (spec 62.8, faults 37.3) at 28 to 33 us a transistor and step. The run of 31127bb on the same machine, with the search's two redundant assignments that b2867a6 removed, took 116.9 minutes and 734 processor minutes (spec 78.9, faults 37.1), 3 minutes inside the limit, at 39 to 46 us a transistor and step. The band search's change adds two cases of about 10 s to the logic bench and nothing else. On two cores of that machine the 618 processor minutes of ed63338 would take at least 5.2 hours. The same run of f934f77, whose ring bench adds the band sweep, took 65.6 minutes of wall time and 420 processor minutes (user 24 788 s, system 400 s) on a faster machine, whose ngspice ran 21.3, 19.4 and 23.1 us a transistor and step in the loop bench (tt, ss, ff), and ended `SIGNOFF OPEN` with exit status 0: 45.1 minutes of the spec group, whose longest run is the loop bench at tt (37.9 minutes), with the ring bench 18 to 19 minutes a corner, and 19.7 minutes of faults. That is inside the target of 75 on that machine.
+The whole `.ci/run` of ed63338 on a clean clone in a folder made by `mktemp -d`, with an empty HOME, on the 8 cores of that machine beside no other run, took 98.0 minutes of wall time and 618 processor minutes (user 36 590 s and system 512 s, from the shell's `time` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: 66.7 minutes of the spec group, whose longest run is the loop bench at tt (57.5 minutes at 33.0 us a transistor and step), and 30.6 minutes of faults. That is inside the limit of 120 and outside the target of 75. The loss-of-lock change of 6d796ea adds six logic bench cases of about 3.4 processor minutes, off the longest path. The run of ef12fe5 on the same machine took 100.8 minutes and 612 processor minutes (spec 62.8, faults 37.3) at 28 to 33 us a transistor and step. The run of 31127bb on the same machine, with the search's two redundant assignments that b2867a6 removed, took 116.9 minutes and 734 processor minutes (spec 78.9, faults 37.1), 3 minutes inside the limit, at 39 to 46 us a transistor and step. The band search's change adds two cases of about 10 s to the logic bench and nothing else. On two cores of that machine the 618 processor minutes of ed63338 would take at least 5.2 hours. The same run of f934f77, whose ring bench adds the band sweep, took 65.6 minutes of wall time and 420 processor minutes (user 24 788 s, system 400 s) on a faster machine, whose ngspice ran 21.3, 19.4 and 23.1 us a transistor and step in the loop bench (tt, ss, ff), and ended `SIGNOFF OPEN` with exit status 0: 45.1 minutes of the spec group, whose longest run is the loop bench at tt (37.9 minutes), with the ring bench 18 to 19 minutes a corner, and 19.7 minutes of faults. That is inside the target of 75 on that machine. The same run of 645bcfa, whose sequencer holds a tracking move until it lands clear of the other margin and whose logic bench has four cases more, took 78.6 minutes of wall time and 463 processor minutes (user 27 276 s, system 482 s) on the same machine beside one `make limits` process for its first 29 minutes, at 21.6 to 25.7 us a transistor and step in the loop bench, and ended `SIGNOFF OPEN`: 53.4 minutes of the spec group (the loop bench at tt 42.2 minutes, the ring bench 24 to 25 a corner) and 24.6 of faults, inside the limit of 120 and outside the target of 75.
 
 The other benches took, a corner, from the start to the end of their command's log in the release run of cb83bd4 (section 5), which ran the same benches in the same order: the ring bench 10.3 to 10.9 minutes, the gate bench 1.5 to 3.8, the duty bench 5.0 to 6.1, the monitor bench 3.2 to 3.3 (5.1 at tt with its self-test run), the model bench 6.2 to 13.6, the logic bench 4.2 minutes for its 128 cases, and the flow bench 15.7 minutes. In the signoff run of 8fa712a on the slower machine of the earlier records the loop bench took 57.9, 38.1 and 47.5 minutes.
 
