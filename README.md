@@ -155,7 +155,7 @@ The transistor run of the loop bench holds 627 transistors once every subcircuit
 | ss | 5.9 (2.9) | 15.9 (7.2) | 32.3 (15.6) | 38.3 (18.6) | 17 and 16 |
 | ff | 6.5 (3.1) | 13.9 (7.3) | 44.3 (22.0) | 50.9 (25.2) | 22 and 16 |
 
-The whole `.ci/run` of ed63338 on a clean clone in a folder made by `mktemp -d`, with an empty HOME, on the 8 cores of that machine beside no other run, took 98.0 minutes of wall time and 618 processor minutes (user 36 590 s and system 512 s, from the shell's `time` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: 66.7 minutes of the spec group, whose longest run is the loop bench at tt (57.5 minutes at 33.0 us a transistor and step), and 30.6 minutes of faults. That is inside the limit of 120 and outside the target of 75. The loss-of-lock change of 6d796ea adds six logic bench cases of about 3.4 processor minutes, off the longest path. The run of ef12fe5 on the same machine took 100.8 minutes and 612 processor minutes (spec 62.8, faults 37.3) at 28 to 33 us a transistor and step. The run of 31127bb on the same machine, with the search's two redundant assignments that b2867a6 removed, took 116.9 minutes and 734 processor minutes (spec 78.9, faults 37.1), 3 minutes inside the limit, at 39 to 46 us a transistor and step. The band search's change adds two cases of about 10 s to the logic bench and nothing else. On two cores of that machine the 618 processor minutes of ed63338 would take at least 5.2 hours. The same run of f934f77, whose ring bench adds the band sweep, took 65.6 minutes of wall time and 420 processor minutes (user 24 788 s, system 400 s) on a faster machine, whose ngspice ran 21.3, 19.4 and 23.1 us a transistor and step in the loop bench (tt, ss, ff), and ended `SIGNOFF OPEN` with exit status 0: 45.1 minutes of the spec group, whose longest run is the loop bench at tt (37.9 minutes), with the ring bench 18 to 19 minutes a corner, and 19.7 minutes of faults. That is inside the target of 75 on that machine. The same run of 645bcfa, whose sequencer holds a tracking move until it lands clear of the other margin and whose logic bench has four cases more, took 78.6 minutes of wall time and 463 processor minutes (user 27 276 s, system 482 s) on the same machine beside one `make limits` process for its first 29 minutes, at 21.6 to 25.7 us a transistor and step in the loop bench, and ended `SIGNOFF OPEN`: 53.4 minutes of the spec group (the loop bench at tt 42.2 minutes, the ring bench 24 to 25 a corner) and 24.6 of faults, inside the limit of 120 and outside the target of 75.
+The whole `.ci/run` of ed63338 on a clean clone in a folder made by `mktemp -d`, with an empty HOME, on the 8 cores of that machine beside no other run, took 98.0 minutes of wall time and 618 processor minutes (user 36 590 s and system 512 s, from the shell's `time` around `.ci/run`), and ended `SIGNOFF OPEN` with exit status 0: 66.7 minutes of the spec group, whose longest run is the loop bench at tt (57.5 minutes at 33.0 us a transistor and step), and 30.6 minutes of faults. That is inside the limit of 120 and outside the target of 75. The loss-of-lock change of 6d796ea adds six logic bench cases of about 3.4 processor minutes, off the longest path. The run of ef12fe5 on the same machine took 100.8 minutes and 612 processor minutes (spec 62.8, faults 37.3) at 28 to 33 us a transistor and step. The run of 31127bb on the same machine, with the search's two redundant assignments that b2867a6 removed, took 116.9 minutes and 734 processor minutes (spec 78.9, faults 37.1), 3 minutes inside the limit, at 39 to 46 us a transistor and step. The band search's change adds two cases of about 10 s to the logic bench and nothing else. On two cores of that machine the 618 processor minutes of ed63338 would take at least 5.2 hours. The same run of f934f77, whose ring bench adds the band sweep, took 65.6 minutes of wall time and 420 processor minutes (user 24 788 s, system 400 s) on a faster machine, whose ngspice ran 21.3, 19.4 and 23.1 us a transistor and step in the loop bench (tt, ss, ff), and ended `SIGNOFF OPEN` with exit status 0: 45.1 minutes of the spec group, whose longest run is the loop bench at tt (37.9 minutes), with the ring bench 18 to 19 minutes a corner, and 19.7 minutes of faults. That is inside the target of 75 on that machine. The same run of 645bcfa, whose sequencer holds a tracking move until it lands clear of the other margin and whose logic bench has four cases more, took 78.6 minutes of wall time and 463 processor minutes (user 27 276 s, system 482 s) on the same machine beside one `make limits` process for its first 29 minutes, at 21.6 to 25.7 us a transistor and step in the loop bench, and ended `SIGNOFF OPEN`: 53.4 minutes of the spec group (the loop bench at tt 42.2 minutes, the ring bench 24 to 25 a corner) and 24.6 of faults, inside the limit of 120 and outside the target of 75. The run of d1b54ef, documents only after 645bcfa, took 70.0 minutes of wall time and 442 processor minutes (user 26 063 s, system 454 s) beside no other run, and ended `SIGNOFF OPEN` with exit status 0: 47.0 minutes of the spec group and 22.3 of faults, inside the target of 75 on that machine.
 
 The other benches took, a corner, from the start to the end of their command's log in the release run of cb83bd4 (section 5), which ran the same benches in the same order: the ring bench 10.3 to 10.9 minutes, the gate bench 1.5 to 3.8, the duty bench 5.0 to 6.1, the monitor bench 3.2 to 3.3 (5.1 at tt with its self-test run), the model bench 6.2 to 13.6, the logic bench 4.2 minutes for its 128 cases, and the flow bench 15.7 minutes. In the signoff run of 8fa712a on the slower machine of the earlier records the loop bench took 57.9, 38.1 and 47.5 minutes.
 
