@@ -14,7 +14,7 @@ import numpy as np
 from lickstart import blockfit, crossings, fits, loop, measure, spice
 from lickstart.benches import logic
 from lickstart.benches import ring as ring_bench
-from lickstart.fits import RATIO, SELECTS, STEP, T_REF, LoopError, say, select_for, target_for
+from lickstart.fits import RATIO, SELECTS, STEP, T_REF, LoopError, model_scale, say, select_for, target_for
 from lickstart.model import ModelError
 from lickstart.regmap import BAND_STEP, COARSE, CONTROL, LOCKED, MANUAL, PRESETS, STATUS, TRIM, UNITS
 
@@ -73,11 +73,6 @@ def ring_locks(at, folder, pool, parameters, codes, ratio, step=STEP):
         raise BandError(f"the model's ring runs {scale:.4f} times the release's period, not within 10 %")
     return {code: lock_code({units: found[(code, units)] for units in FINE_POINTS}, target_for(ratio) * scale)
             for code in codes}, scale
-
-
-def model_scale(parameters, coarse, lock, ratio):
-    """Frequency factor that puts the model's lock code at coarse onto lock."""
-    return parameters.ring_period(coarse, lock, 0) * target_for(ratio)
 
 
 def start_codes(parameters, coarse, units, ratio, scale):

@@ -67,6 +67,11 @@ def target_for(ratio):
     return F_TARGET * ratio / RATIO
 
 
+def model_scale(parameters, coarse, lock, ratio):
+    """Frequency factor that puts the model's lock code at coarse onto lock."""
+    return parameters.ring_period(coarse, lock, 0) * target_for(ratio)
+
+
 def reference_edge(index):
     """50 % point of reference edge index at the source."""
     return FIRST_EDGE + EDGE / 2 + index * T_REF

@@ -12,6 +12,7 @@ import numpy as np
 from cocotb.triggers import Timer
 
 from lickstart import spice
+from lickstart.fits import model_scale
 from lickstart.harness import RESET_SLOTS, Conditions, Harness, worst
 from lickstart.model import T_REF, Parameters
 from lickstart.regmap import CODES, CONTROL, MANUAL, RECALIBRATE, SELFTEST, SEQUENCE, STANDBY, TEST_PASS
@@ -510,18 +511,6 @@ def wide_step_model(units):
     return weighted(brentq(step, 0.5, 2.0))
 
 
-def lock_units(model, coarse, scale):
-    """The fine code, in units, at which the ring scaled by scale runs at ratio 24 in band coarse."""
-    from scipy.optimize import brentq
-
-    target = T_REF / RATIOS[0]
-    return brentq(lambda units: model.ring_period(coarse, units, 0) / scale - target, -64.0, 128.0)
-
-
-def scale_at(model, coarse, units):
-    return model.ring_period(coarse, units, 0) / (T_REF / RATIOS[0])
-
-
 def wide_step_cases(units, tag):
     """Cold starts over the ring scales that put the lock code in both margins and a few steps past, and a
     drift in lock through that window and back: every start locks within its bound, and the drift crosses with
@@ -529,8 +518,8 @@ def wide_step_cases(units, tag):
     async def cold(dut):
         name = f"wide_step_cold_{tag}"
         model = wide_step_model(units)
-        low = scale_at(model, WIDE_BAND, 56.0)
-        high = scale_at(model, WIDE_BAND + 1, 8.0)
+        low = model_scale(model, WIDE_BAND, 56.0, RATIOS[0])
+        high = model_scale(model, WIDE_BAND + 1, 8.0, RATIOS[0])
         first = math.floor(low / WIDE_STEP) - WIDE_SIDE
         scales = [round(index * WIDE_STEP, 6) for index in range(first, math.ceil(high / WIDE_STEP) + WIDE_SIDE + 1)]
         figure(name, "window", [round(low, 6), round(high, 6)])
@@ -545,7 +534,8 @@ def wide_step_cases(units, tag):
     async def drift(dut):
         name = f"wide_step_drift_{tag}"
         model = wide_step_model(units)
-        start, turn = scale_at(model, WIDE_BAND, WIDE_FROM), scale_at(model, WIDE_BAND + 1, WIDE_TO)
+        start = model_scale(model, WIDE_BAND, WIDE_FROM, RATIOS[0])
+        turn = model_scale(model, WIDE_BAND + 1, WIDE_TO, RATIOS[0])
         points = [(0, start), (COLD_SLOTS, start), (COLD_SLOTS + WIDE_CYCLES, turn),
                   (COLD_SLOTS + WIDE_CYCLES + WIDE_HOLD, turn), (COLD_SLOTS + 2 * WIDE_CYCLES + WIDE_HOLD, start)]
         harness = await cold_start(dut, "ss", 0, Conditions(scale=lambda index: ramp(points, index)), model=model)
