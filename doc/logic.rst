@@ -929,9 +929,9 @@ there as before. The run of 6d796ea itself, with the two cases at ratio 32
 alone, gave 137 cases and 888 checks.
 
 With the sequencer whose tracking moves land clear of the other margin
-(section 5.1) and the ``wide_step`` cases, the whole bench (``nice -n 10
-python3 -m lickstart.benches.logic --workers 3`` on the tree of the commit
-that adds them, 2026-12-25) gave 152 cases with 1000 checks,
+(section 5.1) and the ``wide_step`` cases, the whole bench in the signoff
+run of ``.ci/run`` on a clean clone of 645bcfa (2026-12-25) gave 152 cases
+with 1000 checks,
 ``failures = 0`` and 15 listed misses: those of the table below and one cold
 start of ``wide_step_cold_ss_cold`` (``logic_search_bank_end``). Every other
 row's checks passed there; the figures of the table are those of the runs
